@@ -1,0 +1,44 @@
+# iwagro: netlists, tests and runs. `make test` passes the tests; `make loop` runs the main job.
+SHELL := /bin/bash
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+XSCHEM_HOME := $(CURDIR)/build/xschem-home
+CONFIG := signoff/iwagro.toml
+
+.PHONY: all setup netlist test unit signoff loop tdc dco clean
+all: netlist
+
+# Debian packages the benches and tests use (the EDA tools themselves come with the machine).
+setup:
+	@command -v tclsh >/dev/null && echo 'package require tcltest; package require math::statistics' | tclsh >/dev/null 2>&1 \
+	  || { apt-get update -qq && apt-get install -y -qq tcl tcllib; }
+	@for t in ngspice xschem iverilog openvaf signoff; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
+
+# Leaf cells: xschem schematics netlisted to SPICE subcircuits (xschem needs a writable HOME/.xschem).
+netlist: $(NETLISTS)
+build/cells/%.spice: cells/%.sch cells/*.sym cells/xschemrc
+	@mkdir -p build/cells $(XSCHEM_HOME)/.xschem
+	cd cells && HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(CURDIR)/build/cells $*.sch >/dev/null
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
+
+# The script tests (tcltest).
+unit:
+	tclsh tests/all.tcl
+
+# The README's test command: script tests, then every sign-off check.
+test: setup netlist unit
+	signoff run $(CONFIG)
+
+# The main job: the closed-loop transistor run at the typical corner, with its figures.
+loop: setup netlist
+	signoff sim $(CONFIG) loop --corner tt
+
+tdc: setup netlist
+	signoff sim $(CONFIG) tdc --corner ss
+
+dco: setup netlist
+	signoff sim $(CONFIG) dco --corner tt
+
+clean:
+	rm -rf build

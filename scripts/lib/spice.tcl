@@ -1,0 +1,207 @@
+# spice.tcl: run ngspice decks for the iwagro benches and read what they print.
+#
+# Every bench is a command bench of signoff: it reads SIGNOFF_* from the environment, writes its
+# decks into SIGNOFF_DIR, includes SIGNOFF_HEADER (models, corner, seed, parameters) and
+# SIGNOFF_NETLIST (the leaf cells), and prints its figures as "name = number". Anything else a
+# bench prints must not contain " = " so that signoff never reads it as a figure.
+#
+# A run that fails never yields a figure: ngspice's exit code, "Timestep too small", an aborted
+# analysis, a missing final time or a failed measure all raise a Tcl error, and the bench exits 1.
+
+namespace eval spice {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable osdi [file join $::env(PDK_ROOT) asap7 models osdi bsimcmg.osdi]
+}
+
+# The bench's context: corner, supply, temperature, passive scales, run folder, header, cells.
+# Outside signoff (tests, hand runs) the typical corner is assumed; header and netlist must exist.
+proc spice::context {} {
+    set c [dict create corner tt process tt vdd 0.7 temp 25 rscale 1.0 cscale 1.0 seed ""]
+    foreach {key var} {corner SIGNOFF_CORNER process SIGNOFF_PROCESS vdd SIGNOFF_VDD temp SIGNOFF_TEMP
+                        rscale SIGNOFF_RSCALE cscale SIGNOFF_CSCALE seed SIGNOFF_SEED} {
+        if {[info exists ::env($var)] && $::env($var) ne ""} { dict set c $key $::env($var) }
+    }
+    foreach {key var} {dir SIGNOFF_DIR header SIGNOFF_HEADER netlist SIGNOFF_NETLIST} {
+        if {![info exists ::env($var)] || $::env($var) eq ""} {
+            error "spice: $var is not set: run this bench through signoff (signoff sim signoff/iwagro.toml BENCH)"
+        }
+        dict set c $key $::env($var)
+    }
+    # Wire loads: 1 for the signed-off netlists, 2 for the doubled-load study (IWAGRO_WSCALE).
+    dict set c wscale [expr {[info exists ::env(IWAGRO_WSCALE)] ? $::env(IWAGRO_WSCALE) : 1}]
+    return $c
+}
+
+# A run folder with the .spiceinit that every ngspice run here needs: one thread, the BSIM-CMG OSDI.
+proc spice::rundir {dir} {
+    variable osdi
+    file mkdir $dir
+    set f [open [file join $dir .spiceinit] w]
+    puts $f "* iwagro: one thread a run, and the ASAP7 BSIM-CMG model compiled by OpenVAF"
+    puts $f "set num_threads=1"
+    puts $f "osdi $osdi"
+    close $f
+    return $dir
+}
+
+# Lines that include the corner's header and the bench's cells, and set the wire-load scale.
+proc spice::preamble {ctx} {
+    return [join [list \
+        ".include [dict get $ctx header]" \
+        ".include [dict get $ctx netlist]" \
+        ".param wscale=[dict get $ctx wscale]"] \n]
+}
+
+# Write a deck: the title line, then the body.
+proc spice::write_deck {path title body} {
+    set f [open $path w]
+    puts $f "* $title"
+    puts $f $body
+    puts $f ".end"
+    close $f
+    return $path
+}
+
+# Run ngspice in batch on a deck inside its folder. Returns the log's text. Raises an error when
+# ngspice fails or its log shows an aborted or incomplete run.
+proc spice::run {deck {timeout_s 3600}} {
+    set dir [file dirname [file normalize $deck]]
+    set log [file rootname [file normalize $deck]].log
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec timeout $timeout_s ngspice -b [file tail $deck] >& $log} msg]
+    cd $here
+    set text [spice::slurp $log]
+    if {$rc} {
+        error "spice: ngspice failed on [file tail $deck] ([string trim $msg]); see $log"
+    }
+    spice::check_log $text $log
+    return $text
+}
+
+# Start several decks at once, at most $jobs together, and wait for them all. Returns a dict
+# deck -> log text; raises the first failure after every run has ended.
+proc spice::run_parallel {decks jobs {timeout_s 3600}} {
+    set pending $decks
+    set running {}
+    set failed {}
+    set result {}
+    while {[llength $pending] || [dict size $running]} {
+        while {[llength $pending] && [dict size $running] < $jobs} {
+            set deck [lindex $pending 0]
+            set pending [lrange $pending 1 end]
+            set dir [file dirname [file normalize $deck]]
+            set log [file rootname [file normalize $deck]].log
+            set pid [exec sh -c "cd '$dir' && exec timeout $timeout_s ngspice -b '[file tail $deck]' > '$log' 2>&1; echo \$? > '$log.rc'" &]
+            dict set running $deck $log
+        }
+        after 200
+        dict for {deck log} $running {
+            if {[file exists $log.rc]} {
+                set rc [string trim [spice::slurp $log.rc]]
+                if {$rc eq ""} { continue }
+                file delete $log.rc
+                dict unset running $deck
+                set text [spice::slurp $log]
+                if {$rc != 0} {
+                    lappend failed "ngspice exited $rc on [file tail $deck]; see $log"
+                } elseif {[catch {spice::check_log $text $log} err]} {
+                    lappend failed $err
+                }
+                dict set result $deck $text
+            }
+        }
+    }
+    if {[llength $failed]} { error "spice: [join $failed {; }]" }
+    return $result
+}
+
+proc spice::slurp {path} {
+    if {![file exists $path]} { return "" }
+    set f [open $path]
+    set t [read $f]
+    close $f
+    return $t
+}
+
+# The failures that ngspice reports with exit code 0.
+proc spice::check_log {text {where log}} {
+    foreach pattern {
+        {Timestep too small}
+        {simulation\(s\) aborted}
+        {doAnalyses: [A-Za-z]}
+        {run simulation\(s\) aborted}
+        {Error: }
+        {ERROR}
+        {[Ff]atal}
+        {singular matrix}
+        {could not find a valid}
+        {no such vector}
+    } {
+        if {[regexp -line -- "^.*${pattern}.*\$" $text line]} {
+            error "spice: the run failed: [string trim $line] (in $where)"
+        }
+    }
+    if {[regexp -line -- {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*failed\s*$} $text -> name]} {
+        error "spice: measure $name failed (in $where)"
+    }
+    if {[string match "*measure*failed*" [string tolower $text]]} {
+        regexp -line -- {^.*[Mm]easure.*failed.*$} $text line
+        error "spice: a measure failed: [string trim $line] (in $where)"
+    }
+}
+
+# The value printed as "name = number" (meas or print); the last one if printed twice.
+# Raises an error when the name is missing or its value is not a number.
+proc spice::value {text name} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp -- "^\\s*${name}\\s*=\\s*(\\S+)" $line -> v]} { set found $v }
+    }
+    if {$found eq ""} { error "spice: no value for $name in the log" }
+    if {![string is double -strict $found]} { error "spice: $name = $found is not a number" }
+    return [expr {double($found)}]
+}
+
+# Columns of an ngspice wrdata file (whitespace-separated numbers; wrdata repeats the time column
+# before every vector). Returns a list of rows, each a list of doubles. An unparsed line is an error.
+proc spice::read_wrdata {path} {
+    if {![file exists $path]} { error "spice: no data file $path" }
+    set rows {}
+    set n 0
+    foreach line [split [spice::slurp $path] \n] {
+        incr n
+        set line [string trim $line]
+        if {$line eq ""} { continue }
+        set row {}
+        foreach w $line {
+            if {![string is double -strict $w]} { error "spice: $path line $n is not numeric: $line" }
+            lappend row [expr {double($w)}]
+        }
+        lappend rows $row
+    }
+    if {![llength $rows]} { error "spice: $path holds no data" }
+    return $rows
+}
+
+# Print a figure for signoff: "name = value", and nothing else on the line.
+proc spice::figure {name value {fmt %.6g}} {
+    puts "$name = [format $fmt $value]"
+    flush stdout
+}
+
+# Print a log line that signoff does not read as a figure.
+proc spice::say {args} {
+    puts "# [join $args]"
+    flush stdout
+}
+
+# Run a bench body: any error prints a plain message and exits 1, with no figure printed after it.
+proc spice::main {body} {
+    if {[catch {uplevel #0 $body} err opts]} {
+        puts stderr "ERROR: $err"
+        puts "# ERROR: [lindex [split $err \n] 0]"
+        exit 1
+    }
+    exit 0
+}
