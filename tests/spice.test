@@ -1,0 +1,94 @@
+# Tests of the ngspice runner's parsing and failure detection, on hand-made logs and files.
+package require tcltest
+namespace import tcltest::*
+set ::env(PDK_ROOT) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+source [file join [file dirname [file normalize [info script]]] .. scripts lib spice.tcl]
+
+set tmp [makeDirectory spice_tmp]
+
+test value-1 {a measure is read by name} {
+    spice::value "f_osc              =  4.012e+09\nother = 1" f_osc
+} 4012000000.0
+
+test value-2 {the last of two values is taken} {
+    spice::value "x = 1\nx = 2\n" x
+} 2.0
+
+test value-3 {a missing name is an error} -body {
+    spice::value "y = 1" x
+} -returnCodes error -match glob -result {*no value for x*}
+
+test value-4 {a value that is not a number is an error} -body {
+    spice::value "x = failed" x
+} -returnCodes error -match glob -result {*not a number*}
+
+test log-1 {a clean log passes} {
+    spice::check_log "Circuit: test\nx = 1\n"
+} {}
+
+test log-2 {a step too small is a failure even with exit code 0} -body {
+    spice::check_log "doAnalyses: TRAN:  Timestep too small; time = 1e-10, timestep = 1e-21: trouble with node x"
+} -returnCodes error -match glob -result {*Timestep too small*}
+
+test log-3 {a failed measure is a failure} -body {
+    spice::check_log "tper = failed\n"
+} -returnCodes error -match glob -result {*failed*}
+
+test log-4 {an ngspice error line is a failure} -body {
+    spice::check_log "Error: unknown subckt: x1 a b foo\n"
+} -returnCodes error -match glob -result {*unknown subckt*}
+
+test wrdata-1 {columns are read as numbers} {
+    set f [makeFile " 0.0 1.0 0.0 2.0\n 1e-12 1.5 1e-12 2.5\n" w1.txt $tmp]
+    spice::read_wrdata $f
+} {{0.0 1.0 0.0 2.0} {1e-12 1.5 1e-12 2.5}}
+
+test wrdata-2 {a line that is not numeric is an error} -body {
+    set f [makeFile "0 1\nabc 2\n" w2.txt $tmp]
+    spice::read_wrdata $f
+} -returnCodes error -match glob -result {*not numeric*}
+
+test wrdata-3 {a missing file is an error} -body {
+    spice::read_wrdata [file join $tmp nothere.txt]
+} -returnCodes error -match glob -result {*no data file*}
+
+test wrdata-4 {an empty file is an error} -body {
+    set f [makeFile "" w3.txt $tmp]
+    spice::read_wrdata $f
+} -returnCodes error -match glob -result {*holds no data*}
+
+test context-1 {outside signoff the context is an error} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    foreach k [array names ::env SIGNOFF_*] { unset ::env($k) }
+} -body {
+    spice::context
+} -cleanup {
+    array set ::env $saved
+} -returnCodes error -match glob -result {*is not set*}
+
+test context-2 {the corner comes from the environment} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    array set ::env {SIGNOFF_CORNER ss SIGNOFF_VDD 0.665 SIGNOFF_DIR /tmp SIGNOFF_HEADER h SIGNOFF_NETLIST n}
+} -body {
+    set c [spice::context]
+    list [dict get $c corner] [dict get $c vdd] [dict get $c wscale]
+} -cleanup {
+    foreach k [array names ::env SIGNOFF_*] { unset ::env($k) }
+    array set ::env $saved
+} -result {ss 0.665 1}
+
+test run-1 {ngspice that cannot read its deck fails} -body {
+    set d [spice::rundir [file join $tmp r1]]
+    spice::write_deck [file join $d bad.sp] "bad deck" "x1 a b nosuchsubckt\n.tran 1p 10p"
+    spice::run [file join $d bad.sp] 60
+} -returnCodes error -match glob -result {spice:*}
+
+test run-2 {a small run gives its measure} -body {
+    set d [spice::rundir [file join $tmp r2]]
+    spice::write_deck [file join $d ok.sp] "rc" "v1 a 0 pulse(0 1 0 1p 1p 1 2)\nr1 a b 1k\nc1 b 0 1p\n.tran 1p 5n\n.meas tran vb find v(b) at=5n"
+    set log [spice::run [file join $d ok.sp] 60]
+    expr {abs([spice::value $log vb] - 0.9933) < 1e-3}
+} -result 1
+
+removeDirectory spice_tmp
+cleanupTests
