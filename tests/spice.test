@@ -90,5 +90,17 @@ test run-2 {a small run gives its measure} -body {
     expr {abs([spice::value $log vb] - 0.9933) < 1e-3}
 } -result 1
 
+
+test seconds-1 {SPICE suffixes} {
+    set got [list [spice::seconds 30p] [spice::seconds 1.5n] [spice::seconds 4meg] [spice::seconds 2] [spice::seconds 20fF]]
+    set ok 1
+    foreach g $got w {3e-11 1.5e-9 4e6 2.0 2e-14} { if {abs($g - $w) > 1e-9 * abs($w)} { set ok 0 } }
+    set ok
+} 1
+
+test seconds-2 {a word that is no number is an error} -body {
+    spice::seconds abc
+} -returnCodes error -match glob -result {*not a SPICE number*}
+
 removeDirectory spice_tmp
 cleanupTests

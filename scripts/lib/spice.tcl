@@ -205,3 +205,13 @@ proc spice::main {body} {
     }
     exit 0
 }
+
+# A SPICE number with its scale suffix ("30p", "1.5n", "4meg", "2") in plain units.
+proc spice::seconds {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {[string is double -strict $text]} { return [expr {double($text)}] }
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])[a-z]*$} $text -> num sfx]} {
+        error "spice: $text is not a SPICE number"
+    }
+    return [expr {$num * [dict get $scales [string tolower $sfx]]}]
+}

@@ -1,0 +1,158 @@
+# loop.tcl: the `loop` bench. The corner's whole transistor deck (spice/iwagro.sp) closed through
+# the logic (rtl/, through d_cosim), at FCW 16 (4 GHz from 250 MHz), for 64 reference cycles.
+#
+# 1. Measures, at this corner, what the logic is preset with (the register values that band
+#    search and calibration will produce once they exist): the band and fine code nearest 4 GHz
+#    and K_DCO (scripts/lib/dco.tcl, short DCO-only runs), and K_TDC (GRO steps per DCO period,
+#    a short run of the TDC with ideal edges, scripts/lib/gro.tcl).
+# 2. Runs the closed loop from reset: the logic holds the preset codes for `settle` cycles, loads
+#    R_R to the nearest whole period (design review R10 and the second review's case 1), and
+#    tracks. The reference carries a phase step of `step_frac` DCO periods at cycle `kstep`.
+# 3. Prints, over the last 32 reference cycles:
+#      phase_pp_ps   peak-to-peak phase of CLKOUT against REFIN (row lock_phase)
+#      spur_dbc      the worst reference spur (fref x 1..4) of CLKOUT, from its TIE (row ref_spur)
+#      power_mw      supply power of every transistor block (row power_analog)
+#      eps           the lock point read by the logic, mean over the cycles (about 0.5, R9)
+#    and, as "#" lines, the logic's trace a cycle and the phase of each reference cycle.
+# model_err_pct is not printed: the behavioural model does not exist yet (signoff/pending).
+source [file join [file dirname [info script]] lib spice.tcl]
+source [file join [file dirname [info script]] lib loopmeas.tcl]
+source [file join [file dirname [info script]] lib logic.tcl]
+source [file join [file dirname [info script]] lib dco.tcl]
+source [file join [file dirname [info script]] lib gro.tcl]
+
+namespace eval loop {
+    variable fref 250e6
+    variable fcw 16
+    variable ncyc 64            ;# reference cycles simulated
+    variable nlast 32           ;# cycles judged at the end
+    variable settle 2           ;# CKR cycles at the preset codes before tracking
+    variable kstep 12           ;# reference cycle at which the phase step is applied
+    variable step_frac 0.25     ;# phase step, DCO periods (REF later: the DCO must catch up)
+    variable tmax 1p            ;# largest time step of the transient
+    variable refedge 30p        ;# REFIN rise and fall time
+    variable cload 20f          ;# the PHY's clock-tree input on CLKOUT
+}
+
+# REFIN: a 250 MHz clock from t0, its rising edges delayed by step after cycle kstep.
+proc loop::refin_pwl {vdd t0 T ncyc kstep step tr} {
+    set pts [list 0 0]
+    for {set k 0} {$k < $ncyc + 1} {incr k} {
+        set d [expr {$k >= $kstep ? $step : 0.0}]
+        set tr0 [expr {$t0 + $k*$T + $d}]
+        set tf0 [expr {$tr0 + $T/2.0}]
+        lappend pts [format %.6e $tr0] 0 [format %.6e [expr {$tr0 + $tr}]] $vdd
+        lappend pts [format %.6e $tf0] $vdd [format %.6e [expr {$tf0 + $tr}]] 0
+    }
+    return $pts
+}
+
+proc loop::ref_edges {t0 T ncyc kstep step tr} {
+    set out {}
+    for {set k 0} {$k < $ncyc} {incr k} {
+        set d [expr {$k >= $kstep ? $step : 0.0}]
+        lappend out [expr {$t0 + $k*$T + $d + $tr/2.0}]
+    }
+    return $out
+}
+
+spice::main {
+    set ctx [spice::context]
+    set dir [spice::rundir [dict get $ctx dir]]
+    set root $spice::root
+    set vdd [dict get $ctx vdd]
+    set T [expr {1.0 / $loop::fref}]
+    set f0 [expr {$loop::fcw * $loop::fref}]
+    set tdco [expr {1.0 / $f0}]
+    spice::say "loop bench at corner [dict get $ctx corner]: vdd $vdd V, [dict get $ctx temp] C, FCW $loop::fcw, $loop::ncyc reference cycles, wire-load scale [dict get $ctx wscale]"
+
+    # ---- 1. presets measured at this corner ----
+    set t_start [clock seconds]
+    set preset [dco::preset $ctx $f0]
+    set band [dict get $preset band]
+    set fine [dict get $preset fine]
+    set kdco [dict get $preset kdco_hz]
+    spice::say "preset: band $band fine $fine at [format %.4f [expr {[dict get $preset f_hz]/1e9}]] GHz, K_DCO [format %.3f [expr {$kdco/1e6}]] MHz per fine step"
+    set ktdc [gro::ktdc $ctx $f0]
+    spice::say "K_TDC [format %.3f $ktdc] GRO steps per DCO period at [format %.2f [expr {$f0/1e9}]] GHz"
+    set knorm [expr {$loop::fref / $kdco}]
+    set cntofs [cnt6_offset]
+
+    # ---- 2. the closed-loop deck ----
+    logic::build $dir -trace
+    set t0 1n
+    set t0s 1e-9
+    set step [expr {$loop::step_frac * $tdco}]
+    set tr [spice::seconds $loop::refedge]
+    set pwl [loop::refin_pwl $vdd $t0s $T $loop::ncyc $loop::kstep $step $tr]
+    set tstop [expr {$t0s + $loop::ncyc * $T}]
+    set lines {}
+    lappend lines [spice::preamble $ctx]
+    foreach f {dco.sp gro.sp tdc.sp cnt6.sp iwagro.sp} { lappend lines ".include [file join $root spice $f]" }
+    lappend lines [logic::include]
+    lappend lines "VDD vdd 0 {vdd}"
+    lappend lines "VRSTN rstn 0 PWL(0 0 0.5n 0 0.52n {vdd})"
+    lappend lines "VREFIN refin 0 PWL([join $pwl { }])"
+    lappend lines "CLOAD clkout 0 $loop::cload"
+    set nodes [logic::ports]
+    set analog "Xa vdd 0 refin rstn KICK CAL BAND4 BAND3 BAND2 BAND1 BAND0 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0"
+    append analog " clkout REF CKR CNT5 CNT4 CNT3 CNT2 CNT1 CNT0 DIVO"
+    for {set i 30} {$i >= 0} {incr i -1} { append analog " P$i" }
+    append analog " CA2 CA1 CA0 CB2 CB1 CB0 iwagro_analog"
+    lappend lines $analog
+    set lnodes [lreplace $nodes 0 4 vdd 0 CKR REF rstn]
+    lappend lines "Xlogic [join $lnodes] logic band0=$band fine0=$fine fcw=$loop::fcw cntofs=$cntofs ktdc=[format %.4f $ktdc] knorm=[format %.3f $knorm] settle=$loop::settle"
+    lappend lines ".options method=trap"
+    lappend lines ".tran 0.5p [format %.6e $tstop] 0 $loop::tmax"
+    lappend lines ".control"
+    lappend lines "run"
+    lappend lines "wrdata loop_wave.txt v(clkout) i(VDD)"
+    lappend lines "echo loop_done"
+    lappend lines ".endc"
+    set deck [spice::write_deck [file join $dir loop.sp] "iwagro closed loop, FCW $loop::fcw, corner [dict get $ctx corner]" [join $lines \n]]
+
+    set t_sim [clock seconds]
+    set log [spice::run $deck 4500]
+    logic::check_log $log $deck
+    if {[string first loop_done $log] < 0} { error "loop: the run did not reach its end (see [file rootname $deck].log)" }
+    spice::say "closed-loop transient: [expr {[clock seconds] - $t_sim}] s (presets [expr {$t_sim - $t_start}] s)"
+
+    # ---- 3. figures over the last 32 cycles ----
+    set rows [spice::read_wrdata [file join $dir loop_wave.txt]]
+    set out [loopmeas::edges $rows [expr {$vdd / 2.0}] 0 1]
+    set refs [loop::ref_edges $t0s $T $loop::ncyc $loop::kstep $step $tr]
+    set w0 [expr {$t0s + ($loop::ncyc - $loop::nlast) * $T}]
+    set w1 [expr {$t0s + $loop::ncyc * $T}]
+    # each cycle's phase: delay from the REFIN edge to the next CLKOUT edge
+    set offs [loopmeas::phase_offsets [lrange $refs 0 end-1] $out]
+    set k 0
+    foreach o $offs {
+        spice::say [format "cycle %2d  CLKOUT edge after REFIN by %.2f ps" $k [expr {$o*1e12}]]
+        incr k
+    }
+    set last [lrange $offs end-[expr {$loop::nlast - 2}] end]
+    set pp [loopmeas::phase_pp $last $tdco]
+    set wedges [loopmeas::window $out [expr {$w0 + 0.25*$tdco}] [expr {$w0 + 0.25*$tdco + $loop::nlast*$T}]]
+    if {[llength $wedges] < $loop::nlast * $loop::fcw - 2} {
+        error "loop: only [llength $wedges] CLKOUT edges over the last $loop::nlast cycles: the loop is not running at $f0 Hz"
+    }
+    set spur [loopmeas::spur_dbc $wedges $loop::fref 4]
+    set pw [loopmeas::mean_power [lmap r $rows {list [lindex $r 2] [lindex $r 3]}] $vdd $w0 $w1]
+
+    # the logic's lock point over the same cycles
+    set trace [logic::trace $log]
+    set eps {}
+    foreach r $trace {
+        if {[dict get $r t_ns] * 1e-9 >= $w0 && [dict get $r tracking]} { lappend eps [dict get $r eps] }
+    }
+    if {[llength $eps] < $loop::nlast - 4} { error "loop: the logic tracked on only [llength $eps] of the last $loop::nlast cycles" }
+    set epsm [expr {[tcl::mathop::+ {*}$eps] / [llength $eps]}]
+    set fr [expr {double([llength $wedges]) / ($loop::nlast * $T) / $loop::fcw / $loop::fref}]
+    spice::say [format "last %d cycles: CLKOUT at %.6f x FCW x fref, eps %.3f to %.3f" $loop::nlast $fr \
+        [tcl::mathfunc::min {*}$eps] [tcl::mathfunc::max {*}$eps]]
+
+    spice::figure phase_pp_ps [expr {$pp * 1e12}] %.3f
+    spice::figure spur_dbc $spur %.2f
+    spice::figure power_mw [expr {$pw * 1e3}] %.3f
+    spice::figure eps $epsm %.4f
+}
