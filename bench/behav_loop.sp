@@ -26,6 +26,7 @@
 .param fine0=172             $ 128 + (4 GHz - f(17)) / K_DCO = 172.4
 .param ktdc={1/(fnom*tgro)}  $ 53.19
 .param knorm={fref/kdco}     $ 333.3
+.param acq=16                $ cycles of the acquisition gear (alpha x 4, rho x 16) after tracking starts
 
 .include @ROOT@/spice/logic.sp
 
@@ -133,7 +134,7 @@ Xlogic VDD VSS CKR REF RSTN CNT5 CNT4 CNT3 CNT2 CNT1 CNT0
 + P14 P13 P12 P11 P10 P9 P8 P7 P6 P5 P4 P3 P2 P1 P0
 + CA2 CA1 CA0 CB2 CB1 CB0
 + BAND4 BAND3 BAND2 BAND1 BAND0 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 KICK CAL LOCK LOL
-+ logic band0={band0} fine0={fine0} fcw={fcw} cntofs={cntofs} ktdc={ktdc} knorm={knorm} settle=2
++ logic band0={band0} fine0={fine0} fcw={fcw} cntofs={cntofs} ktdc={ktdc} knorm={knorm} settle=2 acq={acq}
 
 .options reltol=1e-5 method=trap
 .control

@@ -10,6 +10,7 @@
 //   SETTLE [4:0]  CKR cycles at the preset codes before tracking; tracking also waits for pd, so it
 //                 starts on the conversion read at the 8th CKR edge after reset at the earliest
 //                 (2 edges of reset synchroniser, 1 to take K_TDC, 5 for the 1/K_TDC division)
+//   ACQ [5:0]     CKR cycles in the acquisition gear (alpha x 4, rho x 16) before the tracking gear
 // CAL is 0 (no K_TDC calibration yet); LOCK and LOL are 0 until lockdet comes.
 `timescale 1ns / 1fs
 
@@ -30,6 +31,7 @@ module iwagro_logic #(
     input  logic [13:0]  KTDC,
     input  logic [13:0]  KNORM,
     input  logic [4:0]   SETTLE,
+    input  logic [5:0]   ACQ,
     output logic [4:0]   BAND,
     output logic [7:0]   FINE,
     output logic         CAL,
@@ -60,7 +62,7 @@ module iwagro_logic #(
     end
 
     // ---- loop (CKR domain) ---------------------------------------------------------------------
-    logic               ready, load_rr, tracking;
+    logic               ready, load_rr, tracking, acq_gear;
     logic signed [15:0] phiE, eps;
     logic [W-1:0]       dG;
     logic [15:0]        R_R, R_V;
@@ -73,8 +75,8 @@ module iwagro_logic #(
 
     lockproc u_lp (
         .clk(CKR), .rst_n(rst_ckr_n), .ready(ready), .phiE(phiE),
-        .BAND0(BAND0), .FINE0(FINE0), .KNORM(KNORM), .SETTLE(SETTLE),
-        .BAND(BAND), .FINE(FINE), .load_rr(load_rr), .tracking(tracking), .integ(integ));
+        .BAND0(BAND0), .FINE0(FINE0), .KNORM(KNORM), .SETTLE(SETTLE), .ACQ(ACQ),
+        .BAND(BAND), .FINE(FINE), .load_rr(load_rr), .tracking(tracking), .acq_gear(acq_gear), .integ(integ));
 
     assign CAL  = 1'b0;
     assign LOCK = 1'b0;

@@ -13,8 +13,10 @@
 // Sequence: reset puts the DCO at mid band and mid fine (BAND 16, FINE 128) for the KICK; the first
 // CKR edge after reset loads the preset codes BAND0 and FINE0; after SETTLE cycles, once pd has a
 // valid phiE, R_R is loaded (load_rr: pd cancels the whole periods only, issue 4 case 1) and the
-// integrator is cleared (R10); tracking follows. The band search, acquisition gear and gear shift
-// come later and replace the preset step.
+// integrator is cleared (R10); the acquisition gear (alpha x 4, rho x 16: a loop about four times
+// wider, architecture "Lock sequence" step 5) runs for ACQ cycles, then one shift to the tracking
+// gear. At the shift the integrator takes up the proportional term's change (3 alpha phiE), so
+// FINE does not jump. The band search comes later and replaces the preset step.
 //
 // Fixed point: KNORM UQ10.4; alpha_n UQ0.16; rho_n UQ0.24; alpha UQ10.12; rho UQ2.20; phiE SQ5.10;
 // the integrator and the sum are in FINE codes with 20 fraction bits (SQ11.20). FINE saturates at
@@ -33,10 +35,12 @@ module lockproc #(
     input  logic [7:0]         FINE0,
     input  logic [13:0]        KNORM,             // UQ10.4
     input  logic [4:0]         SETTLE,            // cycles at the preset codes before tracking
+    input  logic [5:0]         ACQ,               // cycles in the acquisition gear (0: none)
     output logic [4:0]         BAND,
     output logic [7:0]         FINE,
     output logic               load_rr,
     output logic               tracking,
+    output logic               acq_gear,          // the acquisition gear is on
     output logic signed [31:0] integ              // SQ11.20
 );
     localparam int FF = 20;                       // fraction bits of the FINE accumulator
@@ -51,10 +55,15 @@ module lockproc #(
     assign rho        = 22'(rho_full >> 8);       // rho_n * KNORM < 2.41: fits UQ2.20
 
     logic [4:0] settle_cnt;
+    logic [5:0] acq_cnt;
     logic       start;                            // first tracking cycle: load R_R, clear I
+    logic       wide;                             // this cycle uses the acquisition gains
+    logic       shift;                            // this cycle shifts to the tracking gear
     always_comb begin
         start   = !tracking && ready && (settle_cnt >= SETTLE);
         load_rr = start;
+        wide    = start ? (ACQ != 6'd0) : acq_gear;
+        shift   = tracking && acq_gear && ready && (acq_cnt >= ACQ);
     end
 
     // this cycle's filter
@@ -66,7 +75,12 @@ module lockproc #(
     always_comb begin
         p_term = phiE * $signed({1'b0, alpha});   // SQ.22 (10 + 12)
         i_inc  = phiE * $signed({1'b0, rho});     // SQ.30 (10 + 20)
+        if (wide && !shift) begin
+            p_term = p_term <<< 2;                // alpha x 4
+            i_inc  = i_inc <<< 4;                 // rho x 16
+        end
         i_base = start ? 40'sd0 : 40'(integ);
+        if (shift) i_base = i_base + ((3 * p_term) >>> 2);   // bumpless: I takes 3 alpha phiE (SQ.20)
         i_sum  = i_base + (i_inc >>> 10);         // SQ.20
         i_next = (i_sum > IMAX) ? 32'(IMAX) : (i_sum < -IMAX) ? 32'(-IMAX) : 32'(i_sum);
         acc    = ($signed({32'd0, FINE0}) <<< FF) + (p_term >>> 2) + 40'(i_next);
@@ -78,17 +92,24 @@ module lockproc #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             BAND <= 5'd16; FINE <= 8'd128; tracking <= 1'b0; settle_cnt <= '0; integ <= '0;
+            acq_gear <= 1'b0; acq_cnt <= '0;
         end else if (!tracking) begin
             BAND <= BAND0;
             FINE <= FINE0;
             if (settle_cnt != 5'd31) settle_cnt <= settle_cnt + 5'd1;
             if (start) begin
                 tracking <= 1'b1;
+                acq_gear <= (ACQ != 6'd0);
+                acq_cnt  <= 6'd1;
                 FINE     <= sat_hi ? 8'd255 : sat_lo ? 8'd0 : fine_r[7:0];
                 integ    <= i_next;
             end
         end else if (ready) begin
             FINE <= sat_hi ? 8'd255 : sat_lo ? 8'd0 : fine_r[7:0];
+            if (acq_gear) begin
+                if (shift) acq_gear <= 1'b0;
+                else       acq_cnt  <= acq_cnt + 6'd1;
+            end
             // anti-windup: hold the integrator while FINE sits at the end that phiE pushes toward
             if (!((sat_hi && phiE > 0) || (sat_lo && phiE < 0))) integ <= i_next;
         end

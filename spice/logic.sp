@@ -13,6 +13,7 @@
 *   knorm   fref/K_DCO, fine codes per unit of frequency ratio (rounded to 1/16: UQ10.4)
 *   settle  CKR cycles at the preset codes before tracking, 0..31 (tracking also waits for pd:
 *           it starts on the conversion read at the 8th CKR edge after reset at the earliest)
+*   acq     CKR cycles in the acquisition gear (alpha x 4, rho x 16) after tracking starts, 0..63
 *   vth     input threshold of the bridges, vdd/2
 * The RTL is the file iwagro_cosim.vvp in ngspice's working folder: logic::build DIR compiles it
 * there (scripts/lib/logic.tcl), and each bench runs ngspice in its own folder.
@@ -27,7 +28,7 @@
 + P6 P5 P4 P3 P2 P1 P0
 + CA2 CA1 CA0 CB2 CB1 CB0
 + BAND4 BAND3 BAND2 BAND1 BAND0 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 KICK CAL LOCK LOL
-+ band0=16 fine0=128 fcw=16 cntofs=0 ktdc=50 knorm=250 settle=16 vth={vdd/2}
++ band0=16 fine0=128 fcw=16 cntofs=0 ktdc=50 knorm=250 settle=16 acq=0 vth={vdd/2}
 
 * bit k of a non-negative integer
 .func pbit(x,k) {floor(x/2**k) - 2*floor(x/2**(k+1))}
@@ -90,6 +91,12 @@ Vsettle_3 c_settle_3 0 {vdd*pbit(settle,3)}
 Vsettle_2 c_settle_2 0 {vdd*pbit(settle,2)}
 Vsettle_1 c_settle_1 0 {vdd*pbit(settle,1)}
 Vsettle_0 c_settle_0 0 {vdd*pbit(settle,0)}
+Vacq_5 c_acq_5 0 {vdd*pbit(acq,5)}
+Vacq_4 c_acq_4 0 {vdd*pbit(acq,4)}
+Vacq_3 c_acq_3 0 {vdd*pbit(acq,3)}
+Vacq_2 c_acq_2 0 {vdd*pbit(acq,2)}
+Vacq_1 c_acq_1 0 {vdd*pbit(acq,1)}
+Vacq_0 c_acq_0 0 {vdd*pbit(acq,0)}
 
 * ---- input bridges: analog to logic, threshold vth, 1 ps ----
 .model logic_in adc_bridge(in_low={vth} in_high={vth} rise_delay=1p fall_delay=1p)
@@ -111,6 +118,7 @@ apre [c_band0_4 c_band0_3 c_band0_2 c_band0_1 c_band0_0 c_fine0_7 c_fine0_6 c_fi
 + c_ktdc_7 c_ktdc_6 c_ktdc_5 c_ktdc_4 c_ktdc_3 c_ktdc_2 c_ktdc_1 c_ktdc_0 c_knorm_13 c_knorm_12
 + c_knorm_11 c_knorm_10 c_knorm_9 c_knorm_8 c_knorm_7 c_knorm_6 c_knorm_5 c_knorm_4 c_knorm_3 c_knorm_2
 + c_knorm_1 c_knorm_0 c_settle_4 c_settle_3 c_settle_2 c_settle_1 c_settle_0
++ c_acq_5 c_acq_4 c_acq_3 c_acq_2 c_acq_1 c_acq_0
 + ] [
 + d_band0_4 d_band0_3 d_band0_2 d_band0_1 d_band0_0 d_fine0_7 d_fine0_6 d_fine0_5 d_fine0_4 d_fine0_3
 + d_fine0_2 d_fine0_1 d_fine0_0 d_fcw_4 d_fcw_3 d_fcw_2 d_fcw_1 d_fcw_0 d_cntofs_5 d_cntofs_4
@@ -118,6 +126,7 @@ apre [c_band0_4 c_band0_3 c_band0_2 c_band0_1 c_band0_0 c_fine0_7 c_fine0_6 c_fi
 + d_ktdc_7 d_ktdc_6 d_ktdc_5 d_ktdc_4 d_ktdc_3 d_ktdc_2 d_ktdc_1 d_ktdc_0 d_knorm_13 d_knorm_12
 + d_knorm_11 d_knorm_10 d_knorm_9 d_knorm_8 d_knorm_7 d_knorm_6 d_knorm_5 d_knorm_4 d_knorm_3 d_knorm_2
 + d_knorm_1 d_knorm_0 d_settle_4 d_settle_3 d_settle_2 d_settle_1 d_settle_0
++ d_acq_5 d_acq_4 d_acq_3 d_acq_2 d_acq_1 d_acq_0
 + ] logic_in
 
 * ---- the RTL (rtl/cosim/iwagro_cosim.sv): inputs in its five port vectors' order, one output vector ----
@@ -130,7 +139,7 @@ artl [
 + d_fine0_0 d_fcw_4 d_fcw_3 d_fcw_2 d_fcw_1 d_fcw_0 d_cntofs_5 d_cntofs_4 d_cntofs_3 d_cntofs_2 d_cntofs_1 d_cntofs_0   $ din_c
 + d_ktdc_13 d_ktdc_12 d_ktdc_11 d_ktdc_10 d_ktdc_9 d_ktdc_8 d_ktdc_7 d_ktdc_6 d_ktdc_5 d_ktdc_4 d_ktdc_3 d_ktdc_2 d_ktdc_1 d_ktdc_0
 + d_knorm_13 d_knorm_12 d_knorm_11 d_knorm_10 d_knorm_9 d_knorm_8 d_knorm_7 d_knorm_6 d_knorm_5 d_knorm_4 d_knorm_3 d_knorm_2 d_knorm_1 d_knorm_0   $ din_k
-+ d_settle_4 d_settle_3 d_settle_2 d_settle_1 d_settle_0   $ din_s
++ d_settle_4 d_settle_3 d_settle_2 d_settle_1 d_settle_0 d_acq_5 d_acq_4 d_acq_3 d_acq_2 d_acq_1 d_acq_0   $ din_s
 + ] [
 + d_band4 d_band3 d_band2 d_band1 d_band0 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3
 + d_fine2 d_fine1 d_fine0 d_kick d_cal d_lock d_lol

@@ -5,7 +5,7 @@
 //   din_p = P[30:0]                                             31 bits
 //   din_c = {BAND0[4:0], FINE0[7:0], FCW[4:0], CNT_OFS[5:0]}    24 bits
 //   din_k = {KTDC[13:0], KNORM[13:0]}                           28 bits
-//   din_s = SETTLE[4:0]                                          5 bits
+//   din_s = {SETTLE[4:0], ACQ[5:0]}                             11 bits
 //   dout  = {BAND[4:0], FINE[7:0], KICK, CAL, LOCK, LOL}        17 bits
 // The input is split in five vectors because ngspice 45's Icarus shim passes at most 32 bits a
 // port (a wider port loses its upper bits: docs/notes/logic-dcosim-32-bit-ports.md). Icarus keeps
@@ -25,7 +25,7 @@ module iwagro_cosim #(
     input  logic [N-1:0] din_p,
     input  logic [23:0]  din_c,
     input  logic [27:0]  din_k,
-    input  logic [4:0]   din_s,
+    input  logic [10:0]  din_s,
     output logic [16:0]  dout
 );
     logic         ckr, refc, rstn;
@@ -33,6 +33,7 @@ module iwagro_cosim #(
     logic [N-1:0] p;
     logic [2:0]   ca, cb;
     logic [4:0]   band0, fcw, settle;
+    logic [5:0]   acq;
     logic [7:0]   fine0;
     logic [5:0]   cnt_ofs;
     logic [13:0]  ktdc, knorm;
@@ -44,13 +45,13 @@ module iwagro_cosim #(
     assign p                              = din_p;
     assign {band0, fine0, fcw, cnt_ofs}   = din_c;
     assign {ktdc, knorm}                  = din_k;
-    assign settle                         = din_s;
+    assign {settle, acq}                  = din_s;
     assign dout = {band, fine, kick, cal, lock, lol};
 
     iwagro_logic #(.N(N)) u_logic (
         .CKR(ckr), .REF(refc), .RSTN(rstn), .CNT(cnt), .P(p), .CA(ca), .CB(cb),
         .BAND0(band0), .FINE0(fine0), .FCW(fcw), .CNT_OFS(cnt_ofs), .KTDC(ktdc), .KNORM(knorm),
-        .SETTLE(settle), .BAND(band), .FINE(fine), .CAL(cal), .KICK(kick), .LOCK(lock), .LOL(lol));
+        .SETTLE(settle), .ACQ(acq), .BAND(band), .FINE(fine), .CAL(cal), .KICK(kick), .LOCK(lock), .LOL(lol));
 
 `ifdef IWAGRO_TRACE
     always @(posedge ckr)

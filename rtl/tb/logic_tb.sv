@@ -99,15 +99,23 @@ module logic_tb;
     logic         lload, ltrack;
     logic signed [31:0] linteg;
     lockproc dut_lp (.clk(clk), .rst_n(lrst_n), .ready(lready), .phiE(lphi), .BAND0(5'd17),
-        .FINE0(8'd150), .KNORM(14'd4000), .SETTLE(5'd2), .BAND(lband), .FINE(lfine),
-        .load_rr(lload), .tracking(ltrack), .integ(linteg));
+        .FINE0(8'd150), .KNORM(14'd4000), .SETTLE(5'd2), .ACQ(6'd0), .BAND(lband), .FINE(lfine),
+        .load_rr(lload), .tracking(ltrack), .acq_gear(), .integ(linteg));
+    // the same with three cycles of acquisition gear (alpha x 4, rho x 16), then the shift
+    logic [4:0]   gband;
+    logic [7:0]   gfine;
+    logic         gload, gtrack, ggear;
+    logic signed [31:0] ginteg;
+    lockproc dut_gear (.clk(clk), .rst_n(lrst_n), .ready(lready), .phiE(lphi), .BAND0(5'd17),
+        .FINE0(8'd150), .KNORM(14'd4000), .SETTLE(5'd2), .ACQ(6'd3), .BAND(gband), .FINE(gfine),
+        .load_rr(gload), .tracking(gtrack), .acq_gear(ggear), .integ(ginteg));
 
     // ================================================================ top: KICK ================
     logic tref = 0, trstn = 1;
     logic [4:0] tband; logic [7:0] tfine; logic tcal, tkick, tlock, tlol;
     iwagro_logic #(.N(N)) dut_top (.CKR(1'b0), .REF(tref), .RSTN(trstn), .CNT(6'd0), .P('0),
         .CA(3'd0), .CB(3'd0), .BAND0(5'd3), .FINE0(8'd9), .FCW(5'd16), .CNT_OFS(6'd0),
-        .KTDC(14'd3200), .KNORM(14'd4000), .SETTLE(5'd2), .BAND(tband), .FINE(tfine),
+        .KTDC(14'd3200), .KNORM(14'd4000), .SETTLE(5'd2), .ACQ(6'd0), .BAND(tband), .FINE(tfine),
         .CAL(tcal), .KICK(tkick), .LOCK(tlock), .LOL(tlol));
 
     always #2 clk = ~clk;                         // 250 MHz: edges at 2, 6, 10, ...
@@ -237,10 +245,17 @@ module logic_tb;
             @(negedge clk);
             while (!lload) @(negedge clk);
             for (int k = 0; k < 6; k++) begin
+                real gexp;
                 integ_exp += r * phi;
+                // gear: 4 alpha and 16 rho for 3 cycles; the shift keeps FINE continuous, then rho
+                gexp = (k < 3) ? 150.0 + 4.0 * a * phi + 16.0 * r * phi * (k + 1)
+                               : 150.0 + 4.0 * a * phi + 48.0 * r * phi + (k - 2) * r * phi;
                 @(posedge clk); #0.5;
                 check($abs(real'(lfine) - (150.0 + a * phi + integ_exp)) <= 0.5 + 1e-3,
                       $sformatf("lockproc: FINE %0d at k %0d, expected %f", lfine, k, 150.0 + a * phi + integ_exp));
+                check($abs(real'(gfine) - gexp) <= 0.5 + 1e-3,
+                      $sformatf("lockproc gear: FINE %0d at k %0d, expected %f", gfine, k, gexp));
+                check(ggear == (k < 3), $sformatf("lockproc gear: acquisition gear %0d at k %0d", ggear, k));
                 @(negedge clk);
             end
             // saturation at the top: FINE 255, the integrator holds

@@ -83,7 +83,7 @@ proc logic::ports {{n 31}} {
 # an error; presets left out take the subcircuit's defaults.
 proc logic::instance {name presets {nodes {}}} {
     if {![llength $nodes]} { set nodes [logic::ports] }
-    set known {band0 fine0 fcw cntofs ktdc knorm settle vth}
+    set known {band0 fine0 fcw cntofs ktdc knorm settle acq vth}
     set line "$name"
     set col 0
     foreach node $nodes {
