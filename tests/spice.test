@@ -102,5 +102,20 @@ test seconds-2 {a word that is no number is an error} -body {
     spice::seconds abc
 } -returnCodes error -match glob -result {*not a SPICE number*}
 
+test parallel-1 {two decks run together and return their logs} -body {
+    set d [spice::rundir [file join $tmp p1]]
+    set a [spice::write_deck [file join $d a.sp] "a" "v1 a 0 pulse(0 1 0 1p 1p 1 2)\nr1 a b 1k\nc1 b 0 1p\n.tran 1p 2n\n.meas tran va find v(b) at=2n"]
+    set b [spice::write_deck [file join $d b.sp] "b" "v1 a 0 pulse(0 1 0 1p 1p 1 2)\nr1 a b 2k\nc1 b 0 1p\n.tran 1p 2n\n.meas tran vb find v(b) at=2n"]
+    set logs [spice::run_parallel [list $a $b] 2 60]
+    list [expr {abs([spice::value [dict get $logs $a] va] - 0.8647) < 1e-3}] [expr {abs([spice::value [dict get $logs $b] vb] - 0.6321) < 1e-3}]
+} -result {1 1}
+
+test parallel-2 {a failing deck among several is an error after all have ended} -body {
+    set d [spice::rundir [file join $tmp p2]]
+    set a [spice::write_deck [file join $d a.sp] "a" "v1 a 0 1\nr1 a 0 1k\n.tran 1p 10p"]
+    set b [spice::write_deck [file join $d b.sp] "b" "x1 a b nosuchsubckt\n.tran 1p 10p"]
+    spice::run_parallel [list $a $b] 2 60
+} -returnCodes error -match glob -result {spice:*}
+
 removeDirectory spice_tmp
 cleanupTests

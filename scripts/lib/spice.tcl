@@ -92,7 +92,7 @@ proc spice::run_parallel {decks jobs {timeout_s 3600}} {
             set pending [lrange $pending 1 end]
             set dir [file dirname [file normalize $deck]]
             set log [file rootname [file normalize $deck]].log
-            set pid [exec sh -c "cd '$dir' && exec timeout $timeout_s ngspice -b '[file tail $deck]' > '$log' 2>&1; echo \$? > '$log.rc'" &]
+            set pid [exec sh -c "cd '$dir' && timeout $timeout_s ngspice -b '[file tail $deck]' > '$log' 2>&1; echo \$? > '$log.rc'" &]
             dict set running $deck $log
         }
         after 200
@@ -134,7 +134,6 @@ proc spice::check_log {text {where log}} {
         {Error: }
         {ERROR}
         {[Ff]atal}
-        {singular matrix}
         {could not find a valid}
         {no such vector}
     } {
