@@ -204,41 +204,6 @@ proc blk::prepare {ctx dir} {
                       ".param wscale=[dict get $ctx wscale]"] \n]
 }
 
-# Run decks, at most `jobs` at once, each in its own folder; returns a dict deck -> log text and
-# raises after all have ended if any failed (exit code, or a failure in the log). (The shell must
-# not exec ngspice: the exit code is written after it ends.)
-proc blk::run_parallel {decks jobs {timeout_s 3600}} {
-    set pending $decks; set running {}; set failed {}; set result {}
-    while {[llength $pending] || [dict size $running]} {
-        while {[llength $pending] && [dict size $running] < $jobs} {
-            set deck [lindex $pending 0]; set pending [lrange $pending 1 end]
-            set dir [file dirname [file normalize $deck]]
-            set log [file rootname [file normalize $deck]].log
-            file delete -force $log.rc
-            exec sh -c "cd '$dir' && timeout $timeout_s ngspice -b '[file tail $deck]' > '$log' 2>&1; echo \$? > '$log.rc.tmp' && mv '$log.rc.tmp' '$log.rc'" &
-            dict set running $deck $log
-        }
-        after 500
-        dict for {deck log} $running {
-            if {![file exists $log.rc]} { continue }
-            set rc [string trim [spice::slurp $log.rc]]
-            file delete $log.rc
-            dict unset running $deck
-            set text [spice::slurp $log]
-            if {$rc ne "0"} {
-                lappend failed "ngspice exited $rc on [file tail $deck]; see $log"
-            } elseif {[catch {spice::check_log $text $log} err]} {
-                lappend failed $err
-            } elseif {![regexp {\mtran\M|Transient|No\. of Data Rows} $text]} {
-                lappend failed "no transient result in $log"
-            }
-            dict set result $deck $text
-        }
-    }
-    if {[llength $failed]} { error "spice: [join $failed {; }]" }
-    return $result
-}
-
 proc blk::deck {dir name template map} {
     variable root
     set src [file join $root bench $template]
@@ -449,7 +414,7 @@ proc blk::main {argv} {
         foreach fs $fmax {
             if {![string is double -strict $fs] || $fs <= 0} { error "--fmax: '$fs' is not a frequency in Hz" }
             set deck [blk::cnt6_deck $dir $ctx $pre $fs 64 1p]
-            set logs [blk::run_parallel [list $deck] 1]
+            set logs [spice::run_parallel [list $deck] 1]
             set ok [blk::cnt6_report $ctx $fs [blk::cnt6_judge $ctx $deck [dict get $logs $deck] $fs]]
             if {!$ok} { break }
             set best $fs
@@ -475,7 +440,7 @@ proc blk::main {argv} {
     if {"refbuf" in $only} {
         dict set decks [blk::deck $dir refbuf blk_refbuf.sp [list @PREAMBLE@ $pre]] {refbuf 0}
     }
-    set logs [blk::run_parallel [dict keys $decks] 2]
+    set logs [spice::run_parallel [dict keys $decks] 2]
     dict for {deck what} $decks {
         lassign $what block f
         set log [dict get $logs $deck]

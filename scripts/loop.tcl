@@ -4,7 +4,7 @@
 # 1. Measures, at this corner, what the logic is preset with (the register values that band
 #    search and calibration will produce once they exist): the band and fine code nearest 4 GHz
 #    and K_DCO (scripts/lib/dco.tcl, short DCO-only runs), and K_TDC (GRO steps per DCO period,
-#    a short run of the TDC with ideal edges, scripts/lib/gro.tcl).
+#    from the free-running ring period of the TDC held open, loop::ktdc).
 # 2. Runs the closed loop from reset: the logic holds the preset codes for `settle` cycles, loads
 #    R_R to the nearest whole period (design review R10 and the second review's case 1), and
 #    tracks. The reference carries a phase step of `step_frac` DCO periods at cycle `kstep`.
@@ -19,7 +19,6 @@ source [file join [file dirname [info script]] lib spice.tcl]
 source [file join [file dirname [info script]] lib loopmeas.tcl]
 source [file join [file dirname [info script]] lib logic.tcl]
 source [file join [file dirname [info script]] lib dco.tcl]
-source [file join [file dirname [info script]] lib gro.tcl]
 
 namespace eval loop {
     variable fref 250e6
@@ -27,12 +26,46 @@ namespace eval loop {
     variable ncyc 64            ;# reference cycles simulated
     variable nlast 32           ;# cycles judged at the end
     variable settle 2           ;# CKR cycles at the preset codes before tracking
+    variable acq 16             ;# cycles of the acquisition gear once tracking starts
     variable kstep 12           ;# reference cycle at which the phase step is applied
     variable step_frac 0.25     ;# phase step, DCO periods (REF later: the DCO must catch up)
-    variable tmax 1p            ;# largest time step of the transient
+    variable tmax 3p            ;# largest time step: 83 a DCO period (kit notes: 50 for frequency)
     variable refedge 30p        ;# REFIN rise and fall time
     variable cload 20f          ;# the PHY's clock-tree input on CLKOUT
 }
+
+# K_TDC at this corner: the TDC's ring runs free (REF high, no CKV edge, so RT never comes) and its
+# period gives the step: K_TDC = T_DCO / (T_ring / 2N).
+proc loop::ktdc {ctx f0 {n 31}} {
+    set dir [spice::rundir [file join [dict get $ctx dir] ktdc]]
+    set root $spice::root
+    set p {}
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} { lappend p P$i }
+    set body [join [list \
+        [spice::preamble $ctx] \
+        ".include [file join $root spice gro.sp]" \
+        ".include [file join $root spice tdc.sp]" \
+        "VDD vdd 0 PWL(0 0 0.2n {vdd})" \
+        "VRSTN rstn 0 PWL(0 0 0.5n 0 0.52n {vdd})" \
+        "VREF ref 0 PWL(0 0 1n 0 1.02n {vdd})" \
+        "VCKV ckv 0 0" \
+        "VCAL cal 0 0" \
+        "Xt ref ckv cal rstn rt en [join $p] ca2 ca1 ca0 cb2 cb1 cb0 vdd 0 tdc" \
+        ".options method=trap" \
+        ".tran 0.2p 5n 0 0.5p uic" \
+        ".meas tran tr1 when v(P0)={vdd/2} rise=2" \
+        ".meas tran tr2 when v(P0)={vdd/2} rise=6"] \n]
+    set deck [spice::write_deck [file join $dir ktdc.sp] "K_TDC: the TDC's ring running free" $body]
+    set log [spice::run $deck 900]
+    set tring [expr {([spice::value $log tr2] - [spice::value $log tr1]) / 4.0}]
+    if {$tring <= 0} { error "loop: the TDC's ring period is not positive" }
+    set step [expr {$tring / (2.0 * $n)}]
+    spice::say [format "TDC ring period %.2f ps, step %.3f ps" [expr {$tring*1e12}] [expr {$step*1e12}]]
+    return [expr {1.0 / $f0 / $step}]
+}
+
+# The counter's fixed offset (spice/cnt6.sp): CNT is the count of CKV edges before RT, plus one.
+proc loop::cnt6_offset {} { return 1 }
 
 # REFIN: a 250 MHz clock from t0, its rising edges delayed by step after cycle kstep.
 proc loop::refin_pwl {vdd t0 T ncyc kstep step tr} {
@@ -73,10 +106,10 @@ spice::main {
     set fine [dict get $preset fine]
     set kdco [dict get $preset kdco_hz]
     spice::say "preset: band $band fine $fine at [format %.4f [expr {[dict get $preset f_hz]/1e9}]] GHz, K_DCO [format %.3f [expr {$kdco/1e6}]] MHz per fine step"
-    set ktdc [gro::ktdc $ctx $f0]
+    set ktdc [loop::ktdc $ctx $f0]
     spice::say "K_TDC [format %.3f $ktdc] GRO steps per DCO period at [format %.2f [expr {$f0/1e9}]] GHz"
     set knorm [expr {$loop::fref / $kdco}]
-    set cntofs [cnt6_offset]
+    set cntofs [loop::cnt6_offset]
 
     # ---- 2. the closed-loop deck ----
     logic::build $dir -trace
@@ -90,7 +123,9 @@ spice::main {
     lappend lines [spice::preamble $ctx]
     foreach f {dco.sp gro.sp tdc.sp cnt6.sp iwagro.sp} { lappend lines ".include [file join $root spice $f]" }
     lappend lines [logic::include]
-    lappend lines "VDD vdd 0 {vdd}"
+    # power-up: the supply ramps from 0 with no initial condition (the TDC's frozen ring has
+    # floating nodes, so there is no DC operating point); RSTN is released after the ramp
+    lappend lines "VDD vdd 0 PWL(0 0 0.2n {vdd})"
     lappend lines "VRSTN rstn 0 PWL(0 0 0.5n 0 0.52n {vdd})"
     lappend lines "VREFIN refin 0 PWL([join $pwl { }])"
     lappend lines "CLOAD clkout 0 $loop::cload"
@@ -101,9 +136,9 @@ spice::main {
     append analog " CA2 CA1 CA0 CB2 CB1 CB0 iwagro_analog"
     lappend lines $analog
     set lnodes [lreplace $nodes 0 4 vdd 0 CKR REF rstn]
-    lappend lines "Xlogic [join $lnodes] logic band0=$band fine0=$fine fcw=$loop::fcw cntofs=$cntofs ktdc=[format %.4f $ktdc] knorm=[format %.3f $knorm] settle=$loop::settle"
+    lappend lines "Xlogic [join $lnodes] logic band0=$band fine0=$fine fcw=$loop::fcw cntofs=$cntofs ktdc=[format %.4f $ktdc] knorm=[format %.3f $knorm] settle=$loop::settle acq=$loop::acq"
     lappend lines ".options method=trap"
-    lappend lines ".tran 0.5p [format %.6e $tstop] 0 $loop::tmax"
+    lappend lines ".tran 0.5p [format %.6e $tstop] 0 $loop::tmax uic"
     lappend lines ".control"
     lappend lines "run"
     lappend lines "wrdata loop_wave.txt v(clkout) i(VDD)"

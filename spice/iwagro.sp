@@ -19,7 +19,7 @@
 Xrefbuf REFIN REF VDD VSS refbuf
 
 * oscillator, its bias and its two buffers
-Xbias VDD VSS VBP dco_bias
+Xbias VBP VDD VSS dco_bias
 Xdco VDD VSS VBP KICK BAND4 BAND3 BAND2 BAND1 BAND0 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0
 + OUTP OUTN dco
 Xckvbuf OUTP OUTN CKVT CKVC VDD VSS ckvbuf

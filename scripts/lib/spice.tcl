@@ -92,7 +92,8 @@ proc spice::run_parallel {decks jobs {timeout_s 3600}} {
             set pending [lrange $pending 1 end]
             set dir [file dirname [file normalize $deck]]
             set log [file rootname [file normalize $deck]].log
-            set pid [exec sh -c "cd '$dir' && timeout $timeout_s ngspice -b '[file tail $deck]' > '$log' 2>&1; echo \$? > '$log.rc'" &]
+            file delete $log.rc
+            exec sh -c "cd '$dir' && timeout $timeout_s ngspice -b '[file tail $deck]' > '$log' 2>&1; echo \$? > '$log.rc.tmp' && mv '$log.rc.tmp' '$log.rc'" &
             dict set running $deck $log
         }
         after 200

@@ -1,0 +1,13 @@
+# TDC bench: the shared parallel runner never returned
+
+**Seen.** The first tdc bench run (one seed, build/tdc/q) finished its ngspice deck in about four
+minutes; the script then slept for ten more and had to be stopped.
+
+**Cause.** spice::run_parallel (scripts/lib/spice.tcl) starts
+`sh -c "cd DIR && exec timeout ... ngspice ...; echo $? > LOG.rc"`. `exec` replaces the shell
+with timeout, so the `echo` that writes the exit code never runs and the runner polls for LOG.rc
+for ever (the clk helper met the same, clk-run-parallel.md).
+
+**Fix.** scripts/tdc.tcl has tdc::run_parallel: the same loop without `exec`, the exit code
+written to a temporary file and renamed when complete, the log checked with spice::check_log. The
+fix in spice.tcl (drop `exec`) is the lead's; then the bench can return to spice::run_parallel.
