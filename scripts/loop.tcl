@@ -89,6 +89,40 @@ proc loop::ref_edges {t0 T ncyc kstep step tr} {
     return $out
 }
 
+# The figures of a finished run over its last nlast reference cycles. rows: {t v(CLKOUT) t i(VDD)};
+# trace: logic::trace rows; refs: REFIN's rising edges (mid-swing), one a cycle, cycle k starting
+# at t0 + k T. Returns a dict: offsets (delay from each REFIN edge to the next CLKOUT edge), pp
+# (their peak-to-peak over the last nlast cycles, on the circle), spur (worst reference spur over
+# those cycles, dBc), power (W), eps (mean lock point read by the logic while tracking), eps_min,
+# eps_max, fratio (CLKOUT frequency over FCW fref).
+proc loop::judge {rows trace refs t0 vdd T fcw nlast} {
+    set ncyc [llength $refs]
+    if {$ncyc < $nlast} { error "loop: $ncyc reference edges, fewer than the $nlast judged" }
+    set tdco [expr {$T / $fcw}]
+    set w0 [expr {$t0 + ($ncyc - $nlast) * $T}]
+    set w1 [expr {$t0 + $ncyc * $T}]
+    set out [loopmeas::edges $rows [expr {$vdd / 2.0}] 0 1]
+    set offs [loopmeas::phase_offsets $refs $out]
+    set pp [loopmeas::phase_pp [lrange $offs end-[expr {$nlast - 1}] end] $tdco]
+    set wedges [loopmeas::window $out $w0 $w1]
+    if {[llength $wedges] < $nlast * $fcw - 2 || [llength $wedges] > $nlast * $fcw + 2} {
+        error "loop: [llength $wedges] CLKOUT edges over the last $nlast cycles, not [expr {$nlast * $fcw}]: the loop is not at FCW x fref"
+    }
+    set spur [loopmeas::spur_dbc $wedges [expr {1.0 / $T}] 4]
+    set pw [loopmeas::mean_power [lmap r $rows {list [lindex $r 2] [lindex $r 3]}] $vdd $w0 $w1]
+    set eps {}
+    foreach r $trace {
+        if {[dict get $r t_ns] * 1e-9 >= $w0 && [dict get $r tracking]} { lappend eps [dict get $r eps] }
+    }
+    if {[llength $eps] < $nlast - 4} { error "loop: the logic tracked on only [llength $eps] of the last $nlast cycles" }
+    set epsm [expr {[tcl::mathop::+ {*}$eps] / [llength $eps]}]
+    lassign [loopmeas::tie $wedges] - tout -
+    return [dict create offsets $offs pp $pp spur $spur power $pw eps $epsm \
+                eps_min [tcl::mathfunc::min {*}$eps] eps_max [tcl::mathfunc::max {*}$eps] \
+                fratio [expr {$tdco / $tout}]]
+}
+
+if {[info exists ::loop_no_main]} { return }
 spice::main {
     set ctx [spice::context]
     set dir [spice::rundir [dict get $ctx dir]]
@@ -147,45 +181,26 @@ spice::main {
     set deck [spice::write_deck [file join $dir loop.sp] "iwagro closed loop, FCW $loop::fcw, corner [dict get $ctx corner]" [join $lines \n]]
 
     set t_sim [clock seconds]
-    set log [spice::run $deck 4500]
+    set log [spice::run $deck 5700]
     logic::check_log $log $deck
     if {[string first loop_done $log] < 0} { error "loop: the run did not reach its end (see [file rootname $deck].log)" }
     spice::say "closed-loop transient: [expr {[clock seconds] - $t_sim}] s (presets [expr {$t_sim - $t_start}] s)"
 
     # ---- 3. figures over the last 32 cycles ----
     set rows [spice::read_wrdata [file join $dir loop_wave.txt]]
-    set out [loopmeas::edges $rows [expr {$vdd / 2.0}] 0 1]
     set refs [loop::ref_edges $t0s $T $loop::ncyc $loop::kstep $step $tr]
-    set w0 [expr {$t0s + ($loop::ncyc - $loop::nlast) * $T}]
-    set w1 [expr {$t0s + $loop::ncyc * $T}]
-    # each cycle's phase: delay from the REFIN edge to the next CLKOUT edge
-    set offs [loopmeas::phase_offsets [lrange $refs 0 end-1] $out]
+    set r [loop::judge $rows [logic::trace $log] $refs $t0s $vdd $T $loop::fcw $loop::nlast]
     set k 0
-    foreach o $offs {
+    foreach o [dict get $r offsets] {
         spice::say [format "cycle %2d  CLKOUT edge after REFIN by %.2f ps" $k [expr {$o*1e12}]]
         incr k
     }
-    set last [lrange $offs end-[expr {$loop::nlast - 2}] end]
-    set pp [loopmeas::phase_pp $last $tdco]
-    set wedges [loopmeas::window $out [expr {$w0 + 0.25*$tdco}] [expr {$w0 + 0.25*$tdco + $loop::nlast*$T}]]
-    if {[llength $wedges] < $loop::nlast * $loop::fcw - 2} {
-        error "loop: only [llength $wedges] CLKOUT edges over the last $loop::nlast cycles: the loop is not running at $f0 Hz"
-    }
-    set spur [loopmeas::spur_dbc $wedges $loop::fref 4]
-    set pw [loopmeas::mean_power [lmap r $rows {list [lindex $r 2] [lindex $r 3]}] $vdd $w0 $w1]
-
-    # the logic's lock point over the same cycles
-    set trace [logic::trace $log]
-    set eps {}
-    foreach r $trace {
-        if {[dict get $r t_ns] * 1e-9 >= $w0 && [dict get $r tracking]} { lappend eps [dict get $r eps] }
-    }
-    if {[llength $eps] < $loop::nlast - 4} { error "loop: the logic tracked on only [llength $eps] of the last $loop::nlast cycles" }
-    set epsm [expr {[tcl::mathop::+ {*}$eps] / [llength $eps]}]
-    set fr [expr {double([llength $wedges]) / ($loop::nlast * $T) / $loop::fcw / $loop::fref}]
-    spice::say [format "last %d cycles: CLKOUT at %.6f x FCW x fref, eps %.3f to %.3f" $loop::nlast $fr \
-        [tcl::mathfunc::min {*}$eps] [tcl::mathfunc::max {*}$eps]]
-
+    spice::say [format "last %d cycles: CLKOUT at %.6f x FCW x fref, eps %.3f to %.3f" $loop::nlast \
+        [dict get $r fratio] [dict get $r eps_min] [dict get $r eps_max]]
+    set pp [dict get $r pp]
+    set spur [dict get $r spur]
+    set pw [dict get $r power]
+    set epsm [dict get $r eps]
     spice::figure phase_pp_ps [expr {$pp * 1e12}] %.3f
     spice::figure spur_dbc $spur %.2f
     spice::figure power_mw [expr {$pw * 1e3}] %.3f

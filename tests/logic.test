@@ -96,4 +96,10 @@ test logic-build-2 {an unknown build option is an error} -body {
 } -returnCodes error -match glob -result {*unknown option -fast*}
 
 file delete -force $tmp
+
+test trace-glued {a trace line behind ngspice's progress text on the same line is read} {
+    set rows [logic::trace " Reference value :  1.68412e-10logic_trace 0.1704 0 0 0 -32.00000 -1.00000 46 128 16\n"]
+    list [llength $rows] [dict get [lindex $rows 0] dg]
+} {1 46}
+
 cleanupTests

@@ -123,8 +123,9 @@ proc logic::check_log {text {where log}} {
 proc logic::trace {text} {
     set rows {}
     foreach line [split $text \n] {
-        if {![string match "logic_trace *" $line]} { continue }
-        set w [lrange $line 1 end]
+        # ngspice's progress text ("Reference value : ...", no newline) may stand before it
+        if {![regexp {logic_trace\s+(.*)$} $line -> rest]} { continue }
+        set w [string trim $rest]
         if {[llength $w] != 9} { error "logic: trace line does not parse: $line" }
         foreach v $w {
             if {![string is double -strict $v]} { error "logic: trace line does not parse: $line" }
