@@ -181,7 +181,7 @@ spice::main {
     set deck [spice::write_deck [file join $dir loop.sp] "iwagro closed loop, FCW $loop::fcw, corner [dict get $ctx corner]" [join $lines \n]]
 
     set t_sim [clock seconds]
-    set log [spice::run $deck 5700]
+    set log [spice::run $deck 6000]
     logic::check_log $log $deck
     if {[string first loop_done $log] < 0} { error "loop: the run did not reach its end (see [file rootname $deck].log)" }
     spice::say "closed-loop transient: [expr {[clock seconds] - $t_sim}] s (presets [expr {$t_sim - $t_start}] s)"

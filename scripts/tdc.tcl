@@ -34,7 +34,7 @@ namespace eval tdc {
     variable seeds {101 202 303 404 505 606 707 808}
     variable sigma 0.015       ;# delvtrand sigma, V
     variable tmax 2            ;# largest time step, ps
-    variable jobs 8            ;# every seed's deck at once: the bench's two rounds fit its time
+    variable jobs 5            ;# five decks at once: the closed-loop runs of the other corners keep a core each
     variable nconv 64
     variable uA 150.0          ;# sweep point A: REF 150 ps before a CKV edge, window T + 150 ps
     variable uB 30.0           ;# sweep point B: window T + 30 ps
@@ -333,6 +333,7 @@ proc tdc::main {} {
     spice::say "run 1 (line, scan): [llength $decks] decks of [format %.0f [expr {$tstop1 / 1000.0}]] ns in [expr {[clock seconds] - $t0}] s"
 
     set lines {}
+    set unjudged {}
     foreach seed $seeds {
         set m [tdc::measure [tdc::load [file join $dir line_$seed.dat]] $plan1 $vdd]
         set sum {A 0.0 B 0.0}; set cnt {A 0 B 0}; set win {A 0.0 B 0.0}
@@ -348,8 +349,18 @@ proc tdc::main {} {
             }
             if {$k eq "scan"} { lappend ap [dict get $r u] [dict get $r j] }
         }
+        # A seed whose sweep points hold too few valid ring states cannot give the line: its
+        # invalid states are wrong codes, its running sum and edge tests are not judged.
+        set why {}
         foreach k {A B} {
-            if {[dict get $cnt $k] < 3 * $nconv / 4} { error "seed $seed: sweep point $k has only [dict get $cnt $k] of $nconv conversions with valid states" }
+            if {[dict get $cnt $k] < 3 * $nconv / 4} { lappend why "sweep point $k has only [dict get $cnt $k] of $nconv conversions with valid states" }
+        }
+        if {[llength $why]} {
+            set nbad 0
+            foreach r [lrange $m 1 end] { if {![dict get $r ok]} { incr nbad } }
+            dict set unjudged $seed $nbad
+            spice::say "seed $seed: NOT JUDGED: [join $why {; }]: $nbad frozen states that are no ring state (wrong codes); no line, so no running sum and no edge tests"
+            continue
         }
         set mA [expr {[dict get $sum A] / [dict get $cnt A]}]
         set mB [expr {[dict get $sum B] / [dict get $cnt B]}]
@@ -360,15 +371,21 @@ proc tdc::main {} {
         foreach {u0 j0} [lrange $ap 0 end-2] {u1 j1} [lrange $ap 2 end] {
             if {$ua eq "" && $j1 >= 0 && $j0 >= 0 && $j1 < $j0} { set ua [expr {($u0 + $u1) / 2.0}] }
         }
-        if {$ua eq ""} { error "seed $seed: flop 1's decision did not change over the scan (u, edge: $ap)" }
+        if {$ua eq ""} {
+            dict set unjudged $seed 0
+            spice::say "seed $seed: NOT JUDGED: flop 1's decision did not change over the scan (u, edge: $ap)"
+            continue
+        }
         spice::say "seed $seed: sweep means (of [dict get $cnt A] and [dict get $cnt B] conversions with valid states) [format %.4f $mA] steps at [format %.1f [dict get $win A]] ps, [format %.4f $mB] at [format %.1f [dict get $win B]] ps; K = [format %.5f $k] steps/ps, b = [format %.3f $b]; scan (u, edge after n) $ap; aperture near u = $ua ps"
         dict set lines $seed [list $k $b $ua $m]
     }
 
     # ---- run 2: the fixed interval and the edge tests ----
+    set judged [dict keys $lines]
+    if {![llength $judged]} { error "no seed could be judged: [dict keys $unjudged]" }
     set decks {}
     set plans {}
-    foreach seed $seeds {
+    foreach seed $judged {
         lassign [dict get $lines $seed] k b ua m1
         set wF [tdc::half_step_window $k $b [expr {$T + $uB + 20}] [expr {$T + $uA - 20}]]
         set uF [expr {$wF - $T}]
@@ -416,7 +433,7 @@ proc tdc::main {} {
     spice::say "run 2 (fixed interval, edges): [llength $decks] decks in [expr {[clock seconds] - $t0}] s"
 
     set worst {wrong 0 acc 0.0 step 0.0 ktdc 1e9 power 0.0}
-    foreach seed $seeds deck $decks {
+    foreach seed $judged deck $decks {
         lassign [dict get $lines $seed] k b ua m1
         lassign [dict get $plans $seed] plan wF tfa tfb
         set log [dict get $logs $deck]
@@ -466,10 +483,17 @@ proc tdc::main {} {
         dict set worst ktdc [expr {min([dict get $worst ktdc], $ktdc)}]
         dict set worst power [expr {max([dict get $worst power], $p250)}]
     }
+    dict for {seed nbad} $unjudged { dict set worst wrong [expr {max([dict get $worst wrong], $nbad)}] }
     spice::figure step_ps [dict get $worst step]
     spice::figure ktdc [dict get $worst ktdc]
     spice::figure wrong_codes [dict get $worst wrong] %d
-    spice::figure acc_err_lsb [dict get $worst acc]
+    if {[dict size $unjudged]} {
+        # the running-sum row needs every seed: with a seed unjudged the figure is not printed,
+        # so the row reads as not measured (a failure), never as a pass
+        spice::say "acc_err_lsb not printed: seeds [join [dict keys $unjudged] {, }] have no line (judged seeds: [join $judged {, }], worst [format %.3f [dict get $worst acc]] steps); wrong_codes counts their invalid frozen states only"
+    } else {
+        spice::figure acc_err_lsb [dict get $worst acc]
+    }
     spice::figure power_mw [dict get $worst power]
 }
 

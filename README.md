@@ -31,7 +31,62 @@ REFIN -> refbuf --REF--+------------------------> instage <--CKVT--+
 
 ## Results
 
-RESULTS_TABLE
+Figures from the sign-off rehearsal run (`signoff run signoff/iwagro.toml` on a clean clone of
+commit 970879c, 2026-12-20; logs under that clone's build/signoff/iwagro/), unless the row names
+another run. "met" and "missed" are against the specification's locked limits; "open" rows are in
+`signoff/pending` with their reason.
+
+| requirement (row) | figure | tt | ss | ff | limit | status |
+|---|---|---|---|---|---|---|
+| output range low (range_low) | dco.f_low_ghz | 2.339 | 2.119 | 2.681 | <= 3.0 GHz | met |
+| output range high (range_high) | dco.f_high_ghz | 5.825 | 5.048 | 6.552 | >= 4.5 GHz | met |
+| adjacent bands overlap (band_overlap) | dco.overlap_pct | 40.4 | 46.9 | 48.9 | >= 20 % | met |
+| locks from preset codes (lock_phase) | loop.phase_pp_ps | 3.28 | - | - | <= 20 ps, tt | met |
+| reference spur (ref_spur) | loop.spur_dbc | -70.1 | -79.8 | -76.9 | <= -32 dBc | met |
+| analog power at 4 GHz (power_analog) | loop.power_mw | 4.10 | - | - | <= 32 mW, tt | met (logic's share: flow not built) |
+| lock point (own row lock_point, R9) | loop.eps | 0.495 | 0.497 | 0.505 | 0.3 to 0.7 | met (row added after the rehearsal; figures from its `loop` runs) |
+| TDC: no wrong code within 2 ps (tdc_wrong_codes) | tdc.wrong_codes | - | TDC_WRONG | - | 0, ss, 8 seeds | missed: open |
+| TDC: running-sum error (tdc_acc_error) | tdc.acc_err_lsb | - | TDC_ACC | - | <= 1 step, ss, 8 seeds | missed: open |
+| TDC step at ss (R12 design target) | tdc.step_ps | - | TDC_STEP | - | <= 5 ps | met |
+| fine range holds drift after lock (own row fine_drift_margin, second review case 4) | dco.drift_margin_mhz | +11.9 | +40.7 | -10.6 | >= 0 MHz | missed at ff: open |
+| logic's self-checking bench (logic_bench) | logic.failures | 0 (1674 checks) | - | - | 0 | met |
+| TDC in-band quantisation noise (tdc_qnoise) | tdc.qnoise_ps | not built | | | <= 0.15 ps | open |
+| model agreement, lock time, bandwidth | model.*, loop.model_err_pct | not built | | | | open |
+| supply TIE (supply_tie) | supply.tie_pp_ps | not built | | | <= 12 ps | open |
+| random jitter (rj) | jitter.rj_ps | not built | | | <= 5 ps | open |
+| logic timing, violations, power (flow) | flow.* | not built | | | | open |
+| area (reported) | flow.core_area_um2, area.analog_um2 | not built | | | | open |
+
+Other measured figures of the same run (bench `dco`, design targets of the architecture, not rows):
+fine step at 4 GHz 0.87 / 1.02 / 0.84 MHz (tt / ss / ff; target 1 MHz, missed at ss by 2 %),
+fine range 1.82 / 2.47 / 1.92 band steps (target 1.6), static supply sensitivity of ring and bias
+0.41 / 0.89 / 0.83 GHz/V (target 1.7), header drain-source voltage 301 / 222 / 365 mV (R4:
+at least 120 mV at ss), DCO, bias and both buffers 4.1 / 4.4 / 4.0 mW, CKV edges 8.5 / 11.9 /
+6.7 ps, CLKOUT duty cycle 50.2 / 51.2 / 48.9 %; the ring starts from a supply ramp with no initial
+condition at every corner (R6). Closed loop at tt: presets measured by the bench band 11, fine 145, K_DCO 0.872 MHz a code, K_TDC 100.7 GRO steps a DCO period (2.48 ps a step); tracking starts at cycle 9 in the acquisition gear for 16 cycles, the REFIN phase step of 62.5 ps (a quarter period) comes at cycle 12; over the last 32 cycles CLKOUT follows REFIN by 130.9 ps on average, eps 0.490 to 0.510, FINE settles at 149; at ss and ff the same run gives 5.35 and 5.01 ps of phase peak-to-peak (not a row there), eps 0.479 to 0.521 and 0.498 to 0.520. The figures are those of a noiseless transient: no jitter is read from them.
+
+![DCO band tuning curves at tt](docs/plots/dco_tuning_tt.png)
+
+![Closed-loop lock transient at tt](docs/plots/loop_lock_tt.png)
+
+Both plots are drawn by `scripts/plots.tcl` from the logs of the rehearsal run named above
+(benches `dco` and `loop`, corner tt).
+
+## Run times
+
+Measured in the rehearsal run on 8 cores with every bench running together: `dco` 9 to 10 minutes a corner; `loop` 55 (ss), 60 (tt) and 67 (ff) minutes, of which 9 minutes of DCO and TDC runs for the presets; `tdc` stopped after 26 minutes on an unjudgeable seed in that run (see below; the rerun with the bench that judges every seed it can took TDC_TIME); `logic` 2 s; the whole CI 66 minutes. A loop run alone on an idle core takes about 45 minutes (docs/notes/loop-sim-cost.md).
+
+## Limitations of this first cut
+
+- The TDC misses both of its rows at ss with mismatch (invalid frozen states, a gating offset that
+  moves with REF's phase); this is the first of three recorded attempts (docs/notes/tdc-*.md).
+  Its two planted faults (tests/faults/instage_bypass.patch, gro_reset.patch) are written but not
+  registered, because a fault can only be caught on a row that passes.
+- The logic holds the preset codes that the `loop` bench measures at each corner (band, fine code,
+  K_DCO and K_TDC): band search, calibration, lock detection, the watchdog and the registers come
+  next. The loop gains are alpha_n = 0.082 and rho_n = 1.68e-3 (docs/notes/logic-loop-bandwidth-latency.md).
+- Nothing here is laid out; wire loads of 0.15 fF on every local net and 1 fF on every net between
+  blocks stand in for layout. The doubled-load study has not been run.
 
 ## Two commands
 

@@ -9,3 +9,8 @@ exit code never runs, and the runner polls for LOG.rc for ever.
 **Fix.** blocks.tcl has its own runner: the same command without `exec`, the exit code written
 to a temporary file and renamed when complete, and the log checked with spice::check_log. The
 shared runner is the lead's (the report asks for the fix there: drop `exec`).
+
+**Since.** spice::run_parallel now starts the command without `exec`, deletes any old exit-code
+file first and writes the new one through a temporary file (the helpers' version); tests/spice.test
+runs two decks through it, one of them failing. The bench's own copy was removed and it calls
+spice::run_parallel again.
