@@ -33,7 +33,10 @@ REFIN -> refbuf --REF--+------------------------> instage <--CKVT--+
 
 Figures from the sign-off rehearsal run (`signoff run signoff/iwagro.toml` on a clean clone of
 commit 970879c, 2026-12-20; logs under that clone's build/signoff/iwagro/), unless the row names
-another run. "met" and "missed" are against the specification's locked limits; "open" rows are in
+another run. "TDC rerun" is `signoff sim signoff/iwagro.toml tdc --corner ss` alone, after the
+rehearsal, with the bench that judges every seed it can (scripts/tdc.tcl as committed since
+commit be554f1); in the rehearsal the earlier bench stopped on seed 505 and printed no TDC figure.
+"met" and "missed" are against the specification's locked limits; "open" rows are in
 `signoff/pending` with their reason.
 
 | requirement (row) | figure | tt | ss | ff | limit | status |
@@ -45,9 +48,9 @@ another run. "met" and "missed" are against the specification's locked limits; "
 | reference spur (ref_spur) | loop.spur_dbc | -70.1 | -79.8 | -76.9 | <= -32 dBc | met |
 | analog power at 4 GHz (power_analog) | loop.power_mw | 4.10 | - | - | <= 32 mW, tt | met (logic's share: flow not built) |
 | lock point (own row lock_point, R9) | loop.eps | 0.495 | 0.497 | 0.505 | 0.3 to 0.7 | met (row added after the rehearsal; figures from its `loop` runs) |
-| TDC: no wrong code within 2 ps (tdc_wrong_codes) | tdc.wrong_codes | - | TDC_WRONG | - | 0, ss, 8 seeds | missed: open |
-| TDC: running-sum error (tdc_acc_error) | tdc.acc_err_lsb | - | TDC_ACC | - | <= 1 step, ss, 8 seeds | missed: open |
-| TDC step at ss (R12 design target) | tdc.step_ps | - | TDC_STEP | - | <= 5 ps | met |
+| TDC: no wrong code within 2 ps (tdc_wrong_codes) | tdc.wrong_codes | - | 221 (TDC rerun) | - | 0, ss, 8 seeds | missed: open |
+| TDC: running-sum error (tdc_acc_error) | tdc.acc_err_lsb | - | not printed: seed 505 cannot be judged; 2.5 to 5 steps on five seeds, over 2,000 on two (TDC rerun) | - | <= 1 step, ss, 8 seeds | missed: open |
+| TDC step at ss (R12 design target) | tdc.step_ps | - | 3.55 (TDC rerun) | - | <= 5 ps | met |
 | fine range holds drift after lock (own row fine_drift_margin, second review case 4) | dco.drift_margin_mhz | +11.9 | +40.7 | -10.6 | >= 0 MHz | missed at ff: open |
 | logic's self-checking bench (logic_bench) | logic.failures | 0 (1674 checks) | - | - | 0 | met |
 | TDC in-band quantisation noise (tdc_qnoise) | tdc.qnoise_ps | not built | | | <= 0.15 ps | open |
@@ -74,12 +77,16 @@ Both plots are drawn by `scripts/plots.tcl` from the logs of the rehearsal run n
 
 ## Run times
 
-Measured in the rehearsal run on 8 cores with every bench running together: `dco` 9 to 10 minutes a corner; `loop` 55 (ss), 60 (tt) and 67 (ff) minutes, of which 9 minutes of DCO and TDC runs for the presets; `tdc` stopped after 26 minutes on an unjudgeable seed in that run (see below; the rerun with the bench that judges every seed it can took TDC_TIME); `logic` 2 s; the whole CI 66 minutes. A loop run alone on an idle core takes about 45 minutes (docs/notes/loop-sim-cost.md).
+Measured in the rehearsal run on 8 cores with every bench running together: `dco` 9 to 10 minutes a corner; `loop` 55 (ss), 60 (tt) and 67 (ff) minutes, of which 9 minutes of DCO and TDC runs for the presets; `tdc` stopped after 26 minutes on an unjudgeable seed in that run (see below; the rerun with the bench that judges every seed it can took 45 minutes with five decks at once); `logic` 2 s; the whole CI 66 minutes. A loop run alone on an idle core takes about 45 minutes (docs/notes/loop-sim-cost.md).
 
 ## Limitations of this first cut
 
-- The TDC misses both of its rows at ss with mismatch (invalid frozen states, a gating offset that
-  moves with REF's phase); this is the first of three recorded attempts (docs/notes/tdc-*.md).
+- The TDC misses both of its rows at ss with mismatch; this is the first of three recorded
+  attempts. Per seed (TDC rerun): five of eight seeds give 1 to 17 wrong codes and 2.5 to 5 steps
+  of running-sum error (a gating offset that moves with REF's phase, invalid frozen states:
+  docs/notes/tdc-acc-error.md, tdc-freeze-bubbles.md, tdc-code-spread.md); seeds 707 and 808 count
+  three to four times too fast, every code wrong, and seed 505 has too few valid states to be
+  judged (docs/notes/tdc-ring-modes.md).
   Its two planted faults (tests/faults/instage_bypass.patch, gro_reset.patch) are written but not
   registered, because a fault can only be caught on a row that passes.
 - The logic holds the preset codes that the `loop` bench measures at each corner (band, fine code,

@@ -17,6 +17,6 @@ says so and is on the open list (`signoff/pending`).
 | R8 | fine range has no margin | `dco` (`band_overlap`); `model` lock at FCW 12, 16, 18; model run with supply drift | fine range 1.82 / 2.47 / 1.92 band steps (at least 1.6); overlap 40 to 49 %; the drift check after lock misses at ff (own row fine_drift_margin, open); the model runs are not built |
 | R9 | lock point on a DCO edge | `loop` prints eps at lock (about 0.5) | own row lock_point on `loop.eps` at every corner; see README for the figures |
 | R10 | reference phase never reloaded | logic bench case; `model` `lock_time` | at tracking start R_R is loaded to the nearest whole period (second review, case 1) and the integrator cleared; the logic bench checks it. Relock and FCW writes come with the lock process (open) |
-| R11 | running-sum row judged against an imprecise line | `tdc` (`tdc_acc_error`); planted GRO-reset fault | each sweep point is the mean of 64 conversions; the row is still missed (5 steps on the first four seeds, open); the GRO-reset patch is written but not registered until the row passes |
+| R11 | running-sum row judged against an imprecise line | `tdc` (`tdc_acc_error`); planted GRO-reset fault | each sweep point is the mean of 64 conversions; the row is still missed (TDC rerun: 2.5 to 5 steps on five seeds, over 2,000 on the two seeds whose ring counts too fast, one seed not judged; open); the GRO-reset patch is written but not registered until the row passes |
 | R12 | TDC tone with an integer FCW | `tdc` (`tdc_qnoise`) | GRO step at ss 3.5 ps (at most 5); `qnoise_ps` needs the fitted quantiser (open) |
 | R13 | corners may miss the extremes | recorded runs at ss -40 C and ff 125 C in docs/notes/ | GRO hold at ff 125 C run once (docs/notes/tdc-hold.md) and the counter at ff 125 C (scripts/blocks.tcl run); DCO range at ss -40 C and ff 125 C not run (open) |
