@@ -77,7 +77,7 @@ Both plots are drawn by `scripts/plots.tcl` from the logs of the rehearsal run n
 
 ## Run times
 
-Measured in the rehearsal run on 8 cores with every bench running together: `dco` 9 to 10 minutes a corner; `loop` 55 (ss), 60 (tt) and 67 (ff) minutes, of which 9 minutes of DCO and TDC runs for the presets; `tdc` stopped after 26 minutes on an unjudgeable seed in that run (see below; the rerun with the bench that judges every seed it can took 45 minutes with five decks at once); `logic` 2 s; the whole CI 66 minutes. A loop run alone on an idle core takes about 45 minutes (docs/notes/loop-sim-cost.md).
+Measured in the rehearsal run on 8 cores with every bench running together: `dco` 9 to 10 minutes a corner; `loop` 55 (ss), 60 (tt) and 67 (ff) minutes, of which 9 minutes of DCO and TDC runs for the presets; `tdc` stopped after 26 minutes on an unjudgeable seed in that run (see below; the rerun with the bench that judges every seed it can took 45 minutes with five decks at once); `logic` 2 s; the whole CI 66 minutes. Of each loop run, the closed-loop transient itself took 51 (tt), 46 (ss) and 57 (ff) minutes on one thread, by the bench's own log; the plan asked for 60 at most (design review R5).
 
 ## Limitations of this first cut
 
@@ -126,4 +126,5 @@ row says why; SIGNOFF FAIL or ERROR fails CI.
 | scripts/ | Tcl bench drivers: loop, tdc, dco, logic_tb, blocks, behav; lib/ (ngspice runner, measurements, DCO and GRO procedures) |
 | tests/ | tcltest suites (`tclsh tests/all.tcl`) and faults/ (patches planted by signoff) |
 | signoff/ | configuration, locked limits, open list |
-| docs/ | review.md (findings R1 to R13), notes/ (each design failure: cause and fix) |
+| docs/ | review.md (findings R1 to R13), notes/ (each design failure: cause and fix), plots/ (PNGs drawn by scripts/plots.tcl) |
+| doc/ | design_review.rst: the cases of the second review of the plan that held, with their status |

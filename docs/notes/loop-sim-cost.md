@@ -14,5 +14,5 @@ corrects like any other), while 6 ps slipped a whole DCO period.
 
 **Fix.** The loop bench uses trap integration with a largest step of 3 ps (83 points a DCO
 period; the kit notes ask for 50 for frequency). K_TDC for the presets is measured with 0.5 ps
-steps on the TDC alone. At this step the 64-cycle run takes 40 to 60 minutes on one thread,
-depending on the machine's load; the ngspice run's time-out is 100 minutes.
+steps on the TDC alone. In the sign-off rehearsal (every bench running together on 8 cores) the 64-cycle
+transient took 51, 46 and 57 minutes at tt, ss and ff; the ngspice run's time-out is 100 minutes.
