@@ -92,6 +92,9 @@ Measured in the rehearsal run on 8 cores with every bench running together: `dco
 - The logic holds the preset codes that the `loop` bench measures at each corner (band, fine code,
   K_DCO and K_TDC): band search, calibration, lock detection, the watchdog and the registers come
   next. The loop gains are alpha_n = 0.082 and rho_n = 1.68e-3 (docs/notes/logic-loop-bandwidth-latency.md).
+- The reference spur and the phase figures come from the closed-loop run with an ideal supply and
+  no device noise: the coupling of the PHY's digital neighbours through the shared rail is the
+  `supply` bench's subject (not built), and random jitter the `jitter` bench's (not built).
 - Nothing here is laid out; wire loads of 0.15 fF on every local net and 1 fF on every net between
   blocks stand in for layout. The doubled-load study has not been run.
 
