@@ -1,11 +1,11 @@
-# iwagro: netlists, tests and runs. `make test` passes the tests; `make loop` runs the main job.
+# iwagro: netlists, tests and runs. `make test` passes the tests; `make model` runs the main job, `make loop` the transistor loop.
 SHELL := /bin/bash
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 CONFIG := signoff/iwagro.toml
 
-.PHONY: all setup netlist test unit signoff loop tdc dco clean
+.PHONY: all setup netlist test unit signoff model loop tdc dco clean
 all: netlist
 
 # Debian packages the benches and tests use (the EDA tools themselves come with the machine).
@@ -30,8 +30,14 @@ unit:
 test: setup netlist unit
 	signoff run $(CONFIG)
 
-# The main job: the closed-loop transistor run at the typical corner, with its figures.
-loop: setup netlist
+# The main job: the behavioural loop from reset at the typical corner (the blocks measured, then the
+# logic's full lock sequence at FCW 12, 16 and 18): lock time and bandwidth, about 10 minutes.
+model: setup netlist model-osdi
+	signoff sim $(CONFIG) model --corner tt
+
+# The closed-loop transistor run at the typical corner (two 64-cycle runs side by side, with the
+# model's comparison on a REF phase step), with its figures: about an hour.
+loop: setup netlist model-osdi
 	signoff sim $(CONFIG) loop --corner tt
 
 tdc: setup netlist
@@ -42,3 +48,11 @@ dco: setup netlist
 
 clean:
 	rm -rf build
+
+# The `model` bench's Verilog-A DCO (model/iwagro_dco.va), compiled by OpenVAF into build/model/.
+# Written under a temporary name and moved, so benches started side by side never load half a file.
+.PHONY: model-osdi
+model-osdi: build/model/iwagro_dco.osdi
+build/model/iwagro_dco.osdi: model/iwagro_dco.va
+	@mkdir -p build/model
+	openvaf $< -o $@.tmp.$$$$ >/dev/null && mv -f $@.tmp.$$$$ $@

@@ -21,7 +21,8 @@ VRT rtp 0 pulse({vdd} 0 {tr0} 10p 10p {0.5*trp} {trp})
 NR1 RT rtp VDD VDD pmos_rvt l=20n nfin=2
 NR2 RT rtp 0 0 nmos_rvt l=20n nfin=2
 CW2 RT 0 {1f*wscale}
-XDUT CKV RT CNT5 CNT4 CNT3 CNT2 CNT1 CNT0 DIVO VDDD 0 cnt6
+XDUT CKV RT CNT5 CNT4 CNT3 CNT2 CNT1 CNT0 DIVO RTS VDDD 0 cnt6
+CW10 RTS 0 {1f*wscale}
 CW3 CNT0 0 {1f*wscale}
 CW4 CNT1 0 {1f*wscale}
 CW5 CNT2 0 {1f*wscale}

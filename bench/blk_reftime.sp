@@ -1,4 +1,4 @@
-* blk_reftime: design bench of reftime with cnt6, driven by scripts/blocks.tcl.
+* blk_reftime: design bench of reftime with cnt6 (whose RTS it takes), driven by scripts/blocks.tcl.
 * CKV at @FREQ@ Hz; RT is launched by a CKV edge as instage launches it (a rising edge @RTDLY@ s
 * after a CKV edge, every @NPER@ periods, as a 250 MHz REF gives at this frequency). CKR must come
 * k = 3 periods after RT, and only after every sampled count bit has settled.
@@ -21,9 +21,10 @@ VRT rtp 0 pulse({vdd} 0 {tr0} 10p 10p {0.5*trp} {trp})
 NR1 RT rtp VDD VDD pmos_rvt l=20n nfin=2
 NR2 RT rtp 0 0 nmos_rvt l=20n nfin=2
 CW2 RT 0 {1f*wscale}
-XDUT RT CKV CKR VDDD 0 reftime
+XDUT RTS CKV CKR VDDD 0 reftime
 CW3 CKR 0 {1f*wscale}
-XCNT CKV RT CNT5 CNT4 CNT3 CNT2 CNT1 CNT0 DIVO VDDC 0 cnt6
+XCNT CKV RT CNT5 CNT4 CNT3 CNT2 CNT1 CNT0 DIVO RTS VDDC 0 cnt6
+CW11 RTS 0 {1f*wscale}
 CW4 CNT0 0 {1f*wscale}
 CW5 CNT1 0 {1f*wscale}
 CW6 CNT2 0 {1f*wscale}

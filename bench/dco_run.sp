@@ -14,7 +14,7 @@ vkick KICK 0 @KICK@
 
 * the blocks
 xbias VBP VDD 0 dco_bias
-xdco VDD 0 VBP KICK BAND4 BAND3 BAND2 BAND1 BAND0 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0
+xdco VDD 0 VBP KICK BAND4 BAND3 BAND2 BAND1 BAND0 FINE8 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0
 + OUTP OUTN dco
 xckv OUTP OUTN CKVT CKVC VDD 0 ckvbuf
 xout OUTP OUTN CLKOUT VDD 0 outbuf
@@ -36,6 +36,7 @@ cw_band3 BAND3 0 {1f*wscale}
 cw_band2 BAND2 0 {1f*wscale}
 cw_band1 BAND1 0 {1f*wscale}
 cw_band0 BAND0 0 {1f*wscale}
+cw_fine8 FINE8 0 {1f*wscale}
 cw_fine7 FINE7 0 {1f*wscale}
 cw_fine6 FINE6 0 {1f*wscale}
 cw_fine5 FINE5 0 {1f*wscale}

@@ -28,6 +28,9 @@ T {SC} 74 -34 0 1 0.2 0.2 {}
 L 4 60 0 80 0 {}
 B 5 77.5 -2.5 82.5 2.5 {name=DIVO dir=out}
 T {DIVO} 74 -14 0 1 0.2 0.2 {}
+L 4 60 20 80 20 {}
+B 5 77.5 17.5 82.5 22.5 {name=RTS dir=out}
+T {RTS} 74 6 0 1 0.2 0.2 {}
 L 4 0 -60 0 -40 {}
 B 5 -2.5 -62.5 2.5 -57.5 {name=VDD dir=inout}
 T {VDD} 6 -74 0 0 0.2 0.2 {}

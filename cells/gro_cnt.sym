@@ -14,12 +14,12 @@ T {P0} -55 4 0 0 0.15 0.15 {}
 B 5 -82.5 27.5 -77.5 32.5 {name=PM dir=in}
 L 4 -80 30 -60 30 {}
 T {PM} -55 24 0 0 0.15 0.15 {}
-B 5 -82.5 47.5 -77.5 52.5 {name=EN dir=in}
+B 5 -82.5 47.5 -77.5 52.5 {name=RST dir=in}
 L 4 -80 50 -60 50 {}
-T {EN} -55 44 0 0 0.15 0.15 {}
-B 5 -82.5 67.5 -77.5 72.5 {name=RSTN dir=in}
+T {RST} -55 44 0 0 0.15 0.15 {}
+B 5 -82.5 67.5 -77.5 72.5 {name=RSTB dir=in}
 L 4 -80 70 -60 70 {}
-T {RSTN} -55 64 0 0 0.15 0.15 {}
+T {RSTB} -55 64 0 0 0.15 0.15 {}
 B 5 77.5 87.5 82.5 92.5 {name=CA0 dir=out}
 L 4 80 90 60 90 {}
 T {CA0} 55 84 0 1 0.15 0.15 {}

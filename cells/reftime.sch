@@ -4,98 +4,32 @@ K {}
 V {}
 S {}
 E {}
-T {reftime: RT retimed by three DCO periods} 0 -260 0 0 0.4 0.4 {}
-T {reftime: CKR = RT delayed by k = 3 DCO periods: an input inverter, three true single-phase clocked} 0 -220 0 0 0.25 0.25 {}
-T {flops on CKV (each inverts) and a two-inverter driver. The first flop takes RT on the first CKV edge} 0 -198 0 0 0.25 0.25 {}
-T {after it (RT comes from instage, launched by a CKV edge), so CKR rises after the third edge after RT.} 0 -176 0 0 0.25 0.25 {}
-T {k = 3 lets cnt6's sampled count settle before CKR at 4.5 GHz at every corner (k = 2 fails at ss);} 0 -154 0 0 0.25 0.25 {}
-T {the GRO's phases and counts freeze sooner.} 0 -132 0 0 0.25 0.25 {}
-C {devices/ipin.sym} 40 -70 0 0 {name=p1 lab=RT}
+T {reftime: CKR, k = 3 DCO periods after RT} 0 -260 0 0 0.4 0.4 {}
+T {reftime: CKR = RTS delayed by two more DCO periods: two true single-phase clocked flops on CKV (each} 0 -220 0 0 0.25 0.25 {}
+T {inverts) and a two-inverter driver. RTS is RT as cnt_sample's flop retimed it, after the CKV edge e that} 0 -198 0 0 0.25 0.25 {}
+T {takes RT; flop 2 takes RTS on e+1, flop 3 on e+2, so CKR rises k = 3 edges after RT's and the count and} 0 -176 0 0 0.25 0.25 {}
+T {CKR follow one decision (design review R20). k = 3 lets cnt6's sampled count settle before CKR at} 0 -154 0 0 0.25 0.25 {}
+T {every corner (k = 2 fails at ss); the GRO's phases and counts freeze sooner.} 0 -132 0 0 0.25 0.25 {}
+C {devices/ipin.sym} 40 -70 0 0 {name=p1 lab=RTS}
 C {devices/ipin.sym} 40 -40 0 0 {name=p2 lab=CKV}
 C {devices/opin.sym} 40 -10 0 0 {name=p3 lab=CKR}
 C {devices/iopin.sym} 40 20 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} 40 50 0 0 {name=p5 lab=VSS}
-C {pfet.sym} 120 160 0 0 {name=M41 model=pmos_rvt l=20n nfin=2}
-C {devices/lab_pin.sym} 140 130 0 1 {name=l_M41_20_-30 lab=rtb}
-C {devices/lab_pin.sym} 100 160 0 0 {name=l_M41_-20_0 lab=RT}
-C {devices/lab_pin.sym} 140 190 0 1 {name=l_M41_20_30 lab=VDD}
-C {devices/lab_pin.sym} 140 160 0 1 {name=l_M41_20_0 lab=VDD}
-T {M41: RT input inverter, as in cnt_sample: flop 1 decides where cnt_sample's flop does, about 16 ps before a CKV edge} 210 140 0 0 0.2 0.2 {}
-C {nfet.sym} 640 160 0 0 {name=M42 model=nmos_rvt l=20n nfin=2}
-C {devices/lab_pin.sym} 660 130 0 1 {name=l_M42_20_-30 lab=rtb}
-C {devices/lab_pin.sym} 620 160 0 0 {name=l_M42_-20_0 lab=RT}
-C {devices/lab_pin.sym} 660 190 0 1 {name=l_M42_20_30 lab=VSS}
-C {devices/lab_pin.sym} 660 160 0 1 {name=l_M42_20_0 lab=VSS}
-T {M42: RT input inverter pull-down} 730 140 0 0 0.2 0.2 {}
-C {pfet.sym} 1160 160 0 0 {name=M1 model=pmos_rvt l=20n nfin=2}
-C {devices/lab_pin.sym} 1180 130 0 1 {name=l_M1_20_-30 lab=a1}
-C {devices/lab_pin.sym} 1140 160 0 0 {name=l_M1_-20_0 lab=rtb}
-C {devices/lab_pin.sym} 1180 190 0 1 {name=l_M1_20_30 lab=VDD}
-C {devices/lab_pin.sym} 1180 160 0 1 {name=l_M1_20_0 lab=VDD}
-T {M1: flop 1 input (RT inverted); 2 fins, as in every flop here} 1250 140 0 0 0.2 0.2 {}
-C {pfet.sym} 1680 160 0 0 {name=M2 model=pmos_rvt l=20n nfin=2}
-C {devices/lab_pin.sym} 1700 130 0 1 {name=l_M2_20_-30 lab=aA}
-C {devices/lab_pin.sym} 1660 160 0 0 {name=l_M2_-20_0 lab=CKV}
-C {devices/lab_pin.sym} 1700 190 0 1 {name=l_M2_20_30 lab=a1}
-C {devices/lab_pin.sym} 1700 160 0 1 {name=l_M2_20_0 lab=VDD}
-T {M2: clocked pull-up in series, as M1} 1770 140 0 0 0.2 0.2 {}
-C {nfet.sym} 120 320 0 0 {name=M3 model=nmos_rvt l=20n nfin=2}
-C {devices/lab_pin.sym} 140 290 0 1 {name=l_M3_20_-30 lab=aA}
-C {devices/lab_pin.sym} 100 320 0 0 {name=l_M3_-20_0 lab=rtb}
-C {devices/lab_pin.sym} 140 350 0 1 {name=l_M3_20_30 lab=VSS}
-C {devices/lab_pin.sym} 140 320 0 1 {name=l_M3_20_0 lab=VSS}
-T {M3: input pull-down; 2 fins to match the stacked pull-up} 210 300 0 0 0.2 0.2 {}
-C {pfet.sym} 640 320 0 0 {name=M4 model=pmos_rvt l=20n nfin=2}
-C {devices/lab_pin.sym} 660 290 0 1 {name=l_M4_20_-30 lab=aB}
-C {devices/lab_pin.sym} 620 320 0 0 {name=l_M4_-20_0 lab=CKV}
-C {devices/lab_pin.sym} 660 350 0 1 {name=l_M4_20_30 lab=VDD}
-C {devices/lab_pin.sym} 660 320 0 1 {name=l_M4_20_0 lab=VDD}
-T {M4: precharges aB while CKV is low; 2 fins recharge it within half a 9 GHz period at ss} 730 300 0 0 0.2 0.2 {}
-C {nfet.sym} 1160 320 0 0 {name=M5 model=nmos_rvt l=20n nfin=2}
-C {devices/lab_pin.sym} 1180 290 0 1 {name=l_M5_20_-30 lab=aB}
-C {devices/lab_pin.sym} 1140 320 0 0 {name=l_M5_-20_0 lab=aA}
-C {devices/lab_pin.sym} 1180 350 0 1 {name=l_M5_20_30 lab=a2}
-C {devices/lab_pin.sym} 1180 320 0 1 {name=l_M5_20_0 lab=VSS}
-T {M5: evaluates aB on the rising CKV: this 2-stack sets the clock-to-output delay} 1250 300 0 0 0.2 0.2 {}
-C {nfet.sym} 1680 320 0 0 {name=M6 model=nmos_rvt l=20n nfin=2}
-C {devices/lab_pin.sym} 1700 290 0 1 {name=l_M6_20_-30 lab=a2}
-C {devices/lab_pin.sym} 1660 320 0 0 {name=l_M6_-20_0 lab=CKV}
-C {devices/lab_pin.sym} 1700 350 0 1 {name=l_M6_20_30 lab=VSS}
-C {devices/lab_pin.sym} 1700 320 0 1 {name=l_M6_20_0 lab=VSS}
-T {M6: clock foot of the 2-stack; same size as M5} 1770 300 0 0 0.2 0.2 {}
-C {pfet.sym} 120 480 0 0 {name=M7 model=pmos_rvt l=20n nfin=2}
-C {devices/lab_pin.sym} 140 450 0 1 {name=l_M7_20_-30 lab=R1}
-C {devices/lab_pin.sym} 100 480 0 0 {name=l_M7_-20_0 lab=aB}
-C {devices/lab_pin.sym} 140 510 0 1 {name=l_M7_20_30 lab=VDD}
-C {devices/lab_pin.sym} 140 480 0 1 {name=l_M7_20_0 lab=VDD}
-T {M7: output pull-up: drives R1 with its 1 fF wire; 2 fins hold the stage delay near 25 ps at tt} 210 460 0 0 0.2 0.2 {}
-C {nfet.sym} 640 480 0 0 {name=M8 model=nmos_rvt l=20n nfin=2}
-C {devices/lab_pin.sym} 660 450 0 1 {name=l_M8_20_-30 lab=R1}
-C {devices/lab_pin.sym} 620 480 0 0 {name=l_M8_-20_0 lab=CKV}
-C {devices/lab_pin.sym} 660 510 0 1 {name=l_M8_20_30 lab=a3}
-C {devices/lab_pin.sym} 660 480 0 1 {name=l_M8_20_0 lab=VSS}
-T {M8: clocked output pull-down, in series with M9} 730 460 0 0 0.2 0.2 {}
-C {nfet.sym} 1160 480 0 0 {name=M9 model=nmos_rvt l=20n nfin=2}
-C {devices/lab_pin.sym} 1180 450 0 1 {name=l_M9_20_-30 lab=a3}
-C {devices/lab_pin.sym} 1140 480 0 0 {name=l_M9_-20_0 lab=aB}
-C {devices/lab_pin.sym} 1180 510 0 1 {name=l_M9_20_30 lab=VSS}
-C {devices/lab_pin.sym} 1180 480 0 1 {name=l_M9_20_0 lab=VSS}
-T {M9: output pull-down; 2 fins like M8} 1250 460 0 0 0.2 0.2 {}
 C {pfet.sym} 1680 480 0 0 {name=M11 model=pmos_rvt l=20n nfin=2}
 C {devices/lab_pin.sym} 1700 450 0 1 {name=l_M11_20_-30 lab=b1}
-C {devices/lab_pin.sym} 1660 480 0 0 {name=l_M11_-20_0 lab=R1}
+C {devices/lab_pin.sym} 1660 480 0 0 {name=l_M11_-20_0 lab=RTS}
 C {devices/lab_pin.sym} 1700 510 0 1 {name=l_M11_20_30 lab=VDD}
 C {devices/lab_pin.sym} 1700 480 0 1 {name=l_M11_20_0 lab=VDD}
-T {M11: flop 2 input stage pull-up; 2 fins: the least that loads R1 lightly and still sets bA in half a period at 9 GHz, ss} 1770 460 0 0 0.2 0.2 {}
+T {M11: flop 2 input stage pull-up (D = RTS); 2 fins: the least that loads RTS lightly and still sets bA in half a period at 9 GHz, ss} 1770 460 0 0 0.2 0.2 {}
 C {pfet.sym} 120 640 0 0 {name=M12 model=pmos_rvt l=20n nfin=2}
 C {devices/lab_pin.sym} 140 610 0 1 {name=l_M12_20_-30 lab=bA}
 C {devices/lab_pin.sym} 100 640 0 0 {name=l_M12_-20_0 lab=CKV}
 C {devices/lab_pin.sym} 140 670 0 1 {name=l_M12_20_30 lab=b1}
 C {devices/lab_pin.sym} 140 640 0 1 {name=l_M12_20_0 lab=VDD}
-T {M12: clocked pull-up in series, as M1} 210 620 0 0 0.2 0.2 {}
+T {M12: clocked pull-up in series with M11, the same 2 fins} 210 620 0 0 0.2 0.2 {}
 C {nfet.sym} 640 640 0 0 {name=M13 model=nmos_rvt l=20n nfin=2}
 C {devices/lab_pin.sym} 660 610 0 1 {name=l_M13_20_-30 lab=bA}
-C {devices/lab_pin.sym} 620 640 0 0 {name=l_M13_-20_0 lab=R1}
+C {devices/lab_pin.sym} 620 640 0 0 {name=l_M13_-20_0 lab=RTS}
 C {devices/lab_pin.sym} 660 670 0 1 {name=l_M13_20_30 lab=VSS}
 C {devices/lab_pin.sym} 660 640 0 1 {name=l_M13_20_0 lab=VSS}
 T {M13: input pull-down; 2 fins to match the stacked pull-up} 730 620 0 0 0.2 0.2 {}
@@ -116,25 +50,25 @@ C {devices/lab_pin.sym} 140 770 0 1 {name=l_M16_20_-30 lab=b2}
 C {devices/lab_pin.sym} 100 800 0 0 {name=l_M16_-20_0 lab=CKV}
 C {devices/lab_pin.sym} 140 830 0 1 {name=l_M16_20_30 lab=VSS}
 C {devices/lab_pin.sym} 140 800 0 1 {name=l_M16_20_0 lab=VSS}
-T {M16: clock foot of the 2-stack; same size as M5} 210 780 0 0 0.2 0.2 {}
+T {M16: clock foot of the 2-stack; same size as M15} 210 780 0 0 0.2 0.2 {}
 C {pfet.sym} 640 800 0 0 {name=M17 model=pmos_rvt l=20n nfin=2}
 C {devices/lab_pin.sym} 660 770 0 1 {name=l_M17_20_-30 lab=R2}
 C {devices/lab_pin.sym} 620 800 0 0 {name=l_M17_-20_0 lab=bB}
 C {devices/lab_pin.sym} 660 830 0 1 {name=l_M17_20_30 lab=VDD}
 C {devices/lab_pin.sym} 660 800 0 1 {name=l_M17_20_0 lab=VDD}
-T {M17: output pull-up: drives R2 with its 1 fF wire; 2 fins hold the stage delay near 25 ps at tt} 730 780 0 0 0.2 0.2 {}
+T {M17: output pull-up: drives R2 (flop 3's input); 2 fins, as in every flop of the counter} 730 780 0 0 0.2 0.2 {}
 C {nfet.sym} 1160 800 0 0 {name=M18 model=nmos_rvt l=20n nfin=2}
 C {devices/lab_pin.sym} 1180 770 0 1 {name=l_M18_20_-30 lab=R2}
 C {devices/lab_pin.sym} 1140 800 0 0 {name=l_M18_-20_0 lab=CKV}
 C {devices/lab_pin.sym} 1180 830 0 1 {name=l_M18_20_30 lab=b3}
 C {devices/lab_pin.sym} 1180 800 0 1 {name=l_M18_20_0 lab=VSS}
-T {M18: clocked output pull-down, in series with M9} 1250 780 0 0 0.2 0.2 {}
+T {M18: clocked output pull-down, in series with M19} 1250 780 0 0 0.2 0.2 {}
 C {nfet.sym} 1680 800 0 0 {name=M19 model=nmos_rvt l=20n nfin=2}
 C {devices/lab_pin.sym} 1700 770 0 1 {name=l_M19_20_-30 lab=b3}
 C {devices/lab_pin.sym} 1660 800 0 0 {name=l_M19_-20_0 lab=bB}
 C {devices/lab_pin.sym} 1700 830 0 1 {name=l_M19_20_30 lab=VSS}
 C {devices/lab_pin.sym} 1700 800 0 1 {name=l_M19_20_0 lab=VSS}
-T {M19: output pull-down; 2 fins like M8} 1770 780 0 0 0.2 0.2 {}
+T {M19: output pull-down; 2 fins like M18} 1770 780 0 0 0.2 0.2 {}
 C {pfet.sym} 120 960 0 0 {name=M21 model=pmos_rvt l=20n nfin=2}
 C {devices/lab_pin.sym} 140 930 0 1 {name=l_M21_20_-30 lab=c1}
 C {devices/lab_pin.sym} 100 960 0 0 {name=l_M21_-20_0 lab=R2}
@@ -146,7 +80,7 @@ C {devices/lab_pin.sym} 660 930 0 1 {name=l_M22_20_-30 lab=cA}
 C {devices/lab_pin.sym} 620 960 0 0 {name=l_M22_-20_0 lab=CKV}
 C {devices/lab_pin.sym} 660 990 0 1 {name=l_M22_20_30 lab=c1}
 C {devices/lab_pin.sym} 660 960 0 1 {name=l_M22_20_0 lab=VDD}
-T {M22: clocked pull-up in series, as M1} 730 940 0 0 0.2 0.2 {}
+T {M22: clocked pull-up in series with M21, the same 2 fins} 730 940 0 0 0.2 0.2 {}
 C {nfet.sym} 1160 960 0 0 {name=M23 model=nmos_rvt l=20n nfin=2}
 C {devices/lab_pin.sym} 1180 930 0 1 {name=l_M23_20_-30 lab=cA}
 C {devices/lab_pin.sym} 1140 960 0 0 {name=l_M23_-20_0 lab=R2}
@@ -170,25 +104,25 @@ C {devices/lab_pin.sym} 660 1090 0 1 {name=l_M26_20_-30 lab=c2}
 C {devices/lab_pin.sym} 620 1120 0 0 {name=l_M26_-20_0 lab=CKV}
 C {devices/lab_pin.sym} 660 1150 0 1 {name=l_M26_20_30 lab=VSS}
 C {devices/lab_pin.sym} 660 1120 0 1 {name=l_M26_20_0 lab=VSS}
-T {M26: clock foot of the 2-stack; same size as M5} 730 1100 0 0 0.2 0.2 {}
+T {M26: clock foot of the 2-stack; same size as M25} 730 1100 0 0 0.2 0.2 {}
 C {pfet.sym} 1160 1120 0 0 {name=M27 model=pmos_rvt l=20n nfin=2}
 C {devices/lab_pin.sym} 1180 1090 0 1 {name=l_M27_20_-30 lab=R3}
 C {devices/lab_pin.sym} 1140 1120 0 0 {name=l_M27_-20_0 lab=cB}
 C {devices/lab_pin.sym} 1180 1150 0 1 {name=l_M27_20_30 lab=VDD}
 C {devices/lab_pin.sym} 1180 1120 0 1 {name=l_M27_20_0 lab=VDD}
-T {M27: output pull-up: drives R3 with its 1 fF wire; 2 fins hold the stage delay near 25 ps at tt} 1250 1100 0 0 0.2 0.2 {}
+T {M27: output pull-up: drives R3 (the CKR predriver); 2 fins, as in every flop of the counter} 1250 1100 0 0 0.2 0.2 {}
 C {nfet.sym} 1680 1120 0 0 {name=M28 model=nmos_rvt l=20n nfin=2}
 C {devices/lab_pin.sym} 1700 1090 0 1 {name=l_M28_20_-30 lab=R3}
 C {devices/lab_pin.sym} 1660 1120 0 0 {name=l_M28_-20_0 lab=CKV}
 C {devices/lab_pin.sym} 1700 1150 0 1 {name=l_M28_20_30 lab=c3}
 C {devices/lab_pin.sym} 1700 1120 0 1 {name=l_M28_20_0 lab=VSS}
-T {M28: clocked output pull-down, in series with M9} 1770 1100 0 0 0.2 0.2 {}
+T {M28: clocked output pull-down, in series with M29} 1770 1100 0 0 0.2 0.2 {}
 C {nfet.sym} 120 1280 0 0 {name=M29 model=nmos_rvt l=20n nfin=2}
 C {devices/lab_pin.sym} 140 1250 0 1 {name=l_M29_20_-30 lab=c3}
 C {devices/lab_pin.sym} 100 1280 0 0 {name=l_M29_-20_0 lab=cB}
 C {devices/lab_pin.sym} 140 1310 0 1 {name=l_M29_20_30 lab=VSS}
 C {devices/lab_pin.sym} 140 1280 0 1 {name=l_M29_20_0 lab=VSS}
-T {M29: output pull-down; 2 fins like M8} 210 1260 0 0 0.2 0.2 {}
+T {M29: output pull-down; 2 fins like M28} 210 1260 0 0 0.2 0.2 {}
 C {pfet.sym} 640 1280 0 0 {name=M33 model=pmos_rvt l=20n nfin=2}
 C {devices/lab_pin.sym} 660 1250 0 1 {name=l_M33_20_-30 lab=ck1}
 C {devices/lab_pin.sym} 620 1280 0 0 {name=l_M33_-20_0 lab=R3}
@@ -213,27 +147,6 @@ C {devices/lab_pin.sym} 100 1440 0 0 {name=l_M32_-20_0 lab=ck1}
 C {devices/lab_pin.sym} 140 1470 0 1 {name=l_M32_20_30 lab=VSS}
 C {devices/lab_pin.sym} 140 1440 0 1 {name=l_M32_20_0 lab=VSS}
 T {M32: CKR driver pull-down, as M31} 210 1420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 120 1680 0 0 {name=C1 m=1 value="\{0.15f*wscale\}"}
-C {devices/lab_pin.sym} 120 1650 0 0 {name=lc1p lab=rtb}
-C {devices/lab_pin.sym} 120 1710 0 0 {name=lc1m lab=VSS}
-C {devices/capa.sym} 240 1680 0 0 {name=C2 m=1 value="\{0.15f*wscale\}"}
-C {devices/lab_pin.sym} 240 1650 0 0 {name=lc2p lab=a1}
-C {devices/lab_pin.sym} 240 1710 0 0 {name=lc2m lab=VSS}
-C {devices/capa.sym} 360 1680 0 0 {name=C3 m=1 value="\{0.15f*wscale\}"}
-C {devices/lab_pin.sym} 360 1650 0 0 {name=lc3p lab=aA}
-C {devices/lab_pin.sym} 360 1710 0 0 {name=lc3m lab=VSS}
-C {devices/capa.sym} 480 1680 0 0 {name=C4 m=1 value="\{0.15f*wscale\}"}
-C {devices/lab_pin.sym} 480 1650 0 0 {name=lc4p lab=aB}
-C {devices/lab_pin.sym} 480 1710 0 0 {name=lc4m lab=VSS}
-C {devices/capa.sym} 600 1680 0 0 {name=C5 m=1 value="\{0.15f*wscale\}"}
-C {devices/lab_pin.sym} 600 1650 0 0 {name=lc5p lab=a2}
-C {devices/lab_pin.sym} 600 1710 0 0 {name=lc5m lab=VSS}
-C {devices/capa.sym} 720 1680 0 0 {name=C6 m=1 value="\{0.15f*wscale\}"}
-C {devices/lab_pin.sym} 720 1650 0 0 {name=lc6p lab=R1}
-C {devices/lab_pin.sym} 720 1710 0 0 {name=lc6m lab=VSS}
-C {devices/capa.sym} 840 1680 0 0 {name=C7 m=1 value="\{0.15f*wscale\}"}
-C {devices/lab_pin.sym} 840 1650 0 0 {name=lc7p lab=a3}
-C {devices/lab_pin.sym} 840 1710 0 0 {name=lc7m lab=VSS}
 C {devices/capa.sym} 960 1680 0 0 {name=C8 m=1 value="\{0.15f*wscale\}"}
 C {devices/lab_pin.sym} 960 1650 0 0 {name=lc8p lab=b1}
 C {devices/lab_pin.sym} 960 1710 0 0 {name=lc8m lab=VSS}

@@ -14,8 +14,8 @@ L 4 60 -30 60 30 {}
 T {@symname} -40 -8 0 0 0.25 0.25 {}
 T {@name} -40 34 0 0 0.2 0.2 {}
 L 4 -80 -10 -60 -10 {}
-B 5 -82.5 -12.5 -77.5 -7.5 {name=RT dir=in}
-T {RT} -74 -24 0 0 0.2 0.2 {}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=RTS dir=in}
+T {RTS} -74 -24 0 0 0.2 0.2 {}
 L 4 -80 10 -60 10 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=CKV dir=in}
 T {CKV} -74 -4 0 0 0.2 0.2 {}

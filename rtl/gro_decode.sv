@@ -10,14 +10,35 @@
 //   s >= N: stage 0 and stages s-N+1..N-1 differ from R0      -> s = N + (N-1) - ones(D[N-1:1])
 // A population count, not a priority encoder, so a bubble in the thermometer costs one step,
 // never a ring cycle.
+// The count above is folded at stage 0 (D[0] picks ones or 2N-1-ones). In a frozen multi-path
+// front P[0] may cross VDD/2 out of order with its neighbours, and that fold then misreads by two
+// to three steps (docs/notes/tdc-decode-fold.md). So when the stage-0 reading s0 lies within
+// (M-1)/2 states of P[0]'s own transitions (s = 0 or N, circularly), the state is read instead by
+// the count folded at stage M: with R_M the state just after transition M (R0 with stages 1..M
+// toggled) and E = P xor R_M, s = ((E[M] ? 2N-1-ones(E without M) : ones(E without M)) + M)
+// mod 2N, whose own fold points (s = M and M + N) are then at least M - (M-1)/2 states away. Both
+// folds give every ring state exactly; this is the TDC bench's decode (gro::popstate).
 //
 // Ring count: U = 2N*CA + s (from CA), or U = 2N*CB + ((s - s_B) mod 2N) + s_B - 2N (from CB).
 // CA is used when the circular distance of s from 0 is at least its distance from s_B, else CB:
 // the counter whose stage froze mid-transition is never read (design review R7).
+//
+// Checks for pd's TDC-fault test (design review R15, R16):
+//   agree  the two counters give the same U (mod 16N); pd only trusts this where the state is far
+//          from both counting edges (far), since a counter whose stage froze mid-transition may read
+//          either count there
+//   far    s lies at least FAR states from both counting edges (0 and s_B, circularly)
+//   spread the state has fronts (stages equal to their predecessor) more than SPREAD stages apart:
+//          not one front with bubbles beside it, which the population count decodes to within a
+//          step or two, but several fronts round the ring (a ring running in a higher mode, or a
+//          bubble far from the front)
 `timescale 1ns / 1fs
 
 module gro_decode #(
     parameter int N = 31,                         // ring stages, odd
+    parameter int FAR = 6,                        // states from a counting edge inside which the
+                                                  // counters may differ by one (front spread, R16)
+    parameter int SPREAD = 8,                     // stages over which a frozen front may spread (R16)
     localparam int W = $clog2(16 * N)             // width of g (9 for N = 31)
 ) (
     input  logic [N-1:0] P,                       // frozen stage outputs
@@ -25,7 +46,10 @@ module gro_decode #(
     input  logic [2:0]   CB,                      // rising edges of P[M], mod 8
     output logic [W-1:0] g,                       // U mod 16N
     output logic [W-1:0] s,                       // ring state 0..2N-1 (for tests)
-    output logic         use_a                    // 1: ring count read through CA
+    output logic         use_a,                   // 1: ring count read through CA
+    output logic         agree,                   // CA and CB give the same U
+    output logic         far,                     // s is far from both counting edges
+    output logic         spread                   // fronts more than SPREAD stages apart
 );
     localparam int M   = (N - 1) / 2;
     localparam int SB  = (M % 2 == 1) ? M + N : M;  // 46 for N = 31
@@ -48,14 +72,41 @@ module gro_decode #(
         return n;
     endfunction
 
-    logic [N-1:0] d;
-    logic [W-1:0] ones;                           // 0..N-1
-    assign d    = P ^ R0;
-    assign ones = ones_above_0(d);
+    // R_M: R0 with stages 1..M toggled (the state just after transition M)
+    function automatic logic [N-1:0] rm_state();
+        logic [N-1:0] r;
+        r = r0_state();
+        for (int i = 1; i <= M; i++) r[i] = ~r[i];
+        return r;
+    endfunction
+    localparam logic [N-1:0] RM = rm_state();
+    localparam int NEAR = (M - 1) / 2;              // 7 for N = 31
+
+    // number of ones in v without stage M
+    function automatic logic [W-1:0] ones_but_m(input logic [N-1:0] v);
+        logic [W-1:0] n;
+        n = '0;
+        for (int i = 0; i < N; i++) if (i != M) n = n + W'(v[i]);
+        return n;
+    endfunction
+
+    logic [N-1:0] d, e;
+    logic [W-1:0] ones, ones_m;                   // 0..N-1
+    logic [W-1:0] s0, tm, sm;                     // stage-0 fold, stage-M fold before and after + M
+    logic [W:0]   d0z, d0n;                       // circular distance of s0 from 0 and from N
+    assign d      = P ^ R0;
+    assign ones   = ones_above_0(d);
+    assign e      = P ^ RM;
+    assign ones_m = ones_but_m(e);
     logic [W:0]   da, db, dsb;                    // circular distances (W+1 bits, signed room)
     logic signed [W+2:0] ua, ub, u;
 
-    assign s = d[0] ? W'(N + (N - 1)) - ones : ones;
+    assign s0  = d[0] ? W'(N + (N - 1)) - ones : ones;
+    assign tm  = e[M] ? W'(N + (N - 1)) - ones_m : ones_m;
+    assign sm  = (tm + W'(M) >= W'(N2)) ? tm + W'(M) - W'(N2) : tm + W'(M);
+    assign d0z = (s0 <= W'(N)) ? (W+1)'(s0) : (W+1)'(N2) - (W+1)'(s0);
+    assign d0n = (s0 >= W'(N)) ? (W+1)'(s0) - (W+1)'(N) : (W+1)'(N) - (W+1)'(s0);
+    assign s   = (d0z <= (W+1)'(NEAR) || d0n <= (W+1)'(NEAR)) ? sm : s0;
 
     always_comb begin
         // circular distance of s from 0 and from s_B on a ring of 2N states
@@ -71,5 +122,21 @@ module gro_decode #(
            + (W+3)'(SB) - (W+3)'(N2);
         u = use_a ? ua : ub;
         g = (u < 0) ? W'(u + (W+3)'(N16)) : W'(u);
+
+        // both counts mod 16N: ua is in 0..16N-1, ub in s_B-2N..16N-1-2N+s_B
+        agree = (ua == ((ub < 0) ? ub + (W+3)'(N16) : ub));
+        far   = (da >= (W+1)'(FAR)) && (db >= (W+1)'(FAR));
+    end
+
+    // fronts: stage i is a front where it equals stage i-1 (an inverting ring alternates
+    // elsewhere); a valid state of an odd ring has exactly one. spread: two fronts lie more than
+    // SPREAD stages apart round the ring. Built from P alone (docs/notes/logic-synth-bubble-check.md).
+    logic [N-1:0] fr;
+    always_comb begin
+        for (int i = 0; i < N; i++) fr[i] = ~(P[i] ^ P[(i + N - 1) % N]);
+        spread = 1'b0;
+        for (int i = 0; i < N; i++)
+            for (int j = 0; j < N; j++)
+                if ((j - i > SPREAD) && (N - (j - i) > SPREAD)) spread = spread | (fr[i] & fr[j]);
     end
 endmodule

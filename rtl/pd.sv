@@ -1,25 +1,48 @@
 // pd: the phase detector of the loop, clocked by CKR.
 //
-//   phiE[k] = R_R[k] - R_V[k] + eps[k] - 1/2          (DCO periods; > 0: the DCO lags)
-//   eps[k]  = dG[k] / K_TDC - 1,  dG[k] = (g[k] - g[k-1]) mod 16N
-//   R_V[k]  = R_V[k-1] + ((CNT[k] - OFS) - (CNT[k-1] - OFS)) mod 64     (CNT less its offset, unwrapped)
-//   R_R[k]  = R_R[k-1] + FCW, or, on load_rr, R_V[k] - floor(eps[k])
+//   phiE[k]  = R_R[k] - R_V[k] + eps[k] - 1/2          (DCO periods; > 0: the DCO lags)
+//   eps[k]   = dG[k] / K_TDC - 1,  dG[k] = (g[k] - g[k-1]) mod 16N
+//   R_V[k]   = R_V[k-1] + ((CNT[k] - OFS) - (CNT[k-1] - OFS)) mod 64     (CNT less its offset, unwrapped)
+//   R_R[k]   = R_R[k-1] + FCW, or, on load_rr, R_V[k] - floor(eps[k])
+//   theta[k] = R_V[k] - eps[k]                          (the DCO's phase at REF's rise, plus a constant)
 //
-// Timing: at CKR edge k the input register takes P, CA, CB and CNT (frozen since RT); phiE[k] is
-// combinational from it, and the state (g, CNT, R_R, R_V) and lockproc's FINE move at edge k+1:
-// one CKR cycle of update latency, as the loop gains assume (architecture, "One reference cycle").
+// theta is what the lock process measures frequency with: over n cycles at a fixed code,
+// (theta[k+n] - theta[k]) / n = f_DCO / fref.
+//
+// Timing: at CKR edge k the input register takes P, CA, CB and CNT (frozen since RT), and CAL and
+// CALW as they were driven during the cycle before edge k (so it knows whether conversion k is a
+// calibration window: docs/interfaces.md, "Calibration windows"); phiE[k] is combinational from it,
+// and the state (g, CNT, R_R, R_V) and lockproc's FINE move at edge k+1: one CKR cycle of update
+// latency, as the loop gains assume (architecture, "One reference cycle").
+//
+// TDC faults (design review R15). A conversion is a TDC fault when
+//   - CA and CB disagree while the state is FAR or more states from both counting edges;
+//   - its state has fronts more than SPREAD stages apart (several fronts round the ring: a ring in
+//     a higher mode, or a bubble far from the front; bubbles beside the front are decoded to
+//     within a step or two and pass);
+//   - dG lies outside 1/2 to 5/2 periods of K_TDC (only where K_TDC is trusted: kt_check, i.e.
+//     measured at this frequency or preset; band search and the calibration itself run on a
+//     nominal K_TDC that can be 40 % off).
+// A fault is counted (fault_cnt, saturating), its conversion is not used (ready and conv_ok low),
+// and the ring is re-initialised: trst_req toggles, the REF-domain synchroniser (seq) holds TRST for
+// one whole REF cycle between REF falling edges and toggles trst_ack after the release; the first
+// read after trst_ack is seen here is the new baseline of dG. No check is made and no conversion
+// used while that handshake is open. R_V and R_R run on: the counter is not part of the ring.
 //
 // Fixed point (SQm.f: signed, m integer and f fraction bits; UQ unsigned):
 //   KTDC   UQ8.6   K_TDC in GRO steps per DCO period (16 <= K_TDC < 256)
 //   kinv   UQ0.22  1/K_TDC = floor(2^28 / KTDC), by a serial divider after reset or a KTDC change
 //   eps    SQ5.10  DCO periods (LSB 1/1024 period, about 0.24 ps at 4 GHz)
 //   phiE   SQ5.10  DCO periods, saturated to [-32, 32)
+//   theta  26-bit, modulo 2^26, LSB 1/1024 period (only differences are used)
 //   R_R, R_V       16-bit integers, modulo 2^16 (only their difference is used)
 `timescale 1ns / 1fs
 
 module pd #(
     parameter int N        = 31,
     parameter int DIV_STEP = 4,                   // divider quotient bits a CKR cycle
+    parameter int FAR      = 6,                   // CA/CB check only this far from both counting edges
+    parameter int SPREAD   = 8,                   // stages over which a frozen front may spread (R16)
     localparam int W  = $clog2(16 * N),
     localparam int PF = 10                        // fraction bits of eps and phiE
 ) (
@@ -30,15 +53,27 @@ module pd #(
     input  logic [2:0]         CB,
     input  logic [5:0]         CNT,
     input  logic [13:0]        KTDC,              // UQ8.6
+    input  logic               kt_check,          // K_TDC is trusted: check dG against it
     input  logic [5:0]         CNT_OFS,           // counter offset (edges)
     input  logic [4:0]         FCW,
     input  logic               load_rr,           // from lockproc: load R_R this cycle
-    output logic               ready,             // phiE is valid this cycle
+    input  logic               CAL,               // as driven to the TDC this cycle
+    input  logic               CALW,
+    input  logic               trst_ack,          // from seq's REF-domain TRST synchroniser (toggle)
+    output logic               trst_req,          // toggle: re-initialise the ring
+    output logic               conv_ok,           // this conversion's dG is usable
+    output logic               cal_conv,          // this conversion is a calibration window
+    output logic               calw_conv,         // ... of two periods (else one)
+    output logic               ready,             // phiE, eps and theta are valid this cycle
     output logic signed [15:0] phiE,              // SQ5.10
     output logic signed [15:0] eps,               // SQ5.10
+    output logic [25:0]        theta,             // LSB 1/1024 period, modulo 2^26
     output logic [W-1:0]       dG,
     output logic [15:0]        R_R,               // this cycle's value (after load or + FCW)
-    output logic [15:0]        R_V                // this cycle's value
+    output logic [15:0]        R_V,               // this cycle's value
+    output logic               fault,             // this conversion is a TDC fault
+    output logic [2:0]         fault_kind,        // {state, dG range, CA/CB}, for the trace
+    output logic [7:0]         fault_cnt          // TDC faults since reset, saturating
 );
     localparam int N16 = 16 * N;
 
@@ -46,18 +81,24 @@ module pd #(
     logic [N-1:0] p_q;
     logic [2:0]   ca_q, cb_q;
     logic [5:0]   cnt_q;
+    logic         cal_q, calw_q;
     logic         in_valid;                       // the input register holds a conversion
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            p_q <= '0; ca_q <= '0; cb_q <= '0; cnt_q <= '0; in_valid <= 1'b0;
+            p_q <= '0; ca_q <= '0; cb_q <= '0; cnt_q <= '0; cal_q <= 1'b0; calw_q <= 1'b0;
+            in_valid <= 1'b0;
         end else begin
-            p_q <= P; ca_q <= CA; cb_q <= CB; cnt_q <= CNT; in_valid <= 1'b1;
+            p_q <= P; ca_q <= CA; cb_q <= CB; cnt_q <= CNT; cal_q <= CAL; calw_q <= CALW;
+            in_valid <= 1'b1;
         end
     end
+    assign cal_conv  = cal_q;
+    assign calw_conv = calw_q;
 
     logic [W-1:0] g, s_unused;
-    logic         use_a_unused;
-    gro_decode #(.N(N)) u_dec (.P(p_q), .CA(ca_q), .CB(cb_q), .g(g), .s(s_unused), .use_a(use_a_unused));
+    logic         use_a_unused, agree, far, spread;
+    gro_decode #(.N(N), .FAR(FAR), .SPREAD(SPREAD)) u_dec (.P(p_q), .CA(ca_q), .CB(cb_q), .g(g),
+        .s(s_unused), .use_a(use_a_unused), .agree(agree), .far(far), .spread(spread));
 
     // ---- 1/K_TDC: restoring division of 2^28 by KTDC, DIV_STEP bits a cycle -----------------
     // q = floor(2^28 / d), d >= 1024 (K_TDC >= 16): q <= 2^18, 19 quotient bits. The dividend's
@@ -103,17 +144,28 @@ module pd #(
         end
     end
 
+    // ---- TRST handshake (CKR side): trst_req != trst_ack (synchronised) while a reset is open ---
+    logic [1:0] ack_sync;
+    logic       ack_s, busy;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) ack_sync <= 2'b00; else ack_sync <= {ack_sync[0], trst_ack};
+    assign ack_s = ack_sync[1];
+    assign busy  = (trst_req != ack_s);
+
     // ---- this cycle's conversion ---------------------------------------------------------------
     logic [W-1:0] g_prev;
+    logic         have_g;                         // g_prev is a baseline of the running ring
     logic [5:0]   cntc_prev;
-    logic         have_prev;                      // g_prev and cntc_prev hold a conversion
+    logic         have_cnt;                       // cntc_prev holds a count
     logic [15:0]  rr, rv;                         // last cycle's R_R and R_V
     logic [5:0]   cntc, dcnt;
     logic signed [W+1:0] dgs;
     logic [W+19:0] prod;                          // dG * kinv, UQ.22
     logic signed [15:0] x;                        // eps - 1/2
-    assign prod = dG * kinv;
     logic signed [27:0] ph;                       // phiE before saturation
+    logic        f_dis, f_state, f_range;
+    logic [W+7:0] dg64;                           // dG in UQ.6, to compare with KTDC
+    assign prod = dG * kinv;
 
     always_comb begin
         dgs  = $signed({2'b00, g}) - $signed({2'b00, g_prev});
@@ -123,30 +175,51 @@ module pd #(
 
         cntc = cnt_q - CNT_OFS;                   // CNT less its offset, mod 64
         dcnt = cntc - cntc_prev;                  // DCO edges in the last cycle, mod 64 (<= 24)
-        R_V  = rv + {10'd0, dcnt};
+        R_V  = have_cnt ? rv + {10'd0, dcnt} : {10'd0, cntc};
 
         x = eps - 16'sd512;
         // Issue 4, case 1: the load cancels only the whole periods (R_R - R_V = -floor(eps), the
         // nearest integer to -(eps - 1/2)), so phiE starts in [-1/2, 1/2) and the loop itself moves
         // eps to 1/2. Loading R_R for phiE = 0 exactly would hold eps wherever it started and
         // cancel the half-period lock point of R9.
-        R_R = load_rr ? (R_V - 16'($signed(eps) >>> PF)) : (rr + {11'd0, FCW});
+        R_R = load_rr ? (R_V - 16'($signed(eps) >>> PF)) : (have_cnt ? rr + {11'd0, FCW} : R_V);
 
         ph   = ($signed(16'(R_R - R_V)) * 28'sd1024) + x;
         phiE = (ph > 28'sd32767) ? 16'sh7fff : (ph < -28'sd32768) ? 16'sh8000 : 16'(ph);
+        theta = {R_V, 10'd0} - 26'($signed(eps));
 
-        ready = in_valid && have_prev && kinv_ok;
+        // R15: the checks, none while a ring reset is open
+        dg64    = {dG, 6'd0};
+        f_dis   = far && !agree;
+        f_state = spread;
+        f_range = have_g && kt_check &&
+                  (((W+8)'(dg64) << 1) < (W+8)'(KTDC) || ((W+8)'(dg64) << 1) > (W+8)'(5 * KTDC));
+        fault      = in_valid && !busy && (f_dis || f_state || f_range);
+        fault_kind = fault ? {f_state, f_range, f_dis} : 3'b000;
+
+        conv_ok = in_valid && !busy && have_g && !fault;
+        ready   = conv_ok && !cal_q && kinv_ok && (d_div == kt_l);   // 1/K_TDC of this K_TDC
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            g_prev <= '0; cntc_prev <= '0; have_prev <= 1'b0; rr <= '0; rv <= '0;
+            g_prev <= '0; have_g <= 1'b0; cntc_prev <= '0; have_cnt <= 1'b0; rr <= '0; rv <= '0;
+            trst_req <= 1'b0; fault_cnt <= '0;
         end else if (in_valid) begin
-            g_prev    <= g;
             cntc_prev <= cntc;
-            have_prev <= 1'b1;
-            rv        <= have_prev ? R_V : {10'd0, cntc};
-            rr        <= have_prev ? R_R : {10'd0, cntc};
+            have_cnt  <= 1'b1;
+            rv        <= R_V;
+            rr        <= R_R;
+            if (busy) begin
+                have_g <= 1'b0;                   // the ring is being reset: no baseline yet
+            end else if (fault) begin
+                have_g    <= 1'b0;
+                trst_req  <= ~trst_req;           // re-initialise the ring between conversions
+                if (fault_cnt != 8'hff) fault_cnt <= fault_cnt + 8'd1;
+            end else begin
+                g_prev <= g;                      // this read is the baseline of the next
+                have_g <= 1'b1;
+            end
         end
     end
 endmodule

@@ -14,8 +14,9 @@
 #   period and walk the count through every residue mod 64. The counter's own origin is traced
 #   through its carries (each top-bit carry back to the CKV edge that caused it); all carries must
 #   agree (else it miscounts). Each sample's offset is (CNT - value at RT) mod 64. Pass: every
-#   sample is a clean six-bit level, and over RT's phase the offset is 1, or steps once from 1 to 2
-#   at a single decision point (the retiming flop's, just before a CKV edge); never anything else.
+#   sample is a clean six-bit level, and over RT's phase the offset is 1, or steps once to a
+#   neighbouring value at a single decision point (the retiming flop's: since F1 is a StrongARM
+#   latch, just after a CKV edge, where the offset is 0 before it); never anything else.
 #   DIVO must run at CKV/64.
 # reftime: RT launched a fixed delay after a CKV edge (as instage launches it) at 250 MHz;
 #   CKR must follow RT after exactly k = 3 CKV edges, and after the last sampled count bit settles
@@ -321,7 +322,9 @@ proc blk::cnt6_report {ctx f res} {
         append what ", offset [dict get $j nominal]"
         if {[dict get $j step] ne "none"} {
             set per [expr {1.0 / $f}]
-            append what [format ", decision point %.1f ps before a CKV edge" [expr {(1 - [dict get $j step]) * $per * 1e12}]]
+            set st [dict get $j step]
+            append what [expr {$st >= 0.5 ? [format ", decision point %.1f ps before a CKV edge" [expr {(1 - $st) * $per * 1e12}]] \
+                                          : [format ", decision point %.1f ps after a CKV edge" [expr {$st * $per * 1e12}]]}]
         }
         append what [format ", CNT settled %.0f ps after the CKV edge that takes RT" [expr {[dict get $res settle] * 1e12}]]
     } else {
@@ -440,7 +443,7 @@ proc blk::main {argv} {
     if {"refbuf" in $only} {
         dict set decks [blk::deck $dir refbuf blk_refbuf.sp [list @PREAMBLE@ $pre]] {refbuf 0}
     }
-    set logs [spice::run_parallel [dict keys $decks] 2]
+    set logs [spice::run_parallel [dict keys $decks] 1]
     dict for {deck what} $decks {
         lassign $what block f
         set log [dict get $logs $deck]

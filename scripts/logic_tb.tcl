@@ -17,11 +17,12 @@ spice::main {
     }
     file mkdir $dir
     set vvp [file join $dir logic_tb.vvp]
-    logic::compile $vvp logic_tb [concat [logic::sources] [list [file join $root rtl tb logic_tb.sv]]]
+    logic::compile $vvp logic_tb [concat [logic::sources] \
+        [list [file join $root rtl tb plant.sv] [file join $root rtl tb logic_tb.sv]]]
 
     set log [file join $dir logic_tb.log]
     set t0 [clock milliseconds]
-    if {[catch {exec timeout 600 vvp -n $vvp > $log 2>@1} msg]} {
+    if {[catch {exec vvp -n $vvp > $log 2>@1} msg]} {
         error "logic_tb: vvp failed ([string trim $msg]); see $log"
     }
     set text [spice::slurp $log]

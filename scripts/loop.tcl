@@ -1,71 +1,73 @@
-# loop.tcl: the `loop` bench. The corner's whole transistor deck (spice/iwagro.sp) closed through
-# the logic (rtl/, through d_cosim), at FCW 16 (4 GHz from 250 MHz), for 64 reference cycles.
+# loop.tcl: the `loop` bench. All that the `model` bench does at FCW 16, then the corner's whole
+# transistor deck (spice/iwagro.sp) closed through the logic (rtl/, through d_cosim), at FCW 16
+# (4 GHz from 250 MHz), from reset: the specification's 64 reference cycles, then the phase step
+# and the cycles that compare its response with the model, in one run.
 #
-# 1. Measures, at this corner, what the logic is preset with (the register values that band
-#    search and calibration will produce once they exist): the band and fine code nearest 4 GHz
-#    and K_DCO (scripts/lib/dco.tcl, short DCO-only runs), and K_TDC (GRO steps per DCO period,
-#    from the free-running ring period of the TDC held open, loop::ktdc).
-# 2. Runs the closed loop from reset: the logic holds the preset codes for `settle` cycles, loads
-#    R_R to the nearest whole period (design review R10 and the second review's case 1), and
-#    tracks. The reference carries a phase step of `step_frac` DCO periods at cycle `kstep`.
-# 3. Prints, over the last 32 reference cycles:
-#      phase_pp_ps   peak-to-peak phase of CLKOUT against REFIN (row lock_phase)
-#      spur_dbc      the worst reference spur (fref x 1..4) of CLKOUT, from its TIE (row ref_spur)
-#      power_mw      supply power of every transistor block (row power_analog)
-#      eps           the lock point read by the logic, mean over the cycles (about 0.5, R9)
-#    and, as "#" lines, the logic's trace a cycle and the phase of each reference cycle.
-# model_err_pct is not printed: the behavioural model does not exist yet (signoff/pending).
+# 1. Measures the blocks at the corner with the model bench's own procedures (scripts/lib/
+#    modelmeas.tcl: the DCO's band table, fine gain and supply gain; the TDC's step, offset and
+#    bow), and from them the logic's presets (modelrun::presets, mode 1): the band and fine code
+#    nearest 4 GHz, K_TDC (GRO steps a DCO period) and KNORM (fref / K_DCO as the logic's own
+#    calibration measures it).
+# 2. Flop 1's aperture at the corner (loop::aperture_deck, its deck run beside step 1's): the
+#    input stage alone, REF scanned across a CKV edge in 1 ps steps; the aperture is where RT's
+#    launching edge moves one period.
+# 3. The behavioural model (Verilog-A DCO, TDC quantiser, the logic) at FCW 16 with the same
+#    presets, twice: with REF `step_frac` DCO periods later from cycle `kstep` (= ncyc, 64), and
+#    without the step (whose drift over the compared cycles the bench prints: what a single run's
+#    baseline leaves in the comparison).
+# 4. The closed transistor loop from reset, one ngspice run of nrun = 82 cycles on one thread: its
+#    first 64 cycles are the specification's 64-cycle run (REFIN is the same as a run without a step
+#    up to cycle 64's rise, and a transient depends on nothing later), then REF comes step_frac DCO
+#    periods later from cycle 64 and 17 more conversions give the step's response
+#    (docs/notes/loop-one-run.md). The logic (mode 1) holds the preset codes, loads R_R when its
+#    1/K_TDC is ready (design review R10; about 23 cycles after reset), runs `acq` cycles in the
+#    acquisition gear and shifts to the tracking gear; the step comes after the shift (design
+#    review R21) and after the rows' window, which it cannot touch.
+# 5. Prints, over cycles 32 to 63 (the last 32 of the specification's 64-cycle run):
+#      phase_pp_ps    peak-to-peak phase of CLKOUT against REFIN (row lock_phase)
+#      spur_dbc       the worst reference spur (fref x 1..4) of CLKOUT, from its TIE (row ref_spur)
+#      power_mw       supply power of every transistor block (row power_analog)
+#      ref_margin_ps  REF's least distance, at flop 1, from flop 1's decision point: the CKVT rise
+#                     plus the aperture (design review R19; own row ref_margin_loop)
+#    and from cycles 64 to 80:
+#      model_err_pct  the step's phase-error response, the logic's phiE less its mean over the 8
+#                     cycles before the step, against the model's formed the same way: the largest
+#                     difference as a share of the step (row model_agreement)
+#    and, as "#" lines, each part's time, the logic's trace a cycle, the phase of each reference
+#    cycle, the lock point eps (R9) and both step responses.
+# Run folder: $SIGNOFF_DIR (dco/, tdc/, aperture/, model/, the transistor run's loop.sp and loop.log),
+# with the plot loop_step.png (both step responses) drawn from this run's figures.
 source [file join [file dirname [info script]] lib spice.tcl]
 source [file join [file dirname [info script]] lib loopmeas.tcl]
 source [file join [file dirname [info script]] lib logic.tcl]
-source [file join [file dirname [info script]] lib dco.tcl]
+source [file join [file dirname [info script]] lib modelrun.tcl]
+source [file join [file dirname [info script]] lib modelplot.tcl]
 
 namespace eval loop {
     variable fref 250e6
     variable fcw 16
-    variable ncyc 64            ;# reference cycles simulated
-    variable nlast 32           ;# cycles judged at the end
-    variable settle 2           ;# CKR cycles at the preset codes before tracking
-    variable acq 16             ;# cycles of the acquisition gear once tracking starts
-    variable kstep 12           ;# reference cycle at which the phase step is applied
-    variable step_frac 0.25     ;# phase step, DCO periods (REF later: the DCO must catch up)
-    variable tmax 3p            ;# largest time step: 83 a DCO period (kit notes: 50 for frequency)
+    variable ncyc 64            ;# the specification's run: the rows judge its last nlast cycles
+    variable nlast 32           ;# cycles judged at the end of the 64
+    variable ncmp 17            ;# conversions after the step compared with the model (cycles 64..80)
+    variable nrun [expr {$ncyc + $ncmp + 1}] ;# reference cycles simulated: the trace's last
+                                ;# conversion in cycle k comes with CKR in cycle k + 1
+    variable nbase 8            ;# cycles before the step that give each run's baseline
+    variable tmax 3p            ;# largest time step: 83 a DCO period (docs/notes/loop-sim-cost.md)
     variable refedge 30p        ;# REFIN rise and fall time
     variable cload 20f          ;# the PHY's clock-tree input on CLKOUT
+    # flop 1's aperture scan: REF rises u ps before a CKV edge (negative: after it), 1 ps apart
+    # (the margin it enters is some 100 ps), from 16 ps before to 12 ps after: a true single-phase
+    # flop decides a few ps after the edge, a regenerating master-slave flop some 9 ps before it
+    # (the `tdc` bench's notes); one conversion every ap_slot CKV periods, CKV and REF edges of
+    # ap_edge ps (0 to 100 %) as the `tdc` bench has them, steps of ap_tmax at most
+    variable ap_u {}
+    for {set i 0} {$i <= 28} {incr i} { lappend ap_u [expr {16.0 - 1.0 * $i}] }
+    variable ap_T 250.0
+    variable ap_slot 6
+    variable ap_edge 10.0
+    variable ap_tmax 1p
 }
-
-# K_TDC at this corner: the TDC's ring runs free (REF high, no CKV edge, so RT never comes) and its
-# period gives the step: K_TDC = T_DCO / (T_ring / 2N).
-proc loop::ktdc {ctx f0 {n 31}} {
-    set dir [spice::rundir [file join [dict get $ctx dir] ktdc]]
-    set root $spice::root
-    set p {}
-    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} { lappend p P$i }
-    set body [join [list \
-        [spice::preamble $ctx] \
-        ".include [file join $root spice gro.sp]" \
-        ".include [file join $root spice tdc.sp]" \
-        "VDD vdd 0 PWL(0 0 0.2n {vdd})" \
-        "VRSTN rstn 0 PWL(0 0 0.5n 0 0.52n {vdd})" \
-        "VREF ref 0 PWL(0 0 1n 0 1.02n {vdd})" \
-        "VCKV ckv 0 0" \
-        "VCAL cal 0 0" \
-        "Xt ref ckv cal rstn rt en [join $p] ca2 ca1 ca0 cb2 cb1 cb0 vdd 0 tdc" \
-        ".options method=trap" \
-        ".tran 0.2p 5n 0 0.5p uic" \
-        ".meas tran tr1 when v(P0)={vdd/2} rise=2" \
-        ".meas tran tr2 when v(P0)={vdd/2} rise=6"] \n]
-    set deck [spice::write_deck [file join $dir ktdc.sp] "K_TDC: the TDC's ring running free" $body]
-    set log [spice::run $deck 900]
-    set tring [expr {([spice::value $log tr2] - [spice::value $log tr1]) / 4.0}]
-    if {$tring <= 0} { error "loop: the TDC's ring period is not positive" }
-    set step [expr {$tring / (2.0 * $n)}]
-    spice::say [format "TDC ring period %.2f ps, step %.3f ps" [expr {$tring*1e12}] [expr {$step*1e12}]]
-    return [expr {1.0 / $f0 / $step}]
-}
-
-# The counter's fixed offset (spice/cnt6.sp): CNT is the count of CKV edges before RT, plus one.
-proc loop::cnt6_offset {} { return 1 }
+# the step: the model's step case (modelrun: kstep, step_frac), shared so both runs see one step
 
 # REFIN: a 250 MHz clock from t0, its rising edges delayed by step after cycle kstep.
 proc loop::refin_pwl {vdd t0 T ncyc kstep step tr} {
@@ -89,9 +91,10 @@ proc loop::ref_edges {t0 T ncyc kstep step tr} {
     return $out
 }
 
-# The figures of a finished run over its last nlast reference cycles. rows: {t v(CLKOUT) t i(VDD)};
-# trace: logic::trace rows; refs: REFIN's rising edges (mid-swing), one a cycle, cycle k starting
-# at t0 + k T. Returns a dict: offsets (delay from each REFIN edge to the next CLKOUT edge), pp
+# The figures of a finished run over the last nlast of the reference cycles that refs hold (the
+# run may go on after them). rows: {t v(CLKOUT) t i(VDD)}; trace: logic::trace rows; refs:
+# REFIN's rising edges (mid-swing), one a cycle, cycle k starting at t0 + k T; nothing after the
+# last of them is read. Returns a dict: offsets (delay from each REFIN edge to the next CLKOUT edge), pp
 # (their peak-to-peak over the last nlast cycles, on the circle), spur (worst reference spur over
 # those cycles, dBc), power (W), eps (mean lock point read by the logic while tracking), eps_min,
 # eps_max, fratio (CLKOUT frequency over FCW fref).
@@ -112,7 +115,8 @@ proc loop::judge {rows trace refs t0 vdd T fcw nlast} {
     set pw [loopmeas::mean_power [lmap r $rows {list [lindex $r 2] [lindex $r 3]}] $vdd $w0 $w1]
     set eps {}
     foreach r $trace {
-        if {[dict get $r t_ns] * 1e-9 >= $w0 && [dict get $r tracking]} { lappend eps [dict get $r eps] }
+        set tr [expr {[dict get $r t_ns] * 1e-9}]
+        if {$tr >= $w0 && $tr < $w1 && [dict get $r tracking]} { lappend eps [dict get $r eps] }
     }
     if {[llength $eps] < $nlast - 4} { error "loop: the logic tracked on only [llength $eps] of the last $nlast cycles" }
     set epsm [expr {[tcl::mathop::+ {*}$eps] / [llength $eps]}]
@@ -120,6 +124,270 @@ proc loop::judge {rows trace refs t0 vdd T fcw nlast} {
     return [dict create offsets $offs pp $pp spur $spur power $pw eps $epsm \
                 eps_min [tcl::mathfunc::min {*}$eps] eps_max [tcl::mathfunc::max {*}$eps] \
                 fratio [expr {$tdco / $tout}]]
+}
+
+# ---------------------------------------------------------------- flop 1's aperture (R19)
+
+# The aperture scan's plan: conversion i has REF rise u_i ps before the CKV edge e_i (mid-rail),
+# e_i = t0 + (i ap_slot + 4) T. Returns a list {u t_ref t_edge}, times in ps.
+proc loop::aperture_plan {} {
+    variable ap_u; variable ap_T; variable ap_slot
+    set out {}
+    set i 0
+    foreach u $ap_u {
+        set te [expr {500.0 + ($i * $ap_slot + 4) * $ap_T}]
+        lappend out [list $u [expr {$te - $u}] $te]
+        incr i
+    }
+    return $out
+}
+
+# From RT's rise after each conversion's CKV edge (t_rt, ps; "" when RT did not rise), the edge
+# that launched RT (1: the first after the scanned edge, flop 1 took REF at the scanned edge;
+# 2: the next). Returns {a scan}: a the aperture (ps after the CKV edge up to which flop 1 still
+# takes REF: minus the mean of the last u whose RT came from edge 1 and the first from edge 2),
+# and scan the list {u j}.
+proc loop::aperture_from {plan trt T} {
+    set scan {}
+    foreach p $plan t $trt {
+        lassign $p u tref te
+        if {$t eq ""} { error "loop: RT did not rise after REF at u = $u ps in the aperture scan" }
+        set j [expr {int(floor(($t - $te) / $T + 0.5))}]
+        if {$j < 1 || $j > 2} { error "loop: RT rose [format %.1f [expr {$t - $te}]] ps after the CKV edge at u = $u ps: not one or two periods" }
+        lappend scan [list $u $j]
+    }
+    # u falls along the scan: edge 1 first, then edge 2 from one point on
+    set a ""
+    for {set i 1} {$i < [llength $scan]} {incr i} {
+        lassign [lindex $scan [expr {$i - 1}]] u0 j0
+        lassign [lindex $scan $i] u1 j1
+        if {$j0 == 1 && $j1 == 2} {
+            if {$a ne ""} { error "loop: flop 1's decision moves more than once across the scan: $scan" }
+            set a [expr {-0.5 * ($u0 + $u1)}]
+        } elseif {$j0 == 2 && $j1 == 1} {
+            error "loop: flop 1's decision moves back across the scan: $scan"
+        }
+    }
+    if {$a eq ""} { error "loop: flop 1's decision did not move across the scan: $scan" }
+    return [list $a $scan]
+}
+
+# Flop 1's aperture at this corner: the input stage (cell instage) alone, CAL, CALW and TRST low.
+# Writes the deck; returns a dict deck, plan (loop::aperture_read reads its log).
+proc loop::aperture_deck {ctx dir} {
+    variable ap_T; variable ap_edge; variable ap_tmax
+    set dir [spice::rundir $dir]
+    set plan [loop::aperture_plan]
+    set vdd [dict get $ctx vdd]
+    set T $ap_T
+    set e $ap_edge
+    set ref [list 0 0]
+    foreach p $plan {
+        lassign $p u tr te
+        lappend ref [format %.2fp [expr {$tr - $e/2}]] 0 [format %.2fp [expr {$tr + $e/2}]] $vdd \
+                    [format %.2fp [expr {$tr + 2*$T - $e/2}]] $vdd [format %.2fp [expr {$tr + 2*$T + $e/2}]] 0
+    }
+    set tstop [expr {[lindex $plan end 2] + 4 * $T}]
+    # from a supply ramp with no initial condition, as the loop deck (the input stage's dynamic
+    # nodes have no DC operating point of their own)
+    set lines [list [spice::preamble $ctx] \
+        "VDD vdd 0 PWL(0 0 0.2n {vdd})" \
+        "VCKV ckv 0 PULSE(0 {vdd} [format %.2fp [expr {500.0 - $e/2}]] [format %.2fp $e] [format %.2fp $e] [format %.2fp [expr {$T/2 - $e}]] [format %.2fp $T])" \
+        "VREF ref 0 PWL([join $ref])" \
+        "Xin ref ckv 0 0 0 en enb rt rb vdd 0 instage" \
+        "Cen en 0 {2f*wscale}" "Cenb enb 0 {2f*wscale}" "Crt rt 0 {2f*wscale}" "Crb rb 0 {1f*wscale}" \
+        ".options method=trap" \
+        ".tran 0.1p [format %.1fp $tstop] 0 $ap_tmax uic" \
+        ".control" "run"]
+    set i 0
+    foreach p $plan {
+        lassign $p u tr te
+        lappend lines "meas tran rt$i when v(rt)=[expr {$vdd / 2.0}] rise=1 from=[format %.2fp $te]"
+        incr i
+    }
+    lappend lines "echo loop_aperture_done" ".endc"
+    set deck [spice::write_deck [file join $dir aperture.sp] "loop: flop 1's aperture at [dict get $ctx corner]" [join $lines \n]]
+    return [dict create deck $deck plan $plan]
+}
+
+# The aperture from its deck's log: a dict a_ps, scan, deck, secs.
+proc loop::aperture_read {ap log secs} {
+    variable ap_T
+    set T $ap_T
+    set deck [dict get $ap deck]
+    set plan [dict get $ap plan]
+    if {[string first loop_aperture_done $log] < 0} { error "loop: the aperture deck did not reach its end (see [file rootname $deck].log)" }
+    set trt {}
+    for {set i 0} {$i < [llength $plan]} {incr i} {
+        if {[regexp -line "^rt$i\\s*=\\s*(\\S+)" $log -> v] && [string is double -strict $v]} {
+            lappend trt [expr {$v * 1e12}]
+        } else {
+            lappend trt ""
+        }
+    }
+    lassign [loop::aperture_from $plan $trt $T] a scan
+    return [dict create a_ps $a scan $scan deck $deck secs $secs]
+}
+
+
+# REF's margin at flop 1, every cycle: for each REF rise (mid-rail, s) the CKVT rises around it
+# (mid-rail, s); x = REF - the last CKVT rise before it, T = that rise's period; flop 1 decides a
+# after each rise, so REF's distance from the nearest decision point is min(|x - a|, |T - x + a|).
+# refs and ckv in s, a in s. Returns a list of {x T margin}, one a REF rise.
+proc loop::ref_margins {refs ckv a} {
+    set out {}
+    set i 0
+    set n [llength $ckv]
+    foreach r $refs {
+        while {$i + 1 < $n && [lindex $ckv [expr {$i + 1}]] <= $r} { incr i }
+        if {$i + 1 >= $n || [lindex $ckv $i] > $r} { error "loop: no CKVT rise on both sides of the REF rise at [format %.4g $r] s" }
+        set c0 [lindex $ckv $i]
+        set c1 [lindex $ckv [expr {$i + 1}]]
+        set T [expr {$c1 - $c0}]
+        set x [expr {$r - $c0}]
+        lappend out [list $x $T [expr {min(abs($x - $a), abs($T - $x + $a))}]]
+    }
+    return $out
+}
+
+# The phase-error responses compared (modelfit::step_agreement), with each run's own baseline over
+# nb cycles before k0, from k0 to the last cycle both runs hold. Returns the agreement's dict with n.
+proc loop::agreement {pm pt k0 step nb} {
+    set last [expr {min([tcl::mathfunc::max {*}[dict keys $pm]], [tcl::mathfunc::max {*}[dict keys $pt]])}]
+    set n [expr {$last - $k0 + 1}]
+    if {$n < 16} { error "loop: only $n cycles after the step to compare" }
+    set r [modelfit::step_agreement $pm $pt $k0 $n $step $nb]
+    dict set r n $n
+    return $r
+}
+
+# A phase error less its mean over the nb cycles before k0 (as modelfit::step_agreement forms each
+# run's response): a dict cycle -> value for the cycles from k0 - nb on.
+proc loop::rebase {p k0 nb} {
+    set s 0.0
+    for {set k [expr {$k0 - $nb}]} {$k < $k0} {incr k} {
+        if {![dict exists $p $k]} { error "loop: no phase error in cycle $k for the baseline" }
+        set s [expr {$s + [dict get $p $k]}]
+    }
+    set b [expr {$s / $nb}]
+    set out {}
+    dict for {k v} $p { if {$k >= $k0 - $nb} { dict set out $k [expr {$v - $b}] } }
+    return $out
+}
+
+# The largest magnitude of a dict's values over cycles k0 .. k0 + n - 1 (each must be there).
+proc loop::largest {p k0 n} {
+    set m 0.0
+    for {set k $k0} {$k < $k0 + $n} {incr k} {
+        if {![dict exists $p $k]} { error "loop: no phase error in cycle $k" }
+        set m [expr {max($m, abs([dict get $p $k]))}]
+    }
+    return $m
+}
+
+# The difference of two runs that are one deck until a step: a dict cycle -> phiE of the run with
+# the step less that of the run without, over the cycles both hold (development measurements of
+# what a single run's baseline leaves; docs/notes/loop-one-run.md).
+proc loop::response {pstep pnone} {
+    set out {}
+    dict for {k v} $pstep {
+        if {[dict exists $pnone $k]} { dict set out $k [expr {$v - [dict get $pnone $k]}] }
+    }
+    return $out
+}
+
+# The cycle of the first conversion the logic used in the tracking gear (state 8), numbered as
+# modelrun::phase_error numbers them, or "" when it never shifted.
+proc loop::track_cycle {trace} {
+    foreach r $trace {
+        if {[dict get $r state] == 8 && [dict get $r ready]} {
+            return [expr {int(floor(([dict get $r t_ns] * 1e-9 - $modeldeck::t0) * $loop::fref)) - 1}]
+        }
+    }
+    return ""
+}
+
+# The largest step of the transient's one retry. ngspice with the kit's OSDI model cannot recover
+# from a failed time point: one Newton failure ends the run with "Timestep too small"
+# (docs/notes/tdc-sim-cost.md). A run that ends so is run again from the start with this largest
+# step, printed; an abort then is an error. The first run keeps the bench's own step, so a run
+# that needs no retry is the same run as before (docs/notes/loop-ff-timestep.md).
+namespace eval loop { variable retry_tmax 2p }
+
+# The deck text with the largest step on its '.tran STEP STOP START TMAX uic' line (there once).
+proc loop::with_tmax {text tmax} {
+    if {[regsub -line {^(\.tran \S+ \S+ \S+ )\S+( uic)$} $text "\\1$tmax\\2" text] != 1} {
+        error "loop: the deck has no single '.tran STEP STOP START TMAX uic' line"
+    }
+    return $text
+}
+
+# Whether a failed run's log shows the time-step abort that the retry may mend.
+proc loop::timestep_abort {log} {
+    return [string match "*Timestep too small*" $log]
+}
+
+# Run the transistor loop's deck; on a time-step abort, once more with the retry's largest step.
+# Returns the log's text; a second abort, or any other failure, is an error.
+proc loop::run_transient {deck} {
+    variable retry_tmax
+    set logf [file rootname $deck].log
+    if {![catch {spice::run_parallel [list $deck] 1} logs]} { return [dict get $logs $deck] }
+    set text [expr {[file exists $logf] ? [spice::slurp $logf] : ""}]
+    if {![loop::timestep_abort $text]} { error $logs }
+    set keep [file rootname $deck].abort.log
+    file copy -force $logf $keep
+    set at ?
+    regexp {time = (\S+), timestep} $text - at
+    set f [open $deck]; set deckt [read $f]; close $f
+    set f [open $deck w]; puts -nonewline $f [loop::with_tmax $deckt $retry_tmax]; close $f
+    spice::say "transient: time-step abort at $at s; run again with a largest step of $retry_tmax (the aborted run's log kept as [file tail $keep])"
+    return [dict get [spice::run_parallel [list $deck] 1] $deck]
+}
+
+# The closed-loop deck: REFIN with a step of step_s (s) from cycle kstep (step_s 0: none).
+proc loop::deck {ctx dir presets kstep step_s tag {ncyc ""}} {
+    variable fref; variable nrun; variable refedge; variable cload; variable tmax; variable fcw
+    if {$ncyc eq ""} { set ncyc $nrun }
+    set dir [spice::rundir $dir]
+    set root $spice::root
+    set vdd [dict get $ctx vdd]
+    set T [expr {1.0 / $fref}]
+    set t0s $modeldeck::t0
+    set tr [spice::seconds $refedge]
+    set pwl [loop::refin_pwl $vdd $t0s $T $ncyc $kstep $step_s $tr]
+    set tstop [expr {$t0s + $ncyc * $T}]
+    logic::build $dir
+    set lines {}
+    lappend lines [spice::preamble $ctx]
+    foreach f {dco.sp gro.sp tdc.sp cnt6.sp iwagro.sp} { lappend lines ".include [file join $root spice $f]" }
+    lappend lines [logic::include]
+    # power-up: the supply ramps from 0 with no initial condition (the TDC's frozen ring has
+    # floating nodes, so there is no DC operating point); RSTN is released after the ramp
+    lappend lines "VDD vdd 0 PWL(0 0 0.2n {vdd})"
+    lappend lines "VRSTN rstn 0 PWL(0 0 0.5n 0 [format %.4e $modeldeck::trst_n] {vdd})"
+    lappend lines "VREFIN refin 0 PWL([join $pwl { }])"
+    lappend lines "CLOAD clkout 0 $cload"
+    set analog "Xa vdd 0 refin TRST KICK CAL CALW BAND4 BAND3 BAND2 BAND1 BAND0"
+    append analog " FINE8 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 clkout REF CKR CNT5 CNT4 CNT3 CNT2 CNT1 CNT0 DIVO"
+    for {set i 30} {$i >= 0} {incr i -1} { append analog " P$i" }
+    append analog " CA2 CA1 CA0 CB2 CB1 CB0 iwagro_analog"
+    lappend lines $analog
+    lappend lines [logic::instance Xlogic $presets [lreplace [logic::ports] 0 5 vdd 0 CKR REF DIVO rstn]]
+    lappend lines ".options method=trap"
+    # ff starts at the retry's step: at 3 ps its deck ends on its time step at 6.5 ns every time
+    # (flop 1's master latch flipping within three steps at -40 C; docs/notes/loop-ff-timestep.md)
+    variable retry_tmax
+    set step [expr {[dict get $ctx corner] eq "ff" ? $retry_tmax : $tmax}]
+    lappend lines ".tran 0.5p [format %.6e $tstop] 0 $step uic"
+    lappend lines ".control"
+    lappend lines "run"
+    # CLKOUT and the supply current for the rows; REF and CKVT at flop 1 of the input stage (R19)
+    lappend lines "wrdata loop_wave.txt v(clkout) i(VDD) v(REF) v(xa.ckvt)"
+    lappend lines "echo loop_done"
+    lappend lines ".endc"
+    set title "iwagro closed loop, FCW $fcw, corner [dict get $ctx corner], [expr {$step_s > 0 ? "REF [format %.2f [expr {$step_s * 1e12}]] ps later from cycle $kstep" : "no step"}]"
+    return [spice::write_deck [file join $dir $tag.sp] $title [join $lines \n]]
 }
 
 if {[info exists ::loop_no_main]} { return }
@@ -131,78 +399,116 @@ spice::main {
     set T [expr {1.0 / $loop::fref}]
     set f0 [expr {$loop::fcw * $loop::fref}]
     set tdco [expr {1.0 / $f0}]
-    spice::say "loop bench at corner [dict get $ctx corner]: vdd $vdd V, [dict get $ctx temp] C, FCW $loop::fcw, $loop::ncyc reference cycles, wire-load scale [dict get $ctx wscale]"
+    set kstep $modelrun::kstep
+    set step_s [expr {$modelrun::step_frac * $tdco}]
+    if {$kstep != $loop::ncyc} { error "loop: the step (cycle $kstep) must come just after the specification's $loop::ncyc cycles, outside the rows' window" }
+    spice::say "loop bench at corner [dict get $ctx corner]: vdd $vdd V, [dict get $ctx temp] C, FCW $loop::fcw, $loop::nrun reference cycles (the specification's $loop::ncyc, then the step and $loop::ncmp conversions), wire-load scale [dict get $ctx wscale]"
+    modelrun::check_logic
+    if {[catch {exec make -s -C $root build/model/iwagro_dco.osdi 2>@1} msg]} { error "loop: the Verilog-A DCO did not compile: $msg" }
 
-    # ---- 1. presets measured at this corner ----
+    # ---- 1. the blocks at this corner and the presets (flop 1's aperture deck beside them) ----
     set t_start [clock seconds]
-    set preset [dco::preset $ctx $f0]
-    set band [dict get $preset band]
-    set fine [dict get $preset fine]
-    set kdco [dict get $preset kdco_hz]
-    spice::say "preset: band $band fine $fine at [format %.4f [expr {[dict get $preset f_hz]/1e9}]] GHz, K_DCO [format %.3f [expr {$kdco/1e6}]] MHz per fine step"
-    set ktdc [loop::ktdc $ctx $f0]
-    spice::say "K_TDC [format %.3f $ktdc] GRO steps per DCO period at [format %.2f [expr {$f0/1e9}]] GHz"
-    set knorm [expr {$loop::fref / $kdco}]
-    set cntofs [loop::cnt6_offset]
+    set apd [loop::aperture_deck $ctx [file join $dir aperture]]
+    set model [modelrun::blocks $ctx $dir [list [dict get $apd deck]]]
+    set presets [modelrun::presets $model $loop::fcw 1]
+    set t_blocks [expr {[clock seconds] - $t_start}]
+    set p [modelfit::preset [dict get $model dco] $f0]
+    spice::say [format "presets from the blocks measured at this corner: band %d fine %d (model %.4f GHz), K_TDC %s, KNORM %s (K_DCO %.3f MHz a code over mid +-32), settle %d, acquisition gear %d cycles" \
+        [dict get $presets band0] [dict get $presets fine0] [expr {[dict get $p f_hz] / 1e9}] [dict get $presets ktdc] \
+        [dict get $presets knorm] [expr {[dict get $p kdco_hz] / 1e6}] [dict get $presets settle] [dict get $presets acq]]
 
-    # ---- 2. the closed-loop deck ----
-    logic::build $dir -trace
-    set t0 1n
-    set t0s 1e-9
-    set step [expr {$loop::step_frac * $tdco}]
-    set tr [spice::seconds $loop::refedge]
-    set pwl [loop::refin_pwl $vdd $t0s $T $loop::ncyc $loop::kstep $step $tr]
-    set tstop [expr {$t0s + $loop::ncyc * $T}]
-    set lines {}
-    lappend lines [spice::preamble $ctx]
-    foreach f {dco.sp gro.sp tdc.sp cnt6.sp iwagro.sp} { lappend lines ".include [file join $root spice $f]" }
-    lappend lines [logic::include]
-    # power-up: the supply ramps from 0 with no initial condition (the TDC's frozen ring has
-    # floating nodes, so there is no DC operating point); RSTN is released after the ramp
-    lappend lines "VDD vdd 0 PWL(0 0 0.2n {vdd})"
-    lappend lines "VRSTN rstn 0 PWL(0 0 0.5n 0 0.52n {vdd})"
-    lappend lines "VREFIN refin 0 PWL([join $pwl { }])"
-    lappend lines "CLOAD clkout 0 $loop::cload"
-    set nodes [logic::ports]
-    set analog "Xa vdd 0 refin rstn KICK CAL BAND4 BAND3 BAND2 BAND1 BAND0 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0"
-    append analog " clkout REF CKR CNT5 CNT4 CNT3 CNT2 CNT1 CNT0 DIVO"
-    for {set i 30} {$i >= 0} {incr i -1} { append analog " P$i" }
-    append analog " CA2 CA1 CA0 CB2 CB1 CB0 iwagro_analog"
-    lappend lines $analog
-    set lnodes [lreplace $nodes 0 4 vdd 0 CKR REF rstn]
-    lappend lines "Xlogic [join $lnodes] logic band0=$band fine0=$fine fcw=$loop::fcw cntofs=$cntofs ktdc=[format %.4f $ktdc] knorm=[format %.3f $knorm] settle=$loop::settle acq=$loop::acq"
-    lappend lines ".options method=trap"
-    lappend lines ".tran 0.5p [format %.6e $tstop] 0 $loop::tmax uic"
-    lappend lines ".control"
-    lappend lines "run"
-    lappend lines "wrdata loop_wave.txt v(clkout) i(VDD)"
-    lappend lines "echo loop_done"
-    lappend lines ".endc"
-    set deck [spice::write_deck [file join $dir loop.sp] "iwagro closed loop, FCW $loop::fcw, corner [dict get $ctx corner]" [join $lines \n]]
+    # ---- 2. flop 1's aperture (its deck ran beside the blocks) ----
+    set ap [loop::aperture_read $apd [dict get $model extra [dict get $apd deck]] $t_blocks]
+    set a [expr {[dict get $ap a_ps] * 1e-12}]
+    spice::say [format "flop 1's aperture: %.2f ps after the CKV edge (%s in %s, %d s); scan (REF lead ps, RT from CKV edge n): %s" \
+        [dict get $ap a_ps] [file tail [dict get $ap deck]] [file dirname [dict get $ap deck]] [dict get $ap secs] [join [dict get $ap scan] {, }]]
 
+    # ---- 3. the model at FCW 16, the same presets, without and with the step ----
+    set t_m [clock seconds]
+    set mA [modelrun::case $model $loop::fcw [file join $dir model] [dict create presets $presets tag model_runA ncyc $loop::nrun phi {}]]
+    set mB [modelrun::case $model $loop::fcw [file join $dir model] [dict create presets $presets tag model_runB ncyc $loop::nrun \
+        phi [modelrun::step_phi $loop::nrun $kstep $step_s]]]
+    set t_model [expr {[clock seconds] - $t_m}]
+    spice::say "model: [file tail [dict get $mA deck]] and [file tail [dict get $mB deck]] in [file dirname [dict get $mA deck]], [format %.1f [expr {[dict get $mA secs] + [dict get $mB secs]}]] s"
+
+    # ---- 4. the closed transistor loop: one run, the 64 cycles and then the step ----
+    # in the run folder itself (loop.sp, loop.log: scripts/plots.tcl draws the lock transient from them)
+    set dA [loop::deck $ctx $dir $presets $kstep $step_s loop]
     set t_sim [clock seconds]
-    set log [spice::run $deck 6000]
-    logic::check_log $log $deck
-    if {[string first loop_done $log] < 0} { error "loop: the run did not reach its end (see [file rootname $deck].log)" }
-    spice::say "closed-loop transient: [expr {[clock seconds] - $t_sim}] s (presets [expr {$t_sim - $t_start}] s)"
+    set lg [loop::run_transient $dA]
+    set t_tran [expr {[clock seconds] - $t_sim}]
+    logic::check_log $lg $dA
+    if {[string first loop_done $lg] < 0} { error "loop: [file tail $dA] did not reach its end (see [file rootname $dA].log)" }
+    set trA [logic::trace $lg]
 
-    # ---- 3. figures over the last 32 cycles ----
-    set rows [spice::read_wrdata [file join $dir loop_wave.txt]]
-    set refs [loop::ref_edges $t0s $T $loop::ncyc $loop::kstep $step $tr]
-    set r [loop::judge $rows [logic::trace $log] $refs $t0s $vdd $T $loop::fcw $loop::nlast]
+    # ---- 5. figures ----
+    foreach r $trA {
+        spice::say [format "trace %9.3f ns ready %d state %d tracking %d load %d phiE %+.4f eps %.4f dG %d FINE %d BAND %d LOCK %d LOL %d" \
+            [dict get $r t_ns] [dict get $r ready] [dict get $r state] [dict get $r tracking] [dict get $r load] \
+            [dict get $r phie] [dict get $r eps] [dict get $r dg] [dict get $r fine] [dict get $r band] [dict get $r lock] [dict get $r lol]]
+    }
+    set rows [spice::read_wrdata [file join [file dirname $dA] loop_wave.txt]]
+    set refs [loop::ref_edges $modeldeck::t0 $T $loop::ncyc $loop::ncyc 0.0 [spice::seconds $loop::refedge]]
+    set r [loop::judge $rows $trA $refs $modeldeck::t0 $vdd $T $loop::fcw $loop::nlast]
     set k 0
     foreach o [dict get $r offsets] {
         spice::say [format "cycle %2d  CLKOUT edge after REFIN by %.2f ps" $k [expr {$o*1e12}]]
         incr k
     }
-    spice::say [format "last %d cycles: CLKOUT at %.6f x FCW x fref, eps %.3f to %.3f" $loop::nlast \
-        [dict get $r fratio] [dict get $r eps_min] [dict get $r eps_max]]
-    set pp [dict get $r pp]
-    set spur [dict get $r spur]
-    set pw [dict get $r power]
-    set epsm [dict get $r eps]
-    spice::figure phase_pp_ps [expr {$pp * 1e12}] %.3f
-    spice::figure spur_dbc $spur %.2f
-    spice::figure power_mw [expr {$pw * 1e3}] %.3f
-    spice::figure eps $epsm %.4f
+    spice::say [format "cycles %d to %d: CLKOUT at %.6f x FCW x fref; lock point eps %.3f (%.3f to %.3f, R9)" $loop::nlast \
+        [expr {$loop::ncyc - 1}] [dict get $r fratio] [dict get $r eps] [dict get $r eps_min] [dict get $r eps_max]]
+
+    # R19: REF against CKVT at flop 1, every judged cycle
+    set refr [loopmeas::edges $rows [expr {$vdd / 2.0}] 4 5]
+    set ckv [loopmeas::edges $rows [expr {$vdd / 2.0}] 6 7]
+    set w0 [expr {$modeldeck::t0 + ($loop::ncyc - $loop::nlast) * $T}]
+    set refj [loopmeas::window $refr $w0 [expr {$modeldeck::t0 + $loop::ncyc * $T}]]
+    if {[llength $refj] != $loop::nlast} { error "loop: [llength $refj] REF rises in the last $loop::nlast cycles" }
+    set mg [loop::ref_margins $refj $ckv $a]
+    set least [tcl::mathfunc::min {*}[lmap m $mg {lindex $m 2}]]
+    set xs [lmap m $mg {lindex $m 0}]
+    spice::say [format "R19: REF at flop 1 %.2f to %.2f ps after the last CKVT rise (period %.2f ps), flop 1 decides %.2f ps after a rise: least margin %.2f ps" \
+        [expr {[tcl::mathfunc::min {*}$xs] * 1e12}] [expr {[tcl::mathfunc::max {*}$xs] * 1e12}] [expr {[lindex $mg 0 1] * 1e12}] \
+        [dict get $ap a_ps] [expr {$least * 1e12}]]
+
+    # the step's response, transistors and model, each the run's phiE less its baseline before the step
+    set kt [loop::track_cycle $trA]
+    if {$kt eq "" || $kt >= $kstep} { error "loop: the step at cycle $kstep did not land in the tracking gear (the run's first tracking conversion: cycle [expr {$kt eq {} ? {none} : $kt}])" }
+    set km [loop::track_cycle [dict get $mB trace]]
+    if {$km eq "" || $km >= $kstep} { error "loop: in the model the step at cycle $kstep did not land in the tracking gear" }
+    set pt [modelrun::phase_error [dict create trace $trA]]
+    set pm [modelrun::phase_error $mB]
+    set ag [loop::agreement $pm $pt $kstep $modelrun::step_frac $loop::nbase]
+    if {[dict get $ag n] < $loop::ncmp} { error "loop: only [dict get $ag n] conversions after the step, not $loop::ncmp" }
+    set rt [loop::rebase $pt $kstep $loop::nbase]
+    set rm [loop::rebase $pm $kstep $loop::nbase]
+    # what the baseline leaves: the step-free model's own drift over the compared cycles
+    set drift [loop::largest [loop::rebase [modelrun::phase_error $mA] $kstep $loop::nbase] $kstep [dict get $ag n]]
+    set lm {}; set lt {}
+    for {set k [expr {$kstep - 4}]} {$k < $kstep + [dict get $ag n]} {incr k} {
+        # (format outside expr: expr would read "+0.000" back as a number)
+        lappend lm [if {[dict exists $rm $k]} { format %+.3f [dict get $rm $k] } else { string cat - }]
+        lappend lt [if {[dict exists $rt $k]} { format %+.3f [dict get $rt $k] } else { string cat - }]
+    }
+    spice::say "tracking gear from cycle $kt (transistors) and $km (model); REF $modelrun::step_frac DCO period later from cycle $kstep"
+    spice::say [format "the step-free model's phase error over the compared cycles, less its baseline: at most %.4f DCO period (%.1f %% of the step)" \
+        $drift [expr {100.0 * $drift / $modelrun::step_frac}]]
+    spice::say "step response (phiE less its mean over the $loop::nbase cycles before the step, DCO periods) from cycle [expr {$kstep - 4}], model:       [join $lm { }]"
+    spice::say "step response (phiE less its mean over the $loop::nbase cycles before the step, DCO periods) from cycle [expr {$kstep - 4}], transistors: [join $lt { }]"
+    spice::say [format "model against transistors over %d cycles from the step: largest difference %.1f %% of the step, at cycle %d" \
+        [dict get $ag n] [dict get $ag err_pct] [dict get $ag worst_k]]
+    set sp {}
+    dict for {k v} $rt { if {$k >= $kstep - 8} { dict set sp $k $v } }
+    if {[catch {modelplot::step [file join $dir loop_step.png] $sp $kstep $modelrun::step_frac \
+            "Loop at [dict get $ctx corner], FCW 16: REF $modelrun::step_frac DCO period later at cycle $kstep" $rm {transistors model}} m]} {
+        spice::say "no step plot: $m"
+    } else { spice::say "plot: $m" }
+
+    spice::say [format "times: blocks, presets and aperture scan (side by side) %d s, model runs %d s, closed-loop transient (%d cycles) %d s, whole bench %d s" \
+        $t_blocks $t_model $loop::nrun $t_tran [expr {[clock seconds] - $t_start}]]
+    spice::figure phase_pp_ps [expr {[dict get $r pp] * 1e12}] %.3f
+    spice::figure spur_dbc [dict get $r spur] %.2f
+    spice::figure power_mw [expr {[dict get $r power] * 1e3}] %.3f
+    spice::figure ref_margin_ps [expr {$least * 1e12}] %.3f
+    spice::figure model_err_pct [dict get $ag err_pct] %.2f
 }

@@ -57,19 +57,24 @@ proc plots::draw {out title xlabel ylabel xr yr xticks yticks series {w 640} {h 
     return $out
 }
 
-# Band tuning curves: each band from fine 0 to fine 255, as the `dco` bench logs them.
+# Band tuning curves: each band from fine 0 to its top fine code (511 with the nine fine bits), as
+# the `dco` bench logs them; the top code is read from the log's lines.
 proc plots::tuning {rundir out title} {
     set text [spice::slurp [file join $rundir command.log]]
     set series {}
     set n 0
-    foreach {- b f0 f1} [regexp -all -inline -line {# band +(\d+): fine 0 ([0-9.]+) GHz, fine 255 ([0-9.]+) GHz} $text] {
-        lappend series [list [list [list 0 $f0] [list 255 $f1]] [expr {$b % 2 ? "red" : "blue"}] line]
+    set top {}
+    foreach {- b f0 fmax f1} [regexp -all -inline -line {# band +(\d+): fine 0 ([0-9.]+) GHz, fine (\d+) ([0-9.]+) GHz} $text] {
+        if {$top eq ""} { set top $fmax } elseif {$fmax != $top} { error "plots: band $b ends at fine $fmax, others at $top" }
+        lappend series [list [list [list 0 $f0] [list $fmax $f1]] [expr {$b % 2 ? "red" : "blue"}] line]
         incr n
     }
     if {$n < 32} { error "plots: only $n band lines in [file join $rundir command.log]" }
-    lappend series [list {{0 3.0} {255 3.0}} black line] [list {{0 4.5} {255 4.5}} black line]
+    lappend series [list [list {0 3.0} [list $top 3.0]] black line] [list [list {0 4.5} [list $top 4.5]] black line]
+    set ticks {}
+    foreach q {0 0.25 0.5 0.75 1} { lappend ticks [expr {round($q * $top)}] }
     return [plots::draw $out $title "fine code (bands alternate blue and red; black: 3.0 and 4.5 GHz)" "frequency (GHz)" \
-                 {0 255} {2.0 7.0} {0 64 128 192 255} {2 3 4 5 6 7} $series]
+                 [list 0 $top] {1.5 8.5} $ticks {2 3 4 5 6 7 8} $series]
 }
 
 # Lock transient: the phase of CLKOUT against REFIN each reference cycle (delay to the next

@@ -57,6 +57,44 @@ test gro-state-notbit {a bit must be 0 or 1} -body {
     gro::state [bits 101010101010101010101010010101x]
 } -returnCodes error -match glob -result {*not 0 or 1*}
 
+test gro-popstate {the population count equals the table on every ring state} -body {
+    set bad {}
+    for {set s 0} {$s < 62} {incr s} {
+        if {[gro::popstate [gro::pattern 31 $s]] != $s} { lappend bad $s }
+    }
+    set bad
+} -result {}
+
+test gro-popstate-fold {the count folded at stage 0 and at stage 15 gives every ring state} -body {
+    set bad {}
+    foreach f {0 15} {
+        for {set s 0} {$s < 62} {incr s} {
+            if {[gro::popstate_f [gro::pattern 31 $s] $f] != $s} { lappend bad "$f:$s" }
+        }
+    }
+    set bad
+} -result {}
+
+test gro-popstate-p0-early {P0 across VDD/2 before its neighbour near s = 61: folded at stage 15, one step off, not three} -body {
+    # s = 60: P30 about to fall, then P0 to rise; frozen with P0 already read high, P30 still high
+    set b [gro::pattern 31 60]
+    lset b 0 1
+    list [gro::popstate_f $b 0] [gro::popstate $b]
+} -result {1 61}
+
+test gro-popstate-far {away from P0's edges the count is folded at stage 0} -body {
+    set b [gro::pattern 31 20]
+    lset b 25 [expr {1 - [lindex $b 25]}]
+    list [gro::popstate $b] [gro::popstate_f $b 0]
+} -result {21 21}
+
+test gro-decode-bubble {a bubble decodes as the logic decodes it (one step off), flagged not valid} -body {
+    set b [gro::pattern 31 23]
+    lset b 10 [expr {1 - [lindex $b 10]}]
+    set d [gro::decode $b 0 0]
+    list [dict get $d s] [dict get $d valid] [dict get [gro::decode [gro::pattern 31 23] 0 0] valid]
+} -result {22 0 1}
+
 test gro-decode-reset {after reset both counters agree: g = s_r} -body {
     dict get [gro::decode [gro::pattern 31 23] 0 0] g
 } -result 23

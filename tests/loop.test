@@ -4,6 +4,8 @@ namespace import tcltest::*
 set ::loop_no_main 1
 set ::env(PDK_ROOT) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 source [file join [file dirname [file normalize [info script]]] .. scripts loop.tcl]
+set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] iwagro_loop_test_[pid]]
+file mkdir $work
 
 proc near {a b tol} { expr {abs($a - $b) <= $tol} }
 
@@ -66,4 +68,142 @@ test refin-2 {the PWL has two points an edge and starts low} {
     list [lrange $p 0 1] [llength $p]
 } {{0 0} 26}
 
+# ---- flop 1's aperture (design review R19)
+test applan-1 {the scan: REF u ps before each scanned CKV edge, the edges slots apart} {
+    set p [loop::aperture_plan]
+    list [llength $p] [lindex $p 0] [lindex $p 1] [lindex $p end 0]
+} {29 {16.0 1484.0 1500.0} {15.0 2985.0 3000.0} -12.0}
+proc scan_rt {plan a T} {
+    # RT rises 20 ps after the first CKV edge after the scanned one if REF came before edge + a
+    lmap p $plan {
+        lassign $p u tr te
+        expr {$te + ((-$u) < $a ? $T : 2 * $T) + 20.0}
+    }
+}
+test apfrom-1 {the aperture: midway between the last REF lead taken by the scanned edge and the first that is not} {
+    set plan [loop::aperture_plan]
+    lassign [loop::aperture_from $plan [scan_rt $plan 5.2 250.0] 250.0] a scan
+    list $a [lindex $scan 0] [lindex $scan end]
+} {5.5 {16.0 1} {-12.0 2}}
+test apfrom-2 {no move across the scan is an error} -body {
+    set plan [loop::aperture_plan]
+    loop::aperture_from $plan [scan_rt $plan 30.0 250.0] 250.0
+} -returnCodes error -match glob -result {*did not move*}
+test apfrom-3 {a move back is an error} -body {
+    set plan [loop::aperture_plan]
+    set t [scan_rt $plan 5.2 250.0]
+    lset t end [expr {[lindex $plan end 2] + 270.0}]
+    loop::aperture_from $plan $t 250.0
+} -returnCodes error -match glob -result {*moves back*}
+test apfrom-4 {RT that never rose is an error} -body {
+    set plan [loop::aperture_plan]
+    set t [scan_rt $plan 5.2 250.0]
+    lset t 3 ""
+    loop::aperture_from $plan $t 250.0
+} -returnCodes error -match glob -result {*did not rise*}
+test apfrom-5 {RT three periods late is an error} -body {
+    set plan [loop::aperture_plan]
+    set t [scan_rt $plan 5.2 250.0]
+    lset t 3 [expr {[lindex $plan 3 2] + 770.0}]
+    loop::aperture_from $plan $t 250.0
+} -returnCodes error -match glob -result {*not one or two periods*}
+
+test margin-1 {REF mid-period: its distance from the decision point after the last rise} {
+    # CKVT rises every 250 ps from 0; REF at 130 ps after a rise; flop 1 decides 5 ps after a rise
+    set ckv {}
+    for {set k 0} {$k < 20} {incr k} { lappend ckv [expr {$k * 250e-12}] }
+    set m [loop::ref_margins [list [expr {1000e-12 + 130e-12}]] $ckv 5e-12]
+    lmap v [lindex $m 0] {format %.1f [expr {$v * 1e12}]}
+} {130.0 250.0 125.0}
+test margin-2 {REF just before a rise: the distance to that rise's decision point} {
+    set ckv {0 250e-12 500e-12}
+    set m [loop::ref_margins [list 245e-12] $ckv 5e-12]
+    format %.1f [expr {[lindex $m 0 2] * 1e12}]
+} 10.0
+test margin-3 {REF 2 ps after a rise, inside the aperture: 3 ps from its decision point} {
+    set ckv {0 250e-12 500e-12}
+    format %.1f [expr {[lindex [loop::ref_margins [list 252e-12] $ckv 5e-12] 0 2] * 1e12}]
+} 3.0
+test margin-4 {a REF rise with no CKVT rise after it is an error} -body {
+    loop::ref_margins {600e-12} {0 250e-12 500e-12} 5e-12
+} -returnCodes error -match glob -result {*no CKVT rise on both sides*}
+
+test apfrom-6 {a flop that decides before the edge: a negative aperture} {
+    set plan [loop::aperture_plan]
+    lindex [loop::aperture_from $plan [scan_rt $plan -9.2 250.0] 250.0] 0
+} -9.5
+test margin-5 {a negative aperture: REF 5 ps before a rise is 4 ps past that rise's decision point} {
+    set ckv {0 250e-12 500e-12}
+    format %.1f [expr {[lindex [loop::ref_margins [list 245e-12] $ckv -9e-12] 0 2] * 1e12}]
+} 4.0
+test agreement-1 {the responses compared from the step to the last cycle both hold, each less its baseline} {
+    set pm {}; set pt {}
+    for {set k 0} {$k < 40} {incr k} {
+        dict set pm $k [expr {$k < 20 ? 0.02 : 0.02 - 0.25 * exp(-($k - 20) / 8.0)}]
+        dict set pt $k [expr {$k < 20 ? 0.00 : 0.00 - 0.25 * exp(-($k - 20) / 8.0) + ($k == 25 ? 0.01 : 0.0)}]
+    }
+    dict unset pt 39
+    set r [loop::agreement $pm $pt 20 0.25 8]
+    list [dict get $r n] [format %.2f [dict get $r err_pct]] [dict get $r worst_k]
+} {19 4.00 25}
+test agreement-2 {too few cycles after the step is an error} -body {
+    loop::agreement {10 0 11 0 12 0} {10 0 11 0 12 0} 11 0.25 1
+} -returnCodes error -match glob -result {*only 2 cycles*}
+
+test response-1 {the step's response: the run with the step less the run without, where both hold the cycle} {
+    loop::response {10 0.1 11 -0.15 12 -0.12 13 -0.1} {10 0.1 11 0.1 12 0.08}
+} {10 0.0 11 -0.25 12 -0.2}
+test trackcycle-1 {the first conversion used in the tracking gear, numbered as the phase error is} {
+    set tr [list [dict create t_ns 150.1 state 7 ready 1] [dict create t_ns 162.1 state 8 ready 0] [dict create t_ns 166.2 state 8 ready 1]]
+    loop::track_cycle $tr
+} 40
+test trackcycle-2 {never in the tracking gear: empty} {
+    loop::track_cycle [list [dict create t_ns 150.1 state 7 ready 1]]
+} {}
+
+
+# ---- one run: the rows' window is the specification's 64 cycles, the step and its cycles follow
+test judge-6 {a run that goes on after the judged cycles: nothing after the last reference edge is read} {
+    # 48 cycles of clean clock; the refs of the first 40; the logic's eps 0.5 while tracking up to
+    # the window's end, then 0.9 (a step's response) after it
+    set tr {}
+    for {set k 1} {$k <= 48} {incr k} {
+        lappend tr [dict create t_ns [expr {1.0 + 4.0*$k}] ready 1 tracking 1 load 0 phie 0 eps [expr {$k < 40 ? 0.5 : 0.9}] dg 150 fine 140 band 13]
+    }
+    set r [loop::judge [wave 48 1e-9 0.0 250e6 0.01] $tr $refs 1e-9 0.7 4e-9 16 32]
+    list [near [dict get $r eps] 0.5 1e-12] [dict get $r eps_max] [llength [dict get $r offsets]] [expr {[dict get $r spur] < -80}]
+} {1 0.5 40 1}
+
+test rebase-1 {a phase error less its mean over the nb cycles before k0, from k0 - nb on} {
+    set p [dict create 59 9.0 60 0.1 61 0.3 62 0.2 63 0.2 64 -0.05]
+    dict map {k v} [loop::rebase $p 62 2] { format %.3f $v }
+} {60 -0.100 61 0.100 62 0.000 63 0.000 64 -0.250}
+test rebase-2 {a cycle of the baseline missing is an error} -body {
+    loop::rebase [dict create 61 0.3 62 0.2] 62 2
+} -returnCodes error -match glob -result {*no phase error in cycle 60*}
+test largest-1 {the largest magnitude over k0 .. k0 + n - 1, nothing outside} {
+    loop::largest [dict create 9 -5.0 10 0.1 11 -0.3 12 0.2 13 4.0] 10 3
+} 0.3
+test largest-2 {a cycle missing in the span is an error} -body {
+    loop::largest [dict create 10 0.1 12 0.2] 10 3
+} -returnCodes error -match glob -result {*no phase error in cycle 11*}
+test nrun-1 {the run: the specification's 64 cycles, then 17 conversions of the step and the cycle that reads the last} {
+    list $loop::ncyc $loop::nlast $loop::ncmp $loop::nrun $modelrun::kstep
+} {64 32 17 82 64}
+
+# ---- the transient's retry on a time-step abort ----
+test retry-1 {the largest step is set on the .tran line} -body {
+    set t "* deck\n.options method=trap\n.tran 0.5p 3.29e-07 0 3p uic\n"
+    regexp -line {^\.tran 0\.5p 3\.29e-07 0 2p uic$} [loop::with_tmax $t 2p]
+} -result 1
+
+test retry-2 {a deck without its .tran line is an error} -body {
+    loop::with_tmax "* deck\n.options method=trap\n.tran 0.5p 1n\n" 2p
+} -returnCodes error -match glob -result {*no single*}
+
+test retry-3 {only a time-step abort asks for a retry} -body {
+    list [loop::timestep_abort "doAnalyses: TRAN:  Timestep too small; time = 6.5e-09"] [loop::timestep_abort "Error: no such vector"]
+} -result {1 0}
+
 cleanupTests
+file delete -force $work

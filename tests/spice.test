@@ -80,13 +80,13 @@ test context-2 {the corner comes from the environment} -setup {
 test run-1 {ngspice that cannot read its deck fails} -body {
     set d [spice::rundir [file join $tmp r1]]
     spice::write_deck [file join $d bad.sp] "bad deck" "x1 a b nosuchsubckt\n.tran 1p 10p"
-    spice::run [file join $d bad.sp] 60
+    spice::run [file join $d bad.sp]
 } -returnCodes error -match glob -result {spice:*}
 
 test run-2 {a small run gives its measure} -body {
     set d [spice::rundir [file join $tmp r2]]
     spice::write_deck [file join $d ok.sp] "rc" "v1 a 0 pulse(0 1 0 1p 1p 1 2)\nr1 a b 1k\nc1 b 0 1p\n.tran 1p 5n\n.meas tran vb find v(b) at=5n"
-    set log [spice::run [file join $d ok.sp] 60]
+    set log [spice::run [file join $d ok.sp]]
     expr {abs([spice::value $log vb] - 0.9933) < 1e-3}
 } -result 1
 
@@ -106,7 +106,7 @@ test parallel-1 {two decks run together and return their logs} -body {
     set d [spice::rundir [file join $tmp p1]]
     set a [spice::write_deck [file join $d a.sp] "a" "v1 a 0 pulse(0 1 0 1p 1p 1 2)\nr1 a b 1k\nc1 b 0 1p\n.tran 1p 2n\n.meas tran va find v(b) at=2n"]
     set b [spice::write_deck [file join $d b.sp] "b" "v1 a 0 pulse(0 1 0 1p 1p 1 2)\nr1 a b 2k\nc1 b 0 1p\n.tran 1p 2n\n.meas tran vb find v(b) at=2n"]
-    set logs [spice::run_parallel [list $a $b] 2 60]
+    set logs [spice::run_parallel [list $a $b] 2]
     list [expr {abs([spice::value [dict get $logs $a] va] - 0.8647) < 1e-3}] [expr {abs([spice::value [dict get $logs $b] vb] - 0.6321) < 1e-3}]
 } -result {1 1}
 
@@ -114,7 +114,7 @@ test parallel-2 {a failing deck among several is an error after all have ended} 
     set d [spice::rundir [file join $tmp p2]]
     set a [spice::write_deck [file join $d a.sp] "a" "v1 a 0 1\nr1 a 0 1k\n.tran 1p 10p"]
     set b [spice::write_deck [file join $d b.sp] "b" "x1 a b nosuchsubckt\n.tran 1p 10p"]
-    spice::run_parallel [list $a $b] 2 60
+    spice::run_parallel [list $a $b] 2
 } -returnCodes error -match glob -result {spice:*}
 
 removeDirectory spice_tmp

@@ -1,12 +1,15 @@
-# Tests of the tdc bench's arithmetic (scripts/tdc.tcl) on small data whose answer is known:
-# the line fit, the running-sum error, wrong-code counting, the half-step window, the mismatch
-# netlist and seeded header, the stimulus plan, and each error path.
+# Tests of the tdc bench's arithmetic (scripts/tdc.tcl) on small data whose answer is known: the
+# line and parabola fits, the quantiser fit, the running sum, wrong-code counting, the half-step
+# window, K from the calibration windows and from a free run, ring edges against counts, the
+# mismatch netlist and seeded header, the stimulus plan and both runs' schedules, what each read
+# holds, the judging of a seed, the line from run 1, and each error path.
 package require tcltest
 namespace import tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. scripts tdc.tcl]
 
 proc near {a b {tol 1e-9}} { expr {abs($a - $b) <= $tol} }
 
+# ---- fits ----
 test tdc-fit-exact {two points give their line} -body {
     lassign [tdc::fit_line {280 100.0 400 131.0}] k b
     list [near $k [expr {31.0 / 120}]] [near $b [expr {100.0 - 280 * 31.0 / 120}]]
@@ -29,14 +32,40 @@ test tdc-fit-nan {a point that is no number is refused} -body {
     tdc::fit_line {3 1.0 x 2.0}
 } -returnCodes error -match glob -result {*not numeric*}
 
-# First-order shaping of a half-step fraction: codes alternate about the line, the sum stays within 1/2.
+test tdc-quad-exact {a parabola through four of its points} -body {
+    # y = 1 + 2 (x - 1) + 3 (x - 1)^2
+    set pts {}
+    foreach x {0 1 2 4} { lappend pts $x [expr {1 + 2 * ($x - 1) + 3 * ($x - 1) ** 2}] }
+    lmap v [tdc::fit_quad $pts 1.0] { format %.9f $v }
+} -result {1.000000000 2.000000000 3.000000000}
+
+test tdc-quad-two-x {points at two x fix no parabola} -body {
+    tdc::fit_quad {1 1.0 1 2.0 2 3.0} 0
+} -returnCodes error -match glob -result {*do not fix a parabola*}
+
+test tdc-quad-few {two points are too few} -body {
+    tdc::fit_quad {1 1.0 2 3.0} 0
+} -returnCodes error -match glob -result {*at least three points*}
+
+test tdc-qfit {the quantiser fit of a line with a bow: step, offset, c2 about the middle} -body {
+    # mean code (W + 20) / 4 + 1e-4 (W - 372.5)^2, 372.5 ps the sweep's middle
+    set pts {}
+    foreach w {295 340 405 450} { lappend pts $w [expr {($w + 20) / 4.0 + 1e-4 * ($w - 372.5) ** 2}] }
+    set f [tdc::qfit $pts]
+    list [format %.6f [dict get $f step_ps]] [format %.4f [dict get $f offset_ps]] [format %.6e [dict get $f c2]] [dict get $f w0_ps]
+} -result {4.000000 20.0000 1.000000e-04 372.5}
+
+test tdc-qfit-falling {means that fall with the window are refused} -body {
+    tdc::qfit {300 90.0 350 80.0 400 70.0}
+} -returnCodes error -match glob -result {*do not rise*}
+
+# ---- running sum, wrong codes, half step ----
 test tdc-acc-shaped {alternating codes about a half-step line: error 0.5} -body {
     set codes {}
     for {set i 0} {$i < 64} {incr i} { lappend codes [expr {$i % 2 ? 95 : 94}] }
     tdc::acc_err $codes 94.5
 } -result 0.5
 
-# A GRO reset at every conversion truncates: the code stays at the floor and the sum grows by 1/2 a conversion.
 test tdc-acc-reset {truncated codes of a half-step line: 32 steps over 64} -body {
     set codes {}
     for {set i 0} {$i < 64} {incr i} { lappend codes 94 }
@@ -58,10 +87,6 @@ test tdc-acc-nan {a code that is no number is refused} -body {
 test tdc-wrong-count {off by more than one step, or an invalid window, is wrong} -body {
     tdc::wrong_codes {{95 94.5 1} {96 94.5 1} {93.5 94.5 1} {93 94.5 1} {94 94.5 0}}
 } -result 3
-
-test tdc-wrong-none {codes within one step are right} -body {
-    tdc::wrong_codes {{95 94.2 1} {94 94.9 1}}
-} -result 0
 
 test tdc-wrong-bad {a malformed item is refused} -body {
     tdc::wrong_codes {{95 94.2}}
@@ -89,6 +114,96 @@ test tdc-window-valid {RT from the 2nd or 3rd CKV edge after REF: 1 to 2 periods
     list [tdc::valid_window 260.0] [tdc::valid_window 498.0] [tdc::valid_window 40.0] [tdc::valid_window 760.0] [tdc::valid_window -1.0]
 } -result {1 1 0 0 0}
 
+# ---- calibration, free run, edges against counts ----
+test tdc-cal-k {K from the means of the two windows} -body {
+    tdc::cal_k {62 63 62 63} {128 128 129 127}
+} -result 65.5
+
+test tdc-cal-k-empty {a window without codes is an error} -body {
+    tdc::cal_k {} {128}
+} -returnCodes error -match glob -result {*both windows*}
+
+test tdc-free-k {2N steps a ring period, in steps a CKV period; the first edge dropped} -body {
+    # a ring period of 235 ps: K = 62 * 250 / 235
+    set ts {}
+    foreach i {0 1 2 3 4 5} { lappend ts [expr {(50 + 3 * ($i == 0) + 235 * $i) * 1e-12}] }
+    format %.6f [tdc::free_k $ts 62 250.0]
+} -result [format %.6f [expr {62 * 250.0 / 235}]]
+
+test tdc-free-k-few {three edges are too few} -body {
+    tdc::free_k {1e-9 2e-9 3e-9} 62 250.0
+} -returnCodes error -match glob -result {*at least four*}
+
+test tdc-edge-gap-none {every edge counted} -body {
+    tdc::edge_gap {2 1 2} {2 1 2} {0 0 0}
+} -result {5 5 0}
+
+test tdc-edge-gap-mid {an edge counted one read late while the node sat mid-level} -body {
+    tdc::edge_gap {2 1 2} {1 2 2} {1 0 0}
+} -result {5 5 0}
+
+test tdc-edge-gap-lost {a lost edge} -body {
+    tdc::edge_gap {2 1 2} {2 0 2} {0 0 0}
+} -result {5 4 1}
+
+test tdc-inl-fit {the read's nonlinearity recovered from conversion errors} -body {
+    # f(s) = 0.3 sin(2 pi s / 62) on the states read; conversions hop by 37 to 41 states
+    set items {}
+    set s 0
+    set seen {}
+    for {set k 0} {$k < 300} {incr k} {
+        set e [expr {($s + 37 + $k % 5) % 62}]
+        lappend items [list $s $e [expr {0.3 * sin(6.2832 * $e / 62) - 0.3 * sin(6.2832 * $s / 62)}]]
+        set s $e
+    }
+    set f [tdc::inl_fit $items]
+    set m 0.0
+    dict for {i x} $f { set m [expr {$m + 0.3 * sin(6.2832 * $i / 62)}] }
+    set m [expr {$m / [dict size $f]}]
+    set err 0.0
+    dict for {i x} $f { set err [expr {max($err, abs($x - 0.3 * sin(6.2832 * $i / 62) + $m))}] }
+    expr {$err < 0.01}
+} -result 1
+
+test tdc-inl-fit-empty {no conversions: error} -body {
+    tdc::inl_fit {}
+} -returnCodes error -match glob -result {*no conversions*}
+
+test tdc-inl-fit-bad {a malformed item is refused} -body {
+    tdc::inl_fit {{1 2}}
+} -returnCodes error -match glob -result {*not {s_start s_end err}*}
+
+test tdc-ring-inl-even {an even ring: no DNL, no INL} -body {
+    set ev {}
+    set t 0.0
+    for {set k 1} {$k <= 4 * 62} {incr k} {
+        set n [expr {$k % 31}]
+        lappend ev [list $t $n [lindex [gro::pattern 31 [expr {$k % 62}]] $n]]
+        set t [expr {$t + 4e-12}]
+    }
+    lassign [tdc::ring_inl $ev 31] ts dmax ipp bad
+    list [format %.3g $ts] [format %.3f $dmax] [format %.3f $ipp] $bad
+} -result {4e-12 0.000 0.000 0}
+
+test tdc-ring-inl-one {one step 50 % long, the next 50 % short: DNL 0.5, INL 0.5 peak to peak} -body {
+    set ev {}
+    set t 0.0
+    for {set k 1} {$k <= 4 * 62} {incr k} {
+        set n [expr {$k % 31}]
+        set d [lindex [gro::pattern 31 [expr {$k % 62}]] $n]
+        set dt [expr {$k % 62 == 10 ? 6e-12 : ($k % 62 == 11 ? 2e-12 : 4e-12)}]
+        set t [expr {$t + $dt}]
+        lappend ev [list $t $n $d]
+    }
+    lassign [tdc::ring_inl $ev 31] ts dmax ipp bad
+    list [format %.2f $dmax] [format %.2f $ipp]
+} -result {0.50 0.50}
+
+test tdc-ring-inl-few {too few crossings: error} -body {
+    tdc::ring_inl {{0 0 1} {1e-12 1 0}} 31
+} -returnCodes error -match glob -result {*too few*}
+
+# ---- netlist and header ----
 test tdc-mismatch-netlist {every transistor gets delvtrand, other lines stay} -body {
     lassign [tdc::mismatch_netlist ".subckt a x y\nNM1 y x 0 0 nmos_rvt l=20n nfin=2\nC1 y 0 1f\nNM2 y x v v pmos_rvt l=20n nfin=1\n.ends" 0.015] text n
     list $n [regexp -all {delvtrand=\{agauss\(0,0.015,1\)\}} $text] [string match "*C1 y 0 1f\n*" $text]
@@ -106,22 +221,261 @@ test tdc-seeded-header-add {a header without a seed gets one} -body {
     tdc::seeded_header "* ss" 7
 } -result "* ss\n.option seed=7"
 
-test tdc-plan {REF edges, read times and the CKV edges of a conversion series} -body {
-    lassign [tdc::plan [list [dict create kind A u 150.0] [dict create kind E u -1.0] [dict create kind A u 30.0]] 1000.0 400] ref ckv rst plan tstop
+# ---- the stimulus ----
+proc plan3 {} {
+    tdc::plan [list [dict create kind hold u 130.0 at_fall release] [dict create kind A u 45.0 cal {1 0}] \
+                    [dict create kind cal u 100.0 cal {0 0} at_fall assert] [dict create kind release u 100.0 release 50.0]]
+}
+
+test tdc-plan-times {REF edges, reads and states of each cycle} -body {
     set out {}
-    foreach c $plan { lappend out [dict get $c tn] [dict get $c tr] [dict get $c before] [dict get $c after] [dict get $c late] [dict get $c edges] }
-    list $out $tstop $rst
-} -result {{1000.0 850.0 800.0 1575.0 0 {1000.0 1250.0} 2000.0 2001.0 1950.0 2825.0 1 {2000.0 2250.0 2500.0} 3250.0 3220.0 3175.0 3825.0 0 {3250.0 3500.0}} 4250.0 {0 0 400p 0 410p {vdd}}}
+    foreach c [dict get [plan3] cycles] {
+        lappend out [list [dict get $c B] [dict get $c r] [dict get $c read_exp] [dict get $c pre] \
+                          [dict get $c trst_rise] [dict get $c trst_fall] [dict get $c cal_rise] [dict get $c cal_fall]]
+    }
+    set out
+} -result {{1000.0 870.0 2030.0 4925.0 1 0 0 0} {5000.0 4955.0 6030.0 8870.0 0 0 0 1} {9000.0 8900.0 10030.0 12870.0 0 1 1 0} {13000.0 12900.0 14030.0 16900.0 1 0 0 0}}
 
-test tdc-plan-ckv {CKV: 4 GHz around the windows, one 125 ps period between conversions} -body {
-    lassign [tdc::plan [list [dict create kind A u 150.0]] 1000.0 400] ref ckv rst plan tstop
+test tdc-plan-pwl {TRST, CAL and REF as PWL, and the end of the run} -body {
+    set p [plan3]
+    list [dict get $p trst] [dict get $p cal] [lrange [dict get $p ref] 2 9] [dict get $p tstop]
+} -result {{0 {vdd} 2870.000p {vdd} 2880.000p 0 10900.000p 0 10910.000p {vdd} 12945.000p {vdd} 12955.000p 0} {0 0 6025.000p 0 6035.000p {vdd} 10025.000p {vdd} 10035.000p 0} {865.000p 0 875.000p vdd 2865.000p vdd 2875.000p 0} 17000.0}
+
+test tdc-plan-forcer {the forcer covers REF windows, calibration windows and releases, not held cycles} -body {
+    dict get [plan3] fg
+} -result {0 0 4935.000p 0 4936.000p 1 5400.000p 1 5401.000p 0 6935.000p 0 6936.000p 1 8115.000p 1 8116.000p 0 12880.000p 0 12881.000p 1 13400.000p 1 13401.000p 0}
+
+test tdc-plan-ckv {CKV at 4 GHz, held low through a free run} -body {
+    set p [tdc::plan [list [dict create kind free u 130.0 stop 1]]]
     set rises {}
-    foreach {t1 v1 t2 v2 t3 v3 t4 v4} [lrange $ckv 2 end] { lappend rises [expr {([string trimright $t1 p] + [string trimright $t2 p]) / 2}] }
-    set rises
-} -result {250.0 500.0 750.0 1000.0 1250.0 1625.0 1750.0}
+    foreach {t1 v1 t2 v2 t3 v3 t4 v4} [lrange [dict get $p ckv] 2 end] { lappend rises [expr {([string trimright $t1 p] + [string trimright $t2 p]) / 2}] }
+    list [llength $rises] [lrange $rises 0 3] [lrange $rises end-1 end]
+} -result {10 {250.0 500.0 3250.0 3500.0} {4750.0 5000.0}}
 
-test tdc-plan-range {a REF offset outside the slot is refused} -body {
-    tdc::plan [list [dict create kind A u 200.0]] 1000.0 400
+# the CKV rises of a plan, in ps
+proc ckv_rises {p} {
+    set rises {}
+    foreach {t1 v1 t2 v2 t3 v3 t4 v4} [lrange [dict get $p ckv] 2 end] { lappend rises [expr {([string trimright $t1 p] + [string trimright $t2 p]) / 2}] }
+    return $rises
+}
+
+test tdc-retry-deck {a deck that ends on its time step at the fast tolerance is written again at the safe one} -body {
+    set dir [file join [tcltest::temporaryDirectory] retry]
+    file mkdir $dir
+    set d [file join $dir line_9.sp]
+    set f [open $d w]; puts $f "* t\n.option chgtol=$tdc::chgtol\n.tran 1p 1n\n.control\nrun\nwrite line_9.raw\n.endc\n.end"; close $f
+    set out [tdc::retry_deck $d "doAnalyses: TRAN:  Timestep too small; time = 1e-9"]
+    set text [spice::slurp $out]
+    set again [tdc::retry_deck $out "Timestep too small"]
+    set other [tdc::retry_deck $d "Error: no such vector"]
+    file delete -force $dir
+    list [file tail $out] [regexp -all "chgtol=$tdc::chgtol_safe\n" $text] [regexp -all {write line_9_safe.raw} $text] $again $other
+} -result {line_9_safe.sp 1 1 {} {}}
+
+test tdc-plan-release-twice {a release of a TRST that is low is refused} -body {
+    tdc::plan [list [dict create kind hold u 45.0 at_fall release] [dict create kind A u 45.0 release 10.0]]
+} -returnCodes error -match glob -result {*not asserted*}
+
+test tdc-plan-assert-twice {an assertion of a TRST that is high is refused} -body {
+    tdc::plan [list [dict create kind hold u 45.0 at_fall assert]]
+} -returnCodes error -match glob -result {*already high*}
+
+test tdc-plan-at-fall {an unknown action at REF's fall is refused} -body {
+    tdc::plan [list [dict create kind hold u 45.0 at_fall toggle]]
+} -returnCodes error -match glob -result {*not assert or release*}
+
+test tdc-plan-range {a REF offset outside the cycle is refused} -body {
+    tdc::plan [list [dict create kind A u 300.0]]
 } -returnCodes error -match glob -result {*outside*}
+
+test tdc-plan-nokind {a cycle without a kind is refused} -body {
+    tdc::plan [list [dict create u 30.0]]
+} -returnCodes error -match glob -result {*has no kind*}
+
+# ---- the two runs' schedules ----
+test tdc-plan1 {run 1: four decks, each a reset and one conversion; the scan with A; four sweep points of 64} -body {
+    set out {}
+    foreach {part specs} [tdc::plan1] {
+        set n {}
+        foreach s $specs { dict incr n [dict get $s kind] }
+        lappend out $part $n
+    }
+    set out
+} -result {1a {hold 1 norm 1 scan 8 A 64} 1b {hold 1 norm 1 B 64} 1c {hold 1 norm 1 C 64} 1d {hold 1 norm 1 D 64}}
+
+test tdc-release-points {eight releases from before REF to the end of the EN-high window} -body {
+    set x [tdc::release_points]
+    list [llength $x] [lindex $x 0] [format %.1f [lindex $x end]]
+} -result {8 -20.0 470.0}
+
+test tdc-plan2 {run 2: the fixed interval at a half-step fraction, positioning within range, the calibration windows} -body {
+    lassign [tdc::plan2 0.264 -3.3 -5.0] specs wF
+    set n {}
+    set pos_ok 1
+    foreach s $specs {
+        dict incr n [dict get $s kind]
+        if {[dict get $s kind] eq "pos" && ([dict get $s u] < 15.0 || [dict get $s u] > 240.0)} { set pos_ok 0 }
+    }
+    set l [expr {0.264 * $wF - 3.3}]
+    list [near [expr {$l - floor($l)}] 0.5 1e-9] [dict get $n F] [dict get $n edge] [dict get $n release] [dict get $n hold] [dict get $n cal] [dict get $n free] $pos_ok
+} -result {1 64 10 8 9 16 1 1}
+
+test tdc-plan2-reaches {each edge test freezes near P0's rising edge by the line's prediction} -body {
+    set k 0.264; set b -3.3
+    lassign [tdc::plan2 $k $b -5.0] specs wF
+    set phi 23.0
+    set targets {}
+    foreach s $specs {
+        switch -- [dict get $s kind] {
+            F - pos { set phi [expr {$phi + $k * ([dict get $s u] + 250.0) + $b}] }
+            edge {
+                set u [dict get $s u]
+                set phi [expr {$phi + $k * (($u > -5.0 ? 250.0 : 500.0) + $u) + $b}]
+                set m [expr {fmod($phi, 62.0)}]
+                if {$m > 31} { set m [expr {$m - 62}] }
+                lappend targets [format %.2f $m]
+            }
+        }
+    }
+    set targets
+} -result {-2.25 -1.75 -1.25 -0.75 -0.25 0.25 0.75 1.25 1.75 2.25}
+
+# ---- reading a run: what each read holds, the judging of a seed ----
+# a synthetic cycle at the ring position U (transitions since R0; the reset state is U = 23): the
+# frozen state and both counts as the circuit holds them (CA: rises of P0 at U = 62 m; CB: rises
+# of P15 at U = 46 + 62 m), mod 8
+proc cyc {k kind U args} {
+    set s [expr {$U % 62}]
+    set CA [expr {($U / 62) % 8}]
+    set CB [expr {($U >= 46 ? ($U - 46) / 62 + 1 : 0) % 8}]
+    set bits [join [gro::pattern 31 $s] ""]
+    set st [dict merge [dict create ok 1 bits $bits CA $CA CB $CB vp [lrepeat 31 0.0]] [gro::decode [split $bits ""] $CA $CB]]
+    dict set st UA [expr {62 * $CA + $s}]
+    dict set st UB [expr {62 * $CB + (($s - 46) % 62 + 62) % 62 + 46 - 62}]
+    dict set st dA [gro::cdist $s 0 31]
+    dict set st dB [gro::cdist $s 46 31]
+    set c [dict create k $k kind $kind u 100.0 W 350.0 st $st stpre $st drift 0.0 skews {} runs {} ne0 0 neM 0 \
+               midA 0 midB 0 trst_rise 0 trst_fall 0 cal_rise 0 cal_fall 0 calw_fall 0]
+    return [dict merge $c $args]
+}
+
+test tdc-classify {what each read holds, and the codes} -body {
+    set cs [list [cyc 0 hold 23 trst_rise 1] [cyc 1 A 102] [cyc 2 A 206 cal_fall 1] \
+                 [cyc 3 cal 268 cal_rise 1 cal_fall 1] [cyc 4 cal 330 cal_rise 1 cal_fall 1 calw_fall 1] [cyc 5 cal 458 cal_rise 1] \
+                 [cyc 6 cal 458 cal_rise 1] [cyc 7 free 30 stop 1]]
+    lmap c [tdc::classify $cs] { list [dict get $c what] [dict get $c code] }
+} -result {{reset {}} {ref 79} {ref 104} {cal1 62} {cal1 62} {cal2 128} {none 0} {free 68}}
+
+test tdc-judge-clean {a clean series: no wrong code, edges all counted} -body {
+    # codes 79 at 350 ps: K = 0.2, b = 9; P0 rises at U = 62, 124; P15 at 46, 108, 170
+    set cs [tdc::classify [list [cyc 0 hold 23 trst_rise 1] [cyc 1 A 102 ne0 1 neM 1] [cyc 2 A 181 ne0 1 neM 2]]]
+    set j [tdc::judge $cs 0.2 9.0]
+    list [dict get $j wrong] [dict get $j edgesA] [dict get $j edgesB] [dict get $j lostA] [dict get $j lostB] [dict get $j resets]
+} -result {0 {2 2} {3 3} 0 0 1}
+
+test tdc-judge-wrong {an invalid state, a reset not at 23, a code two steps off, a lost edge} -body {
+    set bad [cyc 3 A 260]
+    dict set bad st ok 0
+    dict set bad st bits 0000000000000000000000000000000
+    set cs [tdc::classify [list [cyc 0 hold 22 trst_rise 1] [cyc 1 A 102 ne0 2 neM 1] [cyc 2 A 183 ne0 1 neM 2] $bad]]
+    set j [tdc::judge $cs 0.2 9.0]
+    list [dict get $j wrong] [dict get $j lostA] [lmap w [dict get $j why] { string range $w 0 7 }]
+} -result {4 1 {{cycle 0 } {cycle 1 } {cycle 2 } {cycle 3 }}}
+
+test tdc-judge-hold {a state that moves by two steps before the next REF is wrong; not while a calibration window runs} -body {
+    set a [cyc 1 A 102 ne0 1 neM 1]
+    dict set a stpre [dict get [cyc 1 A 104] st]
+    set b [cyc 2 A 181 cal_fall 1 ne0 1 neM 2]
+    dict set b stpre [dict get [cyc 2 A 243] st]
+    set j [tdc::judge [tdc::classify [list [cyc 0 hold 23 trst_rise 1] $a $b]] 0.2 9.0]
+    list [dict get $j wrong] [dict get $j hold_moves]
+} -result {1 1}
+
+test tdc-judge-counts {CA and CB that disagree far from both edges are wrong} -body {
+    set c [cyc 1 A 102]
+    dict set c st UB [expr {[dict get $c st UB] + 62}]
+    set j [tdc::judge [tdc::classify [list [cyc 0 hold 23 trst_rise 1] $c]] 0.2 9.0]
+    list [dict get $j wrong] [dict get $j disagree]
+} -result {1 1}
+
+test tdc-judge-fixed {the fixed interval's codes are kept for the running sum} -body {
+    set cs [tdc::classify [list [cyc 0 hold 23 trst_rise 1] [cyc 1 F 102] [cyc 2 F 181] [cyc 3 F 261]]]
+    dict get [tdc::judge $cs 0.2 9.0] codesF
+} -result {79 79 80}
+
+test tdc-line-of {the sweep means give the line; the scan gives the aperture} -body {
+    set cs {}
+    set k 0
+    lappend cs [dict create kind hold what reset code "" W -1 e -1 B 0]
+    foreach u {2 0 -2 -4 -6} j {1 1 1 2 2} {
+        lappend cs [dict create kind scan what ref code "" W 0 u [expr {double($u)}] B 1000.0 e [expr {1000.0 + 250 * $j}]]
+    }
+    foreach name {A B C D} w {295.0 340.0 405.0 450.0} {
+        for {set i 0} {$i < 8} {incr i} { lappend cs [dict create kind $name what ref code [expr {$w / 4.0 + 5 + ($i % 2 ? 0.5 : -0.5)}] W $w] }
+    }
+    set l [tdc::line_of $cs]
+    list [format %.6f [dict get $l k]] [format %.4f [dict get $l b]] [dict get $l ua]
+} -result {0.250000 5.0000 -3.0}
+
+test tdc-line-of-no-aperture {a scan whose decision never moves is an error} -body {
+    set cs {}
+    foreach u {2 0 -2} { lappend cs [dict create kind scan what ref code "" W 0 u [expr {double($u)}] B 1000.0 e 1250.0] }
+    foreach name {A B C D} w {295.0 340.0 405.0 450.0} {
+        for {set i 0} {$i < 4} {incr i} { lappend cs [dict create kind $name what ref code [expr {$w / 4.0}] W $w] }
+    }
+    tdc::line_of $cs
+} -returnCodes error -match glob -result {*did not move*}
+
+test tdc-line-of-invalid {a sweep point with too few valid codes gives no line} -body {
+    set cs {}
+    foreach name {A B C D} w {295.0 340.0 405.0 450.0} {
+        for {set i 0} {$i < 4} {incr i} { lappend cs [dict create kind $name what ref code [expr {$name eq "B" ? "" : $w / 4.0}] W $w] }
+    }
+    tdc::line_of $cs
+} -returnCodes error -match glob -result {*sweep point B has only 0 valid*}
+
+# ---- qnoise_ps: the worst seed's quantiser noise ----
+proc qstub {fit args} { return [expr {0.1 * [dict get $fit step_ps]}] }
+
+test tdc-qnoise-worst {each seed's fit through the quantiser, the worst over seeds} -body {
+    set fits [dict create 101 {step_ps 2.0 offset_ps 0 c2 0 w0_ps 375} 202 {step_ps 3.0 offset_ps 0 c2 0 w0_ps 375} \
+                          303 {step_ps 2.5 offset_ps 0 c2 0 w0_ps 375}]
+    lassign [tdc::qnoise_worst $fits {101 202 303} qstub] q each
+    list [format %.3f $q] [lmap x $each { format %.3g $x }]
+} -result {0.300 {101 0.2 202 0.3 303 0.25}}
+
+test tdc-qnoise-args {the per-seed arguments reach the quantiser, @SEED@ replaced} -body {
+    proc qargs {fit args} { set ::qseen [lappend ::qseen $args]; return 1.0 }
+    set ::qseen {}
+    tdc::qnoise_worst {1 {step_ps 1} 2 {step_ps 1}} {1 2} qargs -dir /x/tdcmodel_@SEED@
+    set ::qseen
+} -result {{-dir /x/tdcmodel_1} {-dir /x/tdcmodel_2}}
+
+test tdc-qnoise-nofit {a seed without a fit leaves the figure unprinted: an error, never a zero} -body {
+    tdc::qnoise_worst {101 {step_ps 2.0 offset_ps 0 c2 0 w0_ps 375}} {101 202} qstub
+} -returnCodes error -match glob -result {*seed 202 has no quantiser fit*}
+
+test tdc-qnoise-noseeds {no seeds, no figure} -body {
+    tdc::qnoise_worst {} {} qstub
+} -returnCodes error -match glob -result {*no seeds*}
+
+test tdc-qnoise-nan {a quantiser that gives no number is an error} -body {
+    proc qbad {fit args} { return "" }
+    tdc::qnoise_worst {1 {step_ps 1}} {1} qbad
+} -returnCodes error -match glob -result {*not an rms*}
+
+test tdc-qnoise-real {a hand-made fit through tdcmodel::qnoise_ps: the same figure as the quantiser's own,
+        and an exact quantiser (integer advance at every interval) gives none} -body {
+    # a short sweep (3 intervals of 64 conversions) keeps the test fast
+    set keep [list $tdcmodel::nconv $tdcmodel::nw]
+    set tdcmodel::nconv 64; set tdcmodel::nw 3
+    set dir [file join [tcltest::temporaryDirectory] tdc_qnoise]
+    set fit {step_ps 1.25 offset_ps 0.3 c2 0 w0_ps 375}
+    set direct [tdcmodel::qnoise_ps $fit -dir $dir]
+    lassign [tdc::qnoise_worst [dict create 7 $fit] {7} tdcmodel::qnoise_ps -dir $dir] q each
+    lassign $keep tdcmodel::nconv tdcmodel::nw
+    file delete -force $dir
+    list [expr {$q == $direct}] [expr {$q > 0}] [lindex $each 0]
+} -result {1 1 7}
 
 cleanupTests

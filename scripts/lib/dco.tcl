@@ -2,12 +2,16 @@
 # loop bench (dco::preset).
 #
 # A deck runs the DCO with its bias and both buffers through a list of segments, each a
-# (band, fine) code held for seg_ns; the frequency of each segment is the number of differential
-# zero crossings of OUTP - OUTN over ncyc cycles after settle_ns, divided by their time. The code
-# lines are PWL sources that switch between segments with 20 ps edges.
+# (band, fine) code held for settle_ns and then a measuring window of window_ns. In each window the
+# frequency is read from the differential rising zero crossings of OUTP - OUTN: the first, the
+# second and the last in the window; their count follows from the first period, and the
+# frequency is that count over the time from the first to the last (dco::cycles). The window is set in time,
+# not in cycles, so one deck serves any corner and temperature; the window is sized for at least
+# min_cycles of the predicted period. The code lines are PWL sources that switch between segments
+# with 20 ps edges.
 #
-# The arithmetic (tuning curves, overlap, fine step, drift margin, preset) works on plain lists so
-# that tests/dco.test can check it on hand-made data.
+# The arithmetic (crossing count, period model, tuning curves, overlap, fine step, drift margin,
+# preset) works on plain lists so that tests/dco.test can check it on hand-made data.
 
 package require Tcl 8.6
 source [file join [file dirname [info script]] spice.tcl]
@@ -18,13 +22,26 @@ namespace eval dco {
     variable load_clkout 20f
     variable load_ckvt 5f
     variable load_ckvc 8f
-    # Segment timing: settle after a code change, cycles measured, and the longest period
-    # (dco::tmax_ns gives the longest period expected for a band).
-    variable settle_ns 0.8
+    # Segment timing: settle after a code change, and the measuring window. A deck first holds its
+    # first code for prelude_ns: from the operating point (a still ring) the running ring moves
+    # its rail and, through the header's gate capacitance, VBP, which settles with the bias's slow
+    # pole (about 2 ns at ss, -40 C; docs/notes/dco-bias-slow-settling.md).
+    variable settle_ns 0.3
     variable prelude_ns 6.0
-    variable ncyc 8
-    # Steps: at least 50 a cycle at the fastest band (6.5 GHz: 154 ps).
+    variable window_ns 1.5
+    # A window holds at least this many periods of the predicted frequency, so that the first
+    # period and the last crossing are both inside it.
+    variable min_cycles 3.5
+    # Where nothing is predicted yet (the probe deck), windows hold 3.5 periods at 1.3 GHz,
+    # below the slowest band at any corner and temperature (1.56 GHz, ss at -40 C).
+    variable probe_window_ns 2.7
+    # Steps: at least 55 a cycle at the fastest frequency of the deck, and never above 2.5 ps.
     variable maxstep_ps 2.5
+    variable steps_per_cycle 55
+    # The fine code (design review R22): nine bits, binary at the DCO's port, mid code 256.
+    variable fine_bits 9
+    variable fine_max 511
+    variable fine_mid 256
 }
 
 # ---------------------------------------------------------------- arithmetic
@@ -54,10 +71,58 @@ proc dco::pwl_bit {values starts level} {
     return "pwl([join $pts { }])"
 }
 
-# Longest period (ns) expected for a band at any corner: the period grows linearly with the band
-# capacitance (tt: about 0.16 ns at band 0, 0.42 ns at band 31); 1.45 x covers ss.
-proc dco::tmax_ns {band} {
-    return [expr {1.45 * (0.150 + 0.0082 * $band)}]
+# Frequency from the crossings of one window: t1 the first period (second rising crossing less
+# the first), span the time from the first crossing to the last. The count of periods in the span
+# is span over t1, rounded; a window must hold two periods or more. Both come from the deck as
+# differences (param measures), which ngspice prints to six digits of the difference itself, not of
+# the absolute time (1 ps at 100 ns, a step of 0.8 MHz in a 6 ns window at 4 GHz).
+# Returns {ncyc N f_hz F}.
+proc dco::cycles {t1 span} {
+    if {!($t1 > 0)} { error "dco: the first period $t1 is not positive" }
+    set ratio [expr {$span / $t1}]
+    set n [expr {int(round($ratio))}]
+    if {$n < 2} { error "dco: the window holds $n period(s) only" }
+    # A running ring gives a whole number of first periods to within a few per cent.
+    if {abs($ratio - $n) > 0.25} { error "dco: the window's periods are not alike ([format %.2f $ratio] first periods from the first crossing to the last)" }
+    return [dict create ncyc $n f_hz [expr {$n / $span}]]
+}
+
+# Period model of the bands: the ring's period grows linearly with the band capacitance, so with
+# the frequencies at both fine ends of the lowest and the highest band, pts = {band fine f_hz}
+# for (0, 0), (0, max), (31, 0), (31, max) in any order, the period of any band at either fine
+# end is a straight line in the band. Returns a dict fine -> {band0 T0 band1 T1}.
+proc dco::period_model {pts} {
+    set m [dict create]
+    foreach fine [list 0 $dco::fine_max] {
+        set at [lsearch -all -inline -exact -index 1 $pts $fine]
+        if {[llength $at] != 2} { error "dco: the period model needs two bands at fine $fine" }
+        set at [lsort -integer -index 0 $at]
+        lassign [lindex $at 0] b0 - f0
+        lassign [lindex $at 1] b1 - f1
+        if {$b1 == $b0 || !($f0 > 0) || !($f1 > 0)} { error "dco: the period model needs two bands with frequencies" }
+        dict set m $fine [list $b0 [expr {1.0 / $f0}] $b1 [expr {1.0 / $f1}]]
+    }
+    return $m
+}
+
+# Predicted frequency of a band at a fine code, from dco::period_model: the period is linear in
+# the band, and between the fine ends linear in the code (the fine loads add capacitance).
+proc dco::predict_f {model band fine} {
+    set t {}
+    foreach end [list 0 $dco::fine_max] {
+        lassign [dict get $model $end] b0 t0 b1 t1
+        lappend t [expr {$t0 + ($t1 - $t0) * ($band - $b0) / double($b1 - $b0)}]
+    }
+    lassign $t tl th
+    return [expr {1.0 / ($tl + ($th - $tl) * $fine / double($dco::fine_max))}]
+}
+
+# Measuring window (ns) for a predicted frequency: at least min_cycles periods, and no shorter
+# than floor_ns.
+proc dco::window_for {f_hz {floor_ns ""}} {
+    if {$floor_ns eq ""} { set floor_ns $dco::window_ns }
+    if {!($f_hz > 0)} { error "dco: no window for a frequency of $f_hz" }
+    return [expr {max($floor_ns, 1e9 * $dco::min_cycles / $f_hz)}]
 }
 
 # Least overlap of adjacent bands, as a share (%) of the narrower band, over the bands that
@@ -143,11 +208,13 @@ proc dco::drift_margin {f_mid band_step_hz f_hi_drift f_lo_drift} {
     return [expr {min($up, $dn)}]
 }
 
-# Fine code for a target in a band: linear from the mid code with gain k (Hz per LSB), clamped.
-proc dco::fine_for {f_mid k_hz target_hz {mid 128}} {
+# Fine code for a target in a band: linear from the mid code with gain k (Hz per LSB), clamped to
+# the code's range.
+proc dco::fine_for {f_mid k_hz target_hz {mid ""}} {
+    if {$mid eq ""} { set mid $dco::fine_mid }
     if {$k_hz <= 0} { error "dco: fine gain $k_hz is not positive" }
     set f [expr {int(round($mid + ($target_hz - $f_mid) / $k_hz))}]
-    return [expr {max(0, min(255, $f))}]
+    return [expr {max(0, min($dco::fine_max, $f))}]
 }
 
 # Band (real) where the mid-fine frequency meets target, from samples {band f_mid}: the period
@@ -171,7 +238,7 @@ proc dco::band_guess {samples target_hz} {
 # ---------------------------------------------------------------- decks
 
 # Leaf cells the DCO decks need from the bench's netlist.
-proc dco::cells_needed {} { return {dco_stage dco_band dco_fine dco_bias ckvbuf outbuf} }
+proc dco::cells_needed {} { return {dco_stage dco_band dco_fdec dco_fine dco_bias ckvbuf outbuf} }
 
 # The bench's netlist must hold every DCO cell; a bench without them fails here. Returns no extra
 # include lines: the cells come from $SIGNOFF_NETLIST, which the preamble includes.
@@ -187,20 +254,28 @@ proc dco::cell_lines {ctx dir} {
     return {}
 }
 
-# Write one deck. segs: list of {band fine}. opts (dict, all optional):
-#   vdd   supply in volts (default: the corner's {vdd}); temp: temperature (default: the corner's)
-#   settle_ns, ncyc: per segment; tag: deck name; ramp_ns: start-up deck (VDD ramp, see below).
-# Returns the deck's path. Measures per segment i: fa_i, fb_i (first and last crossing),
-# vr_i (ring rail), idd_i (supply current, DCO, bias and buffers), ickv_i and iout_i are not split.
+# Write one deck. segs: list of {band fine ?window_ns?}. opts (dict, all optional):
+#   vdd, temp     supply in volts and temperature (default: the corner's);
+#   settle_ns     after each code change (default settle_ns); window_ns: default window;
+#   prelude_ns    the first code held before the first segment (default prelude_ns);
+#   fmax_hz       the fastest frequency expected in the deck, for the time step (default 8 GHz);
+#   tag           the deck's name;
+#   ramp_ns, hold_ns, kick   a start-up deck: VDD ramps from 0 with no operating point (uic),
+#                 KICK follows VDD and falls hold_ns after the ramp; one segment then.
+# Returns the deck's path. Measures per segment i: c1_i, c2_i, cl_i (the first, second and last
+# rising crossing), t1_i and span_i (their differences, see dco::cycles), vr_i (ring rail), idd_i
+# (supply current of DCO, bias and buffers), vdd_i.
 proc dco::deck {ctx dir segs {opts {}}} {
     variable load_clkout
     variable load_ckvt
     variable load_ckvc
-    variable maxstep_ps
-    set settle [expr {[dict exists $opts settle_ns] ? [dict get $opts settle_ns] : $dco::settle_ns}]
-    set ncyc [expr {[dict exists $opts ncyc] ? [dict get $opts ncyc] : $dco::ncyc}]
-    set tag [expr {[dict exists $opts tag] ? [dict get $opts tag] : "dco"}]
-    set vdd [expr {[dict exists $opts vdd] ? [dict get $opts vdd] : [dict get $ctx vdd]}]
+    foreach {key def} [list settle_ns $dco::settle_ns window_ns $dco::window_ns prelude_ns $dco::prelude_ns \
+                           fmax_hz 8.0e9 tag dco vdd [dict get $ctx vdd]] {
+        set $key [expr {[dict exists $opts $key] ? [dict get $opts $key] : $def}]
+    }
+    set startup [dict exists $opts ramp_ns]
+    if {$startup && [llength $segs] != 1} { error "dco: a start-up deck holds one segment" }
+    if {![llength $segs]} { error "dco: a deck needs a segment" }
     # Logic levels of the code lines and thresholds of the edge measures follow the supply.
     set lev $vdd
     file mkdir $dir
@@ -208,64 +283,70 @@ proc dco::deck {ctx dir segs {opts {}}} {
     foreach l [dco::cell_lines $ctx $dir] { lappend pre $l }
     set temp_line [expr {[dict exists $opts temp] ? ".temp [dict get $opts temp]" : "* temperature: the corner's"}]
     set nodeset "* start-up deck: no operating point (uic)"
-    if {![dict exists $opts ramp_ns]} {
-        # A first guess for the bias and the ring rail: without it the first Newton step of the
-        # operating point meets a singular matrix before gmin stepping finds the point.
-        set nodeset ".nodeset v(VBP)=[format %.4g [expr {$vdd - 0.4}]] v(xdco.VR)=0.42 v(xbias.nb1)=0.35 v(xbias.pb)=[format %.4g [expr {$vdd - 0.4}]]"
+    if {!$startup} {
+        # A first guess for the operating point: the bias, the ring rail, the ring's nodes at its
+        # still point (half the rail) and the fine lines at the first code's logic levels.
+        # Without it the first Newton steps can meet a singular matrix or NaN in the kit's
+        # BSIM-CMG and no homotopy recovers (docs/notes/dco-singular-op.md).
+        set nodeset [dco::nodeset $vdd [lindex $segs 0 1]]
     }
-    set n [llength $segs]
+    # Segment starts and measuring windows.
     set starts {}
-    # The operating point holds a still ring: once it runs, the rail's average and, through the
-    # header's drain-gate capacitance, VBP move and settle with the bias's slow pole (2 pF VBP
-    # decoupling). The first segment starts after prelude_ns at its own code.
-    set t [expr {[dict exists $opts ramp_ns] ? 0.0 : $dco::prelude_ns}]
-    foreach sg $segs {
-        lappend starts $t
-        set t [expr {$t + $settle + ($ncyc + 1.5) * [dco::tmax_ns [lindex $sg 0]]}]
-    }
-    set tstop $t
-    # Time step: at least 50 a cycle at the fastest band of the deck.
-    set bmin [tcl::mathfunc::min {*}[lmap sg $segs {lindex $sg 0}]]
-    set step_ps [expr {min($maxstep_ps, 1000.0 * [dco::tmax_ns $bmin] / 1.45 / 55.0)}]
-    if {[dict exists $opts ramp_ns]} {
-        # Start-up: VDD ramps from 0 with no initial condition; KICK follows VDD while reset
-        # holds (as the sequencer's reset does) and falls hold_ns after the ramp ends.
+    set wins {}
+    if {$startup} {
         set r [dict get $opts ramp_ns]
         set kick_off [expr {$r + [dict get $opts hold_ns]}]
-        # The window allows the slowest band's period: the bias is still settling here.
-        set tstop [expr {$kick_off + $settle + ($ncyc + 1.5) * [dco::tmax_ns 31]}]
-        set starts [list $kick_off]
+        set t $kick_off
+    } else {
+        set t $prelude_ns
+    }
+    foreach sg $segs {
+        set w [expr {[llength $sg] > 2 ? [lindex $sg 2] : $window_ns}]
+        lappend starts $t
+        lappend wins [list [expr {$t + $settle_ns}] [expr {$t + $settle_ns + $w}]]
+        set t [expr {$t + $settle_ns + $w}]
+    }
+    set tstop [expr {$t + 0.02}]
+    set step_ps [expr {min($dco::maxstep_ps, 1e12 / $fmax_hz / $dco::steps_per_cycle)}]
+    if {$startup} {
         set vsup "pwl(0 0 ${r}n $vdd)"
         set vkick [expr {[dict get $opts kick] ? "pwl(0 0 ${r}n $vdd ${kick_off}n $vdd [expr {$kick_off + 0.02}]n 0)" : "0"}]
+        set cstarts [list 0]
     } else {
         set vsup $vdd
         # KICK pulses at the start (reset), as the sequencer does; the ring starts from it.
         set vkick "pwl(0 $vdd 0.1n $vdd 0.12n 0)"
+        # The first code is held from time 0 (the prelude), each later one from its segment.
+        set cstarts [lreplace $starts 0 0 0]
     }
     set codes {}
-    set bandv [lmap s $segs {dco::bits [lindex $s 0] 5}]
-    set finev [lmap s $segs {dco::bits [lindex $s 1] 8}]
+    set bandv [lmap sg $segs {dco::bits [lindex $sg 0] 5}]
+    set finev [lmap sg $segs {dco::bits [lindex $sg 1] $dco::fine_bits}]
     for {set k 0} {$k < 5} {incr k} {
         set col [lmap v $bandv {lindex $v [expr {4 - $k}]}]
-        lappend codes "vband$k BAND$k 0 [dco::pwl_bit $col $starts $lev]"
+        lappend codes "vband$k BAND$k 0 [dco::pwl_bit $col $cstarts $lev]"
     }
-    for {set k 0} {$k < 8} {incr k} {
-        set col [lmap v $finev {lindex $v [expr {7 - $k}]}]
-        lappend codes "vfine$k FINE$k 0 [dco::pwl_bit $col $starts $lev]"
+    for {set k 0} {$k < $dco::fine_bits} {incr k} {
+        set col [lmap v $finev {lindex $v [expr {$dco::fine_bits - 1 - $k}]}]
+        lappend codes "vfine$k FINE$k 0 [dco::pwl_bit $col $cstarts $lev]"
     }
-    set tran ".tran [format %.3f $step_ps]p [format %.4f $tstop]n 0 [format %.3f $step_ps]p[expr {[dict exists $opts ramp_ns] ? { uic} : {}}]"
+    set tran ".tran [format %.3f $step_ps]p [format %.4f $tstop]n 0 [format %.3f $step_ps]p[expr {$startup ? { uic} : {}}]"
     set m {}
-    for {set i 0} {$i < $n} {incr i} {
-        set ts [expr {[lindex $starts $i] + $settle}]
-        set te [expr {$i + 1 < $n ? [lindex $starts [expr {$i + 1}]] : $tstop}]
-        lappend m ".meas tran fa_$i when v(OUTP)=v(OUTN) rise=1 td=[format %.4f $ts]n"
-        lappend m ".meas tran fb_$i when v(OUTP)=v(OUTN) rise=[expr {$ncyc + 1}] td=[format %.4f $ts]n"
-        lappend m ".meas tran vr_$i avg v(xdco.VR) from=[format %.4f $ts]n to=[format %.4f $te]n"
-        lappend m ".meas tran idd_$i avg i(vdd) from=[format %.4f $ts]n to=[format %.4f $te]n"
-        lappend m ".meas tran vdd_$i avg v(VDD) from=[format %.4f $ts]n to=[format %.4f $te]n"
+    set i 0
+    foreach w $wins {
+        lassign [lmap x $w {format %.4fn $x}] ts te
+        foreach {name edge} {c1 1 c2 2 cl last} {
+            lappend m ".meas tran ${name}_$i when v(OUTP)=v(OUTN) rise=$edge from=$ts to=$te"
+        }
+        lappend m ".meas tran t1_$i param='c2_$i-c1_$i'"
+        lappend m ".meas tran span_$i param='cl_$i-c1_$i'"
+        lappend m ".meas tran vr_$i avg v(xdco.VR) from=$ts to=$te"
+        lappend m ".meas tran idd_$i avg i(vdd) from=$ts to=$te"
+        lappend m ".meas tran vdd_$i avg v(VDD) from=$ts to=$te"
+        incr i
     }
-    # Buffers in the first measured segment: CKV edges (10-90 %) and CLKOUT duty cycle.
-    set tsf [format %.4f [expr {[lindex $starts 0] + $settle}]]
+    # Buffers in the first measured window: CKV edges (10-90 %) and CLKOUT duty cycle.
+    set tsf [format %.4f [lindex $wins 0 0]]
     set lo [format %.4g [expr {0.1 * $lev}]]
     set hi [format %.4g [expr {0.9 * $lev}]]
     set mid [format %.4g [expr {0.5 * $lev}]]
@@ -274,14 +355,14 @@ proc dco::deck {ctx dir segs {opts {}}} {
         lappend m ".meas tran ${s}_tr trig v($S) val=$lo rise=2 td=${tsf}n targ v($S) val=$hi rise=2 td=${tsf}n"
         lappend m ".meas tran ${s}_tf trig v($S) val=$hi fall=2 td=${tsf}n targ v($S) val=$lo fall=2 td=${tsf}n"
     }
-    lappend m ".meas tran out_r1 when v(CLKOUT)=$mid rise=2 td=${tsf}n"
-    lappend m ".meas tran out_f1 when v(CLKOUT)=$mid fall=2 td=${tsf}n"
-    lappend m ".meas tran out_r2 when v(CLKOUT)=$mid rise=6 td=${tsf}n"
-    lappend m ".meas tran out_f2 when v(CLKOUT)=$mid fall=6 td=${tsf}n"
-    if {[dict exists $opts ramp_ns]} {
-        set te [format %.4f $tstop]
-        lappend m ".meas tran su_ppp pp v(OUTP) from=${tsf}n to=${te}n"
-        lappend m ".meas tran su_ppn pp v(OUTN) from=${tsf}n to=${te}n"
+    lappend m ".meas tran out_r1 when v(CLKOUT)=$mid rise=1 td=${tsf}n"
+    lappend m ".meas tran out_f1 when v(CLKOUT)=$mid fall=1 td=${tsf}n"
+    lappend m ".meas tran out_r2 when v(CLKOUT)=$mid rise=3 td=${tsf}n"
+    lappend m ".meas tran out_f2 when v(CLKOUT)=$mid fall=3 td=${tsf}n"
+    if {$startup} {
+        lassign [lmap x [lindex $wins 0] {format %.4fn $x}] ts te
+        lappend m ".meas tran su_ppp pp v(OUTP) from=$ts to=$te"
+        lappend m ".meas tran su_ppn pp v(OUTN) from=$ts to=$te"
     }
     set tpl [spice::slurp [file join $spice::root bench dco_run.sp]]
     if {$tpl eq ""} { error "dco: no deck template bench/dco_run.sp" }
@@ -298,17 +379,27 @@ proc dco::deck {ctx dir segs {opts {}}} {
     return $path
 }
 
-# Frequencies of a finished deck's segments: list of {band fine f_hz vr_v idd_a vdd_v}.
-proc dco::results {log segs {ncyc ""}} {
-    if {$ncyc eq ""} { set ncyc $dco::ncyc }
+# The .nodeset line of a deck whose first fine code is fine, at supply vdd.
+proc dco::nodeset {vdd fine} {
+    set vr 0.42
+    set v [list "v(VBP)=[format %.4g [expr {$vdd - 0.4}]]" "v(xdco.VR)=$vr" "v(xbias.nb1)=0.35" "v(xbias.pb)=[format %.4g [expr {$vdd - 0.4}]]"]
+    foreach n {xdco.P0 xdco.N0 xdco.P1 xdco.N1 xdco.P2 xdco.N2 OUTP OUTN} { lappend v "v($n)=[expr {$vr / 2.0}]" }
+    set m [expr {$fine >> 5}]
+    for {set j 1} {$j < 16} {incr j} { lappend v "v(xdco.UL$j)=[expr {$m < $j ? $vdd : 0}]" }
+    for {set k 0} {$k < 5} {incr k} { lappend v "v(xdco.BL$k)=[expr {($fine >> $k) & 1 ? 0 : $vdd}]" }
+    return ".nodeset [join $v { }]"
+}
+
+# Frequencies of a finished deck's segments: list of {band fine f_hz vr_v idd_a vdd_v ncyc}.
+proc dco::results {log segs} {
     set out {}
     set i 0
-    foreach s $segs {
-        set fa [spice::value $log fa_$i]
-        set fb [spice::value $log fb_$i]
-        if {!($fb > $fa)} { error "dco: segment $i has no full cycle" }
-        lappend out [list [lindex $s 0] [lindex $s 1] [expr {$ncyc / ($fb - $fa)}] \
-                         [spice::value $log vr_$i] [expr {-[spice::value $log idd_$i]}] [spice::value $log vdd_$i]]
+    foreach sg $segs {
+        if {[catch {dco::cycles [spice::value $log t1_$i] [spice::value $log span_$i]} c]} {
+            error "dco: segment $i (band [lindex $sg 0], fine [lindex $sg 1]): $c"
+        }
+        lappend out [list [lindex $sg 0] [lindex $sg 1] [dict get $c f_hz] \
+                         [spice::value $log vr_$i] [expr {-[spice::value $log idd_$i]}] [spice::value $log vdd_$i] [dict get $c ncyc]]
         incr i
     }
     return $out
@@ -322,9 +413,9 @@ proc dco::buffer_figures {log} {
     set r2 [spice::value $log out_r2]
     set f1 [spice::value $log out_f1]
     set f2 [spice::value $log out_f2]
-    set per [expr {($r2 - $r1) / 4.0}]
+    set per [expr {($r2 - $r1) / 2.0}]
     # High time: from a rise to the next fall.
-    set f [expr {$f1 > $r1 ? $f1 : $f2 - 4 * $per}]
+    set f [expr {$f1 > $r1 ? $f1 : $f2 - 2 * $per}]
     if {$f <= $r1} { set f [expr {$f1 + $per}] }
     dict set r duty_pct [expr {100.0 * ($f - $r1) / $per}]
     return $r
@@ -333,35 +424,31 @@ proc dco::buffer_figures {log} {
 # ---------------------------------------------------------------- preset (loop bench)
 
 # Band and fine code nearest target_hz at the bench's corner, from a few short DCO-only runs:
-# five bands at mid fine locate the band; then the two nearest bands at fine 96, 128 and 160
-# give each band's mid frequency and the fine gain. Returns {band B fine F f_hz F0 kdco_hz K}
-# with F0 the measured frequency at (B, 128) and K in Hz per fine LSB near it.
-proc dco::preset {ctx target_hz {jobs 2}} {
+# five bands at mid fine locate the band; then the two nearest bands at mid fine and 64 codes
+# either side (two thermometer units) give each band's mid frequency and the fine gain. Returns
+# {band B fine F f_hz F0 kdco_hz K} with F0 the measured frequency at (B, mid) and K in Hz per
+# fine LSB near it.
+proc dco::preset {ctx target_hz {jobs 1}} {
     set dir [file join [dict get $ctx dir] dco_preset]
     spice::rundir $dir
-    set probe {{0 128} {8 128} {16 128} {24 128} {31 128}}
-    set deck [dco::deck $ctx $dir $probe {tag preset_probe ncyc 6}]
+    set m $dco::fine_mid
+    set probe [lmap b {0 8 16 24 31} {list $b $m $dco::probe_window_ns}]
+    set deck [dco::deck $ctx $dir $probe {tag preset_probe}]
     set logs [spice::run_parallel [list $deck] 1]
-    set res [dco::results [dict get $logs $deck] $probe 6]
+    set res [dco::results [dict get $logs $deck] $probe]
     set guess [dco::band_guess [lmap r $res {list [lindex $r 0] [lindex $r 2]}] $target_hz]
     set b0 [expr {max(0, min(30, int(floor($guess))))}]
-    set decks {}
-    set segsets {}
-    foreach b [list $b0 [expr {$b0 + 1}]] {
-        set segs [list [list $b 96] [list $b 128] [list $b 160]]
-        set d [dco::deck $ctx $dir $segs [list tag preset_b$b ncyc 8]]
-        lappend decks $d
-        dict set segsets $d $segs
+    set b1 [expr {$b0 + 1}]
+    set segs {}
+    foreach sg [list [list $b0 [expr {$m - 64}]] [list $b0 $m] [list $b0 [expr {$m + 64}]] \
+                    [list $b1 [expr {$m + 64}]] [list $b1 $m] [list $b1 [expr {$m - 64}]]] {
+        lappend segs [concat $sg [dco::window_for $target_hz]]
     }
-    set logs [spice::run_parallel $decks $jobs]
-    set mids {}
-    set gains {}
-    foreach d $decks {
-        set r [dco::results [dict get $logs $d] [dict get $segsets $d]]
-        set b [lindex $r 0 0]
-        lappend mids [list $b [lindex $r 1 2]]
-        dict set gains $b [expr {([lindex $r 2 2] - [lindex $r 0 2]) / 64.0}]
-    }
+    set d [dco::deck $ctx $dir $segs [list tag preset_fine fmax_hz [expr {1.3 * $target_hz}]]]
+    set r [dco::results [dict get [spice::run_parallel [list $d] $jobs] $d] $segs]
+    set mids [list [list $b0 [lindex $r 1 2]] [list $b1 [lindex $r 4 2]]]
+    set gains [dict create $b0 [expr {([lindex $r 2 2] - [lindex $r 0 2]) / 128.0}] \
+                   $b1 [expr {([lindex $r 3 2] - [lindex $r 5 2]) / 128.0}]]
     set band [dco::nearest_band $mids $target_hz]
     set fmid [lindex [lsearch -inline -integer -index 0 $mids $band] 1]
     set k [dict get $gains $band]

@@ -9,6 +9,14 @@
 #   CA is used when s is at least as far (circularly) from 0 as from s_B, else CB
 #   g = U mod 16N;  dG = (g[k] - g[k-1]) mod 16N
 #
+# The state of frozen bits is read by a population count, as rtl/gro_decode.sv reads it: with
+# D = P xor R0, s = ones(D[N-1:1]) when D[0] = 0, else 2N - 1 - ones(D[N-1:1]). A bubble (a
+# pattern that is no ring state) therefore costs steps, not a ring cycle. Near P0's own edges
+# (s within (M-1)/2 of 0 or N) the count is folded at stage M instead of stage 0
+# (gro::popstate; docs/notes/tdc-decode-fold.md): the RTL must make the same change.
+# gro::decode also says whether the bits are a ring state (valid); gro::state accepts ring
+# states only.
+#
 # Every error raises a Tcl error with a message that names the cause; nothing is guessed.
 
 namespace eval gro {}
@@ -58,6 +66,40 @@ proc gro::state {bits} {
     return [dict get $table($N) $key]
 }
 
+# The ring state of frozen bits P[0..N-1] by a population count folded at stage f: with the
+# reference R_f = pattern(f) (the state just after transition f toggled stage f) and D = P xor
+# R_f, s - f = ones(D without stage f) when D[f] = 0, else 2N - 1 - ones, mod 2N. For f = 0 this is
+# the count of rtl/gro_decode.sv. Defined for any pattern; equal to gro::state for a ring state.
+proc gro::popstate_f {bits f} {
+    set N [llength $bits]
+    gro::params $N
+    set ref [gro::pattern $N $f]
+    set ones 0
+    set i 0
+    foreach b $bits r $ref {
+        if {$b ne "0" && $b ne "1"} { error "gro: bit '$b' is not 0 or 1" }
+        if {$i == $f} { set df [expr {$b != $r}] } elseif {$b != $r} { incr ones }
+        incr i
+    }
+    return [expr {(($df ? 2 * $N - 1 - $ones : $ones) + $f) % (2 * $N)}]
+}
+
+# The ring state as the decode reads it: folded at stage 0, unless that puts the state within
+# (M-1)/2 steps of one of P0's own transitions (s = 0 or N), where P0 may cross VDD/2 out of
+# order with its neighbours in a frozen multi-path front and the fold misreads by several steps:
+# then folded at stage M, whose transitions (s_B and s_B - N, M or more steps away) are far.
+proc gro::popstate {bits} {
+    set N [llength $bits]
+    set p [gro::params $N]
+    set M [dict get $p M]
+    set s0 [gro::popstate_f $bits 0]
+    set near [expr {($M - 1) / 2}]
+    if {[gro::cdist $s0 0 $N] <= $near || [gro::cdist $s0 $N $N] <= $near} {
+        return [gro::popstate_f $bits $M]
+    }
+    return $s0
+}
+
 # Circular distance between two ring states.
 proc gro::cdist {a b N} {
     set d [expr {abs($a - $b) % (2 * $N)}]
@@ -65,9 +107,10 @@ proc gro::cdist {a b N} {
 }
 
 # The code g (0..16N-1) of a frozen state: bits P[0..N-1], counts CA and CB (0..7).
-# Returns a dict: g, s, U, which (A or B).
+# Returns a dict: g, s, U, which (A or B), valid (1 when the bits are a ring state).
 proc gro::decode {bits CA CB} {
-    set s [gro::state $bits]
+    set s [gro::popstate $bits]
+    set valid [expr {![catch {gro::state $bits}]}]
     set N [llength $bits]
     set p [gro::params $N]
     set sB [dict get $p sB]
@@ -82,7 +125,7 @@ proc gro::decode {bits CA CB} {
         set which B
     }
     set g [expr {($U % (16 * $N) + 16 * $N) % (16 * $N)}]
-    return [dict create g $g s $s U $U which $which]
+    return [dict create g $g s $s U $U which $which valid $valid]
 }
 
 # A conversion's result: dG = (g1 - g0) mod 16N.

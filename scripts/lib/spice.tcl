@@ -63,13 +63,15 @@ proc spice::write_deck {path title body} {
 }
 
 # Run ngspice in batch on a deck inside its folder. Returns the log's text. Raises an error when
-# ngspice fails or its log shows an aborted or incomplete run.
-proc spice::run {deck {timeout_s 3600}} {
+# ngspice fails or its log shows an aborted or incomplete run. No wall-clock limit is set here:
+# a run's length depends on the machine's load, so a hung run is stopped by the bench's `minutes`
+# in signoff/iwagro.toml (signoff fails the bench then).
+proc spice::run {deck} {
     set dir [file dirname [file normalize $deck]]
     set log [file rootname [file normalize $deck]].log
     set here [pwd]
     cd $dir
-    set rc [catch {exec timeout $timeout_s ngspice -b [file tail $deck] >& $log} msg]
+    set rc [catch {exec ngspice -b [file tail $deck] >& $log} msg]
     cd $here
     set text [spice::slurp $log]
     if {$rc} {
@@ -80,8 +82,9 @@ proc spice::run {deck {timeout_s 3600}} {
 }
 
 # Start several decks at once, at most $jobs together, and wait for them all. Returns a dict
-# deck -> log text; raises the first failure after every run has ended.
-proc spice::run_parallel {decks jobs {timeout_s 3600}} {
+# deck -> log text; raises the first failure after every run has ended. No wall-clock limit, as
+# spice::run.
+proc spice::run_parallel {decks jobs} {
     set pending $decks
     set running {}
     set failed {}
@@ -93,7 +96,7 @@ proc spice::run_parallel {decks jobs {timeout_s 3600}} {
             set dir [file dirname [file normalize $deck]]
             set log [file rootname [file normalize $deck]].log
             file delete $log.rc
-            exec sh -c "cd '$dir' && timeout $timeout_s ngspice -b '[file tail $deck]' > '$log' 2>&1; echo \$? > '$log.rc.tmp' && mv '$log.rc.tmp' '$log.rc'" &
+            exec sh -c "cd '$dir' && ngspice -b '[file tail $deck]' > '$log' 2>&1; echo \$? > '$log.rc.tmp' && mv '$log.rc.tmp' '$log.rc'" &
             dict set running $deck $log
         }
         after 200

@@ -18,6 +18,14 @@ the fine loads (MOS capacitance) give 20 % more Hz a step at ss than at ff.
 **Fix taken.** Fine LSB 13 fin-units (6 fins on stage 1's pair, 7 on stage 3's) and band LSB
 10 fF (was 11): tt fine step 0.87 MHz, range 1.82 band steps.
 
-**Open.** A ninth fine bit (FINE8, one more binary unit of 256 LSB) doubles the range at the same
-step and holds the drift with room; it changes the DCO's and the logic's ports, so it is the
-lead's decision. A flatter bias (dco-tempco.md) or a lower Kvdd would shrink the drift instead.
+**Open then.** A ninth fine bit doubles the range at the same step and holds the drift with room;
+it changes the DCO's and the logic's ports, so it was the lead's decision. A flatter bias
+(dco-tempco.md) or a lower Kvdd would shrink the drift instead.
+
+**Fix, second attempt (design review R22).** Nine fine bits, the upper four thermometer-coded in
+15 units of 32 LSB, the lower five binary, on gate-switched loads of 2 fins a node an LSB
+(docs/notes/dco-fine-load-threshold.md). The `dco` bench with the same drift (35 mV, 3 C) gives
+drift_margin_mhz +70.6 at tt, +60.9 at ss and +106.5 at ff at the corners' own temperatures, and
++36.4 to +106.5 MHz at all nine points of the range rows; the fine range is 2.2 to 4.0 band steps
+and the step 0.57 to 0.84 MHz at 4 GHz (docs/notes/dco-range-temperature.md, which names the
+runs).

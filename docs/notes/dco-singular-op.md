@@ -16,3 +16,13 @@ pole (2 pF on VBP) needs more than 10 ns to settle.
 source, so source and drain are distinct nets; the buffers are DC-coupled cross-coupled level
 shifters (no floating input); the decks give a first guess (.nodeset) for VBP, the ring rail and
 the bias's diode node. Every deck of the tt, ss and ff bench runs without the warning.
+
+**Again, with the nine-bit bank.** The sweep deck at ss, 25 C (build/work/p1_ss_25/dco) found
+no operating point: "singular matrix" at the internal drain and thermal nodes of fine loads
+(n.xdco.xfine.nmb4_p3#di and others) in true gmin stepping, then source stepping and the
+transient fallback failed. The same deck converged with its `.meas` lines taken out, with
+`klu`, or with `noopiter`: the failure hangs on details that do not touch the circuit, so the
+first Newton steps, not a node without a DC path, are at fault. Fix: the first guess now holds
+every ring node at half the rail (the ring's still point) and the 20 fine lines at the first
+code's logic levels, besides the bias and the rail (dco::nodeset); the same deck then converges
+by dynamic gmin stepping.

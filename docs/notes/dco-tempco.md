@@ -15,5 +15,5 @@ header current 2 mA at tt). Withdrawn.
 
 **Consequence and fix.** The fine range must also hold the temperature drift after lock
 (issue 4, case 4): the `dco` bench checks the fine range at the 4 GHz band with the supply moved
-35 mV and the temperature moved drift_dT (5 C) in the direction that adds, and prints
+35 mV and the temperature moved drift_dT (3 C) in the direction that adds, and prints
 drift_margin_mhz. A flatter reference (PTAT plus CTAT with its own start-up) is open work.

@@ -19,3 +19,10 @@ flop 2's output into rtb.
 **Next.** Bench: at least 300 ps between RT falling and the next REF, and a third sweep point to
 check that the line is straight. Design: buffer rtb from flop 2's clocked output stage, so that the
 enable gate sees no CKV edge, and check the REF-to-EN delay against REF's phase at tt, ss, ff.
+
+**Since (attempt 2).** The bench runs at the product's timing (RT some 2 ns before the next REF,
+the read at CKR), the line comes from four sweep points of 64 about the fixed interval, and the
+REF-to-EN delay measured at ss in a designing run (seed 101, before the enable gate was resized
+for R16) stayed within 0.1 ps across REF's phase (89.5 ps for REF from 12 ps after to 200 ps
+before a CKV edge). What is left of the running-sum error
+is the ring's nonlinearity (tdc-ring-inl.md).

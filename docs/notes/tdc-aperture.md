@@ -19,3 +19,7 @@ bench accepts windows from one period less 25 ps to two periods plus 25 ps.
 **Bench failure met on the way.** The first scan assumed the healthy order (RT from the third
 edge, then the second): on the planted bypass fault it stopped with an error instead of counting
 wrong codes. The aperture is now found wherever the launching edge moves one period earlier.
+
+**Since (attempt 2).** Flop 1 is now a regenerating master-slave flop (tdc-flop1-metastability.md):
+it decides about 9 ps before the CKV edge at ss, and the bench scans REF from 16 to 2 ps before
+the edge. REF within 2 ps of the edge now always misses it: RT comes from the third edge.

@@ -32,3 +32,8 @@ counter read one count off after a freeze near a ring node's edge, not yet expla
 
 **Next.** Load every node as stages 0 and 15 are (a matching input on every gro_cell, or a buffer
 between the ring and the counters), and measure the restart offset against the frozen state.
+
+**Since (attempt 2).** The loads are now alike (gro_load on every node without a counter): the
+nominal ring's steps are even to 0.1 step, stages 0 and 15 included. The spread that remains is
+the ring's nonlinearity under mismatch, about 1.2 steps peak to peak (tdc-ring-inl.md). The first
+conversion after a reset starts from a ring at rest and is reported, not judged.

@@ -12,3 +12,6 @@ wire, about 80 ps a bit at ss) had not reached bit 2.
 **Fix.** Output stage of each counter bit 2 fins, and the bench reads the frozen state 325 ps
 after the launching edge. The logic must read the counts no sooner: at ss a count settles within
 about 300 ps of RT, so CKR must come at least two DCO periods after RT (reftime).
+
+**Since (attempt 2).** The state is read where the logic reads it, 3 CKV periods after RT's
+launching edge plus 30 ps (about 0.8 ns after the freeze), and again just before the next REF.

@@ -18,3 +18,8 @@ seed 404 read 4 frozen states that are no ring state, of about 280 reads each (s
 none). The bench counts each as a wrong code; the row does not pass while they occur. Open:
 a freeze that stops pull-ups and pull-downs in the same instant whatever the driver mismatch
 (one enable polarity per stage, or a shorter skip that moves fewer nodes at once).
+
+**Since (attempt 2).** Under mismatch the skew reached 3 to 7 ps (tdc-freeze-skew.md); a sharper
+enable gate and a cross-coupled EN/ENB pair bring its spread over seeds to about 1 ps. The code is
+now read as the logic reads it, by a population count (a bubble costs steps, not a ring cycle);
+the bench counts bubbles and the largest frozen-less-running difference separately.

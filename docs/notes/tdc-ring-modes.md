@@ -18,3 +18,9 @@ mode starts at the reset or is entered later.
 from the reset release or from the skip inputs racing the main input, change the reset state's
 release (one stage released last) or the skip ratio so that only the single-transition mode is
 stable. This is the first of three attempts on the TDC rows.
+
+**Since (attempt 2).** The cause was not a ring mode: design review R14 found counter B (and A on
+seed 505) losing edges against its keeper, so CA/CB read one to three ring cycles short and the
+codes came out wrong by multiples of 2N; re-read here on the first cut's decks (tdc-counter-keeper.md).
+The counters now have Schmitt inputs; in this attempt's runs every frozen front was a single
+front, and every ring edge at P0 and P15 was counted.
