@@ -26,9 +26,11 @@ build/cells/%.spice: cells/%.sch cells/*.sym cells/xschemrc
 unit:
 	tclsh tests/all.tcl
 
-# The README's test command: script tests, then every sign-off check.
+# The README's test command: script tests, then every sign-off check. SIGNOFF_JOBS sets
+# `signoff run -j` (.ci/run: the cores less one, design review R29); empty, signoff takes every core.
+SIGNOFF_JOBS ?=
 test: setup netlist unit
-	signoff run $(CONFIG)
+	signoff run $(if $(SIGNOFF_JOBS),-j $(SIGNOFF_JOBS)) $(CONFIG)
 
 # The main job: the behavioural loop from reset at the typical corner (the blocks measured, then the
 # logic's full lock sequence at FCW 12, 16 and 18): lock time and bandwidth, about 10 minutes.
