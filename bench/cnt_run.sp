@@ -3,13 +3,17 @@
 *
 * CKVC runs at @FREQ@ Hz with linear @TR@ s edges (0 to 100 %), as ckvbuf gives it. RT rises once
 * in each slot of @SLOT@ CKVC periods, at the phase the script chose for that slot (its 50 % point
-* that fraction of a period after the slot's CKVC edge), with the same edges, and stays high
-* @HIGH@ periods, long enough for reftime to give CKR. The counter has no reset: the supplies ramp
-* from zero and the script reads the counter's own origin from its carries. Every net between
+* that fraction of a period after the slot's CKVC edge), with the same edges, and falls @FALL@
+* periods after the slot's edge, half a period from any CKVC edge. The counter has no reset: the supplies ramp
+* from zero and the script reads the counter's own origin from its levels (the complement of its
+* Y nodes) before each CKVC edge. Every net between
 * blocks carries 1 fF; CKR also drives the logic's clock input (about 1 fF).
 @PREAMBLE@
 .include @ROOT@/spice/cnt6.sp
-.options method=trap
+* chgtol 1e-16 C: with ngspice's 1e-14 a 3 ps deck ended on its time step at ff (the kit's OSDI model
+* does not recover from a failed point; docs/notes/clk-bench-cost.md), with 1e-16 the same decks
+* ran through with 3 % more points
+.options method=trap chgtol=1e-16
 * supplies: cnt6 and reftime each on their own source (power is not this bench's subject)
 VDD VDD 0 pwl(0 0 100p {vdd})
 VCNT VDDC 0 pwl(0 0 100p {vdd})
@@ -38,5 +42,7 @@ CW_DIVO DIVO 0 {1f*wscale}
 set wr_singlescale
 run
 wrdata @OUT@ v(CKVC) v(RT) v(CKR) v(CNT0) v(CNT1) v(CNT2) v(CNT3) v(CNT4) v(CNT5) v(xcnt.y0) v(xcnt.y1) v(xcnt.y2) v(xcnt.y3) v(xcnt.y4) v(xcnt.y5)
+* the run's own time ("Total elapsed time"), which the bench sums
+rusage
 quit
 .endc

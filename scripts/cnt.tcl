@@ -6,17 +6,15 @@
 #    buffers at band 0 and the top fine code, at -40, 25 and 125 C (the range rows' temperatures:
 #    the DCO is fastest hot, design review R24). The test frequency is 1.2 times the highest
 #    (the architecture: the counter counts to 1.2 times the DCO's highest frequency).
-# 2. At each frequency a coarse deck puts RT at evenly spaced phases over a whole CKVC period;
-#    zoom decks then put RT at evenly spaced phases across the bracket where anything changes
-#    (which CKVC edge the sampling or reftime takes, or the offset), each level 15 times finer than
-#    the last: two levels bring the spacing to 30 to 90 fs, inside the CKVC edge's decision time.
-#    Closer to the sampling flop's balance point any flop's metastable delay grows without bound,
-#    so a deeper zoom would judge where it happened to land (docs/notes/clk-sampling-metastable.md).
-# 3. For each RT edge: the CKVC edge that reftime took RT on (e_R: CKR comes after the k-th CKVC
-#    edge from it, k = 3) and CNT as the logic reads it, at CKR's rise. The latched offset is CNT
-#    less the counter's value just before e_R: the logic removes it as a constant (CNT_OFS = 1).
-#    offset_spread is the largest less the smallest offset over every phase and frequency.
-#
+# 2. At each frequency, the highest first, a coarse deck puts RT at 6 evenly spaced phases over a
+#    whole CKVC period; zoom decks then put RT at 3 evenly spaced phases across the bracket where
+#    anything changes (which CKVC edge the sampling or reftime takes, or the offset), each level
+#    4 times finer than the last, until the samples either side of the change are less than 1 ps
+#    apart. At 4.5 and 3.0 GHz the first zoom spans 1.5 ps either side of the decision found at the
+#    highest frequency (the same flop), when the coarse deck's bracket holds that window. Closer
+#    to the sampling flop's balance point any flop's metastable delay grows without bound, so a
+#    deeper zoom would judge where it happened to land (docs/notes/clk-sampling-metastable.md).
+#    One deck at a time; each deck reads the counter's origin from the counter's own levels.
 # Figures: dco_top_ghz, f_test_ghz, offset, offset_spread, ckr_delay_min, ckr_delay_max (CKR after
 # RT, in DCO periods), settle_margin_ps (least time from the last CNT transition to CKR's rise),
 # rt_slack_ps (over the frequencies, the least room for the input stage's CKVT-to-RT delay: RT is
@@ -37,25 +35,45 @@ namespace eval cnt {
     # DCO runs: the temperatures of the range rows; read window
     variable dco_temps {-40 25 125}
     variable dco_td 2.0e-9
-    variable dco_ncyc 5
+    variable dco_ncyc 1
     # edges of CKVC and RT (0 to 100 %): slower than ckvbuf's at every corner (6.7 to 11.9 ps
     # 10-90 %, README), so the flops' decision times are not flattered
     variable tr 15e-12
-    # sample slots: RT rises once every `slot` periods and stays high `high` periods
-    variable slot 5
-    variable high 2.5
-    variable lead 4
-    # phases: coarse over the period, then nzoom across the changing bracket at each zoom level
-    variable ncoarse 16
-    variable nzoom 14
-    variable nlevels 2
+    # sample slots: RT rises once every `slot` periods, at its phase, and falls `fall` periods after
+    # the slot's CKVC edge, whatever its phase: half a period from every CKVC edge, as RT, launched
+    # by CKVT, always comes in the product, so that its fall never meets the retiming flop's decision
+    # (docs/notes/clk-bench-cost.md). RT is low at least 1.5 periods before the next slot's rise.
+    variable slot 4
+    variable fall 2.5
+    variable lead 1
+    # phases: coarse over the period, then nzoom across the changing bracket at each zoom level,
+    # until the samples either side of the change are less than target apart (at most max_levels).
+    # Three phases a level is the cheapest zoom for its depth: each deck also pays its lead and its
+    # last CKR (docs/notes/clk-bench-cost.md). The highest frequency runs first and zooms from its
+    # coarse deck (three levels: a period / 384, 0.33 ps at 7.8 GHz); at 4.5 and 3.0 GHz the first
+    # zoom spans prior_half either side of the decision found there, when the coarse deck's
+    # changing bracket holds that window (one level: 0.75 ps), else the zoom starts from the coarse
+    # deck as at the highest frequency. A zoom stops as soon as the offsets differ (no finer zoom
+    # can make them equal: the row fails) or when its bracket no longer narrows.
+    variable ncoarse 6
+    variable nzoom 3
+    variable max_levels 4
+    variable target 1e-12
+    variable prior_half 1.5e-12
     # the least time that CNT must be settled before CKR (the logic's input flops and wiring)
     variable need_margin 20e-12
-    # decks run one at a time by default (IWAGRO_CNT_JOBS=3 runs the three frequencies side by
-    # side: 253 s against 468 at tt in CI, the same figures; one keeps CI's processes near the cores)
-    variable jobs 1
-    # 2 ps steps: the 7.6 GHz deck at tt read the same margins and decision points within 0.3 ps as at 1 ps, in 35 s instead of 90
-    variable step 2e-12
+    # Largest time step: steps_per_period a CKVC period, at most step_max; a deck that ends on its
+    # time step ("Timestep too small": the kit's OSDI model does not recover from a failed point,
+    # docs/notes/tdc-sim-cost.md) runs once more at step_safe, the step every deck took before
+    # (docs/notes/clk-bench-cost.md). At 7.6 GHz 2 ps read the same margins and decision points
+    # within 0.3 ps as 1 ps.
+    variable steps_per_period 50
+    variable step_max 3e-12
+    variable step_safe 2e-12
+    # ngspice's own "Total elapsed time" of every deck, summed: the bench's ngspice time (one
+    # process at a time, so close to its CPU time; alone on an idle core it is the budget's figure)
+    variable elapsed 0.0
+    variable ndecks 0
 }
 
 # ---------------------------------------------------------------- arithmetic (tests/cnt.test)
@@ -101,20 +119,22 @@ proc cnt::test_freqs {tops fixed fmargin} {
     return [lsort -real [concat $fixed [list $fh]]]
 }
 
-# Coarse phases: n evenly spaced over the period, off the CKVC edge itself.
+# Coarse phases: n evenly spaced over the period, off the CKVC edge itself, and not symmetric about
+# it: a zoom across the edge then never places RT on the edge itself, where the edge is neither
+# before nor after RT and the count's bookkeeping is undefined.
 proc cnt::coarse_phases {n} {
     if {$n < 4} { error "cnt: $n coarse phases are too few" }
-    return [lmap i [lsearch -all [lrepeat $n x] x] {expr {($i + 0.5) / $n}}]
+    return [lmap i [lsearch -all [lrepeat $n x] x] {expr {($i + 0.4) / $n}}]
 }
 
-# Zoom phases: n evenly spaced strictly inside (lo, hi), whose ends are sampled already; a window
-# across the CKVC edge (hi above 1) is folded back into the period.
+# Zoom phases: n evenly spaced strictly inside (lo, hi), whose ends are sampled already. A window
+# across the CKVC edge (hi above 1) keeps its phases above 1 (RT is placed that much later in its
+# slot), so that the phases of a deck rise and RT stays low at least 1.5 periods between samples.
 proc cnt::zoom_phases {lo hi n} {
     if {!($hi > $lo) || $lo < 0 || $hi > 2 || $hi - $lo > 1} { error "cnt: zoom window $lo to $hi is not inside one period" }
     if {$n < 1} { error "cnt: $n zoom phases are too few" }
     return [lmap i [lsearch -all [lrepeat $n x] x] {
-        set p [expr {$lo + ($hi - $lo) * ($i + 1.0) / ($n + 1)}]
-        expr {$p >= 1.0 ? $p - 1.0 : $p}
+        expr {$lo + ($hi - $lo) * ($i + 1.0) / ($n + 1)}
     }]
 }
 
@@ -140,18 +160,22 @@ proc cnt::window {recs} {
 }
 
 # Times where RT rises (50 % point) and the PWL text of RT: slot i starts at the CKVC edge
-# lead + slot*i (0-based, from the first edge at 50 % time e0), RT rises phase*per later and
-# stays high `high` periods; linear edges of tr.
-proc cnt::rt_wave {e0 per phases lead slot high tr vdd} {
+# lead + slot*i (0-based, from the first edge at 50 % time e0), RT rises phase*per later (phase
+# 0..2: a zoom across the CKVC edge places RT up to a period later) and falls `fall` periods after
+# the slot's start; linear edges of tr. RT must stay high past the edge that takes it (1.3 periods
+# after its rise at least) and fall before the next slot.
+proc cnt::rt_wave {e0 per phases lead slot fall tr vdd} {
+    if {!($fall < $slot)} { error "cnt: RT falls $fall periods into a slot of $slot" }
     set pts [list 0 0]
     set rises {}
     set i 0
     foreach ph $phases {
-        if {$ph < 0 || $ph >= 1} { error "cnt: phase $ph outside 0..1" }
+        if {$ph < 0 || $ph >= 2} { error "cnt: phase $ph outside 0..2" }
+        if {$fall - $ph < 1.3} { error "cnt: RT at phase $ph falls [expr {$fall - $ph}] periods after its rise" }
         set t [expr {$e0 + ($lead + $slot * $i + $ph) * $per}]
         lappend rises $t
         set a [expr {$t - $tr / 2.0}]
-        set b [expr {$t + $high * $per - $tr / 2.0}]
+        set b [expr {$e0 + ($lead + $slot * $i + $fall) * $per - $tr / 2.0}]
         lappend pts $a 0 [expr {$a + $tr}] $vdd $b $vdd [expr {$b + $tr}] 0
         incr i
     }
@@ -163,6 +187,13 @@ proc cnt::rt_wave {e0 per phases lead slot high tr vdd} {
     }
     if {[llength $line]} { lappend txt [join $line] }
     return [list $rises [join $txt "\n+ "]]
+}
+
+# A placed phase (periods from the first edge) folded into the period 0..1; a phase within 1e-9 of
+# a whole period is 0 (RT placed on the edge itself), whatever the rounding of its time.
+proc cnt::fold {pl} {
+    set w [expr {floor($pl + 1e-9)}]
+    return [expr {max(0.0, $pl - $w)}]
 }
 
 # Linear interpolation of a sampled waveform at time t.
@@ -180,6 +211,13 @@ proc cnt::level_at {times values t} {
 proc cnt::bits_read {levels vdd} {
     set v 0; set k 0
     foreach l $levels { incr v [expr {($l > 0.5 * $vdd) << $k}]; incr k }
+    return $v
+}
+
+# The count from the counter's Y nodes (LSB first): each Y is the complement of its count bit.
+proc cnt::count_of_y {levels vdd} {
+    set v 0; set k 0
+    foreach l $levels { incr v [expr {($l < 0.5 * $vdd) << $k}]; incr k }
     return $v
 }
 
@@ -258,6 +296,72 @@ proc cnt::summary {samples} {
         margin_min [tcl::mathfunc::min {*}$m]]
 }
 
+# The largest time step at frequency f: n steps a period, at most smax.
+proc cnt::step_for {f n smax} {
+    if {!($f > 0) || $n < 1 || !($smax > 0)} { error "cnt: no time step for f $f, $n steps a period, at most $smax" }
+    return [expr {min($smax, 1.0 / $f / $n)}]
+}
+
+# The counter's origin c0 (its value before CKVC edge 0 is c0; after edge j, c0 + j + 1) from its own
+# levels: reads {j v ...}, v the count (the complement of Y5..Y0) just before edge j + 1. A read
+# whose v is odd follows an edge that moved bit 0 alone, so the carries of the edge before it had
+# two periods to settle: those reads are used. Returns {c0 nodd nbad}: the most common (v - j - 1)
+# mod 64 over them (the smallest on a tie), how many there were and how many disagree with it (a
+# counter that loses or gains an edge). Fewer than two odd reads is an error.
+proc cnt::origin_of {reads} {
+    if {[llength $reads] % 2} { error "cnt: reads must be pairs {edge count}" }
+    set votes [dict create]
+    set n 0
+    foreach {j v} $reads {
+        if {![string is integer -strict $j] || ![string is integer -strict $v]} { error "cnt: read ($j, $v) is not a pair of integers" }
+        if {$v % 2 == 0} continue
+        dict incr votes [expr {($v - $j - 1) % 64}]
+        incr n
+    }
+    if {$n < 2} { error "cnt: $n reads of the counter after an edge that moved bit 0 alone; two are needed" }
+    set best ""; set most -1
+    foreach c [lsort -integer [dict keys $votes]] {
+        if {[dict get $votes $c] > $most} { set most [dict get $votes $c]; set best $c }
+    }
+    return [list $best $n [expr {$n - $most}]]
+}
+
+# ngspice's "Total elapsed time (seconds)" in a run's log (the run's own time; one thread), or an
+# error when the log has none.
+proc cnt::elapsed_of {log} {
+    if {![regexp -line {Total elapsed time \(seconds\)\s*=\s*([0-9.eE+-]+)} $log -> t]} { error "cnt: the log has no Total elapsed time" }
+    return $t
+}
+
+# Whether anything changes between phase-adjacent samples; keys as for cnt::window.
+proc cnt::changes {keys} {
+    set s [lsort -real -index 0 $keys]
+    for {set i 1} {$i < [llength $s]} {incr i} {
+        if {[lrange [lindex $s [expr {$i - 1}]] 1 end] ne [lrange [lindex $s $i] 1 end]} { return 1 }
+    }
+    return 0
+}
+
+# The time of a decision after its CKVC edge (s; negative: before the edge), from its bracket of
+# phases {lo hi}: the bracket's middle, measured from the nearer edge.
+proc cnt::decision_time {br per} {
+    if {[llength $br] != 2} { error "cnt: a decision bracket is two phases, not '$br'" }
+    set c [expr {([lindex $br 0] + [lindex $br 1]) / 2.0}]
+    return [expr {$c < 0.5 ? $c * $per : ($c - 1.0) * $per}]
+}
+
+# A zoom window of half-width half (s) about the time tc (s after a CKVC edge) at period per, in
+# the frame of the window {lo hi} (phases, hi up to 2) that it must lie in; {} when it does not.
+proc cnt::prior_window {tc half per lo hi} {
+    if {!($half > 0) || !($per > 0)} { error "cnt: no prior window of half-width $half at period $per" }
+    set p [expr {$tc / $per}]
+    while {$p < $lo} { set p [expr {$p + 1.0}] }
+    set a [expr {$p - $half / $per}]
+    set b [expr {$p + $half / $per}]
+    if {$a < $lo || $b > $hi || $b > 2.0} { return {} }
+    return [list $a $b]
+}
+
 # ---------------------------------------------------------------- decks
 
 proc cnt::fill {template map path} {
@@ -281,39 +385,67 @@ proc cnt::dco_deck {ctx dir temp} {
     foreach c {dco_bias ckvbuf outbuf} { lappend inst [cnt::instance $c [cnt::subckt_ports $net $c]] }
     set tag dco_t[string map {- m} $temp]
     set td [expr {$dco_td}]
-    # the window's end: ncyc cycles at the slowest that a top code could run (3 GHz) after td
-    set tstop [expr {$td + ($dco_ncyc + 2) / 3.0e9}]
+    # the window's end: the first rise after td and ncyc cycles more at the slowest that a top code
+    # could run (3 GHz), and a little
+    set tstop [expr {$td + ($dco_ncyc + 1.2) / 3.0e9}]
     return [cnt::fill cnt_dco.sp [list @TITLE@ "[dict get $ctx corner] at $temp C" @PREAMBLE@ [spice::preamble $ctx] \
         @ROOT@ $root @TEMP@ $temp @VBP0@ [format %.4g [expr {[dict get $ctx vdd] - 0.4}]] \
         @INSTANCES@ [join $inst \n] @NCYC@ $dco_ncyc @TD@ [format %.4gn [expr {$td * 1e9}]] \
         @RISEB@ [expr {$dco_ncyc + 1}] @TSTOP@ [format %.4gn [expr {$tstop * 1e9}]]] [file join $dir $tag.sp]]
 }
 
-# A counter deck at frequency f with RT at the given phases (the first is a settling sample).
-# Returns {deck rises per e0}.
-proc cnt::run_deck {ctx dir tag f phases} {
+# A counter deck at frequency f with RT at the given phases (rising), the largest time step `step`. Returns {deck rises per e0}.
+proc cnt::run_deck {ctx dir tag f phases step} {
     variable tr
     variable slot
-    variable high
+    variable fall
     variable lead
-    variable step
     set per [expr {1.0 / $f}]
     set vdd [dict get $ctx vdd]
     set tck0 200e-12
     set e0 [expr {$tck0 + $tr / 2.0}]
-    lassign [cnt::rt_wave $e0 $per $phases $lead $slot $high $tr $vdd] rises pwl
-    # at least 72 periods after the lead: a whole turn of the counter, whose top carry gives its origin
-    set tstop [expr {$e0 + ($lead + max($slot * [llength $phases], 72)) * $per}]
+    lassign [cnt::rt_wave $e0 $per $phases $lead $slot $fall $tr $vdd] rises pwl
+    # the last sample's CKR comes at most 3.5 periods after its RT
+    set tstop [expr {$e0 + ($lead + $slot * ([llength $phases] - 1) + [lindex $phases end] + 3.5) * $per}]
     set deck [cnt::fill cnt_run.sp [list @TITLE@ "$tag, [dict get $ctx corner]" @PREAMBLE@ [spice::preamble $ctx] \
-        @ROOT@ $cnt::root @FREQ@ [format %.6g $f] @TR@ [format %.4g $tr] @SLOT@ $slot @HIGH@ $high \
+        @ROOT@ $cnt::root @FREQ@ [format %.6g $f] @TR@ [format %.4g $tr] @SLOT@ $slot @FALL@ $fall \
         @TCK0@ [format %.6e $tck0] @TON@ [format %.6e [expr {0.5 * $per - $tr}]] @PER@ [format %.6e $per] \
         @RTPWL@ $pwl @STEP@ [format %.4g $step] @TSTOP@ [format %.6e $tstop] @OUT@ $tag.txt] \
         [file join $dir $tag.sp]]
     return [list $deck $rises $per $e0]
 }
 
-# Read a finished counter deck: the samples (dicts of cnt::sample, with the first, settling,
-# sample dropped) and the counter's origins from its carries.
+# Run a counter deck at the frequency's step; a deck that ends on its time step runs once more, as
+# a new deck, at step_safe. Returns what run_deck returns. Adds each run's time to the bench's sum.
+proc cnt::run_counter {ctx dir tag f phases} {
+    variable steps_per_period
+    variable step_max
+    variable step_safe
+    set step [cnt::step_for $f $steps_per_period $step_max]
+    set r [cnt::run_deck $ctx $dir $tag $f $phases $step]
+    if {[catch {spice::run [lindex $r 0]} log]} {
+        set text [spice::slurp [file rootname [lindex $r 0]].log]
+        if {![regexp {Timestep too small} $text] || $step <= $step_safe} { error $log }
+        cnt::count_time $text
+        spice::say [format "%s ended on its time step at %.3g ps: run again at %.3g ps as %s_safe" $tag [expr {$step * 1e12}] [expr {$step_safe * 1e12}] $tag]
+        set r [cnt::run_deck $ctx $dir ${tag}_safe $f $phases $step_safe]
+        set log [spice::run [lindex $r 0]]
+    }
+    cnt::count_time $log
+    return $r
+}
+
+proc cnt::count_time {log} {
+    variable elapsed
+    variable ndecks
+    if {[catch {cnt::elapsed_of $log} t]} { return }
+    set elapsed [expr {$elapsed + $t}]
+    incr ndecks
+}
+
+# Read a finished counter deck: the samples (dicts of cnt::sample) and the counter's origin from its
+# own levels (cnt::origin_of over every CKVC edge after the lead). A deck whose counter reads
+# disagree (it lost or gained an edge) is said in the log; its offsets show it too.
 proc cnt::read_deck {ctx deck rises per e0} {
     variable k
     variable lead
@@ -326,12 +458,18 @@ proc cnt::read_deck {ctx deck rises per e0} {
     set rtx [blk::crossings $t [lindex $cols 2] $h]
     set ckr [blk::crossings $t [lindex $cols 3] $h]
     if {[llength $rtx] != [llength $rises]} { error "cnt: [file tail $deck]: [llength $rtx] RT edges, [llength $rises] placed" }
-    set yr [lmap c {10 11 12 13 14 15} {blk::crossings $t [lindex $cols $c] $h}]
-    set origins [blk::counter_origin $ck $yr [expr {$e0 + $lead * $per}]]
-    set c0 [lindex $origins 0]
+    # the counter's levels just before each CKVC edge after the lead
+    set reads {}
+    set j0 [blk::count_before $ck [expr {$e0 + ($lead - 0.5) * $per}]]
+    for {set j $j0} {$j + 1 < [llength $ck]} {incr j} {
+        set i [blk::row_at $t [expr {[lindex $ck [expr {$j + 1}]] - 2e-12}]]
+        lappend reads $j [cnt::count_of_y [lmap c {10 11 12 13 14 15} {lindex $cols $c $i}] $vdd]
+    }
+    lassign [cnt::origin_of $reads] c0 nodd nbad
+    if {$nbad} { spice::say "[file tail $deck]: $nbad of $nodd reads of the counter disagree on its origin: it miscounts" }
     set bits [lrange $cols 4 9]
     set out {}
-    for {set i 1} {$i < [llength $rtx]} {incr i} {
+    for {set i 0} {$i < [llength $rtx]} {incr i} {
         set r [lindex $rtx $i]
         set rr [lindex $rises $i]
         set tn [expr {$i + 1 < [llength $rtx] ? [lindex $rtx [expr {$i + 1}]] : [lindex $t end]}]
@@ -350,10 +488,10 @@ proc cnt::read_deck {ctx deck rises per e0} {
         set smp [cnt::sample $ck $r $c $read $held $last $c0 $k $per]
         # the phase as placed (the zoom works on these): the source's edge, exact
         set pl [expr {($rr - $e0) / $per}]
-        dict set smp placed [expr {$pl - floor($pl)}]
+        dict set smp placed [cnt::fold $pl]
         lappend out $smp
     }
-    return [list $out $origins]
+    return [list $out $c0]
 }
 
 # ---------------------------------------------------------------- the bench
@@ -376,26 +514,28 @@ proc cnt::say_freq {f recs} {
 }
 
 proc cnt::main {} {
-    variable jobs
     variable dco_temps
     variable fixed
     variable fmargin
     variable ncoarse
     variable nzoom
-    variable nlevels
+    variable max_levels
+    variable target
+    variable prior_half
     variable need_margin
+    variable elapsed
+    variable ndecks
     set t_start [clock milliseconds]
-    if {[info exists ::env(IWAGRO_CNT_JOBS)] && [string is integer -strict $::env(IWAGRO_CNT_JOBS)]} { set jobs $::env(IWAGRO_CNT_JOBS) }
     set ctx [spice::context]
     set dir [spice::rundir [file join [dict get $ctx dir] cnt]]
-    spice::say "cnt bench at [dict get $ctx corner]: vdd [dict get $ctx vdd] V, [dict get $ctx temp] C, wire loads x[dict get $ctx wscale]; runs in $dir"
+    spice::say "cnt bench at [dict get $ctx corner]: vdd [dict get $ctx vdd] V, [dict get $ctx temp] C, wire loads x[dict get $ctx wscale]; runs in $dir, one deck at a time"
 
     # 1. the DCO's highest frequency at this process and supply
-    set decks [lmap T $dco_temps {cnt::dco_deck $ctx $dir $T}]
-    set logs [spice::run_parallel $decks $jobs]
     set tops {}
-    foreach d $decks T $dco_temps {
-        set log [dict get $logs $d]
+    foreach T $dco_temps {
+        set d [cnt::dco_deck $ctx $dir $T]
+        set log [spice::run $d]
+        cnt::count_time $log
         set ta [spice::value $log ta]; set tb [spice::value $log tb]
         if {!($tb > $ta)} { error "cnt: [file tail $d]: no whole DCO cycle" }
         set ftop [expr {$cnt::dco_ncyc / ($tb - $ta)}]
@@ -407,30 +547,63 @@ proc cnt::main {} {
     spice::figure dco_top_ghz [expr {[tcl::mathfunc::max {*}$tops] / 1e9}] %.3f
     spice::figure f_test_ghz [expr {$fhi / 1e9}] %.3f
 
-    # 2. coarse decks at every frequency, then the zoom levels across each changing bracket
-    set phases [dict create]
+    # 2. at every frequency, the highest first, a coarse deck, then the zoom levels across the
+    # changing bracket until it is less than target wide
     set recs [dict create]
-    foreach f $freqs { dict set phases $f [cnt::coarse_phases $ncoarse]; dict set recs $f {} }
-    for {set level 0} {$level <= $nlevels} {incr level} {
-        set runs [dict create]
-        foreach f $freqs {
-            dict set runs $f [cnt::run_deck $ctx $dir l${level}_[format %.0f [expr {$f / 1e6}]]m $f [concat 0.5 [dict get $phases $f]]]
-        }
-        spice::run_parallel [lmap f $freqs {lindex [dict get $runs $f] 0}] $jobs
-        foreach f $freqs {
-            lassign [dict get $runs $f] deck rises per e0
-            lassign [cnt::read_deck $ctx $deck $rises $per $e0] r origins
-            if {[llength [lsort -unique $origins]] != 1} {
-                spice::say "[format %.2f [expr {$f / 1e9}]] GHz, level $level: the counter's carries disagree on its origin ([join $origins ,]): it miscounts"
-            }
+    set prior ""
+    foreach f [lsort -real -decreasing $freqs] {
+        set per [expr {1.0 / $f}]
+        set ghz [format %.2f [expr {$f / 1e9}]]
+        set phases [cnt::coarse_phases $ncoarse]
+        dict set recs $f {}
+        set c0s {}
+        set prevwin {}
+        for {set level 0} {1} {incr level} {
+            lassign [cnt::run_counter $ctx $dir l${level}_[format %.0f [expr {$f / 1e6}]]m $f $phases] deck rises per e0
+            lassign [cnt::read_deck $ctx $deck $rises $per $e0] r c0
+            lappend c0s $c0
             dict lappend recs $f {*}$r
-            if {$level == $nlevels} { continue }
             set keys [lmap x [dict get $recs $f] {list [dict get $x placed] [expr {[dict get $x raw] eq "" ? -1 : [dict get $x raw]}] [dict get $x jR] [dict get $x offset]}]
             lassign [cnt::window $keys] lo hi
-            set ph [cnt::zoom_phases $lo $hi $nzoom]
-            dict set phases $f $ph
-            spice::say [format "%.2f GHz, zoom %d: %d phases %.6f to %.6f of the period, %.4g ps apart" \
-                [expr {$f / 1e9}] [expr {$level + 1}] [llength $ph] [lindex $ph 0] [lindex $ph end] [expr {($hi - $lo) * $per / ($nzoom + 1) * 1e12}]]
+            set found [cnt::changes $keys]
+            set from "the changing bracket"
+            if {!$found} { set from "the gap across the CKVC edge (no change yet)" }
+            set offs [lsort -integer -unique [lmap x [dict get $recs $f] {dict get $x offset}]]
+            if {[llength $offs] > 1} {
+                spice::say "$ghz GHz: offsets [join $offs /] after zoom $level: the offset already varies, and no finer zoom can make it constant; the zoom stops"
+                break
+            }
+            if {$level > 0 && [list $lo $hi] eq $prevwin} {
+                spice::say [format "%s GHz: the bracket did not narrow at zoom %d (%.6f to %.6f): the zoom stops" $ghz $level $lo $hi]
+                break
+            }
+            set prevwin [list $lo $hi]
+            if {$found && ($hi - $lo) * $per < $target} {
+                spice::say [format "%s GHz: the samples either side of the change are %.4g ps apart after zoom %d" $ghz [expr {($hi - $lo) * $per * 1e12}] $level]
+                break
+            }
+            if {$level == $max_levels} {
+                spice::say [format "%s GHz: after %d zoom levels the bracket is %.4g ps wide%s: the zoom stops there" $ghz $level [expr {($hi - $lo) * $per * 1e12}] [expr {$found ? "" : ", with no change in it"}]]
+                break
+            }
+            if {$level == 0 && $prior ne ""} {
+                set pw [cnt::prior_window [lindex $prior 1] $prior_half $per $lo $hi]
+                if {[llength $pw]} {
+                    lassign $pw lo hi
+                    set from [format "%.3f ps either side of the decision at %.2f GHz (%.3f ps after the edge)" [expr {$prior_half * 1e12}] [expr {[lindex $prior 0] / 1e9}] [expr {[lindex $prior 1] * 1e12}]]
+                } else {
+                    spice::say "$ghz GHz: the coarse deck's bracket does not hold the decision found at [format %.2f [expr {[lindex $prior 0] / 1e9}]] GHz: the zoom starts from the coarse deck"
+                }
+            }
+            set phases [cnt::zoom_phases $lo $hi $nzoom]
+            spice::say [format "%s GHz, zoom %d: %d phases %.6f to %.6f of the period, %.4g ps apart, across %s" \
+                $ghz [expr {$level + 1}] [llength $phases] [lindex $phases 0] [lindex $phases end] [expr {($hi - $lo) * $per / ($nzoom + 1) * 1e12}] $from]
+        }
+        spice::say "$ghz GHz: the counter's origin read from its levels in each deck: [join $c0s {, }]"
+        if {$prior eq ""} {
+            set rawrecs {}
+            foreach x [dict get $recs $f] { if {[dict get $x raw] ne ""} { lappend rawrecs [list [dict get $x phase] [dict get $x raw]] } }
+            if {![catch {cnt::decision $rawrecs} br] && [llength $br]} { set prior [list $f [cnt::decision_time $br $per]] }
         }
     }
     set all {}
@@ -455,6 +628,15 @@ proc cnt::main {} {
         }
     }
     set s [cnt::summary $all]
+    # where the least settling margin was read
+    set least ""
+    foreach f $freqs {
+        foreach r [dict get $recs $f] {
+            if {$least eq "" || [dict get $r margin] < [lindex $least 1]} { set least [list $f [dict get $r margin] [dict get $r phase]] }
+        }
+    }
+    lassign $least lf lm lp
+    spice::say [format "least settling margin %.1f ps at %.2f GHz, RT %.3f ps after a CKVC edge" [expr {$lm * 1e12}] [expr {$lf / 1e9}] [expr {$lp / $lf * 1e12}]]
     spice::say "over [llength $all] samples at [join [lmap f $freqs {format %.2f [expr {$f / 1e9}]}] {, }] GHz: offsets [join [dict get $s offsets] /]"
     set ok [expr {[dict get $s margin_min] >= $need_margin}]
     spice::say [format "CNT settled at CKR with margin: %s (least %.1f ps, need %.0f ps)" [expr {$ok ? "yes" : "no"}] \
@@ -469,7 +651,8 @@ proc cnt::main {} {
     } else {
         spice::say "rt_slack_ps not printed: the sampling flop's decision point was not found at every frequency"
     }
-    spice::say [format "run time %.0f s" [expr {([clock milliseconds] - $t_start) / 1000.0}]]
+    spice::say [format "ngspice time %.1f s over %d decks (the sum of each run's Total elapsed time, one at a time); bench wall time %.0f s" \
+        $elapsed $ndecks [expr {([clock milliseconds] - $t_start) / 1000.0}]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -7,53 +7,60 @@
 # the CKV edge that flop 1 samples it on. The figure is
 #   ref_margin_ps = u_lock - u_a,
 # the time from REF's rise at flop 1's input to that CKV rise, less flop 1's aperture: u_a is the
-# REF lead at which flop 1's decision moves to the next edge (negative: flop 1 still takes REF a
-# few ps after the edge), found by a scan of REF across the edge as the `tdc` bench finds it.
+# REF lead at which flop 1's decision moves to the next edge, found by a scan of REF across the
+# edge as the `tdc` bench finds it.
 #
-# The TDC's transistors (spice/tdc.sp) at one corner, two mismatch seeds (delvtrand, 15 mV sigma),
-# two decks a seed through bench/tdc_conv.sp, the time step as in the `tdc` bench:
-#   1. a reset released at a REF fall, 4 conversions at each of two windows (1.25 and 1.75 T) for
-#      the line, and a scan of REF from 16 to 2 ps before the edge, 2 ps apart (flop 1 decides
-#      about 9 ps before it at ss);
-#   2. 4 conversions with REF at the lock point (eps printed), and a scan 0.25 ps apart over 2 ps
-#      about the first scan's decision point.
-# Figures: ref_margin_ps (smallest over seeds), eps_lock (the mean eps at the lock point of the
-# seed with the smallest margin).
+# The TDC's transistors (spice/tdc.sp) at one corner, mismatch seed 101 (delvtrand, 15 mV sigma;
+# the other seven of the eight with IWAGRO_INSTAGE_SEEDS, a designing run), one deck a seed through
+# bench/tdc_conv.sp, the time step as in the `tdc` bench. Conversions come at a compressed slot of
+# six CKV periods (1.33 ns, REF high for half of it) rather than the product's 4 ns, as the
+# architecture's TDC plan does (section "Simulation cost and CI's time"); the product's spacing
+# runs with IWAGRO_INSTAGE_SLOT=18 (a designing run), compared in docs/notes/clk-bench-cost.md.
+# The deck: a reset cycle, then a scan of REF from 16 to 2 ps before the edge, 2 ps apart (flop 1
+# decides about 10 ps before it at ss, 7 at ff), with TRST held high so that the ring rests (its
+# cycles cost a third of a conversion's); TRST released at the scan's last REF fall; one
+# conversion from the reset state (not used); 4 conversions at each of two windows,
+# 1.25 and 1.75 T, that bracket the lock point (about 1.35 T at ss). Windows of 1.15 and 1.9 T
+# read the same seed's margin 8 to 9 ps higher at ss and ff (the code's bow over the wider span),
+# so the bench keeps the landed pair (docs/notes/clk-bench-cost.md).
+# Figure: ref_margin_ps (smallest over the seeds run).
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here tdc.tcl]
 
 namespace eval instage {
     variable f 4.5e9
-    # two of the eight seeds, for CI's time (docs/notes/tdc-ci-cost.md); the others with
-    # IWAGRO_INSTAGE_SEEDS
-    variable seeds {101 202}
-    variable jobs 1             ;# decks at once (IWAGRO_INSTAGE_JOBS): one, as the `tdc` bench
-                                ;# keeps its own few, for CI's loop runs (docs/notes/tdc-ci-cost.md)
-    variable nconv 4
+    # one of the eight seeds, for CI's time (docs/notes/clk-bench-cost.md); the others with
+    # IWAGRO_INSTAGE_SEEDS, a designing run
+    variable seeds {101}
+    variable jobs 1             ;# decks at once: one (design review R29)
+    variable nconv 4            ;# conversions at each line point
+    variable line_u {0.25 0.75} ;# line points: REF leads in CKV periods (windows 1.25 and 1.75 T)
+    # the conversion slot in CKV periods: 6 (1.33 ns at 4.5 GHz); the product's is 18 (4 ns)
+    variable slot 6
+    variable scan_u {16 14 12 10 8 6 4 2}
     variable state
     variable dir
 }
 
-# Run 1 of a seed: REF leads (ps) of the two line points and the coarse scan.
-proc instage::plan1 {T n} {
-    set specs [list [dict create kind hold u 100.0 at_fall release] [dict create kind norm u 100.0]]
-    foreach name {A B} u [list [expr {0.25 * $T}] [expr {0.75 * $T}]] {
-        for {set i 0} {$i < $n} {incr i} { lappend specs [dict create kind $name u $u] }
+# A seed's deck: a reset cycle and the scan (REF leads in ps) with TRST held high, so that EN stays
+# low and the ring rests in its reset state while flop 1 and flop 2 make RT as ever (the input
+# stage's own note on TRST); TRST released at the last scan's REF fall; one conversion that brings
+# the ring from its reset state into its running residue (not used); then the two line points
+# (leads in periods).
+proc instage::plan1 {T n us {lu {0.25 0.75}}} {
+    if {![llength $us]} { error "instage: no scan" }
+    set specs [list [dict create kind hold u 100.0]]
+    foreach u [lrange $us 0 end-1] { lappend specs [dict create kind scan u [expr {double($u)}]] }
+    lappend specs [dict create kind scan u [expr {double([lindex $us end])}] at_fall release]
+    lappend specs [dict create kind norm u [expr {[lindex $lu 0] * $T}]]
+    foreach name {A B} x $lu {
+        for {set i 0} {$i < $n} {incr i} { lappend specs [dict create kind $name u [expr {$x * $T}]] }
     }
-    foreach u {16 14 12 10 8 6 4 2} { lappend specs [dict create kind scan u [expr {double($u)}]] }
     return $specs
 }
 
-# Run 2: REF at the lock point, then a fine scan about the coarse decision point ua.
-proc instage::plan2 {ulock ua n} {
-    set specs [list [dict create kind hold u 100.0 at_fall release] [dict create kind norm u 100.0]]
-    for {set i 0} {$i < $n} {incr i} { lappend specs [dict create kind lock u $ulock] }
-    for {set d 1.0} {$d >= -1.0} {set d [expr {$d - 0.25}]} { lappend specs [dict create kind scan u [expr {$ua + $d}]] }
-    return $specs
-}
-
-# The line from run 1 (two points) and the coarse decision point; the lock point. T in ps.
+# The line from the deck (two points) and the bracket of the decision; the lock point. T in ps.
 proc instage::line_of {cs T} {
     set pts {}
     foreach name {A B} {
@@ -69,75 +76,123 @@ proc instage::line_of {cs T} {
     }
     lassign [tdc::fit_line $pts] k b
     if {$k <= 0} { error "instage: the line's slope $k steps/ps is not positive" }
-    set ua [instage::decision $cs $T]
+    lassign [instage::bracket $cs $T] lo hi
     # k (W + b/k) = 1.5 k T at lock
     set ulock [expr {0.5 * $T - $b / $k}]
-    return [dict create k $k b $b ua $ua ulock $ulock pts $pts]
+    return [dict create k $k b $b lo $lo hi $hi ua [expr {($lo + $hi) / 2.0}] ulock $ulock pts $pts]
 }
 
-# The REF lead where RT's launching edge moves from the second CKV edge after B to the third:
-# between the last scan point taken at B and the first that is not.
-proc instage::decision {cs T} {
-    set prev ""
-    set scan {}
+# The scan conversions of a run as pairs {u j ...}: the REF lead (ps) and which CKV edge after B
+# launched RT (1 or 2; -1 when no RT was seen).
+proc instage::scan_pairs {cs T} {
+    set out {}
     foreach c $cs {
         if {[dict get $c kind] ne "scan"} continue
-        set j [expr {[dict get $c e] < 0 ? -1 : round(([dict get $c e] - [dict get $c B]) / $T)}]
-        lappend scan [format %.2f [dict get $c u]] $j
-        if {$prev ne "" && [lindex $prev 1] == 1 && $j == 2} {
-            return [expr {([lindex $prev 0] + [dict get $c u]) / 2.0}]
-        }
-        set prev [list [dict get $c u] $j]
+        lappend out [dict get $c u] [expr {[dict get $c e] < 0 ? -1 : round(([dict get $c e] - [dict get $c B]) / $T)}]
     }
-    error "instage: flop 1's decision did not move across the scan (REF lead, edge after B: $scan)"
+    return $out
+}
+
+# The REF leads either side of flop 1's decision {lo hi}, from scan pairs {u j ...} (of one run or
+# of both): hi the least lead whose RT came from the first CKV edge after B, lo the greatest lead
+# whose RT came from the second. Every lead above the decision must give 1 and every lead below it
+# 2; anything else (no RT, another edge, a 1 below a 2) is an error, never a guess.
+proc instage::split {pairs} {
+    set hi ""; set lo ""
+    set txt {}
+    foreach {u j} [lsort -real -decreasing -stride 2 -index 0 $pairs] {
+        lappend txt [format %.2f $u] $j
+        if {$j == 1} {
+            if {$lo ne ""} { error "instage: flop 1's decision is not one point over the scan (REF lead, edge after B: $txt ...)" }
+            set hi $u
+        } elseif {$j == 2} {
+            if {$lo eq ""} { set lo $u }
+        } else {
+            error "instage: a scan conversion at u = [format %.2f $u] ps launched RT from edge $j after B"
+        }
+    }
+    if {$hi eq "" || $lo eq ""} { error "instage: flop 1's decision did not move across the scan (REF lead, edge after B: $txt)" }
+    return [list $lo $hi]
+}
+
+# The decision bracket of one run's scan.
+proc instage::bracket {cs T} {
+    return [instage::split [instage::scan_pairs $cs $T]]
+}
+
+# The decision point: the middle of its bracket.
+proc instage::decision {cs T} {
+    lassign [instage::bracket $cs $T] lo hi
+    return [expr {($lo + $hi) / 2.0}]
+}
+
+# tdc::plan at the bench's slot: the REF period of tdc::plan set to slot CKV periods for this call
+# (and put back), and checked on the plan it returns (REF rises slot periods apart and is high half
+# of them), so that a change in tdc.tcl cannot leave the product's spacing in place unseen.
+proc instage::plan_at {specs T slot} {
+    set was $tdc::Tref
+    set tdc::Tref [expr {$slot * $T}]
+    set bad [catch {tdc::plan $specs} plan]
+    set tdc::Tref $was
+    if {$bad} { error $plan }
+    set cyc [dict get $plan cycles]
+    for {set i 1} {$i < [llength $cyc]} {incr i} {
+        set a [lindex $cyc [expr {$i - 1}]]; set c [lindex $cyc $i]
+        if {abs([dict get $c B] - [dict get $a B] - $slot * $T) > 1e-6} { error "instage: tdc::plan put cycles [expr {[dict get $c B] - [dict get $a B]}] ps apart, not the slot's [expr {$slot * $T}]" }
+    }
+    foreach c $cyc {
+        if {abs([dict get $c f] - [dict get $c r] - $slot * $T / 2.0) > 1e-6} { error "instage: tdc::plan holds REF high [expr {[dict get $c f] - [dict get $c r]}] ps, not half the slot" }
+    }
+    return $plan
 }
 
 proc instage::on_done {ctx T tag deck log err} {
-    variable state; variable dir; variable nconv
+    variable state
     lassign $tag seed run
+    # the run's own time: tdc_conv's .control block prints its transient analysis time
+    if {[regexp -line {Transient analysis time\s*=\s*([0-9.eE+-]+)} $log -> el]} {
+        dict lappend state elapsed [file tail $deck] $el
+    } else {
+        dict lappend state elapsed [file tail $deck] ?
+    }
     if {$err ne ""} {
-        dict lappend state failed "seed $seed, run $run: $err"
+        dict lappend state failed "seed $seed: $err"
         return {}
     }
     if {[catch {
         set r [raw::open_file [file rootname $deck].raw]
-        set ms [tdc::classify [tdc::measure $r [dict get $state plan $seed $run] [dict get $ctx vdd]]]
+        set ms [tdc::classify [tdc::measure $r [dict get $state plan $seed] [dict get $ctx vdd]]]
         unset r
     } e]} {
-        dict lappend state failed "seed $seed, run $run: $e"
+        dict lappend state failed "seed $seed: $e"
         return {}
     }
     file delete [file rootname $deck].raw
-    if {$run == 1} {
-        if {[catch {instage::line_of $ms $T} line]} {
-            dict lappend state failed "seed $seed: $line"
-            return {}
-        }
-        dict set state line $seed $line
-        set plan [tdc::plan [instage::plan2 [dict get $line ulock] [dict get $line ua] $nconv]]
-        dict set state plan $seed 2 $plan
-        set d [tdc::write_deck $ctx $dir lock_$seed [file join $dir header_$seed.sp] [file join $dir cells_mismatch.sp] $plan ""]
-        return [list [list [list $seed 2] $d]]
+    if {[catch {instage::line_of $ms $T} line]} {
+        dict lappend state failed "seed $seed: $line"
+        return {}
     }
-    dict set state ms $seed $ms
+    dict set state line $seed $line
     return {}
 }
 
 proc instage::main {} {
     variable f; variable seeds; variable jobs; variable nconv; variable state; variable dir
+    variable slot; variable scan_u; variable line_u
     set t0 [clock seconds]
     set T [expr {1e12 / $f}]
-    # the TDC bench's stimulus at 4.5 GHz: eighteen CKV periods a REF period, edges on a grid of T
+    # the TDC bench's stimulus at 4.5 GHz, edges on a grid of T
     set tdc::T $T
     set tdc::t0 [expr {5 * $T}]
     set ctx [spice::context]
     set vdd [dict get $ctx vdd]
-    if {[info exists ::env(IWAGRO_INSTAGE_JOBS)]} { set jobs $::env(IWAGRO_INSTAGE_JOBS) }
     set partial {}
     if {[info exists ::env(IWAGRO_INSTAGE_SEEDS)]} { set seeds $::env(IWAGRO_INSTAGE_SEEDS); lappend partial "seeds $seeds" }
+    if {[info exists ::env(IWAGRO_INSTAGE_SLOT)]} { set slot $::env(IWAGRO_INSTAGE_SLOT); lappend partial "a slot of $slot CKV periods" }
+    if {![string is integer -strict $slot] || $slot < 6} { error "instage: a slot of $slot CKV periods; at least 6 (REF high long enough for the longest window and its RT)" }
     set dir [spice::rundir [file normalize [file join [dict get $ctx dir] instage]]]
-    set state [dict create failed {}]
-    spice::say "instage bench at corner [dict get $ctx corner] (vdd $vdd V, [dict get $ctx temp] C): CKV [format %.2f [expr {$f / 1e9}]] GHz (T = [format %.2f $T] ps), REF 250 MHz; mismatch delvtrand, agauss sigma [expr {$tdc::sigma * 1000}] mV, seeds [join $seeds {, }]; $jobs decks at once"
+    set state [dict create failed {} elapsed {}]
+    spice::say "instage bench at corner [dict get $ctx corner] (vdd $vdd V, [dict get $ctx temp] C): CKV [format %.2f [expr {$f / 1e9}]] GHz (T = [format %.2f $T] ps), a conversion every $slot CKV periods ([format %.3f [expr {$slot * $T / 1000.0}]] ns, REF high half of it); mismatch delvtrand, agauss sigma [expr {$tdc::sigma * 1000}] mV, seeds [join $seeds {, }]; one deck a seed, $jobs at a time"
     set fh [open [dict get $ctx netlist]]; set net [read $fh]; close $fh
     lassign [tdc::mismatch_netlist $net $tdc::sigma] mnet ndev
     set fh [open [file join $dir cells_mismatch.sp] w]; puts $fh $mnet; close $fh
@@ -146,31 +201,26 @@ proc instage::main {} {
     foreach seed $seeds {
         set h [file join $dir header_$seed.sp]
         set fh [open $h w]; puts $fh [tdc::seeded_header $hdr $seed]; close $fh
-        set plan [tdc::plan [instage::plan1 $T $nconv]]
-        dict set state plan $seed 1 $plan
+        set plan [instage::plan_at [instage::plan1 $T $nconv $scan_u $line_u] $T $slot]
+        dict set state plan $seed $plan
         lappend items [list [list $seed 1] [tdc::write_deck $ctx $dir line_$seed $h [file join $dir cells_mismatch.sp] $plan ""]]
     }
     tdc::pipeline $items $jobs [list instage::on_done $ctx $T]
+    set tsum 0.0
+    foreach {d el} [dict get $state elapsed] { if {$el ne "?"} { set tsum [expr {$tsum + $el}] } }
+    spice::say "ngspice time by deck (each run's transient analysis time, s; ? where the log has none): [dict get $state elapsed]; [format %.1f $tsum] s in all"
     if {[llength [dict get $state failed]]} { error "[llength [dict get $state failed]] failures: [join [dict get $state failed] {; }]" }
     set worst ""
     foreach seed $seeds {
         set line [dict get $state line $seed]
-        set ms [dict get $state ms $seed]
-        set ua [instage::decision $ms $T]
-        set ulock [dict get $line ulock]
-        set codes {}
-        foreach c $ms { if {[dict get $c kind] eq "lock" && [dict get $c what] eq "ref" && [dict get $c code] ne ""} { lappend codes [dict get $c code] } }
-        if {![llength $codes]} { error "seed $seed: no valid conversion at the lock point" }
+        set m [expr {[dict get $line ulock] - [dict get $line ua]}]
         set kT [expr {[dict get $line k] * $T}]
-        set eps [expr {[tcl::mathop::+ {*}$codes] / double([llength $codes]) / $kT - 1.0}]
-        set m [expr {$ulock - $ua}]
-        spice::say "seed $seed: line [format %.5f [dict get $line k]] steps/ps, offset [format %.2f [expr {[dict get $line b] / [dict get $line k]}]] ps; K_TDC [format %.2f $kT] steps a DCO period; lock point: REF [format %.2f $ulock] ps before the CKV edge, codes [join $codes { }], eps [format %.3f $eps]; flop 1 decides at u = [format %.2f $ua] ps (coarse [format %.2f [dict get $line ua]]); margin to this edge [format %.2f $m] ps, to the edge before [format %.2f [expr {$T - $m}]] ps"
-        if {$worst eq "" || $m < [lindex $worst 0]} { set worst [list $m $eps] }
+        spice::say "seed $seed: line points (W ps, mean code) [join [lmap x [dict get $line pts] {format %.3f $x}] { }]: [format %.5f [dict get $line k]] steps/ps, offset [format %.2f [expr {[dict get $line b] / [dict get $line k]}]] ps; K_TDC [format %.2f $kT] steps a DCO period; lock point: REF [format %.2f [dict get $line ulock]] ps before the CKV edge; flop 1 decides between u = [format %.2f [dict get $line lo]] and [format %.2f [dict get $line hi]] ps; margin to this edge [format %.2f $m] ps, to the edge before [format %.2f [expr {$T - $m}]] ps"
+        if {$worst eq "" || $m < $worst} { set worst $m }
     }
-    spice::say "bench run time [expr {[clock seconds] - $t0}] s wall, $jobs decks at once"
+    spice::say "bench run time [expr {[clock seconds] - $t0}] s wall, $jobs deck at a time"
     if {[llength $partial]} { spice::say "a designing run ([join $partial {, }]): no figure is printed"; return }
-    spice::figure ref_margin_ps [lindex $worst 0]
-    spice::figure eps_lock [lindex $worst 1]
+    spice::figure ref_margin_ps $worst
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

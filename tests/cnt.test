@@ -50,9 +50,15 @@ test test_freqs-3 {a DCO frequency that is not positive is an error} -body {
 } -returnCodes error -result {cnt: DCO frequency 0 is not positive}
 
 # ---- phases ----
-test coarse_phases-1 {evenly spaced, off the edge} -body {
+test coarse_phases-1 {evenly spaced, off the edge, not symmetric about it} -body {
     cnt::coarse_phases 4
-} -result {0.125 0.375 0.625 0.875}
+} -result {0.1 0.35 0.6 0.85}
+
+test coarse_phases-3 {a zoom across the edge from the coarse phases does not land on it} -body {
+    set p [cnt::coarse_phases 8]
+    set z [cnt::zoom_phases [lindex $p end] [expr {[lindex $p 0] + 1.0}] 3]
+    lmap x $z {expr {abs($x - 1.0) > 1e-3}}
+} -result {1 1 1}
 
 test coarse_phases-2 {too few} -body {
     cnt::coarse_phases 3
@@ -63,9 +69,9 @@ test zoom_phases-1 {evenly spaced strictly inside the window} -body {
     list [llength $p] {*}[lmap x $p y {0.52 0.54 0.56 0.58} {near $x $y}]
 } -result {4 1 1 1 1}
 
-test zoom_phases-2 {a window across the CKVC edge folds back into the period} -body {
+test zoom_phases-2 {a window across the CKVC edge keeps its phases above 1, rising} -body {
     set p [cnt::zoom_phases 0.9 1.2 2]
-    list [near [lindex $p 0] 0.0] [near [lindex $p 1] 0.1]
+    list [near [lindex $p 0] 1.0] [near [lindex $p 1] 1.1]
 } -result {1 1}
 
 test zoom_phases-3 {an empty window is an error} -body {
@@ -100,15 +106,105 @@ test window-4 {too few samples} -body {
     cnt::window {{0.1 1 1}}
 } -returnCodes error -result {cnt: fewer than two samples to bracket}
 
-# ---- RT wave ----
-test rt_wave-1 {RT rises at the slot's edge plus its phase; linear edges about the 50 % point} -body {
-    lassign [cnt::rt_wave 1.0 10.0 {0.5 0.25} 2 5 2 1.0 0.7] rises pwl
-    list $rises [regsub -all {\s+} $pwl " "]
-} -result [list {26.0 73.5} [regsub -all {\s+} "0.000000e+00 0 2.550000e+01 0 2.650000e+01 0.7 4.550000e+01 0.7\n+ 4.650000e+01 0 7.300000e+01 0 7.400000e+01 0.7 9.300000e+01 0.7\n+ 9.400000e+01 0" " "]]
+test changes-1 {a change between phase-adjacent samples} -body {
+    list [cnt::changes {{0.9 1 1} {0.1 0 1} {0.5 1 1}}] [cnt::changes {{0.9 1 1} {0.1 1 1}}]
+} -result {1 0}
 
-test rt_wave-2 {a phase outside the period is an error} -body {
-    cnt::rt_wave 0 10.0 {1.0} 2 5 2 1.0 0.7
-} -returnCodes error -result {cnt: phase 1.0 outside 0..1}
+# ---- the decision found at one frequency, as a zoom window at another ----
+test decision_time-1 {a decision just after the edge, in seconds after it} -body {
+    near [cnt::decision_time {0.04 0.05} 100e-12] 4.5e-12
+} -result 1
+
+test decision_time-2 {a decision just before the edge is negative} -body {
+    near [cnt::decision_time {0.95 0.97} 100e-12] -4e-12
+} -result 1
+
+test prior_window-1 {5 ps after the edge at 3 GHz, inside the gap across the edge (0.9, 1.0667)} -body {
+    lassign [cnt::prior_window 5e-12 1.5e-12 [expr {1 / 3e9}] 0.9 1.0666667] a b
+    list [near $a [expr {1.0 + 3.5e-12 * 3e9}]] [near $b [expr {1.0 + 6.5e-12 * 3e9}]]
+} -result {1 1}
+
+test prior_window-2 {a window the coarse bracket does not hold gives nothing} -body {
+    cnt::prior_window 5e-12 1.5e-12 [expr {1 / 3e9}] 0.2 0.4
+} -result {}
+
+test prior_window-3 {a decision before the edge maps into a bracket below 1} -body {
+    lassign [cnt::prior_window -4e-12 1e-12 100e-12 0.9 1.0] a b
+    list [near $a 0.95] [near $b 0.97]
+} -result {1 1}
+
+# ---- RT wave ----
+test rt_wave-1 {RT rises at the slot's edge plus its phase, falls at a fixed point of the slot; linear edges about the 50 % point} -body {
+    lassign [cnt::rt_wave 1.0 10.0 {0.5 0.25} 2 5 2.5 1.0 0.7] rises pwl
+    list $rises [regsub -all {\s+} $pwl " "]
+} -result [list {26.0 73.5} [regsub -all {\s+} "0.000000e+00 0 2.550000e+01 0 2.650000e+01 0.7 4.550000e+01 0.7\n+ 4.650000e+01 0 7.300000e+01 0 7.400000e+01 0.7 9.550000e+01 0.7\n+ 9.650000e+01 0" " "]]
+
+test rt_wave-2 {a phase outside 0..2 is an error} -body {
+    cnt::rt_wave 0 10.0 {2.0} 2 5 2.5 1.0 0.7
+} -returnCodes error -result {cnt: phase 2.0 outside 0..2}
+
+test rt_wave-3 {a phase above 1 places RT that much later in its slot} -body {
+    lindex [cnt::rt_wave 1.0 10.0 {1.25} 2 4 2.6 1.0 0.7] 0
+} -result {33.5}
+
+test rt_wave-4 {RT that would fall before the edge that takes it is an error} -body {
+    cnt::rt_wave 1.0 10.0 {1.25} 2 4 2.5 1.0 0.7
+} -returnCodes error -result {cnt: RT at phase 1.25 falls 1.25 periods after its rise}
+
+test rt_wave-5 {RT that falls after its slot is an error} -body {
+    cnt::rt_wave 1.0 10.0 {0.5} 2 4 4.5 1.0 0.7
+} -returnCodes error -result {cnt: RT falls 4.5 periods into a slot of 4}
+
+# ---- fold ----
+test fold-1 {a placed phase folds into the period} -body {
+    list [near [cnt::fold 5.25] 0.25] [near [cnt::fold 0.75] 0.75]
+} -result {1 1}
+
+test fold-2 {a phase a rounding short of a whole period is 0, not 0.999...} -body {
+    list [cnt::fold [expr {9.0 - 1e-12}]] [cnt::fold 9.0]
+} -result {0.0 0.0}
+
+# ---- time step ----
+test step_for-1 {n steps a period, at most smax} -body {
+    list [near [cnt::step_for 3e9 50 3e-12] 3e-12] [near [cnt::step_for 8e9 50 3e-12] 2.5e-12]
+} -result {1 1}
+
+test step_for-2 {a frequency that is not positive is an error} -body {
+    cnt::step_for 0 50 3e-12
+} -returnCodes error -match glob -result {cnt: no time step*}
+
+# ---- the counter's origin from its levels ----
+test origin_of-1 {reads after an edge that moved bit 0 alone give c0; the others are not used} -body {
+    # c0 = 61: after edge j the count is 62 + j (mod 64); the read after edge 1 (63) is odd, after
+    # edge 3 (1) odd; the even reads (edges 0 and 2) are wrong on purpose: a carry still rippling
+    cnt::origin_of {0 60 1 63 2 8 3 1}
+} -result {61 2 0}
+
+test origin_of-2 {a counter that lost an edge: the odd reads disagree, the most common wins} -body {
+    # c0 = 5 after edges 0..5 (6, 7, ...), then a lost edge: the reads after edges 7 and 9 are one short
+    cnt::origin_of {0 6 1 7 3 9 5 11 7 12 8 13 9 14 11 17}
+} -result {5 5 1}
+
+test origin_of-3 {fewer than two odd reads is an error} -body {
+    cnt::origin_of {0 2 1 4 2 5}
+} -returnCodes error -result {cnt: 1 reads of the counter after an edge that moved bit 0 alone; two are needed}
+
+test origin_of-4 {reads that are not integer pairs are an error} -body {
+    cnt::origin_of {0 2 1}
+} -returnCodes error -result {cnt: reads must be pairs {edge count}}
+
+test count_of_y-1 {the count is the complement of the Y levels, LSB first} -body {
+    cnt::count_of_y {0.0 0.7 0.0 0.7 0.7 0.7} 0.7
+} -result 5
+
+# ---- a run's own time ----
+test elapsed_of-1 {ngspice's Total elapsed time} -body {
+    cnt::elapsed_of "No. of Data Rows : 5\nTotal elapsed time (seconds) = 12.345 \nngspice done"
+} -result 12.345
+
+test elapsed_of-2 {a log without it is an error} -body {
+    cnt::elapsed_of "ngspice done"
+} -returnCodes error -result {cnt: the log has no Total elapsed time}
 
 # ---- reading levels ----
 test level_at-1 {interpolated between samples, held at the ends} -body {

@@ -1,39 +1,74 @@
 # Tests of the instage bench's arithmetic (scripts/instage.tcl) on small data whose answer is known:
-# both runs' schedules, the decision point of flop 1, the line and the lock point, and each error
-# path.
+# the deck's schedule at the bench's slot, the decision point of flop 1, the line and the lock point,
+# and each error path.
 package require tcltest
 namespace import tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. scripts instage.tcl]
 
 proc near {a b {tol 1e-9}} { expr {abs($a - $b) <= $tol} }
 
-test instage-plan1 {run 1: reset, one conversion, two line points, the coarse scan} -body {
+test instage-plan1 {a seed's deck: a reset, the scan, one conversion not used, then the two line points} -body {
     set n {}
-    foreach s [instage::plan1 222.2 4] { dict incr n [dict get $s kind] }
+    foreach s [instage::plan1 222.2 2 {16 12 8}] { lappend n [dict get $s kind] }
     set n
-} -result {hold 1 norm 1 A 4 B 4 scan 8}
+} -result {hold scan scan scan norm A A B B}
+
+test instage-plan1-trst {TRST held through the scan and released at its last REF fall} -body {
+    set tdc::T 200.0
+    set tdc::t0 1000.0
+    set p [instage::plan_at [instage::plan1 200.0 1 {16 12 8}] 200.0 6]
+    lmap c [dict get $p cycles] {list [dict get $c kind] [dict get $c trst_rise] [dict get $c trst_fall]}
+} -result {{hold 1 1} {scan 1 1} {scan 1 1} {scan 1 0} {norm 0 0} {A 0 0} {B 0 0}}
 
 test instage-plan1-windows {the line points sit at 1.25 and 1.75 CKV periods} -body {
     set us {}
-    foreach s [instage::plan1 200.0 1] { if {[dict get $s kind] in {A B}} { lappend us [dict get $s u] } }
+    foreach s [instage::plan1 200.0 1 {8}] { if {[dict get $s kind] in {A B}} { lappend us [dict get $s u] } }
     set us
 } -result {50.0 150.0}
 
-test instage-plan2 {run 2: the lock point, then a fine scan 0.25 ps apart over 2 ps about ua} -body {
-    set lock {}; set scan {}
-    foreach s [instage::plan2 95.5 9.0 4] {
-        if {[dict get $s kind] eq "lock"} { lappend lock [dict get $s u] }
-        if {[dict get $s kind] eq "scan"} { lappend scan [dict get $s u] }
+test instage-plan-at {the plan at the bench's slot: REF rises six periods apart, high three; tdc::Tref put back} -body {
+    set tdc::T 200.0
+    set tdc::t0 1000.0
+    set was $tdc::Tref
+    set p [instage::plan_at [instage::plan1 200.0 1 {8}] 200.0 6]
+    set c [dict get $p cycles]
+    list [expr {[dict get [lindex $c 1] B] - [dict get [lindex $c 0] B]}] \
+         [expr {[dict get [lindex $c 1] f] - [dict get [lindex $c 1] r]}] [expr {$tdc::Tref == $was}]
+} -result {1200.0 600.0 1}
+
+test instage-plan-at-unseen {a tdc::plan that keeps its own spacing is caught, not used} -body {
+    rename tdc::plan tdc::plan_real
+    proc tdc::plan {specs} {
+        set cyc {}
+        set k 0
+        foreach s $specs { lappend cyc [dict create B [expr {1000.0 + 4000.0 * $k}] r 900.0 f 2900.0]; incr k }
+        return [dict create cycles $cyc]
     }
-    list $lock [lindex $scan 0] [lindex $scan end] [llength $scan]
-} -result {{95.5 95.5 95.5 95.5} 10.0 8.0 9}
+    set bad [catch {instage::plan_at [instage::plan1 200.0 1 {8}] 200.0 6} msg]
+    rename tdc::plan {}
+    rename tdc::plan_real tdc::plan
+    list $bad $msg
+} -result {1 {instage: tdc::plan put cycles 4000.0 ps apart, not the slot's 1200.0}}
 
 # a synthetic cycle for the decision: REF lead u, launching edge after B (1 or 2 periods)
 proc scyc {u j {T 200.0}} { dict create kind scan what ref code "" u $u B 1000.0 e [expr {1000.0 + $j * $T}] W 0 }
 
 test instage-decision {between the last scan point taken at B and the first that is not} -body {
-    instage::decision [list [scyc 12.0 1] [scyc 10.0 1] [scyc 8.0 2] [scyc 6.0 2]] 200.0
-} -result 9.0
+    list [instage::bracket [list [scyc 12.0 1] [scyc 10.0 1] [scyc 8.0 2] [scyc 6.0 2]] 200.0] \
+         [instage::decision [list [scyc 12.0 1] [scyc 10.0 1] [scyc 8.0 2] [scyc 6.0 2]] 200.0]
+} -result {{8.0 10.0} 9.0}
+
+test instage-split-order {the bracket from scan pairs in any order} -body {
+    instage::split {8 2 16 1 11.0 1 4 2 12 1 10.5 2 11.5 1 10.0 2}
+} -result {10.5 11.0}
+
+test instage-split-interleave {a 1 below a 2 is an error} -body {
+    instage::split {12 1 10 2 9 1 8 2}
+} -returnCodes error -match glob -result {*not one point over the scan*}
+
+test instage-split-other {an RT from another edge is an error} -body {
+    instage::split {12 1 10 3 8 2}
+} -returnCodes error -match glob -result {*launched RT from edge 3 after B}
 
 test instage-decision-none {a scan whose decision never moves is an error} -body {
     instage::decision [list [scyc 12.0 2] [scyc 10.0 2]] 200.0
@@ -46,8 +81,8 @@ test instage-line-lock {the line and the lock point: k (W + b/k) = 1.5 k T} -bod
         for {set i 0} {$i < 4} {incr i} { lappend cs [dict create kind $name what ref code [expr {0.25 * $w + 5}] W $w] }
     }
     set l [instage::line_of $cs 200.0]
-    list [near [dict get $l k] 0.25] [near [dict get $l b] 5.0] [near [dict get $l ulock] 80.0] [dict get $l ua]
-} -result {1 1 1 9.0}
+    list [near [dict get $l k] 0.25] [near [dict get $l b] 5.0] [near [dict get $l ulock] 80.0] [dict get $l ua] [dict get $l lo] [dict get $l hi]
+} -result {1 1 1 9.0 8.0 10.0}
 
 test instage-line-few {a line point with too few valid conversions is an error} -body {
     set cs [list [dict create kind A what ref code 70 W 250.0] [dict create kind B what ref code 90 W 350.0]]

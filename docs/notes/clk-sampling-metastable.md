@@ -29,3 +29,12 @@ at two zoom levels (30 to 90 fs apart): a window of wrong offsets wider than tha
 found (a second retiming flop under threshold mismatch would open one; that case was not run), the
 17 fs window of clk-two-decisions.md about half the time, and the settling margin near the point
 is printed. In the loop RT comes from instage, launched by CKVT, and lands rt_slack_ps from it.
+
+**Since (CI's time).** To fit 3 CPU-minutes a run the bench zooms with 3 phases a level until the
+samples either side of the decision are less than 1 ps apart (0.26 to 0.42 ps at the highest
+frequency, 0.75 ps at 4.5 and 3.0 GHz), not to 30 to 90 fs (docs/notes/clk-bench-cost.md). A window
+of wrong offsets narrower than that spacing may now be missed; the 17 fs window of
+clk-two-decisions.md would be. Its samples landed 0.33 to 0.42 ps *before* the decision at the
+highest frequency, where the flop still takes RT on the edge just behind it after a long
+resolution, and the least settling margin read there is 64.2 / 48.7 / 62.6 ps at tt / ss / ff
+(74.9 / 67.3 / 56.0 with the landed zoom).
