@@ -2,9 +2,10 @@
 
 The architecture's budget table (section "Simulation cost and CI's time") gives each of these
 benches 3 CPU-minutes a run, one deck at a time (design review R29). Every run below is
-`signoff sim signoff/iwagro.toml BENCH --corner X` on 2026-12-21, one ngspice process of this work
-at a time (two for the spells named). None could be taken on an idle machine: the other helpers
-kept 6 to 9 ngspice runs on the 8 cores throughout, and the load average is given with each run.
+`signoff sim signoff/iwagro.toml BENCH --corner X` on 2026-12-21, each bench one deck at a time;
+from 11:22 to 12:20 a `cnt` run and an `instage` run of this work often ran side by side. None
+could be taken on an idle machine: the load average stood at 6 to 9 on the 8 cores throughout,
+mostly other helpers' runs, and is given with each run.
 On this memory-bound machine a run beside seven others costs 1.16 to 1.48 times its time alone
 (the kit notes); a `tdc` deck took 1.95 ms of CPU a Newton iteration alone (docs/notes/
 tdc-ci-cost.md) and the `instage` decks here took 3.4 to 3.9 ms. The figures are therefore upper
@@ -38,8 +39,8 @@ every frequency (30 to 90 fs apart).
   the reads that follow an edge that moved bit 0 alone must agree), so a deck needs no whole turn
   of the counter; it read 63 in every deck of every run below;
 - slots of 4 periods; RT falls 2.5 periods into its slot, half a period from any CKVC edge, as RT
-  launched by CKVT always does in the product (while trying a fall at "rise + 2 periods", the
-  fall met the retiming flop's decision whenever the rise did, which is where the zoom puts it);
+  launched by CKVT always does in the product (a fall at "rise + 2 periods", tried first, lands on
+  the retiming flop's decision whenever the rise does, which is where the zoom puts it);
   a lead of 1 period and no settling sample;
 - 6 coarse phases ((i + 0.4)/6, not symmetric about the edge: docs/notes/clk-bench-zoom-edge.md),
   then zooms of 3 phases a level until the samples either side of the change are less than 1 ps
@@ -71,16 +72,18 @@ bench's (README, Results): offset_spread 0 / 0 / 0 (tt / ss / ff, same); rt_slac
 54.7 (68.8 / 87.3 / 54.6); settle_margin_ps 64.2 / 48.7 / 62.6 (74.9 / 67.3 / 56.0). The least
 settling margin now comes from a sample 0.33 to 0.42 ps *before* the retiming flop's decision at
 the highest frequency (4.85 ps after the edge at tt, 6.15 at ss, 3.84 at ff), which that flop still
-takes on the edge just behind RT after a long resolution; the landed bench's 14 phases at 30 to
-90 fs happened to land after the decision (docs/notes/clk-sampling-metastable.md: the figure near
-the balance point is where the last sample lands). All stay above the 20 ps the logic needs.
+takes on the edge just behind RT after a long resolution (docs/notes/clk-sampling-metastable.md:
+the figure near the balance point is where the last sample lands); where the landed bench's
+samples lay against the decision was not read here. All stay above the 20 ps the logic needs.
 
 **The fault** cnt_offset_varies on a patched copy (`patch -p1` of tests/faults/
-cnt_offset_varies.patch in /tmp/short-fault, `make netlist` there), tt: offset_spread 2 (offsets
--1/0/1), caught; 93.8 s of ngspice over 8 decks at load 9.1 (11:51), the zoom stopping at each
-frequency once the offsets differed. Before that stop was added the same run took 161 s over 17
-decks: the zoom kept narrowing on several changes at once (4.5 GHz: 0.25 to 0.71 of the period,
-three levels alike). Only tt was run; ss and ff were not.
+cnt_offset_varies.patch in /tmp/short-fault, `make netlist` there), as the fault reruns its row:
+tt offset_spread 2 (offsets -1/0/1), 93.8 s of ngspice over 8 decks (11:51, load 9.1 to 8.2); ss
+1 (-1/0), 87.1 s over 7 decks (12:18, load 6.7 to 7.0); ff 1 (-1/0), 101.5 s over 8 decks (12:19,
+load 7.0 to 6.7): caught at every corner, 282 s for the three in series against the fault's 10
+minutes (design review R28), the zoom stopping at each frequency once the offsets differed. Before
+that stop was added the tt run took 161 s over 17 decks: the zoom kept narrowing on several
+changes at once (4.5 GHz: 0.25 to 0.71 of the period, three levels alike).
 
 **Time steps tried** (the counter deck, load 5 to 8): at 3.0 GHz 5 ps passed five decks at tt;
 7 ps and 10 ps ended on their time step (0.93 ns, 0.26 ns: counter bit 0's node xcnt.xb0.x1); at
@@ -88,7 +91,7 @@ three levels alike). Only tt was run; ss and ff were not.
 3 ps (27.8 s against 25.5 s); 3 ps ended on its time step twice at ff (a zoom deck at 3.0 GHz, one
 at 4.5 GHz) with ngspice's chgtol of 1e-14 and ran through both with 1e-16 C (1973 and 1425
 points against about 1920 and 1300 at the other corners); 5 ps with 1e-16 C still ended at the
-first CKVC edge. A forced-step window about each CKVC edge (the TDC bench's sinusoid, gated by a
+first CKVC edge (3.0 GHz, ff). A forced-step window about each CKVC edge (the TDC bench's sinusoid, gated by a
 pulse) with 10 ps steps elsewhere ended at the first edge too. The DCO deck at 5 ps ran 0.4 % slow
 against 2.5 ps (6.513 against 6.540 GHz at tt, 125 C), so it keeps 2.5 ps. The DCO's frequency
 still rises 0.2 % from 1.5 to 2 ns of settling (6.524 to 6.537 GHz at tt, 125 C, three-cycle
