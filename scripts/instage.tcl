@@ -17,12 +17,11 @@
 # architecture's TDC plan does (section "Simulation cost and CI's time"); the product's spacing
 # runs with IWAGRO_INSTAGE_SLOT=18 (a designing run), compared in docs/notes/clk-bench-cost.md.
 # The deck: a reset cycle, then a scan of REF from 16 to 2 ps before the edge, 2 ps apart (flop 1
-# decides about 10 ps before it at ss, 7 at ff), with TRST held high so that the ring rests (its
-# cycles cost a third of a conversion's); TRST released at the scan's last REF fall; one
-# conversion from the reset state (not used); 4 conversions at each of two windows,
-# 1.25 and 1.75 T, that bracket the lock point (about 1.35 T at ss). Windows of 1.15 and 1.9 T
-# read the same seed's margin 8 to 9 ps higher at ss and ff (the code's bow over the wider span),
-# so the bench keeps the landed pair (docs/notes/clk-bench-cost.md).
+# decides about 9 ps before it at ss, 7 at ff), with TRST held high so that the ring rests and its
+# cycles need no forced steps; TRST released at the scan's last REF fall; one conversion from the
+# reset state (not used); 4 conversions at each of two windows, 1.25 and 1.75 T (the landed pair),
+# that bracket the lock point (about 1.35 T at ss). The figure's precision is some 6 ps, set by the
+# line's quantised codes (docs/notes/clk-bench-cost.md).
 # Figure: ref_margin_ps (smallest over the seeds run).
 
 set here [file dirname [file normalize [info script]]]

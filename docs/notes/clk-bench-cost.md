@@ -109,7 +109,7 @@ before this change.
 | line and coarse scan | 18 | 20,069 | 80,446 | 302 |
 | lock point and fine scan | 15 | 16,745 | 67,366 | 271 or more (last reading) |
 
-About 575 CPU-s a seed, 1,150 for the two seeds that CI ran, at each of ss and ff; the margin
+About 575 CPU-s a seed at ss, 1,150 for the two seeds that CI ran (ff was not run); the margin
 65.54 ps, as in the README.
 
 **What changed** (scripts/instage.tcl):
@@ -117,11 +117,12 @@ About 575 CPU-s a seed, 1,150 for the two seeds that CI ran, at each of ss and f
   tdc::plan, whose REF period is set for the call and checked on the plan it returns;
 - one deck a seed, 18 cycles: a reset cycle and the scan of REF from 16 to 2 ps before the edge,
   2 ps apart, with TRST held high, so that EN stays low and the ring rests while flop 1 and flop 2
-  make RT as ever (the input stage's own note on TRST; REF and CKV are ideal sources, so the ring's
-  rest does not move flop 1's decision); TRST released at the last scan's REF fall; one
-  conversion from the reset state, not used; 4 conversions at each line window (1.25 and 1.75 T).
+  make RT as ever (the input stage's own note on TRST; REF and CKV are ideal sources, and the
+  decision bracket read the same with the ring running through the scan: 8 to 10 ps at ss, 6 to 8
+  at ff); TRST released at the last scan's REF fall; one conversion from the reset state, not
+  used; 4 conversions at each line window (1.25 and 1.75 T).
   The landed bench's second deck (eps at the lock point and a fine scan 0.25 ps apart) is gone:
-  the line places the lock point to some 6 ps only (below), so flop 1's decision to 1 ps either
+  the line places the lock point to some 6 ps at best (below), so flop 1's decision to 1 ps either
   side is enough, and a bisection would need a deck a step, each with its reset cycle;
 - seed 101 only (signoff/pending `instage-seeds`): one seed's deck costs about as much CPU under
   this load as the budget.
@@ -151,7 +152,7 @@ spacing read 97.0 and the compressed slot 98.0, a step more, which moves the off
 together the compressed slot reads seed 101's margin some 6 ps higher than the product's spacing
 on average at ss and ff, with some 6 ps of scatter from one deck to another (below); the ring's
 frozen state drifts for 3.5 ns between conversions at the product's spacing and for under 1 ns at
-the compressed slot (docs/notes/tdc-ci-cost.md: 36 mV in 4 ns at ss, 125 C), which would start the
+the compressed slot (design review R17: 36 mV in 4 ns at ss, 125 C), which would start the
 next conversion differently, but these runs do not separate that from the scatter.
 
 **What sets the figure's precision.** The lock point is u = T/2 - b/k from a line through two means
@@ -162,8 +163,10 @@ the same seed at ss by decks that differ only in what comes before the line: 65.
 two decks, 4 ns slot), 66.16 (this deck with the ring running through the scan, 4 ns slot), 59.89
 (this deck, 4 ns slot), 68.13 (the ring running through the scan, 1.33 ns slot), 71.45 (two
 decks, a coarse scan 4 ps apart and a fine scan, 1.33 ns slot), 72.20 (this deck, 1.33 ns slot);
-the line means moved by up to a step (A 72.0 to 72.25, B 97.0 to 98.0). Line windows of 1.15 and 1.9 T read 74.23 ps at ss and 91.73 ps at ff
-(the code's bow over the wider span) and were not kept. A margin read to better than some 6 ps
-needs more conversions a point or the ring's continuous phase at the freeze, as the architecture
-plans for the `tdc` bench; neither fits this budget. The row's limit (25 ps) lies 40 ps and more
+the line means moved by up to a step (A 72.0 to 72.25, B 97.0 to 98.0). Line windows of 1.15 and
+1.9 T (a wider lever for the slope) read 74.23 ps at ss and 91.73 ps at ff against 68.13 and
+91.60 ps with 1.25 and 1.75 T in the same deck (the ring running through the scan, 1.33 ns); the
+landed pair, which brackets the lock point more closely, was kept. A margin read to better than
+some 6 ps needs more conversions a point or the ring's continuous phase at the freeze, as the architecture
+plans for the `tdc` bench; neither fits this budget. The row's limit (25 ps) lies 35 ps and more
 below every reading.
