@@ -16,7 +16,7 @@
 # six CKV periods (1.33 ns, REF high for half of it) rather than the product's 4 ns, as the
 # architecture's TDC plan does (section "Simulation cost and CI's time"); the product's spacing
 # runs with IWAGRO_INSTAGE_SLOT=18 (a designing run), compared in docs/notes/clk-bench-cost.md.
-# The deck: a reset cycle, then a scan of REF from 16 to 2 ps before the edge, 2 ps apart (flop 1
+# The deck: a reset cycle, then a scan of REF from 14 to 2 ps before the edge, 3 ps apart (flop 1
 # decides about 9 ps before it at ss, 7 at ff), with TRST held high so that the ring rests and its
 # cycles need no forced steps; TRST released at the scan's last REF fall; one conversion from the
 # reset state (not used); 4 conversions at each of two windows, 1.25 and 1.75 T (the landed pair),
@@ -37,7 +37,7 @@ namespace eval instage {
     variable line_u {0.25 0.75} ;# line points: REF leads in CKV periods (windows 1.25 and 1.75 T)
     # the conversion slot in CKV periods: 6 (1.33 ns at 4.5 GHz); the product's is 18 (4 ns)
     variable slot 6
-    variable scan_u {16 14 12 10 8 6 4 2}
+    variable scan_u {14 11 8 5 2}
     variable state
     variable dir
 }

@@ -3,7 +3,7 @@
 The architecture's budget table (section "Simulation cost and CI's time") gives each of these
 benches 3 CPU-minutes a run, one deck at a time (design review R29). Every run below is
 `signoff sim signoff/iwagro.toml BENCH --corner X` on 2026-12-21, each bench one deck at a time;
-from 11:22 to 12:20 a `cnt` run and an `instage` run of this work often ran side by side. None
+from 11:22 to 12:38 a `cnt` run and an `instage` run of this work often ran side by side. None
 could be taken on an idle machine: the load average stood at 6 to 9 on the 8 cores throughout,
 mostly other helpers' runs, and is given with each run.
 On this memory-bound machine a run beside seven others costs 1.16 to 1.48 times its time alone
@@ -115,15 +115,15 @@ About 575 CPU-s a seed at ss, 1,150 for the two seeds that CI ran (ff was not ru
 **What changed** (scripts/instage.tcl):
 - conversions at a compressed slot of six CKV periods (1.33 ns, REF high for half of it) through
   tdc::plan, whose REF period is set for the call and checked on the plan it returns;
-- one deck a seed, 18 cycles: a reset cycle and the scan of REF from 16 to 2 ps before the edge,
-  2 ps apart, with TRST held high, so that EN stays low and the ring rests while flop 1 and flop 2
+- one deck a seed, 15 cycles: a reset cycle and the scan of REF from 14 to 2 ps before the edge,
+  3 ps apart, with TRST held high, so that EN stays low and the ring rests while flop 1 and flop 2
   make RT as ever (the input stage's own note on TRST; REF and CKV are ideal sources, and the
   decision bracket read the same with the ring running through the scan: 8 to 10 ps at ss, 6 to 8
   at ff); TRST released at the last scan's REF fall; one conversion from the reset state, not
   used; 4 conversions at each line window (1.25 and 1.75 T).
   The landed bench's second deck (eps at the lock point and a fine scan 0.25 ps apart) is gone:
-  the line places the lock point to some 6 ps at best (below), so flop 1's decision to 1 ps either
-  side is enough, and a bisection would need a deck a step, each with its reset cycle;
+  the line places the lock point to some 6 ps at best (below), so flop 1's decision to 1.5 ps
+  either side is enough, and a bisection would need a deck a step, each with its reset cycle;
 - seed 101 only (signoff/pending `instage-seeds`): one seed's deck costs about as much CPU under
   this load as the budget.
 
@@ -131,38 +131,41 @@ About 575 CPU-s a seed at ss, 1,150 for the two seeds that CI ran (ff was not ru
 
 | corner | cycles | points | Newton iterations | CPU s | load average (start, end) | ref_margin_ps |
 |---|---|---|---|---|---|---|
-| ss | 18 (9 with the ring at rest) | 8,341 | 34,376 | 131 | 8.4, 9.1 | 72.20 |
-| ff | 18 (9 with the ring at rest) | 10,670 | 46,401 | 180 | 9.1, 9.4 | 89.49 |
+| ss | 15 (6 with the ring at rest) | 7,294 | 30,125 | 94 | 6.1, 7.6 | 71.70 |
+| ff | 15 (6 with the ring at rest) | 9,549 | 41,876 | 148 | 7.6, 7.3 | 92.10 |
 
-(12:06 to 12:15; run folders copied to /tmp/short-runs/inst-v4-ss-dir and inst-v4-ff-dir.) At
-the 1.95 ms an iteration that a `tdc` deck took alone, the two decks are some 67 and 90 s alone;
-under this load they took 3.8 and 3.9 ms an iteration. Before the scan rested the ring (the same
-deck with the ring running through the scan and no unused conversion): 9,651 points, 40,352
-iterations, 139 CPU-s, 68.13 ps at ss; 13,430 points, 59,463 iterations, 236 CPU-s, 91.60 ps at ff
-(load 7 to 9).
+(12:28 to 12:33; run folders copied to /tmp/short-runs/inst-v6-ss-dir and inst-v6-ff-dir.) The
+steps that led there, each the same seed one deck at a time: the scan 2 ps apart (18 cycles, 9 at
+rest): 8,341 points, 34,376 iterations, 131 CPU-s, 72.20 ps at ss (load 8.4 to 9.1); 10,670
+points, 46,401 iterations, 180 CPU-s, 89.49 ps at ff (load 9.1 to 9.4), and 182 CPU-s again at ff
+at a load of 5.4 to 6.1; before that, the ring running through the scan and no unused
+conversion (17 cycles): 9,651 points, 40,352 iterations, 139 CPU-s, 68.13 ps at ss; 13,430
+points, 59,463 iterations, 236 CPU-s, 91.60 ps at ff (load 7 to 9). These decks took 3.1 to 3.9
+ms of CPU an iteration against the 1.95 ms that a `tdc` deck took alone.
 
-**The compressed slot against the product's spacing** (seed 101, ss, the same deck with
-IWAGRO_INSTAGE_SLOT=18, a designing run, 12:12 to 12:17, load 8.8 to 7.3, 18,171 points, 72,117
-iterations, 274 CPU-s): 59.89 ps against 72.20 ps at 1.33 ns, 12.3 ps lower. The two decks read the
-same decision bracket (8 to 10 ps) and the same mean code at line point A (72.0); at B the product's
+**The compressed slot against the product's spacing** (seed 101, ss, the committed deck with
+IWAGRO_INSTAGE_SLOT=18, a designing run, 12:34 to 12:38, load 6.4 to 7.1, 15,513 points, 61,734
+iterations, 214 CPU-s): 59.39 ps against 71.70 ps at 1.33 ns, 12.3 ps lower. The two read the same
+decision bracket (8 to 11 ps) and the same mean code at line point A (72.0); at B the product's
 spacing read 97.0 and the compressed slot 98.0, a step more, which moves the offset from 42.2 to
-29.9 ps. The deck with the ring running through the scan read 66.16 ps at 4 ns and 68.13 ps at
-1.33 ns (2.0 ps apart); the landed two decks read 65.54 ps at 4 ns, and at ff 83.74 ps at 4 ns
-(the CI run of 7cbf003) against 85.45, 91.60 and 89.49 ps from three compressed decks. Taken
-together the compressed slot reads seed 101's margin some 6 ps higher than the product's spacing
-on average at ss and ff, with some 6 ps of scatter from one deck to another (below); the ring's
-frozen state drifts for 3.5 ns between conversions at the product's spacing and for under 1 ns at
-the compressed slot (design review R17: 36 mV in 4 ns at ss, 125 C), which would start the
-next conversion differently, but these runs do not separate that from the scatter.
+29.9 ps. The deck with the scan 2 ps apart read the same pair of means (59.89 ps at 4 ns, 72.20 ps
+at 1.33 ns); the deck with the ring running through the scan read 66.16 ps at 4 ns and 68.13 ps at
+1.33 ns (2.0 ps apart); the landed two decks read 65.54 ps at 4 ns; at ff the CI run of 7cbf003
+read 83.74 ps at 4 ns against 85.45, 91.60, 89.49 and 92.10 ps from four compressed decks here.
+Taken together the compressed slot reads seed 101's margin higher than the product's spacing, by
+2 to 12 ps at ss, with some 6 ps of scatter from one deck to another (below); the ring's frozen
+state drifts for 3.5 ns between conversions at the product's spacing and for under 1 ns at the
+compressed slot (design review R17: 36 mV in 4 ns at ss, 125 C), which would start the next
+conversion differently, but these runs do not separate that from the scatter.
 
 **What sets the figure's precision.** The lock point is u = T/2 - b/k from a line through two means
 of 4 codes. The offset b/k is the difference of two numbers near 300 ps, so a quarter step on one
 mean moves the slope by 1 % and the margin by about 3 ps; and single codes are off by up to a step
 or two by the ring's read nonlinearity under mismatch (docs/notes/tdc-ring-inl.md). Readings of
 the same seed at ss by decks that differ only in what comes before the line: 65.54 ps (the landed
-two decks, 4 ns slot), 66.16 (this deck with the ring running through the scan, 4 ns slot), 59.89
-(this deck, 4 ns slot), 68.13 (the ring running through the scan, 1.33 ns slot), 71.45 (two
-decks, a coarse scan 4 ps apart and a fine scan, 1.33 ns slot), 72.20 (this deck, 1.33 ns slot);
+two decks, 4 ns slot), 66.16 (the ring running through the scan, 4 ns slot), 59.39 (this deck,
+4 ns slot), 68.13 (the ring running through the scan, 1.33 ns slot), 71.45 (two decks, a coarse
+scan 4 ps apart and a fine scan, 1.33 ns slot), 71.70 (this deck, 1.33 ns slot);
 the line means moved by up to a step (A 72.0 to 72.25, B 97.0 to 98.0). Line windows of 1.15 and
 1.9 T (a wider lever for the slope) read 74.23 ps at ss and 91.73 ps at ff against 68.13 and
 91.60 ps with 1.25 and 1.75 T in the same deck (the ring running through the scan, 1.33 ns); the
