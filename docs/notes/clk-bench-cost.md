@@ -8,7 +8,7 @@ could be taken on an idle machine: the load average stood at 6 to 9 on the 8 cor
 mostly other helpers' runs, and is given with each run.
 On this memory-bound machine a run beside seven others costs 1.16 to 1.48 times its time alone
 (the kit notes); a `tdc` deck took 1.95 ms of CPU a Newton iteration alone (docs/notes/
-tdc-ci-cost.md) and the `instage` decks here took 3.4 to 3.9 ms. The figures are therefore upper
+tdc-ci-cost.md) and the `instage` decks here took 3.1 to 3.9 ms. The figures are therefore upper
 bounds of the alone times that the budget asks for.
 
 How each time was taken: `cnt` decks end with `rusage`, and the bench sums ngspice's "Total elapsed
@@ -117,15 +117,15 @@ About 575 CPU-s a seed at ss, 1,150 for the two seeds that CI ran (ff was not ru
   tdc::plan, whose REF period is set for the call and checked on the plan it returns;
 - one deck a seed, 15 cycles: a reset cycle and the scan of REF from 14 to 2 ps before the edge,
   3 ps apart, with TRST held high, so that EN stays low and the ring rests while flop 1 and flop 2
-  make RT as ever (the input stage's own note on TRST; REF and CKV are ideal sources, and the
-  decision bracket read the same with the ring running through the scan: 8 to 10 ps at ss, 6 to 8
-  at ff); TRST released at the last scan's REF fall; one conversion from the reset state, not
+  make RT as ever (the input stage's own note on TRST; REF and CKV are ideal sources, and with the
+  scan 2 ps apart the decision bracket read the same with the ring running through it: 8 to 10 ps
+  at ss, 6 to 8 at ff); TRST released at the last scan's REF fall; one conversion from the reset state, not
   used; 4 conversions at each line window (1.25 and 1.75 T).
   The landed bench's second deck (eps at the lock point and a fine scan 0.25 ps apart) is gone:
   the line places the lock point to some 6 ps at best (below), so flop 1's decision to 1.5 ps
   either side is enough, and a bisection would need a deck a step, each with its reset cycle;
-- seed 101 only (signoff/pending `instage-seeds`): one seed's deck costs about as much CPU under
-  this load as the budget.
+- seed 101 only (signoff/pending `instage-seeds`): two seeds would take some 190 and 300 CPU-s at
+  ss and ff under this load.
 
 **After** (seed 101; `signoff sim signoff/iwagro.toml instage --corner X` in this worktree):
 
