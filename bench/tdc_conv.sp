@@ -1,9 +1,10 @@
-* tdc_conv: a series of TDC conversions at the product's timing, one mismatch seed (template;
+* tdc_conv: a series of TDC conversions, one mismatch seed or nominal transistors (template;
 * scripts/tdc.tcl fills in every @...@)
 *
 * The transistors of the TDC (instage, gro, gro_cnt through spice/tdc.sp), driven by ideal edges:
-* CKV at 4 GHz (10 ps edges; held low only for the free run), REF at 250 MHz (high for 2 ns, its
-* rise placed u ps before a CKV edge), TRST (high at the start), CAL and CALW (changed where the
+* CKV at 4 GHz (10 ps edges; held low only for the free run), REF (its rise placed u ps before a
+* CKV edge; at the product's spacing, 250 MHz and high for 2 ns, or at compressed slots of 4 to 7
+* CKV periods, design review R26), TRST (high at the start), CAL and CALW (changed where the
 * logic's CKR would change them). All are PWL from the script.
 *
 * Time step: while the ring runs, a dummy node driven by a sinusoid of period @FPER@ ps (gated by

@@ -1,42 +1,42 @@
-# tdc.tcl: the `tdc` sign-off bench. The TDC's transistors (instage, gro, gro_cnt through
-# spice/tdc.sp) at one corner (sign-off: ss), over fixed mismatch seeds (one in CI), at the product's
-# timing: REF at 250 MHz (period 4 ns, high 2 ns), CKV at 4 GHz, the frozen state read where the
-# logic's CKR reads it (three CKV periods after RT's launching edge) and held until the next REF,
-# the code formed as `pd` forms it (dG = g[k] - g[k-1] mod 16N, g from scripts/lib/gro.tcl, the
-# mirror of rtl/gro_decode.sv).
+# tdc.tcl: the `tdc` sign-off bench (design review R17 as revised by R26). The TDC's transistors
+# (instage, gro, gro_cnt through spice/tdc.sp) at one corner (sign-off: ss), over the eight fixed
+# mismatch seeds of design review R14 (101, 202, ..., 808), the code formed as `pd` forms it
+# (dG = g[k] - g[k-1] mod 16N, g from scripts/lib/gro.tcl, the mirror of rtl/gro_decode.sv).
 #
 # Mismatch: every transistor gets delvtrand = agauss(0, 15 mV, 1), drawn per instance by ngspice
-# from the deck's seed (.option seed); the same seed gives the same draws in both decks of a seed.
+# from the deck's seed (.option seed); the same seed gives the same draws in every deck of a seed.
 #
-# Five decks a seed (bench/tdc_conv.sp), run by a small pipeline (at most `jobs` ngspice at once,
-# at nice 10; a seed's run 2 starts as soon as its four run-1 decks have been read):
-#   1. the line, four decks side by side, each from its own reset (TRST released at a REF fall,
-#      one conversion): a scan of REF from 16 to 2 ps before a CKV edge, 2 ps apart (where flop 1
-#      decides: its aperture, about 9 ps before the edge at ss), and sweep point A; then B; C; D:
-#      four sweep points of 64 conversions each (window T + u).
-#   2. TRST released at eight points across the EN-high window (design review R15), each after a
-#      cycle held in reset; a proper reset; 64 conversions of a fixed interval at a half-step
-#      fraction of the line (R11, R17); REF within 2 ps of a CKV edge and at flop 1's aperture,
-#      each after a conversion that places its freeze point across P0's rising transition (R7);
-#      eight one-period and eight two-period calibration windows (CAL, CALW; R18); one free run
-#      of the ring (CKV held low for REF's high phase: EN = REF for 2 ns).
+# Conversions run at compressed slots (tdc::plan_c: 4 to 7 CKV periods, about 1 ns, in place of the
+# product's 4 ns), the frozen state read just before the next REF. Two decks a seed
+# (bench/tdc_conv.sp), at most `jobs` ngspice at once (a seed's deck C as soon as its deck L is read):
+#   L. a reset cycle as long as the product's, one conversion, four conversions at each of four
+#      intervals bracketing the fixed one (REF 50, 62, 80, 92 ps before its CKV edge), the scan of
+#      REF from 16 to 2 ps before its edge (flop 1's aperture), a free run of 6 ns with EN held high
+#      (CKV held low, REF high), one conversion. The line comes from the ring's continuous phase:
+#      the step tau and each ring position's offset from the free run's crossings (tdc::free_fit;
+#      K = T / tau steps a CKV period), each conversion's intercept from its crossings
+#      (tdc::intercept), its advance from one start to the next (tdc::advance), and the line through
+#      the four intervals' mean windows and advances (tdc::cont_line), with its bow.
+#   C. the same reset cycle and conversion; ten edge tests (REF 2 to -2 ps from its CKV edge, and
+#      flop 1's aperture -0.5 to +0.5 ps), each after one or two conversions that place its freeze
+#      point across P0's rising transition (design review R7); 64 conversions of the window at a
+#      half-step fraction of the line between the second and third intervals (R11).
+#   P. (the first two seeds) the reset cycle, the conversion and the first two intervals of deck L
+#      at the product's spacing and read point (tdc::plan: 4 ns, the state read at CKR), compared
+#      code by code with deck L, with the hold drift from CKR to the next REF.
 #
-# What the bench judges and prints (per seed, then the figures):
-#   wrong codes: a code more than one step from the ideal (the line at its window, to the nearest
-#     step), a window that is not 1 to 2 CKV periods, a frozen state that is no ring state, a state
-#     that moved by more than a step between the CKR read and the next REF, a reset read that is
-#     not s_r = 23 with CA = CB = 0, or CA and CB that disagree where the state is far from both of
-#     their counting edges;
-#   ring edges at P0 and P15 against the increments of CA and CB (R14);
-#   the largest EN/ENB skew at the start and stop of the ring, and the largest decode error of a
-#     frozen state against the running state just before the freeze (R16);
-#   the line, its bow (a quadratic through the sweep means) and the quantiser fit of each seed;
-#     the running-sum error over the fixed interval (R11); the largest hold drift;
-#   K_TDC from the calibration windows against K from the free run (R18); the step (R12).
-# Figures: step_ps, ktdc, wrong_codes, acc_err_lsb, cal_err_pct, power_mw (worst over seeds), and
-# qnoise_ps: the worst over seeds of the in-band quantisation noise of the quantiser at each seed's
-# fit (scripts/lib/tdcmodel.tcl; each seed's figure is printed too; a seed without a fit leaves it
-# unprinted). Each seed's lines are printed as soon as its two runs have been read.
+# What the bench prints per seed: the free run (step, K, the ring's INL), the line (K against the
+# free run's, the offset, the bow), the aperture scan, the fixed interval (its codes, its own
+# continuous advance against the line, the running-sum error), ring edges against counter
+# increments (R14), the worst EN/ENB skew and frozen-state decode error (R16), the read's
+# nonlinearity by ring state and each code more than a step off against it, the edge tests, the
+# wrong codes with their causes, the product-spacing comparison, and the seed's CPU time.
+# Wrong codes: a code more than one step from the line at its window (to the nearest step), a
+# window that is not 1 to 2 CKV periods, a frozen state that is no ring state, a state that moved
+# by more than a step before the next REF, a reset read that is not s_r = 23 with CA = CB = 0, CA
+# and CB that disagree where the state is far from both of their counting edges, or a counter that
+# lost a ring edge. Figures (worst over seeds): wrong_codes, acc_err_lsb, qnoise_ps (the quantiser
+# at each seed's fit, scripts/lib/tdcmodel.tcl), step_ps, ktdc.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib spice.tcl]
@@ -50,23 +50,15 @@ namespace eval tdc {
     variable Tref 4000.0        ;# REF period, ps (250 MHz); REF is high for half of it
     variable t0 1000.0          ;# the first cycle's base CKV edge, ps
     variable edge 10.0          ;# CKV and REF edges (0 to 100 %), ps
-    # one of the eight seeds of design review R14: eight at the product's timing cost some 423
-    # minutes of one core's work, more than CI's 120 minutes carry beside the other benches
-    # (docs/notes/tdc-ci-cost.md; the other seven run with IWAGRO_TDC_SEEDS, a designing run)
-    variable seeds {101}
+    # the eight seeds of design review R14 (IWAGRO_TDC_SEEDS: fewer, a designing run)
+    variable seeds {101 202 303 404 505 606 707 808}
     variable sigma 0.015        ;# delvtrand sigma, V
-    variable jobs 4             ;# decks at once (IWAGRO_TDC_JOBS overrides): every seed's first
-                                ;# run-1 deck (the longest) starts at once; a seed's run 2 waits
-                                ;# for its four run-1 decks. Not more: in CI every process beyond
-                                ;# the cores slows the loop's transistor runs, CI's longest chains
-                                ;# (docs/notes/tdc-ci-cost.md)
-    variable nconv 64           ;# conversions a sweep point and of the fixed interval
-    variable sweep_u {45 90 155 200}    ;# sweep points: REF u ps before a CKV edge, window T + u
+    variable jobs 2             ;# decks at once (IWAGRO_TDC_JOBS overrides): two, as the architecture's
+                                ;# budget allows (design review R29; docs/notes/tdc-bench-cost.md)
+    variable nconv 64           ;# conversions of the fixed interval
     variable scan_u {16 14 12 10 8 6 4 2}
     variable edge_u {-2 -1 0 1 2}
     variable ap_du {-0.5 -0.25 0 0.25 0.5}
-    variable ncal 8             ;# calibration windows of each length
-    variable u_test 130.0       ;# REF lead of the TRST release cycles and of the free run
     variable read_dt 30.0       ;# the CKR read, ps after the third CKV edge after RT's launching edge
     variable wmin 275.0         ;# windows of the positioning conversions, ps (REF 25 ps or more before its edge)
     variable wmax 490.0
@@ -217,57 +209,8 @@ proc tdc::inl_fit {items {sweeps 300}} {
     return $f
 }
 
-# DNL and INL of a free-running ring from its nodes' crossings {time node rising ...} in time
-# order: each interval is a step, grouped by the node and direction that ends it; the INL runs
-# over the 2N positions in the canonical order. Returns {step_s dnl_max inl_pp out_of_order}.
-proc tdc::ring_inl {ev N} {
-    if {[llength $ev] < 4 * $N} { error "tdc: [llength $ev] crossings are too few for the ring's nonlinearity" }
-    set steps {}
-    set bad 0
-    set prev ""
-    foreach e $ev {
-        lassign $e t n d
-        if {$prev ne ""} {
-            lassign $prev tp np dp
-            if {$n != ($np + 1) % $N} { incr bad }
-            dict lappend steps "$n,$d" [expr {$t - $tp}]
-        }
-        set prev $e
-    }
-    set all {}
-    dict for {k v} $steps { lappend all {*}$v }
-    set ts [expr {[tcl::mathop::+ {*}$all] / [llength $all]}]
-    set inl 0.0; set lo 0.0; set hi 0.0; set dmax 0.0
-    for {set k 1} {$k <= 2 * $N} {incr k} {
-        set n [expr {$k % $N}]
-        set d [lindex [gro::pattern $N [expr {$k % (2 * $N)}]] $n]
-        if {![dict exists $steps "$n,$d"]} continue
-        set v [dict get $steps "$n,$d"]
-        set x [expr {[tcl::mathop::+ {*}$v] / [llength $v] / $ts - 1.0}]
-        set dmax [expr {max($dmax, abs($x))}]
-        set inl [expr {$inl + $x}]
-        set lo [expr {min($lo, $inl)}]
-        set hi [expr {max($hi, $inl)}]
-    }
-    return [list $ts $dmax [expr {$hi - $lo}] $bad]
-}
 
-# K from the calibration windows: mean two-period code less mean one-period code.
-proc tdc::cal_k {g1 g2} {
-    if {![llength $g1] || ![llength $g2]} { error "tdc: calibration needs codes of both windows" }
-    set m1 [expr {[tcl::mathop::+ {*}$g1] / double([llength $g1])}]
-    set m2 [expr {[tcl::mathop::+ {*}$g2] / double([llength $g2])}]
-    return [expr {$m2 - $m1}]
-}
 
-# K from a free run: rising edges of one ring node at times ts (s); 2N steps a ring period, given
-# in steps per CKV period T (ps). The first edge is dropped (the ring's start).
-proc tdc::free_k {ts n2 tps} {
-    if {[llength $ts] < 4} { error "tdc: the free run shows [llength $ts] edges of P0; at least four are needed" }
-    set ts [lrange $ts 1 end]
-    set period [expr {([lindex $ts end] - [lindex $ts 0]) / ([llength $ts] - 1) * 1e12}]
-    return [expr {$n2 * $tps / $period}]
-}
 
 # Cumulative ring edges against counter increments: edges and incs are per-conversion lists,
 # near is a list of 0/1 (the counting node sat mid-level at the read). Returns {edges counted
@@ -584,6 +527,8 @@ proc tdc::measure {r plan vdd} {
             set e [expr {$T * floor(([lindex $rts 0] - 15.0) / $T)}]
             set w [expr {$e - $rr}]
             set read [expr {$e + 3 * $T + $read_dt}]
+            # a compressed slot (tdc::plan_c) is read just before the next REF, not at CKR
+            if {[dict exists $c cread]} { set read [dict get $c pre] }
         } else {
             set e -1; set w -1.0
             set read [dict get $c read_exp]
@@ -776,135 +721,9 @@ proc tdc::judge {cs k b} {
 
 # ---- the two runs of a seed ----
 
-# Run 1 in four decks, each from its own reset (a cycle held in TRST, one conversion): the scan and
-# sweep point A; B; C; D. Returns {part specs ...} with parts 1a 1b 1c 1d; the decks run side by
-# side, so a seed's chain is one sweep point and run 2, not four (docs/notes/tdc-ci-cost.md).
-proc tdc::plan1 {} {
-    variable u_test; variable scan_u; variable sweep_u; variable nconv
-    set out {}
-    foreach u $sweep_u name {A B C D} part {1a 1b 1c 1d} {
-        set specs [list [dict create kind hold u $u_test at_fall release] [dict create kind norm u $u_test]]
-        if {$part eq "1a"} { foreach us $scan_u { lappend specs [dict create kind scan u [expr {double($us)}]] } }
-        for {set i 0} {$i < $nconv} {incr i} { lappend specs [dict create kind $name u [expr {double($u)}]] }
-        lappend out $part $specs
-    }
-    return $out
-}
 
-# The release points of the R15 test: TRST falls x ps after REF rises, from just before REF to
-# the end of the EN-high window (RT rises about T + u_test + 60 ps after REF at ss).
-proc tdc::release_points {} {
-    variable T; variable u_test
-    set out {}
-    for {set j 0} {$j < 8} {incr j} { lappend out [expr {-20.0 + $j * ($T + $u_test + 110.0) / 7.0}] }
-    return $out
-}
 
-# Run 2, from the line (k steps/ps, b steps) and flop 1's aperture ua (ps, as a REF lead u):
-# eight TRST releases, a proper reset, the fixed interval, the edge tests with their positioning
-# conversions, the calibration windows, the free run. Returns {specs wF}.
-proc tdc::plan2 {k b ua} {
-    variable T; variable u_test; variable nconv; variable sweep_u; variable N
-    variable edge_u; variable ap_du; variable wmin; variable wmax; variable ncal
-    set specs [list [dict create kind hold u $u_test]]
-    set rel [tdc::release_points]
-    foreach x $rel {
-        set last [expr {$x == [lindex $rel end]}]
-        lappend specs [dict create kind release u $u_test release $x at_fall assert]
-        lappend specs [dict create kind hold u $u_test {*}[expr {$last ? {at_fall release} : {}}]]
-    }
-    set ws [lmap u $sweep_u { expr {$T + $u} }]
-    set wF [tdc::half_step_window $k $b [expr {[lindex $ws 1] + 15.0}] [expr {[lindex $ws 2] - 15.0}]]
-    for {set i 0} {$i < $nconv} {incr i} { lappend specs [dict create kind F u [expr {$wF - $T}]] }
-    # the continuous ring position (steps) predicted by the line, from the reset state s_r = 23
-    set n2 [expr {2 * $N}]
-    set phi [expr {23.0 + $nconv * ($k * $wF + $b)}]
-    set tests {}
-    foreach u $edge_u { lappend tests [expr {double($u)}] }
-    foreach du $ap_du { lappend tests [expr {$ua + $du}] }
-    set i 0
-    foreach ut $tests {
-        # P0 rises at s = 0 (mod 2N): the test's freeze lands at target steps from it
-        set target [expr {-2.25 + 0.5 * $i}]
-        set wt [expr {($ut > $ua ? $T : 2 * $T) + $ut}]
-        set need [expr {fmod($target - $phi - ($k * $wt + $b) - $b, $n2)}]
-        if {$need < 0} { set need [expr {$need + $n2}] }
-        # one positioning window if it reaches, else two
-        set wp {}
-        foreach m {0 1 2} {
-            set w [expr {($need + $m * $n2) / $k}]
-            if {$w >= $wmin && $w <= $wmax} { set wp [list $w]; break }
-        }
-        if {![llength $wp]} {
-            set w1 [expr {($wmin + $wmax) / 2.0}]
-            set rest [expr {fmod($need - $k * $w1 - $b, $n2)}]
-            if {$rest < 0} { set rest [expr {$rest + $n2}] }
-            foreach m {0 1 2} {
-                set w [expr {($rest + $m * $n2) / $k}]
-                if {$w >= $wmin && $w <= $wmax} { set wp [list $w1 $w]; break }
-            }
-            if {![llength $wp]} { error "tdc: no positioning windows reach the target of edge test $i" }
-        }
-        foreach w $wp {
-            lappend specs [dict create kind pos u [expr {$w - $T}]]
-            set phi [expr {$phi + $k * $w + $b}]
-        }
-        lappend specs [dict create kind edge u $ut target $target]
-        set phi [expr {$phi + $k * $wt + $b}]
-        incr i
-    }
-    # calibration: CAL set at a CKR, one-period windows, then two-period, then CAL cleared
-    lappend specs [dict create kind norm u $u_test cal {1 0}]
-    for {set i 1} {$i < $ncal} {incr i} { lappend specs [dict create kind cal u $u_test] }
-    lappend specs [dict create kind cal u $u_test cal {1 1}]
-    for {set i 1} {$i < $ncal} {incr i} { lappend specs [dict create kind cal u $u_test] }
-    lappend specs [dict create kind cal u $u_test cal {0 0}]
-    lappend specs [dict create kind norm u $u_test]
-    # the free run, and one conversion after it
-    lappend specs [dict create kind free u $u_test stop 1]
-    lappend specs [dict create kind norm u $u_test]
-    return [list $specs $wF]
-}
 
-# From run 1: the sweep means and windows, the line, flop 1's aperture. Returns a dict.
-proc tdc::line_of {cs} {
-    variable T
-    set pts {}
-    set why {}
-    foreach name {A B C D} {
-        set codes {}; set ws {}; set n 0
-        foreach c $cs {
-            if {[dict get $c kind] ne $name} continue
-            incr n
-            if {[dict get $c what] eq "ref" && [dict get $c code] ne "" && [tdc::valid_window [dict get $c W]]} {
-                lappend codes [dict get $c code]
-                lappend ws [dict get $c W]
-            }
-        }
-        if {[llength $codes] < $n} { lappend why "sweep point $name: [expr {$n - [llength $codes]}] of $n conversions without a valid code" }
-        if {[llength $codes] < 3 * $n / 4} { error "tdc: sweep point $name has only [llength $codes] valid conversions of $n; no line" }
-        lappend pts [expr {[tcl::mathop::+ {*}$ws] / double([llength $ws])}] [expr {[tcl::mathop::+ {*}$codes] / double([llength $codes])}]
-    }
-    lassign [tdc::fit_line $pts] k b
-    if {$k <= 0} { error "tdc: the line's slope $k steps/ps is not positive" }
-    set bow {}
-    foreach {w m} $pts { lappend bow [expr {$m - $k * $w - $b}] }
-    set fit [tdc::qfit $pts]
-    # flop 1's aperture: between the last REF lead whose RT came from the second edge and the
-    # first whose RT came from the third
-    set ua ""
-    set scan {}
-    set prev ""
-    foreach c $cs {
-        if {[dict get $c kind] ne "scan"} continue
-        set j [expr {[dict get $c e] < 0 ? -1 : round(([dict get $c e] - [dict get $c B]) / $T)}]
-        lappend scan [dict get $c u] $j
-        if {$prev ne "" && $ua eq "" && [lindex $prev 1] == 1 && $j == 2} { set ua [expr {([lindex $prev 0] + [dict get $c u]) / 2.0}] }
-        set prev [list [dict get $c u] $j]
-    }
-    if {$ua eq ""} { error "tdc: flop 1's decision did not move across the scan (REF lead, edge after B: $scan)" }
-    return [dict create k $k b $b pts $pts bow $bow fit $fit ua $ua scan $scan why $why]
-}
 
 # ---- running the decks ----
 
@@ -924,7 +743,8 @@ proc tdc::pipeline {items jobs cb} {
             file delete $log.rc
             # at a lower priority (nice 10) than every other bench's single runs: in CI the loop's
             # transistor runs are the longest chains, and these decks fill the cores they leave
-            exec sh -c "cd '$dir' && nice -n 10 ngspice -b '[file tail $deck]' > '$log' 2>&1; echo \$? > '$log.rc.tmp' && mv '$log.rc.tmp' '$log.rc'" &
+            # the shell's `times` after ngspice gives its children's CPU time (tdc::cpu_times)
+            exec sh -c "cd '$dir' && nice -n 10 ngspice -b '[file tail $deck]' > '$log' 2>&1; rc=\$?; times > '$log.times'; echo \$rc > '$log.rc.tmp' && mv '$log.rc.tmp' '$log.rc'" &
             dict set running $deck [list $tag $log]
         }
         after 500
@@ -981,231 +801,68 @@ proc tdc::cpu_s {log} {
     return -1
 }
 
+# The CPU time (user + system, s) of the ngspice run whose log is `log`, from the shell's `times`
+# written beside it (LOG.times: the shell's own line, then its children's), or -1 when absent.
+proc tdc::cpu_times {log} {
+    set text [spice::slurp $log.times]
+    set lines [split [string trim $text] \n]
+    if {[llength $lines] < 2} { return -1 }
+    set sum 0.0
+    foreach f [lindex $lines 1] {
+        if {![regexp {^(\d+)m([0-9.]+)s$} $f -> m sec]} { return -1 }
+        set sum [expr {$sum + 60 * $m + $sec}]
+    }
+    return $sum
+}
+
 # ---- the bench ----
 
-proc tdc::on_done {ctx tag deck log err} {
-    variable state; variable N; variable T; variable nconv; variable dir
-    lassign $tag seed run
-    set vdd [dict get $ctx vdd]
-    if {$err ne ""} {
-        dict lappend state failed "seed $seed, run $run: $err"
-        spice::say "seed $seed: run $run FAILED: $err"
-        return {}
-    }
-    dict set state cpu $seed $run [tdc::cpu_s $log]
-    set raw [file rootname $deck].raw
-    if {[catch {
-        set r [raw::open_file $raw]
-        set plan [dict get $state plan $seed $run]
-        set ms [tdc::classify [tdc::measure $r $plan $vdd]]
-        unset r
-    } e]} {
-        dict lappend state failed "seed $seed, run $run: $e"
-        spice::say "seed $seed: run $run could not be read: $e"
-        return {}
-    }
-    if {![dict exists $state keep_raw]} { file delete $raw }
-    dict set state ms $seed $run $ms
-    if {[string match 1? $run]} {
-        # run 1 is read once its four decks are: their conversions in the order a, b, c, d
-        foreach part {1a 1b 1c 1d} { if {![dict exists $state ms $seed $part]} { return {} } }
-        set ms {}; set cpu 0.0
-        foreach part {1a 1b 1c 1d} {
-            lappend ms {*}[dict get $state ms $seed $part]
-            set cpu [expr {$cpu + [dict get $state cpu $seed $part]}]
-        }
-        dict set state ms $seed 1 $ms
-        dict set state cpu $seed 1 $cpu
-        if {[catch {tdc::line_of $ms} line]} {
-            # the TDC's codes give no line: a measured failure of the TDC, not of the run
-            dict set state noline $seed $line
-            spice::say "seed $seed: NO LINE: $line"
-            return {}
-        }
-        dict set state line $seed $line
-        lassign [tdc::plan2 [dict get $line k] [dict get $line b] [dict get $line ua]] specs wF
-        set plan [tdc::plan $specs]
-        dict set state plan $seed 2 $plan
-        dict set state wF $seed $wF
-        # supply charge over the fixed interval (power at 250 MHz)
-        set fs [lmap c [dict get $plan cycles] { expr {[dict get $c kind] eq "F" ? [dict get $c r] : [continue]} }]
-        set ta [expr {[lindex $fs 0] - 30.0}]
-        set tb [expr {[lindex $fs end] + 4000.0 - 30.0}]
-        dict set state qwin $seed [list $ta $tb]
-        set meas "meas tran q_fixed integ i(VDD) from=[tdc::ps $ta] to=[tdc::ps $tb]"
-        set d [tdc::write_deck $ctx $dir fixed_$seed [file join $dir header_$seed.sp] [file join $dir cells_mismatch.sp] $plan $meas]
-        return [list [list [list $seed 2] $d]]
-    }
-    dict set state log2 $seed $log
-    # each seed's lines as soon as its two runs are read
-    if {[dict exists $state line $seed]} {
-        if {[catch {tdc::report_seed $seed $vdd} r]} {
-            dict lappend state failed "seed $seed: $r"
-        } else {
-            dict set state result $seed $r
-        }
-    }
-    return {}
-}
 
-proc tdc::report_seed {seed vdd} {
-    variable state; variable N; variable T; variable nconv
-    set line [dict get $state line $seed]
-    set k [dict get $line k]; set b [dict get $line b]
-    set cs [concat [dict get $state ms $seed 1] [dict get $state ms $seed 2]]
-    set j [tdc::judge $cs $k $b]
-    set wF [dict get $state wF $seed]
-    set lineF [expr {$k * $wF + $b}]
-    set pts [dict get $line pts]
-    spice::say "seed $seed: sweep means (steps at window ps): [join [lmap {w m} $pts {format {%.4f at %.2f} $m $w}] {, }]; line K = [format %.6f $k] steps/ps, b = [format %.4f $b] steps; bow (mean less line) [join [lmap x [dict get $line bow] {format %+.4f $x}] { }] steps"
-    set fit [dict get $line fit]
-    variable fits
-    dict set fits $seed $fit
-    spice::say "seed $seed: quantiser fit step_ps [format %.5f [dict get $fit step_ps]] offset_ps [format %.3f [dict get $fit offset_ps]] c2 [format %.4e [dict get $fit c2]] w0_ps [format %.2f [dict get $fit w0_ps]]"
-    spice::say "seed $seed: aperture scan (REF lead ps, RT from CKV edge n after B): [dict get $line scan]; flop 1 decides near u = [dict get $line ua] ps"
-    foreach w [dict get $line why] { spice::say "seed $seed: $w" }
-    set codes [dict get $j codesF]
-    if {[llength $codes] != $nconv} {
-        set acc ""
-        spice::say "seed $seed: the fixed interval gave [llength $codes] valid codes of $nconv: no running sum"
-    } else {
-        set acc [tdc::acc_err $codes $lineF]
-        set mean [expr {[tcl::mathop::+ {*}$codes] / double($nconv)}]
-        spice::say "seed $seed: fixed window [format %.2f $wF] ps (measured [format %.2f [lindex [dict get $j wF] 0]]), line [format %.4f $lineF] steps, mean code [format %.4f $mean], running-sum error [format %.3f $acc] steps over $nconv"
-    }
-    set ea [dict get $j edgesA]; set eb [dict get $j edgesB]
-    spice::say "seed $seed: ring edges against counts: P0 rose [lindex $ea 0] times, CA stepped [lindex $ea 1]; P15 rose [lindex $eb 0] times, CB stepped [lindex $eb 1]; edges lost: A [dict get $j lostA], B [dict get $j lostB]; CA/CB disagreements [dict get $j disagree]; reset reads [dict get $j resets]"
-    spice::say "seed $seed: EN/ENB skew (ENB less EN at VDD/2): start [format %+.2f [dict get $j skew_start]] ps, stop [format %+.2f [dict get $j skew_stop]] ps; frozen state less running state at the freeze (both read as the logic reads them): worst [dict get $j decode] steps; frozen states that are no ring state [dict get $j bubbles], running states at the freeze that are none [dict get $j run_bad]"
-    if {[llength [dict get $j inl]] >= 16} {
-        set f [tdc::inl_fit [dict get $j inl]]
-        set fv [dict values $f]
-        spice::say "seed $seed: read nonlinearity by ring state (least squares over [llength [dict get $j inl]] conversions, [dict size $f] states): [format %+.2f [tcl::mathfunc::min {*}$fv]] to [format %+.2f [tcl::mathfunc::max {*}$fv]] steps"
-        # each code more than a step off: its error (code less line) against the difference of
-        # the two reads' nonlinearity f(end) - f(start); what is left is the quantisation (|q| < 1)
-        if {[llength [dict get $j wrongs]]} {
-            set lst {}; set nq 0
-            foreach w [dict get $j wrongs] {
-                lassign $w sa sb e
-                if {![dict exists $f $sa] || ![dict exists $f $sb]} { lappend lst [format "%+.2f/?" $e]; continue }
-                set pr [expr {[dict get $f $sb] - [dict get $f $sa]}]
-                if {abs($e - $pr) < 1.0} { incr nq }
-                lappend lst [format "%+.2f/%+.2f" $e $pr]
-            }
-            spice::say "seed $seed: codes more than a step off, error against f(end) - f(start) of the read's nonlinearity (steps): [join $lst {, }]; the rest within a step (quantisation) for $nq of [llength [dict get $j wrongs]]"
-        }
-    }
-    if {[dict exists $j freeev] && ![catch {tdc::ring_inl [dict get $j freeev] $N} ri]} {
-        lassign $ri ts dmax ipp bad
-        spice::say "seed $seed: the free-running ring (VDD/2 crossings of every node): step [format %.3f [expr {$ts * 1e12}]] ps, largest DNL [format %.2f $dmax] step, INL [format %.2f $ipp] step peak to peak, crossings out of order $bad"
-    }
-    if {[llength [dict get $j first]]} { spice::say "seed $seed: first conversions after a reset (not judged): [join [dict get $j first] {; }]" }
-    spice::say "seed $seed: hold from CKR to the next REF: largest node drift [format %.1f [expr {[dict get $j drift] * 1000}]] mV, states that moved [dict get $j hold_moves]"
-    # calibration against the free run
-    set kcal ""; set kfree ""; set calerr ""
-    if {[llength [dict get $j g1]] && [llength [dict get $j g2]] && [dict exists $j free]} {
-        set kcal [tdc::cal_k [dict get $j g1] [dict get $j g2]]
-        set kfree [tdc::free_k [dict get $j free] [expr {2 * $N}] $T]
-        set calerr [expr {100.0 * ($kcal - $kfree) / $kfree}]
-        spice::say "seed $seed: calibration G(1) [dict get $j g1], G(2) [dict get $j g2]: K = G(2) - G(1) = [format %.3f $kcal] steps a CKV period; free run [format %.3f $kfree]; line [format %.3f [expr {$k * $T}]]; error [format %+.3f $calerr] %"
-    } else {
-        spice::say "seed $seed: calibration not measured (G(1) [dict get $j g1], G(2) [dict get $j g2])"
-    }
-    # edge tests: where each froze
-    set cover {}
-    foreach c $cs {
-        if {[dict get $c kind] ne "edge"} continue
-        set st [dict get $c st]
-        if {![dict get $st ok]} { lappend cover "u=[format %.2f [dict get $c u]]:invalid"; continue }
-        set err [expr {[dict get $c code] eq "" ? "-" : [format %+.2f [expr {[dict get $c code] - $k * [dict get $c W] - $b}]]}]
-        lappend cover [format "u=%.2f:W=%.1f,s=%d,P0=%.2fV,%s,err=%s" [dict get $c u] [dict get $c W] [dict get $st s] [lindex [dict get $st vp] 0] [dict get $st which] $err]
-    }
-    spice::say "seed $seed: edge tests (REF lead, window, frozen state, P0, counter read, code less line): [join $cover {; }]"
-    set nw [dict get $j wrong]
-    spice::say "seed $seed: wrong codes $nw"
-    foreach w [lrange [dict get $j why] 0 19] { spice::say "seed $seed:   $w" }
-    if {[llength [dict get $j why]] > 20} { spice::say "seed $seed:   ... and [expr {[llength [dict get $j why]] - 20}] more" }
-    set p ""
-    if {[dict exists $state log2 $seed]} {
-        set q [expr {-[spice::value [dict get $state log2 $seed] q_fixed]}]
-        lassign [dict get $state qwin $seed] ta tb
-        set p [expr {$q * $vdd / (($tb - $ta) * 1e-12) * 1e3}]
-        spice::say "seed $seed: supply power over the fixed interval [format %.3f $p] mW"
-    }
-    spice::say "seed $seed: CPU time of the runs: [dict get $state cpu $seed 1] s and [dict get $state cpu $seed 2] s"
-    return [dict create wrong $nw acc $acc step [expr {1.0 / $k}] ktdc [expr {$k * $T}] calerr $calerr power $p]
-}
 
 proc tdc::main {} {
-    variable seeds; variable sigma; variable N; variable T; variable nconv; variable jobs
-    variable fper; variable chgtol; variable tmax; variable state; variable dir
-    set t0 [clock seconds]
+    variable seeds; variable jobs; variable nconv; variable free_len; variable nline; variable fper; variable chgtol; variable tmax; variable N
     set ctx [spice::context]
-    set vdd [dict get $ctx vdd]
     if {[info exists ::env(IWAGRO_TDC_JOBS)]} { set jobs $::env(IWAGRO_TDC_JOBS) }
-    # designing only: fewer seeds or conversions; such a run prints no figure
     set partial {}
     if {[info exists ::env(IWAGRO_TDC_SEEDS)]} { set seeds $::env(IWAGRO_TDC_SEEDS); lappend partial "seeds $seeds" }
-    if {[info exists ::env(IWAGRO_TDC_NCONV)]} { set nconv $::env(IWAGRO_TDC_NCONV); lappend partial "$nconv conversions a point" }
-    set dir [spice::rundir [file normalize [file join [dict get $ctx dir] tdc]]]
-    set state [dict create failed {}]
-    if {[info exists ::env(IWAGRO_TDC_KEEP)]} { dict set state keep_raw 1 }
-    spice::say "tdc bench at corner [dict get $ctx corner] (vdd $vdd V, [dict get $ctx temp] C), N = $N, CKV 4 GHz, REF 250 MHz (high 2 ns), wire scale [dict get $ctx wscale]"
-    spice::say "mismatch: delvtrand on every transistor, agauss sigma [expr {$sigma * 1000}] mV, seeds [join $seeds {, }]; $jobs decks at once"
+    spice::say "tdc bench at corner [dict get $ctx corner] (vdd [dict get $ctx vdd] V, [dict get $ctx temp] C), N = $N, CKV 4 GHz; compressed slots of 4 to 6 CKV periods (design review R26), the product's 4 ns spacing on seeds [join [lrange $seeds 0 1] {, }]; wire scale [dict get $ctx wscale]; $jobs decks at once"
     spice::say "time step: forced to about [format %.1f [expr {$fper / 7.6}]] ps while the ring runs, elsewhere by the truncation error (chgtol $chgtol C), at most $tmax ps"
-    set f [open [dict get $ctx netlist]]; set net [read $f]; close $f
-    lassign [tdc::mismatch_netlist $net $sigma] mnet ndev
-    set f [open [file join $dir cells_mismatch.sp] w]; puts $f $mnet; close $f
-    set f [open [dict get $ctx header]]; set hdr [read $f]; close $f
-    spice::say "transistors with a drawn offset in the bench's cells: $ndev"
-    foreach seed $seeds {
-        set h [file join $dir header_$seed.sp]
-        set f [open $h w]; puts $f [tdc::seeded_header $hdr $seed]; close $f
+    set out [tdc::run_c $ctx [dict create name tdc seeds $seeds mismatch 1 nline $nline nF $nconv free_len $free_len \
+        equiv [lrange $seeds 0 1] jobs $jobs word seed]]
+    set res [dict get $out res]
+    set cpu [dict get $out cpu]
+    spice::say "bench run time [dict get $out wall] s wall, $jobs decks at once; CPU time summed over the decks [format %.1f $cpu] s ([format %.2f [expr {$cpu / 60.0}]] minutes)"
+    if {[llength [dict get $out failed]]} {
+        error "[llength [dict get $out failed]] failures: [join [dict get $out failed] {; }]"
     }
-    # run 1's decks, part by part (every seed's longest part, 1a, first)
-    set items {}
-    foreach {part specs} [tdc::plan1] {
-        set plan [tdc::plan $specs]
-        foreach seed $seeds {
-            dict set state plan $seed $part $plan
-            set h [file join $dir header_$seed.sp]
-            lappend items [list [list $seed $part] [tdc::write_deck $ctx $dir line${part}_$seed $h [file join $dir cells_mismatch.sp] $plan ""]]
-        }
-    }
-    tdc::pipeline $items $jobs [list tdc::on_done $ctx]
-    set worst [dict create wrong 0 acc 0.0 step 0.0 ktdc 1e9 calerr 0.0 power 0.0]
-    set nodata {}
+    if {[info exists ::env(IWAGRO_TDC_REUSE)]} { lappend partial "rawfiles read again" }
+    if {[llength $partial]} { spice::say "a designing run ([join $partial {, }]): no figure is printed"; return }
+    tdc::figures $res $seeds [file join [dict get $ctx dir] tdc]
+}
+
+# The figures over the seeds: wrong_codes (the worst seed; a seed without a line counts every
+# conversion of its deck L), acc_err_lsb, step_ps and ktdc (the worst seed; not printed when a
+# seed gave no running sum), qnoise_ps (the worst seed's quantiser; not printed without every fit).
+proc tdc::figures {res seeds dir} {
+    set wrong 0; set acc 0.0; set step 0.0; set ktdc 1e9; set nodata {}; set fits {}
+    variable state
     foreach seed $seeds {
-        if {[dict exists $state noline $seed]} {
-            # every conversion of run 1 is unjudgeable: each counts as wrong; no running sum
-            set n 0
-            foreach c [dict get $state ms $seed 1] { if {[dict get $c what] eq "ref"} { incr n } }
-            spice::say "seed $seed: no line from the sweep ([dict get $state noline $seed]): its $n conversions count as wrong codes; no running sum, step or calibration"
-            dict set worst wrong [expr {max([dict get $worst wrong], $n)}]
+        if {![dict exists $res $seed]} { error "seed $seed gave no result" }
+        set r [dict get $res $seed]
+        if {[dict exists $r noline]} {
+            spice::say "seed $seed: no line ([dict get $r noline]); no running sum"
+            set n [tdc::noline_count [dict get $state ms $seed L] seed $seed]
+            set wrong [expr {max($wrong, $n)}]
             lappend nodata $seed
             continue
         }
-        if {![dict exists $state result $seed]} { continue }
-        set r [dict get $state result $seed]
-        dict set worst wrong [expr {max([dict get $worst wrong], [dict get $r wrong])}]
-        if {[dict get $r acc] eq ""} { lappend nodata $seed } else { dict set worst acc [expr {max([dict get $worst acc], [dict get $r acc])}] }
-        dict set worst step [expr {max([dict get $worst step], [dict get $r step])}]
-        dict set worst ktdc [expr {min([dict get $worst ktdc], [dict get $r ktdc])}]
-        if {[dict get $r calerr] ne ""} { dict set worst calerr [expr {abs([dict get $r calerr]) > abs([dict get $worst calerr]) ? [dict get $r calerr] : [dict get $worst calerr]}] } else { dict set worst calerr_missing 1 }
-        if {[dict get $r power] ne ""} { dict set worst power [expr {max([dict get $worst power], [dict get $r power])}] }
+        set wrong [expr {max($wrong, [dict get $r wrong])}]
+        if {[dict get $r acc] eq ""} { lappend nodata $seed } else { set acc [expr {max($acc, [dict get $r acc])}] }
+        set step [expr {max($step, [dict get $r step])}]
+        set ktdc [expr {min($ktdc, [dict get $r ktdc])}]
+        dict set fits $seed [dict get $r fit]
     }
-    spice::say "bench run time [expr {[clock seconds] - $t0}] s wall, $jobs decks at once"
-    # a failed or unreadable simulation: no figure at all
-    if {[llength [dict get $state failed]]} {
-        error "[llength [dict get $state failed]] failures: [join [dict get $state failed] {; }]"
-    }
-    if {[llength $partial]} {
-        spice::say "a designing run ([join $partial {, }]): no figure is printed"
-        return
-    }
-    spice::figure wrong_codes [dict get $worst wrong] %d
-    # qnoise_ps: the worst seed's in-band quantisation noise, from each seed's quantiser fit; a
-    # seed without a fit leaves it unprinted
-    variable fits
+    spice::figure wrong_codes $wrong %d
     if {[catch {tdc::qnoise_worst $fits $seeds tdcmodel::qnoise_ps -dir [file join $dir tdcmodel_@SEED@]} qr]} {
         spice::say "qnoise_ps not printed: $qr"
     } else {
@@ -1214,15 +871,744 @@ proc tdc::main {} {
         spice::figure qnoise_ps $q
     }
     if {[llength $nodata]} {
-        # the row reads as not measured (a failure), never as a pass
-        spice::say "acc_err_lsb, step_ps, ktdc, cal_err_pct and power_mw not printed: seeds [join $nodata {, }] gave no running sum"
+        spice::say "acc_err_lsb, step_ps and ktdc not printed: seeds [join $nodata {, }] gave no running sum"
         return
     }
-    spice::figure acc_err_lsb [dict get $worst acc]
-    spice::figure step_ps [dict get $worst step]
-    spice::figure ktdc [dict get $worst ktdc]
-    if {![dict exists $worst calerr_missing]} { spice::figure cal_err_pct [expr {abs([dict get $worst calerr])}] }
-    spice::figure power_mw [dict get $worst power]
+    spice::figure acc_err_lsb $acc
+    spice::figure step_ps $step
+    spice::figure ktdc $ktdc
+}
+
+# ---- design review R26: compressed slots and the line from the ring's continuous phase ----
+#
+# A compressed slot is one conversion in about 1 ns in place of the product's 4: REF rises u ps
+# before the slot's base CKV edge B, stays high until 0.75 T after the last CKV edge that may
+# launch RT (B + T, or B + 2T when REF comes within 20 ps of B and flop 1 may miss it), so that
+# flop 1 samples REF low at the next edge and RT falls one edge later; the next REF rises at
+# least `gap` ps after that edge. The frozen state is read 30 ps before the next REF rise (the
+# hold from the product's CKR read to the next REF is shown on a short run at 4 ns spacing,
+# tdc::plan with the same conversions). Slots are whole CKV periods, so every edge stays on CKV's
+# grid.
+
+namespace eval tdc {
+    variable gap 160.0          ;# ps from the CKV edge on which flop 2 takes REF low to the next REF rise
+    variable minslot 4          ;# CKV periods, at least, from one slot's base edge to the next
+    variable free_len 6000.0    ;# ps of the free run with EN held high (CKV held low, REF high)
+    variable xskip_start 50.0   ;# crossings used for the ring's phase: from EN's rise + this (ps)
+    variable xskip_stop 15.0    ;# ... to EN's fall less this (ps)
+    variable kline_tol 0.25     ;# the slope through the intervals' advances within 25 % of the free
+                                ;# run's, or no line (0.5 % nominal, 0.3 to 2.8 % with mismatch
+                                ;# at ss: docs/notes/tdc-line-precision.md)
+}
+
+# A schedule of compressed slots. Each spec is a dict with kind and u (as tdc::plan), and may have
+#   hold 1     TRST is high through this cycle (only the first cycle may hold) and released at its
+#              REF fall (the ring and counters start together at the next REF rise, R15)
+#   high PS    REF stays high this long (the hold cycle, to match the product's first cycle)
+#   stop PS    the free run: REF high this long with CKV held low, so EN = REF (RT never rises)
+# Returns the dict of tdc::plan (ref ckv trst cal calw fg cycles tstop); each cycle also has cread
+# (read before the next REF) and slot (CKV periods to the next base edge).
+proc tdc::plan_c {specs} {
+    variable T; variable t0; variable edge; variable gap; variable minslot
+    set h [expr {$edge / 2.0}]
+    if {![llength $specs]} { error "tdc: no cycles to plan" }
+    set ref {}; set stops {}; set fg {}; set trst_ev {}
+    set out {}
+    set B $t0
+    set k 0
+    set trst 1
+    foreach s $specs {
+        foreach key {kind u} { if {![dict exists $s $key]} { error "tdc: cycle $k has no $key" } }
+        set u [dict get $s u]
+        if {![string is double -strict $u] || $u < -40.0 || $u > 240.0} { error "tdc: cycle $k: REF offset $u ps is outside -40..240 ps" }
+        set hold [expr {[dict exists $s hold] && [dict get $s hold]}]
+        if {$hold && $k > 0} { error "tdc: cycle $k holds TRST: only the first cycle may" }
+        set r [expr {$B - $u}]
+        if {$k > 0 && $r < $rmin - 1e-6} { error "tdc: cycle $k: REF at [format %.1f $r] ps comes before RT can have fallen ([format %.1f $rmin] ps)" }
+        set launch [expr {$u > 20.0 ? $B + $T : $B + 2 * $T}]
+        set stop 0
+        if {[dict exists $s stop]} {
+            set stop 1
+            set len [dict get $s stop]
+            if {![string is double -strict $len] || $len < 4 * $T} { error "tdc: cycle $k: a free run of '$len' ps is too short" }
+            set f [expr {$r + $len}]
+            lappend stops [expr {$r - 200.0}] [expr {$f + 200.0}]
+            # CKV resumes after the stop; RT never rose
+            set low [expr {$T * ceil(($f + 200.0) / $T)}]
+            set rmin_next [expr {$low + 2 * $T}]
+            lappend fg [expr {$r - 20.0}] [expr {$f + 300.0}]
+        } else {
+            set f [expr {[dict exists $s high] ? $r + [dict get $s high] : $launch + 0.75 * $T}]
+            if {$f < $launch + 0.5 * $T} { error "tdc: cycle $k: REF falls before RT can have risen" }
+            # flop 1 takes REF low on the first edge after f, flop 2 on the next: RT falls then
+            set low [expr {$T * ceil(($f + $h + 1.0) / $T)}]
+            set rmin_next [expr {$low + $T + $gap}]
+            if {!$hold} { lappend fg [expr {$r - 20.0}] [expr {$launch + 150.0}] }
+        }
+        lappend ref $r $f
+        set c [dict create kind [dict get $s kind] u $u k $k B $B r $r f $f cread 1 trst_rise $trst \
+                   cal_rise 0 cal_fall 0 calw_fall 0]
+        foreach key {target stop} { if {[dict exists $s $key]} { dict set c $key [expr {$key eq "stop" ? 1 : [dict get $s $key]}] } }
+        if {$hold} {
+            lappend trst_ev [expr {$f + $h}] 0
+            set trst 0
+        }
+        dict set c trst_fall $trst
+        lappend out $c
+        # the next base edge: whole CKV periods, at least minslot, late enough for RT to have fallen
+        set rmin $rmin_next
+        set nextu [expr {$k + 1 < [llength $specs] ? [dict get [lindex $specs [expr {$k + 1}]] u] : 0.0}]
+        # before a free run, CKV stops 200 ps before REF's rise: RT must have fallen before that
+        if {$k + 1 < [llength $specs] && [dict exists [lindex $specs [expr {$k + 1}]] stop]} { set rmin [expr {$rmin + 200.0 + $T}] }
+        set Bn [expr {$B + $minslot * $T}]
+        while {$Bn - $nextu < $rmin - 1e-6} { set Bn [expr {$Bn + $T}] }
+        dict set c slot [expr {round(($Bn - $B) / $T)}]
+        lset out end $c
+        set B $Bn
+        incr k
+    }
+    set tstop [expr {$B + $T}]
+    for {set i 0} {$i < [llength $out]} {incr i} {
+        set c [lindex $out $i]
+        set pre [expr {$i + 1 < [llength $out] ? [dict get [lindex $out [expr {$i + 1}]] r] - 30.0 : $tstop - 100.0}]
+        dict set c pre $pre
+        dict set c read_exp $pre
+        lset out $i $c
+    }
+    set tref [list 0 0]
+    foreach {r f} $ref {
+        lappend tref [tdc::ps [expr {$r - $h}]] 0 [tdc::ps [expr {$r + $h}]] {{vdd}} [tdc::ps [expr {$f - $h}]] {{vdd}} [tdc::ps [expr {$f + $h}]] 0
+    }
+    set tckv [list 0 0]
+    for {set e $T} {$e < $tstop + $T} {set e [expr {$e + $T}]} {
+        set skip 0
+        foreach {a b} $stops { if {$e + $T / 2.0 + $h >= $a && $e - $h <= $b} { set skip 1 } }
+        if {$skip} continue
+        lappend tckv [tdc::ps [expr {$e - $h}]] 0 [tdc::ps [expr {$e + $h}]] {{vdd}} \
+                     [tdc::ps [expr {$e + $T / 2.0 - $h}]] {{vdd}} [tdc::ps [expr {$e + $T / 2.0 + $h}]] 0
+    }
+    set ttrst [list 0 {{vdd}}]
+    foreach {t v} $trst_ev {
+        lappend ttrst [tdc::ps [expr {$t - $h}]] {{vdd}} [tdc::ps [expr {$t + $h}]] 0
+    }
+    set tfg [list 0 0]
+    foreach {a b} $fg {
+        lappend tfg [tdc::ps $a] 0 [tdc::ps [expr {$a + 1.0}]] 1 [tdc::ps $b] 1 [tdc::ps [expr {$b + 1.0}]] 0
+    }
+    return [dict create ref [join $tref] ckv [join $tckv] trst [join $ttrst] cal "0 0" calw "0 0" \
+                fg [join $tfg] cycles $out tstop $tstop]
+}
+
+# ---- the ring's continuous phase (arithmetic, tested on small known data) ----
+
+# The ring position that each node's VDD/2 crossing completes: a dict "node,rising" -> p in
+# 0..2N-1 (the crossing takes the ring into state p; gro.tcl's canonical order).
+proc tdc::canon_pos {N} {
+    gro::params $N
+    set out {}
+    for {set k 1} {$k <= 2 * $N} {incr k} {
+        set n [expr {$k % $N}]
+        set p [expr {$k % (2 * $N)}]
+        dict set out "$n,[lindex [gro::pattern $N $p] $n]" $p
+    }
+    return $out
+}
+
+# Crossings {time node rising ...} in time order, numbered along the ring: a list of {t idx p},
+# idx the absolute position (the first crossing's p, then each step's change taken in -N+1..N, so
+# two crossings out of order still count once each). Returns {list out_of_order}.
+proc tdc::number_xings {ev N} {
+    set pos [tdc::canon_pos $N]
+    set out {}
+    set bad 0
+    set idx ""
+    foreach e $ev {
+        lassign $e t n d
+        if {![dict exists $pos "$n,$d"]} { error "tdc: crossing '$e' names no ring node" }
+        set p [dict get $pos "$n,$d"]
+        if {$idx eq ""} {
+            set idx $p
+        } else {
+            set dp [expr {(($p - $pp) % (2 * $N) + 2 * $N) % (2 * $N)}]
+            if {$dp > $N} { set dp [expr {$dp - 2 * $N}] }
+            if {$dp != 1} { incr bad }
+            incr idx $dp
+        }
+        set pp $p
+        lappend out [list $t $idx $p]
+    }
+    return [list $out $bad]
+}
+
+# The free run: the step tau (ps) from pairs of crossings a whole number of ring periods apart
+# (each position's own offset cancels), and each position's offset d_p (steps, mean 0): crossing
+# idx comes at a + (idx + d_p) tau. ev: {time_ps node rising ...}. Returns a dict tau d (a list
+# of 2N) rms (steps, the crossings' scatter about a + (idx + d_p) tau) bad (out of order).
+proc tdc::free_fit {ev N} {
+    set n2 [expr {2 * $N}]
+    lassign [tdc::number_xings $ev $N] xs bad
+    if {[llength $xs] < 2 * $n2 + 1} { error "tdc: the free run shows [llength $xs] crossings; at least [expr {2 * $n2 + 1}] are needed" }
+    set first [lindex $xs 0 1]
+    set last [lindex $xs end 1]
+    set m [expr {($last - $first) / $n2}]
+    if {$m < 1} { error "tdc: the free run covers less than one ring period" }
+    # crossings by absolute index (the first of each index if a reorder repeats one)
+    set at {}
+    foreach x $xs { lassign $x t i p; if {![dict exists $at $i]} { dict set at $i $t } }
+    set sum 0.0; set n 0
+    dict for {i t} $at {
+        set j [expr {$i + $m * $n2}]
+        if {[dict exists $at $j]} { set sum [expr {$sum + ([dict get $at $j] - $t) / ($m * $n2)}]; incr n }
+    }
+    if {!$n} { error "tdc: no crossing pair a whole number of ring periods apart" }
+    set tau [expr {$sum / $n}]
+    if {!($tau > 0)} { error "tdc: the free run gives a step of $tau ps" }
+    # each position's mean residual against a + idx tau
+    set rsum {}; set rn {}
+    foreach x $xs {
+        lassign $x t i p
+        dict set rsum $p [expr {[dict exists $rsum $p] ? [dict get $rsum $p] + $t - $i * $tau : $t - $i * $tau}]
+        dict incr rn $p
+    }
+    set mean 0.0
+    for {set p 0} {$p < $n2} {incr p} {
+        if {![dict exists $rn $p]} { error "tdc: the free run never crossed ring position $p" }
+        set mean [expr {$mean + [dict get $rsum $p] / [dict get $rn $p] / $n2}]
+    }
+    set d {}
+    for {set p 0} {$p < $n2} {incr p} { lappend d [expr {([dict get $rsum $p] / [dict get $rn $p] - $mean) / $tau}] }
+    set ss 0.0
+    foreach x $xs {
+        lassign $x t i p
+        set ss [expr {$ss + (($t - $mean) / $tau - $i - [lindex $d $p]) ** 2}]
+    }
+    return [dict create tau $tau d $d rms [expr {sqrt($ss / [llength $xs])}] bad $bad]
+}
+
+# A conversion's intercept: the time a (ps) at which the ring, running at tau with offsets d from
+# the free run, would have been at position 0, from its crossings ev {time_ps node rising ...}; a
+# is defined modulo 2N tau. Returns {a rms n}: rms the scatter in steps, n the crossings used.
+proc tdc::intercept {ev N tau d} {
+    lassign [tdc::number_xings $ev $N] xs bad
+    if {[llength $xs] < 4} { error "tdc: [llength $xs] crossings are too few for the ring's phase" }
+    set sum 0.0
+    foreach x $xs { lassign $x t i p; set sum [expr {$sum + $t - ($i + [lindex $d $p]) * $tau}] }
+    set a [expr {$sum / [llength $xs]}]
+    set ss 0.0
+    foreach x $xs { lassign $x t i p; set ss [expr {$ss + (($t - $a) / $tau - $i - [lindex $d $p]) ** 2}] }
+    return [list $a [expr {sqrt($ss / [llength $xs])}] [llength $xs]]
+}
+
+# The ring's continuous advance in conversion j (steps), from REF's rises r and the intercepts a of
+# conversions j and j+1: A = ((r1 - a1) - (r0 - a0)) / tau, the ring's phase from one start to the
+# next (the start's delay after REF is the same in both), taken modulo 2N nearest `about` (the
+# ring's EN-high time over tau: the branch within half a ring period of it).
+proc tdc::advance {r0 a0 r1 a1 tau N about} {
+    set n2 [expr {2 * $N}]
+    set x [expr {(($r1 - $a1) - ($r0 - $a0)) / $tau}]
+    return [expr {$x + $n2 * round(($about - $x) / $n2)}]
+}
+
+# The line from the continuous advances (design review R26): its slope kf (steps/ps) from the free
+# run, its offset from the intervals' points {W A ...} (each interval's mean window and mean
+# advance): b = mean(A - kf W). Returns a dict k b (A = k W + b), bow (each point's A less the line,
+# steps), kfit (the slope of the least-squares line through the points, printed against kf) and
+# fit (the quantiser's step 1/kf, offset b/kf and the points' bow c2 about w0, for tdcmodel).
+proc tdc::cont_line {pts kf} {
+    if {[llength $pts] < 8} { error "tdc: the continuous line needs four intervals, got [expr {[llength $pts] / 2}]" }
+    if {![string is double -strict $kf] || $kf <= 0} { error "tdc: the free run's slope '$kf' steps/ps is not positive" }
+    set n [expr {[llength $pts] / 2}]
+    set b 0.0
+    foreach {w a} $pts { set b [expr {$b + ($a - $kf * $w) / $n}] }
+    set bow [lmap {w a} $pts { expr {$a - $kf * $w - $b} }]
+    set kfit [lindex [tdc::fit_line $pts] 0]
+    if {$kfit <= 0} { error "tdc: the intervals' advances do not rise with the window (slope [format %.3g $kfit] steps/ps): the ring's phase does not carry from one conversion to the next" }
+    set q [tdc::qfit $pts]
+    set fit [dict create step_ps [expr {1.0 / $kf}] offset_ps [expr {$b / $kf}] c2 [dict get $q c2] w0_ps [dict get $q w0_ps]]
+    return [dict create k $kf b $b bow $bow kfit $kfit fit $fit]
+}
+
+# ---- R26 schedules ----
+
+namespace eval tdc {
+    variable sweep_c {50 62 80 92}     ;# the four intervals' REF leads (ps): windows T + u, bracketing
+                                        ;# the fixed interval (between the second and third), all where
+                                        ;# the ring's start delay does not move with u (u >= 50 ps)
+    variable nline 4                    ;# conversions of each interval for the line
+    variable u_norm 80.0                ;# REF lead of the reset cycle and of the first conversion
+    variable nequiv 9                   ;# conversions compared at the product's spacing (norm, A x4, B x4)
+}
+
+# Deck L (the line): a reset cycle as long as the product's (REF high 2 ns, TRST released at its
+# fall), one conversion, nline conversions at each interval, the aperture scan (REF 16 to 2 ps
+# before its edge), the free run with EN held high, and one conversion.
+proc tdc::plan_line {nline free_len} {
+    variable sweep_c; variable scan_u; variable u_norm
+    set specs [list [dict create kind hold u $u_norm hold 1 high 2000.0] [dict create kind norm u $u_norm]]
+    foreach u $sweep_c name {A B C D} {
+        for {set i 0} {$i < $nline} {incr i} { lappend specs [dict create kind $name u [expr {double($u)}]] }
+    }
+    foreach us $scan_u { lappend specs [dict create kind scan u [expr {double($us)}]] }
+    lappend specs [dict create kind free u $u_norm stop $free_len]
+    lappend specs [dict create kind norm u $u_norm]
+    return $specs
+}
+
+# The product's spacing (tdc::plan, 4 ns a conversion, read at CKR) for the first conversions of
+# deck L: the reset cycle, one conversion, A and B.
+proc tdc::plan_equiv {nline} {
+    variable sweep_c; variable u_norm
+    set specs [list [dict create kind hold u $u_norm at_fall release] [dict create kind norm u $u_norm]]
+    foreach u [lrange $sweep_c 0 1] name {A B} {
+        for {set i 0} {$i < $nline} {incr i} { lappend specs [dict create kind $name u [expr {double($u)}]] }
+    }
+    return $specs
+}
+
+# Deck C (the conversions), from the line (A = k W + b), flop 1's aperture ua (ps, as a REF lead)
+# and the ring's phase phi0 (steps) after the first conversion from reset (the same two cycles as
+# deck L): the edge tests, each after one or two conversions that place its freeze point across
+# P0's rising transition (design review R7; targets -2.25 to +2.25 steps from s = 0), with REF
+# at each lead of edge_u (ps from its CKV edge) and at ua plus each of ap_du; then nF conversions of the half-step
+# window between the second and third intervals (R11). Returns {specs wF}.
+proc tdc::plan_conv {k b ua phi0 nF} {
+    variable T; variable N; variable sweep_c; variable u_norm
+    variable edge_u; variable ap_du; variable wmin; variable wmax
+    set specs [list [dict create kind hold u $u_norm hold 1 high 2000.0] [dict create kind norm u $u_norm]]
+    set n2 [expr {2 * $N}]
+    set phi $phi0
+    set tests {}
+    foreach u $edge_u { lappend tests [expr {double($u)}] }
+    foreach du $ap_du { lappend tests [expr {$ua + $du}] }
+    set i 0
+    set nt [llength $tests]
+    foreach ut $tests {
+        # freeze targets spread evenly from 2.25 steps before P0's rise to 2.25 after (0.5 apart
+        # for ten tests)
+        set target [expr {$nt > 1 ? -2.25 + 4.5 * $i / ($nt - 1) : 0.0}]
+        set wt [expr {($ut > $ua ? $T : 2 * $T) + $ut}]
+        set need [expr {fmod($target - $phi - ($k * $wt + $b) - $b, $n2)}]
+        if {$need < 0} { set need [expr {$need + $n2}] }
+        set wp {}
+        foreach m {0 1 2} {
+            set w [expr {($need + $m * $n2) / $k}]
+            if {$w >= $wmin && $w <= $wmax} { set wp [list $w]; break }
+        }
+        if {![llength $wp]} {
+            set w1 [expr {($wmin + $wmax) / 2.0}]
+            set rest [expr {fmod($need - $k * $w1 - $b, $n2)}]
+            if {$rest < 0} { set rest [expr {$rest + $n2}] }
+            foreach m {0 1 2} {
+                set w [expr {($rest + $m * $n2) / $k}]
+                if {$w >= $wmin && $w <= $wmax} { set wp [list $w1 $w]; break }
+            }
+            if {![llength $wp]} { error "tdc: no positioning windows reach the target of edge test $i" }
+        }
+        foreach w $wp {
+            lappend specs [dict create kind pos u [expr {$w - $T}]]
+            set phi [expr {$phi + $k * $w + $b}]
+        }
+        lappend specs [dict create kind edge u $ut target $target]
+        set phi [expr {$phi + $k * $wt + $b}]
+        incr i
+    }
+    set ws [lmap u $sweep_c { expr {$T + $u} }]
+    set wF [tdc::half_step_window $k $b [expr {[lindex $ws 1] + 5.0}] [expr {[lindex $ws 2] - 5.0}]]
+    for {set i 0} {$i < $nF} {incr i} { lappend specs [dict create kind F u [expr {$wF - $T}]] }
+    return [list $specs $wF]
+}
+
+# ---- reading the ring's phase from a run ----
+
+# Every ring node's VDD/2 crossings in [ta, tb] ps, as {time_ps node rising ...} in time order.
+proc tdc::ring_xings {r ta tb vdd} {
+    variable N
+    set ev {}
+    set a [expr {$ta * 1e-12}]; set b [expr {$tb * 1e-12}]
+    for {set i 0} {$i < $N} {incr i} {
+        foreach t [raw::crossings $r v(p$i) [expr {$vdd / 2.0}] rise $a $b] { lappend ev [list [expr {$t * 1e12}] $i 1] }
+        foreach t [raw::crossings $r v(p$i) [expr {$vdd / 2.0}] fall $a $b] { lappend ev [list [expr {$t * 1e12}] $i 0] }
+    }
+    return [lsort -real -index 0 $ev]
+}
+
+# For each cycle of a measured run (tdc::measure, tdc::classify) that is a conversion: EN's rise
+# and fall in it and the ring's crossings between (less xskip_start and xskip_stop), for the
+# intercept. Adds en_up, en_dn and xev to those cycles.
+proc tdc::add_xings {r ms vdd} {
+    variable xskip_start; variable xskip_stop; variable T
+    set en_up [tdc::edges_of $r v(en) rise $vdd]
+    set en_dn [tdc::edges_of $r v(en) fall $vdd]
+    set out {}
+    foreach c $ms {
+        if {[dict get $c what] eq "ref"} {
+            set rr [dict get $c r]
+            set up [tdc::between $en_up [expr {$rr - 20.0}] [expr {$rr + 200.0}]]
+            if {[llength $up]} {
+                set u0 [lindex $up 0]
+                set dn [tdc::between $en_dn $u0 [expr {$u0 + 3 * $T + 200.0}]]
+                if {[llength $dn]} {
+                    set d0 [lindex $dn 0]
+                    dict set c en_up $u0
+                    dict set c en_dn $d0
+                    dict set c xev [tdc::ring_xings $r [expr {$u0 + $xskip_start}] [expr {$d0 - $xskip_stop}] $vdd]
+                }
+            }
+        }
+        lappend out $c
+    }
+    return $out
+}
+
+# The continuous advance of each conversion that a conversion of the same kind and REF lead
+# follows directly: a list aligned with ms of "" or a dict A (steps), W (ps), rms (the intercepts'
+# scatter, steps), n (crossings).
+proc tdc::advances {ms tau d} {
+    variable N
+    set ints {}
+    foreach c $ms {
+        if {[dict exists $c xev] && [llength [dict get $c xev]] >= 4} {
+            lappend ints [tdc::intercept [dict get $c xev] $N $tau $d]
+        } else {
+            lappend ints ""
+        }
+    }
+    set out {}
+    for {set j 0} {$j < [llength $ms]} {incr j} {
+        set c [lindex $ms $j]
+        set a0 [lindex $ints $j]
+        set a1 [expr {$j + 1 < [llength $ms] ? [lindex $ints [expr {$j + 1}]] : ""}]
+        if {$a0 eq "" || $a1 eq "" || ![tdc::valid_window [dict get $c W]]} { lappend out ""; continue }
+        set c1 [lindex $ms [expr {$j + 1}]]
+        # the ring's start delay after REF moves with REF's lead on its CKV edge (about 1 ps between
+        # 30 and 55 ps at ss: docs/notes/tdc-continuous-line.md): only a conversion followed by one
+        # of the same lead gives its own advance
+        if {[dict get $c1 u] != [dict get $c u] || [dict get $c1 kind] ne [dict get $c kind]} { lappend out ""; continue }
+        set about [expr {([dict get $c en_dn] - [dict get $c en_up]) / $tau}]
+        set A [tdc::advance [dict get $c r] [lindex $a0 0] [dict get $c1 r] [lindex $a1 0] $tau $N $about]
+        lappend out [dict create A $A W [dict get $c W] rms [expr {max([lindex $a0 1], [lindex $a1 1])}] n [lindex $a0 2]]
+    }
+    return $out
+}
+
+# The line's points from deck L: for each interval, the mean window and mean advance of its
+# conversions. Returns {pts spread se}: spread, each interval's largest |A - mean| (steps); se, the
+# standard error of the line's offset from the advances' scatter within the intervals ("" with
+# one advance an interval).
+proc tdc::line_points {ms adv} {
+    set pts {}; set spread {}; set ss 0.0; set nall 0
+    foreach name {A B C D} {
+        set ws {}; set as {}
+        foreach c $ms x $adv {
+            if {[dict get $c kind] ne $name || $x eq ""} continue
+            lappend ws [dict get $x W]; lappend as [dict get $x A]
+        }
+        if {[llength $as] < 2} { error "tdc: interval $name has [llength $as] conversions with a continuous advance; at least two are needed" }
+        set mw [expr {[tcl::mathop::+ {*}$ws] / double([llength $ws])}]
+        set ma [expr {[tcl::mathop::+ {*}$as] / double([llength $as])}]
+        lappend pts $mw $ma
+        lappend spread [tcl::mathfunc::max {*}[lmap a $as { expr {abs($a - $ma)} }]]
+        foreach a $as { set ss [expr {$ss + ($a - $ma) ** 2}] }
+        incr nall [llength $as]
+    }
+    # the offset's standard error: the advances' scatter within the intervals (pooled), over the
+    # number of advances
+    set se [expr {$nall > 4 ? sqrt($ss / ($nall - 4)) / sqrt($nall) : ""}]
+    return [list $pts $spread $se]
+}
+
+# Flop 1's aperture from the scan: between the last REF lead whose RT came from the second CKV
+# edge and the first whose RT came from the third. Returns {ua scan}.
+proc tdc::aperture {ms} {
+    variable T
+    set scan {}; set prev ""; set ua ""
+    foreach c $ms {
+        if {[dict get $c kind] ne "scan"} continue
+        set j [expr {[dict get $c e] < 0 ? -1 : round(([dict get $c e] - [dict get $c B]) / $T)}]
+        lappend scan [dict get $c u] $j
+        if {$prev ne "" && $ua eq "" && [lindex $prev 1] == 1 && $j == 2} { set ua [expr {([lindex $prev 0] + [dict get $c u]) / 2.0}] }
+        set prev [list [dict get $c u] $j]
+    }
+    if {$ua eq ""} { error "tdc: flop 1's decision did not move across the scan (REF lead, edge after B: $scan)" }
+    return [list $ua $scan]
+}
+
+# ---- the bench (design review R26) ----
+
+# A deck's run, read: the cycles measured and classified, with EN's edges and the ring's crossings
+# in each conversion.
+proc tdc::read_run {deck plan vdd} {
+    set raw [file rootname $deck].raw
+    set r [raw::open_file $raw]
+    set ms [tdc::add_xings $r [tdc::classify [tdc::measure $r $plan $vdd]] $vdd]
+    # RT must have fallen before each REF rise, or the slot was too short for this circuit: the
+    # schedule, not the TDC, would then decide the window
+    set rt [raw::col $r v(rt)]
+    foreach c $ms {
+        if {[dict get $c k] == 0 || ![dict exists $c cread]} continue
+        set v [lindex [raw::sample $r {v(rt)} [expr {([dict get $c r] - 5.0) * 1e-12}]] 0]
+        if {$v > $vdd / 2.0} { error "tdc: RT is still high 5 ps before REF's rise in cycle [dict get $c k] ([dict get $c kind]): the compressed slot is too short" }
+    }
+    unset r
+    return $ms
+}
+
+# The line of one seed from its deck L: the free run's step and offsets, the continuous advances,
+# the line through the four intervals, flop 1's aperture, the ring's phase after the first
+# conversion. Returns a dict.
+proc tdc::line_c {ms} {
+    variable T; variable N; variable kline_tol
+    set free ""
+    foreach c $ms { if {[dict get $c what] eq "free"} { set free $c } }
+    if {$free eq ""} { error "tdc: deck L has no free run" }
+    set ev [lmap e [dict get $free freeev] { lassign $e t i d; list [expr {$t * 1e12}] $i $d }]
+    set ff [tdc::free_fit $ev $N]
+    set tau [dict get $ff tau]
+    set adv [tdc::advances $ms $tau [dict get $ff d]]
+    lassign [tdc::line_points $ms $adv] pts spread se
+    set line [tdc::cont_line $pts [expr {1.0 / $tau}]]
+    # a ring whose phase does not carry from one conversion to the next (reset, or stopped) gives
+    # advances that do not follow the window: its line is no measure of the TDC
+    set kl [expr {[dict get $line kfit] * $T}]
+    if {abs($kl / ($T / $tau) - 1.0) > $kline_tol} {
+        error "the line's K [format %.3f $kl] steps a CKV period is not the free run's [format %.3f [expr {$T / $tau}]]: the ring's phase does not carry from one conversion to the next"
+    }
+    lassign [tdc::aperture $ms] ua scan
+    # the frozen state after the first conversion from reset (deck C starts the same way)
+    set c1 [lindex $ms 1]
+    if {[dict get $c1 kind] ne "norm" || ![dict get $c1 st ok]} { error "tdc: the first conversion of deck L could not be read" }
+    set rms 0.0
+    foreach x $adv { if {$x ne ""} { set rms [expr {max($rms, [dict get $x rms])}] } }
+    return [dict merge $line [dict create tau $tau kfree [expr {$T / $tau}] d [dict get $ff d] free_rms [dict get $ff rms] \
+        free_bad [dict get $ff bad] pts $pts spread $spread se $se ua $ua scan $scan phi0 [expr {[dict get $c1 st s] + 0.5}] \
+        xrms $rms]]
+}
+
+proc tdc::on_done_c {ctx tag deck log err} {
+    variable state; variable dir
+    lassign $tag seed part
+    if {$err ne ""} {
+        dict lappend state failed "seed $seed, deck $part: $err"
+        spice::say "seed $seed: deck $part FAILED: $err"
+        return {}
+    }
+    dict set state ana $seed $part [tdc::cpu_s $log]
+    dict set state cpu $seed $part [tdc::cpu_times [file rootname [file normalize $deck]].log]
+    if {[catch {tdc::read_run $deck [dict get $state plan $seed $part] [dict get $ctx vdd]} ms]} {
+        dict lappend state failed "seed $seed, deck $part: $ms"
+        spice::say "seed $seed: deck $part could not be read: $ms"
+        return {}
+    }
+    if {![dict exists $state keep_raw]} { file delete [file rootname $deck].raw }
+    dict set state ms $seed $part $ms
+    if {$part eq "L"} {
+        if {[catch {tdc::line_c $ms} line]} {
+            # no line: a measured failure of the TDC (its ring or its conversions), not of the run
+            dict set state noline $seed $line
+            spice::say "seed $seed: NO LINE: $line"
+            return {}
+        }
+        if {[catch {tdc::plan_conv [dict get $line k] [dict get $line b] [dict get $line ua] [dict get $line phi0] [dict get $state nF]} pc]} {
+            dict set state noline $seed $pc
+            spice::say "seed $seed: NO SCHEDULE for deck C from the line: $pc"
+            return {}
+        }
+        dict set state line $seed $line
+        lassign $pc specs wF
+        set plan [tdc::plan_c $specs]
+        dict set state plan $seed C $plan
+        dict set state wF $seed $wF
+        set d [tdc::write_deck $ctx $dir conv_$seed [file join $dir header_$seed.sp] [dict get $state cells] $plan ""]
+        return [list [list [list $seed C] $d]]
+    }
+    return {}
+}
+
+# Designing only (IWAGRO_TDC_REUSE): each item {tag deck} whose rawfile and log exist is handed to
+# the callback as if it had just run, and so are the items the callback returns; the rest are
+# returned, to be run.
+proc tdc::reuse {items cb} {
+    set run {}
+    while {[llength $items]} {
+        set items [lassign $items item]
+        lassign $item tag deck
+        set base [file rootname [file normalize $deck]]
+        if {[file exists $base.raw] && [file exists $base.log]} {
+            spice::say "[file tail $deck]: read again from the former run's rawfile (designing only)"
+            set items [concat [{*}$cb $tag $deck [spice::slurp $base.log] ""] $items]
+        } else {
+            lappend run $item
+        }
+    }
+    return $run
+}
+
+# What one seed gives, printed. Returns a dict: wrong acc step ktdc (acc "" when no running sum).
+proc tdc::report_c {seed vdd prefix} {
+    variable state; variable N; variable T
+    set line [dict get $state line $seed]
+    set k [dict get $line k]; set b [dict get $line b]
+    set msL [dict get $state ms $seed L]
+    set msC [dict get $state ms $seed C]
+    set say [list spice::say "$prefix $seed:"]
+    {*}$say "free run with EN held high: step [format %.4f [dict get $line tau]] ps, K = [format %.4f [dict get $line kfree]] steps a CKV period; crossings' scatter about the fit [format %.3f [dict get $line free_rms]] step, out of order [dict get $line free_bad]; ring INL (each position's offset) [format %.2f [expr {[tcl::mathfunc::max {*}[dict get $line d]] - [tcl::mathfunc::min {*}[dict get $line d]]}]] step peak to peak"
+    {*}$say "continuous advance at each interval (steps at window ps; largest spread of a conversion from the interval's mean): [join [lmap {w a} [dict get $line pts] s [dict get $line spread] {format {%.4f at %.2f (%.3f)} $a $w $s}] {, }]; intercepts' scatter at most [format %.3f [dict get $line xrms]] step"
+    set se [dict get $line se]
+    {*}$say "line A = K W + b, K from the free run: [format %.6f $k] steps/ps; offset [format %.2f [expr {$b / $k}]] ps from the intervals, its standard error [expr {$se eq "" ? "not known" : [format "%.4f step (%.2f steps over %d conversions)" $se [expr {$se * [dict get $state nF]}] [dict get $state nF]]}]; the slope through the intervals [format %.4f [expr {[dict get $line kfit] * $T}]] steps a CKV period ([format %+.3f [expr {100.0 * ([dict get $line kfit] / $k - 1.0)}]] %); bow (each interval less the line) [join [lmap x [dict get $line bow] {format %+.4f $x}] { }] steps"
+    {*}$say "aperture scan (REF lead ps, RT from CKV edge n after B): [dict get $line scan]; flop 1 decides near u = [dict get $line ua] ps"
+    set cs [concat $msL $msC]
+    set j [tdc::judge $cs $k $b]
+    set wF [dict get $state wF $seed]
+    set lineF [expr {$k * $wF + $b}]
+    set codes [dict get $j codesF]
+    set nF [dict get $state nF]
+    set acc ""
+    if {[llength $codes] != $nF} {
+        {*}$say "the fixed interval gave [llength $codes] valid codes of $nF: no running sum"
+    } else {
+        set acc [tdc::acc_err $codes $lineF]
+        set mean [expr {[tcl::mathop::+ {*}$codes] / double($nF)}]
+        # the fixed interval's own continuous advance, against the line that judges it
+        set advC [tdc::advances $msC [dict get $line tau] [dict get $line d]]
+        set as {}
+        foreach c $msC x $advC { if {[dict get $c kind] eq "F" && $x ne ""} { lappend as [dict get $x A] } }
+        set own [expr {[llength $as] ? [format "%.4f steps (%d conversions; less the line %+.4f)" [expr {[tcl::mathop::+ {*}$as] / double([llength $as])}] [llength $as] [expr {[tcl::mathop::+ {*}$as] / double([llength $as]) - $lineF}]] : "not measured"}]
+        # the same running sum against that own advance: what the read and the quantisation leave
+        # when the line's value at this window is set aside (printed, not a figure)
+        if {[llength $as]} { append own [format "; running-sum error against it %.3f steps" [tdc::acc_err $codes [expr {[tcl::mathop::+ {*}$as] / double([llength $as])}]]] }
+        {*}$say "fixed window [format %.2f $wF] ps (measured [format %.2f [lindex [dict get $j wF] 0]]), line [format %.4f $lineF] steps, mean code [format %.4f $mean]; its own continuous advance [set own]; running-sum error [format %.3f $acc] steps over $nF"
+        {*}$say "fixed interval codes: [join $codes { }]"
+    }
+    set ea [dict get $j edgesA]; set eb [dict get $j edgesB]
+    {*}$say "ring edges against counts (R14): P0 rose [lindex $ea 0] times, CA stepped [lindex $ea 1]; P15 rose [lindex $eb 0] times, CB stepped [lindex $eb 1]; edges lost: A [dict get $j lostA], B [dict get $j lostB]; CA/CB disagreements [dict get $j disagree]; reset reads [dict get $j resets]"
+    {*}$say "EN/ENB skew (R16, ENB less EN at VDD/2): start [format %+.2f [dict get $j skew_start]] ps, stop [format %+.2f [dict get $j skew_stop]] ps; frozen state less running state at the freeze: worst [dict get $j decode] steps; frozen states that are no ring state [dict get $j bubbles], running states at the freeze that are none [dict get $j run_bad]"
+    if {[llength [dict get $j inl]] >= 16} {
+        set f [tdc::inl_fit [dict get $j inl]]
+        set fv [dict values $f]
+        {*}$say "read nonlinearity by ring state (least squares over [llength [dict get $j inl]] conversions, [dict size $f] states): [format %+.2f [tcl::mathfunc::min {*}$fv]] to [format %+.2f [tcl::mathfunc::max {*}$fv]] steps"
+        if {[llength [dict get $j wrongs]]} {
+            set lst {}; set nq 0
+            foreach w [dict get $j wrongs] {
+                lassign $w sa sb e
+                if {![dict exists $f $sa] || ![dict exists $f $sb]} { lappend lst [format "%+.2f/?" $e]; continue }
+                set pr [expr {[dict get $f $sb] - [dict get $f $sa]}]
+                if {abs($e - $pr) < 1.0} { incr nq }
+                lappend lst [format "%+.2f/%+.2f (s %d to %d)" $e $pr $sa $sb]
+            }
+            {*}$say "codes more than a step off, code less line against f(end) - f(start) of the read's nonlinearity (steps): [join $lst {, }]; within a step of it for $nq of [llength [dict get $j wrongs]]"
+        }
+    }
+    if {[llength [dict get $j first]]} { {*}$say "first conversions after a reset (not judged): [join [dict get $j first] {; }]" }
+    set cover {}
+    foreach c $msC {
+        if {[dict get $c kind] ne "edge"} continue
+        set st [dict get $c st]
+        if {![dict get $st ok]} { lappend cover "u=[format %.2f [dict get $c u]]:invalid"; continue }
+        set err [expr {[dict get $c code] eq "" ? "-" : [format %+.2f [expr {[dict get $c code] - $k * [dict get $c W] - $b}]]}]
+        lappend cover [format "u=%.2f:W=%.1f,target=%+.2f,s=%d,P0=%.2fV,%s,err=%s" [dict get $c u] [dict get $c W] [dict get $c target] [dict get $st s] [lindex [dict get $st vp] 0] [dict get $st which] $err]
+    }
+    {*}$say "edge tests (REF lead, window, freeze target from P0's rise, frozen state, P0, counter read, code less line): [join $cover {; }]"
+    set nw [dict get $j wrong]
+    {*}$say "wrong codes $nw"
+    foreach w [lrange [dict get $j why] 0 19] { {*}$say "  $w" }
+    if {[llength [dict get $j why]] > 20} { {*}$say "  ... and [expr {[llength [dict get $j why]] - 20}] more" }
+    # the product's spacing and read point against the compressed slots
+    if {[dict exists $state ms $seed P]} {
+        set msP [dict get $state ms $seed P]
+        set jp [tdc::judge $msP $k $b]
+        set pairs {}; set ndiff 0
+        foreach cp [lrange $msP 1 end] cl [lrange $msL 1 [expr {[llength $msP] - 1}]] {
+            set a [dict get $cp code]; set c [dict get $cl code]
+            if {$a ne $c} { incr ndiff }
+            lappend pairs "$a/$c"
+        }
+        {*}$say "product spacing (4 ns, read at CKR) against compressed slots, the same first [expr {[llength $msP] - 1}] conversions after reset (codes product/compressed): [join $pairs { }]; codes that differ $ndiff; hold from CKR to the next REF: largest node drift [format %.1f [expr {[dict get $jp drift] * 1000}]] mV, states that moved [dict get $jp hold_moves]; wrong codes at the product's spacing [dict get $jp wrong]"
+        dict set state equiv $seed $ndiff
+    }
+    set cpu 0.0; set ana 0.0; set parts {}
+    foreach part {L C P} {
+        if {[dict exists $state cpu $seed $part]} {
+            set cpu [expr {$cpu + [dict get $state cpu $seed $part]}]
+            set ana [expr {$ana + [dict get $state ana $seed $part]}]
+            lappend parts "$part [format %.1f [dict get $state cpu $seed $part]] s ([format %.1f [dict get $state ana $seed $part]] s)"
+        }
+    }
+    {*}$say "run time, CPU (ngspice's own analysis time, wall): [join $parts {, }]; in all [format %.1f $cpu] s CPU ([format %.2f [expr {$cpu / 60.0}]] minutes), [format %.1f $ana] s analysis"
+    return [dict create wrong $nw acc $acc step [expr {1.0 / $k}] ktdc [expr {$k * $T}] cpu $cpu fit [dict get $line fit]]
+}
+
+# The bench: every seed's decks L and C (C written from L's line), decks P of the first two seeds,
+# at most `jobs` at once. opts: prefix (the figures' bench, for messages), seeds, mismatch (0 for
+# nominal transistors), nline, nF, free_len, equiv (seeds with deck P). Returns a dict of each
+# seed's result, the failures and the wall time.
+proc tdc::run_c {ctx opts} {
+    variable sigma; variable state; variable dir; variable jobs; variable free_len
+    set seeds [dict get $opts seeds]
+    set vdd [dict get $ctx vdd]
+    set t0 [clock seconds]
+    set dir [spice::rundir [file normalize [file join [dict get $ctx dir] [dict get $opts name]]]]
+    set state [dict create failed {} nF [dict get $opts nF]]
+    if {[info exists ::env(IWAGRO_TDC_KEEP)]} { dict set state keep_raw 1 }
+    set f [open [dict get $ctx netlist]]; set net [read $f]; close $f
+    if {[dict get $opts mismatch]} {
+        lassign [tdc::mismatch_netlist $net $sigma] net ndev
+        spice::say "mismatch: delvtrand on every transistor ($ndev), agauss sigma [expr {$sigma * 1000}] mV, seeds [join $seeds {, }]"
+    } else {
+        spice::say "nominal transistors (no mismatch drawn)"
+    }
+    set cells [file join $dir cells.sp]
+    set f [open $cells w]; puts $f $net; close $f
+    dict set state cells $cells
+    set f [open [dict get $ctx header]]; set hdr [read $f]; close $f
+    set items {}; set later {}
+    foreach seed $seeds {
+        set h [file join $dir header_$seed.sp]
+        set f [open $h w]; puts $f [expr {[dict get $opts mismatch] ? [tdc::seeded_header $hdr $seed] : $hdr}]; close $f
+        set plan [tdc::plan_c [tdc::plan_line [dict get $opts nline] [dict get $opts free_len]]]
+        dict set state plan $seed L $plan
+        lappend items [list [list $seed L] [tdc::write_deck $ctx $dir line_$seed $h $cells $plan ""]]
+        if {$seed in [dict get $opts equiv]} {
+            set plan [tdc::plan [tdc::plan_equiv [dict get $opts nline]]]
+            dict set state plan $seed P $plan
+            lappend later [list [list $seed P] [tdc::write_deck $ctx $dir prod_$seed $h $cells $plan ""]]
+        }
+    }
+    if {[info exists ::env(IWAGRO_TDC_REUSE)]} {
+        # designing only: decks whose rawfile and log a former run left in this folder are read
+        # again, not run; the caller prints no figure then
+        dict set state keep_raw 1
+        tdc::pipeline [tdc::reuse [concat $items $later] [list tdc::on_done_c $ctx]] [dict get $opts jobs] [list tdc::on_done_c $ctx]
+    } else {
+        tdc::pipeline [concat $items $later] [dict get $opts jobs] [list tdc::on_done_c $ctx]
+    }
+    set res {}
+    foreach seed $seeds {
+        if {[dict exists $state noline $seed]} { dict set res $seed [dict create noline [dict get $state noline $seed]]; continue }
+        if {![dict exists $state ms $seed C]} continue
+        if {[catch {tdc::report_c $seed $vdd [dict get $opts word]} r]} {
+            dict lappend state failed "seed $seed: $r"
+        } else {
+            dict set res $seed $r
+        }
+    }
+    # CPU time of every deck that ran, whether or not its seed gave a result
+    set cpu 0.0
+    if {[dict exists $state cpu]} { dict for {seed parts} [dict get $state cpu] { dict for {part x} $parts { set cpu [expr {$cpu + $x}] } } }
+    return [dict create res $res failed [dict get $state failed] wall [expr {[clock seconds] - $t0}] cpu $cpu]
+}
+
+# A seed without a line: its deck L's conversions, each counted as a wrong code, with how many of
+# them had a window that is not 1 to 2 CKV periods. Returns the count.
+proc tdc::noline_count {ms word seed} {
+    set n 0; set bad 0; set ws {}
+    foreach c $ms {
+        if {[dict get $c what] ne "ref"} continue
+        incr n
+        if {![tdc::valid_window [dict get $c W]]} { incr bad }
+        lappend ws [format %.1f [dict get $c W]]
+    }
+    spice::say "$word $seed: no line; deck L's $n conversions count as wrong codes, $bad of them with a window that is not 1 to 2 CKV periods (windows, ps: [join $ws { }])"
+    return $n
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

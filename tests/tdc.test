@@ -115,25 +115,6 @@ test tdc-window-valid {RT from the 2nd or 3rd CKV edge after REF: 1 to 2 periods
 } -result {1 1 0 0 0}
 
 # ---- calibration, free run, edges against counts ----
-test tdc-cal-k {K from the means of the two windows} -body {
-    tdc::cal_k {62 63 62 63} {128 128 129 127}
-} -result 65.5
-
-test tdc-cal-k-empty {a window without codes is an error} -body {
-    tdc::cal_k {} {128}
-} -returnCodes error -match glob -result {*both windows*}
-
-test tdc-free-k {2N steps a ring period, in steps a CKV period; the first edge dropped} -body {
-    # a ring period of 235 ps: K = 62 * 250 / 235
-    set ts {}
-    foreach i {0 1 2 3 4 5} { lappend ts [expr {(50 + 3 * ($i == 0) + 235 * $i) * 1e-12}] }
-    format %.6f [tdc::free_k $ts 62 250.0]
-} -result [format %.6f [expr {62 * 250.0 / 235}]]
-
-test tdc-free-k-few {three edges are too few} -body {
-    tdc::free_k {1e-9 2e-9 3e-9} 62 250.0
-} -returnCodes error -match glob -result {*at least four*}
-
 test tdc-edge-gap-none {every edge counted} -body {
     tdc::edge_gap {2 1 2} {2 1 2} {0 0 0}
 } -result {5 5 0}
@@ -172,36 +153,6 @@ test tdc-inl-fit-empty {no conversions: error} -body {
 test tdc-inl-fit-bad {a malformed item is refused} -body {
     tdc::inl_fit {{1 2}}
 } -returnCodes error -match glob -result {*not {s_start s_end err}*}
-
-test tdc-ring-inl-even {an even ring: no DNL, no INL} -body {
-    set ev {}
-    set t 0.0
-    for {set k 1} {$k <= 4 * 62} {incr k} {
-        set n [expr {$k % 31}]
-        lappend ev [list $t $n [lindex [gro::pattern 31 [expr {$k % 62}]] $n]]
-        set t [expr {$t + 4e-12}]
-    }
-    lassign [tdc::ring_inl $ev 31] ts dmax ipp bad
-    list [format %.3g $ts] [format %.3f $dmax] [format %.3f $ipp] $bad
-} -result {4e-12 0.000 0.000 0}
-
-test tdc-ring-inl-one {one step 50 % long, the next 50 % short: DNL 0.5, INL 0.5 peak to peak} -body {
-    set ev {}
-    set t 0.0
-    for {set k 1} {$k <= 4 * 62} {incr k} {
-        set n [expr {$k % 31}]
-        set d [lindex [gro::pattern 31 [expr {$k % 62}]] $n]
-        set dt [expr {$k % 62 == 10 ? 6e-12 : ($k % 62 == 11 ? 2e-12 : 4e-12)}]
-        set t [expr {$t + $dt}]
-        lappend ev [list $t $n $d]
-    }
-    lassign [tdc::ring_inl $ev 31] ts dmax ipp bad
-    list [format %.2f $dmax] [format %.2f $ipp]
-} -result {0.50 0.50}
-
-test tdc-ring-inl-few {too few crossings: error} -body {
-    tdc::ring_inl {{0 0 1} {1e-12 1 0}} 31
-} -returnCodes error -match glob -result {*too few*}
 
 # ---- netlist and header ----
 test tdc-mismatch-netlist {every transistor gets delvtrand, other lines stay} -body {
@@ -293,53 +244,6 @@ test tdc-plan-nokind {a cycle without a kind is refused} -body {
 } -returnCodes error -match glob -result {*has no kind*}
 
 # ---- the two runs' schedules ----
-test tdc-plan1 {run 1: four decks, each a reset and one conversion; the scan with A; four sweep points of 64} -body {
-    set out {}
-    foreach {part specs} [tdc::plan1] {
-        set n {}
-        foreach s $specs { dict incr n [dict get $s kind] }
-        lappend out $part $n
-    }
-    set out
-} -result {1a {hold 1 norm 1 scan 8 A 64} 1b {hold 1 norm 1 B 64} 1c {hold 1 norm 1 C 64} 1d {hold 1 norm 1 D 64}}
-
-test tdc-release-points {eight releases from before REF to the end of the EN-high window} -body {
-    set x [tdc::release_points]
-    list [llength $x] [lindex $x 0] [format %.1f [lindex $x end]]
-} -result {8 -20.0 470.0}
-
-test tdc-plan2 {run 2: the fixed interval at a half-step fraction, positioning within range, the calibration windows} -body {
-    lassign [tdc::plan2 0.264 -3.3 -5.0] specs wF
-    set n {}
-    set pos_ok 1
-    foreach s $specs {
-        dict incr n [dict get $s kind]
-        if {[dict get $s kind] eq "pos" && ([dict get $s u] < 15.0 || [dict get $s u] > 240.0)} { set pos_ok 0 }
-    }
-    set l [expr {0.264 * $wF - 3.3}]
-    list [near [expr {$l - floor($l)}] 0.5 1e-9] [dict get $n F] [dict get $n edge] [dict get $n release] [dict get $n hold] [dict get $n cal] [dict get $n free] $pos_ok
-} -result {1 64 10 8 9 16 1 1}
-
-test tdc-plan2-reaches {each edge test freezes near P0's rising edge by the line's prediction} -body {
-    set k 0.264; set b -3.3
-    lassign [tdc::plan2 $k $b -5.0] specs wF
-    set phi 23.0
-    set targets {}
-    foreach s $specs {
-        switch -- [dict get $s kind] {
-            F - pos { set phi [expr {$phi + $k * ([dict get $s u] + 250.0) + $b}] }
-            edge {
-                set u [dict get $s u]
-                set phi [expr {$phi + $k * (($u > -5.0 ? 250.0 : 500.0) + $u) + $b}]
-                set m [expr {fmod($phi, 62.0)}]
-                if {$m > 31} { set m [expr {$m - 62}] }
-                lappend targets [format %.2f $m]
-            }
-        }
-    }
-    set targets
-} -result {-2.25 -1.75 -1.25 -0.75 -0.25 0.25 0.75 1.25 1.75 2.25}
-
 # ---- reading a run: what each read holds, the judging of a seed ----
 # a synthetic cycle at the ring position U (transitions since R0; the reset state is U = 23): the
 # frozen state and both counts as the circuit holds them (CA: rises of P0 at U = 62 m; CB: rises
@@ -403,37 +307,6 @@ test tdc-judge-fixed {the fixed interval's codes are kept for the running sum} -
     dict get [tdc::judge $cs 0.2 9.0] codesF
 } -result {79 79 80}
 
-test tdc-line-of {the sweep means give the line; the scan gives the aperture} -body {
-    set cs {}
-    set k 0
-    lappend cs [dict create kind hold what reset code "" W -1 e -1 B 0]
-    foreach u {2 0 -2 -4 -6} j {1 1 1 2 2} {
-        lappend cs [dict create kind scan what ref code "" W 0 u [expr {double($u)}] B 1000.0 e [expr {1000.0 + 250 * $j}]]
-    }
-    foreach name {A B C D} w {295.0 340.0 405.0 450.0} {
-        for {set i 0} {$i < 8} {incr i} { lappend cs [dict create kind $name what ref code [expr {$w / 4.0 + 5 + ($i % 2 ? 0.5 : -0.5)}] W $w] }
-    }
-    set l [tdc::line_of $cs]
-    list [format %.6f [dict get $l k]] [format %.4f [dict get $l b]] [dict get $l ua]
-} -result {0.250000 5.0000 -3.0}
-
-test tdc-line-of-no-aperture {a scan whose decision never moves is an error} -body {
-    set cs {}
-    foreach u {2 0 -2} { lappend cs [dict create kind scan what ref code "" W 0 u [expr {double($u)}] B 1000.0 e 1250.0] }
-    foreach name {A B C D} w {295.0 340.0 405.0 450.0} {
-        for {set i 0} {$i < 4} {incr i} { lappend cs [dict create kind $name what ref code [expr {$w / 4.0}] W $w] }
-    }
-    tdc::line_of $cs
-} -returnCodes error -match glob -result {*did not move*}
-
-test tdc-line-of-invalid {a sweep point with too few valid codes gives no line} -body {
-    set cs {}
-    foreach name {A B C D} w {295.0 340.0 405.0 450.0} {
-        for {set i 0} {$i < 4} {incr i} { lappend cs [dict create kind $name what ref code [expr {$name eq "B" ? "" : $w / 4.0}] W $w] }
-    }
-    tdc::line_of $cs
-} -returnCodes error -match glob -result {*sweep point B has only 0 valid*}
-
 # ---- qnoise_ps: the worst seed's quantiser noise ----
 proc qstub {fit args} { return [expr {0.1 * [dict get $fit step_ps]}] }
 
@@ -477,5 +350,187 @@ test tdc-qnoise-real {a hand-made fit through tdcmodel::qnoise_ps: the same figu
     file delete -force $dir
     list [expr {$q == $direct}] [expr {$q > 0}] [lindex $each 0]
 } -result {1 1 7}
+
+# ---- design review R26: compressed slots and the ring's continuous phase ----
+
+# crossings of an ideal ring of N stages: absolute positions i0..i1, crossing i at
+# a + (i + d_(i mod 2N)) tau; node and direction from the canonical order
+proc xings {N i0 i1 a tau d} {
+    set pos [tdc::canon_pos $N]
+    set inv {}
+    dict for {k p} $pos { dict set inv $p [split $k ,] }
+    set ev {}
+    for {set i $i0} {$i <= $i1} {incr i} {
+        set p [expr {$i % (2 * $N)}]
+        lassign [dict get $inv $p] n dir
+        lappend ev [list [expr {$a + ($i + [lindex $d $p]) * $tau}] $n $dir]
+    }
+    return $ev
+}
+
+test tdc-canon-pos {each position toggles stage p mod N, in the direction of its pattern} -body {
+    set pos [tdc::canon_pos 5]
+    list [dict size $pos] [dict get $pos 1,0] [dict get $pos 0,0] [dict get $pos 0,1] [dict get $pos 4,1]
+} -result {10 1 5 0 4}
+
+test tdc-canon-pos-pattern {a crossing's position is the state whose pattern it completes} -body {
+    set ok 1
+    dict for {k p} [tdc::canon_pos 7] {
+        lassign [split $k ,] n dir
+        set prev [gro::pattern 7 [expr {($p + 13) % 14}]]
+        set now [gro::pattern 7 $p]
+        if {[lindex $now $n] != $dir || [lindex $prev $n] == $dir} { set ok 0 }
+    }
+    set ok
+} -result 1
+
+test tdc-number-xings {positions unwrapped along the ring; two crossings out of order count once each} -body {
+    set ev [xings 3 4 9 0.0 5.0 {0 0 0 0 0 0}]
+    # swap the third and fourth crossings in time
+    set ev [lreplace $ev 2 3 [lindex $ev 3] [lindex $ev 2]]
+    lassign [tdc::number_xings $ev 3] xs bad
+    list [lmap x $xs {lindex $x 1}] $bad
+} -result {{4 5 7 6 8 9} 3}
+
+test tdc-free-fit {step and each position's offset of an ideal ring with a known pattern} -body {
+    set d {0.1 -0.1 0.2 -0.2 0.05 -0.05}
+    set f [tdc::free_fit [xings 3 2 40 100.0 5.0 $d] 3]
+    list [format %.9f [dict get $f tau]] [lmap x [dict get $f d] {format %.6f $x}] [format %.6f [dict get $f rms]] [dict get $f bad]
+} -result {5.000000000 {0.100000 -0.100000 0.200000 -0.200000 0.050000 -0.050000} 0.000000 0}
+
+test tdc-free-fit-few {a free run of too few crossings is refused} -body {
+    tdc::free_fit [xings 3 0 8 0.0 5.0 {0 0 0 0 0 0}] 3
+} -returnCodes error -match glob -result {*at least 13 are needed*}
+
+test tdc-intercept {the intercept of a conversion's crossings, modulo 2N tau} -body {
+    set d {0.1 -0.1 0.2 -0.2 0.05 -0.05}
+    lassign [tdc::intercept [xings 3 8 15 37.0 5.0 $d] 3 5.0 $d] a rms n
+    # numbered from the first crossing's position 2 (absolute 8): a = 37 + 6 x 5
+    list [format %.6f $a] [format %.6f $rms] $n
+} -result {67.000000 0.000000 8}
+
+test tdc-intercept-few {three crossings are too few} -body {
+    tdc::intercept [xings 3 0 2 0.0 5.0 {0 0 0 0 0 0}] 3 5.0 {0 0 0 0 0 0}
+} -returnCodes error -match glob -result {*too few*}
+
+test tdc-advance {the ring's phase from one start to the next, on the branch nearest the EN-high time} -body {
+    # (1000 - 500) - (0 - (-100)) = 400 ps at 5 ps a step: 80 steps, modulo 6
+    list [tdc::advance 0.0 -100.0 1000.0 500.0 5.0 3 81.0] [tdc::advance 0.0 -100.0 1000.0 500.0 5.0 3 84.0] \
+         [tdc::advance 0.0 -100.0 1000.0 530.0 5.0 3 74.0]
+} -result {80.0 86.0 74.0}
+
+test tdc-advance-conversions {advances of a series of conversions of a ring that runs W + 20 ps each} -body {
+    # the ring runs from r + 30 (start delay) to r + W + 50 (stop delay): W + 20 ps a conversion
+    set N 31; set tau 5.0; set d [lrepeat 62 0.0]
+    set phi 0.0; set ms {}
+    foreach r {0.0 1000.0 2000.0 3000.0} W {300.0 310.0 320.0 300.0} {
+        set s [expr {$r + 30.0}]; set e [expr {$r + $W + 50.0}]
+        # crossing i at s + (i - phi) tau for i in (phi, phi + (e - s)/tau]
+        set i0 [expr {int(floor($phi)) + 1}]
+        set i1 [expr {int(floor($phi + ($e - $s) / $tau))}]
+        set ev [xings $N $i0 $i1 [expr {$s - $phi * $tau}] $tau $d]
+        lappend ms [dict create r $r W $W u 50.0 kind F en_up [expr {$r + 25.0}] en_dn [expr {$r + $W + 45.0}] xev $ev]
+        set phi [expr {$phi + ($e - $s) / $tau}]
+    }
+    lmap x [tdc::advances $ms $tau $d] { expr {$x eq "" ? "-" : [format %.4f [dict get $x A]]} }
+} -result {64.0 66.0 68.0 -}
+
+test tdc-advance-lead {a conversion followed by one of another REF lead gives no advance of its own} -body {
+    set N 31; set tau 5.0; set d [lrepeat 62 0.0]
+    set ms {}
+    foreach r {0.0 1000.0 2000.0} u {50.0 50.0 60.0} {
+        lappend ms [dict create r $r W 300.0 u $u kind F en_up [expr {$r + 25.0}] en_dn [expr {$r + 345.0}] xev [xings $N 1 60 $r $tau $d]]
+    }
+    lmap x [tdc::advances $ms $tau $d] { expr {$x eq "" ? "-" : "A"} }
+} -result {A - -}
+
+test tdc-cont-line {the line: the free run's slope, the intervals' mean offset, each interval's bow} -body {
+    set l [tdc::cont_line {280.0 60.0 305.0 66.0 330.0 72.0 355.0 78.5} 0.24]
+    list [dict get $l k] [format %.4f [dict get $l b]] [lmap x [dict get $l bow] {format %+.4f $x}] [format %.6f [dict get $l kfit]] \
+        [format %.4f [dict get $l fit step_ps]] [format %.4f [dict get $l fit offset_ps]]
+} -result {0.24 -7.0750 {-0.1250 -0.1250 -0.1250 +0.3750} 0.246000 4.1667 -29.4792}
+
+test tdc-cont-line-three {three intervals are too few} -body {
+    tdc::cont_line {280.0 60.0 305.0 66.0 330.0 72.0} 0.24
+} -returnCodes error -match glob -result {*four intervals*}
+
+test tdc-cont-line-slope {a free run without a positive slope gives no line} -body {
+    tdc::cont_line {280.0 60.0 305.0 66.0 330.0 72.0 355.0 78.5} 0
+} -returnCodes error -match glob -result {*not positive*}
+
+test tdc-cont-line-flat {advances that do not rise with the window (a ring reset at every conversion) give no line} -body {
+    tdc::cont_line {300.0 62.0 312.0 62.0 330.0 62.0 342.0 61.99} 0.23
+} -returnCodes error -match glob -result {*does not carry*}
+
+test tdc-line-points {each interval's mean window and advance, its spread, the offset's standard error} -body {
+    set ms {}; set adv {}
+    foreach name {A A B B C C D D} W {280 280 305 305 330 330 355 355} A {60.0 60.2 66.0 66.0 72.0 71.8 78.0 78.0} {
+        lappend ms [dict create kind $name]
+        lappend adv [dict create A $A W $W]
+    }
+    lassign [tdc::line_points $ms $adv] pts spread se
+    # scatter: 0.01 + 0.01 about the means of A and C, over 8 - 4 degrees of freedom: 0.1 / sqrt(8)
+    list [lmap x $pts {format %.2f $x}] [lmap x $spread {format %.2f $x}] [format %.6f $se]
+} -result {{280.00 60.10 305.00 66.00 330.00 71.90 355.00 78.00} {0.10 0.00 0.10 0.00} 0.035355}
+
+test tdc-line-points-missing {an interval without two advances is refused} -body {
+    tdc::line_points [list [dict create kind A] [dict create kind B]] [list [dict create A 60.0 W 280] ""]
+} -returnCodes error -match glob -result {*interval A has 1*}
+
+test tdc-plan-c-slots {compressed slots: whole CKV periods, RT down before each REF, reads before the next REF} -body {
+    set p [tdc::plan_c [list [dict create kind hold u 80.0 hold 1 high 2000.0] [dict create kind norm u 80.0] \
+        [dict create kind A u 30.0] [dict create kind D u 105.0] [dict create kind scan u 4.0] [dict create kind norm u 80.0]]]
+    lmap c [dict get $p cycles] { list [dict get $c B] [dict get $c r] [dict get $c f] [dict get $c slot] [dict get $c pre] }
+} -result {{1000.0 920.0 2920.0 10 3390.0} {3500.0 3420.0 3937.5 4 4440.0} {4500.0 4470.0 4937.5 5 5615.0} {5750.0 5645.0 6187.5 4 6716.0} {6750.0 6746.0 7437.5 5 7890.0} {8000.0 7920.0 8437.5 4 9150.0}}
+
+test tdc-plan-c-trst {TRST released at the hold cycle's REF fall; the forcer skips the held cycle} -body {
+    set p [tdc::plan_c [list [dict create kind hold u 80.0 hold 1 high 2000.0] [dict create kind norm u 80.0]]]
+    list [dict get $p trst] [lrange [dict get $p fg] 0 5] [dict get [lindex [dict get $p cycles] 0] trst_rise] [dict get [lindex [dict get $p cycles] 1] trst_rise]
+} -result {{0 {vdd} 2920.000p {vdd} 2930.000p 0} {0 0 3400.000p 0 3401.000p 1} 1 0}
+
+test tdc-plan-c-free {the free run: CKV held low through it, RT down before CKV stops} -body {
+    set p [tdc::plan_c [list [dict create kind norm u 80.0] [dict create kind free u 80.0 stop 2000.0] [dict create kind norm u 80.0]]]
+    set c [lindex [dict get $p cycles] 1]
+    set rises [ckv_rises $p]
+    set inside 0
+    foreach e $rises { if {$e > [dict get $c r] - 200.0 && $e < [dict get $c f] + 200.0} { incr inside } }
+    # the first cycle's RT falls after flop 2 takes REF low at 1000 + 3 x 250: CKV must still rise then
+    list $inside [expr {1750.0 in $rises}] [expr {[dict get $c r] - 200.0 > 1750.0 + 160.0}] [dict get $c stop]
+} -result {0 1 1 1}
+
+test tdc-plan-c-hold-late {only the first cycle may hold TRST} -body {
+    tdc::plan_c [list [dict create kind norm u 80.0] [dict create kind hold u 80.0 hold 1]]
+} -returnCodes error -match glob -result {*only the first cycle*}
+
+test tdc-plan-line {deck L: reset, one conversion, four intervals, the scan, the free run, one conversion} -body {
+    set n {}
+    foreach s [tdc::plan_line 4 8000.0] { dict incr n [dict get $s kind] }
+    set n
+} -result {hold 1 norm 2 A 4 B 4 C 4 D 4 scan 8 free 1}
+
+test tdc-plan-equiv {deck P: the first conversions of deck L at the product's spacing} -body {
+    set p [tdc::plan [tdc::plan_equiv 4]]
+    list [lmap c [dict get $p cycles] {dict get $c kind}] [dict get [lindex [dict get $p cycles] 2] r]
+} -result {{hold norm A A A A B B B B} 8950.0}
+
+test tdc-plan-conv {deck C: edge tests placed across P0's rise, then the half-step window} -body {
+    # a line of 0.25 steps/ps and 5 steps; the ring at 10.5 steps after the first conversion
+    lassign [tdc::plan_conv 0.25 5.0 9.0 10.5 16] specs wF
+    set phi 10.5; set fin {}; set n {}
+    foreach s [lrange $specs 2 end] {
+        dict incr n [dict get $s kind]
+        set u [dict get $s u]
+        set w [expr {[dict get $s kind] eq "edge" && $u <= 9.0 ? 500.0 + $u : 250.0 + $u}]
+        set phi [expr {$phi + 0.25 * $w + 5.0}]
+        if {[dict get $s kind] eq "edge"} { lappend fin [format %.2f [expr {fmod($phi + 62.0 * 10 + 31.0, 62.0) - 31.0}]] }
+    }
+    list $fin [format %.3f [expr {fmod(0.25 * $wF + 5.0, 1.0)}]] [dict get $n F] [dict get $n edge]
+} -result {{-2.25 -1.75 -1.25 -0.75 -0.25 0.25 0.75 1.25 1.75 2.25} 0.500 16 10}
+
+test tdc-aperture {flop 1's decision between the last lead taken at B and the first that is not} -body {
+    set ms {}
+    foreach u {16.0 14.0 12.0 10.0 8.0} j {1 1 1 2 2} { lappend ms [dict create kind scan u $u B 1000.0 e [expr {1000.0 + $j * 250.0}]] }
+    tdc::aperture $ms
+} -result {11.0 {16.0 1 14.0 1 12.0 1 10.0 2 8.0 2}}
 
 cleanupTests
