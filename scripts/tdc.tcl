@@ -825,7 +825,7 @@ proc tdc::main {} {
     if {[info exists ::env(IWAGRO_TDC_JOBS)]} { set jobs $::env(IWAGRO_TDC_JOBS) }
     set partial {}
     if {[info exists ::env(IWAGRO_TDC_SEEDS)]} { set seeds $::env(IWAGRO_TDC_SEEDS); lappend partial "seeds $seeds" }
-    spice::say "tdc bench at corner [dict get $ctx corner] (vdd [dict get $ctx vdd] V, [dict get $ctx temp] C), N = $N, CKV 4 GHz; compressed slots of 4 to 6 CKV periods (design review R26), the product's 4 ns spacing on seeds [join [lrange $seeds 0 1] {, }]; wire scale [dict get $ctx wscale]; $jobs decks at once"
+    spice::say "tdc bench at corner [dict get $ctx corner] (vdd [dict get $ctx vdd] V, [dict get $ctx temp] C), N = $N, CKV 4 GHz; compressed slots of 4 to 7 CKV periods (design review R26), the product's 4 ns spacing on seeds [join [lrange $seeds 0 1] {, }]; wire scale [dict get $ctx wscale]; $jobs decks at once"
     spice::say "time step: forced to about [format %.1f [expr {$fper / 7.6}]] ps while the ring runs, elsewhere by the truncation error (chgtol $chgtol C), at most $tmax ps"
     set out [tdc::run_c $ctx [dict create name tdc seeds $seeds mismatch 1 nline $nline nF $nconv free_len $free_len \
         equiv [lrange $seeds 0 1] jobs $jobs word seed]]

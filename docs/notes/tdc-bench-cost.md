@@ -24,7 +24,20 @@ tests, 4 ns free run, 91 ns) took 162,749 iterations (5.3 min alone by estimate,
 the bench now runs six edge tests and a 2 ns free run. Under the faults deck C never runs (no line):
 201 s CPU (gro_reset, 57,532 iterations) and 215 s (instage_bypass, 52,615), load 8 to 9.
 
-**tdc** (eight seeds at ss with mismatch; two decks a seed, deck L 40 ns and deck C 105 ns, and
-deck P, nine conversions at the product's spacing, on seeds 101 and 202). Per seed: deck L 74,568
-to 75,285 iterations, deck C 191,487 to 195,912: about 268,000, 8.7 minutes alone by estimate;
-CPU 1,040 to 1,046 s (17.4 min) a seed at load 8 to 9.
+**tdc** (eight seeds at ss with mismatch; two decks a seed, deck L 40 ns and deck C 105 ns, about
+145 simulated ns a seed, and deck P, nine conversions at the product's spacing, 41 ns, on seeds 101
+and 202; two decks at once). `signoff sim signoff/iwagro.toml tdc --corner ss`, started
+2026-12-21 11:41 at load average 6.2, ended 13:04 (load 6 to 9 throughout; folder
+build/signoff/iwagro.sim.tdc/spec/tdc/ss/tdc, rawfiles deleted once read):
+- Newton iterations: deck L 74,557 to 75,285, deck C 184,203 to 195,912, deck P 41,032 and 41,613;
+  2,216,594 in all: **about 72 CPU-minutes alone** by the 1.95 ms estimate (9.0 a seed with
+  deck P, 8.6 without), within the 80 of the architecture's table;
+- CPU time measured under that load: 8,777 s (146.3 minutes), 875 to 1,241 s a seed (deck P 195 s
+  each); no deck needed the retry at 1e-18 C;
+- wall time 4,688 s (78.1 minutes) with two decks at once, the bench's own run time as it printed
+  it. The [[bench]] entry's `minutes` (240) is about three times that, a net for a hung run.
+
+The estimate alone rests on one rate measured on this machine by the lead, not on a run here on an
+idle core: the machine was never idle during this work. What would make it a measurement: the
+same command with nothing else running, or one deck L and one deck C of one seed alone and the
+rest scaled by iterations.

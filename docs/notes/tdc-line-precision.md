@@ -23,6 +23,16 @@ intervals came out 2.8 % (seed 101) and 0.3 % (seed 202) from the free run's.
   was 1.85 (101) and 1.46 steps (202), against the line 3.5 and 1.5 (the first line, fitted
   slope).
 
+**All eight seeds** (the full run of 2026-12-21 11:41 to 13:04, the line's slope from the free run;
+folder build/signoff/iwagro.sim.tdc/spec/tdc/ss/tdc): the offset's standard error 0.084, 0.041,
+0.071, 0.054, 0.048, 0.025, 0.041, 0.070 step (seeds 101 to 808), that is 5.4, 2.6, 4.5, 3.5, 3.1,
+1.6, 2.6, 4.5 steps over 64 conversions; the fixed interval's own advance less the line +0.009,
+-0.003, +0.018, -0.024, +0.010, -0.043, -0.025, -0.050 step a conversion. Running sums against the
+line (the row's figure): 2.0, 1.5, 2.0, 1.5, 2.5, 3.5, 2.0, 4.5 steps; against the interval's own
+advance: 1.69, 1.64, 1.33, 1.81, 2.37, 1.31, 1.05, 2.11 steps. The seeds with the largest figures
+against the line (606: 3.5, 808: 4.5) are those whose own advance lies farthest from the line
+(-0.043, -0.050 step, 2.7 and 3.2 steps over 64); against their own advance they give 1.31 and 2.11.
+
 **What it means.** Design review R26's line (K from the free run, the offset from a few
 conversions at four intervals) holds for nominal transistors (tdcn: standard error about 0.003
 step, 0.05 step over 16) but not with mismatch at ss: there the row's figure mostly measures the
