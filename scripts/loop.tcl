@@ -4,11 +4,12 @@
 # and the cycles that compare its response with the model, in one run.
 #
 # 1. Measures the blocks at the corner with the model bench's own procedures (scripts/lib/
-#    modelmeas.tcl: the DCO's band table, fine gain and supply gain; the TDC's step, offset and
-#    bow), and from them the logic's presets (modelrun::presets, mode 1): the band and fine code
-#    nearest 4 GHz, K_TDC (GRO steps a DCO period) and KNORM (fref / K_DCO as the logic's own
-#    calibration measures it).
-# 2. Flop 1's aperture at the corner (loop::aperture_deck, its deck run beside step 1's): the
+#    modelmeas.tcl: the DCO's band table and fine gain; the TDC's step, offset and bow; not the
+#    DCO's supply gain, which the model's DCO at the measurement's own supply multiplies by zero),
+#    and from them the logic's presets (modelrun::presets, mode 1): the band and fine code nearest
+#    4 GHz, K_TDC (GRO steps a DCO period) and KNORM (fref / K_DCO as the logic's own calibration
+#    measures it). Every deck of the bench runs one at a time (design review R29).
+# 2. Flop 1's aperture at the corner (loop::aperture_deck, its deck run after step 1's): the
 #    input stage alone, REF scanned across a CKV edge in 1 ps steps; the aperture is where RT's
 #    launching edge moves one period.
 # 3. The behavioural model (Verilog-A DCO, TDC quantiser, the logic) at FCW 16 with the same
@@ -376,7 +377,9 @@ proc loop::deck {ctx dir presets kstep step_s tag {ncyc ""}} {
     lappend lines [logic::instance Xlogic $presets [lreplace [logic::ports] 0 5 vdd 0 CKR REF DIVO rstn]]
     lappend lines ".options method=trap"
     # ff starts at the retry's step: at 3 ps its deck ends on its time step at 6.5 ns every time
-    # (flop 1's master latch flipping within three steps at -40 C; docs/notes/loop-ff-timestep.md)
+    # (flop 1's master latch flipping within three steps at -40 C; docs/notes/loop-ff-timestep.md).
+    # Smaller steps forced only where flop 1 flips, 3 ps elsewhere, were tried and ended on their
+    # time step too (docs/notes/loop-ff-cost.md)
     variable retry_tmax
     set step [expr {[dict get $ctx corner] eq "ff" ? $retry_tmax : $tmax}]
     lappend lines ".tran 0.5p [format %.6e $tstop] 0 $step uic"
@@ -384,6 +387,8 @@ proc loop::deck {ctx dir presets kstep step_s tag {ncyc ""}} {
     lappend lines "run"
     # CLKOUT and the supply current for the rows; REF and CKVT at flop 1 of the input stage (R19)
     lappend lines "wrdata loop_wave.txt v(clkout) i(VDD) v(REF) v(xa.ckvt)"
+    # the run's cost in Newton iterations (the log also gives its time points: "No. of Data Rows")
+    lappend lines "rusage totiter"
     lappend lines "echo loop_done"
     lappend lines ".endc"
     set title "iwagro closed loop, FCW $fcw, corner [dict get $ctx corner], [expr {$step_s > 0 ? "REF [format %.2f [expr {$step_s * 1e12}]] ps later from cycle $kstep" : "no step"}]"
@@ -406,10 +411,10 @@ spice::main {
     modelrun::check_logic
     if {[catch {exec make -s -C $root build/model/iwagro_dco.osdi 2>@1} msg]} { error "loop: the Verilog-A DCO did not compile: $msg" }
 
-    # ---- 1. the blocks at this corner and the presets (flop 1's aperture deck beside them) ----
+    # ---- 1. the blocks at this corner and the presets (then flop 1's aperture deck), one deck at a time ----
     set t_start [clock seconds]
     set apd [loop::aperture_deck $ctx [file join $dir aperture]]
-    set model [modelrun::blocks $ctx $dir [list [dict get $apd deck]]]
+    set model [modelrun::blocks $ctx $dir [list [dict get $apd deck]] 0]
     set presets [modelrun::presets $model $loop::fcw 1]
     set t_blocks [expr {[clock seconds] - $t_start}]
     set p [modelfit::preset [dict get $model dco] $f0]
@@ -417,7 +422,7 @@ spice::main {
         [dict get $presets band0] [dict get $presets fine0] [expr {[dict get $p f_hz] / 1e9}] [dict get $presets ktdc] \
         [dict get $presets knorm] [expr {[dict get $p kdco_hz] / 1e6}] [dict get $presets settle] [dict get $presets acq]]
 
-    # ---- 2. flop 1's aperture (its deck ran beside the blocks) ----
+    # ---- 2. flop 1's aperture (its deck ran after the blocks') ----
     set ap [loop::aperture_read $apd [dict get $model extra [dict get $apd deck]] $t_blocks]
     set a [expr {[dict get $ap a_ps] * 1e-12}]
     spice::say [format "flop 1's aperture: %.2f ps after the CKV edge (%s in %s, %d s); scan (REF lead ps, RT from CKV edge n): %s" \
@@ -504,7 +509,7 @@ spice::main {
         spice::say "no step plot: $m"
     } else { spice::say "plot: $m" }
 
-    spice::say [format "times: blocks, presets and aperture scan (side by side) %d s, model runs %d s, closed-loop transient (%d cycles) %d s, whole bench %d s" \
+    spice::say [format "times: blocks, presets and aperture scan (one deck at a time) %d s, model runs %d s, closed-loop transient (%d cycles) %d s, whole bench %d s" \
         $t_blocks $t_model $loop::nrun $t_tran [expr {[clock seconds] - $t_start}]]
     spice::figure phase_pp_ps [expr {[dict get $r pp] * 1e12}] %.3f
     spice::figure spur_dbc [dict get $r spur] %.2f

@@ -4,12 +4,13 @@
 #
 # 1. Measures the blocks at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (scripts/lib/
 #    modelmeas.tcl): the DCO's band table, fine gain and supply gain; the TDC's step, offset and bow
-#    (nominal transistors; the mismatch seeds are the `tdc` bench's), the three decks side by side.
+#    (nominal transistors; the mismatch seeds are the `tdc` bench's), one deck at a time (design
+#    review R29: a bench run at several points runs one deck at a time).
 #    Every figure the model uses is printed with the deck that measured it.
 # 2. Runs the loop from reset at FCW 12, 16 and 18 with the logic's full lock sequence (mode 0:
 #    band search, K_TDC by two calibration windows, K_DCO and KNORM by the logic's own measurement,
-#    R_R load, acquisition, tracking), every register at its reset value but the FCW, the three
-#    FCWs side by side (one ngspice each). LOCK's first rise gives the lock time. From 2.16 us the reference carries a phase modulation of ten tones;
+#    R_R load, acquisition, tracking), every register at its reset value but the FCW, one FCW after
+#    the other. LOCK's first rise gives the lock time. From 2.16 us the reference carries a phase modulation of ten tones;
 #    the DCO's phase at REF gives the closed-loop response at each tone and its -3 dB bandwidth
 #    (scripts/lib/modelfit.tcl; the method is checked in tests/model.test on a discrete loop whose
 #    bandwidth is known). The logic's own calibration (band, K_TDC, KNORM) is printed against what
@@ -67,7 +68,7 @@ spice::main {
     set sim 0.0; set wall 0.0
     set bws {}; set locks {}; set resp {}; set room {}; set lk {}
     set top [expr {(1 << [dict get $model dco nfine]) - 1}]
-    # the runs at the tones' own amplitude, every FCW side by side
+    # the runs at the tones' own amplitude, one FCW after the other (modelrun::cases)
     set items {}
     foreach fcw $model::fcws {
         lassign [modelfit::refmod $start "" "" [lindex $amps 0]] x rec0
@@ -89,7 +90,7 @@ spice::main {
             set sim [expr {$sim + [dict get $run sim_s]}]
             # (the first runs' wall time is their batch's, counted once above)
             if {$amp != [lindex $amps 0]} { set wall [expr {$wall + [dict get $run secs]}] }
-            spice::say "FCW $fcw: [file tail [dict get $run deck]] in [file dirname [dict get $run deck]], [llength $phi] reference cycles, [format %.1f [dict get $run secs]] s[expr {$amp == [lindex $amps 0] ? { (the three FCWs side by side)} : {}}]; logic parameters [dict get $run presets]"
+            spice::say "FCW $fcw: [file tail [dict get $run deck]] in [file dirname [dict get $run deck]], [llength $phi] reference cycles, [format %.1f [dict get $run secs]] s[expr {$amp == [lindex $amps 0] ? { (the three FCWs one after the other)} : {}}]; logic parameters [dict get $run presets]"
             set tl [modelrun::lock_time $run]
             # no lock: no lock time can be printed for this FCW, and no bandwidth either (the
             # modulation met an unlocked loop): the bench fails rather than leave a FCW unjudged

@@ -455,5 +455,19 @@ test plot-1 {the response and step plots are written} -constraints convert -body
     list [file size $a] [file size $b] [file size $c] [file size $b2]
 } -match regexp -result {^[1-9][0-9]+ [1-9][0-9]+ [1-9][0-9]+ [1-9][0-9]+$}
 
+# ---- the DCO's decks: the supply-gain deck only when asked (the `loop` bench leaves it out)
+test dcodecks-1 {kv 0 writes the band and fine deck only; kv 1 the supply-gain deck too} {
+    set d [file join $work dcodecks]
+    file mkdir $d
+    set f [open [file join $d cells.sp] w]
+    foreach c {dco_stage dco_band dco_fdec dco_fine dco_bias ckvbuf outbuf} { puts $f ".subckt $c a b\n.ends" }
+    close $f
+    set ctx [dict create corner tt process tt vdd 0.7 temp 25 rscale 1.0 cscale 1.0 seed "" dir $d \
+                 header [file join $d h.sp] netlist [file join $d cells.sp] wscale 1]
+    set p0 [modelmeas::dco_decks $ctx $d 0]
+    set p1 [modelmeas::dco_decks $ctx $d 1]
+    list [dict get $p0 d2] [file tail [dict get $p0 d1]] [file tail [dict get $p1 d2]]
+} {{} model_dco.sp model_dco_vdd.sp}
+
 cleanupTests
 file delete -force $work

@@ -74,8 +74,10 @@ proc modelmeas::fine_format {} {
 # the model's DCO dict: table tf_lsb tf_unit nfine nth kvdd vdd0 and the checks fit_worst
 # check_worst fine_lin, plus meas (the measured points) and decks.
 # The DCO's decks at this corner: the bands and fine codes at VDD, and the supply-gain bands at
-# VDD + dv. Returns a dict dir segs d1 ksegs d2 fcodes.
-proc modelmeas::dco_decks {ctx dir} {
+# VDD + dv (only when kv is 1: the `loop` bench's model runs at the measurement's own supply, where
+# the supply gain multiplies zero, so it leaves that deck out). Returns a dict dir segs d1 ksegs d2
+# fcodes (d2 "" without the supply-gain deck).
+proc modelmeas::dco_decks {ctx dir {kv 1}} {
     variable fit_bands; variable check_bands; variable fine_bands; variable dv; variable kv_bands
     lassign [modelmeas::fine_format] nfine nth
     set mid [expr {1 << ($nfine - 1)}]
@@ -93,7 +95,8 @@ proc modelmeas::dco_decks {ctx dir} {
     set vdd [dict get $ctx vdd]
     set d1 [dco::deck $ctx $dir $segs {tag model_dco ncyc 8}]
     set ksegs [lmap b $kv_bands {list $b $mid}]
-    set d2 [dco::deck $ctx $dir $ksegs [list tag model_dco_vdd ncyc 8 vdd [expr {$vdd + $dv}]]]
+    set d2 ""
+    if {$kv} { set d2 [dco::deck $ctx $dir $ksegs [list tag model_dco_vdd ncyc 8 vdd [expr {$vdd + $dv}]]] }
     return [dict create dir $dir segs $segs d1 $d1 ksegs $ksegs d2 $d2 fcodes $fcodes]
 }
 
@@ -114,7 +117,7 @@ proc modelmeas::dco_read {ctx p logs secs} {
     set vdd [dict get $ctx vdd]
     dict with p {}
     set r1 [dco::results [dict get $logs $d1] $segs]
-    set r2 [dco::results [dict get $logs $d2] $ksegs]
+    set r2 [expr {$d2 eq "" ? {} : [dco::results [dict get $logs $d2] $ksegs]}]
     set f {}
     foreach r $r1 { dict set f [lindex $r 0],[lindex $r 1] [lindex $r 2] }
     set bt [modelfit::band_table [lmap b $fit_bands {list $b [dict get $f $b,$mid]}]]
@@ -130,14 +133,17 @@ proc modelmeas::dco_read {ctx p logs secs} {
     set tf [expr {([tcl::mathop::+ {*}$lsbs]) / [llength $lsbs]}]
     set tu [expr {([tcl::mathop::+ {*}$unitv]) / [llength $unitv]}]
     set kvs {}
-    foreach b $kv_bands r $r2 {
-        lappend kvs [modelfit::supply_gain [dict get $f $b,$mid] $vdd [lindex $r 2] [expr {$vdd + $dv}]]
+    if {$d2 ne ""} {
+        foreach b $kv_bands r $r2 {
+            lappend kvs [modelfit::supply_gain [dict get $f $b,$mid] $vdd [lindex $r 2] [expr {$vdd + $dv}]]
+        }
     }
-    set kv [expr {([tcl::mathop::+ {*}$kvs]) / [llength $kvs]}]
+    # without the supply-gain deck the model's supply gain is 0: its DCO then runs only at vdd0
+    set kv [expr {[llength $kvs] ? ([tcl::mathop::+ {*}$kvs]) / [llength $kvs] : 0.0}]
     set dco [dict create table [dict get $bt table] tf_lsb $tf tf_unit $tu \
                  nfine $nfine nth $nth kvdd $kv vdd0 $vdd fit_worst [dict get $bt worst] check_worst $cworst \
-                 fine_lin $lin meas $r1 decks [list $d1 $d2]]
-    spice::say "DCO measured at this corner (decks [file tail $d1] and [file tail $d2] in $dir, $secs s):"
+                 fine_lin $lin meas $r1 decks [expr {$d2 eq "" ? [list $d1] : [list $d1 $d2]}]]
+    spice::say "DCO measured at this corner (deck[expr {$d2 eq "" ? " [file tail $d1]" : "s [file tail $d1] and [file tail $d2]"}] in $dir, $secs s):"
     foreach e [dict get $bt err] {
         lassign $e b fm ff er
         spice::say [format "  band %2d fine %d: %.4f GHz measured, table %.4f GHz (%+.3f %%)" $b $mid [expr {$fm/1e9}] [expr {$ff/1e9}] [expr {100*$er}]]
@@ -155,7 +161,11 @@ proc modelmeas::dco_read {ctx p logs secs} {
     }
     spice::say [format "  fine gain: %.4f ps a code (mean of the two bands; %d bits, %d of them thermometer), period linear in the code within %.2f %% of the range" \
         [expr {$tf*1e12}] $nfine $nth [expr {100*$lin}]]
-    spice::say [format "  supply gain: %+.4f per volt of relative frequency (bands %s, %+.0f mV), %.3f GHz/V at 4 GHz" $kv $kv_bands [expr {$dv*1e3}] [expr {$kv*4.0}]]
+    if {$d2 ne ""} {
+        spice::say [format "  supply gain: %+.4f per volt of relative frequency (bands %s, %+.0f mV), %.3f GHz/V at 4 GHz" $kv $kv_bands [expr {$dv*1e3}] [expr {$kv*4.0}]]
+    } else {
+        spice::say "  supply gain: not measured (the model's DCO runs at the measurement's supply, [format %.3f $vdd] V, where it adds nothing)"
+    }
     return $dco
 }
 

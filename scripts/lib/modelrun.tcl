@@ -54,15 +54,17 @@ proc modelrun::check_logic {} {
 }
 
 # The blocks at this corner: a dict dco (modelmeas::dco), tdc (the FIT of modelmeas::tdc).
-# The DCO's two decks and the TDC's run side by side (three ngspice at once), with any other decks
-# the caller gives (extra: paths); their logs come back as the dict extra (deck -> log text).
-proc modelrun::blocks {ctx dir {extra {}}} {
-    set p [modelmeas::dco_decks $ctx [spice::rundir [file join $dir dco]]]
+# The DCO's two decks and the TDC's run one at a time (design review R29: a bench run at several
+# points runs one deck at a time), then any other decks the caller gives (extra: paths); their logs
+# come back as the dict extra (deck -> log text). kv 0 leaves out the DCO's supply-gain deck
+# (modelmeas::dco_decks: the `loop` bench's model runs at the measurement's own supply).
+proc modelrun::blocks {ctx dir {extra {}} {kv 1}} {
+    set p [modelmeas::dco_decks $ctx [spice::rundir [file join $dir dco]] $kv]
     set tdir [spice::rundir [file join $dir tdc]]
     set td [modelmeas::tdc_deck $ctx $tdir]
     set t0 [clock seconds]
-    set decks [concat [list [dict get $p d1] [dict get $p d2] $td] $extra]
-    set logs [spice::run_parallel $decks [llength $decks]]
+    set decks [concat [list [dict get $p d1]] [expr {$kv ? [list [dict get $p d2]] : {}}] [list $td] $extra]
+    set logs [spice::run_parallel $decks 1]
     set secs [expr {[clock seconds] - $t0}]
     set dco [modelmeas::dco_read $ctx $p $logs $secs]
     set tdc [modelmeas::tdc_read $ctx $tdir $td [dict get $logs $td] $secs]
@@ -109,12 +111,12 @@ proc modelrun::case {model fcw dir opts} {
     return [modelrun::case_result $c $log [expr {([clock milliseconds] - $t0) / 1000.0}]]
 }
 
-# Several runs side by side: a list of {model fcw dir opts}; returns their results in order (each
-# with secs the wall time of the whole batch).
+# Several runs, one at a time (design review R29): a list of {model fcw dir opts}; returns their
+# results in order (each with secs the wall time of the whole batch).
 proc modelrun::cases {items} {
     set cs [lmap it $items { modelrun::case_deck {*}$it }]
     set t0 [clock milliseconds]
-    set logs [spice::run_parallel [lmap c $cs { dict get $c deck }] [llength $cs]]
+    set logs [spice::run_parallel [lmap c $cs { dict get $c deck }] 1]
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     return [lmap c $cs { modelrun::case_result $c [dict get $logs [dict get $c deck]] $secs }]
 }

@@ -1,0 +1,50 @@
+# model: the bench one deck at a time, and what its CPU-minutes go to
+
+**Seen.** Design review R29 asks every bench run at several points to run one deck at a time; the
+`model` bench ran its three block decks side by side, then its three FCWs side by side. One deck
+at a time, `signoff sim signoff/iwagro.toml model --corner tt` (2026-12-21 10:37 to 10:55, run
+folder build/signoff/iwagro.sim.model/spec/model/tt, the machine carrying other helpers' benches:
+load average 4.6 to 6.6 on 8 cores) printed the same figures as the side-by-side bench did at tt
+(README Results: lock time 1.202 us at FCW 12, 16 and 18; bandwidth 5.00, 5.26, 4.43 MHz), to the
+bench's own digits lock_time_us 1.2020, 1.2016, 1.2015 and bw_mhz 4.9960, 5.2553, 4.4267. Its
+CPU (user and system of `signoff sim` and every child, `/usr/bin/time -v`): 946 + 64 s, 16.8
+minutes, against the budget of 12 (the architecture, section "Simulation cost and CI's time").
+
+**Where it goes** (CPU seconds of each ngspice run, read from /proc every 5 s, so each up to 5 s
+short; the load average beside each):
+
+| deck | CPU s | load |
+|---|---|---|
+| DCO: 19 segments (bands, fine codes), 40.2 ns at 2.27 ps | 189 | 4.6 |
+| DCO: two bands at VDD + 20 mV (supply gain) | 53 | 4.8 |
+| TDC: 25 conversions, 36.3 ns at 2 ps | 302 | 5.3 |
+| behavioural loop, FCW 12 (5.24 us, 316,654 points at 20 ps) | 111 | 4.7 |
+| behavioural loop, FCW 16 | 123 | 6.1 |
+| behavioural loop, FCW 18 | 127 | 6.5 |
+| drift run (design review R8), FCW 18 | 78 | 6.2 |
+| Tcl, Icarus compiles, plots (the rest of the 1,010 s) | about 27 | |
+
+Block measurements are 544 s of the 1,010; the behavioural loop's cost is its points (about 0.35
+ms each, the d_cosim instance handing over to Icarus twice a point: 2.49 million voluntary context
+switches in the bench).
+
+**Tried and not taken** (each at tt, development runs in /tmp/loopdev, compared with the run above):
+- *The TDC deck without the idle slot between its four windows* (25 slots instead of 29, 14 % less
+  simulated time): 277 s of CPU at load 5.0 against 302 at 5.3, and one conversion of the window of
+  475 ps read a code one step higher (mean 159.3333 against 159.1667), so the fit moved: step
+  3.0660 ps against 3.0733, offset 11.695 against 12.647 ps. The presets that the `loop` bench takes
+  from the same deck (K_TDC) would have moved with it. Reverted.
+- *The TDC deck with the `tdc` bench's time step* (2 ps forced by a sinusoid while the ring runs,
+  chgtol 1e-17 C and 100 ps elsewhere): 146 s of CPU for the first 13 ns of 36 (on course for about
+  400 s, more than the 302 s of 2 ps throughout, since the ring's windows fill most of each 1.25 ns
+  slot). Stopped.
+- *The behavioural loop at a largest step of 40 ps instead of 20* (FCW 16, the same blocks): 67 s of
+  CPU against 123, lock time 1.2016 us (the same) but bandwidth 5.3112 MHz against 5.2553 (+1.1 %):
+  the step bounds when the logic sees RT and CKR, so it adds loop latency. The figure would move; not
+  taken. The same difference says the 20 ps figure itself carries an error of that order, which the
+  lead may want to look at (a smaller step, or RT and CKR placed on their phase thresholds).
+
+**Outcome.** One deck at a time with the same figures; 16.8 CPU-minutes at tt with the machine at
+load 5 to 6.5, over the budget of 12 by the table's own measure. What the measure is alone was not
+found here (no idle machine during this work); see docs/notes/loop-ff-cost.md for the ratio of the
+`loop` bench's loaded to alone time at tt, which bounds it.
