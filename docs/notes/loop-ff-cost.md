@@ -50,15 +50,36 @@ deck of 2.0 ps at most ended at 22 ns, and the lead's 2 ps deck with chgtol 1e-1
 only a whole run validates, and an abort after the start costs a second whole run in the retry.
 The bench keeps the 2 ps deck at ff; the forcer is not in the bench.
 
-**Cost of the bench at ff, one deck at a time** (blocks, then the aperture scan, then the two
-model runs, then the transient; the DCO's supply-gain deck left out, as the loop's model runs at the
-measurement's own supply, where its supply gain multiplies zero): see the README's run-time lines
-for the run of 2026-12-21 (`signoff sim signoff/iwagro.toml loop --corner ff`, run folder
-build/signoff/iwagro.sim.loop/spec/loop/ff). The block decks alone, measured this day at load 4.7
-to 8: DCO 214 to 231 s, TDC 302 to 313 s, aperture 100 to 106 s.
+**The bench's cost, one deck at a time** (blocks, then the aperture scan, then the two model
+runs, then the transient; the DCO's supply-gain deck left out, as the loop's model runs at the
+measurement's own supply, where its supply gain multiplies zero). CPU of `signoff sim` and every
+child (`/usr/bin/time -v`); each deck's CPU read from /proc every 5 s:
+- tt, 2026-12-21 11:07 to 12:39 (`signoff sim signoff/iwagro.toml loop --corner tt --out
+  build/signoff/loop-tt`), load 5.4 to 9.5 on 8 cores: 5,356 + 20 s, 89.6 CPU-minutes (DCO 208 s,
+  TDC 333 s, aperture 93 s, model runs about 8 s, transient 4,701 s for 115,462 points and 474,448
+  Newton iterations). Figures: phase_pp_ps 18.970, spur_dbc -64.25, power_mw 4.113, ref_margin_ps
+  110.688, model_err_pct 10.01, the README's (CI run of commit 7cbf003: 18.97, -64.25, 4.11, 110.7,
+  10.0) to their digits; its presets band 11, fine 221, K_TDC 81.3462, KNORM 378.080,
+  aperture -7.50 ps. The as-landed bench took 38 minutes alone at tt (design review R27).
+- ff, 2026-12-21 11:51 to 14:00 (`signoff sim signoff/iwagro.toml loop --corner ff`, run folder
+  build/signoff/iwagro.sim.loop/spec/loop/ff), load 2.1 to 9.5: 7,488 + 31 s, 125.3 CPU-minutes
+  (DCO 127 s, TDC 232 s, aperture 77 s, model runs about 1 s, transient 7,038 s for 169,724 points,
+  the count of the lead's 2 ps run, and 643,030 Newton iterations). Figures: phase_pp_ps 30.913,
+  spur_dbc -67.23, power_mw 4.02, ref_margin_ps 106.4, model_err_pct 4.7, against the README's ff
+  figures from the bench run after CI (30.91, -67.23, -, 106.4, 13.1): the same but model_err_pct,
+  whose 13.1 came from a run whose model side was not traced here.
+CPU seconds here depend on what runs beside a deck, not on the load average alone: the ff DCO deck
+took 214, 231 and 127 s in three runs at loads 4.7 to 8.3 (docs/notes/model-cost.md has more).
 
-**Open.** The ff run does not fit 50 CPU-minutes with the 2 ps deck at this machine's load; what
-it takes alone was not measured (no idle machine during this work). What would make it fit without
+**Fewer conversions after the step** (an idea weighed, not taken): at tt the model and the
+transistors differ most at cycle 66, the third conversion after the step, so 12 conversions would
+print the same model_err_pct there (10.01); but at conversion 17 both responses still hold about a
+sixth of the step (-0.039 and -0.031 period), so the tail is still compared, and five cycles are
+6 % of the transient.
+
+**Open.** Neither run fits 50 CPU-minutes as measured here (tt 89.6, ff 125.3); what they take
+alone was not measured (no idle machine during this work); the ff run holds 1.47 times the tt
+run's points. What would make it fit without
 easing a check lies outside the bench: ngspice restarting an OSDI device's retry from the last
 accepted point (a failed point would then cost a retry, not the run, and ff could run at 3 ps like
 tt and ss), which is the tools' and worth the kit notes.

@@ -44,7 +44,21 @@ switches in the bench).
   taken. The same difference says the 20 ps figure itself carries an error of that order, which the
   lead may want to look at (a smaller step, or RT and CKR placed on their phase thresholds).
 
-**Outcome.** One deck at a time with the same figures; 16.8 CPU-minutes at tt with the machine at
-load 5 to 6.5, over the budget of 12 by the table's own measure. What the measure is alone was not
-found here (no idle machine during this work); see docs/notes/loop-ff-cost.md for the ratio of the
-`loop` bench's loaded to alone time at tt, which bounds it.
+**At ss** (`signoff sim signoff/iwagro.toml model --corner ss --out build/signoff/model-ss`,
+2026-12-21 12:46 to 13:01, load 6.0 to 6.4): lock_time_us 1.2020, 1.2016, 1.2015 and bw_mhz 5.5215,
+4.3089, 4.3409 (README Results from the side-by-side bench: 1.202; 5.52, 4.31, 4.34); 813 + 54 s
+of CPU, 14.5 minutes (DCO 147 and 34 s, TDC 232 s, FCW 12, 16, 18: 115, 122, 115 s, drift 73 s).
+
+**At tt again, the machine quieter** (`--out build/signoff/model-tt2`, 2026-12-21 13:01 to 13:21,
+load 2.1 to 5.5): the same figures to the last digit; 1,019 + 66 s of CPU, 18.1 minutes (DCO 229
+and 45 s, TDC 324 s, FCW 12, 16, 18: 124, 117, 135 s, drift 84 s).
+
+**How far these figures are from "alone".** CPU seconds on this machine vary with what runs
+beside them, and not only with the load average: the same DCO deck at tt took 189 s at load 4.6
+and 229 s at load 2.6 to 3.3 (build/signoff/model-tt2), and the TDC deck 302 s at 5.3 and 324 s at 2.3 to 3.2;
+the ff DCO deck took 214, 231 and 127 s in three `loop` runs at loads 4.7 to 8.3. The figures above are each one run's, with its load.
+
+**Outcome.** One deck at a time, with the same figures to the bench's printed digits at tt and ss;
+14.5 to 18.1 CPU-minutes a run on this machine, over the budget of 12. The block decks (DCO and
+TDC, 410 to 544 s) and the four behavioural runs (about 0.35 ms a point at a 20 ps largest step)
+each hold about half; neither can be cut here without moving a figure (above).
