@@ -407,6 +407,14 @@ spice::main {
     set kstep $modelrun::kstep
     set step_s [expr {$modelrun::step_frac * $tdco}]
     if {$kstep != $loop::ncyc} { error "loop: the step (cycle $kstep) must come just after the specification's $loop::ncyc cycles, outside the rows' window" }
+    # The budget (the architecture, section "Simulation cost and CI's time": 50 CPU-minutes a run):
+    # at ff the transient needs 2 ps steps (docs/notes/loop-ff-timestep.md) and cost 117 CPU-minutes
+    # of a 125-minute bench on 2026-12-21 (load 2 to 9.5; 67 minutes at load 4 to 8 on 2026-12-20),
+    # so the sign-off does not run it until it is cut: the run fails here, plainly, and its rows at
+    # ff stay open in signoff/pending with that cost. IWAGRO_LOOP_FF=1 runs it (a designing run).
+    if {[dict get $ctx corner] eq "ff" && !([info exists ::env(IWAGRO_LOOP_FF)] && $::env(IWAGRO_LOOP_FF) eq "1")} {
+        error "loop: not run at ff in the sign-off: its transient at 2 ps steps costs over twice the bench's budget of 50 CPU-minutes (117 of 125 CPU-minutes measured on 2026-12-21 at load 2 to 9.5; docs/notes/loop-ff-cost.md); ref_spur, model_agreement and ref_margin_loop at ff stay open (signoff/pending). A designing run: IWAGRO_LOOP_FF=1 signoff sim signoff/iwagro.toml loop --corner ff"
+    }
     spice::say "loop bench at corner [dict get $ctx corner]: vdd $vdd V, [dict get $ctx temp] C, FCW $loop::fcw, $loop::nrun reference cycles (the specification's $loop::ncyc, then the step and $loop::ncmp conversions), wire-load scale [dict get $ctx wscale]"
     modelrun::check_logic
     if {[catch {exec make -s -C $root build/model/iwagro_dco.osdi 2>@1} msg]} { error "loop: the Verilog-A DCO did not compile: $msg" }
