@@ -118,4 +118,10 @@ test parallel-2 {a failing deck among several is an error after all have ended} 
 } -returnCodes error -match glob -result {spice:*}
 
 removeDirectory spice_tmp
+test statcpu-1 {CPU seconds from a /proc stat line, a process name with a space and a parenthesis} {
+    # fields after the name: state ppid pgrp session tty tpgid flags minflt cminflt majflt cmajflt
+    # utime stime cutime cstime ...
+    spice::stat_cpu "1234 (tcl sh (x)) S 1 2 3 4 5 6 7 8 9 10 250 50 12000 300 20 0 1" 100
+} {3.0 123.0}
+
 cleanupTests

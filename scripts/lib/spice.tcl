@@ -199,13 +199,38 @@ proc spice::say {args} {
     flush stdout
 }
 
+# CPU seconds from a /proc/PID/stat line: {own children}, own = utime + stime of the process,
+# children = cutime + cstime of every child it has waited for (ngspice runs, Icarus, the shells of
+# the parallel runner and theirs), in clock ticks of tck a second.
+proc spice::stat_cpu {line {tck 100}} {
+    set rest [string range $line [expr {[string last ")" $line] + 2}] end]
+    lassign [lrange $rest 11 14] ut st cut cst
+    return [list [expr {($ut + $st) / double($tck)}] [expr {($cut + $cst) / double($tck)}]]
+}
+
+# The bench's own run time as a log line: wall seconds since `since` (clock milliseconds) and the
+# CPU seconds of this process and every child it waited for (the README's run-time table).
+proc spice::run_time {since} {
+    set cpu ""
+    if {![catch {spice::slurp /proc/self/stat} line]} {
+        lassign [spice::stat_cpu $line] own kids
+        set cpu [format ", CPU %.1f s (%.2f minutes: this process %.1f s, its children %.1f s)" \
+            [expr {$own + $kids}] [expr {($own + $kids) / 60.0}] $own $kids]
+    }
+    spice::say [format "bench run time: wall %.1f s%s" [expr {([clock milliseconds] - $since) / 1000.0}] $cpu]
+}
+
 # Run a bench body: any error prints a plain message and exits 1, with no figure printed after it.
+# Either way the bench's wall and CPU time end its log.
 proc spice::main {body} {
+    set since [clock milliseconds]
     if {[catch {uplevel #0 $body} err opts]} {
         puts stderr "ERROR: $err"
         puts "# ERROR: [lindex [split $err \n] 0]"
+        spice::run_time $since
         exit 1
     }
+    spice::run_time $since
     exit 0
 }
 
