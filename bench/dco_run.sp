@@ -46,6 +46,8 @@ cw_fine2 FINE2 0 {1f*wscale}
 cw_fine1 FINE1 0 {1f*wscale}
 cw_fine0 FINE0 0 {1f*wscale}
 
+@HOLD@
+
 @TRAN@
 @MEASURES@
 .end

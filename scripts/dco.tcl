@@ -1,20 +1,24 @@
 # dco.tcl: the `dco` sign-off bench. The DCO (spice/dco.sp) with its bias and both buffers, at the
-# corner and temperature that signoff gives (SIGNOFF_TEMP: the range rows are judged at -40, 25
-# and 125 C at every corner), in plain ngspice decks built by scripts/lib/dco.tcl, one after
-# another on one core:
-#   1. probe: bands 0 and 31 at both fine ends. Prints f_low_ghz and f_high_ghz at once, and
-#      sizes every later window from the period model of the bands;
-#   2. tuning curves: bands 1 to 30 at both fine ends. Prints overlap_pct;
-#   3. at the band whose mid-fine frequency is nearest 4 GHz: the fine curve, the band step, the
-#      middle thermometer boundary (codes 255 and 256, long windows), static Kvdd (VDD +-10 mV),
-#      the header's drain-source voltage (R4) and the drift check after lock (second review,
-#      case 4). Prints fine_step_mhz, fine_range_bands, kvdd_ghz_v, hdr_vds_mv, drift_margin_mhz;
-#   4. start-up from a supply ramp with no initial condition (R6), last.
-# The range figures are printed as soon as their decks have run, so that a later deck that fails
+# corner and temperature that signoff gives (SIGNOFF_TEMP: the range rows and fine_drift_margin
+# are judged at -40, 25 and 125 C at every corner, nine runs), in plain ngspice decks built by
+# scripts/lib/dco.tcl, one after another on one core (design review R29). The bench is sized for
+# 4 CPU-minutes a point (the architecture, section "Simulation cost and CI's time";
+# docs/notes/dco-bench-cost.md):
+#   1. probe: bands 0, 16 and 31 at both fine ends, one period each after a short start. Not a
+#      figure: it only places the windows and picks the bands for the range deck;
+#   2. range: (31, 0) after the prelude (f_low), both fine ends of every band predicted to meet
+#      3.0 to 4.5 GHz and one more on each side, the mid code of the bands predicted near 4 GHz,
+#      and (0, max) (f_high). Prints f_low_ghz, f_high_ghz, overlap_pct at once, then the band
+#      nearest 4 GHz at mid fine (measured), the header's drain-source voltage (R4, hdr_vds_mv)
+#      and the supply power there;
+#   3. at 25 C only (once a corner, until the model bench's block runs take them over): the fine
+#      curve and the middle thermometer boundary at that band, and static Kvdd (VDD +-10 mV):
+#      fine_step_mhz, fine_range_bands, kvdd_ghz_v, and the buffers' edges and duty cycle;
+#   4. the drift check after lock (second review, case 4): drift_margin_mhz;
+#   5. start-up from a supply ramp with no initial condition (R6), last.
+# The range figures are printed as soon as the range deck has run, so that a later deck that fails
 # (a ring that does not start, a fine curve that steps backwards, a failed simulation) leaves them
 # in the log; the bench then stops with a plain message and exits 1, and prints no figure after it.
-# The start-up, the fine gain and boundary step, the power and the buffers' edges and duty cycle
-# are log lines ("# ...").
 #
 #   tclsh scripts/dco.tcl            the bench (through signoff: signoff sim signoff/iwagro.toml dco)
 #   tclsh scripts/dco.tcl mismatch [JOBS]   once, at tt: the step at every thermometer boundary
@@ -32,39 +36,89 @@ namespace eval bench {
     # 35 mV within 0.665..0.735 V and the die temperature by drift_dT degrees while locked.
     variable drift_dv 0.035
     variable drift_dT 3.0
-    # Fine codes of the fine curve (every second thermometer unit and both ends).
+    # Probe: from a short start (probe_prelude_ns after the operating point), bands 31, 16 and 0 at
+    # both fine ends, each settled probe_settle_ns and read over its first period in a window of
+    # probe_window_ns, two periods at 1.25 GHz (below the slowest code at any point, 1.54 GHz at
+    # ss, -40 C): those only place the range deck's windows and pick its bands. (0, max) last,
+    # settled high_settle_ns after the jump from band 16 and read over its whole window: f_high.
+    # Steps: 55 a cycle at 8 GHz (dco::deck's default).
+    variable probe_codes {{31 0} {31 511} {16 511} {16 0} {0 0} {0 511}}
+    variable probe_prelude_ns 1.2
+    variable probe_settle_ns 0.4
+    variable probe_window_ns 1.6
+    variable high_settle_ns 2.0
+    # Range deck (dco::range_plan): the bands predicted to meet 3.0 GHz / (1 + cover_margin) to
+    # 4.5 GHz x (1 + cover_margin_hi) and one more each side (the probe reads low, not high: its
+    # predictions were 3.0 % low to 0.07 % high at tt, 25 C), the mid code of the bands predicted
+    # within mid_margin of 4 GHz. Settling: step_ns after a band step or a raised fine code (the
+    # bench as it stood took 0.3 ns), down_ns after a lowered one (0.3 ns read 0.07 to 0.4 % fast at
+    # ss, -40 C), mid_settle_ns more between mid
+    # codes, jump_ns after a change of more than 1.3 times in frequency (0.6 jump_ns above
+    # jump_ratio), anchor_ns before f_low. Each window holds win_short predicted periods (win_long
+    # for the range codes) and is read over the whole periods it surely holds, two here (dco::deck's
+    # read cross). Steps: 55 a cycle at step_margin times the deck's fastest predicted frequency,
+    # 2.5 ps at most (3.2 ps ended "Timestep too small" at ff, 125 C: docs/notes/dco-bench-cost.md).
+    variable cover_margin 0.02
+    variable cover_margin_hi 0.005
+    variable mid_margin 0.025
+    variable jump_ratio 1.12
+    variable jump_ns 4.0
+    variable step_ns 0.3
+    variable down_ns 0.8
+    variable mid_settle_ns 0.8
+    variable anchor_ns 5.0
+    variable win_short 2.7
+    variable win_long 2.7
+    variable step_margin 1.05
+    # Drift and Kvdd decks: one window each, two periods or more read (dco::results).
+    variable win_static 3.3
+    # Fine codes of the fine curve (every second thermometer unit and both ends), at 25 C only.
     variable fine_codes {0 64 128 192 256 320 384 448 511}
-    # Windows: the fine curve and the static decks hold about six periods at 4 GHz; the
-    # boundary step (0.6 to 0.9 MHz, 4e-5 of a period at 4 GHz) about 24.
-    variable fine_window_ns 1.5
-    variable boundary_window_ns 6.0
-    variable sweep_window_ns 0.8
+    # its windows: one period read (1.5 periods needed, 5 % to spare)
+    variable win_fine 1.6
+    # The middle thermometer boundary (0.6 to 0.9 MHz, 1.5e-4 of the frequency at 4 GHz): windows
+    # of boundary_window_ns, about twelve periods at 4 GHz, the second carry_settle_ns after the
+    # first (1.5 ns windows read +0.13 MHz at tt, 25 C, where 3 ns and 6 ns read +0.66 to +0.70).
+    variable boundary_window_ns 3.0
+    variable carry_settle_ns 1.0
+    # Decks that measure from their operating point: VBP held until vbp_hold_ns, measured from
+    # prelude_ns (docs/notes/dco-bench-cost.md: 0.03 % at ss, -40 C, against 0.05 % for the 6 ns
+    # prelude without the hold).
+    variable vbp_hold_ns 1.0
+    variable prelude_ns 4.5
     # Start-up: the supply ramp, and the reset that holds KICK high after it (the bias's beta
     # multiplier needs that long to leave its zero-current point at every corner).
     variable ramp_ns 5.0
     variable hold_ns 12.0
+    variable fine_window_ns 1.5
     # Mismatch run (R22): threshold offset sigma on every FinFET outside the cells of
     # mismatch_skip, and the fixed seeds.
     variable sigma 0.015
+    variable mm_boundary_window_ns 6.0
     variable seeds {101 202 303 404 505 606 707 808}
     variable mismatch_skip {dco_bias}
 }
 
-# One deck, run alone; returns its segments' results (dco::results). The log's text is left in
-# bench::log.
-proc bench::run {ctx dir segs opts} {
+# One deck, run alone; returns its segments' results (dco::results, or the reader named by read:
+# results_short, results_first). The log's text is left in bench::log; each deck's simulated time and ngspice's own
+# "Total elapsed time" are logged (the bench's cost: docs/notes/dco-bench-cost.md).
+proc bench::run {ctx dir segs opts {read results}} {
     variable log
     set d [dco::deck $ctx $dir $segs $opts]
     set log [dict get [spice::run_parallel [list $d] 1] $d]
-    return [dco::results $log $segs]
+    bench::cost $d $log
+    return [dco::$read $log $segs]
 }
 
-# Several decks side by side: runs, a list of {segs opts}; returns each one's segment results
-# (dco::results), in order.
-proc bench::run_many {ctx dir runs} {
-    set ds [lmap r $runs { dco::deck $ctx $dir [lindex $r 0] [lindex $r 1] }]
-    set logs [spice::run_parallel $ds [llength $ds]]
-    return [lmap d $ds r $runs { dco::results [dict get $logs $d] [lindex $r 0] }]
+# Log a deck's cost: its transient's stop time and step, its time points and ngspice's elapsed
+# seconds (the CPU time of a run alone on one thread).
+proc bench::cost {deck log} {
+    variable secs
+    regexp -line {^\.tran (\S+) (\S+) } [spice::slurp $deck] -> step stop
+    if {![regexp -line {Total elapsed time \(seconds\) = ([0-9.]+)} $log -> el]} { set el "?" }
+    if {![regexp -line {No\. of Data Rows : ([0-9]+)} $log -> np]} { set np "?" }
+    if {[string is double -strict $el]} { set secs [expr {$secs + $el}] }
+    spice::say "deck [file tail $deck]: [format %.2f [expr {1e9 * [spice::seconds $stop]}]] ns simulated at steps of $step at most, $np time points, $el s elapsed in ngspice"
 }
 
 # The frequency of result rows at a (band, fine) code.
@@ -75,9 +129,80 @@ proc bench::f_at {rows band fine} {
     error "dco: no result at band $band, fine $fine"
 }
 
+# The row of results at a (band, fine) code.
+proc bench::row_at {rows band fine} {
+    foreach r $rows {
+        if {[lindex $r 0] == $band && [lindex $r 1] == $fine} { return $r }
+    }
+    error "dco: no result at band $band, fine $fine"
+}
+
+# The measured bands must bound the bands that meet [lo, hi]: the first measured band (unless it
+# is band 0) must lie wholly above hi, the last (unless band 31) wholly below lo; otherwise a band
+# not measured could meet the interval. curves: {band f_fine0 f_finemax}, the measured bands.
+proc bench::check_bounds {curves lo hi} {
+    set cs [lsort -integer -index 0 $curves]
+    lassign [lindex $cs 0] b0 l0 h0
+    lassign [lindex $cs end] b1 l1 h1
+    if {$b0 > 0 && !($l0 > $hi)} {
+        error [format "dco: band %d, the fastest measured, reaches down to %.4f GHz, not above %.4f GHz: the range deck did not measure the bands beyond it (its prediction was off)" $b0 [expr {$l0 / 1e9}] [expr {$hi / 1e9}]]
+    }
+    if {$b1 < 31 && !($h1 < $lo)} {
+        error [format "dco: band %d, the slowest measured, reaches up to %.4f GHz, not below %.4f GHz: the range deck did not measure the bands beyond it (its prediction was off)" $b1 [expr {$h1 / 1e9}] [expr {$lo / 1e9}]]
+    }
+}
+
+# The band whose measured mid-code frequency is nearest the target, from mid-code rows {band f}
+# that bracket it (one at or above, one at or below, unless the nearest is band 0 or 31), and the
+# adjacent band measured beside it (the next slower one, or the faster one at the span's end).
+# Returns {band B neighbour N}.
+proc bench::lock_band {mids target} {
+    set bs [dco::nearest_band $mids $target]
+    set fs [lmap m $mids {lindex $m 1}]
+    set hi 0; set lo 0
+    foreach f $fs { if {$f >= $target} { incr hi }; if {$f <= $target} { incr lo } }
+    set bands [lmap m $mids {lindex $m 0}]
+    if {!(($hi && $lo) || $bs == 0 || $bs == 31)} {
+        error [format "dco: the mid codes measured (bands %s) do not bracket %.3f GHz" [join $bands {, }] [expr {$target / 1e9}]]
+    }
+    if {[lsearch -exact $bands [expr {$bs + 1}]] >= 0} {
+        set bn [expr {$bs + 1}]
+    } elseif {[lsearch -exact $bands [expr {$bs - 1}]] >= 0} {
+        set bn [expr {$bs - 1}]
+    } else {
+        error "dco: no band beside band $bs was measured at mid code"
+    }
+    return [dict create band $bs neighbour $bn]
+}
+
+# The fine curve and the middle thermometer boundary at band b, to follow the range deck's
+# passes: the curve's codes rising from 0 to the top (jump_ns to settle at the first, which follows
+# a jump; then one way, so that the bias's lag behind the steps is alike at every code and cancels
+# in the differences), each read over one period (win_fine predicted periods) after step_ns and a
+# predicted period; then fine mid - 1 (0.6 jump_ns after the fall from the top code) and mid
+# (carry_settle_ns) in windows of boundary_window_ns read over the whole periods that they surely
+# hold (n + 0.5 predicted periods with 5 % to spare, as dco::range_plan). Returns segments
+# {band fine window_ns settle_ns periods}.
+proc bench::fine_plan {model b} {
+    set mid $dco::fine_mid
+    set segs {}
+    foreach c [lsort -integer -increasing $bench::fine_codes] {
+        set f [dco::predict_f $model $b $c]
+        set s [expr {![llength $segs] ? $bench::jump_ns : $bench::step_ns + 1e9 / $f}]
+        lappend segs [list $b $c [format %.4f [expr {1e9 * $bench::win_fine / $f}]] [format %.4f $s] 1]
+    }
+    foreach c [list [expr {$mid - 1}] $mid] s [list [expr {0.6 * $bench::jump_ns}] $bench::carry_settle_ns] {
+        set f [dco::predict_f $model $b $c]
+        set n [expr {max(1, int($bench::boundary_window_ns * 1e-9 * $f / 1.05 - 0.5))}]
+        lappend segs [list $b $c [format %.4f $bench::boundary_window_ns] [format %.4f $s] $n]
+    }
+    return $segs
+}
+
 # ---------------------------------------------------------------- the bench
 
 proc bench::main {} {
+    variable secs 0.0
     set ctx [spice::context]
     set corner [dict get $ctx corner]
     set vdd [dict get $ctx vdd]
@@ -86,111 +211,142 @@ proc bench::main {} {
     set fmid $dco::fine_mid
     set dir [spice::rundir [file join [dict get $ctx dir] dco]]
     set t_start [clock seconds]
-    spice::say "dco bench at $corner: vdd $vdd V, $temp C, rscale [dict get $ctx rscale], cscale [dict get $ctx cscale], wscale [dict get $ctx wscale]; one deck at a time but the supply and drift decks, four side by side"
+    set at25 [expr {abs($temp - 25.0) < 0.5}]
+    spice::say "dco bench at $corner: vdd $vdd V, $temp C, rscale [dict get $ctx rscale], cscale [dict get $ctx cscale], wscale [dict get $ctx wscale]; one deck at a time[expr {$at25 ? {; the fine curve, boundary and Kvdd decks at this temperature} : {}}]"
 
-    # ---- 1. probe: f_high (band 0, fine max) and f_low (band 31, fine 0), and the period model
-    set segs [lmap c [list [list 31 $fmax] [list 31 0] [list 0 0] [list 0 $fmax]] {concat $c $dco::probe_window_ns}]
-    set probe [bench::run $ctx $dir $segs {tag probe}]
-    set f_low [bench::f_at $probe 31 0]
-    set f_high [bench::f_at $probe 0 $fmax]
-    spice::say [format "probe: band 0 %.4f to %.4f GHz, band 31 %.4f to %.4f GHz (fine 0 to %d)" \
-                    [expr {[bench::f_at $probe 0 0] / 1e9}] [expr {$f_high / 1e9}] [expr {$f_low / 1e9}] \
-                    [expr {[bench::f_at $probe 31 $fmax] / 1e9}] $fmax]
-    spice::figure f_low_ghz [expr {$f_low / 1e9}] %.4f
+    # ---- 1. probe: bands 31, 16 and 0 at both fine ends, one period each; f_high last
+    set segs {}
+    foreach c $bench::probe_codes {
+        set s [expr {![llength $segs] ? 0.0 : ($c eq [list 0 $fmax] ? $bench::high_settle_ns : $bench::probe_settle_ns)}]
+        lappend segs [list {*}$c $bench::probe_window_ns $s]
+    }
+    set probe [bench::run $ctx $dir $segs [list tag probe prelude_ns $bench::probe_prelude_ns vbp_hold_ns $bench::vbp_hold_ns] results_first]
+    set ih [lsearch -exact [lmap sg $segs {lrange $sg 0 1}] [list 0 $fmax]]
+    set f_high [dict get [dco::cycles_short [spice::value $bench::log t1_$ih] [spice::value $bench::log span_$ih]] f_hz]
     spice::figure f_high_ghz [expr {$f_high / 1e9}] %.4f
+    lset probe $ih 2 $f_high
+    spice::say "probe (one period each, not settled; places the windows): [join [lmap r $probe {format {(%d, %d) %.3f GHz} [lindex $r 0] [lindex $r 1] [expr {[lindex $r 2] / 1e9}]}] {, }]"
     set model [dco::period_model [lmap r $probe {lrange $r 0 2}]]
 
-    # ---- 2. tuning curves: bands 1..30 at both fine ends, zig-zag so each code change is small
-    set segs {}
-    for {set b 1} {$b < 31} {incr b} {
-        set ends [expr {$b % 2 ? [list 0 $fmax] : [list $fmax 0]}]
-        foreach fine $ends {
-            lappend segs [list $b $fine [dco::window_for [dco::predict_f $model $b $fine] $bench::sweep_window_ns]]
-        }
+    # ---- 2. range: f_low, the bands about 3.0 to 4.5 GHz, the mid codes near 4 GHz
+    set span [dco::cover_span $model $bench::span_lo $bench::span_hi $bench::cover_margin $bench::cover_margin_hi]
+    # A designing run for the tuning plot (scripts/plots.tcl tuning) measures every band.
+    if {[info exists ::env(IWAGRO_DCO_ALLBANDS)] && $::env(IWAGRO_DCO_ALLBANDS)} { set span {0 31} }
+    set mspan [dco::mid_span $model $bench::target $bench::mid_margin {*}$span]
+    set segs [dco::range_plan $model $span $mspan $bench::jump_ratio $bench::jump_ns $bench::step_ns $bench::win_short $bench::win_long 1.3 $bench::mid_settle_ns $bench::anchor_ns $bench::down_ns]
+    set ropts [list tag range read cross prelude_ns $bench::prelude_ns vbp_hold_ns $bench::vbp_hold_ns]
+    if {$at25} {
+        # At 25 C the same deck goes on at the band predicted nearest 4 GHz at mid fine (bp): the
+        # fine curve, then the middle thermometer boundary in long windows, where the buffers are read.
+        set bp [dco::nearest_band [lmap b [dco::seq {*}$mspan] {list $b [dco::predict_f $model $b $fmid]}] $bench::target]
+        set fine_segs [bench::fine_plan $model $bp]
+        set segs [concat $segs $fine_segs]
+        lappend ropts buf_seg [expr {[llength $segs] - 1}]
     }
-    set sweep [bench::run $ctx $dir $segs [list tag sweep fmax_hz [expr {1.2 * [dco::predict_f $model 1 $fmax]}]]]
+    set fast [expr {$bench::step_margin * [tcl::mathfunc::max {*}[lmap sg $segs {dco::predict_f $model [lindex $sg 0] [lindex $sg 1]}]]}]
+    set range [bench::run $ctx $dir $segs [list {*}$ropts fmax_hz $fast] results_cross]
+    set rlog $bench::log
+    set f_low [bench::f_at $range 31 0]
+    spice::figure f_low_ghz [expr {$f_low / 1e9}] %.4f
+    lassign $span first last
     set curves {}
-    for {set b 0} {$b < 32} {incr b} {
-        set rows [expr {$b == 0 || $b == 31 ? $probe : $sweep}]
-        set lo [bench::f_at $rows $b 0]
-        set hi [bench::f_at $rows $b $fmax]
+    for {set b $first} {$b <= $last} {incr b} {
+        set lo [bench::f_at $range $b 0]
+        set hi [bench::f_at $range $b $fmax]
         lappend curves [list $b $lo $hi]
         spice::say [format "band %2d: fine 0 %.4f GHz, fine %d %.4f GHz" $b [expr {$lo / 1e9}] $fmax [expr {$hi / 1e9}]]
     }
+    spice::say [format "band 31: fine 0 %.4f GHz; band 0: fine %d %.4f GHz; bands %d to %d measured at both fine ends (predicted to meet 3.0 to 4.5 GHz, and one more each side)" \
+                    [expr {$f_low / 1e9}] $fmax [expr {$f_high / 1e9}] $first $last]
+    bench::check_bounds $curves $bench::span_lo $bench::span_hi
     set ov [dco::overlap $curves $bench::span_lo $bench::span_hi]
     spice::say "least overlap between bands [join [dict get $ov worst_pair] { and }]; bands that meet 3.0 to 4.5 GHz: [lindex [dict get $ov bands] 0] to [lindex [dict get $ov bands] end]"
     if {![dict get $ov covers]} { spice::say "the bands do not cover 3.0 to 4.5 GHz" }
     spice::figure overlap_pct [dict get $ov overlap_pct] %.2f
     spice::say "range decks: [expr {[clock seconds] - $t_start}] s"
 
-    # ---- 3. at the band nearest 4 GHz at mid fine (the mid-code period is the mean of the ends')
-    set mids [lmap c $curves {list [lindex $c 0] [expr {2.0 / (1.0 / [lindex $c 1] + 1.0 / [lindex $c 2])}]}]
-    set bs [dco::nearest_band $mids $bench::target]
-    set bn [expr {$bs < 31 ? $bs + 1 : $bs - 1}]
-    set fw $bench::fine_window_ns
-    set fast [expr {1.2 * [lindex $curves $bs 2]}]
-    # Mid code first (the prelude runs there), the fine curve down and up, then the middle
-    # thermometer boundary in long windows (unit 8 in with the binary part at 31, against unit 8
-    # out), then the next band at mid code. The mid-code frequency is the boundary's second window.
-    set segs [list [list $bs $fmid $fw]]
-    foreach c [lsort -integer -decreasing $bench::fine_codes] { if {$c < $fmid} { lappend segs [list $bs $c $fw] } }
-    foreach c [lsort -integer -decreasing $bench::fine_codes] { if {$c > $fmid} { lappend segs [list $bs $c $fw] } }
-    lappend segs [list $bs [expr {$fmid - 1}] $bench::boundary_window_ns] [list $bs $fmid $bench::boundary_window_ns] [list $bn $fmid $fw]
-    set fine [bench::run $ctx $dir $segs [list tag fine fmax_hz $fast]]
-    set fbuf $bench::log
-    set f_mid [lindex $fine end-1 2]
-    set bound_hz [expr {$f_mid - [lindex $fine end-2 2]}]
-    set fpts {}
-    foreach c $bench::fine_codes { lappend fpts [list $c [expr {$c == $fmid ? $f_mid : [bench::f_at $fine $bs $c]}]] }
-    set fc [dco::fine_curve $fpts]
-    set vr [lindex $fine end-1 3]
-    set idd [lindex $fine end-1 4]
-    set f_next [lindex $fine end 2]
+    # The band nearest 4 GHz at mid fine, from the measured mid codes, and the header (R4) there.
+    set mids {}
+    foreach r $range { if {[lindex $r 1] == $fmid} { lappend mids [list [lindex $r 0] [lindex $r 2]] } }
+    set lb [bench::lock_band $mids $bench::target]
+    set bs [dict get $lb band]
+    set bn [dict get $lb neighbour]
+    set rmid [bench::row_at $range $bs $fmid]
+    set f_mid [lindex $rmid 2]
+    set vr [lindex $rmid 3]
+    set idd [lindex $rmid 4]
+    set f_next [bench::f_at $range $bn $fmid]
     set band_step [expr {abs($f_mid - $f_next)}]
-    foreach p $fpts { spice::say [format "band %d fine %3d: %.4f GHz" $bs [lindex $p 0] [expr {[lindex $p 1] / 1e9}]] }
-    spice::say [format "band %d fine %d: %.4f GHz; band step %.1f MHz there; ring rail %.3f V" $bn $fmid [expr {$f_next / 1e9}] [expr {$band_step / 1e6}] $vr]
-    spice::say [format "middle thermometer boundary (fine %d to %d, %d periods each): %+.4f MHz" [expr {$fmid - 1}] $fmid \
-                    [lindex $fine end-1 6] [expr {$bound_hz / 1e6}]]
-    if {![dict get $fc monotonic]} { error "dco: the fine curve at band $bs is not monotonic: $fpts" }
-    if {!($bound_hz > 0)} { error "dco: the fine code steps backwards at the middle thermometer boundary ([format %+.4f [expr {$bound_hz / 1e6}]] MHz)" }
-    set bf [dco::buffer_figures $fbuf]
-    set edge [tcl::mathfunc::max {*}[lmap n {ckvt_tr ckvt_tf ckvc_tr ckvc_tf} {dict get $bf $n}]]
+    spice::say [format "band %d is nearest 4 GHz at mid fine: %.4f GHz (mid codes measured: %s); band %d: %.4f GHz; band step %.1f MHz there; ring rail %.3f V" \
+                    $bs [expr {$f_mid / 1e9}] [join [lmap m $mids {format {%d %.4f} {*}[list [lindex $m 0] [expr {[lindex $m 1] / 1e9}]]}] {, }] \
+                    $bn [expr {$f_next / 1e9}] [expr {$band_step / 1e6}] $vr]
+    spice::say [format "supply power (DCO, bias, both buffers) %.3f mW at band %d, fine %d" [expr {1000.0 * $idd * $vdd}] $bs $fmid]
+    spice::figure hdr_vds_mv [expr {1000.0 * ($vdd - $vr)}] %.1f
 
-    # Static Kvdd: VDD +-10 mV at mid fine. Drift after lock: the drift that lowers the frequency
-    # (supply down, and cooler: the PTAT bias gives a positive tempco) against the top fine code,
-    # the drift that raises it against fine 0; the supply stays within 0.665..0.735 V.
+    # ---- 3. at 25 C: the fine curve and the middle thermometer boundary at band bp (read in the
+    # range deck), static Kvdd at band bs
+    if {$at25} {
+        set nf [llength $fine_segs]
+        set fine [lrange $range end-[expr {$nf - 1}] end]
+        set f_mid25 [lindex $fine end 2]
+        set bound_hz [expr {$f_mid25 - [lindex $fine end-1 2]}]
+        set fpts {}
+        foreach c $bench::fine_codes { lappend fpts [list $c [bench::f_at $fine $bp $c]] }
+        set fc [dco::fine_curve $fpts]
+        set bnp [expr {[lsearch -exact -index 0 $mids [expr {$bp + 1}]] >= 0 ? $bp + 1 : $bp - 1}]
+        set step_bp [expr {abs([bench::f_at $range $bp $fmid] - [bench::f_at $range $bnp $fmid])}]
+        foreach p $fpts { spice::say [format "band %d fine %3d: %.4f GHz" $bp [lindex $p 0] [expr {[lindex $p 1] / 1e9}]] }
+        spice::say [format "band %d (predicted nearest 4 GHz at mid fine by the probe; measured nearest: band %d): band step %.1f MHz to band %d" \
+                        $bp $bs [expr {$step_bp / 1e6}] $bnp]
+        spice::say [format "middle thermometer boundary (fine %d to %d, %d periods each): %+.4f MHz" [expr {$fmid - 1}] $fmid \
+                        [lindex $fine end 6] [expr {$bound_hz / 1e6}]]
+        spice::say [format "band %d: fine gain %.4f to %.4f MHz a step between sampled codes" \
+                        $bp [expr {[dict get $fc kmin_hz] / 1e6}] [expr {[dict get $fc kmax_hz] / 1e6}]]
+        if {![dict get $fc monotonic]} { error "dco: the fine curve at band $bp is not monotonic: $fpts" }
+        if {!($bound_hz > 0)} { error "dco: the fine code steps backwards at the middle thermometer boundary ([format %+.4f [expr {$bound_hz / 1e6}]] MHz)" }
+        set bf [dco::buffer_figures $rlog]
+        set edge [tcl::mathfunc::max {*}[lmap n {ckvt_tr ckvt_tf ckvc_tr ckvc_tf} {dict get $bf $n}]]
+        spice::say [format "buffers at band %d, fine %d: slowest CKV edge (10-90 %%) %.2f ps, CLKOUT duty cycle %.2f %%" $bp $fmid [expr {1e12 * $edge}] [dict get $bf duty_pct]]
+        spice::figure fine_step_mhz [expr {[dict get $fc step_hz] / 1e6}] %.4f
+        spice::figure fine_range_bands [expr {[dict get $fc range_hz] / $step_bp}] %.3f
+        # Static Kvdd: VDD +-10 mV at mid fine, each from its own operating point (the two decks'
+        # settling after the prelude is alike, and cancels in the difference).
+        set w [expr {1e9 * $bench::win_static / $f_mid}]
+        set fast25 [expr {$bench::step_margin * 1.05 * [bench::f_at $range $bs $fmax]}]
+        set kv {}
+        foreach dv {0.010 -0.010} tag {kvdd_p kvdd_m} {
+            lappend kv [lindex [bench::run $ctx $dir [list [list $bs $fmid $w 0.0]] \
+                                    [list tag $tag vdd [expr {$vdd + $dv}] prelude_ns $bench::prelude_ns vbp_hold_ns $bench::vbp_hold_ns fmax_hz $fast25]] 0 2]
+        }
+        set kvdd [expr {([lindex $kv 0] - [lindex $kv 1]) / 0.020}]
+        spice::say [format "Kvdd at band %d, fine %d: %.4f GHz at %.3f V, %.4f GHz at %.3f V" $bs $fmid \
+                        [expr {[lindex $kv 0] / 1e9}] [expr {$vdd + 0.010}] [expr {[lindex $kv 1] / 1e9}] [expr {$vdd - 0.010}]]
+        spice::figure kvdd_ghz_v [expr {$kvdd / 1e9}] %.3f
+    }
+
+    # ---- 4. drift after lock: the drift that lowers the frequency (supply down, and cooler: the
+    # PTAT bias gives a positive tempco) against the top fine code, the drift that raises it
+    # against fine 0; the supply stays within 0.665..0.735 V. One deck each, one after the other.
     set v_dn [expr {max(0.665, $vdd - $bench::drift_dv)}]
     set v_up [expr {min(0.735, $vdd + $bench::drift_dv)}]
     set t_dn [expr {$temp - $bench::drift_dT}]
     set t_up [expr {$temp + $bench::drift_dT}]
-    # the four decks side by side
-    lassign [bench::run_many $ctx $dir [list \
-        [list [list [list $bs $fmid $fw]] [list tag kvdd_p vdd [expr {$vdd + 0.010}] fmax_hz $fast]] \
-        [list [list [list $bs $fmid $fw]] [list tag kvdd_m vdd [expr {$vdd - 0.010}] fmax_hz $fast]] \
-        [list [list [list $bs $fmax $fw]] [list tag drift_dn vdd $v_dn temp $t_dn fmax_hz $fast]] \
-        [list [list [list $bs 0 $fw]] [list tag drift_up vdd $v_up temp $t_up fmax_hz $fast]]]] rkp rkm rdn rup
-    set fkp [lindex $rkp 0 2]
-    set fkm [lindex $rkm 0 2]
-    set kvdd [expr {($fkp - $fkm) / 0.020}]
-    set f_dn [lindex $rdn 0 2]
-    set f_up [lindex $rup 0 2]
+    set f_hi_bs [bench::f_at $range $bs $fmax]
+    set f_lo_bs [bench::f_at $range $bs 0]
+    set fast_d [expr {$bench::step_margin * 1.05 * $f_hi_bs}]
+    set f_dn [lindex [bench::run $ctx $dir [list [list $bs $fmax [expr {1e9 * $bench::win_static / (0.95 * $f_hi_bs)}] 0.0]] \
+                          [list tag drift_dn vdd $v_dn temp $t_dn prelude_ns $bench::prelude_ns vbp_hold_ns $bench::vbp_hold_ns fmax_hz $fast_d]] 0 2]
+    set f_up [lindex [bench::run $ctx $dir [list [list $bs 0 [expr {1e9 * $bench::win_static / (0.95 * $f_lo_bs)}] 0.0]] \
+                          [list tag drift_up vdd $v_up temp $t_up prelude_ns $bench::prelude_ns vbp_hold_ns $bench::vbp_hold_ns fmax_hz $fast_d]] 0 2]
     set margin [dco::drift_margin $f_mid $band_step $f_dn $f_up]
     spice::say [format "drift: %.3f V, %g C: fine %d gives %.4f GHz; %.3f V, %g C: fine 0 gives %.4f GHz" \
                     $v_dn $t_dn $fmax [expr {$f_dn / 1e9}] $v_up $t_up [expr {$f_up / 1e9}]]
-    spice::say [format "band %d is nearest 4 GHz; fine gain %.4f to %.4f MHz a step between sampled codes" \
-                    $bs [expr {[dict get $fc kmin_hz] / 1e6}] [expr {[dict get $fc kmax_hz] / 1e6}]]
-    spice::say [format "supply power (DCO, bias, both buffers) %.3f mW at band %d, fine %d" [expr {1000.0 * $idd * $vdd}] $bs $fmid]
-    spice::say [format "buffers: slowest CKV edge (10-90 %%) %.2f ps, CLKOUT duty cycle %.2f %%" [expr {1e12 * $edge}] [dict get $bf duty_pct]]
-    spice::figure fine_step_mhz [expr {[dict get $fc step_hz] / 1e6}] %.4f
-    spice::figure fine_range_bands [expr {[dict get $fc range_hz] / $band_step}] %.3f
-    spice::figure kvdd_ghz_v [expr {$kvdd / 1e9}] %.3f
-    spice::figure hdr_vds_mv [expr {1000.0 * ($vdd - $vr)}] %.1f
     spice::figure drift_margin_mhz [expr {$margin / 1e6}] %.2f
 
-    # ---- 4. start-up from a supply ramp with no initial condition (R6): the ring must run,
+    # ---- 5. start-up from a supply ramp with no initial condition (R6): the ring must run,
     # differentially, after the ramp and the KICK release, at a third of band 0's rate or more
     # (the bias's beta multiplier approaches its operating point slowly after power-up).
-    set segs [list [list 0 $fmid $fw]]
+    set segs [list [list 0 $fmid $bench::fine_window_ns]]
     if {[catch {bench::run $ctx $dir $segs [list tag startup ramp_ns $bench::ramp_ns hold_ns $bench::hold_ns kick 1 fmax_hz $f_high]} su]} {
         error "dco: the ring did not start from the supply ramp at $corner, $temp C: [lindex [split $su \n] 0]"
     }
@@ -201,7 +357,8 @@ proc bench::main {} {
         error [format "dco: the ring did not start from the supply ramp at %s, %g C (swing %.3f V, %.3f GHz)" $corner $temp $su_dpp [expr {$f_su / 1e9}]]
     }
     spice::say [format "start-up: running %.3f GHz at band 0, swing %.3f V on each output after the ramp and KICK" [expr {$f_su / 1e9}] $su_dpp]
-    spice::say "bench time: [expr {[clock seconds] - $t_start}] s"
+    spice::say [format "bench time: %d s; ngspice's elapsed time over the decks, one at a time: %.1f s (%.2f CPU-minutes)" \
+                    [expr {[clock seconds] - $t_start}] $secs [expr {$secs / 60.0}]]
 }
 
 # ---------------------------------------------------------------- mismatch (R22), run once
@@ -258,7 +415,7 @@ proc bench::mismatch {{jobs 1}} {
     spice::say [format "band %d is nearest 4 GHz at mid fine without mismatch: %.4f GHz" $bs [expr {[dict get $pre f_hz] / 1e9}]]
     set segs {}
     for {set j 1} {$j < 16} {incr j} {
-        lappend segs [list $bs [expr {32 * $j - 1}] $bench::boundary_window_ns] [list $bs [expr {32 * $j}] $bench::boundary_window_ns]
+        lappend segs [list $bs [expr {32 * $j - 1}] $bench::mm_boundary_window_ns] [list $bs [expr {32 * $j}] $bench::mm_boundary_window_ns]
     }
     set decks {}
     foreach seed $bench::seeds {

@@ -70,6 +70,103 @@ test window-1 {at least min_cycles periods} { near [dco::window_for 1.0e9 0.5] [
 test window-2 {never below the floor} { dco::window_for 8.0e9 1.2 } 1.2
 test window-3 {no frequency is an error} -body { dco::window_for 0 } -returnCodes error -match glob -result {*no window*}
 
+# ---- a period model from three bands: periods straight in the band at each fine end
+# (fine 0: 200 + 10 b ps; fine 511: 180 + 9 b ps), sampled at bands 0, 16 and 31
+proc per {b fine} { expr {$fine == 0 ? (200.0 + 10.0 * $b) * 1e-12 : (180.0 + 9.0 * $b) * 1e-12} }
+set probe3 [lmap c {{0 511} {0 0} {16 0} {16 511} {31 511} {31 0}} {list {*}$c [expr {1.0 / [per {*}$c]}]}]
+set m3 [dco::period_model $probe3]
+test model-7 {three bands: every sampled point comes back} {
+    lmap c {{0 511} {0 0} {16 0} {16 511} {31 511} {31 0}} { near [dco::predict_f $m3 {*}$c] [expr {1.0 / [per {*}$c]}] }
+} {1 1 1 1 1 1}
+test model-8 {three bands: band 7 and band 23 on their pieces} {
+    list [near [dco::predict_f $m3 7 0] [expr {1.0 / 270e-12}]] [near [dco::predict_f $m3 23 511] [expr {1.0 / 387e-12}]]
+} {1 1}
+test model-9 {a bowed band: each piece is straight between its own sampled bands} {
+    # band 16 at 380 ps, not 360: band 8 at (200 + 380) / 2, band 24 at 380 + (510 - 380) x 8 / 15
+    set m [dco::period_model [lreplace $probe3 2 2 [list 16 0 [expr {1.0 / 380e-12}]]]]
+    list [near [dco::predict_f $m 8 0] [expr {1.0 / 290e-12}]] [near [dco::predict_f $m 24 0] [expr {1.0 / (380e-12 + 130e-12 * 8 / 15.0)}]]
+} {1 1}
+test model-10 {the fine code is straight between the fine ends at any band} {
+    near [dco::predict_f $m3 10 255.5] [expr {1.0 / 285e-12}]
+} 1
+
+# ---- short windows: one period or more
+test short-1 {a window holding one period reads that period} {
+    set c [dco::cycles_short 0.25e-9 0.25e-9]
+    list [dict get $c ncyc] [near [dict get $c f_hz] 4.0e9]
+} {1 1}
+test short-2 {two periods or more read as dco::cycles} {
+    set c [dco::cycles_short 0.25e-9 0.75e-9]
+    list [dict get $c ncyc] [near [dict get $c f_hz] 4.0e9]
+} {3 1}
+test short-3 {a last crossing between one and two periods on is an error} -body { dco::cycles_short 0.25e-9 0.40e-9 } \
+    -returnCodes error -match glob -result {*not alike (1.60 first periods*}
+test short-4 {a first period that is not positive is an error} -body { dco::cycles_short 0.0 0.5e-9 } \
+    -returnCodes error -match glob -result {*not positive*}
+test short-5 {results of short windows, and their failure named by code} {
+    set l "t1_0 = 2.5e-10\nspan_0 = 2.5e-10\nvr_0 = 0.42\nidd_0 = -6e-3\nvdd_0 = 0.7\nt1_1 = 2.0e-10\nspan_1 = 4.0e-10\nvr_1 = 0.41\nidd_1 = -5e-3\nvdd_1 = 0.7\n"
+    set r [dco::results_short $l {{3 0} {4 511}}]
+    list [near [lindex $r 0 2] 4.0e9] [lindex $r 0 6] [near [lindex $r 1 2] 5.0e9] [lindex $r 1 6] [near [lindex $r 1 4] 5e-3]
+} {1 1 1 2 1}
+test short-6 {results of short windows: a missing period is an error naming the code} -body {
+    dco::results_short "t1_0 = 2.5e-10\nspan_0 = 4.0e-10\nvr_0 = 0.4\nidd_0 = -1e-3\nvdd_0 = 0.7\n" {{7 0}}
+} -returnCodes error -match glob -result {*segment 0 (band 7, fine 0)*not alike*}
+test first-1 {probe windows read the first period alone} {
+    set r [dco::results_first "t1_0 = 2.5e-10\nspan_0 = 1.3e-9\nt1_1 = 5.0e-10\nspan_1 = 5.0e-10\n" {{0 511 1.6 0.0} {31 0 1.6 0.15}}]
+    list [lrange [lindex $r 0] 0 1] [near [lindex $r 0 2] 4.0e9] [lrange [lindex $r 1] 0 1] [near [lindex $r 1 2] 2.0e9]
+} {{0 511} 1 {31 0} 1}
+test first-2 {a probe window without a period is an error} -body { dco::results_first "span_0 = 1e-9\n" {{0 0}} } \
+    -returnCodes error -match glob -result {*no value for t1_0*}
+
+# ---- which bands the range deck measures (model m3: fine 0 at 200 + 10 b ps, fine 511 at 180 + 9 b ps)
+test cover-1 {bands that meet 3.0 to 4.5 GHz, and one more each side} {
+    # 3.0 GHz: 333.3 ps, reached at fine 511 up to band 17; 4.5 GHz: 222.2 ps, at fine 0 from band 3
+    dco::cover_span $m3 3.0e9 4.5e9 0.0
+} {2 18}
+test cover-2 {a margin widens the prediction} {
+    # 2.94 GHz: 340 ps, band 17.8 at fine 511; 4.59 GHz: 217.9 ps, band 1.8 at fine 0
+    dco::cover_span $m3 3.0e9 4.5e9 0.02
+} {1 18}
+test cover-3 {the span stops at bands 0 and 31} { dco::cover_span $m3 1.5e9 6.0e9 0.0 } {0 31}
+test cover-4 {no band in the interval is an error} -body { dco::cover_span $m3 8.0e9 9.0e9 0.0 } \
+    -returnCodes error -match glob -result {*no band is predicted to meet*}
+test mid-1 {mid codes near 4 GHz: band 6 (6.32 at 250 ps) and one more each side} {
+    # the mid code 256 sits at 256/511 of the way: 189.98 + 9.499 b ps
+    dco::mid_span $m3 4.0e9 0.025 0 31
+} {5 7}
+test mid-2 {mid codes stay within the measured span} { dco::mid_span $m3 4.0e9 0.025 6 18 } {6 7}
+test mid-3 {none within the margin: the nearest and its neighbours} { dco::mid_span $m3 4.0e9 0.001 0 31 } {5 7}
+
+test plan-1 {the range deck's order: mid codes, both fine ends zig-zag up the bands, f_low} {
+    lmap sg [dco::range_plan $m3 {2 5} {3 4} 1.12 4.0 0.3 2.15 3.3] {lrange $sg 0 1}
+} {{4 256} {3 256} {2 511} {2 0} {3 0} {3 511} {4 511} {4 0} {5 0} {5 511} {31 0}}
+test plan-2 {settling: none for the first, mid_ns more, step_ns, down_ns for a lowered fine code, anchor_ns for f_low} {
+    set p [dco::range_plan $m3 {2 5} {3 4} 1.12 4.0 0.3 2.15 3.3]
+    # (3, 256) at 218.5 ps to (2, 511) at 198 ps: a ratio of 1.10, the fine code raised
+    list [lindex $p 0 3] [lindex $p 1 3] [lindex $p 2 3] [lindex $p 3 3] [lindex $p 4 3] [lindex $p 5 3] [lindex $p 7 3] [lindex $p end 3]
+} {0.0000 1.1000 0.3000 1.2000 0.3000 0.3000 1.2000 5.0000}
+test plan-3 {windows: win_long periods for f_low, win_short for the rest, and the whole periods each surely holds} {
+    set p [dco::range_plan $m3 {2 5} {3 4} 1.12 4.0 0.3 2.15 3.3]
+    # 3.3 / 1.05 - 0.5 = 2.64: two; 2.15 / 1.05 - 0.5 = 1.55: one; 2.7 / 1.05 - 0.5 = 2.07: two
+    list [near [lindex $p end 2] [expr {3.3 * 0.510}] 1e-3] [near [lindex $p 3 2] [expr {2.15 * 0.220}] 1e-3] [lindex $p end 4] [lindex $p 3 4] \
+        [lindex [dco::range_plan $m3 {2 5} {3 4} 1.12 4.0 0.3 2.7 2.7] 3 4]
+} {1 1 2 1 2}
+test plan-4 {band 31 in the span: (31, 0) once, in the passes; band 0 in it: (0, max) read over win_long periods} {
+    set p [dco::range_plan $m3 {0 31} {6 6} 1.12 4.0 0.3 2.15 3.3]
+    list [llength [lsearch -all -exact [lmap sg $p {lrange $sg 0 1}] {31 0}]] [llength [lsearch -all -index 0 -integer [lmap sg $p {lrange $sg 0 1}] 31]] \
+        [near [lindex [lsearch -inline -index 1 -integer [lsearch -all -inline -index 0 -integer $p 0] 511] 2] [expr {3.3 * 0.180}] 1e-3] [llength $p]
+} {1 2 1 65}
+test plan-5 {a jump between 1.12 and 1.3 settles 0.6 jump_ns, beyond 1.3 jump_ns} {
+    # the last mid code, (16, 256) at 341.96 ps, to (9, 511) at 261 ps: 1.31; to (10, 511) at 270 ps: 1.27
+    set p [dco::range_plan $m3 {10 24} {16 17} 1.12 4.0 0.3 1.6 2.7 1.3 0.8 5.0 0.5]
+    set q [dco::range_plan $m3 {9 24} {16 17} 1.12 4.0 0.3 1.6 2.7 1.3 0.8 5.0 0.5]
+    list [lindex $p 2 3] [lindex $q 2 3]
+} {2.4000 4.0000}
+test plan-6 {mid_ns, anchor_ns and down_ns as given} {
+    set p [dco::range_plan $m3 {2 5} {3 4} 1.12 4.0 0.3 2.15 3.3 1.3 1.2 6.0 2.0]
+    list [lindex $p 1 3] [lindex $p 3 3] [lindex $p end 3]
+} {1.5000 2.0000 6.0000}
+
 # ---- overlap: three bands, 1 GHz wide each, known overlaps
 set curves {{0 4.0e9 5.0e9} {1 3.5e9 4.5e9} {2 3.2e9 4.0e9}}
 test overlap-1 {least overlap of adjacent bands, share of the narrower} {
@@ -192,6 +289,26 @@ test deck-6 {windows: after the prelude and each settle, of the segment's own le
     list [regexp -line {^\.meas tran c1_0 .* from=6.5000n to=7.5000n$} $t] [regexp -line {^\.meas tran c1_1 .* from=8.0000n to=10.0000n$} $t] \
         [regexp -line {^\.tran \S+ 10.0200n } $t] [regexp -line {^vband0 BAND0 0 pwl\(0 0.0 7.5000n 0.0 7.5200n 0.7\)$} $t]
 } {1 1 1 1}
+test deck-9 {a segment's own settling time, and an empty window taking the default} {
+    set t [spice::slurp [dco::deck $ctx $tmp {{0 255 1.0 0.0} {31 0 2.0 0.05} {30 0 {} 4.0}} {tag t9 settle_ns 0.5 window_ns 1.5 prelude_ns 6.0}]]
+    list [regexp -line {^\.meas tran c1_0 .* from=6.0000n to=7.0000n$} $t] [regexp -line {^\.meas tran c1_1 .* from=7.0500n to=9.0500n$} $t] \
+        [regexp -line {^\.meas tran c1_2 .* from=13.0500n to=14.5500n$} $t] [regexp -line {^\.tran \S+ 14.5700n } $t]
+} {1 1 1 1}
+test deck-10 {read cross: one period from the first zero crossing to the third, or n from the first to the (2n + 1)th} {
+    set t [spice::slurp [dco::deck $ctx $tmp {{0 255 1.0 0.0} {31 0 3.0 0.05 9}} {tag t10 read cross}]]
+    list [regexp -line {^\.meas tran x1_0 when v\(OUTP\)=v\(OUTN\) cross=1 from=6.0000n to=7.0000n$} $t] \
+        [regexp -line {^\.meas tran xn_0 when v\(OUTP\)=v\(OUTN\) cross=3 from} $t] [regexp -line {^\.meas tran tp_0 param='\(xn_0-x1_0\)/1'$} $t] \
+        [regexp -line {^\.meas tran xn_1 when v\(OUTP\)=v\(OUTN\) cross=19 from=7.0500n to=10.0500n$} $t] [regexp -line {^\.meas tran tp_1 param='\(xn_1-x1_1\)/9'$} $t] \
+        [regexp -all -line {^\.meas tran c1_} $t]
+} {1 1 1 1 1 0}
+test deck-11 {the buffers read in a chosen segment's window} {
+    set t [spice::slurp [dco::deck $ctx $tmp {{0 255 1.0 0.0} {31 0 3.0 0.05}} {tag t11 buf_seg 1}]]
+    list [regexp -line {^\.meas tran ckvt_tr .* td=7.0500n .* td=7.0500n$} $t] [regexp -line {^\.meas tran out_r1 when v\(CLKOUT\)=0.35 rise=1 td=7.0500n$} $t]
+} {1 1}
+test deck-12 {a buffer segment that does not exist is an error} -body { dco::deck $ctx $tmp {{0 0}} {tag t12 buf_seg 1} } \
+    -returnCodes error -match glob -result {*no segment 1 for the buffers*}
+test deck-13 {a segment reading no period is an error} -body { dco::deck $ctx $tmp {{0 0 1.0 0.0 0}} {tag t13 read cross} } \
+    -returnCodes error -match glob -result {*segment 0 reads 0 periods*}
 test deck-3 {a start-up deck ramps VDD from zero with no operating point} {
     set p [dco::deck $ctx $tmp {{0 256}} {tag t3 ramp_ns 5.0 hold_ns 12.0 kick 1}]
     set t [spice::slurp $p]
@@ -256,5 +373,50 @@ test seed-2 {a header without a seed gets one} {
     bench::seeded_header $h [file join $tmp hdr2_s.spice] 101
     regexp -line {^\.option seed=101$} [spice::slurp [file join $tmp hdr2_s.spice]]
 } 1
+
+# ---- the bench's checks on the range deck
+test bounds-1 {measured bands that bound 3.0 to 4.5 GHz pass} {
+    bench::check_bounds {{2 4.6e9 5.1e9} {3 4.3e9 4.8e9} {4 2.8e9 3.1e9} {5 2.6e9 2.95e9}} 3.0e9 4.5e9
+} {}
+test bounds-2 {the fastest measured band reaching into the interval is an error} -body {
+    bench::check_bounds {{2 4.4e9 5.1e9} {3 4.3e9 4.8e9} {4 2.6e9 2.95e9}} 3.0e9 4.5e9
+} -returnCodes error -match glob -result {*band 2, the fastest measured, reaches down to 4.4000 GHz*}
+test bounds-3 {the slowest measured band reaching into the interval is an error} -body {
+    bench::check_bounds {{2 4.6e9 5.1e9} {3 2.9e9 3.3e9}} 3.0e9 4.5e9
+} -returnCodes error -match glob -result {*band 3, the slowest measured, reaches up to 3.3000 GHz*}
+test bounds-4 {bands 0 and 31 need nothing beyond them} {
+    bench::check_bounds {{0 4.0e9 4.3e9} {1 3.9e9 4.2e9} {31 1.5e9 1.7e9}} 3.0e9 4.5e9
+} {}
+test lock-1 {the band whose mid code is nearest 4 GHz, and the slower one beside it} {
+    bench::lock_band {{12 4.15e9} {13 4.06e9} {14 3.97e9} {15 3.88e9}} 4.0e9
+} {band 14 neighbour 15}
+test lock-2 {at the span's slow end: the faster neighbour} {
+    bench::lock_band {{12 4.15e9} {13 4.06e9} {14 3.98e9}} 4.0e9
+} {band 14 neighbour 13}
+test lock-3 {mid codes all above 4 GHz do not bracket it} -body {
+    bench::lock_band {{12 4.25e9} {13 4.16e9} {14 4.07e9}} 4.0e9
+} -returnCodes error -match glob -result {*do not bracket 4.000 GHz*}
+test lock-4 {band 0 nearest needs no bracket} { bench::lock_band {{0 3.9e9} {1 3.8e9}} 4.0e9 } {band 0 neighbour 1}
+test row-1 {a row at a code} { bench::row_at {{3 0 1.0 0.4} {3 511 2.0 0.41}} 3 511 } {3 511 2.0 0.41}
+test row-2 {no row at a code is an error} -body { bench::row_at {{3 0 1.0}} 3 256 } -returnCodes error -match glob -result {*no result at band 3, fine 256*}
+
+test cross-1 {read cross: the mean period, and the periods read} {
+    set l "tp_0 = 2.5e-10\nvr_0 = 0.42\nidd_0 = -6e-3\nvdd_0 = 0.7\ntp_1 = 2.0e-10\nvr_1 = 0.41\nidd_1 = -5e-3\nvdd_1 = 0.7\n"
+    set r [dco::results_cross $l {{3 0 0.5 0.05} {4 256 3.0 0.3 9}}]
+    list [near [lindex $r 0 2] 4.0e9] [lindex $r 0 6] [near [lindex $r 1 2] 5.0e9] [lindex $r 1 6] [near [lindex $r 0 3] 0.42]
+} {1 1 1 9 1}
+test cross-2 {read cross: a period missing is an error} -body { dco::results_cross "vr_0 = 0.4\n" {{3 0}} } \
+    -returnCodes error -match glob -result {*no value for tp_0*}
+test fineplan-1 {the fine curve rising from 0 to the top, then the boundary in long windows} {
+    lmap sg [bench::fine_plan $m3 6] {list [lindex $sg 1] [lindex $sg 4]}
+} {{0 1} {64 1} {128 1} {192 1} {256 1} {320 1} {384 1} {448 1} {511 1} {255 11} {256 11}}
+test fineplan-2 {settling: jump_ns first, then a period more than step_ns; the boundary 0.6 jump_ns and carry_settle_ns} {
+    set p [bench::fine_plan $m3 6]
+    # band 6 at fine 0: 260 ps, at 64: 260 - 26 x 64 / 511 ps; at 256 (256/511 of the way to 234 ps):
+    # 246.97 ps, 3 ns holds 12.15 periods: 12.15 / 1.05 - 0.5 = 11.07, eleven read
+    list [lindex $p 0 3] [near [lindex $p 1 3] [expr {$bench::step_ns + 0.260 - 0.026 * 64 / 511.0}] 1e-3] \
+        [near [lindex $p end-1 3] [expr {0.6 * $bench::jump_ns}] 1e-3] [near [lindex $p end 3] $bench::carry_settle_ns 1e-3] \
+        [lindex $p end 2] [near [lindex $p 0 2] [expr {$bench::win_fine * 0.260}] 1e-3]
+} [list [format %.4f $bench::jump_ns] 1 1 1 [format %.4f $bench::boundary_window_ns] 1]
 
 cleanupTests

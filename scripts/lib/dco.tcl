@@ -87,30 +87,42 @@ proc dco::cycles {t1 span} {
     return [dict create ncyc $n f_hz [expr {$n / $span}]]
 }
 
-# Period model of the bands: the ring's period grows linearly with the band capacitance, so with
-# the frequencies at both fine ends of the lowest and the highest band, pts = {band fine f_hz}
-# for (0, 0), (0, max), (31, 0), (31, max) in any order, the period of any band at either fine
-# end is a straight line in the band. Returns a dict fine -> {band0 T0 band1 T1}.
+# Period model of the bands: the ring's period grows with the band capacitance, so with the
+# frequencies at both fine ends of two or more bands, pts = {band fine f_hz} (for example (0, 0),
+# (0, max), (31, 0), (31, max), in any order), the period of any band at either fine end is a
+# straight line in the band between the two nearest sampled bands (beyond the end bands, along the
+# last piece). A middle band takes up the bow that the switches' own capacitance gives the binary
+# bank (a few per cent at mid band). Returns a dict fine -> {band0 T0 band1 T1 ...}, bands rising.
 proc dco::period_model {pts} {
     set m [dict create]
     foreach fine [list 0 $dco::fine_max] {
         set at [lsearch -all -inline -exact -index 1 $pts $fine]
-        if {[llength $at] != 2} { error "dco: the period model needs two bands at fine $fine" }
+        if {[llength $at] < 2} { error "dco: the period model needs two bands at fine $fine" }
         set at [lsort -integer -index 0 $at]
-        lassign [lindex $at 0] b0 - f0
-        lassign [lindex $at 1] b1 - f1
-        if {$b1 == $b0 || !($f0 > 0) || !($f1 > 0)} { error "dco: the period model needs two bands with frequencies" }
-        dict set m $fine [list $b0 [expr {1.0 / $f0}] $b1 [expr {1.0 / $f1}]]
+        set flat {}
+        set prev ""
+        foreach p $at {
+            lassign $p b - f
+            if {$b eq $prev || !($f > 0)} { error "dco: the period model needs two bands with frequencies" }
+            lappend flat $b [expr {1.0 / $f}]
+            set prev $b
+        }
+        dict set m $fine $flat
     }
     return $m
 }
 
-# Predicted frequency of a band at a fine code, from dco::period_model: the period is linear in
-# the band, and between the fine ends linear in the code (the fine loads add capacitance).
+# Predicted frequency of a band at a fine code, from dco::period_model: the period is piecewise
+# linear in the band, and between the fine ends linear in the code (the fine loads add capacitance).
 proc dco::predict_f {model band fine} {
     set t {}
     foreach end [list 0 $dco::fine_max] {
-        lassign [dict get $model $end] b0 t0 b1 t1
+        set pts [dict get $model $end]
+        set n [expr {[llength $pts] / 2}]
+        # the piece: the first pair of sampled bands whose upper band is at or above the band, else the last
+        set k 1
+        while {$k < $n - 1 && [lindex $pts [expr {2 * $k}]] < $band} { incr k }
+        lassign [lrange $pts [expr {2 * ($k - 1)}] [expr {2 * $k + 1}]] b0 t0 b1 t1
         lappend t [expr {$t0 + ($t1 - $t0) * ($band - $b0) / double($b1 - $b0)}]
     }
     lassign $t tl th
@@ -208,6 +220,168 @@ proc dco::drift_margin {f_mid band_step_hz f_hi_drift f_lo_drift} {
     return [expr {min($up, $dn)}]
 }
 
+# ---------------------------------------------------------------- the lean range sweep
+
+# Frequency from a window that may hold a single period: with two periods or more (span over the
+# first period rounds to 2 or more) as dco::cycles, else the first period alone. A short window
+# costs fewer time steps; a single period read from full-precision crossing differences is good to
+# about 0.01 ps (4e-5 of a period at 4 GHz). Returns {ncyc N f_hz F}.
+proc dco::cycles_short {t1 span} {
+    if {!($t1 > 0)} { error "dco: the first period $t1 is not positive" }
+    if {$span < $t1 * 1.75} {
+        if {abs($span - $t1) > 0.25 * $t1} { error "dco: the window's periods are not alike ([format %.2f [expr {$span / $t1}]] first periods from the first crossing to the last)" }
+        return [dict create ncyc 1 f_hz [expr {1.0 / $t1}]]
+    }
+    return [dco::cycles $t1 $span]
+}
+
+# dco::results for windows sized by dco::window_short: list of {band fine f_hz vr_v idd_a vdd_v ncyc}.
+proc dco::results_short {log segs} {
+    set out {}
+    set i 0
+    foreach sg $segs {
+        if {[catch {dco::cycles_short [spice::value $log t1_$i] [spice::value $log span_$i]} c]} {
+            error "dco: segment $i (band [lindex $sg 0], fine [lindex $sg 1]): $c"
+        }
+        lappend out [list [lindex $sg 0] [lindex $sg 1] [dict get $c f_hz] \
+                         [spice::value $log vr_$i] [expr {-[spice::value $log idd_$i]}] [spice::value $log vdd_$i] [dict get $c ncyc]]
+        incr i
+    }
+    return $out
+}
+
+# Frequencies of a deck written with read cross: each window's mean period over its n periods
+# (from its first zero crossing to its (2n + 1)th): list of {band fine f_hz vr_v idd_a vdd_v n}.
+proc dco::results_cross {log segs} {
+    set out {}
+    set i 0
+    foreach sg $segs {
+        set tp [spice::value $log tp_$i]
+        if {!($tp > 0)} { error "dco: segment $i (band [lindex $sg 0], fine [lindex $sg 1]): the period $tp is not positive" }
+        lappend out [list [lindex $sg 0] [lindex $sg 1] [expr {1.0 / $tp}] \
+                         [spice::value $log vr_$i] [expr {-[spice::value $log idd_$i]}] [spice::value $log vdd_$i] \
+                         [expr {[llength $sg] > 4 ? [lindex $sg 4] : 1}]]
+        incr i
+    }
+    return $out
+}
+
+# Frequencies of a probe deck's segments from each window's first whole period alone (the ring
+# not yet settled: the probe only places windows): list of {band fine f_hz}.
+proc dco::results_first {log segs} {
+    set out {}
+    set i 0
+    foreach sg $segs {
+        set t1 [spice::value $log t1_$i]
+        if {!($t1 > 0)} { error "dco: segment $i (band [lindex $sg 0], fine [lindex $sg 1]): the first period $t1 is not positive" }
+        lappend out [list [lindex $sg 0] [lindex $sg 1] [expr {1.0 / $t1}]]
+        incr i
+    }
+    return $out
+}
+
+# Bands to measure for the overlap row: every band whose predicted range (fine 0 to fine max)
+# meets [lo_hz / (1 + margin), hi_hz * (1 + margin_hi)] (margin_hi: margin unless given), and one
+# more on each side (within 0..31),
+# so that the measured ends show where the bands that meet [lo_hz, hi_hz] begin and end. Returns
+# {first last}, first < last (a higher band runs slower).
+proc dco::cover_span {model lo_hz hi_hz margin {margin_hi ""}} {
+    if {$margin_hi eq ""} { set margin_hi $margin }
+    set lo [expr {$lo_hz / (1.0 + $margin)}]
+    set hi [expr {$hi_hz * (1.0 + $margin_hi)}]
+    set in {}
+    for {set b 0} {$b < 32} {incr b} {
+        set fl [dco::predict_f $model $b 0]
+        set fh [dco::predict_f $model $b $dco::fine_max]
+        if {$fh >= $lo && $fl <= $hi} { lappend in $b }
+    }
+    if {![llength $in]} { error "dco: no band is predicted to meet [expr {$lo_hz / 1e9}] to [expr {$hi_hz / 1e9}] GHz" }
+    return [list [expr {max(0, [lindex $in 0] - 1)}] [expr {min(31, [lindex $in end] + 1)}]]
+}
+
+# Bands whose predicted mid-code frequency lies within target_hz x (1 +- margin), and one more on
+# each side (within first..last): the candidates for the band nearest the target. Returns {first last}.
+proc dco::mid_span {model target_hz margin first last} {
+    set in {}
+    for {set b $first} {$b <= $last} {incr b} {
+        set f [dco::predict_f $model $b $dco::fine_mid]
+        if {abs($f - $target_hz) <= $margin * $target_hz} { lappend in $b }
+    }
+    if {![llength $in]} {
+        # none within the margin: the one predicted nearest, with its neighbours
+        set in [list [dco::nearest_band [lmap b [dco::seq $first $last] {list $b [dco::predict_f $model $b $dco::fine_mid]}] $target_hz]]
+    }
+    return [list [expr {max($first, [lindex $in 0] - 1)}] [expr {min($last, [lindex $in end] + 1)}]]
+}
+
+proc dco::seq {a b} {
+    set l {}
+    for {set i $a} {$i <= $b} {incr i} { lappend l $i }
+    return $l
+}
+
+# The range deck's segments, in order, each {band fine window_ns settle_ns n}:
+#   1. the mid code at bands mlast down to mfirst (mids: {mfirst mlast}), the first held through the
+#      deck's prelude, each later one mid_ns more than step_ns to settle;
+#   2. both fine ends of the bands first up to last (span: {first last} from dco::cover_span), in
+#      a zig-zag: the fine code changes within a band, and from band to band the code steps one
+#      band at the same fine end, the frequency falling (as the bench as it stood swept: every band
+#      step the same way, so that the bias's lag behind the steps, some 0.04 % at ss, -40 C, is
+#      alike at both fine ends and cancels in the overlap, a ratio of frequency differences;
+#      docs/notes/dco-bench-cost.md);
+#   3. (31, 0) (f_low), anchor_ns after the change to it, unless the zig-zag measured it.
+# Settling: a change that lowers the fine code down_ns at least (its first periods read up to
+# 0.4 % fast at ss, -40 C after 0.3 ns); a change whose predicted
+# frequency moves by more than jump_big (a ratio, 1.3 unless given) jump_ns, by more than jump
+# (for example 1.12) 0.6 jump_ns (the bias's output pole recovers from the rail's kick with a time
+# constant of about 0.9 ns at ff, 125 C and 1.4 ns at ss, -40 C); a band step or a raised fine code
+# step_ns. Windows: wshort predicted periods, and wlong for (31, 0) and (0, max); each is read
+# (dco::deck's read cross) over the n whole periods that it surely holds, n + 0.5 periods with 5 %
+# to spare.
+proc dco::range_plan {model span mids jump jump_ns step_ns wshort wlong {jump_big 1.3} {mid_ns 0.8} {anchor_ns 5.0} {down_ns 1.2}} {
+    lassign $span first last
+    lassign $mids mfirst mlast
+    set fmax $dco::fine_max
+    set codes {}
+    for {set b $mlast} {$b >= $mfirst} {incr b -1} { lappend codes [list $b $dco::fine_mid mid] }
+    set ends [list $fmax 0]
+    for {set b $first} {$b <= $last} {incr b} {
+        foreach fine $ends { lappend codes [list $b $fine pass] }
+        set ends [lreverse $ends]
+    }
+    if {$last < 31} { lappend codes [list 31 0 anchor] }
+    set segs {}
+    set fprev ""
+    set fineprev ""
+    foreach c $codes {
+        lassign $c b fine kind
+        set f [dco::predict_f $model $b $fine]
+        set wp [expr {($b == 31 && $fine == 0) || ($b == 0 && $fine == $fmax) ? $wlong : $wshort}]
+        set w [expr {1e9 * $wp / $f}]
+        # whole periods that the window surely holds (n + 0.5 of them, with 5 % to spare)
+        set n [expr {max(1, int($wp / 1.05 - 0.5))}]
+        set r [expr {$fprev eq "" ? 1.0 : max($f / $fprev, $fprev / $f)}]
+        if {$fprev eq ""} {
+            set s 0.0
+        } elseif {$kind eq "anchor"} {
+            set s $anchor_ns
+        } elseif {$r > $jump_big} {
+            set s $jump_ns
+        } elseif {$r > $jump} {
+            set s [expr {0.6 * $jump_ns}]
+        } elseif {$kind eq "mid"} {
+            set s [expr {$step_ns + $mid_ns}]
+        } else {
+            set s $step_ns
+        }
+        if {$fineprev ne "" && $fine < $fineprev} { set s [expr {max($s, $down_ns)}] }
+        lappend segs [list $b $fine [format %.4f $w] [format %.4f $s] $n]
+        set fprev $f
+        set fineprev $fine
+    }
+    return $segs
+}
+
 # Fine code for a target in a band: linear from the mid code with gain k (Hz per LSB), clamped to
 # the code's range.
 proc dco::fine_for {f_mid k_hz target_hz {mid ""}} {
@@ -254,7 +428,9 @@ proc dco::cell_lines {ctx dir} {
     return {}
 }
 
-# Write one deck. segs: list of {band fine ?window_ns?}. opts (dict, all optional):
+# Write one deck. segs: list of {band fine ?window_ns? ?settle_ns? ?periods?} (an empty window_ns takes the
+# default; settle_ns, the time from this segment's code change to its window, overrides the
+# deck's). opts (dict, all optional):
 #   vdd, temp     supply in volts and temperature (default: the corner's);
 #   settle_ns     after each code change (default settle_ns); window_ns: default window;
 #   prelude_ns    the first code held before the first segment (default prelude_ns);
@@ -262,6 +438,16 @@ proc dco::cell_lines {ctx dir} {
 #   tag           the deck's name;
 #   ramp_ns, hold_ns, kick   a start-up deck: VDD ramps from 0 with no operating point (uic),
 #                 KICK follows VDD and falls hold_ns after the ramp; one segment then.
+#   read          cross: each window is read over n periods (a segment's fifth element, default 1),
+#                 from its first zero crossing of either direction to its (2n + 1)th (x1_i, xn_i,
+#                 tp_i their mean period; dco::results_cross), so that a window of n + 0.5 periods
+#                 serves; otherwise as below;
+#   buf_seg       the segment whose window holds the buffers' measures (default 0, the first);
+#   vbp_hold_ns   VBP held from the operating point until vbp_hold_ns by 1 nF to VDD through an ideal
+#                 switch that then opens: the ring's start would otherwise kick VBP through the
+#                 header's gate-drain capacitance by some 2 mV, and the bias's output pole takes
+#                 several nanoseconds to bring it back (docs/notes/dco-bench-cost.md). Not in a
+#                 start-up deck.
 # Returns the deck's path. Measures per segment i: c1_i, c2_i, cl_i (the first, second and last
 # rising crossing), t1_i and span_i (their differences, see dco::cycles), vr_i (ring rail), idd_i
 # (supply current of DCO, bias and buffers), vdd_i.
@@ -301,10 +487,11 @@ proc dco::deck {ctx dir segs {opts {}}} {
         set t $prelude_ns
     }
     foreach sg $segs {
-        set w [expr {[llength $sg] > 2 ? [lindex $sg 2] : $window_ns}]
+        set w [expr {[llength $sg] > 2 && [lindex $sg 2] ne "" ? [lindex $sg 2] : $window_ns}]
+        set s [expr {[llength $sg] > 3 ? [lindex $sg 3] : $settle_ns}]
         lappend starts $t
-        lappend wins [list [expr {$t + $settle_ns}] [expr {$t + $settle_ns + $w}]]
-        set t [expr {$t + $settle_ns + $w}]
+        lappend wins [list [expr {$t + $s}] [expr {$t + $s + $w}]]
+        set t [expr {$t + $s + $w}]
     }
     set tstop [expr {$t + 0.02}]
     set step_ps [expr {min($dco::maxstep_ps, 1e12 / $fmax_hz / $dco::steps_per_cycle)}]
@@ -333,20 +520,34 @@ proc dco::deck {ctx dir segs {opts {}}} {
     set tran ".tran [format %.3f $step_ps]p [format %.4f $tstop]n 0 [format %.3f $step_ps]p[expr {$startup ? { uic} : {}}]"
     set m {}
     set i 0
+    set cross [expr {[dict exists $opts read] && [dict get $opts read] eq "cross"}]
     foreach w $wins {
         lassign [lmap x $w {format %.4fn $x}] ts te
-        foreach {name edge} {c1 1 c2 2 cl last} {
-            lappend m ".meas tran ${name}_$i when v(OUTP)=v(OUTN) rise=$edge from=$ts to=$te"
+        if {$cross} {
+            # n periods (the segment's fifth element, default 1) from the first zero crossing of
+            # either direction to the (2n + 1)th; tp_i is their mean
+            set sg [lindex $segs $i]
+            set n [expr {[llength $sg] > 4 ? [lindex $sg 4] : 1}]
+            if {![string is integer -strict $n] || $n < 1} { error "dco: segment $i reads $n periods" }
+            lappend m ".meas tran x1_$i when v(OUTP)=v(OUTN) cross=1 from=$ts to=$te"
+            lappend m ".meas tran xn_$i when v(OUTP)=v(OUTN) cross=[expr {2 * $n + 1}] from=$ts to=$te"
+            lappend m ".meas tran tp_$i param='(xn_$i-x1_$i)/$n'"
+        } else {
+            foreach {name edge} {c1 1 c2 2 cl last} {
+                lappend m ".meas tran ${name}_$i when v(OUTP)=v(OUTN) rise=$edge from=$ts to=$te"
+            }
+            lappend m ".meas tran t1_$i param='c2_$i-c1_$i'"
+            lappend m ".meas tran span_$i param='cl_$i-c1_$i'"
         }
-        lappend m ".meas tran t1_$i param='c2_$i-c1_$i'"
-        lappend m ".meas tran span_$i param='cl_$i-c1_$i'"
         lappend m ".meas tran vr_$i avg v(xdco.VR) from=$ts to=$te"
         lappend m ".meas tran idd_$i avg i(vdd) from=$ts to=$te"
         lappend m ".meas tran vdd_$i avg v(VDD) from=$ts to=$te"
         incr i
     }
-    # Buffers in the first measured window: CKV edges (10-90 %) and CLKOUT duty cycle.
-    set tsf [format %.4f [lindex $wins 0 0]]
+    # Buffers in the first measured window (or buf_seg's): CKV edges (10-90 %) and CLKOUT duty cycle.
+    set bseg [expr {[dict exists $opts buf_seg] ? [dict get $opts buf_seg] : 0}]
+    if {$bseg < 0 || $bseg >= [llength $wins]} { error "dco: no segment $bseg for the buffers' measures" }
+    set tsf [format %.4f [lindex $wins $bseg 0]]
     set lo [format %.4g [expr {0.1 * $lev}]]
     set hi [format %.4g [expr {0.9 * $lev}]]
     set mid [format %.4g [expr {0.5 * $lev}]]
@@ -364,13 +565,22 @@ proc dco::deck {ctx dir segs {opts {}}} {
         lappend m ".meas tran su_ppp pp v(OUTP) from=$ts to=$te"
         lappend m ".meas tran su_ppn pp v(OUTN) from=$ts to=$te"
     }
+    set hold "* VBP not held"
+    if {[dict exists $opts vbp_hold_ns]} {
+        if {$startup} { error "dco: a start-up deck holds nothing" }
+        set h [dict get $opts vbp_hold_ns]
+        set hold [join [list "* VBP held by 1 nF to VDD from the operating point until ${h} ns (the switch then opens)" \
+            "chold VBP nhold 1n" "shold nhold VDD hctl 0 swhold" \
+            ".model swhold sw vt=[format %.4g [expr {0.5 * $lev}]] vh=[format %.4g [expr {0.1 * $lev}]] ron=1 roff=1e13" \
+            "vhctl hctl 0 pwl(0 $lev [format %.4f $h]n $lev [format %.4f [expr {$h + 0.02}]]n 0)"] \n]
+    }
     set tpl [spice::slurp [file join $spice::root bench dco_run.sp]]
     if {$tpl eq ""} { error "dco: no deck template bench/dco_run.sp" }
     set text [string map [list @TITLE@ "$tag, [llength $segs] segment(s), [dict get $ctx corner]" \
         @PREAMBLE@ [join $pre \n] @ROOT@ $spice::root @TEMP@ $temp_line @NODESET@ $nodeset \
         @VDD@ $vsup @KICK@ $vkick @CODES@ [join $codes \n] \
         @LOAD_CLKOUT@ $load_clkout @LOAD_CKVT@ $load_ckvt @LOAD_CKVC@ $load_ckvc \
-        @TRAN@ $tran @MEASURES@ [join $m \n]] $tpl]
+        @HOLD@ $hold @TRAN@ $tran @MEASURES@ [join $m \n]] $tpl]
     if {[regexp {@[A-Z_]+@} $text ph]} { error "dco: placeholder $ph left in the deck" }
     set path [file join $dir $tag.sp]
     set f [open $path w]
