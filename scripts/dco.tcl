@@ -48,9 +48,10 @@ namespace eval bench {
     variable probe_window_ns 1.6
     variable high_settle_ns 2.0
     # Range deck (dco::range_plan): the bands predicted to meet 3.0 GHz / (1 + cover_margin) to
-    # 4.5 GHz x (1 + cover_margin_hi) and one more each side (the probe reads low, not high: its
-    # predictions were 3.0 % low to 0.07 % high at tt, 25 C), the mid code of the bands predicted
-    # within mid_margin of 4 GHz. Settling: step_ns after a band step or a raised fine code (the
+    # 4.5 GHz x (1 + cover_margin_hi) and one more each side, the mid code of the bands predicted
+    # within mid_margin of 4 GHz and one more each side (the probe's parabola in the band was 1.7 %
+    # low to 0.65 % high at the nine points, against the bands measured in runs of commit a9e545f,
+    # whose straight pieces were up to 3 % low and left the mid codes at ss, 125 C all above 4 GHz). Settling: step_ns after a band step or a raised fine code (the
     # bench as it stood took 0.3 ns), down_ns after a lowered one (0.3 ns read 0.07 to 0.4 % fast at
     # ss, -40 C), mid_settle_ns more between mid
     # codes, jump_ns after a change of more than 1.3 times in frequency (0.6 jump_ns above
@@ -59,8 +60,8 @@ namespace eval bench {
     # read cross). Steps: 55 a cycle at step_margin times the deck's fastest predicted frequency,
     # 2.5 ps at most (3.2 ps ended "Timestep too small" at ff, 125 C: docs/notes/dco-bench-cost.md).
     variable cover_margin 0.02
-    variable cover_margin_hi 0.005
-    variable mid_margin 0.025
+    variable cover_margin_hi 0.01
+    variable mid_margin 0.04
     variable jump_ratio 1.12
     variable jump_ns 4.0
     variable step_ns 0.3

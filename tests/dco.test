@@ -81,10 +81,15 @@ test model-7 {three bands: every sampled point comes back} {
 test model-8 {three bands: band 7 and band 23 on their pieces} {
     list [near [dco::predict_f $m3 7 0] [expr {1.0 / 270e-12}]] [near [dco::predict_f $m3 23 511] [expr {1.0 / 387e-12}]]
 } {1 1}
-test model-9 {a bowed band: each piece is straight between its own sampled bands} {
-    # band 16 at 380 ps, not 360: band 8 at (200 + 380) / 2, band 24 at 380 + (510 - 380) x 8 / 15
+test model-9 {three bands: the parabola through them takes up a bowed middle band} {
+    # band 16 at 380 ps at fine 0, not 360: the parabola through (0, 200), (16, 380), (31, 510)
     set m [dco::period_model [lreplace $probe3 2 2 [list 16 0 [expr {1.0 / 380e-12}]]]]
-    list [near [dco::predict_f $m 8 0] [expr {1.0 / 290e-12}]] [near [dco::predict_f $m 24 0] [expr {1.0 / (380e-12 + 130e-12 * 8 / 15.0)}]]
+    set p8 [expr {200.0 * (8 - 16) * (8 - 31) / (16.0 * 31) + 380.0 * 8 * (8 - 31) / (16.0 * -15) + 510.0 * 8 * (8 - 16) / (31.0 * 15)}]
+    list [near [dco::predict_f $m 16 0] [expr {1.0 / 380e-12}]] [near [dco::predict_f $m 8 0] [expr {1e12 / $p8}]] [expr {$p8 > 290.0}]
+} {1 1 1}
+test model-11 {four bands: straight pieces between the nearest sampled bands} {
+    set m [dco::period_model [concat $probe3 [list [list 8 0 [expr {1.0 / 300e-12}]] [list 8 511 [expr {1.0 / 252e-12}]]]]]
+    list [near [dco::predict_f $m 4 0] [expr {1.0 / 250e-12}]] [near [dco::predict_f $m 12 0] [expr {1.0 / 330e-12}]]
 } {1 1}
 test model-10 {the fine code is straight between the fine ends at any band} {
     near [dco::predict_f $m3 10 255.5] [expr {1.0 / 285e-12}]

@@ -91,8 +91,8 @@ proc dco::cycles {t1 span} {
 # frequencies at both fine ends of two or more bands, pts = {band fine f_hz} (for example (0, 0),
 # (0, max), (31, 0), (31, max), in any order), the period of any band at either fine end is a
 # straight line in the band between the two nearest sampled bands (beyond the end bands, along the
-# last piece). A middle band takes up the bow that the switches' own capacitance gives the binary
-# bank (a few per cent at mid band). Returns a dict fine -> {band0 T0 band1 T1 ...}, bands rising.
+# last piece); with three bands, the parabola through them, which takes up the bow that the
+# switches' own capacitance gives the binary bank (a few per cent at mid band). Returns a dict fine -> {band0 T0 band1 T1 ...}, bands rising.
 proc dco::period_model {pts} {
     set m [dict create]
     foreach fine [list 0 $dco::fine_max] {
@@ -113,12 +113,22 @@ proc dco::period_model {pts} {
 }
 
 # Predicted frequency of a band at a fine code, from dco::period_model: the period is piecewise
-# linear in the band, and between the fine ends linear in the code (the fine loads add capacitance).
+# linear in the band (a parabola with three bands), and between the fine ends linear in the code
+# (the fine loads add capacitance).
 proc dco::predict_f {model band fine} {
     set t {}
     foreach end [list 0 $dco::fine_max] {
         set pts [dict get $model $end]
         set n [expr {[llength $pts] / 2}]
+        if {$n == 3} {
+            # three bands: the parabola through them (the bow of the bank lies mostly between
+            # bands 0 and 16: straight pieces read up to 3 % slow at tt, 25 C)
+            lassign $pts b0 t0 b1 t1 b2 t2
+            lappend t [expr {$t0 * ($band - $b1) * ($band - $b2) / double(($b0 - $b1) * ($b0 - $b2)) \
+                           + $t1 * ($band - $b0) * ($band - $b2) / double(($b1 - $b0) * ($b1 - $b2)) \
+                           + $t2 * ($band - $b0) * ($band - $b1) / double(($b2 - $b0) * ($b2 - $b1))}]
+            continue
+        }
         # the piece: the first pair of sampled bands whose upper band is at or above the band, else the last
         set k 1
         while {$k < $n - 1 && [lindex $pts [expr {2 * $k}]] < $band} { incr k }
