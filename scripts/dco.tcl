@@ -1,24 +1,25 @@
 # dco.tcl: the `dco` sign-off bench. The DCO (spice/dco.sp) with its bias and both buffers, at the
 # corner and temperature that signoff gives (SIGNOFF_TEMP: the range rows and fine_drift_margin
 # are judged at -40, 25 and 125 C at every corner, nine runs), in plain ngspice decks built by
-# scripts/lib/dco.tcl, one after another on one core (design review R29). The bench is sized for
-# 4 CPU-minutes a point (the architecture, section "Simulation cost and CI's time";
-# docs/notes/dco-bench-cost.md):
-#   1. probe: bands 0, 16 and 31 at both fine ends, one period each after a short start. Not a
-#      figure: it only places the windows and picks the bands for the range deck;
-#   2. range: (31, 0) after the prelude (f_low), both fine ends of every band predicted to meet
-#      3.0 to 4.5 GHz and one more on each side, the mid code of the bands predicted near 4 GHz,
-#      and (0, max) (f_high). Prints f_low_ghz, f_high_ghz, overlap_pct at once, then the band
-#      nearest 4 GHz at mid fine (measured), the header's drain-source voltage (R4, hdr_vds_mv)
-#      and the supply power there;
-#   3. at 25 C only (once a corner, until the model bench's block runs take them over): the fine
-#      curve and the middle thermometer boundary at that band, and static Kvdd (VDD +-10 mV):
-#      fine_step_mhz, fine_range_bands, kvdd_ghz_v, and the buffers' edges and duty cycle;
-#   4. the drift check after lock (second review, case 4): drift_margin_mhz;
+# scripts/lib/dco.tcl, one after another on one core (design review R29). Budgeted at 4 CPU-minutes
+# a point (the architecture, section "Simulation cost and CI's time"); what it costs is in
+# docs/notes/dco-bench-cost.md. Decks:
+#   1. probe: bands 31, 16 and 0 at both fine ends, one period each after a short start (they only
+#      place the windows and pick the bands for the range deck), then (0, max): f_high_ghz;
+#   2. range: the mid code of the bands predicted near 4 GHz, both fine ends of every band
+#      predicted to meet 3.0 to 4.5 GHz and one more on each side, then (31, 0): f_low_ghz and
+#      overlap_pct at once; then the band nearest 4 GHz at mid fine (measured), the header's
+#      drain-source voltage there (R4, hdr_vds_mv) and the supply power. At 25 C only (once a
+#      corner, until the model bench's block runs take them over) the same deck goes on with the
+#      fine curve and the middle thermometer boundary at the band predicted nearest 4 GHz:
+#      fine_step_mhz, fine_range_bands, and the buffers' edges and duty cycle;
+#   3. at 25 C only: static Kvdd (VDD +-10 mV, two decks): kvdd_ghz_v;
+#   4. the drift check after lock (second review, case 4, two decks): drift_margin_mhz;
 #   5. start-up from a supply ramp with no initial condition (R6), last.
-# The range figures are printed as soon as the range deck has run, so that a later deck that fails
+# The range figures are printed as soon as their decks have run, so that a later deck that fails
 # (a ring that does not start, a fine curve that steps backwards, a failed simulation) leaves them
 # in the log; the bench then stops with a plain message and exits 1, and prints no figure after it.
+# IWAGRO_DCO_ALLBANDS=1 (a designing run, for the tuning plot) measures every band.
 #
 #   tclsh scripts/dco.tcl            the bench (through signoff: signoff sim signoff/iwagro.toml dco)
 #   tclsh scripts/dco.tcl mismatch [JOBS]   once, at tt: the step at every thermometer boundary

@@ -24,3 +24,7 @@ to 3.7 periods; the count needs two. The band nearest 4 GHz is always taken from
 frequencies, never from the model. The bench runs one deck at a time on one core: 381 to 526 s a
 point at the nine points of the range rows (docs/notes/dco-range-temperature.md), against 9 to
 10 minutes on four cores for the first cut's bench.
+
+**Since.** The probe and the period model were reworked for the bench's cost (bands 0, 16 and 31,
+one period each, a parabola in the band; windows of the range deck counted in whole predicted
+periods): docs/notes/dco-bench-cost.md.

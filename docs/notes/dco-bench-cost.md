@@ -1,0 +1,154 @@
+# dco bench: what a point costs, and what a leaner sweep must keep
+
+**Task.** The `dco` bench runs at nine points (tt, ss, ff at -40, 25 and 125 C; design review
+R24, R31) and is budgeted at 4 CPU-minutes a point, one deck at a time (R29; the architecture,
+section "Simulation cost and CI's time"). As landed (commit 372bd6a) it cost 10.7 a point at ff,
+125 C (the issue's figures: band sweep 5.5, fine curve 1.7, Kvdd 1.2, carry 1.0, drift 0.7,
+start-up 0.6) and ran its two supply-gain and two drift decks side by side.
+
+**The landed range decks, run here.** A copy of the landed script that stops after the range
+figures (build/work/old, run through signoff with a copy of the configuration,
+`signoff sim signoff/tmp_old.toml dco --corner ff --at temp=125` and `--corner ss --at temp=-40`,
+2026-12-21 10:37 and 10:48 UTC):
+
+| point | probe: points, s | sweep: points, s | load (uptime) | f_low GHz | f_high GHz | overlap % |
+|---|---|---|---|---|---|---|
+| ff 125 C | 7,961, 83.8 | 38,913, 404.2 | 4.6 | 3.6193 | 8.2683 | 74.47 |
+| ss -40 C | 7,961, 82.3 | 46,964, 489.0 | 5.4 | 1.5384 | 4.3246 | 47.76 |
+
+**What a point costs.** Every deck steps at its largest step from start to end (a hand deck of
+30 ns at 1.894 ps: 15,895 points), so a deck costs its simulated time over its step, times the
+cost of a point: 7.0 ms alone (the issue's 5.5 minutes for the 46,874 points of the landed range
+decks at ff, 125 C), 6.5 to 13 ms here with 7 to 9 runs on the 8 cores. Figures below give both
+ngspice's "Total elapsed time" and the time points, which do not depend on the load.
+
+**Findings on the way** (hand decks in build/work/exp, one at a time beside the other helpers'
+runs, 2026-12-21 10:38 to 11:45 UTC; raw files read with scripts/lib/raw.tcl):
+
+1. *Step.* (0, 511) at ff, 125 C read 8.2813 GHz at 1.2 ps, 8.2750 at 1.894 ps, 8.2681 at 2.42 ps
+   and 8.2190 at 4.8 ps: about -5/N^2 with N steps a cycle (-0.13 % at 64 a cycle, -0.06 % at
+   92). At 3.2 ps the same deck ended "run simulation(s) aborted" at 10.5 ns; with the step left
+   to the truncation error (trtol 1, 10 ps at most) it aborted at 10.9 ns after 101.8 s for 4,898
+   points. The start-up deck at 5 ps took 3,826 points but 61.0 s, against 8,590 points and 80.6 s
+   at 2.2 ps (more Newton iterations a point). The 2.5 ps cap stays; no deck uses a coarser step.
+2. *Settling from the operating point.* The ring starts about 3 % slow and recovers with 1.42 ns
+   at ss, -40 C (0.9 ns at ff, 125 C): the landed 6 ns prelude leaves 0.08 % at ss, -40 C. With
+   VBP held by 1 nF to VDD through an ideal switch until 1 ns (the start's kick through the
+   header's gate-drain capacitance is then absorbed), the ring is 0.2 % slow at the release (the
+   still ring's VBP is 0.4 mV below the running one) and 0.035 % at 4.9 ns, 0.014 % at 6.2 ns. The
+   decks that start from their operating point now hold VBP until 1 ns and measure from 4.5 ns.
+3. *Settling after a change of code* (ss, -40 C). A band step that changes one bit: the first whole
+   period after it is the new band's to 5e-5. A step of four bits (band 8 to 7), read 0.05 ns
+   after it over one period: 0.125 % off. A raised fine code: its first whole period 0.05 % off,
+   the second settled. A lowered fine code read 0.3 ns after it: 0.07 to 0.4 % fast. A jump of 2.5
+   times in frequency: 0.7 % at once, recovering with about 1.4 ns and a slower tail.
+4. *Walking the bands.* Reading each code 0.05 ns after its change over one period, one band a
+   step, the readings lag by up to 0.3 % at ss, -40 C; the overlap came out 49.82, 46.71 and
+   46.54 % in three orders, against 47.72 % from long holds (below). A zig-zag like the landed one
+   (the fine code changed within a band, one band a step the same way), read 0.3 ns after each
+   change (0.8 ns after a lowered fine code) over two periods: 47.57 %.
+5. *Long holds* (each code alone from its operating point for 10 ns, VBP held until 1 ns, 2.5 ps
+   steps, ss, -40 C): band 7 fine 0 3.0664 GHz, fine 511 3.2959; band 8 fine 0 2.9545, fine 511
+   3.1685 (overlap of bands 7 and 8: 47.72 %); band 0 fine 0 3.9755 (the landed probe read 3.9638
+   after its jump from band 31: -0.29 %; the new range deck 3.9758); band 0 fine 511 4.3266
+   (f_high: landed 4.3246, new 4.3253, both at 2.27 ps); band 1 fine 256 3.9909 and band 2 fine
+   256 3.8400 (the new range deck: 3.9890 and 3.8407: band step 148.3 MHz against 150.9).
+6. *The middle thermometer boundary* at tt, 25 C read +0.13 MHz in 1.5 ns windows 0.3 ns after the
+   change, +0.66 MHz in 3 ns windows, +0.70 and +0.60 MHz in 3 ns windows 1 ns after it (two runs
+   whose decks differ only before it); the landed bench read +0.69 (6 ns windows). The bench keeps
+   3 ns and 1 ns; the step it prints (a log line, no row) is good to about 0.1 MHz.
+7. *The probe's own failure.* Read 0.05 ns after a lowered fine code, the probe's first period of
+   band 0 was 4 % off and its window "not alike" (11.42 first periods): the bench stopped. The
+   probe now settles 0.4 ns and reads only the first period of each code (it places windows; no
+   figure comes from it but f_high, read 4 ns after its last jump).
+8. *An edit during a run.* The deck template was changed while a run at tt, 25 C was writing its
+   decks: "placeholder @HOLD@ left in the deck", the bench stopped (as it should). Runs were
+   repeated after the edit.
+
+**The bench now** (scripts/dco.tcl, commit 056c165), one deck at a time:
+1. `probe` (14.4 ns at 2.27 ps): bands 31, 16 and 0 at both fine ends, one period each after a
+   1.2 ns start, to place the windows and choose the bands (the period a parabola in the band
+   through the three: 1.7 % low to 0.65 % high against the bands measured at the nine points;
+   straight pieces were up to 3 % low, and at ss, 125 C in the runs of commit a9e545f left every
+   mid code above 4 GHz, so that the bench stopped: "the mid codes measured (bands 9, 8, 7, 6) do
+   not bracket 4.000 GHz"); (0, 511) last, 4 ns after its jump from band 16: **f_high**.
+2. `range` (VBP held until 1 ns, from 4.5 ns): the mid code of the bands predicted within 4 % of
+   4 GHz and one more each side; both fine ends of every band predicted to meet 3.0 / 1.02 to
+   4.5 x 1.01 GHz and one more on each side, in a zig-zag, 0.3 ns after a band step or a raised
+   fine code and 0.8 ns after a lowered one, two periods read (`read cross`: from a zero crossing to the fifth); (31, 0) 5 ns
+   after its jump: **f_low**. The bench checks that the first and last measured bands lie outside
+   3.0 to 4.5 GHz (else a band not measured might meet it: an error, never a silent figure), and
+   prints f_low, f_high and **overlap**, then the band nearest 4 GHz from the measured mid codes,
+   the supply power and **hdr_vds_mv** (R4). At 25 C the same deck goes on with the fine curve
+   (nine codes rising, one period each) and the middle boundary at the band predicted nearest
+   4 GHz, where the buffers are read.
+3. At 25 C: `kvdd_p`, `kvdd_m` (VDD +-10 mV, each from its operating point).
+4. `drift_dn`, `drift_up` (second review case 4): **drift_margin_mhz**.
+5. `startup` (unchanged: supply ramp 5 ns, KICK 12 ns after it, uic; R6), last.
+A designing run with IWAGRO_DCO_ALLBANDS=1 measures every band (the tuning plot needs 32).
+
+**After** (commit 056c165; `signoff sim signoff/fin_C_T.toml dco --corner C --at temp=T`, with
+signoff/fin_C_T.toml a copy of signoff/iwagro.toml so that each point keeps its own run folder,
+build/signoff/fin_C_T.sim.dco/ (T = m40, 25, 125); 2026-12-21 12:27 to 12:59 UTC, two points at
+once beside the other helpers' runs). Seconds are ngspice's "Total elapsed time" of each deck, time
+points in brackets; "est. alone" is the points times 7.04 ms, the landed bench's cost a point
+alone (the issue's 5.5 minutes for the 46,874 points of its range decks at ff, 125 C), an
+estimate, not a run:
+
+| point | probe | range | Kvdd (2) | drift (2) | start-up | total s (CPU-min) | points | est. alone, min | load at start / end | f_low GHz | f_high GHz | overlap % | drift MHz | hdr Vds mV |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff 125 C | 40.2 s (6395) | 129.5 s (17084) | - | 43.9 s (4353) | 53.3 s (8581) | 266.9 (4.45) | 36413 | 4.3 | 5.54 / 7.36 | 3.6188 | 8.2696 | 74.87 | 94.28 | 323.2 |
+| ff 25 C | 40.3 s (6395) | 206.6 s (32587) | 49.3 s (4310) | 52.0 s (4344) | 68.5 s (7845) | 416.7 (6.95) | 55481 | 6.5 | 7.36 / 7.03 | 3.0765 | 7.5557 | 73.59 | 100.81 | 345.6 |
+| ff -40 C | 61.0 s (6395) | 258.1 s (34723) | - | 34.3 s (4343) | 54.1 s (7550) | 407.5 (6.79) | 53011 | 6.2 | 7.03 / 6.09 | 2.6342 | 6.7797 | 73.07 | 106.0 | 364.9 |
+| tt -40 C | 71.3 s (6395) | 184.9 s (24856) | - | 39.6 s (4361) | 48.1 s (7549) | 343.9 (5.73) | 43161 | 5.1 | 6.94 / 6.24 | 1.9925 | 5.388 | 58.88 | 58.55 | 320.9 |
+| tt 25 C | 46.9 s (6395) | 272.4 s (35988) | 36.9 s (4312) | 40.1 s (4347) | 90.4 s (7549) | 486.7 (8.11) | 58591 | 6.9 | 5.54 / 6.94 | 2.3332 | 6.0013 | 61.07 | 69.87 | 301.2 |
+| tt 125 C | 64.5 s (6395) | 169.6 s (26664) | - | 55.0 s (4351) | 65.9 s (7549) | 354.9 (5.92) | 44959 | 5.3 | 6.24 / 6.18 | 2.7632 | 6.5661 | 60.36 | 77.76 | 279.5 |
+| ss -40 C | 69.6 s (6395) | 160.2 s (17286) | - | 45.1 s (4352) | 59.3 s (7549) | 334.1 (5.57) | 35582 | 4.2 | 6.31 / 3.72 | 1.5384 | 4.3253 | 47.53 | 35.02 | 266.7 |
+| ss 25 C | 50.2 s (6395) | 328.1 s (31594) | 52.4 s (4306) | 47.7 s (4340) | 65.2 s (7549) | 543.6 (9.06) | 54184 | 6.4 | 6.18 / 5.28 | 1.803 | 4.7892 | 49.58 | 52.25 | 244.9 |
+| ss 125 C | 68.7 s (6395) | 253.5 s (27209) | - | 46.3 s (4351) | 54.5 s (7549) | 423.0 (7.05) | 45504 | 5.3 | 6.09 / 6.31 | 2.1394 | 5.1775 | 51.38 | 58.17 | 224.4 |
+
+Every point ran to its end: all nine start from the supply ramp (R6; 4.10 to 7.74 GHz at band 0,
+0.387 to 0.467 V on each output), the header keeps 224.4 mV or more (R4: at least 120 mV at ss).
+The landed bench by the issue's figures: 10.7 a point at ff, 125 C (46,874 points in its two range
+decks alone); here 4.45 measured (36,413 points in all five decks).
+
+**New against landed, same point** (the rows' figures as printed):
+
+| point | figure | landed (runs above) | new (commit 056c165) | difference | long holds |
+|---|---|---|---|---|---|
+| ff 125 C | f_low_ghz | 3.6193 | 3.6188 | -0.0005 (-0.014 %) | |
+| ff 125 C | f_high_ghz | 8.2683 | 8.2696 | +0.0013 (+0.016 %) | |
+| ff 125 C | overlap_pct | 74.47 (bands 27, 28) | 74.87 (bands 27, 28) | +0.40 | 74.55 |
+| ss -40 C | f_low_ghz | 1.5384 | 1.5384 | 0.0000 | |
+| ss -40 C | f_high_ghz | 4.3246 | 4.3253 | +0.0007 (+0.016 %) | 4.3266 at 2.5 ps |
+| ss -40 C | overlap_pct | 47.76 (bands 7, 8) | 47.53 (bands 7, 8) | -0.23 | 47.72 |
+
+The long holds (finding 5, and at ff, 125 C bands 27 and 28 at both fine ends for 7.7 ns each:
+3.9129, 4.2378, 3.8339, 4.1442 GHz) judge the least overlap itself: the new bench is 0.32 points
+high at ff, 125 C and 0.19 low at ss, -40 C, the landed one 0.08 low and 0.04 high. Each row's
+verdict is the same at both points (range_low missed at ff 125 C, range_high missed at ss -40 C,
+band_overlap met by 27 points or more). Against the landed bench's figures at all nine points
+(docs/notes/dco-range-temperature.md, commit 56b9228) the range figures agree within 0.0019 GHz
+(0.03 %, f_high at ff, -40 C: 6.7797 against 6.7778), the least overlap of a corner within 0.43
+point (ff, -40 C: 73.07 against 73.5 %), and fine_drift_margin reads 0.02 to 3.3 MHz lower (ss,
+25 C: 52.25 against 55.5 MHz), from the mid codes, read 1.1 ns after a band step where the landed
+bench read them in a 6 ns window some 20 ns into its fine deck (ss, -40 C: band 1 at 3.9890
+against 3.9909 GHz held long). At 25 C the fine curve is read at the band that the probe predicts
+nearest 4 GHz, which at ff, 25 C was band 21 where the measured nearest is band 20: fine_step_mhz
+0.6897 and fine_range_bands 3.876 there (the landed bench, at band 20: 0.725 and 3.99); at tt and
+ss, 25 C the bands agree (0.6687 and 0.6132 MHz, against 0.670 and 0.610). kvdd_ghz_v 0.451,
+0.288, 0.508 at ff, tt, ss (landed: 0.46, 0.29, 0.49).
+
+**What is open.** The 4-minute budget is met at no point as measured here (4.45 to 9.06 minutes,
+load 3.7 to 7.4), nor by the estimate from time points (4.2 to 6.9). Where the points go: the
+start-up deck 7,549 to 8,581 (17 ns of supply ramp and KICK held, unchanged: coarser steps cost
+more Newton iterations a point and risk an abort, finding 1), the probe 6,395, the drift decks
+4,343 to 4,361, at 25 C the Kvdd decks 4,306 to 4,312; the range deck 17,084 (ff 125 C, 13 bands)
+to 35,988 (tt 25 C, 20 bands and the fine curve and boundary). The bands about 3.0 to 4.5 GHz are
+11 to 24 a point, and each code costs 0.3 ns of settling and two periods, the cheapest reading tried
+here that kept the overlap within 0.3 point of long holds (finding 4). Levers not taken, each
+needing its own check against long holds: one period a window (by the windows' length, about a
+quarter less range deck: an estimate, not run); a finer
+probe (the span measured is up to two bands wider than the bands that meet plus one each side);
+the fine curve, boundary and Kvdd decks to the `model` bench as the architecture plans (at the
+25 C points 21.4 ns of the range deck, about 8,570 points, and the two Kvdd decks, 4,306 to 4,312).
