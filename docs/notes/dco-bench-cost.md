@@ -107,6 +107,13 @@ estimate, not a run:
 | ss 25 C | 50.2 s (6395) | 328.1 s (31594) | 52.4 s (4306) | 47.7 s (4340) | 65.2 s (7549) | 543.6 (9.06) | 54184 | 6.4 | 6.18 / 5.28 | 1.803 | 4.7892 | 49.58 | 52.25 | 244.9 |
 | ss 125 C | 68.7 s (6395) | 253.5 s (27209) | - | 46.3 s (4351) | 54.5 s (7549) | 423.0 (7.05) | 45504 | 5.3 | 6.09 / 6.31 | 2.1394 | 5.1775 | 51.38 | 58.17 | 224.4 |
 
+The same point rerun alone at 13:01 to 13:09 UTC (`signoff sim signoff/iwagro.toml dco --corner ff
+--at temp=125`, commit 8347a5b, whose bench differs from 056c165 in comments only; load 2.4 to 3.7,
+three ngspice runs on the machine) printed the same figures to the last digit and took 480.8 s
+(8.01 minutes) for the same 36,413 points: 13.2 ms a point against 7.3 in the first run. The
+elapsed time here moves by 1.8 times with conditions that uptime's load does not show; the time
+points do not move.
+
 Every point ran to its end: all nine start from the supply ramp (R6; 4.10 to 7.74 GHz at band 0,
 0.387 to 0.467 V on each output), the header keeps 224.4 mV or more (R4: at least 120 mV at ss).
 The landed bench by the issue's figures: 10.7 a point at ff, 125 C (46,874 points in its two range
