@@ -2,20 +2,21 @@
 # corner and temperature that signoff gives (SIGNOFF_TEMP: the range rows and fine_drift_margin
 # are judged at -40, 25 and 125 C at every corner, nine runs), in plain ngspice decks built by
 # scripts/lib/dco.tcl, one after another on one core (design review R29). Budgeted at 4 CPU-minutes
-# a point (the architecture, section "Simulation cost and CI's time"); what it costs is in
+# a point alone (the architecture, section "Simulation cost and CI's time"); what it costs is in
 # docs/notes/dco-bench-cost.md. Decks:
 #   1. probe: bands 31, 16 and 0 at both fine ends, one period each after a short start (they only
 #      place the windows and pick the bands for the range deck), then (0, max): f_high_ghz;
-#   2. range: the mid code of the bands predicted near 4 GHz, both fine ends of every band
-#      predicted to meet 3.0 to 4.5 GHz and one more on each side, then (31, 0): f_low_ghz and
-#      overlap_pct at once; then the band nearest 4 GHz at mid fine (measured), the header's
-#      drain-source voltage there (R4, hdr_vds_mv) and the supply power. At 25 C only (once a
-#      corner, until the model bench's block runs take them over) the same deck goes on with the
-#      fine curve and the middle thermometer boundary at the band predicted nearest 4 GHz:
-#      fine_step_mhz, fine_range_bands, and the buffers' edges and duty cycle;
-#   3. at 25 C only: static Kvdd (VDD +-10 mV, two decks): kvdd_ghz_v;
-#   4. the drift check after lock (second review, case 4, two decks): drift_margin_mhz;
-#   5. start-up from a supply ramp with no initial condition (R6), last.
+#   2. range: both fine ends of every band predicted to meet 3.0 to 4.5 GHz, and the band beyond
+#      each end at the one fine end that must lie outside the interval, in two passes (fine 0, then
+#      fine max), one period a code, and (31, 0): f_low_ghz and overlap_pct at once; the band
+#      nearest 4 GHz at mid fine (the mid code's frequency from the band's two ends, the period
+#      linear in the code between them), the header's drain-source voltage there (R4, hdr_vds_mv)
+#      and the supply power;
+#   3. the drift check after lock (second review, case 4, two decks): drift_margin_mhz;
+#   4. start-up from a supply ramp with no initial condition (R6), last.
+# The fine curve, the middle thermometer boundary and the supply gain are not read here: no row
+# reads them, and the model bench's block runs (scripts/lib/modelmeas.tcl) measure the fine gain
+# and the supply gain at every corner.
 # The range figures are printed as soon as their decks have run, so that a later deck that fails
 # (a ring that does not start, a fine curve that steps backwards, a failed simulation) leaves them
 # in the log; the bench then stops with a plain message and exits 1, and prints no figure after it.
@@ -48,41 +49,26 @@ namespace eval bench {
     variable probe_settle_ns 0.4
     variable probe_window_ns 1.6
     variable high_settle_ns 2.0
-    # Range deck (dco::range_plan): the bands predicted to meet 3.0 GHz / (1 + cover_margin) to
-    # 4.5 GHz x (1 + cover_margin_hi) and one more each side, the mid code of the bands predicted
-    # within mid_margin of 4 GHz and one more each side (the probe's parabola in the band was 1.7 %
-    # low to 0.65 % high at the nine points, against the bands measured in runs of commit a9e545f,
-    # whose straight pieces were up to 3 % low and left the mid codes at ss, 125 C all above 4 GHz). Settling: step_ns after a band step or a raised fine code (the
-    # bench as it stood took 0.3 ns), down_ns after a lowered one (0.3 ns read 0.07 to 0.4 % fast at
-    # ss, -40 C), mid_settle_ns more between mid
-    # codes, jump_ns after a change of more than 1.3 times in frequency (0.6 jump_ns above
-    # jump_ratio), anchor_ns before f_low. Each window holds win_short predicted periods (win_long
-    # for the range codes) and is read over the whole periods it surely holds, two here (dco::deck's
-    # read cross). Steps: 55 a cycle at step_margin times the deck's fastest predicted frequency,
-    # 2.5 ps at most (3.2 ps ended "Timestep too small" at ff, 125 C: docs/notes/dco-bench-cost.md).
+    # Range deck (dco::pass_plan): the bands predicted to meet 3.0 GHz / (1 + cover_margin) to
+    # 4.5 GHz x (1 + cover_margin_hi) and one more each side (the probe's parabola in the band was
+    # 1.7 % low to 0.65 % high at the nine points, against the bands measured in runs of commit
+    # a9e545f). Settling: step_ns after a band step, step1_ns after one that changes a single band
+    # bit, 0.6 jump_ns after a change of more than jump_ratio in frequency and jump_ns above 1.3.
+    # Each window holds win_pass predicted periods and is read over the one whole period that it
+    # surely holds (dco::deck's read cross); (31, 0), f_low, win_low, two periods. Steps: 55 a
+    # cycle at step_margin times the deck's fastest predicted frequency, 2.5 ps at most (3.2 ps
+    # ended "Timestep too small" at ff, 125 C: docs/notes/dco-bench-cost.md).
     variable cover_margin 0.02
     variable cover_margin_hi 0.01
-    variable mid_margin 0.04
     variable jump_ratio 1.12
     variable jump_ns 4.0
     variable step_ns 0.3
-    variable down_ns 0.8
-    variable mid_settle_ns 0.8
-    variable anchor_ns 5.0
-    variable win_short 2.7
-    variable win_long 2.7
+    variable step1_ns 0.1
+    variable win_pass 1.6
+    variable win_low 2.7
     variable step_margin 1.05
-    # Drift and Kvdd decks: one window each, two periods or more read (dco::results).
-    variable win_static 3.3
-    # Fine codes of the fine curve (every second thermometer unit and both ends), at 25 C only.
-    variable fine_codes {0 64 128 192 256 320 384 448 511}
-    # its windows: one period read (1.5 periods needed, 5 % to spare)
-    variable win_fine 1.6
-    # The middle thermometer boundary (0.6 to 0.9 MHz, 1.5e-4 of the frequency at 4 GHz): windows
-    # of boundary_window_ns, about twelve periods at 4 GHz, the second carry_settle_ns after the
-    # first (1.5 ns windows read +0.13 MHz at tt, 25 C, where 3 ns and 6 ns read +0.66 to +0.70).
-    variable boundary_window_ns 3.0
-    variable carry_settle_ns 1.0
+    # Drift decks: one window each, one period read (as the range deck's codes).
+    variable win_static 1.6
     # Decks that measure from their operating point: VBP held until vbp_hold_ns, measured from
     # prelude_ns (docs/notes/dco-bench-cost.md: 0.03 % at ss, -40 C, against 0.05 % for the 6 ns
     # prelude without the hold).
@@ -92,7 +78,8 @@ namespace eval bench {
     # multiplier needs that long to leave its zero-current point at every corner).
     variable ramp_ns 5.0
     variable hold_ns 12.0
-    variable fine_window_ns 1.5
+    # its window: four periods or more at band 0 (4.10 GHz at the slowest point, ss -40 C)
+    variable fine_window_ns 1.0
     # Mismatch run (R22): threshold offset sigma on every FinFET outside the cells of
     # mismatch_skip, and the fixed seeds.
     variable sigma 0.015
@@ -140,17 +127,22 @@ proc bench::row_at {rows band fine} {
 }
 
 # The measured bands must bound the bands that meet [lo, hi]: the first measured band (unless it
-# is band 0) must lie wholly above hi, the last (unless band 31) wholly below lo; otherwise a band
-# not measured could meet the interval. curves: {band f_fine0 f_finemax}, the measured bands.
-proc bench::check_bounds {curves lo hi} {
-    set cs [lsort -integer -index 0 $curves]
-    lassign [lindex $cs 0] b0 l0 h0
-    lassign [lindex $cs end] b1 l1 h1
-    if {$b0 > 0 && !($l0 > $hi)} {
-        error [format "dco: band %d, the fastest measured, reaches down to %.4f GHz, not above %.4f GHz: the range deck did not measure the bands beyond it (its prediction was off)" $b0 [expr {$l0 / 1e9}] [expr {$hi / 1e9}]]
+# is band 0) must lie wholly above hi at fine 0, the last (unless band 31) wholly below lo at its
+# top fine code; otherwise a band not measured could meet the interval. rows: the range deck's
+# results {band fine f ...}; span {first last}.
+proc bench::check_bounds {rows span lo hi} {
+    lassign $span b0 b1
+    if {$b0 > 0} {
+        set l0 [bench::f_at $rows $b0 0]
+        if {!($l0 > $hi)} {
+            error [format "dco: band %d, the fastest measured, reaches down to %.4f GHz, not above %.4f GHz: the range deck did not measure the bands beyond it (its prediction was off)" $b0 [expr {$l0 / 1e9}] [expr {$hi / 1e9}]]
+        }
     }
-    if {$b1 < 31 && !($h1 < $lo)} {
-        error [format "dco: band %d, the slowest measured, reaches up to %.4f GHz, not below %.4f GHz: the range deck did not measure the bands beyond it (its prediction was off)" $b1 [expr {$h1 / 1e9}] [expr {$lo / 1e9}]]
+    if {$b1 < 31} {
+        set h1 [bench::f_at $rows $b1 $dco::fine_max]
+        if {!($h1 < $lo)} {
+            error [format "dco: band %d, the slowest measured, reaches up to %.4f GHz, not below %.4f GHz: the range deck did not measure the bands beyond it (its prediction was off)" $b1 [expr {$h1 / 1e9}] [expr {$lo / 1e9}]]
+        }
     }
 }
 
@@ -177,30 +169,6 @@ proc bench::lock_band {mids target} {
     return [dict create band $bs neighbour $bn]
 }
 
-# The fine curve and the middle thermometer boundary at band b, to follow the range deck's
-# passes: the curve's codes rising from 0 to the top (jump_ns to settle at the first, which follows
-# a jump; then one way, so that the bias's lag behind the steps is alike at every code and cancels
-# in the differences), each read over one period (win_fine predicted periods) after step_ns and a
-# predicted period; then fine mid - 1 (0.6 jump_ns after the fall from the top code) and mid
-# (carry_settle_ns) in windows of boundary_window_ns read over the whole periods that they surely
-# hold (n + 0.5 predicted periods with 5 % to spare, as dco::range_plan). Returns segments
-# {band fine window_ns settle_ns periods}.
-proc bench::fine_plan {model b} {
-    set mid $dco::fine_mid
-    set segs {}
-    foreach c [lsort -integer -increasing $bench::fine_codes] {
-        set f [dco::predict_f $model $b $c]
-        set s [expr {![llength $segs] ? $bench::jump_ns : $bench::step_ns + 1e9 / $f}]
-        lappend segs [list $b $c [format %.4f [expr {1e9 * $bench::win_fine / $f}]] [format %.4f $s] 1]
-    }
-    foreach c [list [expr {$mid - 1}] $mid] s [list [expr {0.6 * $bench::jump_ns}] $bench::carry_settle_ns] {
-        set f [dco::predict_f $model $b $c]
-        set n [expr {max(1, int($bench::boundary_window_ns * 1e-9 * $f / 1.05 - 0.5))}]
-        lappend segs [list $b $c [format %.4f $bench::boundary_window_ns] [format %.4f $s] $n]
-    }
-    return $segs
-}
-
 # ---------------------------------------------------------------- the bench
 
 proc bench::main {} {
@@ -213,8 +181,7 @@ proc bench::main {} {
     set fmid $dco::fine_mid
     set dir [spice::rundir [file join [dict get $ctx dir] dco]]
     set t_start [clock seconds]
-    set at25 [expr {abs($temp - 25.0) < 0.5}]
-    spice::say "dco bench at $corner: vdd $vdd V, $temp C, rscale [dict get $ctx rscale], cscale [dict get $ctx cscale], wscale [dict get $ctx wscale]; one deck at a time[expr {$at25 ? {; the fine curve, boundary and Kvdd decks at this temperature} : {}}]"
+    spice::say "dco bench at $corner: vdd $vdd V, $temp C, rscale [dict get $ctx rscale], cscale [dict get $ctx cscale], wscale [dict get $ctx wscale]; one deck at a time"
 
     # ---- 1. probe: bands 31, 16 and 0 at both fine ends, one period each; f_high last
     set segs {}
@@ -230,122 +197,73 @@ proc bench::main {} {
     spice::say "probe (one period each, not settled; places the windows): [join [lmap r $probe {format {(%d, %d) %.3f GHz} [lindex $r 0] [lindex $r 1] [expr {[lindex $r 2] / 1e9}]}] {, }]"
     set model [dco::period_model [lmap r $probe {lrange $r 0 2}]]
 
-    # ---- 2. range: f_low, the bands about 3.0 to 4.5 GHz, the mid codes near 4 GHz
+    # ---- 2. range: f_low, both fine ends of the bands about 3.0 to 4.5 GHz
     set span [dco::cover_span $model $bench::span_lo $bench::span_hi $bench::cover_margin $bench::cover_margin_hi]
     # A designing run for the tuning plot (scripts/plots.tcl tuning) measures every band.
     if {[info exists ::env(IWAGRO_DCO_ALLBANDS)] && $::env(IWAGRO_DCO_ALLBANDS)} { set span {0 31} }
-    set mspan [dco::mid_span $model $bench::target $bench::mid_margin {*}$span]
-    set segs [dco::range_plan $model $span $mspan $bench::jump_ratio $bench::jump_ns $bench::step_ns $bench::win_short $bench::win_long 1.3 $bench::mid_settle_ns $bench::anchor_ns $bench::down_ns]
-    set ropts [list tag range read cross prelude_ns $bench::prelude_ns vbp_hold_ns $bench::vbp_hold_ns]
-    if {$at25} {
-        # At 25 C the same deck goes on at the band predicted nearest 4 GHz at mid fine (bp): the
-        # fine curve, then the middle thermometer boundary in long windows, where the buffers are read.
-        set bp [dco::nearest_band [lmap b [dco::seq {*}$mspan] {list $b [dco::predict_f $model $b $fmid]}] $bench::target]
-        set fine_segs [bench::fine_plan $model $bp]
-        set segs [concat $segs $fine_segs]
-        lappend ropts buf_seg [expr {[llength $segs] - 1}]
-    }
+    set segs [dco::pass_plan $model $span $bench::jump_ratio $bench::jump_ns $bench::step_ns $bench::step1_ns $bench::win_pass $bench::win_low]
     set fast [expr {$bench::step_margin * [tcl::mathfunc::max {*}[lmap sg $segs {dco::predict_f $model [lindex $sg 0] [lindex $sg 1]}]]}]
-    set range [bench::run $ctx $dir $segs [list {*}$ropts fmax_hz $fast] results_cross]
-    set rlog $bench::log
+    set range [bench::run $ctx $dir $segs [list tag range read cross prelude_ns $bench::prelude_ns vbp_hold_ns $bench::vbp_hold_ns fmax_hz $fast] results_cross]
     set f_low [bench::f_at $range 31 0]
     spice::figure f_low_ghz [expr {$f_low / 1e9}] %.4f
     lassign $span first last
+    bench::check_bounds $range $span $bench::span_lo $bench::span_hi
+    if {$first > 0} { spice::say [format "band %2d: fine 0 %.4f GHz (bounds the span)" $first [expr {[bench::f_at $range $first 0] / 1e9}]] }
     set curves {}
-    for {set b $first} {$b <= $last} {incr b} {
+    for {set b [expr {$first > 0 ? $first + 1 : 0}]} {$b <= ($last < 31 ? $last - 1 : 31)} {incr b} {
         set lo [bench::f_at $range $b 0]
         set hi [bench::f_at $range $b $fmax]
         lappend curves [list $b $lo $hi]
         spice::say [format "band %2d: fine 0 %.4f GHz, fine %d %.4f GHz" $b [expr {$lo / 1e9}] $fmax [expr {$hi / 1e9}]]
     }
-    spice::say [format "band 31: fine 0 %.4f GHz; band 0: fine %d %.4f GHz; bands %d to %d measured at both fine ends (predicted to meet 3.0 to 4.5 GHz, and one more each side)" \
+    if {$last < 31} { spice::say [format "band %2d: fine %d %.4f GHz (bounds the span)" $last $fmax [expr {[bench::f_at $range $last $fmax] / 1e9}]] }
+    spice::say [format "band 31: fine 0 %.4f GHz; band 0: fine %d %.4f GHz; bands %d to %d measured (predicted to meet 3.0 to 4.5 GHz, and one more each side at one fine end)" \
                     [expr {$f_low / 1e9}] $fmax [expr {$f_high / 1e9}] $first $last]
-    bench::check_bounds $curves $bench::span_lo $bench::span_hi
     set ov [dco::overlap $curves $bench::span_lo $bench::span_hi]
     spice::say "least overlap between bands [join [dict get $ov worst_pair] { and }]; bands that meet 3.0 to 4.5 GHz: [lindex [dict get $ov bands] 0] to [lindex [dict get $ov bands] end]"
     if {![dict get $ov covers]} { spice::say "the bands do not cover 3.0 to 4.5 GHz" }
     spice::figure overlap_pct [dict get $ov overlap_pct] %.2f
     spice::say "range decks: [expr {[clock seconds] - $t_start}] s"
 
-    # The band nearest 4 GHz at mid fine, from the measured mid codes, and the header (R4) there.
-    set mids {}
-    foreach r $range { if {[lindex $r 1] == $fmid} { lappend mids [list [lindex $r 0] [lindex $r 2]] } }
+    # The band nearest 4 GHz at mid fine, its mid code's frequency from the band's two fine ends
+    # (dco::fine_interp), and the header (R4) there: the lower drain-source voltage of the two ends.
+    set mids [lmap c $curves {list [lindex $c 0] [dco::fine_interp [lindex $c 1] [lindex $c 2] $fmid]}]
     set lb [bench::lock_band $mids $bench::target]
     set bs [dict get $lb band]
     set bn [dict get $lb neighbour]
-    set rmid [bench::row_at $range $bs $fmid]
-    set f_mid [lindex $rmid 2]
-    set vr [lindex $rmid 3]
-    set idd [lindex $rmid 4]
-    set f_next [bench::f_at $range $bn $fmid]
+    set f_mid [lindex [lsearch -inline -exact -index 0 $mids $bs] 1]
+    set f_next [lindex [lsearch -inline -exact -index 0 $mids $bn] 1]
     set band_step [expr {abs($f_mid - $f_next)}]
-    spice::say [format "band %d is nearest 4 GHz at mid fine: %.4f GHz (mid codes measured: %s); band %d: %.4f GHz; band step %.1f MHz there; ring rail %.3f V" \
-                    $bs [expr {$f_mid / 1e9}] [join [lmap m $mids {format {%d %.4f} {*}[list [lindex $m 0] [expr {[lindex $m 1] / 1e9}]]}] {, }] \
-                    $bn [expr {$f_next / 1e9}] [expr {$band_step / 1e6}] $vr]
-    spice::say [format "supply power (DCO, bias, both buffers) %.3f mW at band %d, fine %d" [expr {1000.0 * $idd * $vdd}] $bs $fmid]
+    set r0 [bench::row_at $range $bs 0]
+    set r1 [bench::row_at $range $bs $fmax]
+    set vr [expr {max([lindex $r0 3], [lindex $r1 3])}]
+    spice::say [format "band %d is nearest 4 GHz at mid fine: %.4f GHz (from its fine ends); band %d: %.4f GHz; band step %.1f MHz there; ring rail %.3f V at fine 0, %.3f V at fine %d" \
+                    $bs [expr {$f_mid / 1e9}] $bn [expr {$f_next / 1e9}] [expr {$band_step / 1e6}] [lindex $r0 3] [lindex $r1 3] $fmax]
+    spice::say [format "supply power (DCO, bias, both buffers) at band %d: %.3f mW at fine 0, %.3f mW at fine %d" $bs \
+                    [expr {1000.0 * [lindex $r0 4] * $vdd}] [expr {1000.0 * [lindex $r1 4] * $vdd}] $fmax]
     spice::figure hdr_vds_mv [expr {1000.0 * ($vdd - $vr)}] %.1f
 
-    # ---- 3. at 25 C: the fine curve and the middle thermometer boundary at band bp (read in the
-    # range deck), static Kvdd at band bs
-    if {$at25} {
-        set nf [llength $fine_segs]
-        set fine [lrange $range end-[expr {$nf - 1}] end]
-        set f_mid25 [lindex $fine end 2]
-        set bound_hz [expr {$f_mid25 - [lindex $fine end-1 2]}]
-        set fpts {}
-        foreach c $bench::fine_codes { lappend fpts [list $c [bench::f_at $fine $bp $c]] }
-        set fc [dco::fine_curve $fpts]
-        set bnp [expr {[lsearch -exact -index 0 $mids [expr {$bp + 1}]] >= 0 ? $bp + 1 : $bp - 1}]
-        set step_bp [expr {abs([bench::f_at $range $bp $fmid] - [bench::f_at $range $bnp $fmid])}]
-        foreach p $fpts { spice::say [format "band %d fine %3d: %.4f GHz" $bp [lindex $p 0] [expr {[lindex $p 1] / 1e9}]] }
-        spice::say [format "band %d (predicted nearest 4 GHz at mid fine by the probe; measured nearest: band %d): band step %.1f MHz to band %d" \
-                        $bp $bs [expr {$step_bp / 1e6}] $bnp]
-        spice::say [format "middle thermometer boundary (fine %d to %d, %d periods each): %+.4f MHz" [expr {$fmid - 1}] $fmid \
-                        [lindex $fine end 6] [expr {$bound_hz / 1e6}]]
-        spice::say [format "band %d: fine gain %.4f to %.4f MHz a step between sampled codes" \
-                        $bp [expr {[dict get $fc kmin_hz] / 1e6}] [expr {[dict get $fc kmax_hz] / 1e6}]]
-        if {![dict get $fc monotonic]} { error "dco: the fine curve at band $bp is not monotonic: $fpts" }
-        if {!($bound_hz > 0)} { error "dco: the fine code steps backwards at the middle thermometer boundary ([format %+.4f [expr {$bound_hz / 1e6}]] MHz)" }
-        set bf [dco::buffer_figures $rlog]
-        set edge [tcl::mathfunc::max {*}[lmap n {ckvt_tr ckvt_tf ckvc_tr ckvc_tf} {dict get $bf $n}]]
-        spice::say [format "buffers at band %d, fine %d: slowest CKV edge (10-90 %%) %.2f ps, CLKOUT duty cycle %.2f %%" $bp $fmid [expr {1e12 * $edge}] [dict get $bf duty_pct]]
-        spice::figure fine_step_mhz [expr {[dict get $fc step_hz] / 1e6}] %.4f
-        spice::figure fine_range_bands [expr {[dict get $fc range_hz] / $step_bp}] %.3f
-        # Static Kvdd: VDD +-10 mV at mid fine, each from its own operating point (the two decks'
-        # settling after the prelude is alike, and cancels in the difference).
-        set w [expr {1e9 * $bench::win_static / $f_mid}]
-        set fast25 [expr {$bench::step_margin * 1.05 * [bench::f_at $range $bs $fmax]}]
-        set kv {}
-        foreach dv {0.010 -0.010} tag {kvdd_p kvdd_m} {
-            lappend kv [lindex [bench::run $ctx $dir [list [list $bs $fmid $w 0.0]] \
-                                    [list tag $tag vdd [expr {$vdd + $dv}] prelude_ns $bench::prelude_ns vbp_hold_ns $bench::vbp_hold_ns fmax_hz $fast25]] 0 2]
-        }
-        set kvdd [expr {([lindex $kv 0] - [lindex $kv 1]) / 0.020}]
-        spice::say [format "Kvdd at band %d, fine %d: %.4f GHz at %.3f V, %.4f GHz at %.3f V" $bs $fmid \
-                        [expr {[lindex $kv 0] / 1e9}] [expr {$vdd + 0.010}] [expr {[lindex $kv 1] / 1e9}] [expr {$vdd - 0.010}]]
-        spice::figure kvdd_ghz_v [expr {$kvdd / 1e9}] %.3f
-    }
-
-    # ---- 4. drift after lock: the drift that lowers the frequency (supply down, and cooler: the
+    # ---- 3. drift after lock: the drift that lowers the frequency (supply down, and cooler: the
     # PTAT bias gives a positive tempco) against the top fine code, the drift that raises it
-    # against fine 0; the supply stays within 0.665..0.735 V. One deck each, one after the other.
+    # against fine 0; the supply stays within 0.665..0.735 V. One deck each, one after the other,
+    # one period read.
     set v_dn [expr {max(0.665, $vdd - $bench::drift_dv)}]
     set v_up [expr {min(0.735, $vdd + $bench::drift_dv)}]
     set t_dn [expr {$temp - $bench::drift_dT}]
     set t_up [expr {$temp + $bench::drift_dT}]
-    set f_hi_bs [bench::f_at $range $bs $fmax]
-    set f_lo_bs [bench::f_at $range $bs 0]
+    set f_hi_bs [lindex $r1 2]
+    set f_lo_bs [lindex $r0 2]
     set fast_d [expr {$bench::step_margin * 1.05 * $f_hi_bs}]
-    set f_dn [lindex [bench::run $ctx $dir [list [list $bs $fmax [expr {1e9 * $bench::win_static / (0.95 * $f_hi_bs)}] 0.0]] \
-                          [list tag drift_dn vdd $v_dn temp $t_dn prelude_ns $bench::prelude_ns vbp_hold_ns $bench::vbp_hold_ns fmax_hz $fast_d]] 0 2]
-    set f_up [lindex [bench::run $ctx $dir [list [list $bs 0 [expr {1e9 * $bench::win_static / (0.95 * $f_lo_bs)}] 0.0]] \
-                          [list tag drift_up vdd $v_up temp $t_up prelude_ns $bench::prelude_ns vbp_hold_ns $bench::vbp_hold_ns fmax_hz $fast_d]] 0 2]
+    set f_dn [lindex [bench::run $ctx $dir [list [list $bs $fmax [expr {1e9 * $bench::win_static / (0.95 * $f_hi_bs)}] 0.0 1]] \
+                          [list tag drift_dn read cross vdd $v_dn temp $t_dn prelude_ns $bench::prelude_ns vbp_hold_ns $bench::vbp_hold_ns fmax_hz $fast_d] results_cross] 0 2]
+    set f_up [lindex [bench::run $ctx $dir [list [list $bs 0 [expr {1e9 * $bench::win_static / (0.95 * $f_lo_bs)}] 0.0 1]] \
+                          [list tag drift_up read cross vdd $v_up temp $t_up prelude_ns $bench::prelude_ns vbp_hold_ns $bench::vbp_hold_ns fmax_hz $fast_d] results_cross] 0 2]
     set margin [dco::drift_margin $f_mid $band_step $f_dn $f_up]
     spice::say [format "drift: %.3f V, %g C: fine %d gives %.4f GHz; %.3f V, %g C: fine 0 gives %.4f GHz" \
                     $v_dn $t_dn $fmax [expr {$f_dn / 1e9}] $v_up $t_up [expr {$f_up / 1e9}]]
     spice::figure drift_margin_mhz [expr {$margin / 1e6}] %.2f
 
-    # ---- 5. start-up from a supply ramp with no initial condition (R6): the ring must run,
+    # ---- 4. start-up from a supply ramp with no initial condition (R6): the ring must run,
     # differentially, after the ramp and the KICK release, at a third of band 0's rate or more
     # (the bias's beta multiplier approaches its operating point slowly after power-up).
     set segs [list [list 0 $fmid $bench::fine_window_ns]]

@@ -142,35 +142,32 @@ test mid-1 {mid codes near 4 GHz: band 6 (6.32 at 250 ps) and one more each side
 test mid-2 {mid codes stay within the measured span} { dco::mid_span $m3 4.0e9 0.025 6 18 } {6 7}
 test mid-3 {none within the margin: the nearest and its neighbours} { dco::mid_span $m3 4.0e9 0.001 0 31 } {5 7}
 
-test plan-1 {the range deck's order: mid codes, both fine ends zig-zag up the bands, f_low} {
-    lmap sg [dco::range_plan $m3 {2 5} {3 4} 1.12 4.0 0.3 2.15 3.3] {lrange $sg 0 1}
-} {{4 256} {3 256} {2 511} {2 0} {3 0} {3 511} {4 511} {4 0} {5 0} {5 511} {31 0}}
-test plan-2 {settling: none for the first, mid_ns more, step_ns, down_ns for a lowered fine code, anchor_ns for f_low} {
-    set p [dco::range_plan $m3 {2 5} {3 4} 1.12 4.0 0.3 2.15 3.3]
-    # (3, 256) at 218.5 ps to (2, 511) at 198 ps: a ratio of 1.10, the fine code raised
-    list [lindex $p 0 3] [lindex $p 1 3] [lindex $p 2 3] [lindex $p 3 3] [lindex $p 4 3] [lindex $p 5 3] [lindex $p 7 3] [lindex $p end 3]
-} {0.0000 1.1000 0.3000 1.2000 0.3000 0.3000 1.2000 5.0000}
-test plan-3 {windows: win_long periods for f_low, win_short for the rest, and the whole periods each surely holds} {
-    set p [dco::range_plan $m3 {2 5} {3 4} 1.12 4.0 0.3 2.15 3.3]
-    # 3.3 / 1.05 - 0.5 = 2.64: two; 2.15 / 1.05 - 0.5 = 1.55: one; 2.7 / 1.05 - 0.5 = 2.07: two
-    list [near [lindex $p end 2] [expr {3.3 * 0.510}] 1e-3] [near [lindex $p 3 2] [expr {2.15 * 0.220}] 1e-3] [lindex $p end 4] [lindex $p 3 4] \
-        [lindex [dco::range_plan $m3 {2 5} {3 4} 1.12 4.0 0.3 2.7 2.7] 3 4]
-} {1 1 2 1 2}
-test plan-4 {band 31 in the span: (31, 0) once, in the passes; band 0 in it: (0, max) read over win_long periods} {
-    set p [dco::range_plan $m3 {0 31} {6 6} 1.12 4.0 0.3 2.15 3.3]
-    list [llength [lsearch -all -exact [lmap sg $p {lrange $sg 0 1}] {31 0}]] [llength [lsearch -all -index 0 -integer [lmap sg $p {lrange $sg 0 1}] 31]] \
-        [near [lindex [lsearch -inline -index 1 -integer [lsearch -all -inline -index 0 -integer $p 0] 511] 2] [expr {3.3 * 0.180}] 1e-3] [llength $p]
-} {1 2 1 65}
-test plan-5 {a jump between 1.12 and 1.3 settles 0.6 jump_ns, beyond 1.3 jump_ns} {
-    # the last mid code, (16, 256) at 341.96 ps, to (9, 511) at 261 ps: 1.31; to (10, 511) at 270 ps: 1.27
-    set p [dco::range_plan $m3 {10 24} {16 17} 1.12 4.0 0.3 1.6 2.7 1.3 0.8 5.0 0.5]
-    set q [dco::range_plan $m3 {9 24} {16 17} 1.12 4.0 0.3 1.6 2.7 1.3 0.8 5.0 0.5]
-    list [lindex $p 2 3] [lindex $q 2 3]
-} {2.4000 4.0000}
-test plan-6 {mid_ns, anchor_ns and down_ns as given} {
-    set p [dco::range_plan $m3 {2 5} {3 4} 1.12 4.0 0.3 2.15 3.3 1.3 1.2 6.0 2.0]
-    list [lindex $p 1 3] [lindex $p 3 3] [lindex $p end 3]
-} {1.5000 2.0000 6.0000}
+test pass-1 {the range deck's order: f_low first after a jump, fine 0 up the bands, then fine max; one code at each bounding band} {
+    lmap sg [dco::pass_plan $m3 {2 5} 1.12 4.0 0.3 0.1 1.6 2.7] {lrange $sg 0 1}
+} {{31 0} {2 0} {3 0} {4 0} {3 511} {4 511} {5 511}}
+test pass-2 {settling: none first, jump_ns, step1_ns for one band bit, step_ns for more, 0.6 jump_ns between 1.12 and 1.3} {
+    # (4, 0) at 240 ps to (3, 511) at 207 ps: 1.16; band 3 to 4 changes three bits, 4 to 5 one
+    lmap sg [dco::pass_plan $m3 {2 5} 1.12 4.0 0.3 0.1 1.6 2.7] {lindex $sg 3}
+} {0.0000 4.0000 0.1000 0.3000 2.4000 0.3000 0.1000}
+test pass-3 {f_low at the end of pass 1 when the step to it is small, step_ns before it} {
+    # (29, 0) at 490 ps to (31, 0) at 510 ps: 1.04; then (25, 511) at 405 ps: 1.26
+    set p [dco::pass_plan $m3 {24 30} 1.12 4.0 0.3 0.1 1.6 2.7]
+    list [lrange [lindex $p 0] 0 1] [lrange [lindex $p 6] 0 1] [lindex $p 6 3] [lrange [lindex $p 7] 0 1] [lindex $p 7 3] [llength $p]
+} {{24 0} {31 0} 0.3000 {25 511} 2.4000 13}
+test pass-4 {bands 0 and 31 at the span's ends: both fine ends of every band, (31, 0) once} {
+    set p [dco::pass_plan $m3 {0 31} 1.12 4.0 0.3 0.1 1.6 2.7]
+    list [llength [lsearch -all -exact [lmap sg $p {lrange $sg 0 1}] {31 0}]] [llength [lsearch -all -exact [lmap sg $p {lrange $sg 0 1}] {0 511}]] [llength $p]
+} {1 1 64}
+test pass-5 {windows: wp predicted periods read over one whole period, wlong over two for f_low} {
+    set p [dco::pass_plan $m3 {2 5} 1.12 4.0 0.3 0.1 1.6 2.7]
+    list [near [lindex $p 0 2] [expr {2.7 * 0.510}] 1e-3] [lindex $p 0 4] [near [lindex $p 1 2] [expr {1.6 * 0.220}] 1e-3] [lindex $p 1 4]
+} {1 2 1 1}
+test bitsch-1 {band bits that change} { list [dco::bits_changed 7 8 5] [dco::bits_changed 4 5 5] [dco::bits_changed 29 31 5] } {4 1 1}
+test interp-1 {the mid code from the two ends, the period linear in the code} {
+    list [near [dco::fine_interp 4e9 5e9 0] 4e9] [near [dco::fine_interp 4e9 5e9 511] 5e9] \
+        [near [dco::fine_interp 4e9 5e9 256] [expr {1.0 / (250e-12 - 256 / 511.0 * 50e-12)}]]
+} {1 1 1}
+test interp-2 {a frequency not positive is an error} -body { dco::fine_interp 0 5e9 256 } -returnCodes error -match glob -result {*two positive*}
 
 # ---- overlap: three bands, 1 GHz wide each, known overlaps
 set curves {{0 4.0e9 5.0e9} {1 3.5e9 4.5e9} {2 3.2e9 4.0e9}}
@@ -380,18 +377,21 @@ test seed-2 {a header without a seed gets one} {
 } 1
 
 # ---- the bench's checks on the range deck
-test bounds-1 {measured bands that bound 3.0 to 4.5 GHz pass} {
-    bench::check_bounds {{2 4.6e9 5.1e9} {3 4.3e9 4.8e9} {4 2.8e9 3.1e9} {5 2.6e9 2.95e9}} 3.0e9 4.5e9
+test bounds-1 {bounding bands outside 3.0 to 4.5 GHz at their one fine end pass} {
+    bench::check_bounds {{2 0 4.6e9} {3 0 4.3e9} {3 511 4.8e9} {4 0 2.8e9} {4 511 3.1e9} {5 511 2.95e9}} {2 5} 3.0e9 4.5e9
 } {}
 test bounds-2 {the fastest measured band reaching into the interval is an error} -body {
-    bench::check_bounds {{2 4.4e9 5.1e9} {3 4.3e9 4.8e9} {4 2.6e9 2.95e9}} 3.0e9 4.5e9
+    bench::check_bounds {{2 0 4.4e9} {3 0 4.3e9} {3 511 4.8e9} {4 511 2.95e9}} {2 4} 3.0e9 4.5e9
 } -returnCodes error -match glob -result {*band 2, the fastest measured, reaches down to 4.4000 GHz*}
 test bounds-3 {the slowest measured band reaching into the interval is an error} -body {
-    bench::check_bounds {{2 4.6e9 5.1e9} {3 2.9e9 3.3e9}} 3.0e9 4.5e9
+    bench::check_bounds {{2 0 4.6e9} {3 511 3.3e9}} {2 3} 3.0e9 4.5e9
 } -returnCodes error -match glob -result {*band 3, the slowest measured, reaches up to 3.3000 GHz*}
 test bounds-4 {bands 0 and 31 need nothing beyond them} {
-    bench::check_bounds {{0 4.0e9 4.3e9} {1 3.9e9 4.2e9} {31 1.5e9 1.7e9}} 3.0e9 4.5e9
+    bench::check_bounds {{0 0 4.0e9} {0 511 4.3e9} {31 0 1.5e9} {31 511 1.7e9}} {0 31} 3.0e9 4.5e9
 } {}
+test bounds-5 {a bounding band not measured is an error} -body {
+    bench::check_bounds {{3 0 4.6e9}} {2 3} 3.0e9 4.5e9
+} -returnCodes error -match glob -result {*no result at band 2, fine 0*}
 test lock-1 {the band whose mid code is nearest 4 GHz, and the slower one beside it} {
     bench::lock_band {{12 4.15e9} {13 4.06e9} {14 3.97e9} {15 3.88e9}} 4.0e9
 } {band 14 neighbour 15}
@@ -412,16 +412,4 @@ test cross-1 {read cross: the mean period, and the periods read} {
 } {1 1 1 9 1}
 test cross-2 {read cross: a period missing is an error} -body { dco::results_cross "vr_0 = 0.4\n" {{3 0}} } \
     -returnCodes error -match glob -result {*no value for tp_0*}
-test fineplan-1 {the fine curve rising from 0 to the top, then the boundary in long windows} {
-    lmap sg [bench::fine_plan $m3 6] {list [lindex $sg 1] [lindex $sg 4]}
-} {{0 1} {64 1} {128 1} {192 1} {256 1} {320 1} {384 1} {448 1} {511 1} {255 11} {256 11}}
-test fineplan-2 {settling: jump_ns first, then a period more than step_ns; the boundary 0.6 jump_ns and carry_settle_ns} {
-    set p [bench::fine_plan $m3 6]
-    # band 6 at fine 0: 260 ps, at 64: 260 - 26 x 64 / 511 ps; at 256 (256/511 of the way to 234 ps):
-    # 246.97 ps, 3 ns holds 12.15 periods: 12.15 / 1.05 - 0.5 = 11.07, eleven read
-    list [lindex $p 0 3] [near [lindex $p 1 3] [expr {$bench::step_ns + 0.260 - 0.026 * 64 / 511.0}] 1e-3] \
-        [near [lindex $p end-1 3] [expr {0.6 * $bench::jump_ns}] 1e-3] [near [lindex $p end 3] $bench::carry_settle_ns 1e-3] \
-        [lindex $p end 2] [near [lindex $p 0 2] [expr {$bench::win_fine * 0.260}] 1e-3]
-} [list [format %.4f $bench::jump_ns] 1 1 1 [format %.4f $bench::boundary_window_ns] 1]
-
 cleanupTests

@@ -392,6 +392,78 @@ proc dco::range_plan {model span mids jump jump_ns step_ns wshort wlong {jump_bi
     return $segs
 }
 
+# The range deck's segments in two passes, each {band fine window_ns settle_ns n}:
+#   1. fine 0 at the bands first up to last - 1 (the frequency falling band by band);
+#   2. fine max at the bands first + 1 up to last, the frequency again falling band by band;
+# and (31, 0), f_low, unless band 31 is in the span: at the end of pass 1 when the step to it
+# from there is no more than jump in frequency (a ratio), otherwise first, held through the
+# deck's prelude (a jump to it would need jump_ns or more to settle).
+# span {first last} is dco::cover_span's: the bands predicted to meet the interval and one more
+# each side. The band beyond each end only proves that no band outside the span meets it, so it
+# needs one code: fine 0 of band first (it must lie above the interval) and fine max of band last
+# (below it); band 0 and band 31, when an end of the span, are read at both. The fine code never
+# falls (a lowered fine code read 0.07 to 0.4 % fast 0.3 ns after it at ss, -40 C), and every
+# band step goes the same way, to the next slower band, as in the zig-zag that the bench read
+# before (docs/notes/dco-bench-cost.md). Settling: step1_ns after a band step that changes one
+# band bit (its first whole period read the new band's to 5e-5 at ss, -40 C), step_ns after any
+# other band step and before (31, 0); 0.6 jump_ns after a change of more than jump in frequency,
+# jump_ns above jump_big. Windows: wp predicted periods (wlong at (31, 0)), read over the n whole
+# periods that they surely hold (n + 0.5 periods with 5 % to spare).
+proc dco::pass_plan {model span jump jump_ns step_ns step1_ns wp wlong {jump_big 1.3}} {
+    lassign $span first last
+    set fmax $dco::fine_max
+    set codes {}
+    for {set b $first} {$b <= ($last < 31 ? $last - 1 : 31)} {incr b} { lappend codes [list $b 0] }
+    if {$last < 31} {
+        set r [expr {[dco::predict_f $model [lindex $codes end 0] 0] / [dco::predict_f $model 31 0]}]
+        if {$r <= $jump} { lappend codes [list 31 0] } else { set codes [linsert $codes 0 [list 31 0]] }
+    }
+    for {set b [expr {$first > 0 ? $first + 1 : 0}]} {$b <= $last} {incr b} { lappend codes [list $b $fmax] }
+    set segs {}
+    set prev ""
+    foreach c $codes {
+        lassign $c b fine
+        set f [dco::predict_f $model $b $fine]
+        set w [expr {$b == 31 && $fine == 0 ? $wlong : $wp}]
+        set n [expr {max(1, int($w / 1.05 - 0.5))}]
+        if {$prev eq ""} {
+            set s 0.0
+        } else {
+            lassign $prev pb pfine pf
+            set r [expr {max($f / $pf, $pf / $f)}]
+            if {$r > $jump_big} {
+                set s $jump_ns
+            } elseif {$r > $jump} {
+                set s [expr {0.6 * $jump_ns}]
+            } elseif {$fine == $pfine && $b != 31 && [dco::bits_changed $pb $b 5] == 1} {
+                set s $step1_ns
+            } else {
+                set s $step_ns
+            }
+        }
+        lappend segs [list $b $fine [format %.4f [expr {1e9 * $w / $f}]] [format %.4f $s] $n]
+        set prev [list $b $fine $f]
+    }
+    return $segs
+}
+
+# How many of the nbits lowest bits differ between codes a and b.
+proc dco::bits_changed {a b nbits} {
+    set n 0
+    foreach x [dco::bits $a $nbits] y [dco::bits $b $nbits] { if {$x != $y} { incr n } }
+    return $n
+}
+
+# The frequency at fine code c of a band from its two fine ends, the period taken linear in the
+# code between them (the fine loads add capacitance a code: at tt, 25 C the nine codes of band 11
+# lay within 0.03 % of that line, docs/notes/dco-bench-cost.md).
+proc dco::fine_interp {f0 fmax_f c} {
+    if {!($f0 > 0 && $fmax_f > 0)} { error "dco: fine_interp needs two positive frequencies" }
+    set t0 [expr {1.0 / $f0}]
+    set t1 [expr {1.0 / $fmax_f}]
+    return [expr {1.0 / ($t0 + double($c) / $dco::fine_max * ($t1 - $t0))}]
+}
+
 # Fine code for a target in a band: linear from the mid code with gain k (Hz per LSB), clamped to
 # the code's range.
 proc dco::fine_for {f_mid k_hz target_hz {mid ""}} {
