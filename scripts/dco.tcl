@@ -255,9 +255,9 @@ proc bench::main {} {
     set f_lo_bs [lindex $r0 2]
     set fast_d [expr {$bench::step_margin * 1.05 * $f_hi_bs}]
     set f_dn [lindex [bench::run $ctx $dir [list [list $bs $fmax [expr {1e9 * $bench::win_static / (0.95 * $f_hi_bs)}] 0.0 1]] \
-                          [list tag drift_dn read cross vdd $v_dn temp $t_dn prelude_ns $bench::prelude_ns vbp_hold_ns $bench::vbp_hold_ns fmax_hz $fast_d] results_cross] 0 2]
+                          [list tag drift_dn read cross buffers 0 vdd $v_dn temp $t_dn prelude_ns $bench::prelude_ns vbp_hold_ns $bench::vbp_hold_ns fmax_hz $fast_d] results_cross] 0 2]
     set f_up [lindex [bench::run $ctx $dir [list [list $bs 0 [expr {1e9 * $bench::win_static / (0.95 * $f_lo_bs)}] 0.0 1]] \
-                          [list tag drift_up read cross vdd $v_up temp $t_up prelude_ns $bench::prelude_ns vbp_hold_ns $bench::vbp_hold_ns fmax_hz $fast_d] results_cross] 0 2]
+                          [list tag drift_up read cross buffers 0 vdd $v_up temp $t_up prelude_ns $bench::prelude_ns vbp_hold_ns $bench::vbp_hold_ns fmax_hz $fast_d] results_cross] 0 2]
     set margin [dco::drift_margin $f_mid $band_step $f_dn $f_up]
     spice::say [format "drift: %.3f V, %g C: fine %d gives %.4f GHz; %.3f V, %g C: fine 0 gives %.4f GHz" \
                     $v_dn $t_dn $fmax [expr {$f_dn / 1e9}] $v_up $t_up [expr {$f_up / 1e9}]]
@@ -267,7 +267,7 @@ proc bench::main {} {
     # differentially, after the ramp and the KICK release, at a third of band 0's rate or more
     # (the bias's beta multiplier approaches its operating point slowly after power-up).
     set segs [list [list 0 $fmid $bench::fine_window_ns]]
-    if {[catch {bench::run $ctx $dir $segs [list tag startup ramp_ns $bench::ramp_ns hold_ns $bench::hold_ns kick 1 fmax_hz $f_high]} su]} {
+    if {[catch {bench::run $ctx $dir $segs [list tag startup buffers 0 ramp_ns $bench::ramp_ns hold_ns $bench::hold_ns kick 1 fmax_hz $f_high]} su]} {
         error "dco: the ring did not start from the supply ramp at $corner, $temp C: [lindex [split $su \n] 0]"
     }
     set su_dpp [expr {min([spice::value $bench::log su_ppp], [spice::value $bench::log su_ppn])}]

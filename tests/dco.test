@@ -142,25 +142,28 @@ test mid-1 {mid codes near 4 GHz: band 6 (6.32 at 250 ps) and one more each side
 test mid-2 {mid codes stay within the measured span} { dco::mid_span $m3 4.0e9 0.025 6 18 } {6 7}
 test mid-3 {none within the margin: the nearest and its neighbours} { dco::mid_span $m3 4.0e9 0.001 0 31 } {5 7}
 
-test pass-1 {the range deck's order: f_low first after a jump, fine 0 up the bands, then fine max; one code at each bounding band} {
+test pass-1 {the range deck's order: fine 0 up the bands, then fine max, then f_low; one code at each bounding band} {
     lmap sg [dco::pass_plan $m3 {2 5} 1.12 4.0 0.3 0.1 1.6 2.7] {lrange $sg 0 1}
-} {{31 0} {2 0} {3 0} {4 0} {3 511} {4 511} {5 511}}
-test pass-2 {settling: none first, jump_ns, step1_ns for one band bit, step_ns for more, 0.6 jump_ns between 1.12 and 1.3} {
-    # (4, 0) at 240 ps to (3, 511) at 207 ps: 1.16; band 3 to 4 changes three bits, 4 to 5 one
+} {{2 0} {3 0} {4 0} {3 511} {4 511} {5 511} {31 0}}
+test pass-2 {settling: none first, step1_ns for one band bit, step_ns for more, 0.6 jump_ns between 1.12 and 1.3, anchor_ns before f_low} {
+    # (4, 0) at 240 ps to (3, 511) at 207 ps: 1.16; band 3 to 4 changes three bits, 4 to 5 one;
+    # (5, 511) at 225 ps to (31, 0) at 510 ps
     lmap sg [dco::pass_plan $m3 {2 5} 1.12 4.0 0.3 0.1 1.6 2.7] {lindex $sg 3}
-} {0.0000 4.0000 0.1000 0.3000 2.4000 0.3000 0.1000}
-test pass-3 {f_low at the end of pass 1 when the step to it is small, step_ns before it} {
-    # (29, 0) at 490 ps to (31, 0) at 510 ps: 1.04; then (25, 511) at 405 ps: 1.26
-    set p [dco::pass_plan $m3 {24 30} 1.12 4.0 0.3 0.1 1.6 2.7]
-    list [lrange [lindex $p 0] 0 1] [lrange [lindex $p 6] 0 1] [lindex $p 6 3] [lrange [lindex $p 7] 0 1] [lindex $p 7 3] [llength $p]
-} {{24 0} {31 0} 0.3000 {25 511} 2.4000 13}
+} {0.0000 0.1000 0.3000 2.4000 0.3000 0.1000 5.0000}
+test pass-3 {f_low after a small step: step_ns before it; a jump of more than 1.3 between the passes: jump_ns} {
+    # (29, 0) at 490 ps to (25, 511) at 405 ps: 1.21; (30, 511) at 450 ps to (31, 0) at 510 ps: 1.13
+    # is above 1.12: anchor_ns; with span {24 29}, (29, 511) at 441 ps: 1.16, anchor_ns too
+    set p [dco::pass_plan $m3 {24 30} 1.12 4.0 0.3 0.1 1.6 2.7 1.3 6.0]
+    set q [dco::pass_plan $m3 {24 30} 1.2 4.0 0.3 0.1 1.6 2.7 1.3 6.0]
+    list [lrange [lindex $p 0] 0 1] [lrange [lindex $p 6] 0 1] [lindex $p 6 3] [lrange [lindex $p end] 0 1] [lindex $p end 3] [lindex $q end 3] [llength $p]
+} {{24 0} {25 511} 2.4000 {31 0} 6.0000 0.3000 13}
 test pass-4 {bands 0 and 31 at the span's ends: both fine ends of every band, (31, 0) once} {
     set p [dco::pass_plan $m3 {0 31} 1.12 4.0 0.3 0.1 1.6 2.7]
     list [llength [lsearch -all -exact [lmap sg $p {lrange $sg 0 1}] {31 0}]] [llength [lsearch -all -exact [lmap sg $p {lrange $sg 0 1}] {0 511}]] [llength $p]
 } {1 1 64}
 test pass-5 {windows: wp predicted periods read over one whole period, wlong over two for f_low} {
     set p [dco::pass_plan $m3 {2 5} 1.12 4.0 0.3 0.1 1.6 2.7]
-    list [near [lindex $p 0 2] [expr {2.7 * 0.510}] 1e-3] [lindex $p 0 4] [near [lindex $p 1 2] [expr {1.6 * 0.220}] 1e-3] [lindex $p 1 4]
+    list [near [lindex $p end 2] [expr {2.7 * 0.510}] 1e-3] [lindex $p end 4] [near [lindex $p 0 2] [expr {1.6 * 0.220}] 1e-3] [lindex $p 0 4]
 } {1 2 1 1}
 test bitsch-1 {band bits that change} { list [dco::bits_changed 7 8 5] [dco::bits_changed 4 5 5] [dco::bits_changed 29 31 5] } {4 1 1}
 test interp-1 {the mid code from the two ends, the period linear in the code} {
@@ -303,6 +306,10 @@ test deck-10 {read cross: one period from the first zero crossing to the third, 
         [regexp -line {^\.meas tran xn_1 when v\(OUTP\)=v\(OUTN\) cross=19 from=7.0500n to=10.0500n$} $t] [regexp -line {^\.meas tran tp_1 param='\(xn_1-x1_1\)/9'$} $t] \
         [regexp -all -line {^\.meas tran c1_} $t]
 } {1 1 1 1 1 0}
+test deck-nobuf {buffers 0: no buffer measures} {
+    set t [spice::slurp [dco::deck $ctx $tmp {{0 255 1.0 0.0}} {tag t11 read cross buffers 0}]]
+    list [regexp {ckvt_tr} $t] [regexp {out_r1} $t] [regexp {tp_0} $t]
+} {0 0 1}
 test deck-11 {the buffers read in a chosen segment's window} {
     set t [spice::slurp [dco::deck $ctx $tmp {{0 255 1.0 0.0} {31 0 3.0 0.05}} {tag t11 buf_seg 1}]]
     list [regexp -line {^\.meas tran ckvt_tr .* td=7.0500n .* td=7.0500n$} $t] [regexp -line {^\.meas tran out_r1 when v\(CLKOUT\)=0.35 rise=1 td=7.0500n$} $t]

@@ -393,32 +393,31 @@ proc dco::range_plan {model span mids jump jump_ns step_ns wshort wlong {jump_bi
 }
 
 # The range deck's segments in two passes, each {band fine window_ns settle_ns n}:
-#   1. fine 0 at the bands first up to last - 1 (the frequency falling band by band);
+#   1. fine 0 at the bands first up to last - 1 (the frequency falling band by band), the first
+#      held through the deck's prelude;
 #   2. fine max at the bands first + 1 up to last, the frequency again falling band by band;
-# and (31, 0), f_low, unless band 31 is in the span: at the end of pass 1 when the step to it
-# from there is no more than jump in frequency (a ratio), otherwise first, held through the
-# deck's prelude (a jump to it would need jump_ns or more to settle).
+#   3. (31, 0), f_low, unless band 31 is in the span: anchor_ns after the change to it when that
+#      moves the frequency by more than jump (a ratio), else step_ns.
 # span {first last} is dco::cover_span's: the bands predicted to meet the interval and one more
 # each side. The band beyond each end only proves that no band outside the span meets it, so it
 # needs one code: fine 0 of band first (it must lie above the interval) and fine max of band last
 # (below it); band 0 and band 31, when an end of the span, are read at both. The fine code never
 # falls (a lowered fine code read 0.07 to 0.4 % fast 0.3 ns after it at ss, -40 C), and every
 # band step goes the same way, to the next slower band, as in the zig-zag that the bench read
-# before (docs/notes/dco-bench-cost.md). Settling: step1_ns after a band step that changes one
-# band bit (its first whole period read the new band's to 5e-5 at ss, -40 C), step_ns after any
-# other band step and before (31, 0); 0.6 jump_ns after a change of more than jump in frequency,
-# jump_ns above jump_big. Windows: wp predicted periods (wlong at (31, 0)), read over the n whole
-# periods that they surely hold (n + 0.5 periods with 5 % to spare).
-proc dco::pass_plan {model span jump jump_ns step_ns step1_ns wp wlong {jump_big 1.3}} {
+# before (docs/notes/dco-bench-cost.md). f_low comes last: a jump to it first and back left the
+# first pass's codes up to 0.14 % fast some 8 ns later at tt, 25 C (the bias's slow tail). Settling:
+# step1_ns after a band step that changes one band bit (its first whole period read the new band's
+# to 5e-5 at ss, -40 C), step_ns after any other band step; 0.6 jump_ns after a change of more
+# than jump in frequency, jump_ns above jump_big. Windows: wp predicted periods (wlong at
+# (31, 0)), read over the n whole periods that they surely hold (n + 0.5 periods with 5 % to
+# spare).
+proc dco::pass_plan {model span jump jump_ns step_ns step1_ns wp wlong {jump_big 1.3} {anchor_ns 5.0}} {
     lassign $span first last
     set fmax $dco::fine_max
     set codes {}
     for {set b $first} {$b <= ($last < 31 ? $last - 1 : 31)} {incr b} { lappend codes [list $b 0] }
-    if {$last < 31} {
-        set r [expr {[dco::predict_f $model [lindex $codes end 0] 0] / [dco::predict_f $model 31 0]}]
-        if {$r <= $jump} { lappend codes [list 31 0] } else { set codes [linsert $codes 0 [list 31 0]] }
-    }
     for {set b [expr {$first > 0 ? $first + 1 : 0}]} {$b <= $last} {incr b} { lappend codes [list $b $fmax] }
+    if {$last < 31} { lappend codes [list 31 0 anchor] }
     set segs {}
     set prev ""
     foreach c $codes {
@@ -431,7 +430,9 @@ proc dco::pass_plan {model span jump jump_ns step_ns step1_ns wp wlong {jump_big
         } else {
             lassign $prev pb pfine pf
             set r [expr {max($f / $pf, $pf / $f)}]
-            if {$r > $jump_big} {
+            if {[lindex $c 2] eq "anchor" && $r > $jump} {
+                set s $anchor_ns
+            } elseif {$r > $jump_big} {
                 set s $jump_ns
             } elseif {$r > $jump} {
                 set s [expr {0.6 * $jump_ns}]
@@ -525,6 +526,8 @@ proc dco::cell_lines {ctx dir} {
 #                 tp_i their mean period; dco::results_cross), so that a window of n + 0.5 periods
 #                 serves; otherwise as below;
 #   buf_seg       the segment whose window holds the buffers' measures (default 0, the first);
+#   buffers       0: no buffer measures (a deck whose windows are too short for them: they need
+#                 about three periods after the window's start); default 1;
 #   vbp_hold_ns   VBP held from the operating point until vbp_hold_ns by 1 nF to VDD through an ideal
 #                 switch that then opens: the ring's start would otherwise kick VBP through the
 #                 header's gate-drain capacitance by some 2 mV, and the bias's output pole takes
@@ -627,21 +630,23 @@ proc dco::deck {ctx dir segs {opts {}}} {
         incr i
     }
     # Buffers in the first measured window (or buf_seg's): CKV edges (10-90 %) and CLKOUT duty cycle.
-    set bseg [expr {[dict exists $opts buf_seg] ? [dict get $opts buf_seg] : 0}]
-    if {$bseg < 0 || $bseg >= [llength $wins]} { error "dco: no segment $bseg for the buffers' measures" }
-    set tsf [format %.4f [lindex $wins $bseg 0]]
-    set lo [format %.4g [expr {0.1 * $lev}]]
-    set hi [format %.4g [expr {0.9 * $lev}]]
-    set mid [format %.4g [expr {0.5 * $lev}]]
-    foreach s {ckvt ckvc} {
-        set S [string toupper $s]
-        lappend m ".meas tran ${s}_tr trig v($S) val=$lo rise=2 td=${tsf}n targ v($S) val=$hi rise=2 td=${tsf}n"
-        lappend m ".meas tran ${s}_tf trig v($S) val=$hi fall=2 td=${tsf}n targ v($S) val=$lo fall=2 td=${tsf}n"
+    if {![dict exists $opts buffers] || [dict get $opts buffers]} {
+        set bseg [expr {[dict exists $opts buf_seg] ? [dict get $opts buf_seg] : 0}]
+        if {$bseg < 0 || $bseg >= [llength $wins]} { error "dco: no segment $bseg for the buffers' measures" }
+        set tsf [format %.4f [lindex $wins $bseg 0]]
+        set lo [format %.4g [expr {0.1 * $lev}]]
+        set hi [format %.4g [expr {0.9 * $lev}]]
+        set mid [format %.4g [expr {0.5 * $lev}]]
+        foreach s {ckvt ckvc} {
+            set S [string toupper $s]
+            lappend m ".meas tran ${s}_tr trig v($S) val=$lo rise=2 td=${tsf}n targ v($S) val=$hi rise=2 td=${tsf}n"
+            lappend m ".meas tran ${s}_tf trig v($S) val=$hi fall=2 td=${tsf}n targ v($S) val=$lo fall=2 td=${tsf}n"
+        }
+        lappend m ".meas tran out_r1 when v(CLKOUT)=$mid rise=1 td=${tsf}n"
+        lappend m ".meas tran out_f1 when v(CLKOUT)=$mid fall=1 td=${tsf}n"
+        lappend m ".meas tran out_r2 when v(CLKOUT)=$mid rise=3 td=${tsf}n"
+        lappend m ".meas tran out_f2 when v(CLKOUT)=$mid fall=3 td=${tsf}n"
     }
-    lappend m ".meas tran out_r1 when v(CLKOUT)=$mid rise=1 td=${tsf}n"
-    lappend m ".meas tran out_f1 when v(CLKOUT)=$mid fall=1 td=${tsf}n"
-    lappend m ".meas tran out_r2 when v(CLKOUT)=$mid rise=3 td=${tsf}n"
-    lappend m ".meas tran out_f2 when v(CLKOUT)=$mid fall=3 td=${tsf}n"
     if {$startup} {
         lassign [lmap x [lindex $wins 0] {format %.4fn $x}] ts te
         lappend m ".meas tran su_ppp pp v(OUTP) from=$ts to=$te"
