@@ -8,10 +8,10 @@
 #      place the windows and pick the bands for the range deck), then (0, max): f_high_ghz;
 #   2. range: both fine ends of every band predicted to meet 3.0 to 4.5 GHz, and the band beyond
 #      each end at the one fine end that must lie outside the interval, in two passes (fine 0, then
-#      fine max), one period a code, and (31, 0): f_low_ghz and overlap_pct at once; the band
-#      nearest 4 GHz at mid fine (the mid code's frequency from the band's two ends, the period
-#      linear in the code between them), the header's drain-source voltage there (R4, hdr_vds_mv)
-#      and the supply power;
+#      fine max), one period a code, and (31, 0): f_low_ghz and overlap_pct at once; first, held
+#      through the prelude, the mid code of the band predicted nearest 4 GHz, read settled: the
+#      drift check's reference, the header's drain-source voltage (R4, hdr_vds_mv) and the supply
+#      power;
 #   3. the drift check after lock (second review, case 4, two decks): drift_margin_mhz;
 #   4. start-up from a supply ramp with no initial condition (R6), last.
 # The fine curve, the middle thermometer boundary and the supply gain are not read here: no row
@@ -39,33 +39,36 @@ namespace eval bench {
     variable drift_dv 0.035
     variable drift_dT 3.0
     # Probe: from a short start (probe_prelude_ns after the operating point), bands 31, 16 and 0 at
-    # both fine ends, each settled probe_settle_ns and read over its first period in a window of
-    # probe_window_ns, two periods at 1.25 GHz (below the slowest code at any point, 1.54 GHz at
-    # ss, -40 C): those only place the range deck's windows and pick its bands. (0, max) last,
-    # settled high_settle_ns after the jump from band 16 and read over its whole window: f_high.
-    # Steps: 55 a cycle at 8 GHz (dco::deck's default).
+    # both fine ends, each settled probe_settle_ns and read over one period (dco::deck's read
+    # cross) in a window of probe_window_ns, 1.5 periods at 1.25 GHz with 5 % to spare (below the
+    # slowest code at any point, 1.54 GHz at ss, -40 C): those only place the range deck's windows
+    # and pick its bands. (0, max) last, settled high_settle_ns after the jump from band 16 (the
+    # bench read it before over 1.6 ns from 2.0 ns, about 2.8 ns on average): f_high. Steps: 55 a
+    # cycle at 8 GHz (dco::deck's default).
     variable probe_codes {{31 0} {31 511} {16 511} {16 0} {0 0} {0 511}}
     variable probe_prelude_ns 1.2
     variable probe_settle_ns 0.4
-    variable probe_window_ns 1.6
-    variable high_settle_ns 2.0
+    variable probe_window_ns 1.26
+    variable high_settle_ns 2.6
     # Range deck (dco::pass_plan): the bands predicted to meet 3.0 GHz / (1 + cover_margin) to
     # 4.5 GHz x (1 + cover_margin_hi) and one more each side (the probe's parabola in the band was
     # 1.7 % low to 0.65 % high at the nine points, against the bands measured in runs of commit
     # a9e545f). Settling: step_ns after a band step, step1_ns after one that changes a single band
-    # bit, 0.6 jump_ns after a change of more than jump_ratio in frequency and jump_ns above 1.3.
+    # bit, 0.6 jump_ns after a change of more than jump_ratio in frequency and jump_ns above 1.3;
+    # anchor_ns before f_low after such a change.
     # Each window holds win_pass predicted periods and is read over the one whole period that it
-    # surely holds (dco::deck's read cross); (31, 0), f_low, win_low, two periods. Steps: 55 a
+    # surely holds (dco::deck's read cross), as is (31, 0), f_low (win_low). Steps: 55 a
     # cycle at step_margin times the deck's fastest predicted frequency, 2.5 ps at most (3.2 ps
     # ended "Timestep too small" at ff, 125 C: docs/notes/dco-bench-cost.md).
     variable cover_margin 0.02
     variable cover_margin_hi 0.01
     variable jump_ratio 1.12
     variable jump_ns 4.0
+    variable anchor_ns 5.0
     variable step_ns 0.3
-    variable step1_ns 0.1
+    variable step1_ns 0.05
     variable win_pass 1.6
-    variable win_low 2.7
+    variable win_low 1.6
     variable step_margin 1.05
     # Drift decks: one window each, one period read (as the range deck's codes).
     variable win_static 1.6
@@ -78,8 +81,8 @@ namespace eval bench {
     # multiplier needs that long to leave its zero-current point at every corner).
     variable ramp_ns 5.0
     variable hold_ns 12.0
-    # its window: four periods or more at band 0 (4.10 GHz at the slowest point, ss -40 C)
-    variable fine_window_ns 1.0
+    # its window: three periods or more at band 0 (4.10 GHz at the slowest point, ss -40 C)
+    variable fine_window_ns 0.8
     # Mismatch run (R22): threshold offset sigma on every FinFET outside the cells of
     # mismatch_skip, and the fixed seeds.
     variable sigma 0.015
@@ -89,7 +92,7 @@ namespace eval bench {
 }
 
 # One deck, run alone; returns its segments' results (dco::results, or the reader named by read:
-# results_short, results_first). The log's text is left in bench::log; each deck's simulated time and ngspice's own
+# results_short, results_first, results_cross). The log's text is left in bench::log; each deck's simulated time and ngspice's own
 # "Total elapsed time" are logged (the bench's cost: docs/notes/dco-bench-cost.md).
 proc bench::run {ctx dir segs opts {read results}} {
     variable log
@@ -187,13 +190,11 @@ proc bench::main {} {
     set segs {}
     foreach c $bench::probe_codes {
         set s [expr {![llength $segs] ? 0.0 : ($c eq [list 0 $fmax] ? $bench::high_settle_ns : $bench::probe_settle_ns)}]
-        lappend segs [list {*}$c $bench::probe_window_ns $s]
+        lappend segs [list {*}$c $bench::probe_window_ns $s 1]
     }
-    set probe [bench::run $ctx $dir $segs [list tag probe prelude_ns $bench::probe_prelude_ns vbp_hold_ns $bench::vbp_hold_ns] results_first]
-    set ih [lsearch -exact [lmap sg $segs {lrange $sg 0 1}] [list 0 $fmax]]
-    set f_high [dict get [dco::cycles_short [spice::value $bench::log t1_$ih] [spice::value $bench::log span_$ih]] f_hz]
+    set probe [bench::run $ctx $dir $segs [list tag probe read cross prelude_ns $bench::probe_prelude_ns vbp_hold_ns $bench::vbp_hold_ns] results_cross]
+    set f_high [bench::f_at $probe 0 $fmax]
     spice::figure f_high_ghz [expr {$f_high / 1e9}] %.4f
-    lset probe $ih 2 $f_high
     spice::say "probe (one period each, not settled; places the windows): [join [lmap r $probe {format {(%d, %d) %.3f GHz} [lindex $r 0] [lindex $r 1] [expr {[lindex $r 2] / 1e9}]}] {, }]"
     set model [dco::period_model [lmap r $probe {lrange $r 0 2}]]
 
@@ -201,12 +202,16 @@ proc bench::main {} {
     set span [dco::cover_span $model $bench::span_lo $bench::span_hi $bench::cover_margin $bench::cover_margin_hi]
     # A designing run for the tuning plot (scripts/plots.tcl tuning) measures every band.
     if {[info exists ::env(IWAGRO_DCO_ALLBANDS)] && $::env(IWAGRO_DCO_ALLBANDS)} { set span {0 31} }
-    set segs [dco::pass_plan $model $span $bench::jump_ratio $bench::jump_ns $bench::step_ns $bench::step1_ns $bench::win_pass $bench::win_low]
+    # The band predicted nearest 4 GHz at mid fine among those read at both fine ends: its mid code
+    # is read first, settled through the prelude (the drift check's reference).
+    lassign $span first last
+    set both [dco::seq [expr {$first > 0 ? $first + 1 : 0}] [expr {$last < 31 ? $last - 1 : 31}]]
+    set bp [dco::nearest_band [lmap b $both {list $b [dco::predict_f $model $b $fmid]}] $bench::target]
+    set segs [dco::pass_plan $model $span $bench::jump_ratio $bench::jump_ns $bench::step_ns $bench::step1_ns $bench::win_pass $bench::win_low 1.3 $bench::anchor_ns $bp]
     set fast [expr {$bench::step_margin * [tcl::mathfunc::max {*}[lmap sg $segs {dco::predict_f $model [lindex $sg 0] [lindex $sg 1]}]]}]
     set range [bench::run $ctx $dir $segs [list tag range read cross prelude_ns $bench::prelude_ns vbp_hold_ns $bench::vbp_hold_ns fmax_hz $fast] results_cross]
     set f_low [bench::f_at $range 31 0]
     spice::figure f_low_ghz [expr {$f_low / 1e9}] %.4f
-    lassign $span first last
     bench::check_bounds $range $span $bench::span_lo $bench::span_hi
     if {$first > 0} { spice::say [format "band %2d: fine 0 %.4f GHz (bounds the span)" $first [expr {[bench::f_at $range $first 0] / 1e9}]] }
     set curves {}
@@ -225,23 +230,31 @@ proc bench::main {} {
     spice::figure overlap_pct [dict get $ov overlap_pct] %.2f
     spice::say "range decks: [expr {[clock seconds] - $t_start}] s"
 
-    # The band nearest 4 GHz at mid fine, its mid code's frequency from the band's two fine ends
-    # (dco::fine_interp), and the header (R4) there: the lower drain-source voltage of the two ends.
+    # The band nearest 4 GHz at mid fine (bs), from the mid codes' frequencies that the fine ends
+    # give (dco::fine_interp); its mid code's frequency from the settled reading at band bp (the
+    # first segment) and the difference of the two bands' interpolated mid codes, which the passes'
+    # lag and the fine curve's bow (0.3 to 6.5 MHz at 4 GHz against mid codes read, in the runs of
+    # commit 056c165) shift alike; the band step from the interpolated mid codes. The header (R4)
+    # at band bp's mid code.
     set mids [lmap c $curves {list [lindex $c 0] [dco::fine_interp [lindex $c 1] [lindex $c 2] $fmid]}]
     set lb [bench::lock_band $mids $bench::target]
     set bs [dict get $lb band]
     set bn [dict get $lb neighbour]
-    set f_mid [lindex [lsearch -inline -exact -index 0 $mids $bs] 1]
-    set f_next [lindex [lsearch -inline -exact -index 0 $mids $bn] 1]
-    set band_step [expr {abs($f_mid - $f_next)}]
+    set rp [lindex $range 0]
+    if {[lrange $rp 0 1] ne [list $bp $fmid]} { error "dco: the range deck's first segment is not band $bp at mid fine" }
+    set fi_bp [lindex [lsearch -inline -exact -index 0 $mids $bp] 1]
+    set fi_bs [lindex [lsearch -inline -exact -index 0 $mids $bs] 1]
+    set fi_bn [lindex [lsearch -inline -exact -index 0 $mids $bn] 1]
+    set f_mid [expr {[lindex $rp 2] + $fi_bs - $fi_bp}]
+    set band_step [expr {abs($fi_bs - $fi_bn)}]
+    spice::say [format "band %d at mid fine, read settled first: %.4f GHz; from its fine ends: %.4f GHz (%+.1f MHz)" \
+                    $bp [expr {[lindex $rp 2] / 1e9}] [expr {$fi_bp / 1e9}] [expr {($fi_bp - [lindex $rp 2]) / 1e6}]]
+    spice::say [format "band %d is nearest 4 GHz at mid fine: %.4f GHz; band %d: %.4f GHz (from the fine ends); band step %.1f MHz there; ring rail %.3f V at band %d, fine %d" \
+                    $bs [expr {$f_mid / 1e9}] $bn [expr {($f_mid + $fi_bn - $fi_bs) / 1e9}] [expr {$band_step / 1e6}] [lindex $rp 3] $bp $fmid]
+    spice::say [format "supply power (DCO, bias, both buffers) %.3f mW at band %d, fine %d" [expr {1000.0 * [lindex $rp 4] * $vdd}] $bp $fmid]
+    spice::figure hdr_vds_mv [expr {1000.0 * ($vdd - [lindex $rp 3])}] %.1f
     set r0 [bench::row_at $range $bs 0]
     set r1 [bench::row_at $range $bs $fmax]
-    set vr [expr {max([lindex $r0 3], [lindex $r1 3])}]
-    spice::say [format "band %d is nearest 4 GHz at mid fine: %.4f GHz (from its fine ends); band %d: %.4f GHz; band step %.1f MHz there; ring rail %.3f V at fine 0, %.3f V at fine %d" \
-                    $bs [expr {$f_mid / 1e9}] $bn [expr {$f_next / 1e9}] [expr {$band_step / 1e6}] [lindex $r0 3] [lindex $r1 3] $fmax]
-    spice::say [format "supply power (DCO, bias, both buffers) at band %d: %.3f mW at fine 0, %.3f mW at fine %d" $bs \
-                    [expr {1000.0 * [lindex $r0 4] * $vdd}] [expr {1000.0 * [lindex $r1 4] * $vdd}] $fmax]
-    spice::figure hdr_vds_mv [expr {1000.0 * ($vdd - $vr)}] %.1f
 
     # ---- 3. drift after lock: the drift that lowers the frequency (supply down, and cooler: the
     # PTAT bias gives a positive tempco) against the top fine code, the drift that raises it

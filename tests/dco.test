@@ -165,6 +165,11 @@ test pass-5 {windows: wp predicted periods read over one whole period, wlong ove
     set p [dco::pass_plan $m3 {2 5} 1.12 4.0 0.3 0.1 1.6 2.7]
     list [near [lindex $p end 2] [expr {2.7 * 0.510}] 1e-3] [lindex $p end 4] [near [lindex $p 0 2] [expr {1.6 * 0.220}] 1e-3] [lindex $p 0 4]
 } {1 2 1 1}
+test pass-6 {a mid code first, held through the prelude; the next code settles by its ratio} {
+    # (3, 256) at 218.5 ps to (2, 0) at 220 ps: 1.007, a fine change: step_ns
+    set p [dco::pass_plan $m3 {2 5} 1.12 4.0 0.3 0.1 1.6 2.7 1.3 5.0 3]
+    list [lrange [lindex $p 0] 0 1] [lindex $p 0 3] [lrange [lindex $p 1] 0 1] [lindex $p 1 3] [llength $p]
+} {{3 256} 0.0000 {2 0} 0.3000 8}
 test bitsch-1 {band bits that change} { list [dco::bits_changed 7 8 5] [dco::bits_changed 4 5 5] [dco::bits_changed 29 31 5] } {4 1 1}
 test interp-1 {the mid code from the two ends, the period linear in the code} {
     list [near [dco::fine_interp 4e9 5e9 0] 4e9] [near [dco::fine_interp 4e9 5e9 511] 5e9] \

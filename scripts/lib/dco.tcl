@@ -393,8 +393,10 @@ proc dco::range_plan {model span mids jump jump_ns step_ns wshort wlong {jump_bi
 }
 
 # The range deck's segments in two passes, each {band fine window_ns settle_ns n}:
+#   0. with mid (a band) given: its mid fine code, held through the deck's prelude, so that it is
+#      read settled (the passes' readings lag behind their steps: below);
 #   1. fine 0 at the bands first up to last - 1 (the frequency falling band by band), the first
-#      held through the deck's prelude;
+#      held through the deck's prelude unless a mid code is;
 #   2. fine max at the bands first + 1 up to last, the frequency again falling band by band;
 #   3. (31, 0), f_low, unless band 31 is in the span: anchor_ns after the change to it when that
 #      moves the frequency by more than jump (a ratio), else step_ns.
@@ -404,17 +406,19 @@ proc dco::range_plan {model span mids jump jump_ns step_ns wshort wlong {jump_bi
 # (below it); band 0 and band 31, when an end of the span, are read at both. The fine code never
 # falls (a lowered fine code read 0.07 to 0.4 % fast 0.3 ns after it at ss, -40 C), and every
 # band step goes the same way, to the next slower band, as in the zig-zag that the bench read
-# before (docs/notes/dco-bench-cost.md). f_low comes last: a jump to it first and back left the
-# first pass's codes up to 0.14 % fast some 8 ns later at tt, 25 C (the bias's slow tail). Settling:
+# before (docs/notes/dco-bench-cost.md). The bias lags behind a walk this fast: the passes' codes
+# read up to 0.27 % fast at ss, 125 C against the zig-zag's, most in the first pass, so that the
+# least overlap reads up to 0.7 point low (docs/notes/dco-bench-cost.md). f_low comes last. Settling:
 # step1_ns after a band step that changes one band bit (its first whole period read the new band's
 # to 5e-5 at ss, -40 C), step_ns after any other band step; 0.6 jump_ns after a change of more
 # than jump in frequency, jump_ns above jump_big. Windows: wp predicted periods (wlong at
 # (31, 0)), read over the n whole periods that they surely hold (n + 0.5 periods with 5 % to
 # spare).
-proc dco::pass_plan {model span jump jump_ns step_ns step1_ns wp wlong {jump_big 1.3} {anchor_ns 5.0}} {
+proc dco::pass_plan {model span jump jump_ns step_ns step1_ns wp wlong {jump_big 1.3} {anchor_ns 5.0} {mid ""}} {
     lassign $span first last
     set fmax $dco::fine_max
     set codes {}
+    if {$mid ne ""} { lappend codes [list $mid $dco::fine_mid mid] }
     for {set b $first} {$b <= ($last < 31 ? $last - 1 : 31)} {incr b} { lappend codes [list $b 0] }
     for {set b [expr {$first > 0 ? $first + 1 : 0}]} {$b <= $last} {incr b} { lappend codes [list $b $fmax] }
     if {$last < 31} { lappend codes [list 31 0 anchor] }
