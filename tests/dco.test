@@ -150,13 +150,13 @@ test pass-2 {settling: none first, step1_ns for one band bit, step_ns for more, 
     # (5, 511) at 225 ps to (31, 0) at 510 ps
     lmap sg [dco::pass_plan $m3 {2 5} 1.12 4.0 0.3 0.1 1.6 2.7] {lindex $sg 3}
 } {0.0000 0.1000 0.3000 2.4000 0.3000 0.1000 5.0000}
-test pass-3 {f_low after a small step: step_ns before it; a jump of more than 1.3 between the passes: jump_ns} {
+test pass-3 {f_low after a small step: down_ns before it (the fine code falls); a jump of more than 1.3 between the passes: jump_ns} {
     # (29, 0) at 490 ps to (25, 511) at 405 ps: 1.21; (30, 511) at 450 ps to (31, 0) at 510 ps: 1.13
     # is above 1.12: anchor_ns; with span {24 29}, (29, 511) at 441 ps: 1.16, anchor_ns too
     set p [dco::pass_plan $m3 {24 30} 1.12 4.0 0.3 0.1 1.6 2.7 1.3 6.0]
     set q [dco::pass_plan $m3 {24 30} 1.2 4.0 0.3 0.1 1.6 2.7 1.3 6.0]
     list [lrange [lindex $p 0] 0 1] [lrange [lindex $p 6] 0 1] [lindex $p 6 3] [lrange [lindex $p end] 0 1] [lindex $p end 3] [lindex $q end 3] [llength $p]
-} {{24 0} {25 511} 2.4000 {31 0} 6.0000 0.3000 13}
+} {{24 0} {25 511} 2.4000 {31 0} 6.0000 0.8000 13}
 test pass-4 {bands 0 and 31 at the span's ends: both fine ends of every band, (31, 0) once} {
     set p [dco::pass_plan $m3 {0 31} 1.12 4.0 0.3 0.1 1.6 2.7]
     list [llength [lsearch -all -exact [lmap sg $p {lrange $sg 0 1}] {31 0}]] [llength [lsearch -all -exact [lmap sg $p {lrange $sg 0 1}] {0 511}]] [llength $p]
@@ -166,10 +166,10 @@ test pass-5 {windows: wp predicted periods read over one whole period, wlong ove
     list [near [lindex $p end 2] [expr {2.7 * 0.510}] 1e-3] [lindex $p end 4] [near [lindex $p 0 2] [expr {1.6 * 0.220}] 1e-3] [lindex $p 0 4]
 } {1 2 1 1}
 test pass-6 {a mid code first, held through the prelude; the next code settles by its ratio} {
-    # (3, 256) at 218.5 ps to (2, 0) at 220 ps: 1.007, a fine change: step_ns
+    # (3, 256) at 218.5 ps to (2, 0) at 220 ps: 1.007, the fine code falls: down_ns
     set p [dco::pass_plan $m3 {2 5} 1.12 4.0 0.3 0.1 1.6 2.7 1.3 5.0 3]
     list [lrange [lindex $p 0] 0 1] [lindex $p 0 3] [lrange [lindex $p 1] 0 1] [lindex $p 1 3] [llength $p]
-} {{3 256} 0.0000 {2 0} 0.3000 8}
+} {{3 256} 0.0000 {2 0} 0.8000 8}
 test bitsch-1 {band bits that change} { list [dco::bits_changed 7 8 5] [dco::bits_changed 4 5 5] [dco::bits_changed 29 31 5] } {4 1 1}
 test interp-1 {the mid code from the two ends, the period linear in the code} {
     list [near [dco::fine_interp 4e9 5e9 0] 4e9] [near [dco::fine_interp 4e9 5e9 511] 5e9] \

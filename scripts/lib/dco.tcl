@@ -399,7 +399,8 @@ proc dco::range_plan {model span mids jump jump_ns step_ns wshort wlong {jump_bi
 #      held through the deck's prelude unless a mid code is;
 #   2. fine max at the bands first + 1 up to last, the frequency again falling band by band;
 #   3. (31, 0), f_low, unless band 31 is in the span: anchor_ns after the change to it when that
-#      moves the frequency by more than jump (a ratio), else step_ns.
+#      moves the frequency by more than jump (a ratio), else down_ns (the fine code falls: read
+#      over one period 0.3 ns after it, f_low came out 0.0025 GHz high at ff, -40 C).
 # span {first last} is dco::cover_span's: the bands predicted to meet the interval and one more
 # each side. The band beyond each end only proves that no band outside the span meets it, so it
 # needs one code: fine 0 of band first (it must lie above the interval) and fine max of band last
@@ -414,7 +415,7 @@ proc dco::range_plan {model span mids jump jump_ns step_ns wshort wlong {jump_bi
 # than jump in frequency, jump_ns above jump_big. Windows: wp predicted periods (wlong at
 # (31, 0)), read over the n whole periods that they surely hold (n + 0.5 periods with 5 % to
 # spare).
-proc dco::pass_plan {model span jump jump_ns step_ns step1_ns wp wlong {jump_big 1.3} {anchor_ns 5.0} {mid ""}} {
+proc dco::pass_plan {model span jump jump_ns step_ns step1_ns wp wlong {jump_big 1.3} {anchor_ns 5.0} {mid ""} {down_ns 0.8}} {
     lassign $span first last
     set fmax $dco::fine_max
     set codes {}
@@ -440,6 +441,8 @@ proc dco::pass_plan {model span jump jump_ns step_ns step1_ns wp wlong {jump_big
                 set s $jump_ns
             } elseif {$r > $jump} {
                 set s [expr {0.6 * $jump_ns}]
+            } elseif {$fine < $pfine} {
+                set s $down_ns
             } elseif {$fine == $pfine && $b != 31 && [dco::bits_changed $pb $b 5] == 1} {
                 set s $step1_ns
             } else {
