@@ -159,3 +159,88 @@ quarter less range deck: an estimate, not run); a finer
 probe (the span measured is up to two bands wider than the bands that meet plus one each side);
 the fine curve, boundary and Kvdd decks to the `model` bench as the architecture plans (at the
 25 C points 21.4 ns of the range deck, about 8,570 points, and the two Kvdd decks, 4,306 to 4,312).
+
+## Second round: within 4 CPU-minutes a point
+
+**What changed** (scripts/dco.tcl and dco::pass_plan, commit 092f461):
+1. *No fine curve, middle boundary or Kvdd decks* at 25 C. No row reads fine_step_mhz,
+   fine_range_bands, kvdd_ghz_v or the buffers' edges; the `model` bench's block runs
+   (scripts/lib/modelmeas.tcl, at its three corners) measure the band table at mid fine (bands 0,
+   4, ..., 28, 31, checked at 10 and 18), the fine codes 0, 256, 287, 480 and 511 at bands 8 and
+   24 (the period step a binary code and a thermometer unit, and the period's linearity in the
+   code) and the supply gain at bands 8 and 24 (+20 mV). What the dco bench read at 25 C and
+   modelmeas does not: the fine curve's monotonicity over nine codes and the middle boundary's
+   sign at one band (the boundaries under mismatch are `tclsh scripts/dco.tcl mismatch`, R22),
+   and the buffers' edges and duty cycle. They cost 8,570 time points of the range deck and
+   8,616 in the two Kvdd decks at tt, 25 C (runs of commit 056c165): with them no 25 C point fits
+   (tt, 25 C would need about 50,600 points, 5.9 minutes at 7.0 ms).
+2. *The range deck in two passes* (fine 0 band by band, then fine max band by band, the
+   frequency falling at every band step), one period a code, 0.05 ns after a band step that
+   changes one band bit and 0.3 ns after any other; the band beyond each end of the span at its
+   one fine end (check_bounds needs no more); f_low last, 5 ns after a jump or 0.8 ns after a
+   lowered fine code. No mid codes but one: the band predicted nearest 4 GHz, held through the
+   prelude and read settled, the drift check's reference; the band nearest 4 GHz is chosen from
+   the mid codes' frequencies that each band's fine ends give (period linear in the code).
+3. *Probe* read one period a code (1.26 ns windows, 1.5 periods at 1.25 GHz), f_high 2.6 ns after
+   its jump in one period (before: 1.6 ns from 2.0 ns, the whole window).
+4. *Drift decks* one period; *start-up* window 0.8 ns (three periods at 4.1 GHz); both without
+   the buffer measures (their windows are too short: a first run stopped with "measure ckvt_tf
+   trig(TRIG) : out of interval"; dco::deck's option buffers 0).
+5. Unchanged: the start-up deck's ramp (5 ns) and KICK hold (12 ns, shorter than the product's
+   reset plus four REF cycles), the probe's codes, the 4.5 ns prelude with VBP held until 1 ns,
+   the 2.5 ps cap.
+
+Levers looked at and not taken: a coarser step in the start-up deck (fewer points but more
+Newton iterations a point: finding 1), a shorter KICK hold (R6 asks the start from a supply ramp;
+the hold is the bias's start-up time, not run shorter here), narrower cover margins (they hold the
+probe's 1.7 % error), the zig-zag with one period a code (docs/notes/dco-bench-walk-lag.md: over
+the budget at three points).
+
+**After** (commit 092f461; `signoff sim signoff/new_C_T.toml dco --corner C --at temp=T`, with
+signoff/new_C_T.toml a copy of signoff/iwagro.toml, deleted afterwards, run folders
+build/signoff/new_C_T.sim.dco/; 2026-12-21 13:41 to 14:03 UTC, up to three points at once beside
+two or three other helpers' ngspice runs, load (uptime, one minute) 3.0 to 3.9 at the starts and
+ends read, 1.5 at the last end). Seconds are ngspice's "Total elapsed time" a deck under that
+load, time points in brackets; "est. alone" is the points times 7.0 ms, an estimate, not a run.
+In brackets after each figure its difference from the first round's table above (commit 056c165),
+and the first round's points a point in the last column:
+
+| point | probe | range | drift_dn | drift_up | start-up | total s (CPU-min) | points | est. alone, min | f_low GHz | f_high GHz | overlap % | drift MHz | hdr Vds mV | points before |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff 125 C | 67.1 s (5773) | 125.7 s (10247) | 35.4 s (1991) | 25.2 s (2004) | 87.9 s (8272) | 341.4 (5.69) | 28287 | 3.30 | 3.6193 (+0.0005) | 8.2701 (+0.0005) | 74.34 (-0.53) | 93.79 (-0.49) | 323.2 | 36413 |
+| ff 25 C | 74.8 s (5773) | 153.0 s (13549) | 16.2 s (1987) | 12.5 s (2002) | 75.0 s (7554) | 331.4 (5.52) | 30865 | 3.60 | 3.0763 (-0.0002) | 7.5554 (-0.0003) | 73.40 (-0.19) | 100.75 (-0.06) | 345.7 | 55481 |
+| ff -40 C | 82.9 s (5773) | 192.6 s (16683) | 20.1 s (1986) | 27.7 s (2003) | 75.8 s (7270) | 399.1 (6.65) | 33715 | 3.93 | 2.6340 (-0.0002) | 6.7796 (-0.0001) | 73.07 (+0.00) | 106.27 (0.27) | 364.9 | 53011 |
+| tt -40 C | 42.1 s (5773) | 162.6 s (15397) | 29.6 s (1991) | 30.9 s (2007) | 72.4 s (7269) | 337.6 (5.63) | 32437 | 3.78 | 1.9925 (+0.0000) | 5.3877 (-0.0003) | 59.22 (+0.34) | 58.28 (-0.27) | 320.2 | 43161 |
+| tt 25 C | 78.0 s (5773) | 219.6 s (16353) | 19.6 s (1988) | 19.8 s (2002) | 73.6 s (7269) | 410.6 (6.84) | 33385 | 3.89 | 2.3333 (+0.0001) | 6.0004 (-0.0009) | 60.69 (-0.38) | 69.10 (-0.77) | 301.2 | 58591 |
+| tt 125 C | 48.6 s (5773) | 145.6 s (15468) | 22.4 s (1990) | 34.6 s (2003) | 90.6 s (7269) | 341.9 (5.70) | 32503 | 3.79 | 2.7632 (+0.0000) | 6.5656 (-0.0005) | 60.24 (-0.12) | 77.18 (-0.58) | 279.5 | 44959 |
+| ss -40 C | 75.9 s (5773) | 136.0 s (11695) | 30.5 s (1989) | 26.2 s (2004) | 73.8 s (7269) | 342.3 (5.70) | 28730 | 3.35 | 1.5384 (+0.0000) | 4.3249 (-0.0004) | 47.20 (-0.33) | 37.53 (2.51) | 266.4 | 35582 |
+| ss 25 C | 73.7 s (5773) | 169.3 s (13993) | 16.7 s (1992) | 19.9 s (2005) | 71.3 s (7269) | 350.9 (5.85) | 31032 | 3.62 | 1.8029 (-0.0001) | 4.7889 (-0.0003) | 49.25 (-0.33) | 51.89 (-0.36) | 244.8 | 54184 |
+| ss 125 C | 69.4 s (5773) | 161.8 s (16259) | 23.8 s (1990) | 24.7 s (2002) | 73.9 s (7269) | 353.7 (5.89) | 33293 | 3.88 | 2.1394 (+0.0000) | 5.1769 (-0.0006) | 50.72 (-0.66) | 59.99 (1.82) | 224.3 | 45504 |
+
+Every point is within 4 CPU-minutes by the estimate (3.30 to 3.93; 3.96 at the 7.04 ms of the
+first round), none as measured under this load (5.52 to 6.84). Every point ran to its end and
+started from the supply ramp (R6: 4.09 to 7.74 GHz at band 0, 0.386 to 0.467 V on each output).
+Verdicts as before: range_low missed at ff, 125 C (3.6193 GHz), range_high missed at ss, -40 C
+(4.3249 GHz), band_overlap met by 27 points or more, fine_drift_margin met by 37 MHz or more.
+f_low and f_high agree with the first round within 0.0009 GHz. The tt, 25 C and ss, 125 C points
+also ran at commit 28082c3, whose decks at those two points are the same (the same time points to
+the last, the same figures).
+
+**Against long holds** (finding 5): at ss, -40 C bands 7 and 8 read 3.0715, 3.3030, 2.9586 and
+3.1723 GHz (held: 3.0664, 3.2959, 2.9545, 3.1685), the least overlap 47.20 % (held: 47.72; the
+first round 47.53), band 1's mid code read settled 3.9924 GHz (held: 3.9909); at ff, 125 C bands
+27 and 28 read 3.9129, 4.2366, 3.8334 and 4.1432 GHz (held: 3.9129, 4.2378, 3.8339, 4.1442), the
+least overlap 74.34 % (held: 74.55; first round 74.87).
+
+**The walk's lag** (docs/notes/dco-bench-walk-lag.md): a walk this fast reads fast, most in the
+first pass, so that the least overlap reads low: 0.12 to 0.66 point below the first round's at
+seven points, 0.34 above at tt, -40 C and the same at ff, -40 C; 0.21 and 0.52 point below long
+holds at the two points that have them. The drift check's reference is read settled:
+drift_margin_mhz within -0.77 to +2.51 MHz of the first round's (+2.51 at ss, -40 C, where the
+first round's mid code read 1.9 MHz below the long hold and this one 1.5 MHz above).
+
+**What is open.** The budget is met by the estimate at 7.0 ms, with 2 % to spare at ff, -40 C
+(33,715 points); no point was run alone on an idle core here. The overlap reads up to 0.66 point
+low (conservative for its row); a slower walk costs time that the budget does not hold. The
+bench no longer checks the fine curve's monotonicity, the middle boundary's sign or the buffers
+at 25 C: the model bench's block runs measure the fine and supply gain but none of these checks.

@@ -31,4 +31,5 @@ second, so the least overlap reads low, on the conservative side of the row (at 
 
 **Open.** The zig-zag with one period a code would share the offset within a band, but costs
 about 1.6 ns a band against 1.24 and exceeds the 4 CPU-minutes at tt, 25 C, ss, 125 C and ff,
--40 C by 1,000 to 4,500 time points (an estimate from the planned segments, not run).
+-40 C by about 200 to 4,200 time points (an estimate from the planned segments at the first
+round's probe readings, 0.1 ns after a one-bit band step, not run).
