@@ -239,8 +239,19 @@ holds at the two points that have them. The drift check's reference is read sett
 drift_margin_mhz within -0.77 to +2.51 MHz of the first round's (+2.51 at ss, -40 C, where the
 first round's mid code read 1.9 MHz below the long hold and this one 1.5 MHz above).
 
-**What is open.** The budget is met by the estimate at 7.0 ms, with 2 % to spare at ff, -40 C
-(33,715 points); no point was run alone on an idle core here. The overlap reads up to 0.66 point
+**Alone.** The costliest point rerun with no other ngspice process on the machine
+(`signoff sim signoff/alone_ff_m40.toml dco --corner ff --at temp=-40`, a copy of the
+configuration deleted afterwards, folder build/signoff/alone_ff_m40.sim.dco; commit d0ada9d, whose
+bench is 092f461's; 2026-12-21 14:04 to 14:11 UTC, load 0.8 at the start, 0.3 at the end) printed
+the same figures and the same 33,715 time points in 370.5 s of ngspice's elapsed time: 6.17
+minutes, 11.0 ms a point (probe 64.5 s, range 183.5, drift 18.2 and 26.4, start-up 77.8).
+
+**What is open.** The budget is met by the estimate at 7.0 ms a point, with 2 % to spare at ff,
+-40 C (33,715 points), but not as measured alone today: 6.17 minutes at 11.0 ms a point. The
+7.0 ms comes from the issue's figure for the landed bench; on this machine and day the cost a
+point alone was 11.0 ms (and 13.2 ms in the first round's rerun at load 2.4 to 3.7). Which figure
+the budget is counted in is the lead's to settle; at 11.0 ms a point 4 minutes hold about 21,800
+points, which the bench as it stands exceeds at every point (28,287 to 33,715). The overlap reads up to 0.66 point
 low (conservative for its row); a slower walk costs time that the budget does not hold. The
 bench no longer checks the fine curve's monotonicity, the middle boundary's sign or the buffers
 at 25 C: the model bench's block runs measure the fine and supply gain but none of these checks.
