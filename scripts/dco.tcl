@@ -40,15 +40,17 @@ namespace eval bench {
     variable drift_dT 3.0
     # Probe: from a short start (probe_prelude_ns after the operating point), bands 31, 16 and 0 at
     # both fine ends, each settled probe_settle_ns and read over one period (dco::deck's read
-    # cross) in a window of probe_window_ns, 1.5 periods at 1.25 GHz with 5 % to spare (below the
-    # slowest code at any point, 1.54 GHz at ss, -40 C): those only place the range deck's windows
-    # and pick its bands. (0, max) last, settled high_settle_ns after the jump from band 16 (the
-    # bench read it before over 1.6 ns from 2.0 ns, about 2.8 ns on average): f_high. Steps: 55 a
-    # cycle at 8 GHz (dco::deck's default).
+    # cross) in a window of 1.5 periods with 5 % to spare at a floor below the band's slowest
+    # reading at the nine points (runs of commit 092f461: band 31 1.535 GHz, band 16 2.266 GHz,
+    # band 0 3.952 GHz, all at ss, -40 C): 1.25, 1.9 and 3.3 GHz (probe_window_ns, by band). A
+    # slower ring leaves no whole period in a window and the bench stops: never a silent figure.
+    # Those only place the range deck's windows and pick its bands. (0, max) last, settled
+    # high_settle_ns after the jump from band 16: f_high. Steps: 55 a cycle at 8 GHz (dco::deck's
+    # default).
     variable probe_codes {{31 0} {31 511} {16 511} {16 0} {0 0} {0 511}}
     variable probe_prelude_ns 1.2
     variable probe_settle_ns 0.4
-    variable probe_window_ns 1.26
+    variable probe_window_ns {31 1.26 16 0.83 0 0.48}
     variable high_settle_ns 2.6
     # Range deck (dco::pass_plan): the bands predicted to meet 3.0 GHz / (1 + cover_margin) to
     # 4.5 GHz x (1 + cover_margin_hi) and one more each side (the probe's parabola in the band was
@@ -73,16 +75,28 @@ namespace eval bench {
     # Drift decks: one window each, one period read (as the range deck's codes).
     variable win_static 1.6
     # Decks that measure from their operating point: VBP held until vbp_hold_ns, measured from
-    # prelude_ns (docs/notes/dco-bench-cost.md: 0.03 % at ss, -40 C, against 0.05 % for the 6 ns
-    # prelude without the hold).
+    # prelude_ns. The ring then reads slow by a share that decays with the bias's pole (ss, -40 C:
+    # 0.2 % at 1 ns, 0.035 % at 4.9 ns; docs/notes/dco-bench-cost.md, finding 2), about 0.1 % at
+    # 2.5 ns. The readings taken there are the drift check's three (the mid code at nominal, the
+    # fine ends after the drifts): each the first window after a like prelude, so that the share
+    # is alike in all three and cancels in drift_margin_mhz, a difference of them (below 1 MHz of
+    # the 4.5 ns prelude's figures in docs/notes/dco-bench-cost.md, third round).
     variable vbp_hold_ns 1.0
-    variable prelude_ns 4.5
-    # Start-up: the supply ramp, and the reset that holds KICK high after it (the bias's beta
-    # multiplier needs that long to leave its zero-current point at every corner).
-    variable ramp_ns 5.0
-    variable hold_ns 12.0
-    # its window: three periods or more at band 0 (4.10 GHz at the slowest point, ss -40 C)
-    variable fine_window_ns 0.8
+    variable prelude_ns 2.5
+    # Start-up (R6): the supply ramps in ramp_ns with no initial condition while KICK, high with
+    # VDD, pulls P0 low; KICK falls hold_ns after the ramp. The least run that shows the start:
+    # the beta multiplier must have left its zero-current point before KICK falls, so that the
+    # ring starts from KICK's differential state and not from a symmetric ramp of its rail (which
+    # can latch it at -40 C). After a 2 ns ramp at ss, -40 C (the slowest start: weakest start-up
+    # device, coldest) the bias left it about 7.5 ns in (ring rail 0.20 V at 8 ns, 0.35 V at 11 ns
+    # of 0.40 V running); KICK released at 11 ns, the ring ran at 3.4 GHz and 0.38 V on each
+    # output 0.3 ns later (hand decks, docs/notes/dco-bench-cost.md, third round). The product's
+    # reset holds KICK far longer (reset plus four REF cycles).
+    variable ramp_ns 2.0
+    variable hold_ns 9.0
+    # its window: three periods or more at 3.0 GHz (3.4 GHz at ss, -40 C 0.3 ns after KICK falls),
+    # so that the window holds two whole periods after its first rising crossing
+    variable fine_window_ns 1.0
     # Mismatch run (R22): threshold offset sigma on every FinFET outside the cells of
     # mismatch_skip, and the fixed seeds.
     variable sigma 0.015
@@ -190,7 +204,7 @@ proc bench::main {} {
     set segs {}
     foreach c $bench::probe_codes {
         set s [expr {![llength $segs] ? 0.0 : ($c eq [list 0 $fmax] ? $bench::high_settle_ns : $bench::probe_settle_ns)}]
-        lappend segs [list {*}$c $bench::probe_window_ns $s 1]
+        lappend segs [list {*}$c [dict get $bench::probe_window_ns [lindex $c 0]] $s 1]
     }
     set probe [bench::run $ctx $dir $segs [list tag probe read cross prelude_ns $bench::probe_prelude_ns vbp_hold_ns $bench::vbp_hold_ns] results_cross]
     set f_high [bench::f_at $probe 0 $fmax]
@@ -278,7 +292,7 @@ proc bench::main {} {
 
     # ---- 4. start-up from a supply ramp with no initial condition (R6): the ring must run,
     # differentially, after the ramp and the KICK release, at a third of band 0's rate or more
-    # (the bias's beta multiplier approaches its operating point slowly after power-up).
+    # (the bias's beta multiplier is still approaching its operating point when KICK falls).
     set segs [list [list 0 $fmid $bench::fine_window_ns]]
     if {[catch {bench::run $ctx $dir $segs [list tag startup buffers 0 ramp_ns $bench::ramp_ns hold_ns $bench::hold_ns kick 1 fmax_hz $f_high]} su]} {
         error "dco: the ring did not start from the supply ramp at $corner, $temp C: [lindex [split $su \n] 0]"
