@@ -45,13 +45,14 @@ namespace eval bench {
     # band 0 3.952 GHz, all at ss, -40 C): 1.25, 1.9 and 3.3 GHz (probe_window_ns, by band). A
     # slower ring leaves no whole period in a window and the bench stops: never a silent figure.
     # Those only place the range deck's windows and pick its bands. (0, max) last, settled
-    # high_settle_ns after the jump from band 16: f_high. Steps: 55 a cycle at 8 GHz (dco::deck's
-    # default).
+    # high_settle_ns after (0, 0)'s window, 4.28 ns after the jump from band 16 as before the
+    # windows were cut (2.6 ns with the shorter band-0 window read f_high 0.0015 GHz low at tt,
+    # 25 C): f_high. Steps: 55 a cycle at 8 GHz (dco::deck's default).
     variable probe_codes {{31 0} {31 511} {16 511} {16 0} {0 0} {0 511}}
     variable probe_prelude_ns 1.2
     variable probe_settle_ns 0.4
     variable probe_window_ns {31 1.26 16 0.83 0 0.48}
-    variable high_settle_ns 2.6
+    variable high_settle_ns 3.4
     # Range deck (dco::pass_plan): the bands predicted to meet 3.0 GHz / (1 + cover_margin) to
     # 4.5 GHz x (1 + cover_margin_hi) and one more each side (the probe's parabola in the band was
     # 1.7 % low to 0.65 % high at the nine points, against the bands measured in runs of commit
@@ -79,8 +80,9 @@ namespace eval bench {
     # 0.2 % at 1 ns, 0.035 % at 4.9 ns; docs/notes/dco-bench-cost.md, finding 2), about 0.1 % at
     # 2.5 ns. The readings taken there are the drift check's three (the mid code at nominal, the
     # fine ends after the drifts): each the first window after a like prelude, so that the share
-    # is alike in all three and cancels in drift_margin_mhz, a difference of them (below 1 MHz of
-    # the 4.5 ns prelude's figures in docs/notes/dco-bench-cost.md, third round).
+    # is alike in the three and cancels in drift_margin_mhz, a difference of them, to within a few
+    # MHz: +0.21 MHz at ff, -40 C and -3.38 at tt, 25 C against the 4.5 ns prelude (the reading
+    # at the raised supply came out fast; docs/notes/dco-bench-cost.md, third round).
     variable vbp_hold_ns 1.0
     variable prelude_ns 2.5
     # Start-up (R6): the supply ramps in ramp_ns with no initial condition while KICK, high with
