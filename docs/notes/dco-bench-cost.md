@@ -255,3 +255,99 @@ points, which the bench as it stands exceeds at every point (28,287 to 33,715). 
 low (conservative for its row); a slower walk costs time that the budget does not hold. The
 bench no longer checks the fine curve's monotonicity, the middle boundary's sign or the buffers
 at 25 C: the model bench's block runs measure the fine and supply gain but none of these checks.
+
+## Third round: the start-up, the probe's windows and the preludes
+
+**Task.** At commit 092f461 the costliest point, ff -40 C, took 6.17 CPU-minutes alone for 33,715
+time points (11.0 ms a point); the budget of 4 minutes holds about 21,800 points at that cost.
+Where they went: start-up 7,270 (18.12 ns), probe 5,773 (12.98 ns at 2.27 ps), range 16,683
+(40.95 ns: a 4.5 ns prelude with the mid code, a 2.4 ns settle before the first pass, 23 codes in
+16.9 ns, a 4.3 ns settle between the passes, 23 codes in 13.4 ns, f_low 1.4 ns), drift 3,989.
+
+**Hand decks** (build/work/su, copies of the bench's start-up deck at ss, -40 C, ngspice alone of
+this helper's runs, beside one other session's ngspice; 2026-12-21 14:13 to 14:17 UTC, load 1.1
+to 1.6):
+1. *The bias's start.* A 2 ns ramp, KICK held (P0 pulled low) to the end at 10 ns: VBP rises with
+   VDD to 0.622 V at 2 ns (the 2 pF from VDD carries it) and falls 50 to 25 mV/ns; the ring rail
+   stays near zero (0.046 V at 7 ns), then rises: 0.200 V at 8 ns, 0.261 at 9, 0.312 at 9.9 (0.40 V
+   running, header 266 mV at 0.665 V). The bias leaves its zero-current point about 7.5 ns in, 5.5
+   ns after a 2 ns ramp (4,015 points, 38.8 s).
+2. *KICK released at 11 ns* (9 ns after the ramp): ring rail 0.350 V at 11 ns, 0.371 at 12; from
+   11.3 ns the ring ran, first period 3.37 GHz, two periods in 0.58 ns, 0.383 and 0.381 V peak to
+   peak on OUTP and OUTN (the landed deck, 5 ns ramp and KICK released at 17 ns: 4.089 GHz,
+   0.406 V). 4,869 points, 45.7 s.
+3. *A coarser step in the start-up deck* (5 ns ramp, 12 ns hold, step left to the truncation
+   error, 20 ps at most): "Timestep too small" at 12.3 ns, at node xbias.nb1 (the bias's start),
+   after 636 points. The 2.5 ps cap stays for every deck (finding 1).
+
+**Changes** (scripts/dco.tcl, commits 726c5ad and 339e94c):
+1. *Start-up* (R6): supply ramp 2 ns (was 5), KICK falling 9 ns after it (was 12), window 1.0 ns
+   from 0.3 ns after the release (was 0.8; three periods at 3.0 GHz, so that two whole periods
+   follow the first rising crossing): 12.32 ns, 4,950 points. The least run that shows the start:
+   KICK must outlast the bias's start, so that the ring starts from KICK's differential state and
+   not from a symmetric rise of its rail (the latch of R6, at -40 C); 9 ns leaves 3.5 ns after the
+   bias left its zero-current point at ss, -40 C, taken as the slowest start (weakest start-up
+   device, coldest; not measured at the other eight points but through the bench runs below, which
+   all started). At the release the ring rail is 88 % of its running value there: the ring starts
+   on a bias still rising, a harder start than the product's, whose reset holds KICK far longer.
+   The start is judged as before: both outputs swing half the ring rail or more and the ring runs
+   at a third of band 0's rate or more; otherwise the bench stops.
+2. *Probe*: windows by band, 1.5 periods with 5 % to spare at 1.25, 1.9 and 3.3 GHz for bands 31,
+   16 and 0 (the slowest readings of the nine points at commit 092f461: 1.535, 2.266 and
+   3.952 GHz, all at ss, -40 C), 1.26, 0.83 and 0.48 ns (all 1.26 before); f_high read 3.4 ns after
+   (0, 0)'s window, 4.28 ns after the jump from band 16 as before (at 2.6 ns after the shorter
+   window, commit 726c5ad, f_high read 5.9989 GHz at tt, 25 C, 0.0015 low): 11.36 ns, 5,052 points.
+3. *Preludes* of the range deck (the mid code, the drift check's reference) and of the two drift
+   decks 2.5 ns (was 4.5): 2 ns and about 800 points each. The three readings of the drift check
+   then come from like starts, so that the ring's slow share at 2.5 ns (about 0.1 % at ss, -40 C
+   by finding 2) falls mostly out of their differences; not wholly: at tt, 25 C the mid code read
+   1.5 MHz lower and the fine-0 code after the raised supply 1.8 MHz higher than with 4.5 ns.
+
+**Runs** (`signoff sim signoff/iwagro.toml dco --corner C --at temp=T`, folders
+build/signoff/iwagro.sim.dco/spec/dco/; one point at a time and no other ngspice of this helper,
+but one other session's ngspice (a model bench) running throughout on the 8 cores). Seconds are
+ngspice's "Total elapsed time" a deck, time points in brackets; figures in brackets are the
+difference from commit 092f461 (second round's table):
+
+| point | commit | probe | range | drift_dn | drift_up | start-up | total s (CPU-min) | points | ms a point | load (uptime) start / end | f_low GHz | f_high GHz | overlap % | drift MHz |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff -40 C | 726c5ad | 64.9 s (4700) | 219.1 s (15882) | 19.7 s (1186) | 22.2 s (1203) | 52.6 s (4950) | 378.4 (6.31) | 27921 | 13.6 | 1.62 / 2.15 | 2.6340 (0.0000) | 6.7792 (-0.0004) | 73.02 (-0.05) | 106.48 (+0.21) |
+| tt 25 C | 726c5ad | 63.9 s (4700) | 156.7 s (15555) | 13.1 s (1188) | 12.4 s (1202) | 45.7 s (4949) | 291.8 (4.86) | 27594 | 10.6 | 1.97 / 2.27 | 2.3333 (0.0000) | 5.9989 (-0.0015) | 60.74 (+0.05) | 65.72 (-3.38) |
+| ff -40 C | 339e94c | 68.0 s (5052) | 174.9 s (15882) | 16.8 s (1186) | 21.1 s (1203) | 57.4 s (4950) | 338.2 (5.64) | 28273 | 12.0 | 2.06 / 3.37 | 2.6340 (0.0000) | 6.7799 (+0.0003) | 73.02 (-0.05) | 106.48 (+0.21) |
+| tt 25 C | 339e94c | - | - | - | - | - | user 300.0 s (5.00) | - | - | 1.97 / 2.00 | 2.3333 (0.0000) | 6.0016 (+0.0012) | 60.75 (+0.06) | 65.71 (-3.39) |
+| ss 125 C | 339e94c | 45.4 s (5052) | 216.9 s (15459) | 17.4 s (1190) | 16.8 s (1202) | 53.6 s (4949) | 350.1 (5.83) | 27852 | 12.6 | 2.00 / 2.24 | 2.1394 (0.0000) | 5.1770 (+0.0001) | 50.71 (-0.01) | 61.03 (+1.04) |
+
+The tt, 25 C run of commit 339e94c (14:34 to 14:40 UTC) printed its figures and rows, but its
+folder was replaced by the next point's run before its log was read: its cost is the `time` of
+the whole `signoff sim` (user 5 minutes 0.0 s, real 5 minutes 35.9 s), not the decks' own; its
+decks are those of the 726c5ad run but for the probe's (5,052 points at ff -40 and ss 125 C), so
+about 27,950 points.
+
+Every point run started from the 2 ns ramp (R6: 6.245, 5.654 and 4.951 GHz at band 0 after KICK,
+0.386 to 0.465 V on each output) and ran to its end. Verdicts as at commit 092f461 at the three
+points: range_low and range_high met at ff -40 C, tt 25 C and ss 125 C, band_overlap met by 30
+points or more, fine_drift_margin met by 61 MHz or more. Against 092f461: f_low the same to the
+last digit, f_high within 0.0012 GHz, the least overlap within 0.06 point, drift_margin_mhz
+-3.39 to +1.04 MHz (the shorter preludes). Not run with commit 339e94c: ff 25 and 125 C, tt -40
+and 125 C, ss 25 C (the deadline); ss -40 C was running when this was written.
+**Not taken** (each would lose what a row needs, or was not run):
+- *Fewer codes at fine max.* Pass 2 and the settle before it cost about 7,100 points at ff,
+  -40 C. The fine range in period (1/f at fine 0 less 1/f at fine 511) is nearly the same at every
+  band at ff, -40 C (0.02591 to 0.02628 ns, runs of commit 092f461), so that the fine-max ends
+  could follow from the fine-0 ends and a few fine-max codes; but at ss, 125 C it grows 27 % over
+  the span (0.01553 ns at band 3, 0.01975 at band 20), and from band to band it moves by up to
+  1 % (ff, -40 C: 0.02628 at band 15, 0.02601 at band 16), about 0.3 point of overlap at a carry,
+  not on a known side. Not validated against long holds: not taken. With it, ff, -40 C would still
+  need about 22,500 to 23,600 points.
+- *Narrower cover margins* (about 1,000 points at ff, -40 C): they hold the probe's 1.7 % error;
+  a band missed stops the bench (check_bounds), leaving the point's rows unjudged.
+- *Shorter settling after multi-bit band steps or the jump between passes* (about 600 points
+  each): their errors were not measured.
+- *A coarser step*: aborted (hand deck 3; finding 1).
+
+**What is open.** The budget is not met: the costliest point, ff -40 C, takes 28,273 time points,
+5.64 CPU-minutes beside one other ngspice (12.0 ms a point), about 5.2 minutes at the 11.0 ms a
+point measured alone at 14:04. The range deck's 46 codes at ff, -40 C (about 28 ns, 11,000
+points), the start-up (4,950) and the probe (5,052) already pass 21,000 points: within 4 minutes at
+11 ms a point the bench would have to read fewer codes than the overlap row measures now, or the
+budget be counted at the cost a point of another machine, which is the lead's to settle.
