@@ -274,7 +274,7 @@ to 1.6):
    ns after a 2 ns ramp (4,015 points, 38.8 s).
 2. *KICK released at 11 ns* (9 ns after the ramp): ring rail 0.350 V at 11 ns, 0.371 at 12; from
    11.3 ns the ring ran, first period 3.37 GHz, two periods in 0.58 ns, 0.383 and 0.381 V peak to
-   peak on OUTP and OUTN (the landed deck, 5 ns ramp and KICK released at 17 ns: 4.089 GHz,
+   peak on OUTP and OUTN (the deck of commit 092f461, 5 ns ramp, KICK released at 17 ns: 4.089 GHz,
    0.406 V). 4,869 points, 45.7 s.
 3. *A coarser step in the start-up deck* (5 ns ramp, 12 ns hold, step left to the truncation
    error, 20 ps at most): "Timestep too small" at 12.3 ns, at node xbias.nb1 (the bias's start),
@@ -316,6 +316,7 @@ difference from commit 092f461 (second round's table):
 | ff -40 C | 339e94c | 68.0 s (5052) | 174.9 s (15882) | 16.8 s (1186) | 21.1 s (1203) | 57.4 s (4950) | 338.2 (5.64) | 28273 | 12.0 | 2.06 / 3.37 | 2.6340 (0.0000) | 6.7799 (+0.0003) | 73.02 (-0.05) | 106.48 (+0.21) |
 | tt 25 C | 339e94c | - | - | - | - | - | user 300.0 s (5.00) | - | - | 1.97 / 2.00 | 2.3333 (0.0000) | 6.0016 (+0.0012) | 60.75 (+0.06) | 65.71 (-3.39) |
 | ss 125 C | 339e94c | 45.4 s (5052) | 216.9 s (15459) | 17.4 s (1190) | 16.8 s (1202) | 53.6 s (4949) | 350.1 (5.83) | 27852 | 12.6 | 2.00 / 2.24 | 2.1394 (0.0000) | 5.1770 (+0.0001) | 50.71 (-0.01) | 61.03 (+1.04) |
+| ss -40 C | 339e94c | 33.7 s (5052) | 115.8 s (10895) | 21.6 s (1189) | 17.3 s (1204) | 42.1 s (4949) | 230.5 (3.84) | 23289 | 9.9 | 2.05 / 2.37 | 1.5384 (0.0000) | 4.3254 (+0.0005) | 47.17 (-0.03) | 40.59 (+3.06) |
 
 The tt, 25 C run of commit 339e94c (14:34 to 14:40 UTC) printed its figures and rows, but its
 folder was replaced by the next point's run before its log was read: its cost is the `time` of
@@ -323,13 +324,15 @@ the whole `signoff sim` (user 5 minutes 0.0 s, real 5 minutes 35.9 s), not the d
 decks are those of the 726c5ad run but for the probe's (5,052 points at ff -40 and ss 125 C), so
 about 27,950 points.
 
-Every point run started from the 2 ns ramp (R6: 6.245, 5.654 and 4.951 GHz at band 0 after KICK,
-0.386 to 0.465 V on each output) and ran to its end. Verdicts as at commit 092f461 at the three
-points: range_low and range_high met at ff -40 C, tt 25 C and ss 125 C, band_overlap met by 30
-points or more, fine_drift_margin met by 61 MHz or more. Against 092f461: f_low the same to the
-last digit, f_high within 0.0012 GHz, the least overlap within 0.06 point, drift_margin_mhz
--3.39 to +1.04 MHz (the shorter preludes). Not run with commit 339e94c: ff 25 and 125 C, tt -40
-and 125 C, ss 25 C (the deadline); ss -40 C was running when this was written.
+Every point run started from the 2 ns ramp (R6: 6.245, 5.654, 4.951 and 3.493 GHz at band 0
+0.3 ns after KICK fell, 0.385 to 0.465 V on each output) and ran to its end (ss, -40 C from
+14:46 to 14:50 UTC). Verdicts as at commit 092f461 at the four points: range_low met at all four,
+range_high met but at ss -40 C (4.3254 GHz, missed as before), band_overlap met by 27 points or
+more, fine_drift_margin met by 40 MHz or more. Against 092f461: f_low the same to the last digit,
+f_high within 0.0012 GHz, the least overlap within 0.06 point, drift_margin_mhz -3.39 to +3.06 MHz
+(the shorter preludes; +3.06 at ss, -40 C is on the side that is not conservative, where the
+first round read 35.02 and commit 092f461 37.53). Not run with commit 339e94c: ff 25 and 125 C,
+tt -40 and 125 C, ss 25 C (the deadline).
 **Not taken** (each would lose what a row needs, or was not run):
 - *Fewer codes at fine max.* Pass 2 and the settle before it cost about 7,100 points at ff,
   -40 C. The fine range in period (1/f at fine 0 less 1/f at fine 511) is nearly the same at every
