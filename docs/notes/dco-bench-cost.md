@@ -317,6 +317,7 @@ difference from commit 092f461 (second round's table):
 | tt 25 C | 339e94c | - | - | - | - | - | user 300.0 s (5.00) | - | - | 1.97 / 2.00 | 2.3333 (0.0000) | 6.0016 (+0.0012) | 60.75 (+0.06) | 65.71 (-3.39) |
 | ss 125 C | 339e94c | 45.4 s (5052) | 216.9 s (15459) | 17.4 s (1190) | 16.8 s (1202) | 53.6 s (4949) | 350.1 (5.83) | 27852 | 12.6 | 2.00 / 2.24 | 2.1394 (0.0000) | 5.1770 (+0.0001) | 50.71 (-0.01) | 61.03 (+1.04) |
 | ss -40 C | 339e94c | 33.7 s (5052) | 115.8 s (10895) | 21.6 s (1189) | 17.3 s (1204) | 42.1 s (4949) | 230.5 (3.84) | 23289 | 9.9 | 2.05 / 2.37 | 1.5384 (0.0000) | 4.3254 (+0.0005) | 47.17 (-0.03) | 40.59 (+3.06) |
+| ff 125 C | 339e94c | 53.5 s (5052) | 123.8 s (9029) | 25.3 s (1191) | 17.8 s (1204) | 72.6 s (5627) | 293.0 (4.88) | 22103 | 13.3 | 1.76 / 2.00 | 3.6195 (+0.0002) | 8.2701 (0.0000) | 74.21 (-0.13) | 94.54 (+0.75) |
 
 The tt, 25 C run of commit 339e94c (14:34 to 14:40 UTC) printed its figures and rows, but its
 folder was replaced by the next point's run before its log was read: its cost is the `time` of
@@ -331,8 +332,9 @@ range_high met but at ss -40 C (4.3254 GHz, missed as before), band_overlap met 
 more, fine_drift_margin met by 40 MHz or more. Against 092f461: f_low the same to the last digit,
 f_high within 0.0012 GHz, the least overlap within 0.06 point, drift_margin_mhz -3.39 to +3.06 MHz
 (the shorter preludes; +3.06 at ss, -40 C is on the side that is not conservative, where the
-first round read 35.02 and commit 092f461 37.53). Not run with commit 339e94c: ff 25 and 125 C,
-tt -40 and 125 C, ss 25 C (the deadline).
+first round read 35.02 and commit 092f461 37.53). ff 125 C (14:51 to 14:56 UTC): range_low missed as before
+(3.6195 GHz), the rest met. Not run with commit 339e94c: ff 25 C, tt -40 and 125 C, ss 25 C
+(the deadline).
 **Not taken** (each would lose what a row needs, or was not run):
 - *Fewer codes at fine max.* Pass 2 and the settle before it cost about 7,100 points at ff,
   -40 C. The fine range in period (1/f at fine 0 less 1/f at fine 511) is nearly the same at every
