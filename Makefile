@@ -4,8 +4,10 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 CONFIG := signoff/iwagro.toml
+# benches over their CPU-minute budget, kept out of the sign-off until cut: designing runs only
+DESIGN := signoff/iwagro-design.toml
 
-.PHONY: all setup netlist test unit signoff model loop tdc dco clean
+.PHONY: all setup netlist test unit signoff model loop tdc tdcn dco clean
 all: netlist
 
 # Debian packages the benches and tests use (the EDA tools themselves come with the machine).
@@ -33,20 +35,24 @@ test: setup netlist unit
 	signoff run $(if $(SIGNOFF_JOBS),-j $(SIGNOFF_JOBS)) $(CONFIG)
 
 # The main job: the behavioural loop from reset at the typical corner (the blocks measured, then the
-# logic's full lock sequence at FCW 12, 16 and 18): lock time and bandwidth, about 10 minutes.
+# logic's full lock sequence at FCW 12, 16 and 18, then the supply drift of design review R8): lock
+# time and bandwidth, about 19 minutes on one core.
 model: setup netlist model-osdi
-	signoff sim $(CONFIG) model --corner tt
+	signoff sim $(DESIGN) model --corner tt
 
-# The closed-loop transistor run at the typical corner (two 64-cycle runs side by side, with the
-# model's comparison on a REF phase step), with its figures: about an hour.
+# The closed-loop transistor run at the typical corner (one run: the specification's 64 cycles, then
+# a REF step compared with the model), with its figures: 38 CPU-minutes alone, more beside other runs.
 loop: setup netlist model-osdi
 	signoff sim $(CONFIG) loop --corner tt
 
 tdc: setup netlist
 	signoff sim $(CONFIG) tdc --corner ss
 
+tdcn: setup netlist
+	signoff sim $(CONFIG) tdcn --corner ss
+
 dco: setup netlist
-	signoff sim $(CONFIG) dco --corner tt
+	signoff sim $(DESIGN) dco --corner tt
 
 clean:
 	rm -rf build

@@ -22,7 +22,7 @@
 # in the log; the bench then stops with a plain message and exits 1, and prints no figure after it.
 # IWAGRO_DCO_ALLBANDS=1 (a designing run, for the tuning plot) measures every band.
 #
-#   tclsh scripts/dco.tcl            the bench (through signoff: signoff sim signoff/iwagro.toml dco)
+#   tclsh scripts/dco.tcl            the bench (through signoff: signoff sim signoff/iwagro-design.toml dco)
 #   tclsh scripts/dco.tcl mismatch [JOBS]   once, at tt: the step at every thermometer boundary
 #                                    over the fixed seeds, with a threshold offset drawn on every
 #                                    FinFET but the bias's, JOBS decks at once (design review
