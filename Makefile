@@ -31,7 +31,7 @@ unit:
 # The README's test command: script tests, then every sign-off check. SIGNOFF_JOBS sets
 # `signoff run -j` (.ci/run: the cores less one, design review R29); empty, signoff takes every core.
 SIGNOFF_JOBS ?=
-test: setup netlist unit
+test: setup netlist model-osdi unit
 	signoff run $(if $(SIGNOFF_JOBS),-j $(SIGNOFF_JOBS)) $(CONFIG)
 
 # The main job: the behavioural loop from reset at the typical corner (the blocks measured, then the
@@ -58,9 +58,12 @@ clean:
 	rm -rf build
 
 # The `model` bench's Verilog-A DCO (model/iwagro_dco.va), compiled by OpenVAF into build/model/.
-# Written under a temporary name and moved, so benches started side by side never load half a file.
+# Written under a temporary name and moved, so benches started side by side never load half a file;
+# `make test` builds it before the sign-off, so that the benches that use it (`loop`) find it made.
 .PHONY: model-osdi
 model-osdi: build/model/iwagro_dco.osdi
+# Each compile writes in a folder of its own: OpenVAF names its intermediate objects after the
+# output's stem, so two compiles of one temporary name in one folder clobber each other's objects.
 build/model/iwagro_dco.osdi: model/iwagro_dco.va
-	@mkdir -p build/model
-	openvaf $< -o $@.tmp.$$$$ >/dev/null && mv -f $@.tmp.$$$$ $@
+	@mkdir -p build/model/tmp.$$$$ && openvaf $< -o build/model/tmp.$$$$/iwagro_dco.osdi >/dev/null \
+	  && mv -f build/model/tmp.$$$$/iwagro_dco.osdi $@; rc=$$?; rm -rf build/model/tmp.$$$$; exit $$rc
