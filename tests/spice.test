@@ -124,4 +124,22 @@ test statcpu-1 {CPU seconds from a /proc stat line, a process name with a space 
     spice::stat_cpu "1234 (tcl sh (x)) S 1 2 3 4 5 6 7 8 9 10 250 50 12000 300 20 0 1" 100
 } {3.0 123.0}
 
+test timescpu-1 {a background deck's CPU from its .times file: the children's line} -setup {file mkdir $tmp} -body {
+    set f [file join $tmp deck.log.times]
+    set fh [open $f w]; puts $fh "0m0.010000s 0m0.000000s\n2m5.190000s 0m0.190000s"; close $fh
+    spice::times_cpu $f
+} -cleanup {file delete -force $tmp} -result 125.38
+
+test timescpu-2 {a .times file without the children's line gives -1} -setup {file mkdir $tmp} -body {
+    set f [file join $tmp short.log.times]
+    set fh [open $f w]; puts $fh "0m0.010000s 0m0.000000s"; close $fh
+    spice::times_cpu $f
+} -cleanup {file delete -force $tmp} -result -1
+
+test timesfiles-1 {.times files are found in the run folder and below it} -setup {file mkdir $tmp} -body {
+    file mkdir [file join $tmp run sub]
+    foreach p {run/a.log.times run/sub/b.log.times run/sub/c.log} { close [open [file join $tmp $p] w] }
+    lsort [lmap f [spice::times_files [file join $tmp run]] { file tail $f }]
+} -cleanup {file delete -force $tmp} -result {a.log.times b.log.times}
+
 cleanupTests

@@ -208,14 +208,54 @@ proc spice::stat_cpu {line {tck 100}} {
     return [list [expr {($ut + $st) / double($tck)}] [expr {($cut + $cst) / double($tck)}]]
 }
 
-# The bench's own run time as a log line: wall seconds since `since` (clock milliseconds) and the
-# CPU seconds of this process and every child it waited for (the README's run-time table).
+# The CPU seconds of a deck that the TDC's runner started in the background, from the LOG.times
+# file its shell wrote (`times`: the shell's own line, then its children's user and system time);
+# -1 when the file does not hold them.
+proc spice::times_cpu {path} {
+    set lines [split [string trim [spice::slurp $path]] \n]
+    if {[llength $lines] < 2} { return -1 }
+    set sum 0.0
+    foreach f [lindex $lines 1] {
+        if {![regexp {^(\d+)m([0-9.]+)s$} $f -> m sec]} { return -1 }
+        set sum [expr {$sum + 60 * $m + $sec}]
+    }
+    return $sum
+}
+
+# The .times files in a run folder and the folders below it (three levels at most).
+proc spice::times_files {dir {depth 3}} {
+    set out [glob -nocomplain -type f -directory $dir *.times]
+    if {$depth > 1} {
+        foreach d [glob -nocomplain -type d -directory $dir *] { lappend out {*}[spice::times_files $d [expr {$depth - 1}]] }
+    }
+    return $out
+}
+
+# The bench's own run time as a log line: wall seconds since `since` (clock milliseconds), the
+# CPU seconds of this process and of the children it waited for, and those of the decks run in
+# the background by the TDC's runner (their .times files in the run folder) (the README's
+# run-time table). A part that cannot be read is left out of the line and says so.
 proc spice::run_time {since} {
     set cpu ""
     if {![catch {spice::slurp /proc/self/stat} line]} {
         lassign [spice::stat_cpu $line] own kids
-        set cpu [format ", CPU %.1f s (%.2f minutes: this process %.1f s, its children %.1f s)" \
-            [expr {$own + $kids}] [expr {($own + $kids) / 60.0}] $own $kids]
+        set cpu [format ", CPU of this process %.1f s and of the children it waited for %.1f s" $own $kids]
+        set total [expr {$own + $kids}]
+        if {[info exists ::env(SIGNOFF_DIR)] && [file isdirectory $::env(SIGNOFF_DIR)]} {
+            set bg 0.0; set n 0; set bad 0
+            foreach f [spice::times_files $::env(SIGNOFF_DIR)] {
+                if {[catch {spice::times_cpu $f} c] || $c < 0} { incr bad; continue }
+                set bg [expr {$bg + $c}]; incr n
+            }
+            if {$n > 0} {
+                append cpu [format ", of %d decks run in the background %.1f s" $n $bg]
+                set total [expr {$total + $bg}]
+            }
+            if {$bad > 0} { append cpu ", $bad .times files unread" }
+        }
+        append cpu [format "; in all %.1f s (%.2f minutes)" $total [expr {$total / 60.0}]]
+    } else {
+        set cpu ", CPU not read (/proc/self/stat)"
     }
     spice::say [format "bench run time: wall %.1f s%s" [expr {([clock milliseconds] - $since) / 1000.0}] $cpu]
 }
@@ -227,10 +267,10 @@ proc spice::main {body} {
     if {[catch {uplevel #0 $body} err opts]} {
         puts stderr "ERROR: $err"
         puts "# ERROR: [lindex [split $err \n] 0]"
-        spice::run_time $since
+        catch {spice::run_time $since}
         exit 1
     }
-    spice::run_time $since
+    if {[catch {spice::run_time $since} msg]} { spice::say "bench run time not read: $msg" }
     exit 0
 }
 
