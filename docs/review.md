@@ -2,8 +2,9 @@
 
 Each finding of the project's design reviews ("Design review of the plan", R1 to R13, its
 review of the first cut, R14 to R25, and the review of CI's time, R26 to R31), the bench, test or
-run that shows it closed, and its result. "CI run" is the sign-off run named in the README (section
-Results); other runs are named in the row. A finding whose part is not built yet, or whose row is
+run that shows it closed, and its result. "CI run", where a row names no other, is the CI run of
+commit 7cbf003 (2026-12-20), the last that ran every bench at every corner; "the CI rehearsal" is
+the one named in the README (sections Results and Run times); other runs are named in the row. A finding whose part is not built yet, or whose row is
 still missed, says so and is on the open list (`signoff/pending`).
 
 | # | finding | run or test that shows it closed | result |
@@ -30,12 +31,12 @@ still missed, says so and is on the open list (`signoff/pending`).
 | R20 | the counter-offset fault guards only the logic bench's own check | bench `cnt` at every corner, own row cnt_offset_spread; fault cnt_offset_varies | the counter's sampling flop is a StrongARM latch whose decision RTS also clocks reftime, so CNT and CKR follow one CKVC edge (docs/notes/clk-two-decisions.md); the bench within 3 CPU-minutes (eleven decks one at a time: 6 coarse RT phases at each frequency, then zooms until the decision is bracketed within 1 ps; docs/notes/clk-bench-cost.md): offset spread 0 at tt, ss and ff, settle margin 64.2 / 48.7 / 62.6 ps, RT slack 68.9 / 87.1 / 54.7 ps (`signoff sim ... cnt`, 2026-12-21); the fault cnt_offset_varies on a patched copy: spread 2 / 1 / 1, 282 s for the three corners in series |
 | R21 | the loop's phase step lands in the acquisition gear | `loop` log; `model_err_pct` on that step | one transistor run a corner: the specification's 64 cycles (the rows read cycles 32 to 63), then REF 0.2 DCO period later from cycle 64, after the shift to tracking (cycle 43 at tt), and 17 conversions compared with the model on the same step, each less its own 8-cycle baseline (docs/notes/loop-one-run.md; the first 64 cycles are equal to the last digit to a run without the step). The step comes after the 64-cycle window rather than inside it, so that no row's window carries it. 0.25 period, the first choice, is the loss-of-lock threshold itself: at ss the model relocked (71.8 %). model_err_pct in the CI run: 10.0 % at tt and 13.1 % at ss (at most 20 %, met); 13.1 % at ff from the bench run after CI with the retry |
 | R22 | the fine bank is binary, and its range misses the drift at ff | `dco` fine_drift_margin at every corner; fine steps around every thermometer boundary over 8 seeds at tt | FINE8..0: the upper four bits thermometer-coded in 15 units of four gate-switched loads, the lower five binary, decoded in the DCO (cell dco_fdec); fine step 0.57 to 0.84 MHz; drift margin +36.4 to +106.5 MHz at all nine points (docs/notes/dco-range-temperature.md); 120 boundary steps over 8 seeds at tt all positive, least +0.229 MHz (docs/notes/dco-fine-boundaries.md) |
-| R23 | CI names ../shared | `.ci/run` on a clean clone | `.ci/run` names no folder outside the project (the line that tested ../shared/lock is gone); in the CI run on a clean clone `signoff run` compared the lock itself |
-| R24 | the DCO's range misses at the temperature ends | `dco` at -40, 25 and 125 C at every corner | the project's copy of the locked limits equals the lock (`signoff lock`: LOCK PASS); the range rows are judged at all nine points, and the `dco` bench prints f_high after its probe and f_low and the overlap after its range deck, before the drift and start-up decks, so a later deck cannot take them away; it ran to its end at all nine points (2026-12-21, docs/notes/dco-bench-cost.md). Missed at ss -40 C (f_high 4.325 GHz) and at ff 25 C and 125 C (f_low 3.076 and 3.619 GHz): the PTAT bias. The bias redesign is a later issue's (open) |
+| R23 | CI names ../shared | `.ci/run` on a clean clone | `.ci/run` names no folder outside the project (the line that tested ../shared/lock is gone); the CI rehearsal ran from a clean clone under /tmp, with no ../shared beside it, where signoff's lock check said N/A ("there is no ../shared/lock") and the run went on; in the worktree, beside the lock, `signoff lock` gives LOCK PASS |
+| R24 | the DCO's range misses at the temperature ends | `dco` at -40, 25 and 125 C at every corner | the project's copy of the locked limits equals the lock (`signoff lock`: LOCK PASS); the `dco` bench prints f_high after its probe and f_low and the overlap after its range deck, before the drift and start-up decks, so that a later deck cannot take them away, and ran to its end at all nine points in the designing run of commit 092f461 (2026-12-21, docs/notes/dco-bench-cost.md). Missed at ss -40 C (f_high 4.325 GHz) and at ff 25 C and 125 C (f_low 3.076 and 3.619 GHz): the PTAT bias; the bias redesign is a later issue's (open). The bench is over its budget of 4 CPU-minutes a point (3.8 to 5.8 at commit 339e94c), so the sign-off does not run it until it is cut: the range rows stand open in signoff/pending with that cost |
 | R25 | supply rejection at 100 MHz about seven times worse than static | the `supply` bench at every corner | the next issue's, with the bias redesign (open) |
-| R26 | the sign-off does not fit CI's time | the README's run-time table; `.ci/run` within 90 minutes on a clean clone on 8 cores | every bench measured at one corner against its budget (README, Run times; the notes of each bench's cost); the `tdc` bench at R26's plan (R17 above), eight seeds within about 72 CPU-minutes alone; the short nominal `tdcn` bench (about 4.3 CPU-minutes alone) where both TDC faults aim and are caught on a patched copy (instage_bypass: 22 wrong codes, windows under one CKV period; gro_reset: no line, 22 conversions counted wrong; docs/notes/tdc-faults-tdcn.md); the normalisation fault on the logic bench (29 failures, 82 s); `.ci/run` stops itself at 110 minutes and names the benches still running (tried with the guard at one minute on a clean clone: it named the seven `dco` runs and exited 1). The loop at ff is not run in the sign-off (R27). CI time: README, Run times |
+| R26 | the sign-off does not fit CI's time | the README's run-time table; `.ci/run` within 90 minutes on a clean clone on 8 cores | every bench measured at one corner against its budget (README, Run times; the notes of each bench's cost); the `tdc` bench at R26's plan (R17 above), eight seeds within about 72 CPU-minutes alone; the short nominal `tdcn` bench (about 4.3 CPU-minutes alone) where both TDC faults aim and are caught on a patched copy (instage_bypass: 22 wrong codes, windows under one CKV period; gro_reset: no line, 22 conversions counted wrong; docs/notes/tdc-faults-tdcn.md); the normalisation fault on the logic bench (29 failures, 82 s); `.ci/run` stops itself at 110 minutes and names the benches still running (tried with the guard at one minute on a clean clone: it named the seven `dco` runs and exited 1). The loop at ff is not run in the sign-off (R27), nor are the `dco` and `model` benches, over their budgets as measured (3.8 to 5.8 CPU-minutes a point against 4, docs/notes/dco-bench-cost.md; 18.1 at tt nearly alone against 12, docs/notes/model-cost.md): their rows stand open in signoff/pending with that cost, and `make dco`, `make model` run them by hand (signoff/iwagro-design.toml). CI time: README, Run times |
 | R27 | the critical path left out the loop's late start and the contention | the README's run-time table | the `loop` bench runs every deck one at a time; at tt its run is 38 CPU-minutes alone as landed (the transient unchanged) and took 89.6 at load 5.4 to 9.5 (2026-12-21); at ff its 2 ps transient took 117 CPU-minutes of a 125-minute run (docs/notes/loop-ff-cost.md): smaller steps forced around flop 1's flips ended on their time step at 7.35 and 22.06 ns, so ff keeps 2 ps and the sign-off does not run the loop at ff until it is cut (its rows at ff open: signoff/pending, `loop-budget`). The whole CI's time is in the README |
 | R28 | a fault runs its row's corners one after another on one core | the faults check's own times in the CI log | the faults aim at short rows: counter_offset_left_in and kdco_bypass at logic_bench (one RTL run of about 30 to 80 s), cnt_offset_varies at cnt_offset_spread (three `cnt` runs, 282 s in series on a patched copy), instage_bypass and gro_reset at tdcn_wrong_codes (one `tdcn` run at ss, 201 to 215 CPU-s under the faults, which end it before its second deck); none reruns `tdc`, `loop` or `model`. The header-tracking fault comes with the `supply` bench |
 | R29 | benches that run several decks at once oversubscribe the cores | the benches' own settings; CPU and wall minutes in the run-time table | `dco`, `model`, `loop`, `cnt` and `instage` run one deck at a time (the side-by-side runs of `dco`, `model` and the loop's presets, and IWAGRO_CNT_JOBS, are gone); only `tdc` runs two decks at once; `.ci/run` runs `signoff run -j` at the cores less one (7 on 8 cores) |
 | R30 | R21's step would land in the judged window | `loop` log: the gear's shift, the step's cycle, phase error over the last 32 cycles | the project put the step after the specification's 64 cycles rather than inside them (R21): the rows read cycles 32 to 63, the step comes at cycle 64, after the shift to tracking (cycle 43 for the transistors and 39 for the model at tt, `signoff sim ... loop --corner tt`, 2026-12-21), so no row's window carries it; lock_phase at tt 18.97 ps (at most 20) |
-| R31 | a row on the `dco` bench without the range rows' `at` adds three runs | the configuration; nine `dco` runs in the CI log | fine_drift_margin carries at = {temp = [-40, 25, 125]} like the range rows, so one run at each of the nine points gives every `dco` row |
+| R31 | a row on the `dco` bench without the range rows' `at` adds three runs | the configuration; nine `dco` runs | fine_drift_margin carries at = {temp = [-40, 25, 125]} like the range rows, so one run at each of the nine points gives every `dco` row (the designing run of commit 092f461: nine runs). The `dco` bench is not in the sign-off while it is over its budget (R24), so the CI log holds none of its runs |
