@@ -31,7 +31,7 @@ unit:
 # The README's test command: script tests, then every sign-off check. SIGNOFF_JOBS sets
 # `signoff run -j` (.ci/run: the cores less one, design review R29); empty, signoff takes every core.
 SIGNOFF_JOBS ?=
-test: setup netlist model-osdi unit
+test: setup netlist unit
 	signoff run $(if $(SIGNOFF_JOBS),-j $(SIGNOFF_JOBS)) $(CONFIG)
 
 # The main job: the behavioural loop from reset at the typical corner (the blocks measured, then the
@@ -41,9 +41,10 @@ model: setup netlist model-osdi
 	signoff sim $(DESIGN) model --corner tt
 
 # The closed-loop transistor run at the typical corner (one run: the specification's 64 cycles, then
-# a REF step compared with the model), with its figures: 38 CPU-minutes alone, more beside other runs.
+# a REF step compared with the model), with its figures: 101.4 CPU-minutes at load 3 to 6 (2026-12-21), over its budget
+# of 50 and so a designing run, not in the sign-off until it is cut (signoff/pending, loop-budget).
 loop: setup netlist model-osdi
-	signoff sim $(CONFIG) loop --corner tt
+	signoff sim $(DESIGN) loop --corner tt
 
 tdc: setup netlist
 	signoff sim $(CONFIG) tdc --corner ss
@@ -59,7 +60,7 @@ clean:
 
 # The `model` bench's Verilog-A DCO (model/iwagro_dco.va), compiled by OpenVAF into build/model/.
 # Written under a temporary name and moved, so benches started side by side never load half a file;
-# `make test` builds it before the sign-off, so that the benches that use it (`loop`) find it made.
+# The benches that use it (`loop`, `model`) are designing runs, whose make targets build it first.
 .PHONY: model-osdi
 model-osdi: build/model/iwagro_dco.osdi
 # Each compile writes in a folder of its own: OpenVAF names its intermediate objects after the

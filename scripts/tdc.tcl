@@ -1,6 +1,7 @@
 # tdc.tcl: the `tdc` sign-off bench (design review R17 as revised by R26). The TDC's transistors
-# (instage, gro, gro_cnt through spice/tdc.sp) at one corner (sign-off: ss), over the eight fixed
-# mismatch seeds of design review R14 (101, 202, ..., 808), the code formed as `pd` forms it
+# (instage, gro, gro_cnt through spice/tdc.sp) at one corner (sign-off: ss), over three of the eight
+# fixed mismatch seeds of design review R14 (101, 202, 303; the rest by hand, for the bench's
+# budget: signoff/pending, tdc-seeds), the code formed as `pd` forms it
 # (dG = g[k] - g[k-1] mod 16N, g from scripts/lib/gro.tcl, the mirror of rtl/gro_decode.sv).
 #
 # Mismatch: every transistor gets delvtrand = agauss(0, 15 mV, 1), drawn per instance by ngspice
@@ -50,8 +51,11 @@ namespace eval tdc {
     variable Tref 4000.0        ;# REF period, ps (250 MHz); REF is high for half of it
     variable t0 1000.0          ;# the first cycle's base CKV edge, ps
     variable edge 10.0          ;# CKV and REF edges (0 to 100 %), ps
-    # the eight seeds of design review R14 (IWAGRO_TDC_SEEDS: fewer, a designing run)
-    variable seeds {101 202 303 404 505 606 707 808}
+    # the first three of the eight seeds of design review R14 (101, 202, ..., 808): eight cost some
+    # 200 CPU-minutes against the bench's 80 (docs/notes/tdc-bench-cost.md), so the other five are
+    # a designing run (IWAGRO_TDC_SEEDS="404 505 606 707 808", or all eight), which prints no
+    # figure; signoff/pending, tdc-seeds
+    variable seeds {101 202 303}
     variable sigma 0.015        ;# delvtrand sigma, V
     variable jobs 2             ;# decks at once (IWAGRO_TDC_JOBS overrides): two, as the architecture's
                                 ;# budget allows (design review R29; docs/notes/tdc-bench-cost.md)

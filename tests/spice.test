@@ -142,4 +142,13 @@ test timesfiles-1 {.times files are found in the run folder and below it} -setup
     lsort [lmap f [spice::times_files [file join $tmp run]] { file tail $f }]
 } -cleanup {file delete -force $tmp} -result {a.log.times b.log.times}
 
+test cputotal-1 {background decks already reaped are among the children's time: not counted twice} {
+    # the tdc bench of 2026-12-21: own 222.8 s, children 11456.0 s, 18 decks 11326.9 s
+    spice::cpu_total 222.8 11456.0 11326.9
+} 11678.8
+
+test cputotal-2 {background decks nothing reaped: their .times files count} {
+    spice::cpu_total 0.6 0.0 94.0
+} 94.6
+
 cleanupTests

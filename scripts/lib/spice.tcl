@@ -231,6 +231,16 @@ proc spice::times_files {dir {depth 3}} {
     return $out
 }
 
+# The CPU seconds in all of a bench: its own, and the larger of the children it waited for and the
+# decks run in the background. A background deck's shell is a child too: once Tcl has reaped it
+# (as the TDC's runner does before it reads the deck), its time is already among the children's,
+# and adding the .times files would count it twice; where nothing reaped it, the children's time
+# leaves it out. The larger of the two is right in either case, and short by the smaller only
+# when some decks were reaped and some not.
+proc spice::cpu_total {own kids bg} {
+    return [expr {$own + max($kids, $bg)}]
+}
+
 # The bench's own run time as a log line: wall seconds since `since` (clock milliseconds), the
 # CPU seconds of this process and of the children it waited for, and those of the decks run in
 # the background by the TDC's runner (their .times files in the run folder) (the README's
@@ -249,11 +259,12 @@ proc spice::run_time {since} {
             }
             if {$n > 0} {
                 append cpu [format ", of %d decks run in the background %.1f s" $n $bg]
-                set total [expr {$total + $bg}]
+                set total [spice::cpu_total $own $kids $bg]
             }
             if {$bad > 0} { append cpu ", $bad .times files unread" }
         }
-        append cpu [format "; in all %.1f s (%.2f minutes)" $total [expr {$total / 60.0}]]
+        append cpu [format "; in all %.1f s (%.2f minutes%s)" $total [expr {$total / 60.0}] \
+            [expr {[string match "*background*" $cpu] ? ": its own and the larger of the last two, which hold the same decks once reaped" : ""}]]
     } else {
         set cpu ", CPU not read (/proc/self/stat)"
     }

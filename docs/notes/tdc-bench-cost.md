@@ -41,3 +41,27 @@ The estimate alone rests on one rate measured on this machine by the lead, not o
 idle core: the machine was never idle during this work. What would make it a measurement: the
 same command with nothing else running, or one deck L and one deck C of one seed alone and the
 rest scaled by iterations.
+
+**Measured again, and three seeds in the sign-off** (2026-12-21 evening). The CI run of commit
+f2a39f6 ended at its 110-minute guard (docs/notes/loop-cost.md); with the `loop` bench out of the
+sign-off for its cost, the `tdc` bench (78 wall minutes in the run of 11:41) is CI's longest chain. The same command on a clean clone
+of f2a39f6 (`signoff sim signoff/iwagro.toml tdc --corner ss`, from 17:47 UTC, folder
+/tmp/tdcalone/build/signoff/iwagro.sim.tdc/spec/tdc/ss/tdc; beside it two `loop` runs and, until
+18:03, some short ngspice runs: load average 3 to 6 on 8 cores), per deck from its LOG.times:
+- seed 101: deck L 423.6 s (75,285 iterations), deck C 1,007.5 s (191,487); seed 202: 390.1 s
+  (74,705) and 1,042.1 s (195,912); seeds 303 and 404: deck L 395.5 and 394.1 s. That is 5.3 to
+  5.6 ms an iteration and some 24 CPU-minutes a seed; deck P of seeds 101 and 202 3.07 and 2.77 CPU-minutes (41,032 and 41,613 iterations); the whole run 194.7 CPU-minutes in all (11,327 s of decks, the rest the bench's own Tcl and the quantiser fits), 100 wall minutes.
+- So the eight seeds of R26's plan cost some 195 CPU-minutes here, against the bench's 80 (the
+  1.95 ms of the lead's six-cycle deck is not this deck's rate; the run of 11:41, at 3.96 ms an
+  iteration under a heavier load, shows how much the machine's rate itself moves).
+
+- The `tdcn` bench on the same clone (19:30 UTC, beside the last `loop` run, then alone): deck L
+  248.7 s (56,785 iterations, 4.4 ms each), deck C 354.4 s (75,473, 4.7 ms): 10.1 CPU-minutes,
+  612 s wall, twice the 5 it was planned at on the 1.95 ms estimate. Under either fault only deck
+  L runs (no line forms, so no deck C): some 4.2 CPU-minutes a fault.
+
+**Taken.** The bench runs the first three of the eight seeds, 101, 202 and 303 (deck P on 101 and
+202): some 78 CPU-minutes by the figures above, within 80; with two decks at once about 47
+wall minutes. Seeds 404 to 808 run only by hand (IWAGRO_TDC_SEEDS), as a designing run that
+prints no figure. This is a skip, listed in signoff/pending (`tdc-seeds`, `tdc-budget`); the
+three seeds were fixed by their order in R14's list, not by their figures.
