@@ -39,32 +39,35 @@ REFIN -> refbuf --REF--+----------------------------> instage <--CKVT-------+
 
 ## Results
 
-Unless a row names another run, every figure is from the CI run of commit 7cbf003 (`.ci/run` on a
-clean clone, 2026-12-20, 8 cores; logs under that clone's build/signoff/iwagro/), which ran every
-bench at every corner of the specification: tt (0.70 V, 25 C), ss (0.665 V, 125 C) and ff
-(0.735 V, -40 C), and the range rows at -40, 25 and 125 C at each, with eight mismatch seeds in
-the `tdc` and `instage` benches (CI now runs one and two: Run times). The CI rehearsal of commit
-0da185c (2026-12-21) printed the same figures to the last digit for every dco, model, cnt and logic
-row; the instage bench's two seeds gave 65.54 ps at ss and 83.74 ps at ff, the least of the eight seeds above (seed 101). That rehearsal had not ended when this was written (Run times). "met" and "missed" are against
-the specification's locked limits; missed rows and parts not built are in `signoff/pending` with
-their reason.
+The sign-off (`make test`, that is `signoff run signoff/iwagro.toml`) judges the `tdc` bench
+(three mismatch seeds) and the `tdcn` bench at ss, the `instage` bench at ss and ff, the `cnt`
+bench at tt, ss and ff and the logic bench. Their figures below are from the CI rehearsal of
+commit ec82734 (`.ci/run` on a clean clone, 2026-12-21, 8 cores, 46.7 minutes, verdict SIGNOFF OPEN: every failure on the open list, the five faults caught;
+logs under that clone's build/signoff/iwagro/). Three benches are over their CPU-minute budget
+(the architecture, section "Simulation cost and CI's time") and stay out of the sign-off until
+they are cut: `dco` (its range rows and fine_drift_margin), `model` (lock_time, bandwidth) and
+`loop` (lock_phase, ref_spur, power_analog, model_agreement, ref_margin_loop). Their figures come
+from designing runs, each named below, and their rows stand open in `signoff/pending` with the
+measured cost (section Run times). Corners: tt (0.70 V, 25 C), ss (0.665 V, 125 C), ff (0.735 V,
+-40 C); the range rows at -40, 25 and 125 C at each. "met" and "missed" are against the
+specification's locked limits.
 
 | requirement (row) | figure | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|---|
-| output range, low end (range_low) | dco.f_low_ghz at -40 / 25 / 125 C | 1.993 / 2.333 / 2.763 | 1.538 / 1.803 / 2.139 | 2.635 / **3.077** / **3.619** | <= 3.0 GHz | missed at ff 25 and 125 C: open (PTAT bias, design review R24) |
-| output range, high end (range_high) | dco.f_high_ghz at -40 / 25 / 125 C | 5.387 / 6.000 / 6.565 | **4.325** / 4.789 / 5.176 | 6.778 / 7.554 / 8.268 | >= 4.5 GHz | missed at ss -40 C: open (R24) |
-| adjacent bands overlap (band_overlap) | dco.overlap_pct, least of the three temperatures | 58.9 | 47.8 | 73.5 | >= 20 % | met |
-| lock time from reset (lock_time) | model.lock_time_us, worst of FCW 12, 16, 18 | 1.202 | 1.202 | 1.202 | <= 2 us | met |
-| loop bandwidth (bandwidth) | model.bw_mhz at FCW 12 / 16 / 18 | 5.00 / 5.26 / 4.43 | 5.52 / 4.31 / 4.34 | 4.84 / 4.61 / 5.28 | 3.5 to 6.5 MHz | met |
-| locks from preset codes (lock_phase) | loop.phase_pp_ps | 18.97 | (33.04, not a row) | (30.91, not a row) | <= 20 ps, tt | met |
-| reference spur (ref_spur) | loop.spur_dbc | -64.25 | -56.26 | -67.23 (run after CI) | <= -32 dBc | met |
-| analog power at 4 GHz (power_analog) | loop.power_mw | 4.11 | (4.46, not a row) | - | <= 32 mW, tt | met (the logic's share: flow not built) |
-| model against transistors (model_agreement) | loop.model_err_pct | 10.0 | 13.1 | 13.1 (run after CI) | <= 20 % | met |
-| TDC: no wrong code (tdc_wrong_codes) | tdc.wrong_codes, worst of 8 seeds | - | **24** | - | 0, ss | missed: open (attempt 2 of 3) |
-| TDC: running-sum error (tdc_acc_error) | tdc.acc_err_lsb, worst of 8 seeds | - | **4** | - | <= 1 step, ss | missed: open (attempt 2 of 3) |
-| TDC in-band quantisation noise (tdc_qnoise) | tdc.qnoise_ps, worst of 8 seeds | - | 0.120 | - | <= 0.15 ps, ss | met |
+| output range, low end (range_low) | dco.f_low_ghz at -40 / 25 / 125 C (designing run D) | 1.9925 / 2.3333 / 2.7632 | 1.5384 / 1.8029 / 2.1394 | 2.6340 / **3.0763** / **3.6193** | <= 3.0 GHz | missed at ff 25 and 125 C (PTAT bias, design review R24); not in the sign-off (`dco` over budget) |
+| output range, high end (range_high) | dco.f_high_ghz at -40 / 25 / 125 C (D) | 5.3877 / 6.0004 / 6.5656 | **4.3249** / 4.7889 / 5.1769 | 6.7796 / 7.5554 / 8.2701 | >= 4.5 GHz | missed at ss -40 C (R24); not in the sign-off |
+| adjacent bands overlap (band_overlap) | dco.overlap_pct, least of the three temperatures (D) | 59.22 | 47.20 | 73.07 | >= 20 % | met; not in the sign-off |
+| lock time from reset (lock_time) | model.lock_time_us, worst of FCW 12, 16, 18 (designing run M; ff: C0) | 1.2020 | 1.2020 | 1.202 | <= 2 us | met; not in the sign-off (`model` over budget) |
+| loop bandwidth (bandwidth) | model.bw_mhz at FCW 12 / 16 / 18 (M; ff: C0) | 4.9960 / 5.2553 / 4.4267 | 5.5215 / 4.3089 / 4.3409 | 4.84 / 4.61 / 5.28 | 3.5 to 6.5 MHz | met, to a few per cent (docs/notes/model-bandwidth-scatter.md); not in the sign-off |
+| locks from preset codes (lock_phase) | loop.phase_pp_ps (designing run L) | 18.97 | (33.04, not a row) | - | <= 20 ps, tt | met; not in the sign-off (`loop` over budget) |
+| reference spur (ref_spur) | loop.spur_dbc (L; ff: F) | -64.25 | -56.26 | -67.23 | <= -32 dBc | met; not in the sign-off |
+| analog power at 4 GHz (power_analog) | loop.power_mw (L) | 4.113 | (4.462, not a row) | - | <= 32 mW, tt | met (the logic's share: flow not built); not in the sign-off |
+| model against transistors (model_agreement) | loop.model_err_pct (L; ff: F) | 10.01 | 17.09 | 4.7 | <= 20 % | met; not in the sign-off |
+| TDC: no wrong code (tdc_wrong_codes) | tdc.wrong_codes, worst of seeds 101, 202, 303 (eight seeds: T8) | - | **16** (T8: **16**) | - | 0, ss | missed: open (attempt 2 of 3) |
+| TDC: running-sum error (tdc_acc_error) | tdc.acc_err_lsb, worst of the three (T8) | - | **2** (T8: **4.5**) | - | <= 1 step, ss | missed: open (attempt 2 of 3) |
+| TDC in-band quantisation noise (tdc_qnoise) | tdc.qnoise_ps, worst of the three (T8) | - | 0.1123 (T8: 0.1180) | - | <= 0.15 ps, ss | met |
 | logic's self-checking bench (logic_bench) | logic.failures | 0 (15,710 checks) | - | - | 0 | met |
-| supply TIE (supply_tie) | supply.tie_pp_ps | not built | | | <= 12 ps | open (next issue) |
+| supply TIE (supply_tie) | supply.tie_pp_ps | not built | | | <= 12 ps | open (a later issue) |
 | random jitter (rj) | jitter.rj_ps | not built | | | <= 5 ps | open |
 | logic timing, violations, power (flow) | flow.* | not built | | | | open |
 | area (reported) | flow.core_area_um2, area.analog_um2 | not built | | | | open |
@@ -73,25 +76,45 @@ The project's own rows (cases of the design reviews):
 
 | own row | figure | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|---|
-| fine range holds the drift after lock (fine_drift_margin, second review case 4) | dco.drift_margin_mhz at -40 / 25 / 125 C | 58.6 / 70.6 / 78.4 | 36.4 / 55.5 / 60.9 | 106.5 / 101.0 / 94.3 | >= 0 MHz | met |
+| fine range holds the drift after lock (fine_drift_margin, second review case 4) | dco.drift_margin_mhz at -40 / 25 / 125 C (D) | 58.28 / 69.10 / 77.18 | 37.53 / 51.89 / 59.99 | 106.27 / 100.75 / 93.79 | >= 0 MHz | met; not in the sign-off |
 | counter offset constant over RT phases (cnt_offset_spread, R20) | cnt.offset_spread | 0 | 0 | 0 | 0 | met |
-| REF's margin at flop 1 in the closed loop (ref_margin_loop, R19) | loop.ref_margin_ps | 110.7 | 106.8 | 106.4 (run after CI) | >= 25 ps | met |
-| REF's margin at flop 1 at 4.5 GHz, 8 seeds (ref_margin, R19) | instage.ref_margin_ps | - | 65.5 | 83.7 | >= 25 ps, ss and ff | met |
+| REF's margin at flop 1 in the closed loop (ref_margin_loop, R19) | loop.ref_margin_ps (L; ff: F) | 110.69 | 106.80 | 106.4 | >= 25 ps | met; not in the sign-off |
+| REF's margin at flop 1 at 4.5 GHz, seed 101 (ref_margin, R19) | instage.ref_margin_ps | - | 71.70 | 92.10 | >= 25 ps, ss and ff | met |
+| nominal TDC, wrong codes (tdcn_wrong_codes, R26) | tdcn.wrong_codes | - | 0 | - | 0, ss | met |
+| nominal TDC, running-sum error (tdcn_acc_error, R26) | tdcn.acc_err_lsb | - | **1.5** | - | <= 1 step, ss | missed: open (a frozen front reads a step off at some states even without mismatch, docs/notes/tdc-nominal-read.md) |
+
+The designing runs: D, the `dco` bench at commit 092f461 (`signoff sim signoff/iwagro-design.toml
+dco --corner C --at temp=T` at each of the nine points, 2026-12-21 13:41 to 14:03 UTC; the bench
+as committed, 339e94c, ran five of the points and agreed within 0.0012 GHz, 0.13 point of overlap
+and 3.4 MHz of drift margin: docs/notes/dco-bench-cost.md); M, the `model` bench one deck at a
+time (`signoff sim ... model --corner tt` nearly alone 2026-12-21 14:13 UTC, and `--corner ss`
+12:46 UTC: docs/notes/model-cost.md); L, the `loop` bench at tt and at ss on clean clones of commit
+f2a39f6 (`signoff sim signoff/iwagro.toml loop --corner tt` and `--corner ss`, 2026-12-21 from
+17:47 and 18:03 UTC, beside each other and the `tdc` bench, load 3 to 6 on 8 cores: 101.4 and 91.8 CPU-minutes); F, the `loop` bench at ff with its 2 ps deck (2026-12-21,
+docs/notes/loop-ff-cost.md; now with IWAGRO_LOOP_FF=1); T8, the `tdc` bench with all eight seeds
+of design review R14 on a clean clone of commit f2a39f6 (`signoff sim signoff/iwagro.toml tdc
+--corner ss`, 2026-12-21 17:47 UTC, when the bench still ran eight; beside the two `loop` runs, load 3 to 6: 194.7 CPU-minutes and 100 wall minutes); C0, the CI run of
+commit 7cbf003 (2026-12-20).
 
 Planted faults (each a patch that signoff applies to a copy; its first lines say it is a deliberate
-test bug): counter_offset_left_in (fails logic_bench), kdco_bypass (gain normalisation bypassed;
-fails bandwidth at every corner), cnt_offset_varies (fails cnt_offset_spread): in the CI run the first and the last were caught; kdco_bypass was not, because the model bench stopped when the faulted loop relocked under its bandwidth tones instead of printing a bandwidth out of the row (docs/notes/model-bandwidth-amplitude.md); the bench now measures such a loop with smaller tones, and the faulted bench then gives 2.05, 2.02 and 3.01 MHz at tt, ss and ff (runs of the patched copy, named in that note), out of the row at every corner.
-The TDC's two faults (instage bypass, GRO reset) are written but not registered while the TDC rows
-fail without them.
+test bug), each aimed at the shortest row that guards its part (design review R26, R28):
+counter_offset_left_in and kdco_bypass (gain normalisation bypassed: the logic bench's KNORM and
+normalised phase-step checks fail at the plants' gains) on logic_bench; cnt_offset_varies on
+cnt_offset_spread; instage_bypass (the input stage's second flop bypassed) and gro_reset (the GRO
+reset at every conversion) on tdcn_wrong_codes. The plan aims gro_reset at tdcn's running error,
+which the clean tree misses (1.5 steps), so there it could show no catch (docs/notes/tdc-faults-tdcn.md).
+In the rehearsal: all five caught: kdco_bypass with 29 failures and counter_offset_left_in with 19 on the logic bench, instage_bypass and gro_reset with 22 wrong codes each on tdcn, cnt_offset_varies with a spread of 2 at tt (the faults check 357 s).
 
-Other measured figures: the DCO's fine step 0.60 to 0.73 MHz at 4 GHz at tt (-40 to 125 C),
-fine range 2.7 to 2.9 band steps, header drain-source voltage 280 to 321 mV (R4 asks at least
-120 mV at ss; 224 mV or more at all nine points), static supply gain 0.06 to 0.64 GHz/V at tt; the
-counter's settle margin at CKR 74.9 / 67.3 / 56.0 ps and RT's slack 68.8 / 87.3 / 54.6 ps
-(tt / ss / ff; `cnt`); the model's drift run (35 mV over 1 us, design review R8) at FCW 18 (tt, ss)
-and 16 (ff) keeps LOCK, with the largest phase error 0.130, 0.114 and 0.250 period (ff at the
-loss-of-lock threshold itself). The spur and phase figures are those of a noiseless transient with
-an ideal supply: no jitter is read from them.
+Other measured figures: in D, the header's drain-source voltage 224.3 mV or more at all nine points
+(R4 asks at least 120 mV at ss) and the ring started from the supply ramp at every point (R6); the
+fine step, fine range and static supply gain, which the `dco` bench no longer reads (the `model`
+bench's block runs measure the fine and supply gains), were 0.6687 MHz, 2.775 band steps and
+0.288 GHz/V at tt 25 C in the first round of that bench (commit 056c165, docs/notes/dco-bench-cost.md);
+the counter's settle margin at CKR 64.2 / 48.7 / 62.6 ps and RT's slack 68.9 / 87.1 / 54.7 ps (tt / ss / ff; `cnt`, in the
+rehearsal); the model's drift run (35 mV over 1 us, design review R8) at FCW 18 (tt, ss) and 16
+(ff) kept LOCK in the CI run of commit 7cbf003, with the largest phase error 0.130, 0.114 and
+0.250 period (ff at the loss-of-lock threshold itself). The spur and phase figures are those of a
+noiseless transient with an ideal supply: no jitter is read from them.
 
 ![DCO band tuning curves at tt](docs/plots/dco_tuning_tt.png)
 
@@ -103,80 +126,107 @@ an ideal supply: no jitter is read from them.
 
 ![Closed-loop response of the model at tt](docs/plots/model_response_tt.png)
 
-The tuning plot is drawn by `scripts/plots.tcl tuning` from `signoff sim signoff/iwagro.toml dco
---corner tt` (tree of commit 7f2a816, 2026-12-20, 25 C); the lock transient by `scripts/plots.tcl
-lock` from the CI run's `loop` at tt; the step plot and the two model plots are the CI run's own
-(benches `loop` and `model` at tt, commit 7cbf003).
+The tuning plot is drawn by `scripts/plots.tcl tuning` from the `dco` bench at tt, 25 C, of the
+tree of commit 7f2a816 (2026-12-20), when the bench still swept every band; the bench now sweeps
+the bands about 3.0 to 4.5 GHz, and every band with IWAGRO_DCO_ALLBANDS=1 (not run since). The
+lock transient is drawn by `scripts/plots.tcl lock` and the step plot by the `loop` bench, from
+the CI run of commit 7cbf003 at tt; the two model plots are that run's `model` bench's at tt.
 
 ## The behavioural model against the transistors
 
 The `model` bench measures the blocks in transistors at the corner (the DCO's band table, fine
 and supply gains; the TDC's step, offset and bow) and runs the loop with a Verilog-A DCO, the
-fitted SystemVerilog TDC quantiser and the same logic through d_cosim, from reset. In the CI run it
-simulated 56 to 66 ns of loop a wall second on a loaded machine (19.3 us of loop a corner); the
-transistor loop (`loop`) simulated 328 ns in 5,547 s at tt, 0.059 ns a wall second: the model is
-some 1,100 times faster. The `loop` bench compares them on a REF step of 0.2 DCO period after the shift to
-tracking (row model_agreement).
+fitted SystemVerilog TDC quantiser and the same logic through d_cosim, from reset. In the CI run of
+commit 7cbf003 it simulated 56 to 66 ns of loop a wall second on a loaded machine (19.3 us of loop
+a corner); the transistor loop (`loop`) simulates about 3.8 ns a CPU-minute alone (docs/notes/
+loop-cost.md), 0.063 ns a second: the model is some 1,000 times faster. The `loop` bench compares
+them on a REF step of 0.2 DCO period after the shift to tracking (row model_agreement).
 
 ## Run times
 
-The CI rehearsal of commit 0da185c (`.ci/run` on a clean clone, 2026-12-21, 8 cores, every bench
-at once; two `tdc` seeds), as far as it had run when this was written (minute 73 of it): the loop's transient at ff, CI's longest chain, stood at 161 ns of 329 at minute 66 and 197 ns at minute 76 (about 3.5 ns a minute), so that rehearsal will end near minute 115 to 120, over the 100 planned and close to CI's 120 (`ci-time` in `signoff/pending`). The committed setting runs one `tdc` seed, not two, and was not rehearsed whole.
+The CI rehearsal of commit ec82734: `.ci/run` with an empty HOME on a clean clone, 2026-12-21
+from 19:41 UTC, 8 cores, `signoff run -j 7`, nothing else running on the machine. It took
+46 minutes 41 seconds in all, under the 90 planned. The benches' phase took 2,429 s (40.5
+minutes), and the `tdc` bench ended last. The five faults, run all at once afterwards, took
+357 s; the netlists, the tcltest suite and the printing took the rest, under a minute.
 
-| bench | corners | time a corner (wall, in that rehearsal) | alone |
-|---|---|---|---|
-| dco | 3 corners x 3 temperatures | 8 to 13 minutes a point (482 to 759 s), the first eight at once | about 7 minutes a point (404 to 418 s at tt, three points at once) |
-| model | tt, ss, ff | 8.4 to 8.9 minutes | 4 minutes (tt, 244 s) |
-| loop | tt, ss, ff | the transients started at minutes 16.5 to 17; at minute 46 they stood at 129, 145 and 96 ns of 329 (tt, ss, ff: 4.5, 5.0 and 3.2 ns a minute) | transient 54 minutes at tt (3 ps) with the other loops and benches beside it (2026-12-20); 67 at ff (2 ps) at load 4 to 8 (docs/notes/loop-ff-timestep.md) |
-| tdc | ss | run 1's four decks a seed ended at minutes 39 to 62; run 2 was running at minute 66 | about 53 minutes of one core a seed (387 cycles at 8.2 s, docs/notes/tdc-ci-cost.md) |
-| instage | ss, ff | 23 minutes (ss, two seeds, one deck at a time) | - |
-| cnt | tt, ss, ff | 6.3 to 6.7 minutes | 5 minutes (tt) |
-| logic | once | 47 s of Icarus | 29 s |
+Each run's wall and CPU time below is the run's own last log line ("bench run time"). It counts
+the bench's Tcl, its ngspice and Icarus runs and the decks it ran in the background. "Alone" is
+the same bench run by itself, with the time and load named. The budget is the architecture's
+(section "Simulation cost and CI's time"); for `tdcn` it is the plan's.
 
+| bench | runs in CI | wall a run (minutes) | CPU a run (CPU-minutes) | measured alone or nearly | budget a run |
+|---|---|---|---|---|---|
+| tdc (seeds 101, 202, 303; two decks at once) | ss | 40.5 | 66.5 | about 78 for the three seeds' decks in run T8 (load 3 to 6); 194.7 for all eight | 80 |
+| tdcn | ss | 9.6 | 9.61 | 10.1 (19:30 UTC, beside one `loop` run, then alone) | 5: over (`tdcn-budget`) |
+| instage | ss, ff | 2.7, 3.6 | 2.67, 3.57 | 2.49, 3.61 (20:30 UTC, idle machine) | 3: over at ff (`instage-budget`) |
+| cnt | tt, ss, ff | 2.4, 2.5, 2.7 | 2.38, 2.48, 2.67 | not run alone | 3 |
+| logic | once | 1.2 | 1.24 | 1.12 (20:30 UTC, idle machine) | 1: over (`logic-budget`) |
+| faults, all at once | each its row's corners | kdco_bypass 1.0, counter_offset_left_in 1.1, instage_bypass 4.6, gro_reset 5.1, cnt_offset_varies 5.9 (three `cnt` runs in series) | the same | - | 10 a fault |
+| **whole CI** | | **46.7** | | | 90 planned, 110 guard, 120 limit |
+| `loop`, not in the sign-off | (tt, ss, ff) | - | - | 101.4 at tt and 91.8 at ss (run L, load 3 to 6); 125.3 at ff with 2 ps steps (run F) | 50: over (`loop-budget`) |
+| `dco`, not in the sign-off | (9 points) | - | - | 3.8 to 5.8 a point (docs/notes/dco-bench-cost.md) | 4: over |
+| `model`, not in the sign-off | (tt, ss, ff) | - | - | 18.1 at tt nearly alone (docs/notes/model-cost.md) | 12: over |
 
-This machine is bound by its memory more than by its cores: one TDC deck alone runs a reference
-cycle in 8.2 s, eight at once take 1.6 times as long each, sixteen at once 3 times
-(docs/notes/tdc-ci-cost.md). To fit CI's 120 minutes the `tdc` bench runs one of its eight
-mismatch seeds and the `instage` bench two (listed in `signoff/pending`), their decks at a lower
-priority and few at a time; the loop at ff (a 2 ps step, about 50 minutes of one core alone) is
-the longest chain.
+This machine's rate is not fixed. The `tdc` bench's deck C took 12.9 to 13.4 CPU-minutes in the
+rehearsal, at a load of 2 to 3. It took 15.8 to 17.4 in run T8 at 3 to 6 (docs/notes/
+tdc-bench-cost.md), so a busier machine costs more CPU for the same work. The over-budget
+`tdcn`, `instage` and logic runs stay in the sign-off. Each is listed in `signoff/pending` with
+its reason; none lies on CI's critical path, which is the `tdc` bench.
 
 ## Limitations
 
+- **Three benches are over their CPU-minute budget** and out of the sign-off until they are cut
+  (`signoff/pending`): `dco` (3.8 to 5.8 CPU-minutes a point against 4: docs/notes/dco-bench-cost.md),
+  `model` (18.1 at tt nearly alone against 12: docs/notes/model-cost.md) and `loop` (its deck of
+  966 FinFETs runs 82 reference cycles at 3.8 simulated ns a CPU-minute: some 86 CPU-minutes for
+  the transient at tt, 117 at ff with its 2 ps step, against 50: docs/notes/loop-cost.md,
+  loop-ff-cost.md). So CI judges neither the output range, nor the lock time and bandwidth, nor
+  the closed transistor loop's rows; their figures above come from designing runs.
+- **The `tdc` bench runs three of its eight mismatch seeds** in the sign-off: a seed costs some 24
+  CPU-minutes, eight 195 against the bench's 80 (`tdc-budget`, `tdc-seeds` in
+  `signoff/pending`); T8 above gives all eight.
+- **Three benches in the sign-off are over their budgets, by less than a core's minute or twice
+  over**, and stay in it: `tdcn` (10.1 CPU-minutes against 5; 4.2 under each fault),
+  `instage` at ff (3.61 against 3) and the logic bench (1.12 against 1). They are listed in
+  `signoff/pending` (`tdcn-budget`, `instage-budget`, `logic-budget`) with their cuts still to
+  make.
 - **Output range at the temperature ends** (design review R24): the DCO's bias is proportional to
   absolute temperature, so at a fixed code the ring runs 20 to 22 % faster at 125 C than at
-  -40 C. range_high misses at ss -40 C (4.325 GHz) and range_low at ff 25 C and 125 C (3.077 and
-  3.619 GHz). A bias flat over temperature, redesigned with the `supply` bench (R25), is the next
+  -40 C. range_high misses at ss -40 C (4.325 GHz) and range_low at ff 25 C and 125 C (3.076 and
+  3.619 GHz). A bias flat over temperature, redesigned with the `supply` bench (R25), is a later
   issue's; docs/notes/dco-range-temperature.md sizes what it must do.
 - **The DCO's bias under mismatch**: with 15 mV of threshold offset on every device, two of eight
   seeds leave the bias's point (0.25 and 6.88 GHz against 4.02 GHz at tt; docs/notes/dco-bias-mismatch.md).
   No row judges it yet; the bias redesign must.
-- **The TDC** (attempt 2 of 3 for both of its rows): every ring edge is now counted, the
-  two counters agree and no seed runs fast, but codes two steps from the ideal remain and the
-  running-sum error is 2 to 4 steps (limit 1): the two-step codes follow the ring's read nonlinearity under 15 mV of mismatch on every device (docs/notes/tdc-ring-inl.md: INL 0.55 to 1.3 steps peak to peak by seed, about 4 ps whatever the skip): a code is the difference of two reads, so it can lie up to the nonlinearity's span plus a quantisation step from the line. The bench now prints, for each code more than a step off, its error against f(end) - f(start) of the nonlinearity it fits; that line was first printed in a designing run (seed 101, four conversions a point), where two of three such codes came within a step of it, and is printed in every CI run. The calibration K = G(2) - G(1) is within
-  1.49 % of the free run on eight seeds (the review asked 1 %). The two planted TDC faults are
-  written but not registered.
-- **The `tdc` bench's cost**: at the product's timing a seed costs about 53 minutes of one core
-  (387 reference cycles of some 1,050 time points; docs/notes/tdc-sim-cost.md), five times the plan.
-  CI runs one of the eight mismatch seeds of the design review (and the `instage` bench two of its
-  eight): a skip, listed in `signoff/pending` with the eight-seed figures of the CI run of commit
-  7cbf003 (docs/notes/tdc-ci-cost.md). The TDC's two planted faults could not be rerun within CI
-  even if their rows passed.
+- **The TDC** (attempt 2 of 3 for both of its rows): every ring edge is counted and the two
+  counters agree on all eight seeds, but codes two steps from the ideal remain (they follow the
+  read of frozen fronts, a step off at some states even with nominal transistors and up to two
+  with mismatch: docs/notes/tdc-nominal-read.md, tdc-ring-inl.md), and more than half of the
+  wrong codes are half-step ties that the nearest-step rule counts on one side only
+  (docs/notes/tdc-wrong-code-ties.md). The running-sum line of design review R26 (from the ring's
+  continuous phase) holds to 0.003 step a conversion with nominal transistors but only to 0.025
+  to 0.084 with mismatch, so that with mismatch the row's figure mostly measures the line
+  (docs/notes/tdc-line-precision.md); against the fixed interval's own continuous advance the
+  error is 1.05 to 2.37 steps, still over 1. The calibration windows (R18) and the eight-point
+  TRST release (R15) are no longer run by the `tdc` bench at R26's budget. The TDC's repairs are
+  the next issue's.
+- **The `instage` figure** comes from one mismatch seed at a 1.33 ns conversion slot and carries
+  some 6 ps of scatter from the line's quantised codes; on seed 101 at ss it read 12.3 ps above
+  the same deck at the product's 4 ns (docs/notes/clk-bench-cost.md).
+- **The bandwidth figure** is good to a few per cent, not to its printed digits: a change that
+  moves the solver's time steps moves it by up to 4.2 % at ss (docs/notes/model-bandwidth-scatter.md).
 - **Supply drift at ff**: the model's drift run (35 mV over 1 us after lock, design review R8)
   takes the phase error to 0.250 period, the loss-of-lock threshold itself; LOCK held in the CI
-  run, with no room.
-- **lock_phase at tt** is met with little room (18.97 ps of 20): the 32 judged cycles still carry
-  the acquisition's tail (docs/notes/loop-late-close.md).
+  run of commit 7cbf003, with no room.
+- **lock_phase at tt** is met with little room (18.97 ps of 20 in L): the 32 judged cycles still
+  carry the acquisition's tail (docs/notes/loop-late-close.md).
 - **The logic** reads a ring counter that is one count behind unchecked when the state lies near
   the other counter's edge (docs/notes/logic-cb-lag-near-edge.md); LOL and a relock follow.
-- **The closed loop at ff** runs with a 2 ps largest step (1.5 times the points of 3 ps): at 3 ps
-  its transient ends on its time step at 6.5 ns, where flop 1's master latch flips within three
-  steps at -40 C, a Newton failure that ngspice with the kit's OSDI model cannot recover from
-  (docs/notes/loop-ff-timestep.md, docs/notes/tdc-ci-cost.md).
 - The reference spur and the phase figures come from noiseless transients with an ideal supply;
   the supply's coupling is the `supply` bench's subject and random jitter the `jitter` bench's
   (neither built). Nothing is laid out: wire loads of 0.15 fF on every local net and 1 fF on every
-  net between blocks stand in for layout; the doubled-load study is the next issue's.
+  net between blocks stand in for layout; the doubled-load study is a later issue's.
 
 ## Two commands
 
@@ -187,9 +237,13 @@ it; Debian's tcl and tcllib are installed by the Makefile when missing):
                   # measured in transistors first), lock time and bandwidth at FCW 12, 16 and 18
     make test     # the tests: tcltest of the scripts, then `signoff run signoff/iwagro.toml`
 
-`make loop` runs the closed transistor loop at the typical corner (about an hour on one core
-alone). CI runs `.ci/run`, which installs what it uses, calls `make test`, prints
-`signoff/pending` and fails on SIGNOFF FAIL or ERROR.
+`make model`, `make dco` and `make loop` run their benches through `signoff/iwagro-design.toml`,
+the sign-off's configuration with the three benches that are over budget added, for designing
+runs: `make loop` runs the closed transistor loop at the typical corner (101 CPU-minutes at a
+load of 3 to 6). `make tdc` and `make tdcn` run the TDC's benches at ss. CI runs `.ci/run`, which installs
+what it uses, calls `make test` (with `signoff run -j` at the cores less one), stops itself at 110
+minutes naming the benches still running, prints `signoff/pending` and fails on SIGNOFF FAIL or
+ERROR.
 
 ## signoff
 
@@ -209,8 +263,8 @@ there on a copy of the project. The last line of `signoff run` is its verdict. O
 | rtl/ | the logic, one module a file: gro_decode, pd, lockproc, kdco, lockdet, wdog, seq, regs, iwagro_logic; cosim/ (d_cosim wrapper), tb/ (self-checking bench and its behavioural plant) |
 | model/ | the behavioural model: the Verilog-A DCO (compiled by OpenVAF) and the SystemVerilog TDC quantiser with its benches |
 | bench/ | plain ngspice decks (templates that the scripts fill in) |
-| scripts/ | Tcl bench drivers: dco, tdc, instage, cnt, loop, model, logic_tb, blocks, plots; lib/ (ngspice runner, raw-file reader, measurements, DCO, GRO, TDC-quantiser and model procedures) |
+| scripts/ | Tcl bench drivers: dco, tdc, tdcn, instage, cnt, loop, model, logic_tb, blocks, plots; lib/ (ngspice runner, raw-file reader, measurements, DCO, GRO, TDC-quantiser and model procedures) |
 | tests/ | tcltest suites (`tclsh tests/all.tcl`) and faults/ (patches that signoff plants, each a deliberate test bug) |
-| signoff/ | configuration, locked limits, open list |
-| docs/ | review.md (findings R1 to R25), interfaces.md (ports and timing contracts), notes/ (each design failure: cause and fix), plots/ (PNGs drawn by scripts/plots.tcl and the model bench) |
+| signoff/ | the sign-off configuration (iwagro.toml), the design configuration for the benches over budget (iwagro-design.toml), locked limits, open list |
+| docs/ | review.md (findings R1 to R31), interfaces.md (ports and timing contracts), notes/ (each design failure: cause and fix), plots/ (PNGs drawn by scripts/plots.tcl and the model bench) |
 | doc/ | design_review.rst: the cases of the second review of the plan, with their status |

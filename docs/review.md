@@ -20,7 +20,7 @@ still missed, says so and is on the open list (`signoff/pending`).
 | R9 | lock point on a DCO edge | `loop` prints eps at lock (about 0.5) | superseded by R19: the own row lock_point could not fail in lock and was replaced by ref_margin_loop (REF's margin from flop 1's decision point in the closed loop) and ref_margin (the input stage at 4.5 GHz) |
 | R10 | reference phase never reloaded | logic bench case; `model` `lock_time` | at tracking start R_R is loaded to the nearest whole period and the integrator cleared; relock on LOL and on an FCW write run the whole sequence again (logic bench cases); `model`: lock from reset in 1.20 us at FCW 12, 16 and 18 at every corner (CI run; row lock_time, at most 2 us, met) |
 | R11 | running-sum row judged against an imprecise line | `tdc` (`tdc_acc_error`); planted GRO-reset fault | superseded by R26's line: K from a free run with EN held high, the offset from the crossing times of conversions at four intervals bracketing the fixed one, the fixed interval at a half-step fraction of that line (docs/notes/tdc-continuous-line.md). At ss with mismatch: 1.5 to 4.5 steps a seed, while the line's offset itself carries 1.6 to 5.4 steps over 64 conversions (docs/notes/tdc-line-precision.md); against the fixed interval's own continuous advance 1.05 to 2.37 (row at most 1: missed, attempt 2 of 3). `tdcn` (nominal): 1.5 steps, the line good to 0.05 step over 16 (own row tdcn_acc_error missed on the clean tree: a frozen front read a step off, docs/notes/tdc-nominal-read.md). The GRO-reset fault is registered on tdcn_wrong_codes (no line forms under it: 22 conversions counted wrong) while the running-error row misses clean |
-| R12 | TDC tone with an integer FCW | `tdc` (`tdc_qnoise`) | GRO step at ss 4.33 ps with the skip-5 ring and lvt inputs (at most 5; docs/notes/tdc-ring-inl.md); `qnoise_ps` from the fitted quantiser on each seed's fit (scripts/lib/tdcmodel.tcl), worst over seeds: 0.120 ps at ss in the CI run (at most 0.15: met) |
+| R12 | TDC tone with an integer FCW | `tdc` (`tdc_qnoise`) | GRO step at ss 4.33 ps with the skip-5 ring and lvt inputs (at most 5; docs/notes/tdc-ring-inl.md); `qnoise_ps` from the fitted quantiser on each seed's fit (scripts/lib/tdcmodel.tcl), worst over seeds: 0.120 ps at ss in the CI run (at most 0.15: met); 0.1123 over the sign-off's three seeds in the CI rehearsal of commit ec82734 and 0.1180 over all eight (run T8 of the README) |
 | R13 | corners may miss the extremes | recorded runs at ss -40 C and ff 125 C in docs/notes/ | the range rows and fine_drift_margin are now judged at -40, 25 and 125 C at every corner (R24); the GRO hold at ff 125 C stands recorded (docs/notes/tdc-hold.md); the TDC's slow corner stays ss at 125 C |
 | R14 | a ring counter loses edges: its input latch is ratioed | `tdc` prints, per seed, ring edges at P0 and P15 against CA and CB increments | the counters' input is a six-transistor Schmitt trigger that only drives gates (docs/notes/tdc-counter-keeper.md): hysteresis 0.237 V at ss, 0.305 V at ff, margins about ten times a 15 mV offset's spread; the `tdc` bench at R26's plan (eight seeds at ss, `signoff sim signoff/iwagro.toml tdc --corner ss`, 2026-12-21): every seed counts every ring edge (180 to 191 a seed) and CA and CB never disagree; tdc_wrong_codes is still missed (open) |
 | R15 | the GRO reset is weak and its release is not synchronised | `tdc` releases TRST at 8 points across the EN-high window; logic bench cases (CB one count behind, bubbles) | nfet reset on 0-nodes, pfet on 1-nodes, TRST holds EN low and is released at a REF fall from a REF-clocked synchroniser (docs/notes/tdc-reset.md); designing runs at ss (seeds 101, 303): every reset read s_r = 23, CA = CB = 0, no CA/CB disagreement over 110 conversions a seed; `pd` flags CA/CB disagreement, spread fronts and an out-of-range dG as a TDC fault, and the logic bench's R15 cases pass. The `tdc` bench at R26's plan checks every reset read on every seed but no longer releases TRST at eight points (its budget has no room; open, `tdc-reset-release`) |
@@ -34,9 +34,9 @@ still missed, says so and is on the open list (`signoff/pending`).
 | R23 | CI names ../shared | `.ci/run` on a clean clone | `.ci/run` names no folder outside the project (the line that tested ../shared/lock is gone); the CI rehearsal ran from a clean clone under /tmp, with no ../shared beside it, where signoff's lock check said N/A ("there is no ../shared/lock") and the run went on; in the worktree, beside the lock, `signoff lock` gives LOCK PASS |
 | R24 | the DCO's range misses at the temperature ends | `dco` at -40, 25 and 125 C at every corner | the project's copy of the locked limits equals the lock (`signoff lock`: LOCK PASS); the `dco` bench prints f_high after its probe and f_low and the overlap after its range deck, before the drift and start-up decks, so that a later deck cannot take them away, and ran to its end at all nine points in the designing run of commit 092f461 (2026-12-21, docs/notes/dco-bench-cost.md). Missed at ss -40 C (f_high 4.325 GHz) and at ff 25 C and 125 C (f_low 3.076 and 3.619 GHz): the PTAT bias; the bias redesign is a later issue's (open). The bench is over its budget of 4 CPU-minutes a point (3.8 to 5.8 at commit 339e94c), so the sign-off does not run it until it is cut: the range rows stand open in signoff/pending with that cost |
 | R25 | supply rejection at 100 MHz about seven times worse than static | the `supply` bench at every corner | the next issue's, with the bias redesign (open) |
-| R26 | the sign-off does not fit CI's time | the README's run-time table; `.ci/run` within 90 minutes on a clean clone on 8 cores | every bench measured at one corner against its budget (README, Run times; the notes of each bench's cost); the `tdc` bench at R26's plan (R17 above), three of its eight seeds within its 80 CPU-minutes (eight cost some 195: a skip, `tdc-seeds`); the short nominal `tdcn` bench (10.1 CPU-minutes nearly alone on 2026-12-21, over the 5 asked: signoff/pending `tdcn-budget`; 4.2 a fault, which runs its deck L only) where both TDC faults aim and are caught on a patched copy (instage_bypass: 22 wrong codes, windows under one CKV period; gro_reset: no line, 22 conversions counted wrong; docs/notes/tdc-faults-tdcn.md); the normalisation fault on the logic bench (29 failures, 82 s); `.ci/run` stops itself at 110 minutes and names the benches still running (tried with the guard at one minute on a clean clone: it named the seven `dco` runs and exited 1). The `loop` bench is not run in the sign-off (R27), nor are the `dco` and `model` benches, over their budgets as measured (3.8 to 5.8 CPU-minutes a point against 4, docs/notes/dco-bench-cost.md; 18.1 at tt nearly alone against 12, docs/notes/model-cost.md): their rows stand open in signoff/pending with that cost, and `make dco`, `make model`, `make loop` run them by hand (signoff/iwagro-design.toml). The whole CI's time: README, Run times |
-| R27 | the critical path left out the loop's late start and the contention | the README's run-time table | the `loop` bench runs every deck one at a time. Its deck now holds 966 FinFETs and runs 82 reference cycles (707 and 64 when the 38 CPU-minutes alone were measured): its transient runs about 3.8 simulated ns a CPU-minute at tt (its first 40 ns 632 CPU-s, run alone, 2026-12-21), and the whole bench at tt took 101.4 CPU-minutes (transient 91.5, block decks and aperture scan 9.6; `signoff sim ... loop --corner tt` on a clean clone of commit f2a39f6, load 3 to 6); no solver setting tried saved more than 8 % (docs/notes/loop-cost.md); at ff its 2 ps transient took 117 (docs/notes/loop-ff-cost.md). Over its 50, the bench is out of the sign-off at every corner until it is cut (its rows open: signoff/pending, `loop-budget`), and the critical path is now the `tdc` bench's three seeds: the whole CI's time in the CI rehearsal: README, Run times |
-| R28 | a fault runs its row's corners one after another on one core | the faults check's own times in the CI log | the faults aim at short rows: counter_offset_left_in and kdco_bypass at logic_bench (one RTL run of about 30 to 80 s), cnt_offset_varies at cnt_offset_spread (three `cnt` runs, 282 s in series on a patched copy), instage_bypass and gro_reset at tdcn_wrong_codes (one `tdcn` run at ss, 201 to 215 CPU-s under the faults, which end it before its second deck); none reruns `tdc`, `loop` or `model`. The header-tracking fault comes with the `supply` bench |
+| R26 | the sign-off does not fit CI's time | the README's run-time table; `.ci/run` within 90 minutes on a clean clone on 8 cores | every bench measured at one corner against its budget (README, Run times; the notes of each bench's cost); the `tdc` bench at R26's plan (R17 above), three of its eight seeds within its 80 CPU-minutes (eight cost some 195: a skip, `tdc-seeds`); the short nominal `tdcn` bench (10.1 CPU-minutes nearly alone on 2026-12-21, over the 5 asked: signoff/pending `tdcn-budget`; 4.2 a fault, which runs its deck L only) where both TDC faults aim and are caught on a patched copy (instage_bypass: 22 wrong codes, windows under one CKV period; gro_reset: no line, 22 conversions counted wrong; docs/notes/tdc-faults-tdcn.md); the normalisation fault on the logic bench (29 failures, 82 s); `.ci/run` stops itself at 110 minutes and names the benches still running (tried with the guard at one minute on a clean clone: it named the seven `dco` runs and exited 1). The `loop` bench is not run in the sign-off (R27), nor are the `dco` and `model` benches, over their budgets as measured (3.8 to 5.8 CPU-minutes a point against 4, docs/notes/dco-bench-cost.md; 18.1 at tt nearly alone against 12, docs/notes/model-cost.md): their rows stand open in signoff/pending with that cost, and `make dco`, `make model`, `make loop` run them by hand (signoff/iwagro-design.toml). The CI rehearsal of commit ec82734 (a clean clone, 8 cores) took 46.7 minutes, SIGNOFF OPEN with the five faults caught (README, Run times) |
+| R27 | the critical path left out the loop's late start and the contention | the README's run-time table | the `loop` bench runs every deck one at a time. Its deck now holds 966 FinFETs and runs 82 reference cycles (707 and 64 when the 38 CPU-minutes alone were measured): its transient runs about 3.8 simulated ns a CPU-minute at tt (its first 40 ns 632 CPU-s, run alone, 2026-12-21), and the whole bench at tt took 101.4 CPU-minutes (transient 91.5, block decks and aperture scan 9.6; `signoff sim ... loop --corner tt` on a clean clone of commit f2a39f6, load 3 to 6); no solver setting tried saved more than 8 % (docs/notes/loop-cost.md); at ff its 2 ps transient took 117 (docs/notes/loop-ff-cost.md). Over its 50, the bench is out of the sign-off at every corner until it is cut (its rows open: signoff/pending, `loop-budget`), and the critical path is now the `tdc` bench's three seeds: the CI rehearsal of commit ec82734 took 46.7 minutes, the `tdc` bench 40.5 of them (README, Run times) |
+| R28 | a fault runs its row's corners one after another on one core | the faults check's own times in the CI log | the faults aim at short rows: counter_offset_left_in and kdco_bypass at logic_bench (one RTL run of about 30 to 80 s), cnt_offset_varies at cnt_offset_spread (three `cnt` runs, 282 s in series on a patched copy), instage_bypass and gro_reset at tdcn_wrong_codes (one `tdcn` run at ss, 201 to 215 CPU-s under the faults, which end it before its second deck); none reruns `tdc`, `loop` or `model`. In the CI rehearsal of commit ec82734 all five were caught, each within 10 minutes of its core (logic runs 61 and 68 s, tdcn runs 275 and 305 s, the three `cnt` runs 353 s in series; the faults check 357 s). The header-tracking fault comes with the `supply` bench |
 | R29 | benches that run several decks at once oversubscribe the cores | the benches' own settings; CPU and wall minutes in the run-time table | `dco`, `model`, `loop`, `cnt` and `instage` run one deck at a time (the side-by-side runs of `dco`, `model` and the loop's presets, and IWAGRO_CNT_JOBS, are gone); only `tdc` runs two decks at once; `.ci/run` runs `signoff run -j` at the cores less one (7 on 8 cores) |
 | R30 | R21's step would land in the judged window | `loop` log: the gear's shift, the step's cycle, phase error over the last 32 cycles | the project put the step after the specification's 64 cycles rather than inside them (R21): the rows read cycles 32 to 63, the step comes at cycle 64, after the shift to tracking (cycle 43 for the transistors and 39 for the model at tt, `signoff sim ... loop --corner tt`, 2026-12-21), so no row's window carries it; lock_phase at tt 18.97 ps (at most 20) |
 | R31 | a row on the `dco` bench without the range rows' `at` adds three runs | the configuration; nine `dco` runs | fine_drift_margin carries at = {temp = [-40, 25, 125]} like the range rows, so one run at each of the nine points gives every `dco` row (the designing run of commit 092f461: nine runs). The `dco` bench is not in the sign-off while it is over its budget (R24), so the CI log holds none of its runs |
