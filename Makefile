@@ -41,8 +41,9 @@ model: setup netlist model-osdi
 	signoff sim $(DESIGN) model --corner tt
 
 # The closed-loop transistor run at the typical corner (one run: the specification's 64 cycles, then
-# a REF step compared with the model), with its figures: 101.4 CPU-minutes at load 3 to 6 (2026-12-21), over its budget
-# of 50 and so a designing run, not in the sign-off until it is cut (signoff/pending, loop-budget).
+# a REF step compared with the model), with its figures: 101.4 CPU-minutes at load 3 to 6
+# (2026-12-21), over its budget of 50 and so a designing run, not in the sign-off until it is cut
+# (signoff/pending, loop-budget).
 loop: setup netlist model-osdi
 	signoff sim $(DESIGN) loop --corner tt
 

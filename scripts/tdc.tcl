@@ -52,7 +52,7 @@ namespace eval tdc {
     variable t0 1000.0          ;# the first cycle's base CKV edge, ps
     variable edge 10.0          ;# CKV and REF edges (0 to 100 %), ps
     # the first three of the eight seeds of design review R14 (101, 202, ..., 808): eight cost some
-    # 200 CPU-minutes against the bench's 80 (docs/notes/tdc-bench-cost.md), so the other five are
+    # 195 CPU-minutes against the bench's 80 (docs/notes/tdc-bench-cost.md), so the other five are
     # a designing run (IWAGRO_TDC_SEEDS="404 505 606 707 808", or all eight), which prints no
     # figure; signoff/pending, tdc-seeds
     variable seeds {101 202 303}

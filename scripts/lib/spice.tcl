@@ -233,10 +233,11 @@ proc spice::times_files {dir {depth 3}} {
 
 # The CPU seconds in all of a bench: its own, and the larger of the children it waited for and the
 # decks run in the background. A background deck's shell is a child too: once Tcl has reaped it
-# (as the TDC's runner does before it reads the deck), its time is already among the children's,
-# and adding the .times files would count it twice; where nothing reaped it, the children's time
-# leaves it out. The larger of the two is right in either case, and short by the smaller only
-# when some decks were reaped and some not.
+# (at a later exec; in the `tdc` bench's runs of 2026-12-21 every deck had been, in the
+# `instage` bench's none), its time is already among the children's, and adding the .times files
+# would count it twice; where nothing reaped it, the children's time leaves it out. The larger of
+# the two is right in either case, and short by the smaller only when some decks were reaped and
+# some not.
 proc spice::cpu_total {own kids bg} {
     return [expr {$own + max($kids, $bg)}]
 }
@@ -249,6 +250,7 @@ proc spice::run_time {since} {
     set cpu ""
     if {![catch {spice::slurp /proc/self/stat} line]} {
         lassign [spice::stat_cpu $line] own kids
+        set how ""
         set cpu [format ", CPU of this process %.1f s and of the children it waited for %.1f s" $own $kids]
         set total [expr {$own + $kids}]
         if {[info exists ::env(SIGNOFF_DIR)] && [file isdirectory $::env(SIGNOFF_DIR)]} {
@@ -260,11 +262,11 @@ proc spice::run_time {since} {
             if {$n > 0} {
                 append cpu [format ", of %d decks run in the background %.1f s" $n $bg]
                 set total [spice::cpu_total $own $kids $bg]
+                set how ": its own and the larger of the last two, which hold the same decks once reaped"
             }
             if {$bad > 0} { append cpu ", $bad .times files unread" }
         }
-        append cpu [format "; in all %.1f s (%.2f minutes%s)" $total [expr {$total / 60.0}] \
-            [expr {[string match "*background*" $cpu] ? ": its own and the larger of the last two, which hold the same decks once reaped" : ""}]]
+        append cpu [format "; in all %.1f s (%.2f minutes%s)" $total [expr {$total / 60.0}] $how]
     } else {
         set cpu ", CPU not read (/proc/self/stat)"
     }

@@ -184,8 +184,7 @@ its reason; none lies on CI's critical path, which is the `tdc` bench.
   loop-ff-cost.md). So CI judges neither the output range, nor the lock time and bandwidth, nor
   the closed transistor loop's rows; their figures above come from designing runs.
 - **The `tdc` bench runs three of its eight mismatch seeds** in the sign-off: a seed costs some 24
-  CPU-minutes, eight 195 against the bench's 80 (`tdc-budget`, `tdc-seeds` in
-  `signoff/pending`); T8 above gives all eight.
+  CPU-minutes, eight 195 against the bench's 80 (`tdc-seeds` in `signoff/pending`); T8 above gives all eight.
 - **Three benches in the sign-off are over their budgets, by less than a core's minute or twice
   over**, and stay in it: `tdcn` (10.1 CPU-minutes against 5; 4.2 under each fault),
   `instage` at ff (3.61 against 3) and the logic bench (1.12 against 1). They are listed in

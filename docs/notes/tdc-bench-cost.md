@@ -63,5 +63,5 @@ of f2a39f6 (`signoff sim signoff/iwagro.toml tdc --corner ss`, from 17:47 UTC, f
 **Taken.** The bench runs the first three of the eight seeds, 101, 202 and 303 (deck P on 101 and
 202): some 78 CPU-minutes by the figures above, within 80; with two decks at once about 47
 wall minutes. Seeds 404 to 808 run only by hand (IWAGRO_TDC_SEEDS), as a designing run that
-prints no figure. This is a skip, listed in signoff/pending (`tdc-seeds`, `tdc-budget`); the
+prints no figure. This is a skip, listed in signoff/pending (`tdc-seeds`); the
 three seeds were fixed by their order in R14's list, not by their figures.
