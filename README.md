@@ -42,7 +42,8 @@ REFIN -> refbuf --REF--+----------------------------> instage <--CKVT-------+
 The sign-off (`make test`, that is `signoff run signoff/iwagro.toml`) judges the `tdc` bench
 (three mismatch seeds) and the `tdcn` bench at ss, the `instage` bench at ss and ff, the `cnt`
 bench at tt, ss and ff and the logic bench. Their figures below are from the CI rehearsal of
-commit ec82734 (`.ci/run` on a clean clone, 2026-12-21, 8 cores, 46.7 minutes, verdict SIGNOFF OPEN: every failure on the open list, the five faults caught;
+commit 67997ea (`.ci/run` on a clean clone, 2026-12-21, 8 cores, 44.7 minutes; the rehearsal of
+ec82734 before it gave every figure the same to the last digit in 46.7 minutes; verdict SIGNOFF OPEN: every failure on the open list, the five faults caught;
 logs under that clone's build/signoff/iwagro/). Three benches are over their CPU-minute budget
 (the architecture, section "Simulation cost and CI's time") and stay out of the sign-off until
 they are cut: `dco` (its range rows and fine_drift_margin), `model` (lock_time, bandwidth) and
@@ -103,7 +104,7 @@ normalised phase-step checks fail at the plants' gains) on logic_bench; cnt_offs
 cnt_offset_spread; instage_bypass (the input stage's second flop bypassed) and gro_reset (the GRO
 reset at every conversion) on tdcn_wrong_codes. The plan aims gro_reset at tdcn's running error,
 which the clean tree misses (1.5 steps), so there it could show no catch (docs/notes/tdc-faults-tdcn.md).
-In the rehearsal: all five caught: kdco_bypass with 29 failures and counter_offset_left_in with 19 on the logic bench, instage_bypass and gro_reset with 22 wrong codes each on tdcn, cnt_offset_varies with a spread of 2 at tt (the faults check 357 s).
+In the rehearsal: all five caught (the faults check 328 s). In the rehearsal of ec82734: kdco_bypass with 29 failures and counter_offset_left_in with 19 on the logic bench, instage_bypass and gro_reset with 22 wrong codes each on tdcn, cnt_offset_varies with a spread of 2 at tt.
 
 Other measured figures: in D, the header's drain-source voltage 224.3 mV or more at all nine points
 (R4 asks at least 120 mV at ss) and the ring started from the supply ramp at every point (R6); the
@@ -144,11 +145,13 @@ them on a REF step of 0.2 DCO period after the shift to tracking (row model_agre
 
 ## Run times
 
-The CI rehearsal of commit ec82734: `.ci/run` with an empty HOME on a clean clone, 2026-12-21
-from 19:41 UTC, 8 cores, `signoff run -j 7`, nothing else running on the machine. It took
-46 minutes 41 seconds in all, under the 90 planned. The benches' phase took 2,429 s (40.5
+The CI rehearsal of commit 67997ea: `.ci/run` with an empty HOME on a clean clone, 2026-12-21
+from 20:41 UTC, 8 cores, `signoff run -j 7`, nothing else running on the machine. It took
+44 minutes 41 seconds in all, under the 90 planned. The benches' phase took 2,335 s (38.9
 minutes), and the `tdc` bench ended last. The five faults, run all at once afterwards, took
-357 s; the netlists, the tcltest suite and the printing took the rest, under a minute.
+328 s; the netlists, the tcltest suite and the printing took the rest, under a minute. The
+rehearsal of commit ec82734, an hour earlier, took 46 minutes 41 seconds (benches 2,429 s,
+faults 357 s).
 
 Each run's wall and CPU time below is the run's own last log line ("bench run time"). It counts
 the bench's Tcl, its ngspice and Icarus runs and the decks it ran in the background. "Alone" is
@@ -157,19 +160,19 @@ the same bench run by itself, with the time and load named. The budget is the ar
 
 | bench | runs in CI | wall a run (minutes) | CPU a run (CPU-minutes) | measured alone or nearly | budget a run |
 |---|---|---|---|---|---|
-| tdc (seeds 101, 202, 303; two decks at once) | ss | 40.5 | 66.5 | about 78 for the three seeds' decks in run T8 (load 3 to 6); 194.7 for all eight | 80 |
-| tdcn | ss | 9.6 | 9.61 | 10.1 (19:30 UTC, beside one `loop` run, then alone) | 5: over (`tdcn-budget`) |
-| instage | ss, ff | 2.7, 3.6 | 2.67, 3.57 | 2.49, 3.61 (20:30 UTC, idle machine) | 3: over at ff (`instage-budget`) |
-| cnt | tt, ss, ff | 2.4, 2.5, 2.7 | 2.38, 2.48, 2.67 | not run alone | 3 |
-| logic | once | 1.2 | 1.24 | 1.12 (20:30 UTC, idle machine) | 1: over (`logic-budget`) |
-| faults, all at once | each its row's corners | kdco_bypass 1.0, counter_offset_left_in 1.1, instage_bypass 4.6, gro_reset 5.1, cnt_offset_varies 5.9 (three `cnt` runs in series) | the same | - | 10 a fault |
-| **whole CI** | | **46.7** | | | 90 planned, 110 guard, 120 limit |
+| tdc (seeds 101, 202, 303; two decks at once) | ss | 38.9 | 64.0 | about 78 for the three seeds' decks in run T8 (load 3 to 6); 194.7 for all eight | 80 |
+| tdcn | ss | 8.8 | 8.80 | 10.1 (19:30 UTC, beside one `loop` run, then alone) | 5: over (`tdcn-budget`) |
+| instage | ss, ff | 2.3, 3.1 | 2.30, 3.10 | 2.49 and 2.23, 3.61 (20:30 and 20:40 UTC, idle machine) | 3: over at ff (`instage-budget`) |
+| cnt | tt, ss, ff | 2.1, 2.2, 2.3 | 2.12, 2.19, 2.34 | not run alone | 3 |
+| logic | once | 1.1 | 1.15 | 1.12 (20:30 UTC, idle machine) | 1: over (`logic-budget`) |
+| faults, all at once | each its row's corners | kdco_bypass 1.1, counter_offset_left_in 1.3, instage_bypass 4.1, gro_reset 4.4, cnt_offset_varies 5.4 (three `cnt` runs in series) | the same | - | 10 a fault |
+| **whole CI** | | **44.7** | | | 90 planned, 110 guard, 120 limit |
 | `loop`, not in the sign-off | (tt, ss, ff) | - | - | 101.4 at tt and 91.8 at ss (run L, load 3 to 6); 125.3 at ff with 2 ps steps (run F) | 50: over (`loop-budget`) |
 | `dco`, not in the sign-off | (9 points) | - | - | 3.8 to 5.8 a point (docs/notes/dco-bench-cost.md) | 4: over |
 | `model`, not in the sign-off | (tt, ss, ff) | - | - | 18.1 at tt nearly alone (docs/notes/model-cost.md) | 12: over |
 
 This machine's rate is not fixed. The `tdc` bench's deck C took 12.9 to 13.4 CPU-minutes in the
-rehearsal, at a load of 2 to 3. It took 15.8 to 17.4 in run T8 at 3 to 6 (docs/notes/
+rehearsal of ec82734, at a load of 2 to 3. It took 15.8 to 17.4 in run T8 at 3 to 6 (docs/notes/
 tdc-bench-cost.md), so a busier machine costs more CPU for the same work. The over-budget
 `tdcn`, `instage` and logic runs stay in the sign-off. Each is listed in `signoff/pending` with
 its reason; none lies on CI's critical path, which is the `tdc` bench.
