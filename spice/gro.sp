@@ -8,8 +8,12 @@
 * with skip 7 and rvt; docs/notes/tdc-ring-inl.md), for a step of about 4.3 ps at ss (R12: 5 ps). Transition k toggles stage k mod N: the canonical encoding of rtl/gro_decode.sv
 * and scripts/lib/gro.tcl. P[i] is stage i's output.
 *
-* EN high (ENB low) runs the ring; EN low (ENB high) cuts every stage from both rails: the ring
-* freezes its phase, mid-transition nodes included, and holds it on the node capacitance.
+* EN high (ENB low) runs the ring; EN low (ENB high) opens each stage's two switches, which sit
+* next to its output P (the input devices are at the rails): every node is cut from its stage's
+* input devices and their inner nodes, so the ring freezes its phase, mid-transition nodes
+* included, and holds it on the node capacitance without sharing charge with the stage
+* (docs/notes/tdc-freeze-isolation.md: with the enable devices at the rails a frozen node moved
+* by up to 60 mV towards its inner nodes after the freeze, and nodes near VDD/2 changed sides).
 *
 * Reset (design review R15): while TRST is high the input stage holds EN low and each node is tied
 * to its value in the canonical reset state s_r = 23 (P0 = 1; stage i <= 23: 0 if odd, 1 if even;
