@@ -25,19 +25,28 @@
 #   P. (the first two seeds) the reset cycle, the conversion and the first two intervals of deck L
 #      at the product's spacing and read point (tdc::plan: 4 ns, the state read at CKR), compared
 #      code by code with deck L, with the hold drift from CKR to the next REF.
+#   R. (the first seed) TRST released at eight points from 20 ps before REF's rise to just past the
+#      EN-high window (design review R15), each after a cycle held in reset (the first from the
+#      start, the others asserted asynchronously before a REF, as RSTN low asserts it) and followed
+#      by two conversions, on which the reset read and the counters are judged; the last release's
+#      cycle sets CAL at its CKR point, and four one-period and four two-period calibration windows
+#      follow in a row (R18): K = mean G(2) - mean G(1) against the free run of the seed's deck L
+#      (tdc::plan_release; docs/notes/tdc-release-cal-deck.md).
 #
 # What the bench prints per seed: the free run (step, K, the ring's INL), the line (K against the
 # free run's, the offset, the bow), the aperture scan, the fixed interval (its codes, its own
 # continuous advance against the line, the running-sum error), ring edges against counter
 # increments (R14), the worst EN/ENB skew and frozen-state decode error (R16), the read's
 # nonlinearity by ring state and each code more than a step off against it, the edge tests, the
-# wrong codes with their causes, the product-spacing comparison, and the seed's CPU time.
+# wrong codes with their causes, the product-spacing comparison, deck R's releases with their
+# checks and its calibration error in percent, and the seed's CPU time.
 # Wrong codes: a code more than one step from the line at its window (to the nearest step), a
 # window that is not 1 to 2 CKV periods, a frozen state that is no ring state, a state that moved
 # by more than a step before the next REF, a reset read that is not s_r = 23 with CA = CB = 0, CA
 # and CB that disagree where the state is far from both of their counting edges, or a counter that
-# lost a ring edge. Figures (worst over seeds): wrong_codes, acc_err_lsb, qnoise_ps (the quantiser
-# at each seed's fit, scripts/lib/tdcmodel.tcl), step_ps, ktdc.
+# lost a ring edge; deck R's reads judged wrong count in the seed's. Figures (worst over seeds):
+# wrong_codes, acc_err_lsb, qnoise_ps (the quantiser at each seed's fit, scripts/lib/tdcmodel.tcl),
+# step_ps, ktdc.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib spice.tcl]
@@ -560,6 +569,8 @@ proc tdc::measure {r plan vdd} {
         }
         dict set c skews $skews
         dict set c runs $runs
+        dict set c enup [tdc::between $en_up $last $read]
+        dict set c endn [tdc::between $en_dn $last $read]
         dict set c ne0 [llength [tdc::between $p0_up $last $read]]
         dict set c neM [llength [tdc::between $pm_up $last $read]]
         if {[dict exists $c stop] && [dict get $c stop]} {
@@ -587,8 +598,12 @@ proc tdc::measure {r plan vdd} {
 # ---- judging a seed ----
 
 # What the read of each cycle holds: reset (TRST held), partial (TRST released in the window),
-# free (the free run), cal1 or cal2 (the calibration window after the last REF fall), or ref (a
-# REF window). The code of a read is g less the last read's g, mod 16N.
+# free (the free run), cal1 or cal2 (a calibration window of one or two periods), none (CAL high
+# at REF's rise, no window since the last read), mixed (a REF window and the calibration window
+# after its fall, read together at a compressed slot), or ref (a REF window). Read at CKR (the
+# product's spacing, tdc::plan), a calibration window is the one after the last REF fall; read
+# before the next REF (a compressed slot, tdc::plan_c), the one after this cycle's REF fall. The
+# code of a read is g less the last read's g, mod 16N.
 proc tdc::classify {ms} {
     variable N
     set out {}
@@ -600,6 +615,12 @@ proc tdc::classify {ms} {
             set what partial
         } elseif {[dict get $c trst_rise]} {
             set what reset
+        } elseif {[dict exists $c cread]} {
+            if {[dict get $c cal_fall]} {
+                set what [expr {![dict get $c cal_rise] ? "mixed" : ([dict get $c calw_fall] ? "cal2" : "cal1")}]
+            } else {
+                set what [expr {[dict get $c cal_rise] ? "none" : "ref"}]
+            }
         } elseif {[dict get $c cal_rise]} {
             set what [expr {$prev ne "" && [dict get $prev cal_fall] ? ([dict get $prev calw_fall] ? "cal2" : "cal1") : "none"}]
         } else {
@@ -630,7 +651,8 @@ proc tdc::valid_window {w} {
 proc tdc::judge {cs k b} {
     variable N; variable T
     set res [dict create wrong 0 why {} first {} inl {} resets 0 skew_start 0.0 skew_stop 0.0 decode 0 run_bad 0 bubbles 0 \
-                 drift 0.0 hold_moves 0 lostA 0 lostB 0 edgesA {0 0} edgesB {0 0} g1 {} g2 {} disagree 0 codesF {} wF {} wrongs {}]
+                 drift 0.0 hold_moves 0 lostA 0 lostB 0 edgesA {0 0} edgesB {0 0} g1 {} g2 {} disagree 0 codesF {} wF {} wrongs {} \
+                 bad_of {}]
     set segA {}; set segB {}
     set prev {}
     foreach c $cs {
@@ -661,8 +683,9 @@ proc tdc::judge {cs k b} {
         if {$what eq "ref" && $prev ne ""} {
             set w [dict get $c W]
             # the first conversion after a reset starts from a ring at rest (every node at a
-            # rail), not from a frozen running state: its code is reported, not judged
-            set first [expr {[dict get $prev what] eq "reset"}]
+            # rail), not from a frozen running state: its code is reported, not judged; so are
+            # the conversions after a TRST release (the logic does not use them)
+            set first [expr {[dict get $prev what] eq "reset" || ([dict exists $c unjudged] && [dict get $c unjudged])}]
             if {![tdc::valid_window $w]} {
                 lappend bad "window [format %.2f $w] ps is not 1 to 2 CKV periods"
             } elseif {[dict get $c code] ne ""} {
@@ -696,8 +719,10 @@ proc tdc::judge {cs k b} {
                 if {abs($e) > abs([dict get $res decode])} { dict set res decode $e }
             }
         }
-        # ring edges against counter increments, in segments that start at each reset read
-        if {$what in {reset partial} || $prev eq "" || ![dict get $st ok] || ![dict get $prev st ok]} {
+        # ring edges against counter increments, in segments that start at each reset read (a
+        # release of TRST inside a REF window starts the ring and the counters together: its
+        # cycle is counted from the reset read, R15)
+        if {$what eq "reset" || $prev eq "" || ![dict get $st ok] || ![dict get $prev st ok]} {
             foreach x {A B} { set seg$x {} }
         } else {
             foreach x {A B} e [list [dict get $c ne0] [dict get $c neM]] {
@@ -716,6 +741,7 @@ proc tdc::judge {cs k b} {
         }
         if {[llength $bad]} {
             dict incr res wrong
+            dict set res bad_of [dict get $c k] $bad
             dict lappend res why [format "cycle %d (%s, u %.2f ps): %s" [dict get $c k] [dict get $c kind] [dict get $c u] [join $bad {; }]]
         }
         set prev $c
@@ -829,10 +855,10 @@ proc tdc::main {} {
     if {[info exists ::env(IWAGRO_TDC_JOBS)]} { set jobs $::env(IWAGRO_TDC_JOBS) }
     set partial {}
     if {[info exists ::env(IWAGRO_TDC_SEEDS)]} { set seeds $::env(IWAGRO_TDC_SEEDS); lappend partial "seeds $seeds" }
-    spice::say "tdc bench at corner [dict get $ctx corner] (vdd [dict get $ctx vdd] V, [dict get $ctx temp] C), N = $N, CKV 4 GHz; compressed slots of 4 to 7 CKV periods (design review R26), the product's 4 ns spacing on seeds [join [lrange $seeds 0 1] {, }]; wire scale [dict get $ctx wscale]; $jobs decks at once"
+    spice::say "tdc bench at corner [dict get $ctx corner] (vdd [dict get $ctx vdd] V, [dict get $ctx temp] C), N = $N, CKV 4 GHz; compressed slots of 4 to 7 CKV periods (design review R26), the product's 4 ns spacing on seeds [join [lrange $seeds 0 1] {, }], TRST releases and calibration windows (deck R) on seed [lindex $seeds 0]; wire scale [dict get $ctx wscale]; $jobs decks at once"
     spice::say "time step: forced to about [format %.1f [expr {$fper / 7.6}]] ps while the ring runs, elsewhere by the truncation error (chgtol $chgtol C), at most $tmax ps"
     set out [tdc::run_c $ctx [dict create name tdc seeds $seeds mismatch 1 nline $nline nF $nconv free_len $free_len \
-        equiv [lrange $seeds 0 1] jobs $jobs word seed]]
+        equiv [lrange $seeds 0 1] rel [lrange $seeds 0 0] jobs $jobs word seed]]
     set res [dict get $out res]
     set cpu [dict get $out cpu]
     spice::say "bench run time [dict get $out wall] s wall, $jobs decks at once; CPU time summed over the decks [format %.1f $cpu] s ([format %.2f [expr {$cpu / 60.0}]] minutes)"
@@ -898,6 +924,7 @@ namespace eval tdc {
     variable gap 160.0          ;# ps from the CKV edge on which flop 2 takes REF low to the next REF rise
     variable minslot 4          ;# CKV periods, at least, from one slot's base edge to the next
     variable free_len 6000.0    ;# ps of the free run with EN held high (CKV held low, REF high)
+    variable alead 60.0         ;# ps from an asynchronous TRST assertion (RSTN low) to the next REF rise
     variable xskip_start 50.0   ;# crossings used for the ring's phase: from EN's rise + this (ps)
     variable xskip_stop 15.0    ;# ... to EN's fall less this (ps)
     variable kline_tol 0.25     ;# the slope through the intervals' advances within 25 % of the free
@@ -910,29 +937,60 @@ namespace eval tdc {
 #              REF fall (the ring and counters start together at the next REF rise, R15)
 #   high PS    REF stays high this long (the hold cycle, to match the product's first cycle)
 #   stop PS    the free run: REF high this long with CKV held low, so EN = REF (RT never rises)
-# Returns the dict of tdc::plan (ref ckv trst cal calw fg cycles tstop); each cycle also has cread
-# (read before the next REF) and slot (CKV periods to the next base edge).
+#   assert 1   TRST rises `alead` ps before this cycle's REF rise, asynchronously, as RSTN low
+#              asserts it (docs/interfaces.md, "TDC reset"); the cycle before is read before that
+#   release X  TRST, high at this cycle's REF rise, falls X ps after it (design review R15's test:
+#              a release anywhere across the EN-high window, from just before REF's rise)
+#   cal {C W}  CAL = C and CALW = W from this cycle's CKR point, T + read_dt after RT's launching
+#              edge, as the logic's CKR domain sets them (docs/interfaces.md, "Calibration windows")
+#   unjudged 1 its code is printed, not judged (the conversions after a release: the logic does
+#              not use them)
+#   group J    a label that the cycle keeps (deck R: the release it belongs to)
+# TRST is high from the start of the run; CAL and CALW are low. A cycle that changes CAL or CALW,
+# or whose REF rises with CAL high, holds REF high until 1.75 T after RT's launching edge: the CKR
+# point comes before REF falls, and RT3 rises a period before RT falls, so both windows start on
+# settled flops as at the product's spacing (REF high 2 ns). With CAL high at REF's fall (and TRST
+# low) the ring runs after the fall from RT's fall (the second CKV edge after REF's fall) to RT2's
+# (CALW low) or RT3's (CALW high), one or two periods later; the forcer covers it. The next REF,
+# which opens no window (CAL stays high until its CKR point), rises at least gap ps after the edge
+# that ends the window, and the window is read T + gap - 30 ps after that edge (some 270 ps after
+# the freeze, as a REF window's read comes at least 500 ps after its freeze), even if that is after
+# the next REF's rise: the ring stays frozen until the next RT falls. Returns the dict of tdc::plan
+# (ref ckv trst cal calw fg cycles tstop); each cycle also has cread (read at pre: before the next
+# REF, or after a window as above), slot (CKV periods to the next base edge), launch (RT's
+# launching edge), tcal (the CKR point, where CAL and CALW change: with cal only) and, with a
+# calibration window, win (its first and last CKV edge) and rdmin (its earliest read).
 proc tdc::plan_c {specs} {
-    variable T; variable t0; variable edge; variable gap; variable minslot
+    variable T; variable t0; variable edge; variable gap; variable minslot; variable read_dt; variable alead
     set h [expr {$edge / 2.0}]
     if {![llength $specs]} { error "tdc: no cycles to plan" }
-    set ref {}; set stops {}; set fg {}; set trst_ev {}
+    set ref {}; set stops {}; set fg {}; set trst_ev {}; set cal_ev {}
     set out {}
     set B $t0
     set k 0
     set trst 1
+    set cal 0; set calw 0
     foreach s $specs {
         foreach key {kind u} { if {![dict exists $s $key]} { error "tdc: cycle $k has no $key" } }
         set u [dict get $s u]
         if {![string is double -strict $u] || $u < -40.0 || $u > 240.0} { error "tdc: cycle $k: REF offset $u ps is outside -40..240 ps" }
         set hold [expr {[dict exists $s hold] && [dict get $s hold]}]
         if {$hold && $k > 0} { error "tdc: cycle $k holds TRST: only the first cycle may" }
+        set assert [expr {[dict exists $s assert] && [dict get $s assert]}]
         set r [expr {$B - $u}]
         if {$k > 0 && $r < $rmin - 1e-6} { error "tdc: cycle $k: REF at [format %.1f $r] ps comes before RT can have fallen ([format %.1f $rmin] ps)" }
+        if {$assert} {
+            if {$trst} { error "tdc: cycle $k asserts TRST, which is already high" }
+            lappend trst_ev [expr {$r - $alead}] 1
+            set trst 1
+        }
+        set trst_rise $trst
+        set cal_rise $cal
         set launch [expr {$u > 20.0 ? $B + $T : $B + 2 * $T}]
-        set stop 0
-        if {[dict exists $s stop]} {
-            set stop 1
+        set stop [dict exists $s stop]
+        set long [expr {[dict exists $s cal] || $cal}]
+        if {$stop && $long} { error "tdc: cycle $k: a free run with CAL set or changed" }
+        if {$stop} {
             set len [dict get $s stop]
             if {![string is double -strict $len] || $len < 4 * $T} { error "tdc: cycle $k: a free run of '$len' ps is too short" }
             set f [expr {$r + $len}]
@@ -942,28 +1000,83 @@ proc tdc::plan_c {specs} {
             set rmin_next [expr {$low + 2 * $T}]
             lappend fg [expr {$r - 20.0}] [expr {$f + 300.0}]
         } else {
-            set f [expr {[dict exists $s high] ? $r + [dict get $s high] : $launch + 0.75 * $T}]
+            if {[dict exists $s high]} {
+                set f [expr {$r + [dict get $s high]}]
+            } elseif {$long} {
+                set f [expr {$launch + 1.75 * $T}]
+            } else {
+                set f [expr {$launch + 0.75 * $T}]
+            }
             if {$f < $launch + 0.5 * $T} { error "tdc: cycle $k: REF falls before RT can have risen" }
             # flop 1 takes REF low on the first edge after f, flop 2 on the next: RT falls then
             set low [expr {$T * ceil(($f + $h + 1.0) / $T)}]
             set rmin_next [expr {$low + $T + $gap}]
-            if {!$hold} { lappend fg [expr {$r - 20.0}] [expr {$launch + 150.0}] }
+            # the REF window opens when CAL is low at REF's rise and TRST is low or released in it
+            # (the ring cannot start before the release: TRST holds EN low)
+            if {!$cal_rise && (!$trst_rise || [dict exists $s release])} {
+                set fs [expr {$r - 20.0 + ([dict exists $s release] && [dict get $s release] > 0.0 ? [dict get $s release] : 0.0)}]
+                if {$fs < $launch + 150.0} { lappend fg $fs [expr {$launch + 150.0}] }
+            }
+        }
+        if {[dict exists $s release]} {
+            set x [dict get $s release]
+            if {!$trst} { error "tdc: cycle $k releases TRST, which is not asserted" }
+            # after the last read (30 ps before REF's rise) and before REF's fall
+            if {![string is double -strict $x] || $x - $h <= -30.0 || $r + $x > $f - $edge} {
+                error "tdc: cycle $k: a release $x ps after REF's rise is not between the last read and REF's fall"
+            }
+            lappend trst_ev [expr {$r + $x}] 0
+            set trst 0
         }
         lappend ref $r $f
-        set c [dict create kind [dict get $s kind] u $u k $k B $B r $r f $f cread 1 trst_rise $trst \
-                   cal_rise 0 cal_fall 0 calw_fall 0]
-        foreach key {target stop} { if {[dict exists $s $key]} { dict set c $key [expr {$key eq "stop" ? 1 : [dict get $s $key]}] } }
+        set c [dict create kind [dict get $s kind] u $u k $k B $B r $r f $f cread 1 launch $launch trst_rise $trst_rise cal_rise $cal_rise]
+        foreach key {target release unjudged assert group} { if {[dict exists $s $key]} { dict set c $key [dict get $s $key] } }
+        if {$stop} { dict set c stop 1 }
+        if {[dict exists $s cal]} {
+            set cw [dict get $s cal]
+            if {[llength $cw] != 2 || ![string is boolean -strict [lindex $cw 0]] || ![string is boolean -strict [lindex $cw 1]]} {
+                error "tdc: cycle $k: cal is '$cw', not {CAL CALW}"
+            }
+            set tcal [expr {$launch + $T + $read_dt}]
+            if {$tcal > $f - $edge} { error "tdc: cycle $k: REF falls before the CKR point at which CAL changes" }
+            lassign $cw cal calw
+            set cal [expr {$cal ? 1 : 0}]; set calw [expr {$calw ? 1 : 0}]
+            lappend cal_ev $tcal $cal $calw
+            dict set c tcal $tcal
+        }
         if {$hold} {
             lappend trst_ev [expr {$f + $h}] 0
             set trst 0
         }
         dict set c trst_fall $trst
+        dict set c cal_fall $cal
+        dict set c calw_fall $calw
+        if {$cal && !$trst && !$stop} {
+            # the calibration window after REF's fall: RT falls on the second edge after the fall,
+            # RT2 one period later, RT3 two
+            set e0 [expr {$low + $T}]
+            set e1 [expr {$e0 + ($calw ? 2 : 1) * $T}]
+            dict set c win [list $e0 $e1]
+            lappend fg [expr {$e0 - 20.0}] [expr {$e1 + 150.0}]
+            # the next REF, which starts no window (CAL stays high until its CKR point), may rise
+            # once RTX has fallen; the read comes T + gap - 30 ps after the window's last edge
+            # (some 270 ps after the freeze), after that REF if need be, before its RT falls
+            set rmin_next [expr {max($rmin_next, $e1 + $gap)}]
+            dict set c rdmin [expr {$e1 + $T + $gap - 30.0}]
+        }
         lappend out $c
         # the next base edge: whole CKV periods, at least minslot, late enough for RT to have fallen
         set rmin $rmin_next
         set nextu [expr {$k + 1 < [llength $specs] ? [dict get [lindex $specs [expr {$k + 1}]] u] : 0.0}]
-        # before a free run, CKV stops 200 ps before REF's rise: RT must have fallen before that
-        if {$k + 1 < [llength $specs] && [dict exists [lindex $specs [expr {$k + 1}]] stop]} { set rmin [expr {$rmin + 200.0 + $T}] }
+        if {$k + 1 < [llength $specs]} {
+            set sn [lindex $specs [expr {$k + 1}]]
+            # before a free run, CKV stops 200 ps before REF's rise: RT must have fallen before that
+            if {[dict exists $sn stop]} { set rmin [expr {$rmin + 200.0 + $T}] }
+            # before an assertion, this cycle is read first, alead ps before the next REF
+            if {[dict exists $sn assert] && [dict get $sn assert]} {
+                set rmin [expr {max($rmin, [dict exists $c rdmin] ? [dict get $c rdmin] + 30.0 : $rmin) + $alead}]
+            }
+        }
         set Bn [expr {$B + $minslot * $T}]
         while {$Bn - $nextu < $rmin - 1e-6} { set Bn [expr {$Bn + $T}] }
         dict set c slot [expr {round(($Bn - $B) / $T)}]
@@ -972,9 +1085,16 @@ proc tdc::plan_c {specs} {
         incr k
     }
     set tstop [expr {$B + $T}]
+    if {[dict exists [lindex $out end] rdmin]} { set tstop [expr {max($tstop, [dict get [lindex $out end] rdmin] + 100.0)}] }
     for {set i 0} {$i < [llength $out]} {incr i} {
         set c [lindex $out $i]
-        set pre [expr {$i + 1 < [llength $out] ? [dict get [lindex $out [expr {$i + 1}]] r] - 30.0 : $tstop - 100.0}]
+        if {$i + 1 < [llength $out]} {
+            set cn [lindex $out [expr {$i + 1}]]
+            set pre [expr {[dict get $cn r] - 30.0 - ([dict exists $cn assert] && [dict get $cn assert] ? $alead : 0.0)}]
+        } else {
+            set pre [expr {$tstop - 100.0}]
+        }
+        if {[dict exists $c rdmin]} { set pre [expr {max($pre, [dict get $c rdmin])}] }
         dict set c pre $pre
         dict set c read_exp $pre
         lset out $i $c
@@ -992,14 +1112,23 @@ proc tdc::plan_c {specs} {
                      [tdc::ps [expr {$e + $T / 2.0 - $h}]] {{vdd}} [tdc::ps [expr {$e + $T / 2.0 + $h}]] 0
     }
     set ttrst [list 0 {{vdd}}]
+    set level 1
     foreach {t v} $trst_ev {
-        lappend ttrst [tdc::ps [expr {$t - $h}]] {{vdd}} [tdc::ps [expr {$t + $h}]] 0
+        lappend ttrst [tdc::ps [expr {$t - $h}]] [expr {$level ? "{vdd}" : 0}] [tdc::ps [expr {$t + $h}]] [expr {$v ? "{vdd}" : 0}]
+        set level $v
+    }
+    set tcal [list 0 0]; set tcalw [list 0 0]
+    set lc 0; set lw 0
+    foreach {t c w} $cal_ev {
+        lappend tcal [tdc::ps [expr {$t - $h}]] [expr {$lc ? "{vdd}" : 0}] [tdc::ps [expr {$t + $h}]] [expr {$c ? "{vdd}" : 0}]
+        lappend tcalw [tdc::ps [expr {$t - $h}]] [expr {$lw ? "{vdd}" : 0}] [tdc::ps [expr {$t + $h}]] [expr {$w ? "{vdd}" : 0}]
+        set lc $c; set lw $w
     }
     set tfg [list 0 0]
     foreach {a b} $fg {
         lappend tfg [tdc::ps $a] 0 [tdc::ps [expr {$a + 1.0}]] 1 [tdc::ps $b] 1 [tdc::ps [expr {$b + 1.0}]] 0
     }
-    return [dict create ref [join $tref] ckv [join $tckv] trst [join $ttrst] cal "0 0" calw "0 0" \
+    return [dict create ref [join $tref] ckv [join $tckv] trst [join $ttrst] cal [join $tcal] calw [join $tcalw] \
                 fg [join $tfg] cycles $out tstop $tstop]
 }
 
@@ -1222,6 +1351,84 @@ proc tdc::plan_conv {k b ua phi0 nF} {
     return [list $specs $wF]
 }
 
+# ---- deck R: TRST released across the EN-high window (R15) and the calibration windows (R18) ----
+
+namespace eval tdc {
+    variable nrel 8             ;# TRST releases (design review R15)
+    variable rel_after 140.0    ;# the last release, ps after RT's launching edge: EN falls some 126 ps
+                                ;# after it at ss (docs/notes/tdc-compressed-slot.md), so the last
+                                ;# point lies just past the EN-high window
+    variable ncal 4             ;# calibration windows of each length (R18): K = mean G(2) - mean G(1)
+                                ;# good to about 1/4 + 1/4 step, 0.9 % of some 58 steps
+    variable u_hold 30.0        ;# REF lead of the cycles held in reset after an assertion (no window:
+                                ;# the slot before them stays at 4 T with the assertion's alead)
+    variable cal_tol 1.0        ;# R18: K from the windows within this many % of the free run's
+}
+
+# The release points of deck R: TRST falls x ps after REF's rise, nrel points evenly from 20 ps
+# before it to rel_after ps after RT's launching edge (B + T; REF rises u ps before B, u > 20).
+proc tdc::release_points_c {u} {
+    variable T; variable nrel; variable rel_after
+    if {![string is double -strict $u] || $u <= 20.0} { error "tdc: a release cycle's REF lead '$u' ps does not launch RT from the CKV edge after it" }
+    if {$nrel < 2} { error "tdc: $nrel release points do not span the window" }
+    set lo -20.0
+    set hi [expr {$T + $u + $rel_after}]
+    set out {}
+    for {set j 0} {$j < $nrel} {incr j} { lappend out [expr {$lo + $j * ($hi - $lo) / ($nrel - 1)}] }
+    return $out
+}
+
+# Deck R (compressed slots, tdc::plan_c), the reads of design reviews R15 and R18:
+#   - a reset cycle (TRST high from the start); then for each release point x: TRST released x ps
+#     after a REF rise, two conversions after it, and (but after the last) TRST asserted again
+#     asynchronously alead ps before the next REF, as RSTN low asserts it, and held through that
+#     whole cycle (the reset read of the next release; its REF lead u_hold, as it opens no window);
+#   - the last release's cycle sets CAL at its CKR point (REF held high past it): after its fall a
+#     one-period window, then ncal one-period windows and (CALW set at the first one's CKR point)
+#     ncal two-period windows, one after another, so that the mean of each length is a difference
+#     of two reads (first-order noise shaping); the first two are the reads after that release.
+# Every cycle up to the first two calibration windows carries the number of its release (group).
+proc tdc::plan_release {ncal} {
+    variable u_norm; variable u_hold
+    if {![string is integer -strict $ncal] || $ncal < 2} { error "tdc: $ncal calibration windows of each length are too few" }
+    set rel [tdc::release_points_c $u_norm]
+    set specs [list [dict create kind hold u $u_norm group 1]]
+    set j 0
+    foreach x $rel {
+        incr j
+        if {$j > 1} { lappend specs [dict create kind hold u $u_hold assert 1 group $j] }
+        set s [dict create kind release u $u_norm release $x group $j]
+        if {$j < [llength $rel]} {
+            lappend specs $s
+            lappend specs [dict create kind after u $u_norm unjudged 1 group $j]
+            lappend specs [dict create kind after u $u_norm unjudged 1 group $j]
+        } else {
+            dict set s cal {1 0}
+            lappend specs $s
+        }
+    }
+    for {set i 0} {$i < $ncal} {incr i} {
+        set s [dict create kind cal u $u_norm]
+        if {$i < 2} { dict set s group $j }
+        lappend specs $s
+    }
+    for {set i 0} {$i < $ncal} {incr i} {
+        set s [dict create kind cal u $u_norm]
+        if {!$i} { dict set s cal {1 1} }
+        lappend specs $s
+    }
+    return $specs
+}
+
+# K from the calibration windows (design review R18): mean G(2) less mean G(1), steps a CKV period.
+proc tdc::cal_k {g1 g2} {
+    if {![llength $g1] || ![llength $g2]} { error "tdc: calibration needs codes of both windows" }
+    foreach g [concat $g1 $g2] { if {![string is double -strict $g]} { error "tdc: calibration code '$g' is not numeric" } }
+    set m1 [expr {[tcl::mathop::+ {*}$g1] / double([llength $g1])}]
+    set m2 [expr {[tcl::mathop::+ {*}$g2] / double([llength $g2])}]
+    return [expr {$m2 - $m1}]
+}
+
 # ---- reading the ring's phase from a run ----
 
 # Every ring node's VDD/2 crossings in [ta, tb] ps, as {time_ps node rising ...} in time order.
@@ -1430,7 +1637,9 @@ proc tdc::on_done_c {ctx tag deck log err} {
 
 # Designing only (IWAGRO_TDC_REUSE): each item {tag deck} whose rawfile and log exist is handed to
 # the callback as if it had just run, and so are the items the callback returns; the rest are
-# returned, to be run.
+# returned, to be run. `signoff sim` empties its folder before a run, so a reuse runs this script
+# directly (tclsh, with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and the corner's SIGNOFF_*
+# set to a folder of one's own) after a run with IWAGRO_TDC_KEEP there.
 proc tdc::reuse {items cb} {
     set run {}
     while {[llength $items]} {
@@ -1516,6 +1725,13 @@ proc tdc::report_c {seed vdd prefix} {
     {*}$say "wrong codes $nw"
     foreach w [lrange [dict get $j why] 0 19] { {*}$say "  $w" }
     if {[llength [dict get $j why]] > 20} { {*}$say "  ... and [expr {[llength [dict get $j why]] - 20}] more" }
+    # deck R (R15, R18): its reads judged wrong count in the seed's wrong codes
+    if {$seed in [dict get $state rel]} {
+        if {![dict exists $state ms $seed R]} { error "deck R of $prefix $seed was not read" }
+        set rr [tdc::report_r $seed $prefix]
+        set nw [expr {$nw + [dict get $rr wrong]}]
+        {*}$say "wrong codes with deck R's $nw"
+    }
     # the product's spacing and read point against the compressed slots
     if {[dict exists $state ms $seed P]} {
         set msP [dict get $state ms $seed P]
@@ -1530,7 +1746,7 @@ proc tdc::report_c {seed vdd prefix} {
         dict set state equiv $seed $ndiff
     }
     set cpu 0.0; set ana 0.0; set parts {}
-    foreach part {L C P} {
+    foreach part {L C P R} {
         if {[dict exists $state cpu $seed $part]} {
             set cpu [expr {$cpu + [dict get $state cpu $seed $part]}]
             set ana [expr {$ana + [dict get $state ana $seed $part]}]
@@ -1539,6 +1755,98 @@ proc tdc::report_c {seed vdd prefix} {
     }
     {*}$say "run time, CPU (ngspice's own analysis time, wall): [join $parts {, }]; in all [format %.1f $cpu] s CPU ([format %.2f [expr {$cpu / 60.0}]] minutes), [format %.1f $ana] s analysis"
     return [dict create wrong $nw acc $acc step [expr {1.0 / $k}] ktdc [expr {$k * $T}] cpu $cpu fit [dict get $line fit]]
+}
+
+# Deck R of one seed (tdc::plan_release), printed: each release of TRST with its reset read and
+# the reads after it, and the calibration windows' K against the free run of the seed's deck L.
+# The reads are judged as tdc::judge judges every read (reset reads, CA and CB, ring edges against
+# counts, windows, decodes; the codes after a release are printed, not judged). A calibration that
+# gives fewer codes than it ran is an error, never a skipped check. Returns a dict: wrong (reads
+# judged wrong), kcal, kfree, err (%).
+proc tdc::report_r {seed prefix} {
+    variable state; variable T; variable ncal; variable cal_tol
+    set line [dict get $state line $seed]
+    set k [dict get $line k]; set b [dict get $line b]
+    set ms [dict get $state ms $seed R]
+    set say [list spice::say "$prefix $seed: deck R:"]
+    set j [tdc::judge $ms $k $b]
+    set bad [dict get $j bad_of]
+    set groups {}
+    foreach c $ms { if {[dict exists $c group]} { dict lappend groups [dict get $c group] $c } }
+    set npass 0
+    dict for {g cs} $groups {
+        set rst {}; set rel {}; set after {}
+        foreach c $cs {
+            switch -- [dict get $c what] {
+                reset   { set rst $c }
+                partial { set rel $c }
+                default { lappend after $c }
+            }
+        }
+        if {$rst eq "" || $rel eq "" || [llength $after] < 2} { error "deck R's release $g has no reset read, no release or fewer than two reads after it" }
+        set x [dict get $rel release]
+        set r [dict get $rel r]
+        # EN in the REF window (before REF's fall; a calibration window may follow it)
+        set up [tdc::between [dict get $rel enup] 0.0 [dict get $rel f]]
+        set dn [tdc::between [dict get $rel endn] 0.0 [dict get $rel f]]
+        set en [expr {[llength $up] ? [format "EN high from %+.0f to %s ps" [expr {[lindex $up 0] - $r}] \
+            [expr {[llength $dn] ? [format %+.0f [expr {[lindex $dn end] - $r}]] : "?"}]] : "EN stayed low in the REF window"}]
+        set st [dict get $rst st]
+        set parts [list [format "reset read s %s CA %d CB %d" [expr {[dict get $st ok] ? [dict get $st s] : "?"}] [dict get $st CA] [dict get $st CB]]]
+        set prev $rst
+        set fails {}
+        foreach c [concat [list $rst $rel] $after] {
+            if {[dict exists $bad [dict get $c k]]} { lappend fails "cycle [dict get $c k]: [join [dict get $bad [dict get $c k]] {; }]" }
+        }
+        foreach c [concat [list $rel] $after] {
+            set st [dict get $c st]; set ps [dict get $prev st]
+            set code [dict get $c code]
+            set what [dict get $c what]
+            if {$what eq "partial" && [dict get $c cal_fall]} { set what "partial, then a one-period window," }
+            set txt [format "%s s %s CA %d CB %d, P0 %d/CA +%d, P15 %d/CB +%d" $what [expr {[dict get $st ok] ? [dict get $st s] : "?"}] \
+                [dict get $st CA] [dict get $st CB] [dict get $c ne0] [expr {([dict get $st CA] - [dict get $ps CA]) % 8}] \
+                [dict get $c neM] [expr {([dict get $st CB] - [dict get $ps CB]) % 8}]]
+            if {$what eq "ref" && $code ne ""} { append txt [format ", code %d (line %.2f at %.1f ps)" $code [expr {$k * [dict get $c W] + $b}] [dict get $c W]] }
+            lappend parts $txt
+            set prev $c
+        }
+        if {![llength $fails]} { incr npass }
+        {*}$say [format "release %d of %d: TRST falls %+.1f ps from REF's rise (%s): %s: %s" $g [dict size $groups] $x $en [join $parts {; }] \
+            [expr {[llength $fails] ? "FAIL ([join $fails {; }])" : "pass"}]]
+    }
+    {*}$say "releases that pass every check $npass of [dict size $groups]; ring edges against counts over the deck: P0 rose [lindex [dict get $j edgesA] 0] times, CA stepped [lindex [dict get $j edgesA] 1]; P15 rose [lindex [dict get $j edgesB] 0] times, CB stepped [lindex [dict get $j edgesB] 1]; edges lost A [dict get $j lostA], B [dict get $j lostB]; CA/CB disagreements [dict get $j disagree]; reset reads [dict get $j resets]"
+    # the calibration windows: each window's EN-high time, and K against the free run
+    set g1 [dict get $j g1]; set g2 [dict get $j g2]
+    set n1 0; set n2 0
+    foreach c $ms { if {[dict get $c what] eq "cal1"} { incr n1 } elseif {[dict get $c what] eq "cal2"} { incr n2 } }
+    if {$n1 != $ncal || $n2 != $ncal || [llength $g1] != $n1 || [llength $g2] != $n2} {
+        error "deck R's calibration gave [llength $g1] one-period codes of $n1 windows and [llength $g2] two-period codes of $n2 ($ncal of each planned): no calibration error"
+    }
+    set wins {cal1 {} cal2 {}}
+    foreach c $ms {
+        set what [dict get $c what]
+        if {$what ni {cal1 cal2}} continue
+        if {[llength [dict get $c enup]] != 1 || [llength [dict get $c endn]] != 1} {
+            error "deck R's calibration window in cycle [dict get $c k] shows EN rising [llength [dict get $c enup]] and falling [llength [dict get $c endn]] times, not once each"
+        }
+        dict lappend wins $what [expr {[lindex [dict get $c endn] 0] - [lindex [dict get $c enup] 0]}]
+    }
+    set kcal [tdc::cal_k $g1 $g2]
+    set kfree [dict get $line kfree]
+    set err [expr {100.0 * ($kcal / $kfree - 1.0)}]
+    set m1 [expr {[tcl::mathop::+ {*}$g1] / double($n1)}]
+    set m2 [expr {[tcl::mathop::+ {*}$g2] / double($n2)}]
+    set w1 [expr {[tcl::mathop::+ {*}[dict get $wins cal1]] / double($n1)}]
+    set w2 [expr {[tcl::mathop::+ {*}[dict get $wins cal2]] / double($n2)}]
+    {*}$say [format "calibration windows (R18): G(1) %s (mean %.3f), G(2) %s (mean %.3f); EN high %.2f and %.2f ps on average, their difference %.2f ps (%+.2f %% of T = %.0f ps)" \
+        [join $g1 { }] $m1 [join $g2 { }] $m2 $w1 $w2 [expr {$w2 - $w1}] [expr {100.0 * (($w2 - $w1) / $T - 1.0)}] $T]
+    {*}$say [format "calibration error: K = G(2) - G(1) = %.3f steps a CKV period against %.4f from deck L's free run: %+.3f %% (R18 asks within %.0f %%: %s)" \
+        $kcal $kfree $err $cal_tol [expr {abs($err) <= $cal_tol ? "met" : "NOT MET"}]]
+    set nw [dict get $j wrong]
+    {*}$say "reads judged wrong $nw"
+    foreach w [lrange [dict get $j why] 0 19] { {*}$say "  $w" }
+    if {[llength [dict get $j why]] > 20} { {*}$say "  ... and [expr {[llength [dict get $j why]] - 20}] more" }
+    return [dict create wrong $nw kcal $kcal kfree $kfree err $err]
 }
 
 # The bench: every seed's decks L and C (C written from L's line), decks P of the first two seeds,
@@ -1551,7 +1859,7 @@ proc tdc::run_c {ctx opts} {
     set vdd [dict get $ctx vdd]
     set t0 [clock seconds]
     set dir [spice::rundir [file normalize [file join [dict get $ctx dir] [dict get $opts name]]]]
-    set state [dict create failed {} nF [dict get $opts nF]]
+    set state [dict create failed {} nF [dict get $opts nF] rel [expr {[dict exists $opts rel] ? [dict get $opts rel] : {}}]]
     if {[info exists ::env(IWAGRO_TDC_KEEP)]} { dict set state keep_raw 1 }
     set f [open [dict get $ctx netlist]]; set net [read $f]; close $f
     if {[dict get $opts mismatch]} {
@@ -1575,6 +1883,12 @@ proc tdc::run_c {ctx opts} {
             set plan [tdc::plan [tdc::plan_equiv [dict get $opts nline]]]
             dict set state plan $seed P $plan
             lappend later [list [list $seed P] [tdc::write_deck $ctx $dir prod_$seed $h $cells $plan ""]]
+        }
+        if {$seed in [dict get $state rel]} {
+            variable ncal
+            set plan [tdc::plan_c [tdc::plan_release $ncal]]
+            dict set state plan $seed R $plan
+            lappend later [list [list $seed R] [tdc::write_deck $ctx $dir rel_$seed $h $cells $plan ""]]
         }
     }
     if {[info exists ::env(IWAGRO_TDC_REUSE)]} {

@@ -1,8 +1,9 @@
 # Tests of the tdc bench's arithmetic (scripts/tdc.tcl) on small data whose answer is known: the
 # line and parabola fits, the quantiser fit, the running sum, wrong-code counting, the half-step
 # window, K from the calibration windows and from a free run, ring edges against counts, the
-# mismatch netlist and seeded header, the stimulus plan and both runs' schedules, what each read
-# holds, the judging of a seed, the line from run 1, and each error path.
+# mismatch netlist and seeded header, the stimulus plan and both runs' schedules, deck R's schedule
+# (TRST releases across the EN-high window, CAL and CALW at the CKR point, the calibration windows),
+# what each read holds, the judging of a seed, the line from run 1, and each error path.
 package require tcltest
 namespace import tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. scripts tdc.tcl]
@@ -501,6 +502,110 @@ test tdc-plan-c-free {the free run: CKV held low through it, RT down before CKV 
 test tdc-plan-c-hold-late {only the first cycle may hold TRST} -body {
     tdc::plan_c [list [dict create kind norm u 80.0] [dict create kind hold u 80.0 hold 1]]
 } -returnCodes error -match glob -result {*only the first cycle*}
+
+# ---- deck R: TRST releases (R15) and calibration windows (R18) at compressed slots ----
+test tdc-plan-c-release {a release x ps after REF's rise; an assertion alead ps before REF, the cycle before read ahead of it; the forcer on REF windows only} -body {
+    # cycle 0 holds TRST from the start; 1 releases it 120 ps after REF (1920 + 120), forced from
+    # 20 ps before the release; 2 is a conversion whose slot grows by alead (5 periods with the next
+    # REF lead of 80 ps) so that 3 asserts TRST at 4170 - 60 and 2 is read at 4080, before it; 4
+    # releases TRST 20 ps before its REF, forced from 20 ps before REF
+    set p [tdc::plan_c [list [dict create kind hold u 80.0] [dict create kind release u 80.0 release 120.0] [dict create kind norm u 80.0] \
+        [dict create kind hold u 80.0 assert 1] [dict create kind release u 80.0 release -20.0]]]
+    list [lmap c [dict get $p cycles] { list [dict get $c r] [dict get $c pre] [dict get $c trst_rise] [dict get $c trst_fall] }] \
+        [dict get $p trst] [lrange [dict get $p fg] 2 end] [lrange [dict get $p ref] 2 9]
+} -result {{{920.0 1890.0 1 1} {1920.0 2890.0 1 0} {2920.0 4080.0 0 0} {4170.0 5140.0 1 1} {5170.0 6400.0 1 0}} {0 {vdd} 2035.000p {vdd} 2045.000p 0 4105.000p 0 4115.000p {vdd} 5145.000p {vdd} 5155.000p 0} {2020.000p 0 2021.000p 1 2400.000p 1 2401.000p 0 2900.000p 0 2901.000p 1 3400.000p 1 3401.000p 0 5150.000p 0 5151.000p 1 5650.000p 1 5651.000p 0} {915.000p 0 925.000p vdd 1432.500p vdd 1442.500p 0}}
+
+test tdc-plan-c-cal {CAL and CALW change at the CKR point (T + 30 ps after RT's launching edge), REF held to 1.75 T after it; windows from the second edge after REF's fall, one or two periods, read T + gap - 30 ps after their last edge} -body {
+    # cycle 1 (launch 2250) sets CAL at 2530, REF falls at 2687.5, flop 1 takes it low at 2750, RT
+    # falls at 3000 and RT2 at 3250: the next REF at least 3250 + 160, base edge 3500 (6 T); the
+    # window read at 3250 + 250 + 160 - 30 = 3630, after that REF (3420). Cycle 3 sets CALW (two
+    # periods, 6000 to 6500, 7 T, read at 6880); cycle 4 clears both: no window after it, RT falls
+    # at 7750 (5 T), and the next REF opens one again (forced from 7900)
+    set p [tdc::plan_c [list [dict create kind hold u 80.0 hold 1] [dict create kind norm u 80.0 cal {1 0}] [dict create kind cal u 80.0] \
+        [dict create kind cal u 80.0 cal {1 1}] [dict create kind cal u 80.0 cal {0 0}] [dict create kind norm u 80.0]]]
+    list [lmap c [lrange [dict get $p cycles] 1 end] { list [dict get $c B] [dict get $c f] [expr {[dict exists $c tcal] ? [dict get $c tcal] : "-"}] \
+            [expr {[dict exists $c win] ? [dict get $c win] : "-"}] [dict get $c pre] [dict get $c cal_rise] [dict get $c cal_fall] [dict get $c calw_fall] [dict get $c slot] }] \
+        [dict get $p cal] [dict get $p calw] [lrange [dict get $p fg] 10 end]
+} -result {{{2000.0 2687.5 2530.0 {3000.0 3250.0} 3630.0 0 1 0 6} {3500.0 4187.5 - {4500.0 4750.0} 5130.0 1 1 0 6} {5000.0 5687.5 5530.0 {6000.0 6500.0} 6880.0 1 1 1 7} {6750.0 7437.5 7280.0 - 7890.0 1 0 0 5} {8000.0 8437.5 - - 9150.0 0 0 0 4}} {0 0 2525.000p 0 2535.000p {vdd} 5525.000p {vdd} 5535.000p {vdd} 7275.000p {vdd} 7285.000p 0} {0 0 2525.000p 0 2535.000p 0 5525.000p 0 5535.000p {vdd} 7275.000p {vdd} 7285.000p 0} {2980.000p 0 2981.000p 1 3400.000p 1 3401.000p 0 4480.000p 0 4481.000p 1 4900.000p 1 4901.000p 0 5980.000p 0 5981.000p 1 6650.000p 1 6651.000p 0 7900.000p 0 7901.000p 1 8400.000p 1 8401.000p 0}}
+
+test tdc-plan-c-cal-assert {a calibration window before an assertion is read before TRST rises} -body {
+    set p [tdc::plan_c [list [dict create kind hold u 80.0 hold 1] [dict create kind norm u 80.0 cal {1 0}] [dict create kind hold u 30.0 assert 1]]]
+    lassign [dict get $p cycles] c0 c1 c2
+    # the window ends at 3250, read at 3630; TRST rises at the next REF less alead (60 ps), 30 ps after the read
+    list [dict get $c1 pre] [expr {[dict get $c2 r] - $tdc::alead}]
+} -result {3630.0 3660.0}
+
+test tdc-plan-c-release-low {a release of a TRST that is low is refused} -body {
+    tdc::plan_c [list [dict create kind hold u 80.0 hold 1] [dict create kind release u 80.0 release 50.0]]
+} -returnCodes error -match glob -result {*not asserted*}
+
+test tdc-plan-c-release-late {a release after REF's fall is refused} -body {
+    tdc::plan_c [list [dict create kind release u 80.0 release 600.0]]
+} -returnCodes error -match glob -result {*not between*}
+
+test tdc-plan-c-assert-high {an assertion of a TRST that is high is refused} -body {
+    tdc::plan_c [list [dict create kind hold u 80.0] [dict create kind hold u 80.0 assert 1]]
+} -returnCodes error -match glob -result {*already high*}
+
+test tdc-plan-c-cal-bad {a cal that is not {CAL CALW} is refused} -body {
+    tdc::plan_c [list [dict create kind hold u 80.0 hold 1] [dict create kind norm u 80.0 cal {1}]]
+} -returnCodes error -match glob -result {*not {CAL CALW}*}
+
+test tdc-plan-c-cal-free {a free run with CAL high is refused} -body {
+    tdc::plan_c [list [dict create kind hold u 80.0 hold 1] [dict create kind norm u 80.0 cal {1 0}] [dict create kind free u 80.0 stop 2000.0]]
+} -returnCodes error -match glob -result {*free run with CAL*}
+
+test tdc-release-points {eight releases from 20 ps before REF to 140 ps after RT's launching edge (REF 80 ps before B, launch at B + T)} -body {
+    tdc::release_points_c 80.0
+} -result {-20.0 50.0 120.0 190.0 260.0 330.0 400.0 470.0}
+
+test tdc-release-points-near {a REF lead within flop 1's reach of its edge is refused} -body {
+    tdc::release_points_c 10.0
+} -returnCodes error -match glob -result {*does not launch*}
+
+test tdc-plan-release {deck R: a reset, eight releases each after a reset and before two reads, the last one setting CAL; then the calibration windows} -body {
+    set specs [tdc::plan_release 3]
+    set n {}
+    foreach s $specs { dict incr n [dict get $s kind] }
+    set rel [lmap s $specs { expr {[dict exists $s release] ? [dict get $s release] : [continue]} }]
+    set p [tdc::plan_c $specs]
+    set what {}; set inwin 1; set groups {}
+    foreach c [dict get $p cycles] {
+        set w [expr {[dict get $c cal_rise] && [dict get $c cal_fall] ? ([dict get $c calw_fall] ? "cal2" : "cal1") : [dict get $c kind]}]
+        dict incr what $w
+        # each release between 20 ps before REF and 140 ps after RT's launching edge
+        if {[dict exists $c release] && ([dict get $c release] < -20.0 || [dict get $c r] + [dict get $c release] > [dict get $c launch] + 140.0 + 1e-9)} { set inwin 0 }
+        if {[dict exists $c group]} { dict incr groups [dict get $c group] }
+    }
+    list $n [llength [lmap s $specs { expr {[dict exists $s assert] ? 1 : [continue]} }]] $rel $what $inwin $groups \
+        [lmap c [dict get $p cycles] { expr {[dict exists $c tcal] ? [dict get $c kind] : [continue]} }]
+} -result {{hold 8 release 8 after 14 cal 6} 7 {-20.0 50.0 120.0 190.0 260.0 330.0 400.0 470.0} {hold 8 release 8 after 14 cal1 3 cal2 3} 1 {1 4 2 4 3 4 4 4 5 4 6 4 7 4 8 4} {release cal}}
+
+test tdc-classify-c {compressed reads: the calibration window after this cycle's own REF fall; a REF window and a calibration window read together are mixed} -body {
+    set cs [list [cyc 0 hold 23 trst_rise 1 trst_fall 1 cread 1] [cyc 1 release 80 trst_rise 1 release 50.0 cread 1] [cyc 2 after 150 cread 1] \
+                 [cyc 3 after 270 cal_fall 1 cread 1] [cyc 4 cal 328 cal_rise 1 cal_fall 1 cread 1] [cyc 5 cal 444 cal_rise 1 cal_fall 1 calw_fall 1 cread 1] \
+                 [cyc 6 cal 444 cal_rise 1 cread 1]]
+    lmap c [tdc::classify $cs] { list [dict get $c what] [dict get $c code] }
+} -result {{reset {}} {partial 57} {ref 70} {mixed 120} {cal1 58} {cal2 116} {none 0}}
+
+test tdc-judge-release {a release is counted from the reset read (an uncounted edge in it is wrong); a code after it is printed, not judged} -body {
+    # P0 rises at U = 62, 124, 186 and P15 at 46, 108, 170: from 23 to 70 one each, to 200 two more
+    set ok [list [cyc 0 hold 23 trst_rise 1 trst_fall 1 cread 1] [cyc 1 release 70 trst_rise 1 release 50.0 cread 1 ne0 1 neM 1] \
+                 [cyc 2 after 200 unjudged 1 cread 1 ne0 2 neM 2]]
+    set j1 [tdc::judge [tdc::classify $ok] 0.2 9.0]
+    set lost [lreplace $ok 1 1 [cyc 1 release 70 trst_rise 1 release 50.0 cread 1 ne0 2 neM 1]]
+    set j2 [tdc::judge [tdc::classify $lost] 0.2 9.0]
+    list [dict get $j1 wrong] [dict get $j1 edgesA] [dict get $j1 edgesB] [llength [dict get $j1 first]] \
+         [dict get $j2 wrong] [dict get $j2 lostA] [dict keys [dict get $j2 bad_of]]
+} -result {0 {3 3} {3 3} 1 1 1 1}
+
+test tdc-cal-k {K: the mean of the two-period codes less that of the one-period codes} -body {
+    tdc::cal_k {58 59 58 58} {116 117 116 117}
+} -result 58.25
+
+test tdc-cal-k-empty {no codes of one window: error} -body {
+    tdc::cal_k {58 59} {}
+} -returnCodes error -match glob -result {*both windows*}
 
 test tdc-plan-line {deck L: reset, one conversion, four intervals, the scan, the free run, one conversion} -body {
     set n {}
