@@ -722,13 +722,33 @@ proc tdc::judge {cs k b} {
         # ring edges against counter increments, in segments that start at each reset read (a
         # release of TRST inside a REF window starts the ring and the counters together: its
         # cycle is counted from the reset read, R15)
+        # A count read while its counting node sits part-way (mid) is not used: its Schmitt input
+        # may still be deciding on the frozen level and the counter rippling at the read (seed 505
+        # at ss, docs/notes/tdc-counter-mid-read.md), and `pd` then takes the other counter (R7).
+        # Its edges are carried to the next read where the node is settled, and that read's count
+        # is taken against the last settled one, so a count read mid-ripple cannot stand for
+        # edges lost or gained (mod 8) at the settled reads after it.
         if {$what eq "reset" || $prev eq "" || ![dict get $st ok] || ![dict get $prev st ok]} {
-            foreach x {A B} { set seg$x {} }
+            foreach x {A B} {
+                set seg$x {}
+                set ref$x [expr {[dict get $st ok] ? [dict get $st C$x] : ""}]
+                set pend$x 0
+            }
         } else {
             foreach x {A B} e [list [dict get $c ne0] [dict get $c neM]] {
-                set inc [expr {([dict get $st C$x] - [dict get $prev st C$x]) % 8}]
-                if {$e >= 8} { set inc [expr {$inc + 8 * round(($e - $inc) / 8.0)}] }
-                lappend seg$x [list $e $inc [dict get $c mid$x]]
+                set m [dict get $c mid$x]
+                if {![info exists ref$x] || [set ref$x] eq ""} { set ref$x [dict get $prev st C$x]; set pend$x 0 }
+                incr pend$x $e
+                if {$m} {
+                    set inc 0
+                } else {
+                    set inc [expr {([dict get $st C$x] - [set ref$x]) % 8}]
+                    set p [set pend$x]
+                    if {$p >= 8} { set inc [expr {$inc + 8 * round(($p - $inc) / 8.0)}] }
+                    set ref$x [dict get $st C$x]
+                    set pend$x 0
+                }
+                lappend seg$x [list $e $inc $m]
                 lassign [tdc::edge_gap [lmap i [set seg$x] {lindex $i 0}] [lmap i [set seg$x] {lindex $i 1}] [lmap i [set seg$x] {lindex $i 2}]] se si gap
                 lassign [dict get $res edges$x] te ti
                 dict set res edges$x [list [expr {$te + $e}] [expr {$ti + $inc}]]

@@ -303,6 +303,17 @@ test tdc-judge-counts {CA and CB that disagree far from both edges are wrong} -b
     list [dict get $j wrong] [dict get $j disagree]
 } -result {1 1}
 
+test tdc-judge-mid-count {a count read while its node sits part-way is not taken: a misread there loses no edge; at settled reads it is wrong twice, at the misread and at the read after it} -body {
+    # P15 rises at U = 108 and 170 (cycle 2) and 232 (cycle 3); cycle 2's CB is read 4 off
+    set mis [cyc 2 A 181 ne0 1 neM 2 midB 1]
+    dict set mis st CB [expr {([dict get $mis st CB] + 4) % 8}]
+    set cs [list [cyc 0 hold 23 trst_rise 1] [cyc 1 A 102 ne0 1 neM 1] $mis [cyc 3 A 243 ne0 1 neM 1]]
+    set j1 [tdc::judge [tdc::classify $cs] 0.2 9.0]
+    dict set mis midB 0
+    set j2 [tdc::judge [tdc::classify [lreplace $cs 2 2 $mis]] 0.2 9.0]
+    list [dict get $j1 lostB] [dict get $j1 edgesB] [dict get $j2 lostB]
+} -result {0 {4 4} 2}
+
 test tdc-judge-fixed {the fixed interval's codes are kept for the running sum} -body {
     set cs [tdc::classify [list [cyc 0 hold 23 trst_rise 1] [cyc 1 F 102] [cyc 2 F 181] [cyc 3 F 261]]]
     dict get [tdc::judge $cs 0.2 9.0] codesF

@@ -57,4 +57,51 @@ of -0.67 ps at the start and -0.93 ps at the stop (+0.44 and +0.33 before).
 
 The own row tdcn_acc_error (at most 1 step) is met on the clean tree for the first time.
 
-**With mismatch** (the `tdc` bench at ss): see below.
+**With mismatch** (the `tdc` bench at ss, 15 mV on every transistor). Seeds 101, 202, 303:
+`signoff sim signoff/iwagro.toml tdc --corner ss` on commit 7ac4ea6 (the ring change alone), 22:43
+to 23:27 UTC, folder /tmp/a3new/build/signoff/iwagro.sim.tdc/spec/tdc/ss; seeds 404 to 808: the
+same command with IWAGRO_TDC_SEEDS="404 505 606 707 808" and three decks at once (a designing
+run, no figure printed), /tmp/a3new2, 22:43 to 23:40. Attempt 2's figures in brackets: the
+eight-seed run of 2026-12-21 11:41 (docs/notes/tdc-line-precision.md); its wrong codes below from
+the eight-seed run of commit f2a39f6 (17:47, run T8 of the README).
+
+| seed | ring INL, free run (step) | wrong codes | running sum against the line | against its own advance (attempt 2) |
+|---|---|---|---|---|
+| 101 | 0.93 | 18 | 2.5 | 1.87 (1.69) |
+| 202 | 0.66 | 0 | 2.0 | 1.58 (1.64) |
+| 303 | 0.75 | 9 | 7.0 | 1.40 (1.33) |
+| 404 | 0.68 | 5 | 8.5 | 1.45 (1.81) |
+| 505 | 0.84 | 5 | 4.0 | 4.18 (2.37) |
+| 606 | 0.50 | 4 | 4.5 | 1.53 (1.31) |
+| 707 | 0.70 | 3 | 1.5 | 1.40 (1.05) |
+| 808 | 0.94 | 8 | 2.0 | 2.38 (2.11) |
+
+Attempt 2's wrong codes were 16, 3, 6, 5, 13, 6, 5, 5: 59 in all against 52 now. The line's
+error (the offset's standard error 0.03 to 0.13 step a conversion, 2 to 8 steps over 64; seeds
+303 and 404 lie 0.10 and 0.12 step a conversion from their own advance) dominates the running sum
+against the line on most seeds (docs/notes/tdc-line-precision.md). Against the fixed interval's own
+continuous advance, which is what the read and the quantisation leave, the figures stay at 1.4 to
+2.4 steps, as at attempt 2; seed 505's 4.18 follows a counting error of counter B (below).
+Every seed counts every ring edge but 505, where CB stepped 197 times for 189 rises of P15 in
+deck C (cycle 52): see docs/notes/tdc-counter-mid-read.md.
+
+**Why the rows stay out of reach (analysis, after three attempts).** A code is the difference of
+two reads, so the running sum of n codes is the difference of the first and the last read, less
+the ring's advance: it is bounded by the span of the read's error, which is the quantisation
+(one step, half a step for a half-step window whose two phases alternate) plus the ring's
+nonlinearity (each node's crossing time against the line). With the freeze now clean the read's
+nonlinearity is the free-running ring's: 0.02 step with nominal transistors, where the running sum
+stays within 0.69 step of the ring's own advance (tdcn), but 0.50 to 0.94 step under 15 mV of
+mismatch, where it reaches 1.4 to 2.4. The mismatch moves each node's edge by its share of an
+edge that spans several steps; in time that is about 4 ps whatever the skip or the device
+flavour (docs/notes/tdc-ring-inl.md), and the step is held at or under 5 ps by design review R12,
+so the ring's INL stays near 0.7 to 1 step and the running sum over a step. The same span puts
+codes two steps from the rounded line (the wrong codes). Drawing each device as parallel
+instances, each with its own draw, would average the offsets, but the specification gives every
+transistor its 15 mV; that is not done. So tdc_wrong_codes and tdc_acc_error stay unmet with
+their figures (signoff/pending); this is the third of three recorded attempts (attempt 1:
+docs/notes/tdc-ring-modes.md; attempt 2: tdc-attempt2-ss.md).
+
+**Cost.** The ring's decks run faster: seed 101's deck L 340.8 CPU-s and deck C 922.5 (24.0
+minutes with deck P) in the run above, against 423.6 and 1,007.5 at commit f2a39f6; the three
+seeds' decks 69.5 CPU-minutes at load 6 to 7 (71.7 with the bench's own Tcl).
