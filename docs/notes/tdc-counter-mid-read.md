@@ -20,7 +20,7 @@ two increments each 4 off mod 8, so the bench's running sum of increments moved 
 (design review R7): a count read while its node is part-way is not used by the logic. The bench
 excused such reads from the gap test but still took their count as the base of the next
 increment. In the product the state is read at CKR, some 670 ps after the freeze, where this
-ripple had ended (about 520 ps after the freeze); closer to the trip point the Schmitt takes
+ripple had ended (about 550 ps after the freeze); closer to the trip point the Schmitt takes
 longer still, which is why R7 reads the other counter there.
 
 **Fix (bench).** tdc::judge takes a count only at reads where its node is settled: at a mid read
