@@ -42,9 +42,12 @@ REFIN -> refbuf --REF--+----------------------------> instage <--CKVT-------+
 The sign-off (`make test`, that is `signoff run signoff/iwagro.toml`) judges the `tdc` bench
 (three mismatch seeds) and the `tdcn` bench at ss, the `instage` bench at ss and ff, the `cnt`
 bench at tt, ss and ff and the logic bench. Their figures below are from the CI rehearsal of
-commit 67997ea (`.ci/run` on a clean clone, 2026-12-21, 8 cores, 44.7 minutes; the rehearsal of
-ec82734 before it gave every figure the same to the last digit in 46.7 minutes; verdict SIGNOFF OPEN: every failure on the open list, the five faults caught;
-logs under that clone's build/signoff/iwagro/). Three benches are over their CPU-minute budget
+commit 8bcd2eb (`.ci/run` on a clean clone, 2026-12-22, 8 cores, 49.0 minutes; verdict SIGNOFF
+OPEN: every failure on the open list, the five faults caught; logs under that clone's
+build/signoff/iwagro/). That commit carries the TDC's third attempt: the gated ring's enable
+switches sit next to each stage's output, so a frozen node no longer shares charge with its
+stage (docs/notes/tdc-freeze-isolation.md). The designing runs L, F, M and D below were made
+with the ring before it. Three benches are over their CPU-minute budget
 (the architecture, section "Simulation cost and CI's time") and stay out of the sign-off until
 they are cut: `dco` (its range rows and fine_drift_margin), `model` (lock_time, bandwidth) and
 `loop` (lock_phase, ref_spur, power_analog, model_agreement, ref_margin_loop). Their figures come
@@ -64,9 +67,9 @@ specification's locked limits.
 | reference spur (ref_spur) | loop.spur_dbc (L; ff: F) | -64.25 | -56.26 | -67.23 | <= -32 dBc | met; not in the sign-off |
 | analog power at 4 GHz (power_analog) | loop.power_mw (L) | 4.113 | (4.462, not a row) | - | <= 32 mW, tt | met (the logic's share: flow not built); not in the sign-off |
 | model against transistors (model_agreement) | loop.model_err_pct (L; ff: F) | 10.01 | 17.09 | 4.7 | <= 20 % | met; not in the sign-off |
-| TDC: no wrong code (tdc_wrong_codes) | tdc.wrong_codes, worst of seeds 101, 202, 303 (eight seeds: T8) | - | **16** (T8: **16**) | - | 0, ss | missed: open (attempt 2 of 3) |
-| TDC: running-sum error (tdc_acc_error) | tdc.acc_err_lsb, worst of the three (T8) | - | **2** (T8: **4.5**) | - | <= 1 step, ss | missed: open (attempt 2 of 3) |
-| TDC in-band quantisation noise (tdc_qnoise) | tdc.qnoise_ps, worst of the three (T8) | - | 0.1123 (T8: 0.1180) | - | <= 0.15 ps, ss | met |
+| TDC: no wrong code (tdc_wrong_codes) | tdc.wrong_codes, worst of seeds 101, 202, 303 (eight seeds: T8) | - | **18** (T8: **18**) | - | 0, ss | missed after three attempts: out of reach for this ring (the best figure, attempt 2's, 16); open |
+| TDC: running-sum error (tdc_acc_error) | tdc.acc_err_lsb, worst of the three (T8) | - | **7** (T8: **8.5**) | - | <= 1 step, ss | missed after three attempts: out of reach for this ring (attempt 2's 2 and 4.5 the best); open |
+| TDC in-band quantisation noise (tdc_qnoise) | tdc.qnoise_ps, worst of the three (T8) | - | 0.1184 (T8: seeds 404 to 808 not fitted) | - | <= 0.15 ps, ss | met |
 | logic's self-checking bench (logic_bench) | logic.failures | 0 (15,710 checks) | - | - | 0 | met |
 | supply TIE (supply_tie) | supply.tie_pp_ps | not built | | | <= 12 ps | open (a later issue) |
 | random jitter (rj) | jitter.rj_ps | not built | | | <= 5 ps | open |
@@ -80,9 +83,9 @@ The project's own rows (cases of the design reviews):
 | fine range holds the drift after lock (fine_drift_margin, second review case 4) | dco.drift_margin_mhz at -40 / 25 / 125 C (D) | 58.28 / 69.10 / 77.18 | 37.53 / 51.89 / 59.99 | 106.27 / 100.75 / 93.79 | >= 0 MHz | met; not in the sign-off |
 | counter offset constant over RT phases (cnt_offset_spread, R20) | cnt.offset_spread | 0 | 0 | 0 | 0 | met |
 | REF's margin at flop 1 in the closed loop (ref_margin_loop, R19) | loop.ref_margin_ps (L; ff: F) | 110.69 | 106.80 | 106.4 | >= 25 ps | met; not in the sign-off |
-| REF's margin at flop 1 at 4.5 GHz, seed 101 (ref_margin, R19) | instage.ref_margin_ps | - | 71.70 | 92.10 | >= 25 ps, ss and ff | met |
+| REF's margin at flop 1 at 4.5 GHz, seed 101 (ref_margin, R19) | instage.ref_margin_ps | - | 78.86 | 94.23 | >= 25 ps, ss and ff | met |
 | nominal TDC, wrong codes (tdcn_wrong_codes, R26) | tdcn.wrong_codes | - | 0 | - | 0, ss | met |
-| nominal TDC, running-sum error (tdcn_acc_error, R26) | tdcn.acc_err_lsb | - | **1.5** | - | <= 1 step, ss | missed: open (a frozen front reads a step off at some states even without mismatch, docs/notes/tdc-nominal-read.md) |
+| nominal TDC, running-sum error (tdcn_acc_error, R26) | tdcn.acc_err_lsb | - | 1 | - | <= 1 step, ss | met (1.5 with the ring before the third attempt, docs/notes/tdc-nominal-read.md) |
 
 The designing runs: D, the `dco` bench at commit 092f461 (`signoff sim signoff/iwagro-design.toml
 dco --corner C --at temp=T` at each of the nine points, 2026-12-21 13:41 to 14:03 UTC; the bench
@@ -92,10 +95,14 @@ time (`signoff sim ... model --corner tt` nearly alone 2026-12-21 14:13 UTC, and
 12:46 UTC: docs/notes/model-cost.md); L, the `loop` bench at tt and at ss on clean clones of commit
 f2a39f6 (`signoff sim signoff/iwagro.toml loop --corner tt` and `--corner ss`, 2026-12-21 from
 17:47 and 18:03 UTC, beside each other and the `tdc` bench, load 3 to 6 on 8 cores: 101.4 and 91.8 CPU-minutes); F, the `loop` bench at ff with its 2 ps deck (2026-12-21,
-docs/notes/loop-ff-cost.md; now with IWAGRO_LOOP_FF=1); T8, the `tdc` bench with all eight seeds
-of design review R14 on a clean clone of commit f2a39f6 (`signoff sim signoff/iwagro.toml tdc
---corner ss`, 2026-12-21 17:47 UTC, when the bench still ran eight; beside the two `loop` runs, load 3 to 6: 194.7 CPU-minutes and 100 wall minutes); C0, the CI run of
-commit 7cbf003 (2026-12-20).
+docs/notes/loop-ff-cost.md; now with IWAGRO_LOOP_FF=1); T8, the eight seeds of design review R14
+on the ring of the third attempt: the sign-off's three in the CI rehearsal, and seeds 404 to 808
+in a designing run of commit 8bcd2eb (`IWAGRO_TDC_SEEDS="404 505 606 707 808" IWAGRO_TDC_JOBS=4
+signoff sim signoff/iwagro.toml tdc --corner ss`, 2026-12-22; it prints each seed's figures but no
+row, and fits no quantiser; docs/notes/tdc-freeze-isolation.md gives them seed by seed); C0, the
+CI run of commit 7cbf003 (2026-12-20). The ring before the third attempt gave 16 wrong codes and
+a running-sum error of 2 steps on the three seeds (4.5 over eight) in the rehearsal of commit
+67997ea and the eight-seed run of commit f2a39f6.
 
 Planted faults (each a patch that signoff applies to a copy; its first lines say it is a deliberate
 test bug), each aimed at the shortest row that guards its part (design review R26, R28):
@@ -103,8 +110,11 @@ counter_offset_left_in and kdco_bypass (gain normalisation bypassed: the logic b
 normalised phase-step checks fail at the plants' gains) on logic_bench; cnt_offset_varies on
 cnt_offset_spread; instage_bypass (the input stage's second flop bypassed) and gro_reset (the GRO
 reset at every conversion) on tdcn_wrong_codes. The plan aims gro_reset at tdcn's running error,
-which the clean tree misses (1.5 steps), so there it could show no catch (docs/notes/tdc-faults-tdcn.md).
-In the rehearsal: all five caught (the faults check 328 s). In the rehearsal of ec82734: kdco_bypass with 29 failures and counter_offset_left_in with 19 on the logic bench, instage_bypass and gro_reset with 22 wrong codes each on tdcn, cnt_offset_varies with a spread of 2 at tt.
+which the clean tree missed until the third attempt (1.5 steps) and now meets at its limit (1
+step); the fault stays on the wrong codes, which it fails by 22 (docs/notes/tdc-faults-tdcn.md).
+In the rehearsal: all five caught (the faults check 330 s): kdco_bypass with 29 failures and
+counter_offset_left_in with 19 on the logic bench, instage_bypass and gro_reset with 22 wrong
+codes each on tdcn, cnt_offset_varies with a spread of 2 at tt.
 
 Other measured figures: in D, the header's drain-source voltage 224.3 mV or more at all nine points
 (R4 asks at least 120 mV at ss) and the ring started from the supply ramp at every point (R6); the
@@ -145,13 +155,14 @@ them on a REF step of 0.2 DCO period after the shift to tracking (row model_agre
 
 ## Run times
 
-The CI rehearsal of commit 67997ea: `.ci/run` with an empty HOME on a clean clone, 2026-12-21
-from 20:41 UTC, 8 cores, `signoff run -j 7`, nothing else running on the machine. It took
-44 minutes 41 seconds in all, under the 90 planned. The benches' phase took 2,335 s (38.9
-minutes), and the `tdc` bench ended last. The five faults, run all at once afterwards, took
-328 s; the netlists, the tcltest suite and the printing took the rest, under a minute. The
-rehearsal of commit ec82734, an hour earlier, took 46 minutes 41 seconds (benches 2,429 s,
-faults 357 s).
+The CI rehearsal of commit 8bcd2eb: `.ci/run` with an empty HOME on a clean clone, 2026-12-21
+from 23:58 UTC, 8 cores, `signoff run -j 7`; beside it, for its first 20 minutes, one designing
+run of the `tdc` bench at ff (one ngspice process). It took 49 minutes 1 second in all, under the
+90 planned. The benches' phase took 2,595 s (43.3 minutes), and the `tdc` bench, now with deck R
+(R15's releases and R18's calibration windows), ended last. The five faults, run all at once
+afterwards, took 330 s; the netlists, the tcltest suite and the printing took the rest, about a
+minute. The rehearsals of commits 67997ea and ec82734, before the ring's third attempt and deck
+R, took 44.7 and 46.7 minutes.
 
 Each run's wall and CPU time below is the run's own last log line ("bench run time"). It counts
 the bench's Tcl, its ngspice and Icarus runs and the decks it ran in the background. "Alone" is
@@ -160,22 +171,23 @@ the same bench run by itself, with the time and load named. The budget is the ar
 
 | bench | runs in CI | wall a run (minutes) | CPU a run (CPU-minutes) | measured alone or nearly | budget a run |
 |---|---|---|---|---|---|
-| tdc (seeds 101, 202, 303; two decks at once) | ss | 38.9 | 64.0 | about 78 for the three seeds' decks in run T8 (load 3 to 6); 194.7 for all eight | 80 |
-| tdcn | ss | 8.8 | 8.80 | 10.1 (19:30 UTC, beside one `loop` run, then alone) | 5: over (`tdcn-budget`) |
-| instage | ss, ff | 2.3, 3.1 | 2.30, 3.10 | 2.49 and 2.23, 3.61 (20:30 and 20:40 UTC, idle machine) | 3: over at ff (`instage-budget`) |
-| cnt | tt, ss, ff | 2.1, 2.2, 2.3 | 2.12, 2.19, 2.34 | not run alone | 3 |
-| logic | once | 1.1 | 1.15 | 1.12 (20:30 UTC, idle machine) | 1: over (`logic-budget`) |
-| faults, all at once | each its row's corners | kdco_bypass 1.1, counter_offset_left_in 1.3, instage_bypass 4.1, gro_reset 4.4, cnt_offset_varies 5.4 (three `cnt` runs in series) | the same | - | 10 a fault |
-| **whole CI** | | **44.7** | | | 90 planned, 110 guard, 120 limit |
+| tdc (seeds 101, 202, 303; two decks at once) | ss | 43.2 | 74.4 | seed 101 27.9 with decks P and R, 202 24.3 with deck P, 303 20.4 (the rehearsal, load 3 to 8) | 80 |
+| tdcn | ss | 9.6 | 9.36 | 9.9 (commit 7ac4ea6, 2026-12-21 22:33 UTC, load 1.5 to 2.6) | 5: over (`tdcn-budget`) |
+| instage | ss, ff | 2.3, 3.0 | 1.98, 2.71 | ff 3.45 beside four ngspice runs (commit 8bcd2eb, 2026-12-22 00:48 UTC, load about 5); 3.61 alone with the ring before | 3: over at ff (`instage-budget`) |
+| cnt | tt, ss, ff | 1.9, 1.7, 2.0 | 1.86, 1.66, 1.96 | not run alone | 3 |
+| logic | once | 1.2 | 1.16 | 1.12 (2026-12-21 20:30 UTC, idle machine) | 1: over (`logic-budget`) |
+| faults, all at once | each its row's corners | kdco_bypass 1.4, counter_offset_left_in 1.2, instage_bypass 3.4, gro_reset 3.9, cnt_offset_varies 5.4 (three `cnt` runs in series) | the same | - | 10 a fault |
+| **whole CI** | | **49.0** | | | 90 planned, 110 guard, 120 limit |
 | `loop`, not in the sign-off | (tt, ss, ff) | - | - | 101.4 at tt and 91.8 at ss (run L, load 3 to 6); 125.3 at ff with 2 ps steps (run F) | 50: over (`loop-budget`) |
 | `dco`, not in the sign-off | (9 points) | - | - | 3.8 to 5.8 a point (docs/notes/dco-bench-cost.md) | 4: over |
 | `model`, not in the sign-off | (tt, ss, ff) | - | - | 18.1 at tt nearly alone (docs/notes/model-cost.md) | 12: over |
 
-This machine's rate is not fixed. The `tdc` bench's deck C took 12.9 to 13.4 CPU-minutes in the
-rehearsal of ec82734, at a load of 2 to 3. It took 15.8 to 17.4 in run T8 at 3 to 6 (docs/notes/
-tdc-bench-cost.md), so a busier machine costs more CPU for the same work. The over-budget
-`tdcn`, `instage` and logic runs stay in the sign-off. Each is listed in `signoff/pending` with
-its reason; none lies on CI's critical path, which is the `tdc` bench.
+This machine's rate is not fixed: the `tdc` bench's deck C of the ring before the third attempt
+took 12.9 to 13.4 CPU-minutes in the rehearsal of ec82734 at a load of 2 to 3, and 15.8 to 17.4
+in the eight-seed run of f2a39f6 at 3 to 6 (docs/notes/tdc-bench-cost.md); so a busier machine
+costs more CPU for the same work. The new ring's decks are lighter (deck C 15.1 to 15.5 in the
+rehearsal). The over-budget `tdcn` and logic runs stay in the sign-off. Each is listed in
+`signoff/pending` with its reason; neither lies on CI's critical path, which is the `tdc` bench.
 
 ## Limitations
 
@@ -186,13 +198,13 @@ its reason; none lies on CI's critical path, which is the `tdc` bench.
   the transient at tt, 117 at ff with its 2 ps step, against 50: docs/notes/loop-cost.md,
   loop-ff-cost.md). So CI judges neither the output range, nor the lock time and bandwidth, nor
   the closed transistor loop's rows; their figures above come from designing runs.
-- **The `tdc` bench runs three of its eight mismatch seeds** in the sign-off: a seed costs some 24
-  CPU-minutes, eight 195 against the bench's 80 (`tdc-seeds` in `signoff/pending`); T8 above gives all eight.
-- **Three benches in the sign-off are over their budgets, by less than a core's minute or twice
-  over**, and stay in it: `tdcn` (10.1 CPU-minutes against 5; 4.2 under each fault),
-  `instage` at ff (3.61 against 3) and the logic bench (1.12 against 1). They are listed in
-  `signoff/pending` (`tdcn-budget`, `instage-budget`, `logic-budget`) with their cuts still to
-  make.
+- **The `tdc` bench runs three of its eight mismatch seeds** in the sign-off: a seed's decks cost
+  some 20 CPU-minutes, eight some 175 against the bench's 80 (`tdc-seeds` in `signoff/pending`);
+  T8 above gives all eight.
+- **Benches in the sign-off over their budgets** stay in it: `tdcn` (9.9 CPU-minutes against 5;
+  some 4 under each fault), `instage` at ff (2.71 CPU-minutes in the rehearsal, 3.45 under load,
+  against 3) and the logic bench (1.12 against 1). They are listed in
+  `signoff/pending` with their cuts still to make.
 - **Output range at the temperature ends** (design review R24): the DCO's bias is proportional to
   absolute temperature, so at a fixed code the ring runs 20 to 22 % faster at 125 C than at
   -40 C. range_high misses at ss -40 C (4.325 GHz) and range_low at ff 25 C and 125 C (3.076 and
@@ -201,18 +213,18 @@ its reason; none lies on CI's critical path, which is the `tdc` bench.
 - **The DCO's bias under mismatch**: with 15 mV of threshold offset on every device, two of eight
   seeds leave the bias's point (0.25 and 6.88 GHz against 4.02 GHz at tt; docs/notes/dco-bias-mismatch.md).
   No row judges it yet; the bias redesign must.
-- **The TDC** (attempt 2 of 3 for both of its rows): every ring edge is counted and the two
-  counters agree on all eight seeds, but codes two steps from the ideal remain (they follow the
-  read of frozen fronts, a step off at some states even with nominal transistors and up to two
-  with mismatch: docs/notes/tdc-nominal-read.md, tdc-ring-inl.md), and more than half of the
-  wrong codes are half-step ties that the nearest-step rule counts on one side only
-  (docs/notes/tdc-wrong-code-ties.md). The running-sum line of design review R26 (from the ring's
-  continuous phase) holds to 0.003 step a conversion with nominal transistors but only to 0.025
-  to 0.084 with mismatch, so that with mismatch the row's figure mostly measures the line
-  (docs/notes/tdc-line-precision.md); against the fixed interval's own continuous advance the
-  error is 1.05 to 2.37 steps, still over 1. The calibration windows (R18) and the eight-point
-  TRST release (R15) are no longer run by the `tdc` bench at R26's budget. The TDC's repairs are
-  the next issue's.
+- **The TDC** misses both of its rows at ss with mismatch after three recorded attempts
+  (docs/notes/tdc-ring-modes.md, tdc-attempt2-ss.md, tdc-freeze-isolation.md): 18 wrong codes on
+  the worst seed and a running sum 7 steps from the line. Every ring edge is counted, the two
+  counters agree, the reset holds at eight release points and the calibration windows give K
+  within 0.61 % (R14, R15, R18). The third attempt cleaned the freeze: with nominal transistors
+  the ring's read is now within its limit (tdcn: running sum 1 step against 1.5). With 15 mV of
+  mismatch on every transistor the ring's own nonlinearity is 0.50 to 0.94 step; a running sum is
+  the difference of two reads, so it reaches 1.4 to 2.4 steps against the ring's own advance, and
+  the bench's line (from a few conversions at four intervals) adds 2 to 8 steps of its own error
+  over 64 conversions (docs/notes/tdc-line-precision.md). With the step held at 5 ps or under, the
+  ring's nonlinearity stays near a step: the rows are out of reach for this ring, and stand open
+  with their figures.
 - **The `instage` figure** comes from one mismatch seed at a 1.33 ns conversion slot and carries
   some 6 ps of scatter from the line's quantised codes; on seed 101 at ss it read 12.3 ps above
   the same deck at the product's 4 ns (docs/notes/clk-bench-cost.md).

@@ -65,3 +65,11 @@ of f2a39f6 (`signoff sim signoff/iwagro.toml tdc --corner ss`, from 17:47 UTC, f
 wall minutes. Seeds 404 to 808 run only by hand (IWAGRO_TDC_SEEDS), as a designing run that
 prints no figure. This is a skip, listed in signoff/pending (`tdc-seeds`); the
 three seeds were fixed by their order in R14's list, not by their figures.
+
+**With the ring of the third attempt and deck R** (commit 8bcd2eb; docs/notes/tdc-freeze-isolation.md,
+tdc-release-cal-deck.md). The ring's switches now sit next to each output and its decks need fewer
+points: in the CI rehearsal of 8bcd2eb (2026-12-21 from 23:58 UTC, load 3 to 8) deck L took 289.0
+to 335.6 CPU-s and deck C 904.3 to 932.4 (against 390 to 424 and 1,007 to 1,042 in the run of
+17:47 above), deck P 148.1 and 221.8, deck R 288.4: seed 101 27.9 CPU-minutes with decks P and R,
+202 24.3 with deck P, 303 20.4; the bench 74.4 CPU-minutes (its own Tcl included) and 43.2 wall
+minutes, within its 80. Eight seeds would cost some 175.
