@@ -71,19 +71,24 @@ the eight-seed run of commit f2a39f6 (17:47, run T8 of the README).
 | 202 | 0.66 | 0 | 2.0 | 1.58 (1.64) |
 | 303 | 0.75 | 9 | 7.0 | 1.40 (1.33) |
 | 404 | 0.68 | 5 | 8.5 | 1.45 (1.81) |
-| 505 | 0.84 | 5 | 4.0 | 4.18 (2.37) |
+| 505 | 0.84 | 4 | 4.0 | 4.18 (2.37) |
 | 606 | 0.50 | 4 | 4.5 | 1.53 (1.31) |
 | 707 | 0.70 | 3 | 1.5 | 1.40 (1.05) |
 | 808 | 0.94 | 8 | 2.0 | 2.38 (2.11) |
 
-Attempt 2's wrong codes were 16, 3, 6, 5, 13, 6, 5, 5: 59 in all against 52 now. The line's
+Attempt 2's wrong codes were 16, 3, 6, 5, 13, 6, 5, 5: 59 in all against 51 now (seeds 404 to
+808 as judged in the designing run of commit 8bcd2eb, 2026-12-22 00:48 to 01:27, /tmp/a3new2,
+with the same decks and the judge of docs/notes/tdc-counter-mid-read.md). The line's
 error (the offset's standard error 0.03 to 0.13 step a conversion, 2 to 8 steps over 64; seeds
 303 and 404 lie 0.10 and 0.12 step a conversion from their own advance) dominates the running sum
 against the line on most seeds (docs/notes/tdc-line-precision.md). Against the fixed interval's own
 continuous advance, which is what the read and the quantisation leave, the figures stay at 1.4 to
-2.4 steps, as at attempt 2; seed 505's 4.18 follows a counting error of counter B (below).
-Every seed counts every ring edge but 505, where CB stepped 197 times for 189 rises of P15 in
-deck C (cycle 52): see docs/notes/tdc-counter-mid-read.md.
+2.4 steps, as at attempt 2; seed 505's 4.18 is not traced: from its 40th code on its codes run 84 82 82 over and over, 0.16
+step a conversion above its own advance for some 24 conversions, and seven of its frozen states
+are no ring state.
+Every seed counts every ring edge. On seed 505 the first run's count showed 8 edges too many (CB
+stepped 197 times for 189 rises of P15): a count read mid-ripple, not a counting error
+(docs/notes/tdc-counter-mid-read.md); with the judge fixed, none.
 
 **Why the rows stay out of reach (analysis, after three attempts).** A code is the difference of
 two reads, so the running sum of n codes is the difference of the first and the last read, less
