@@ -285,6 +285,45 @@ proc tdc::seeded_header {text seed} {
 
 # ---- the stimulus ----
 
+# The PWL texts of a plan (tdc::plan and tdc::plan_c): REF from its {rise fall} times, CKV every T up
+# to tstop but for the stops {from to}, TRST from {time level} events (high from the start), CAL and
+# CALW from {time cal calw} events (low from the start), the forcer's gate from {on off} pairs. All
+# edges are `edge` ps long, centred on their times.
+proc tdc::pwl {ref stops trst_ev cal_ev fg tstop} {
+    variable T; variable edge
+    set h [expr {$edge / 2.0}]
+    set tref [list 0 0]
+    foreach {r f} $ref {
+        lappend tref [tdc::ps [expr {$r - $h}]] 0 [tdc::ps [expr {$r + $h}]] {{vdd}} [tdc::ps [expr {$f - $h}]] {{vdd}} [tdc::ps [expr {$f + $h}]] 0
+    }
+    set tckv [list 0 0]
+    for {set e $T} {$e < $tstop + $T} {set e [expr {$e + $T}]} {
+        set skip 0
+        foreach {a b} $stops { if {$e + $T / 2.0 + $h >= $a && $e - $h <= $b} { set skip 1 } }
+        if {$skip} continue
+        lappend tckv [tdc::ps [expr {$e - $h}]] 0 [tdc::ps [expr {$e + $h}]] {{vdd}} \
+                     [tdc::ps [expr {$e + $T / 2.0 - $h}]] {{vdd}} [tdc::ps [expr {$e + $T / 2.0 + $h}]] 0
+    }
+    set ttrst [list 0 {{vdd}}]
+    set level 1
+    foreach {t v} $trst_ev {
+        lappend ttrst [tdc::ps [expr {$t - $h}]] [expr {$level ? "{vdd}" : 0}] [tdc::ps [expr {$t + $h}]] [expr {$v ? "{vdd}" : 0}]
+        set level $v
+    }
+    set tcal [list 0 0]; set tcalw [list 0 0]
+    set lc 0; set lw 0
+    foreach {t c w} $cal_ev {
+        lappend tcal [tdc::ps [expr {$t - $h}]] [expr {$lc ? "{vdd}" : 0}] [tdc::ps [expr {$t + $h}]] [expr {$c ? "{vdd}" : 0}]
+        lappend tcalw [tdc::ps [expr {$t - $h}]] [expr {$lw ? "{vdd}" : 0}] [tdc::ps [expr {$t + $h}]] [expr {$w ? "{vdd}" : 0}]
+        set lc $c; set lw $w
+    }
+    set tfg [list 0 0]
+    foreach {a b} $fg {
+        lappend tfg [tdc::ps $a] 0 [tdc::ps [expr {$a + 1.0}]] 1 [tdc::ps $b] 1 [tdc::ps [expr {$b + 1.0}]] 0
+    }
+    return [dict create ref [join $tref] ckv [join $tckv] trst [join $ttrst] cal [join $tcal] calw [join $tcalw] fg [join $tfg]]
+}
+
 # A schedule of REF cycles. Each spec is a dict with
 #   kind     a label (hold, release, scan, A..D, F, pos, edge, cal, free, norm)
 #   u        REF rises u ps before the cycle's base CKV edge B = t0 + k Tref (u < 0: after it)
@@ -377,38 +416,7 @@ proc tdc::plan {specs} {
         }
         lset out $i $c
     }
-    # PWL texts
-    set tref [list 0 0]
-    foreach {r f} $ref {
-        lappend tref [tdc::ps [expr {$r - $h}]] 0 [tdc::ps [expr {$r + $h}]] {{vdd}} [tdc::ps [expr {$f - $h}]] {{vdd}} [tdc::ps [expr {$f + $h}]] 0
-    }
-    set tckv [list 0 0]
-    for {set e $T} {$e < $tstop + $T} {set e [expr {$e + $T}]} {
-        set skip 0
-        foreach {a b} $stops { if {$e + $T / 2.0 + $h >= $a && $e - $h <= $b} { set skip 1 } }
-        if {$skip} continue
-        lappend tckv [tdc::ps [expr {$e - $h}]] 0 [tdc::ps [expr {$e + $h}]] {{vdd}} \
-                     [tdc::ps [expr {$e + $T / 2.0 - $h}]] {{vdd}} [tdc::ps [expr {$e + $T / 2.0 + $h}]] 0
-    }
-    set ttrst [list 0 {{vdd}}]
-    set level 1
-    foreach {t v} $trst_ev {
-        lappend ttrst [tdc::ps [expr {$t - $h}]] [expr {$level ? "{vdd}" : 0}] [tdc::ps [expr {$t + $h}]] [expr {$v ? "{vdd}" : 0}]
-        set level $v
-    }
-    set tcal [list 0 0]; set tcalw [list 0 0]
-    set lc 0; set lw 0
-    foreach {t c w} $cal_ev {
-        lappend tcal [tdc::ps [expr {$t - $h}]] [expr {$lc ? "{vdd}" : 0}] [tdc::ps [expr {$t + $h}]] [expr {$c ? "{vdd}" : 0}]
-        lappend tcalw [tdc::ps [expr {$t - $h}]] [expr {$lw ? "{vdd}" : 0}] [tdc::ps [expr {$t + $h}]] [expr {$w ? "{vdd}" : 0}]
-        set lc $c; set lw $w
-    }
-    set tfg [list 0 0]
-    foreach {a b} $fg {
-        lappend tfg [tdc::ps $a] 0 [tdc::ps [expr {$a + 1.0}]] 1 [tdc::ps $b] 1 [tdc::ps [expr {$b + 1.0}]] 0
-    }
-    return [dict create ref [join $tref] ckv [join $tckv] trst [join $ttrst] cal [join $tcal] calw [join $tcalw] \
-                fg [join $tfg] cycles $out tstop $tstop]
+    return [dict merge [tdc::pwl $ref $stops $trst_ev $cal_ev $fg $tstop] [dict create cycles $out tstop $tstop]]
 }
 
 proc tdc::ps {t} { return [format %.3fp $t] }
@@ -1119,37 +1127,7 @@ proc tdc::plan_c {specs} {
         dict set c read_exp $pre
         lset out $i $c
     }
-    set tref [list 0 0]
-    foreach {r f} $ref {
-        lappend tref [tdc::ps [expr {$r - $h}]] 0 [tdc::ps [expr {$r + $h}]] {{vdd}} [tdc::ps [expr {$f - $h}]] {{vdd}} [tdc::ps [expr {$f + $h}]] 0
-    }
-    set tckv [list 0 0]
-    for {set e $T} {$e < $tstop + $T} {set e [expr {$e + $T}]} {
-        set skip 0
-        foreach {a b} $stops { if {$e + $T / 2.0 + $h >= $a && $e - $h <= $b} { set skip 1 } }
-        if {$skip} continue
-        lappend tckv [tdc::ps [expr {$e - $h}]] 0 [tdc::ps [expr {$e + $h}]] {{vdd}} \
-                     [tdc::ps [expr {$e + $T / 2.0 - $h}]] {{vdd}} [tdc::ps [expr {$e + $T / 2.0 + $h}]] 0
-    }
-    set ttrst [list 0 {{vdd}}]
-    set level 1
-    foreach {t v} $trst_ev {
-        lappend ttrst [tdc::ps [expr {$t - $h}]] [expr {$level ? "{vdd}" : 0}] [tdc::ps [expr {$t + $h}]] [expr {$v ? "{vdd}" : 0}]
-        set level $v
-    }
-    set tcal [list 0 0]; set tcalw [list 0 0]
-    set lc 0; set lw 0
-    foreach {t c w} $cal_ev {
-        lappend tcal [tdc::ps [expr {$t - $h}]] [expr {$lc ? "{vdd}" : 0}] [tdc::ps [expr {$t + $h}]] [expr {$c ? "{vdd}" : 0}]
-        lappend tcalw [tdc::ps [expr {$t - $h}]] [expr {$lw ? "{vdd}" : 0}] [tdc::ps [expr {$t + $h}]] [expr {$w ? "{vdd}" : 0}]
-        set lc $c; set lw $w
-    }
-    set tfg [list 0 0]
-    foreach {a b} $fg {
-        lappend tfg [tdc::ps $a] 0 [tdc::ps [expr {$a + 1.0}]] 1 [tdc::ps $b] 1 [tdc::ps [expr {$b + 1.0}]] 0
-    }
-    return [dict create ref [join $tref] ckv [join $tckv] trst [join $ttrst] cal [join $tcal] calw [join $tcalw] \
-                fg [join $tfg] cycles $out tstop $tstop]
+    return [dict merge [tdc::pwl $ref $stops $trst_ev $cal_ev $fg $tstop] [dict create cycles $out tstop $tstop]]
 }
 
 # ---- the ring's continuous phase (arithmetic, tested on small known data) ----
