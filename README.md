@@ -42,9 +42,10 @@ REFIN -> refbuf --REF--+----------------------------> instage <--CKVT-------+
 The sign-off (`make test`, that is `signoff run signoff/iwagro.toml`) judges the `tdc` bench
 (three mismatch seeds) and the `tdcn` bench at ss, the `instage` bench at ss and ff, the `cnt`
 bench at tt, ss and ff and the logic bench. Their figures below are from the CI rehearsal of
-commit 8bcd2eb (`.ci/run` on a clean clone, 2026-12-22, 8 cores, 49.0 minutes; verdict SIGNOFF
+commit f972e28 (`.ci/run` on a clean clone, 2026-12-22, 8 cores, 47.0 minutes; verdict SIGNOFF
 OPEN: every failure on the open list, the five faults caught; logs under that clone's
-build/signoff/iwagro/). That commit carries the TDC's third attempt: the gated ring's enable
+build/signoff/iwagro/); the rehearsal of commit 8bcd2eb before it gave every figure the same to
+the last digit in 49.0 minutes. Both carry the TDC's third attempt: the gated ring's enable
 switches sit next to each stage's output, so a frozen node no longer shares charge with its
 stage (docs/notes/tdc-freeze-isolation.md). The designing runs L, F, M and D below were made
 with the ring before it. Three benches are over their CPU-minute budget
@@ -112,7 +113,7 @@ cnt_offset_spread; instage_bypass (the input stage's second flop bypassed) and g
 reset at every conversion) on tdcn_wrong_codes. The plan aims gro_reset at tdcn's running error,
 which the clean tree missed until the third attempt (1.5 steps) and now meets at its limit (1
 step); the fault stays on the wrong codes, which it fails by 22 (docs/notes/tdc-faults-tdcn.md).
-In the rehearsal: all five caught (the faults check 330 s): kdco_bypass with 29 failures and
+In the rehearsal: all five caught (the faults check 290 s): kdco_bypass with 29 failures and
 counter_offset_left_in with 19 on the logic bench, instage_bypass and gro_reset with 22 wrong
 codes each on tdcn, cnt_offset_varies with a spread of 2 at tt.
 
@@ -155,14 +156,14 @@ them on a REF step of 0.2 DCO period after the shift to tracking (row model_agre
 
 ## Run times
 
-The CI rehearsal of commit 8bcd2eb: `.ci/run` with an empty HOME on a clean clone, 2026-12-21
-from 23:58 UTC, 8 cores, `signoff run -j 7`; beside it, for its first 20 minutes, one designing
-run of the `tdc` bench at ff (one ngspice process). It took 49 minutes 1 second in all, under the
-90 planned. The benches' phase took 2,595 s (43.3 minutes), and the `tdc` bench, now with deck R
-(R15's releases and R18's calibration windows), ended last. The five faults, run all at once
-afterwards, took 330 s; the netlists, the tcltest suite and the printing took the rest, about a
-minute. The rehearsals of commits 67997ea and ec82734, before the ring's third attempt and deck
-R, took 44.7 and 46.7 minutes.
+The CI rehearsal of commit f972e28: `.ci/run` with an empty HOME on a clean clone, 2026-12-22
+from 01:29 UTC, 8 cores, `signoff run -j 7`, nothing else running on the machine. It took 47
+minutes 1 second in all, under the 90 planned. The benches' phase took 2,508 s (41.8 minutes),
+and the `tdc` bench, now with deck R (R15's releases and R18's calibration windows), ended last.
+The five faults, run all at once afterwards, took 290 s; the netlists, the tcltest suite and the
+printing took the rest, about a minute. The rehearsal of commit 8bcd2eb (the same benches; one
+designing run beside it for its first 20 minutes) took 49 minutes 1 second; those of commits
+67997ea and ec82734, before the ring's third attempt and deck R, 44.7 and 46.7 minutes.
 
 Each run's wall and CPU time below is the run's own last log line ("bench run time"). It counts
 the bench's Tcl, its ngspice and Icarus runs and the decks it ran in the background. "Alone" is
@@ -171,13 +172,13 @@ the same bench run by itself, with the time and load named. The budget is the ar
 
 | bench | runs in CI | wall a run (minutes) | CPU a run (CPU-minutes) | measured alone or nearly | budget a run |
 |---|---|---|---|---|---|
-| tdc (seeds 101, 202, 303; two decks at once) | ss | 43.2 | 74.4 | seed 101 27.9 with decks P and R, 202 24.3 with deck P, 303 20.4 (the rehearsal, load 3 to 8) | 80 |
-| tdcn | ss | 9.6 | 9.36 | 9.9 (commit 7ac4ea6, 2026-12-21 22:33 UTC, load 1.5 to 2.6) | 5: over (`tdcn-budget`) |
-| instage | ss, ff | 2.3, 3.0 | 1.98, 2.71 | ff 3.45 beside four ngspice runs (commit 8bcd2eb, 2026-12-22 00:48 UTC, load about 5); 3.61 alone with the ring before | 3: over at ff (`instage-budget`) |
-| cnt | tt, ss, ff | 1.9, 1.7, 2.0 | 1.86, 1.66, 1.96 | not run alone | 3 |
-| logic | once | 1.2 | 1.16 | 1.12 (2026-12-21 20:30 UTC, idle machine) | 1: over (`logic-budget`) |
-| faults, all at once | each its row's corners | kdco_bypass 1.4, counter_offset_left_in 1.2, instage_bypass 3.4, gro_reset 3.9, cnt_offset_varies 5.4 (three `cnt` runs in series) | the same | - | 10 a fault |
-| **whole CI** | | **49.0** | | | 90 planned, 110 guard, 120 limit |
+| tdc (seeds 101, 202, 303; two decks at once) | ss | 41.8 | 72.4 | seed 101 27.7 with decks P and R, 202 22.6 with deck P, 303 20.0 (the rehearsal); 74.4 in the rehearsal of 8bcd2eb | 80 |
+| tdcn | ss | 9.7 | 9.61 | 9.9 (commit 7ac4ea6, 2026-12-21 22:33 UTC, load 1.5 to 2.6) | 5: over (`tdcn-budget`) |
+| instage | ss, ff | 1.7, 2.5 | 1.69, 2.50 | ff 3.45 beside four ngspice runs (commit 8bcd2eb, 2026-12-22 00:48 UTC, load about 5); 3.61 alone with the ring before | 3: over at ff (`instage-budget`) |
+| cnt | tt, ss, ff | 1.7, 1.7, 1.8 | 1.65, 1.66, 1.80 | not run alone | 3 |
+| logic | once | 0.9 | 0.93 | 1.12 (2026-12-21 20:30 UTC, idle machine) | 1: over (`logic-budget`) |
+| faults, all at once | each its row's corners | kdco_bypass 0.8, counter_offset_left_in 1.1, instage_bypass 3.8, gro_reset 4.0, cnt_offset_varies 4.8 (three `cnt` runs in series) | the same | - | 10 a fault |
+| **whole CI** | | **47.0** | | | 90 planned, 110 guard, 120 limit |
 | `loop`, not in the sign-off | (tt, ss, ff) | - | - | 101.4 at tt and 91.8 at ss (run L, load 3 to 6); 125.3 at ff with 2 ps steps (run F) | 50: over (`loop-budget`) |
 | `dco`, not in the sign-off | (9 points) | - | - | 3.8 to 5.8 a point (docs/notes/dco-bench-cost.md) | 4: over |
 | `model`, not in the sign-off | (tt, ss, ff) | - | - | 18.1 at tt nearly alone (docs/notes/model-cost.md) | 12: over |
@@ -202,7 +203,7 @@ rehearsal). The over-budget `tdcn` and logic runs stay in the sign-off. Each is 
   some 20 CPU-minutes, eight some 175 against the bench's 80 (`tdc-seeds` in `signoff/pending`);
   T8 above gives all eight.
 - **Benches in the sign-off over their budgets** stay in it: `tdcn` (9.9 CPU-minutes against 5;
-  some 4 under each fault), `instage` at ff (2.71 CPU-minutes in the rehearsal, 3.45 under load,
+  some 4 under each fault), `instage` at ff (2.50 CPU-minutes in the rehearsal, 3.45 under load,
   against 3) and the logic bench (1.12 against 1). They are listed in
   `signoff/pending` with their cuts still to make.
 - **Output range at the temperature ends** (design review R24): the DCO's bias is proportional to

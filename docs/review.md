@@ -34,7 +34,7 @@ still missed, says so and is on the open list (`signoff/pending`).
 | R23 | CI names ../shared | `.ci/run` on a clean clone | `.ci/run` names no folder outside the project (the line that tested ../shared/lock is gone); the CI rehearsal ran from a clean clone under /tmp, with no ../shared beside it, where signoff's lock check said N/A ("there is no ../shared/lock") and the run went on; in the worktree, beside the lock, `signoff lock` gives LOCK PASS |
 | R24 | the DCO's range misses at the temperature ends | `dco` at -40, 25 and 125 C at every corner | the project's copy of the locked limits equals the lock (`signoff lock`: LOCK PASS); the `dco` bench prints f_high after its probe and f_low and the overlap after its range deck, before the drift and start-up decks, so that a later deck cannot take them away, and ran to its end at all nine points in the designing run of commit 092f461 (2026-12-21, docs/notes/dco-bench-cost.md). Missed at ss -40 C (f_high 4.325 GHz) and at ff 25 C and 125 C (f_low 3.076 and 3.619 GHz): the PTAT bias; the bias redesign is a later issue's (open). The bench is over its budget of 4 CPU-minutes a point (3.8 to 5.8 at commit 339e94c), so the sign-off does not run it until it is cut: the range rows stand open in signoff/pending with that cost |
 | R25 | supply rejection at 100 MHz about seven times worse than static | the `supply` bench at every corner | the next issue's, with the bias redesign (open) |
-| R26 | the sign-off does not fit CI's time | the README's run-time table; `.ci/run` within 90 minutes on a clean clone on 8 cores | every bench measured at one corner against its budget (README, Run times; the notes of each bench's cost); the `tdc` bench at R26's plan (R17 above), three of its eight seeds within its 80 CPU-minutes (eight cost some 195: a skip, `tdc-seeds`); the short nominal `tdcn` bench (10.1 CPU-minutes nearly alone on 2026-12-21, over the 5 asked: signoff/pending `tdcn-budget`; 4.2 a fault, which runs its deck L only) where both TDC faults aim and are caught on a patched copy (instage_bypass: 22 wrong codes, windows under one CKV period; gro_reset: no line, 22 conversions counted wrong; docs/notes/tdc-faults-tdcn.md); the normalisation fault on the logic bench (29 failures, 82 s); `.ci/run` stops itself at 110 minutes and names the benches still running (tried with the guard at one minute on a clean clone: it named the seven `dco` runs and exited 1). The `loop` bench is not run in the sign-off (R27), nor are the `dco` and `model` benches, over their budgets as measured (3.8 to 5.8 CPU-minutes a point against 4, docs/notes/dco-bench-cost.md; 18.1 at tt nearly alone against 12, docs/notes/model-cost.md): their rows stand open in signoff/pending with that cost, and `make dco`, `make model`, `make loop` run them by hand (signoff/iwagro-design.toml). The CI rehearsal of commit ec82734 (a clean clone, 8 cores) took 46.7 minutes, SIGNOFF OPEN with the five faults caught; that of commit 8bcd2eb, with deck R and the new ring, 49.0 minutes, the same verdict (README, Run times) |
+| R26 | the sign-off does not fit CI's time | the README's run-time table; `.ci/run` within 90 minutes on a clean clone on 8 cores | every bench measured at one corner against its budget (README, Run times; the notes of each bench's cost); the `tdc` bench at R26's plan (R17 above), three of its eight seeds within its 80 CPU-minutes (eight cost some 195: a skip, `tdc-seeds`); the short nominal `tdcn` bench (10.1 CPU-minutes nearly alone on 2026-12-21, over the 5 asked: signoff/pending `tdcn-budget`; 4.2 a fault, which runs its deck L only) where both TDC faults aim and are caught on a patched copy (instage_bypass: 22 wrong codes, windows under one CKV period; gro_reset: no line, 22 conversions counted wrong; docs/notes/tdc-faults-tdcn.md); the normalisation fault on the logic bench (29 failures, 82 s); `.ci/run` stops itself at 110 minutes and names the benches still running (tried with the guard at one minute on a clean clone: it named the seven `dco` runs and exited 1). The `loop` bench is not run in the sign-off (R27), nor are the `dco` and `model` benches, over their budgets as measured (3.8 to 5.8 CPU-minutes a point against 4, docs/notes/dco-bench-cost.md; 18.1 at tt nearly alone against 12, docs/notes/model-cost.md): their rows stand open in signoff/pending with that cost, and `make dco`, `make model`, `make loop` run them by hand (signoff/iwagro-design.toml). The CI rehearsal of commit ec82734 (a clean clone, 8 cores) took 46.7 minutes, SIGNOFF OPEN with the five faults caught; those of commits 8bcd2eb and f972e28, with deck R and the new ring, 49.0 and 47.0 minutes, the same verdict and figures (README, Run times) |
 | R27 | the critical path left out the loop's late start and the contention | the README's run-time table | the `loop` bench runs every deck one at a time. Its deck now holds 966 FinFETs and runs 82 reference cycles (707 and 64 when the 38 CPU-minutes alone were measured): its transient runs about 3.8 simulated ns a CPU-minute at tt (its first 40 ns 632 CPU-s, run alone, 2026-12-21), and the whole bench at tt took 101.4 CPU-minutes (transient 91.5, block decks and aperture scan 9.6; `signoff sim ... loop --corner tt` on a clean clone of commit f2a39f6, load 3 to 6); no solver setting tried saved more than 8 % (docs/notes/loop-cost.md); at ff its 2 ps transient took 117 (docs/notes/loop-ff-cost.md). Over its 50, the bench is out of the sign-off at every corner until it is cut (its rows open: signoff/pending, `loop-budget`), and the critical path is now the `tdc` bench's three seeds: the CI rehearsal of commit ec82734 took 46.7 minutes, the `tdc` bench 40.5 of them (README, Run times) |
 | R28 | a fault runs its row's corners one after another on one core | the faults check's own times in the CI log | the faults aim at short rows: counter_offset_left_in and kdco_bypass at logic_bench (one RTL run of about 30 to 80 s), cnt_offset_varies at cnt_offset_spread (three `cnt` runs, 282 s in series on a patched copy), instage_bypass and gro_reset at tdcn_wrong_codes (one `tdcn` run at ss, 201 to 215 CPU-s under the faults, which end it before its second deck); none reruns `tdc`, `loop` or `model`. In the CI rehearsal of commit ec82734 all five were caught, each within 10 minutes of its core (logic runs 61 and 68 s, tdcn runs 275 and 305 s, the three `cnt` runs 353 s in series; the faults check 357 s). The header-tracking fault comes with the `supply` bench |
 | R29 | benches that run several decks at once oversubscribe the cores | the benches' own settings; CPU and wall minutes in the run-time table | `dco`, `model`, `loop`, `cnt` and `instage` run one deck at a time (the side-by-side runs of `dco`, `model` and the loop's presets, and IWAGRO_CNT_JOBS, are gone); only `tdc` runs two decks at once; `.ci/run` runs `signoff run -j` at the cores less one (7 on 8 cores) |
