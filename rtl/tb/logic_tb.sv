@@ -511,6 +511,58 @@ module logic_tb;
         end
     endtask
 
+    // ---- CB one count behind, its first conversion frozen near P[0]'s counting edge (R15) ----
+    // The system case above sets the lag wherever the ring happens to be; this one places it. In
+    // lock at FCW 16 (plant t, K_TDC 100 steps) the ring advances about 150 steps a conversion, and
+    // the plant's own count of transitions (pl.u) at two REF falls predicts the next conversion's
+    // state to a step. The lag is set at the REF fall before a conversion predicted at state 58 or
+    // 59, 4 or 3 states before P[0]'s rise (the note's case froze at 57): there the decode reads the
+    // ring count through CB (design review R7) and the CA/CB check needs FAR = 6 states from both
+    // edges, so a CB one count behind reads one ring cycle (2N = 62 steps) short, still inside the
+    // dG range (docs/notes/logic-cb-lag-near-edge.md). That first conversion must be the fault: not
+    // used, counted, one TRST, and the loop holds lock and code.
+    task automatic cb_lag_near_edge();
+        real u0, u1, t0;
+        int  s_pred, faults0, n0, relocks0, f0, fmax, k;
+        bit  placed;
+        logic [31:0] v;
+        lock_from_reset(16, 0);
+        #200;
+        faults0 = dut.fault_cnt; n0 = trst_rises; relocks0 = dut.relock_n; f0 = FINE;
+        placed = 1'b0;
+        @(negedge REF); u0 = pl.u;
+        for (k = 0; k < 128 && !placed; k++) begin
+            @(negedge REF); u1 = pl.u;
+            s_pred = mod($rtoi($floor(u1 + (u1 - u0))), N2);
+            if (u1 > u0 && (s_pred == 58 || s_pred == 59)) begin pl.cb_lag = 1'b1; placed = 1'b1; end
+            u0 = u1;
+        end
+        check(placed, "CB one behind near P[0]'s edge: a conversion predicted at state 58 or 59 within 128 cycles");
+        if (!placed) return;
+        @(posedge REF); @(posedge CKR); #0.1;     // pd holds the conversion made with the lag
+        check(dut.u_pd.u_dec.s >= 9'd57 && dut.u_pd.u_dec.s <= 9'd60 && !dut.u_pd.u_dec.use_a && !dut.u_pd.u_dec.far,
+              $sformatf("CB one behind near P[0]'s edge: the conversion froze at s %0d (57 to 60), read through %0s",
+                        dut.u_pd.u_dec.s, dut.u_pd.u_dec.use_a ? "CA" : "CB"));
+        $display("info CB one behind near P[0]'s edge: conversion at s %0d, CA %0d CB %0d, dG %0d, fault %0d kind %03b",
+                 dut.u_pd.u_dec.s, dut.u_pd.ca_q, dut.u_pd.cb_q, dut.dG, dut.fault, dut.fault_kind);
+        check(dut.fault && dut.fault_kind == 3'b001 && !dut.ready,
+              $sformatf("CB one behind near P[0]'s edge: the first conversion after the lag is a CA/CB fault, not used (fault %0d kind %03b, dG %0d)",
+                        dut.fault, dut.fault_kind, dut.dG));
+        fmax = 0;
+        t0 = $realtime;
+        while ($realtime < t0 + 400.0) begin
+            @(posedge CKR); #0.1;
+            if ((FINE > f0 ? FINE - f0 : f0 - FINE) > fmax) fmax = (FINE > f0 ? FINE - f0 : f0 - FINE);
+        end
+        check(dut.fault_cnt == faults0 + 1, $sformatf("CB one behind near P[0]'s edge: count %0d, expected %0d", dut.fault_cnt, faults0 + 1));
+        check(trst_rises == n0 + 1 && !pl.cb_lag, "CB one behind near P[0]'s edge: one TRST pulse re-initialised the ring");
+        check(LOCK && !LOL && dut.relock_n == relocks0, "CB one behind near P[0]'s edge: LOCK held, no relock");
+        check(fmax <= 4, $sformatf("CB one behind near P[0]'s edge: FINE within 4 codes of %0d over 100 cycles (moved %0d)", f0, fmax));
+        $display("info CB one behind near P[0]'s edge: FINE moved %0d codes at most over 100 cycles", fmax);
+        rd(8'h10, v);
+        check(v[4] && v[23:16] == 8'(faults0 + 1), $sformatf("CB one behind near P[0]'s edge: STATUS 0x%08h has TDC_FLT and the count", v));
+    endtask
+
     // ---- the system cases ----
     int fcws [3]    = '{12, 16, 18};
     int bad_fcw [5] = '{11, 19, 0, 31, 20};
@@ -990,6 +1042,7 @@ module logic_tb;
 
         // ---------------- the system ----------------
         system_cases();
+        cb_lag_near_edge();
 
         // ---------------- gro_decode: the TDC bench's decode over its table ----------------
         // last, so that the system cases keep their start times: their TDC-fault case (CB one
