@@ -24,9 +24,13 @@
 // the counter whose stage froze mid-transition is never read (design review R7).
 //
 // Checks for pd's TDC-fault test (design review R15, R16):
-//   agree  the two counters give the same U (mod 16N); pd only trusts this where the state is far
-//          from both counting edges (far), since a counter whose stage froze mid-transition may read
-//          either count there
+//   cdiff  the counters' difference in ring cycles, (U_A - U_B) / 2N mod 8 = (CA - CB + [s >= s_B])
+//          mod 8: 0 where they agree; 1 or 7 (one count either way) where one of them reads a count
+//          off, as a counter whose stage froze mid-transition may near its edge (or one that lost an
+//          edge anywhere); pd resolves those near an edge (R15)
+//   agree  the two counters give the same U (mod 16N), cdiff = 0; pd only trusts this where the
+//          state is far from both counting edges (far), since a counter whose stage froze
+//          mid-transition may read either count there
 //   far    s lies at least FAR states from both counting edges (0 and s_B, circularly)
 //   spread the state has fronts (stages equal to their predecessor) more than SPREAD stages apart:
 //          not one front with bubbles beside it, which the population count decodes to within a
@@ -47,6 +51,7 @@ module gro_decode #(
     output logic [W-1:0] g,                       // U mod 16N
     output logic [W-1:0] s,                       // ring state 0..2N-1 (for tests)
     output logic         use_a,                   // 1: ring count read through CA
+    output logic [2:0]   cdiff,                   // (U_A - U_B) / 2N mod 8
     output logic         agree,                   // CA and CB give the same U
     output logic         far,                     // s is far from both counting edges
     output logic         spread                   // fronts more than SPREAD stages apart
@@ -123,8 +128,9 @@ module gro_decode #(
         u = use_a ? ua : ub;
         g = (u < 0) ? W'(u + (W+3)'(N16)) : W'(u);
 
-        // both counts mod 16N: ua is in 0..16N-1, ub in s_B-2N..16N-1-2N+s_B
-        agree = (ua == ((ub < 0) ? ub + (W+3)'(N16) : ub));
+        // U_A - U_B = 2N (CA - CB) + (s >= s_B ? 2N : 0): the counts' difference in ring cycles
+        cdiff = CA - CB + {2'b00, (s >= W'(SB))};
+        agree = (cdiff == 3'd0);
         far   = (da >= (W+1)'(FAR)) && (db >= (W+1)'(FAR));
     end
 

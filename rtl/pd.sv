@@ -22,7 +22,53 @@
 //     within a step or two and pass);
 //   - dG lies outside 1/2 to 5/2 periods of K_TDC (only where K_TDC is trusted: kt_check, i.e.
 //     measured at this frequency or preset; band search and the calibration itself run on a
-//     nominal K_TDC that can be 40 % off).
+//     nominal K_TDC that can be 40 % off);
+//   - near an edge (fewer than FAR states from one), the counters differ by more than one count,
+//     or by one count and the previous conversion shows the read counter to be the one that is
+//     off (below).
+//
+// A counter one count off near an edge (R15: a counter that lost or gained an edge, read where the
+// CA/CB check cannot be made; docs/notes/logic-cb-lag-near-edge.md). Near a counting edge the
+// decode reads the ring count through the other counter (R7), and the counter of that edge may
+// read one count either way (its stage froze mid-transition, or a bubble beside the front moved
+// the decoded state across its edge). So a disagreement of one count there (cdiff 1 or 7) has two
+// readings: the read counter is right, as in a working ring, or it is the one that is off. The two
+// dG they give differ by exactly one ring cycle, 2N = 62 steps, and the counts alone cannot tell
+// them apart. The loop can: a slip of one ring cycle moves dG by 2N steps at once, while between
+// two like conversions a working loop moves it by a fraction of K_TDC (in lock eps stays near 1/2:
+// a step of quantisation and a few hundredths of a period). So
+//   - with a reference, pd takes the candidate nearer it; when that is the other counter's, the
+//     conversion is a CA/CB fault. The reference comes from the last conversions when they were
+//     used in a row and alike: of the same window kind and, for REF windows, with as many DCO
+//     edges a cycle (dcnt) as this one. For a calibration window of one or two periods it is the
+//     last one's dG (the window is fixed: dG stays within a few steps). For a REF window it is
+//     2 dG[k-1] - dG[k-2] when the last two were alike, else dG[k-1]: with the edge count steady
+//     eps moves by the same amount each cycle at a steady frequency, so the line follows a
+//     frequency still off target (band search's measurements, K_DCO, the cycles before
+//     calibration) as well as lock. The edge count is there
+//     because eps wraps where it changes: a wrap moves dG by K_TDC, a ring cycle within a step on
+//     the slow plant at FCW 18 (K_TDC 62.6), and would pass for a slip. The decision line lies
+//     half-way, N = 31 steps (half the ambiguity's 2N) from the reference: 0.5 period at K_TDC 62
+//     and 0.18 at 175, the ends of the logic bench's plants (FCW 18 on the slow plant, FCW 12 on
+//     the fast). A tie goes to the read counter (R7);
+//   - with none (the first dG after a ring re-initialisation, after a change of window kind or of
+//     edge count, or after a conversion held), the conversion is held: not used and not a
+//     fault, but the baseline of the next dG. A lag persists until TRST, so the next conversion far
+//     from both edges flags it (no dG is used until then: each near one with the counters apart is
+//     held again, as it has no reference either), and a next conversion whose counters agree
+//     confirms the held count.
+// A disagreement of more than one count near an edge is a fault at once: neither a freeze nor a
+// bubble moves a count by more than one.
+// Why the reference is consulted only there: judging every dG against a prediction would flag real
+// phase hits of more than N steps (the bench's 0.45-period hit is 45 steps at K_TDC 100), band
+// changes and the wraps of eps; a working ring gives a one-count disagreement near an edge only at
+// a mid-transition freeze or a bubble at the edge, so the reference decides rarely, and where it
+// is wrong (a band change, a phase hit in the same cycle) a working ring's conversion is a fault:
+// not used, the ring re-initialised, the step measuring again. Holding every
+// conversion near an edge until one far from both edges confirms the counters would withhold or
+// delay the conversions of 22 of the 62 states (11 round each edge), a cycle of latency the loop
+// gains do not assume; here only those with the counters apart and no reference wait.
+//
 // A fault is counted (fault_cnt, saturating), its conversion is not used (ready and conv_ok low),
 // and the ring is re-initialised: trst_req toggles, the REF-domain synchroniser (seq) holds TRST for
 // one whole REF cycle between REF falling edges and toggles trst_ack after the release; the first
@@ -96,9 +142,10 @@ module pd #(
     assign calw_conv = calw_q;
 
     logic [W-1:0] g, s_unused;
-    logic         use_a_unused, agree, far, spread;
+    logic [2:0]   cdiff;
+    logic         use_a, agree, far, spread;
     gro_decode #(.N(N), .FAR(FAR), .SPREAD(SPREAD)) u_dec (.P(p_q), .CA(ca_q), .CB(cb_q), .g(g),
-        .s(s_unused), .use_a(use_a_unused), .agree(agree), .far(far), .spread(spread));
+        .s(s_unused), .use_a(use_a), .cdiff(cdiff), .agree(agree), .far(far), .spread(spread));
 
     // ---- 1/K_TDC: restoring division of 2^28 by KTDC, DIV_STEP bits a cycle -----------------
     // q = floor(2^28 / d), d >= 1024 (K_TDC >= 16): q <= 2^18, 19 quotient bits. The dividend's
@@ -167,6 +214,26 @@ module pd #(
     logic [W+7:0] dg64;                           // dG in UQ.6, to compare with KTDC
     assign prod = dG * kinv;
 
+    // ---- the reference for a one-count disagreement near an edge: the last like conversions ----
+    // run: how many of the last conversions were used in a row and alike (the same window kind and,
+    // for REF windows, the same DCO edge count), up to 2; dg_r1, dg_r2 their dG, newest first
+    logic [1:0]   run;
+    logic [W-1:0] dg_r1, dg_r2;
+    logic         run_cal, run_calw;              // the run's window kind
+    logic [5:0]   run_dcnt;                       // the run's DCO edges a cycle (REF windows)
+    logic         like, ref_valid, one_off, alt_up, f_slip, hold;
+    logic [W-1:0] dg_ref;                         // the reference: dg_r1, or 2 dg_r1 - dg_r2
+    logic signed [W+2:0] pred;
+    logic [W-1:0] dg_alt;                         // dG through the other counter: dG +- 2N
+    logic [W-1:0] dist_rd, dist_alt;              // circular distances from dg_ref, mod 16N
+
+    // circular distance of a and b on the 16N code circle
+    function automatic logic [W-1:0] cdist(input logic [W-1:0] a, input logic [W-1:0] b);
+        logic [W-1:0] d;
+        d = (a >= b) ? a - b : W'(a + W'(N16) - b);
+        return (d > W'(N16 / 2)) ? W'(W'(N16) - d) : d;
+    endfunction
+
     always_comb begin
         dgs  = $signed({2'b00, g}) - $signed({2'b00, g_prev});
         dG   = (dgs < 0) ? W'(dgs + N16) : W'(dgs);
@@ -190,14 +257,29 @@ module pd #(
 
         // R15: the checks, none while a ring reset is open
         dg64    = {dG, 6'd0};
-        f_dis   = far && !agree;
+        // a one-count disagreement near an edge: the other counter's reading of U is g + 2N when
+        // (read through CA, U_A - U_B = -2N) or (through CB, U_A - U_B = +2N), else g - 2N
+        like      = (run_cal == cal_q) && (run_calw == calw_q) && (cal_q || dcnt == run_dcnt);
+        pred      = $signed({3'b000, dg_r1}) * 2 - $signed({3'b000, dg_r2});
+        dg_ref    = (cal_q || run != 2'd2) ? dg_r1
+                  : (pred < 0) ? W'(pred + (W+3)'(N16)) : (pred >= (W+3)'(N16)) ? W'(pred - (W+3)'(N16)) : W'(pred);
+        ref_valid = like && (run != 2'd0);
+        one_off   = (cdiff == 3'd1) || (cdiff == 3'd7);
+        alt_up    = (use_a == (cdiff == 3'd7));
+        dg_alt    = alt_up ? ((dG >= W'(N16 - 2 * N)) ? W'(dG - W'(N16 - 2 * N)) : W'(dG + W'(2 * N)))
+                           : ((dG >= W'(2 * N)) ? W'(dG - W'(2 * N)) : W'(dG + W'(N16 - 2 * N)));
+        dist_rd   = cdist(dG, dg_ref);
+        dist_alt  = cdist(dg_alt, dg_ref);
+        f_slip    = !far && have_g && one_off && ref_valid && (dist_alt < dist_rd);
+        f_dis     = (far && !agree) || (!far && !agree && !one_off) || f_slip;
         f_state = spread;
         f_range = have_g && kt_check &&
                   (((W+8)'(dg64) << 1) < (W+8)'(KTDC) || ((W+8)'(dg64) << 1) > (W+8)'(5 * KTDC));
         fault      = in_valid && !busy && (f_dis || f_state || f_range);
         fault_kind = fault ? {f_state, f_range, f_dis} : 3'b000;
 
-        conv_ok = in_valid && !busy && have_g && !fault;
+        hold    = !far && have_g && one_off && !ref_valid;   // no reference: wait for the next
+        conv_ok = in_valid && !busy && have_g && !fault && !hold;
         ready   = conv_ok && !cal_q && kinv_ok && (d_div == kt_l);   // 1/K_TDC of this K_TDC
     end
 
@@ -205,7 +287,13 @@ module pd #(
         if (!rst_n) begin
             g_prev <= '0; have_g <= 1'b0; cntc_prev <= '0; have_cnt <= 1'b0; rr <= '0; rv <= '0;
             trst_req <= 1'b0; fault_cnt <= '0;
+            run <= 2'd0; dg_r1 <= '0; dg_r2 <= '0; run_cal <= 1'b0; run_calw <= 1'b0; run_dcnt <= '0;
         end else if (in_valid) begin
+            if (!conv_ok) run <= 2'd0;            // the next conversions' reference
+            else begin
+                run   <= (like && run != 2'd0) ? ((run == 2'd2) ? 2'd2 : run + 2'd1) : 2'd1;
+                dg_r1 <= dG; dg_r2 <= dg_r1; run_cal <= cal_q; run_calw <= calw_q; run_dcnt <= dcnt;
+            end
             cntc_prev <= cntc;
             have_cnt  <= 1'b1;
             rv        <= R_V;
@@ -217,7 +305,7 @@ module pd #(
                 trst_req  <= ~trst_req;           // re-initialise the ring between conversions
                 if (fault_cnt != 8'hff) fault_cnt <= fault_cnt + 8'd1;
             end else begin
-                g_prev <= g;                      // this read is the baseline of the next
+                g_prev <= g;                      // this read is the baseline of the next (held too)
                 have_g <= 1'b1;
             end
         end

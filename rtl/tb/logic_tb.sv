@@ -59,8 +59,9 @@ module logic_tb;
     logic [2:0]   dca, dcb;
     logic [8:0]   dg, ds;
     logic         duse_a, dagree, dfar, dspread;
+    logic [2:0]   dcdiff;
     gro_decode #(.N(N)) dut_dec (.P(dp), .CA(dca), .CB(dcb), .g(dg), .s(ds), .use_a(duse_a),
-        .agree(dagree), .far(dfar), .spread(dspread));
+        .cdiff(dcdiff), .agree(dagree), .far(dfar), .spread(dspread));
 
     task automatic dec_case(input logic [N-1:0] p, input int ca, input int cb,
                             input int s_exp, input int g_exp, input string what);
@@ -214,18 +215,19 @@ module logic_tb;
     int  edges [12] = '{16,   16,   17,   15,   16,   16,   16,   16,   17,   15,   16,   16};
 
     task automatic convert(input int dg_steps, input int edges_n, input int cb_err = 0,
-                           input logic [N-1:0] mask = '0);
+                           input logic [N-1:0] mask = '0, input int ca_err = 0);
         u_ring += dg_steps;
         edges_total += edges_n;
         pp   = p_of_s(mod(u_ring, N2)) ^ mask;
-        pca  = 3'(mod(floordiv(u_ring, N2), 8));
+        pca  = 3'(mod(floordiv(u_ring, N2) + ca_err, 8));
         pcb  = 3'(mod(floordiv(u_ring - SB, N2) + 1 + cb_err, 8));
         pcnt = 6'(mod(edges_total + 5, 64));      // counter offset 5 edges
     endtask
 
     // one conversion into pd: frozen before the edge, read at it; returns after the edge
-    task automatic pd_step(input int dg_steps, input int cb_err = 0, input logic [N-1:0] mask = '0);
-        @(negedge clk); convert(dg_steps, 16, cb_err, mask);
+    task automatic pd_step(input int dg_steps, input int cb_err = 0, input logic [N-1:0] mask = '0,
+                           input int ca_err = 0);
+        @(negedge clk); convert(dg_steps, 16, cb_err, mask, ca_err);
         @(posedge clk); #0.5;
     endtask
 
@@ -242,6 +244,27 @@ module logic_tb;
         check(!pconv_ok && !pfault, $sformatf("pd: the first read after the acknowledge is the baseline (%s)", what));
         pd_step($rtoi(1.5 * kt + 0.5));
         check(pconv_ok && ready && !pfault, $sformatf("pd: conversions used again after %s", what));
+    endtask
+
+    // a fault (fronts spread round the ring) and the ring's re-initialisation, up to the baseline:
+    // the next conversion gives the first dG after a reset
+    task automatic pd_reinit();
+        pd_step($rtoi(1.5 * kt + 0.5), 0, 31'h7ff << 8 ^ 31'h7ff << 22);
+        check(pfault && pkind[2], $sformatf("pd: a state fault to re-initialise the ring (kind %03b)", pkind));
+        pd_step(0);
+        ptack = ptreq; u_ring = SR;
+        pd_step(0);
+        pd_step(0);                               // the baseline
+        check(!pfault && !pconv_ok, "pd: the first read after the acknowledge is the baseline (re-initialised)");
+    endtask
+
+    // four conversions, the last three of dG d (the two before the last its reference, 2d - d),
+    // the last frozen at ring state s_at with the counters' errors given
+    task automatic pd_near(input int s_at, input int d, input int cb_err, input int ca_err);
+        pd_step(dg_to_state(1.5, mod(s_at - 3 * d, N2)));
+        pd_step(d);
+        pd_step(d);
+        pd_step(d, cb_err, '0, ca_err);
     endtask
 
     // a window of w periods at K_TDC kt that leaves the ring at ring state s_want (mod 2N)
@@ -325,6 +348,32 @@ module logic_tb;
                       $sformatf("monitor: integrator %0d after the load, expected %0d (cleared)", dut.integ, ii));
             end
         end
+    end
+
+    // the one-count disagreements near an edge that pd resolves (R15), and how far each used REF or
+    // calibration conversion's dG lay from its reference, by lock step (info, not checks)
+    int n_one_off = 0, n_held = 0, n_slip = 0;
+    int ref_dmax [16];                            // by lock step; 9 and 10: calibration windows
+    initial foreach (ref_dmax[i]) ref_dmax[i] = 0;
+    always @(posedge CKR) if (RSTN && dut.rst_ckr_n) begin
+        #0.1;
+        if (dut.u_pd.in_valid && !dut.u_pd.busy && dut.u_pd.have_g) begin
+            if (!dut.u_pd.far && dut.u_pd.one_off) n_one_off++;
+            if (dut.u_pd.hold) n_held++;
+            if (dut.u_pd.f_slip) n_slip++;
+            if (dut.conv_ok && dut.u_pd.ref_valid) begin
+                int i;
+                i = dut.cal_conv ? (dut.calw_conv ? 10 : 9) : dut.state;
+                if (dut.u_pd.dist_rd > 9'(ref_dmax[i])) ref_dmax[i] = dut.u_pd.dist_rd;
+            end
+        end
+    end
+
+    // bubbles beside the front (two stages ahead and behind, by turns) at every conversion while on
+    bit bubbles_on = 1'b0, bub_side = 1'b0;
+    always @(posedge REF) if (bubbles_on) begin
+        pl.bub_off = bub_side ? -2 : 2;
+        bub_side = ~bub_side;
     end
 
     // ---- APB-style master on REF ----
@@ -561,6 +610,36 @@ module logic_tb;
         $display("info CB one behind near P[0]'s edge: FINE moved %0d codes at most over 100 cycles", fmax);
         rd(8'h10, v);
         check(v[4] && v[23:16] == 8'(faults0 + 1), $sformatf("CB one behind near P[0]'s edge: STATUS 0x%08h has TDC_FLT and the count", v));
+    endtask
+
+    // ---- bubbles beside the front through a relock: no false fault (R15) ----
+    // A working ring's counters differ by one count near an edge when a bubble beside the front
+    // moves the decoded state across that edge; pd then judges the read counter's dG against the
+    // last like conversion's. From lock at FCW 16, an FCW write with bubbles at every conversion
+    // through band search, both calibration blocks, K_DCO and acquisition, off once tracking starts:
+    // no fault, and the loop locks as exactly as without them. On the slow plant at FCW 18
+    // (K_TDC 62.6, an eps wrap a ring cycle within a step) and on the fast plant at FCW 12
+    // (K_TDC 175, where the decision line is 0.18 period).
+    task automatic bubbles_through_relock(input int c, input int fv);
+        real t, t0;
+        int  faults0, one0, held0;
+        string what;
+        what = $sformatf("bubbles through a relock to FCW %0d, plant %s", fv, cname[c]);
+        lock_from_reset(16, c);
+        faults0 = dut.fault_cnt; one0 = n_one_off; held0 = n_held;
+        t0 = $realtime;
+        bubbles_on = 1'b1;
+        wr(8'h00, 32'(fv));
+        #100;
+        wait (dut.state == 4'd8 || $realtime > t0 + 4000.0);
+        bubbles_on = 1'b0;
+        wait_lock(t0 + 4000.0, t);
+        check(t > 0.0 && t - t0 <= 2000.0, $sformatf("%s: lock in %0.1f ns (at most 2000)", what, (t > 0.0) ? t - t0 : -1.0));
+        check(dut.fault_cnt == faults0, $sformatf("%s: no TDC fault (%0d)", what, dut.fault_cnt - faults0));
+        check(n_one_off > one0, $sformatf("%s: the counters differed by one count near an edge (%0d conversions)", what, n_one_off - one0));
+        $display("info %s: lock in %0.1f ns, %0d conversions with the counters one count apart near an edge, %0d held",
+                 what, (t > 0.0) ? t - t0 : -1.0, n_one_off - one0, n_held - held0);
+        if (t > 0.0) check_locked(fv, what);
     endtask
 
     // ---- the system cases ----
@@ -834,7 +913,11 @@ module logic_tb;
         dec_case(p_of_s(20), 2, 2, 20, 144, "s 20, CA 2 CB 2");
         check(dagree && dfar, "gro_decode: s 20 far from both edges, counters agree");
         dcb = 3'd1; #1;
-        check(!dagree && dfar, "gro_decode: s 20 with CB one behind: disagree, far");
+        check(!dagree && dfar && dcdiff == 3'd1, $sformatf("gro_decode: s 20 with CB one behind: disagree (cdiff %0d), far", dcdiff));
+        dp = p_of_s(50); dca = 3'd4; dcb = 3'd5; #1;
+        check(dagree && dcdiff == 3'd0, $sformatf("gro_decode: s 50, CA 4 CB 5 (past P[M]'s rise): cdiff %0d, expected 0", dcdiff));
+        dcb = 3'd3; #1;
+        check(dcdiff == 3'd2, $sformatf("gro_decode: s 50, CA 4 CB 3: cdiff %0d, expected 2", dcdiff));
         // near P[0]'s edge (s 2) a counter may lag: never far
         dp = p_of_s(2); dca = 3'd3; dcb = 3'd3; #1;
         check(!dfar, "gro_decode: s 2 is near P[0]'s counting edge");
@@ -964,6 +1047,71 @@ module logic_tb;
             check(pcnt_f == 8'(c0 + 4), $sformatf("pd: %0d faults counted, expected %0d", pcnt_f - c0, 4));
         end
 
+        // ---------------- pd: a counter one count off near an edge (R15) ----------------
+        // At K_TDC 100 (a ring cycle, 62 steps, is 0.62 period: a dG one cycle short stays inside the
+        // range check), conversions of the same dG D = 150 (a loop in lock), the last frozen near a
+        // counting edge: those before it are the reference that tells which counter is off (pd_near).
+        begin : pd_near_edge
+            int c0, d, dd;
+            // K_TDC rewritten just after an edge, as lockproc's register is; 60 steps lie inside the
+            // range at both 31.25 and 100
+            @(negedge clk); convert(60, 16);
+            @(posedge clk); #0.1 ktdc = 14'd6400; kt = 100.0;
+            repeat (6) pd_step(150);              // the divider finds 1/K_TDC
+            c0 = pcnt_f;
+            d = 150;
+            // CA one ahead at s 58 (as a mid-transition freeze of P[0] would leave it): CB is right
+            pd_near(58, d, 0, 1);
+            check(!pfault && pconv_ok && ready && pdg == 9'(d),
+                  $sformatf("pd: CA one ahead at s 58 (read through CB): dG %0d (expected %0d), used, no fault (kind %03b)", pdg, d, pkind));
+            // the same with the frequency off target, dG falling 40 steps a cycle (eps moving 0.4
+            // period a cycle, more than the decision line of 31 steps from the last dG): the line
+            // through the last two takes it
+            pd_step(dg_to_state(1.5, mod(58 - 480, N2)));
+            pd_step(200);
+            pd_step(160);
+            pd_step(120, 0, '0, 1);
+            check(!pfault && pconv_ok && ready && pdg == 9'd120,
+                  $sformatf("pd: CA one ahead at s 58, dG falling 40 steps a cycle: dG %0d (expected 120), used, no fault (kind %03b)", pdg, pkind));
+            // CB one behind at s 57, read through it: the dG it gives is one ring cycle short
+            pd_near(57, d, -1, 0);
+            check(pfault && pkind == 3'b001 && !pconv_ok,
+                  $sformatf("pd: CB one behind at s 57 (read through CB, dG %0d for %0d): a CA/CB fault (kind %03b)", pdg, d, pkind));
+            pd_recover("CB one behind at s 57");
+            // CB one behind just past P[0]'s rise (s 3), the same
+            pd_near(3, d, -1, 0);
+            check(pfault && pkind == 3'b001, $sformatf("pd: CB one behind at s 3 (read through CB): a CA/CB fault (kind %03b)", pkind));
+            pd_recover("CB one behind at s 3");
+            // CA one behind near P[M]'s edge (s 48), read through it
+            pd_near(48, d, 0, -1);
+            check(pfault && pkind == 3'b001, $sformatf("pd: CA one behind at s 48 (read through CA): a CA/CB fault (kind %03b)", pkind));
+            pd_recover("CA one behind at s 48");
+            // the counters two counts apart near an edge: no freeze or bubble does that
+            pd_step(dg_to_state(1.5, 59), -2);
+            check(pfault && pkind[0], $sformatf("pd: CB two behind at s 59: a CA/CB fault (kind %03b)", pkind));
+            pd_recover("CB two behind at s 59");
+            // no reference: the first dG after a ring re-initialisation, CB one behind at s 57. Held
+            // (not used, no fault); the lag persists, and the next conversion far from both edges is
+            // the fault
+            pd_reinit();
+            pd_step(dg_to_state(1.5, 57), -1);
+            check(!pfault && !pconv_ok && !ready,
+                  $sformatf("pd: CB one behind at s 57 with no reference: held, not used, no fault (fault %0d kind %03b)", pfault, pkind));
+            pd_step(dg_to_state(1.5, 20), -1);
+            check(pfault && pkind == 3'b001, $sformatf("pd: the lag at the next conversion, s 20: a CA/CB fault (kind %03b)", pkind));
+            pd_recover("the lag after a held conversion");
+            // no reference, a working ring (CA one ahead at s 60 as a freeze leaves it): held, then the
+            // next conversion, whose counters agree, is used with the held count as its baseline
+            pd_reinit();
+            pd_step(dg_to_state(1.5, 60), 0, '0, 1);
+            check(!pfault && !pconv_ok, $sformatf("pd: CA one ahead at s 60 with no reference: held, no fault (kind %03b)", pkind));
+            dd = dg_to_state(1.5, 25);
+            pd_step(dd);
+            check(!pfault && pconv_ok && ready && pdg == 9'(dd),
+                  $sformatf("pd: the conversion after a held one: used, dG %0d from the held count (expected %0d)", pdg, dd));
+            check(pcnt_f == 8'(c0 + 7), $sformatf("pd: %0d faults counted near the edges, expected %0d", pcnt_f - c0, 7));
+        end
+
         // ---------------- lockproc: preset path and PI response (KNORM 250: alpha 20.50, rho 0.4203)
         lready = 0; lphi = 0;
         @(negedge clk); lrst_n = 1;
@@ -1043,6 +1191,8 @@ module logic_tb;
         // ---------------- the system ----------------
         system_cases();
         cb_lag_near_edge();
+        bubbles_through_relock(1, 18);
+        bubbles_through_relock(2, 12);
 
         // ---------------- gro_decode: the TDC bench's decode over its table ----------------
         // last, so that the system cases keep their start times: their TDC-fault case (CB one
@@ -1052,6 +1202,10 @@ module logic_tb;
 
         $display("info %0d calibration starts, %0d R_R loads, %0d conversions held back over the run",
                  n_cal_windows, loads, skipped);
+        $display("info system: %0d conversions with the counters one count apart near an edge, %0d held, %0d taken for a slip",
+                 n_one_off, n_held, n_slip);
+        $display("info system: largest |dG - reference| of a used conversion (steps; the decision line is 31): band search %0d, calibration windows of one period %0d and two %0d, REF windows in the calibration step %0d, K_DCO %0d, preset %0d, load %0d, acquisition %0d, tracking %0d",
+                 ref_dmax[1], ref_dmax[9], ref_dmax[10], ref_dmax[2], ref_dmax[3], ref_dmax[5], ref_dmax[6], ref_dmax[7], ref_dmax[8]);
         $display("checks %0d", checks);
         $display("failures %0d", failures);
         $finish;
