@@ -4,11 +4,12 @@
 // measured (lock times, K_TDC, KNORM); they are not checks.
 //
 // Unit cases: gro_decode (hand-made states, every state over three counter wraps, freezes in
-// mid-transition, the R15/R16 checks; and, after the system cases, the TDC bench's decode over
-// its table), pd (a known sequence with the counter offset removed, the
-// 1/K_TDC divider, the TDC-fault checks and the TRST handshake), lockproc's filter (preset path,
-// PI response, the acquisition gear and its bumpless shift, saturation), kdco (KNORM and the
-// frequency preset from known phase advances).
+// mid-transition, the R15/R16 checks, the counters' difference; and, after the system cases, the
+// TDC bench's decode over its table), pd (a known sequence with the counter offset removed, the
+// 1/K_TDC divider, the TDC-fault checks and the TRST handshake, a counter one count off near a
+// counting edge against the last like conversions, held when there are none), lockproc's filter
+// (preset path, PI response, the acquisition gear and its bumpless shift, saturation), kdco (KNORM
+// and the frequency preset from known phase advances).
 // System cases, iwagro_logic against the behavioural DCO and TDC of rtl/tb/plant.sv at three
 // plant corners (t, s, f: band frequencies, fine gain, GRO step and gating offsets):
 //   lock from reset at FCW 12, 16, 18 (lock time, nearest band, K_TDC, KNORM, K_DCO, lock point,
@@ -17,9 +18,13 @@
 //   bad accesses refused; preset mode; REF stopped (LOCK clears, LOL sets, relock); CKR stopped
 //   (KICK, LOL, relock); FINE at a rail (LOL, relock); a phase hit (LOL, relock); the TDC-fault
 //   cases of design review R15 (CB one count behind, a bubble beside the front, a bubble far from
-//   it, a dG too long and too short, a fault during band search and during the calibration). Monitors throughout: TRST's edges at REF falling edges and
-//   held a whole REF cycle; no loop update from a conversion that pd did not pass; R_R loaded to
-//   phiE in [-1/2, 1/2) with the integrator cleared.
+//   it, a dG too long and too short, a fault during band search and during the calibration); then
+//   CB one count behind with its first conversion placed near P[0]'s counting edge, and bubbles
+//   beside the front through a relock on the slow and the fast plant (no false fault). Monitors
+//   throughout: TRST's edges at REF falling edges and held a whole REF cycle; no loop update from a
+//   conversion that pd did not pass; R_R loaded to phiE in [-1/2, 1/2) with the integrator
+//   cleared; the one-count disagreements near an edge that pd resolved, and how far each used
+//   conversion's dG lay from its reference (info).
 `timescale 1ns / 1fs
 
 module logic_tb;
