@@ -137,12 +137,25 @@ module gro_decode #(
     // fronts: stage i is a front where it equals stage i-1 (an inverting ring alternates
     // elsewhere); a valid state of an odd ring has exactly one. spread: two fronts lie more than
     // SPREAD stages apart round the ring. Built from P alone (docs/notes/logic-synth-bubble-check.md).
-    logic [N-1:0] fr;
-    always_comb begin
-        for (int i = 0; i < N; i++) fr[i] = ~(P[i] ^ P[(i + N - 1) % N]);
-        spread = 1'b0;
+    // The pairs (i, j > i) more than SPREAD stages apart both ways round are a constant mask a stage,
+    // FARM[i]: the same AND-OR of front pairs as a loop over every pair, written as N vector terms
+    // so that a simulator does not step through N^2 single bits at every conversion
+    // (docs/notes/logic-bench-cost.md).
+    function automatic logic [N*N-1:0] far_masks();
+        logic [N*N-1:0] m;
+        m = '0;
         for (int i = 0; i < N; i++)
             for (int j = 0; j < N; j++)
-                if ((j - i > SPREAD) && (N - (j - i) > SPREAD)) spread = spread | (fr[i] & fr[j]);
+                if ((j - i > SPREAD) && (N - (j - i) > SPREAD)) m[i * N + j] = 1'b1;
+        return m;
+    endfunction
+    localparam logic [N*N-1:0] FARM = far_masks();
+
+    logic [N-1:0] fr;
+    assign fr = ~(P ^ {P[N-2:0], P[N-1]});        // fr[i] = (P[i] == P[i-1 mod N])
+    logic [N-1:0] pair;                           // pair[i]: front i and a front far from it
+    for (genvar i = 0; i < N; i++) begin : g_spread
+        assign pair[i] = fr[i] & (|(fr & FARM[i * N +: N]));
     end
+    assign spread = |pair;
 endmodule

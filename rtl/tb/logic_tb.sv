@@ -135,7 +135,7 @@ module logic_tb;
                 continue;
             end
             dp = ph[N-1:0]; dca = 3'(ca); dcb = 3'(cb);
-            #1;
+            #0.001;                               // the decode is combinational: 1 ps settles it
             n++;
             checks++;
             if (ds != 9'(s_exp) || dg != 9'(g_exp) || duse_a != a_exp[0]) begin
