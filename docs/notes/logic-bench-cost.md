@@ -21,9 +21,9 @@ apart, also made the plant's DCO run 11.9 us under them.
    the stages of a constant mask FARM[i] (those more than SPREAD stages from i both ways round,
    j > i, the pairs of the loop before), in a generate loop (commit e9a57f4). The same logic:
    Yosys 0.69 (`read_slang`, a `miter -equiv` of commit 2935911's gro_decode against the new one
-   on every output, g, s, use_a, agree, far and spread, then `sat -verify -prove trigger 0`, 801
-   cells) found no input where they differ, 2026-12-22 03:45 UTC; the same miter with the mask
-   changed by one stage found a counter-example. `synth -top gro_decode`: 610 cells before, 612
+   on every output, g, s, use_a, agree, far and spread, then `sat -verify -prove trigger 0`, 781
+   cells) found no input where they differ, 2026-12-22 03:45 UTC; the same miter against a copy
+   with the mask changed by one stage found a counter-example (03:41 UTC). `synth -top gro_decode`: 610 cells before, 612
    after (with the counters' difference cdiff of docs/notes/logic-cb-lag-near-edge.md), 2.9 s.
    The same loop kept in always_comb over the masks left the bench at 29.5 s; the generate loop
    took it to 12.8 s. The table alone with the new decode: 3.5 s (03:49 UTC, load 4.7).
