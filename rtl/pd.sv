@@ -257,12 +257,15 @@ module pd #(
 
         // R15: the checks, none while a ring reset is open
         dg64    = {dG, 6'd0};
-        // a one-count disagreement near an edge: the other counter's reading of U is g + 2N when
-        // (read through CA, U_A - U_B = -2N) or (through CB, U_A - U_B = +2N), else g - 2N
+        // the reference: the last like conversion's dG, or for REF windows after two the line
+        // through them, 2 dG[k-1] - dG[k-2] mod 16N
         like      = (run_cal == cal_q) && (run_calw == calw_q) && (cal_q || dcnt == run_dcnt);
         pred      = $signed({3'b000, dg_r1}) * 2 - $signed({3'b000, dg_r2});
         dg_ref    = (cal_q || run != 2'd2) ? dg_r1
-                  : (pred < 0) ? W'(pred + (W+3)'(N16)) : (pred >= (W+3)'(N16)) ? W'(pred - (W+3)'(N16)) : W'(pred);
+                  : (pred < 0)               ? W'(pred + (W+3)'(N16))
+                  : (pred >= (W+3)'(N16))    ? W'(pred - (W+3)'(N16)) : W'(pred);
+        // a one-count disagreement near an edge: the other counter's reading of U is g + 2N when
+        // (read through CA, U_A - U_B = -2N) or (through CB, U_A - U_B = +2N), else g - 2N
         ref_valid = like && (run != 2'd0);
         one_off   = (cdiff == 3'd1) || (cdiff == 3'd7);
         alt_up    = (use_a == (cdiff == 3'd7));
