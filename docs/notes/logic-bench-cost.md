@@ -39,8 +39,10 @@ time step.
 **After.** Commit e9a57f4 (which also carries the R15 cases of docs/notes/logic-cb-lag-near-edge.md:
 15,855 checks, failures 0), 2026-12-22: `vvp -n` 12.8 s user + sys at 03:46 UTC (load 3.7);
 `tclsh scripts/logic_tb.tcl`, with the compile, 13.7 s (0.23 minutes) in all at 03:45 UTC;
-`signoff sim signoff/iwagro.toml logic --corner tt` 20.2 s at 03:48 UTC (load about 5). With
+`signoff sim signoff/iwagro.toml logic --corner tt` 20.2 s at 03:48 UTC (load about 5); at commit
+a3a59a4 (one expression of pd rewrapped) `tclsh scripts/logic_tb.tcl` 13.1 s at 03:50 UTC (load
+4.7). With
 each planted fault on a copy: kdco_bypass 15.9 s, counter_offset_left_in 17.4 s (03:45 UTC, the
-two side by side). The steps, `vvp -n` at a load of 4 to 5: commit 9c5e9de (the R15 cases, the
+two side by side; 11.2 s and 12.0 s at a3a59a4, 03:51 UTC). The steps, `vvp -n` at a load of 4 to 5: commit 9c5e9de (the R15 cases, the
 old decode) 67.7 s at 03:36 UTC; with the table's 1 ps rows 68.6 s and with the mask in always_comb
 29.5 s at 03:47 UTC (those two side by side).

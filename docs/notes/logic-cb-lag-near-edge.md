@@ -67,4 +67,6 @@ placed lag). The largest distance of a used conversion's dG from its reference, 
 search 190, calibration windows 5 (one and two periods), REF windows of the calibration step 39,
 K_DCO 28, load 19, acquisition 22, tracking 46 (the 0.45-period phase hit). Faults planted on
 copies of e9a57f4 (03:45 UTC): kdco_bypass 35 failures, counter_offset_left_in 20; both patches
-apply unchanged.
+apply unchanged. Commit a3a59a4 (one expression of pd rewrapped), 03:50 UTC: `tclsh
+scripts/logic_tb.tcl` 15,855 checks, failures 0; on copies, kdco_bypass 35 and
+counter_offset_left_in 20 failures.
