@@ -12,16 +12,21 @@
 #
 # The TDC's transistors (spice/tdc.sp) at one corner, mismatch seed 101 (delvtrand, 15 mV sigma;
 # the other seven of the eight with IWAGRO_INSTAGE_SEEDS, a designing run), one deck a seed through
-# bench/tdc_conv.sp, the time step as in the `tdc` bench. Conversions come at a compressed slot of
-# six CKV periods (1.33 ns, REF high for half of it) rather than the product's 4 ns, as the
-# architecture's TDC plan does (section "Simulation cost and CI's time"); the product's spacing
-# runs with IWAGRO_INSTAGE_SLOT=18 (a designing run), compared in docs/notes/clk-bench-cost.md.
-# The deck: a reset cycle, then a scan of REF from 14 to 2 ps before the edge, 3 ps apart (flop 1
-# decides about 9 ps before it at ss, 7 at ff), with TRST held high so that the ring rests and its
-# cycles need no forced steps; TRST released at the scan's last REF fall; one conversion from the
-# reset state (not used); 4 conversions at each of two windows, 1.25 and 1.75 T (the landed pair),
-# that bracket the lock point (about 1.35 T at ss). The figure's precision is some 6 ps, set by the
-# line's quantised codes (docs/notes/clk-bench-cost.md).
+# bench/tdc_conv.sp, the time step as in the `tdc` bench. Conversions come at the compressed slots of
+# the `tdc` bench's decks (tdc::plan_c: the next REF as soon as RT has fallen, 4 or 5 CKV periods,
+# 0.9 to 1.1 ns, the state read 30 ps before the next REF) rather than the product's 4 ns, as the
+# architecture's TDC plan does (section "Simulation cost and CI's time"); uniform slots of N periods
+# through tdc::plan run with IWAGRO_INSTAGE_SLOT=N (a designing run: 6 is the slot the bench used until
+# 2026-12-22, 18 the product's spacing), compared in docs/notes/clk-bench-cost.md.
+# The deck (12 cycles, 13.6 ns): a scan of REF at 11, 8 and 5 ps before the edge, with TRST high from
+# the start, so that the ring rests in its reset state and its cycles need no forced steps (flop 1
+# decides between 8 and 11 ps at ss and between 5 and 8 at ff, as the scan from 14 to 2 ps found);
+# TRST released in the last scan cycle after RT's rise, so EN stays low (checked: no EN rise in a scan
+# cycle); one conversion from the reset state (not used); 4 conversions at each of two windows, 1.25
+# and 1.75 T (the landed pair), that bracket the lock point (about 1.38 T at ss, 1.45 T at ff). The
+# figure's precision is some 6 ps, set by the line's quantised codes (docs/notes/clk-bench-cost.md).
+# Cost (docs/notes/instage-bench-cost.md): about half of it the ring running with its forced steps,
+# the rest the CKV periods with the ring frozen (some 45 time points each).
 # Figure: ref_margin_ps (smallest over the seeds run).
 
 set here [file dirname [file normalize [info script]]]
@@ -35,9 +40,11 @@ namespace eval instage {
     variable jobs 1             ;# decks at once: one (design review R29)
     variable nconv 4            ;# conversions at each line point
     variable line_u {0.25 0.75} ;# line points: REF leads in CKV periods (windows 1.25 and 1.75 T)
-    # the conversion slot in CKV periods: 6 (1.33 ns at 4.5 GHz); the product's is 18 (4 ns)
-    variable slot 6
-    variable scan_u {14 11 8 5 2}
+    # the slots: "" for tdc::plan_c's (4 or 5 CKV periods, 0.9 to 1.1 ns at 4.5 GHz, as the `tdc`
+    # bench's decks); N for N periods each through tdc::plan (IWAGRO_INSTAGE_SLOT, a designing run:
+    # 6 the slot the bench used until 2026-12-22, 18 the product's 4 ns)
+    variable slot ""
+    variable scan_u {11 8 5}
     variable state
     variable dir
 }
@@ -59,9 +66,39 @@ proc instage::plan1 {T n us {lu {0.25 0.75}}} {
     return $specs
 }
 
+# The same at tdc::plan_c's compressed slots: no reset cycle of its own (TRST is high from the start
+# and through the scan, so the scan's cycles hold the ring in reset); TRST released in the last scan
+# cycle 15 ps before REF falls (after RT has risen, so EN stays low), which tdc::plan_c puts 0.75 T
+# after the edge that may launch RT (the second after B for a lead of 20 ps or less).
+proc instage::plan_c_specs {T n us {lu {0.25 0.75}}} {
+    if {![llength $us]} { error "instage: no scan" }
+    set specs {}
+    foreach u [lrange $us 0 end-1] { lappend specs [dict create kind scan u [expr {double($u)}]] }
+    set u [expr {double([lindex $us end])}]
+    set x [expr {($u > 20.0 ? 1.75 : 2.75) * $T + $u - 15.0}]
+    lappend specs [dict create kind scan u $u release $x]
+    lappend specs [dict create kind norm u [expr {[lindex $lu 0] * $T}]]
+    foreach name {A B} x $lu {
+        for {set i 0} {$i < $n} {incr i} { lappend specs [dict create kind $name u [expr {$x * $T}]] }
+    }
+    return $specs
+}
+
+# The ring must rest through the scan: no EN rise in a scan cycle (from the last read to its own),
+# or TRST's release came before RT rose and the scan's last conversion ran the ring.
+proc instage::at_rest {ms} {
+    foreach c $ms {
+        if {[dict get $c kind] eq "scan" && [llength [dict get $c enup]]} {
+            error "instage: EN rose in the scan cycle at u = [format %.2f [dict get $c u]] ps (at [join [lmap t [dict get $c enup] {format %.1f $t}] {, }] ps): the ring did not rest"
+        }
+    }
+    return {}
+}
+
 # The line from the deck (two points) and the bracket of the decision; the lock point. T in ps.
 proc instage::line_of {cs T} {
     set pts {}
+    set all {}
     foreach name {A B} {
         set codes {}; set ws {}
         foreach c $cs {
@@ -72,13 +109,14 @@ proc instage::line_of {cs T} {
         }
         if {[llength $codes] < 3} { error "instage: line point $name has [llength $codes] valid conversions" }
         lappend pts [expr {[tcl::mathop::+ {*}$ws] / double([llength $ws])}] [expr {[tcl::mathop::+ {*}$codes] / double([llength $codes])}]
+        lappend all $codes
     }
     lassign [tdc::fit_line $pts] k b
     if {$k <= 0} { error "instage: the line's slope $k steps/ps is not positive" }
     lassign [instage::bracket $cs $T] lo hi
     # k (W + b/k) = 1.5 k T at lock
     set ulock [expr {0.5 * $T - $b / $k}]
-    return [dict create k $k b $b lo $lo hi $hi ua [expr {($lo + $hi) / 2.0}] ulock $ulock pts $pts]
+    return [dict create k $k b $b lo $lo hi $hi ua [expr {($lo + $hi) / 2.0}] ulock $ulock pts $pts codes $all]
 }
 
 # The scan conversions of a run as pairs {u j ...}: the REF lead (ps) and which CKV edge after B
@@ -154,14 +192,17 @@ proc instage::on_done {ctx T tag deck log err} {
     } else {
         dict lappend state elapsed [file tail $deck] ?
     }
+    # its CPU time (user + system), from the shell's `times` beside the log (the runner's)
+    dict lappend state cpu [file tail $deck] [tdc::cpu_times [file rootname $deck].log]
     if {$err ne ""} {
         dict lappend state failed "seed $seed: $err"
         return {}
     }
     if {[catch {
-        set r [raw::open_file [file rootname $deck].raw]
-        set ms [tdc::classify [tdc::measure $r [dict get $state plan $seed] [dict get $ctx vdd]]]
-        unset r
+        # the `tdc` bench's reader: at compressed slots it also fails the run when RT is still
+        # high 5 ps before a REF rise
+        set ms [tdc::read_run $deck [dict get $state plan $seed] [dict get $ctx vdd]]
+        instage::at_rest $ms
     } e]} {
         dict lappend state failed "seed $seed: $e"
         return {}
@@ -188,10 +229,10 @@ proc instage::main {} {
     set partial {}
     if {[info exists ::env(IWAGRO_INSTAGE_SEEDS)]} { set seeds $::env(IWAGRO_INSTAGE_SEEDS); lappend partial "seeds $seeds" }
     if {[info exists ::env(IWAGRO_INSTAGE_SLOT)]} { set slot $::env(IWAGRO_INSTAGE_SLOT); lappend partial "a slot of $slot CKV periods" }
-    if {![string is integer -strict $slot] || $slot < 6} { error "instage: a slot of $slot CKV periods; at least 6 (REF high long enough for the longest window and its RT)" }
+    if {$slot ne "" && (![string is integer -strict $slot] || $slot < 6)} { error "instage: a slot of $slot CKV periods; at least 6 (REF high long enough for the longest window and its RT)" }
     set dir [spice::rundir [file normalize [file join [dict get $ctx dir] instage]]]
-    set state [dict create failed {} elapsed {}]
-    spice::say "instage bench at corner [dict get $ctx corner] (vdd $vdd V, [dict get $ctx temp] C): CKV [format %.2f [expr {$f / 1e9}]] GHz (T = [format %.2f $T] ps), a conversion every $slot CKV periods ([format %.3f [expr {$slot * $T / 1000.0}]] ns, REF high half of it); mismatch delvtrand, agauss sigma [expr {$tdc::sigma * 1000}] mV, seeds [join $seeds {, }]; one deck a seed, $jobs at a time"
+    set state [dict create failed {} elapsed {} cpu {}]
+    spice::say "instage bench at corner [dict get $ctx corner] (vdd $vdd V, [dict get $ctx temp] C): CKV [format %.2f [expr {$f / 1e9}]] GHz (T = [format %.2f $T] ps), [expr {$slot eq "" ? "tdc::plan_c's compressed slots (4 or 5 CKV periods)" : "a conversion every $slot CKV periods ([format %.3f [expr {$slot * $T / 1000.0}]] ns, REF high half of it)"}]; mismatch delvtrand, agauss sigma [expr {$tdc::sigma * 1000}] mV, seeds [join $seeds {, }]; one deck a seed, $jobs at a time"
     set fh [open [dict get $ctx netlist]]; set net [read $fh]; close $fh
     lassign [tdc::mismatch_netlist $net $tdc::sigma] mnet ndev
     set fh [open [file join $dir cells_mismatch.sp] w]; puts $fh $mnet; close $fh
@@ -200,7 +241,11 @@ proc instage::main {} {
     foreach seed $seeds {
         set h [file join $dir header_$seed.sp]
         set fh [open $h w]; puts $fh [tdc::seeded_header $hdr $seed]; close $fh
-        set plan [instage::plan_at [instage::plan1 $T $nconv $scan_u $line_u] $T $slot]
+        if {$slot eq ""} {
+            set plan [tdc::plan_c [instage::plan_c_specs $T $nconv $scan_u $line_u]]
+        } else {
+            set plan [instage::plan_at [instage::plan1 $T $nconv $scan_u $line_u] $T $slot]
+        }
         dict set state plan $seed $plan
         lappend items [list [list $seed 1] [tdc::write_deck $ctx $dir line_$seed $h [file join $dir cells_mismatch.sp] $plan ""]]
     }
@@ -208,13 +253,14 @@ proc instage::main {} {
     set tsum 0.0
     foreach {d el} [dict get $state elapsed] { if {$el ne "?"} { set tsum [expr {$tsum + $el}] } }
     spice::say "ngspice time by deck (each run's transient analysis time, s; ? where the log has none): [dict get $state elapsed]; [format %.1f $tsum] s in all"
+    spice::say "ngspice CPU time by deck (user + system, s; -1 where it was not read): [dict get $state cpu]"
     if {[llength [dict get $state failed]]} { error "[llength [dict get $state failed]] failures: [join [dict get $state failed] {; }]" }
     set worst ""
     foreach seed $seeds {
         set line [dict get $state line $seed]
         set m [expr {[dict get $line ulock] - [dict get $line ua]}]
         set kT [expr {[dict get $line k] * $T}]
-        spice::say "seed $seed: line points (W ps, mean code) [join [lmap x [dict get $line pts] {format %.3f $x}] { }]: [format %.5f [dict get $line k]] steps/ps, offset [format %.2f [expr {[dict get $line b] / [dict get $line k]}]] ps; K_TDC [format %.2f $kT] steps a DCO period; lock point: REF [format %.2f [dict get $line ulock]] ps before the CKV edge; flop 1 decides between u = [format %.2f [dict get $line lo]] and [format %.2f [dict get $line hi]] ps; margin to this edge [format %.2f $m] ps, to the edge before [format %.2f [expr {$T - $m}]] ps"
+        spice::say "seed $seed: line points (W ps, mean code) [join [lmap x [dict get $line pts] {format %.3f $x}] { }] (codes A [join [lindex [dict get $line codes] 0] {, }]; B [join [lindex [dict get $line codes] 1] {, }]): [format %.5f [dict get $line k]] steps/ps, offset [format %.2f [expr {[dict get $line b] / [dict get $line k]}]] ps; K_TDC [format %.2f $kT] steps a DCO period; lock point: REF [format %.2f [dict get $line ulock]] ps before the CKV edge; flop 1 decides between u = [format %.2f [dict get $line lo]] and [format %.2f [dict get $line hi]] ps; margin to this edge [format %.2f $m] ps, to the edge before [format %.2f [expr {$T - $m}]] ps"
         if {$worst eq "" || $m < $worst} { set worst $m }
     }
     spice::say "bench run time [expr {[clock seconds] - $t0}] s wall, $jobs deck at a time"

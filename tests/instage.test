@@ -50,6 +50,47 @@ test instage-plan-at-unseen {a tdc::plan that keeps its own spacing is caught, n
     list $bad $msg
 } -result {1 {instage: tdc::plan put cycles 4000.0 ps apart, not the slot's 1200.0}}
 
+test instage-plan-c-specs {the deck at compressed slots: the scan (TRST released in its last cycle), one conversion not used, the two line points} -body {
+    set out {}
+    foreach s [instage::plan_c_specs 200.0 2 {11 8 5}] {
+        lappend out [list [dict get $s kind] [dict get $s u] [expr {[dict exists $s release] ? [dict get $s release] : "-"}]]
+    }
+    set out
+} -result {{scan 11.0 -} {scan 8.0 -} {scan 5.0 540.0} {norm 50.0 -} {A 50.0 -} {A 50.0 -} {B 150.0 -} {B 150.0 -}}
+
+test instage-plan-c-slots {tdc::plan_c at 4.5 GHz: slots of 5 CKV periods for the scan and line point B, 4 for A; TRST falls 15 ps before the last scan's REF fall, after its latest RT} -body {
+    set T [expr {1e12 / 4.5e9}]
+    set tdc::T $T
+    set tdc::t0 [expr {5 * $T}]
+    set p [tdc::plan_c [instage::plan_c_specs $T 4 {11 8 5}]]
+    set c [dict get $p cycles]
+    set last [lindex $c 2]
+    set trel [expr {[dict get $last r] + [dict get $last release]}]
+    list [lmap x $c {dict get $x slot}] [lmap x $c {dict get $x trst_rise}] [lmap x $c {dict get $x trst_fall}] \
+         [expr {abs([dict get $last f] - $trel - 15.0) < 1e-6}] [expr {$trel > [dict get $last B] + 2 * $T + 100.0}]
+} -result {{5 5 5 4 4 4 4 5 5 5 5 4} {1 1 1 0 0 0 0 0 0 0 0 0} {1 1 0 0 0 0 0 0 0 0 0 0} 1 1}
+
+test instage-plan-c-forcer {the forcer: open while the ring runs in the norm and line conversions (REF rise - 20 ps to 150 ps after the edge that may launch RT), and for some 18 ps about TRST's release in the last scan, not otherwise in the scan} -body {
+    set T [expr {1e12 / 4.5e9}]
+    set tdc::T $T
+    set tdc::t0 [expr {5 * $T}]
+    set p [tdc::plan_c [instage::plan_c_specs $T 1 {11 8 5}]]
+    set c [dict get $p cycles]
+    # the gate's windows {on off}: a rise 0 -> 1 over 1 ps, a fall 1 -> 0 over 1 ps
+    set ev [lrange [dict get $p fg] 2 end]
+    set wins {}
+    for {set i 0} {$i + 7 < [llength $ev]} {incr i 8} {
+        lappend wins [string trimright [lindex $ev [expr {$i + 2}]] p] [string trimright [lindex $ev [expr {$i + 4}]] p]
+    }
+    set out {}
+    foreach {a b} $wins {
+        foreach x $c {
+            if {$a >= [dict get $x r] - 20.5 && $a < [dict get $x f]} { lappend out [list [dict get $x kind] [format %.0f [expr {$b - $a}]]] }
+        }
+    }
+    set out
+} -result {{scan 17} {norm 447} {A 447} {B 558}}
+
 # a synthetic cycle for the decision: REF lead u, launching edge after B (1 or 2 periods)
 proc scyc {u j {T 200.0}} { dict create kind scan what ref code "" u $u B 1000.0 e [expr {1000.0 + $j * $T}] W 0 }
 
@@ -83,6 +124,12 @@ test instage-line-lock {the line and the lock point: k (W + b/k) = 1.5 k T} -bod
     set l [instage::line_of $cs 200.0]
     list [near [dict get $l k] 0.25] [near [dict get $l b] 5.0] [near [dict get $l ulock] 80.0] [dict get $l ua] [dict get $l lo] [dict get $l hi]
 } -result {1 1 1 9.0 8.0 10.0}
+
+test instage-at-rest {the ring rests through the scan: an EN rise in a scan cycle is an error} -body {
+    set ok [instage::at_rest [list [dict create kind scan u 8.0 enup {}] [dict create kind A u 50.0 enup {1234.0}]]]
+    set bad [catch {instage::at_rest [list [dict create kind scan u 5.0 enup {4000.0}]]} msg]
+    list $ok $bad $msg
+} -result {{} 1 {instage: EN rose in the scan cycle at u = 5.00 ps (at 4000.0 ps): the ring did not rest}}
 
 test instage-line-few {a line point with too few valid conversions is an error} -body {
     set cs [list [dict create kind A what ref code 70 W 250.0] [dict create kind B what ref code 90 W 350.0]]
