@@ -173,3 +173,8 @@ landed pair, which brackets the lock point more closely, was kept. A margin read
 some 6 ps needs more conversions a point or the ring's continuous phase at the freeze, as the architecture
 plans for the `tdc` bench; neither fits this budget. The row's limit (25 ps) lies 35 ps and more
 below every reading.
+
+**Since (2026-12-22).** The `instage` deck above took 208.9 CPU-s at ff on commit 2935911 at a
+load of about 3, over its budget; it now runs at the `tdc` bench's compressed slots with no reset
+cycle of its own and a scan of three points (12 cycles, 13.6 ns; 157.6 to 157.8 CPU-s at ff, 92.9
+at ss, the same figure at ff and 2.9 ps lower at ss): docs/notes/instage-bench-cost.md.
