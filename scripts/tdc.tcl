@@ -974,6 +974,13 @@ namespace eval tdc {
 #   unjudged 1 its code is printed, not judged (the conversions after a release: the logic does
 #              not use them)
 #   group J    a label that the cycle keeps (deck R: the release it belongs to)
+#   fg_from PS the time-step forcer opens PS ps after REF's rise, not 20 ps before it (the `tdcn`
+#              bench: its conversions far from flop 1's aperture, whose ring starts some 85 ps
+#              after REF at ss)
+#   fg_after PS with stop: the forcer closes PS ps after REF's fall, not 300 ps after it
+#   early 1    REF within 20 ps of its edge but past flop 1's aperture, as the plan's line places it:
+#              RT is launched from the edge after B, as for leads over 20 ps (the `tdcn` bench; a
+#              run where flop 1 took REF at the next edge instead fails its check of the plan)
 # TRST is high from the start of the run; CAL and CALW are low. A cycle that changes CAL or CALW,
 # or whose REF rises with CAL high, holds REF high until 1.75 T after RT's launching edge: the CKR
 # point comes before REF falls, and RT3 rises a period before RT falls, so both windows start on
@@ -1014,7 +1021,7 @@ proc tdc::plan_c {specs} {
         }
         set trst_rise $trst
         set cal_rise $cal
-        set launch [expr {$u > 20.0 ? $B + $T : $B + 2 * $T}]
+        set launch [expr {$u > 20.0 || ([dict exists $s early] && [dict get $s early]) ? $B + $T : $B + 2 * $T}]
         set stop [dict exists $s stop]
         set long [expr {[dict exists $s cal] || $cal}]
         if {$stop && $long} { error "tdc: cycle $k: a free run with CAL set or changed" }
@@ -1026,7 +1033,7 @@ proc tdc::plan_c {specs} {
             # CKV resumes after the stop; RT never rose
             set low [expr {$T * ceil(($f + 200.0) / $T)}]
             set rmin_next [expr {$low + 2 * $T}]
-            lappend fg [expr {$r - 20.0}] [expr {$f + 300.0}]
+            lappend fg [expr {$r - 20.0}] [expr {$f + ([dict exists $s fg_after] ? [dict get $s fg_after] : 300.0)}]
         } else {
             if {[dict exists $s high]} {
                 set f [expr {$r + [dict get $s high]}]
@@ -1043,6 +1050,7 @@ proc tdc::plan_c {specs} {
             # (the ring cannot start before the release: TRST holds EN low)
             if {!$cal_rise && (!$trst_rise || [dict exists $s release])} {
                 set fs [expr {$r - 20.0 + ([dict exists $s release] && [dict get $s release] > 0.0 ? [dict get $s release] : 0.0)}]
+                if {[dict exists $s fg_from]} { set fs [expr {max($fs, $r + [dict get $s fg_from])}] }
                 if {$fs < $launch + 150.0} { lappend fg $fs [expr {$launch + 150.0}] }
             }
         }
@@ -1501,10 +1509,11 @@ proc tdc::advances {ms tau d} {
 }
 
 # The line's points from deck L: for each interval, the mean window and mean advance of its
-# conversions. Returns {pts spread se}: spread, each interval's largest |A - mean| (steps); se, the
-# standard error of the line's offset from the advances' scatter within the intervals ("" with
-# one advance an interval).
-proc tdc::line_points {ms adv} {
+# conversions (at least `need` advances an interval: the `tdcn` bench takes one, from a pair).
+# Returns {pts spread se}: spread, each interval's largest |A - mean| (steps); se, the standard
+# error of the line's offset from the advances' scatter within the intervals ("" with one advance
+# an interval).
+proc tdc::line_points {ms adv {need 2}} {
     set pts {}; set spread {}; set ss 0.0; set nall 0
     foreach name {A B C D} {
         set ws {}; set as {}
@@ -1512,7 +1521,7 @@ proc tdc::line_points {ms adv} {
             if {[dict get $c kind] ne $name || $x eq ""} continue
             lappend ws [dict get $x W]; lappend as [dict get $x A]
         }
-        if {[llength $as] < 2} { error "tdc: interval $name has [llength $as] conversions with a continuous advance; at least two are needed" }
+        if {[llength $as] < $need} { error "tdc: interval $name has [llength $as] conversions with a continuous advance; at least [expr {$need == 2 ? "two are" : ($need == 1 ? "one is" : "$need are")}] needed" }
         set mw [expr {[tcl::mathop::+ {*}$ws] / double([llength $ws])}]
         set ma [expr {[tcl::mathop::+ {*}$as] / double([llength $as])}]
         lappend pts $mw $ma

@@ -649,4 +649,25 @@ test tdc-aperture {flop 1's decision between the last lead taken at B and the fi
     tdc::aperture $ms
 } -result {11.0 {16.0 1 14.0 1 12.0 1 10.0 2 8.0 2}}
 
+test tdc-line-points-one {one advance an interval when the caller asks one (the tdcn bench's pairs): no standard error} -body {
+    set ms {}; set adv {}
+    foreach name {A A B B C C D D} W {280 280 305 305 330 330 355 355} A {60.0 "" 66.0 "" 72.0 "" 78.0 ""} {
+        lappend ms [dict create kind $name]
+        lappend adv [expr {$A eq "" ? "" : [dict create A $A W $W]}]
+    }
+    lassign [tdc::line_points $ms $adv 1] pts spread se
+    list [lmap x $pts {format %.2f $x}] $spread $se
+} -result {{280.00 60.00 305.00 66.00 330.00 72.00 355.00 78.00} {0.0 0.0 0.0 0.0} {}}
+
+test tdc-line-points-one-missing {an interval without its one advance is refused} -body {
+    tdc::line_points [list [dict create kind A] [dict create kind B]] [list [dict create A 60.0 W 280] ""] 1
+} -returnCodes error -match glob -result {*interval B has 0 conversions with a continuous advance; at least one is needed}
+
+test tdc-plan-c-forcer-trim {fg_from opens the forcer after REF's rise, fg_after closes a free run's sooner; without them the plan is unchanged} -body {
+    set hold [dict create kind hold u 80.0 hold 1 high 500.0]
+    set a [tdc::plan_c [list $hold [dict create kind norm u 80.0] [dict create kind free u 80.0 stop 1000.0] [dict create kind norm u 80.0]]]
+    set b [tdc::plan_c [list $hold [dict create kind norm u 80.0 fg_from 60.0] [dict create kind free u 80.0 stop 1000.0 fg_after 150.0] [dict create kind norm u 80.0]]]
+    list [lrange [dict get $a fg] 2 17] [lrange [dict get $b fg] 2 17] [expr {[dict get $a ref] eq [dict get $b ref] && [dict get $a ckv] eq [dict get $b ckv]}]
+} -result {{1900.000p 0 1901.000p 1 2400.000p 1 2401.000p 0 3400.000p 0 3401.000p 1 4720.000p 1 4721.000p 0} {1980.000p 0 1981.000p 1 2400.000p 1 2401.000p 0 3400.000p 0 3401.000p 1 4570.000p 1 4571.000p 0} 1}
+
 cleanupTests

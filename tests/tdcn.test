@@ -1,44 +1,104 @@
-# Tests of the tdcn bench's schedule (scripts/tdcn.tcl; its arithmetic is the tdc bench's, tested in
-# tests/tdc.test): what its two decks hold and how long they run, on a line whose answer is known.
+# Tests of the tdcn bench's schedule and its check of the plan (scripts/tdcn.tcl; its arithmetic is
+# the tdc bench's, tested in tests/tdc.test): what its one deck holds and how long it runs from the
+# plan's line, the order of the edge tests, and what the bench calls a plan that did not hold.
 package require tcltest
 namespace import tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. scripts tdcn.tcl]
 
-# the line of the nominal TDC at ss (0.2317 steps/ps, 5.76 steps), flop 1 deciding at 9 ps, the
-# ring at 42.5 steps after the first conversion
-proc deck_c {} {
-    set tdc::edge_u $tdcn::edge_u
-    set tdc::ap_du $tdcn::ap_du
-    return [tdc::plan_conv 0.2317 5.76 9.0 42.5 $tdcn::nF]
-}
+test tdcn-centred {offsets from the nearest multiple of 2N} -body {
+    lmap x {0.5 61.5 -61.5 124.25 -3.0 31.5} { tdcn::centred $x 62 }
+} -result {0.5 -0.5 0.5 0.25 -3.0 -30.5}
 
-test tdcn-deck-l {deck L: reset, one conversion, three at each interval, the scan, a 2 ns free run, one conversion} -body {
-    set n {}
-    set p [tdc::plan_c [tdc::plan_line $tdcn::nline $tdcn::free_len]]
-    foreach c [dict get $p cycles] { dict incr n [dict get $c kind] }
-    list $n [dict get $p tstop]
-} -result {{hold 1 norm 2 A 3 B 3 C 3 D 3 scan 8 free 1} 32000.0}
+test tdcn-chain {the order whose freeze points leave the smallest largest gap, centred on 0} -body {
+    # advances 0.5, -0.75, 0.5 and 0.25 steps off a whole number of ring periods: after test 3, the
+    # freeze points move by +0.5, -0.75, +0.5 (0, 0.5, -0.25, 0.25: gaps of 0.25, span 0.75)
+    lassign [tdcn::chain {62.5 -0.75 0.5 124.25} 62 2.0] order f
+    list $order [lmap x $f {format %.3f $x}]
+} -result {{3 0 1 2} {-0.125 0.375 -0.375 0.125}}
 
-test tdcn-deck-c {deck C: six edge tests with their positioning conversions, then 16 of the half-step window} -body {
-    lassign [deck_c] specs wF
+test tdcn-chain-last {a test named last stays last} -body {
+    lassign [tdcn::chain {62.5 -0.75 0.5 124.25} 62 2.0 1] order f
+    lindex $order end
+} -result 1
+
+test tdcn-chain-none {advances that leave the span: no order} -body {
+    tdcn::chain {3.0 3.0 3.0} 62 4.0
+} -returnCodes error -match glob -result {*no order of the edge tests*}
+
+test tdcn-deck {the deck from the plan's line: reset, the free run, six edge tests, two at each interval, 16 of the half-step window} -body {
+    lassign [tdcn::plan $tdcn::plan_line] specs wF len
     set p [tdc::plan_c $specs]
     set n {}
     foreach c [dict get $p cycles] { dict incr n [dict get $c kind] }
-    list $n [format %.3f [expr {fmod(0.2317 * $wF + 5.76, 1.0)}]] [dict get $p tstop]
-} -result {{hold 1 norm 1 pos 11 edge 6 F 16} 0.500 41750.0}
+    set k [dict get $tdcn::plan_line k]; set b [dict get $tdcn::plan_line b]
+    list $n [format %.3f [expr {fmod($k * $wF + $b, 1.0)}]] [expr {$len >= $tdcn::free_min && $len < $tdcn::free_min + 62.0 / $k}] [dict get $p tstop]
+} -result {{hold 1 free 1 edge 6 A 2 B 2 C 2 D 2 F 16} 0.500 1 35750.0}
 
-test tdcn-edge-targets {the edge tests' leads and freeze targets, spread from -2.25 to +2.25 steps} -body {
-    lassign [deck_c] specs wF
+test tdcn-edge-chain {the edge tests' order and freeze points from the plan's line: within 2.5 steps of P0's rise, the test at the aperture last} -body {
+    lassign [tdcn::plan $tdcn::plan_line] specs wF len
     set out {}
     foreach s $specs { if {[dict get $s kind] eq "edge"} { lappend out [format %.2f/%+.2f [dict get $s u] [dict get $s target]] } }
     set out
-} -result {-2.00/-2.25 0.00/-1.35 2.00/-0.45 8.50/+0.45 9.00/+1.35 9.50/+2.25}
+} -result {-2.00/+0.80 0.00/-1.72 9.75/+1.72 2.00/-0.33 8.75/-0.81 9.25/-1.18}
 
-test tdcn-short {both decks within 75 simulated ns (the bench's 5 CPU-minute budget)} -body {
-    set pL [tdc::plan_c [tdc::plan_line $tdcn::nline $tdcn::free_len]]
-    lassign [deck_c] specs wF
-    set pC [tdc::plan_c $specs]
-    expr {[dict get $pL tstop] + [dict get $pC tstop] <= 75000.0}
+test tdcn-early {the test past the aperture is launched from the edge after B: REF falls a period sooner, a 4-period slot} -body {
+    lassign [tdcn::plan $tdcn::plan_line] specs wF len
+    set p [tdc::plan_c $specs]
+    set out {}
+    foreach c [dict get $p cycles] { if {[dict get $c kind] eq "edge"} { lappend out [format %.2f:%.1f:%d [dict get $c u] [expr {[dict get $c launch] - [dict get $c B]}] [dict get $c slot]] } }
+    set out
+} -result {-2.00:500.0:5 0.00:500.0:5 9.75:250.0:4 2.00:500.0:5 8.75:500.0:5 9.25:500.0:5}
+
+test tdcn-edge-freeze {the free run and each test's own advance put each freeze point where planned} -body {
+    set pl $tdcn::plan_line
+    set k [dict get $pl k]; set b [dict get $pl b]; set ua [dict get $pl ua]
+    lassign [tdcn::plan $pl] specs wF len
+    set phi [expr {[dict get $pl phi0] + $k * ($len + [dict get $pl cfree])}]
+    set worst 0.0
+    foreach s $specs {
+        if {[dict get $s kind] ne "edge"} continue
+        set u [dict get $s u]
+        set phi [expr {$phi + $k * (($u > $ua ? 250.0 : 500.0) + $u) + $b + ($u >= 0.0 ? [dict get $pl dnear] : 0.0)}]
+        set worst [expr {max($worst, abs([tdcn::centred [expr {$phi - [dict get $s target]}] 62]))}]
+    }
+    expr {$worst < 1e-6}
 } -result 1
+
+test tdcn-short {the deck within 36 simulated ns (the bench's 5 CPU-minute budget), every slot 4 to 7 CKV periods} -body {
+    lassign [tdcn::plan $tdcn::plan_line] specs wF len
+    set p [tdc::plan_c $specs]
+    set slots [lmap c [dict get $p cycles] { dict get $c slot }]
+    list [expr {[dict get $p tstop] <= 36000.0}] [tcl::mathfunc::min {*}$slots] [tcl::mathfunc::max {*}$slots]
+} -result {1 4 7}
+
+test tdcn-forcer {the forcer opens 60 ps after REF's rise but in the edge tests (20 ps before it)} -body {
+    lassign [tdcn::plan $tdcn::plan_line] specs wF len
+    set p [tdc::plan_c $specs]
+    set opens {}
+    set last 0
+    foreach {t v} [lrange [dict get $p fg] 2 end] { if {$v == 1 && $last == 0} { lappend opens [expr {[string trimright $t p] - 1.0}] }; set last $v }
+    set out {}
+    foreach c [lrange [dict get $p cycles] 1 end] o $opens { dict lappend out [dict get $c kind] [format %.0f [expr {$o - [dict get $c r]}]] }
+    list [lsort -unique [dict get $out edge]] [lsort -unique [concat [dict get $out A] [dict get $out D] [dict get $out F]]] [dict get $out free]
+} -result {-20 60 -20}
+
+# a measured deck, cut to what tdcn::plan_held reads: the edge tests' kind, lead, planned freeze,
+# frozen state, RT's launching edge and base edge
+proc edge_cycle {u target s n} {
+    return [dict create kind edge u $u target $target st [dict create ok 1 s $s] B 1000.0 e [expr {1000.0 + $n * 250.0}]]
+}
+
+test tdcn-plan-held {freeze points within two steps, the aperture's tests on their sides, the fixed window at a half step: held} -body {
+    set pl [dict create ua 9.0]
+    set ms [list [edge_cycle -2.0 2.4 1 2] [edge_cycle 8.5 -1.7 -2 2] [edge_cycle 9.5 1.1 0 1] [edge_cycle 9.0 -2.4 40 1]]
+    tdcn::plan_held $ms [dict create k 0.25 b 0.0] $pl 322.0
+} -result {}
+
+test tdcn-plan-not-held {a freeze point three steps off, a test past the aperture taken late, a window at a whole step} -body {
+    set pl [dict create ua 9.0]
+    set ms [list [edge_cycle -2.0 2.4 -1 2] [edge_cycle 9.5 1.1 1 2]]
+    set out [tdcn::plan_held $ms [dict create k 0.25 b 0.0] $pl 320.0]
+    list [llength $out] [string match "*froze at s = -1*" [lindex $out 0]] [string match "*RT from CKV edge 2 after B, not 1*" [lindex $out 1]] [string match "*fixed window*" [lindex $out 2]]
+} -result {3 1 1 1}
 
 cleanupTests
