@@ -4,7 +4,7 @@
 # second flop bypassed, the GRO reset at every conversion) aim at its rows. Its budget is 5
 # CPU-minutes a run (the architecture, section "Simulation cost and CI's time").
 #
-# One deck (bench/tdc_conv.sp, compressed slots of tdc::plan_c; 35.75 simulated ns), planned before
+# One deck (bench/tdc_conv.sp, compressed slots of tdc::plan_c; 31.75 simulated ns), planned before
 # it runs from the plan's line (tdcn::plan_line below: the line, flop 1's aperture, the ring's phase
 # at the reset read and the free run's advance, as this bench measured them on the clean tree),
 # and judged against the line it measures itself:
@@ -17,9 +17,10 @@
 #     within 2.5 steps of P0's rising transition (design review R7), each test's own conversion
 #     placing the next one's freeze (tdcn::chain); the test at the aperture last, as either CKV
 #     edge may take REF there; the test past it launched from the edge after B (a 4-period slot);
-#   two conversions at each of four intervals bracketing the fixed one (REF 50, 62, 80, 90 ps before
+#   one conversion at each of four intervals bracketing the fixed one (REF 50, 62, 80, 90 ps before
 #     its CKV edge): the line from the ring's continuous phase (K from the free run, the offset from
-#     the crossing times of each pair, tdc::advances, tdc::cont_line);
+#     each conversion's advance, the ring's phase from its EN rise to the next conversion's,
+#     tdcn::advances, tdc::cont_line);
 #   16 conversions of the window at a half-step fraction of the line between the second and third
 #     intervals (design review R11): the running sum.
 # The bench checks that the plan held on the run: the freeze points lie where planned (the frozen
@@ -145,17 +146,46 @@ proc tdcn::plan {pl} {
         if {$u > $ua && $u <= 20.0} { dict set s early 1 }
         lappend specs $s
     }
-    foreach u $sweep name {A B C D} {
-        for {set j 0} {$j < 2} {incr j} { lappend specs [dict create kind $name u [expr {double($u)}] fg_from $fg_from] }
-    }
+    foreach u $sweep name {A B C D} { lappend specs [dict create kind $name u [expr {double($u)}] fg_from $fg_from] }
     set ws [lmap u $sweep { expr {$T + $u} }]
     set wF [tdc::half_step_window $k $b [expr {[lindex $ws 1] + 5.0}] [expr {[lindex $ws 2] - 5.0}]]
     for {set j 0} {$j < $nF} {incr j} { lappend specs [dict create kind F u [expr {$wF - $T}] fg_from $fg_from] }
     return [list $specs $wF $len]
 }
 
-# The line from the deck's free run and interval pairs (one advance an interval). Returns the dict
-# of tdc::cont_line with tau, kfree, d, free_rms, free_bad, pts, spread, xrms.
+# The ring's continuous advance in each conversion that another conversion follows, from one EN
+# rise to the next: A = ((en1 - a1) - (en0 - a0)) / tau (tdc::advance with EN's rises in place of
+# REF's). The ring starts a fixed delay after EN rises, whatever REF's lead; after REF it starts up
+# to 0.4 ps later or sooner from one lead to another, and 2.3 ps sooner with REF within 20 ps of its
+# edge (docs/notes/tdc-continuous-line.md, tdcn-bench-cost.md), which tdc::advances avoids by taking
+# only pairs of one lead. A list aligned with ms of "" or a dict A W rms n, as tdc::advances.
+proc tdcn::advances {ms tau d} {
+    set N $tdc::N
+    set ints {}
+    foreach c $ms {
+        if {[dict exists $c xev] && [llength [dict get $c xev]] >= 4} {
+            lappend ints [tdc::intercept [dict get $c xev] $N $tau $d]
+        } else {
+            lappend ints ""
+        }
+    }
+    set out {}
+    for {set j 0} {$j < [llength $ms]} {incr j} {
+        set c [lindex $ms $j]
+        set a0 [lindex $ints $j]
+        set a1 [expr {$j + 1 < [llength $ms] ? [lindex $ints [expr {$j + 1}]] : ""}]
+        if {$a0 eq "" || $a1 eq "" || ![tdc::valid_window [dict get $c W]]} { lappend out ""; continue }
+        set c1 [lindex $ms [expr {$j + 1}]]
+        set about [expr {([dict get $c en_dn] - [dict get $c en_up]) / $tau}]
+        set A [tdc::advance [dict get $c en_up] [lindex $a0 0] [dict get $c1 en_up] [lindex $a1 0] $tau $N $about]
+        lappend out [dict create A $A W [dict get $c W] rms [expr {max([lindex $a0 1], [lindex $a1 1])}] n [lindex $a0 2]]
+    }
+    return $out
+}
+
+# The line from the deck's free run and its four interval conversions (one advance each, to the
+# next conversion's start). Returns the dict of tdc::cont_line with tau, kfree, d, free_rms,
+# free_bad, pts, spread, xrms.
 proc tdcn::line {ms} {
     set T $tdc::T; set N $tdc::N
     set free ""
@@ -164,7 +194,7 @@ proc tdcn::line {ms} {
     set ev [lmap e [dict get $free freeev] { lassign $e t i d; list [expr {$t * 1e12}] $i $d }]
     set ff [tdc::free_fit $ev $N]
     set tau [dict get $ff tau]
-    set adv [tdc::advances $ms $tau [dict get $ff d]]
+    set adv [tdcn::advances $ms $tau [dict get $ff d]]
     lassign [tdc::line_points $ms $adv 1] pts spread se
     set line [tdc::cont_line $pts [expr {1.0 / $tau}]]
     set kl [expr {[dict get $line kfit] * $T}]
@@ -325,7 +355,7 @@ proc tdcn::report {ms line wF} {
     set T $tdc::T
     set k [dict get $line k]; set b [dict get $line b]
     spice::say "free run with EN held high: step [format %.4f [dict get $line tau]] ps, K = [format %.4f [dict get $line kfree]] steps a CKV period; crossings' scatter about the fit [format %.3f [dict get $line free_rms]] step, out of order [dict get $line free_bad]; ring INL (each position's offset) [format %.2f [expr {[tcl::mathfunc::max {*}[dict get $line d]] - [tcl::mathfunc::min {*}[dict get $line d]]}]] step peak to peak"
-    spice::say "continuous advance at each interval (steps at window ps, one pair each): [join [lmap {w a} [dict get $line pts] {format {%.4f at %.2f} $a $w}] {, }]; intercepts' scatter at most [format %.3f [dict get $line xrms]] step"
+    spice::say "continuous advance at each interval (steps at window ps, one conversion each, EN rise to EN rise): [join [lmap {w a} [dict get $line pts] {format {%.4f at %.2f} $a $w}] {, }]; intercepts' scatter at most [format %.3f [dict get $line xrms]] step"
     spice::say "line A = K W + b, K from the free run: [format %.6f $k] steps/ps; offset [format %.2f [expr {$b / $k}]] ps ([format %.4f $b] steps) from the intervals; the slope through the intervals [format %.4f [expr {[dict get $line kfit] * $T}]] steps a CKV period ([format %+.3f [expr {100.0 * ([dict get $line kfit] / $k - 1.0)}]] %); bow (each interval less the line) [join [lmap x [dict get $line bow] {format %+.4f $x}] { }] steps"
     set j [tdc::judge $ms $k $b]
     set lineF [expr {$k * $wF + $b}]
@@ -336,7 +366,7 @@ proc tdcn::report {ms line wF} {
     } else {
         set acc [tdc::acc_err $codes $lineF]
         set mean [expr {[tcl::mathop::+ {*}$codes] / double($nF)}]
-        set adv [tdc::advances $ms [dict get $line tau] [dict get $line d]]
+        set adv [tdcn::advances $ms [dict get $line tau] [dict get $line d]]
         set as {}
         foreach c $ms x $adv { if {[dict get $c kind] eq "F" && $x ne ""} { lappend as [dict get $x A] } }
         set own "not measured"

@@ -25,14 +25,14 @@ test tdcn-chain-none {advances that leave the span: no order} -body {
     tdcn::chain {3.0 3.0 3.0} 62 4.0
 } -returnCodes error -match glob -result {*no order of the edge tests*}
 
-test tdcn-deck {the deck from the plan's line: reset, the free run, six edge tests, two at each interval, 16 of the half-step window} -body {
+test tdcn-deck {the deck from the plan's line: reset, the free run, six edge tests, one conversion at each interval, 16 of the half-step window} -body {
     lassign [tdcn::plan $tdcn::plan_line] specs wF len
     set p [tdc::plan_c $specs]
     set n {}
     foreach c [dict get $p cycles] { dict incr n [dict get $c kind] }
     set k [dict get $tdcn::plan_line k]; set b [dict get $tdcn::plan_line b]
     list $n [format %.3f [expr {fmod($k * $wF + $b, 1.0)}]] [expr {$len >= $tdcn::free_min && $len < $tdcn::free_min + 62.0 / $k}] [dict get $p tstop]
-} -result {{hold 1 free 1 edge 6 A 2 B 2 C 2 D 2 F 16} 0.500 1 35750.0}
+} -result {{hold 1 free 1 edge 6 A 1 B 1 C 1 D 1 F 16} 0.500 1 31750.0}
 
 test tdcn-edge-chain {the edge tests' order and freeze points from the plan's line: within 2.5 steps of P0's rise, the test at the aperture last} -body {
     lassign [tdcn::plan $tdcn::plan_line] specs wF len
@@ -64,11 +64,11 @@ test tdcn-edge-freeze {the free run and each test's own advance put each freeze 
     expr {$worst < 1e-6}
 } -result 1
 
-test tdcn-short {the deck within 36 simulated ns (the bench's 5 CPU-minute budget), every slot 4 to 7 CKV periods} -body {
+test tdcn-short {the deck within 32 simulated ns (the bench's 5 CPU-minute budget), every slot 4 to 7 CKV periods} -body {
     lassign [tdcn::plan $tdcn::plan_line] specs wF len
     set p [tdc::plan_c $specs]
     set slots [lmap c [dict get $p cycles] { dict get $c slot }]
-    list [expr {[dict get $p tstop] <= 36000.0}] [tcl::mathfunc::min {*}$slots] [tcl::mathfunc::max {*}$slots]
+    list [expr {[dict get $p tstop] <= 32000.0}] [tcl::mathfunc::min {*}$slots] [tcl::mathfunc::max {*}$slots]
 } -result {1 4 7}
 
 test tdcn-forcer {the forcer opens 60 ps after REF's rise but in the edge tests (20 ps before it)} -body {
@@ -100,5 +100,41 @@ test tdcn-plan-not-held {a freeze point three steps off, a test past the apertur
     set out [tdcn::plan_held $ms [dict create k 0.25 b 0.0] $pl 320.0]
     list [llength $out] [string match "*froze at s = -1*" [lindex $out 0]] [string match "*RT from CKV edge 2 after B, not 1*" [lindex $out 1]] [string match "*fixed window*" [lindex $out 2]]
 } -result {3 1 1 1}
+
+# an ideal ring (step 4 ps, no offsets) that starts 86 ps after REF's rise, or 2.3 ps sooner where
+# the conversion's key `near` says so, and runs W + 40 ps: its crossings from 50 ps after EN's rise
+# (EN rising 80 ps after REF, 2.3 ps sooner near) to EN's fall
+proc ring_series {specs} {
+    set tau 4.0; set N 31
+    set ms {}; set phase 0.0; set t 1000.0
+    foreach sp $specs {
+        lassign $sp W near
+        set r $t
+        set en [expr {$r + 80.0 - ($near ? 2.3 : 0.0)}]
+        set start [expr {$en + 6.0}]
+        set stop [expr {$start + $W + 40.0}]
+        set ev {}
+        set pos [tdc::canon_pos $N]
+        set bynum {}
+        dict for {key p} $pos { dict set bynum $p $key }
+        for {set i [expr {int(ceil($phase))}]} {$phase + ($stop - $start) / $tau > $i} {incr i} {
+            set ti [expr {$start + ($i - $phase) * $tau}]
+            if {$ti < $en + 50.0} continue
+            lassign [split [dict get $bynum [expr {$i % (2 * $N)}]] ,] n d
+            lappend ev [list $ti $n $d]
+        }
+        lappend ms [dict create kind X W $W r $r en_up $en en_dn $stop xev $ev]
+        set phase [expr {$phase + ($stop - $start) / $tau}]
+        set t [expr {$t + 1000.0}]
+    }
+    return $ms
+}
+
+test tdcn-advances-en {advances from one EN rise to the next: the ring's own run, whatever the next conversion's start} -body {
+    set ms [ring_series {{300.0 0} {312.0 1} {330.0 0} {340.0 0}}]
+    set d [lrepeat 62 0.0]
+    set adv [tdcn::advances $ms 4.0 $d]
+    lmap x $adv { if {$x eq ""} { string cat - } else { format %.3f [dict get $x A] } }
+} -result {85.000 88.000 92.500 -}
 
 cleanupTests
