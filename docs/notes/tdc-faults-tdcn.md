@@ -37,3 +37,21 @@ half-step line at 80.5, and the running sum reached 1.5 (1.447 against the inter
 continuous advance). So instage_bypass is caught on a row that the clean tree meets; gro_reset is
 caught on a row that the clean tree misses, which shows nothing until the TDC's read is repaired
 (the next issue's).
+
+**With the one-deck bench** (commit 3fa8ee1, docs/notes/tdcn-bench-cost.md). Each patch applied to
+a copy of the worktree (`patch -p1`, `make netlist`, then `signoff sim signoff/iwagro.toml tdcn
+--corner ss` in the copy; /tmp/tdcn-f-instage_bypass and /tmp/tdcn-f-gro_reset, both runs side by
+side from 2026-12-22 04:08:53 UTC, load average 1.5 to 3.0). The deck runs whole under either fault
+(its plan is made before it runs), and neither forms a line, so its 26 conversions count as wrong
+codes:
+- instage_bypass: no interval conversion has a continuous advance (windows of REF's lead on the
+  first CKV edge: 50 to 90 ps at the intervals, 72.4 ps at the fixed window, 9.2 to 259 ps at the
+  edge tests; 22 of the 26 not 1 to 2 CKV periods): tdcn.wrong_codes = 26, exit 1; 273.4 s CPU
+  (4.56 minutes, 52,981 Newton iterations), 277 s wall.
+- gro_reset: the intervals' advances do not rise with the window (slope -0.0022 steps/ps against
+  0.233 from the free run, which runs with REF high and so is not reset): no line,
+  tdcn.wrong_codes = 26 (every window valid), exit 1; 312.4 s CPU (5.21 minutes, 59,883
+  iterations), 319 s wall.
+Both within the 10 minutes a fault has on one core; tdcn_acc_error is not measured under either.
+The deck of commit 0419a99 (two conversions an interval) gave 30 wrong codes under each, in 284.8
+and 305.0 s (runs from 03:46:16, load 3.7 to 5.0).
