@@ -17,9 +17,9 @@ the third edge) some 560 to 630.
 
 | part | points | share |
 |---|---|---|
-| deck C: six edge tests and the eleven conversions that placed their freeze points | 8,872 | 28 % |
-| 16 conversions of the half-step window | 7,426 | 24 % |
-| deck L: three conversions at each of four intervals | 5,700 | 18 % |
+| deck C: six edge tests and the eleven conversions that placed their freeze points | 9,313 | 30 % |
+| 16 conversions of the half-step window | 7,447 | 24 % |
+| deck L: three conversions at each of four intervals | 5,708 | 18 % |
 | deck L: the aperture scan (REF 16 to 2 ps before its edge, 8 slots of 5 to 7 periods) | 4,601 | 15 % |
 | the reset cycle (REF high 2 ns) and first conversion, once in each deck | 2,405 | 8 % |
 | the free run (2 ns, the forcer on throughout) | 1,445 | 5 % |
