@@ -1509,10 +1509,10 @@ proc tdc::advances {ms tau d} {
 }
 
 # The line's points from deck L: for each interval, the mean window and mean advance of its
-# conversions (at least `need` advances an interval: the `tdcn` bench takes one, from a pair).
-# Returns {pts spread se}: spread, each interval's largest |A - mean| (steps); se, the standard
-# error of the line's offset from the advances' scatter within the intervals ("" with one advance
-# an interval).
+# conversions (at least `need` advances an interval: the `tdcn` bench runs one conversion an
+# interval). Returns {pts spread se}: spread, each interval's largest |A - mean| (steps); se, the
+# standard error of the line's offset from the advances' scatter within the intervals ("" with one
+# advance an interval).
 proc tdc::line_points {ms adv {need 2}} {
     set pts {}; set spread {}; set ss 0.0; set nall 0
     foreach name {A B C D} {

@@ -37,9 +37,9 @@
 #   acc_err_lsb  the largest running-sum error of the 16 conversions against the line;
 #   step_ps      the line's step.
 # Cost and what was cut from the two decks before (11.7 CPU-minutes at a load of 3.4 to 4.6, commit
-# 2935911): docs/notes/tdcn-bench-cost.md; this deck 4.10 and 4.83 CPU-minutes (58,859 Newton
-# iterations) at a load of 1.5 to 2.1, a hand run and `signoff sim signoff/iwagro.toml tdcn
-# --corner ss` of commit 3fa8ee1 on 2026-12-22.
+# 2935911): docs/notes/tdcn-bench-cost.md; this deck 4.10 to 4.83 CPU-minutes (58,859 Newton
+# iterations) at a load of 1.3 to 2.1, a hand run and two of `signoff sim signoff/iwagro.toml tdcn
+# --corner ss` (commits 3fa8ee1 and deb8a34) on 2026-12-22.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here tdc.tcl]

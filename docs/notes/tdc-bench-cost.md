@@ -74,6 +74,6 @@ to 335.6 CPU-s and deck C 904.3 to 932.4 (against 390 to 424 and 1,007 to 1,042 
 202 24.3 with deck P, 303 20.4; the bench 74.4 CPU-minutes (its own Tcl included) and 43.2 wall
 minutes, within its 80. Eight seeds would cost some 175.
 
-**The `tdcn` bench in one deck** (2026-12-22): docs/notes/tdcn-bench-cost.md (4.10 and 4.83
-CPU-minutes for the deck of commit 3fa8ee1, a hand run and `signoff sim`, load 1.5 to 2.1, against
-the 10.1 above; under either fault the same one deck runs, 4.56 and 5.21 CPU-minutes).
+**The `tdcn` bench in one deck** (2026-12-22): docs/notes/tdcn-bench-cost.md (4.10 to 4.83
+CPU-minutes for the deck of commit 3fa8ee1 in three runs at a load of 1.3 to 2.1, against the 10.1
+above; under either fault the same one deck runs, 4.56 and 5.21 CPU-minutes).

@@ -94,10 +94,12 @@ under /tmp/tdcn-work).
 - **Commit 3fa8ee1 through `signoff sim signoff/iwagro.toml tdcn --corner ss`** (2026-12-22
   04:14:29 to 04:19:24 UTC, load average 2.0 to 2.1, one ngspice run of other work beside it):
   **289.9 s CPU (4.83 minutes)**, the same 58,859 iterations (4.93 ms each) and the same figures as
-  the hand run (wrong_codes 0, acc_err_lsb 0.971851, step 4.2881 ps); 293 s wall. Between the two
-  runs of one deck at one load the machine's rate moved 18 %: the bench is within its 5 minutes on
-  both, with 18 % to spare on the one and 3 % on the other. Its iterations are 43 % of the two
-  decks' (58,859 against 135,481).
+  the hand run (wrong_codes 0, acc_err_lsb 0.971851, step 4.2881 ps); 293 s wall. The same command
+  again on commit deb8a34 (the same deck; 04:20:50 to 04:25:21, load 1.3 to 2.0, the other work's
+  one ngspice run beside it): **266.2 s CPU (4.44 minutes)**, 58,859 iterations (4.52 ms each), the
+  same figures, 270 s wall. Over the three runs of this deck at one load the machine's rate moved
+  18 % (4.17 to 4.93 ms an iteration): 4.10 to 4.83 CPU-minutes, within the 5 with 3 to 18 % to
+  spare. Its iterations are 43 % of the two decks' (58,859 against 135,481).
 
 **The clean figures moved** (acc_err_lsb 1.000 before; 1.672, 0.933 and 0.972 in the decks above).
 The running sum over 16 codes is 16 times the interval's own advance less the line (-0.016 to
