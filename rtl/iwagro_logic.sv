@@ -49,6 +49,11 @@ module iwagro_logic #(
     output logic         LOL
 );
     localparam int W = $clog2(16 * N);
+    // Preset mode closes the loop straight in the tracking gear, whatever CFG.ACQ holds: no
+    // acquisition gear and so no shift. Two cycles of it, then the bumpless shift, carried the phase
+    // error that the R_R load leaves (up to half a period) into the integrator, and the loop ran off
+    // by hundreds of ps (the behavioural loop at tt; docs/notes/loop-step-inside.md).
+    localparam logic [6:0] ACQ_PRESET = 7'd0;
 
     // ---- reset synchronisers: asserted at once, released on the domain's second edge --------
     logic [1:0] rs_ckr, rs_ref, rs_div;
@@ -102,7 +107,7 @@ module iwagro_logic #(
 
     lockproc u_lp (
         .clk(CKR), .rst_n(rst_ckr_n), .go(go), .mode_preset(mode), .FCW(fcw),
-        .BAND_P(band_p), .FINE_P(fine_p), .KTDC_REG(ktdc_reg), .ACQ(acq),
+        .BAND_P(band_p), .FINE_P(fine_p), .KTDC_REG(ktdc_reg), .ACQ(mode ? ACQ_PRESET : acq),
         .ready(ready), .conv_ok(conv_ok), .cal_conv(cal_conv), .calw_conv(calw_conv),
         .phiE(phiE), .theta(theta), .dG(dG),
         .KNORM(knorm), .fine_base(fine_base), .ktdc_tgt(ktdc_tgt), .kdco_done(kdco_done),
@@ -124,7 +129,8 @@ module iwagro_logic #(
     seq u_seq (
         .CKR(CKR), .REF(REF), .rst_ckr_n(rst_ckr_n), .rst_ref_n(rst_ref_n),
         .kick_req(kick_req), .trst_req(trst_req), .KICK(KICK), .TRST(TRST), .trst_ack(trst_ack),
-        .settle(settle), .relock(lol_evt || ctrl_wr), .restart(ckr_alarm || ref_loss),
+        .settle(settle), .relock(lol_evt || ctrl_wr), .preset_wr(ctrl_wr && mode),
+        .restart(ckr_alarm || ref_loss),
         .go(go), .relock_n(relock_n));
 
     wdog u_wd (

@@ -175,6 +175,11 @@ module lockproc #(
 
     assign tracking = (state == S_ACQ) || (state == S_TRACK);
 
+    // K_TDC to pd: the register's until the first go, so that pd's 1/K_TDC of a K_TDC written
+    // before the start (the preset's) is under way while the start crosses and the codes settle
+    logic [13:0] ktdc_r;
+    assign KTDC = (state == S_IDLE) ? KTDC_REG : ktdc_r;
+
     // the measurement helper: true on the cycle a measurement of n cycles ends on a valid theta
     logic meas_done8, meas_done16;
     assign meas_done8  = meas_on && (meas_n == 5'(NBAND)) && ready;
@@ -185,7 +190,7 @@ module lockproc #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= S_IDLE; BAND <= 5'd16; FINE <= MID; CAL <= 1'b0; CALW <= 1'b0;
-            KTDC <= 14'd6400; kt_check <= 1'b0; ktdc_meas <= 14'd6400; ktdc_cal <= 14'd6400;
+            ktdc_r <= 14'd6400; kt_check <= 1'b0; ktdc_meas <= 14'd6400; ktdc_cal <= 14'd6400;
             kdco_start <= 1'b0; dth_lo <= '0; dth_hi <= '0;
             meas_on <= 1'b0; theta_0 <= '0; meas_n <= '0; settle_n <= '0;
             code <= '0; bitn <= 3'd4; have_acc <= 1'b0; have_rej <= 1'b0; e_acc <= '0; e_rej <= '0;
@@ -208,10 +213,10 @@ module lockproc #(
                 acq_gear <= 1'b0; integ <= '0;
                 if (mode_preset) begin
                     state <= S_PRESET; BAND <= BAND_P; FINE <= FINE_P; base <= FINE_P;
-                    KTDC <= KTDC_REG; kt_check <= 1'b1;
+                    ktdc_r <= KTDC_REG; kt_check <= 1'b1;
                 end else begin
                     state <= S_BAND; BAND <= 5'd16; FINE <= MID;
-                    KTDC <= KTDC_REG; kt_check <= 1'b0;
+                    ktdc_r <= KTDC_REG; kt_check <= 1'b0;
                     code <= '0; bitn <= 3'd4; have_acc <= 1'b0; have_rej <= 1'b0;
                 end
             end else begin
@@ -256,7 +261,7 @@ module lockproc #(
                                 logic [20:0] k6;
                                 k6 = {6'd0, kdiff} << (6 - $clog2(NCAL));
                                 ktdc_cal  <= (k6 < 21'd1024) ? 14'd1024 : (k6 > 21'd16383) ? 14'd16383 : k6[13:0];
-                                KTDC      <= (k6 < 21'd1024) ? 14'd1024 : (k6 > 21'd16383) ? 14'd16383 : k6[13:0];
+                                ktdc_r    <= (k6 < 21'd1024) ? 14'd1024 : (k6 > 21'd16383) ? 14'd16383 : k6[13:0];
                                 kt_check  <= 1'b1;
                                 CAL <= 1'b0; CALW <= 1'b0;
                                 state <= S_KDCO; FINE <= MID - 9'd32; kphase <= 1'b0; settle_n <= '0;
@@ -274,7 +279,7 @@ module lockproc #(
                 end
                 S_KDIV: if (kdco_done && !kdco_start) begin
                     FINE <= fine_base; base <= fine_base; state <= S_LOAD;
-                    KTDC <= ktdc_tgt; ktdc_meas <= ktdc_tgt;
+                    ktdc_r <= ktdc_tgt; ktdc_meas <= ktdc_tgt;
                 end
                 S_PRESET: if (settle_n >= 4'(SETTLE_C)) state <= S_LOAD;
                 S_LOAD: if (start) begin

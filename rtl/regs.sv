@@ -163,8 +163,9 @@ module regs (
                 tdcf_st <= 1'b1;
             end
 
-            // control to CKR: one transfer at a time, always the latest values
-            if (cfg_ack_s[1] == cfg_req && dirty) begin
+            // control to CKR: one transfer at a time, always the latest values; none starts while
+            // a write is under way on the port, so writes made back to back cross together
+            if (cfg_ack_s[1] == cfg_req && dirty && !(PSEL && PWRITE)) begin
                 shadow  <= {fcw, mode, band_p, fine_p, ktdc, knorm, cnt_ofs, acq, settle, ctrl_tog};
                 cfg_req <= ~cfg_req;
                 dirty   <= 1'b0;

@@ -33,6 +33,7 @@ module seq #(
     // CKR domain
     input  logic [4:0] settle,                    // CKR cycles before the first go
     input  logic       relock,                    // lockdet's loss of lock or a CTRL write
+    input  logic       preset_wr,                 // a CTRL write into preset mode (with relock)
     input  logic       restart,                   // ckr_alarm or ref_loss (asynchronous levels)
     output logic       go,
     output logic [7:0] relock_n
@@ -85,7 +86,7 @@ module seq #(
                 started <= 1'b0; settle_n <= '0;
                 if (started && relock_n != 8'hff) relock_n <= relock_n + 8'd1;
             end else if (!started) begin
-                if (settle_n >= settle) begin go <= 1'b1; started <= 1'b1; end
+                if (settle_n >= settle || preset_wr) begin go <= 1'b1; started <= 1'b1; end
                 else settle_n <= settle_n + 5'd1;
             end else if (relock) begin
                 go <= 1'b1;

@@ -1,7 +1,7 @@
 # loop.tcl: the `loop` bench. All that the `model` bench does at FCW 16, then the corner's whole
 # transistor deck (spice/iwagro.sp) closed through the logic (rtl/, through d_cosim), at FCW 16
-# (4 GHz from 250 MHz), from reset: the specification's 64 reference cycles, then the phase step
-# and the cycles that compare its response with the model, in one run.
+# (4 GHz from 250 MHz), from reset: the specification's 64 reference cycles, with a phase step
+# inside them, in one run.
 #
 # 1. Measures the blocks at the corner with the model bench's own procedures (scripts/lib/
 #    modelmeas.tcl: the DCO's band table and fine gain; the TDC's step, offset and bow; not the
@@ -13,27 +13,32 @@
 #    input stage alone, REF scanned across a CKV edge in 1 ps steps; the aperture is where RT's
 #    launching edge moves one period.
 # 3. The behavioural model (Verilog-A DCO, TDC quantiser, the logic) at FCW 16 with the same
-#    presets, twice: with REF `step_frac` DCO periods later from cycle `kstep` (= ncyc, 64), and
-#    without the step (whose drift over the compared cycles the bench prints: what a single run's
-#    baseline leaves in the comparison).
-# 4. The closed transistor loop from reset, one ngspice run of nrun = 82 cycles on one thread: its
-#    first 64 cycles are the specification's 64-cycle run (REFIN is the same as a run without a step
-#    up to cycle 64's rise, and a transient depends on nothing later), then REF comes step_frac DCO
-#    periods later from cycle 64 and 17 more conversions give the step's response
-#    (docs/notes/loop-one-run.md). The logic (mode 1) holds the preset codes, loads R_R when its
-#    1/K_TDC is ready (design review R10; about 23 cycles after reset), runs `acq` cycles in the
-#    acquisition gear and shifts to the tracking gear; the step comes after the shift (design
-#    review R21) and after the rows' window, which it cannot touch.
-# 5. Prints, over cycles 32 to 63 (the last 32 of the specification's 64-cycle run):
-#      phase_pp_ps    peak-to-peak phase of CLKOUT against REFIN (row lock_phase)
+#    presets and the step, as planned: the bench stops here unless the step's first conversion
+#    (cycle kstep, 17) is one of the model's tracking gear.
+# 4. The closed transistor loop from reset, one ngspice run of nrun = 65 cycles on one thread (the
+#    specification's 64 and the cycle whose CKR reads the last conversion), REF step_frac DCO
+#    period later from cycle kstep. The logic (mode 1) takes the registers that the cosim master
+#    writes from the third REF rise in the CKR domain at cycle 9, holds the preset codes, loads R_R
+#    when 1/K_TDC of the preset K_TDC is ready (design review R10; cycle 15 in the model) and closes
+#    the loop straight in the tracking gear (no acquisition gear in preset mode); the step comes
+#    after that (design review R21, R30) and its tail lies in the rows' window, cycles 32 to 63
+#    (docs/notes/loop-step-inside.md).
+# 5. The model again, its R_R load leaving the transistors' phase error (loop::model_matched: REF
+#    later in the model from cycle koff, before its loop closes), without and with the step: the
+#    load leaves phiE = frac(eps) - 1/2, a draw that differs between the two loops, and its pull-in
+#    shares the cycles of the step's response.
+# 6. Prints, over cycles 32 to 63 (the last 32 of the specification's 64-cycle run):
+#      phase_pp_ps    peak-to-peak phase of CLKOUT against REFIN, the step in REFIN (row lock_phase)
 #      spur_dbc       the worst reference spur (fref x 1..4) of CLKOUT, from its TIE (row ref_spur)
 #      power_mw       supply power of every transistor block (row power_analog)
 #      ref_margin_ps  REF's least distance, at flop 1, from flop 1's decision point: the CKVT rise
 #                     plus the aperture (design review R19; own row ref_margin_loop)
-#    and from cycles 64 to 80:
-#      model_err_pct  the step's phase-error response, the logic's phiE less its mean over the 8
-#                     cycles before the step, against the model's formed the same way: the largest
-#                     difference as a share of the step (row model_agreement)
+#    and from cycles 17 to 33 (ncmp = 17 conversions, as many as the run compared before the step
+#    came inside the 64 cycles):
+#      model_err_pct  the step's phase-error response, the logic's phiE less its mean over the
+#                     ready conversions before the step (from the later R_R load, 8 at most),
+#                     against the matched model's formed the same way: the largest difference as
+#                     a share of the step (row model_agreement)
 #    and, as "#" lines, each part's time, the logic's trace a cycle, the phase of each reference
 #    cycle, the lock point eps (R9) and both step responses.
 # Run folder: $SIGNOFF_DIR (dco/, tdc/, aperture/, model/, the transistor run's loop.sp and loop.log),
@@ -49,10 +54,14 @@ namespace eval loop {
     variable fcw 16
     variable ncyc 64            ;# the specification's run: the rows judge its last nlast cycles
     variable nlast 32           ;# cycles judged at the end of the 64
-    variable ncmp 17            ;# conversions after the step compared with the model (cycles 64..80)
-    variable nrun [expr {$ncyc + $ncmp + 1}] ;# reference cycles simulated: the trace's last
-                                ;# conversion in cycle k comes with CKR in cycle k + 1
-    variable nbase 8            ;# cycles before the step that give each run's baseline
+    variable ncmp 17            ;# conversions from the step compared with the model (cycles 17..33)
+    variable nrun [expr {$ncyc + 1}] ;# reference cycles simulated: the trace's conversion of
+                                ;# cycle 63 comes with CKR in cycle 64
+    variable nbase 8            ;# at most this many cycles before the step give each run's baseline
+    # the model's REF offset that gives its R_R load the transistors' phase error: applied from
+    # cycle koff, after KICK has let the DCO run (REF rise 5) and before the loop closes (cycle 15)
+    variable koff 8
+    variable match_runs 3       ;# model runs at most to find it
     variable tmax 3p            ;# largest time step: 83 a DCO period (docs/notes/loop-sim-cost.md)
     variable refedge 30p        ;# REFIN rise and fall time
     variable cload 20f          ;# the PHY's clock-tree input on CLKOUT
@@ -252,10 +261,12 @@ proc loop::ref_margins {refs ckv a} {
 }
 
 # The phase-error responses compared (modelfit::step_agreement), with each run's own baseline over
-# nb cycles before k0, from k0 to the last cycle both runs hold. Returns the agreement's dict with n.
-proc loop::agreement {pm pt k0 step nb} {
+# nb cycles before k0, from k0 to the last cycle both runs hold, or over nmax cycles from k0 at
+# most. Returns the agreement's dict with n.
+proc loop::agreement {pm pt k0 step nb {nmax ""}} {
     set last [expr {min([tcl::mathfunc::max {*}[dict keys $pm]], [tcl::mathfunc::max {*}[dict keys $pt]])}]
     set n [expr {$last - $k0 + 1}]
+    if {$nmax ne "" && $n > $nmax} { set n $nmax }
     if {$n < 16} { error "loop: only $n cycles after the step to compare" }
     set r [modelfit::step_agreement $pm $pt $k0 $n $step $nb]
     dict set r n $n
@@ -295,6 +306,61 @@ proc loop::response {pstep pnone} {
         if {[dict exists $pnone $k]} { dict set out $k [expr {$v - [dict get $pnone $k]}] }
     }
     return $out
+}
+
+# The R_R load in a trace: {cycle phiE}, the cycle numbered as modelrun::phase_error numbers it and
+# phiE the phase error it leaves (in [-1/2, 1/2)), or {} when the logic never loaded.
+proc loop::load_of {trace} {
+    foreach r $trace {
+        if {[dict get $r load] && [dict get $r ready]} {
+            return [list [expr {int(floor(([dict get $r t_ns] * 1e-9 - $modeldeck::t0) * $loop::fref)) - 1}] [dict get $r phie]]
+        }
+    }
+    return {}
+}
+
+# x in periods, brought into [-1/2, 1/2).
+proc loop::wrap {x} {
+    return [expr {$x - floor($x + 0.5)}]
+}
+
+# REF's offsets (s), n cycles: d0 from cycle koff, and d1 more from cycle k1 (d1 0: no step).
+proc loop::model_phi {n koff d0 k1 d1} {
+    set phi {}
+    for {set k 0} {$k < $n} {incr k} {
+        lappend phi [expr {($k >= $koff ? $d0 : 0.0) + ($k >= $k1 ? $d1 : 0.0)}]
+    }
+    return $phi
+}
+
+# The model's two runs (without and with the step) started so that its R_R load leaves the phase
+# error `target` (periods) that the transistor loop's left: the load leaves phiE = frac(eps) - 1/2,
+# whatever the DCO's phase at REF happens to be then (random between the two loops), and the
+# tracking gear then pulls it in over the cycles that the step's response shares. REF comes d
+# periods later from cycle koff in the model only (before its loop closes: it moves the phase at the
+# load and nothing else), d found by up to match_runs step-free runs (phiE at the load falls by as
+# much as REF comes later), until the two loads agree within tol periods. Returns a dict runA runB d
+# (periods) load (the model's {cycle phiE}) tries.
+proc loop::model_matched {model presets dir kstep step_s tdco target tol} {
+    variable koff; variable match_runs; variable nrun; variable fcw
+    set d 0.0
+    set best ""
+    for {set i 1} {$i <= $match_runs} {incr i} {
+        set phi [loop::model_phi $nrun $koff [expr {$d * $tdco}] $nrun 0.0]
+        set mA [modelrun::case $model $fcw $dir [dict create presets $presets tag model_runA ncyc $nrun phi $phi]]
+        set ld [loop::load_of [dict get $mA trace]]
+        if {$ld eq ""} { error "loop: the model's logic never loaded R_R (REF [format %.4f $d] period later from cycle $koff)" }
+        set e [loop::wrap [expr {[lindex $ld 1] - $target}]]
+        if {$best eq "" || abs($e) < abs([dict get $best e])} { set best [dict create runA $mA d $d load $ld e $e tries $i] }
+        if {abs($e) <= $tol} { break }
+        set d [loop::wrap [expr {$d + $e}]]
+    }
+    set d [dict get $best d]
+    set phi [loop::model_phi $nrun $koff [expr {$d * $tdco}] $kstep $step_s]
+    set mB [modelrun::case $model $fcw $dir [dict create presets $presets tag model_runB ncyc $nrun phi $phi]]
+    dict set best runB $mB
+    dict set best tries $i
+    return $best
 }
 
 # The cycle of the first conversion the logic used in the tracking gear (state 8), numbered as
@@ -406,7 +472,7 @@ spice::main {
     set tdco [expr {1.0 / $f0}]
     set kstep $modelrun::kstep
     set step_s [expr {$modelrun::step_frac * $tdco}]
-    if {$kstep != $loop::ncyc} { error "loop: the step (cycle $kstep) must come just after the specification's $loop::ncyc cycles, outside the rows' window" }
+    if {$kstep + $loop::ncmp > $loop::ncyc} { error "loop: the step (cycle $kstep) and its $loop::ncmp compared conversions do not fit in the specification's $loop::ncyc cycles" }
     # The budget (the architecture, section "Simulation cost and CI's time": 50 CPU-minutes a run):
     # at ff the transient needs 2 ps steps (docs/notes/loop-ff-timestep.md) and cost 117 CPU-minutes
     # of a 125-minute bench on 2026-12-21 (load 2 to 9.5; 67 minutes at load 4 to 8 on 2026-12-20),
@@ -415,7 +481,7 @@ spice::main {
     if {[dict get $ctx corner] eq "ff" && !([info exists ::env(IWAGRO_LOOP_FF)] && $::env(IWAGRO_LOOP_FF) eq "1")} {
         error "loop: not run at ff in the sign-off: its transient at 2 ps steps costs over twice the bench's budget of 50 CPU-minutes (117 of 125 CPU-minutes measured on 2026-12-21 at load 2 to 9.5; docs/notes/loop-ff-cost.md); ref_spur, model_agreement and ref_margin_loop at ff stay open (signoff/pending). A designing run: IWAGRO_LOOP_FF=1 signoff sim signoff/iwagro.toml loop --corner ff"
     }
-    spice::say "loop bench at corner [dict get $ctx corner]: vdd $vdd V, [dict get $ctx temp] C, FCW $loop::fcw, $loop::nrun reference cycles (the specification's $loop::ncyc, then the step and $loop::ncmp conversions), wire-load scale [dict get $ctx wscale]"
+    spice::say "loop bench at corner [dict get $ctx corner]: vdd $vdd V, [dict get $ctx temp] C, FCW $loop::fcw, $loop::nrun reference cycles (the specification's $loop::ncyc and the cycle that reads the last), REF [format %.2f [expr {$step_s * 1e12}]] ps later from cycle $kstep, wire-load scale [dict get $ctx wscale]"
     modelrun::check_logic
     if {[catch {exec make -s -C $root build/model/iwagro_dco.osdi 2>@1} msg]} { error "loop: the Verilog-A DCO did not compile: $msg" }
 
@@ -426,9 +492,9 @@ spice::main {
     set presets [modelrun::presets $model $loop::fcw 1]
     set t_blocks [expr {[clock seconds] - $t_start}]
     set p [modelfit::preset [dict get $model dco] $f0]
-    spice::say [format "presets from the blocks measured at this corner: band %d fine %d (model %.4f GHz), K_TDC %s, KNORM %s (K_DCO %.3f MHz a code over mid +-32), settle %d, acquisition gear %d cycles" \
+    spice::say [format "presets from the blocks measured at this corner: band %d fine %d (model %.4f GHz), K_TDC %s, KNORM %s (K_DCO %.3f MHz a code over mid +-32); no acquisition gear in preset mode" \
         [dict get $presets band0] [dict get $presets fine0] [expr {[dict get $p f_hz] / 1e9}] [dict get $presets ktdc] \
-        [dict get $presets knorm] [expr {[dict get $p kdco_hz] / 1e6}] [dict get $presets settle] [dict get $presets acq]]
+        [dict get $presets knorm] [expr {[dict get $p kdco_hz] / 1e6}]]
 
     # ---- 2. flop 1's aperture (its deck ran after the blocks') ----
     set ap [loop::aperture_read $apd [dict get $model extra [dict get $apd deck]] $t_blocks]
@@ -436,15 +502,17 @@ spice::main {
     spice::say [format "flop 1's aperture: %.2f ps after the CKV edge (%s in %s, %d s); scan (REF lead ps, RT from CKV edge n): %s" \
         [dict get $ap a_ps] [file tail [dict get $ap deck]] [file dirname [dict get $ap deck]] [dict get $ap secs] [join [dict get $ap scan] {, }]]
 
-    # ---- 3. the model at FCW 16, the same presets, without and with the step ----
+    # ---- 3. the model with the step, as planned: the step must meet its tracking gear ----
     set t_m [clock seconds]
-    set mA [modelrun::case $model $loop::fcw [file join $dir model] [dict create presets $presets tag model_runA ncyc $loop::nrun phi {}]]
-    set mB [modelrun::case $model $loop::fcw [file join $dir model] [dict create presets $presets tag model_runB ncyc $loop::nrun \
+    set m0 [modelrun::case $model $loop::fcw [file join $dir model] [dict create presets $presets tag model_plan ncyc $loop::nrun \
         phi [modelrun::step_phi $loop::nrun $kstep $step_s]]]
-    set t_model [expr {[clock seconds] - $t_m}]
-    spice::say "model: [file tail [dict get $mA deck]] and [file tail [dict get $mB deck]] in [file dirname [dict get $mA deck]], [format %.1f [expr {[dict get $mA secs] + [dict get $mB secs]}]] s"
+    set k0 [loop::track_cycle [dict get $m0 trace]]
+    set l0 [loop::load_of [dict get $m0 trace]]
+    if {$k0 eq "" || $k0 > $kstep} { error "loop: in the model the step at cycle $kstep does not meet the tracking gear (its first tracking conversion: cycle [expr {$k0 eq {} ? {none} : $k0}])" }
+    set t_plan [expr {[clock seconds] - $t_m}]
+    spice::say "model as planned ([file tail [dict get $m0 deck]]): R_R load at cycle [lindex $l0 0] (phiE [format %+.4f [lindex $l0 1]]), tracking gear from cycle $k0, the step at cycle $kstep"
 
-    # ---- 4. the closed transistor loop: one run, the 64 cycles and then the step ----
+    # ---- 4. the closed transistor loop: one run of the specification's 64 cycles, the step inside ----
     # in the run folder itself (loop.sp, loop.log: scripts/plots.tcl draws the lock transient from them)
     set dA [loop::deck $ctx $dir $presets $kstep $step_s loop]
     set t_sim [clock seconds]
@@ -453,15 +521,18 @@ spice::main {
     logic::check_log $lg $dA
     if {[string first loop_done $lg] < 0} { error "loop: [file tail $dA] did not reach its end (see [file rootname $dA].log)" }
     set trA [logic::trace $lg]
+    set lT [loop::load_of $trA]
+    if {$lT eq ""} { error "loop: the transistor loop's logic never loaded R_R" }
 
-    # ---- 5. figures ----
+    # ---- 5. the rows' figures ----
     foreach r $trA {
         spice::say [format "trace %9.3f ns ready %d state %d tracking %d load %d phiE %+.4f eps %.4f dG %d FINE %d BAND %d LOCK %d LOL %d" \
             [dict get $r t_ns] [dict get $r ready] [dict get $r state] [dict get $r tracking] [dict get $r load] \
             [dict get $r phie] [dict get $r eps] [dict get $r dg] [dict get $r fine] [dict get $r band] [dict get $r lock] [dict get $r lol]]
     }
     set rows [spice::read_wrdata [file join [file dirname $dA] loop_wave.txt]]
-    set refs [loop::ref_edges $modeldeck::t0 $T $loop::ncyc $loop::ncyc 0.0 [spice::seconds $loop::refedge]]
+    # REFIN's edges as the deck drives them: the step's tail is part of what the rows judge
+    set refs [loop::ref_edges $modeldeck::t0 $T $loop::ncyc $kstep $step_s [spice::seconds $loop::refedge]]
     set r [loop::judge $rows $trA $refs $modeldeck::t0 $vdd $T $loop::fcw $loop::nlast]
     set k 0
     foreach o [dict get $r offsets] {
@@ -484,34 +555,53 @@ spice::main {
         [expr {[tcl::mathfunc::min {*}$xs] * 1e12}] [expr {[tcl::mathfunc::max {*}$xs] * 1e12}] [expr {[lindex $mg 0 1] * 1e12}] \
         [dict get $ap a_ps] [expr {$least * 1e12}]]
 
-    # the step's response, transistors and model, each the run's phiE less its baseline before the step
+    spice::figure phase_pp_ps [expr {[dict get $r pp] * 1e12}] %.3f
+    spice::figure spur_dbc [dict get $r spur] %.2f
+    spice::figure power_mw [expr {[dict get $r power] * 1e3}] %.3f
+    spice::figure ref_margin_ps [expr {$least * 1e12}] %.3f
+
+    # ---- 6. the model, its R_R load leaving the transistors' phase error, without and with the step ----
+    set t_m2 [clock seconds]
+    set tol [expr {1.0 / [dict get $presets ktdc]}]
+    set mm [loop::model_matched $model $presets [file join $dir model] $kstep $step_s $tdco [lindex $lT 1] $tol]
+    set mA [dict get $mm runA]
+    set mB [dict get $mm runB]
+    set t_model [expr {$t_plan + [clock seconds] - $t_m2}]
+    spice::say [format "model: REF %.4f period later from cycle %d (%d step-free runs) puts its R_R load at cycle %d, phiE %+.4f, against the transistors' %d, %+.4f (within %.4f: one TDC step); %s and %s in %s" \
+        [dict get $mm d] $loop::koff [dict get $mm tries] [lindex [dict get $mm load] 0] [lindex [dict get $mm load] 1] \
+        [lindex $lT 0] [lindex $lT 1] $tol [file tail [dict get $mA deck]] [file tail [dict get $mB deck]] [file dirname [dict get $mA deck]]]
+
+    # ---- 7. the step's response against the model ----
+    # the step's response, transistors and model, each the run's phiE less its baseline before the
+    # step: the ready conversions from the later of the two loads (at most nbase of them)
     set kt [loop::track_cycle $trA]
-    if {$kt eq "" || $kt >= $kstep} { error "loop: the step at cycle $kstep did not land in the tracking gear (the run's first tracking conversion: cycle [expr {$kt eq {} ? {none} : $kt}])" }
+    if {$kt eq "" || $kt > $kstep} { error "loop: the step at cycle $kstep did not meet the tracking gear (the run's first tracking conversion: cycle [expr {$kt eq {} ? {none} : $kt}])" }
     set km [loop::track_cycle [dict get $mB trace]]
-    if {$km eq "" || $km >= $kstep} { error "loop: in the model the step at cycle $kstep did not land in the tracking gear" }
+    if {$km eq "" || $km > $kstep} { error "loop: in the model the step at cycle $kstep did not meet the tracking gear" }
+    set nb [expr {min($loop::nbase, $kstep - max([lindex $lT 0], [lindex [dict get $mm load] 0]))}]
+    if {$nb < 1} { error "loop: no conversion between the R_R load and the step for a baseline" }
     set pt [modelrun::phase_error [dict create trace $trA]]
     set pm [modelrun::phase_error $mB]
-    set ag [loop::agreement $pm $pt $kstep $modelrun::step_frac $loop::nbase]
-    if {[dict get $ag n] < $loop::ncmp} { error "loop: only [dict get $ag n] conversions after the step, not $loop::ncmp" }
-    set rt [loop::rebase $pt $kstep $loop::nbase]
-    set rm [loop::rebase $pm $kstep $loop::nbase]
+    set ag [loop::agreement $pm $pt $kstep $modelrun::step_frac $nb $loop::ncmp]
+    set rt [loop::rebase $pt $kstep $nb]
+    set rm [loop::rebase $pm $kstep $nb]
     # what the baseline leaves: the step-free model's own drift over the compared cycles
-    set drift [loop::largest [loop::rebase [modelrun::phase_error $mA] $kstep $loop::nbase] $kstep [dict get $ag n]]
+    set drift [loop::largest [loop::rebase [modelrun::phase_error $mA] $kstep $nb] $kstep [dict get $ag n]]
     set lm {}; set lt {}
-    for {set k [expr {$kstep - 4}]} {$k < $kstep + [dict get $ag n]} {incr k} {
+    for {set k [expr {$kstep - $nb}]} {$k < $kstep + [dict get $ag n]} {incr k} {
         # (format outside expr: expr would read "+0.000" back as a number)
         lappend lm [if {[dict exists $rm $k]} { format %+.3f [dict get $rm $k] } else { string cat - }]
         lappend lt [if {[dict exists $rt $k]} { format %+.3f [dict get $rt $k] } else { string cat - }]
     }
-    spice::say "tracking gear from cycle $kt (transistors) and $km (model); REF $modelrun::step_frac DCO period later from cycle $kstep"
+    spice::say "R_R load at cycle [lindex $lT 0] (transistors) and [lindex [dict get $mm load] 0] (model); tracking gear from cycle $kt (transistors) and $km (model); REF $modelrun::step_frac DCO period later from cycle $kstep"
     spice::say [format "the step-free model's phase error over the compared cycles, less its baseline: at most %.4f DCO period (%.1f %% of the step)" \
         $drift [expr {100.0 * $drift / $modelrun::step_frac}]]
-    spice::say "step response (phiE less its mean over the $loop::nbase cycles before the step, DCO periods) from cycle [expr {$kstep - 4}], model:       [join $lm { }]"
-    spice::say "step response (phiE less its mean over the $loop::nbase cycles before the step, DCO periods) from cycle [expr {$kstep - 4}], transistors: [join $lt { }]"
+    spice::say "step response (phiE less its mean over the $nb cycles before the step, DCO periods) from cycle [expr {$kstep - $nb}], model:       [join $lm { }]"
+    spice::say "step response (phiE less its mean over the $nb cycles before the step, DCO periods) from cycle [expr {$kstep - $nb}], transistors: [join $lt { }]"
     spice::say [format "model against transistors over %d cycles from the step: largest difference %.1f %% of the step, at cycle %d" \
         [dict get $ag n] [dict get $ag err_pct] [dict get $ag worst_k]]
     set sp {}
-    dict for {k v} $rt { if {$k >= $kstep - 8} { dict set sp $k $v } }
+    dict for {k v} $rt { if {$k >= $kstep - $nb} { dict set sp $k $v } }
     if {[catch {modelplot::step [file join $dir loop_step.png] $sp $kstep $modelrun::step_frac \
             "Loop at [dict get $ctx corner], FCW 16: REF $modelrun::step_frac DCO period later at cycle $kstep" $rm {transistors model}} m]} {
         spice::say "no step plot: $m"
@@ -519,9 +609,5 @@ spice::main {
 
     spice::say [format "times: blocks, presets and aperture scan (one deck at a time) %d s, model runs %d s, closed-loop transient (%d cycles) %d s, whole bench %d s" \
         $t_blocks $t_model $loop::nrun $t_tran [expr {[clock seconds] - $t_start}]]
-    spice::figure phase_pp_ps [expr {[dict get $r pp] * 1e12}] %.3f
-    spice::figure spur_dbc [dict get $r spur] %.2f
-    spice::figure power_mw [expr {[dict get $r power] * 1e3}] %.3f
-    spice::figure ref_margin_ps [expr {$least * 1e12}] %.3f
     spice::figure model_err_pct [dict get $ag err_pct] %.2f
 }

@@ -83,19 +83,25 @@ module iwagro_cosim #(
         endcase
     endfunction
 
-    // at REF rises: setup (PSEL), then access (PENABLE), then the transfer completes
-    int wait_n = 0, item = 0, phase = 0;
+    // the first write: CFG, or in preset mode PRESET when CFG holds nothing that mode uses (CNT_OFS
+    // at its reset value 1; ACQ and SETTLE are not used there)
+    int first;
+    assign first = (p_mode && p_cntofs == 6'd1) ? 1 : 0;
+
+    // at REF rises: setup (PSEL), then access (PENABLE), then the transfer completes. The first
+    // setup phase follows the first REF rise after RSTN, so that the first access phase falls on
+    // the third, the first edge the REF domain takes (its reset synchroniser has two flops).
+    int item = -1, phase = 0;
     always @(posedge refc or negedge rstn) begin
         if (!rstn) begin
-            psel <= 1'b0; penable <= 1'b0; pwrite <= 1'b0; wait_n <= 0; item <= 0; phase <= 0;
-        end else if (wait_n < 3) begin
-            wait_n <= wait_n + 1;                 // the REF domain's reset synchroniser
+            psel <= 1'b0; penable <= 1'b0; pwrite <= 1'b0; item <= -1; phase <= 0;
+        end else if (item < 0) begin
+            item <= first;
+            {paddr, pwdata} <= wr_item(first);
+            psel <= 1'b1; pwrite <= 1'b1; penable <= 1'b0; phase <= 1;
         end else if (item < 4) begin
             case (phase)
-            0: begin
-                {paddr, pwdata} <= wr_item(item);
-                psel <= 1'b1; pwrite <= 1'b1; penable <= 1'b0; phase <= 1;
-            end
+            0: ;                                  // done
             1: begin penable <= 1'b1; phase <= 2; end
             default: begin                        // this edge completes the transfer (PREADY 1)
                 if (pslverr)

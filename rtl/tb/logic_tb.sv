@@ -752,6 +752,9 @@ module logic_tb;
             wait (dut.tracking || $realtime > t0 + 400.0);
             check(dut.tracking && BAND == 5'(b1) && dut.ktdc == 14'($rtoi(kt_p * 64.0 + 0.5)),
                   $sformatf("preset mode: tracking on band %0d with the preset K_TDC", BAND));
+            #0.1;
+            check(dut.state == 4'd8 && !dut.u_lp.acq_gear,
+                  $sformatf("preset mode: straight into the tracking gear, CFG.ACQ 16 aside (state %0d)", dut.state));
             $display("info preset mode: tracking %0.1f ns after reset (%0.1f REF cycles)",
                      $realtime - t_rst, ($realtime - t_rst) / 4.0);
             check($realtime - t_rst < 30 * 4.0, "preset mode: tracking within 30 REF cycles of reset");

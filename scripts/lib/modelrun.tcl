@@ -15,23 +15,20 @@ source [file join [file dirname [info script]] modelfit.tcl]
 namespace eval modelrun {
     variable fref 250e6
     variable cntofs 1           ;# cnt6's fixed offset (spice/cnt6.sp: CNT is one after the count before RT's edge)
-    variable settle 2           ;# preset mode: settling before the lock process starts (register CFG.SETTLE)
-    variable acq 16             ;# preset mode: cycles of the acquisition gear; it pulls in the phase
-                                ;# error left at the R_R load (up to half a period) before the shift
     variable mod_full 540       ;# full sequence: the REF modulation starts after 2.16 us (lock within 2 us)
     # the `loop` bench's phase step (preset mode): REF later by step_frac DCO periods from cycle
-    # kstep, after the shift to the tracking gear (design review R21). The R_R load comes 23 cycles
-    # after reset in the model and 26 in the transistor loop at tt, the shift acq cycles later (39
-    # and 43); a step before the shift meets the acquisition gear and the bumpless shift, which
-    # turns a large phase error into a frequency error (docs/notes/loop-step-before-shift.md).
-    # Cycle 64: just after the specification's 64 cycles, so one transistor run gives the rows'
-    # window (cycles 32 to 63) untouched and then the step (docs/notes/loop-one-run.md)
+    # kstep, after the loop has closed in the tracking gear (design review R21, R30). In preset mode
+    # the cosim master's writes reach the CKR domain at cycle 9, 1/K_TDC of the preset K_TDC is
+    # ready at cycle 15, where R_R is loaded, and the loop runs in the tracking gear from it: the
+    # first tracking conversion is cycle 16 in the behavioural loop at tt, ss and ff. The step's
+    # first conversion, cycle 17, leaves one cycle for the transistor loop to close later than the
+    # model; the rows' window, cycles 32 to 63, holds the step's tail (docs/notes/loop-step-inside.md).
     # 0.2 period, not 0.25: loss of lock is |phiE| > 0.25 on four conversions in a row, and the
     # tracking loop's phiE sits a few hundredths off zero (+0.045 in the transistors, -0.035 in the
     # model at ss), so a quarter-period step put the model, not the transistors, into a relock at
     # ss (docs/notes/loop-one-run.md); 0.2 leaves 0.05 for that offset, and a TDC step (1/K_TDC,
     # 0.017 period at ss) is 9 % of it
-    variable kstep 64
+    variable kstep 17
     variable step_frac 0.2
     # the supply drift case (design review R8, the second review's case 4): the DCO's supply moves
     # drift_v toward the end of the specification's range (0.7 V +-5 %) that pushes FINE toward its
@@ -75,16 +72,16 @@ proc modelrun::blocks {ctx dir {extra {}} {kv 1}} {
 # and the trace; every other register keeps its reset value (regs.sv: K_TDC 100 for band search,
 # KNORM 287.5, SETTLE 16, ACQ 64), as after a power-up. Preset mode (mode 1): the band and fine
 # code nearest the target in the model's own tables, K_TDC = DCO period / TDC step at the target
-# (what calibration measures) and KNORM = fref / K_DCO there.
+# (what calibration measures) and KNORM = fref / K_DCO there; the logic needs nothing of CFG then
+# (CNT_OFS at its reset value; no acquisition gear, and the CTRL write starts the lock process).
 proc modelrun::presets {model fcw {mode 0}} {
-    variable fref; variable cntofs; variable settle; variable acq
+    variable fref; variable cntofs
     if {$mode == 0} { return [dict create mode 0 fcw $fcw cntofs $cntofs trace 1] }
     set f0 [expr {$fcw * $fref}]
     set p [modelfit::preset [dict get $model dco] $f0]
     set ktdc [expr {1e12 / $f0 / [dict get $model tdc step_ps]}]
     return [dict create mode 1 band0 [dict get $p band] fine0 [dict get $p fine] fcw $fcw cntofs $cntofs \
-                ktdc [format %.4f $ktdc] knorm [format %.3f [expr {$fref / [dict get $p kdco_hz]}]] \
-                settle $settle acq $acq trace 1]
+                ktdc [format %.4f $ktdc] knorm [format %.3f [expr {$fref / [dict get $p kdco_hz]}]] trace 1]
 }
 
 # What the logic's calibration should find at FCW in the model: the band whose mid-fine frequency is
