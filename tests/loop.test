@@ -146,6 +146,15 @@ test agreement-1 {the responses compared from the step to the last cycle both ho
     set r [loop::agreement $pm $pt 20 0.25 8]
     list [dict get $r n] [format %.2f [dict get $r err_pct]] [dict get $r worst_k]
 } {19 4.00 25}
+test agreement-3 {at most nmax cycles from the step: a difference after them is not read} {
+    set pm {}; set pt {}
+    for {set k 0} {$k < 40} {incr k} {
+        dict set pm $k [expr {$k < 20 ? 0.0 : -0.2}]
+        dict set pt $k [expr {$k < 20 ? 0.0 : ($k == 37 ? -0.1 : $k == 30 ? -0.19 : -0.2)}]
+    }
+    set r [loop::agreement $pm $pt 20 0.2 2 17]
+    list [dict get $r n] [format %.1f [dict get $r err_pct]] [dict get $r worst_k]
+} {17 5.0 30}
 test agreement-2 {too few cycles after the step is an error} -body {
     loop::agreement {10 0 11 0 12 0} {10 0 11 0 12 0} 11 0.25 1
 } -returnCodes error -match glob -result {*only 2 cycles*}
@@ -157,6 +166,20 @@ test trackcycle-1 {the first conversion used in the tracking gear, numbered as t
     set tr [list [dict create t_ns 150.1 state 7 ready 1] [dict create t_ns 162.1 state 8 ready 0] [dict create t_ns 166.2 state 8 ready 1]]
     loop::track_cycle $tr
 } 40
+test loadof-1 {the R_R load: its cycle, numbered as the phase error is, and the phase error it leaves} {
+    set tr [list [dict create t_ns 58.1 load 0 ready 1 phie 3.5] [dict create t_ns 66.1 load 1 ready 1 phie -0.2734] \
+                 [dict create t_ns 70.1 load 0 ready 1 phie -0.25]]
+    loop::load_of $tr
+} {15 -0.2734}
+test loadof-2 {no load: empty} {
+    loop::load_of [list [dict create t_ns 58.1 load 0 ready 1 phie 3.5]]
+} {}
+test wrap-1 {periods brought into [-1/2, 1/2)} {
+    lmap x {0.3 0.5 -0.5 0.75 -0.6 1.2} { format %.2f [loop::wrap $x] }
+} {0.30 -0.50 -0.50 -0.25 0.40 0.20}
+test modelphi-1 {the model's REF: an offset from cycle koff, the step added from its cycle} {
+    loop::model_phi 6 2 1.0 4 0.5
+} {0.0 0.0 1.0 1.0 1.5 1.5}
 test trackcycle-2 {never in the tracking gear: empty} {
     loop::track_cycle [list [dict create t_ns 150.1 state 7 ready 1]]
 } {}

@@ -324,12 +324,13 @@ test top-1 {the generated top prints the logic's calibration when kdco finishes}
 test presets-1 {full lock sequence: the FCW, the counter offset and the trace; every other register at reset} {
     modelrun::presets [dict create dco $dco8 tdc {step_ps 2.5}] 12
 } {mode 0 fcw 12 cntofs 1 trace 1}
-test presets-2 {preset mode: the model's nearest band and fine code, K_TDC = period / step, KNORM = fref / K_DCO} {
+test presets-2 {preset mode: the model's nearest band and fine code, K_TDC = period / step, KNORM = fref / K_DCO; nothing of CFG} {
     set p [modelrun::presets [dict create dco $dco8 tdc {step_ps 2.5}] 16 1]
     set q [modelfit::preset $dco8 4e9]
     list [dict get $p mode] [expr {[dict get $p band0] == [dict get $q band]}] [expr {[dict get $p fine0] == [dict get $q fine]}] \
-         [dict get $p ktdc] [near [dict get $p knorm] [expr {250e6 / [dict get $q kdco_hz]}] 1e-5] [dict get $p trace] [dict get $p acq]
-} {1 1 1 100.0000 1 1 16}
+         [dict get $p ktdc] [near [dict get $p knorm] [expr {250e6 / [dict get $q kdco_hz]}] 1e-5] [dict get $p trace] \
+         [dict exists $p acq] [dict exists $p settle]
+} {1 1 1 100.0000 1 1 0 0}
 test truth-1 {what the logic's calibration should find: K_TDC at the target and KNORM} {
     set t [modelrun::truth [dict create dco $dco8 tdc {step_ps 2.5}] 12]
     set q [modelfit::preset $dco8 3e9]

@@ -91,3 +91,12 @@ Clock domains: CKR (loop, pd, lock process, lockdet), REF (register port, watchd
 DIVO (the timer that clears LOCK when REF stops). Every crossing is a synchroniser or a handshake.
 
 The register map is the register block's (rtl/regs.sv header); the datasheet repeats it.
+
+Register writes and the start: the CKR domain takes the control registers through one handshake;
+writes made back to back on the port (PSEL and PWRITE held across them) cross together, two CKR
+edges after the burst ends, once the CKR domain runs. The first start of the lock process waits
+for CFG.SETTLE CKR cycles after reset, except that a CTRL write into preset mode (MODE 1) starts
+it as soon as it arrives. Preset mode has no acquisition gear: the R_R load closes the loop in the
+tracking gear. Until the first start, the K_TDC that pd divides is KPRE.KTDC. With the writes
+PRESET, KPRE and CTRL at REF rises 2, 4 and 6 after reset, the behavioural loop loads R_R on the
+conversion of REF cycle 15 (docs/notes/loop-step-inside.md).
