@@ -26,7 +26,10 @@
 //   5. ACQ   the acquisition gear (alpha x 4, rho x 16, a loop about four times wider) for ACQ
 //            cycles, then one bumpless shift to TRACK, the tracking gear.
 // Preset mode (mode 1, for the transistor loop run): PRESET drives BAND_P and FINE_P for SETTLE_C
-// cycles with K_TDC and KNORM from the registers, then LOAD, ACQ and TRACK as above.
+// cycles with K_TDC and KNORM from the registers, then LOAD, ACQ and TRACK as above; iwagro_logic
+// gives it ACQ 0, so the load goes straight to TRACK.
+// Until the first go (IDLE) the K_TDC to pd is KTDC_REG itself, so pd's 1/K_TDC of a K_TDC written
+// before the start is under way while the start crosses and the codes settle.
 // Any step whose measurement ends on a conversion that pd did not pass measures again.
 //
 // Filter (ACQ, TRACK):

@@ -6,18 +6,23 @@
 //   addr  name     access  field    bits     reset   meaning
 //   0x00  CTRL     RW      FCW      [4:0]    16      frequency control word, 12..18
 //                          MODE     [8]      0       0: full lock sequence; 1: preset codes
-//         An accepted CTRL write (re)starts the lock process. A write whose FCW is outside 12..18
-//         is refused whole: PSLVERR, CTRL keeps its last good value, STATUS.FCW_ERR sets.
+//         An accepted CTRL write (re)starts the lock process; before its first start, one into
+//         MODE 1 starts it at once (no SETTLE). A write whose FCW is outside 12..18 is refused
+//         whole: PSLVERR, CTRL keeps its last good value, STATUS.FCW_ERR sets.
 //   0x04  PRESET   RW      BAND_P   [4:0]    16      preset band code (MODE 1)
 //                          FINE_P   [16:8]   256     preset fine code (MODE 1)
 //   0x08  KPRE     RW      KTDC     [13:0]   6400    K_TDC, UQ8.6 GRO steps a DCO period (100.0):
 //                                                    band search's nominal K_TDC (MODE 0), the
-//                                                    K_TDC used (MODE 1)
+//                                                    K_TDC used (MODE 1); its 1/K_TDC is worked
+//                                                    out from the write on, before the start
 //                          KNORM    [29:16]  4600    fref / K_DCO, UQ10.4 (287.5), used in MODE 1
 //   0x0C  CFG      RW      CNT_OFS  [5:0]    1       the DCO edge counter's fixed offset, edges
-//                          ACQ      [14:8]   64      cycles of the acquisition gear
-//                          SETTLE   [20:16]  16      CKR cycles of settling after reset (and in
-//                                                    MODE 1 before the preset codes' R_R load)
+//                          ACQ      [14:8]   64      cycles of the acquisition gear (MODE 0; MODE 1
+//                                                    has none: the R_R load closes the loop in
+//                                                    the tracking gear)
+//                          SETTLE   [20:16]  16      CKR cycles of settling after reset before the
+//                                                    lock process's first start (MODE 0; a CTRL
+//                                                    write into MODE 1 starts it at once)
 //   0x10  STATUS   R/W1C   LOCK     [0]      -       LOCK, live
 //                          LOL      [1]      0       loss of lock seen (LOL pin high); sticky
 //                          REF_LOSS [2]      0       REF stopped (the DIVO timer); sticky
@@ -44,7 +49,10 @@
 // synchronised by two CKR flops; the CKR side takes the shadow and answers with cfg_ack, itself
 // synchronised by two REF flops); writes made while a transfer is open go with the next one, so
 // the CKR side always ends with the latest values, and an accepted CTRL write flips ctrl_tog,
-// which the CKR side turns into a one-cycle ctrl_wr. CKR -> REF, the status the same way in the
+// which the CKR side turns into a one-cycle ctrl_wr. No transfer starts while a write is under
+// way on the port (PSEL and PWRITE high): writes made back to back (PRESET, KPRE, then CTRL)
+// cross in one transfer, taken two CKR edges after the burst, rather than one after another a
+// handshake apart; a burst of writes defers the transfer, reads do not. CKR -> REF, the status the same way in the
 // other direction. LOCK, LOL and ref_loss are synchronised by two REF flops each.
 `timescale 1ns / 1fs
 

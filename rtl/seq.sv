@@ -10,9 +10,11 @@
 //         the next REF rise. trst_ack toggles at the release of a requested reset.
 // CKR domain:
 //   go    starts the lock process (lockproc). After reset the DCO settles for SETTLE cycles of
-//         CKR first. A relock request (a loss of lock from lockdet, an accepted CTRL write) gives a
-//         go at once once the process has started; before that it changes nothing, since the
-//         first go takes the registers as they are then. A CKR-watchdog alarm or a REF loss, once
+//         CKR first, unless a CTRL write into preset mode comes before (preset_wr): it gives the
+//         first go at once, since the preset codes need no settling from reset (lockproc's PRESET
+//         state holds them before the R_R load). A relock request (a loss of lock from lockdet, an
+//         accepted CTRL write) gives a go at once once the process has started; before that any
+//         other changes nothing, since the first go takes the registers as they are then. A CKR-watchdog alarm or a REF loss, once
 //         CKR runs again, restarts the settling (the DCO was kicked or REF came back) and then
 //         gives a go. relock_n counts the relocks (the trace and the tests read it).
 `timescale 1ns / 1fs

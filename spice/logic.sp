@@ -19,14 +19,17 @@
 *   knorm   fref / K_DCO, fine codes per unit of frequency ratio, up to 1023.9 (rounded to 1/16),
 *           used in mode 1 (mode 0 measures it)
 *   cntofs  the DCO edge counter's fixed offset, 0..63 edges
-*   settle  CKR cycles of settling after reset before the lock process starts, 0..31; in mode 1 the
-*           preset codes are then held 2 cycles before the R_R load
+*   settle  CKR cycles of settling after reset before the lock process starts, 0..31 (mode 0: in
+*           mode 1 the CTRL write starts it, and the preset codes are held 2 cycles before the
+*           R_R load)
 *   acq     CKR cycles in the acquisition gear (alpha x 4, rho x 16) before the tracking gear, 0..127
+*           (mode 0: mode 1 has none)
 *   trace   1: one "logic_trace" line a CKR edge in the log (format below)
 *   vth     input threshold of the bridges, vdd/2
-* The master writes CFG, PRESET, KPRE and last CTRL from the fourth REF rise after RSTN rises, two
-* REF cycles each; the CTRL write (re)starts the lock process. In mode 1 with settle 2 the loop
-* closes (R_R load) about 25 REF cycles after RSTN rises.
+* The master writes CFG, PRESET, KPRE and last CTRL back to back, two REF cycles each, the first
+* taken at the third REF rise after RSTN rises; in mode 1 it leaves CFG out while cntofs is 1. The
+* CTRL write (re)starts the lock process. In mode 1 the loop closes (R_R load) on the conversion of
+* REF cycle 15 in the behavioural loop at tt, ss and ff (docs/notes/loop-step-inside.md).
 *
 * Trace (trace=1), one line a CKR edge, numbers only:
 *   logic_trace <t_ns> <ready> <state> <tracking> <load> <phiE> <eps> <dG> <FINE> <BAND> <LOCK> <LOL>

@@ -14,11 +14,16 @@
 // loses its upper bits: docs/notes/logic-dcosim-32-bit-ports.md). Icarus keeps the module's port
 // order, so the reordering that makes Verilator need a single vector does not arise here.
 //
-// The master: from the fourth REF rise after RSTN rises it writes, back to back, one APB transfer
-// each (a setup and an access REF cycle; PREADY is always 1), CFG {SETTLE, ACQ, CNT_OFS}, PRESET {FINE, BAND}, KPRE {KNORM,
-// KTDC} and last CTRL {MODE, FCW}, which (re)starts the lock process. In the full lock sequence
-// (MODE 0) PRESET and KNORM are not used and KTDC is band search's nominal K_TDC. A transfer
-// answered with PSLVERR (an FCW outside 12..18) prints "logic_error ..." for the bench to fail on.
+// The master: its first setup phase follows the first REF rise after RSTN rises, so that the first
+// access phase falls on the third, the first edge the REF domain takes (its reset synchroniser has
+// two flops); it writes, back to back, one APB transfer each (a setup and an access REF cycle;
+// PREADY is always 1), CFG {SETTLE, ACQ, CNT_OFS}, PRESET {FINE, BAND}, KPRE {KNORM, KTDC} and last
+// CTRL {MODE, FCW}, which (re)starts the lock process. In preset mode (MODE 1) it leaves CFG out
+// while CNT_OFS is at its reset value (1): preset mode uses neither ACQ nor SETTLE. So the writes
+// come at REF rises 2, 4 and 6 (MODE 1) or 2 to 8 (MODE 0), and cross to CKR in one transfer. In
+// the full lock sequence (MODE 0) PRESET and KNORM are not used and KTDC is band search's nominal
+// K_TDC. A transfer answered with PSLVERR (an FCW outside 12..18) prints "logic_error ..." for the
+// bench to fail on.
 //
 // With TRACE = 1 it prints one line a CKR edge for the benches (no "name = value" text):
 //   logic_trace <t_ns> <ready> <state> <tracking> <load> <phiE> <eps> <dG> <FINE> <BAND> <LOCK> <LOL>
