@@ -23,18 +23,18 @@
 #    the loop straight in the tracking gear (no acquisition gear in preset mode); the step comes
 #    after that (design review R21, R30) and its tail lies in the rows' window, cycles 32 to 63
 #    (docs/notes/loop-step-inside.md).
-# 5. The model again, its R_R load leaving the transistors' phase error (loop::model_matched: REF
-#    later in the model from cycle koff, before its loop closes), without and with the step: the
-#    load leaves phiE = frac(eps) - 1/2, a draw that differs between the two loops, and its pull-in
-#    shares the cycles of the step's response.
-# 6. Prints, over cycles 32 to 63 (the last 32 of the specification's 64-cycle run):
+# 5. Prints, over cycles 32 to 63 (the last 32 of the specification's 64-cycle run):
 #      phase_pp_ps    peak-to-peak phase of CLKOUT against REFIN, the step in REFIN (row lock_phase)
 #      spur_dbc       the worst reference spur (fref x 1..4) of CLKOUT, from its TIE (row ref_spur)
 #      power_mw       supply power of every transistor block (row power_analog)
 #      ref_margin_ps  REF's least distance, at flop 1, from flop 1's decision point: the CKVT rise
 #                     plus the aperture (design review R19; own row ref_margin_loop)
-#    and from cycles 17 to 33 (ncmp = 17 conversions, as many as the run compared before the step
-#    came inside the 64 cycles):
+# 6. The model again, its R_R load leaving the transistors' phase error (loop::model_matched: REF
+#    later in the model from cycle koff, before its loop closes), without and with the step: the
+#    load leaves phiE = frac(eps) - 1/2, a draw that differs between the two loops, and its pull-in
+#    shares the cycles of the step's response.
+# 7. Prints, from cycles 17 to 33 (ncmp = 17 conversions, as many as the run compared before the
+#    step came inside the 64 cycles):
 #      model_err_pct  the step's phase-error response, the logic's phiE less its mean over the
 #                     ready conversions before the step (from the later R_R load, 8 at most),
 #                     against the matched model's formed the same way: the largest difference as
