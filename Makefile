@@ -40,10 +40,10 @@ test: setup netlist unit
 model: setup netlist model-osdi
 	signoff sim $(DESIGN) model --corner tt
 
-# The closed-loop transistor run at the typical corner (one run: the specification's 64 cycles, then
-# a REF step compared with the model), with its figures: 101.4 CPU-minutes at load 3 to 6
-# (2026-12-21), over its budget of 50 and so a designing run, not in the sign-off until it is cut
-# (signoff/pending, loop-budget).
+# The closed-loop transistor run at the typical corner (one run: the specification's 64 cycles with a
+# REF step at cycle 17 inside them, compared with the model), with its figures: 69.7 CPU-minutes at
+# load 3.6 falling under 1 (commit 458a0a6, 2026-12-22; docs/notes/loop-step-inside.md), over its budget of
+# 50 and so a designing run, not in the sign-off until it is cut (signoff/pending, loop-budget).
 loop: setup netlist model-osdi
 	signoff sim $(DESIGN) loop --corner tt
 
