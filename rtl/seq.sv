@@ -10,9 +10,11 @@
 //         the next REF rise. trst_ack toggles at the release of a requested reset.
 // CKR domain:
 //   go    starts the lock process (lockproc). After reset the DCO settles for SETTLE cycles of
-//         CKR first. A relock request (a loss of lock from lockdet, an accepted CTRL write) gives a
-//         go at once once the process has started; before that it changes nothing, since the
-//         first go takes the registers as they are then. A CKR-watchdog alarm or a REF loss, once
+//         CKR first, unless a CTRL write into preset mode comes before (preset_wr): it gives the
+//         first go at once, since the preset codes need no settling from reset (lockproc's PRESET
+//         state holds them before the R_R load). A relock request (a loss of lock from lockdet, an
+//         accepted CTRL write) gives a go at once once the process has started; before that any
+//         other changes nothing, since the first go takes the registers as they are then. A CKR-watchdog alarm or a REF loss, once
 //         CKR runs again, restarts the settling (the DCO was kicked or REF came back) and then
 //         gives a go. relock_n counts the relocks (the trace and the tests read it).
 `timescale 1ns / 1fs
@@ -33,6 +35,7 @@ module seq #(
     // CKR domain
     input  logic [4:0] settle,                    // CKR cycles before the first go
     input  logic       relock,                    // lockdet's loss of lock or a CTRL write
+    input  logic       preset_wr,                 // a CTRL write into preset mode (with relock)
     input  logic       restart,                   // ckr_alarm or ref_loss (asynchronous levels)
     output logic       go,
     output logic [7:0] relock_n
@@ -85,7 +88,7 @@ module seq #(
                 started <= 1'b0; settle_n <= '0;
                 if (started && relock_n != 8'hff) relock_n <= relock_n + 8'd1;
             end else if (!started) begin
-                if (settle_n >= settle) begin go <= 1'b1; started <= 1'b1; end
+                if (settle_n >= settle || preset_wr) begin go <= 1'b1; started <= 1'b1; end
                 else settle_n <= settle_n + 5'd1;
             end else if (relock) begin
                 go <= 1'b1;
