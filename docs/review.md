@@ -29,7 +29,7 @@ still missed, says so and is on the open list (`signoff/pending`).
 | R18 | the input stage cannot make the two-period calibration window | `tdc` with CAL at ss (deck R): K = G(2) - G(1) against a long free run | flops 3 and 4 give RT2 and RT3, CALW selects a one- or two-period window between synchronised edges (docs/notes/tdc-calibration.md). Deck R of the `tdc` bench (seed 101): four one-period and four two-period windows after the last release, at the logic's CKR timing (docs/notes/tdc-release-cal-deck.md): -0.609 % at ss in the CI rehearsal of commit 8bcd2eb (G(1) 57 57 58 58, G(2) 115 four times, against K = 57.85 from the free run), -0.328 % at ff in the designing run named in R15; within the 1 % asked, of which the codes' quantisation over four windows takes up to about 0.9 %. Earlier: -1.49 % (seed 202) to +0.60 % in the CI run of commit 7cbf003 |
 | R19 | the own row `lock_point` cannot fail while the loop is locked | own row ref_margin_loop (every corner, `loop`); own row ref_margin (ss and ff, bench `instage` at 4.5 GHz) | `loop` measures REF's least distance at flop 1 over cycles 32 to 63 from each CKVT rise plus the aperture that its own input-stage scan finds at the corner (-7.5 ps at tt, -9.5 ps at ss: flop 1 decides before the edge): 110.7 ps at tt (`signoff sim ... loop --corner tt`, 2026-12-21) and 106.4 ps at ff (designing run, `loop --corner ff` with its 2 ps deck, 2026-12-21); the sign-off does not run the `loop` bench at any corner until it is cut (R27, signoff/pending); its designing runs of 2026-12-21 on commit f2a39f6: 110.69 ps at tt, 106.80 at ss. `instage` at 4.5 GHz, seed 101, one deck at a 1.33 ns conversion slot within 3 CPU-minutes (94 and 148 CPU-s at ss and ff at load 6 to 8): 71.7 ps at ss, 92.1 ps at ff (own row ref_margin, at least 25 ps, met); with the ring of the TDC's third attempt 78.86 ps at ss and 94.23 ps at ff in the CI rehearsal of commit 8bcd2eb; the same deck at the product's 4 ns: 59.4 ps at ss; eight seeds at 4 ns in the CI run of 7cbf003: 65.5 and 83.7 ps, seed 101 the least (docs/notes/clk-bench-cost.md; seeds 202 to 808 only in a designing run, `instage-seeds`) |
 | R20 | the counter-offset fault guards only the logic bench's own check | bench `cnt` at every corner, own row cnt_offset_spread; fault cnt_offset_varies | the counter's sampling flop is a StrongARM latch whose decision RTS also clocks reftime, so CNT and CKR follow one CKVC edge (docs/notes/clk-two-decisions.md); the bench within 3 CPU-minutes (eleven decks one at a time: 6 coarse RT phases at each frequency, then zooms until the decision is bracketed within 1 ps; docs/notes/clk-bench-cost.md): offset spread 0 at tt, ss and ff, settle margin 64.2 / 48.7 / 62.6 ps, RT slack 68.9 / 87.1 / 54.7 ps (`signoff sim ... cnt`, 2026-12-21); the fault cnt_offset_varies on a patched copy: spread 2 / 1 / 1, 282 s for the three corners in series |
-| R21 | the loop's phase step lands in the acquisition gear | `loop` log; `model_err_pct` on that step | one transistor run a corner: the specification's 64 cycles (the rows read cycles 32 to 63), then REF 0.2 DCO period later from cycle 64, after the shift to tracking (cycle 43 at tt), and 17 conversions compared with the model on the same step, each less its own 8-cycle baseline (docs/notes/loop-one-run.md; the first 64 cycles are equal to the last digit to a run without the step). The step comes after the 64-cycle window rather than inside it, so that no row's window carries it. 0.25 period, the first choice, is the loss-of-lock threshold itself: at ss the model relocked (71.8 %). model_err_pct in the CI run: 10.0 % at tt and 13.1 % at ss (at most 20 %, met); 13.1 % at ff from the bench run after CI with the retry |
+| R21 | the loop's phase step lands in the acquisition gear | `loop` log; `model_err_pct` on that step | preset mode has no acquisition gear: the R_R load closes the loop in the tracking gear (cycle 15 at tt, first tracking conversion 16), and the bench stops unless the step's first conversion is one of the tracking gear; the step, REF 0.2 DCO period later, comes at cycle 17, inside the specification's 64 cycles (R30). The transistor run at tt (`signoff sim signoff/iwagro-design.toml loop --corner tt`, commit 458a0a6, 2026-12-22): load 15, tracking from 16, step 17 as planned; model_err_pct 31.25 % over cycles 17 to 33, unmet (at most 20): the window also carries the pull-in of the load's phase error (+0.341 period, 1.7 times the step), which the model pulls in faster (docs/notes/loop-step-inside.md; signoff/pending model_agreement, loop-load-phase). With the step after cycle 63 (commit f2a39f6) the figure was 10.01 % at tt |
 | R22 | the fine bank is binary, and its range misses the drift at ff | `dco` fine_drift_margin at every corner; fine steps around every thermometer boundary over 8 seeds at tt | FINE8..0: the upper four bits thermometer-coded in 15 units of four gate-switched loads, the lower five binary, decoded in the DCO (cell dco_fdec); fine step 0.57 to 0.84 MHz; drift margin +36.4 to +106.5 MHz at all nine points (docs/notes/dco-range-temperature.md); 120 boundary steps over 8 seeds at tt all positive, least +0.229 MHz (docs/notes/dco-fine-boundaries.md) |
 | R23 | CI names ../shared | `.ci/run` on a clean clone | `.ci/run` names no folder outside the project (the line that tested ../shared/lock is gone); the CI rehearsal ran from a clean clone under /tmp, with no ../shared beside it, where signoff's lock check said N/A ("there is no ../shared/lock") and the run went on; in the worktree, beside the lock, `signoff lock` gives LOCK PASS |
 | R24 | the DCO's range misses at the temperature ends | `dco` at -40, 25 and 125 C at every corner | the project's copy of the locked limits equals the lock (`signoff lock`: LOCK PASS); the `dco` bench prints f_high after its probe and f_low and the overlap after its range deck, before the drift and start-up decks, so that a later deck cannot take them away, and ran to its end at all nine points in the designing run of commit 092f461 (2026-12-21, docs/notes/dco-bench-cost.md). Missed at ss -40 C (f_high 4.325 GHz) and at ff 25 C and 125 C (f_low 3.076 and 3.619 GHz): the PTAT bias; the bias redesign is a later issue's (open). The bench is over its budget of 4 CPU-minutes a point (3.8 to 5.8 at commit 339e94c), so the sign-off does not run it until it is cut: the range rows stand open in signoff/pending with that cost |
@@ -38,5 +38,5 @@ still missed, says so and is on the open list (`signoff/pending`).
 | R27 | the critical path left out the loop's late start and the contention | the README's run-time table | the `loop` bench runs every deck one at a time. Its deck now holds 966 FinFETs and runs 82 reference cycles (707 and 64 when the 38 CPU-minutes alone were measured): its transient runs about 3.8 simulated ns a CPU-minute at tt (its first 40 ns 632 CPU-s, run alone, 2026-12-21), and the whole bench at tt took 101.4 CPU-minutes (transient 91.5, block decks and aperture scan 9.6; `signoff sim ... loop --corner tt` on a clean clone of commit f2a39f6, load 3 to 6); no solver setting tried saved more than 8 % (docs/notes/loop-cost.md); at ff its 2 ps transient took 117 (docs/notes/loop-ff-cost.md). Over its 50, the bench is out of the sign-off at every corner until it is cut (its rows open: signoff/pending, `loop-budget`), and the critical path is now the `tdc` bench's three seeds: the CI rehearsal of commit ec82734 took 46.7 minutes, the `tdc` bench 40.5 of them (README, Run times) |
 | R28 | a fault runs its row's corners one after another on one core | the faults check's own times in the CI log | the faults aim at short rows: counter_offset_left_in and kdco_bypass at logic_bench (one RTL run of about 30 to 80 s), cnt_offset_varies at cnt_offset_spread (three `cnt` runs, 282 s in series on a patched copy), instage_bypass and gro_reset at tdcn_wrong_codes (one `tdcn` run at ss, 201 to 215 CPU-s under the faults, which end it before its second deck); none reruns `tdc`, `loop` or `model`. In the CI rehearsal of commit ec82734 all five were caught, each within 10 minutes of its core (logic runs 61 and 68 s, tdcn runs 275 and 305 s, the three `cnt` runs 353 s in series; the faults check 357 s). The header-tracking fault comes with the `supply` bench |
 | R29 | benches that run several decks at once oversubscribe the cores | the benches' own settings; CPU and wall minutes in the run-time table | `dco`, `model`, `loop`, `cnt` and `instage` run one deck at a time (the side-by-side runs of `dco`, `model` and the loop's presets, and IWAGRO_CNT_JOBS, are gone); only `tdc` runs two decks at once; `.ci/run` runs `signoff run -j` at the cores less one (7 on 8 cores) |
-| R30 | R21's step would land in the judged window | `loop` log: the gear's shift, the step's cycle, phase error over the last 32 cycles | the project put the step after the specification's 64 cycles rather than inside them (R21): the rows read cycles 32 to 63, the step comes at cycle 64, after the shift to tracking (cycle 43 for the transistors and 39 for the model at tt, `signoff sim ... loop --corner tt`, 2026-12-21), so no row's window carries it; lock_phase at tt 18.97 ps (at most 20) |
+| R30 | R21's step would land in the judged window | `loop` log: the gear's shift, the step's cycle, phase error over the last 32 cycles | built as far as the register path allows (docs/notes/loop-step-inside.md): back-to-back register writes cross in one transfer, a CTRL write into preset mode gives the first go at once, pd's 1/K_TDC divider starts from the register before the go, and preset mode has no acquisition gear (a 2-cycle gear with the bumpless shift ran the behavioural loop hundreds of ps away for most load phases); the full lock sequence is unchanged (the model's trace from reset at tt the same line for line). Tracking from cycle 16, not 11: the DCO starts under KICK in cycle 5, the CKR reset and the crossing take four edges, pd's divider six cycles. The step at cycle 17, the run 65 cycles (82 before). Transistors at tt (`signoff sim signoff/iwagro-design.toml loop --corner tt`, commit 458a0a6, 2026-12-22): phase_pp 8.72 ps over cycles 32 to 63 with the step's tail (lock_phase, at most 20: met), spur -65.40 dBc, 4.123 mW, ref_margin 115.49 ps, 69.7 CPU-minutes. The figure depends on the load's phase error: the behavioural loop at tt reads 1 to 65 ps over eight load phases, and at ff it relocked on the step (open: signoff/pending loop-load-phase) |
 | R31 | a row on the `dco` bench without the range rows' `at` adds three runs | the configuration; nine `dco` runs | fine_drift_margin carries at = {temp = [-40, 25, 125]} like the range rows, so one run at each of the nine points gives every `dco` row (the designing run of commit 092f461: nine runs). The `dco` bench is not in the sign-off while it is over its budget (R24), so the CI log holds none of its runs |
