@@ -64,10 +64,10 @@ specification's locked limits.
 | adjacent bands overlap (band_overlap) | dco.overlap_pct, least of the three temperatures (D) | 59.22 | 47.20 | 73.07 | >= 20 % | met; not in the sign-off |
 | lock time from reset (lock_time) | model.lock_time_us, worst of FCW 12, 16, 18 (designing run M; ff: C0) | 1.2020 | 1.2020 | 1.202 | <= 2 us | met; not in the sign-off (`model` over budget) |
 | loop bandwidth (bandwidth) | model.bw_mhz at FCW 12 / 16 / 18 (M; ff: C0) | 4.9960 / 5.2553 / 4.4267 | 5.5215 / 4.3089 / 4.3409 | 4.84 / 4.61 / 5.28 | 3.5 to 6.5 MHz | met, to a few per cent (docs/notes/model-bandwidth-scatter.md); not in the sign-off |
-| locks from preset codes (lock_phase) | loop.phase_pp_ps (designing run L) | 18.97 | (33.04, not a row) | - | <= 20 ps, tt | met; not in the sign-off (`loop` over budget) |
-| reference spur (ref_spur) | loop.spur_dbc (L; ff: F) | -64.25 | -56.26 | -67.23 | <= -32 dBc | met; not in the sign-off |
-| analog power at 4 GHz (power_analog) | loop.power_mw (L) | 4.113 | (4.462, not a row) | - | <= 32 mW, tt | met (the logic's share: flow not built); not in the sign-off |
-| model against transistors (model_agreement) | loop.model_err_pct (L; ff: F) | 10.01 | 17.09 | 4.7 | <= 20 % | met; not in the sign-off |
+| locks from preset codes (lock_phase) | loop.phase_pp_ps (designing run L2; ss: L) | 8.72 | (33.04, not a row) | - | <= 20 ps, tt | met, but it hangs on the phase error the R_R load leaves (1 to 65 ps over load phases in the model: `loop-load-phase`); not in the sign-off (`loop` over budget) |
+| reference spur (ref_spur) | loop.spur_dbc (L2; ss: L; ff: F) | -65.40 | -56.26 | -67.23 | <= -32 dBc | met; not in the sign-off |
+| analog power at 4 GHz (power_analog) | loop.power_mw (L2; ss: L) | 4.123 | (4.462, not a row) | - | <= 32 mW, tt | met (the logic's share: flow not built); not in the sign-off |
+| model against transistors (model_agreement) | loop.model_err_pct (L2; ss: L; ff: F) | **31.25** | 17.09 | 4.7 | <= 20 % | missed at tt with the step inside the 64 cycles (attempt 1: the load's pull-in shares the compared cycles); ss and ff from the step after cycle 63; not in the sign-off |
 | TDC: no wrong code (tdc_wrong_codes) | tdc.wrong_codes, worst of seeds 101, 202, 303 (eight seeds: T8) | - | **18** (T8: **18**) | - | 0, ss | missed after three attempts: out of reach for this ring (the best figure, attempt 2's, 16); open |
 | TDC: running-sum error (tdc_acc_error) | tdc.acc_err_lsb, worst of the three (T8) | - | **7** (T8: **8.5**) | - | <= 1 step, ss | missed after three attempts: out of reach for this ring (attempt 2's 2 and 4.5 the best); open |
 | TDC in-band quantisation noise (tdc_qnoise) | tdc.qnoise_ps, worst of the three (T8) | - | 0.1184 (T8: seeds 404 to 808 not fitted) | - | <= 0.15 ps, ss | met |
@@ -83,7 +83,7 @@ The project's own rows (cases of the design reviews):
 |---|---|---|---|---|---|---|
 | fine range holds the drift after lock (fine_drift_margin, second review case 4) | dco.drift_margin_mhz at -40 / 25 / 125 C (D) | 58.28 / 69.10 / 77.18 | 37.53 / 51.89 / 59.99 | 106.27 / 100.75 / 93.79 | >= 0 MHz | met; not in the sign-off |
 | counter offset constant over RT phases (cnt_offset_spread, R20) | cnt.offset_spread | 0 | 0 | 0 | 0 | met |
-| REF's margin at flop 1 in the closed loop (ref_margin_loop, R19) | loop.ref_margin_ps (L; ff: F) | 110.69 | 106.80 | 106.4 | >= 25 ps | met; not in the sign-off |
+| REF's margin at flop 1 in the closed loop (ref_margin_loop, R19) | loop.ref_margin_ps (L2; ss: L; ff: F) | 115.49 | 106.80 | 106.4 | >= 25 ps | met; not in the sign-off |
 | REF's margin at flop 1 at 4.5 GHz, seed 101 (ref_margin, R19) | instage.ref_margin_ps | - | 78.86 | 94.23 | >= 25 ps, ss and ff | met |
 | nominal TDC, wrong codes (tdcn_wrong_codes, R26) | tdcn.wrong_codes | - | 0 | - | 0, ss | met |
 | nominal TDC, running-sum error (tdcn_acc_error, R26) | tdcn.acc_err_lsb | - | 1 | - | <= 1 step, ss | met (1.5 with the ring before the third attempt, docs/notes/tdc-nominal-read.md) |
@@ -96,7 +96,7 @@ time (`signoff sim ... model --corner tt` nearly alone 2026-12-21 14:13 UTC, and
 12:46 UTC: docs/notes/model-cost.md); L, the `loop` bench at tt and at ss on clean clones of commit
 f2a39f6 (`signoff sim signoff/iwagro.toml loop --corner tt` and `--corner ss`, 2026-12-21 from
 17:47 and 18:03 UTC, beside each other and the `tdc` bench, load 3 to 6 on 8 cores: 101.4 and 91.8 CPU-minutes); F, the `loop` bench at ff with its 2 ps deck (2026-12-21,
-docs/notes/loop-ff-cost.md; now with IWAGRO_LOOP_FF=1); T8, the eight seeds of design review R14
+docs/notes/loop-ff-cost.md; now with IWAGRO_LOOP_FF=1); L2, the `loop` bench at tt with the phase step inside the specification's 64 cycles (design review R30: the step at cycle 17, 65 cycles; `signoff sim signoff/iwagro-design.toml loop --corner tt` on commit 458a0a6, 2026-12-22 03:45 to 04:55 UTC, load 1 to 4: 69.7 CPU-minutes; docs/notes/loop-step-inside.md). L and F ran the logic before that change, with the step after cycle 63; T8, the eight seeds of design review R14
 on the ring of the third attempt: the sign-off's three in the CI rehearsal, and seeds 404 to 808
 in a designing run of commit 8bcd2eb (`IWAGRO_TDC_SEEDS="404 505 606 707 808" IWAGRO_TDC_JOBS=4
 signoff sim signoff/iwagro.toml tdc --corner ss`, 2026-12-22; it prints each seed's figures but no
@@ -130,9 +130,9 @@ noiseless transient with an ideal supply: no jitter is read from them.
 
 ![DCO band tuning curves at tt](docs/plots/dco_tuning_tt.png)
 
-![Closed transistor loop at tt: lock transient](docs/plots/loop_lock_tt.png)
+![Closed transistor loop at tt: lock transient (run L2)](docs/plots/loop_lock_tt.png)
 
-![REF step at cycle 64: transistors against the model, tt](docs/plots/loop_step_tt.png)
+![REF step at cycle 17: transistors against the model, tt (run L2)](docs/plots/loop_step_tt.png)
 
 ![Lock from reset in the behavioural model at tt](docs/plots/model_lock_tt.png)
 
@@ -195,17 +195,17 @@ rehearsal). The over-budget `tdcn` and logic runs stay in the sign-off. Each is 
 - **Three benches are over their CPU-minute budget** and out of the sign-off until they are cut
   (`signoff/pending`): `dco` (3.8 to 5.8 CPU-minutes a point against 4: docs/notes/dco-bench-cost.md),
   `model` (18.1 at tt nearly alone against 12: docs/notes/model-cost.md) and `loop` (its deck of
-  966 FinFETs runs 82 reference cycles at 3.8 simulated ns a CPU-minute: some 86 CPU-minutes for
-  the transient at tt, 117 at ff with its 2 ps step, against 50: docs/notes/loop-cost.md,
-  loop-ff-cost.md). So CI judges neither the output range, nor the lock time and bandwidth, nor
+  966 FinFETs, now 65 reference cycles with the phase step inside the specification's 64: 69.7
+  CPU-minutes at tt in L2, 117 at ff with its 2 ps step and 82 cycles in F, against 50:
+  docs/notes/loop-cost.md, loop-ff-cost.md, loop-step-inside.md). So CI judges neither the output range, nor the lock time and bandwidth, nor
   the closed transistor loop's rows; their figures above come from designing runs.
 - **The `tdc` bench runs three of its eight mismatch seeds** in the sign-off: a seed's decks cost
   some 20 CPU-minutes, eight some 175 against the bench's 80 (`tdc-seeds` in `signoff/pending`);
   T8 above gives all eight.
-- **Benches in the sign-off over their budgets** stay in it: `tdcn` (9.9 CPU-minutes against 5;
-  some 4 under each fault), `instage` at ff (2.50 CPU-minutes in the rehearsal, 3.45 under load,
-  against 3) and the logic bench (1.12 against 1). They are listed in
-  `signoff/pending` with their cuts still to make.
+- **The `tdcn` bench's one deck is planned from its own measured line**: any change to the TDC's
+  circuit fails it (with the values to put in `tdcn::plan_line`) until the plan is updated, and its
+  running sum reads 0.9 to 1.7 steps over the schedules tried, against a limit of 1
+  (docs/notes/tdcn-bench-cost.md).
 - **Output range at the temperature ends** (design review R24): the DCO's bias is proportional to
   absolute temperature, so at a fixed code the ring runs 20 to 22 % faster at 125 C than at
   -40 C. range_high misses at ss -40 C (4.325 GHz) and range_low at ff 25 C and 125 C (3.076 and
@@ -226,18 +226,21 @@ rehearsal). The over-budget `tdcn` and logic runs stay in the sign-off. Each is 
   over 64 conversions (docs/notes/tdc-line-precision.md). With the step held at 5 ps or under, the
   ring's nonlinearity stays near a step: the rows are out of reach for this ring, and stand open
   with their figures.
-- **The `instage` figure** comes from one mismatch seed at a 1.33 ns conversion slot and carries
+- **The `instage` figure** comes from one mismatch seed at compressed conversion slots and carries
   some 6 ps of scatter from the line's quantised codes; on seed 101 at ss it read 12.3 ps above
-  the same deck at the product's 4 ns (docs/notes/clk-bench-cost.md).
+  the same deck at the product's 4 ns (docs/notes/clk-bench-cost.md, instage-bench-cost.md).
 - **The bandwidth figure** is good to a few per cent, not to its printed digits: a change that
   moves the solver's time steps moves it by up to 4.2 % at ss (docs/notes/model-bandwidth-scatter.md).
 - **Supply drift at ff**: the model's drift run (35 mV over 1 us after lock, design review R8)
   takes the phase error to 0.250 period, the loss-of-lock threshold itself; LOCK held in the CI
   run of commit 7cbf003, with no room.
-- **lock_phase at tt** is met with little room (18.97 ps of 20 in L): the 32 judged cycles still
-  carry the acquisition's tail (docs/notes/loop-late-close.md).
-- **The logic** reads a ring counter that is one count behind unchecked when the state lies near
-  the other counter's edge (docs/notes/logic-cb-lag-near-edge.md); LOL and a relock follow.
+- **The phase step inside the 64 cycles** (design review R30): preset mode now closes the loop at
+  cycle 15 and tracks from 16 (the plan's 11 is not reached: KICK, the CKR reset, the crossing and
+  pd's divider), the step comes at 17, and the R_R load's phase error, up to half a period by the
+  DCO's phase at the load, is pulled in over the same cycles as the step's response and the
+  rows' window. lock_phase at tt reads 8.72 ps in L2, but 1 to 65 ps over load phases in the
+  model, and model_agreement misses at tt (31.25 %): `loop-load-phase` in `signoff/pending`
+  (docs/notes/loop-step-inside.md).
 - The reference spur and the phase figures come from noiseless transients with an ideal supply;
   the supply's coupling is the `supply` bench's subject and random jitter the `jitter` bench's
   (neither built). Nothing is laid out: wire loads of 0.15 fF on every local net and 1 fF on every
@@ -254,8 +257,8 @@ it; Debian's tcl and tcllib are installed by the Makefile when missing):
 
 `make model`, `make dco` and `make loop` run their benches through `signoff/iwagro-design.toml`,
 the sign-off's configuration with the three benches that are over budget added, for designing
-runs: `make loop` runs the closed transistor loop at the typical corner (101 CPU-minutes at a
-load of 3 to 6). `make tdc` and `make tdcn` run the TDC's benches at ss. CI runs `.ci/run`, which installs
+runs: `make loop` runs the closed transistor loop at the typical corner (69.7 CPU-minutes at a
+load of 1 to 4, run L2). `make tdc` and `make tdcn` run the TDC's benches at ss. CI runs `.ci/run`, which installs
 what it uses, calls `make test` (with `signoff run -j` at the cores less one), stops itself at 110
 minutes naming the benches still running, prints `signoff/pending` and fails on SIGNOFF FAIL or
 ERROR.
