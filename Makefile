@@ -31,7 +31,7 @@ unit:
 # The README's test command: script tests, then every sign-off check. SIGNOFF_JOBS sets
 # `signoff run -j` (.ci/run: the cores less one, design review R29); empty, signoff takes every core.
 SIGNOFF_JOBS ?=
-test: setup netlist unit
+test: setup netlist model-osdi unit
 	signoff run $(if $(SIGNOFF_JOBS),-j $(SIGNOFF_JOBS)) $(CONFIG)
 
 # The main job: the behavioural loop from reset at the typical corner (the blocks measured, then the

@@ -62,3 +62,15 @@ the ff DCO deck took 214, 231 and 127 s in three `loop` runs at loads 4.7 to 8.3
 14.5 to 18.1 CPU-minutes a run on this machine, over the budget of 12. The block decks (DCO and
 TDC, 410 to 544 s) and the four behavioural runs (about 0.35 ms a point at a 20 ps largest step)
 each hold about half; neither can be cut here without moving a figure (above).
+
+**Measured again** (2026-12-22, `signoff sim signoff/iwagro-design.toml model --corner C`, two or
+three runs at once on 8 cores, the bench as it stands with every deck and the drift run): 10.64
+CPU-minutes at tt (commit 0c86175, 05:03 UTC), 9.97 at ss and 10.83 at ff (same commit, 05:11 to
+05:33 UTC); 10.71 at tt on commit 2935911 (05:11 UTC). The two commits print the same figures to
+the last digit at tt (lock_time_us 1.2020 / 1.2016 / 1.2015, bw_mhz 5.0095 / 5.4844 / 4.5248), so
+neither the logic's R15 change (pd) nor preset mode's change touches the full lock sequence here.
+The bench has not changed since the 18.1 above; what has is the TDC, whose ring of the third attempt
+(docs/notes/tdc-freeze-isolation.md) the bench's TDC deck measures, and the machine's load (the
+per-deck times were not read this time: not traced further). Within the budget of 12 at every
+corner, so the bench is back in the sign-off (signoff/iwagro.toml). The bandwidth moved with the
+TDC (5.2553 to 5.4844 MHz at FCW 16 at tt): the model fits the TDC it measures.
