@@ -40,30 +40,30 @@ REFIN -> refbuf --REF--+----------------------------> instage <--CKVT-------+
 ## Results
 
 The sign-off (`make test`, that is `signoff run signoff/iwagro.toml`) judges the `tdc` bench
-(three mismatch seeds) and the `tdcn` bench at ss, the `instage` bench at ss and ff, the `cnt`
-bench at tt, ss and ff and the logic bench. Their figures below are from the CI rehearsal of
-commit f972e28 (`.ci/run` on a clean clone, 2026-12-22, 8 cores, 47.0 minutes; verdict SIGNOFF
-OPEN: every failure on the open list, the five faults caught; logs under that clone's
-build/signoff/iwagro/); the rehearsal of commit 8bcd2eb before it gave every figure the same to
-the last digit in 49.0 minutes. Both carry the TDC's third attempt: the gated ring's enable
-switches sit next to each stage's output, so a frozen node no longer shares charge with its
-stage (docs/notes/tdc-freeze-isolation.md). The designing runs L, F, M and D below were made
-with the ring before it. Three benches are over their CPU-minute budget
-(the architecture, section "Simulation cost and CI's time") and stay out of the sign-off until
-they are cut: `dco` (its range rows and fine_drift_margin), `model` (lock_time, bandwidth) and
-`loop` (lock_phase, ref_spur, power_analog, model_agreement, ref_margin_loop). Their figures come
-from designing runs, each named below, and their rows stand open in `signoff/pending` with the
-measured cost (section Run times). Corners: tt (0.70 V, 25 C), ss (0.665 V, 125 C), ff (0.735 V,
--40 C); the range rows at -40, 25 and 125 C at each. "met" and "missed" are against the
-specification's locked limits.
+(three mismatch seeds) and the `tdcn` bench at ss, the `instage` bench at ss and ff, the `model`
+and `cnt` benches at tt, ss and ff and the logic bench. Their figures below are from the CI
+rehearsal of commit 601a8ab (`.ci/run` on a clean clone, 2026-12-22, 8 cores, 35.0 minutes;
+verdict SIGNOFF OPEN: every failure on the open list, the five faults caught; logs under that
+clone's build/signoff/iwagro/). The `tdc` bench's figures are the same to the last digit as in the
+rehearsals of f972e28 and 8bcd2eb; the `instage` deck is new (75.97 ps at ss against 78.86, one
+line code a step apart), and so is the `tdcn` deck (running sum 0.972 step against 1). The TDC
+carries its third attempt: the gated ring's enable switches sit next to each stage's output, so a
+frozen node no longer shares charge with its stage (docs/notes/tdc-freeze-isolation.md); the
+designing runs L, F and D below were made with the ring before it. Two benches are over their
+CPU-minute budget (the architecture, section "Simulation cost and CI's time") and stay out of the
+sign-off until they are cut: `dco` (its range rows and fine_drift_margin) and `loop` (lock_phase,
+ref_spur, power_analog, model_agreement, ref_margin_loop). Their figures come from designing runs,
+each named below, and their rows stand open in `signoff/pending` with the measured cost (section
+Run times). Corners: tt (0.70 V, 25 C), ss (0.665 V, 125 C), ff (0.735 V, -40 C); the range rows
+at -40, 25 and 125 C at each. "met" and "missed" are against the specification's locked limits.
 
 | requirement (row) | figure | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|---|
 | output range, low end (range_low) | dco.f_low_ghz at -40 / 25 / 125 C (designing run D) | 1.9925 / 2.3333 / 2.7632 | 1.5384 / 1.8029 / 2.1394 | 2.6340 / **3.0763** / **3.6193** | <= 3.0 GHz | missed at ff 25 and 125 C (PTAT bias, design review R24); not in the sign-off (`dco` over budget) |
 | output range, high end (range_high) | dco.f_high_ghz at -40 / 25 / 125 C (D) | 5.3877 / 6.0004 / 6.5656 | **4.3249** / 4.7889 / 5.1769 | 6.7796 / 7.5554 / 8.2701 | >= 4.5 GHz | missed at ss -40 C (R24); not in the sign-off |
 | adjacent bands overlap (band_overlap) | dco.overlap_pct, least of the three temperatures (D) | 59.22 | 47.20 | 73.07 | >= 20 % | met; not in the sign-off |
-| lock time from reset (lock_time) | model.lock_time_us, worst of FCW 12, 16, 18 (designing run M; ff: C0) | 1.2020 | 1.2020 | 1.202 | <= 2 us | met; not in the sign-off (`model` over budget) |
-| loop bandwidth (bandwidth) | model.bw_mhz at FCW 12 / 16 / 18 (M; ff: C0) | 4.9960 / 5.2553 / 4.4267 | 5.5215 / 4.3089 / 4.3409 | 4.84 / 4.61 / 5.28 | 3.5 to 6.5 MHz | met, to a few per cent (docs/notes/model-bandwidth-scatter.md); not in the sign-off |
+| lock time from reset (lock_time) | model.lock_time_us, worst of FCW 12, 16, 18 | 1.2020 | 1.2020 | 1.2020 | <= 2 us | met |
+| loop bandwidth (bandwidth) | model.bw_mhz at FCW 12 / 16 / 18 | 5.0095 / 5.4844 / 4.5248 | 5.5154 / 4.4118 / 4.3232 | 4.8263 / 4.6032 / 5.4449 | 3.5 to 6.5 MHz | met, to a few per cent (docs/notes/model-bandwidth-scatter.md) |
 | locks from preset codes (lock_phase) | loop.phase_pp_ps (designing run L2; ss: L) | 8.72 | (33.04, not a row) | - | <= 20 ps, tt | met, but it hangs on the phase error the R_R load leaves (1 to 65 ps over load phases in the model: `loop-load-phase`); not in the sign-off (`loop` over budget) |
 | reference spur (ref_spur) | loop.spur_dbc (L2; ss: L; ff: F) | -65.40 | -56.26 | -67.23 | <= -32 dBc | met; not in the sign-off |
 | analog power at 4 GHz (power_analog) | loop.power_mw (L2; ss: L) | 4.123 | (4.462, not a row) | - | <= 32 mW, tt | met (the logic's share: flow not built); not in the sign-off |
@@ -71,7 +71,7 @@ specification's locked limits.
 | TDC: no wrong code (tdc_wrong_codes) | tdc.wrong_codes, worst of seeds 101, 202, 303 (eight seeds: T8) | - | **18** (T8: **18**) | - | 0, ss | missed after three attempts: out of reach for this ring (the best figure, attempt 2's, 16); open |
 | TDC: running-sum error (tdc_acc_error) | tdc.acc_err_lsb, worst of the three (T8) | - | **7** (T8: **8.5**) | - | <= 1 step, ss | missed after three attempts: out of reach for this ring (attempt 2's 2 and 4.5 the best); open |
 | TDC in-band quantisation noise (tdc_qnoise) | tdc.qnoise_ps, worst of the three (T8) | - | 0.1184 (T8: seeds 404 to 808 not fitted) | - | <= 0.15 ps, ss | met |
-| logic's self-checking bench (logic_bench) | logic.failures | 0 (15,710 checks) | - | - | 0 | met |
+| logic's self-checking bench (logic_bench) | logic.failures | 0 (15,858 checks) | - | - | 0 | met |
 | supply TIE (supply_tie) | supply.tie_pp_ps | not built | | | <= 12 ps | open (a later issue) |
 | random jitter (rj) | jitter.rj_ps | not built | | | <= 5 ps | open |
 | logic timing, violations, power (flow) | flow.* | not built | | | | open |
@@ -84,9 +84,9 @@ The project's own rows (cases of the design reviews):
 | fine range holds the drift after lock (fine_drift_margin, second review case 4) | dco.drift_margin_mhz at -40 / 25 / 125 C (D) | 58.28 / 69.10 / 77.18 | 37.53 / 51.89 / 59.99 | 106.27 / 100.75 / 93.79 | >= 0 MHz | met; not in the sign-off |
 | counter offset constant over RT phases (cnt_offset_spread, R20) | cnt.offset_spread | 0 | 0 | 0 | 0 | met |
 | REF's margin at flop 1 in the closed loop (ref_margin_loop, R19) | loop.ref_margin_ps (L2; ss: L; ff: F) | 115.49 | 106.80 | 106.4 | >= 25 ps | met; not in the sign-off |
-| REF's margin at flop 1 at 4.5 GHz, seed 101 (ref_margin, R19) | instage.ref_margin_ps | - | 78.86 | 94.23 | >= 25 ps, ss and ff | met |
+| REF's margin at flop 1 at 4.5 GHz, seed 101 (ref_margin, R19) | instage.ref_margin_ps | - | 75.97 | 94.23 | >= 25 ps, ss and ff | met |
 | nominal TDC, wrong codes (tdcn_wrong_codes, R26) | tdcn.wrong_codes | - | 0 | - | 0, ss | met |
-| nominal TDC, running-sum error (tdcn_acc_error, R26) | tdcn.acc_err_lsb | - | 1 | - | <= 1 step, ss | met (1.5 with the ring before the third attempt, docs/notes/tdc-nominal-read.md) |
+| nominal TDC, running-sum error (tdcn_acc_error, R26) | tdcn.acc_err_lsb | - | 0.972 | - | <= 1 step, ss | met, with little room: 0.9 to 1.7 over the deck schedules tried (docs/notes/tdcn-bench-cost.md); 1.5 with the ring before the third attempt (docs/notes/tdc-nominal-read.md) |
 
 The designing runs: D, the `dco` bench at commit 092f461 (`signoff sim signoff/iwagro-design.toml
 dco --corner C --at temp=T` at each of the nine points, 2026-12-21 13:41 to 14:03 UTC; the bench
@@ -111,10 +111,10 @@ counter_offset_left_in and kdco_bypass (gain normalisation bypassed: the logic b
 normalised phase-step checks fail at the plants' gains) on logic_bench; cnt_offset_varies on
 cnt_offset_spread; instage_bypass (the input stage's second flop bypassed) and gro_reset (the GRO
 reset at every conversion) on tdcn_wrong_codes. The plan aims gro_reset at tdcn's running error,
-which the clean tree missed until the third attempt (1.5 steps) and now meets at its limit (1
-step); the fault stays on the wrong codes, which it fails by 22 (docs/notes/tdc-faults-tdcn.md).
-In the rehearsal: all five caught (the faults check 290 s): kdco_bypass with 29 failures and
-counter_offset_left_in with 19 on the logic bench, instage_bypass and gro_reset with 22 wrong
+which the clean tree missed until the third attempt (1.5 steps) and now meets with little room
+(0.972 step); the fault stays on the wrong codes, which it fails by 26 (docs/notes/tdc-faults-tdcn.md).
+In the rehearsal: all five caught (the faults check 218 s): kdco_bypass with 35 failures and
+counter_offset_left_in with 20 on the logic bench, instage_bypass and gro_reset with 26 wrong
 codes each on tdcn, cnt_offset_varies with a spread of 2 at tt.
 
 Other measured figures: in D, the header's drain-source voltage 224.3 mV or more at all nine points
@@ -123,9 +123,10 @@ fine step, fine range and static supply gain, which the `dco` bench no longer re
 bench's block runs measure the fine and supply gains), were 0.6687 MHz, 2.775 band steps and
 0.288 GHz/V at tt 25 C in the first round of that bench (commit 056c165, docs/notes/dco-bench-cost.md);
 the counter's settle margin at CKR 64.2 / 48.7 / 62.6 ps and RT's slack 68.9 / 87.1 / 54.7 ps (tt / ss / ff; `cnt`, in the
-rehearsal); the model's drift run (35 mV over 1 us, design review R8) at FCW 18 (tt, ss) and 16
-(ff) kept LOCK in the CI run of commit 7cbf003, with the largest phase error 0.130, 0.114 and
-0.250 period (ff at the loss-of-lock threshold itself). The spur and phase figures are those of a
+rehearsal); the model's drift run (35 mV over 1 us, design review R8) at FCW 18 (tt, ss) kept
+LOCK with the largest phase error 0.120 and 0.125 period, and at FCW 16 at ff lost it: the phase
+error sat at 0.24 to 0.25 period through the ramp and LOL set at 0.251 (the rehearsal; 0.250 and
+LOCK held in the CI run of commit 7cbf003). The spur and phase figures are those of a
 noiseless transient with an ideal supply: no jitter is read from them.
 
 ![DCO band tuning curves at tt](docs/plots/dco_tuning_tt.png)
@@ -156,49 +157,50 @@ them on a REF step of 0.2 DCO period after the shift to tracking (row model_agre
 
 ## Run times
 
-The CI rehearsal of commit f972e28: `.ci/run` with an empty HOME on a clean clone, 2026-12-22
-from 01:29 UTC, 8 cores, `signoff run -j 7`, nothing else running on the machine. It took 47
-minutes 1 second in all, under the 90 planned. The benches' phase took 2,508 s (41.8 minutes),
-and the `tdc` bench, now with deck R (R15's releases and R18's calibration windows), ended last.
-The five faults, run all at once afterwards, took 290 s; the netlists, the tcltest suite and the
-printing took the rest, about a minute. The rehearsal of commit 8bcd2eb (the same benches; one
-designing run beside it for its first 20 minutes) took 49 minutes 1 second; those of commits
-67997ea and ec82734, before the ring's third attempt and deck R, 44.7 and 46.7 minutes.
+The CI rehearsal of commit 601a8ab: `.ci/run` with an empty HOME on a clean clone, 2026-12-22
+from 05:33 UTC, 8 cores, `signoff run -j 7`; one designing run of the behavioural loop (one
+ngspice process at a time) ran beside it from about 05:45. It took 35 minutes 0 seconds in all,
+under the 90 planned. The benches' phase took 1,867 s (31.1 minutes), and the `tdc` bench ended
+last. The five faults, run all at once afterwards, took 218 s; the netlists, the Verilog-A DCO,
+the tcltest suite and the printing took the rest. The rehearsals before it, of commits f972e28
+and 8bcd2eb (without the `model` bench, with the two-deck `tdcn` and the longer `instage` deck),
+took 47.0 and 49.0 minutes.
 
 Each run's wall and CPU time below is the run's own last log line ("bench run time"). It counts
 the bench's Tcl, its ngspice and Icarus runs and the decks it ran in the background. "Alone" is
-the same bench run by itself, with the time and load named. The budget is the architecture's
-(section "Simulation cost and CI's time"); for `tdcn` it is the plan's.
+the same bench run by itself or nearly, with the time and load named. The budget is the
+architecture's (section "Simulation cost and CI's time"); for `tdcn` it is the plan's.
 
 | bench | runs in CI | wall a run (minutes) | CPU a run (CPU-minutes) | measured alone or nearly | budget a run |
 |---|---|---|---|---|---|
-| tdc (seeds 101, 202, 303; two decks at once) | ss | 41.8 | 72.4 | seed 101 27.7 with decks P and R, 202 22.6 with deck P, 303 20.0 (the rehearsal); 74.4 in the rehearsal of 8bcd2eb | 80 |
-| tdcn | ss | 9.7 | 9.61 | 9.9 (commit 7ac4ea6, 2026-12-21 22:33 UTC, load 1.5 to 2.6) | 5: over (`tdcn-budget`) |
-| instage | ss, ff | 1.7, 2.5 | 1.69, 2.50 | ff 3.45 beside four ngspice runs (commit 8bcd2eb, 2026-12-22 00:48 UTC, load about 5); 3.61 alone with the ring before | 3: over at ff (`instage-budget`) |
-| cnt | tt, ss, ff | 1.7, 1.7, 1.8 | 1.65, 1.66, 1.80 | not run alone | 3 |
-| logic | once | 0.9 | 0.93 | 1.12 (2026-12-21 20:30 UTC, idle machine) | 1: over (`logic-budget`) |
-| faults, all at once | each its row's corners | kdco_bypass 0.8, counter_offset_left_in 1.1, instage_bypass 3.8, gro_reset 4.0, cnt_offset_varies 4.8 (three `cnt` runs in series) | the same | - | 10 a fault |
-| **whole CI** | | **47.0** | | | 90 planned, 110 guard, 120 limit |
-| `loop`, not in the sign-off | (tt, ss, ff) | - | - | 101.4 at tt and 91.8 at ss (run L, load 3 to 6); 125.3 at ff with 2 ps steps (run F) | 50: over (`loop-budget`) |
+| tdc (seeds 101, 202, 303; two decks at once) | ss | 31.1 | 53.5 | 72.4 and 74.4 in the rehearsals of f972e28 and 8bcd2eb, at a higher load | 80 |
+| model | tt, ss, ff | 10.7, 10.6, 11.0 | 10.59, 10.53, 10.95 | 10.64, 9.97, 10.83 (commit 0c86175, 2026-12-22 05:03 to 05:33 UTC, two or three runs at once) | 12 |
+| tdcn (one deck) | ss | 2.9 | 2.94 | 4.10 to 4.83 (commits 3fa8ee1 and deb8a34, 2026-12-22 04:03 to 04:25 UTC, load 1.3 to 2.1; docs/notes/tdcn-bench-cost.md) | 5 |
+| instage | ss, ff | 1.4, 1.9 | 1.40, 1.84 | ss 1.55, ff 2.63 (commit ccd5f50, 2026-12-22 03:40 to 03:48 UTC, load 2 to 5; docs/notes/instage-bench-cost.md) | 3 |
+| cnt | tt, ss, ff | 1.3, 1.4, 1.6 | 1.32, 1.37, 1.59 | not run alone | 3 |
+| logic | once | 0.2 | 0.17 | 0.22 (commit a3a59a4, 2026-12-22, load about 5; docs/notes/logic-bench-cost.md) | 1 |
+| faults, all at once | each its row's corners | kdco_bypass 0.15, counter_offset_left_in 0.21, instage_bypass 2.6, gro_reset 2.9, cnt_offset_varies 3.6 (three `cnt` runs in series) | the same | - | 10 a fault |
+| **whole CI** | | **35.0** | | | 90 planned, 110 guard, 120 limit |
+| `loop`, not in the sign-off | (tt, ss, ff) | - | - | 69.7 at tt with the step inside the 64 cycles (run L2, load 1 to 4); 101.4 at tt and 91.8 at ss with 82 cycles (run L, load 3 to 6); 125.3 at ff with 2 ps steps (run F) | 50: over (`loop-budget`) |
 | `dco`, not in the sign-off | (9 points) | - | - | 3.8 to 5.8 a point (docs/notes/dco-bench-cost.md) | 4: over |
-| `model`, not in the sign-off | (tt, ss, ff) | - | - | 18.1 at tt nearly alone (docs/notes/model-cost.md) | 12: over |
 
 This machine's rate is not fixed: the `tdc` bench's deck C of the ring before the third attempt
 took 12.9 to 13.4 CPU-minutes in the rehearsal of ec82734 at a load of 2 to 3, and 15.8 to 17.4
-in the eight-seed run of f2a39f6 at 3 to 6 (docs/notes/tdc-bench-cost.md); so a busier machine
-costs more CPU for the same work. The new ring's decks are lighter (deck C 15.1 to 15.5 in the
-rehearsal). The over-budget `tdcn` and logic runs stay in the sign-off. Each is listed in
-`signoff/pending` with its reason; neither lies on CI's critical path, which is the `tdc` bench.
+in the eight-seed run of f2a39f6 at 3 to 6 (docs/notes/tdc-bench-cost.md); the same `tdc` bench
+took 72.4 CPU-minutes in the rehearsal of f972e28 and 53.5 in this one, with the same figures to
+the last digit. So a busier machine costs more CPU for the same work, and the budgets are read
+against the figures taken alone or nearly.
 
 ## Limitations
 
-- **Three benches are over their CPU-minute budget** and out of the sign-off until they are cut
-  (`signoff/pending`): `dco` (3.8 to 5.8 CPU-minutes a point against 4: docs/notes/dco-bench-cost.md),
-  `model` (18.1 at tt nearly alone against 12: docs/notes/model-cost.md) and `loop` (its deck of
+- **Two benches are over their CPU-minute budget** and out of the sign-off until they are cut
+  (`signoff/pending`): `dco` (3.8 to 5.8 CPU-minutes a point against 4: docs/notes/dco-bench-cost.md)
+  and `loop` (its deck of
   966 FinFETs, now 65 reference cycles with the phase step inside the specification's 64: 69.7
   CPU-minutes at tt in L2, 117 at ff with its 2 ps step and 82 cycles in F, against 50:
-  docs/notes/loop-cost.md, loop-ff-cost.md, loop-step-inside.md). So CI judges neither the output range, nor the lock time and bandwidth, nor
-  the closed transistor loop's rows; their figures above come from designing runs.
+  docs/notes/loop-cost.md, loop-ff-cost.md, loop-step-inside.md). So CI judges neither the
+  output range nor the closed transistor loop's rows; their figures above come from designing
+  runs.
 - **The `tdc` bench runs three of its eight mismatch seeds** in the sign-off: a seed's decks cost
   some 20 CPU-minutes, eight some 175 against the bench's 80 (`tdc-seeds` in `signoff/pending`);
   T8 above gives all eight.
@@ -232,8 +234,9 @@ rehearsal). The over-budget `tdcn` and logic runs stay in the sign-off. Each is 
 - **The bandwidth figure** is good to a few per cent, not to its printed digits: a change that
   moves the solver's time steps moves it by up to 4.2 % at ss (docs/notes/model-bandwidth-scatter.md).
 - **Supply drift at ff**: the model's drift run (35 mV over 1 us after lock, design review R8)
-  takes the phase error to 0.250 period, the loss-of-lock threshold itself; LOCK held in the CI
-  run of commit 7cbf003, with no room.
+  holds the phase error at 0.24 to 0.25 period through the ramp, at the loss-of-lock threshold
+  itself; in the rehearsal it reached 0.251, LOL set and the logic relocked (0.250 and LOCK held in
+  the CI run of commit 7cbf003). No row judges it; `model-drift-ff` in `signoff/pending`.
 - **The phase step inside the 64 cycles** (design review R30): preset mode now closes the loop at
   cycle 15 and tracks from 16 (the plan's 11 is not reached: KICK, the CKR reset, the crossing and
   pd's divider), the step comes at 17, and the R_R load's phase error, up to half a period by the

@@ -33,3 +33,15 @@ proportion (a thermal drift over milliseconds, by three orders less), while a fa
 of that size at ff would relock. The supply's sensitivity at ff (0.725 GHz/V against 0.29 at tt)
 is the DCO's; the loop's tracking gains are the logic's: both for the lead to weigh, nothing changed
 here.
+
+**Seen again** (2026-12-22): the same drift run at ff now ends in a loss of lock. In the CI
+rehearsal of commit 601a8ab, and in `signoff sim signoff/iwagro-design.toml model --corner ff` on
+commits 0c86175 and 2935911 (05:11 and 06:15 UTC, the same lines in all three), the phase error
+climbs to 0.24 during the ramp and sits at 0.23 to 0.25 through it. It reads 0.25098 (257/1024)
+on the last four conversions of the ramp, so lockdet sets LOL and the logic relocks. FINE is then
+at 235, +30.4 codes, as the gains predict. tt and ss hold (largest 0.120 and 0.125 period). Commit 2935911
+predates this session's changes to the logic, so they are not the cause. What moved the lag from
+0.252 with LOCK held (CI run of 7cbf003) to LOL was not traced; the TDC's ring changed in between
+(its step, and so phiE's grid, with it). The cause above stands: at ff the ramp's rate over the
+integrator's gain puts the lag at the threshold itself. Open, `model-drift-ff` in signoff/pending:
+the DCO's supply gain at ff (the bias issue) or the loop's tracking gains would give it room.
