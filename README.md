@@ -91,9 +91,7 @@ The project's own rows (cases of the design reviews):
 The designing runs: D, the `dco` bench at commit 092f461 (`signoff sim signoff/iwagro-design.toml
 dco --corner C --at temp=T` at each of the nine points, 2026-12-21 13:41 to 14:03 UTC; the bench
 as committed, 339e94c, ran five of the points and agreed within 0.0012 GHz, 0.13 point of overlap
-and 3.4 MHz of drift margin: docs/notes/dco-bench-cost.md); M, the `model` bench one deck at a
-time (`signoff sim ... model --corner tt` nearly alone 2026-12-21 14:13 UTC, and `--corner ss`
-12:46 UTC: docs/notes/model-cost.md); L, the `loop` bench at tt and at ss on clean clones of commit
+and 3.4 MHz of drift margin: docs/notes/dco-bench-cost.md); L, the `loop` bench at tt and at ss on clean clones of commit
 f2a39f6 (`signoff sim signoff/iwagro.toml loop --corner tt` and `--corner ss`, 2026-12-21 from
 17:47 and 18:03 UTC, beside each other and the `tdc` bench, load 3 to 6 on 8 cores: 101.4 and 91.8 CPU-minutes); F, the `loop` bench at ff with its 2 ps deck (2026-12-21,
 docs/notes/loop-ff-cost.md; now with IWAGRO_LOOP_FF=1); L2, the `loop` bench at tt with the phase step inside the specification's 64 cycles (design review R30: the step at cycle 17, 65 cycles; `signoff sim signoff/iwagro-design.toml loop --corner tt` on commit 458a0a6, 2026-12-22 03:45 to 04:55 UTC, load 1 to 4: 69.7 CPU-minutes; docs/notes/loop-step-inside.md). L and F ran the logic before that change, with the step after cycle 63; T8, the eight seeds of design review R14
@@ -149,11 +147,13 @@ the CI run of commit 7cbf003 at tt; the two model plots are that run's `model` b
 
 The `model` bench measures the blocks in transistors at the corner (the DCO's band table, fine
 and supply gains; the TDC's step, offset and bow) and runs the loop with a Verilog-A DCO, the
-fitted SystemVerilog TDC quantiser and the same logic through d_cosim, from reset. In the CI run of
-commit 7cbf003 it simulated 56 to 66 ns of loop a wall second on a loaded machine (19.3 us of loop
-a corner); the transistor loop (`loop`) simulates about 3.8 ns a CPU-minute alone (docs/notes/
-loop-cost.md), 0.063 ns a second: the model is some 1,000 times faster. The `loop` bench compares
-them on a REF step of 0.2 DCO period after the shift to tracking (row model_agreement).
+fitted SystemVerilog TDC quantiser and the same logic through d_cosim, from reset. In the CI
+rehearsal of commit 601a8ab it simulated 60.5 ns of loop a wall second at tt (19.31 us of loop in
+319 s, beside the `tdc` bench); the transistor loop (`loop`) ran 65 cycles, 260 ns, in a transient
+of 60.8 CPU-minutes in run L2 (4.3 ns a CPU-minute, 0.071 ns a second): the model is some 850
+times faster. The `loop` bench compares them on a REF step of 0.2 DCO period in the tracking gear
+(row model_agreement), now at cycle 17, two cycles after the R_R load, where the load's own
+phase error is still being pulled in (docs/notes/loop-step-inside.md).
 
 ## Run times
 
@@ -259,8 +259,8 @@ it; Debian's tcl and tcllib are installed by the Makefile when missing):
     make test     # the tests: tcltest of the scripts, then `signoff run signoff/iwagro.toml`
 
 `make model`, `make dco` and `make loop` run their benches through `signoff/iwagro-design.toml`,
-the sign-off's configuration with the three benches that are over budget added, for designing
-runs: `make loop` runs the closed transistor loop at the typical corner (69.7 CPU-minutes at a
+the sign-off's configuration with the two benches that are over budget (`dco`, `loop`) added,
+for designing runs (`make model` runs the sign-off's own `model` bench at tt): `make loop` runs the closed transistor loop at the typical corner (69.7 CPU-minutes at a
 load of 1 to 4, run L2). `make tdc` and `make tdcn` run the TDC's benches at ss. CI runs `.ci/run`, which installs
 what it uses, calls `make test` (with `signoff run -j` at the cores less one), stops itself at 110
 minutes naming the benches still running, prints `signoff/pending` and fails on SIGNOFF FAIL or
