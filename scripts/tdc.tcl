@@ -1477,11 +1477,19 @@ proc tdc::add_xings {r ms vdd} {
     return $out
 }
 
-# The continuous advance of each conversion that a conversion of the same kind and REF lead
-# follows directly: a list aligned with ms of "" or a dict A (steps), W (ps), rms (the intercepts'
-# scatter, steps), n (crossings).
-proc tdc::advances {ms tau d} {
+# The continuous advance of each conversion that another conversion follows directly: a list
+# aligned with ms of "" or a dict A (steps), W (ps), rms (the intercepts' scatter, steps), n
+# (crossings). from: ref, the advance from one REF rise to the next, given only where the next
+# conversion has the same kind and REF lead (the `tdc` bench); en, from one EN rise to the next, for
+# any pair (the `tdcn` bench, whose intervals run one conversion each: the ring starts a fixed delay
+# after EN rises, whatever REF's lead; docs/notes/tdcn-bench-cost.md).
+proc tdc::advances {ms tau d {from ref}} {
     variable N
+    switch -- $from {
+        ref { set t0 r }
+        en  { set t0 en_up }
+        default { error "tdc::advances: from must be ref or en, not $from" }
+    }
     set ints {}
     foreach c $ms {
         if {[dict exists $c xev] && [llength [dict get $c xev]] >= 4} {
@@ -1500,9 +1508,9 @@ proc tdc::advances {ms tau d} {
         # the ring's start delay after REF moves with REF's lead on its CKV edge (about 1 ps between
         # 30 and 55 ps at ss: docs/notes/tdc-continuous-line.md): only a conversion followed by one
         # of the same lead gives its own advance
-        if {[dict get $c1 u] != [dict get $c u] || [dict get $c1 kind] ne [dict get $c kind]} { lappend out ""; continue }
+        if {$from eq "ref" && ([dict get $c1 u] != [dict get $c u] || [dict get $c1 kind] ne [dict get $c kind])} { lappend out ""; continue }
         set about [expr {([dict get $c en_dn] - [dict get $c en_up]) / $tau}]
-        set A [tdc::advance [dict get $c r] [lindex $a0 0] [dict get $c1 r] [lindex $a1 0] $tau $N $about]
+        set A [tdc::advance [dict get $c $t0] [lindex $a0 0] [dict get $c1 $t0] [lindex $a1 0] $tau $N $about]
         lappend out [dict create A $A W [dict get $c W] rms [expr {max([lindex $a0 1], [lindex $a1 1])}] n [lindex $a0 2]]
     }
     return $out

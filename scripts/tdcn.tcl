@@ -20,7 +20,7 @@
 #   one conversion at each of four intervals bracketing the fixed one (REF 50, 62, 80, 90 ps before
 #     its CKV edge): the line from the ring's continuous phase (K from the free run, the offset from
 #     each conversion's advance, the ring's phase from its EN rise to the next conversion's,
-#     tdcn::advances, tdc::cont_line);
+#     tdc::advances from EN rises, tdc::cont_line);
 #   16 conversions of the window at a half-step fraction of the line between the second and third
 #     intervals (design review R11): the running sum.
 # The bench checks that the plan held on the run: the freeze points lie where planned (the frozen
@@ -156,36 +156,6 @@ proc tdcn::plan {pl} {
     return [list $specs $wF $len]
 }
 
-# The ring's continuous advance in each conversion that another conversion follows, from one EN
-# rise to the next: A = ((en1 - a1) - (en0 - a0)) / tau (tdc::advance with EN's rises in place of
-# REF's). The ring starts a fixed delay after EN rises, whatever REF's lead; after REF it starts up
-# to 0.4 ps later or sooner from one lead to another, and 2.3 ps sooner with REF within 20 ps of its
-# edge (docs/notes/tdc-continuous-line.md, tdcn-bench-cost.md), which tdc::advances avoids by taking
-# only pairs of one lead. A list aligned with ms of "" or a dict A W rms n, as tdc::advances.
-proc tdcn::advances {ms tau d} {
-    set N $tdc::N
-    set ints {}
-    foreach c $ms {
-        if {[dict exists $c xev] && [llength [dict get $c xev]] >= 4} {
-            lappend ints [tdc::intercept [dict get $c xev] $N $tau $d]
-        } else {
-            lappend ints ""
-        }
-    }
-    set out {}
-    for {set j 0} {$j < [llength $ms]} {incr j} {
-        set c [lindex $ms $j]
-        set a0 [lindex $ints $j]
-        set a1 [expr {$j + 1 < [llength $ms] ? [lindex $ints [expr {$j + 1}]] : ""}]
-        if {$a0 eq "" || $a1 eq "" || ![tdc::valid_window [dict get $c W]]} { lappend out ""; continue }
-        set c1 [lindex $ms [expr {$j + 1}]]
-        set about [expr {([dict get $c en_dn] - [dict get $c en_up]) / $tau}]
-        set A [tdc::advance [dict get $c en_up] [lindex $a0 0] [dict get $c1 en_up] [lindex $a1 0] $tau $N $about]
-        lappend out [dict create A $A W [dict get $c W] rms [expr {max([lindex $a0 1], [lindex $a1 1])}] n [lindex $a0 2]]
-    }
-    return $out
-}
-
 # The line from the deck's free run and its four interval conversions (one advance each, to the
 # next conversion's start). Returns the dict of tdc::cont_line with tau, kfree, d, free_rms,
 # free_bad, pts, spread, xrms.
@@ -197,7 +167,7 @@ proc tdcn::line {ms} {
     set ev [lmap e [dict get $free freeev] { lassign $e t i d; list [expr {$t * 1e12}] $i $d }]
     set ff [tdc::free_fit $ev $N]
     set tau [dict get $ff tau]
-    set adv [tdcn::advances $ms $tau [dict get $ff d]]
+    set adv [tdc::advances $ms $tau [dict get $ff d] en]
     lassign [tdc::line_points $ms $adv 1] pts spread se
     set line [tdc::cont_line $pts [expr {1.0 / $tau}]]
     set kl [expr {[dict get $line kfit] * $T}]
@@ -369,7 +339,7 @@ proc tdcn::report {ms line wF} {
     } else {
         set acc [tdc::acc_err $codes $lineF]
         set mean [expr {[tcl::mathop::+ {*}$codes] / double($nF)}]
-        set adv [tdcn::advances $ms [dict get $line tau] [dict get $line d]]
+        set adv [tdc::advances $ms [dict get $line tau] [dict get $line d] en]
         set as {}
         foreach c $ms x $adv { if {[dict get $c kind] eq "F" && $x ne ""} { lappend as [dict get $x A] } }
         set own "not measured"

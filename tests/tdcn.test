@@ -133,7 +133,7 @@ proc ring_series {specs} {
 test tdcn-advances-en {advances from one EN rise to the next: the ring's own run, whatever the next conversion's start} -body {
     set ms [ring_series {{300.0 0} {312.0 1} {330.0 0} {340.0 0}}]
     set d [lrepeat 62 0.0]
-    set adv [tdcn::advances $ms 4.0 $d]
+    set adv [tdc::advances $ms 4.0 $d en]
     lmap x $adv { if {$x eq ""} { string cat - } else { format %.3f [dict get $x A] } }
 } -result {85.000 88.000 92.500 -}
 
