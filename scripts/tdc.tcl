@@ -1727,15 +1727,7 @@ proc tdc::report_c {seed vdd prefix} {
         }
     }
     if {[llength [dict get $j first]]} { {*}$say "first conversions after a reset (not judged): [join [dict get $j first] {; }]" }
-    set cover {}
-    foreach c $msC {
-        if {[dict get $c kind] ne "edge"} continue
-        set st [dict get $c st]
-        if {![dict get $st ok]} { lappend cover "u=[format %.2f [dict get $c u]]:invalid"; continue }
-        set err [expr {[dict get $c code] eq "" ? "-" : [format %+.2f [expr {[dict get $c code] - $k * [dict get $c W] - $b}]]}]
-        lappend cover [format "u=%.2f:W=%.1f,target=%+.2f,s=%d,P0=%.2fV,%s,err=%s" [dict get $c u] [dict get $c W] [dict get $c target] [dict get $st s] [lindex [dict get $st vp] 0] [dict get $st which] $err]
-    }
-    {*}$say "edge tests (REF lead, window, freeze target from P0's rise, frozen state, P0, counter read, code less line): [join $cover {; }]"
+    {*}$say "edge tests (REF lead, window, freeze target from P0's rise, frozen state, P0, counter read, code less line): [join [tdc::edge_cover $msC $k $b] {; }]"
     set nw [dict get $j wrong]
     {*}$say "wrong codes $nw"
     foreach w [lrange [dict get $j why] 0 19] { {*}$say "  $w" }
@@ -1930,9 +1922,24 @@ proc tdc::run_c {ctx opts} {
     return [dict create res $res failed [dict get $state failed] wall [expr {[clock seconds] - $t0}] cpu $cpu]
 }
 
-# A seed without a line: its deck L's conversions, each counted as a wrong code, with how many of
-# them had a window that is not 1 to 2 CKV periods. Returns the count.
-proc tdc::noline_count {ms word seed} {
+# The edge tests of a deck, one text each: REF's lead u, the window W, the freeze point planned from
+# P0's rise, the frozen state, P0's level, the counter read and the code less the line k W + b.
+proc tdc::edge_cover {ms k b} {
+    set cover {}
+    foreach c $ms {
+        if {[dict get $c kind] ne "edge"} continue
+        set st [dict get $c st]
+        if {![dict get $st ok]} { lappend cover "u=[format %.2f [dict get $c u]]:invalid"; continue }
+        set err [expr {[dict get $c code] eq "" ? "-" : [format %+.2f [expr {[dict get $c code] - $k * [dict get $c W] - $b}]]}]
+        lappend cover [format "u=%.2f:W=%.1f,target=%+.2f,s=%d,P0=%.2fV,%s,err=%s" [dict get $c u] [dict get $c W] [dict get $c target] [dict get $st s] [lindex [dict get $st vp] 0] [dict get $st which] $err]
+    }
+    return $cover
+}
+
+# A seed without a line: its deck's conversions (deck L's, or the `tdcn` bench's one deck), each
+# counted as a wrong code, with how many of them had a window that is not 1 to 2 CKV periods.
+# Returns the count.
+proc tdc::noline_count {ms word seed {deck "deck L's"}} {
     set n 0; set bad 0; set ws {}
     foreach c $ms {
         if {[dict get $c what] ne "ref"} continue
@@ -1940,7 +1947,7 @@ proc tdc::noline_count {ms word seed} {
         if {![tdc::valid_window [dict get $c W]]} { incr bad }
         lappend ws [format %.1f [dict get $c W]]
     }
-    spice::say "$word $seed: no line; deck L's $n conversions count as wrong codes, $bad of them with a window that is not 1 to 2 CKV periods (windows, ps: [join $ws { }])"
+    spice::say "$word $seed: no line; $deck $n conversions count as wrong codes, $bad of them with a window that is not 1 to 2 CKV periods (windows, ps: [join $ws { }])"
     return $n
 }
 

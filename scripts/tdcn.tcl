@@ -285,15 +285,7 @@ proc tdcn::main {} {
     set ms [dict get $result ms]
     if {[catch {tdcn::line $ms} line]} {
         spice::say "NO LINE: $line; no running sum"
-        set n 0; set bad 0; set ws {}
-        foreach c $ms {
-            if {[dict get $c what] ne "ref"} continue
-            incr n
-            if {![tdc::valid_window [dict get $c W]]} { incr bad }
-            lappend ws [format %.1f [dict get $c W]]
-        }
-        spice::say "no line: the deck's $n conversions count as wrong codes, $bad of them with a window that is not 1 to 2 CKV periods (windows, ps: [join $ws { }])"
-        spice::figure wrong_codes $n %d
+        spice::figure wrong_codes [tdc::noline_count $ms tdcn nominal "the deck's"] %d
         return
     }
     set held [tdcn::plan_held $ms $line $pl $wF]
@@ -354,15 +346,7 @@ proc tdcn::report {ms line wF} {
     spice::say "ring edges against counts (R14): P0 rose [lindex $ea 0] times, CA stepped [lindex $ea 1]; P15 rose [lindex $eb 0] times, CB stepped [lindex $eb 1]; edges lost: A [dict get $j lostA], B [dict get $j lostB]; CA/CB disagreements [dict get $j disagree]; reset reads [dict get $j resets]"
     spice::say "EN/ENB skew (R16, ENB less EN at VDD/2): start [format %+.2f [dict get $j skew_start]] ps, stop [format %+.2f [dict get $j skew_stop]] ps; frozen state less running state at the freeze: worst [dict get $j decode] steps; frozen states that are no ring state [dict get $j bubbles], running states at the freeze that are none [dict get $j run_bad]"
     if {[llength [dict get $j first]]} { spice::say "first conversion after the reset (not judged): [join [dict get $j first] {; }]" }
-    set cover {}
-    foreach c $ms {
-        if {[dict get $c kind] ne "edge"} continue
-        set st [dict get $c st]
-        if {![dict get $st ok]} { lappend cover "u=[format %.2f [dict get $c u]]:invalid"; continue }
-        set err [expr {[dict get $c code] eq "" ? "-" : [format %+.2f [expr {[dict get $c code] - $k * [dict get $c W] - $b}]]}]
-        lappend cover [format "u=%.2f:W=%.1f,target=%+.2f,s=%d,P0=%.2fV,%s,err=%s" [dict get $c u] [dict get $c W] [dict get $c target] [dict get $st s] [lindex [dict get $st vp] 0] [dict get $st which] $err]
-    }
-    spice::say "edge tests (REF lead, window, freeze point planned from P0's rise, frozen state, P0, counter read, code less line): [join $cover {; }]"
+    spice::say "edge tests (REF lead, window, freeze point planned from P0's rise, frozen state, P0, counter read, code less line): [join [tdc::edge_cover $ms $k $b] {; }]"
     set nw [dict get $j wrong]
     spice::say "wrong codes $nw"
     foreach w [lrange [dict get $j why] 0 19] { spice::say "  $w" }
