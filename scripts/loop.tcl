@@ -29,10 +29,14 @@
 #      power_mw       supply power of every transistor block (row power_analog)
 #      ref_margin_ps  REF's least distance, at flop 1, from flop 1's decision point: the CKVT rise
 #                     plus the aperture (design review R19; own row ref_margin_loop)
-# 6. The model again, its R_R load leaving the transistors' phase error (loop::model_matched: REF
-#    later in the model from cycle koff, before its loop closes), without and with the step: the
-#    load leaves phiE = frac(eps) - 1/2, a draw that differs between the two loops, and its pull-in
-#    shares the cycles of the step's response.
+# 6. The model again, matched to the transistor run's start: its DCO at the preset codes runs at
+#    the transistors' frequency there, read from CKVT's edges over the cycles the codes are held
+#    before the R_R load (loop::preset_freq, loop::model_at: the model's band table is a fit, some
+#    0.1 % off between its bands, and each loop's integrator takes up its own frequency error over
+#    the compared cycles), and its R_R load leaves the transistors' phase error (loop::model_matched:
+#    REF later in the model from cycle koff, before its loop closes); without and with the step.
+#    The load leaves phiE = frac(eps) - 1/2, a draw that differs between the two loops, and its
+#    pull-in shares the cycles of the step's response.
 # 7. Prints, from cycles 17 to 33 (ncmp = 17 conversions, as many as the run compared before the
 #    step came inside the 64 cycles):
 #      model_err_pct  the step's phase-error response, the logic's phiE less its mean over the
@@ -363,6 +367,57 @@ proc loop::model_matched {model presets dir kstep step_s tdco target tol} {
     return $best
 }
 
+# The transistor DCO's frequency at the preset codes, read from the closed-loop run itself: the
+# codes are held from the first trace line that shows them (PRESET) to the last one before the R_R
+# load's first update moves FINE; over the REF rises between those two lines (refs, s, mid-rail) the
+# DCO's phase (CKVT rises counted, the fraction between the rises around each REF rise) advances
+# by f / fref a cycle. trace: logic::trace rows; ckv: CKVT rises (s). Returns a dict f_hz, n
+# (cycles), k0 (the first REF rise's index in refs); an error when fewer than two REF rises fall
+# inside.
+proc loop::preset_freq {trace refs ckv band fine fref} {
+    set ton ""; set toff ""
+    foreach r $trace {
+        set held [expr {[dict get $r band] == $band && [dict get $r fine] == $fine}]
+        set t [expr {[dict get $r t_ns] * 1e-9}]
+        if {$ton eq ""} {
+            if {$held && [dict get $r state] == 5} { set ton $t; set toff $t }
+        } elseif {$held} {
+            set toff $t
+        } else {
+            break
+        }
+    }
+    if {$ton eq ""} { error "loop: the trace never shows the preset codes (band $band, fine $fine) in the PRESET state" }
+    set th {}; set k0 ""
+    set i 0; set n [llength $ckv]; set k 0
+    foreach r $refs {
+        if {$r > $ton && $r < $toff} {
+            while {$i + 1 < $n && [lindex $ckv [expr {$i + 1}]] <= $r} { incr i }
+            if {$i + 1 >= $n || [lindex $ckv $i] > $r} { error "loop: no CKVT rise on both sides of the REF rise at [format %.4g $r] s" }
+            set c0 [lindex $ckv $i]; set c1 [lindex $ckv [expr {$i + 1}]]
+            lappend th [expr {$i + ($r - $c0) / ($c1 - $c0)}]
+            if {$k0 eq ""} { set k0 $k }
+        }
+        incr k
+    }
+    if {[llength $th] < 2} { error "loop: fewer than two REF rises while the preset codes are held ([format %.3f [expr {$ton * 1e9}]] to [format %.3f [expr {$toff * 1e9}]] ns)" }
+    set nc [expr {[llength $th] - 1}]
+    return [dict create f_hz [expr {([lindex $th end] - [lindex $th 0]) / $nc * $fref}] n $nc k0 $k0]
+}
+
+# The model's DCO with band b's period set so that it runs at f_hz at (band, fine): the model's
+# table comes from a cubic fit over nine bands (0.1 to 0.2 % off on the bands left out of it), which
+# the full lock sequence calibrates away, but which in preset mode leaves the two loops a different
+# frequency error at the same codes for their integrators to take up (docs/notes/model-fine-split.md).
+# Returns the model dict.
+proc loop::model_at {model band fine f_hz} {
+    set dco [dict get $model dco]
+    set tab [dict get $dco table]
+    lset tab $band [expr {[lindex $tab $band] + (1.0 / $f_hz - [modelfit::dco_period $dco $band $fine])}]
+    dict set model dco table $tab
+    return $model
+}
+
 # The cycle of the first conversion the logic used in the tracking gear (state 8), numbered as
 # modelrun::phase_error numbers them, or "" when it never shifted.
 proc loop::track_cycle {trace} {
@@ -560,8 +615,15 @@ spice::main {
     spice::figure power_mw [expr {[dict get $r power] * 1e3}] %.3f
     spice::figure ref_margin_ps [expr {$least * 1e12}] %.3f
 
-    # ---- 6. the model, its R_R load leaving the transistors' phase error, without and with the step ----
+    # ---- 6. the model, at the transistors' frequency at the preset codes and its R_R load leaving
+    # the transistors' phase error, without and with the step ----
     set t_m2 [clock seconds]
+    set pf [loop::preset_freq $trA $refr $ckv [dict get $presets band0] [dict get $presets fine0] $loop::fref]
+    set fm0 [expr {1.0 / [modelfit::dco_period [dict get $model dco] [dict get $presets band0] [dict get $presets fine0]]}]
+    set model [loop::model_at $model [dict get $presets band0] [dict get $presets fine0] [dict get $pf f_hz]]
+    spice::say [format "the transistors' DCO at the preset codes (band %d, fine %d): %.6f GHz over %d cycles from cycle %d, before the R_R load; the model's table gave %.6f GHz (%+.4f %%): the model's band %d is set to the transistors' frequency" \
+        [dict get $presets band0] [dict get $presets fine0] [expr {[dict get $pf f_hz] / 1e9}] [dict get $pf n] [dict get $pf k0] \
+        [expr {$fm0 / 1e9}] [expr {100.0 * ($fm0 - [dict get $pf f_hz]) / [dict get $pf f_hz]}] [dict get $presets band0]]
     set tol [expr {1.0 / [dict get $presets ktdc]}]
     set mm [loop::model_matched $model $presets [file join $dir model] $kstep $step_s $tdco [lindex $lT 1] $tol]
     set mA [dict get $mm runA]

@@ -215,6 +215,35 @@ test nrun-1 {the run: the specification's 64 cycles and the cycle that reads the
 } {64 32 17 65 17}
 
 # ---- the transient's retry on a time-step abort ----
+# A trace that holds band 11, fine 221 in PRESET (state 5) from the line at 50.1 ns to the one at
+# 66.1 ns and moves FINE at 70.1 ns; CKVT rises every tc from 0.3 ns; REF rises every 4 ns from 1 ns.
+proc preset_case {tc} {
+    set tr {}
+    foreach {t st fine} {46.1 0 256 50.1 5 221 54.1 5 221 58.1 5 221 62.1 6 221 66.1 6 221 70.1 8 232 74.1 8 226} {
+        lappend tr [dict create t_ns $t ready 1 state $st tracking 0 load 0 phie 0 eps 0.5 dg 150 fine $fine band 11 lock 0 lol 0]
+    }
+    set refs {}; for {set k 0} {$k < 20} {incr k} { lappend refs [expr {1e-9 + 4e-9 * $k}] }
+    set ckv {}; for {set t 0.3e-9} {$t < 80e-9} {set t [expr {$t + $tc}]} { lappend ckv $t }
+    return [list $tr $refs $ckv]
+}
+test presetf-1 {the DCO's frequency over the REF rises while the preset codes are held: 3 cycles from REF rise 13} {
+    lassign [preset_case [expr {1.0 / 3.9988e9}]] tr refs ckv
+    set r [loop::preset_freq $tr $refs $ckv 11 221 250e6]
+    list [near [dict get $r f_hz] 3.9988e9 2e3] [dict get $r n] [dict get $r k0]
+} {1 3 13}
+test presetf-2 {no PRESET line with the codes is an error} -body {
+    lassign [preset_case 250e-12] tr refs ckv
+    loop::preset_freq $tr $refs $ckv 11 222 250e6
+} -returnCodes error -match glob -result {*never shows the preset codes*}
+test presetf-3 {codes held over fewer than two REF rises is an error} -body {
+    lassign [preset_case 250e-12] tr refs ckv
+    loop::preset_freq [lrange $tr 0 2] $refs $ckv 11 221 250e6
+} -returnCodes error -match glob -result {*fewer than two REF rises*}
+test modelat-1 {the model's band is set so that it runs at the given frequency at the codes; other bands stay} {
+    set dco [dict create table [lrepeat 32 250e-12] tf_lsb 0.041e-12 tf_unit 1.31e-12 nfine 9 nth 4]
+    set m [loop::model_at [dict create dco $dco] 11 221 3.9988e9]
+    list [near [expr {1.0 / [modelfit::dco_period [dict get $m dco] 11 221]}] 3.9988e9 1.0] [lindex [dict get $m dco table] 10]
+} {1 250e-12}
 test retry-1 {the largest step is set on the .tran line} -body {
     set t "* deck\n.options method=trap\n.tran 0.5p 3.29e-07 0 3p uic\n"
     regexp -line {^\.tran 0\.5p 3\.29e-07 0 2p uic$} [loop::with_tmax $t 2p]

@@ -58,7 +58,7 @@ test fine-2 {a period that grows with the code is an error} -body {
 } -returnCodes error -match glob -result {*does not fall*}
 test split-1 {nine bits, four thermometer: binary step and unit recovered apart} {
     set pts {}
-    foreach c {0 256 287 480 511} {
+    foreach c {0 256 287 288 511} {
         set t [expr {300e-12 - 0.05e-12 * ($c & 31) - 1.7e-12 * ($c >> 5)}]
         lappend pts [list $c [expr {1.0 / $t}]]
     }
@@ -71,12 +71,29 @@ test split-2 {eight binary bits: the fine gain} {
 } 1
 test split-3 {a unit that lengthens the period is an error} -body {
     set pts {}
-    foreach c {0 256 287 480 511} {
+    foreach c {0 256 287 288 511} {
         set t [expr {300e-12 - 0.05e-12 * ($c & 31) + 1.7e-12 * ($c >> 5)}]
         lappend pts [list $c [expr {1.0 / $t}]]
     }
     modelfit::fine_split $pts 9 4
 } -returnCodes error -match glob -result {*does not fall*}
+test split-4 {a period that bows over the units: step and unit are those at mid, the bow goes into lin} {
+    # T(c) = 300 ps - 0.041 ps (c - 256) + 1e-17 s (c - 256)^2: the period falls less a code toward
+    # the top; the step and the unit come back as the bank has them over mid's unit, and lin
+    # reports the bow over 0..511
+    set pts {}
+    foreach c {0 256 287 288 511} {
+        set x [expr {$c - 256}]
+        set t [expr {300e-12 - 0.041e-12 * $x + 1e-17 * $x * $x}]
+        lappend pts [list $c [expr {1.0 / $t}]]
+    }
+    set r [modelfit::fine_split $pts 9 4]
+    list [near [dict get $r tf_lsb] [expr {0.041e-12 - 1e-17 * 31}] 1e-6] \
+         [near [dict get $r tf_unit] [expr {32 * 0.041e-12 - 1e-17 * 32 * 32}] 1e-6] [expr {[dict get $r lin] > 0.02}]
+} {1 1 1}
+test split-5 {the split without the code one unit above mid is an error} -body {
+    modelfit::fine_split [list [list 0 4e9] [list 256 4.1e9] [list 287 4.11e9] [list 511 4.2e9]] 9 4
+} -returnCodes error -match glob -result {*needs codes 256, 287 and 288 (no 288)*}
 test supply-1 {supply gain: 1 % over 10 mV is 1 a volt} {
     near [modelfit::supply_gain 4.0e9 0.70 4.04e9 0.71] [expr {0.04 / 4.02 / 0.01}] 1e-12
 } 1

@@ -131,30 +131,40 @@ proc modelfit::fine_gain {pts} {
 }
 
 # Fine gain of a bank whose upper nth of nfine bits count thermometer units: pts {code f_hz} at one
-# band, codes that change the binary part and the units apart (nth = 0: the whole code binary, as
-# fine_gain). The period is T0 - tf_lsb x (binary part) - tf_unit x (units). Returns dict tf_lsb,
-# tf_unit (s) and lin (largest deviation of a measured period from the fit, as a share of the
-# range's period change).
+# band (nth = 0: the whole code binary, as fine_gain). The period is T0 - tf_lsb x (binary part) -
+# tf_unit x (units). The step and the unit are taken where the loop works, at the mid code: tf_lsb
+# from mid to mid + 2^nbin - 1 (the whole binary part within one unit) and tf_unit from mid to
+# mid + 2^nbin (one unit, the binary part at 0), so the split carries no step at a unit's edge that
+# the bank does not have; a fit over the whole range mixed the period's bow over the units into the
+# split (docs/notes/model-fine-split.md). pts must hold those three codes; every code given also
+# enters lin, the largest deviation of a measured period from that line, as a share of the period
+# change over the codes given. Returns dict tf_lsb, tf_unit (s) and lin.
 proc modelfit::fine_split {pts nfine nth} {
     if {$nth == 0} {
         set g [modelfit::fine_gain $pts]
         return [dict create tf_lsb [dict get $g tf_lsb] tf_unit [expr {[dict get $g tf_lsb] * (1 << $nfine)}] lin [dict get $g lin]]
     }
     set nbin [expr {$nfine - $nth}]
-    if {[llength $pts] < 3} { error "modelfit: the fine split needs three codes or more" }
-    set rows {}
+    set mid [expr {1 << ($nfine - 1)}]
+    set t {}
     foreach p $pts {
         lassign $p c f
         if {!($f > 0)} { error "modelfit: fine code $c has frequency '$f'" }
-        lappend rows [list 1.0 [expr {-double($c & ((1 << $nbin) - 1))}] [expr {-double($c >> $nbin)}] [expr {1.0 / $f}]]
+        dict set t $c [expr {1.0 / $f}]
     }
-    lassign [modelfit::lsq $rows] t0 lsb unit
+    foreach c [list $mid [expr {$mid + (1 << $nbin) - 1}] [expr {$mid + (1 << $nbin)}]] {
+        if {![dict exists $t $c]} { error "modelfit: the fine split needs codes $mid, [expr {$mid + (1 << $nbin) - 1}] and [expr {$mid + (1 << $nbin)}] (no $c)" }
+    }
+    set t0 [dict get $t $mid]
+    set lsb [expr {($t0 - [dict get $t [expr {$mid + (1 << $nbin) - 1}]]) / ((1 << $nbin) - 1)}]
+    set unit [expr {$t0 - [dict get $t [expr {$mid + (1 << $nbin)}]]}]
     if {!($lsb > 0) || !($unit > 0)} { error "modelfit: the fine bank's period does not fall with its code (binary step $lsb s, unit $unit s)" }
-    set ts [lmap p $pts {expr {1.0 / [lindex $p 1]}}]
+    set ts [dict values $t]
     set span [expr {[tcl::mathfunc::max {*}$ts] - [tcl::mathfunc::min {*}$ts]}]
     set dev 0.0
-    foreach r $rows t $ts {
-        set dev [expr {max($dev, abs($t - ($t0 + $lsb * [lindex $r 1] + $unit * [lindex $r 2])))}]
+    dict for {c tc} $t {
+        set line [expr {$t0 - $lsb * (($c & ((1 << $nbin) - 1)) - ($mid & ((1 << $nbin) - 1))) - $unit * (($c >> $nbin) - ($mid >> $nbin))}]
+        set dev [expr {max($dev, abs($tc - $line))}]
     }
     return [dict create tf_lsb $lsb tf_unit $unit lin [expr {$dev / $span}]]
 }

@@ -16,13 +16,19 @@ source [file join [file dirname [info script]] gro.tcl]
 source [file join [file dirname [info script]] modelfit.tcl]
 
 namespace eval modelmeas {
-    # DCO: bands at the mid fine code for the table's fit, two bands left out of the fit to check
-    # it, and the fine code's ends at two bands (the fine gain, and its independence of the band).
-    variable fit_bands {0 4 8 12 16 20 24 28 31}
-    variable check_bands {10 18}
+    # DCO: bands at the mid fine code for the table's fit, and at two bands left out of it the fine
+    # codes for the fine gain (and its independence of the band), whose mid code checks the table.
+    variable fit_bands {0 5 10 15 20 25 31}
+    variable check_bands {8 24}
     variable fine_bands {8 24}
     variable dv 0.02            ;# supply step for the supply gain, V
     variable kv_bands {8 24}
+    # After a change of band (a 12 % step of the frequency) the ring's frequency settles with a time
+    # constant of about 1.1 ns (its rail and bias): 0.3 ns after the change it read 0.18 % fast, 2.1
+    # ns after 0.04 %, 3.9 ns after 0.008 % (band 4 to 8 at tt, docs/notes/model-fine-split.md). So
+    # every segment that follows a change of band, or the fine code's swing from one end to mid,
+    # waits jump_settle_ns before its window
+    variable jump_settle_ns 3.5
     # TDC: REF u ps before a CKV edge gives the window W = T + u; n conversions a window
     variable tdc_u {30 95 160 225}
     variable tdc_n 6
@@ -79,22 +85,28 @@ proc modelmeas::fine_format {} {
 # fcodes (d2 "" without the supply-gain deck).
 proc modelmeas::dco_decks {ctx dir {kv 1}} {
     variable fit_bands; variable check_bands; variable fine_bands; variable dv; variable kv_bands
+    variable jump_settle_ns
     lassign [modelmeas::fine_format] nfine nth
     set mid [expr {1 << ($nfine - 1)}]
     set top [expr {(1 << $nfine) - 1}]
-    # fine codes a fine band: the ends (and mid, from the band list); with thermometer units also a
-    # code that adds the whole binary part to mid and one that adds units only
+    # fine codes a fine band besides mid: the ends; with thermometer units also the code that adds
+    # the whole binary part to mid and the one that adds one unit (the split is taken at mid, where
+    # the loop works: modelfit::fine_split). The ends come first (the first follows the change of
+    # band), then mid, settled from the top end's swing, then the two small steps from it.
     set fcodes [list 0 $top]
     if {$nth > 0} {
         set nbin [expr {$nfine - $nth}]
-        lappend fcodes [expr {$mid + (1 << $nbin) - 1}] [expr {((1 << $nth) - 1) << $nbin}]
+        lappend fcodes [expr {$mid + (1 << $nbin) - 1}] [expr {$mid + (1 << $nbin)}]
     }
     set segs {}
-    foreach b [concat $fit_bands $check_bands] { lappend segs [list $b $mid] }
-    foreach b $fine_bands { foreach c $fcodes { lappend segs [list $b $c] } }
+    foreach b $fit_bands { lappend segs [list $b $mid "" $jump_settle_ns] }
+    foreach b $fine_bands {
+        lappend segs [list $b 0 "" $jump_settle_ns] [list $b $top] [list $b $mid "" $jump_settle_ns]
+        foreach c [lrange $fcodes 2 end] { lappend segs [list $b $c] }
+    }
     set vdd [dict get $ctx vdd]
     set d1 [dco::deck $ctx $dir $segs {tag model_dco ncyc 8}]
-    set ksegs [lmap b $kv_bands {list $b $mid}]
+    set ksegs [lmap b $kv_bands {list $b $mid "" $jump_settle_ns}]
     set d2 ""
     if {$kv} { set d2 [dco::deck $ctx $dir $ksegs [list tag model_dco_vdd ncyc 8 vdd [expr {$vdd + $dv}]]] }
     return [dict create dir $dir segs $segs d1 $d1 ksegs $ksegs d2 $d2 fcodes $fcodes]
