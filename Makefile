@@ -41,7 +41,7 @@ model: setup netlist model-osdi
 	signoff sim $(DESIGN) model --corner tt
 
 # The closed-loop transistor run at the typical corner (one run: the specification's 64 cycles with a
-# REF step at cycle 17 inside them, compared with the model), with its figures: 69.7 CPU-minutes at
+# REF step at cycle 16 inside them, compared with the model), with its figures (the step at 17): 69.7 CPU-minutes at
 # load 3.6 falling under 1 (commit 458a0a6, 2026-12-22; docs/notes/loop-step-inside.md), over its budget of
 # 50 and so a designing run, not in the sign-off until it is cut (signoff/pending, loop-budget).
 loop: setup netlist model-osdi

@@ -54,6 +54,9 @@ module iwagro_logic #(
     // error that the R_R load leaves (up to half a period) into the integrator, and the loop ran off
     // by hundreds of ps (the behavioural loop at tt; docs/notes/loop-step-inside.md).
     localparam logic [6:0] ACQ_PRESET = 7'd0;
+    // ... and so the load's phase error (anywhere in [-1/2, 1/2) period) is slewed out by feed-forward
+    // from the load (lockproc's ALIGN), the tracking gear closed on what is left from the next
+    // conversion (docs/notes/loop-preset-align.md). The full lock sequence has no slew.
 
     // ---- reset synchronisers: asserted at once, released on the domain's second edge --------
     logic [1:0] rs_ckr, rs_ref, rs_div;
@@ -81,7 +84,8 @@ module iwagro_logic #(
     logic               trst_req, trst_ack, fault, kt_check;
     logic [2:0]         fault_kind;
     logic [7:0]         fault_cnt;
-    logic signed [15:0] phiE, eps;
+    logic signed [15:0] phiE, eps, phiE_l;
+    logic               slewing;
     logic [25:0]        theta;
     logic [W-1:0]       dG;
     logic [15:0]        R_R, R_V;
@@ -107,13 +111,14 @@ module iwagro_logic #(
 
     lockproc u_lp (
         .clk(CKR), .rst_n(rst_ckr_n), .go(go), .mode_preset(mode), .FCW(fcw),
-        .BAND_P(band_p), .FINE_P(fine_p), .KTDC_REG(ktdc_reg), .ACQ(mode ? ACQ_PRESET : acq),
+        .BAND_P(band_p), .FINE_P(fine_p), .KTDC_REG(ktdc_reg), .ACQ(mode ? ACQ_PRESET : acq), .ALIGN(mode),
         .ready(ready), .conv_ok(conv_ok), .cal_conv(cal_conv), .calw_conv(calw_conv),
         .phiE(phiE), .theta(theta), .dG(dG),
         .KNORM(knorm), .fine_base(fine_base), .ktdc_tgt(ktdc_tgt), .kdco_done(kdco_done),
         .BAND(BAND), .FINE(FINE), .CAL(CAL), .CALW(CALW), .KTDC(ktdc), .kt_check(kt_check),
         .ktdc_meas(ktdc_meas), .ktdc_cal(ktdc_cal), .kdco_start(kdco_start), .dth_lo(dth_lo), .dth_hi(dth_hi),
-        .load_rr(load_rr), .tracking(tracking), .acq_gear(acq_gear), .state(state), .integ(integ));
+        .load_rr(load_rr), .tracking(tracking), .acq_gear(acq_gear), .phiE_l(phiE_l), .slewing(slewing),
+        .state(state), .integ(integ));
 
     kdco u_kdco (
         .clk(CKR), .rst_n(rst_ckr_n), .start(kdco_start), .dth_lo(dth_lo), .dth_hi(dth_hi),
@@ -122,8 +127,8 @@ module iwagro_logic #(
         .err(kdco_err));
 
     lockdet u_ld (
-        .clk(CKR), .rst_n(rst_ckr_n), .clear(go), .ready(ready), .phiE(phiE), .FINE(FINE),
-        .closed(tracking), .track(state == 4'd8), .lock(lock_ckr), .lol_evt(lol_evt),
+        .clk(CKR), .rst_n(rst_ckr_n), .clear(go), .ready(ready), .phiE(phiE_l), .FINE(FINE),
+        .closed(tracking), .track(state == 4'd8), .slewing(slewing), .lock(lock_ckr), .lol_evt(lol_evt),
         .lol(lol_ckr), .lol_cause(lol_cause));
 
     seq u_seq (

@@ -10,6 +10,9 @@
 // toward nor breaks a run of the phase criteria. The phase criterion is not applied in the
 // acquisition gear, whose start may legitimately sit near 1/2 period for a few cycles after the
 // R_R load; FINE at an end is.
+// phiE is the phase error the loop works on: lockproc's phiE_l, which in preset mode is pd's phiE less
+// the phase that the load's slew has still to make (lockproc, "Phase alignment at the load"), and
+// pd's phiE otherwise. While that slew is under way (slewing) no conversion counts toward LOCK.
 // Thresholds in phiE's SQ5.10: 0.05 x 1024 = 51.2 (|phiE| <= 51), 0.25 x 1024 = 256 (|phiE| > 256).
 `timescale 1ns / 1fs
 
@@ -26,6 +29,7 @@ module lockdet #(
     input  logic [8:0]         FINE,
     input  logic               closed,            // ACQ or TRACK
     input  logic               track,             // TRACK: the tracking gear
+    input  logic               slewing,           // the load's slew is under way: no lock count
     output logic               lock,
     output logic               lol_evt,
     output logic               lol,
@@ -57,9 +61,9 @@ module lockdet #(
                 n_in <= '0; n_out <= '0; n_rail <= '0;
             end else begin
                 if (track && ready) begin
-                    n_in  <= (mag <= 16'd51) ? ((n_in == 6'(LOCK_N)) ? n_in : n_in + 6'd1) : 6'd0;
+                    n_in  <= (mag <= 16'd51 && !slewing) ? ((n_in == 6'(LOCK_N)) ? n_in : n_in + 6'd1) : 6'd0;
                     n_out <= (mag > 16'd256) ? n_out + 3'd1 : 3'd0;
-                    if (mag <= 16'd51 && n_in == 6'(LOCK_N - 1)) begin
+                    if (mag <= 16'd51 && !slewing && n_in == 6'(LOCK_N - 1)) begin
                         lock <= 1'b1; lol <= 1'b0;
                     end
                 end else if (!track) begin

@@ -27,7 +27,8 @@
 //            cycles, then one bumpless shift to TRACK, the tracking gear.
 // Preset mode (mode 1, for the transistor loop run): PRESET drives BAND_P and FINE_P for SETTLE_C
 // cycles with K_TDC and KNORM from the registers, then LOAD, ACQ and TRACK as above; iwagro_logic
-// gives it ACQ 0, so the load goes straight to TRACK.
+// gives it ACQ 0, so the load goes straight to TRACK, and ALIGN 1, so the load's phase error is
+// slewed out by feed-forward (below).
 // Until the first go (IDLE) the K_TDC to pd is KTDC_REG itself, so pd's 1/K_TDC of a K_TDC written
 // before the start is under way while the start crosses and the codes settle.
 // Any step whose measurement ends on a conversion that pd did not pass measures again.
@@ -42,10 +43,34 @@
 //   takes up the proportional term's change (3 alpha phiE), so FINE does not jump. The loop is
 //   updated only from conversions that pd passes (ready).
 //
+// Phase alignment at the load (ALIGN = 1; docs/notes/loop-preset-align.md). With no acquisition
+// gear the load leaves phiE0 = frac(eps) - 1/2 anywhere in [-1/2, 1/2) period, which the 5 MHz
+// tracking gear alone pulls in over some 30 cycles. The logic knows phiE0 and KNORM, so it slews the
+// DCO's phase by -phiE0 itself: FINE is held at the filter's code plus
+//   d[q] = round(q X / N) - round((q - 1) X / N),   X = phiE0 KNORM (code-cycles),  q = 1 .. N
+// for the N cycles from the load's update (sum d = round(X): the DCO gains X / KNORM = phiE0 period,
+// to half a code-cycle). N is the least power of 2 from SLEW_MIN up to 16 whose |X| / N fits between
+// base and the end of FINE that the slew moves toward (16 when none does; FINE then saturates and
+// the filter pulls in what the slew could not). SLEW_MIN 4: at most 1/8 period a cycle, some 50
+// codes at KNORM 400, so the slew stays near the codes where KNORM was measured (mid +-32) and
+// moves eps by at most 1/8 period a cycle, well inside pd's reference line (31 steps); in the
+// behavioural loop it left 0.5 to 2 ps less than N 2 at ss and ff, and N 8 1 ps more at tt
+// (docs/notes/loop-preset-align.md). The filter runs from the load on
+//   phiE_l[k] = phiE[k] - r[k],   r = the slew still to come at conversion k:
+//   r = phiE0 at the load's conversion and the next (the update of edge L+1 comes after REF L+1);
+//   r = phiE0 (N + 1 - j + c) / N at conversion L + j, j = 2 .. N + 1; r = 0 from L + N + 2 on,
+// where c = (REF to CKR in DCO periods, CKR_Q / 4) / FCW is how far into a reference cycle a FINE
+// update takes effect (eps = 1/2: RT 1.5 periods after REF, CKR 3 after RT). So the filter sees the
+// DCO's phase as if the slew were done, and the tracking loop is closed from the first conversion
+// after the load. The slew runs on cycles, not conversions: a conversion that pd does not pass
+// holds the filter, not the slew. `slewing` is high while r can be nonzero (lockdet counts no
+// conversion toward LOCK then) and phiE_l goes to lockdet in place of phiE.
+//
 // Fixed point: KNORM UQ10.4; alpha_n UQ0.16; rho_n UQ0.24; alpha UQ10.12; rho UQ2.20; phiE SQ5.10;
 // theta LSB 1/1024 period; the integrator and the sum are in FINE codes with 20 fraction bits
 // (SQ11.20). FINE saturates at 0 and 511 and the integrator holds while FINE is saturated in the
-// direction phiE pushes it.
+// direction phiE_l pushes it. Slew: X SQ11.14 (code-cycles), c UQ0.8, r SQ5.10 (rounded), the
+// filter's own code (before the slew's d and the saturation) held as a 12-bit signed integer.
 `timescale 1ns / 1fs
 
 module lockproc #(
@@ -54,7 +79,9 @@ module lockproc #(
     parameter int          SETTLE_C = 2,          // cycles after a code change before measuring
     parameter int          NBAND    = 8,          // cycles a band-search measurement (a power of 2)
     parameter int          NKDCO    = 16,         // cycles a K_DCO measurement (a power of 2)
-    parameter int          NCAL     = 32          // windows of each length (a power of 2)
+    parameter int          NCAL     = 32,         // windows of each length (a power of 2)
+    parameter int          CKR_Q    = 18,         // REF to CKR in lock, quarter DCO periods (4.5)
+    parameter int          SLEW_MIN = 4           // the least slew length N (2, 4, 8 or 16)
 ) (
     input  logic               clk,               // CKR
     input  logic               rst_n,             // asserted at once, released on clk (synchroniser)
@@ -65,6 +92,7 @@ module lockproc #(
     input  logic [8:0]         FINE_P,            // preset fine code
     input  logic [13:0]        KTDC_REG,          // UQ8.6: the nominal (full) or preset K_TDC
     input  logic [6:0]         ACQ,               // cycles in the acquisition gear (0: none)
+    input  logic               ALIGN,             // slew the load's phase error out (preset mode)
     // from pd
     input  logic               ready,             // phiE, eps, theta valid this cycle
     input  logic               conv_ok,           // dG valid this cycle
@@ -93,6 +121,8 @@ module lockproc #(
     output logic               load_rr,
     output logic               tracking,          // the loop is closed (ACQ or TRACK)
     output logic               acq_gear,          // the acquisition gear is on
+    output logic signed [15:0] phiE_l,            // SQ5.10: phiE less the slew still to come
+    output logic               slewing,           // a slew's phase may still be to come
     output logic [3:0]         state,
     output logic signed [31:0] integ              // SQ11.20
 );
@@ -143,6 +173,45 @@ module lockproc #(
     logic               sat_hi, sat_lo;
     logic [8:0]         fine_q;
 
+    // ---- phase alignment at the load (ALIGN) ----
+    logic               slew_on;                  // from the load's update until r is 0
+    logic [4:0]         slew_q;                   // the slew cycle of the next update (1 .. N + 3)
+    logic [1:0]         slew_n;                   // log2 N - 1
+    logic signed [25:0] slew_x;                   // X = phiE0 KNORM, SQ11.14 code-cycles
+    logic signed [15:0] slew_s;                   // phiE0, SQ5.10
+    logic signed [11:0] slew_cum;                 // codes of slew applied before this update
+    logic signed [11:0] pi_hold;                  // the filter's code at its last update
+    logic               sl_now;                   // the slew acts on this update
+    logic [4:0]         q_now, n_big;             // this update's slew cycle; N
+    logic [1:0]         n_now;
+    logic signed [25:0] x_now;
+    logic signed [15:0] s_now;
+    logic signed [30:0] x_load;                   // phiE KNORM at the load, SQ16.14
+    logic [25:0]        x_mag;
+    logic [9:0]         room;                     // codes between base and the end the slew moves toward
+    logic signed [31:0] xq;                       // q X, SQ.14
+    logic signed [11:0] cum_q, d_slew;            // round(q X / N); this update's slew codes
+    logic [7:0]         c8;                       // c = CKR_Q / (4 FCW), UQ0.8
+    logic [12:0]        mc;                       // N + 1 - j + c, UQ5.8
+    logic signed [29:0] r_full;                   // phiE0 (N + 1 - j + c), SQ.18
+    logic signed [15:0] r_now;                    // the slew still to come at this conversion
+    logic signed [16:0] phl;
+    logic signed [11:0] pi_code;                  // the filter's code before the slew and the ends
+    logic signed [39:0] tot;
+
+    // c for FCW 12..18 (the registers refuse any other value), rounded to 1/256
+    function automatic logic [7:0] c_of(input logic [4:0] f);
+        case (f)
+            5'd12:   return 8'((CKR_Q * 64 + 6) / 12);
+            5'd13:   return 8'((CKR_Q * 64 + 6) / 13);
+            5'd14:   return 8'((CKR_Q * 64 + 7) / 14);
+            5'd15:   return 8'((CKR_Q * 64 + 7) / 15);
+            5'd16:   return 8'((CKR_Q * 64 + 8) / 16);
+            5'd17:   return 8'((CKR_Q * 64 + 8) / 17);
+            default: return 8'((CKR_Q * 64 + 9) / 18);
+        endcase
+    endfunction
+
     always_comb begin
         err8   = dth - $signed(26'(FCW) << ($clog2(NBAND) + 10));   // dtheta - NBAND FCW * 1024
         // K_TDC calibration: accumulate this cycle's calibration window
@@ -159,8 +228,39 @@ module lockproc #(
         wide   = start ? (ACQ != 7'd0) : acq_gear;
         shift  = (state == S_ACQ) && ready && (acq_cnt >= ACQ);
 
-        p_term = phiE * $signed({1'b0, alpha});   // SQ.22 (10 + 12)
-        i_inc  = phiE * $signed({1'b0, rho});     // SQ.30 (10 + 20)
+        // the slew: at the load its figures from this conversion (phiE = phiE0), after it the held ones
+        x_load = phiE * $signed({1'b0, KNORM});    // SQ16.14
+        x_mag  = (x_load < 0) ? 26'(-x_load) : 26'(x_load);
+        room   = (x_load < 0) ? {1'b0, base} : 10'd511 - {1'b0, base};
+        // the least N = 2^(n+1), SLEW_MIN at least, with |X| <= N room
+        if      (SLEW_MIN <= 2 && x_mag <= ({16'd0, room} << 15)) n_now = 2'd0;
+        else if (SLEW_MIN <= 4 && x_mag <= ({16'd0, room} << 16)) n_now = 2'd1;
+        else if (SLEW_MIN <= 8 && x_mag <= ({16'd0, room} << 17)) n_now = 2'd2;
+        else                                                       n_now = 2'd3;
+        if (!start) n_now = slew_n;
+        sl_now = start ? ALIGN : slew_on;
+        x_now  = start ? 26'(x_load) : slew_x;
+        s_now  = start ? phiE : slew_s;
+        q_now  = start ? 5'd1 : slew_q;
+        n_big  = 5'd2 << n_now;
+        // this update's slew codes: round(q X / N) less what the earlier updates applied
+        xq     = x_now * $signed({1'b0, q_now});
+        cum_q  = 12'((xq + (32'sd1 <<< (14 + n_now))) >>> (15 + n_now));
+        d_slew = (sl_now && q_now <= n_big) ? cum_q - (start ? 12'sd0 : slew_cum) : 12'sd0;
+        // the slew still to come at this conversion: all of it at the load's and the next (q 1 and
+        // 2), phiE0 (N + 2 - q + c) / N at q = 3 .. N + 2, none after
+        c8     = c_of(FCW);
+        mc     = {5'(n_big + 5'd2 - q_now), 8'd0} + {5'd0, c8};
+        r_full = s_now * $signed({1'b0, mc});
+        r_now  = !sl_now ? 16'sd0
+               : (q_now <= 5'd2) ? s_now
+               : (q_now <= n_big + 5'd2) ? 16'((r_full + (30'sd1 <<< (8 + n_now))) >>> (9 + n_now))
+               : 16'sd0;
+        phl    = 17'(phiE) - 17'(r_now);
+        phiE_l = (phl > 17'sd32767) ? 16'sh7fff : (phl < -17'sd32768) ? 16'sh8000 : 16'(phl);
+
+        p_term = phiE_l * $signed({1'b0, alpha}); // SQ.22 (10 + 12)
+        i_inc  = phiE_l * $signed({1'b0, rho});   // SQ.30 (10 + 20)
         if (wide && !shift) begin
             p_term = p_term <<< 2;                // alpha x 4
             i_inc  = i_inc <<< 4;                 // rho x 16
@@ -171,10 +271,15 @@ module lockproc #(
         i_next = (i_sum > IMAX) ? 32'(IMAX) : (i_sum < -IMAX) ? 32'(-IMAX) : 32'(i_sum);
         acc    = ($signed({31'd0, base}) <<< FF) + (p_term >>> 2) + 40'(i_next);
         fine_r = (acc + (40'sd1 <<< (FF - 1))) >>> FF;   // nearest code
-        sat_hi = fine_r > 40'sd511;
-        sat_lo = fine_r < 40'sd0;
-        fine_q = sat_hi ? 9'd511 : sat_lo ? 9'd0 : 9'(fine_r);
+        // the filter's code held within 12 bits (far beyond either end), then the slew's codes
+        pi_code = (fine_r > 40'sd2047) ? 12'sd2047 : (fine_r < -40'sd2048) ? -12'sd2048 : 12'(fine_r);
+        tot    = ready || start ? fine_r + 40'(d_slew) : 40'(pi_hold) + 40'(d_slew);
+        sat_hi = tot > 40'sd511;
+        sat_lo = tot < 40'sd0;
+        fine_q = sat_hi ? 9'd511 : sat_lo ? 9'd0 : 9'(tot);
     end
+
+    assign slewing = slew_on;
 
     assign tracking = (state == S_ACQ) || (state == S_TRACK);
 
@@ -199,6 +304,8 @@ module lockproc #(
             code <= '0; bitn <= 3'd4; have_acc <= 1'b0; have_rej <= 1'b0; e_acc <= '0; e_rej <= '0;
             n1 <= '0; n2 <= '0; s1 <= '0; s2 <= '0; kphase <= 1'b0;
             acq_gear <= 1'b0; acq_cnt <= '0; base <= MID; integ <= '0;
+            slew_on <= 1'b0; slew_q <= '0; slew_n <= '0; slew_x <= '0; slew_s <= '0; slew_cum <= '0;
+            pi_hold <= '0;
         end else begin
             kdco_start <= 1'b0;
             if (settle_n != 4'hf) settle_n <= settle_n + 4'd1;
@@ -211,9 +318,15 @@ module lockproc #(
                 meas_on <= 1'b1; theta_0 <= theta; meas_n <= 5'd1;
             end
 
+            // the slew counts cycles from the load's update until r is 0, whatever pd passes
+            if (slew_on) begin
+                slew_q <= slew_q + 5'd1;
+                if (q_now <= n_big) slew_cum <= cum_q;
+                if (q_now == n_big + 5'd2) slew_on <= 1'b0;
+            end
             if (go) begin
                 CAL <= 1'b0; CALW <= 1'b0; meas_on <= 1'b0; settle_n <= '0;
-                acq_gear <= 1'b0; integ <= '0;
+                acq_gear <= 1'b0; integ <= '0; slew_on <= 1'b0;
                 if (mode_preset) begin
                     state <= S_PRESET; BAND <= BAND_P; FINE <= FINE_P; base <= FINE_P;
                     ktdc_r <= KTDC_REG; kt_check <= 1'b1;
@@ -290,17 +403,28 @@ module lockproc #(
                     acq_gear <= (ACQ != 7'd0);
                     acq_cnt  <= 7'd1;
                     FINE     <= fine_q;
+                    pi_hold  <= pi_code;
                     integ    <= i_next;
                     if (ACQ == 7'd0) state <= S_TRACK;
+                    // the slew: update 1 is this one; r is 0 from slew cycle N + 3 on
+                    slew_on  <= ALIGN;
+                    slew_q   <= 5'd2;
+                    slew_n   <= n_now;
+                    slew_x   <= x_now;
+                    slew_s   <= s_now;
+                    slew_cum <= cum_q;
                 end
                 S_ACQ, S_TRACK: if (ready) begin
-                    FINE <= fine_q;
+                    FINE    <= fine_q;
+                    pi_hold <= pi_code;
                     if (state == S_ACQ) begin
                         if (shift) begin acq_gear <= 1'b0; state <= S_TRACK; end
                         else acq_cnt <= acq_cnt + 7'd1;
                     end
-                    // anti-windup: hold the integrator while FINE sits at the end that phiE pushes toward
-                    if (!((sat_hi && phiE > 0) || (sat_lo && phiE < 0))) integ <= i_next;
+                    // anti-windup: hold the integrator while FINE sits at the end that phiE_l pushes toward
+                    if (!((sat_hi && phiE_l > 0) || (sat_lo && phiE_l < 0))) integ <= i_next;
+                end else if (slew_on) begin
+                    FINE <= fine_q;                // the filter holds; the slew goes on
                 end
                 default: ;
                 endcase

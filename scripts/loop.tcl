@@ -14,14 +14,16 @@
 #    launching edge moves one period.
 # 3. The behavioural model (Verilog-A DCO, TDC quantiser, the logic) at FCW 16 with the same
 #    presets and the step, as planned: the bench stops here unless the step's first conversion
-#    (cycle kstep, 17) is one of the model's tracking gear.
+#    (cycle kstep, 16) is one of the model's tracking gear.
 # 4. The closed transistor loop from reset, one ngspice run of nrun = 65 cycles on one thread (the
 #    specification's 64 and the cycle whose CKR reads the last conversion), REF step_frac DCO
 #    period later from cycle kstep. The logic (mode 1) takes the registers that the cosim master
 #    writes from the third REF rise in the CKR domain at cycle 9, holds the preset codes, loads R_R
 #    when 1/K_TDC of the preset K_TDC is ready (design review R10; cycle 15 in the model) and closes
-#    the loop straight in the tracking gear (no acquisition gear in preset mode); the step comes
-#    after that (design review R21, R30) and its tail lies in the rows' window, cycles 32 to 63
+#    the loop straight in the tracking gear (no acquisition gear in preset mode), slewing the load's
+#    phase error out by feed-forward over the next four cycles while the tracking gear runs on what
+#    is left (docs/notes/loop-preset-align.md); the step comes at the first tracking conversion
+#    (design review R21, R30) and its tail lies in the rows' window, cycles 32 to 63
 #    (docs/notes/loop-step-inside.md).
 # 5. Prints, over cycles 32 to 63 (the last 32 of the specification's 64-cycle run):
 #      phase_pp_ps    peak-to-peak phase of CLKOUT against REFIN, the step in REFIN (row lock_phase)
@@ -31,12 +33,13 @@
 #                     plus the aperture (design review R19; own row ref_margin_loop)
 # 6. The model again, its R_R load leaving the transistors' phase error (loop::model_matched: REF
 #    later in the model from cycle koff, before its loop closes), without and with the step: the
-#    load leaves phiE = frac(eps) - 1/2, a draw that differs between the two loops, and its pull-in
-#    shares the cycles of the step's response.
-# 7. Prints, from cycles 17 to 33 (ncmp = 17 conversions, as many as the run compared before the
+#    load leaves phiE = frac(eps) - 1/2, a draw that differs between the two loops, and the slew
+#    that takes it out shares the cycles of the step's response (each loop slews its own).
+# 7. Prints, from cycles 16 to 32 (ncmp = 17 conversions, as many as the run compared before the
 #    step came inside the 64 cycles):
 #      model_err_pct  the step's phase-error response, the logic's phiE less its mean over the
-#                     ready conversions before the step (from the later R_R load, 8 at most),
+#                     ready conversions before the step (from the later R_R load, 8 at most: with
+#                     the load at 15 and the step at 16, the load's conversion alone),
 #                     against the matched model's formed the same way: the largest difference as
 #                     a share of the step (row model_agreement)
 #    and, as "#" lines, each part's time, the logic's trace a cycle, the phase of each reference

@@ -210,9 +210,9 @@ test largest-1 {the largest magnitude over k0 .. k0 + n - 1, nothing outside} {
 test largest-2 {a cycle missing in the span is an error} -body {
     loop::largest [dict create 10 0.1 12 0.2] 10 3
 } -returnCodes error -match glob -result {*no phase error in cycle 11*}
-test nrun-1 {the run: the specification's 64 cycles and the cycle that reads the last; the step at cycle 17, 17 conversions compared} {
+test nrun-1 {the run: the specification's 64 cycles and the cycle that reads the last; the step at cycle 16 (the first tracking conversion), 17 conversions compared} {
     list $loop::ncyc $loop::nlast $loop::ncmp $loop::nrun $modelrun::kstep
-} {64 32 17 65 17}
+} {64 32 17 65 16}
 
 # ---- the transient's retry on a time-step abort ----
 test retry-1 {the largest step is set on the .tran line} -body {

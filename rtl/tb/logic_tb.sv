@@ -9,7 +9,10 @@
 // 1/K_TDC divider, the TDC-fault checks and the TRST handshake, a counter one count off near a
 // counting edge against the last like conversions, held when there are none), lockproc's filter
 // (preset path, PI response, the acquisition gear and its bumpless shift, saturation), kdco (KNORM
-// and the frequency preset from known phase advances).
+// and the frequency preset from known phase advances); preset mode's phase alignment at the load
+// (lockproc's ALIGN, on an instance and clock of its own beside the rest: phiE0 near +1/2, -1/2 and
+// 0, the slew lengthened where FINE has little room, FINE saturated through the slew, a conversion
+// not used in it, a relock in the middle of it).
 // System cases, iwagro_logic against the behavioural DCO and TDC of rtl/tb/plant.sv at three
 // plant corners (t, s, f: band frequencies, fine gain, GRO step and gating offsets):
 //   lock from reset at FCW 12, 16, 18 (lock time, nearest band, K_TDC, KNORM, K_DCO, lock point,
@@ -25,6 +28,8 @@
 //   conversion that pd did not pass; R_R loaded to phiE in [-1/2, 1/2) with the integrator
 //   cleared; the one-count disagreements near an edge that pd resolved, and how far each used
 //   conversion's dG lay from its reference (info).
+// Last, after the decode table so that the cases above keep their start times: preset mode's
+// alignment in the system, the load's phase error moved near +1/2, -1/2 and 0.
 `timescale 1ns / 1fs
 
 module logic_tb;
@@ -183,7 +188,7 @@ module logic_tb;
     logic signed [31:0] linteg, ginteg;
     logic [3:0]   lstate, gstate;
     lockproc dut_lp (.clk(clk), .rst_n(lrst_n), .go(lgo), .mode_preset(1'b1), .FCW(5'd16),
-        .BAND_P(5'd17), .FINE_P(9'd150), .KTDC_REG(14'd3200), .ACQ(7'd0),
+        .BAND_P(5'd17), .FINE_P(9'd150), .KTDC_REG(14'd3200), .ACQ(7'd0), .ALIGN(1'b0),
         .ready(lready), .conv_ok(lready), .cal_conv(1'b0), .calw_conv(1'b0), .phiE(lphi),
         .theta('0), .dG('0), .KNORM(14'd4000), .fine_base(9'd0), .ktdc_tgt(14'd0), .kdco_done(1'b0),
         .BAND(lband), .FINE(lfine), .CAL(), .CALW(), .KTDC(), .kt_check(), .ktdc_meas(), .ktdc_cal(),
@@ -191,7 +196,7 @@ module logic_tb;
         .state(lstate), .integ(linteg));
     // the same with three cycles of acquisition gear (alpha x 4, rho x 16), then the shift
     lockproc dut_gear (.clk(clk), .rst_n(lrst_n), .go(lgo), .mode_preset(1'b1), .FCW(5'd16),
-        .BAND_P(5'd17), .FINE_P(9'd150), .KTDC_REG(14'd3200), .ACQ(7'd3),
+        .BAND_P(5'd17), .FINE_P(9'd150), .KTDC_REG(14'd3200), .ACQ(7'd3), .ALIGN(1'b0),
         .ready(lready), .conv_ok(lready), .cal_conv(1'b0), .calw_conv(1'b0), .phiE(lphi),
         .theta('0), .dG('0), .KNORM(14'd4000), .fine_base(9'd0), .ktdc_tgt(14'd0), .kdco_done(1'b0),
         .BAND(gband), .FINE(gfine), .CAL(), .CALW(), .KTDC(), .kt_check(), .ktdc_meas(), .ktdc_cal(),
@@ -209,6 +214,201 @@ module logic_tb;
     kdco dut_kdco (.clk(clk), .rst_n(lrst_n), .start(kstart), .dth_lo(klo), .dth_hi(khi),
         .FCW(5'd16), .mode_preset(1'b0), .KNORM_REG(14'd4600), .ktdc_cal(14'd6400), .KNORM(kknorm),
         .knorm_meas(kmeas), .KDCO(kkdco), .fine_base(kbase), .ktdc_tgt(kkt), .done(kdone), .err(kerr));
+
+    // ================================================================ lockproc: the load's slew =====
+    // Preset mode's phase alignment at the R_R load (lockproc's ALIGN; docs/notes/loop-preset-align.md),
+    // on a lockproc of its own with its own clock, run beside the other cases from time 0 so that
+    // their start times do not move. An ideal plant closes it: after update q (FINE at edge L + q) the
+    // DCO runs (FINE - FINE_P) / KNORM periods a cycle fast from c = 4.5 / FCW into that cycle, so
+    //   phiE[L + j] = phiE0 - sum_q (FINE_q - FINE_P) / KNORM * min(max(j - q - c, 0), 1),
+    // as the discrete loop of step_response has it (KNORM exact, no TDC quantisation beyond phiE's LSB).
+    logic         aclk = 0, arst_n = 0, ago = 0, aready = 0;
+    logic signed [15:0] aphi = '0;
+    logic [8:0]   afp = 9'd150;
+    logic [4:0]   aband;
+    logic [8:0]   afine;
+    logic         aload, atrack, aslew;
+    logic signed [15:0] aphl;
+    logic signed [31:0] ainteg;
+    logic [3:0]   astate;
+    // SLEW_MIN 2 (the product's is 4), so that every length N = 2 .. 16 is exercised here; the
+    // system cases below run the product's
+    lockproc #(.SLEW_MIN(2)) dut_al (.clk(aclk), .rst_n(arst_n), .go(ago), .mode_preset(1'b1), .FCW(5'd16),
+        .BAND_P(5'd17), .FINE_P(afp), .KTDC_REG(14'd3200), .ACQ(7'd0), .ALIGN(1'b1),
+        .ready(aready), .conv_ok(aready), .cal_conv(1'b0), .calw_conv(1'b0), .phiE(aphi),
+        .theta('0), .dG('0), .KNORM(14'd4000), .fine_base(9'd0), .ktdc_tgt(14'd0), .kdco_done(1'b0),
+        .BAND(aband), .FINE(afine), .CAL(), .CALW(), .KTDC(), .kt_check(), .ktdc_meas(), .ktdc_cal(),
+        .kdco_start(), .dth_lo(), .dth_hi(), .load_rr(aload), .tracking(atrack), .acq_gear(),
+        .phiE_l(aphl), .slewing(aslew), .state(astate), .integ(ainteg));
+    always #2 aclk = ~aclk;
+
+    localparam real A_KN = 250.0;                 // KNORM 4000 in UQ10.4
+    localparam real A_C  = 4.5 / 16.0;            // lockproc's c at FCW 16 (CKR_Q 18)
+    int  a_off [0:47];                            // FINE - FINE_P after update q (1 ..)
+    int  a_nupd;                                  // updates made since the load
+
+    // the plant's phiE at conversion L + j from the updates so far (SQ5.10, rounded)
+    function automatic logic signed [15:0] a_plant(input real phi0, input int j);
+        real done, w;
+        done = 0.0;
+        for (int q = 1; q <= a_nupd && q <= j; q++) begin
+            w = j - q - A_C;
+            w = (w < 0.0) ? 0.0 : (w > 1.0) ? 1.0 : w;
+            done += a_off[q] / A_KN * w;
+        end
+        return 16'($rtoi($floor((phi0 - done) * 1024.0 + 0.5)));
+    endfunction
+
+    // go, PRESET's settling, then the load on a conversion of phiE0 = phi0q / 1024, closed through
+    // the plant for ncyc updates; skip: a conversion that pd does not pass at that j (0: none);
+    // relock: a go at that update (0: none). Returns with the updates' FINE in a_off.
+    task automatic a_run(input int fine_p, input int phi0q, input int ncyc, input int skip = 0,
+                         input int relock = 0);
+        real phi0;
+        phi0 = phi0q / 1024.0;
+        afp = 9'(fine_p); aready = 0; aphi = '0;
+        @(negedge aclk); ago = 1;
+        @(negedge aclk); ago = 0;
+        while (astate != 4'd6) @(negedge aclk);   // S_LOAD
+        a_nupd = 0;
+        aready = 1; aphi = 16'(phi0q);            // the load's conversion
+        for (int j = 1; j <= ncyc; j++) begin
+            @(posedge aclk); #0.5;
+            a_nupd = j;
+            a_off[j] = int'(afine) - fine_p;
+            @(negedge aclk);
+            if (relock != 0 && j == relock) begin
+                ago = 1; aready = 0;
+                return;                           // the caller checks the relock
+            end
+            aready = (j != skip);
+            aphi = a_plant(phi0, j);
+        end
+    endtask
+
+    // the expected slew: N (the least of 2, 4, 8, 16 with |X| / N <= room), and d_q
+    function automatic int a_n(input int fine_p, input real x);
+        int room;
+        room = (x < 0.0) ? fine_p : 511 - fine_p;
+        for (int n = 2; n <= 16; n *= 2) if ((x < 0.0 ? -x : x) <= n * room) return n;
+        return 16;
+    endfunction
+    function automatic int a_d(input real x, input int n, input int q);
+        return $rtoi($floor(q * x / n + 0.5)) - $rtoi($floor((q - 1) * x / n + 0.5));
+    endfunction
+
+    // one case: FINE follows FINE_P + d_q (within one code: the filter's own term) for q = 1..N and
+    // FINE_P after; the filter's phase error stays within 4 LSB (one code's phase, 1 / KNORM, is
+    // 4.1 LSB) at every conversion; slewing for updates 1..N + 2 only; the plant's phase ends within
+    // half a code's phase of zero
+    task automatic a_case(input int fine_p, input int phi0q, input string what);
+        real x;
+        int  n, worst_f, worst_p;
+        bit  sl_ok;
+        x = phi0q / 1024.0 * A_KN;
+        n = a_n(fine_p, x);
+        worst_f = 0; worst_p = 0; sl_ok = 1'b1;
+        afp = 9'(fine_p);
+        @(negedge aclk); ago = 1;
+        @(negedge aclk); ago = 0;
+        while (astate != 4'd6) @(negedge aclk);
+        a_nupd = 0;
+        aready = 1; aphi = 16'(phi0q);
+        for (int j = 1; j <= n + 6; j++) begin
+            int exp_f, df, dp;
+            @(posedge aclk); #0.5;
+            a_nupd = j;
+            a_off[j] = int'(afine) - fine_p;
+            exp_f = fine_p + ((j <= n) ? a_d(x, n, j) : 0);
+            df = int'(afine) - exp_f; df = (df < 0) ? -df : df;
+            if (df > worst_f) worst_f = df;
+            if (aslew != (j <= n + 1)) sl_ok = 1'b0;   // after update j, r is due at conversion L + j
+            @(negedge aclk);
+            aphi = a_plant(phi0q / 1024.0, j);
+            #0.1;
+            dp = (aphl < 0) ? -aphl : aphl;
+            if (dp > worst_p) worst_p = dp;
+        end
+        check(dut_al.slew_n == 2'($clog2(n) - 1),
+              $sformatf("align %s: N %0d, expected %0d", what, 2 << dut_al.slew_n, n));
+        check(worst_f <= 1, $sformatf("align %s: FINE off FINE_P + d_q by %0d codes at most (1)", what, worst_f));
+        check(worst_p <= 4, $sformatf("align %s: the filter's phase error reached %0d LSB (4)", what, worst_p));
+        check(sl_ok, $sformatf("align %s: slewing high for updates 1 .. N + 1 only", what));
+        check((aphi < 0 ? -aphi : aphi) <= 3,
+              $sformatf("align %s: phase %0d LSB after the slew (half a code's phase and the filter's: 3)", what, aphi));
+        $display("info align %s: phiE0 %0.4f, X %0.2f code-cycles, N %0d, FINE off the plan by %0d codes at most, the filter's phase error %0d LSB at most, phase after the slew %0d LSB",
+                 what, phi0q / 1024.0, x, n, worst_f, worst_p, aphi);
+        aready = 0;
+    endtask
+
+    initial begin
+        #3 arst_n = 1;
+        // phiE0 near +1/2, near -1/2 and near 0, FINE_P mid-range: N = 2
+        a_case(256, 511, "phiE0 +511/1024");
+        a_case(256, -512, "phiE0 -1/2");
+        a_case(256, 3, "phiE0 +3/1024");
+        a_case(256, -1, "phiE0 -1/1024");
+        // little room toward the end the slew moves to: a slower slew (N 4, 8, 16) keeps FINE inside
+        a_case(480, 461, "phiE0 +0.45 at FINE_P 480");
+        a_case(20, -500, "phiE0 -0.49 at FINE_P 20");
+        a_case(500, 250, "phiE0 +0.24 at FINE_P 500");
+        // FINE saturation at the slew: no N fits (room 3 codes, X 112.5 code-cycles): FINE sits at
+        // 511 through the slew, the integrator holds while phiE_l pushes up, and the filter is left
+        // the phase that the slew could not make, in phiE_l
+        begin
+            int  n_top;
+            real applied, left;
+            a_run(508, 461, 24);
+            n_top = 0; applied = 0.0;
+            for (int q = 1; q <= 16; q++) begin
+                if (a_off[q] == 3) n_top++;
+                applied += a_off[q] / A_KN;
+            end
+            check(dut_al.slew_n == 2'd3 && n_top == 16,
+                  $sformatf("align saturated: N %0d (16), FINE at 511 for %0d of the 16 slew updates", 2 << dut_al.slew_n, n_top));
+            left = 461.0 / 1024.0 - applied;
+            #0.1;
+            $display("info align saturated: the 16 slew updates made %0.4f of 0.4502 period; phiE_l %0.4f at update 24", applied, aphl / 1024.0);
+            check(!aslew && aphl == aphi && aphi > 16'sd102 && afine == 9'd511,
+                  $sformatf("align saturated: after the slew the filter has the phase it could not make (phiE_l %0.4f = phiE %0.4f, above 0.1), FINE %0d at 511",
+                            aphl / 1024.0, aphi / 1024.0, afine));
+            check(ainteg == 0, $sformatf("align saturated: the integrator held at 0 while FINE sat at 511 (%0d)", ainteg));
+            aready = 0;
+        end
+        // a conversion that pd does not pass in the middle of the slew: the filter holds, the slew
+        // runs on (FINE_P + d_2 at update 2 although its conversion was not used)
+        begin
+            real x;
+            int  f1;
+            logic signed [31:0] i1;
+            x = 400.0 / 1024.0 * A_KN;
+            a_run(256, 400, 1);
+            f1 = afine; i1 = ainteg;
+            aready = 0;
+            @(posedge aclk); #0.5;
+            check(int'(afine) == 256 + a_d(x, 2, 2) && ainteg == i1,
+                  $sformatf("align, a conversion not used at update 2: FINE %0d (expected %0d), integrator held", afine, 256 + a_d(x, 2, 2)));
+            @(negedge aclk); aready = 1; aphi = 16'sd0;
+            repeat (4) @(posedge aclk);
+            #0.5;
+            check(!aslew && afine >= 9'd255 && afine <= 9'd257,
+                  $sformatf("align, a conversion not used: slew over on time, FINE %0d back at 256", afine));
+            aready = 0;
+        end
+        // a relock (go) in the middle of the slew: back to PRESET with FINE_P, no slew left, phiE_l
+        // = phiE; the next load slews afresh
+        begin
+            a_run(256, 480, 2, 0, 2);
+            @(posedge aclk); #0.5;
+            ago = 0;
+            check(astate == 4'd5 && afine == 9'd256 && !aslew,
+                  $sformatf("align, relock at update 2: state %0d (5), FINE %0d (256), slewing %0d", astate, afine, aslew));
+            aphi = 16'sd300; #0.1;
+            check(aphl == aphi, $sformatf("align, relock: phiE_l %0d = phiE %0d once the slew is dropped", aphl, aphi));
+            a_case(256, -300, "after a relock mid-slew, phiE0 -300/1024");
+        end
+        $display("info align unit cases done at %0.1f ns", $realtime);
+    end
 
     always #2 clk = ~clk;                         // unit cases: 250 MHz, edges at 2, 6, 10, ...
 
@@ -325,28 +525,37 @@ module logic_tb;
 
     // no loop update from a conversion that pd does not pass; the load of R_R
     int  loads = 0, skipped = 0;
+    real t_load_last = -1.0;                      // the last R_R load (the CKR edge that made it)
+    logic signed [15:0] phi_load_last = '0;       // ... and the phiE it left
     always @(posedge CKR) if (RSTN && dut.rst_ckr_n) begin
         bit upd_blocked, is_load;
         logic [8:0] f_b;
         logic signed [31:0] i_b;
-        logic signed [15:0] ph_b;
+        logic signed [15:0] ph_b, pl_b;
+        logic signed [11:0] h_b;
+        bit sl_b;
         upd_blocked = dut.tracking && !dut.ready && !dut.go;
         is_load     = dut.load_rr && !dut.go;
-        f_b = FINE; i_b = dut.integ; ph_b = dut.phiE;
+        f_b = FINE; i_b = dut.integ; ph_b = dut.phiE; pl_b = dut.phiE_l; h_b = dut.u_lp.pi_hold;
+        sl_b = dut.slewing;
         #0.1;
         if (upd_blocked) begin
             skipped++;
-            check(FINE == f_b && dut.integ == i_b,
+            // the filter holds; FINE too, but for the load's slew, which runs on cycles (lockproc)
+            check((FINE == f_b || sl_b) && dut.integ == i_b && dut.u_lp.pi_hold == h_b,
                   $sformatf("monitor: loop updated from a conversion pd did not pass (FINE %0d -> %0d)", f_b, FINE));
         end
         if (is_load) begin
             loads++;
+            t_load_last = $realtime; phi_load_last = ph_b;
             check(ph_b >= -16'sd512 && ph_b < 16'sd512,
                   $sformatf("monitor: phiE %0d at the R_R load, outside [-1/2, 1/2)", ph_b));
-            // the integrator starts from zero: after the load it holds this cycle's increment only
+            // the integrator starts from zero: after the load it holds this cycle's increment only,
+            // from the phase error the filter works on (phiE less the slew still to come: 0 in
+            // preset mode, whose load slews phiE out)
             begin
                 longint ii;
-                ii = longint'(ph_b) * longint'(dut.u_lp.rho);
+                ii = longint'(pl_b) * longint'(dut.u_lp.rho);
                 if (dut.u_lp.ACQ != 7'd0) ii = ii * 16;
                 ii = ii >>> 10;
                 check(longint'(dut.integ) == ii,
@@ -900,6 +1109,77 @@ module logic_tb;
         end
     endtask
 
+    // ---- preset mode's phase alignment at the load, in the system (lockproc's ALIGN) ----
+    // Preset mode from reset on plant t, as the transistor loop run uses it, with the DCO's phase
+    // moved by delta periods (pl.dstep) while PRESET holds the codes, so that the load leaves about
+    // phiE0_base + delta: the run from reset is the same each time, and the load takes whole
+    // periods only. The slew (N 4: KNORM 423 gives |X| <= 212 code-cycles, 53 codes a cycle, inside
+    // the room either side of the preset code) must put the phase at the lock point within N + 2
+    // conversions of the load: |phiE| <= 0.03 period (three TDC steps at K_TDC 100) over the 24
+    // conversions after, LOCK 32 conversions after the slew (within 40 of the load), no relock.
+    logic signed [15:0] phi0_base = '0;
+    task automatic preset_align(input real delta, input real target, input string what);
+        int  b1, b2, fine_p, relocks0, n, worst;
+        real kt_p, kn_p, t, t0;
+        bit  seen;
+        corner(0);
+        do_reset();
+        nearest(4.0, b1, b2);
+        fine_p = $rtoi(256.0 + (4.0 - pl.f_band(b1)) / pl.k_band(b1) + 0.5);
+        kt_p = 0.25 / pl.tgro;
+        kn_p = 0.25 / pl.k_band(b1);
+        t0 = $realtime;
+        wr(8'h04, {15'd0, 9'(fine_p), 3'd0, 5'(b1)});
+        wr(8'h08, {2'd0, 14'($rtoi(kn_p * 16.0 + 0.5)), 2'd0, 14'($rtoi(kt_p * 64.0 + 0.5))});
+        wr(8'h00, 32'h0000_0110);                 // MODE 1, FCW 16
+        wait (dut.state == 4'd5 || $realtime > t0 + 400.0);
+        relocks0 = dut.relock_n;
+        if (delta != 0.0) begin @(negedge REF); pl.dstep = delta; end
+        wait (dut.tracking || $realtime > t0 + 400.0);
+        #0.2;
+        check(dut.tracking && t_load_last > t0, $sformatf("preset align %s: the load", what));
+        if (target > -1.0)
+            check(rabs(phi_load_last / 1024.0 - target) < 0.03,
+                  $sformatf("preset align %s: the load left phiE0 %0.4f (set for %0.4f)", what, phi_load_last / 1024.0, target));
+        // the conversions after the slew: slewing ends with update N + 2 = 6
+        repeat (5) @(posedge CKR);
+        #0.1;
+        check(dut.u_lp.slew_n == 2'd1 && !dut.slewing, $sformatf("preset align %s: a slew of N 4 (%0d), over 6 updates", what, 2 << dut.u_lp.slew_n));
+        worst = 0; n = 0; seen = 1'b0;
+        repeat (24) begin
+            @(posedge CKR); #0.1;
+            if (dut.ready) begin
+                n++;
+                if ((dut.phiE < 0 ? -dut.phiE : dut.phiE) > worst) worst = (dut.phiE < 0 ? -dut.phiE : dut.phiE);
+            end
+        end
+        check(n >= 22 && worst <= 31, $sformatf("preset align %s: |phiE| %0.4f period at most over %0d conversions after the slew (0.03)", what, worst / 1024.0, n));
+        wait_lock(t_load_last + 40 * 4.0 + 2.0, t);
+        check(t > 0.0, $sformatf("preset align %s: LOCK within 40 conversions of the load (%0.1f ns after it)", what, t > 0.0 ? t - t_load_last : -1.0));
+        check(dut.relock_n == relocks0 && !LOL, $sformatf("preset align %s: no relock, LOL low", what));
+        $display("info preset align %s: phiE0 %0.4f, |phiE| at most %0.4f over the 24 conversions after the slew, LOCK %0.1f ns after the load",
+                 what, phi_load_last / 1024.0, worst / 1024.0, t > 0.0 ? t - t_load_last : -1.0);
+        phi0_base = phi_load_last;
+    endtask
+
+    // the alignment cases: the run as it comes after the cases before it, the same run again (from
+    // the state a preset run leaves the plant in, where the next runs start; within a hundredth of a
+    // period run to run), then the load's phase error moved near +1/2, near -1/2 and near 0 (delta
+    // from the second run's phiE0, modulo one period)
+    task automatic preset_align_cases();
+        real p0, d;
+        real tg [3] = '{0.46, -0.47, 0.01};
+        string nm [3] = '{"near +1/2", "near -1/2", "near 0"};
+        preset_align(0.0, -2.0, "as it comes");
+        preset_align(0.0, -2.0, "again");
+        p0 = phi0_base / 1024.0;
+        for (int i = 0; i < 3; i++) begin
+            d = tg[i] - p0;
+            d = d - $floor(d + 0.5);
+            preset_align(d, tg[i], nm[i]);
+        end
+    endtask
+
     // ================================================================ the run =================
 
     initial begin
@@ -1207,6 +1487,10 @@ module logic_tb;
         // behind) passes or misses with the ring state at its first conversion
         // (docs/notes/logic-cb-lag-near-edge.md)
         dec_table("rtl/tb/gro_decode_table.txt");
+
+        // ---------------- preset mode's phase alignment at the load, in the system ----------------
+        // after everything else, so that the cases above keep their start times
+        preset_align_cases();
 
         $display("info %0d calibration starts, %0d R_R loads, %0d conversions held back over the run",
                  n_cal_windows, loads, skipped);

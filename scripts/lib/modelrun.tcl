@@ -20,15 +20,19 @@ namespace eval modelrun {
     # kstep, after the loop has closed in the tracking gear (design review R21, R30). In preset mode
     # the cosim master's writes reach the CKR domain at cycle 9, 1/K_TDC of the preset K_TDC is
     # ready at cycle 15, where R_R is loaded, and the loop runs in the tracking gear from it: the
-    # first tracking conversion is cycle 16 in the behavioural loop at tt, ss and ff. The step's
-    # first conversion, cycle 17, leaves one cycle for the transistor loop to close later than the
-    # model; the rows' window, cycles 32 to 63, holds the step's tail (docs/notes/loop-step-inside.md).
+    # first tracking conversion is cycle 16 in the behavioural loop at tt, ss and ff, and in the
+    # transistor run at tt (docs/notes/loop-step-inside.md). The load's phase error is slewed out by
+    # feed-forward and the tracking gear runs on what is left from that first conversion
+    # (docs/notes/loop-preset-align.md), so the step comes there, at cycle 16: the rows' window,
+    # cycles 32 to 63, holds the step's tail, which is what is left of lock_phase (the behavioural
+    # loop over eight load phases: 14.7 to 19.8 ps at tt with the step at 16, 16.1 to 21.1 at 17).
+    # The `loop` bench stops when a loop's first tracking conversion comes after the step.
     # 0.2 period, not 0.25: loss of lock is |phiE| > 0.25 on four conversions in a row, and the
     # tracking loop's phiE sits a few hundredths off zero (+0.045 in the transistors, -0.035 in the
     # model at ss), so a quarter-period step put the model, not the transistors, into a relock at
     # ss (docs/notes/loop-one-run.md); 0.2 leaves 0.05 for that offset, and a TDC step (1/K_TDC,
     # 0.017 period at ss) is 9 % of it
-    variable kstep 17
+    variable kstep 16
     variable step_frac 0.2
     # the supply drift case (design review R8, the second review's case 4): the DCO's supply moves
     # drift_v toward the end of the specification's range (0.7 V +-5 %) that pushes FINE toward its

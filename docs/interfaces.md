@@ -97,6 +97,9 @@ writes made back to back on the port (PSEL and PWRITE held across them) cross to
 edges after the burst ends, once the CKR domain runs. The first start of the lock process waits
 for CFG.SETTLE CKR cycles after reset, except that a CTRL write into preset mode (MODE 1) starts
 it as soon as it arrives. Preset mode has no acquisition gear: the R_R load closes the loop in the
-tracking gear. Until the first start, the K_TDC that pd divides is KPRE.KTDC. With the writes
+tracking gear, and the phase error the load leaves (anywhere in [-1/2, 1/2) period) is slewed out by
+feed-forward, FINE held off its code by phiE0 KNORM / N for N = 4 cycles (more when FINE has not the
+room), the tracking gear and lock detection working on phiE less the slew still to come
+(docs/notes/loop-preset-align.md). Until the first start, the K_TDC that pd divides is KPRE.KTDC. With the writes
 PRESET, KPRE and CTRL at REF rises 2, 4 and 6 after reset, the behavioural loop loads R_R on the
 conversion of REF cycle 15 (docs/notes/loop-step-inside.md).
