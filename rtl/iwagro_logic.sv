@@ -85,7 +85,8 @@ module iwagro_logic #(
     logic [2:0]         fault_kind;
     logic [7:0]         fault_cnt;
     logic signed [15:0] phiE, eps, phiE_l;
-    logic               slewing;
+    logic               slewing, code_step;
+    logic [4:0]         fcw_run;                  // the FCW of the lock process's last go (lockproc)
     logic [25:0]        theta;
     logic [W-1:0]       dG;
     logic [15:0]        R_R, R_V;
@@ -103,7 +104,8 @@ module iwagro_logic #(
 
     pd #(.N(N)) u_pd (
         .clk(CKR), .rst_n(rst_ckr_n), .P(P), .CA(CA), .CB(CB), .CNT(CNT),
-        .KTDC(ktdc), .kt_check(kt_check), .CNT_OFS(cnt_ofs), .FCW(fcw), .load_rr(load_rr),
+        .KTDC(ktdc), .kt_check(kt_check), .CNT_OFS(cnt_ofs), .FCW(fcw_run), .load_rr(load_rr),
+        .code_step(code_step),
         .CAL(CAL), .CALW(CALW), .trst_ack(trst_ack), .trst_req(trst_req),
         .conv_ok(conv_ok), .cal_conv(cal_conv), .calw_conv(calw_conv), .ready(ready),
         .phiE(phiE), .eps(eps), .theta(theta), .dG(dG), .R_R(R_R), .R_V(R_V),
@@ -117,12 +119,12 @@ module iwagro_logic #(
         .KNORM(knorm), .fine_base(fine_base), .ktdc_tgt(ktdc_tgt), .kdco_done(kdco_done),
         .BAND(BAND), .FINE(FINE), .CAL(CAL), .CALW(CALW), .KTDC(ktdc), .kt_check(kt_check),
         .ktdc_meas(ktdc_meas), .ktdc_cal(ktdc_cal), .kdco_start(kdco_start), .dth_lo(dth_lo), .dth_hi(dth_hi),
-        .load_rr(load_rr), .tracking(tracking), .acq_gear(acq_gear), .phiE_l(phiE_l), .slewing(slewing),
+        .load_rr(load_rr), .code_step(code_step), .fcw_run(fcw_run), .tracking(tracking), .acq_gear(acq_gear), .phiE_l(phiE_l), .slewing(slewing),
         .state(state), .integ(integ));
 
     kdco u_kdco (
         .clk(CKR), .rst_n(rst_ckr_n), .start(kdco_start), .dth_lo(dth_lo), .dth_hi(dth_hi),
-        .FCW(fcw), .mode_preset(mode), .KNORM_REG(knorm_reg), .ktdc_cal(ktdc_cal), .KNORM(knorm),
+        .FCW(fcw_run), .mode_preset(mode), .KNORM_REG(knorm_reg), .ktdc_cal(ktdc_cal), .KNORM(knorm),
         .knorm_meas(knorm_meas), .KDCO(kdco_d), .fine_base(fine_base), .ktdc_tgt(ktdc_tgt), .done(kdco_done),
         .err(kdco_err));
 

@@ -119,6 +119,8 @@ module lockproc #(
     output logic signed [25:0] dth_lo,            // dtheta over NKDCO cycles at FINE 224
     output logic signed [25:0] dth_hi,            // ... at FINE 288
     output logic               load_rr,
+    output logic               code_step,         // BAND or FINE stepped at the last edge (pd's reference)
+    output logic [4:0]         fcw_run,           // the FCW of the last go: pd's, kdco's and this block's
     output logic               tracking,          // the loop is closed (ACQ or TRACK)
     output logic               acq_gear,          // the acquisition gear is on
     output logic signed [15:0] phiE_l,            // SQ5.10: phiE less the slew still to come
@@ -213,7 +215,7 @@ module lockproc #(
     endfunction
 
     always_comb begin
-        err8   = dth - $signed(26'(FCW) << ($clog2(NBAND) + 10));   // dtheta - NBAND FCW * 1024
+        err8   = dth - $signed(26'(fcw_run) << ($clog2(NBAND) + 10));   // dtheta - NBAND FCW * 1024
         // K_TDC calibration: accumulate this cycle's calibration window
         cal_bad = cal_conv && !conv_ok;
         n1_n = n1; n2_n = n2; s1_n = s1; s2_n = s2;
@@ -249,7 +251,7 @@ module lockproc #(
         d_slew = (sl_now && q_now <= n_big) ? cum_q - (start ? 12'sd0 : slew_cum) : 12'sd0;
         // the slew still to come at this conversion: all of it at the load's and the next (q 1 and
         // 2), phiE0 (N + 2 - q + c) / N at q = 3 .. N + 2, none after
-        c8     = c_of(FCW);
+        c8     = c_of(fcw_run);
         mc     = {5'(n_big + 5'd2 - q_now), 8'd0} + {5'd0, c8};
         r_full = s_now * $signed({1'b0, mc});
         r_now  = !sl_now ? 16'sd0
@@ -283,6 +285,15 @@ module lockproc #(
 
     assign tracking = (state == S_ACQ) || (state == S_TRACK);
 
+    // The FCW the lock process runs on: the register's until the first go, then the one each go
+    // took. A CTRL write reaches the CKR side one edge before the go it brings (seq), and in that
+    // cycle a new FCW in pd's R_R (R_R += FCW) would move phiE by the FCW's change, whole periods,
+    // and the tracking filter would update from it: FINE 199 to 34 for one cycle on the logic
+    // bench's relock from FCW 16 to 12 (docs/notes/logic-pd-ref-relock.md). So the new FCW reaches
+    // pd, kdco and the band search with the go, where the lock process starts again.
+    logic [4:0] fcw_r;
+    assign fcw_run = (state == S_IDLE) ? FCW : fcw_r;
+
     // K_TDC to pd: the register's until the first go, so that pd's 1/K_TDC of a K_TDC written
     // before the start (the preset's) is under way while the start crosses and the codes settle
     logic [13:0] ktdc_r;
@@ -305,9 +316,10 @@ module lockproc #(
             n1 <= '0; n2 <= '0; s1 <= '0; s2 <= '0; kphase <= 1'b0;
             acq_gear <= 1'b0; acq_cnt <= '0; base <= MID; integ <= '0;
             slew_on <= 1'b0; slew_q <= '0; slew_n <= '0; slew_x <= '0; slew_s <= '0; slew_cum <= '0;
-            pi_hold <= '0;
+            pi_hold <= '0; fcw_r <= 5'd16; code_step <= 1'b0;
         end else begin
             kdco_start <= 1'b0;
+            code_step  <= 1'b0;
             if (settle_n != 4'hf) settle_n <= settle_n + 4'd1;
             // a running measurement counts cycles; one that ends on an invalid theta starts again
             if (meas_on) begin
@@ -327,6 +339,7 @@ module lockproc #(
             if (go) begin
                 CAL <= 1'b0; CALW <= 1'b0; meas_on <= 1'b0; settle_n <= '0;
                 acq_gear <= 1'b0; integ <= '0; slew_on <= 1'b0;
+                fcw_r <= FCW; code_step <= 1'b1;
                 if (mode_preset) begin
                     state <= S_PRESET; BAND <= BAND_P; FINE <= FINE_P; base <= FINE_P;
                     ktdc_r <= KTDC_REG; kt_check <= 1'b1;
@@ -347,6 +360,7 @@ module lockproc #(
                     if (bitn != 0) begin
                         bitn <= bitn - 3'd1;
                         BAND <= (!err8[25] ? BAND : code) | (5'd1 << (bitn - 3'd1));
+                        code_step <= 1'b1;        // a new trial: always another band
                     end else begin
                         // the nearest of b (last accepted) and b + 1 (last rejected)
                         logic [4:0] b;
@@ -356,10 +370,11 @@ module lockproc #(
                         b  = acc_now ? BAND : code;
                         ea = acc_now ? err8 : e_acc;
                         er = acc_now ? e_rej : -err8;
-                        if ((have_rej || !acc_now) && (have_acc || acc_now) && er < ea && b != 5'd31)
-                            BAND <= b + 5'd1;
-                        else
-                            BAND <= b;
+                        if ((have_rej || !acc_now) && (have_acc || acc_now) && er < ea && b != 5'd31) begin
+                            BAND <= b + 5'd1; code_step <= (b + 5'd1 != BAND);
+                        end else begin
+                            BAND <= b;        code_step <= (b != BAND);
+                        end
                         state <= S_CAL; n1 <= '0; n2 <= '0; s1 <= '0; s2 <= '0;
                     end
                 end
@@ -381,6 +396,7 @@ module lockproc #(
                                 kt_check  <= 1'b1;
                                 CAL <= 1'b0; CALW <= 1'b0;
                                 state <= S_KDCO; FINE <= MID - 9'd32; kphase <= 1'b0; settle_n <= '0;
+                                code_step <= 1'b1;
                             end
                         end
                     end
@@ -388,13 +404,14 @@ module lockproc #(
                 S_KDCO: if (meas_done16) begin
                     meas_on <= 1'b0; settle_n <= '0;
                     if (!kphase) begin
-                        dth_lo <= dth; kphase <= 1'b1; FINE <= MID + 9'd32;
+                        dth_lo <= dth; kphase <= 1'b1; FINE <= MID + 9'd32; code_step <= 1'b1;
                     end else begin
                         dth_hi <= dth; kdco_start <= 1'b1; state <= S_KDIV;
                     end
                 end
                 S_KDIV: if (kdco_done && !kdco_start) begin
                     FINE <= fine_base; base <= fine_base; state <= S_LOAD;
+                    code_step <= (fine_base != FINE);
                     ktdc_r <= ktdc_tgt; ktdc_meas <= ktdc_tgt;
                 end
                 S_PRESET: if (settle_n >= 4'(SETTLE_C)) state <= S_LOAD;

@@ -39,21 +39,36 @@
 // a step of quantisation and a few hundredths of a period). So
 //   - with a reference, pd takes the candidate nearer it; when that is the other counter's, the
 //     conversion is a CA/CB fault. The reference comes from the last conversions when they were
-//     used in a row and alike: of the same window kind and, for REF windows, with as many DCO
-//     edges a cycle (dcnt) as this one. For a calibration window of one or two periods it is the
-//     last one's dG (the window is fixed: dG stays within a few steps). For a REF window it is
-//     2 dG[k-1] - dG[k-2] when the last two were alike, else dG[k-1]: with the edge count steady
-//     eps moves by the same amount each cycle at a steady frequency, so the line follows a
-//     frequency still off target (band search's measurements, K_DCO, the cycles before
-//     calibration) as well as lock. The edge count is there
-//     because eps wraps where it changes: a wrap moves dG by K_TDC, a ring cycle within a step on
-//     the slow plant at FCW 18 (K_TDC 62.6), and would pass for a slip. The decision line lies
+//     used in a row, of the same window kind, with no code step among them or since (below). For
+//     a calibration window of one or two periods it is the last one's dG (the window is fixed: dG
+//     stays within a few steps). For a REF window it is the line through the last two,
+//     2 dG[k-1] - dG[k-2], when this conversion's DCO edge count (dcnt) is the last one's: at a
+//     steady frequency eps moves by the same amount each cycle, so the line follows a frequency
+//     still off target (band search's measurements, K_DCO, the cycles before calibration) as
+//     well as lock. The edge count is there because eps wraps where it changes: a wrap moves dG by
+//     K_TDC, a ring cycle within a step on the slow plant at FCW 18 (K_TDC 62.6), and would pass
+//     for a slip. Only the last cycle's count and this one's bear on the line (its slope is the
+//     last cycle's move of eps, the prediction this cycle's); the count of the cycle before may
+//     differ. A REF window has no reference in a single conversion: dG[k-1] alone assumes eps
+//     still, and away from the target (band search) eps moves by up to half a period a cycle, more
+//     than the decision line (docs/notes/logic-pd-ref-relock.md). The decision line lies
 //     half-way, N = 31 steps (half the ambiguity's 2N) from the reference: 0.5 period at K_TDC 62
 //     and 0.18 at 175, the ends of the logic bench's plants (FCW 18 on the slow plant, FCW 12 on
 //     the fast). A tie goes to the read counter (R7);
-//   - with none (the first dG after a ring re-initialisation, after a change of window kind or of
-//     edge count, or after a conversion held), the conversion is held: not used and not a
-//     fault, but the baseline of the next dG. A lag persists until TRST, so the next conversion far
+//   - code steps: a step of BAND or FINE by the lock process (a go, a band trial, the band chosen,
+//     a K_DCO code, the frequency preset; code_step, for the cycle after the edge that made it)
+//     moves the DCO's frequency and so the slope of eps, by up to a period a cycle for a band
+//     trial. It takes effect within the cycle it was made in (c = 4.5 / FCW of it, lockproc), so
+//     the next conversion's dG holds part of it and the one after all of it: neither has a
+//     reference, and the run starts again from the first (the line of the third runs through the
+//     first two, both read after the step). The loop filter's and the slew's updates are the
+//     loop's own motion, which the line follows, and are no steps. An FCW write moves no code
+//     itself: the lock process runs on the FCW of its go (lockproc's fcw_run), so the new FCW
+//     reaches pd and the filter with the relock's go, whose code step restarts the run;
+//   - with none (the first dG after a ring re-initialisation, after a change of window kind, of
+//     edge count or a code step, the second REF window of a run, or after a conversion held), the
+//     conversion is held: not used and not a fault, but the baseline of the next dG. A lag persists
+//     until TRST, so the next conversion far
 //     from both edges flags it (no dG is used until then: each near one with the counters apart is
 //     held again, as it has no reference either), and a next conversion whose counters agree
 //     confirms the held count.
@@ -63,7 +78,8 @@
 // phase hits of more than N steps (the bench's 0.45-period hit is 45 steps at K_TDC 100), band
 // changes and the wraps of eps; a working ring gives a one-count disagreement near an edge only at
 // a mid-transition freeze or a bubble at the edge, so the reference decides rarely, and where it
-// is wrong (a band change, a phase hit in the same cycle) a working ring's conversion is a fault:
+// is wrong (a phase hit or a step of the loop filter in the same cycle: a band change has no
+// reference, above) a working ring's conversion is a fault:
 // not used, the ring re-initialised, the step measuring again. Holding every
 // conversion near an edge until one far from both edges confirms the counters would withhold or
 // delay the conversions of 22 of the 62 states (11 round each edge), a cycle of latency the loop
@@ -103,6 +119,7 @@ module pd #(
     input  logic [5:0]         CNT_OFS,           // counter offset (edges)
     input  logic [4:0]         FCW,
     input  logic               load_rr,           // from lockproc: load R_R this cycle
+    input  logic               code_step,         // from lockproc: BAND or FINE stepped at the last edge
     input  logic               CAL,               // as driven to the TDC this cycle
     input  logic               CALW,
     input  logic               trst_ack,          // from seq's REF-domain TRST synchroniser (toggle)
@@ -215,12 +232,12 @@ module pd #(
     assign prod = dG * kinv;
 
     // ---- the reference for a one-count disagreement near an edge: the last like conversions ----
-    // run: how many of the last conversions were used in a row and alike (the same window kind and,
-    // for REF windows, the same DCO edge count), up to 2; dg_r1, dg_r2 their dG, newest first
+    // run: how many of the last conversions were used in a row, of the same window kind and with no
+    // code step among them, up to 2; dg_r1, dg_r2 their dG, newest first
     logic [1:0]   run;
     logic [W-1:0] dg_r1, dg_r2;
     logic         run_cal, run_calw;              // the run's window kind
-    logic [5:0]   run_dcnt;                       // the run's DCO edges a cycle (REF windows)
+    logic [5:0]   run_dcnt;                       // the DCO edges of the run's last cycle (REF windows)
     logic         like, ref_valid, one_off, alt_up, f_slip, hold;
     logic [W-1:0] dg_ref;                         // the reference: dg_r1, or 2 dg_r1 - dg_r2
     logic signed [W+2:0] pred;
@@ -257,16 +274,17 @@ module pd #(
 
         // R15: the checks, none while a ring reset is open
         dg64    = {dG, 6'd0};
-        // the reference: the last like conversion's dG, or for REF windows after two the line
-        // through them, 2 dG[k-1] - dG[k-2] mod 16N
-        like      = (run_cal == cal_q) && (run_calw == calw_q) && (cal_q || dcnt == run_dcnt);
+        // the reference: for a calibration window the last one's dG, for a REF window the line
+        // through the last two, 2 dG[k-1] - dG[k-2] mod 16N, when this cycle's edge count is the
+        // last one's; none in the two conversions after a code step
+        like      = (run_cal == cal_q) && (run_calw == calw_q) && !code_step;
         pred      = $signed({3'b000, dg_r1}) * 2 - $signed({3'b000, dg_r2});
-        dg_ref    = (cal_q || run != 2'd2) ? dg_r1
+        dg_ref    = cal_q                    ? dg_r1
                   : (pred < 0)               ? W'(pred + (W+3)'(N16))
                   : (pred >= (W+3)'(N16))    ? W'(pred - (W+3)'(N16)) : W'(pred);
+        ref_valid = like && (cal_q ? (run != 2'd0) : (run == 2'd2 && dcnt == run_dcnt));
         // a one-count disagreement near an edge: the other counter's reading of U is g + 2N when
         // (read through CA, U_A - U_B = -2N) or (through CB, U_A - U_B = +2N), else g - 2N
-        ref_valid = like && (run != 2'd0);
         one_off   = (cdiff == 3'd1) || (cdiff == 3'd7);
         alt_up    = (use_a == (cdiff == 3'd7));
         dg_alt    = alt_up ? ((dG >= W'(N16 - 2 * N)) ? W'(dG - W'(N16 - 2 * N)) : W'(dG + W'(2 * N)))

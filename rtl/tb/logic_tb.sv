@@ -17,7 +17,8 @@
 // plant corners (t, s, f: band frequencies, fine gain, GRO step and gating offsets):
 //   lock from reset at FCW 12, 16, 18 (lock time, nearest band, K_TDC, KNORM, K_DCO, lock point,
 //   the response to a DCO phase step against the discrete loop);
-//   an FCW write while locked (relock, K_TDC measured again); FCW values outside 12..18 and other
+//   an FCW write while locked (FINE on the old FCW's loop until the relock's go, relock, K_TDC
+//   measured again); FCW values outside 12..18 and other
 //   bad accesses refused; preset mode; REF stopped (LOCK clears, LOL sets, relock); CKR stopped
 //   (KICK, LOL, relock); FINE at a rail (LOL, relock); a phase hit (LOL, relock); the TDC-fault
 //   cases of design review R15 (CB one count behind, a bubble beside the front, a bubble far from
@@ -29,7 +30,10 @@
 //   cleared; the one-count disagreements near an edge that pd resolved, and how far each used
 //   conversion's dG lay from its reference (info).
 // Last, after the decode table so that the cases above keep their start times: preset mode's
-// alignment in the system, the load's phase error moved near +1/2, -1/2 and 0.
+// alignment in the system, the load's phase error moved near +1/2, -1/2 and 0; then, on the unit
+// pd, the reference across a code step (none for the two conversions after it) and across an edge
+// count that changed the cycle before the last (the line still holds).
+// Built with RELOCK_SWEEP, the bench is instead the designing run of scripts/logic_relock_sweep.tcl.
 `timescale 1ns / 1fs
 
 module logic_tb;
@@ -172,8 +176,9 @@ module logic_tb;
     logic [25:0]  ptheta;
     logic [8:0]   pdg;
     logic [15:0]  rr, rv;
+    logic         pcstep = 1'b0;                  // lockproc's code_step: BAND or FINE stepped at the last edge
     pd #(.N(N)) dut_pd (.clk(clk), .rst_n(rst_n), .P(pp), .CA(pca), .CB(pcb), .CNT(pcnt),
-        .KTDC(ktdc), .kt_check(pkt), .CNT_OFS(cofs), .FCW(fcw), .load_rr(load_rr),
+        .KTDC(ktdc), .kt_check(pkt), .CNT_OFS(cofs), .FCW(fcw), .load_rr(load_rr), .code_step(pcstep),
         .CAL(1'b0), .CALW(1'b0), .trst_ack(ptack), .trst_req(ptreq), .conv_ok(pconv_ok),
         .cal_conv(pcal_conv), .calw_conv(pcalw_conv), .ready(ready), .phiE(phiE), .eps(eps),
         .theta(ptheta), .dG(pdg), .R_R(rr), .R_V(rv), .fault(pfault), .fault_kind(pkind),
@@ -864,6 +869,7 @@ module logic_tb;
         real t, t0, t_stop, t_kick;
         int  n0, k0, relocks0, faults0;
         logic [8:0] f_now;
+        int  fdev;
 
         // lock from reset at every plant corner and FCW 12, 16, 18
         for (int c = 0; c < 3; c++)
@@ -899,8 +905,20 @@ module logic_tb;
             fv = fcws[2 * i];
             ncal0 = n_cal_windows;
             t0 = $realtime;
+            // until the relock's go the loop runs on the old FCW: FINE moves by the tracking loop's
+            // own few codes, also in the cycle between the write's arrival and the go (lockproc's
+            // fcw_run)
+            f_now = FINE; fdev = 0;
+            fork begin
+                while ($realtime < t0 + 200.0) begin
+                    @(posedge CKR); #0.1;
+                    if ((FINE > f_now ? FINE - f_now : f_now - FINE) > fdev) fdev = (FINE > f_now ? FINE - f_now : f_now - FINE);
+                    if (dut.go) break;
+                end
+            end join_none
             wr(8'h00, 32'(fv));
             #100;
+            check(fdev <= 3, $sformatf("FCW write %0d: FINE within 3 codes of its value until the relock's go (%0d)", fv, fdev));
             check(!LOCK, $sformatf("FCW write %0d: LOCK cleared by the relock", fv));
             wait_lock(t0 + 4000.0, t);
             check(t > 0.0 && t - t0 <= 2000.0,
@@ -1180,8 +1198,84 @@ module logic_tb;
         end
     endtask
 
+    // ---- pd: the reference across code steps and edge counts (R15), on the unit pd ----
+    // Run at the end, so that the system cases keep their start times. The unit pd has sat with one
+    // frozen state since its own cases (dG 0: a range fault, a ring reset requested and never
+    // acknowledged); two more reads of it leave the request open whatever its state. Then the REF
+    // side acknowledges, the ring starts from its reset state, and the second read after is the
+    // baseline, as in pd_recover. K_TDC is 100, as pd_near_edge left it.
+    task automatic pd_ref_cases();
+        int c0, d44;
+        pd_step(0);
+        pd_step(0);
+        check(ptreq != ptack, "pd: a ring reset requested before the reference cases");
+        ptack = ptreq; u_ring = SR;
+        pd_step(0);
+        pd_step(0);                               // the baseline
+        c0 = pcnt_f;
+        // CB one behind near P[M]'s counting edge (s 44), two conversions before it: the line
+        // through them, read through CA, right, used
+        pd_step($rtoi(1.5 * kt + 0.5));
+        pd_step($rtoi(1.5 * kt + 0.5));
+        d44 = dg_to_state(1.5, 44);
+        pd_step(d44, -1);
+        check(!pfault && pconv_ok && pdg == 9'(d44),
+              $sformatf("pd: CB one behind at s 44 (near P[M]'s edge), two before it: read through CA, dG %0d (expected %0d), used, no fault", pdg, d44));
+        // a code step (a band trial, say) moves the slope of eps: dG 150 a cycle, then 95 from the
+        // step on (0.55 period). The line through the two before the step says 150; a working
+        // ring (CA one ahead at s 58, read through CB: the other reading is 157, 7 steps from the
+        // line) would be taken for a slip. The first conversion after the step has no reference:
+        // held, no fault
+        pd_step(dg_to_state(1.5, mod(58 - 2 * 150 - 95, N2)));
+        pd_step(150);
+        pd_step(150);
+        pcstep = 1'b1;                        // for the cycle after the edge that made the step
+        pd_step(95, 0, '0, 1);
+        pcstep = 1'b0;
+        check(!pfault && !pconv_ok,
+              $sformatf("pd: CA one ahead at s 58 in the first conversion after a code step: held, no fault (kind %03b)", pkind));
+        // ... nor the second, used or not; the third is judged by the line through the first two,
+        // both read after the step: CA one ahead at s 58 there, dG 95, used
+        pd_step(dg_to_state(1.5, mod(58 - 150 - 3 * 95, N2)));
+        pd_step(150);
+        pcstep = 1'b1;
+        pd_step(95);
+        pcstep = 1'b0;
+        check(!pfault && pconv_ok, $sformatf("pd: the first conversion after a code step, counters agreeing: used (kind %03b)", pkind));
+        pd_step(95);
+        pd_step(95, 0, '0, 1);
+        check(!pfault && pconv_ok && ready && pdg == 9'd95,
+              $sformatf("pd: CA one ahead at s 58, the third conversion after a code step: dG %0d (expected 95), used, no fault (kind %03b)", pdg, pkind));
+        // the line needs this cycle's edge count to be the last one's, not the one's before: dG
+        // falling 40 steps a cycle, the cycle before the last with 17 DCO edges (eps wrapped
+        // there), the last two with 16; CA one ahead at s 58 (read through CB, the other reading
+        // 182): the line through 200 and 160 says 120, right (dG[k-1] alone, 160, would take 182)
+        pd_step(dg_to_state(1.5, mod(58 - 480, N2)));
+        @(negedge clk); convert(200, 17); @(posedge clk); #0.5;
+        pd_step(160);
+        pd_step(120, 0, '0, 1);
+        check(!pfault && pconv_ok && ready && pdg == 9'd120,
+              $sformatf("pd: CA one ahead at s 58 after an edge count of 17: dG %0d (expected 120), used, no fault (kind %03b)", pdg, pkind));
+        check(pcnt_f == c0, $sformatf("pd: %0d faults in the reference cases, expected none", pcnt_f - c0));
+    endtask
+
     // ================================================================ the run =================
 
+`ifdef RELOCK_SWEEP
+    // Designing run (scripts/logic_relock_sweep.tcl), not the bench: the bubbles-through-relock
+    // case at FCW 12 on the fast plant alone, from start offset +off=K: K quarter-nanoseconds later
+    // (the DCO's phase at REF) and the ring K steps on (docs/notes/logic-pd-ref-relock.md)
+    initial begin
+        int off;
+        if (!$value$plusargs("off=%d", off)) off = 0;
+        #(off * 0.25);
+        pl.u = pl.u + off;
+        bubbles_through_relock(2, 12);
+        $display("checks %0d", checks);
+        $display("failures %0d", failures);
+        $finish;
+    end
+`else
     initial begin
         // ---------------- gro_decode: hand-made states (N = 31) ----------------
         dec_case(31'b0101010101010101010101010101011, 0, 0,  0,   0, "R0");
@@ -1320,13 +1414,16 @@ module logic_tb;
             pd_step(dg_to_state(1.5, 30), -1);
             check(pfault && pkind == 3'b001, $sformatf("pd: CB one behind at s 30 (read through CA) is a CA/CB fault (kind %03b)", pkind));
             pd_recover("a CA/CB fault");
-            // CB one behind near P[M]'s counting edge: the count is read through CA, right, no fault
+            // CB one behind near P[M]'s counting edge: the count is read through CA, right, no fault.
+            // With one conversion used since the ring's re-initialisation a REF window has no
+            // reference (one dG alone assumes eps still): held, not used, no fault
             begin
                 int d44;
                 d44 = dg_to_state(1.5, 44);
                 pd_step(d44, -1);
-                check(!pfault && pconv_ok && pdg == 9'(d44),
-                      $sformatf("pd: CB one behind at s 44 (near P[M]'s edge): read through CA, dG %0d (expected %0d), no fault", pdg, d44));
+                check(!pfault && !pconv_ok,
+                      $sformatf("pd: CB one behind at s 44 (near P[M]'s edge), one conversion before it: held, no fault (kind %03b)", pkind));
+                // with two before it, used: pd_ref_cases, at the end of the run
             end
             // spread fronts
             pd_step($rtoi(1.5 * kt + 0.5), 0, 31'h3ff << 5 ^ 31'h3ff << 18);
@@ -1492,6 +1589,9 @@ module logic_tb;
         // after everything else, so that the cases above keep their start times
         preset_align_cases();
 
+        // ---------------- pd: the reference across code steps and edge counts ----------------
+        pd_ref_cases();
+
         $display("info %0d calibration starts, %0d R_R loads, %0d conversions held back over the run",
                  n_cal_windows, loads, skipped);
         $display("info system: %0d conversions with the counters one count apart near an edge, %0d held, %0d taken for a slip",
@@ -1502,4 +1602,5 @@ module logic_tb;
         $display("failures %0d", failures);
         $finish;
     end
+`endif
 endmodule
