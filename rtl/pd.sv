@@ -58,10 +58,11 @@
 //   - code steps: a step of BAND or FINE by the lock process (a go, a band trial, the band chosen,
 //     a K_DCO code, the frequency preset; code_step, for the cycle after the edge that made it)
 //     moves the DCO's frequency and so the slope of eps, by up to a period a cycle for a band
-//     trial. It takes effect within the cycle it was made in (c = 4.5 / FCW of it, lockproc), so
-//     the next conversion's dG holds part of it and the one after all of it: neither has a
-//     reference, and the run starts again from the first (the line of the third runs through the
-//     first two, both read after the step). The loop filter's and the slew's updates are the
+//     trial. It takes effect within the cycle it was made in (c = 4.5 / FCW of it, lockproc). In
+//     that cycle pd judges the conversion read at the step's edge, frozen before it; the next
+//     conversion's dG holds part of the step and the one after all of it. So pd delays code_step
+//     by a cycle (step_q): those two have no reference, and the run starts again from the first
+//     of them (the line of the third runs through the two read after the step). The loop filter's and the slew's updates are the
 //     loop's own motion, which the line follows, and are no steps. An FCW write moves no code
 //     itself: the lock process runs on the FCW of its go (lockproc's fcw_run), so the new FCW
 //     reaches pd and the filter with the relock's go, whose code step restarts the run;
@@ -239,6 +240,7 @@ module pd #(
     logic         run_cal, run_calw;              // the run's window kind
     logic [5:0]   run_dcnt;                       // the DCO edges of the run's last cycle (REF windows)
     logic         like, ref_valid, one_off, alt_up, f_slip, hold;
+    logic         step_q;                         // code_step a cycle late: this conversion holds a step
     logic [W-1:0] dg_ref;                         // the reference: dg_r1, or 2 dg_r1 - dg_r2
     logic signed [W+2:0] pred;
     logic [W-1:0] dg_alt;                         // dG through the other counter: dG +- 2N
@@ -277,7 +279,7 @@ module pd #(
         // the reference: for a calibration window the last one's dG, for a REF window the line
         // through the last two, 2 dG[k-1] - dG[k-2] mod 16N, when this cycle's edge count is the
         // last one's; none in the two conversions after a code step
-        like      = (run_cal == cal_q) && (run_calw == calw_q) && !code_step;
+        like      = (run_cal == cal_q) && (run_calw == calw_q) && !step_q;
         pred      = $signed({3'b000, dg_r1}) * 2 - $signed({3'b000, dg_r2});
         dg_ref    = cal_q                    ? dg_r1
                   : (pred < 0)               ? W'(pred + (W+3)'(N16))
@@ -303,6 +305,9 @@ module pd #(
         conv_ok = in_valid && !busy && have_g && !fault && !hold;
         ready   = conv_ok && !cal_q && kinv_ok && (d_div == kt_l);   // 1/K_TDC of this K_TDC
     end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) step_q <= 1'b0; else step_q <= code_step;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
