@@ -3,7 +3,7 @@
 **Seen.** On branch loop-slew2 at 797c670, the logic bench (`signoff sim signoff/iwagro.toml logic
 --corner tt --out /tmp/pdref/run1`, 2026-12-22 16:48 UTC) had one failure: "bubbles through a
 relock to FCW 12, plant f: no TDC fault (1)". The case was then run alone from 124 starts, by the
-earlier helper's method (`#(off * 0.25)`, `pl.u + off`, off = 0..123). It missed at 24 starts: 1 to 8, 13,
+method of the note on preset mode's phase alignment (`#(off * 0.25)`, `pl.u + off`, off = 0..123). It missed at 24 starts: 1 to 8, 13,
 24, 42, 48, 63, 68, 70, 71, 81, 83, 87, 92, 103, 106, 110 and 118. These are the same 24 that the note
 "loop: preset mode's phase alignment at the R_R load" (section Logic bench) reports for main's RTL.
 
