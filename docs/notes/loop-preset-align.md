@@ -163,6 +163,10 @@ residual is 3 to 4 ps.
 - The logic bench's bubbles-through-relock case at FCW 12 on plant f depends on its start (24 of
   124 starts miss with main's RTL and with this one). pd's reference line spans the relock's code
   jump, including the one-cycle FINE 36 while the new FCW reaches the tracking gear before the go.
+  Since then closed (commits 6436330 and 02b4869; note "logic: pd's reference for a one-count
+  disagreement ran across code steps and off one conversion"). The 24 misses were all in band
+  search: a line across a band trial, or one conversion taken as the reference away from the
+  target. The case now passes from all 124 starts and the logic bench has no failure.
 - c = 4.5 / FCW is the model's and the plant's REF-to-CKR. The transistors' is about 4 periods
   plus delays (docs/interfaces.md, "One reference cycle"). At phiE0 0.5 and N 4 the difference
   misstates r by some 0.006 period for four conversions.
