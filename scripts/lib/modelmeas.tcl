@@ -27,8 +27,12 @@ namespace eval modelmeas {
     # constant of about 1.1 ns (its rail and bias): 0.3 ns after the change it read 0.18 % fast, 2.1
     # ns after 0.04 %, 3.9 ns after 0.008 % (band 4 to 8 at tt, docs/notes/model-fine-split.md). So
     # every segment that follows a change of band, or the fine code's swing from one end to mid,
-    # waits jump_settle_ns before its window
+    # waits before its window: jump_settle_ns where a fine step or the supply gain is read from it
+    # (mid code of the fine bands, the supply-gain deck), band_settle_ns for the table's bands (0.02 %
+    # left, under the cubic fit's own error), swing_settle_ns for the top fine code after mid + 32
     variable jump_settle_ns 3.5
+    variable band_settle_ns 2.5
+    variable swing_settle_ns 2.0
     # TDC: REF u ps before a CKV edge gives the window W = T + u; n conversions a window
     variable tdc_u {30 95 160 225}
     variable tdc_n 6
@@ -85,24 +89,25 @@ proc modelmeas::fine_format {} {
 # fcodes (d2 "" without the supply-gain deck).
 proc modelmeas::dco_decks {ctx dir {kv 1}} {
     variable fit_bands; variable check_bands; variable fine_bands; variable dv; variable kv_bands
-    variable jump_settle_ns
+    variable jump_settle_ns; variable band_settle_ns; variable swing_settle_ns
     lassign [modelmeas::fine_format] nfine nth
     set mid [expr {1 << ($nfine - 1)}]
     set top [expr {(1 << $nfine) - 1}]
-    # fine codes a fine band besides mid: the ends; with thermometer units also the code that adds
-    # the whole binary part to mid and the one that adds one unit (the split is taken at mid, where
-    # the loop works: modelfit::fine_split). The ends come first (the first follows the change of
-    # band), then mid, settled from the top end's swing, then the two small steps from it.
-    set fcodes [list 0 $top]
+    # fine codes a fine band besides mid, in the deck's order: with thermometer units the code that
+    # adds the whole binary part to mid and the one that adds one unit (the split is taken at mid,
+    # where the loop works: modelfit::fine_split), then the top code (the fine range above mid and
+    # the period's linearity over it). Mid comes first, settled from the change of band.
+    set fcodes {}
     if {$nth > 0} {
         set nbin [expr {$nfine - $nth}]
         lappend fcodes [expr {$mid + (1 << $nbin) - 1}] [expr {$mid + (1 << $nbin)}]
     }
+    lappend fcodes $top
     set segs {}
-    foreach b $fit_bands { lappend segs [list $b $mid "" $jump_settle_ns] }
+    foreach b $fit_bands { lappend segs [list $b $mid "" $band_settle_ns] }
     foreach b $fine_bands {
-        lappend segs [list $b 0 "" $jump_settle_ns] [list $b $top] [list $b $mid "" $jump_settle_ns]
-        foreach c [lrange $fcodes 2 end] { lappend segs [list $b $c] }
+        lappend segs [list $b $mid "" $jump_settle_ns]
+        foreach c $fcodes { lappend segs [expr {$c == $top ? [list $b $c "" $swing_settle_ns] : [list $b $c]}] }
     }
     set vdd [dict get $ctx vdd]
     set d1 [dco::deck $ctx $dir $segs {tag model_dco ncyc 8}]
@@ -167,11 +172,11 @@ proc modelmeas::dco_read {ctx p logs secs} {
     spice::say [format "  band table: cubic fit of the period in the band code; largest error %.3f %% on the fitted bands, %.3f %% on the bands left out" \
         [expr {100*[dict get $bt worst]}] [expr {100*$cworst}]]
     foreach b $fine_bands g $lsbs u $unitv {
-        spice::say [format "  band %2d: fine %d..%d gives %.4f..%.4f GHz; period step %.4f ps a binary code%s" $b 0 $top \
-            [expr {[dict get $f $b,0]/1e9}] [expr {[dict get $f $b,$top]/1e9}] [expr {$g*1e12}] \
+        spice::say [format "  band %2d: fine %d..%d gives %.4f..%.4f GHz; period step %.4f ps a binary code%s" $b $mid $top \
+            [expr {[dict get $f $b,$mid]/1e9}] [expr {[dict get $f $b,$top]/1e9}] [expr {$g*1e12}] \
             [expr {$nth ? [format ", %.4f ps a thermometer unit" [expr {$u*1e12}]] : ""}]]
     }
-    spice::say [format "  fine gain: %.4f ps a code (mean of the two bands; %d bits, %d of them thermometer), period linear in the code within %.2f %% of the range" \
+    spice::say [format "  fine gain: %.4f ps a code (mean of the two bands; %d bits, %d of them thermometer), period linear in the code within %.2f %% of its change from mid to the top" \
         [expr {$tf*1e12}] $nfine $nth [expr {100*$lin}]]
     if {$d2 ne ""} {
         spice::say [format "  supply gain: %+.4f per volt of relative frequency (bands %s, %+.0f mV), %.3f GHz/V at 4 GHz" $kv $kv_bands [expr {$dv*1e3}] [expr {$kv*4.0}]]
