@@ -374,10 +374,11 @@ proc loop::model_matched {model presets dir kstep step_s tdco target tol} {
 # codes are held from the first trace line that shows them (PRESET) to the last one before the R_R
 # load's first update moves FINE; over the REF rises between those two lines (refs, s, mid-rail) the
 # DCO's phase (CKVT rises counted, the fraction between the rises around each REF rise) advances
-# by f / fref a cycle. trace: logic::trace rows; ckv: CKVT rises (s). Returns a dict f_hz, n
-# (cycles), k0 (the first REF rise's index in refs); an error when fewer than two REF rises fall
-# inside.
-proc loop::preset_freq {trace refs ckv band fine fref} {
+# by f / fref a cycle. trace: logic::trace rows; ckv: CKVT rises (s); REF rises at or after tlim
+# (s) are not read (the phase step: with the load at cycle 15 and the step at 16, the last rise
+# while the codes are held is the step's own, 0.2 period later). Returns a dict f_hz, n (cycles),
+# k0 (the first REF rise's index in refs); an error when fewer than two REF rises fall inside.
+proc loop::preset_freq {trace refs ckv band fine fref {tlim ""}} {
     set ton ""; set toff ""
     foreach r $trace {
         set held [expr {[dict get $r band] == $band && [dict get $r fine] == $fine}]
@@ -394,7 +395,7 @@ proc loop::preset_freq {trace refs ckv band fine fref} {
     set th {}; set k0 ""
     set i 0; set n [llength $ckv]; set k 0
     foreach r $refs {
-        if {$r > $ton && $r < $toff} {
+        if {$r > $ton && $r < $toff && ($tlim eq "" || $r < $tlim)} {
             while {$i + 1 < $n && [lindex $ckv [expr {$i + 1}]] <= $r} { incr i }
             if {$i + 1 >= $n || [lindex $ckv $i] > $r} { error "loop: no CKVT rise on both sides of the REF rise at [format %.4g $r] s" }
             set c0 [lindex $ckv $i]; set c1 [lindex $ckv [expr {$i + 1}]]
@@ -621,7 +622,9 @@ spice::main {
     # ---- 6. the model, at the transistors' frequency at the preset codes and its R_R load leaving
     # the transistors' phase error, without and with the step ----
     set t_m2 [clock seconds]
-    set pf [loop::preset_freq $trA $refr $ckv [dict get $presets band0] [dict get $presets fine0] $loop::fref]
+    # REF rises before the step's cycle only (a quarter cycle before its undelayed rise)
+    set pf [loop::preset_freq $trA $refr $ckv [dict get $presets band0] [dict get $presets fine0] $loop::fref \
+        [expr {$modeldeck::t0 + ($kstep - 0.25) * $T}]]
     set fm0 [expr {1.0 / [modelfit::dco_period [dict get $model dco] [dict get $presets band0] [dict get $presets fine0]]}]
     set model [loop::model_at $model [dict get $presets band0] [dict get $presets fine0] [dict get $pf f_hz]]
     spice::say [format "the transistors' DCO at the preset codes (band %d, fine %d): %.6f GHz over %d cycles from cycle %d, before the R_R load; the model's table gave %.6f GHz (%+.4f %%): the model's band %d is set to the transistors' frequency" \

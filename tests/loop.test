@@ -231,6 +231,13 @@ test presetf-1 {the DCO's frequency over the REF rises while the preset codes ar
     set r [loop::preset_freq $tr $refs $ckv 11 221 250e6]
     list [near [dict get $r f_hz] 3.9988e9 2e3] [dict get $r n] [dict get $r k0]
 } {1 3 13}
+test presetf-4 {a REF rise from tlim on is not read: the step's own rise, 50 ps late, would add 0.2 period} {
+    lassign [preset_case 250e-12] tr refs ckv
+    lset refs 16 [expr {[lindex $refs 16] + 50e-12}]
+    set a [loop::preset_freq $tr $refs $ckv 11 221 250e6 [expr {1e-9 + 15.75 * 4e-9}]]
+    set b [loop::preset_freq [lreplace $tr 5 5 [dict replace [lindex $tr 5] t_ns 67.0]] $refs $ckv 11 221 250e6]
+    list [near [dict get $a f_hz] 4e9 2e3] [dict get $a n] [expr {[dict get $b f_hz] > 4.01e9}]
+} {1 2 1}
 test presetf-2 {no PRESET line with the codes is an error} -body {
     lassign [preset_case 250e-12] tr refs ckv
     loop::preset_freq $tr $refs $ckv 11 222 250e6

@@ -23,7 +23,7 @@ still missed, says so and is on the open list (`signoff/pending`).
 | R12 | TDC tone with an integer FCW | `tdc` (`tdc_qnoise`) | GRO step at ss 4.29 ps nominal (`tdcn`), 4.26 to 4.33 ps over the eight seeds, with the skip-5 ring, lvt inputs and the enable switches next to each output (at most 5; docs/notes/tdc-ring-inl.md, tdc-freeze-isolation.md); `qnoise_ps` from the fitted quantiser on each seed's fit (scripts/lib/tdcmodel.tcl), worst over the sign-off's three seeds: 0.1184 ps at ss in the CI rehearsal of commit 8bcd2eb (at most 0.15: met); 0.1123 and 0.1180 (eight seeds) with the ring before it |
 | R13 | corners may miss the extremes | recorded runs at ss -40 C and ff 125 C in docs/notes/ | the range rows and fine_drift_margin are now judged at -40, 25 and 125 C at every corner (R24); the GRO hold at ff 125 C stands recorded (docs/notes/tdc-hold.md); the TDC's slow corner stays ss at 125 C |
 | R14 | a ring counter loses edges: its input latch is ratioed | `tdc` prints, per seed, ring edges at P0 and P15 against CA and CB increments | the counters' input is a six-transistor Schmitt trigger that only drives gates (docs/notes/tdc-counter-keeper.md): hysteresis 0.237 V at ss, 0.305 V at ff, margins about ten times a 15 mV offset's spread. The CI rehearsal of commit 8bcd2eb (seeds 101, 202, 303 at ss) and a designing run of seeds 404 to 808 on commit 7ac4ea6: no ring edge lost and CA and CB never disagree on any seed. The bench's count of seed 505 once showed 8 edges too many: a count read while P15 sat frozen at the Schmitt's trip point and the counter still rippled (the circuit counted every edge, read from that deck's waveforms); the bench now takes a count only where its node is settled (docs/notes/tdc-counter-mid-read.md, test tdc-judge-mid-count); the seeds' totals may show one edge more than the count where the deck's last read sits part-way (that edge is carried). The designing run of seeds 404 to 808 on commit 8bcd2eb with that judge (README, run T8): no edge lost, no disagreement on any seed |
-| R15 | the GRO reset is weak and its release is not synchronised | `tdc` releases TRST at 8 points across the EN-high window (deck R); logic bench cases (CB one count behind, bubbles) | nfet reset on 0-nodes, pfet on 1-nodes, TRST holds EN low and is released at a REF fall from a REF-clocked synchroniser (docs/notes/tdc-reset.md); `pd` flags CA/CB disagreement, spread fronts and an out-of-range dG as a TDC fault; near a counting edge, where only one counter is trusted, a one-count disagreement takes the dG nearer the last like conversions' (the other counter's reading is then a CA/CB fault, and with no such reference the conversion is held), since a ring-cycle slip moves dG by 62 steps and lies inside the range check (docs/notes/logic-cb-lag-near-edge.md). The logic bench's R15 cases pass: CB one count behind far from both edges and at a conversion frozen 3 to 4 states before P0's counting edge (the latter missed before the change: not flagged, lock lost, FINE moved 56 codes), bubbles beside the front through two whole relocks with no fault, a far bubble, dG out of range (`tclsh scripts/logic_tb.tcl` on commit a3a59a4, 2026-12-22: 15,855 checks, 0 failures). Deck R of the `tdc` bench (seed 101, docs/notes/tdc-release-cal-deck.md) releases TRST at -20, 50, 120, ..., 470 ps from REF's rise, each after a cycle held in reset, and checks the reset read and both counts on the two conversions after it: 8 of 8 pass at ss in the CI rehearsal of commit 8bcd2eb (every reset read s_r = 23 with CA = CB = 0, no edge lost, no disagreement; releases up to 260 ps start the ring in that window, later ones at the next REF) and 8 of 8 at ff in a designing run of the same deck (commit bdfd21e, `IWAGRO_TDC_SEEDS=101 signoff sim signoff/iwagro.toml tdc --corner ff`, 2026-12-21) |
+| R15 | the GRO reset is weak and its release is not synchronised | `tdc` releases TRST at 8 points across the EN-high window (deck R); logic bench cases (CB one count behind, bubbles) | nfet reset on 0-nodes, pfet on 1-nodes, TRST holds EN low and is released at a REF fall from a REF-clocked synchroniser (docs/notes/tdc-reset.md); `pd` flags CA/CB disagreement, spread fronts and an out-of-range dG as a TDC fault; near a counting edge, where only one counter is trusted, a one-count disagreement takes the dG nearer its reference: for a calibration window the last one's dG, for a REF window the line through the last two used REF windows when this cycle's DCO edge count is the last one's; there is none for a single conversion or for the two conversions after a step of BAND or FINE by the lock process, and the conversion is then held (the other counter's reading is a CA/CB fault), since a ring-cycle slip moves dG by 62 steps and lies inside the range check (docs/notes/logic-cb-lag-near-edge.md, docs/notes/logic-pd-ref-relock.md). The logic bench's R15 cases pass: CB one count behind far from both edges and at a conversion frozen 3 to 4 states before P0's counting edge (the latter missed before the first change: not flagged, lock lost, FINE moved 56 codes), bubbles beside the front through two whole relocks with no fault, a far bubble, dG out of range, a code step and a single conversion as reference (`signoff sim signoff/iwagro.toml logic --corner tt` on commit 02b4869, 2026-12-22: 15,990 checks, 0 failures); the FCW 12 bubbles-through-relock case, which missed on 24 of 124 starting ring states before the second change (its reference line ran across band trials, or was one conversion while the DCO was far off target), passes from all 124 (`tclsh scripts/logic_relock_sweep.tcl`, a designing run). Deck R of the `tdc` bench (seed 101, docs/notes/tdc-release-cal-deck.md) releases TRST at -20, 50, 120, ..., 470 ps from REF's rise, each after a cycle held in reset, and checks the reset read and both counts on the two conversions after it: 8 of 8 pass at ss in the CI rehearsal of commit 8bcd2eb (every reset read s_r = 23 with CA = CB = 0, no edge lost, no disagreement; releases up to 260 ps start the ring in that window, later ones at the next REF) and 8 of 8 at ff in a designing run of the same deck (commit bdfd21e, `IWAGRO_TDC_SEEDS=101 signoff sim signoff/iwagro.toml tdc --corner ff`, 2026-12-21) |
 | R16 | frozen states with bubbles | `tdc` prints the worst EN/ENB skew and decode error of each seed's frozen states | every ring node loaded alike (gro_load replicates the Schmitt input's gate area); sharper enable gate and a cross-coupled EN/ENB pair (docs/notes/tdc-freeze-skew.md); the enable switches next to each stage's output, so that a frozen node no longer shares charge with its stage's inner nodes (docs/notes/tdc-freeze-isolation.md: nodes moved by up to 60 mV after the freeze and crossed VDD/2; now under 20 mV). At ss, eight seeds (the CI rehearsal of commit 8bcd2eb and the designing run of 404 to 808 on 7ac4ea6): EN/ENB skew -1.64 to +0.74 ps at the start and -2.52 to +2.62 ps at the stop; every frozen state within one step of the running state just before the freeze; frozen states that are no ring state 0 to 27 a seed (303: 27). At ff, seed 101 (the designing run named in R15): skew -0.95 and -0.38 ps, decode error 1 step, no frozen state outside the ring's states |
 | R17 | the `tdc` bench is not at the product's timing | as revised by R26: the line from the ring's continuous phase; conversions at a compressed slot; the product's spacing and read point shown equivalent on two seeds; the bench's time | conversions every 4 to 7 CKV periods, the state read 30 ps before the next REF; on seeds 101 and 202 nine conversions at the product's 4 ns spacing, read at CKR: 5 and 2 of 9 codes differ from the compressed slot's by one or two steps, in pairs of opposite sign with equal sums (709 and 705), hold drift from CKR to the next REF 23.1 and 20.3 mV (docs/notes/tdc-product-spacing.md): equal in phase, not read by read. Bow within +-0.18 step on every seed. The arithmetic (free-run fit, intercepts, advances, the line, slot plans) is in tests/tdc.test. Cost: 2,216,594 Newton iterations for eight seeds; measured per deck on 2026-12-21 (load 3 to 6) at 5.3 to 5.6 ms an iteration, some 24 CPU-minutes a seed, 195 for eight against the bench's 80 (the earlier estimate of 72 rested on a rate this deck does not reach), so the sign-off runs seeds 101, 202 and 303, some 78 (docs/notes/tdc-bench-cost.md; the other five a designing run, signoff/pending `tdc-seeds`). With the ring of the TDC's third attempt (docs/notes/tdc-freeze-isolation.md) a seed's decks L and C cost some 20 CPU-minutes: the three seeds with decks P and R (R15, R18) took 74.4 CPU-minutes and 43.2 wall minutes in the CI rehearsal of commit 8bcd2eb |
 | R18 | the input stage cannot make the two-period calibration window | `tdc` with CAL at ss (deck R): K = G(2) - G(1) against a long free run | flops 3 and 4 give RT2 and RT3, CALW selects a one- or two-period window between synchronised edges (docs/notes/tdc-calibration.md). Deck R of the `tdc` bench (seed 101): four one-period and four two-period windows after the last release, at the logic's CKR timing (docs/notes/tdc-release-cal-deck.md): -0.609 % at ss in the CI rehearsal of commit 8bcd2eb (G(1) 57 57 58 58, G(2) 115 four times, against K = 57.85 from the free run), -0.328 % at ff in the designing run named in R15; within the 1 % asked, of which the codes' quantisation over four windows takes up to about 0.9 %. Earlier: -1.49 % (seed 202) to +0.60 % in the CI run of commit 7cbf003 |
