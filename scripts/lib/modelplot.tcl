@@ -93,7 +93,15 @@ proc modelplot::step {out phie k0 step title {other {}} {names {model {}}}} {
         lappend series [list $op blue line] [list $op blue dot]
         append label ", blue: $n2"
     }
-    append label ", gray: discrete loop from the same start)"
+    append label ", gray: discrete loop, the step alone)"
+    # the phase axis from the points drawn, in tenths of a period (0.2 a tick beyond one period)
+    set ys {}
+    foreach sr $series { foreach p [lindex $sr 0] { lappend ys [lindex $p 1] } }
+    set y0 [expr {min(-0.3, floor([tcl::mathfunc::min {*}$ys] * 10.0) / 10.0)}]
+    set y1 [expr {max(0.1, ceil([tcl::mathfunc::max {*}$ys] * 10.0) / 10.0)}]
+    set dy [expr {$y1 - $y0 > 1.0 ? 0.2 : 0.1}]
+    set yt {}
+    for {set i [expr {int(round($y0 / $dy))}]} {$i * $dy <= $y1 + 1e-9} {incr i} { lappend yt [format %g [expr {$i * $dy}]] }
     return [plots::draw $out $title $label \
-                "phase error phiE (DCO periods)" [list [lindex $ks 0] $k1] {-0.3 0.1} $xt {-0.3 -0.2 -0.1 0 0.1} $series]
+                "phase error phiE (DCO periods)" [list [lindex $ks 0] $k1] [list $y0 $y1] $xt $yt $series]
 }

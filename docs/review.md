@@ -16,7 +16,7 @@ still missed, says so and is on the open list (`signoff/pending`).
 | R5 | simulation time has no margin | CI log times each bench; README states the times | superseded by R26 and R27: every bench has a budget in CPU-minutes a run (the architecture, section "Simulation cost and CI's time") and the README's section Run times gives each bench's wall and CPU minutes from the last full CI run on a clean clone. CI before this issue: the run of commit 7cbf003 took 137 minutes, CI on commit 2f63c2e did not end within 120 and the rehearsal of 0da185c was on course for 115 to 120 (docs/notes/tdc-ci-cost.md) |
 | R6 | DCO can latch at power-up; nothing clocks the logic | `dco` starts from a supply ramp with no initial condition at every corner; logic bench stops REF and CKR | the ring starts from a supply ramp with KICK at all nine points of the range rows (`dco` fails if it latches); the REF-clocked watchdog KICKs on a stopped CKR, and the DIVO timer clears LOCK when REF stops (logic bench: LOCK cleared 254 ns after REF's last edge, LOL set, relock after) |
 | R7 | GRO count and phases can disagree by a ring cycle | `tdc` sweeps freeze points across stage 0 | two ring counters on P0 and P15, chosen by the decoded phase (rtl/gro_decode.sv, scripts/lib/gro.tcl; the logic bench holds the RTL decode to a table the Tcl decode made, 11,904 cases); the `tdc` bench places the freezes of its ten edge tests a seed across P0's rising transition after positioning conversions, and `tdcn` six with nominal transistors (one deck since commit 3fa8ee1: the six in a row after the free run, which places the first). `tdc_wrong_codes` at ss: 16 on the worst seed (open, see R14 to R17); `tdcn_wrong_codes`: 0 |
-| R8 | fine range has no margin | `dco` (`band_overlap`); `model` lock at FCW 12, 16, 18; model run with supply drift | nine fine bits (R22): fine range 2.2 to 4.0 band steps, overlap 47.8 to 74.5 % at all nine points, drift margin +36.4 to +106.5 MHz (own row fine_drift_margin, now judged at every corner and temperature end); `model` locks at FCW 12, 16 and 18 at every corner; its drift run (35 mV over 1 us, at the FCW with the least fine room) moves FINE by 14.2 codes at tt and 14.9 at ss with LOCK held (largest phase error 0.120 and 0.125 period), but at ff (FCW 16, -35 mV) the loop tracks the ramp with a phase error of 0.24 to 0.25 period and LOL sets when it reaches 0.251 at the ramp's end, and the logic relocks (the CI rehearsal of commit 601a8ab (2026-12-22); 0.250 and LOCK held in the CI run of commit 7cbf003): open, signoff/pending model-drift-ff (docs/notes/model-drift-r8.md) |
+| R8 | fine range has no margin | `dco` (`band_overlap`); `model` lock at FCW 12, 16, 18; model run with supply drift | nine fine bits (R22): fine range 2.2 to 4.0 band steps, overlap 47.8 to 74.5 % at all nine points, drift margin +36.4 to +106.5 MHz (own row fine_drift_margin, now judged at every corner and temperature end); `model` locks at FCW 12, 16 and 18 at every corner; its drift run (35 mV over 1 us, at the FCW with the least fine room) moves FINE by 17.4 codes at tt and 20.5 at ss with LOCK held (largest phase error 0.147 and 0.144 period), but at ff (FCW 16, -35 mV; the DCO's supply gain 0.188 a volt, twice tt's, read from settled windows since docs/notes/model-fine-split.md) the loop follows the ramp with a phase lag that takes it past the loss-of-lock threshold, LOCK falls and the logic relocks (`signoff sim signoff/iwagro.toml model --corner C` on commit e634582, 2026-12-22; the same ending in the CI rehearsal of commit 601a8ab): open, signoff/pending model-drift-ff (docs/notes/model-drift-r8.md) |
 | R9 | lock point on a DCO edge | `loop` prints eps at lock (about 0.5) | superseded by R19: the own row lock_point could not fail in lock and was replaced by ref_margin_loop (REF's margin from flop 1's decision point in the closed loop) and ref_margin (the input stage at 4.5 GHz) |
 | R10 | reference phase never reloaded | logic bench case; `model` `lock_time` | at tracking start R_R is loaded to the nearest whole period and the integrator cleared; relock on LOL and on an FCW write run the whole sequence again (logic bench cases); `model`: lock from reset in 1.20 us at FCW 12, 16 and 18 at every corner (CI run; row lock_time, at most 2 us, met) |
 | R11 | running-sum row judged against an imprecise line | `tdc` (`tdc_acc_error`); planted GRO-reset fault | superseded by R26's line: K from a free run with EN held high, the offset from the crossing times of conversions at four intervals bracketing the fixed one, the fixed interval at a half-step fraction of that line (docs/notes/tdc-continuous-line.md). At ss with mismatch: 1.5 to 4.5 steps a seed, while the line's offset itself carries 1.6 to 5.4 steps over 64 conversions (docs/notes/tdc-line-precision.md); against the fixed interval's own continuous advance 1.05 to 2.37 (row at most 1: missed at attempt 2). With the ring of the third attempt (docs/notes/tdc-freeze-isolation.md): 1.5 to 8.5 steps against the line over the eight seeds (7 on the sign-off's worst, seed 303, whose own advance lies 0.10 step a conversion from the line), 1.40 to 4.18 against the own advance; missed after three attempts, out of reach for this ring. `tdcn` (nominal): 1.5 steps with the ring before, the line good to 0.05 step over 16 (a frozen front read a step off, docs/notes/tdc-nominal-read.md); 1 step with the new ring (own row tdcn_acc_error met, CI rehearsal of commit 8bcd2eb), 0.972 step on the one deck of commit 3fa8ee1 (the CI rehearsal of commit 601a8ab; 0.9 to 1.7 over the deck schedules tried, docs/notes/tdcn-bench-cost.md). The GRO-reset fault is registered on tdcn_wrong_codes (no line forms under it: all 26 conversions of the deck counted wrong) |
@@ -29,7 +29,7 @@ still missed, says so and is on the open list (`signoff/pending`).
 | R18 | the input stage cannot make the two-period calibration window | `tdc` with CAL at ss (deck R): K = G(2) - G(1) against a long free run | flops 3 and 4 give RT2 and RT3, CALW selects a one- or two-period window between synchronised edges (docs/notes/tdc-calibration.md). Deck R of the `tdc` bench (seed 101): four one-period and four two-period windows after the last release, at the logic's CKR timing (docs/notes/tdc-release-cal-deck.md): -0.609 % at ss in the CI rehearsal of commit 8bcd2eb (G(1) 57 57 58 58, G(2) 115 four times, against K = 57.85 from the free run), -0.328 % at ff in the designing run named in R15; within the 1 % asked, of which the codes' quantisation over four windows takes up to about 0.9 %. Earlier: -1.49 % (seed 202) to +0.60 % in the CI run of commit 7cbf003 |
 | R19 | the own row `lock_point` cannot fail while the loop is locked | own row ref_margin_loop (every corner, `loop`); own row ref_margin (ss and ff, bench `instage` at 4.5 GHz) | `loop` measures REF's least distance at flop 1 over cycles 32 to 63 from each CKVT rise plus the aperture that its own input-stage scan finds at the corner (-7.5 ps at tt, -9.5 ps at ss: flop 1 decides before the edge): 115.49 ps at tt with the step inside the 64 cycles (`signoff sim signoff/iwagro-design.toml loop --corner tt`, commit 458a0a6, 2026-12-22), 110.7 ps at tt before (`signoff sim ... loop --corner tt`, 2026-12-21) and 106.4 ps at ff (designing run, `loop --corner ff` with its 2 ps deck, 2026-12-21); the sign-off does not run the `loop` bench at any corner until it is cut (R27, signoff/pending); its designing runs of 2026-12-21 on commit f2a39f6: 110.69 ps at tt, 106.80 at ss. `instage` at 4.5 GHz, seed 101, one deck at a 1.33 ns conversion slot within 3 CPU-minutes (94 and 148 CPU-s at ss and ff at load 6 to 8): 71.7 ps at ss, 92.1 ps at ff (own row ref_margin, at least 25 ps, met); with the ring of the TDC's third attempt 78.86 ps at ss and 94.23 ps at ff in the CI rehearsal of commit 8bcd2eb; on the `tdc` bench's compressed slots with a three-point scan (commit ccd5f50, 1.40 and 1.84 CPU-minutes) 75.97 and 94.23 ps in the CI rehearsal of commit 601a8ab (docs/notes/instage-bench-cost.md); the same deck at the product's 4 ns: 59.4 ps at ss; eight seeds at 4 ns in the CI run of 7cbf003: 65.5 and 83.7 ps, seed 101 the least (docs/notes/clk-bench-cost.md; seeds 202 to 808 only in a designing run, `instage-seeds`) |
 | R20 | the counter-offset fault guards only the logic bench's own check | bench `cnt` at every corner, own row cnt_offset_spread; fault cnt_offset_varies | the counter's sampling flop is a StrongARM latch whose decision RTS also clocks reftime, so CNT and CKR follow one CKVC edge (docs/notes/clk-two-decisions.md); the bench within 3 CPU-minutes (eleven decks one at a time: 6 coarse RT phases at each frequency, then zooms until the decision is bracketed within 1 ps; docs/notes/clk-bench-cost.md): offset spread 0 at tt, ss and ff, settle margin 64.2 / 48.7 / 62.6 ps, RT slack 68.9 / 87.1 / 54.7 ps (`signoff sim ... cnt`, 2026-12-21); the fault cnt_offset_varies on a patched copy: spread 2 / 1 / 1, 282 s for the three corners in series |
-| R21 | the loop's phase step lands in the acquisition gear | `loop` log; `model_err_pct` on that step | preset mode has no acquisition gear: the R_R load closes the loop in the tracking gear (cycle 15 at tt, first tracking conversion 16), and the bench stops unless the step's first conversion is one of the tracking gear; the step, REF 0.2 DCO period later, comes at cycle 17, inside the specification's 64 cycles (R30). The transistor run at tt (`signoff sim signoff/iwagro-design.toml loop --corner tt`, commit 458a0a6, 2026-12-22): load 15, tracking from 16, step 17 as planned; model_err_pct 31.25 % over cycles 17 to 33, unmet (at most 20): the window also carries the pull-in of the load's phase error (+0.341 period, 1.7 times the step), which the model pulls in faster (docs/notes/loop-step-inside.md; signoff/pending model_agreement, loop-load-phase). With the step after cycle 63 (commit f2a39f6) the figure was 10.01 % at tt |
+| R21 | the loop's phase step lands in the acquisition gear | `loop` log; `model_err_pct` on that step | preset mode has no acquisition gear: the R_R load closes the loop in the tracking gear (cycle 15, first tracking conversion 16 at tt, ss and ff in the model and in the transistors), slewing the load's phase error out by feed-forward over four cycles while the tracking gear runs on what is left (docs/notes/loop-preset-align.md); the bench stops unless the step's first conversion is one of the tracking gear; the step, REF 0.2 DCO period later, comes at cycle 16, inside the specification's 64 cycles (R30). model_err_pct over cycles 16 to 32, against the model matched to the transistor run's start (its load's phase error and its DCO's frequency at the preset codes): 12.70 % at tt, 8.79 % at ss, 4.89 % at ff, met (the bench's steps on commit 98ddedd with each transient read from `IWAGRO_LOOP_FF=1 signoff sim signoff/iwagro-design.toml loop --corner C` on commit 4fbe116, 2026-12-22, run L4). Attempt 1 missed with 31.25 % at tt (commit 458a0a6): the `model` bench had read its DCO table before the ring settled after each change of band, and the model ran 0.03 % fast at the preset codes with a 5 % low fine step (docs/notes/model-fine-split.md). Not in the sign-off, for the `loop` bench's cost (signoff/pending loop-budget) |
 | R22 | the fine bank is binary, and its range misses the drift at ff | `dco` fine_drift_margin at every corner; fine steps around every thermometer boundary over 8 seeds at tt | FINE8..0: the upper four bits thermometer-coded in 15 units of four gate-switched loads, the lower five binary, decoded in the DCO (cell dco_fdec); fine step 0.57 to 0.84 MHz; drift margin +36.4 to +106.5 MHz at all nine points (docs/notes/dco-range-temperature.md); 120 boundary steps over 8 seeds at tt all positive, least +0.229 MHz (docs/notes/dco-fine-boundaries.md) |
 | R23 | CI names ../shared | `.ci/run` on a clean clone | `.ci/run` names no folder outside the project (the line that tested ../shared/lock is gone); the CI rehearsal ran from a clean clone under /tmp, with no ../shared beside it, where signoff's lock check said N/A ("there is no ../shared/lock") and the run went on; in the worktree, beside the lock, `signoff lock` gives LOCK PASS |
 | R24 | the DCO's range misses at the temperature ends | `dco` at -40, 25 and 125 C at every corner | the project's copy of the locked limits equals the lock (`signoff lock`: LOCK PASS); the `dco` bench prints f_high after its probe and f_low and the overlap after its range deck, before the drift and start-up decks, so that a later deck cannot take them away, and ran to its end at all nine points in the designing run of commit 092f461 (2026-12-21, docs/notes/dco-bench-cost.md). Missed at ss -40 C (f_high 4.325 GHz) and at ff 25 C and 125 C (f_low 3.076 and 3.619 GHz): the PTAT bias; the bias redesign is a later issue's (open). The bench is over its budget of 4 CPU-minutes a point (3.8 to 5.8 at commit 339e94c), so the sign-off does not run it until it is cut: the range rows stand open in signoff/pending with that cost |
@@ -38,5 +38,5 @@ still missed, says so and is on the open list (`signoff/pending`).
 | R27 | the critical path left out the loop's late start and the contention | the README's run-time table | the `loop` bench runs every deck one at a time. Its deck now holds 966 FinFETs and runs 82 reference cycles (707 and 64 when the 38 CPU-minutes alone were measured): its transient runs about 3.8 simulated ns a CPU-minute at tt (its first 40 ns 632 CPU-s, run alone, 2026-12-21), and the whole bench at tt took 101.4 CPU-minutes (transient 91.5, block decks and aperture scan 9.6; `signoff sim ... loop --corner tt` on a clean clone of commit f2a39f6, load 3 to 6); no solver setting tried saved more than 8 % (docs/notes/loop-cost.md); at ff its 2 ps transient took 117 (docs/notes/loop-ff-cost.md). Over its 50, the bench is out of the sign-off at every corner until it is cut (its rows open: signoff/pending, `loop-budget`), and the critical path is now the `tdc` bench's three seeds: the CI rehearsal of commit ec82734 took 46.7 minutes, the `tdc` bench 40.5 of them (README, Run times) |
 | R28 | a fault runs its row's corners one after another on one core | the faults check's own times in the CI log | the faults aim at short rows: counter_offset_left_in and kdco_bypass at logic_bench (one RTL run of about 10 to 20 s), cnt_offset_varies at cnt_offset_spread (three `cnt` runs in series), instage_bypass and gro_reset at tdcn_wrong_codes (one `tdcn` run at ss, its one deck whole under each fault); none reruns `tdc`, `loop` or `model`. In the CI rehearsal of commit 601a8ab all five were caught, each within 10 minutes of its core (logic runs 9 and 12 s with 35 and 20 failures, tdcn runs 156 and 175 s with 26 wrong codes each, the three `cnt` runs 215 s in series; the faults check 218 s). The header-tracking fault comes with the `supply` bench |
 | R29 | benches that run several decks at once oversubscribe the cores | the benches' own settings; CPU and wall minutes in the run-time table | `dco`, `model`, `loop`, `cnt` and `instage` run one deck at a time (the side-by-side runs of `dco`, `model` and the loop's presets, and IWAGRO_CNT_JOBS, are gone); only `tdc` runs two decks at once; `.ci/run` runs `signoff run -j` at the cores less one (7 on 8 cores) |
-| R30 | R21's step would land in the judged window | `loop` log: the gear's shift, the step's cycle, phase error over the last 32 cycles | built as far as the register path allows (docs/notes/loop-step-inside.md): back-to-back register writes cross in one transfer, a CTRL write into preset mode gives the first go at once, pd's 1/K_TDC divider starts from the register before the go, and preset mode has no acquisition gear (a 2-cycle gear with the bumpless shift ran the behavioural loop hundreds of ps away for most load phases); the full lock sequence is unchanged (the model's trace from reset at tt the same line for line). Tracking from cycle 16, not 11: the DCO starts under KICK in cycle 5, the CKR reset and the crossing take four edges, pd's divider six cycles. The step at cycle 17, the run 65 cycles (82 before). Transistors at tt (`signoff sim signoff/iwagro-design.toml loop --corner tt`, commit 458a0a6, 2026-12-22): phase_pp 8.72 ps over cycles 32 to 63 with the step's tail (lock_phase, at most 20: met), spur -65.40 dBc, 4.123 mW, ref_margin 115.49 ps, 69.7 CPU-minutes. The figure depends on the load's phase error: the behavioural loop at tt reads 1 to 65 ps over eight load phases, and at ff it relocked on the step (open: signoff/pending loop-load-phase) |
+| R30 | R21's step would land in the judged window | `loop` log: the gear's shift, the step's cycle, phase error over the last 32 cycles | built as far as the register path allows (docs/notes/loop-step-inside.md): back-to-back register writes cross in one transfer, a CTRL write into preset mode gives the first go at once, pd's 1/K_TDC divider starts from the register before the go, and preset mode has no acquisition gear (a 2-cycle gear with the bumpless shift ran the behavioural loop hundreds of ps away for most load phases); the full lock sequence is unchanged (the model's trace from reset at tt the same line for line). Tracking from cycle 16, not 11: the DCO starts under KICK in cycle 5, the CKR reset and the crossing take four edges, pd's divider six cycles. The load's phase error, anywhere in half a period either way, is slewed out by feed-forward (FINE held off by phiE0 KNORM / 4 for four cycles; docs/notes/loop-preset-align.md) and the step comes at cycle 16; the run is 65 cycles. The behavioural loop over eight load phases reads 14.72 to 19.83 ps at tt, 13.61 to 18.75 at ss, 16.29 to 19.80 at ff with no relock (1 to 65 ps with relocks before the slew): the step's tail is what is left. Transistors (`IWAGRO_LOOP_FF=1 signoff sim signoff/iwagro-design.toml loop --corner C` on commit 4fbe116, 2026-12-22, run L4): phase_pp 16.32 ps at tt over cycles 32 to 63 (lock_phase, at most 20: met), 15.60 at ss, 13.05 at ff; spur -71.21, -66.10, -68.76 dBc; 4.122 mW at tt; ref_margin 103.85, 104.32, 113.87 ps; 36.96, 32.88 and 47.38 CPU-minutes on the afternoon's machine (the same deck took 69.7 at tt on the morning's: signoff/pending loop-budget) |
 | R31 | a row on the `dco` bench without the range rows' `at` adds three runs | the configuration; nine `dco` runs | fine_drift_margin carries at = {temp = [-40, 25, 125]} like the range rows, so one run at each of the nine points gives every `dco` row (the designing run of commit 092f461: nine runs). The `dco` bench is not in the sign-off while it is over its budget (R24), so the CI log holds none of its runs |
