@@ -41,9 +41,10 @@ model: setup netlist model-osdi
 	signoff sim $(DESIGN) model --corner tt
 
 # The closed-loop transistor run at the typical corner (one run: the specification's 64 cycles with a
-# REF step at cycle 16 inside them, compared with the model), with its figures (the step at 17): 69.7 CPU-minutes at
-# load 3.6 falling under 1 (commit 458a0a6, 2026-12-22; docs/notes/loop-step-inside.md), over its budget of
-# 50 and so a designing run, not in the sign-off until it is cut (signoff/pending, loop-budget).
+# REF step at cycle 16 inside them, compared with the model), with its figures: 36.96 CPU-minutes at tt
+# in run L4 (commit 4fbe116, 2026-12-22 afternoon), and 69.7 for the same deck with the step at 17 on
+# the morning's slower machine (commit 458a0a6; docs/notes/loop-step-inside.md), over its budget of 50
+# there, and so a designing run, not in the sign-off (signoff/pending, loop-budget).
 loop: setup netlist model-osdi
 	signoff sim $(DESIGN) loop --corner tt
 
@@ -61,7 +62,7 @@ clean:
 
 # The `model` bench's Verilog-A DCO (model/iwagro_dco.va), compiled by OpenVAF into build/model/.
 # Written under a temporary name and moved, so benches started side by side never load half a file;
-# The benches that use it (`loop`, `model`) are designing runs, whose make targets build it first.
+# `make test` builds it for the sign-off's `model` bench, and `make model` and `make loop` build it first.
 .PHONY: model-osdi
 model-osdi: build/model/iwagro_dco.osdi
 # Each compile writes in a folder of its own: OpenVAF names its intermediate objects after the

@@ -12,15 +12,7 @@ source [file join [file dirname [info script]] lib logic.tcl]
 
 spice::main {
     set root $spice::root
-    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
-        set dir $::env(SIGNOFF_DIR)
-    } else {
-        set dir [file join $root build logic sweep]
-    }
-    file mkdir $dir
-    set vvp [file join $dir logic_sweep.vvp]
-    logic::compile $vvp logic_tb [concat [logic::sources] \
-        [list [file join $root rtl tb plant.sv] [file join $root rtl tb logic_tb.sv]]] {RELOCK_SWEEP}
+    lassign [logic::tb_build sweep logic_sweep.vvp {RELOCK_SWEEP}] dir vvp
     set starts 124
     set missed {}
     set t0 [clock milliseconds]

@@ -10,15 +10,7 @@ source [file join [file dirname [info script]] lib logic.tcl]
 
 spice::main {
     set root $spice::root
-    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
-        set dir $::env(SIGNOFF_DIR)
-    } else {
-        set dir [file join $root build logic tb]
-    }
-    file mkdir $dir
-    set vvp [file join $dir logic_tb.vvp]
-    logic::compile $vvp logic_tb [concat [logic::sources] \
-        [list [file join $root rtl tb plant.sv] [file join $root rtl tb logic_tb.sv]]]
+    lassign [logic::tb_build tb logic_tb.vvp] dir vvp
 
     set log [file join $dir logic_tb.log]
     set t0 [clock milliseconds]

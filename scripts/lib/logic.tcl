@@ -48,6 +48,23 @@ proc logic::compile {out top files {defines {}}} {
 # Compile the RTL and its d_cosim wrapper into DIR/iwagro_cosim.vvp, the file spice/logic.sp
 # loads from ngspice's working folder. The trace is an instance parameter (trace=1), not a build
 # option: one compiled RTL serves every instance.
+# The self-checking bench's run folder (SIGNOFF_DIR under signoff, else build/logic/SUB) and its
+# compile: rtl/ with rtl/tb/plant.sv and rtl/tb/logic_tb.sv into VVP (file name in that folder),
+# with the defines given. Returns the folder and the .vvp's path.
+proc logic::tb_build {sub name {defines {}}} {
+    variable root
+    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        set dir $::env(SIGNOFF_DIR)
+    } else {
+        set dir [file join $root build logic $sub]
+    }
+    file mkdir $dir
+    set vvp [file join $dir $name]
+    logic::compile $vvp logic_tb [concat [logic::sources] \
+        [list [file join $root rtl tb plant.sv] [file join $root rtl tb logic_tb.sv]]] $defines
+    return [list $dir $vvp]
+}
+
 proc logic::build {dir args} {
     variable root
     variable wrapper
