@@ -172,3 +172,14 @@ residual is 3 to 4 ps.
   misstates r by some 0.006 period for four conversions.
 - The architecture's "2 cycles of acquisition gear, tracking by cycle 11" (section "Registers")
   and the review's R21 and R30 describe preset mode as before.
+
+**Transistor runs since** (run L4: `IWAGRO_LOOP_FF=1 signoff sim signoff/iwagro-design.toml loop
+--corner C` at tt, ss and ff on commit 4fbe116, the merge of this branch, 2026-12-22 17:17 to
+18:05 UTC). The transistor loop closed at conversion 16 at every corner, the load leaving phiE
++0.328 at tt, -0.446 at ss and +0.319 at ff, and each slewed it out: phase_pp over cycles 32 to 63
+16.32 ps at tt (lock_phase, met), 15.60 at ss, 13.05 at ff; spur -71.21, -66.10, -68.76 dBc;
+REF margin 103.85, 104.32, 113.87 ps. model_agreement, with the model matched to each run's start
+(its load's phase error and its DCO's frequency at the preset codes), read 12.70 % at tt, 8.79 %
+at ss and 4.89 % at ff: the slew's error enters both loops alike (docs/notes/model-fine-split.md,
+run L4r). docs/review.md's R21 and R30 now describe preset mode with the slew; the architecture's
+section "Registers" still has the 2-cycle acquisition gear of the plan.
