@@ -10,7 +10,7 @@ still missed, says so and is on the open list (`signoff/pending`).
 | # | finding | run or test that shows it closed | result |
 |---|---|---|---|
 | R1 | K_TDC measured at the wrong frequency | `model` at FCW 12, 16 and 18 at every corner; logic bench re-measuring K_TDC on an FCW write | the lock process measures K_TDC with the two calibration windows at the FCW's own frequency after the band search, and again on every FCW write (logic bench case, `signoff sim signoff/iwagro.toml logic --corner tt`: 3804 checks, 0 failures). `model` at FCW 16 in the CI run: the logic's K_TDC within 0.02 % of the model's at every corner (81.359, 58.469, 106.844 steps at tt, ss, ff) |
-| R2 | loop gains give 6.4 MHz, not 5.3 | `model` `bw_mhz` at every corner and FCW; a note comparing the discrete loop with the formula | the discrete loop has two cycles of delay (docs/notes/logic-loop-bandwidth-latency.md); with alpha_n = 0.082, rho_n = 1.68e-3 and KNORM from the measured K_DCO, `model` gives 5.01, 5.48 and 4.52 MHz at FCW 12, 16 and 18 at tt, 5.52, 4.41, 4.32 at ss and 4.83, 4.60, 5.44 at ff in the CI rehearsal of commit 601a8ab (2026-12-22), the bench back in the sign-off within its 12 CPU-minutes (row bandwidth, 3.5 to 6.5 MHz, met; 5.00, 5.26, 4.43 at tt in the CI run of 7cbf003, with the ring before the TDC's third attempt). The gain-normalisation fault (KNORM held) gives 2.05, 2.02 and 3.01 MHz at tt, ss and ff once the bench measures a loop that relocks under its tones with smaller ones (docs/notes/model-bandwidth-amplitude.md; in the CI run the bench stopped instead and the fault was not caught) |
+| R2 | loop gains give 6.4 MHz, not 5.3 | `model` `bw_mhz` at every corner and FCW; a note comparing the discrete loop with the formula | the discrete loop has two cycles of delay (docs/notes/logic-loop-bandwidth-latency.md); with alpha_n = 0.082, rho_n = 1.68e-3 and KNORM from the measured K_DCO, `model` gives 4.92, 4.65 and 4.46 MHz at FCW 12, 16 and 18 at tt, 5.10, 4.97, 4.57 at ss and 4.87, 4.90, 4.60 at ff in the CI rehearsal of commit 97537a7 (2026-12-22), with the DCO's table and fine split read after the ring has settled (docs/notes/model-fine-split.md; 5.01, 5.48, 4.52 at tt and 4.32 to 5.52 at ss in the rehearsal of 601a8ab before it), the bench in the sign-off within its 12 CPU-minutes (row bandwidth, 3.5 to 6.5 MHz, met; 5.00, 5.26, 4.43 at tt in the CI run of 7cbf003, with the ring before the TDC's third attempt). The gain-normalisation fault (KNORM held) gives 2.05, 2.02 and 3.01 MHz at tt, ss and ff once the bench measures a loop that relocks under its tones with smaller ones (docs/notes/model-bandwidth-amplitude.md; in the CI run the bench stopped instead and the fault was not caught) |
 | R3 | jitter budget wrong by 29 times | `jitter` bench printing each part; datasheet jitter table | not built (open) |
 | R4 | a lightly starved header cannot reject the supply | `supply` at every corner; a note of the header's Vds at ss | stacked PMOS header held in saturation by a self-cascoded bias; its drain-source voltage is 224 mV or more at all nine points of the range rows (`dco` bench, docs/notes/dco-range-temperature.md; at least 120 mV asked at ss). The `supply` bench is the next issue's (R25): open |
 | R5 | simulation time has no margin | CI log times each bench; README states the times | superseded by R26 and R27: every bench has a budget in CPU-minutes a run (the architecture, section "Simulation cost and CI's time") and the README's section Run times gives each bench's wall and CPU minutes from the last full CI run on a clean clone. CI before this issue: the run of commit 7cbf003 took 137 minutes, CI on commit 2f63c2e did not end within 120 and the rehearsal of 0da185c was on course for 115 to 120 (docs/notes/tdc-ci-cost.md) |
