@@ -174,7 +174,9 @@ ended last. The five faults, run all at once afterwards, took 148 s; the netlist
 DCO, the tcltest suite and the printing took the rest. This afternoon's machine ran the same work
 about twice as fast as the morning's: the rehearsal of 601a8ab took 35.0 minutes there (the `tdc`
 bench 53.5 CPU-minutes against 34.6 here, the same figures), and the harness's own CI run of that
-session's last commit 2,883 s (48 minutes).
+session's last commit 2,883 s (48 minutes). A second rehearsal, of commit 6ef6e17 (the logic bench's
+and the relock sweep's build shared in one procedure, and docs), from 19:14 UTC: 21 minutes 42
+seconds, SIGNOFF OPEN, the same figures to the last digit, the five faults caught (158 s).
 
 Each run's wall and CPU time below is the run's own last log line ("bench run time"). It counts
 the bench's Tcl, its ngspice and Icarus runs and the decks it ran in the background. "Alone" is
