@@ -62,8 +62,9 @@
 //     that cycle pd judges the conversion read at the step's edge, frozen before it; the next
 //     conversion's dG holds part of the step and the one after all of it. So pd delays code_step
 //     by a cycle (step_q): those two have no reference, and the run starts again from the first
-//     of them (the line of the third runs through the two read after the step). The loop filter's and the slew's updates are the
-//     loop's own motion, which the line follows, and are no steps. An FCW write moves no code
+//     of them (the line of the third runs through the two read after the step). The loop
+//     filter's and the slew's updates are the loop's own motion, which the line follows, and are
+//     no steps. An FCW write moves no code
 //     itself: the lock process runs on the FCW of its go (lockproc's fcw_run), so the new FCW
 //     reaches pd and the filter with the relock's go, whose code step restarts the run;
 //   - with none (the first dG after a ring re-initialisation, after a change of window kind, of
