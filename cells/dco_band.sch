@@ -262,38 +262,38 @@ C {devices/capa.sym} 0 2100 0 0 {name=C_P0_fix value="\{95f*cscale\}" m=1 device
 C {devices/lab_pin.sym} 0 2070 0 0 {name=l161 lab=P0}
 C {devices/lab_pin.sym} 0 2130 0 0 {name=l162 lab=VSS}
 T {fixed load 95 fF: sets the top band (5.8 GHz at tt, 5.0 GHz at ss, with the buffers)} 10 2135 0 0 0 0.12 0.12 {}
-C {devices/capa.sym} 180 2100 0 0 {name=C_P0_0 value="\{10f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 180 2100 0 0 {name=C_P0_0 value="\{12f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 180 2070 0 0 {name=l163 lab=P0}
 C {devices/lab_pin.sym} 180 2130 0 0 {name=l164 lab=p0b0}
-T {band bit 0: 10f x 1; 10 fF x 31 takes ff below 3.0 GHz with the fine code low; a smaller LSB keeps the band step small for the fine range} 190 2135 0 0 0 0.12 0.12 {}
+T {band bit 0: 12f x 1; 12 fF x 31 takes ff at 125 C below 3.0 GHz with a bias flat over temperature (10 fF left it 3.23 GHz); the fine range keeps 1.6 band steps at ss} 190 2135 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 360 2100 0 0 {name=C_p0b0 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 360 2070 0 0 {name=l165 lab=p0b0}
 C {devices/lab_pin.sym} 360 2130 0 0 {name=l166 lab=VSS}
-C {devices/capa.sym} 540 2100 0 0 {name=C_P0_1 value="\{20f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 540 2100 0 0 {name=C_P0_1 value="\{24f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 540 2070 0 0 {name=l167 lab=P0}
 C {devices/lab_pin.sym} 540 2130 0 0 {name=l168 lab=p0b1}
-T {band bit 1: 10f x 2} 550 2135 0 0 0 0.12 0.12 {}
+T {band bit 1: 12f x 2} 550 2135 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 720 2100 0 0 {name=C_p0b1 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 720 2070 0 0 {name=l169 lab=p0b1}
 C {devices/lab_pin.sym} 720 2130 0 0 {name=l170 lab=VSS}
-C {devices/capa.sym} 900 2100 0 0 {name=C_P0_2 value="\{40f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 900 2100 0 0 {name=C_P0_2 value="\{48f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 900 2070 0 0 {name=l171 lab=P0}
 C {devices/lab_pin.sym} 900 2130 0 0 {name=l172 lab=p0b2}
-T {band bit 2: 10f x 4} 910 2135 0 0 0 0.12 0.12 {}
+T {band bit 2: 12f x 4} 910 2135 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 1080 2100 0 0 {name=C_p0b2 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 1080 2070 0 0 {name=l173 lab=p0b2}
 C {devices/lab_pin.sym} 1080 2130 0 0 {name=l174 lab=VSS}
-C {devices/capa.sym} 1260 2100 0 0 {name=C_P0_3 value="\{80f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 1260 2100 0 0 {name=C_P0_3 value="\{96f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 1260 2070 0 0 {name=l175 lab=P0}
 C {devices/lab_pin.sym} 1260 2130 0 0 {name=l176 lab=p0b3}
-T {band bit 3: 10f x 8} 1270 2135 0 0 0 0.12 0.12 {}
+T {band bit 3: 12f x 8} 1270 2135 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 0 2260 0 0 {name=C_p0b3 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 0 2230 0 0 {name=l177 lab=p0b3}
 C {devices/lab_pin.sym} 0 2290 0 0 {name=l178 lab=VSS}
-C {devices/capa.sym} 180 2260 0 0 {name=C_P0_4 value="\{160f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 180 2260 0 0 {name=C_P0_4 value="\{192f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 180 2230 0 0 {name=l179 lab=P0}
 C {devices/lab_pin.sym} 180 2290 0 0 {name=l180 lab=p0b4}
-T {band bit 4: 10f x 16} 190 2295 0 0 0 0.12 0.12 {}
+T {band bit 4: 12f x 16} 190 2295 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 360 2260 0 0 {name=C_p0b4 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 360 2230 0 0 {name=l181 lab=p0b4}
 C {devices/lab_pin.sym} 360 2290 0 0 {name=l182 lab=VSS}
@@ -301,38 +301,38 @@ C {devices/capa.sym} 540 2260 0 0 {name=C_P1_fix value="\{95f*cscale\}" m=1 devi
 C {devices/lab_pin.sym} 540 2230 0 0 {name=l183 lab=P1}
 C {devices/lab_pin.sym} 540 2290 0 0 {name=l184 lab=VSS}
 T {fixed load 95 fF: sets the top band (5.8 GHz at tt, 5.0 GHz at ss, with the buffers)} 550 2295 0 0 0 0.12 0.12 {}
-C {devices/capa.sym} 720 2260 0 0 {name=C_P1_0 value="\{10f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 720 2260 0 0 {name=C_P1_0 value="\{12f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 720 2230 0 0 {name=l185 lab=P1}
 C {devices/lab_pin.sym} 720 2290 0 0 {name=l186 lab=p1b0}
-T {band bit 0: 10f x 1; 10 fF x 31 takes ff below 3.0 GHz with the fine code low; a smaller LSB keeps the band step small for the fine range} 730 2295 0 0 0 0.12 0.12 {}
+T {band bit 0: 12f x 1; 12 fF x 31 takes ff at 125 C below 3.0 GHz with a bias flat over temperature (10 fF left it 3.23 GHz); the fine range keeps 1.6 band steps at ss} 730 2295 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 900 2260 0 0 {name=C_p1b0 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 900 2230 0 0 {name=l187 lab=p1b0}
 C {devices/lab_pin.sym} 900 2290 0 0 {name=l188 lab=VSS}
-C {devices/capa.sym} 1080 2260 0 0 {name=C_P1_1 value="\{20f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 1080 2260 0 0 {name=C_P1_1 value="\{24f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 1080 2230 0 0 {name=l189 lab=P1}
 C {devices/lab_pin.sym} 1080 2290 0 0 {name=l190 lab=p1b1}
-T {band bit 1: 10f x 2} 1090 2295 0 0 0 0.12 0.12 {}
+T {band bit 1: 12f x 2} 1090 2295 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 1260 2260 0 0 {name=C_p1b1 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 1260 2230 0 0 {name=l191 lab=p1b1}
 C {devices/lab_pin.sym} 1260 2290 0 0 {name=l192 lab=VSS}
-C {devices/capa.sym} 0 2420 0 0 {name=C_P1_2 value="\{40f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 0 2420 0 0 {name=C_P1_2 value="\{48f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 0 2390 0 0 {name=l193 lab=P1}
 C {devices/lab_pin.sym} 0 2450 0 0 {name=l194 lab=p1b2}
-T {band bit 2: 10f x 4} 10 2455 0 0 0 0.12 0.12 {}
+T {band bit 2: 12f x 4} 10 2455 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 180 2420 0 0 {name=C_p1b2 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 180 2390 0 0 {name=l195 lab=p1b2}
 C {devices/lab_pin.sym} 180 2450 0 0 {name=l196 lab=VSS}
-C {devices/capa.sym} 360 2420 0 0 {name=C_P1_3 value="\{80f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 360 2420 0 0 {name=C_P1_3 value="\{96f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 360 2390 0 0 {name=l197 lab=P1}
 C {devices/lab_pin.sym} 360 2450 0 0 {name=l198 lab=p1b3}
-T {band bit 3: 10f x 8} 370 2455 0 0 0 0.12 0.12 {}
+T {band bit 3: 12f x 8} 370 2455 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 540 2420 0 0 {name=C_p1b3 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 540 2390 0 0 {name=l199 lab=p1b3}
 C {devices/lab_pin.sym} 540 2450 0 0 {name=l200 lab=VSS}
-C {devices/capa.sym} 720 2420 0 0 {name=C_P1_4 value="\{160f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 720 2420 0 0 {name=C_P1_4 value="\{192f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 720 2390 0 0 {name=l201 lab=P1}
 C {devices/lab_pin.sym} 720 2450 0 0 {name=l202 lab=p1b4}
-T {band bit 4: 10f x 16} 730 2455 0 0 0 0.12 0.12 {}
+T {band bit 4: 12f x 16} 730 2455 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 900 2420 0 0 {name=C_p1b4 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 900 2390 0 0 {name=l203 lab=p1b4}
 C {devices/lab_pin.sym} 900 2450 0 0 {name=l204 lab=VSS}
@@ -340,38 +340,38 @@ C {devices/capa.sym} 1080 2420 0 0 {name=C_P2_fix value="\{95f*cscale\}" m=1 dev
 C {devices/lab_pin.sym} 1080 2390 0 0 {name=l205 lab=P2}
 C {devices/lab_pin.sym} 1080 2450 0 0 {name=l206 lab=VSS}
 T {fixed load 95 fF: sets the top band (5.8 GHz at tt, 5.0 GHz at ss, with the buffers)} 1090 2455 0 0 0 0.12 0.12 {}
-C {devices/capa.sym} 1260 2420 0 0 {name=C_P2_0 value="\{10f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 1260 2420 0 0 {name=C_P2_0 value="\{12f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 1260 2390 0 0 {name=l207 lab=P2}
 C {devices/lab_pin.sym} 1260 2450 0 0 {name=l208 lab=p2b0}
-T {band bit 0: 10f x 1; 10 fF x 31 takes ff below 3.0 GHz with the fine code low; a smaller LSB keeps the band step small for the fine range} 1270 2455 0 0 0 0.12 0.12 {}
+T {band bit 0: 12f x 1; 12 fF x 31 takes ff at 125 C below 3.0 GHz with a bias flat over temperature (10 fF left it 3.23 GHz); the fine range keeps 1.6 band steps at ss} 1270 2455 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 0 2580 0 0 {name=C_p2b0 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 0 2550 0 0 {name=l209 lab=p2b0}
 C {devices/lab_pin.sym} 0 2610 0 0 {name=l210 lab=VSS}
-C {devices/capa.sym} 180 2580 0 0 {name=C_P2_1 value="\{20f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 180 2580 0 0 {name=C_P2_1 value="\{24f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 180 2550 0 0 {name=l211 lab=P2}
 C {devices/lab_pin.sym} 180 2610 0 0 {name=l212 lab=p2b1}
-T {band bit 1: 10f x 2} 190 2615 0 0 0 0.12 0.12 {}
+T {band bit 1: 12f x 2} 190 2615 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 360 2580 0 0 {name=C_p2b1 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 360 2550 0 0 {name=l213 lab=p2b1}
 C {devices/lab_pin.sym} 360 2610 0 0 {name=l214 lab=VSS}
-C {devices/capa.sym} 540 2580 0 0 {name=C_P2_2 value="\{40f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 540 2580 0 0 {name=C_P2_2 value="\{48f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 540 2550 0 0 {name=l215 lab=P2}
 C {devices/lab_pin.sym} 540 2610 0 0 {name=l216 lab=p2b2}
-T {band bit 2: 10f x 4} 550 2615 0 0 0 0.12 0.12 {}
+T {band bit 2: 12f x 4} 550 2615 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 720 2580 0 0 {name=C_p2b2 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 720 2550 0 0 {name=l217 lab=p2b2}
 C {devices/lab_pin.sym} 720 2610 0 0 {name=l218 lab=VSS}
-C {devices/capa.sym} 900 2580 0 0 {name=C_P2_3 value="\{80f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 900 2580 0 0 {name=C_P2_3 value="\{96f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 900 2550 0 0 {name=l219 lab=P2}
 C {devices/lab_pin.sym} 900 2610 0 0 {name=l220 lab=p2b3}
-T {band bit 3: 10f x 8} 910 2615 0 0 0 0.12 0.12 {}
+T {band bit 3: 12f x 8} 910 2615 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 1080 2580 0 0 {name=C_p2b3 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 1080 2550 0 0 {name=l221 lab=p2b3}
 C {devices/lab_pin.sym} 1080 2610 0 0 {name=l222 lab=VSS}
-C {devices/capa.sym} 1260 2580 0 0 {name=C_P2_4 value="\{160f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 1260 2580 0 0 {name=C_P2_4 value="\{192f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 1260 2550 0 0 {name=l223 lab=P2}
 C {devices/lab_pin.sym} 1260 2610 0 0 {name=l224 lab=p2b4}
-T {band bit 4: 10f x 16} 1270 2615 0 0 0 0.12 0.12 {}
+T {band bit 4: 12f x 16} 1270 2615 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 0 2740 0 0 {name=C_p2b4 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 0 2710 0 0 {name=l225 lab=p2b4}
 C {devices/lab_pin.sym} 0 2770 0 0 {name=l226 lab=VSS}
@@ -379,38 +379,38 @@ C {devices/capa.sym} 180 2740 0 0 {name=C_P3_fix value="\{95f*cscale\}" m=1 devi
 C {devices/lab_pin.sym} 180 2710 0 0 {name=l227 lab=P3}
 C {devices/lab_pin.sym} 180 2770 0 0 {name=l228 lab=VSS}
 T {fixed load 95 fF: sets the top band (5.8 GHz at tt, 5.0 GHz at ss, with the buffers)} 190 2775 0 0 0 0.12 0.12 {}
-C {devices/capa.sym} 360 2740 0 0 {name=C_P3_0 value="\{10f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 360 2740 0 0 {name=C_P3_0 value="\{12f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 360 2710 0 0 {name=l229 lab=P3}
 C {devices/lab_pin.sym} 360 2770 0 0 {name=l230 lab=p3b0}
-T {band bit 0: 10f x 1; 10 fF x 31 takes ff below 3.0 GHz with the fine code low; a smaller LSB keeps the band step small for the fine range} 370 2775 0 0 0 0.12 0.12 {}
+T {band bit 0: 12f x 1; 12 fF x 31 takes ff at 125 C below 3.0 GHz with a bias flat over temperature (10 fF left it 3.23 GHz); the fine range keeps 1.6 band steps at ss} 370 2775 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 540 2740 0 0 {name=C_p3b0 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 540 2710 0 0 {name=l231 lab=p3b0}
 C {devices/lab_pin.sym} 540 2770 0 0 {name=l232 lab=VSS}
-C {devices/capa.sym} 720 2740 0 0 {name=C_P3_1 value="\{20f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 720 2740 0 0 {name=C_P3_1 value="\{24f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 720 2710 0 0 {name=l233 lab=P3}
 C {devices/lab_pin.sym} 720 2770 0 0 {name=l234 lab=p3b1}
-T {band bit 1: 10f x 2} 730 2775 0 0 0 0.12 0.12 {}
+T {band bit 1: 12f x 2} 730 2775 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 900 2740 0 0 {name=C_p3b1 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 900 2710 0 0 {name=l235 lab=p3b1}
 C {devices/lab_pin.sym} 900 2770 0 0 {name=l236 lab=VSS}
-C {devices/capa.sym} 1080 2740 0 0 {name=C_P3_2 value="\{40f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 1080 2740 0 0 {name=C_P3_2 value="\{48f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 1080 2710 0 0 {name=l237 lab=P3}
 C {devices/lab_pin.sym} 1080 2770 0 0 {name=l238 lab=p3b2}
-T {band bit 2: 10f x 4} 1090 2775 0 0 0 0.12 0.12 {}
+T {band bit 2: 12f x 4} 1090 2775 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 1260 2740 0 0 {name=C_p3b2 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 1260 2710 0 0 {name=l239 lab=p3b2}
 C {devices/lab_pin.sym} 1260 2770 0 0 {name=l240 lab=VSS}
-C {devices/capa.sym} 0 2900 0 0 {name=C_P3_3 value="\{80f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 0 2900 0 0 {name=C_P3_3 value="\{96f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 0 2870 0 0 {name=l241 lab=P3}
 C {devices/lab_pin.sym} 0 2930 0 0 {name=l242 lab=p3b3}
-T {band bit 3: 10f x 8} 10 2935 0 0 0 0.12 0.12 {}
+T {band bit 3: 12f x 8} 10 2935 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 180 2900 0 0 {name=C_p3b3 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 180 2870 0 0 {name=l243 lab=p3b3}
 C {devices/lab_pin.sym} 180 2930 0 0 {name=l244 lab=VSS}
-C {devices/capa.sym} 360 2900 0 0 {name=C_P3_4 value="\{160f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 360 2900 0 0 {name=C_P3_4 value="\{192f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 360 2870 0 0 {name=l245 lab=P3}
 C {devices/lab_pin.sym} 360 2930 0 0 {name=l246 lab=p3b4}
-T {band bit 4: 10f x 16} 370 2935 0 0 0 0.12 0.12 {}
+T {band bit 4: 12f x 16} 370 2935 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 540 2900 0 0 {name=C_p3b4 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 540 2870 0 0 {name=l247 lab=p3b4}
 C {devices/lab_pin.sym} 540 2930 0 0 {name=l248 lab=VSS}
@@ -418,38 +418,38 @@ C {devices/capa.sym} 720 2900 0 0 {name=C_N0_fix value="\{95f*cscale\}" m=1 devi
 C {devices/lab_pin.sym} 720 2870 0 0 {name=l249 lab=N0}
 C {devices/lab_pin.sym} 720 2930 0 0 {name=l250 lab=VSS}
 T {fixed load 95 fF: sets the top band (5.8 GHz at tt, 5.0 GHz at ss, with the buffers)} 730 2935 0 0 0 0.12 0.12 {}
-C {devices/capa.sym} 900 2900 0 0 {name=C_N0_0 value="\{10f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 900 2900 0 0 {name=C_N0_0 value="\{12f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 900 2870 0 0 {name=l251 lab=N0}
 C {devices/lab_pin.sym} 900 2930 0 0 {name=l252 lab=n0b0}
-T {band bit 0: 10f x 1; 10 fF x 31 takes ff below 3.0 GHz with the fine code low; a smaller LSB keeps the band step small for the fine range} 910 2935 0 0 0 0.12 0.12 {}
+T {band bit 0: 12f x 1; 12 fF x 31 takes ff at 125 C below 3.0 GHz with a bias flat over temperature (10 fF left it 3.23 GHz); the fine range keeps 1.6 band steps at ss} 910 2935 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 1080 2900 0 0 {name=C_n0b0 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 1080 2870 0 0 {name=l253 lab=n0b0}
 C {devices/lab_pin.sym} 1080 2930 0 0 {name=l254 lab=VSS}
-C {devices/capa.sym} 1260 2900 0 0 {name=C_N0_1 value="\{20f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 1260 2900 0 0 {name=C_N0_1 value="\{24f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 1260 2870 0 0 {name=l255 lab=N0}
 C {devices/lab_pin.sym} 1260 2930 0 0 {name=l256 lab=n0b1}
-T {band bit 1: 10f x 2} 1270 2935 0 0 0 0.12 0.12 {}
+T {band bit 1: 12f x 2} 1270 2935 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 0 3060 0 0 {name=C_n0b1 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 0 3030 0 0 {name=l257 lab=n0b1}
 C {devices/lab_pin.sym} 0 3090 0 0 {name=l258 lab=VSS}
-C {devices/capa.sym} 180 3060 0 0 {name=C_N0_2 value="\{40f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 180 3060 0 0 {name=C_N0_2 value="\{48f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 180 3030 0 0 {name=l259 lab=N0}
 C {devices/lab_pin.sym} 180 3090 0 0 {name=l260 lab=n0b2}
-T {band bit 2: 10f x 4} 190 3095 0 0 0 0.12 0.12 {}
+T {band bit 2: 12f x 4} 190 3095 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 360 3060 0 0 {name=C_n0b2 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 360 3030 0 0 {name=l261 lab=n0b2}
 C {devices/lab_pin.sym} 360 3090 0 0 {name=l262 lab=VSS}
-C {devices/capa.sym} 540 3060 0 0 {name=C_N0_3 value="\{80f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 540 3060 0 0 {name=C_N0_3 value="\{96f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 540 3030 0 0 {name=l263 lab=N0}
 C {devices/lab_pin.sym} 540 3090 0 0 {name=l264 lab=n0b3}
-T {band bit 3: 10f x 8} 550 3095 0 0 0 0.12 0.12 {}
+T {band bit 3: 12f x 8} 550 3095 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 720 3060 0 0 {name=C_n0b3 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 720 3030 0 0 {name=l265 lab=n0b3}
 C {devices/lab_pin.sym} 720 3090 0 0 {name=l266 lab=VSS}
-C {devices/capa.sym} 900 3060 0 0 {name=C_N0_4 value="\{160f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 900 3060 0 0 {name=C_N0_4 value="\{192f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 900 3030 0 0 {name=l267 lab=N0}
 C {devices/lab_pin.sym} 900 3090 0 0 {name=l268 lab=n0b4}
-T {band bit 4: 10f x 16} 910 3095 0 0 0 0.12 0.12 {}
+T {band bit 4: 12f x 16} 910 3095 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 1080 3060 0 0 {name=C_n0b4 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 1080 3030 0 0 {name=l269 lab=n0b4}
 C {devices/lab_pin.sym} 1080 3090 0 0 {name=l270 lab=VSS}
@@ -457,38 +457,38 @@ C {devices/capa.sym} 1260 3060 0 0 {name=C_N1_fix value="\{95f*cscale\}" m=1 dev
 C {devices/lab_pin.sym} 1260 3030 0 0 {name=l271 lab=N1}
 C {devices/lab_pin.sym} 1260 3090 0 0 {name=l272 lab=VSS}
 T {fixed load 95 fF: sets the top band (5.8 GHz at tt, 5.0 GHz at ss, with the buffers)} 1270 3095 0 0 0 0.12 0.12 {}
-C {devices/capa.sym} 0 3220 0 0 {name=C_N1_0 value="\{10f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 0 3220 0 0 {name=C_N1_0 value="\{12f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 0 3190 0 0 {name=l273 lab=N1}
 C {devices/lab_pin.sym} 0 3250 0 0 {name=l274 lab=n1b0}
-T {band bit 0: 10f x 1; 10 fF x 31 takes ff below 3.0 GHz with the fine code low; a smaller LSB keeps the band step small for the fine range} 10 3255 0 0 0 0.12 0.12 {}
+T {band bit 0: 12f x 1; 12 fF x 31 takes ff at 125 C below 3.0 GHz with a bias flat over temperature (10 fF left it 3.23 GHz); the fine range keeps 1.6 band steps at ss} 10 3255 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 180 3220 0 0 {name=C_n1b0 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 180 3190 0 0 {name=l275 lab=n1b0}
 C {devices/lab_pin.sym} 180 3250 0 0 {name=l276 lab=VSS}
-C {devices/capa.sym} 360 3220 0 0 {name=C_N1_1 value="\{20f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 360 3220 0 0 {name=C_N1_1 value="\{24f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 360 3190 0 0 {name=l277 lab=N1}
 C {devices/lab_pin.sym} 360 3250 0 0 {name=l278 lab=n1b1}
-T {band bit 1: 10f x 2} 370 3255 0 0 0 0.12 0.12 {}
+T {band bit 1: 12f x 2} 370 3255 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 540 3220 0 0 {name=C_n1b1 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 540 3190 0 0 {name=l279 lab=n1b1}
 C {devices/lab_pin.sym} 540 3250 0 0 {name=l280 lab=VSS}
-C {devices/capa.sym} 720 3220 0 0 {name=C_N1_2 value="\{40f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 720 3220 0 0 {name=C_N1_2 value="\{48f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 720 3190 0 0 {name=l281 lab=N1}
 C {devices/lab_pin.sym} 720 3250 0 0 {name=l282 lab=n1b2}
-T {band bit 2: 10f x 4} 730 3255 0 0 0 0.12 0.12 {}
+T {band bit 2: 12f x 4} 730 3255 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 900 3220 0 0 {name=C_n1b2 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 900 3190 0 0 {name=l283 lab=n1b2}
 C {devices/lab_pin.sym} 900 3250 0 0 {name=l284 lab=VSS}
-C {devices/capa.sym} 1080 3220 0 0 {name=C_N1_3 value="\{80f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 1080 3220 0 0 {name=C_N1_3 value="\{96f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 1080 3190 0 0 {name=l285 lab=N1}
 C {devices/lab_pin.sym} 1080 3250 0 0 {name=l286 lab=n1b3}
-T {band bit 3: 10f x 8} 1090 3255 0 0 0 0.12 0.12 {}
+T {band bit 3: 12f x 8} 1090 3255 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 1260 3220 0 0 {name=C_n1b3 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 1260 3190 0 0 {name=l287 lab=n1b3}
 C {devices/lab_pin.sym} 1260 3250 0 0 {name=l288 lab=VSS}
-C {devices/capa.sym} 0 3380 0 0 {name=C_N1_4 value="\{160f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 0 3380 0 0 {name=C_N1_4 value="\{192f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 0 3350 0 0 {name=l289 lab=N1}
 C {devices/lab_pin.sym} 0 3410 0 0 {name=l290 lab=n1b4}
-T {band bit 4: 10f x 16} 10 3415 0 0 0 0.12 0.12 {}
+T {band bit 4: 12f x 16} 10 3415 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 180 3380 0 0 {name=C_n1b4 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 180 3350 0 0 {name=l291 lab=n1b4}
 C {devices/lab_pin.sym} 180 3410 0 0 {name=l292 lab=VSS}
@@ -496,38 +496,38 @@ C {devices/capa.sym} 360 3380 0 0 {name=C_N2_fix value="\{95f*cscale\}" m=1 devi
 C {devices/lab_pin.sym} 360 3350 0 0 {name=l293 lab=N2}
 C {devices/lab_pin.sym} 360 3410 0 0 {name=l294 lab=VSS}
 T {fixed load 95 fF: sets the top band (5.8 GHz at tt, 5.0 GHz at ss, with the buffers)} 370 3415 0 0 0 0.12 0.12 {}
-C {devices/capa.sym} 540 3380 0 0 {name=C_N2_0 value="\{10f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 540 3380 0 0 {name=C_N2_0 value="\{12f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 540 3350 0 0 {name=l295 lab=N2}
 C {devices/lab_pin.sym} 540 3410 0 0 {name=l296 lab=n2b0}
-T {band bit 0: 10f x 1; 10 fF x 31 takes ff below 3.0 GHz with the fine code low; a smaller LSB keeps the band step small for the fine range} 550 3415 0 0 0 0.12 0.12 {}
+T {band bit 0: 12f x 1; 12 fF x 31 takes ff at 125 C below 3.0 GHz with a bias flat over temperature (10 fF left it 3.23 GHz); the fine range keeps 1.6 band steps at ss} 550 3415 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 720 3380 0 0 {name=C_n2b0 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 720 3350 0 0 {name=l297 lab=n2b0}
 C {devices/lab_pin.sym} 720 3410 0 0 {name=l298 lab=VSS}
-C {devices/capa.sym} 900 3380 0 0 {name=C_N2_1 value="\{20f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 900 3380 0 0 {name=C_N2_1 value="\{24f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 900 3350 0 0 {name=l299 lab=N2}
 C {devices/lab_pin.sym} 900 3410 0 0 {name=l300 lab=n2b1}
-T {band bit 1: 10f x 2} 910 3415 0 0 0 0.12 0.12 {}
+T {band bit 1: 12f x 2} 910 3415 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 1080 3380 0 0 {name=C_n2b1 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 1080 3350 0 0 {name=l301 lab=n2b1}
 C {devices/lab_pin.sym} 1080 3410 0 0 {name=l302 lab=VSS}
-C {devices/capa.sym} 1260 3380 0 0 {name=C_N2_2 value="\{40f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 1260 3380 0 0 {name=C_N2_2 value="\{48f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 1260 3350 0 0 {name=l303 lab=N2}
 C {devices/lab_pin.sym} 1260 3410 0 0 {name=l304 lab=n2b2}
-T {band bit 2: 10f x 4} 1270 3415 0 0 0 0.12 0.12 {}
+T {band bit 2: 12f x 4} 1270 3415 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 0 3540 0 0 {name=C_n2b2 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 0 3510 0 0 {name=l305 lab=n2b2}
 C {devices/lab_pin.sym} 0 3570 0 0 {name=l306 lab=VSS}
-C {devices/capa.sym} 180 3540 0 0 {name=C_N2_3 value="\{80f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 180 3540 0 0 {name=C_N2_3 value="\{96f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 180 3510 0 0 {name=l307 lab=N2}
 C {devices/lab_pin.sym} 180 3570 0 0 {name=l308 lab=n2b3}
-T {band bit 3: 10f x 8} 190 3575 0 0 0 0.12 0.12 {}
+T {band bit 3: 12f x 8} 190 3575 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 360 3540 0 0 {name=C_n2b3 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 360 3510 0 0 {name=l309 lab=n2b3}
 C {devices/lab_pin.sym} 360 3570 0 0 {name=l310 lab=VSS}
-C {devices/capa.sym} 540 3540 0 0 {name=C_N2_4 value="\{160f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 540 3540 0 0 {name=C_N2_4 value="\{192f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 540 3510 0 0 {name=l311 lab=N2}
 C {devices/lab_pin.sym} 540 3570 0 0 {name=l312 lab=n2b4}
-T {band bit 4: 10f x 16} 550 3575 0 0 0 0.12 0.12 {}
+T {band bit 4: 12f x 16} 550 3575 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 720 3540 0 0 {name=C_n2b4 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 720 3510 0 0 {name=l313 lab=n2b4}
 C {devices/lab_pin.sym} 720 3570 0 0 {name=l314 lab=VSS}
@@ -535,38 +535,38 @@ C {devices/capa.sym} 900 3540 0 0 {name=C_N3_fix value="\{95f*cscale\}" m=1 devi
 C {devices/lab_pin.sym} 900 3510 0 0 {name=l315 lab=N3}
 C {devices/lab_pin.sym} 900 3570 0 0 {name=l316 lab=VSS}
 T {fixed load 95 fF: sets the top band (5.8 GHz at tt, 5.0 GHz at ss, with the buffers)} 910 3575 0 0 0 0.12 0.12 {}
-C {devices/capa.sym} 1080 3540 0 0 {name=C_N3_0 value="\{10f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 1080 3540 0 0 {name=C_N3_0 value="\{12f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 1080 3510 0 0 {name=l317 lab=N3}
 C {devices/lab_pin.sym} 1080 3570 0 0 {name=l318 lab=n3b0}
-T {band bit 0: 10f x 1; 10 fF x 31 takes ff below 3.0 GHz with the fine code low; a smaller LSB keeps the band step small for the fine range} 1090 3575 0 0 0 0.12 0.12 {}
+T {band bit 0: 12f x 1; 12 fF x 31 takes ff at 125 C below 3.0 GHz with a bias flat over temperature (10 fF left it 3.23 GHz); the fine range keeps 1.6 band steps at ss} 1090 3575 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 1260 3540 0 0 {name=C_n3b0 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 1260 3510 0 0 {name=l319 lab=n3b0}
 C {devices/lab_pin.sym} 1260 3570 0 0 {name=l320 lab=VSS}
-C {devices/capa.sym} 0 3700 0 0 {name=C_N3_1 value="\{20f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 0 3700 0 0 {name=C_N3_1 value="\{24f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 0 3670 0 0 {name=l321 lab=N3}
 C {devices/lab_pin.sym} 0 3730 0 0 {name=l322 lab=n3b1}
-T {band bit 1: 10f x 2} 10 3735 0 0 0 0.12 0.12 {}
+T {band bit 1: 12f x 2} 10 3735 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 180 3700 0 0 {name=C_n3b1 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 180 3670 0 0 {name=l323 lab=n3b1}
 C {devices/lab_pin.sym} 180 3730 0 0 {name=l324 lab=VSS}
-C {devices/capa.sym} 360 3700 0 0 {name=C_N3_2 value="\{40f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 360 3700 0 0 {name=C_N3_2 value="\{48f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 360 3670 0 0 {name=l325 lab=N3}
 C {devices/lab_pin.sym} 360 3730 0 0 {name=l326 lab=n3b2}
-T {band bit 2: 10f x 4} 370 3735 0 0 0 0.12 0.12 {}
+T {band bit 2: 12f x 4} 370 3735 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 540 3700 0 0 {name=C_n3b2 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 540 3670 0 0 {name=l327 lab=n3b2}
 C {devices/lab_pin.sym} 540 3730 0 0 {name=l328 lab=VSS}
-C {devices/capa.sym} 720 3700 0 0 {name=C_N3_3 value="\{80f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 720 3700 0 0 {name=C_N3_3 value="\{96f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 720 3670 0 0 {name=l329 lab=N3}
 C {devices/lab_pin.sym} 720 3730 0 0 {name=l330 lab=n3b3}
-T {band bit 3: 10f x 8} 730 3735 0 0 0 0.12 0.12 {}
+T {band bit 3: 12f x 8} 730 3735 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 900 3700 0 0 {name=C_n3b3 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 900 3670 0 0 {name=l331 lab=n3b3}
 C {devices/lab_pin.sym} 900 3730 0 0 {name=l332 lab=VSS}
-C {devices/capa.sym} 1080 3700 0 0 {name=C_N3_4 value="\{160f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 1080 3700 0 0 {name=C_N3_4 value="\{192f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 1080 3670 0 0 {name=l333 lab=N3}
 C {devices/lab_pin.sym} 1080 3730 0 0 {name=l334 lab=n3b4}
-T {band bit 4: 10f x 16} 1090 3735 0 0 0 0.12 0.12 {}
+T {band bit 4: 12f x 16} 1090 3735 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 1260 3700 0 0 {name=C_n3b4 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 1260 3670 0 0 {name=l335 lab=n3b4}
 C {devices/lab_pin.sym} 1260 3730 0 0 {name=l336 lab=VSS}

@@ -61,18 +61,18 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l34 lab=ns}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l36 lab=VSS}
 T {start-up pull on the core's PMOS gate while ns is high; off in operation} -20 445 0 0 0 0.12 0.12 {}
-C {nfet.sym} 360 400 0 0 {name=M10 model=nmos_rvt l=40n nfin=260}
+C {nfet.sym} 360 400 0 0 {name=M10 model=nmos_rvt l=40n nfin=47}
 C {devices/lab_pin.sym} 380 370 0 1 {name=l37 lab=m10}
 C {devices/lab_pin.sym} 340 400 0 0 {name=l38 lab=nb1}
 C {devices/lab_pin.sym} 380 430 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 380 400 0 1 {name=l40 lab=VSS}
-T {output branch, bottom of a self-cascode with M13 (about 4 x M1, 220 uA): VBP is a plain diode outside the multiplier's loop, so it settles in about a nanosecond} 340 445 0 0 0 0.12 0.12 {}
-C {nfet.sym} 720 400 0 0 {name=M13 model=nmos_rvt l=40n nfin=1040}
+T {PTAT share of the output branch, bottom of a self-cascode with M13: 47 fins (0.78 x M1), about 42 uA at tt, 25 C, the PTAT part of the flat law (+20 % header current from -40 to 125 C, measured with the ring fed from an ideal current; docs/notes/dco-bias-flat.md); VBP is a plain diode outside the multiplier's loop, so it settles in about a nanosecond} 340 445 0 0 0 0.12 0.12 {}
+C {nfet.sym} 720 400 0 0 {name=M13 model=nmos_rvt l=40n nfin=188}
 C {devices/lab_pin.sym} 740 370 0 1 {name=l41 lab=VBP}
 C {devices/lab_pin.sym} 700 400 0 0 {name=l42 lab=nb1}
 C {devices/lab_pin.sym} 740 430 0 1 {name=l43 lab=m10}
 C {devices/lab_pin.sym} 740 400 0 1 {name=l44 lab=VSS}
-T {output branch top, 4 x M10 on the same gate: holds M10's drain so the branch current does not follow VBP (which follows VDD); Kvdd 1.66 to 0.76 GHz/V at ss} 700 445 0 0 0 0.12 0.12 {}
+T {PTAT share top, 4 x M10 on the same gate: holds M10's drain so the branch current does not follow VBP (which follows VDD); Kvdd 1.66 to 0.76 GHz/V at ss} 700 445 0 0 0 0.12 0.12 {}
 C {pfet.sym} 1080 400 0 0 {name=M11 model=pmos_rvt l=40n nfin=160}
 C {devices/lab_pin.sym} 1100 370 0 1 {name=l45 lab=om}
 C {devices/lab_pin.sym} 1060 400 0 0 {name=l46 lab=VBP}
@@ -117,6 +117,80 @@ C {devices/lab_pin.sym} 0 1090 0 0 {name=l70 lab=VSS}
 C {devices/capa.sym} 180 1060 0 0 {name=C_m10 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 180 1030 0 0 {name=l71 lab=m10}
 C {devices/lab_pin.sym} 180 1090 0 0 {name=l72 lab=VSS}
-T {dco_bias: supply-independent PTAT current (beta multiplier), copied about 4:1 by a self-cascode into a composite PMOS diode that gives VBP.} -400 1280 0 0 0 0.2 0.2 {}
-T {The DCO header mirrors that diode 29:1: about 6 mA. The diode sits outside the multiplier's positive loop,} -400 1310 0 0 0 0.2 0.2 {}
-T {so the ring's kick on VBP through the header's gate-drain capacitance settles fast.} -400 1340 0 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1400 0 0 {name=M14 model=pmos_rvt l=40n nfin=40}
+C {devices/lab_pin.sym} 20 1370 0 1 {name=l_M14d lab=pam}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l_M14g lab=pb}
+C {devices/lab_pin.sym} 20 1430 0 1 {name=l_M14s lab=VDD}
+C {devices/lab_pin.sym} 20 1400 0 1 {name=l_M14b lab=VDD}
+T {CTAT share: copy of the core current (as M5), top of a self-cascode with M15, so that it does not follow VDD} -20 1445 0 0 0 0.12 0.12 {}
+C {pfet.sym} 360 1400 0 0 {name=M15 model=pmos_rvt l=40n nfin=160}
+C {devices/lab_pin.sym} 380 1370 0 1 {name=l_M15d lab=nd}
+C {devices/lab_pin.sym} 340 1400 0 0 {name=l_M15g lab=pb}
+C {devices/lab_pin.sym} 380 1430 0 1 {name=l_M15s lab=pam}
+C {devices/lab_pin.sym} 380 1400 0 1 {name=l_M15b lab=VDD}
+T {copy bottom (as M6): the core current into nd, where Md (M16) and R2 share it} 340 1445 0 0 0 0.12 0.12 {}
+C {nfet.sym} 720 1400 0 0 {name=M16 model=nmos_rvt l=40n nfin=30}
+C {devices/lab_pin.sym} 740 1370 0 1 {name=l_M16d lab=nd}
+C {devices/lab_pin.sym} 700 1400 0 0 {name=l_M16g lab=nd}
+C {devices/lab_pin.sym} 740 1430 0 1 {name=l_M16s lab=VSS}
+C {devices/lab_pin.sym} 740 1400 0 1 {name=l_M16b lab=VSS}
+T {Md: diode at nd, half of M1 (about 25 uA at tt, M1's density): nd = its Vgs, about 0.33 V at every corner and temperature} 700 1445 0 0 0 0.12 0.12 {}
+C {pfet.sym} 1080 1400 0 0 {name=M17 model=pmos_rvt l=40n nfin=40}
+C {devices/lab_pin.sym} 1100 1370 0 1 {name=l_M17d lab=pbm}
+C {devices/lab_pin.sym} 1060 1400 0 0 {name=l_M17g lab=pb}
+C {devices/lab_pin.sym} 1100 1430 0 1 {name=l_M17s lab=VDD}
+C {devices/lab_pin.sym} 1100 1400 0 1 {name=l_M17b lab=VDD}
+T {second copy of the core current (as M14), into nx} 1060 1445 0 0 0 0.12 0.12 {}
+C {pfet.sym} 0 1600 0 0 {name=M18 model=pmos_rvt l=40n nfin=160}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l_M18d lab=nx}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l_M18g lab=pb}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=l_M18s lab=pbm}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=l_M18b lab=VDD}
+T {second copy bottom (as M15)} -20 1645 0 0 0 0.12 0.12 {}
+C {nfet.sym} 360 1600 0 0 {name=M19 model=nmos_rvt l=40n nfin=30}
+C {devices/lab_pin.sym} 380 1570 0 1 {name=l_M19d lab=nx}
+C {devices/lab_pin.sym} 340 1600 0 0 {name=l_M19g lab=nd}
+C {devices/lab_pin.sym} 380 1630 0 1 {name=l_M19s lab=VSS}
+C {devices/lab_pin.sym} 380 1600 0 1 {name=l_M19b lab=VSS}
+T {Mo: copy of Md (same size, gate nd) takes Md's current out of nx, so nx's diode carries the core current less Md's: Vgs(Md)/R2, with no loop of its own (no second operating point to leave)} 340 1645 0 0 0 0.12 0.12 {}
+C {nfet.sym} 720 1600 0 0 {name=M20 model=nmos_rvt l=40n nfin=40}
+C {devices/lab_pin.sym} 740 1570 0 1 {name=l_M20d lab=nx}
+C {devices/lab_pin.sym} 700 1600 0 0 {name=l_M20g lab=nx}
+C {devices/lab_pin.sym} 740 1630 0 1 {name=l_M20s lab=VSS}
+C {devices/lab_pin.sym} 740 1600 0 1 {name=l_M20b lab=VSS}
+T {Mx: diode of the Vgs/R2 share (about 35 uA at tt), sized near M1's density} 700 1645 0 0 0 0.12 0.12 {}
+C {nfet.sym} 1080 1600 0 0 {name=M21 model=nmos_rvt l=40n nfin=202}
+C {devices/lab_pin.sym} 1100 1570 0 1 {name=l_M21d lab=mc}
+C {devices/lab_pin.sym} 1060 1600 0 0 {name=l_M21g lab=nx}
+C {devices/lab_pin.sym} 1100 1630 0 1 {name=l_M21s lab=VSS}
+C {devices/lab_pin.sym} 1100 1600 0 1 {name=l_M21b lab=VSS}
+T {Vgs/R share of the output branch, bottom of a self-cascode with M22: 202 fins (5 x Mx), about 160 uA at tt, 25 C; with M10 the header current rises 20 % from -40 to 125 C (was 75 %)} 1060 1645 0 0 0 0.12 0.12 {}
+C {nfet.sym} 0 1800 0 0 {name=M22 model=nmos_rvt l=40n nfin=808}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=l_M22d lab=VBP}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l_M22g lab=nx}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=l_M22s lab=mc}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=l_M22b lab=VSS}
+T {Vgs/R share top, 4 x M21 on the same gate (as M13 over M10): holds M21's drain while VBP follows VDD} -20 1845 0 0 0 0.12 0.12 {}
+C {devices/res.sym} 360 1800 0 0 {name=R2 value="\{8k*rscale\}" m=1 device="resistor"}
+C {devices/lab_pin.sym} 360 1770 0 0 {name=l_R2a lab=nd}
+C {devices/lab_pin.sym} 360 1830 0 0 {name=l_R2b lab=VSS}
+T {8 kOhm: Vgs(Md)/R2, about 40 uA of the 60 uA copy at tt (the rest in Md); R spread 15 % as R1} 370 1835 0 0 0 0.12 0.12 {}
+C {devices/capa.sym} 540 1800 0 0 {name=C_pam value="\{0.15f*wscale\}" m=1 device="wire load"}
+C {devices/lab_pin.sym} 540 1770 0 0 {name=l_cpama lab=pam}
+C {devices/lab_pin.sym} 540 1830 0 0 {name=l_cpamb lab=VSS}
+C {devices/capa.sym} 720 1800 0 0 {name=C_nd value="\{0.15f*wscale\}" m=1 device="wire load"}
+C {devices/lab_pin.sym} 720 1770 0 0 {name=l_cnda lab=nd}
+C {devices/lab_pin.sym} 720 1830 0 0 {name=l_cndb lab=VSS}
+C {devices/capa.sym} 900 1800 0 0 {name=C_pbm value="\{0.15f*wscale\}" m=1 device="wire load"}
+C {devices/lab_pin.sym} 900 1770 0 0 {name=l_cpbma lab=pbm}
+C {devices/lab_pin.sym} 900 1830 0 0 {name=l_cpbmb lab=VSS}
+C {devices/capa.sym} 1080 1800 0 0 {name=C_nx value="\{0.15f*wscale\}" m=1 device="wire load"}
+C {devices/lab_pin.sym} 1080 1770 0 0 {name=l_cnxa lab=nx}
+C {devices/lab_pin.sym} 1080 1830 0 0 {name=l_cnxb lab=VSS}
+C {devices/capa.sym} 1260 1800 0 0 {name=C_mc value="\{0.15f*wscale\}" m=1 device="wire load"}
+C {devices/lab_pin.sym} 1260 1770 0 0 {name=l_cmca lab=mc}
+C {devices/lab_pin.sym} 1260 1830 0 0 {name=l_cmcb lab=VSS}
+T {dco_bias: a current flat over temperature for the DCO header: a PTAT share from the beta multiplier (M1 to M9, R1) and a Vgs/R share (M14 to M20, R2),} -400 2280 0 0 0 0.2 0.2 {}
+T {summed by two self-cascode sinks (M10/M13, M21/M22) into a composite PMOS diode that gives VBP. The Vgs/R share is the core current less Md's copy, open loop:} -400 2310 0 0 0 0.2 0.2 {}
+T {the multiplier's start-up (M7 to M9) is the only one. The header mirrors the VBP diode 29:1: about 6 mA.} -400 2340 0 0 0 0.2 0.2 {}
+T {The diode sits outside the multiplier's positive loop, so the ring's kick on VBP through the header's gate-drain capacitance settles fast.} -400 2370 0 0 0 0.2 0.2 {}
