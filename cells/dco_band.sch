@@ -18,246 +18,246 @@ C {devices/iopin.sym} -400 400 0 0 {name=p_N1 lab=N1}
 C {devices/iopin.sym} -400 440 0 0 {name=p_N2 lab=N2}
 C {devices/iopin.sym} -400 480 0 0 {name=p_N3 lab=N3}
 C {devices/iopin.sym} -400 520 0 0 {name=p_VSS lab=VSS}
-C {nfet.sym} 0 0 0 0 {name=MP00 model=nmos_rvt l=20n nfin=3}
+C {nfet.sym} 0 0 0 0 {name=MP00 model=nmos_rvt l=20n nfin=4}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=p0b0}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=B0}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {switch bit 0: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} -20 45 0 0 0 0.12 0.12 {}
-C {nfet.sym} 360 0 0 0 {name=MP01 model=nmos_rvt l=20n nfin=6}
+T {switch bit 0: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} -20 45 0 0 0 0.12 0.12 {}
+C {nfet.sym} 360 0 0 0 {name=MP01 model=nmos_rvt l=20n nfin=7}
 C {devices/lab_pin.sym} 380 -30 0 1 {name=l5 lab=p0b1}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=B1}
 C {devices/lab_pin.sym} 380 30 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l8 lab=VSS}
-T {switch bit 1: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 340 45 0 0 0 0.12 0.12 {}
-C {nfet.sym} 720 0 0 0 {name=MP02 model=nmos_rvt l=20n nfin=12}
+T {switch bit 1: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 340 45 0 0 0 0.12 0.12 {}
+C {nfet.sym} 720 0 0 0 {name=MP02 model=nmos_rvt l=20n nfin=14}
 C {devices/lab_pin.sym} 740 -30 0 1 {name=l9 lab=p0b2}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l10 lab=B2}
 C {devices/lab_pin.sym} 740 30 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 740 0 0 1 {name=l12 lab=VSS}
-T {switch bit 2: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 700 45 0 0 0 0.12 0.12 {}
-C {nfet.sym} 1080 0 0 0 {name=MP03 model=nmos_rvt l=20n nfin=24}
+T {switch bit 2: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 700 45 0 0 0 0.12 0.12 {}
+C {nfet.sym} 1080 0 0 0 {name=MP03 model=nmos_rvt l=20n nfin=29}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l13 lab=p0b3}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l14 lab=B3}
 C {devices/lab_pin.sym} 1100 30 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 1100 0 0 1 {name=l16 lab=VSS}
-T {switch bit 3: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 1060 45 0 0 0 0.12 0.12 {}
-C {nfet.sym} 0 200 0 0 {name=MP04 model=nmos_rvt l=20n nfin=48}
+T {switch bit 3: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 1060 45 0 0 0 0.12 0.12 {}
+C {nfet.sym} 0 200 0 0 {name=MP04 model=nmos_rvt l=20n nfin=58}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l17 lab=p0b4}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l18 lab=B4}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l20 lab=VSS}
-T {switch bit 4: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} -20 245 0 0 0 0.12 0.12 {}
-C {nfet.sym} 360 200 0 0 {name=MP10 model=nmos_rvt l=20n nfin=3}
+T {switch bit 4: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} -20 245 0 0 0 0.12 0.12 {}
+C {nfet.sym} 360 200 0 0 {name=MP10 model=nmos_rvt l=20n nfin=4}
 C {devices/lab_pin.sym} 380 170 0 1 {name=l21 lab=p1b0}
 C {devices/lab_pin.sym} 340 200 0 0 {name=l22 lab=B0}
 C {devices/lab_pin.sym} 380 230 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 380 200 0 1 {name=l24 lab=VSS}
-T {switch bit 0: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 340 245 0 0 0 0.12 0.12 {}
-C {nfet.sym} 720 200 0 0 {name=MP11 model=nmos_rvt l=20n nfin=6}
+T {switch bit 0: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 340 245 0 0 0 0.12 0.12 {}
+C {nfet.sym} 720 200 0 0 {name=MP11 model=nmos_rvt l=20n nfin=7}
 C {devices/lab_pin.sym} 740 170 0 1 {name=l25 lab=p1b1}
 C {devices/lab_pin.sym} 700 200 0 0 {name=l26 lab=B1}
 C {devices/lab_pin.sym} 740 230 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 740 200 0 1 {name=l28 lab=VSS}
-T {switch bit 1: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 700 245 0 0 0 0.12 0.12 {}
-C {nfet.sym} 1080 200 0 0 {name=MP12 model=nmos_rvt l=20n nfin=12}
+T {switch bit 1: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 700 245 0 0 0 0.12 0.12 {}
+C {nfet.sym} 1080 200 0 0 {name=MP12 model=nmos_rvt l=20n nfin=14}
 C {devices/lab_pin.sym} 1100 170 0 1 {name=l29 lab=p1b2}
 C {devices/lab_pin.sym} 1060 200 0 0 {name=l30 lab=B2}
 C {devices/lab_pin.sym} 1100 230 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1100 200 0 1 {name=l32 lab=VSS}
-T {switch bit 2: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 1060 245 0 0 0 0.12 0.12 {}
-C {nfet.sym} 0 400 0 0 {name=MP13 model=nmos_rvt l=20n nfin=24}
+T {switch bit 2: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 1060 245 0 0 0 0.12 0.12 {}
+C {nfet.sym} 0 400 0 0 {name=MP13 model=nmos_rvt l=20n nfin=29}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l33 lab=p1b3}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l34 lab=B3}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l36 lab=VSS}
-T {switch bit 3: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} -20 445 0 0 0 0.12 0.12 {}
-C {nfet.sym} 360 400 0 0 {name=MP14 model=nmos_rvt l=20n nfin=48}
+T {switch bit 3: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} -20 445 0 0 0 0.12 0.12 {}
+C {nfet.sym} 360 400 0 0 {name=MP14 model=nmos_rvt l=20n nfin=58}
 C {devices/lab_pin.sym} 380 370 0 1 {name=l37 lab=p1b4}
 C {devices/lab_pin.sym} 340 400 0 0 {name=l38 lab=B4}
 C {devices/lab_pin.sym} 380 430 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 380 400 0 1 {name=l40 lab=VSS}
-T {switch bit 4: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 340 445 0 0 0 0.12 0.12 {}
-C {nfet.sym} 720 400 0 0 {name=MP20 model=nmos_rvt l=20n nfin=3}
+T {switch bit 4: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 340 445 0 0 0 0.12 0.12 {}
+C {nfet.sym} 720 400 0 0 {name=MP20 model=nmos_rvt l=20n nfin=4}
 C {devices/lab_pin.sym} 740 370 0 1 {name=l41 lab=p2b0}
 C {devices/lab_pin.sym} 700 400 0 0 {name=l42 lab=B0}
 C {devices/lab_pin.sym} 740 430 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 740 400 0 1 {name=l44 lab=VSS}
-T {switch bit 0: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 700 445 0 0 0 0.12 0.12 {}
-C {nfet.sym} 1080 400 0 0 {name=MP21 model=nmos_rvt l=20n nfin=6}
+T {switch bit 0: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 700 445 0 0 0 0.12 0.12 {}
+C {nfet.sym} 1080 400 0 0 {name=MP21 model=nmos_rvt l=20n nfin=7}
 C {devices/lab_pin.sym} 1100 370 0 1 {name=l45 lab=p2b1}
 C {devices/lab_pin.sym} 1060 400 0 0 {name=l46 lab=B1}
 C {devices/lab_pin.sym} 1100 430 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 1100 400 0 1 {name=l48 lab=VSS}
-T {switch bit 1: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 1060 445 0 0 0 0.12 0.12 {}
-C {nfet.sym} 0 600 0 0 {name=MP22 model=nmos_rvt l=20n nfin=12}
+T {switch bit 1: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 1060 445 0 0 0 0.12 0.12 {}
+C {nfet.sym} 0 600 0 0 {name=MP22 model=nmos_rvt l=20n nfin=14}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l49 lab=p2b2}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l50 lab=B2}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l52 lab=VSS}
-T {switch bit 2: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} -20 645 0 0 0 0.12 0.12 {}
-C {nfet.sym} 360 600 0 0 {name=MP23 model=nmos_rvt l=20n nfin=24}
+T {switch bit 2: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} -20 645 0 0 0 0.12 0.12 {}
+C {nfet.sym} 360 600 0 0 {name=MP23 model=nmos_rvt l=20n nfin=29}
 C {devices/lab_pin.sym} 380 570 0 1 {name=l53 lab=p2b3}
 C {devices/lab_pin.sym} 340 600 0 0 {name=l54 lab=B3}
 C {devices/lab_pin.sym} 380 630 0 1 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 380 600 0 1 {name=l56 lab=VSS}
-T {switch bit 3: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 340 645 0 0 0 0.12 0.12 {}
-C {nfet.sym} 720 600 0 0 {name=MP24 model=nmos_rvt l=20n nfin=48}
+T {switch bit 3: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 340 645 0 0 0 0.12 0.12 {}
+C {nfet.sym} 720 600 0 0 {name=MP24 model=nmos_rvt l=20n nfin=58}
 C {devices/lab_pin.sym} 740 570 0 1 {name=l57 lab=p2b4}
 C {devices/lab_pin.sym} 700 600 0 0 {name=l58 lab=B4}
 C {devices/lab_pin.sym} 740 630 0 1 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 740 600 0 1 {name=l60 lab=VSS}
-T {switch bit 4: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 700 645 0 0 0 0.12 0.12 {}
-C {nfet.sym} 1080 600 0 0 {name=MP30 model=nmos_rvt l=20n nfin=3}
+T {switch bit 4: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 700 645 0 0 0 0.12 0.12 {}
+C {nfet.sym} 1080 600 0 0 {name=MP30 model=nmos_rvt l=20n nfin=4}
 C {devices/lab_pin.sym} 1100 570 0 1 {name=l61 lab=p3b0}
 C {devices/lab_pin.sym} 1060 600 0 0 {name=l62 lab=B0}
 C {devices/lab_pin.sym} 1100 630 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 1100 600 0 1 {name=l64 lab=VSS}
-T {switch bit 0: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 1060 645 0 0 0 0.12 0.12 {}
-C {nfet.sym} 0 800 0 0 {name=MP31 model=nmos_rvt l=20n nfin=6}
+T {switch bit 0: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 1060 645 0 0 0 0.12 0.12 {}
+C {nfet.sym} 0 800 0 0 {name=MP31 model=nmos_rvt l=20n nfin=7}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l65 lab=p3b1}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l66 lab=B1}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l67 lab=VSS}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l68 lab=VSS}
-T {switch bit 1: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} -20 845 0 0 0 0.12 0.12 {}
-C {nfet.sym} 360 800 0 0 {name=MP32 model=nmos_rvt l=20n nfin=12}
+T {switch bit 1: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} -20 845 0 0 0 0.12 0.12 {}
+C {nfet.sym} 360 800 0 0 {name=MP32 model=nmos_rvt l=20n nfin=14}
 C {devices/lab_pin.sym} 380 770 0 1 {name=l69 lab=p3b2}
 C {devices/lab_pin.sym} 340 800 0 0 {name=l70 lab=B2}
 C {devices/lab_pin.sym} 380 830 0 1 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 380 800 0 1 {name=l72 lab=VSS}
-T {switch bit 2: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 340 845 0 0 0 0.12 0.12 {}
-C {nfet.sym} 720 800 0 0 {name=MP33 model=nmos_rvt l=20n nfin=24}
+T {switch bit 2: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 340 845 0 0 0 0.12 0.12 {}
+C {nfet.sym} 720 800 0 0 {name=MP33 model=nmos_rvt l=20n nfin=29}
 C {devices/lab_pin.sym} 740 770 0 1 {name=l73 lab=p3b3}
 C {devices/lab_pin.sym} 700 800 0 0 {name=l74 lab=B3}
 C {devices/lab_pin.sym} 740 830 0 1 {name=l75 lab=VSS}
 C {devices/lab_pin.sym} 740 800 0 1 {name=l76 lab=VSS}
-T {switch bit 3: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 700 845 0 0 0 0.12 0.12 {}
-C {nfet.sym} 1080 800 0 0 {name=MP34 model=nmos_rvt l=20n nfin=48}
+T {switch bit 3: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 700 845 0 0 0 0.12 0.12 {}
+C {nfet.sym} 1080 800 0 0 {name=MP34 model=nmos_rvt l=20n nfin=58}
 C {devices/lab_pin.sym} 1100 770 0 1 {name=l77 lab=p3b4}
 C {devices/lab_pin.sym} 1060 800 0 0 {name=l78 lab=B4}
 C {devices/lab_pin.sym} 1100 830 0 1 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 1100 800 0 1 {name=l80 lab=VSS}
-T {switch bit 4: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 1060 845 0 0 0 0.12 0.12 {}
-C {nfet.sym} 0 1000 0 0 {name=MN00 model=nmos_rvt l=20n nfin=3}
+T {switch bit 4: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 1060 845 0 0 0 0.12 0.12 {}
+C {nfet.sym} 0 1000 0 0 {name=MN00 model=nmos_rvt l=20n nfin=4}
 C {devices/lab_pin.sym} 20 970 0 1 {name=l81 lab=n0b0}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l82 lab=B0}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l84 lab=VSS}
-T {switch bit 0: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} -20 1045 0 0 0 0.12 0.12 {}
-C {nfet.sym} 360 1000 0 0 {name=MN01 model=nmos_rvt l=20n nfin=6}
+T {switch bit 0: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} -20 1045 0 0 0 0.12 0.12 {}
+C {nfet.sym} 360 1000 0 0 {name=MN01 model=nmos_rvt l=20n nfin=7}
 C {devices/lab_pin.sym} 380 970 0 1 {name=l85 lab=n0b1}
 C {devices/lab_pin.sym} 340 1000 0 0 {name=l86 lab=B1}
 C {devices/lab_pin.sym} 380 1030 0 1 {name=l87 lab=VSS}
 C {devices/lab_pin.sym} 380 1000 0 1 {name=l88 lab=VSS}
-T {switch bit 1: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 340 1045 0 0 0 0.12 0.12 {}
-C {nfet.sym} 720 1000 0 0 {name=MN02 model=nmos_rvt l=20n nfin=12}
+T {switch bit 1: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 340 1045 0 0 0 0.12 0.12 {}
+C {nfet.sym} 720 1000 0 0 {name=MN02 model=nmos_rvt l=20n nfin=14}
 C {devices/lab_pin.sym} 740 970 0 1 {name=l89 lab=n0b2}
 C {devices/lab_pin.sym} 700 1000 0 0 {name=l90 lab=B2}
 C {devices/lab_pin.sym} 740 1030 0 1 {name=l91 lab=VSS}
 C {devices/lab_pin.sym} 740 1000 0 1 {name=l92 lab=VSS}
-T {switch bit 2: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 700 1045 0 0 0 0.12 0.12 {}
-C {nfet.sym} 1080 1000 0 0 {name=MN03 model=nmos_rvt l=20n nfin=24}
+T {switch bit 2: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 700 1045 0 0 0 0.12 0.12 {}
+C {nfet.sym} 1080 1000 0 0 {name=MN03 model=nmos_rvt l=20n nfin=29}
 C {devices/lab_pin.sym} 1100 970 0 1 {name=l93 lab=n0b3}
 C {devices/lab_pin.sym} 1060 1000 0 0 {name=l94 lab=B3}
 C {devices/lab_pin.sym} 1100 1030 0 1 {name=l95 lab=VSS}
 C {devices/lab_pin.sym} 1100 1000 0 1 {name=l96 lab=VSS}
-T {switch bit 3: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 1060 1045 0 0 0 0.12 0.12 {}
-C {nfet.sym} 0 1200 0 0 {name=MN04 model=nmos_rvt l=20n nfin=48}
+T {switch bit 3: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 1060 1045 0 0 0 0.12 0.12 {}
+C {nfet.sym} 0 1200 0 0 {name=MN04 model=nmos_rvt l=20n nfin=58}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l97 lab=n0b4}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l98 lab=B4}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l99 lab=VSS}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l100 lab=VSS}
-T {switch bit 4: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} -20 1245 0 0 0 0.12 0.12 {}
-C {nfet.sym} 360 1200 0 0 {name=MN10 model=nmos_rvt l=20n nfin=3}
+T {switch bit 4: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} -20 1245 0 0 0 0.12 0.12 {}
+C {nfet.sym} 360 1200 0 0 {name=MN10 model=nmos_rvt l=20n nfin=4}
 C {devices/lab_pin.sym} 380 1170 0 1 {name=l101 lab=n1b0}
 C {devices/lab_pin.sym} 340 1200 0 0 {name=l102 lab=B0}
 C {devices/lab_pin.sym} 380 1230 0 1 {name=l103 lab=VSS}
 C {devices/lab_pin.sym} 380 1200 0 1 {name=l104 lab=VSS}
-T {switch bit 0: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 340 1245 0 0 0 0.12 0.12 {}
-C {nfet.sym} 720 1200 0 0 {name=MN11 model=nmos_rvt l=20n nfin=6}
+T {switch bit 0: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 340 1245 0 0 0 0.12 0.12 {}
+C {nfet.sym} 720 1200 0 0 {name=MN11 model=nmos_rvt l=20n nfin=7}
 C {devices/lab_pin.sym} 740 1170 0 1 {name=l105 lab=n1b1}
 C {devices/lab_pin.sym} 700 1200 0 0 {name=l106 lab=B1}
 C {devices/lab_pin.sym} 740 1230 0 1 {name=l107 lab=VSS}
 C {devices/lab_pin.sym} 740 1200 0 1 {name=l108 lab=VSS}
-T {switch bit 1: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 700 1245 0 0 0 0.12 0.12 {}
-C {nfet.sym} 1080 1200 0 0 {name=MN12 model=nmos_rvt l=20n nfin=12}
+T {switch bit 1: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 700 1245 0 0 0 0.12 0.12 {}
+C {nfet.sym} 1080 1200 0 0 {name=MN12 model=nmos_rvt l=20n nfin=14}
 C {devices/lab_pin.sym} 1100 1170 0 1 {name=l109 lab=n1b2}
 C {devices/lab_pin.sym} 1060 1200 0 0 {name=l110 lab=B2}
 C {devices/lab_pin.sym} 1100 1230 0 1 {name=l111 lab=VSS}
 C {devices/lab_pin.sym} 1100 1200 0 1 {name=l112 lab=VSS}
-T {switch bit 2: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 1060 1245 0 0 0 0.12 0.12 {}
-C {nfet.sym} 0 1400 0 0 {name=MN13 model=nmos_rvt l=20n nfin=24}
+T {switch bit 2: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 1060 1245 0 0 0 0.12 0.12 {}
+C {nfet.sym} 0 1400 0 0 {name=MN13 model=nmos_rvt l=20n nfin=29}
 C {devices/lab_pin.sym} 20 1370 0 1 {name=l113 lab=n1b3}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l114 lab=B3}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l116 lab=VSS}
-T {switch bit 3: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} -20 1445 0 0 0 0.12 0.12 {}
-C {nfet.sym} 360 1400 0 0 {name=MN14 model=nmos_rvt l=20n nfin=48}
+T {switch bit 3: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} -20 1445 0 0 0 0.12 0.12 {}
+C {nfet.sym} 360 1400 0 0 {name=MN14 model=nmos_rvt l=20n nfin=58}
 C {devices/lab_pin.sym} 380 1370 0 1 {name=l117 lab=n1b4}
 C {devices/lab_pin.sym} 340 1400 0 0 {name=l118 lab=B4}
 C {devices/lab_pin.sym} 380 1430 0 1 {name=l119 lab=VSS}
 C {devices/lab_pin.sym} 380 1400 0 1 {name=l120 lab=VSS}
-T {switch bit 4: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 340 1445 0 0 0 0.12 0.12 {}
-C {nfet.sym} 720 1400 0 0 {name=MN20 model=nmos_rvt l=20n nfin=3}
+T {switch bit 4: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 340 1445 0 0 0 0.12 0.12 {}
+C {nfet.sym} 720 1400 0 0 {name=MN20 model=nmos_rvt l=20n nfin=4}
 C {devices/lab_pin.sym} 740 1370 0 1 {name=l121 lab=n2b0}
 C {devices/lab_pin.sym} 700 1400 0 0 {name=l122 lab=B0}
 C {devices/lab_pin.sym} 740 1430 0 1 {name=l123 lab=VSS}
 C {devices/lab_pin.sym} 740 1400 0 1 {name=l124 lab=VSS}
-T {switch bit 0: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 700 1445 0 0 0 0.12 0.12 {}
-C {nfet.sym} 1080 1400 0 0 {name=MN21 model=nmos_rvt l=20n nfin=6}
+T {switch bit 0: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 700 1445 0 0 0 0.12 0.12 {}
+C {nfet.sym} 1080 1400 0 0 {name=MN21 model=nmos_rvt l=20n nfin=7}
 C {devices/lab_pin.sym} 1100 1370 0 1 {name=l125 lab=n2b1}
 C {devices/lab_pin.sym} 1060 1400 0 0 {name=l126 lab=B1}
 C {devices/lab_pin.sym} 1100 1430 0 1 {name=l127 lab=VSS}
 C {devices/lab_pin.sym} 1100 1400 0 1 {name=l128 lab=VSS}
-T {switch bit 1: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 1060 1445 0 0 0 0.12 0.12 {}
-C {nfet.sym} 0 1600 0 0 {name=MN22 model=nmos_rvt l=20n nfin=12}
+T {switch bit 1: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 1060 1445 0 0 0 0.12 0.12 {}
+C {nfet.sym} 0 1600 0 0 {name=MN22 model=nmos_rvt l=20n nfin=14}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l129 lab=n2b2}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l130 lab=B2}
 C {devices/lab_pin.sym} 20 1630 0 1 {name=l131 lab=VSS}
 C {devices/lab_pin.sym} 20 1600 0 1 {name=l132 lab=VSS}
-T {switch bit 2: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} -20 1645 0 0 0 0.12 0.12 {}
-C {nfet.sym} 360 1600 0 0 {name=MN23 model=nmos_rvt l=20n nfin=24}
+T {switch bit 2: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} -20 1645 0 0 0 0.12 0.12 {}
+C {nfet.sym} 360 1600 0 0 {name=MN23 model=nmos_rvt l=20n nfin=29}
 C {devices/lab_pin.sym} 380 1570 0 1 {name=l133 lab=n2b3}
 C {devices/lab_pin.sym} 340 1600 0 0 {name=l134 lab=B3}
 C {devices/lab_pin.sym} 380 1630 0 1 {name=l135 lab=VSS}
 C {devices/lab_pin.sym} 380 1600 0 1 {name=l136 lab=VSS}
-T {switch bit 3: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 340 1645 0 0 0 0.12 0.12 {}
-C {nfet.sym} 720 1600 0 0 {name=MN24 model=nmos_rvt l=20n nfin=48}
+T {switch bit 3: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 340 1645 0 0 0 0.12 0.12 {}
+C {nfet.sym} 720 1600 0 0 {name=MN24 model=nmos_rvt l=20n nfin=58}
 C {devices/lab_pin.sym} 740 1570 0 1 {name=l137 lab=n2b4}
 C {devices/lab_pin.sym} 700 1600 0 0 {name=l138 lab=B4}
 C {devices/lab_pin.sym} 740 1630 0 1 {name=l139 lab=VSS}
 C {devices/lab_pin.sym} 740 1600 0 1 {name=l140 lab=VSS}
-T {switch bit 4: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 700 1645 0 0 0 0.12 0.12 {}
-C {nfet.sym} 1080 1600 0 0 {name=MN30 model=nmos_rvt l=20n nfin=3}
+T {switch bit 4: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 700 1645 0 0 0 0.12 0.12 {}
+C {nfet.sym} 1080 1600 0 0 {name=MN30 model=nmos_rvt l=20n nfin=4}
 C {devices/lab_pin.sym} 1100 1570 0 1 {name=l141 lab=n3b0}
 C {devices/lab_pin.sym} 1060 1600 0 0 {name=l142 lab=B0}
 C {devices/lab_pin.sym} 1100 1630 0 1 {name=l143 lab=VSS}
 C {devices/lab_pin.sym} 1100 1600 0 1 {name=l144 lab=VSS}
-T {switch bit 0: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 1060 1645 0 0 0 0.12 0.12 {}
-C {nfet.sym} 0 1800 0 0 {name=MN31 model=nmos_rvt l=20n nfin=6}
+T {switch bit 0: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 1060 1645 0 0 0 0.12 0.12 {}
+C {nfet.sym} 0 1800 0 0 {name=MN31 model=nmos_rvt l=20n nfin=7}
 C {devices/lab_pin.sym} 20 1770 0 1 {name=l145 lab=n3b1}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l146 lab=B1}
 C {devices/lab_pin.sym} 20 1830 0 1 {name=l147 lab=VSS}
 C {devices/lab_pin.sym} 20 1800 0 1 {name=l148 lab=VSS}
-T {switch bit 1: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} -20 1845 0 0 0 0.12 0.12 {}
-C {nfet.sym} 360 1800 0 0 {name=MN32 model=nmos_rvt l=20n nfin=12}
+T {switch bit 1: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} -20 1845 0 0 0 0.12 0.12 {}
+C {nfet.sym} 360 1800 0 0 {name=MN32 model=nmos_rvt l=20n nfin=14}
 C {devices/lab_pin.sym} 380 1770 0 1 {name=l149 lab=n3b2}
 C {devices/lab_pin.sym} 340 1800 0 0 {name=l150 lab=B2}
 C {devices/lab_pin.sym} 380 1830 0 1 {name=l151 lab=VSS}
 C {devices/lab_pin.sym} 380 1800 0 1 {name=l152 lab=VSS}
-T {switch bit 2: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 340 1845 0 0 0 0.12 0.12 {}
-C {nfet.sym} 720 1800 0 0 {name=MN33 model=nmos_rvt l=20n nfin=24}
+T {switch bit 2: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 340 1845 0 0 0 0.12 0.12 {}
+C {nfet.sym} 720 1800 0 0 {name=MN33 model=nmos_rvt l=20n nfin=29}
 C {devices/lab_pin.sym} 740 1770 0 1 {name=l153 lab=n3b3}
 C {devices/lab_pin.sym} 700 1800 0 0 {name=l154 lab=B3}
 C {devices/lab_pin.sym} 740 1830 0 1 {name=l155 lab=VSS}
 C {devices/lab_pin.sym} 740 1800 0 1 {name=l156 lab=VSS}
-T {switch bit 3: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 700 1845 0 0 0 0.12 0.12 {}
-C {nfet.sym} 1080 1800 0 0 {name=MN34 model=nmos_rvt l=20n nfin=48}
+T {switch bit 3: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 700 1845 0 0 0 0.12 0.12 {}
+C {nfet.sym} 1080 1800 0 0 {name=MN34 model=nmos_rvt l=20n nfin=58}
 C {devices/lab_pin.sym} 1100 1770 0 1 {name=l157 lab=n3b4}
 C {devices/lab_pin.sym} 1060 1800 0 0 {name=l158 lab=B4}
 C {devices/lab_pin.sym} 1100 1830 0 1 {name=l159 lab=VSS}
 C {devices/lab_pin.sym} 1100 1800 0 1 {name=l160 lab=VSS}
-T {switch bit 4: 3 fins an LSB scale with the cap, Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 1060 1845 0 0 0 0.12 0.12 {}
+T {switch bit 4: about 4 fins an LSB (3 for 10 fF, scaled with the 12 fF unit: 4, 7, 14, 29, 58), Ron x C about 4 ps; rvt keeps the floating plate from conducting when off} 1060 1845 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 0 2100 0 0 {name=C_P0_fix value="\{95f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 0 2070 0 0 {name=l161 lab=P0}
 C {devices/lab_pin.sym} 0 2130 0 0 {name=l162 lab=VSS}
