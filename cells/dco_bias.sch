@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 380 370 0 1 {name=l37 lab=m10}
 C {devices/lab_pin.sym} 340 400 0 0 {name=l38 lab=nb1}
 C {devices/lab_pin.sym} 380 430 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 380 400 0 1 {name=l40 lab=VSS}
-T {PTAT share of the output branch, bottom of a self-cascode with M13: 47 fins (0.78 x M1), about 42 uA at tt, 25 C, the PTAT part of the flat law (+20 % header current from -40 to 125 C, measured with the ring fed from an ideal current; docs/notes/dco-bias-flat.md); VBP is a plain diode outside the multiplier's loop, so it settles in about a nanosecond} 340 445 0 0 0 0.12 0.12 {}
+T {PTAT share of the output branch, bottom of a self-cascode with M13: 47 fins (0.78 x M1), 33 uA at tt, 25 C, the PTAT part of the flat law (+20 % header current from -40 to 125 C, measured with the ring fed from an ideal current: the note "DCO: the ring at a fixed current over temperature"); VBP is a plain diode outside the multiplier's loop, so it settles in about a nanosecond} 340 445 0 0 0 0.12 0.12 {}
 C {nfet.sym} 720 400 0 0 {name=M13 model=nmos_rvt l=40n nfin=188}
 C {devices/lab_pin.sym} 740 370 0 1 {name=l41 lab=VBP}
 C {devices/lab_pin.sym} 700 400 0 0 {name=l42 lab=nb1}
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 20 1370 0 1 {name=l_M14d lab=pam}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l_M14g lab=pb}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l_M14s lab=VDD}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l_M14b lab=VDD}
-T {CTAT share: copy of the core current (as M5), top of a self-cascode with M15, so that it does not follow VDD} -20 1445 0 0 0 0.12 0.12 {}
+T {Vgs/R share: a copy of the core current (as M5), top of a self-cascode with M15, so that it does not follow VDD} -20 1445 0 0 0 0.12 0.12 {}
 C {pfet.sym} 360 1400 0 0 {name=M15 model=pmos_rvt l=40n nfin=160}
 C {devices/lab_pin.sym} 380 1370 0 1 {name=l_M15d lab=nd}
 C {devices/lab_pin.sym} 340 1400 0 0 {name=l_M15g lab=pb}
@@ -134,7 +134,7 @@ C {devices/lab_pin.sym} 740 1370 0 1 {name=l_M16d lab=nd}
 C {devices/lab_pin.sym} 700 1400 0 0 {name=l_M16g lab=nd}
 C {devices/lab_pin.sym} 740 1430 0 1 {name=l_M16s lab=VSS}
 C {devices/lab_pin.sym} 740 1400 0 1 {name=l_M16b lab=VSS}
-T {Md: diode at nd, half of M1 (about 25 uA at tt, M1's density): nd = its Vgs, about 0.33 V at every corner and temperature} 700 1445 0 0 0 0.12 0.12 {}
+T {Md: diode at nd, 30 fins (half of M1), 18 uA at tt, 25 C: nd = its Vgs, 0.32 to 0.34 V at every corner and temperature} 700 1445 0 0 0 0.12 0.12 {}
 C {pfet.sym} 1080 1400 0 0 {name=M17 model=pmos_rvt l=40n nfin=40}
 C {devices/lab_pin.sym} 1100 1370 0 1 {name=l_M17d lab=pbm}
 C {devices/lab_pin.sym} 1060 1400 0 0 {name=l_M17g lab=pb}
@@ -158,13 +158,13 @@ C {devices/lab_pin.sym} 740 1570 0 1 {name=l_M20d lab=nx}
 C {devices/lab_pin.sym} 700 1600 0 0 {name=l_M20g lab=nx}
 C {devices/lab_pin.sym} 740 1630 0 1 {name=l_M20s lab=VSS}
 C {devices/lab_pin.sym} 740 1600 0 1 {name=l_M20b lab=VSS}
-T {Mx: diode of the Vgs/R2 share (about 35 uA at tt), sized near M1's density} 700 1645 0 0 0 0.12 0.12 {}
+T {Mx: diode of the Vgs/R2 share, 41 uA at tt, 25 C (1 uA a fin, M1's density)} 700 1645 0 0 0 0.12 0.12 {}
 C {nfet.sym} 1080 1600 0 0 {name=M21 model=nmos_rvt l=40n nfin=202}
 C {devices/lab_pin.sym} 1100 1570 0 1 {name=l_M21d lab=mc}
 C {devices/lab_pin.sym} 1060 1600 0 0 {name=l_M21g lab=nx}
 C {devices/lab_pin.sym} 1100 1630 0 1 {name=l_M21s lab=VSS}
 C {devices/lab_pin.sym} 1100 1600 0 1 {name=l_M21b lab=VSS}
-T {Vgs/R share of the output branch, bottom of a self-cascode with M22: 202 fins (5 x Mx), about 160 uA at tt, 25 C; with M10 the header current rises 20 % from -40 to 125 C (was 75 %)} 1060 1645 0 0 0 0.12 0.12 {}
+T {Vgs/R share of the output branch, bottom of a self-cascode with M22: 202 fins (5 x Mx), 149 uA at tt, 25 C; with M10 the header current rises 20 % from -40 to 125 C (was 75 %)} 1060 1645 0 0 0 0.12 0.12 {}
 C {nfet.sym} 0 1800 0 0 {name=M22 model=nmos_rvt l=40n nfin=808}
 C {devices/lab_pin.sym} 20 1770 0 1 {name=l_M22d lab=VBP}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l_M22g lab=nx}
@@ -174,7 +174,7 @@ T {Vgs/R share top, 4 x M21 on the same gate (as M13 over M10): holds M21's drai
 C {devices/res.sym} 360 1800 0 0 {name=R2 value="\{8k*rscale\}" m=1 device="resistor"}
 C {devices/lab_pin.sym} 360 1770 0 0 {name=l_R2a lab=nd}
 C {devices/lab_pin.sym} 360 1830 0 0 {name=l_R2b lab=VSS}
-T {8 kOhm: Vgs(Md)/R2, about 40 uA of the 60 uA copy at tt (the rest in Md); R spread 15 % as R1} 370 1835 0 0 0 0.12 0.12 {}
+T {8 kOhm: Vgs(Md)/R2, 41 uA of the 59 uA copy at tt, 25 C (the rest in Md); R spread 15 % as R1} 370 1835 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 540 1800 0 0 {name=C_pam value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 540 1770 0 0 {name=l_cpama lab=pam}
 C {devices/lab_pin.sym} 540 1830 0 0 {name=l_cpamb lab=VSS}
@@ -192,5 +192,5 @@ C {devices/lab_pin.sym} 1260 1770 0 0 {name=l_cmca lab=mc}
 C {devices/lab_pin.sym} 1260 1830 0 0 {name=l_cmcb lab=VSS}
 T {dco_bias: a current flat over temperature for the DCO header: a PTAT share from the beta multiplier (M1 to M9, R1) and a Vgs/R share (M14 to M20, R2),} -400 2280 0 0 0 0.2 0.2 {}
 T {summed by two self-cascode sinks (M10/M13, M21/M22) into a composite PMOS diode that gives VBP. The Vgs/R share is the core current less Md's copy, open loop:} -400 2310 0 0 0 0.2 0.2 {}
-T {the multiplier's start-up (M7 to M9) is the only one. The header mirrors the VBP diode 29:1: about 6 mA.} -400 2340 0 0 0 0.2 0.2 {}
+T {the multiplier's start-up (M7 to M9) is the only one. The header mirrors the VBP diode 29:1: about 5.2 mA at tt, 25 C.} -400 2340 0 0 0 0.2 0.2 {}
 T {The diode sits outside the multiplier's positive loop, so the ring's kick on VBP through the header's gate-drain capacitance settles fast.} -400 2370 0 0 0 0.2 0.2 {}

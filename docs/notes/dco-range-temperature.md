@@ -49,3 +49,7 @@ of recentring besides (a little more band capacitance, or a little less ring cur
 bias must also keep
 R4 (224 mV at ss, 125 C now) and its supply tracking at 100 MHz (R25); the static Kvdd already
 ranges 0.06 to 0.86 GHz/V over the nine points.
+
+**Since.** With the bias flat over temperature and a 12 fF band unit (commit 41a2f87) all nine
+points meet the range rows, the overlap row and the drift margin: the note "DCO bias flat over
+temperature", which gives the nine-point table before and after.

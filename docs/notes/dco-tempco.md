@@ -17,3 +17,9 @@ header current 2 mA at tt). Withdrawn.
 (issue 4, case 4): the `dco` bench checks the fine range at the 4 GHz band with the supply moved
 35 mV and the temperature moved drift_dT (3 C) in the direction that adds, and prints
 drift_margin_mhz. A flatter reference (PTAT plus CTAT with its own start-up) is open work.
+
+**Since.** A Vgs/R share beside the PTAT one, built open loop (the core current less a diode's
+copy) so that it adds no operating point, and bands a fifth wider: the note "DCO bias flat over
+temperature". The header currents above (5.4, 5.8, 6.2 mA at ff, tt, ss) are in the wrong order:
+the header carries 6.26, 5.29 and 4.59 mA at ff, tt and ss at 25 C (the note "DCO: the ring at a
+fixed current over temperature").
