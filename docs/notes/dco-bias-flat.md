@@ -128,6 +128,17 @@ at ss -40 C and 0.210 at ff 125 C (its `model`-bench figures, the DCO's range no
 7.4006 at -40 C, 7.3574 at 125 C), against 8.2683 GHz at ff 125 C before: the counter must count
 to 8.93 GHz (1.2 x), not 9.92.
 
+**The loop's model on this design** (`signoff sim signoff/iwagro.toml model --corner C --out
+/tmp/bias_runs/model_C` at tt, ss and ff, commit 1d26b3b (the design of 41a2f87), 2026-12-22 21:26
+to 21:36 UTC, three at once; the logic's corners: ss at 125 C, ff at -40 C): lock_time 1.2015 to
+1.202 us and bandwidth 4.61 to 5.01 MHz at tt, 4.45 to 4.94 at ss, 4.79 to 4.92 at ff, every row
+met. The DCO's supply gain as that bench reads it (bands 8 and 24, +20 mV) is -0.0081, -0.0697 and
++0.0779 per volt at tt, ss and ff (-0.032, -0.279, +0.311 GHz/V at 4 GHz), against 0.090, 0.093
+and 0.188 before (the project's open item on the model's drift run at ff); the R8 drift run (35 mV
+over 250 cycles after lock) now holds LOCK at all three, ff included (FINE +13.2 codes against
++13.5 predicted, largest phase error 0.123 period), where it lost lock and relocked before. At
+FCW 18 the ss corner locks in band 0 at fine 187 (4.5 GHz at 125 C is 5 % under that band's top).
+
 **Not done, and open.**
 - *Mismatch.* A DC look (hand decks, 21:14 UTC: tt, the bias's devices only with delvtrand
   agauss 15 mV sigma, seeds 101 to 808, the header's four slices as one device without offset,
@@ -140,6 +151,5 @@ to 8.93 GHz (1.2 x), not 9.92.
   the VBP diode to the header) turns 15 mV into tens of per cent. The note "DCO bias: with 15 mV
   of threshold mismatch it leaves its operating point" stands; mirrors in strong inversion (fewer
   fins, longer) or a trimmed current are the next step. No row judges it.
-- The `supply` bench (R25) and the `model` bench (its Kvdd, fine curve and loop at FCW 12, 16,
-  18) were not run on this design.
+- The `supply` bench (R25) and the `loop` bench were not run on this design.
 - The start-up was judged at nominal devices only.
