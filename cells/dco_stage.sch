@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=hm}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=VBP}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {header top, a quarter of the ring current (6 mA at tt): about 1.3 uA a fin keeps it near threshold where gds/I is lowest; twice minimum length} -20 45 0 0 0 0.12 0.12 {}
+T {header top, a quarter of the ring current (sized at 6 mA; about 5.3 mA at tt, 25 C with the flat bias): about 1.1 to 1.3 uA a fin keeps it near threshold where gds/I is lowest; twice minimum length} -20 45 0 0 0 0.12 0.12 {}
 C {pfet.sym} 360 0 0 0 {name=M2 model=pmos_rvt l=40n nfin=4600}
 C {devices/lab_pin.sym} 380 -30 0 1 {name=l5 lab=VR}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=VBP}
@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 740 -30 0 1 {name=l9 lab=OUTP}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l10 lab=INP}
 C {devices/lab_pin.sym} 740 30 0 1 {name=l11 lab=VR}
 C {devices/lab_pin.sym} 740 0 0 1 {name=l12 lab=VR}
-T {ring inverter pull-up: slvt so the 0.42 V rail is well above threshold (less corner and rail spread); 288 fins set the rail near 0.42 V at 6 mA} 700 45 0 0 0 0.12 0.12 {}
+T {ring inverter pull-up: slvt so the 0.42 V rail is well above threshold (less corner and rail spread); 288 fins set the rail near 0.42 V at 6 mA (0.40 V at the flat bias's 5.3 mA, tt, 25 C)} 700 45 0 0 0 0.12 0.12 {}
 C {nfet.sym} 1080 0 0 0 {name=M4 model=nmos_slvt l=20n nfin=216}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l13 lab=OUTP}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l14 lab=INP}
