@@ -232,7 +232,7 @@ proc instage::main {} {
     if {$slot ne "" && (![string is integer -strict $slot] || $slot < 6)} { error "instage: a slot of $slot CKV periods; at least 6 (REF high long enough for the longest window and its RT)" }
     set dir [spice::rundir [file normalize [file join [dict get $ctx dir] instage]]]
     set state [dict create failed {} elapsed {} cpu {}]
-    spice::say "instage bench at corner [dict get $ctx corner] (vdd $vdd V, [dict get $ctx temp] C): CKV [format %.2f [expr {$f / 1e9}]] GHz (T = [format %.2f $T] ps), [expr {$slot eq "" ? "tdc::plan_c's compressed slots (4 or 5 CKV periods)" : "a conversion every $slot CKV periods ([format %.3f [expr {$slot * $T / 1000.0}]] ns, REF high half of it)"}]; mismatch delvtrand, agauss sigma [expr {$tdc::sigma * 1000}] mV, seeds [join $seeds {, }]; one deck a seed, $jobs at a time"
+    spice::say "instage bench at corner [dict get $ctx corner] (vdd $vdd V, [dict get $ctx temp] C): CKV [format %.2f [expr {$f / 1e9}]] GHz (T = [format %.2f $T] ps), [expr {$slot eq "" ? "tdc::plan_c's compressed slots (4 or 5 CKV periods)" : "a conversion every $slot CKV periods ([format %.3f [expr {$slot * $T / 1000.0}]] ns, REF high half of it)"}]; mismatch delvtrand, agauss sigma [expr {$tdc::sigma * 1000}] mV, seeds [join $seeds {, }]; wire scale [dict get $ctx wscale]; one deck a seed, $jobs at a time"
     set fh [open [dict get $ctx netlist]]; set net [read $fh]; close $fh
     lassign [tdc::mismatch_netlist $net $tdc::sigma] mnet ndev
     set fh [open [file join $dir cells_mismatch.sp] w]; puts $fh $mnet; close $fh
