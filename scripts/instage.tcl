@@ -45,6 +45,11 @@ namespace eval instage {
     # 6 the slot the bench used until 2026-12-22, 18 the product's 4 ns)
     variable slot ""
     variable scan_u {11 8 5}
+    # the scan by wire-load scale (IWAGRO_WSCALE): with the wire loads doubled flop 1 decided beyond
+    # 11 ps at ss (REF at 11, 8 and 5 ps all taken at the second edge; the `tdc` bench at 4 GHz found
+    # 11 to 13 ps against 9 with the signed-off loads: docs/notes/wire-load-2x.md), so the study's
+    # scan reaches 17 ps and keeps 8 and 5 for ff
+    variable scan_by_wscale [dict create 1 $scan_u 2 {17 14 11 8 5}]
     variable state
     variable dir
 }
@@ -218,7 +223,7 @@ proc instage::on_done {ctx T tag deck log err} {
 
 proc instage::main {} {
     variable f; variable seeds; variable jobs; variable nconv; variable state; variable dir
-    variable slot; variable scan_u; variable line_u
+    variable slot; variable scan_u; variable line_u; variable scan_by_wscale
     set t0 [clock seconds]
     set T [expr {1e12 / $f}]
     # the TDC bench's stimulus at 4.5 GHz, edges on a grid of T
@@ -226,6 +231,12 @@ proc instage::main {} {
     set tdc::t0 [expr {5 * $T}]
     set ctx [spice::context]
     set vdd [dict get $ctx vdd]
+    set ws [dict get $ctx wscale]
+    set wkey [expr {[string is double -strict $ws] && $ws == round($ws) ? int($ws) : $ws}]
+    if {![dict exists $scan_by_wscale $wkey]} {
+        error "instage: no scan for wire-load scale $ws (instage::scan_by_wscale has [join [dict keys $scan_by_wscale] {, }])"
+    }
+    set scan_u [dict get $scan_by_wscale $wkey]
     set partial {}
     if {[info exists ::env(IWAGRO_INSTAGE_SEEDS)]} { set seeds $::env(IWAGRO_INSTAGE_SEEDS); lappend partial "seeds $seeds" }
     if {[info exists ::env(IWAGRO_INSTAGE_SLOT)]} { set slot $::env(IWAGRO_INSTAGE_SLOT); lappend partial "a slot of $slot CKV periods" }
