@@ -27,7 +27,10 @@
 # state within two steps), the tests either side of flop 1's aperture took REF on either side of
 # it, and the fixed window lies at a half-step fraction of the line measured (within 0.15 step).
 # A plan that no longer holds (a changed circuit) is a failed run, never a figure: the bench then
-# prints what this run measured for tdcn::plan_line.
+# prints what this run measured for tdcn::plan_line. The plan's line is chosen by the wire-load
+# scale (tdcn::plan_lines: 1 signed off, 2 the doubled-load study, docs/notes/wire-load-2x.md);
+# where no order of the tests chains their freeze points within the span (the ring's 44 steps a
+# CKV period at scale 2), positioning conversions place each test's freeze point.
 # Figures:
 #   wrong_codes  conversions judged wrong as the `tdc` bench judges them (a code more than one step
 #                from the line, a window that is not 1 to 2 CKV periods, a frozen state that is no
@@ -47,6 +50,9 @@ source [file join $here tdc.tcl]
 namespace eval tdcn {
     variable nF 16              ;# conversions of the half-step window
     variable free_min 1000.0    ;# ps of the free run at least (some 140 crossings in the fit's window)
+    variable free_steps 233.2   ;# and ring steps at the plan's K at least: the same crossings when the
+                                ;# ring runs slower (1,000 ps at the signed-off line; some 1,330 ps with the
+                                ;# wire loads doubled, where 1,000 ps gave 106 of the 125 the fit needs)
     variable hold_high 500.0    ;# ps of REF high in the reset cycle
     variable u_norm 80.0        ;# REF lead of the reset cycle and of the free run (CKV stopped: no edge)
     variable sweep {50 62 80 90};# the four intervals' REF leads, ps (the `tdc` bench's, but 90 for 92:
@@ -65,6 +71,9 @@ namespace eval tdcn {
     # cfree), and dnear, the steps by which REF 0 to 20 ps before its CKV edge starts the ring
     # earlier than REF 50 to 90 ps before it (EN rises some 2.3 ps sooner after REF)
     variable plan_line [dict create k 0.233209 b 4.3232 ua 9.25 phi0 23.5 cfree -21.7 dnear 0.55]
+    # The plan's line by wire-load scale (IWAGRO_WSCALE): 1 for the signed-off netlists, 2 for the
+    # doubled-load study (docs/notes/wire-load-2x.md), where the ring's step is some 5.7 ps, not 4.3
+    variable plan_lines [dict create 1 $plan_line 2 [dict create k 0.175832 b 5.8152 ua 11.75 phi0 23.5 cfree -25.7 dnear 0.32 dlate 2.05]]
 }
 
 # The offset of x from a multiple of n2, in -n2/2 .. n2/2.
@@ -118,10 +127,28 @@ proc tdcn::chain {advs n2 span {last ""}} {
     return [lrange $best 1 2]
 }
 
+# Positioning windows (ps, one or two, each in tdc::wmin..wmax: REF 25 ps or more before its edge)
+# whose advances (k W + b) add up to need steps modulo n2; empty when none do.
+proc tdcn::pos_windows {need k b n2} {
+    set lo $tdc::wmin; set hi $tdc::wmax
+    foreach m {0 1 2 3} {
+        set w [expr {($need + $m * $n2 - $b) / $k}]
+        if {$w >= $lo && $w <= $hi} { return [list $w] }
+    }
+    set w1 [expr {($lo + $hi) / 2.0}]
+    set rest [expr {fmod($need - $k * $w1 - 2.0 * $b, $n2)}]
+    if {$rest < 0} { set rest [expr {$rest + $n2}] }
+    foreach m {0 1 2 3} {
+        set w [expr {($rest + $m * $n2) / $k}]
+        if {$w >= $lo && $w <= $hi} { return [list $w1 $w] }
+    }
+    return {}
+}
+
 # The deck's cycles (tdc::plan_c specs) from the plan's line pl (dict k b ua phi0 cfree). Returns
 # {specs wF len}: wF the fixed window, len the free run's length.
 proc tdcn::plan {pl} {
-    variable nF; variable free_min; variable hold_high; variable u_norm; variable edge_u; variable ap_du
+    variable nF; variable free_min; variable free_steps; variable hold_high; variable u_norm; variable edge_u; variable ap_du
     variable span; variable fg_from; variable fg_after; variable sweep
     foreach key {k b ua phi0 cfree dnear} { set $key [dict get $pl $key] }
     set T $tdc::T; set n2 [expr {2 * $tdc::N}]
@@ -130,19 +157,52 @@ proc tdcn::plan {pl} {
     foreach du $ap_du { lappend tests [expr {$ua + $du}] }
     # REF at or inside flop 1's aperture is taken at the second CKV edge after it (as tdc::plan_conv)
     # REF 0 to 20 ps before its edge starts the ring dnear steps earlier than REF further ahead
-    set advs [lmap u $tests { expr {$k * (($u > $ua ? $T : 2 * $T) + $u) + $b + ($u >= 0.0 && $u <= 20.0 ? $dnear : 0.0)} }]
+    # the test 0.5 ps before the aperture, taken at the second edge, reads dlate steps more: flop 1
+    # resolves late so near its decision (0 where the plan's line has no dlate)
+    set dlate [expr {[dict exists $pl dlate] ? [dict get $pl dlate] : 0.0}]
+    set advs [lmap u $tests { expr {$k * (($u > $ua ? $T : 2 * $T) + $u) + $b + ($u >= 0.0 && $u <= 20.0 ? $dnear : 0.0) + ($u <= $ua && $ua - $u <= 1.0 && $ua - $u > 0.01 ? $dlate : 0.0)} }]
     # the test at the aperture itself comes last: which edge takes REF there is not known before the
     # run, and its advance moves no other test's freeze point
     set at [lsearch -exact [lmap du $ap_du { expr {abs($du) < 1e-9} }] 1]
-    lassign [tdcn::chain $advs $n2 $span [expr {$at < 0 ? "" : [llength $edge_u] + $at}]] order targets
+    set last [expr {$at < 0 ? "" : [llength $edge_u] + $at}]
+    # Each test's conversion placing the next one's freeze point holds while a CKV period is close to
+    # a whole ring cycle (58.3 of 62 steps with the signed-off wire loads). Where no order keeps the
+    # freeze points within the span (44 steps a period with the wire loads doubled: a test moves the
+    # next one's freeze by half a ring), a positioning conversion or two before each test after the
+    # first place its freeze point, as tdc::plan_conv does (the tests in the given order, the one at
+    # the aperture last; targets evenly over the span).
+    set pos {}
+    if {[catch {tdcn::chain $advs $n2 $span $last} ot]} {
+        set order {}
+        for {set i 0} {$i < [llength $tests]} {incr i} { if {$i ne $last} { lappend order $i } }
+        if {$last ne ""} { lappend order $last }
+        set nt [llength $order]
+        set h [expr {$span / 2.0 - 0.25}]
+        set targets [lmap j [lsearch -all $order *] { expr {$nt > 1 ? -$h + 2.0 * $h * $j / ($nt - 1) : 0.0} }]
+        for {set j 1} {$j < $nt} {incr j} {
+            set need [expr {fmod([lindex $targets $j] - [lindex $targets [expr {$j - 1}]] - [lindex $advs [lindex $order $j]], $n2)}]
+            if {$need < 0} { set need [expr {$need + $n2}] }
+            set ws [tdcn::pos_windows $need $k $b $n2]
+            if {![llength $ws]} { error "tdcn: no positioning windows reach the freeze point of edge test $j ($ot)" }
+            dict set pos $j $ws
+        }
+    } else {
+        lassign $ot order targets
+    }
     # the free run's length: the phase before the first test is its freeze point less its advance
     set i0 [lindex $order 0]
-    set need [expr {fmod([lindex $targets 0] - [lindex $advs $i0] - $phi0 - $k * ($free_min + $cfree), $n2)}]
+    set fmin [expr {max($free_min, $free_steps / $k)}]
+    set need [expr {fmod([lindex $targets 0] - [lindex $advs $i0] - $phi0 - $k * ($fmin + $cfree), $n2)}]
     if {$need < 0} { set need [expr {$need + $n2}] }
-    set len [expr {$free_min + $need / $k}]
+    set len [expr {$fmin + $need / $k}]
     set specs [list [dict create kind hold u $u_norm hold 1 high $hold_high] \
                     [dict create kind free u $u_norm stop $len fg_after $fg_after]]
+    set j 0
     foreach i $order t $targets {
+        if {[dict exists $pos $j]} {
+            foreach w [dict get $pos $j] { lappend specs [dict create kind pos u [expr {$w - $T}] fg_from $fg_from] }
+        }
+        incr j
         set u [lindex $tests $i]
         set s [dict create kind edge u $u target $t]
         # past the aperture: RT from the edge after B, REF down a period sooner (a 4-period slot)
@@ -256,13 +316,18 @@ proc tdcn::measured_plan {ms line len pl} {
 }
 
 proc tdcn::main {} {
-    variable plan_line; variable nF
+    variable plan_lines; variable nF
     set ctx [spice::context]
+    set ws [dict get $ctx wscale]
+    set wkey [expr {[string is double -strict $ws] && $ws == round($ws) ? int($ws) : $ws}]
+    if {![dict exists $plan_lines $wkey]} {
+        error "tdcn: no plan's line for wire-load scale $ws (tdcn::plan_lines has [join [dict keys $plan_lines] {, }])"
+    }
     set vdd [dict get $ctx vdd]
     set t0 [clock seconds]
     spice::say "tdcn bench at corner [dict get $ctx corner] (vdd $vdd V, [dict get $ctx temp] C), N = $tdc::N, CKV 4 GHz, compressed slots, one deck; nominal transistors (no mismatch drawn); wire scale [dict get $ctx wscale]"
     spice::say "time step: forced to about [format %.1f [expr {$tdc::fper / 7.6}]] ps while the ring runs (from $tdcn::fg_from ps after REF's rise away from flop 1's aperture), elsewhere by the truncation error (chgtol $tdc::chgtol C), at most $tdc::tmax ps"
-    set pl $plan_line
+    set pl [dict get $plan_lines $wkey]
     lassign [tdcn::plan $pl] specs wF len
     set plan [tdc::plan_c $specs]
     spice::say [format "plan from the plan's line (K %.6f steps/ps, offset %.4f steps, aperture %.2f ps, phase at the reset read %.1f): free run %.1f ps, edge tests in the order %s, fixed window %.2f ps; %d cycles, %.2f ns" \
@@ -291,7 +356,7 @@ proc tdcn::main {} {
     set held [tdcn::plan_held $ms $line $pl $wF]
     spice::say "measured for the plan's line: [tdcn::measured_plan $ms $line $len $pl]"
     if {[llength $held]} {
-        error "the plan did not hold on this run (update tdcn::plan_line from the line above): [join $held {; }]"
+        error "the plan did not hold on this run (update tdcn::plan_lines at wire scale $ws from the line above): [join $held {; }]"
     }
     set r [tdcn::report $ms $line $wF]
     spice::figure wrong_codes [dict get $r wrong] %d
