@@ -22,7 +22,7 @@ proc gro_drive::scaled {net k} {
     foreach line [split $net \n] {
         if {[regexp {^\.subckt\s+(\S+)} $line -> name]} { set in $name }
         if {[regexp {^\.ends} $line]} { set in "" }
-        if {$in in {gro_cell gro_cell1} && [regexp {^M([1-6])\s} $line] && [regexp {nfin=(\d+)} $line -> n]} {
+        if {$in in {gro_cell gro_cell1} && [regexp {^N?M([1-6])\s} $line] && [regexp {nfin=(\d+)} $line -> n]} {
             set m [expr {max(1, int(round($n * $k)))}]
             regsub {nfin=\d+} $line "nfin=$m" line
         }
