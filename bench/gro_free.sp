@@ -1,6 +1,6 @@
 * gro_free: the gated ring alone, free running with EN held high, for its step (template;
 * scripts/gro_drive.tcl fills in every @...@). A designing deck for the wire-load study
-* (docs/notes/wire-load-2x.md), not a sign-off bench.
+* (the note "Wire loads doubled"), not a sign-off bench.
 *
 * The ring (spice/gro.sp) with its two ring counters on P0 and P15 (gro_cnt, as in spice/tdc.sp,
 * the counts' 1 fF wire loads included), from the corner's header, at a wire-load scale, with the

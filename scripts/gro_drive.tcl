@@ -1,5 +1,5 @@
 # gro_drive.tcl: the gated ring's step against its wire loads and the size of its cells. A designing
-# run for the wire-load study (docs/notes/wire-load-2x.md), not a sign-off bench: it runs
+# run for the wire-load study (the note "Wire loads doubled"), not a sign-off bench: it runs
 # bench/gro_free.sp (the ring free running with its two counters) once for each pair of wire-load
 # scale and cell scale, one deck at a time, and prints the ring's step and supply current.
 #

@@ -47,7 +47,7 @@ namespace eval instage {
     variable scan_u {11 8 5}
     # the scan by wire-load scale (IWAGRO_WSCALE): with the wire loads doubled flop 1 decided beyond
     # 11 ps at ss (REF at 11, 8 and 5 ps all taken at the second edge; the `tdc` bench at 4 GHz found
-    # 11 to 13 ps against 9 with the signed-off loads: docs/notes/wire-load-2x.md), so the study's
+    # 11 to 13 ps against 9 with the signed-off loads: the note "Wire loads doubled"), so the study's
     # scan reaches 17 ps and keeps 8 and 5 for ff
     variable scan_by_wscale [dict create 1 $scan_u 2 {17 14 11 8 5}]
     variable state

@@ -28,7 +28,7 @@
 # it, and the fixed window lies at a half-step fraction of the line measured (within 0.15 step).
 # A plan that no longer holds (a changed circuit) is a failed run, never a figure: the bench then
 # prints what this run measured for tdcn::plan_line. The plan's line is chosen by the wire-load
-# scale (tdcn::plan_lines: 1 signed off, 2 the doubled-load study, docs/notes/wire-load-2x.md);
+# scale (tdcn::plan_lines: 1 signed off, 2 the doubled-load study, the note "Wire loads doubled");
 # where no order of the tests chains their freeze points within the span (the ring's 44 steps a
 # CKV period at scale 2), positioning conversions place each test's freeze point.
 # Figures:
@@ -72,7 +72,7 @@ namespace eval tdcn {
     # earlier than REF 50 to 90 ps before it (EN rises some 2.3 ps sooner after REF)
     variable plan_line [dict create k 0.233209 b 4.3232 ua 9.25 phi0 23.5 cfree -21.7 dnear 0.55]
     # The plan's line by wire-load scale (IWAGRO_WSCALE): 1 for the signed-off netlists, 2 for the
-    # doubled-load study (docs/notes/wire-load-2x.md), where the ring's step is some 5.7 ps, not 4.3
+    # doubled-load study (the note "Wire loads doubled"), where the ring's step is some 5.7 ps, not 4.3
     variable plan_lines [dict create 1 $plan_line 2 [dict create k 0.175832 b 5.8152 ua 11.75 phi0 23.5 cfree -25.7 dnear 0.32 dlate 2.05]]
 }
 
