@@ -87,6 +87,18 @@ sampled between its carries; cnt_sample's replicas (M21, M23, "as in cnt_bit") f
 two cells whose delays must track each other, rerun at tt, ss and ff at both scales, and the
 `cnt_offset_varies` fault's patch sits in cnt_sample; not made in this round's time. A later CKR
 (k = 4 DCO periods) would change the logic's interface and is not proposed.
+*Two trials, not committed* (`signoff sim signoff/iwagro.toml cnt --corner C`, with and without
+`IWAGRO_WSCALE=2`, on copies of commit eddcd58 with cells/cnt_bit.sch changed as stated and
+`make netlist`, 2026-12-22 21:31 to 21:41 UTC, two runs at a time):
+- A, the replica stage only (M21 to M25 of cnt_bit, 2 to 4 fins): offset_spread 0 and settle
+  margin 58.7 / 13.6 / 62.4 ps at tt / ss / ff at 2x, and 0 and 101.4 / 105.0 / 86.5 ps at 1x. The
+  sample edge then runs faster than the carries it replicates, which the cell's design forbids.
+- B, the carry path too (M4 to M9 and M21 to M25, 2 to 4 fins), at 2x tt and ss only: offset_spread
+  0, settle margin 58.6 and 13.8 ps; each slice's sample hop 33 ps at ss (54 before). Its M4, M6
+  and M8 add 6 fins of gate to each CK, bit 0's being ckvbuf's CKVC, which the bench drives from
+  an ideal source.
+Neither reaches the 20 ps the bench asks at ss with the wire loads doubled; B keeps the replica's
+tracking and is where the redesign should start, with ckvbuf's load rechecked.
 
 **2. The TDC's step is over R12 (no row fails; tdc_qnoise keeps 0.006 ps).** The ring's nodes
 P0 to P30 each carry the 1 fF wire load of nets between blocks (the ring drives the counters and
