@@ -89,7 +89,7 @@ two cells whose delays must track each other, rerun at tt, ss and ff at both sca
 (k = 4 DCO periods) would change the logic's interface and is not proposed.
 *Two trials, not committed* (`signoff sim signoff/iwagro.toml cnt --corner C`, with and without
 `IWAGRO_WSCALE=2`, on copies of commit eddcd58 with cells/cnt_bit.sch changed as stated and
-`make netlist`, 2026-12-22 21:31 to 21:41 UTC, two runs at a time):
+`make netlist`, 2026-12-22 21:35 to 21:42 UTC, two runs at a time):
 - A, the replica stage only (M21 to M25 of cnt_bit, 2 to 4 fins): offset_spread 0 and settle
   margin 58.7 / 13.6 / 62.4 ps at tt / ss / ff at 2x, and 0 and 101.4 / 105.0 / 86.5 ps at 1x. The
   sample edge then runs faster than the carries it replicates, which the cell's design forbids.
