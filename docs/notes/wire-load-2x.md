@@ -12,14 +12,14 @@ Results and Run times; its figures are those of the rehearsal of 97537a7 to the 
 2x, all on 2026-12-22, each run's log naming "wire scale 2" or "wire loads x2":
 - W1 `IWAGRO_WSCALE=2 signoff sim signoff/iwagro.toml tdc --corner ss --out /tmp/wire_runs/tdc_ss`,
   commit 972cf30, 20:29 to 20:49 UTC, alone of this study's runs (other work on the 8 cores, load 2 to 5).
-- W2 the same with `tdcn --corner ss`, commit f0ef506, 21:26 to 21:28 (after the bench fix below;
-  its first run, on 972cf30's bench at 20:53, gave no line: 26 wrong codes, no running sum).
+- W2 the same with `tdcn --corner ss`, commit f0ef506, 21:25 to 21:28 (after the bench fix below;
+  its first run, on commit 56205b1 (the bench as in 972cf30) at about 20:55, gave no line: 26 wrong codes, no running sum).
 - W3 the same with `instage --corner ss` and `--corner ff`, commit 9b9c0f4, 21:01 and 21:03 (after
-  the bench fix below; the first run at ss, 20:55, found no decision of flop 1).
+  the bench fix below; the first run at ss, on 56205b1 at about 21:00, found no decision of flop 1).
 - W4 the same with `cnt --corner tt`, `ss`, `ff`, 21:15 to 21:21 (tree at 9b9c0f4 and f0ef506; the
   `cnt` bench and its cells as in 972cf30).
 - 1x after the bench fixes, commit f0ef506: `signoff sim signoff/iwagro.toml tdcn --corner ss`
-  (21:21) and `instage` at ss and ff (21:25, 21:27): the rehearsal's figures to the last digit
+  (21:20) and `instage` at ss and ff (21:25, 21:27): the rehearsal's figures to the last digit
   (0, 0.971851, 4.2881 ps; 75.9701 and 94.233 ps).
 - G, the ring alone (`tclsh scripts/gro_drive.tcl HEADER CELLS DIR "WSCALE KSCALE" ...` with the
   ss header and cells of W2's folder; commits 8cb8dc6 for 1x and 4c3ca3a for the rest, 21:29 to
