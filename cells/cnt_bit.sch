@@ -37,42 +37,42 @@ C {devices/lab_pin.sym} 1140 264 0 0 {name=l_M3_-20_0 lab=Y}
 C {devices/lab_pin.sym} 1180 294 0 1 {name=l_M3_20_30 lab=VSS}
 C {devices/lab_pin.sym} 1180 264 0 1 {name=l_M3_20_0 lab=VSS}
 T {M3: input pull-down; 2 fins to match the stacked pull-up} 1250 244 0 0 0.2 0.2 {}
-C {pfet.sym} 1680 264 0 0 {name=M4 model=pmos_rvt l=20n nfin=2}
+C {pfet.sym} 1680 264 0 0 {name=M4 model=pmos_rvt l=20n nfin=4}
 C {devices/lab_pin.sym} 1700 234 0 1 {name=l_M4_20_-30 lab=B}
 C {devices/lab_pin.sym} 1660 264 0 0 {name=l_M4_-20_0 lab=CK}
 C {devices/lab_pin.sym} 1700 294 0 1 {name=l_M4_20_30 lab=VDD}
 C {devices/lab_pin.sym} 1700 264 0 1 {name=l_M4_20_0 lab=VDD}
-T {M4: precharges B while CK is low; 2 fins recharge it within half a 9 GHz period at ss} 1770 244 0 0 0.2 0.2 {}
-C {nfet.sym} 120 424 0 0 {name=M5 model=nmos_rvt l=20n nfin=2}
+T {M4: precharges B while CK is low; 4 fins, as the whole carry path M4-M9 (2 fins until the wire loads doubled; the note on the counter's sample chain at 2x), and they recharge B within half a 9 GHz period at ss} 1770 244 0 0 0.2 0.2 {}
+C {nfet.sym} 120 424 0 0 {name=M5 model=nmos_rvt l=20n nfin=4}
 C {devices/lab_pin.sym} 140 394 0 1 {name=l_M5_20_-30 lab=B}
 C {devices/lab_pin.sym} 100 424 0 0 {name=l_M5_-20_0 lab=A}
 C {devices/lab_pin.sym} 140 454 0 1 {name=l_M5_20_30 lab=x2}
 C {devices/lab_pin.sym} 140 424 0 1 {name=l_M5_20_0 lab=VSS}
-T {M5: evaluates B on the rising CK: this 2-stack sets the clock-to-output delay} 210 404 0 0 0.2 0.2 {}
-C {nfet.sym} 640 424 0 0 {name=M6 model=nmos_rvt l=20n nfin=2}
+T {M5: evaluates B on the rising CK: this 2-stack sets the clock-to-output delay; 4 fins: with 2 a carry took about 60 ps a slice at ss with the wire loads doubled, with 4 about 37} 210 404 0 0 0.2 0.2 {}
+C {nfet.sym} 640 424 0 0 {name=M6 model=nmos_rvt l=20n nfin=4}
 C {devices/lab_pin.sym} 660 394 0 1 {name=l_M6_20_-30 lab=x2}
 C {devices/lab_pin.sym} 620 424 0 0 {name=l_M6_-20_0 lab=CK}
 C {devices/lab_pin.sym} 660 454 0 1 {name=l_M6_20_30 lab=VSS}
 C {devices/lab_pin.sym} 660 424 0 1 {name=l_M6_20_0 lab=VSS}
-T {M6: clock foot of the 2-stack; same size as M5} 730 404 0 0 0.2 0.2 {}
-C {pfet.sym} 1160 424 0 0 {name=M7 model=pmos_rvt l=20n nfin=2}
+T {M6: clock foot of the 2-stack; same 4 fins as M5} 730 404 0 0 0.2 0.2 {}
+C {pfet.sym} 1160 424 0 0 {name=M7 model=pmos_rvt l=20n nfin=4}
 C {devices/lab_pin.sym} 1180 394 0 1 {name=l_M7_20_-30 lab=Y}
 C {devices/lab_pin.sym} 1140 424 0 0 {name=l_M7_-20_0 lab=B}
 C {devices/lab_pin.sym} 1180 454 0 1 {name=l_M7_20_30 lab=VDD}
 C {devices/lab_pin.sym} 1180 424 0 1 {name=l_M7_20_0 lab=VDD}
-T {M7: output pull-up: drives Y with its 1 fF wire; 2 fins hold the stage delay near 25 ps at tt} 1250 404 0 0 0.2 0.2 {}
-C {nfet.sym} 1680 424 0 0 {name=M8 model=nmos_rvt l=20n nfin=2}
+T {M7: output pull-up: drives Y (the next slice, this slice's toggle and sampler inputs, the 1 fF wire); 4 fins, as M5, so the carry keeps pace with the sample edge at 2x wire loads} 1250 404 0 0 0.2 0.2 {}
+C {nfet.sym} 1680 424 0 0 {name=M8 model=nmos_rvt l=20n nfin=4}
 C {devices/lab_pin.sym} 1700 394 0 1 {name=l_M8_20_-30 lab=Y}
 C {devices/lab_pin.sym} 1660 424 0 0 {name=l_M8_-20_0 lab=CK}
 C {devices/lab_pin.sym} 1700 454 0 1 {name=l_M8_20_30 lab=x3}
 C {devices/lab_pin.sym} 1700 424 0 1 {name=l_M8_20_0 lab=VSS}
-T {M8: clocked output pull-down, in series with M9} 1770 404 0 0 0.2 0.2 {}
-C {nfet.sym} 120 584 0 0 {name=M9 model=nmos_rvt l=20n nfin=2}
+T {M8: clocked output pull-down, in series with M9; 4 fins like M7} 1770 404 0 0 0.2 0.2 {}
+C {nfet.sym} 120 584 0 0 {name=M9 model=nmos_rvt l=20n nfin=4}
 C {devices/lab_pin.sym} 140 554 0 1 {name=l_M9_20_-30 lab=x3}
 C {devices/lab_pin.sym} 100 584 0 0 {name=l_M9_-20_0 lab=B}
 C {devices/lab_pin.sym} 140 614 0 1 {name=l_M9_20_30 lab=VSS}
 C {devices/lab_pin.sym} 140 584 0 1 {name=l_M9_20_0 lab=VSS}
-T {M9: output pull-down; 2 fins like M8} 210 564 0 0 0.2 0.2 {}
+T {M9: output pull-down; 4 fins like M8} 210 564 0 0 0.2 0.2 {}
 C {pfet.sym} 640 584 0 0 {name=M11 model=pmos_rvt l=20n nfin=2}
 C {devices/lab_pin.sym} 660 554 0 1 {name=l_M11_20_-30 lab=s1}
 C {devices/lab_pin.sym} 620 584 0 0 {name=l_M11_-20_0 lab=Y}
@@ -127,36 +127,36 @@ C {devices/lab_pin.sym} 620 904 0 0 {name=l_M19_-20_0 lab=sB}
 C {devices/lab_pin.sym} 660 934 0 1 {name=l_M19_20_30 lab=VSS}
 C {devices/lab_pin.sym} 660 904 0 1 {name=l_M19_20_0 lab=VSS}
 T {M19: output pull-down; 2 fins like M8} 730 884 0 0 0.2 0.2 {}
-C {pfet.sym} 1160 904 0 0 {name=M21 model=pmos_rvt l=20n nfin=2}
+C {pfet.sym} 1160 904 0 0 {name=M21 model=pmos_rvt l=20n nfin=4}
 C {devices/lab_pin.sym} 1180 874 0 1 {name=l_M21_20_-30 lab=rB}
 C {devices/lab_pin.sym} 1140 904 0 0 {name=l_M21_-20_0 lab=SI}
 C {devices/lab_pin.sym} 1180 934 0 1 {name=l_M21_20_30 lab=VDD}
 C {devices/lab_pin.sym} 1180 904 0 1 {name=l_M21_20_0 lab=VDD}
-T {M21: replica of M4: precharges rB while SI is low} 1250 884 0 0 0.2 0.2 {}
-C {nfet.sym} 1680 904 0 0 {name=M22 model=nmos_rvt l=20n nfin=2}
+T {M21: replica of M4: precharges rB while SI is low; 4 fins as M4} 1250 884 0 0 0.2 0.2 {}
+C {nfet.sym} 1680 904 0 0 {name=M22 model=nmos_rvt l=20n nfin=4}
 C {devices/lab_pin.sym} 1700 874 0 1 {name=l_M22_20_-30 lab=rB}
 C {devices/lab_pin.sym} 1660 904 0 0 {name=l_M22_-20_0 lab=VDD}
 C {devices/lab_pin.sym} 1700 934 0 1 {name=l_M22_20_30 lab=r2}
 C {devices/lab_pin.sym} 1700 904 0 1 {name=l_M22_20_0 lab=VSS}
-T {M22: replica of M5 held on (its A is high on every carry): same 2-stack as the carry path} 1770 884 0 0 0.2 0.2 {}
-C {nfet.sym} 120 1064 0 0 {name=M23 model=nmos_rvt l=20n nfin=2}
+T {M22: replica of M5 held on (its A is high on every carry): same 4-fin 2-stack as the carry path} 1770 884 0 0 0.2 0.2 {}
+C {nfet.sym} 120 1064 0 0 {name=M23 model=nmos_rvt l=20n nfin=4}
 C {devices/lab_pin.sym} 140 1034 0 1 {name=l_M23_20_-30 lab=r2}
 C {devices/lab_pin.sym} 100 1064 0 0 {name=l_M23_-20_0 lab=SI}
 C {devices/lab_pin.sym} 140 1094 0 1 {name=l_M23_20_30 lab=VSS}
 C {devices/lab_pin.sym} 140 1064 0 1 {name=l_M23_20_0 lab=VSS}
-T {M23: replica of M6: SI plays the clock} 210 1044 0 0 0.2 0.2 {}
-C {pfet.sym} 640 1064 0 0 {name=M24 model=pmos_rvt l=20n nfin=2}
+T {M23: replica of M6: SI plays the clock; 4 fins as M6} 210 1044 0 0 0.2 0.2 {}
+C {pfet.sym} 640 1064 0 0 {name=M24 model=pmos_rvt l=20n nfin=4}
 C {devices/lab_pin.sym} 660 1034 0 1 {name=l_M24_20_-30 lab=SO}
 C {devices/lab_pin.sym} 620 1064 0 0 {name=l_M24_-20_0 lab=rB}
 C {devices/lab_pin.sym} 660 1094 0 1 {name=l_M24_20_30 lab=VDD}
 C {devices/lab_pin.sym} 660 1064 0 1 {name=l_M24_20_0 lab=VDD}
-T {M24: replica of M7: SO rises as Y does on a carry, into the same 1 fF wire} 730 1044 0 0 0.2 0.2 {}
-C {nfet.sym} 1160 1064 0 0 {name=M25 model=nmos_rvt l=20n nfin=2}
+T {M24: replica of M7: SO rises as Y does on a carry, into the same 1 fF wire; 4 fins as M7 (2 fins: 54 ps a slice at ss with the wire loads doubled, 33 with 4)} 730 1044 0 0 0.2 0.2 {}
+C {nfet.sym} 1160 1064 0 0 {name=M25 model=nmos_rvt l=20n nfin=4}
 C {devices/lab_pin.sym} 1180 1034 0 1 {name=l_M25_20_-30 lab=SO}
 C {devices/lab_pin.sym} 1140 1064 0 0 {name=l_M25_-20_0 lab=rB}
 C {devices/lab_pin.sym} 1180 1094 0 1 {name=l_M25_20_30 lab=VSS}
 C {devices/lab_pin.sym} 1180 1064 0 1 {name=l_M25_20_0 lab=VSS}
-T {M25: resets SO when SI falls (not on the timed edge)} 1250 1044 0 0 0.2 0.2 {}
+T {M25: resets SO when SI falls (not on the timed edge); 4 fins as M9, so rB sees the load B sees} 1250 1044 0 0 0.2 0.2 {}
 C {devices/capa.sym} 120 1304 0 0 {name=C1 m=1 value="\{0.15f*wscale\}"}
 C {devices/lab_pin.sym} 120 1274 0 0 {name=lc1p lab=x1}
 C {devices/lab_pin.sym} 120 1334 0 0 {name=lc1m lab=VSS}

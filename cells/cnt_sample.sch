@@ -176,7 +176,7 @@ C {devices/lab_pin.sym} 1700 532 0 1 {name=l_M33_20_-30 lab=e1}
 C {devices/lab_pin.sym} 1660 562 0 0 {name=l_M33_-20_0 lab=S1}
 C {devices/lab_pin.sym} 1700 592 0 1 {name=l_M33_20_30 lab=VDD}
 C {devices/lab_pin.sym} 1700 562 0 1 {name=l_M33_20_0 lab=VDD}
-T {M33: delay: inverter pair; with M21-M30 it places SC between two bit-0 toggles up to 9.6 GHz (the cnt bench at ff)} 1770 542 0 0 0.2 0.2 {}
+T {M33: delay: inverter pair; with M21-M30 it places SC between two bit-0 toggles up to 8.9 GHz (the cnt bench at ff: 31 ps after the toggle, 77 ps before the next)} 1770 542 0 0 0.2 0.2 {}
 C {nfet.sym} 120 722 0 0 {name=M34 model=nmos_rvt l=20n nfin=2}
 C {devices/lab_pin.sym} 140 692 0 1 {name=l_M34_20_-30 lab=e1}
 C {devices/lab_pin.sym} 100 722 0 0 {name=l_M34_-20_0 lab=S1}
@@ -195,66 +195,66 @@ C {devices/lab_pin.sym} 1140 722 0 0 {name=l_M36_-20_0 lab=e1}
 C {devices/lab_pin.sym} 1180 752 0 1 {name=l_M36_20_30 lab=VSS}
 C {devices/lab_pin.sym} 1180 722 0 1 {name=l_M36_20_0 lab=VSS}
 T {M36: delay inverter pair, second stage} 1250 702 0 0 0.2 0.2 {}
-C {pfet.sym} 1680 722 0 0 {name=M21 model=pmos_rvt l=20n nfin=2}
+C {pfet.sym} 1680 722 0 0 {name=M21 model=pmos_rvt l=20n nfin=4}
 C {devices/lab_pin.sym} 1700 692 0 1 {name=l_M21_20_-30 lab=d1}
 C {devices/lab_pin.sym} 1660 722 0 0 {name=l_M21_-20_0 lab=e2}
 C {devices/lab_pin.sym} 1700 752 0 1 {name=l_M21_20_30 lab=VDD}
 C {devices/lab_pin.sym} 1700 722 0 1 {name=l_M21_20_0 lab=VDD}
-T {M21: carry-path replica 1 (as in cnt_bit): its delay tracks the counter's} 1770 702 0 0 0.2 0.2 {}
-C {nfet.sym} 120 882 0 0 {name=M22 model=nmos_rvt l=20n nfin=2}
+T {M21: carry-path replica 1 (as in cnt_bit, 4 fins): its delay tracks the counter's} 1770 702 0 0 0.2 0.2 {}
+C {nfet.sym} 120 882 0 0 {name=M22 model=nmos_rvt l=20n nfin=4}
 C {devices/lab_pin.sym} 140 852 0 1 {name=l_M22_20_-30 lab=d1}
 C {devices/lab_pin.sym} 100 882 0 0 {name=l_M22_-20_0 lab=VDD}
 C {devices/lab_pin.sym} 140 912 0 1 {name=l_M22_20_30 lab=d2}
 C {devices/lab_pin.sym} 140 882 0 1 {name=l_M22_20_0 lab=VSS}
-T {M22: replica 1: 2-stack with the upper gate held on} 210 862 0 0 0.2 0.2 {}
-C {nfet.sym} 640 882 0 0 {name=M23 model=nmos_rvt l=20n nfin=2}
+T {M22: replica 1: 2-stack with the upper gate held on; 4 fins as cnt_bit's M5} 210 862 0 0 0.2 0.2 {}
+C {nfet.sym} 640 882 0 0 {name=M23 model=nmos_rvt l=20n nfin=4}
 C {devices/lab_pin.sym} 660 852 0 1 {name=l_M23_20_-30 lab=d2}
 C {devices/lab_pin.sym} 620 882 0 0 {name=l_M23_-20_0 lab=e2}
 C {devices/lab_pin.sym} 660 912 0 1 {name=l_M23_20_30 lab=VSS}
 C {devices/lab_pin.sym} 660 882 0 1 {name=l_M23_20_0 lab=VSS}
-T {M23: replica 1: clock foot} 730 862 0 0 0.2 0.2 {}
-C {pfet.sym} 1160 882 0 0 {name=M24 model=pmos_rvt l=20n nfin=2}
+T {M23: replica 1: clock foot; 4 fins as cnt_bit's M6} 730 862 0 0 0.2 0.2 {}
+C {pfet.sym} 1160 882 0 0 {name=M24 model=pmos_rvt l=20n nfin=4}
 C {devices/lab_pin.sym} 1180 852 0 1 {name=l_M24_20_-30 lab=d3}
 C {devices/lab_pin.sym} 1140 882 0 0 {name=l_M24_-20_0 lab=d1}
 C {devices/lab_pin.sym} 1180 912 0 1 {name=l_M24_20_30 lab=VDD}
 C {devices/lab_pin.sym} 1180 882 0 1 {name=l_M24_20_0 lab=VDD}
-T {M24: replica 1 output pull-up} 1250 862 0 0 0.2 0.2 {}
-C {nfet.sym} 1680 882 0 0 {name=M25 model=nmos_rvt l=20n nfin=2}
+T {M24: replica 1 output pull-up; 4 fins as cnt_bit's M7} 1250 862 0 0 0.2 0.2 {}
+C {nfet.sym} 1680 882 0 0 {name=M25 model=nmos_rvt l=20n nfin=4}
 C {devices/lab_pin.sym} 1700 852 0 1 {name=l_M25_20_-30 lab=d3}
 C {devices/lab_pin.sym} 1660 882 0 0 {name=l_M25_-20_0 lab=d1}
 C {devices/lab_pin.sym} 1700 912 0 1 {name=l_M25_20_30 lab=VSS}
 C {devices/lab_pin.sym} 1700 882 0 1 {name=l_M25_20_0 lab=VSS}
-T {M25: replica 1 output pull-down} 1770 862 0 0 0.2 0.2 {}
-C {pfet.sym} 120 1042 0 0 {name=M26 model=pmos_rvt l=20n nfin=2}
+T {M25: replica 1 output pull-down; 4 fins as cnt_bit's M9} 1770 862 0 0 0.2 0.2 {}
+C {pfet.sym} 120 1042 0 0 {name=M26 model=pmos_rvt l=20n nfin=4}
 C {devices/lab_pin.sym} 140 1012 0 1 {name=l_M26_20_-30 lab=d4}
 C {devices/lab_pin.sym} 100 1042 0 0 {name=l_M26_-20_0 lab=d3}
 C {devices/lab_pin.sym} 140 1072 0 1 {name=l_M26_20_30 lab=VDD}
 C {devices/lab_pin.sym} 140 1042 0 1 {name=l_M26_20_0 lab=VDD}
-T {M26: carry-path replica 2} 210 1022 0 0 0.2 0.2 {}
-C {nfet.sym} 640 1042 0 0 {name=M27 model=nmos_rvt l=20n nfin=2}
+T {M26: carry-path replica 2; 4 fins as cnt_bit's M4} 210 1022 0 0 0.2 0.2 {}
+C {nfet.sym} 640 1042 0 0 {name=M27 model=nmos_rvt l=20n nfin=4}
 C {devices/lab_pin.sym} 660 1012 0 1 {name=l_M27_20_-30 lab=d4}
 C {devices/lab_pin.sym} 620 1042 0 0 {name=l_M27_-20_0 lab=VDD}
 C {devices/lab_pin.sym} 660 1072 0 1 {name=l_M27_20_30 lab=d5}
 C {devices/lab_pin.sym} 660 1042 0 1 {name=l_M27_20_0 lab=VSS}
-T {M27: replica 2: 2-stack, upper gate held on} 730 1022 0 0 0.2 0.2 {}
-C {nfet.sym} 1160 1042 0 0 {name=M28 model=nmos_rvt l=20n nfin=2}
+T {M27: replica 2: 2-stack, upper gate held on; 4 fins as cnt_bit's M5} 730 1022 0 0 0.2 0.2 {}
+C {nfet.sym} 1160 1042 0 0 {name=M28 model=nmos_rvt l=20n nfin=4}
 C {devices/lab_pin.sym} 1180 1012 0 1 {name=l_M28_20_-30 lab=d5}
 C {devices/lab_pin.sym} 1140 1042 0 0 {name=l_M28_-20_0 lab=d3}
 C {devices/lab_pin.sym} 1180 1072 0 1 {name=l_M28_20_30 lab=VSS}
 C {devices/lab_pin.sym} 1180 1042 0 1 {name=l_M28_20_0 lab=VSS}
-T {M28: replica 2: clock foot} 1250 1022 0 0 0.2 0.2 {}
-C {pfet.sym} 1680 1042 0 0 {name=M29 model=pmos_rvt l=20n nfin=2}
+T {M28: replica 2: clock foot; 4 fins as cnt_bit's M6} 1250 1022 0 0 0.2 0.2 {}
+C {pfet.sym} 1680 1042 0 0 {name=M29 model=pmos_rvt l=20n nfin=4}
 C {devices/lab_pin.sym} 1700 1012 0 1 {name=l_M29_20_-30 lab=SC}
 C {devices/lab_pin.sym} 1660 1042 0 0 {name=l_M29_-20_0 lab=d4}
 C {devices/lab_pin.sym} 1700 1072 0 1 {name=l_M29_20_30 lab=VDD}
 C {devices/lab_pin.sym} 1700 1042 0 1 {name=l_M29_20_0 lab=VDD}
-T {M29: drives SC (bit 0's sample edge) into its 1 fF wire, as a counter stage drives Y} 1770 1022 0 0 0.2 0.2 {}
-C {nfet.sym} 120 1202 0 0 {name=M30 model=nmos_rvt l=20n nfin=2}
+T {M29: drives SC (bit 0's sample edge) into its 1 fF wire, as a counter stage drives Y; 4 fins as cnt_bit's M7} 1770 1022 0 0 0.2 0.2 {}
+C {nfet.sym} 120 1202 0 0 {name=M30 model=nmos_rvt l=20n nfin=4}
 C {devices/lab_pin.sym} 140 1172 0 1 {name=l_M30_20_-30 lab=SC}
 C {devices/lab_pin.sym} 100 1202 0 0 {name=l_M30_-20_0 lab=d4}
 C {devices/lab_pin.sym} 140 1232 0 1 {name=l_M30_20_30 lab=VSS}
 C {devices/lab_pin.sym} 140 1202 0 1 {name=l_M30_20_0 lab=VSS}
-T {M30: SC pull-down} 210 1182 0 0 0.2 0.2 {}
+T {M30: SC pull-down; 4 fins as cnt_bit's M9} 210 1182 0 0 0.2 0.2 {}
 C {pfet.sym} 640 1202 0 0 {name=M31 model=pmos_rvt l=20n nfin=2}
 C {devices/lab_pin.sym} 660 1172 0 1 {name=l_M31_20_-30 lab=DIVO}
 C {devices/lab_pin.sym} 620 1202 0 0 {name=l_M31_-20_0 lab=Y5}

@@ -24,8 +24,10 @@
 * the sample edge, delayed by a replica of the ripple stage, so it is sampled between its own
 * carries (the `cnt` bench reads a clean whole count at every RT phase it places, at 3.0 and
 * 4.5 GHz and 1.2 times the DCO's top, at tt, ss and ff).
-* CNT is settled at least 34.5 ps (ss, 6.02 GHz) before CKR rises (`cnt` bench, settle_margin_ps) and
-* holds until the next sample.
+* CNT is settled at least 105.5 ps (ff, 8.93 GHz) before CKR rises, 88.2 ps (ff, 8.77 GHz) with the
+* wire loads doubled (`cnt` bench, settle_margin_ps), and holds until the next sample. The carry path
+* and its replicas are 4 fins so that the sample edge's ripple still fits with the wire loads
+* doubled (the note on the counter's sample chain at 2x).
 *
 * Nets between the leaf cells (Y, the ripple; SC, the sample edge) carry the 1 fF wire load; the
 * nets at cnt6's own ports get theirs in the level that connects them.
