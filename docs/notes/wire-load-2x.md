@@ -99,6 +99,10 @@ two cells whose delays must track each other, rerun at tt, ss and ff at both sca
   an ideal source.
 Neither reaches the 20 ps the bench asks at ss with the wire loads doubled; B keeps the replica's
 tracking and is where the redesign should start, with ckvbuf's load rechecked.
+*Mended since:* trial B carried to cnt_sample's replicas, on the tree with the flat DCO bias
+(cnt_offset_spread 0 and the count settled 88.2 ps or more before CKR at tt, ss and ff at 1x and
+2x; ckvbuf's CKVC edges 7.6 ps at ss, 2x): the note "The counter's sample chain too slow for CKR
+with the wire loads doubled".
 
 **2. The TDC's step is over R12 (no row fails; tdc_qnoise keeps 0.006 ps).** The ring's nodes
 P0 to P30 each carry the 1 fF wire load of nets between blocks (the ring drives the counters and
