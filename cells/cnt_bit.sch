@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 140 394 0 1 {name=l_M5_20_-30 lab=B}
 C {devices/lab_pin.sym} 100 424 0 0 {name=l_M5_-20_0 lab=A}
 C {devices/lab_pin.sym} 140 454 0 1 {name=l_M5_20_30 lab=x2}
 C {devices/lab_pin.sym} 140 424 0 1 {name=l_M5_20_0 lab=VSS}
-T {M5: evaluates B on the rising CK: this 2-stack sets the clock-to-output delay; 4 fins: with 2 a carry took about 60 ps a slice at ss with the wire loads doubled, with 4 about 37} 210 404 0 0 0.2 0.2 {}
+T {M5: evaluates B on the rising CK: this 2-stack sets the clock-to-output delay; 4 fins: with 2 a carry took 57 ps a slice at ss with the wire loads doubled, with 4 35 ps} 210 404 0 0 0.2 0.2 {}
 C {nfet.sym} 640 424 0 0 {name=M6 model=nmos_rvt l=20n nfin=4}
 C {devices/lab_pin.sym} 660 394 0 1 {name=l_M6_20_-30 lab=x2}
 C {devices/lab_pin.sym} 620 424 0 0 {name=l_M6_-20_0 lab=CK}

@@ -50,8 +50,7 @@ the least over the deck's six samples (bit 5: one carry in the deck).
 | after, 2x ff | 38.6 / 71.0 | 31.9 / 74.8 | 37.6 / 75.7 |
 
 The sample edge gains 7 to 18 ps on the carries over bits 0 to 3 (12 to 18 before the fix, 7 to 13
-after); the least room
-is 24.2 ps after a carry, bit 3 at ff, 1x.
+after); the least room is 24.2 ps after a carry, bit 3 at ff, 1x.
 
 **Runs** (all on 2026-12-22, two ngspice processes at a time, other work on the 8 cores, load 4
 to 6):
@@ -82,7 +81,7 @@ asks for.
 
 **ckvbuf with the added load.** The fix adds 6 fins of gate to CKVC (M4, M6 and M8 of bit 0, 2 to
 4 fins each; cnt_sample's replicas hang on e2, not on CKVC). `bench/ckvbuf_load.sp` (commit
-1331904, a hand deck filled with each run folder's header and cells; ngspice run by hand at about
+1331904, a hand deck filled with each run folder's header and cells; ngspice run on it at about
 22:06 UTC, under 25 s a deck) drives two copies of ckvbuf from the same pair of sines (0 to 0.42 V
 in antiphase at the DCO top of that corner, standing for the ring): one into the lumped 8 fF of the
 dco bench, one into cnt6 and reftime as drawn, each CKV net with its wire load. CKV edges 10 to 90 %
