@@ -336,6 +336,16 @@ test deck-4 {a deck at another supply and temperature} {
     set t [spice::slurp [dco::deck $ctx $tmp {{5 128}} {tag t4 vdd 0.665 temp 20}]]
     list [regexp -line {^vdd VDD 0 0.665$} $t] [regexp -line {^\.temp 20$} $t] [regexp -line {^vfine0 FINE0 0 pwl\(0 0.0\)$} $t] [regexp -line {^vfine7 FINE7 0 pwl\(0 0.665\)$} $t]
 } {1 1 1 1}
+test deck-supply {a supply of its own (the supply bench's ripple), a step given, a rawfile of a few vectors written once} {
+    set t [spice::slurp [dco::deck $ctx $tmp {{11 227 30.4 0.0 1}} {tag t14 read cross buffers 0 prelude_ns 10.0 maxstep_ps 1.2255 supply {sin(0.7 0.005 1e+08 0 0 0)} raw {t14.raw {v(CLKOUT) v(VBP)}}}]]
+    list [regexp -line {^vdd VDD 0 sin\(0.7 0.005 1e\+08 0 0 0\)$} $t] [regexp -line {^\.tran 1.226p 40.4200n 0 1.226p$} $t] \
+        [regexp -line {^vfine0 FINE0 0 pwl\(0 0.7\)$} $t] \
+        [regexp -line {^\.save i\(vdd\) v\(CLKOUT\) v\(OUTN\) v\(OUTP\) v\(VBP\) v\(VDD\) v\(xdco.VR\)$} $t] \
+        [regexp -line {^write t14.raw i\(vdd\) v\(CLKOUT\)} $t] [regexp -line {^quit$} $t] [regexp -line {^\.endc$} $t]
+} {1 1 1 1 1 1 1}
+test deck-supply-2 {a start-up deck takes no supply of its own} -body {
+    dco::deck $ctx $tmp {{0 256}} {tag t15 ramp_ns 5.0 hold_ns 12.0 kick 1 supply {sin(0.7 0.005 1e+08)}}
+} -returnCodes error -match glob -result {*ramps its own supply*}
 test deck-5 {steps: 55 a cycle at the deck's fastest frequency, 2.5 ps at most} {
     set a [spice::slurp [dco::deck $ctx $tmp {{0 0}} {tag t5a fmax_hz 10.0e9}]]
     set b [spice::slurp [dco::deck $ctx $tmp {{0 0}} {tag t5b fmax_hz 4.0e9}]]

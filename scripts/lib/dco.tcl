@@ -540,6 +540,15 @@ proc dco::cell_lines {ctx dir} {
 #                 header's gate-drain capacitance by some 2 mV, and the bias's output pole takes
 #                 several nanoseconds to bring it back (docs/notes/dco-bench-cost.md). Not in a
 #                 start-up deck.
+#   supply        the VDD source's value in place of the plain supply (for example a sinusoid on
+#                 the supply, `sin(0.7 5m 100meg)`, for the supply bench); the code lines and the
+#                 measures' levels still follow vdd. Not in a start-up deck.
+#   maxstep_ps    the transient's step, in place of the one from fmax_hz (steps_per_cycle a
+#                 cycle, at most maxstep_ps of the namespace).
+#   raw           {path nodes}: every time point of the listed vectors (and i(vdd), which the
+#                 measures read) written to a binary rawfile at path, through a control block
+#                 (set filetype=binary, run, write, rusage, quit); the measures still print, and the
+#                 run's time is "Total analysis time" (no "Total elapsed time" line then).
 # Returns the deck's path. Measures per segment i: c1_i, c2_i, cl_i (the first, second and last
 # rising crossing), t1_i and span_i (their differences, see dco::cycles), vr_i (ring rail), idd_i
 # (supply current of DCO, bias and buffers), vdd_i.
@@ -553,6 +562,7 @@ proc dco::deck {ctx dir segs {opts {}}} {
     }
     set startup [dict exists $opts ramp_ns]
     if {$startup && [llength $segs] != 1} { error "dco: a start-up deck holds one segment" }
+    if {$startup && [dict exists $opts supply]} { error "dco: a start-up deck ramps its own supply" }
     if {![llength $segs]} { error "dco: a deck needs a segment" }
     # Logic levels of the code lines and thresholds of the edge measures follow the supply.
     set lev $vdd
@@ -587,12 +597,14 @@ proc dco::deck {ctx dir segs {opts {}}} {
     }
     set tstop [expr {$t + 0.02}]
     set step_ps [expr {min($dco::maxstep_ps, 1e12 / $fmax_hz / $dco::steps_per_cycle)}]
+    if {[dict exists $opts maxstep_ps]} { set step_ps [dict get $opts maxstep_ps] }
+    if {!($step_ps > 0)} { error "dco: a time step of $step_ps ps" }
     if {$startup} {
         set vsup "pwl(0 0 ${r}n $vdd)"
         set vkick [expr {[dict get $opts kick] ? "pwl(0 0 ${r}n $vdd ${kick_off}n $vdd [expr {$kick_off + 0.02}]n 0)" : "0"}]
         set cstarts [list 0]
     } else {
-        set vsup $vdd
+        set vsup [expr {[dict exists $opts supply] ? [dict get $opts supply] : $vdd}]
         # KICK pulses at the start (reset), as the sequencer does; the ring starts from it.
         set vkick "pwl(0 $vdd 0.1n $vdd 0.12n 0)"
         # The first code is held from time 0 (the prelude), each later one from its segment.
@@ -667,6 +679,18 @@ proc dco::deck {ctx dir segs {opts {}}} {
             "chold VBP nhold 1n" "shold nhold VDD hctl 0 swhold" \
             ".model swhold sw vt=[format %.4g [expr {0.5 * $lev}]] vh=[format %.4g [expr {0.1 * $lev}]] ron=1 roff=1e13" \
             "vhctl hctl 0 pwl(0 $lev [format %.4f $h]n $lev [format %.4f [expr {$h + 0.02}]]n 0)"] \n]
+    }
+    if {[dict exists $opts raw]} {
+        lassign [dict get $opts raw] rawpath nodes
+        if {![llength $nodes]} { error "dco: a rawfile with no vector" }
+        # only these vectors are kept: the measures above read v(OUTP), v(OUTN), v(xdco.VR),
+        # v(VDD) and i(vdd), so they are saved too
+        set keep [lsort -unique [concat $nodes {v(OUTP) v(OUTN) v(xdco.VR) v(VDD) i(vdd)}]]
+        # quit at the end: without it ngspice's batch mode runs the transient a second time after
+        # the control block (and a param measure then fails); rusage prints the run's own time
+        # ("Total analysis time"), which the batch mode's "Total elapsed time" line gives otherwise
+        lappend m ".save [join $keep { }]" ".control" "set filetype=binary" "run" "write $rawpath [join $keep { }]" \
+            "rusage time" "rusage totiter" "quit" ".endc"
     }
     set tpl [spice::slurp [file join $spice::root bench dco_run.sp]]
     if {$tpl eq ""} { error "dco: no deck template bench/dco_run.sp" }

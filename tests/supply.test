@@ -1,0 +1,146 @@
+# Tests of the supply bench's arithmetic (scripts/lib/supply.tcl) on synthetic edge lists and
+# waveforms whose answer is known, and of each error path. No simulation runs here.
+package require tcltest
+namespace import tcltest::*
+
+if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /nokit }
+set ::supply_no_main 1
+source [file join [file dirname [file normalize [info script]]] .. scripts supply.tcl]
+
+proc near {a b tol} { expr {abs($a - $b) <= $tol} }
+
+# Edges of a clock of period T from time ph, n of them, with a sinusoidal TIE of peak a at fm
+# (phase phi) added: t_k = ph + k T + a sin(2 pi fm (ph + k T) + phi).
+proc clock {ph T n {a 0.0} {fm 100e6} {phi 0.0}} {
+    set out {}
+    for {set k 0} {$k < $n} {incr k} {
+        set t [expr {$ph + $k * $T}]
+        lappend out [expr {$t + $a * sin(2 * acos(-1) * $fm * $t + $phi)}]
+    }
+    return $out
+}
+
+# ---- the TIE of a rippled run against a clean one
+# Clean: 250 ps from 1 ns; rippled: 250.02 ps (a slightly different period, 80 ppm) with a
+# sinusoidal TIE of 6 ps peak at 100 MHz: 12 ps peak to peak once the line is removed. The TIE is
+# a cosine about the window's middle (20 to 120 ns: phase pi/2 at time 0), which no straight line
+# takes anything from, so 12 ps is the answer, to within the edges' sampling of the sinusoid (12.07 ps: the edges in the window end a quarter
+# period of the clock before it, so the line is fitted a hair off the middle).
+# (A sine about the middle would lose a part to the line: about 6/(2 pi N) of its peak at the
+# window's ends over N periods.)
+test tie-1 {a sinusoidal TIE of 6 ps peak on a slightly different period reads 12 ps peak to peak} {
+    set c [clock 1e-9 250e-12 500]
+    set r [clock 1e-9 250.02e-12 500 6e-12 100e6 [expr {acos(0)}]]
+    set p [supply::pair $c $r 20e-9 120e-9 test]
+    set t [supply::tie $p]
+    list [dict get $t n] [near [expr {1e12 * [dict get $t pp_s]}] 12.0 0.1] [near [dict get $t dper] 8e-5 2e-6]
+} {400 1 1}
+test tie-2 {the same TIE, its sign turned, a shorter period and an offset of 30 ps between the runs} {
+    set c [clock 1e-9 250e-12 500]
+    set r [lmap t [clock 1e-9 249.99e-12 500 6e-12 100e6 [expr {-acos(0)}]] {expr {$t + 30e-12}}]
+    set t [supply::tie [supply::pair $c $r 20e-9 120e-9 test]]
+    near [expr {1e12 * [dict get $t pp_s]}] 12.0 0.1
+} 1
+test tie-3 {two equal runs: no added TIE} {
+    set c [clock 1e-9 250e-12 500]
+    dict get [supply::tie [supply::pair $c $c 20e-9 120e-9 test]] pp_s
+} 0.0
+test tie-4 {a 4.2 GHz clock with 3 ps peak over three ripple periods (10 to 40 ns, a cosine about 25 ns): 6 ps} {
+    set T [expr {1.0 / 4.2e9}]
+    set c [clock 0.1e-9 $T 200]
+    set r [clock 0.1e-9 [expr {$T * (1 + 2e-5)}] 200 3e-12 100e6 [expr {-acos(0)}]]
+    near [expr {1e12 * [dict get [supply::tie [supply::pair $c $r 10e-9 40e-9 test]] pp_s]}] 6.0 0.05
+} 1
+test tie-5 {the pairs start at the first clean edge in the window and count alike in both runs} {
+    set c [clock 1e-9 250e-12 100]
+    set r [clock 1.05e-9 250e-12 100]
+    set p [supply::pair $c $r 5e-9 15e-9 test]
+    list [llength $p] [near [lindex $p 0 0] 5e-9 1e-15] [near [expr {[lindex $p 0 1] - [lindex $p 0 0]}] 0.05e-9 1e-15]
+} {40 1 1}
+
+# ---- what must fail loudly
+test tie-miss-1 {a missing edge in the rippled run fails} -body {
+    set c [clock 1e-9 250e-12 500]
+    set r [lreplace [clock 1e-9 250e-12 500] 200 200]
+    supply::pair $c $r 20e-9 120e-9 CLKOUT
+} -returnCodes error -match glob -result {*CLKOUT (rippled run)*2.00 periods (a missing or extra edge*}
+test tie-miss-2 {a missing edge in the clean run fails} -body {
+    set c [lreplace [clock 1e-9 250e-12 500] 100 100]
+    supply::pair $c [clock 1e-9 250e-12 500] 20e-9 120e-9 CLKOUT
+} -returnCodes error -match glob -result {*CLKOUT (clean run)*missing or extra edge*}
+test tie-miss-3 {no edges fail} -body {
+    supply::pair {} {} 20e-9 120e-9 CLKOUT
+} -returnCodes error -match glob -result {*0 rising edge(s) in the window: no running clock*}
+test tie-miss-4 {a rippled run that ends early fails} -body {
+    set c [clock 1e-9 250e-12 500]
+    set r [clock 1e-9 250e-12 300]
+    supply::pair $c $r 20e-9 120e-9 CLKOUT
+} -returnCodes error -match glob -result {*ended early*}
+test tie-miss-5 {a clean run that ends before the window's end fails} -body {
+    set c [clock 1e-9 250e-12 300]
+    supply::pair $c $c 20e-9 120e-9 CLKOUT
+} -returnCodes error -match glob -result {*before its end (the run ended early?)*}
+test tie-miss-6 {runs half a period apart are not one clock} -body {
+    set c [clock 1e-9 250e-12 500]
+    set r [clock 1.125e-9 250e-12 500]
+    supply::pair $c $r 20e-9 120e-9 CLKOUT
+} -returnCodes error -match glob -result {*no rippled edge within a quarter period*}
+
+test window-1 {ten whole ripple periods} { supply::check_window 30e-9 130e-9 100e6 10 } 10
+test window-2 {nine ripple periods are fewer than ten} -body { supply::check_window 30e-9 120e-9 100e6 10 } \
+    -returnCodes error -match glob -result {*9 whole ripple period(s), fewer than 10*}
+test window-3 {a window that is not whole ripple periods fails} -body { supply::check_window 30e-9 135e-9 100e6 10 } \
+    -returnCodes error -match glob -result {*10.5000 ripple periods, not a whole number*}
+test window-4 {the short form's three periods} { supply::check_window 10e-9 40e-9 100e6 3 } 3
+
+# ---- the line and the helpers
+test line-1 {a straight line is found exactly} {
+    lassign [supply::line {0 1 2 3} {1 3 5 7}] a b
+    list [near $a 2 1e-12] [near $b 1 1e-12]
+} {1 1}
+test line-2 {a line through one abscissa fails} -body { supply::line {1 1} {2 3} } -returnCodes error -match glob -result {*one abscissa*}
+test detrend-1 {the best line through four points (slope 2.2, intercept 1.2) leaves -0.2, 0.6, -0.6, 0.2} {
+    set r [supply::detrend {0 1 2 3} {1 4 5 8}]
+    list [near [supply::pp $r] 1.2 1e-12] [near [lindex $r 1] 0.6 1e-12]
+} {1 1}
+
+test rises-1 {rising crossings are interpolated between points} {
+    supply::rises {0 1 2 3 4} {0 1 0 1 0} 0.5
+} {0.5 2.5}
+test rises-2 {a value at the level counts once, as it is reached} {
+    supply::rises {0 1 2 3} {0 0.5 1 0} 0.5
+} {1.0}
+
+test delays-1 {a buffer's delay edge by edge} {
+    supply::delays {0 10 20 30} {3 13 24} 8 test
+} {{3 3} {13 3} {24 4}}
+test delays-2 {an output edge with no input edge close before it fails} -body {
+    supply::delays {0 10} {3 19} 8 test
+} -returnCodes error -match glob -result {*no input edge within*}
+
+# ---- the tone at 100 MHz, on points of uneven spacing
+test tone-1 {a 5 mV sine at 100 MHz on 0.7 V reads 5 mV, and a 4 GHz tone beside it is rejected} {
+    set t {}; set x {}
+    set tt 0.0
+    set k 0
+    while {$tt <= 50e-9} {
+        lappend t $tt
+        lappend x [expr {0.7 + 0.005 * sin(2 * acos(-1) * 100e6 * $tt) + 0.05 * sin(2 * acos(-1) * 4e9 * $tt)}]
+        set tt [expr {$tt + ($k % 2 ? 1.0e-12 : 1.5e-12)}]
+        incr k
+    }
+    set c [supply::tone $t $x 100e6 10e-9 40e-9]
+    list [near [expr {1e3 * [supply::amp $c]}] 5.0 0.01] [near [lindex $c 0] 0.0 1e-5] [near [lindex $c 1] 0.005 1e-5]
+} {1 1 1}
+test tone-2 {the difference of two tones} {
+    supply::amp [supply::csub {0.003 0.004} {0.0 0.0}]
+} 0.005
+
+test means-1 {the mean over each period} {
+    supply::period_means {0 1 2 3 4} {0 2 0 2 0} {0 2 4}
+} {1.0 1.0}
+test means-2 {edges between points} {
+    supply::period_means {0 2 4} {0 2 4} {1 3}
+} {2.0}
+
+cleanupTests
