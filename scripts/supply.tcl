@@ -17,7 +17,11 @@
 # Figures (each from the rawfiles of decks 3 and 4):
 #   tie_pp_ps   CLKOUT's rising edges at mid-swing (VDD/2), edge by edge the rippled run's less
 #               the clean run's, the best straight line removed (the runs' mean periods may differ
-#               by a hair), peak to peak;
+#               by a hair), peak to peak; the line is fitted together with the ripple's 100 MHz
+#               tone, so that it takes the mean periods' difference and none of the ripple's TIE
+#               (supply::tie; docs/notes/supply-line-fit.md);
+#   tie_line_pp_ps  the same with a line fitted alone, which over few ripple periods also takes
+#               a share of the tone (1.0 ps over three periods at tt);
 #   tie_ring_ps the same at OUTP, the DCO's own node, at its mid-swing (the mean of its extremes
 #               in the clean run);
 #   tie_buf_ps  the buffer's share: CLKOUT's delay from OUTP, edge by edge, rippled less clean,
@@ -221,8 +225,8 @@ proc supply::main {form} {
     }
     set pc [supply::pair [dict get $e 0 clk] [dict get $e 1 clk] $t0 $t1 CLKOUT]
     set pp [supply::pair [dict get $e 0 outp] [dict get $e 1 outp] $t0 $t1 OUTP]
-    set tie_c [supply::tie $pc]
-    set tie_p [supply::tie $pp]
+    set tie_c [supply::tie $pc $fm]
+    set tie_p [supply::tie $pp $fm]
     set tm [supply::check_edges [dict get $e 0 clk] "CLKOUT (clean run)"]
     set f_clean [expr {1.0 / $tm}]
     # mean frequency of each run over the window, from its first and last CLKOUT edge
@@ -250,7 +254,8 @@ proc supply::main {form} {
         lappend bx $c
         lappend by [expr {[lindex $dr 1] - [lindex $dc 1]}]
     }
-    set buf_pp [supply::pp [supply::detrend $bx $by]]
+    set tie_b [supply::tie [lmap x $bx y $by {list $x [expr {$x + $y}]}] $fm]
+    set buf_pp [dict get $tie_b pp_s]
     set dmean [expr {[tcl::mathop::+ {*}[lmap x [dict get $dl 0] {lindex $x 1}]] / [llength [dict get $dl 0]]}]
 
     # the 100 MHz tone of each node, rippled less clean (mV peak)
@@ -284,14 +289,18 @@ proc supply::main {form} {
                     [dict get $runs 0,pts_per_ns] [dict get $runs 1,pts_per_ns] [expr {double($supply::steps_per_period)}]]
     spice::say [format "edges: CLKOUT rising at %.3f V; OUTP rising at %.4f V (the middle of %.4f to %.4f V in the clean run); CLKOUT %.1f ps after OUTP (clean, mean)" \
                     $lev_c $lev_p $lo $hi [expr {1e12 * $dmean}]]
-    spice::say [format "added TIE (peak to peak, line removed): CLKOUT %.3f ps; the ring (OUTP) %.3f ps; the buffer (CLKOUT's delay from OUTP) %.3f ps" \
+    spice::say [format "added TIE (peak to peak, the line of a joint fit of a line and the 100 MHz tone removed): CLKOUT %.3f ps; the ring (OUTP) %.3f ps; the buffer (CLKOUT's delay from OUTP) %.3f ps" \
                     [expr {1e12 * [dict get $tie_c pp_s]}] [expr {1e12 * [dict get $tie_p pp_s]}] [expr {1e12 * $buf_pp}]]
+    spice::say [format "the same with the line fitted alone removed: CLKOUT %.3f ps; OUTP %.3f ps; the buffer %.3f ps; the fitted 100 MHz tone alone, peak to peak: CLKOUT %.3f ps, OUTP %.3f ps, the buffer %.3f ps" \
+                    [expr {1e12 * [dict get $tie_c pp_line_s]}] [expr {1e12 * [dict get $tie_p pp_line_s]}] [expr {1e12 * [dict get $tie_b pp_line_s]}] \
+                    [expr {1e12 * [dict get $tie_c tone_pp_s]}] [expr {1e12 * [dict get $tie_p tone_pp_s]}] [expr {1e12 * [dict get $tie_b tone_pp_s]}]]
     spice::say [format "100 MHz tone, rippled less clean, mV peak: VDD %.3f; VBP %.3f (follows %.2f of the %.1f mV); header gate-source %.3f; header drain-source %.3f; ring rail %.3f" \
                     [dict get $amps vdd] [dict get $amps vbp] [dict get $amps vbp] [expr {1e3 * $amp}] [dict get $amps vsg] [dict get $amps vsd] [dict get $amps vr]]
     spice::say [format "header drain-source voltage over the DCO periods of the rippled run: least %.2f mV, peak to peak %.3f mV" $vds_min $vds_pp]
     spice::say [format "cost: %d time points in all, ngspice's elapsed time over the decks, one at a time: %.1f s (%.2f CPU-minutes)" \
                     $supply::points $supply::secs [expr {$supply::secs / 60.0}]]
     spice::figure tie_pp_ps [expr {1e12 * [dict get $tie_c pp_s]}] %.3f
+    spice::figure tie_line_pp_ps [expr {1e12 * [dict get $tie_c pp_line_s]}] %.3f
     spice::figure tie_ring_ps [expr {1e12 * [dict get $tie_p pp_s]}] %.3f
     spice::figure tie_buf_ps [expr {1e12 * $buf_pp}] %.3f
     spice::figure hdr_vds_mv $vds_min %.2f

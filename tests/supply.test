@@ -32,24 +32,24 @@ test tie-1 {a sinusoidal TIE of 6 ps peak on a slightly different period reads 1
     set c [clock 1e-9 250e-12 500]
     set r [clock 1e-9 250.02e-12 500 6e-12 100e6 [expr {acos(0)}]]
     set p [supply::pair $c $r 20e-9 120e-9 test]
-    set t [supply::tie $p]
+    set t [supply::tie $p 100e6]
     list [dict get $t n] [near [expr {1e12 * [dict get $t pp_s]}] 12.0 0.1] [near [dict get $t dper] 8e-5 2e-6]
 } {400 1 1}
 test tie-2 {the same TIE, its sign turned, a shorter period and an offset of 30 ps between the runs} {
     set c [clock 1e-9 250e-12 500]
     set r [lmap t [clock 1e-9 249.99e-12 500 6e-12 100e6 [expr {-acos(0)}]] {expr {$t + 30e-12}}]
-    set t [supply::tie [supply::pair $c $r 20e-9 120e-9 test]]
+    set t [supply::tie [supply::pair $c $r 20e-9 120e-9 test] 100e6]
     near [expr {1e12 * [dict get $t pp_s]}] 12.0 0.1
 } 1
 test tie-3 {two equal runs: no added TIE} {
     set c [clock 1e-9 250e-12 500]
-    dict get [supply::tie [supply::pair $c $c 20e-9 120e-9 test]] pp_s
+    dict get [supply::tie [supply::pair $c $c 20e-9 120e-9 test] 100e6] pp_s
 } 0.0
 test tie-4 {a 4.2 GHz clock with 3 ps peak over three ripple periods (10 to 40 ns, a cosine about 25 ns): 6 ps} {
     set T [expr {1.0 / 4.2e9}]
     set c [clock 0.1e-9 $T 200]
     set r [clock 0.1e-9 [expr {$T * (1 + 2e-5)}] 200 3e-12 100e6 [expr {-acos(0)}]]
-    near [expr {1e12 * [dict get [supply::tie [supply::pair $c $r 10e-9 40e-9 test]] pp_s]}] 6.0 0.05
+    near [expr {1e12 * [dict get [supply::tie [supply::pair $c $r 10e-9 40e-9 test] 100e6] pp_s]}] 6.0 0.05
 } 1
 test tie-5 {the pairs start at the first clean edge in the window and count alike in both runs} {
     set c [clock 1e-9 250e-12 100]
@@ -57,6 +57,35 @@ test tie-5 {the pairs start at the first clean edge in the window and count alik
     set p [supply::pair $c $r 5e-9 15e-9 test]
     list [llength $p] [near [lindex $p 0 0] 5e-9 1e-15] [near [expr {[lindex $p 0 1] - [lindex $p 0 0]}] 0.05e-9 1e-15]
 } {40 1 1}
+
+test tie-6 {a sine about the window's middle over three periods: the joint line leaves its 6 ps, a line alone takes part of it} {
+    set T [expr {1.0 / 4.2e9}]
+    set c [clock 0.1e-9 $T 200]
+    # sin(2 pi fm t) is odd about 25 ns, the middle of 10 to 40 ns
+    set r [clock 0.1e-9 [expr {$T * (1 - 3e-5)}] 200 3e-12 100e6 0.0]
+    set t [supply::tie [supply::pair $c $r 10e-9 40e-9 test] 100e6]
+    list [near [expr {1e12 * [dict get $t pp_s]}] 6.0 0.05] [near [expr {1e12 * [dict get $t tone_pp_s]}] 6.0 0.01] \
+        [expr {1e12 * [dict get $t pp_line_s] > 6.3}] [near [dict get $t dper] -3e-5 1e-7]
+} {1 1 1 1}
+test tie-7 {a TIE at any phase over ten periods with 50 ppm between the runs: 2 x 5 ps} {
+    set c [clock 1e-9 250e-12 500]
+    set r [clock 1e-9 [expr {250e-12 * (1 + 5e-5)}] 500 5e-12 100e6 2.2]
+    set t [supply::tie [supply::pair $c $r 20e-9 120e-9 test] 100e6]
+    list [near [expr {1e12 * [dict get $t pp_s]}] 10.0 0.05] [near [dict get $t dper] 5e-5 1e-7]
+} {1 1}
+test linetone-1 {the fit of a line and a tone recovers them} {
+    set xs {}; set ys {}
+    for {set k 0} {$k < 300} {incr k} {
+        set x [expr {5e-9 + $k * 0.1e-9}]
+        lappend xs $x
+        lappend ys [expr {2.0 + 3e8 * ($x - 19.95e-9) + 0.5 * cos(2 * acos(-1) * 1e8 * $x) - 0.25 * sin(2 * acos(-1) * 1e8 * $x)}]
+    }
+    lassign [supply::line_tone $xs $ys 1e8] a b cc ss
+    list [near $a 2.0 1e-9] [near $b 3e8 1e-3] [near $cc 0.5 1e-9] [near $ss -0.25 1e-9]
+} {1 1 1 1}
+test linetone-2 {too short a span to tell a tone from a line fails} -body {
+    supply::line_tone {0 1e-9 2e-9 3e-9 4e-9} {0 1 2 3 4} 1e8
+} -returnCodes error -match glob -result {*too few to tell it from a line*}
 
 # ---- what must fail loudly
 test tie-miss-1 {a missing edge in the rippled run fails} -body {

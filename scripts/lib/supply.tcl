@@ -139,14 +139,79 @@ proc supply::pair {clean rip t0 t1 what} {
 }
 
 # Added TIE of paired edges: each rippled edge less its clean edge, the best straight line in the
-# clean edge's time removed. Returns a dict: pp_s (peak to peak), n, dper (the rippled run's
-# mean period less the clean run's, as a share), resid (the list).
-proc supply::tie {pairs} {
+# clean edge's time removed, peak to peak. The line stands for the runs' mean periods, which may
+# differ by a hair; it is fitted together with the ripple's tone at fm (a least-squares fit of a
+# line and a sinusoid at fm), so that it takes the difference of the mean periods and nothing of
+# the ripple's own TIE, and only the line is removed. A line fitted alone over N ripple periods
+# also takes a share of the tone whenever the tone is not even about the window's middle (up to
+# about 6/(2 pi N) of its peak at the window's ends: 1.0 ps of 11.1 over three periods at tt),
+# so its peak to peak depends on the window; both are returned. Returns a dict: pp_s (peak to
+# peak, the line of the joint fit removed), pp_line_s (the line fitted alone removed), tone_pp_s
+# (peak to peak of the fitted sinusoid), n, dper (the rippled run's mean period less the clean
+# run's, as a share, from the joint fit), resid (the list, joint line removed).
+proc supply::tie {pairs fm} {
     set x [lmap p $pairs {lindex $p 0}]
     set d [lmap p $pairs {expr {[lindex $p 1] - [lindex $p 0]}}]
-    lassign [supply::line $x $d] slope
-    set r [supply::detrend $x $d]
-    return [dict create pp_s [supply::pp $r] n [llength $pairs] dper $slope resid $r]
+    set r_line [supply::detrend $x $d]
+    lassign [supply::line_tone $x $d $fm] a b c s
+    set xm [expr {[tcl::mathop::+ {*}$x] / double([llength $x])}]
+    set r [lmap xi $x di $d {expr {$di - $a - $b * ($xi - $xm)}}]
+    return [dict create pp_s [supply::pp $r] pp_line_s [supply::pp $r_line] tone_pp_s [expr {2.0 * hypot($c, $s)}] \
+                n [llength $pairs] dper $b resid $r]
+}
+
+# Least-squares fit of y = a + b (x - mean x) + c cos(2 pi f x) + s sin(2 pi f x). Returns {a b c s}.
+# The points must span a good part of a period of f (else the line and the tone are not told apart).
+proc supply::line_tone {xs ys f} {
+    set n [llength $xs]
+    if {$n < 5 || $n != [llength $ys]} { error "supply: a line and a tone need five points or more ($n, [llength $ys])" }
+    set w [expr {2 * acos(-1) * $f}]
+    set xm [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+    set span [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]
+    if {!($span * $f >= 0.5)} { error [format "supply: the points span %.2f period(s) of the tone, too few to tell it from a line" [expr {$span * $f}]] }
+    # normal equations in scaled unknowns (x in units of the span)
+    set m [lrepeat 4 [lrepeat 4 0.0]]
+    set v [lrepeat 4 0.0]
+    foreach x $xs y $ys {
+        set row [list 1.0 [expr {($x - $xm) / $span}] [expr {cos($w * $x)}] [expr {sin($w * $x)}]]
+        for {set i 0} {$i < 4} {incr i} {
+            lset v $i [expr {[lindex $v $i] + [lindex $row $i] * $y}]
+            for {set j 0} {$j < 4} {incr j} {
+                lset m $i $j [expr {[lindex $m $i $j] + [lindex $row $i] * [lindex $row $j]}]
+            }
+        }
+    }
+    set sol [supply::solve $m $v]
+    lassign $sol a b c s
+    return [list $a [expr {$b / $span}] $c $s]
+}
+
+# Gaussian elimination with partial pivoting: the solution of m x = v (m square, as lists of rows).
+proc supply::solve {m v} {
+    set n [llength $v]
+    for {set k 0} {$k < $n} {incr k} {
+        set p $k
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            if {abs([lindex $m $i $k]) > abs([lindex $m $p $k])} { set p $i }
+        }
+        if {abs([lindex $m $p $k]) < 1e-12 * max(1.0, abs([lindex $m 0 0]))} { error "supply: a singular fit" }
+        if {$p != $k} {
+            set t [lindex $m $k]; lset m $k [lindex $m $p]; lset m $p $t
+            set t [lindex $v $k]; lset v $k [lindex $v $p]; lset v $p $t
+        }
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            set f [expr {[lindex $m $i $k] / [lindex $m $k $k]}]
+            for {set j $k} {$j < $n} {incr j} { lset m $i $j [expr {[lindex $m $i $j] - $f * [lindex $m $k $j]}] }
+            lset v $i [expr {[lindex $v $i] - $f * [lindex $v $k]}]
+        }
+    }
+    set x [lrepeat $n 0.0]
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        set acc [lindex $v $i]
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} { set acc [expr {$acc - [lindex $m $i $j] * [lindex $x $j]}] }
+        lset x $i [expr {$acc / [lindex $m $i $i]}]
+    }
+    return $x
 }
 
 # For each edge of out, the time since the last edge of in before it, which must lie within
