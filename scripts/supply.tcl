@@ -100,8 +100,8 @@ proc supply::probe {ctx dir} {
     set d [dco::deck $ctx $dir $segs [list tag probe read cross buffers 0 prelude_ns $supply::probe_prelude_ns vbp_hold_ns $supply::vbp_hold_ns]]
     set r [dco::results_cross [supply::run $d] $segs]
     spice::say "probe at mid fine (one period each, not settled): [join [lmap x $r {format {band %d %.3f GHz} [lindex $x 0] [expr {[lindex $x 2] / 1e9}]}] {, }]"
-    set guess [dco::band_guess [lmap x $r {list [lindex $x 0] [lindex $x 2]}] $target]
-    set b0 [expr {max(0, min(30, int(floor($guess))))}]
+    set guess [supply::band_parabola [lmap x $r {list [lindex $x 0] [lindex $x 2]}] $target]
+    set b0 [expr {max(0, min(30, int(floor($guess + 0.5))))}]
     for {set try 0} {$try < 3} {incr try} {
         set b1 [expr {$b0 + 1}]
         set fk [expr {$m + $supply::fine_dk}]
@@ -127,6 +127,31 @@ proc supply::probe {ctx dir} {
     }
     set fine [dco::fine_for $fmid $kf $target]
     return [dict create band $band fine $fine f_hz $fmid k_hz $kf]
+}
+
+# The band (real) whose mid-fine period is the target's, from three bands' mid-fine frequencies
+# (samples {band f}): the period a parabola in the band through them, which takes up the bank's
+# bow (dco::predict_f's reason; straight pieces, dco::band_guess, read 10.5 where the crossing
+# lies near 11.2 at tt, so the next deck missed and ran again). Rounded by the caller, the band
+# just below the crossing is often a band high; the next deck then runs again one band over.
+proc supply::band_parabola {samples target_hz} {
+    if {[llength $samples] != 3} { error "supply: the band parabola needs three bands" }
+    lassign [lsort -integer -index 0 $samples] s0 s1 s2
+    lassign $s0 b0 f0; lassign $s1 b1 f1; lassign $s2 b2 f2
+    set t0 [expr {1.0 / $f0}]; set t1 [expr {1.0 / $f1}]; set t2 [expr {1.0 / $f2}]
+    set tt [expr {1.0 / $target_hz}]
+    if {!($t0 < $t1 && $t1 < $t2)} { error "supply: the probe's bands are not monotonic" }
+    if {$tt < $t0 || $tt > $t2} { error [format "supply: %.1f GHz lies outside the probe's bands (%.3f to %.3f GHz)" [expr {$target_hz / 1e9}] [expr {$f2 / 1e9}] [expr {$f0 / 1e9}]] }
+    # bisection on the Lagrange parabola between the end bands
+    set lo $b0; set hi $b2
+    for {set i 0} {$i < 60} {incr i} {
+        set m [expr {($lo + $hi) / 2.0}]
+        set tm [expr {$t0 * ($m - $b1) * ($m - $b2) / double(($b0 - $b1) * ($b0 - $b2)) \
+                    + $t1 * ($m - $b0) * ($m - $b2) / double(($b1 - $b0) * ($b1 - $b2)) \
+                    + $t2 * ($m - $b0) * ($m - $b1) / double(($b2 - $b0) * ($b2 - $b1))}]
+        if {$tm < $tt} { set lo $m } else { set hi $m }
+    }
+    return [expr {($lo + $hi) / 2.0}]
 }
 
 # Columns of a rawfile as lists over [t0, t1] (and one point either side): dict name -> list,

@@ -87,6 +87,17 @@ test linetone-2 {too short a span to tell a tone from a line fails} -body {
     supply::line_tone {0 1e-9 2e-9 3e-9 4e-9} {0 1 2 3 4} 1e8
 } -returnCodes error -match glob -result {*too few to tell it from a line*}
 
+test band-1 {the band of the target's period on the parabola through three bands (the tt probe's readings)} {
+    # periods 176.8, 288.6 and 417.0 ps: T = 176.8 + 6.176 b + 0.0508 b^2 ps meets 250 ps at 10.88
+    format %.2f [supply::band_parabola {{16 3.465e9} {0 5.657e9} {31 2.398e9}} 4.0e9]
+} 10.88
+test band-2 {on a straight line in period the parabola is that line} {
+    # periods 200, 260, 320 ps at bands 0, 10, 20: 250 ps at band 8 1/3
+    format %.4f [supply::band_parabola [list {0 5e9} [list 10 [expr {1e12 / 260.0}]] [list 20 [expr {1e12 / 320.0}]]] 4.0e9]
+} 8.3333
+test band-3 {a target outside the bands fails} -body { supply::band_parabola {{16 3.465e9} {0 5.657e9} {31 2.398e9}} 6.0e9 } \
+    -returnCodes error -match glob -result {*outside the probe's bands*}
+
 # ---- what must fail loudly
 test tie-miss-1 {a missing edge in the rippled run fails} -body {
     set c [clock 1e-9 250e-12 500]
