@@ -5,9 +5,10 @@
 # wired as the `dco` bench wires them (dco::deck, bench/dco_run.sp), at the corner signoff gives.
 # Plain ngspice decks, one at a time on one core (design review R29):
 #   1. probe: bands 16, 0 and 31 at mid fine, one period each (they only place the next deck);
-#   2. probe: the two bands about 4 GHz at mid fine and at mid + 64, two periods each: the band
+#   2. probe_fine0: the two bands about 4 GHz at mid fine and at mid + 64, two periods each: the band
 #      nearest 4 GHz at mid fine (dco::nearest_band) and the fine code for 4 GHz from the fine
-#      gain there (dco::fine_for); run again one band over when the two do not bracket 4 GHz;
+#      gain there (dco::fine_for); run again one band over (probe_fine1, 2) when the two do not
+#      bracket 4 GHz;
 #   3. ripple: that code from the operating point, VBP held until 1 ns as the dco bench does, the
 #      supply VDD with a 5 mV peak, 100 MHz sinusoid from time 0, settled settle_ns, then whole
 #      ripple periods (ten for `supply`, three for `supply_short`); trap, the step at most 1/200 of
@@ -107,7 +108,7 @@ proc supply::probe {ctx dir} {
         set fk [expr {$m + $supply::fine_dk}]
         set w [format %.4f [expr {1.1 * 2.5e9 / (0.9 * $target)}]]
         set segs [list [list $b0 $m $w 0.0 2] [list $b0 $fk $w 0.3 2] [list $b1 $fk $w 0.3 2] [list $b1 $m $w 0.8 2]]
-        set d [dco::deck $ctx $dir $segs [list tag probe_fine read cross buffers 0 prelude_ns $supply::probe_prelude_ns vbp_hold_ns $supply::vbp_hold_ns fmax_hz [expr {1.3 * $target}]]]
+        set d [dco::deck $ctx $dir $segs [list tag probe_fine$try read cross buffers 0 prelude_ns $supply::probe_prelude_ns vbp_hold_ns $supply::vbp_hold_ns fmax_hz [expr {1.3 * $target}]]]
         set r [dco::results_cross [supply::run $d] $segs]
         set f0 [lindex $r 0 2]; set f0k [lindex $r 1 2]; set f1k [lindex $r 2 2]; set f1 [lindex $r 3 2]
         spice::say [format "probe: band %d fine %d %.4f GHz, fine %d %.4f GHz; band %d fine %d %.4f GHz, fine %d %.4f GHz" \
@@ -224,7 +225,7 @@ proc supply::main {form} {
             error [format "supply: the %s run ended at %.4f ns, before its final time %.4f ns" [expr {$rip ? "rippled" : "clean"}] [expr {1e9 * [raw::tend $r]}] [expr {1e9 * $tstop}]]
         }
         set np [expr {[dict get $r npts] / (1e9 * [raw::tend $r])}]
-        set cols [supply::columns $r {v(clkout) v(outp) v(vbp) v(vdd) v(xdco.vr)} [expr {$t0 - 1e-9}] [expr {$tstop}]]
+        set cols [supply::columns $r {v(clkout) v(outp) v(vbp) v(vdd) v(xdco.vr)} 0.0 [expr {$tstop}]]
         dict set runs $rip $cols
         dict set runs $rip,pts_per_ns $np
         if {!$supply::keep} { file delete $rawpath }
@@ -248,8 +249,11 @@ proc supply::main {form} {
         dict set e $rk clk [supply::rises [dict get $cols time] [dict get $cols v(clkout)] $lev_c]
         dict set e $rk outp [supply::rises [dict get $cols time] [dict get $cols v(outp)] $lev_p]
     }
-    set pc [supply::pair [dict get $e 0 clk] [dict get $e 1 clk] $t0 $t1 CLKOUT]
-    set pp [supply::pair [dict get $e 0 outp] [dict get $e 1 outp] $t0 $t1 OUTP]
+    # edges are paired by count from the anchor, the release of VBP's hold (both runs alike
+    # until then but for the ripple's first nanosecond)
+    set ta [expr {1e-9 * $supply::vbp_hold_ns}]
+    set pc [supply::pair [dict get $e 0 clk] [dict get $e 1 clk] $ta $t0 $t1 CLKOUT]
+    set pp [supply::pair [dict get $e 0 outp] [dict get $e 1 outp] $ta $t0 $t1 OUTP]
     set tie_c [supply::tie $pc $fm]
     set tie_p [supply::tie $pp $fm]
     set tm [supply::check_edges [dict get $e 0 clk] "CLKOUT (clean run)"]

@@ -31,31 +31,33 @@ proc clock {ph T n {a 0.0} {fm 100e6} {phi 0.0}} {
 test tie-1 {a sinusoidal TIE of 6 ps peak on a slightly different period reads 12 ps peak to peak} {
     set c [clock 1e-9 250e-12 500]
     set r [clock 1e-9 250.02e-12 500 6e-12 100e6 [expr {acos(0)}]]
-    set p [supply::pair $c $r 20e-9 120e-9 test]
+    set p [supply::pair $c $r 0.5e-9 20e-9 120e-9 test]
     set t [supply::tie $p 100e6]
     list [dict get $t n] [near [expr {1e12 * [dict get $t pp_s]}] 12.0 0.1] [near [dict get $t dper] 8e-5 2e-6]
 } {400 1 1}
 test tie-2 {the same TIE, its sign turned, a shorter period and an offset of 30 ps between the runs} {
     set c [clock 1e-9 250e-12 500]
     set r [lmap t [clock 1e-9 249.99e-12 500 6e-12 100e6 [expr {-acos(0)}]] {expr {$t + 30e-12}}]
-    set t [supply::tie [supply::pair $c $r 20e-9 120e-9 test] 100e6]
+    set t [supply::tie [supply::pair $c $r 0.5e-9 20e-9 120e-9 test] 100e6]
     near [expr {1e12 * [dict get $t pp_s]}] 12.0 0.1
 } 1
 test tie-3 {two equal runs: no added TIE} {
     set c [clock 1e-9 250e-12 500]
-    dict get [supply::tie [supply::pair $c $c 20e-9 120e-9 test] 100e6] pp_s
+    dict get [supply::tie [supply::pair $c $c 0.5e-9 20e-9 120e-9 test] 100e6] pp_s
 } 0.0
 test tie-4 {a 4.2 GHz clock with 3 ps peak over three ripple periods (10 to 40 ns, a cosine about 25 ns): 6 ps} {
     set T [expr {1.0 / 4.2e9}]
     set c [clock 0.1e-9 $T 200]
     set r [clock 0.1e-9 [expr {$T * (1 + 2e-5)}] 200 3e-12 100e6 [expr {-acos(0)}]]
-    near [expr {1e12 * [dict get [supply::tie [supply::pair $c $r 10e-9 40e-9 test] 100e6] pp_s]}] 6.0 0.05
+    near [expr {1e12 * [dict get [supply::tie [supply::pair $c $r 0.05e-9 10e-9 40e-9 test] 100e6] pp_s]}] 6.0 0.05
 } 1
-test tie-5 {the pairs start at the first clean edge in the window and count alike in both runs} {
+test tie-5 {the pairs follow by count from the anchor, however far the rippled run then moves} {
+    # the rippled run drifts by 0.6 period over 10 ns and carries a 100 ps peak TIE besides
     set c [clock 1e-9 250e-12 100]
-    set r [clock 1.05e-9 250e-12 100]
-    set p [supply::pair $c $r 5e-9 15e-9 test]
-    list [llength $p] [near [lindex $p 0 0] 5e-9 1e-15] [near [expr {[lindex $p 0 1] - [lindex $p 0 0]}] 0.05e-9 1e-15]
+    set r [clock 1e-9 [expr {250e-12 * (1 + 0.015)}] 100 100e-12 100e6 [expr {acos(0)}]]
+    set r [lmap t $r {expr {$t - 100e-12}}]
+    set p [supply::pair $c $r 0.9e-9 10e-9 20e-9 test]
+    list [llength $p] [near [lindex $p 0 0] 10e-9 1e-15] [expr {[lindex $p end 1] - [lindex $p end 0] > 125e-12}]
 } {40 1 1}
 
 test tie-6 {a sine about the window's middle over three periods: the joint line leaves its 6 ps, a line alone takes part of it} {
@@ -63,14 +65,14 @@ test tie-6 {a sine about the window's middle over three periods: the joint line 
     set c [clock 0.1e-9 $T 200]
     # sin(2 pi fm t) is odd about 25 ns, the middle of 10 to 40 ns
     set r [clock 0.1e-9 [expr {$T * (1 - 3e-5)}] 200 3e-12 100e6 0.0]
-    set t [supply::tie [supply::pair $c $r 10e-9 40e-9 test] 100e6]
+    set t [supply::tie [supply::pair $c $r 0.05e-9 10e-9 40e-9 test] 100e6]
     list [near [expr {1e12 * [dict get $t pp_s]}] 6.0 0.05] [near [expr {1e12 * [dict get $t tone_pp_s]}] 6.0 0.01] \
         [expr {1e12 * [dict get $t pp_line_s] > 6.3}] [near [dict get $t dper] -3e-5 1e-7]
 } {1 1 1 1}
 test tie-7 {a TIE at any phase over ten periods with 50 ppm between the runs: 2 x 5 ps} {
     set c [clock 1e-9 250e-12 500]
     set r [clock 1e-9 [expr {250e-12 * (1 + 5e-5)}] 500 5e-12 100e6 2.2]
-    set t [supply::tie [supply::pair $c $r 20e-9 120e-9 test] 100e6]
+    set t [supply::tie [supply::pair $c $r 0.5e-9 20e-9 120e-9 test] 100e6]
     list [near [expr {1e12 * [dict get $t pp_s]}] 10.0 0.05] [near [dict get $t dper] 5e-5 1e-7]
 } {1 1}
 test linetone-1 {the fit of a line and a tone recovers them} {
@@ -102,29 +104,29 @@ test band-3 {a target outside the bands fails} -body { supply::band_parabola {{1
 test tie-miss-1 {a missing edge in the rippled run fails} -body {
     set c [clock 1e-9 250e-12 500]
     set r [lreplace [clock 1e-9 250e-12 500] 200 200]
-    supply::pair $c $r 20e-9 120e-9 CLKOUT
+    supply::pair $c $r 0.5e-9 20e-9 120e-9 CLKOUT
 } -returnCodes error -match glob -result {*CLKOUT (rippled run)*2.00 periods (a missing or extra edge*}
 test tie-miss-2 {a missing edge in the clean run fails} -body {
     set c [lreplace [clock 1e-9 250e-12 500] 100 100]
-    supply::pair $c [clock 1e-9 250e-12 500] 20e-9 120e-9 CLKOUT
+    supply::pair $c [clock 1e-9 250e-12 500] 0.5e-9 20e-9 120e-9 CLKOUT
 } -returnCodes error -match glob -result {*CLKOUT (clean run)*missing or extra edge*}
 test tie-miss-3 {no edges fail} -body {
-    supply::pair {} {} 20e-9 120e-9 CLKOUT
+    supply::pair {} {} 0.5e-9 20e-9 120e-9 CLKOUT
 } -returnCodes error -match glob -result {*0 rising edge(s) in the window: no running clock*}
 test tie-miss-4 {a rippled run that ends early fails} -body {
     set c [clock 1e-9 250e-12 500]
     set r [clock 1e-9 250e-12 300]
-    supply::pair $c $r 20e-9 120e-9 CLKOUT
+    supply::pair $c $r 0.5e-9 20e-9 120e-9 CLKOUT
 } -returnCodes error -match glob -result {*ended early*}
 test tie-miss-5 {a clean run that ends before the window's end fails} -body {
     set c [clock 1e-9 250e-12 300]
-    supply::pair $c $c 20e-9 120e-9 CLKOUT
+    supply::pair $c $c 0.5e-9 20e-9 120e-9 CLKOUT
 } -returnCodes error -match glob -result {*before its end (the run ended early?)*}
-test tie-miss-6 {runs half a period apart are not one clock} -body {
+test tie-miss-6 {runs that do not start alike (half a period apart at the anchor) fail} -body {
     set c [clock 1e-9 250e-12 500]
     set r [clock 1.125e-9 250e-12 500]
-    supply::pair $c $r 20e-9 120e-9 CLKOUT
-} -returnCodes error -match glob -result {*no rippled edge within a quarter period*}
+    supply::pair $c $r 0.5e-9 20e-9 120e-9 CLKOUT
+} -returnCodes error -match glob -result {*the runs do not start alike*}
 
 test window-1 {ten whole ripple periods} { supply::check_window 30e-9 130e-9 100e6 10 } 10
 test window-2 {nine ripple periods are fewer than ten} -body { supply::check_window 30e-9 120e-9 100e6 10 } \

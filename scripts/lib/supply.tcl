@@ -96,45 +96,43 @@ proc supply::pp {xs} {
     return [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]
 }
 
-# Pairs the edges of two runs of one clock, edge by edge: clean and rip are rising edges from
-# before t0 to after t1 (each checked as a running clock); the pairs are the clean edges within
-# [t0, t1) and, for each, the rippled run's edge of the same count, counted from the rippled edge
-# nearest the first clean one, which must lie within a quarter period of it. Returns a list of
-# {clean rip} pairs; fails when the rippled run has too few edges or a pair lies more than a
-# quarter period apart (the runs' clocks are not the same clock).
-proc supply::pair {clean rip t0 t1 what} {
+# Pairs the edges of two runs of one clock, edge by edge: clean and rip are the runs' rising
+# edges from the anchor time ta on (each checked as a running clock over that whole span, so that
+# no edge is missing); both runs start alike (from one operating point, the ripple starting from
+# zero), so the rippled edge nearest the first clean edge after ta, which must lie within a
+# quarter period of it, is that edge's fellow, and the fellows of later edges follow by count
+# (however far the ripple then moves the rippled run, as under a fault). Returns the {clean rip}
+# pairs whose clean edge lies within [t0, t1); fails when an edge is missing, the anchor edges
+# lie apart, or either run ends before the window does.
+proc supply::pair {clean rip ta t0 t1 what} {
+    set clean [supply::within [lsort -real $clean] $ta 1e9]
+    set rip [supply::within [lsort -real $rip] $ta 1e9]
     set tm [supply::check_edges $clean "$what (clean run)"]
     supply::check_edges $rip "$what (rippled run)"
-    set cw {}
-    set i0 -1
-    set k 0
-    foreach e $clean {
-        if {$e >= $t0 && $e < $t1} { lappend cw $e; if {$i0 < 0} { set i0 $k } }
-        incr k
-    }
-    if {[llength $cw] < 2} { error "supply: $what: fewer than two clean edges in the window" }
-    if {$i0 == 0 && [lindex $clean 0] - $t0 > $tm} { error "supply: $what: the clean run's edges start [format %.3f [expr {1e9 * ([lindex $clean 0] - $t0)}]] ns after the window" }
-    if {$t1 - [lindex $cw end] > 1.25 * $tm} { error [format "supply: %s: the clean run's last edge in the window is %.3f ns before its end (the run ended early?)" $what [expr {1e9 * ($t1 - [lindex $cw end])}]] }
-    # the rippled edge nearest the first clean edge in the window
-    set c0 [lindex $cw 0]
+    set ca [lindex $clean 0]
     set j0 -1
     set best ""
     set k 0
     foreach e $rip {
-        set d [expr {abs($e - $c0)}]
+        set d [expr {abs($e - $ca)}]
         if {$best eq "" || $d < $best} { set best $d; set j0 $k }
         incr k
     }
-    if {$best > 0.25 * $tm} { error [format "supply: %s: no rippled edge within a quarter period of the clean edge at %.4f ns" $what [expr {1e9 * $c0}]] }
+    if {$best > 0.25 * $tm} { error [format "supply: %s: no rippled edge within a quarter period of the first clean edge after the anchor (%.4f ns): the runs do not start alike" $what [expr {1e9 * $ca}]] }
+    if {$t0 - $ca < 0} { error "supply: $what: the window starts before the anchor's first edge" }
     set pairs {}
-    set j $j0
-    foreach c $cw {
-        if {$j >= [llength $rip]} { error "supply: $what: the rippled run has [expr {$j - $j0}] edge(s) in the window against [llength $cw] clean (it ended early?)" }
-        set r [lindex $rip $j]
-        if {abs($r - $c) > 0.25 * $tm} { error [format "supply: %s: edge %d of the window lies %.1f ps from its clean edge (more than a quarter period)" $what [expr {$j - $j0}] [expr {1e12 * ($r - $c)}]] }
-        lappend pairs [list $c $r]
-        incr j
+    set i 0
+    foreach c $clean {
+        if {$c >= $t0 && $c < $t1} {
+            set j [expr {$j0 + $i}]
+            if {$j >= [llength $rip]} { error "supply: $what: the rippled run has [llength $rip] edge(s) from the anchor against the clean run's [expr {$i + 1}] and more (it ended early?)" }
+            lappend pairs [list $c [lindex $rip $j]]
+        }
+        incr i
     }
+    if {[llength $pairs] < 2} { error "supply: $what: fewer than two clean edges in the window" }
+    if {$t1 - [lindex $pairs end 0] > 1.25 * $tm} { error [format "supply: %s: the clean run's last edge in the window is %.3f ns before its end (the run ended early?)" $what [expr {1e9 * ($t1 - [lindex $pairs end 0])}]] }
+    if {[lindex $pairs 0 0] - $t0 > 1.25 * $tm} { error [format "supply: %s: the clean run's first edge in the window is %.3f ns after its start" $what [expr {1e9 * ([lindex $pairs 0 0] - $t0)}]] }
     return $pairs
 }
 
