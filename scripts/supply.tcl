@@ -56,8 +56,11 @@ namespace eval supply {
     variable step_margin 1.02
     # VBP held from the operating point until vbp_hold_ns (dco::deck; the dco bench's setting)
     variable vbp_hold_ns 1.0
-    # form -> {settle_ns periods}
-    variable forms {long {30.0 10} short {10.0 3}}
+    # form -> {settle_ns periods}. The settle: in the long run at tt with 30 ns (2026-12-22), the
+    # TIE over ten periods from 5, 10 and 30 ns read 11.126, 11.126 and 11.125 ps, from 2 ns 11.179;
+    # over three periods from 5 ns 11.118 (docs/notes/supply-bench-cost.md). The long form keeps
+    # 10 ns for the slower corners, the short (tt only) 5 ns.
+    variable forms {long {10.0 10} short {5.0 3}}
     # probe: deck 1 windows by band (1.5 periods with 5 % to spare at 1.25, 1.9 and 3.3 GHz, the
     # dco bench's probe windows), settling 0.4 ns after a change; deck 2 reads two periods after
     # 0.3 ns (0.8 after a lowered fine code), windows of 2.5 periods with 10 % to spare
