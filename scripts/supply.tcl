@@ -329,7 +329,7 @@ proc supply::main {form} {
     spice::say [format "100 MHz tone, rippled less clean, mV peak: VDD %.3f; VBP %.3f (follows %.2f of the %.1f mV); header gate-source %.3f; header drain-source %.3f; ring rail %.3f" \
                     [dict get $amps vdd] [dict get $amps vbp] [dict get $amps vbp] [expr {1e3 * $amp}] [dict get $amps vsg] [dict get $amps vsd] [dict get $amps vr]]
     spice::say [format "header drain-source voltage over the DCO periods of the rippled run: least %.2f mV, peak to peak %.3f mV" $vds_min $vds_pp]
-    spice::say [format "cost: %d time points in all, ngspice's elapsed time over the decks, one at a time: %.1f s (%.2f CPU-minutes)" \
+    spice::say [format "cost: %d time points in all; ngspice's own time over the decks, one at a time: %.1f s (%.2f minutes; each deck's wall time, which is its CPU time only on an idle machine: the CPU time is on the bench's run-time line)" \
                     $supply::points $supply::secs [expr {$supply::secs / 60.0}]]
     spice::figure tie_pp_ps [expr {1e12 * [dict get $tie_c pp_s]}] %.3f
     spice::figure tie_line_pp_ps [expr {1e12 * [dict get $tie_c pp_line_s]}] %.3f
