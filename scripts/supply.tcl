@@ -58,9 +58,10 @@ namespace eval supply {
     variable vbp_hold_ns 1.0
     # form -> {settle_ns periods}. The settle: in the long run at tt with 30 ns (2026-12-22), the
     # TIE over ten periods from 5, 10 and 30 ns read 11.126, 11.126 and 11.125 ps, from 2 ns 11.179;
-    # over three periods from 5 ns 11.118 (docs/notes/supply-bench-cost.md). The long form keeps
-    # 10 ns for the slower corners, the short (tt only) 5 ns.
-    variable forms {long {10.0 10} short {5.0 3}}
+    # over three periods from 5 ns 11.118; at ss (the long run with 30 ns) from 5, 10 and 30 ns
+    # 11.812, 11.804 and 11.804 (docs/notes/supply-bench-cost.md). 5 ns for both forms: 10 ns put
+    # the long form at 13.18 CPU-minutes at tt, over its 13.
+    variable forms {long {5.0 10} short {5.0 3}}
     # probe: deck 1 windows by band (1.5 periods with 5 % to spare at 1.25, 1.9 and 3.3 GHz, the
     # dco bench's probe windows), settling 0.4 ns after a change; deck 2 reads two periods after
     # 0.3 ns (0.8 after a lowered fine code), windows of 2.5 periods with 10 % to spare
@@ -80,6 +81,10 @@ proc supply::run {deck} {
     variable secs
     variable points
     set log [dict get [spice::run_parallel [list $deck] 1] $deck]
+    # reap the finished run's shell now (Tcl reaps a background child at its next exec), so that
+    # the bench's run-time line counts its CPU time among the children's; without it the last
+    # deck's was left out (2026-12-22: 412.0 s of children's CPU against 790.8 s of ngspice's time)
+    catch {exec true}
     regexp -line {^\.tran (\S+) (\S+) } [spice::slurp $deck] -> step stop
     if {![regexp -line {Total elapsed time \(seconds\) = ([0-9.]+)} $log -> el] &&
         ![regexp -line {Total analysis time \(seconds\) = ([0-9.]+)} $log -> el]} { set el "?" }
@@ -329,7 +334,7 @@ proc supply::main {form} {
     spice::say [format "100 MHz tone, rippled less clean, mV peak: VDD %.3f; VBP %.3f (follows %.2f of the %.1f mV); header gate-source %.3f; header drain-source %.3f; ring rail %.3f" \
                     [dict get $amps vdd] [dict get $amps vbp] [dict get $amps vbp] [expr {1e3 * $amp}] [dict get $amps vsg] [dict get $amps vsd] [dict get $amps vr]]
     spice::say [format "header drain-source voltage over the DCO periods of the rippled run: least %.2f mV, peak to peak %.3f mV" $vds_min $vds_pp]
-    spice::say [format "cost: %d time points in all; ngspice's own time over the decks, one at a time: %.1f s (%.2f minutes; each deck's wall time, which is its CPU time only on an idle machine: the CPU time is on the bench's run-time line)" \
+    spice::say [format "cost: %d time points in all; ngspice's own time over the decks, one at a time: %.1f s (%.2f CPU-minutes: one thread a run, which holds its core)" \
                     $supply::points $supply::secs [expr {$supply::secs / 60.0}]]
     spice::figure tie_pp_ps [expr {1e12 * [dict get $tie_c pp_s]}] %.3f
     spice::figure tie_line_pp_ps [expr {1e12 * [dict get $tie_c pp_line_s]}] %.3f
