@@ -11,7 +11,7 @@
 #      bracket 4 GHz;
 #   3. ripple: that code from the operating point, VBP held until 1 ns as the dco bench does, the
 #      supply VDD with a 5 mV peak, 100 MHz sinusoid from time 0, settled settle_ns, then whole
-#      ripple periods (ten for `supply`, three for `supply_short`); trap, the step at most 1/200 of
+#      ripple periods (ten for `supply`, two for `supply_short`); trap, the step at most 1/200 of
 #      the DCO's period (1.225 ps at 4 GHz); every time point of CLKOUT, OUTP, OUTN, VBP, VDD and
 #      the ring rail written to a rawfile;
 #   4. clean: the same deck with a clean supply.
@@ -37,7 +37,7 @@
 # message and exit 1: never a figure.
 #
 #   tclsh scripts/supply.tcl          the bench `supply` (ten ripple periods)
-#   tclsh scripts/supply.tcl short    the bench `supply_short` (three ripple periods, tt)
+#   tclsh scripts/supply.tcl short    the bench `supply_short` (two ripple periods, tt)
 #
 # Cost: docs/notes/supply-bench-cost.md.
 
@@ -60,8 +60,10 @@ namespace eval supply {
     # TIE over ten periods from 5, 10 and 30 ns read 11.126, 11.126 and 11.125 ps, from 2 ns 11.179;
     # over three periods from 5 ns 11.118; at ss (the long run with 30 ns) from 5, 10 and 30 ns
     # 11.812, 11.804 and 11.804 (docs/notes/supply-bench-cost.md). 5 ns for both forms: 10 ns put
-    # the long form at 13.18 CPU-minutes at tt, over its 13.
-    variable forms {long {5.0 10} short {5.0 3}}
+    # the long form at 13.18 CPU-minutes at tt, over its 13. The short form reads two ripple
+    # periods: three cost 4.7 CPU-minutes at tt (over its 4); two from 5 ns read 11.100 ps at tt
+    # and 11.836 at ss against the long form's 11.126 and 11.804, and 67.72 under the fault.
+    variable forms {long {5.0 10} short {5.0 2}}
     # probe: deck 1 windows by band (1.5 periods with 5 % to spare at 1.25, 1.9 and 3.3 GHz, the
     # dco bench's probe windows), settling 0.4 ns after a change; deck 2 reads two periods after
     # 0.3 ns (0.8 after a lowered fine code), windows of 2.5 periods with 10 % to spare
