@@ -61,7 +61,7 @@ namespace eval supply {
     # over three periods from 5 ns 11.118; at ss (the long run with 30 ns) from 5, 10 and 30 ns
     # 11.812, 11.804 and 11.804 (docs/notes/supply-bench-cost.md). 5 ns for both forms: 10 ns put
     # the long form at 13.18 CPU-minutes at tt, over its 13. The short form reads two ripple
-    # periods: three cost 4.7 CPU-minutes at tt (over its 4); two from 5 ns read 11.100 ps at tt
+    # periods: three cost 4.93 CPU-minutes at tt (over its 4); two from 5 ns read 11.100 ps at tt
     # and 11.836 at ss against the long form's 11.126 and 11.804, and 67.72 under the fault.
     variable forms {long {5.0 10} short {5.0 2}}
     # probe: deck 1 windows by band (1.5 periods with 5 % to spare at 1.25, 1.9 and 3.3 GHz, the
