@@ -21,3 +21,10 @@ the count (supply::pair; tests/supply.test, tie-5 and tie-miss-1 to 6). Read aga
 two rawfiles with the fixed procedures (commit of this note), the fault's run gives tie_pp_ps
 67.632 ps (the line fitted alone: 75.774), VBP following 4.055 of the 5 mV and the header's
 gate-source voltage moving 2.061 mV peak (0.332 on the clean tree).
+
+**The fault with the bench as it now stands** (two ripple periods after 5 ns; `signoff sim
+signoff/tmp_supply.toml supply_short --corner tt --out /tmp/supply_runs/fault_final` in a copy of
+commit d41899c with the patch applied and its netlist made again, 2026-12-22 21:42 to 21:46 UTC):
+tie_pp_ps 67.724 ps against 11.100 on the clean tree (commit e113985, 21:30 UTC), the ring
+67.642 ps, the buffer 1.167 ps; VBP follows 4.054 of the 5 mV, the header's gate-source voltage
+moves 2.067 mV peak and the ring rail 4.034 mV (0.690 on the clean tree); 3.34 CPU-minutes.
