@@ -42,8 +42,8 @@
 # Cost (ngspice's own time over the decks, one thread; other sessions' runs kept the load at 4.7 to
 # 6.7 on the 8 cores; docs/notes/supply-bench-cost.md): `supply_short` at tt 3.10 CPU-minutes
 # (46,961 time points; `signoff sim` of commit e113985, 2026-12-22 21:30 UTC), within its 4;
-# `supply` 13.18 at tt, 12.77 at ff with a 10 ns settle (185,623 and 185,769 points, commit
-# 0292a8a, 21:07 and 21:20 UTC), about 177,400 points with the 5 ns kept here.
+# `supply` at tt 12.08 (177,467 points, commit d41899c, 21:37 UTC), within its 13; with a 10 ns
+# settle 13.18 at tt and 12.77 at ff (185,623 and 185,769 points, commit 0292a8a).
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib dco.tcl]
