@@ -36,4 +36,8 @@ more than before. The TIE thus follows the gate's tracking error nearly in propo
 100 MHz: a larger Ct from VDD to VBP (20 pF: 3.4 ps at tt, inside the 6 ps stretch), or less
 capacitance from VBP to ground and the ring rail (the header's gate-drain and the output branch's
 drain) against it, or a lower impedance at VBP (more current in the output diode). ff, the
-corner that misses: see the end of this note.
+corner that misses, with the same copy (`signoff sim signoff/tmp_supply.toml supply_short --corner
+ff --out /tmp/supply_runs/exp_ct20_ff`, 21:50 to 21:55 UTC): tie_pp_ps 5.811 ps (ring 5.838,
+buffer 0.222; the long form on the clean tree 14.051), VBP following 4.894 mV, the gate-source
+voltage moving 0.106 mV. Ct's size, its area and what else on VBP moves with it are the bias
+redesign's to choose; a run with 6 pF follows.
