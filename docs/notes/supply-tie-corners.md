@@ -30,7 +30,7 @@ the clean tree): VBP follows 4.910 mV, the gate-source voltage moves 0.090 mV, a
 to 3.392 ps (ring 3.340, buffer 0.053), while the header's drain-source voltage moves 4.779 mV,
 more than before. The TIE thus follows the gate's tracking error nearly in proportion (0.33 to
 0.09 mV, 11.1 to 3.4 ps); the header's output conductance, with its drain-source voltage moving
-4.4 to 4.8 mV, leaves about 3.4 ps at most.
+4.4 to 4.8 mV, leaves 3.4 ps at most (about 0.5 ps by the 6 pF run below).
 
 **What would cut it** (for the bias redesign; no cell was changed here): VBP tracking VDD closer at
 100 MHz: a larger Ct from VDD to VBP (20 pF: 3.4 ps at tt, inside the 6 ps stretch), or less
@@ -40,4 +40,10 @@ corner that misses, with the same copy (`signoff sim signoff/tmp_supply.toml sup
 ff --out /tmp/supply_runs/exp_ct20_ff`, 21:50 to 21:55 UTC): tie_pp_ps 5.811 ps (ring 5.838,
 buffer 0.222; the long form on the clean tree 14.051), VBP following 4.894 mV, the gate-source
 voltage moving 0.106 mV. Ct's size, its area and what else on VBP moves with it are the bias
-redesign's to choose; a run with 6 pF follows.
+redesign's to choose. With 6 pF at tt (/tmp/exp_ct6, `... supply_short --corner tt --out
+/tmp/supply_runs/exp_ct6`, commit d41899c's scripts, 21:55 to 21:59 UTC): 7.729 ps (ring 7.525,
+buffer 0.135), VBP following 4.785 mV, the gate-source voltage moving 0.223 mV. Over the three
+runs at tt (2, 6 and 20 pF: 0.332, 0.223 and 0.090 mV; 11.100, 7.729 and 3.392 ps) the TIE lies
+near a straight line in the gate-source move, 31.9 ps a mV, which meets zero move at about 0.5 ps
+(a line through three points, not a run): the share of the header's output conductance and of
+the other paths at tt is about that.
