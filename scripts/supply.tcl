@@ -43,7 +43,8 @@
 # 6.7 on the 8 cores; docs/notes/supply-bench-cost.md): `supply_short` at tt 3.10 CPU-minutes
 # (46,961 time points; `signoff sim` of commit e113985, 2026-12-22 21:30 UTC), within its 4;
 # `supply` at tt 12.08 (177,467 points, commit d41899c, 21:37 UTC), within its 13, and at ff 13.59
-# (177,605 points, d41899c, 21:50 UTC), over it under that load; with a 10 ns settle 13.18 at tt
+# (177,605 points, d41899c, 21:50 UTC), over it under that load, and at ss 11.88 (177,467 points,
+# 2287688, 22:00 UTC; d41899c to 2287688 change comments and notes only); with a 10 ns settle 13.18 at tt
 # and 12.77 at ff (185,623 and 185,769 points, commit 0292a8a).
 
 set here [file dirname [file normalize [info script]]]

@@ -29,6 +29,7 @@ at most; seconds of ngspice's time a deck, time points in brackets):
 | 6 lean_short_tt 21:21-21:26 | 0514b7a | supply_short tt | 5 ns, 3 | 23.2 + 15.9 (5,453) | 126.0 (28,911) | 130.6 (28,911) | 295.7 (4.93) | 63,275 | 11.118 (12.082) |
 | 8 final_tt 21:37-21:50 | d41899c | supply tt | 5 ns, 10 | 13.7 + 18.4 (5,453) | 325.0 (86,007) | 368.0 (86,007) | 725.1 (12.08) | 177,467 | 11.126 (11.647) |
 | 9 final_ff 21:50-22:04 | d41899c | supply ff | 5 ns, 10 | 15.1 + 16.4 (5,453) | 396.9 (86,076) | 386.8 (86,076) | 815.2 (13.59) | 177,605 | 14.052 (14.839) |
+| 10 final_ss 22:00-22:12 | 2287688 | supply ss | 5 ns, 10 | 10.2 + 17.1 (5,453) | 347.4 (86,007) | 338.0 (86,007) | 712.8 (11.88) | 177,467 | 11.812 (11.954) |
 | 7 final_short_tt 21:30-21:34 | e113985 | supply_short tt | 5 ns, 2 | 13.9 + 16.4 (5,453) | 79.6 (20,754) | 75.8 (20,754) | 185.7 (3.10) | 46,961 | 11.100 (12.000) |
 
 "Re-read": the run's rawfiles read again with the procedures of commit 88a6a62 (the line fitted
@@ -58,11 +59,11 @@ of ten read 0.026 ps low at tt and 0.032 high at ss; the spread of two-period wi
 run is 0.05 ps at ss. With the line fitted alone, the same windows spread by 0.7 ps (11.634 to
 12.303 at tt): that fit is not kept for the short form (docs/notes/supply-line-fit.md).
 
-**The lean decks** (commits 0292a8a to this note's):
+**The lean decks** (commits 0292a8a to 2287688; commits d41899c to 2287688 change comments and notes only):
 - `supply`: settle 5 ns, ten periods: 177,467 points, 12.08 CPU-minutes at tt (run 8; 13.18
   with 10 ns, run 4), the same figure as with 30 ns to 0.001 ps (11.126 against 11.125); at ff
   177,605 points, 13.59 CPU-minutes (run 9: 4.6 ms a point against 4.1 at tt, under a load of 5
-  to 7), over the 13 by 0.6 as measured; run alone on an idle core it would likely cost less
+  to 7), over the 13 by 0.6 as measured; at ss 11.88 (run 10); run alone on an idle core it would likely cost less
   (the `dco` bench's decks cost 11.0 ms a point alone against 12.0 to 13.6 under load:
   docs/notes/dco-bench-cost.md), which was not measured here. The next cut would be the settle
   to 2 ns (some 4,900 points, 2.8 %; +0.054 ps at tt); ten ripple periods are the least the

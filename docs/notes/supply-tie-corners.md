@@ -2,20 +2,20 @@
 
 **Seen** (the `supply` bench, `signoff sim signoff/tmp_supply.toml supply --corner C`, a
 configuration copy of this helper's own; 2026-12-22; docs/notes/supply-bench-cost.md, runs 3, 5
-and 8): added TIE of CLKOUT at 4 GHz for 5 mV peak of 100 MHz ripple on the one supply of DCO,
+8, 9 and 10): added TIE of CLKOUT at 4 GHz for 5 mV peak of 100 MHz ripple on the one supply of DCO,
 bias and buffers:
 
 | corner | tie_pp_ps | ring (OUTP) | buffer | VBP follows (mV of 5) | header Vsg moves | header Vsd moves | ring rail moves | header Vds, least | run |
 |---|---|---|---|---|---|---|---|---|---|
 | tt, 25 C | 11.126 | 11.126 | 0.208 | 4.738 | 0.332 | 4.448 | 0.691 | 296.6 mV | final_tt, commit d41899c |
-| ss, 125 C | 11.804 | 11.737 | 0.346 | 4.589 | 0.431 | 3.938 | 1.091 | 220.4 mV | long_ss, commit 88a6a62 (30 ns settle) |
+| ss, 125 C | 11.812 | 11.742 | 0.346 | 4.589 | 0.431 | 3.938 | 1.091 | 220.4 mV | final_ss, commit 2287688 (11.804 with a 30 ns settle, commit 88a6a62) |
 | ff, -40 C | 14.052 | 14.290 | 0.396 | 4.801 | 0.297 | 4.570 | 0.637 | 360.2 mV | final_ff, commit d41899c (14.051 with a 10 ns settle, commit 0292a8a) |
 
 (moves: the 100 MHz tone's peak, rippled run less clean run.) The row supply_tie (at most 12 ps)
 is met at tt and ss and missed at ff; the stretch row (6 ps) is missed at every corner. The design
 review's hand decks (R25) read 11.8, 12.1 and 14.9 ps; the bench reads lower at every corner,
 0.5 to 0.8 ps of which is the line that R25's reading removed alone (docs/notes/supply-line-fit.md:
-the line-alone figures are 11.647, 11.962 and 14.825 ps), the rest not traced (R25's deck held
+the line-alone figures are 11.647, 11.954 and 14.839 ps), the rest not traced (R25's deck held
 fine 128 of the eight-bit code, where the bench finds its own code near 4 GHz). As a supply gain,
 TIE_pp = 2 Kvdd Vr / (2 pi fm f0) gives 2.80, 2.97 and 3.54 GHz/V against the 3.0 that 12 ps
 allows (the architecture, section "Budgets: Supply"). The ring carries it all; the buffer adds
