@@ -1,8 +1,8 @@
 # supply TIE: 14.05 ps at ff, over the 12 asked; the header's gate tracking sets it
 
 **Seen** (the `supply` bench, `signoff sim signoff/tmp_supply.toml supply --corner C`, a
-configuration copy of this helper's own; 2026-12-22; docs/notes/supply-bench-cost.md, runs 3, 5
-8, 9 and 10): added TIE of CLKOUT at 4 GHz for 5 mV peak of 100 MHz ripple on the one supply of DCO,
+configuration copy of this helper's own; 2026-12-22; docs/notes/supply-bench-cost.md, runs 8, 9
+and 10): added TIE of CLKOUT at 4 GHz for 5 mV peak of 100 MHz ripple on the one supply of DCO,
 bias and buffers:
 
 | corner | tie_pp_ps | ring (OUTP) | buffer | VBP follows (mV of 5) | header Vsg moves | header Vsd moves | ring rail moves | header Vds, least | run |
