@@ -9,7 +9,7 @@ bias and buffers:
 |---|---|---|---|---|---|---|---|---|---|
 | tt, 25 C | 11.126 | 11.126 | 0.208 | 4.738 | 0.332 | 4.448 | 0.691 | 296.6 mV | final_tt, commit d41899c |
 | ss, 125 C | 11.812 | 11.742 | 0.346 | 4.589 | 0.431 | 3.938 | 1.091 | 220.4 mV | final_ss, commit 2287688 (11.804 with a 30 ns settle, commit 88a6a62) |
-| ff, -40 C | 14.052 | 14.290 | 0.396 | 4.801 | 0.297 | 4.570 | 0.637 | 360.2 mV | final_ff, commit d41899c (14.051 with a 10 ns settle, commit 0292a8a) |
+| ff, -40 C | 14.052 | 14.290 | 0.396 | 4.801 | 0.297 | 4.570 | 0.638 | 360.2 mV | final_ff, commit d41899c (14.051 with a 10 ns settle, commit 0292a8a) |
 
 (moves: the 100 MHz tone's peak, rippled run less clean run.) The row supply_tie (at most 12 ps)
 is met at tt and ss and missed at ff; the stretch row (6 ps) is missed at every corner. The design
