@@ -89,10 +89,10 @@ C {devices/res.sym} 0 900 0 0 {name=R1 value="\{1.15k*rscale\}" m=1 device="resi
 C {devices/lab_pin.sym} 0 870 0 0 {name=l53 lab=nr}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l54 lab=VSS}
 T {1.15 kOhm: 70 mV / 60 uA; the current scales as 1/R (R spread 15 %)} 10 935 0 0 0 0.12 0.12 {}
-C {devices/capa.sym} 180 900 0 0 {name=Ct value="\{2p*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 180 900 0 0 {name=Ct value="\{10p*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 180 870 0 0 {name=l55 lab=VDD}
 C {devices/lab_pin.sym} 180 930 0 0 {name=l56 lab=VBP}
-T {2 pF from VDD to VBP: VBP follows VDD ripple above the diode's corner, so the header Vsg holds at 100 MHz} 190 935 0 0 0 0.12 0.12 {}
+T {10 pF from VDD to VBP: VBP follows 4.87 of a 5 mV, 100 MHz supply ripple at tt, so the header Vsg holds: 4.70 ps of added TIE in the short supply bench (2 pF: 4.74 mV and 11.1 ps with the PTAT bias, 10.2 ps at ff with this one). It slows the bias's start to about 30 ns after a supply ramp at ss -40 C} 190 935 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 360 900 0 0 {name=C_nb1 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 360 870 0 0 {name=l57 lab=nb1}
 C {devices/lab_pin.sym} 360 930 0 0 {name=l58 lab=VSS}

@@ -119,6 +119,7 @@ proc supply::probe {ctx dir} {
     spice::say "probe at mid fine (one period each, not settled): [join [lmap x $r {format {band %d %.3f GHz} [lindex $x 0] [expr {[lindex $x 2] / 1e9}]}] {, }]"
     set guess [supply::band_parabola [lmap x $r {list [lindex $x 0] [lindex $x 2]}] $target]
     set b0 [expr {max(0, min(30, int(floor($guess + 0.5))))}]
+    set tried {}
     for {set try 0} {$try < 3} {incr try} {
         set b1 [expr {$b0 + 1}]
         set fk [expr {$m + $supply::fine_dk}]
@@ -129,11 +130,10 @@ proc supply::probe {ctx dir} {
         set f0 [lindex $r 0 2]; set f0k [lindex $r 1 2]; set f1k [lindex $r 2 2]; set f1 [lindex $r 3 2]
         spice::say [format "probe: band %d fine %d %.4f GHz, fine %d %.4f GHz; band %d fine %d %.4f GHz, fine %d %.4f GHz" \
                         $b0 $m [expr {$f0 / 1e9}] $fk [expr {$f0k / 1e9}] $b1 $m [expr {$f1 / 1e9}] $fk [expr {$f1k / 1e9}]]
-        # a higher band runs slower: the two bracket the target when band b0 is at or above it
-        # and band b1 at or below it (or the span's end is reached)
-        if {$f0 < $target && $b0 > 0} { incr b0 -1; continue }
-        if {$f1 > $target && $b1 < 31} { incr b0; continue }
-        break
+        set next [supply::next_band $b0 $f0 $f1 $target $tried]
+        if {$next eq ""} { break }
+        lappend tried $b0
+        set b0 $next
     }
     if {$try == 3} { error "supply: the probe found no two adjacent bands about [expr {$target / 1e9}] GHz" }
     set band [dco::nearest_band [list [list $b0 $f0] [list $b1 $f1]] $target]
@@ -144,6 +144,27 @@ proc supply::probe {ctx dir} {
     }
     set fine [dco::fine_for $fmid $kf $target]
     return [dict create band $band fine $fine f_hz $fmid k_hz $kf]
+}
+
+# The next pair's lower band after a probe of bands B0 and B0+1 at mid fine read F0 and F1, or ""
+# when they will do. A higher band runs slower: the two bracket the target when band B0 is at or
+# above it and band B0+1 at or below it (or the span's end is reached). A band whose mid code lies
+# within the reading's scatter of the target (a code read in a deck's first window runs some
+# 0.05 % apart from the same code read after another) can read on one side in one deck and on
+# the other in the next: a move back to a pair already tried means the target sits at that band,
+# and the pair in hand does (the caller takes the nearer band of the two; at tt, 25 C with the
+# flat bias band 9 read 3.9980 GHz in one deck and 4.0002 in the next, and the search went
+# 9, 8, 9 and stopped: docs/notes/supply-probe-reversal.md).
+proc supply::next_band {b0 f0 f1 target tried} {
+    set b1 [expr {$b0 + 1}]
+    set next ""
+    if {$f0 < $target && $b0 > 0} {
+        set next [expr {$b0 - 1}]
+    } elseif {$f1 > $target && $b1 < 31} {
+        set next $b1
+    }
+    if {$next ne "" && $next in $tried} { return "" }
+    return $next
 }
 
 # The band (real) whose mid-fine period is the target's, from three bands' mid-fine frequencies

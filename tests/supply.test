@@ -185,4 +185,22 @@ test means-2 {edges between points} {
     supply::period_means {0 2 4} {0 2 4} {1 3}
 } {2.0}
 
+
+# ---- the probe's search for the two bands about the target (supply::next_band)
+test nextband-1 {band b0 below the target: one band lower} {
+    supply::next_band 9 3.998e9 3.86e9 4.0e9 {}
+} 8
+test nextband-2 {band b0+1 above the target: one band higher} {
+    supply::next_band 7 4.31e9 4.15e9 4.0e9 {}
+} 8
+test nextband-3 {the pair brackets the target: it will do} {
+    supply::next_band 8 4.153e9 3.99e9 4.0e9 {}
+} {}
+test nextband-4 {a move back to a pair tried (band 9 read 3.9980 GHz, then 4.0002): the pair in hand} {
+    supply::next_band 8 4.1532e9 4.0002e9 4.0e9 {9}
+} {}
+test nextband-5 {the span's ends} {
+    list [supply::next_band 0 3.9e9 3.7e9 4.0e9 {}] [supply::next_band 30 4.3e9 4.1e9 4.0e9 {}]
+} {{} {}}
+
 cleanupTests
