@@ -93,9 +93,13 @@ namespace eval bench {
     # device, coldest) the bias left it about 7.5 ns in (ring rail 0.20 V at 8 ns, 0.35 V at 11 ns
     # of 0.40 V running); KICK released at 11 ns, the ring ran at 3.4 GHz and 0.38 V on each
     # output 0.3 ns later (hand decks, docs/notes/dco-bench-cost.md, third round). The product's
-    # reset holds KICK far longer (reset plus four REF cycles).
+    # reset holds KICK far longer (reset plus four REF cycles). With the bias's Ct at 10 pF (design
+    # review R25; docs/notes/supply-ct.md) the bias's output settles slower: at ss, -40 C VBP falls
+    # to 0.35 V 26.4 ns in and the ring rail reaches 0.37 V (88 % of its 0.42 V running, as at the
+    # 11 ns release before) at 34.4 ns (a hand copy of this deck run to 60 ns, 2026-12-22): KICK now
+    # falls 33 ns after the ramp (35 ns). The ring, left to itself, ran from 25.8 ns in that deck.
     variable ramp_ns 2.0
-    variable hold_ns 9.0
+    variable hold_ns 33.0
     # its window: three periods or more at 3.0 GHz (3.4 GHz at ss, -40 C 0.3 ns after KICK falls),
     # so that the window holds two whole periods after its first rising crossing
     variable fine_window_ns 1.0

@@ -409,6 +409,39 @@ proc loop::preset_freq {trace refs ckv band fine fref {tlim ""}} {
     return [dict create f_hz [expr {([lindex $th end] - [lindex $th 0]) / $nc * $fref}] n $nc k0 $k0]
 }
 
+# The fine code for target_hz at band, from the transistor DCO itself (one deck, settled readings):
+# the model's cubic band table is 0.1 to 0.2 % off on the bands left out of its fit, and in preset
+# mode that error is the frequency step the tracking gear must take up from the first cycle; with
+# the flat bias it was 0.23 % at band 9 (tt), which took the phase error past the loss-of-lock
+# threshold before the integrator had moved FINE, and the relock returned to the same preset: a
+# limit cycle (docs/notes/loop-flat-bias-presets.md). A PHY presets the codes of its own last
+# calibration, which are the transistors'. Reads the band at the table's fine code (or 32 below
+# the top) and 32 codes above it, each two periods after a settle (prelude_ns from the operating
+# point with VBP held until 1 ns; settle_ns after the change), and takes the code on the line
+# through them. Returns a dict fine, f_hz (by the line), fa, fb (the readings), fa_code, fb_code,
+# k (Hz a code), deck.
+proc loop::preset_fine {ctx dir band fine target {prelude_ns 4.5} {settle_ns 3.5}} {
+    spice::rundir $dir
+    set fa_code [expr {min($fine, 511 - 32)}]
+    set fb_code [expr {$fa_code + 32}]
+    set w [format %.4f [expr {1.1 * 2.5e9 / (0.9 * $target)}]]
+    set segs [list [list $band $fa_code $w 0.0 2] [list $band $fb_code $w $settle_ns 2]]
+    set d [dco::deck $ctx $dir $segs [list tag preset_fine read cross buffers 0 prelude_ns $prelude_ns vbp_hold_ns 1.0 fmax_hz [expr {1.3 * $target}]]]
+    set r [dco::results_cross [spice::run $d] $segs]
+    set fa [lindex $r 0 2]; set fb [lindex $r 1 2]
+    return [loop::preset_line $fa_code $fa $fb_code $fb $target [dict create deck $d]]
+}
+
+# The code on the line through (ca, fa) and (cb, fb) nearest target, in 0..511: a dict fine, f_hz
+# (the line's frequency there), fa, fb, fa_code, fb_code, k, and the entries of extra.
+proc loop::preset_line {ca fa cb fb target {extra {}}} {
+    set k [expr {($fb - $fa) / double($cb - $ca)}]
+    if {!($k > 0)} { error [format "loop: the DCO's frequency does not rise from fine %d (%.4f GHz) to fine %d (%.4f GHz)" $ca [expr {$fa / 1e9}] $cb [expr {$fb / 1e9}]] }
+    set c [expr {int(round($ca + ($target - $fa) / $k))}]
+    if {$c < 0 || $c > 511} { error [format "loop: %.4f GHz lies outside the preset band's fine range (code %d by the line through fine %d and %d)" [expr {$target / 1e9}] $c $ca $cb] }
+    return [dict merge $extra [dict create fine $c f_hz [expr {$fa + ($c - $ca) * $k}] fa $fa fb $fb fa_code $ca fb_code $cb k $k]]
+}
+
 # The model's DCO with band b's period set so that it runs at f_hz at (band, fine): the model's
 # table comes from a cubic fit over nine bands (0.1 to 0.2 % off on the bands left out of it), which
 # the full lock sequence calibrates away, but which in preset mode leaves the two loops a different
@@ -554,6 +587,15 @@ spice::main {
     spice::say [format "presets from the blocks measured at this corner: band %d fine %d (model %.4f GHz), K_TDC %s, KNORM %s (K_DCO %.3f MHz a code over mid +-32); no acquisition gear in preset mode" \
         [dict get $presets band0] [dict get $presets fine0] [expr {[dict get $p f_hz] / 1e9}] [dict get $presets ktdc] \
         [dict get $presets knorm] [expr {[dict get $p kdco_hz] / 1e6}]]
+    # The fine preset from the transistor DCO at the preset band, as a PHY's stored calibration code
+    # is the transistors' own; the model set to the same frequency there (loop::preset_fine)
+    set pf0 [loop::preset_fine $ctx [file join $dir preset] [dict get $presets band0] [dict get $presets fine0] $f0]
+    set fine_tab [dict get $presets fine0]
+    dict set presets fine0 [dict get $pf0 fine]
+    set model [loop::model_at $model [dict get $presets band0] [dict get $pf0 fine] [dict get $pf0 f_hz]]
+    spice::say [format "preset fine code from the transistor DCO at band %d: fine %d %.4f GHz, fine %d %.4f GHz (%.3f MHz a code, %s): fine %d, %.4f GHz by the line (the table's fine %d)" \
+        [dict get $presets band0] [dict get $pf0 fa_code] [expr {[dict get $pf0 fa] / 1e9}] [dict get $pf0 fb_code] [expr {[dict get $pf0 fb] / 1e9}] \
+        [expr {[dict get $pf0 k] / 1e6}] [file tail [dict get $pf0 deck]] [dict get $pf0 fine] [expr {[dict get $pf0 f_hz] / 1e9}] $fine_tab]
 
     # ---- 2. flop 1's aperture (its deck ran after the blocks') ----
     set ap [loop::aperture_read $apd [dict get $model extra [dict get $apd deck]] $t_blocks]

@@ -264,5 +264,20 @@ test retry-3 {only a time-step abort asks for a retry} -body {
     list [loop::timestep_abort "doAnalyses: TRAN:  Timestep too small; time = 6.5e-09"] [loop::timestep_abort "Error: no such vector"]
 } -result {1 0}
 
+# ---- the preset fine code on the line through two readings of the transistor DCO (loop::preset_line)
+test presetline-1 {a band 0.23 % slow at the table's code: 14 codes up at 0.657 MHz a code} {
+    set r [loop::preset_line 237 3.9909e9 269 4.0119e9 4.0e9]
+    list [dict get $r fine] [format %.4f [expr {[dict get $r f_hz] / 1e9}]] [format %.1f [expr {[dict get $r k] / 1e3}]]
+} {251 4.0001 656.2}
+test presetline-2 {a falling reading is an error} -body {
+    loop::preset_line 237 4.01e9 269 4.00e9 4.0e9
+} -returnCodes error -match glob -result {*does not rise*}
+test presetline-3 {a target beyond the band's fine range is an error} -body {
+    loop::preset_line 479 3.80e9 511 3.82e9 4.0e9
+} -returnCodes error -match glob -result {*outside the preset band's fine range*}
+test presetline-4 {the extra entries are kept} {
+    dict get [loop::preset_line 100 3.99e9 132 4.01e9 4.0e9 {deck x.sp}] deck
+} x.sp
+
 cleanupTests
 file delete -force $work
