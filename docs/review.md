@@ -12,7 +12,7 @@ still missed, says so and is on the open list (`signoff/pending`).
 | R1 | K_TDC measured at the wrong frequency | `model` at FCW 12, 16 and 18 at every corner; logic bench re-measuring K_TDC on an FCW write | the lock process measures K_TDC with the two calibration windows at the FCW's own frequency after the band search, and again on every FCW write (logic bench case, `signoff sim signoff/iwagro.toml logic --corner tt`: 3804 checks, 0 failures). `model` at FCW 16 in the CI run: the logic's K_TDC within 0.02 % of the model's at every corner (81.359, 58.469, 106.844 steps at tt, ss, ff) |
 | R2 | loop gains give 6.4 MHz, not 5.3 | `model` `bw_mhz` at every corner and FCW; a note comparing the discrete loop with the formula | the discrete loop has two cycles of delay (docs/notes/logic-loop-bandwidth-latency.md); with alpha_n = 0.082, rho_n = 1.68e-3 and KNORM from the measured K_DCO, `model` gives 4.92, 4.65 and 4.46 MHz at FCW 12, 16 and 18 at tt, 5.10, 4.97, 4.57 at ss and 4.87, 4.90, 4.60 at ff in the CI rehearsal of commit 97537a7 (2026-12-22), with the DCO's table and fine split read after the ring has settled (docs/notes/model-fine-split.md; 5.01, 5.48, 4.52 at tt and 4.32 to 5.52 at ss in the rehearsal of 601a8ab before it), the bench in the sign-off within its 12 CPU-minutes (row bandwidth, 3.5 to 6.5 MHz, met; 5.00, 5.26, 4.43 at tt in the CI run of 7cbf003, with the ring before the TDC's third attempt). The gain-normalisation fault (KNORM held) gives 2.05, 2.02 and 3.01 MHz at tt, ss and ff once the bench measures a loop that relocks under its tones with smaller ones (docs/notes/model-bandwidth-amplitude.md; in the CI run the bench stopped instead and the fault was not caught) |
 | R3 | jitter budget wrong by 29 times | `jitter` bench printing each part; datasheet jitter table | not built (open) |
-| R4 | a lightly starved header cannot reject the supply | `supply` at every corner; a note of the header's Vds at ss | stacked PMOS header held in saturation by a self-cascoded bias; its drain-source voltage is 224 mV or more at all nine points of the range rows (`dco` bench, docs/notes/dco-range-temperature.md; at least 120 mV asked at ss). The `supply` bench is the next issue's (R25): open |
+| R4 | a lightly starved header cannot reject the supply | `supply` at every corner; a note of the header's Vds at ss | stacked PMOS header held in saturation by a self-cascoded bias; its drain-source voltage is 243 mV or more at all nine points of the range rows with the flat bias (`dco` bench, commit 41a2f87, docs/notes/dco-bias-flat.md; at least 120 mV asked at ss), and 244 mV or more during the ripple at ss (`supply` bench, commit 301e4ec: least 244.26 mV, 9.2 mV peak to peak). `supply` judges the supply rejection at every corner (R25) |
 | R5 | simulation time has no margin | CI log times each bench; README states the times | superseded by R26 and R27: every bench has a budget in CPU-minutes a run (the architecture, section "Simulation cost and CI's time") and the README's section Run times gives each bench's wall and CPU minutes from the last full CI run on a clean clone. CI before this issue: the run of commit 7cbf003 took 137 minutes, CI on commit 2f63c2e did not end within 120 and the rehearsal of 0da185c was on course for 115 to 120 (docs/notes/tdc-ci-cost.md) |
 | R6 | DCO can latch at power-up; nothing clocks the logic | `dco` starts from a supply ramp with no initial condition at every corner; logic bench stops REF and CKR | the ring starts from a supply ramp with KICK at all nine points of the range rows (`dco` fails if it latches); the REF-clocked watchdog KICKs on a stopped CKR, and the DIVO timer clears LOCK when REF stops (logic bench: LOCK cleared 254 ns after REF's last edge, LOL set, relock after) |
 | R7 | GRO count and phases can disagree by a ring cycle | `tdc` sweeps freeze points across stage 0 | two ring counters on P0 and P15, chosen by the decoded phase (rtl/gro_decode.sv, scripts/lib/gro.tcl; the logic bench holds the RTL decode to a table the Tcl decode made, 11,904 cases); the `tdc` bench places the freezes of its ten edge tests a seed across P0's rising transition after positioning conversions, and `tdcn` six with nominal transistors (one deck since commit 3fa8ee1: the six in a row after the free run, which places the first). `tdc_wrong_codes` at ss: 16 on the worst seed (open, see R14 to R17); `tdcn_wrong_codes`: 0 |
@@ -33,10 +33,10 @@ still missed, says so and is on the open list (`signoff/pending`).
 | R22 | the fine bank is binary, and its range misses the drift at ff | `dco` fine_drift_margin at every corner; fine steps around every thermometer boundary over 8 seeds at tt | FINE8..0: the upper four bits thermometer-coded in 15 units of four gate-switched loads, the lower five binary, decoded in the DCO (cell dco_fdec); fine step 0.57 to 0.84 MHz; drift margin +36.4 to +106.5 MHz at all nine points (docs/notes/dco-range-temperature.md); 120 boundary steps over 8 seeds at tt all positive, least +0.229 MHz (docs/notes/dco-fine-boundaries.md) |
 | R23 | CI names ../shared | `.ci/run` on a clean clone | `.ci/run` names no folder outside the project (the line that tested ../shared/lock is gone); the CI rehearsal ran from a clean clone under /tmp, with no ../shared beside it, where signoff's lock check said N/A ("there is no ../shared/lock") and the run went on; in the worktree, beside the lock, `signoff lock` gives LOCK PASS |
 | R24 | the DCO's range misses at the temperature ends | `dco` at -40, 25 and 125 C at every corner | the bias made nearly flat over temperature (docs/notes/dco-bias-flat.md, attempt 1): the ring at a fixed current runs 6 to 11 % slower at 125 C than at -40 C (docs/notes/dco-ring-fixed-current.md), so a Vgs/R share beside the PTAT multiplier, taken open loop so that it adds no low-current state, makes the header current rise about 20 % from -40 to 125 C in place of 75 %; the band unit 12 fF (was 10) for the process spread. Designing run of commit 41a2f87 at all nine points (`signoff sim signoff/iwagro-design.toml dco --corner C --at temp=T`, 2026-12-22): f_low 1.5311 to 2.7814 GHz, f_high 4.7318 to 7.4393 GHz, least overlap 35.54 %, drift margin 69.17 MHz or more, the header 243 mV or more (R4), the start-up from the ramp at all nine (R6): every range row met (before: f_high 4.325 GHz at ss -40 C, f_low 3.077 and 3.619 GHz at ff 25 and 125 C). The bench costs 1.71 to 2.59 CPU-minutes a point on this machine and is now in the sign-off |
-| R25 | supply rejection at 100 MHz about seven times worse than static | the `supply` bench at every corner | the next issue's, with the bias redesign (open) |
+| R25 | supply rejection at 100 MHz about seven times worse than static | the `supply` bench at every corner | the `supply` bench (DCO, bias and both buffers on one supply, the codes nearest 4 GHz found by its own probe, 5 mV peak of 100 MHz ripple against a clean run over ten ripple periods, trap at 200 steps a period; its TIE arithmetic in tests/supply.test) repeated the review's figures on the PTAT bias: 11.13, 11.81, 14.05 ps at tt, ss, ff, the ring carrying it, VBP following 4.74 of the 5 mV at tt. The TIE follows the header's Vsg move (Ct 2, 6, 20 pF: 11.1, 7.7, 3.4 ps at tt), so Ct is now 10 pF (docs/notes/supply-ct.md): `signoff sim signoff/iwagro.toml supply --corner C` on commit 301e4ec, 2026-12-22: 5.122, 5.581, 7.325 ps at tt, ss, ff (at most 12: met; the 6 ps stretch met at tt and ss, missed at ff), VBP 4.88 of 5 mV, the header's Vsg 0.12 to 0.14 mV. The bias then starts slower from a supply ramp (ring rail at 88 % of running 34 ns in at ss -40 C), which the `dco` bench's start-up deck now waits for (R6). In the sign-off at every corner |
 | R26 | the sign-off does not fit CI's time | the README's run-time table; `.ci/run` within 90 minutes on a clean clone on 8 cores | every bench measured at one corner against its budget (README, Run times; the notes of each bench's cost); the `tdc` bench at R26's plan (R17 above), three of its eight seeds within its 80 CPU-minutes (eight cost some 195: a skip, `tdc-seeds`); the short nominal `tdcn` bench, one deck planned from its own measured line since commit 3fa8ee1 (4.10 to 4.83 CPU-minutes at load 1.3 to 2.1, within the 5 asked; 10.1 with its two decks before; docs/notes/tdcn-bench-cost.md), where both TDC faults aim and are caught on a patched copy (instage_bypass: windows under one CKV period, no line; gro_reset: no line; 26 conversions counted wrong under each; docs/notes/tdc-faults-tdcn.md); the `instage` bench on the `tdc` bench's compressed slots (2.63 CPU-minutes at ff at load 2 to 5, within 3; docs/notes/instage-bench-cost.md); the logic bench within its 1 (0.22; docs/notes/logic-bench-cost.md); the `model` bench back in the sign-off (10.0 to 10.8 CPU-minutes a corner, within 12; docs/notes/model-cost.md); the normalisation fault on the logic bench; `.ci/run` stops itself at 110 minutes and names the benches still running (tried with the guard at one minute on a clean clone: it named the seven `dco` runs and exited 1). The `loop` bench is not run in the sign-off (R27), nor is the `dco` bench, over their budgets as measured (69.7 CPU-minutes at tt against 50, docs/notes/loop-step-inside.md; 3.8 to 5.8 a point against 4, docs/notes/dco-bench-cost.md): their rows stand open in signoff/pending with that cost, and `make dco`, `make loop` run them by hand (signoff/iwagro-design.toml). The CI rehearsal of commit 601a8ab (a clean clone, 8 cores) took 35.0 minutes, SIGNOFF OPEN with the five faults caught; those of commits 8bcd2eb and f972e28, without the `model` bench, 49.0 and 47.0 minutes (README, Run times) |
 | R27 | the critical path left out the loop's late start and the contention | the README's run-time table | the `loop` bench runs every deck one at a time. Its deck now holds 966 FinFETs and runs 82 reference cycles (707 and 64 when the 38 CPU-minutes alone were measured): its transient runs about 3.8 simulated ns a CPU-minute at tt (its first 40 ns 632 CPU-s, run alone, 2026-12-21), and the whole bench at tt took 101.4 CPU-minutes (transient 91.5, block decks and aperture scan 9.6; `signoff sim ... loop --corner tt` on a clean clone of commit f2a39f6, load 3 to 6); no solver setting tried saved more than 8 % (docs/notes/loop-cost.md); at ff its 2 ps transient took 117 (docs/notes/loop-ff-cost.md). Over its 50, the bench is out of the sign-off at every corner until it is cut (its rows open: signoff/pending, `loop-budget`), and the critical path is now the `tdc` bench's three seeds: the CI rehearsal of commit ec82734 took 46.7 minutes, the `tdc` bench 40.5 of them (README, Run times) |
-| R28 | a fault runs its row's corners one after another on one core | the faults check's own times in the CI log | the faults aim at short rows: counter_offset_left_in and kdco_bypass at logic_bench (one RTL run of about 10 to 20 s), cnt_offset_varies at cnt_offset_spread (three `cnt` runs in series), instage_bypass and gro_reset at tdcn_wrong_codes (one `tdcn` run at ss, its one deck whole under each fault); none reruns `tdc`, `loop` or `model`. In the CI rehearsal of commit 601a8ab all five were caught, each within 10 minutes of its core (logic runs 9 and 12 s with 35 and 20 failures, tdcn runs 156 and 175 s with 26 wrong codes each, the three `cnt` runs 215 s in series; the faults check 218 s). The header-tracking fault comes with the `supply` bench |
+| R28 | a fault runs its row's corners one after another on one core | the faults check's own times in the CI log | the faults aim at short rows: counter_offset_left_in and kdco_bypass at logic_bench (one RTL run of about 10 to 20 s), cnt_offset_varies at cnt_offset_spread (three `cnt` runs in series), instage_bypass and gro_reset at tdcn_wrong_codes (one `tdcn` run at ss, its one deck whole under each fault); none reruns `tdc`, `loop` or `model`. In the CI rehearsal of commit 601a8ab all five were caught, each within 10 minutes of its core (logic runs 9 and 12 s with 35 and 20 failures, tdcn runs 156 and 175 s with 26 wrong codes each, the three `cnt` runs 215 s in series; the faults check 218 s). The header-tracking fault (tests/faults/header_tracking.patch: Ct tied to VSS) aims at the short own row supply_tie_short at tt (two ripple periods, 3.3 CPU-minutes), never at supply_tie: on a patched copy of commit 301e4ec it read 156.9 ps against 4.70 clean (limit 12) |
 | R29 | benches that run several decks at once oversubscribe the cores | the benches' own settings; CPU and wall minutes in the run-time table | `dco`, `model`, `loop`, `cnt` and `instage` run one deck at a time (the side-by-side runs of `dco`, `model` and the loop's presets, and IWAGRO_CNT_JOBS, are gone); only `tdc` runs two decks at once; `.ci/run` runs `signoff run -j` at the cores less one (7 on 8 cores) |
 | R30 | R21's step would land in the judged window | `loop` log: the gear's shift, the step's cycle, phase error over the last 32 cycles | built as far as the register path allows (docs/notes/loop-step-inside.md): back-to-back register writes cross in one transfer, a CTRL write into preset mode gives the first go at once, pd's 1/K_TDC divider starts from the register before the go, and preset mode has no acquisition gear (a 2-cycle gear with the bumpless shift ran the behavioural loop hundreds of ps away for most load phases); the full lock sequence is unchanged (the model's trace from reset at tt the same line for line). Tracking from cycle 16, not 11: the DCO starts under KICK in cycle 5, the CKR reset and the crossing take four edges, pd's divider six cycles. The load's phase error, anywhere in half a period either way, is slewed out by feed-forward (FINE held off by phiE0 KNORM / 4 for four cycles; docs/notes/loop-preset-align.md) and the step comes at cycle 16; the run is 65 cycles. The behavioural loop over eight load phases reads 14.72 to 19.83 ps at tt, 13.61 to 18.75 at ss, 16.29 to 19.80 at ff with no relock (1 to 65 ps with relocks before the slew): the step's tail is what is left. Transistors (`IWAGRO_LOOP_FF=1 signoff sim signoff/iwagro-design.toml loop --corner C` on commit 4fbe116, 2026-12-22, run L4): phase_pp 16.32 ps at tt over cycles 32 to 63 (lock_phase, at most 20: met), 15.60 at ss, 13.05 at ff; spur -71.21, -66.10, -68.76 dBc; 4.122 mW at tt; ref_margin 103.85, 104.32, 113.87 ps; 36.96, 32.88 and 47.38 CPU-minutes on the afternoon's machine (the same deck took 69.7 at tt on the morning's: signoff/pending loop-budget) |
-| R31 | a row on the `dco` bench without the range rows' `at` adds three runs | the configuration; nine `dco` runs | fine_drift_margin carries at = {temp = [-40, 25, 125]} like the range rows, so one run at each of the nine points gives every `dco` row (the designing run of commit 092f461: nine runs). The `dco` bench is not in the sign-off while it is over its budget (R24), so the CI log holds none of its runs |
+| R31 | a row on the `dco` bench without the range rows' `at` adds three runs | the configuration; nine `dco` runs | fine_drift_margin carries at = {temp = [-40, 25, 125]} like the range rows, so one run at each of the nine points gives every `dco` row (the designing run of commit 092f461: nine runs). The `dco` bench is in the sign-off now (1.7 to 2.6 CPU-minutes a point), so CI runs it at nine points |
