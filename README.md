@@ -39,40 +39,41 @@ REFIN -> refbuf --REF--+----------------------------> instage <--CKVT-------+
 
 ## Results
 
-The sign-off (`make test`, that is `signoff run signoff/iwagro.toml`) judges the `tdc` bench
-(three mismatch seeds) and the `tdcn` bench at ss, the `instage` bench at ss and ff, the `model`
-and `cnt` benches at tt, ss and ff and the logic bench. Their figures below are from the CI
-rehearsal of commit 97537a7 (`.ci/run` on a clean clone, 2026-12-22 18:32 UTC, 8 cores, 22.4
-minutes; verdict SIGNOFF OPEN: every failure on the open list, the five faults caught; logs under
-that clone's build/signoff/iwagro/). The `tdc`, `tdcn`, `instage` and `cnt` figures are the same
-to the last digit as in the rehearsal of 601a8ab; the `model` bench's are new, from its DCO table
-read after the ring has settled (docs/notes/model-fine-split.md). The TDC
-carries its third attempt: the gated ring's enable switches sit next to each stage's output, so a
-frozen node no longer shares charge with its stage (docs/notes/tdc-freeze-isolation.md); the
-designing runs L, F and D below were made with the ring before it. Two benches are over their
-CPU-minute budget (the architecture, section "Simulation cost and CI's time") and stay out of the
-sign-off until they are cut: `dco` (its range rows and fine_drift_margin) and `loop` (lock_phase,
-ref_spur, power_analog, model_agreement, ref_margin_loop). Their figures come from designing runs,
-each named below, and their rows stand open in `signoff/pending` with the measured cost (section
-Run times). Corners: tt (0.70 V, 25 C), ss (0.665 V, 125 C), ff (0.735 V, -40 C); the range rows
-at -40, 25 and 125 C at each. "met" and "missed" are against the specification's locked limits.
+The sign-off (`make test`, that is `signoff run signoff/iwagro.toml`) judges the `dco` bench at
+nine points (tt, ss, ff at -40, 25 and 125 C), the `model`, `supply` and `cnt` benches at tt, ss
+and ff, the short `supply_short` at tt, the `tdc` bench (three mismatch seeds) and the `tdcn`
+bench at ss, the `instage` bench at ss and ff, and the logic bench. Their figures below are from
+the CI rehearsal of commit 25b3754 (`.ci/run` on a clean clone, 2026-12-22 from 22:40 UTC, 8 cores,
+36.0 minutes with two designing `loop` runs beside it for its first 33; verdict SIGNOFF OPEN: every failure on the open list, the six faults caught; logs under
+that clone's build/signoff/iwagro/). This commit carries the DCO's bias made nearly flat over
+temperature (a Vgs/R share beside the PTAT multiplier, docs/notes/dco-bias-flat.md) with the band
+unit at 12 fF, the 10 pF Ct that carries the header's gate along with a supply ripple
+(docs/notes/supply-ct.md) and the counter's faster sample chain (docs/notes/cnt-sample-chain-2x.md).
+The `tdc`, `tdcn` and `instage` figures are those of the earlier rehearsals to the last digit. The
+TDC carries its third attempt: the gated ring's enable switches sit next to each stage's output,
+so a frozen node no longer shares charge with its stage (docs/notes/tdc-freeze-isolation.md). One
+bench stays out of the sign-off for CI's time: `loop` (lock_phase, ref_spur, power_analog,
+model_agreement, ref_margin_loop; `loop-budget` in `signoff/pending`); its figures come from
+designing runs, each named below (L5 at tt on this design, L4 at ss and ff on the PTAT bias). Corners: tt (0.70 V, 25 C), ss (0.665 V,
+125 C), ff (0.735 V, -40 C); the range rows and fine_drift_margin at -40, 25 and 125 C at each.
+"met" and "missed" are against the specification's locked limits.
 
 | requirement (row) | figure | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|---|
-| output range, low end (range_low) | dco.f_low_ghz at -40 / 25 / 125 C (designing run D) | 1.9925 / 2.3333 / 2.7632 | 1.5384 / 1.8029 / 2.1394 | 2.6340 / **3.0763** / **3.6193** | <= 3.0 GHz | missed at ff 25 and 125 C (PTAT bias, design review R24); not in the sign-off (`dco` over budget) |
-| output range, high end (range_high) | dco.f_high_ghz at -40 / 25 / 125 C (D) | 5.3877 / 6.0004 / 6.5656 | **4.3249** / 4.7889 / 5.1769 | 6.7796 / 7.5554 / 8.2701 | >= 4.5 GHz | missed at ss -40 C (R24); not in the sign-off |
-| adjacent bands overlap (band_overlap) | dco.overlap_pct, least of the three temperatures (D) | 59.22 | 47.20 | 73.07 | >= 20 % | met; not in the sign-off |
-| lock time from reset (lock_time) | model.lock_time_us, worst of FCW 12, 16, 18 | 1.2020 | 1.2020 | 1.2020 | <= 2 us | met |
-| loop bandwidth (bandwidth) | model.bw_mhz at FCW 12 / 16 / 18 | 4.9207 / 4.6545 / 4.4566 | 5.0971 / 4.9702 / 4.5661 | 4.8696 / 4.8950 / 4.5982 | 3.5 to 6.5 MHz | met (4.32 to 5.52 before the DCO's table was read settled: docs/notes/model-fine-split.md) |
-| locks from preset codes (lock_phase) | loop.phase_pp_ps (designing run L4) | 16.32 | (15.60, not a row) | (13.05, not a row) | <= 20 ps, tt | met: the step's tail is what is left (14.7 to 19.8 ps at tt over eight load phases in the model); not in the sign-off (`loop-budget`) |
-| reference spur (ref_spur) | loop.spur_dbc (L4) | -71.21 | -66.10 | -68.76 | <= -32 dBc | met; not in the sign-off |
-| analog power at 4 GHz (power_analog) | loop.power_mw (L4) | 4.122 | (4.470, not a row) | (4.035, not a row) | <= 32 mW, tt | met (the logic's share: flow not built); not in the sign-off |
-| model against transistors (model_agreement) | loop.model_err_pct (L4r) | 12.70 | 8.79 | 4.89 | <= 20 % | met at the second attempt (attempt 1, 31.25 % at tt: the model's DCO table read before the ring settled, docs/notes/model-fine-split.md); not in the sign-off |
+| output range, low end (range_low) | dco.f_low_ghz at -40 / 25 / 125 C | 1.9778 / 2.0481 / 2.1128 | 1.5309 / 1.5873 / 1.6376 | 2.6138 / 2.7024 / 2.7816 | <= 3.0 GHz | met at all nine points (attempt 1 of the bias redesign, design review R24; before it 3.0763 and 3.6193 at ff 25 and 125 C) |
+| output range, high end (range_high) | dco.f_high_ghz at -40 / 25 / 125 C | 5.9229 / 5.9529 / 5.8897 | 4.7850 / 4.7966 / 4.7286 | 7.3979 / 7.4357 / 7.3540 | >= 4.5 GHz | met at all nine (before: 4.3249 at ss -40 C) |
+| adjacent bands overlap (band_overlap) | dco.overlap_pct, least of the three temperatures | 50.47 | 35.44 | 66.69 | >= 20 % | met |
+| lock time from reset (lock_time) | model.lock_time_us, worst of FCW 12, 16, 18 | 1.202 | 1.202 | 1.202 | <= 2 us | met |
+| loop bandwidth (bandwidth) | model.bw_mhz at FCW 12 / 16 / 18 | 5.071 / 4.574 / 4.727 | 4.978 / 4.927 / 4.189 | 4.905 / 4.759 / 4.818 | 3.5 to 6.5 MHz | met |
+| locks from preset codes (lock_phase) | loop.phase_pp_ps (run L5 at tt; L4 at ss and ff, on the PTAT bias) | 17.99 | (15.60, not a row) | (13.05, not a row) | <= 20 ps, tt | met (L4 on the PTAT bias: 16.32); the step's tail is what is left; not in the sign-off (`loop-budget`) |
+| reference spur (ref_spur) | loop.spur_dbc (L5; L4) | -73.49 | -66.10 | -68.76 | <= -32 dBc | met; not in the sign-off |
+| analog power at 4 GHz (power_analog) | loop.power_mw (L5; L4) | 4.162 | (4.470, not a row) | (4.035, not a row) | <= 32 mW, tt | met (the logic's share: flow not built); not in the sign-off |
+| model against transistors (model_agreement) | loop.model_err_pct (L5; L4r) | **481.45** (L4r: 12.70) | 8.79 | 4.89 | <= 20 % | met on the PTAT bias at the second attempt (L4r); missed in L5, where the R_R load's phase error sat at the wrap (transistors -0.497 period, the matched model +0.479), so the two loops slewed it out in opposite directions: a fault of the comparison, open (docs/notes/loop-flat-bias-presets.md); not in the sign-off |
 | TDC: no wrong code (tdc_wrong_codes) | tdc.wrong_codes, worst of seeds 101, 202, 303 (eight seeds: T8) | - | **18** (T8: **18**) | - | 0, ss | missed after three attempts: out of reach for this ring (the best figure, attempt 2's, 16); open |
 | TDC: running-sum error (tdc_acc_error) | tdc.acc_err_lsb, worst of the three (T8) | - | **7** (T8: **8.5**) | - | <= 1 step, ss | missed after three attempts: out of reach for this ring (attempt 2's 2 and 4.5 the best); open |
 | TDC in-band quantisation noise (tdc_qnoise) | tdc.qnoise_ps, worst of the three (T8) | - | 0.1184 (T8: seeds 404 to 808 not fitted) | - | <= 0.15 ps, ss | met |
 | logic's self-checking bench (logic_bench) | logic.failures | 0 (15,858 checks) | - | - | 0 | met |
-| supply TIE (supply_tie) | supply.tie_pp_ps | not built | | | <= 12 ps | open (a later issue) |
+| supply TIE (supply_tie) | supply.tie_pp_ps | 5.122 | 5.581 | 7.325 | <= 12 ps (stretch 6) | met (stretch met at tt and ss, missed at ff); 11.13 / 11.81 / 14.05 with the 2 pF Ct on the PTAT bias (docs/notes/supply-ct.md) |
 | random jitter (rj) | jitter.rj_ps | not built | | | <= 5 ps | open |
 | logic timing, violations, power (flow) | flow.* | not built | | | | open |
 | area (reported) | flow.core_area_um2, area.analog_um2 | not built | | | | open |
@@ -81,12 +82,13 @@ The project's own rows (cases of the design reviews):
 
 | own row | figure | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|---|
-| fine range holds the drift after lock (fine_drift_margin, second review case 4) | dco.drift_margin_mhz at -40 / 25 / 125 C (D) | 58.28 / 69.10 / 77.18 | 37.53 / 51.89 / 59.99 | 106.27 / 100.75 / 93.79 | >= 0 MHz | met; not in the sign-off |
+| fine range holds the drift after lock (fine_drift_margin, second review case 4) | dco.drift_margin_mhz at -40 / 25 / 125 C | 80.28 / 95.11 / 93.59 | 69.74 / 71.17 / 70.45 | 116.73 / 113.12 / 117.74 | >= 0 MHz | met |
 | counter offset constant over RT phases (cnt_offset_spread, R20) | cnt.offset_spread | 0 | 0 | 0 | 0 | met |
-| REF's margin at flop 1 in the closed loop (ref_margin_loop, R19) | loop.ref_margin_ps (L4) | 103.85 | 104.32 | 113.87 | >= 25 ps | met; not in the sign-off |
+| REF's margin at flop 1 in the closed loop (ref_margin_loop, R19) | loop.ref_margin_ps (L5; L4) | 99.25 | 104.32 | 113.87 | >= 25 ps | met; not in the sign-off |
 | REF's margin at flop 1 at 4.5 GHz, seed 101 (ref_margin, R19) | instage.ref_margin_ps | - | 75.97 | 94.23 | >= 25 ps, ss and ff | met |
 | nominal TDC, wrong codes (tdcn_wrong_codes, R26) | tdcn.wrong_codes | - | 0 | - | 0, ss | met |
 | nominal TDC, running-sum error (tdcn_acc_error, R26) | tdcn.acc_err_lsb | - | 0.972 | - | <= 1 step, ss | met, with little room: 0.9 to 1.7 over the deck schedules tried (docs/notes/tdcn-bench-cost.md); 1.5 with the ring before the third attempt (docs/notes/tdc-nominal-read.md) |
+| supply TIE over two ripple periods (supply_tie_short, R28) | supply_short.tie_pp_ps | 4.703 | - | - | <= 12 ps, tt | met; where the header-tracking fault aims |
 
 The designing runs: D, the `dco` bench at commit 092f461 (`signoff sim signoff/iwagro-design.toml
 dco --corner C --at temp=T` at each of the nine points, 2026-12-21 13:41 to 14:03 UTC; the bench
@@ -94,7 +96,7 @@ as committed, 339e94c, ran five of the points and agreed within 0.0012 GHz, 0.13
 and 3.4 MHz of drift margin: docs/notes/dco-bench-cost.md); L, the `loop` bench at tt and at ss on clean clones of commit
 f2a39f6 (`signoff sim signoff/iwagro.toml loop --corner tt` and `--corner ss`, 2026-12-21 from
 17:47 and 18:03 UTC, beside each other and the `tdc` bench, load 3 to 6 on 8 cores: 101.4 and 91.8 CPU-minutes); F, the `loop` bench at ff with its 2 ps deck (2026-12-21,
-docs/notes/loop-ff-cost.md; now with IWAGRO_LOOP_FF=1); L2, the `loop` bench at tt with the phase step inside the specification's 64 cycles (design review R30: the step at cycle 17, 65 cycles; `signoff sim signoff/iwagro-design.toml loop --corner tt` on commit 458a0a6, 2026-12-22 03:45 to 04:55 UTC, load 1 to 4: 69.7 CPU-minutes; docs/notes/loop-step-inside.md); L3, the same bench on commit ed408f8 (2026-12-22 16:04 to 16:39 UTC, 34.5 CPU-minutes, the same figures as L2 to the last digit); L4, the bench with preset mode's phase alignment and the step at cycle 16 (`IWAGRO_LOOP_FF=1 signoff sim signoff/iwagro-design.toml loop --corner C` at tt, ss and ff on commit 4fbe116, 2026-12-22 17:17 to 18:05 UTC, side by side: 36.96, 32.88 and 47.38 CPU-minutes; docs/notes/loop-preset-align.md); L4r, the bench's steps on commit 98ddedd with each corner's transient read from L4 in place of simulating it, for model_err_pct (L4's own lines, 268.6, 245.6 and 268.1 %, came from a fault of the model's frequency match at the preset codes, fixed in 98ddedd: docs/notes/model-fine-split.md). L and F ran the logic before R30's change, with the step after cycle 63; T8, the eight seeds of design review R14
+docs/notes/loop-ff-cost.md; now with IWAGRO_LOOP_FF=1); L2, the `loop` bench at tt with the phase step inside the specification's 64 cycles (design review R30: the step at cycle 17, 65 cycles; `signoff sim signoff/iwagro-design.toml loop --corner tt` on commit 458a0a6, 2026-12-22 03:45 to 04:55 UTC, load 1 to 4: 69.7 CPU-minutes; docs/notes/loop-step-inside.md); L3, the same bench on commit ed408f8 (2026-12-22 16:04 to 16:39 UTC, 34.5 CPU-minutes, the same figures as L2 to the last digit); L4, the bench with preset mode's phase alignment and the step at cycle 16 (`IWAGRO_LOOP_FF=1 signoff sim signoff/iwagro-design.toml loop --corner C` at tt, ss and ff on commit 4fbe116, 2026-12-22 17:17 to 18:05 UTC, side by side: 36.96, 32.88 and 47.38 CPU-minutes; docs/notes/loop-preset-align.md); L4r, the bench's steps on commit 98ddedd with each corner's transient read from L4 in place of simulating it, for model_err_pct (L4's own lines, 268.6, 245.6 and 268.1 %, came from a fault of the model's frequency match at the preset codes, fixed in 98ddedd: docs/notes/model-fine-split.md). L5, the bench on the flat bias with the 10 pF Ct, its fine preset read from the transistor DCO (`signoff sim signoff/iwagro-design.toml loop --corner tt` on commit 734caee, 2026-12-22 22:34 to 23:13 UTC, beside the CI rehearsal and its own copy at doubled wire loads: 36.73 CPU-minutes; docs/notes/loop-flat-bias-presets.md). L and F ran the logic before R30's change, with the step after cycle 63; T8, the eight seeds of design review R14
 on the ring of the third attempt: the sign-off's three in the CI rehearsal, and seeds 404 to 808
 in a designing run of commit 8bcd2eb (`IWAGRO_TDC_SEEDS="404 505 606 707 808" IWAGRO_TDC_JOBS=4
 signoff sim signoff/iwagro.toml tdc --corner ss`, 2026-12-22; it prints each seed's figures but no
@@ -108,28 +110,33 @@ test bug), each aimed at the shortest row that guards its part (design review R2
 counter_offset_left_in and kdco_bypass (gain normalisation bypassed: the logic bench's KNORM and
 normalised phase-step checks fail at the plants' gains) on logic_bench; cnt_offset_varies on
 cnt_offset_spread; instage_bypass (the input stage's second flop bypassed) and gro_reset (the GRO
-reset at every conversion) on tdcn_wrong_codes. The plan aims gro_reset at tdcn's running error,
+reset at every conversion) on tdcn_wrong_codes; header_tracking (the bias's Ct tied to VSS in place
+of VDD, so that VBP no longer follows a supply ripple) on supply_tie_short, never on supply_tie,
+whose rerun would put three supply runs in series. The plan aims gro_reset at tdcn's running error,
 which the clean tree missed until the third attempt (1.5 steps) and now meets with little room
 (0.972 step); the fault stays on the wrong codes, which it fails by 26 (docs/notes/tdc-faults-tdcn.md).
-In the rehearsal: all five caught (the faults check 218 s): kdco_bypass with 35 failures and
+In the rehearsal all six were caught (the faults check 220 s): kdco_bypass with 35 failures and
 counter_offset_left_in with 20 on the logic bench, instage_bypass and gro_reset with 26 wrong
-codes each on tdcn, cnt_offset_varies with a spread of 2 at tt.
+codes each on tdcn, cnt_offset_varies with a spread of 2 at ss, header_tracking with 156.9 ps on
+supply_tie_short (4.70 clean).
 
-Other measured figures: in D, the header's drain-source voltage 224.3 mV or more at all nine points
-(R4 asks at least 120 mV at ss) and the ring started from the supply ramp at every point (R6); the
-fine step, fine range and static supply gain, which the `dco` bench no longer reads (the `model`
-bench's block runs measure the fine and supply gains), were 0.6687 MHz, 2.775 band steps and
-0.288 GHz/V at tt 25 C in the first round of that bench (commit 056c165, docs/notes/dco-bench-cost.md);
-the counter's settle margin at CKR 64.2 / 48.7 / 62.6 ps and RT's slack 68.9 / 87.1 / 54.7 ps (tt / ss / ff; `cnt`, in the
-rehearsal); the model's drift run (35 mV over 1 us, design review R8) at FCW 18 (tt, ss) kept
-LOCK with the largest phase error 0.147 and 0.144 period, and at FCW 16 at ff lost it and
-relocked (the DCO's supply gain there, read from settled windows, is 0.188 a volt against 0.090
-at tt: `model-drift-ff`; the rehearsal). The spur and phase figures are those of a
-noiseless transient with an ideal supply: no jitter is read from them.
+Other measured figures (the rehearsal): the header's drain-source voltage 243.0 mV or more at all
+nine points of the `dco` bench and 244.26 mV or more during the ripple at ss (R4 asks at least
+120 mV at ss); the ring started from the supply ramp at every point (R6), with KICK released 33 ns
+after it, since the 10 pF Ct slows the bias's start (docs/notes/supply-ct.md); under the ripple
+VBP follows 4.87 to 4.88 of the 5 mV and the output buffer adds 0.08 to 0.28 ps of the TIE; the
+counter's settle margin at CKR 111.9 / 123.0 / 105.9 ps and RT's slack 75.3 / 93.2 / 60.0 ps
+(tt / ss / ff; `cnt`, counting to 1.2 times the DCO's top, 5.958 / 4.810 / 7.439 GHz); the
+DCO's supply gain as the `model` bench reads it (+20 mV at bands 8 and 24) +0.003, -0.099 and
++0.088 a volt at tt, ss and ff (0.090, 0.093 and 0.188 with the PTAT bias), and the model's drift
+run (35 mV over 1 us, design review R8) kept LOCK at all three, ff included, with the largest
+phase error 0.012, 0.161 and 0.133 period (before the flat bias it lost lock at ff and relocked).
+The spur and phase figures are those of a noiseless transient with an ideal supply: no jitter is
+read from them.
 
 ![DCO band tuning curves at tt](docs/plots/dco_tuning_tt.png)
 
-![Closed transistor loop at tt: lock transient (run L4)](docs/plots/loop_lock_tt.png)
+![Closed transistor loop at tt: lock transient (run L5)](docs/plots/loop_lock_tt.png)
 
 ![REF step at cycle 16: transistors against the model, tt (run L4r)](docs/plots/loop_step_tt.png)
 
@@ -137,13 +144,61 @@ noiseless transient with an ideal supply: no jitter is read from them.
 
 ![Closed-loop response of the model at tt](docs/plots/model_response_tt.png)
 
-The tuning plot is drawn by `scripts/plots.tcl tuning` from the `dco` bench at tt, 25 C, of the
-tree of commit 7f2a816 (2026-12-20), when the bench still swept every band; the bench now sweeps
-the bands about 3.0 to 4.5 GHz, and every band with IWAGRO_DCO_ALLBANDS=1 (not run since). The
-lock transient is drawn by `scripts/plots.tcl lock` from run L4 at tt, and the step plot by the
-`loop` bench's own code in run L4r at tt (the load's phase error slewed out, then the step: both
-loops carry both); the two model plots are the `model` bench's at tt on commit e634582
-(`signoff sim signoff/iwagro.toml model --corner tt`, 2026-12-22).
+The tuning plot is drawn by `scripts/plots.tcl tuning` from a designing run of the `dco` bench
+that measures every band, on the flat bias (`IWAGRO_DCO_ALLBANDS=1 signoff sim
+signoff/iwagro.toml dco --corner tt --at temp=25` on commit 25b3754, 2026-12-22 23:21 UTC). The
+lock transient is drawn by `scripts/plots.tcl lock` from run L5 at tt, and the step plot by the
+`loop` bench's own code in run L4r at tt, on the PTAT bias (the load's phase error slewed out, then
+the step: both loops carry both; L5's own comparison is the fault of the wrap above); the two
+model plots are the `model` bench's own, at tt in the CI rehearsal of commit 25b3754.
+
+## Wire loads doubled
+
+On ASAP7 no analog block is drawn: wire loads of 0.15 fF on every local net and 1 fF on every net
+between blocks stand in for layout, and the specification asks how each row's margin moves when
+they double (`IWAGRO_WSCALE=2`), the TDC first. The study is a run of its own, never part of CI
+(docs/notes/wire-load-2x.md). 1x: the CI rehearsal of commit 25b3754 (the `tdc`, `tdcn` and
+`instage` figures the same as in the rehearsal of 6ef6e17, which the study's TDC runs were read
+against). 2x: W1 `tdc` (commit 972cf30, the TDC as now), W2 `tdcn` (f0ef506), W3 `instage`
+(9b9c0f4), W4c `cnt` with the counter's faster sample chain (7c728a0; docs/notes/cnt-sample-chain-2x.md),
+X1 `dco` at the nine points (a33b1cb: the flat bias with the 2 pF Ct, whose range figures at 1x
+agree with the 10 pF Ct's within 0.0005 GHz at the three points run both ways), X2 `model` and X3
+`supply` at tt, ss, ff and `supply_short` at tt (25b3754), L5 and its copy at 2x for the loop
+(734caee); all on 2026-12-22, each command `IWAGRO_WSCALE=2 signoff sim signoff/iwagro.toml BENCH`
+(`iwagro-design.toml` for `loop`). Margin: the room to the limit.
+
+| row (limit) | corner | 1x | margin 1x | 2x (run) | margin 2x |
+|---|---|---|---|---|---|
+| range_low (<= 3.0 GHz) | worst: ff 125 C | 2.7816 | 0.218 GHz | 2.7662 (X1) | 0.234 GHz |
+| range_high (>= 4.5 GHz) | worst: ss 125 C | 4.7286 | 0.229 GHz | 4.6543 (X1) | 0.154 GHz |
+| band_overlap (>= 20 %) | worst: ss -40 C | 35.44 | 15.4 points | 32.99 (X1) | 13.0 points |
+| fine_drift_margin (>= 0) | worst: ss -40 C | 69.74 | 69.7 MHz | 61.87 (X1) | 61.9 MHz |
+| lock_time (<= 2 us) | tt / ss / ff | 1.202 / 1.202 / 1.202 | 0.80 us | 1.361 / - / 1.202 (X2) | 0.64 us at tt (FCW 18 locked 0.16 us later) |
+| bandwidth (3.5 to 6.5 MHz) | tt / ss / ff, least and most | 4.574..5.071 / 4.189..4.978 / 4.759..4.905 | 0.69 MHz (ss) | 4.751..4.813 / **-** / 4.457..4.985 (X2) | 0.96 MHz; at ss the bench stopped (below) |
+| supply_tie (<= 12 ps) | tt / ss / ff | 5.122 / 5.581 / 7.325 | 4.68 ps (ff) | 5.308 / 5.340 / 7.436 (X3) | 4.56 ps (ff) |
+| supply_tie_short (<= 12 ps) | tt | 4.703 | 7.30 ps | 4.890 (X3) | 7.11 ps |
+| tdc_wrong_codes (0) | ss | **18** | -18 | **7** (W1) | -7 |
+| tdc_acc_error (<= 1 step) | ss | **7** | -6 | **11** (W1) | -10 |
+| tdc_qnoise (<= 0.15 ps) | ss | 0.1184 | 0.0316 ps | 0.1443 (W1) | 0.0057 ps |
+| tdcn_wrong_codes (0) | ss | 0 | 0 | 0 (W2) | 0 |
+| tdcn_acc_error (<= 1 step) | ss | 0.972 | 0.028 | 0.997 (W2) | 0.003 |
+| ref_margin (>= 25 ps) | ss / ff | 75.97 / 94.23 | 51.0 ps | 65.28 / 89.18 (W3) | 40.3 ps |
+| cnt_offset_spread (0) | tt / ss / ff | 0 / 0 / 0 | 0 | 0 / 0 / 0 (W4c; 32 at tt and ss before the fix) | 0 |
+| lock_phase (<= 20 ps) | tt | 17.99 (L5) | 2.0 ps | 13.92 (L5 at 2x) | 6.1 ps |
+| ref_spur (<= -32 dBc) | tt | -73.49 (L5) | 41.5 dB | -73.87 (L5 at 2x) | 41.9 dB |
+| power_analog (<= 32 mW) | tt | 4.162 (L5) | 27.8 mW | 4.183 (L5 at 2x) | 27.8 mW |
+| ref_margin_loop (>= 25 ps) | tt | 99.25 (L5) | 74.2 ps | 96.65 (L5 at 2x) | 71.6 ps |
+| model_agreement (<= 20 %) | tt | **481.45** (L5: the comparison's fault) | - | **23.93** (L5 at 2x) | -3.9 |
+
+Figures checked beside the rows: the TDC's step at ss 4.32 ps at 1x and 5.73 at 2x (design review
+R12 asks at most 5: `tdc-step-2x`), its calibration error -0.61 % and -1.98 % (R18: 1 %), the
+counter's settle margin at CKR 105.9 ps or more at 1x and 88.2 or more at 2x with its new sample
+chain (20 asked). At ss the `model` bench stopped at 2x: its DCO deck reads band 31 in a fixed
+1.5 ns window, which at 1.66 GHz (1x) holds two periods and at 2x one (`model-window`). The rows
+whose room moves most are tdc_qnoise (82 % of its room gone), tdcn_acc_error (0.997 against 1)
+and range_high at ss (a third of its room gone); the rows at 2x keep their 1x verdicts but
+model_agreement at tt, missed at 1x by a fault of the comparison and at 2x by 3.9 points. The
+netlists CI signs off stay at 1x until the TDC's step holds at 2x.
 
 ## The behavioural model against the transistors
 
@@ -167,34 +222,40 @@ had settled (0.18 % fast), which put the model 0.03 % fast at the preset codes a
 
 ## Run times
 
-The CI rehearsal of commit 97537a7: `.ci/run` with an empty HOME on a clean clone, 2026-12-22
-from 18:32 UTC, 8 cores, `signoff run -j 7`, nothing else running. It took 22 minutes 22 seconds
-in all, under the 90 planned. The benches' phase took 1,177 s (19.6 minutes), and the `tdc` bench
-ended last. The five faults, run all at once afterwards, took 148 s; the netlists, the Verilog-A
-DCO, the tcltest suite and the printing took the rest. This afternoon's machine ran the same work
-about twice as fast as the morning's: the rehearsal of 601a8ab took 35.0 minutes there (the `tdc`
-bench 53.5 CPU-minutes against 34.6 here, the same figures), and the harness's own CI run of that
-session's last commit 2,883 s (48 minutes). A second rehearsal, of commit 6ef6e17 (the logic bench's
-and the relock sweep's build shared in one procedure, and docs), from 19:14 UTC: 21 minutes 42
-seconds, SIGNOFF OPEN, the same figures to the last digit, the five faults caught (158 s).
+The CI rehearsal of commit 25b3754: `.ci/run` with an empty HOME on a clean clone, 2026-12-22 from
+22:40 UTC, 8 cores, `signoff run -j 7`. Two designing `loop` runs (one ngspice each) ran beside it
+for its first 33 minutes, so its runs shared the cores with one or two more processes than CI
+has: a little slower than CI alone. It took 36 minutes 0 seconds in all, under the 90 planned.
+The benches' phase took 1,910 s (31.8 minutes), and the `tdc` bench ended last (it started some
+8 minutes in, after the nine `dco` runs and the `model` and `supply` runs ahead of it in the
+rows' order). The six faults, run all at once afterwards, took 220 s; the netlists, the Verilog-A
+DCO, the tcltest suite and the printing took the rest. Earlier rehearsals, without the `dco` and
+`supply` benches: 97537a7 in 22.4 minutes and 6ef6e17 in 21.7 on this machine, 601a8ab in 35.0 on
+the morning's, about twice as slow (the harness's own CI run of that session's last commit took
+2,883 s, 48 minutes).
 
 Each run's wall and CPU time below is the run's own last log line ("bench run time"). It counts
-the bench's Tcl, its ngspice and Icarus runs and the decks it ran in the background. "Alone" is
-the same bench run by itself or nearly, with the time and load named. The budget is the
-architecture's (section "Simulation cost and CI's time"); for `tdcn` it is the plan's.
+the bench's Tcl, its ngspice and Icarus runs and the decks it ran in the background. For `dco`
+that line misses its last deck (a deck started in the background is reaped only at the next
+`exec`; found on the `supply` bench, which reaps each deck itself), so its column gives ngspice's
+own time over the decks, which the bench also prints. "Alone" is the same bench run by itself or
+nearly, with the time and load named. The budget is the architecture's (section "Simulation cost
+and CI's time"); for `tdcn` and `supply_short` it is the plan's.
 
 | bench | runs in CI | wall a run (minutes) | CPU a run (CPU-minutes) | measured alone or nearly | budget a run |
 |---|---|---|---|---|---|
-| tdc (seeds 101, 202, 303; two decks at once) | ss | 19.6 | 34.6 | 53.5 on the morning's machine (rehearsal of 601a8ab); 72.4 and 74.4 in the rehearsals of f972e28 and 8bcd2eb, at a higher load | 80 |
-| model | tt, ss, ff | 7.6, 7.6, 7.8 | 7.54, 7.54, 7.72 | 7.77, 7.57, 7.86 (commit e634582, 2026-12-22 17:33 UTC, three runs at once beside three `loop` runs); the bench before the settled DCO deck 6.81 at tt on the same machine (commit ed408f8) and 10.59 in the morning's rehearsal | 12 |
-| tdcn (one deck) | ss | 1.8 | 1.84 | 2.94 on the morning's machine; 4.10 to 4.83 there at load 1.3 to 2.1 (docs/notes/tdcn-bench-cost.md) | 5 |
-| instage | ss, ff | 0.7, 1.1 | 0.73, 1.11 | 1.40 and 1.84 on the morning's machine (docs/notes/instage-bench-cost.md) | 3 |
-| cnt | tt, ss, ff | 0.9, 1.0, 1.1 | 0.90, 1.04, 1.07 | not run alone | 3 |
-| logic | once | 0.1 | 0.13 | 0.11 (commit 02b4869, 2026-12-22; docs/notes/logic-bench-cost.md) | 1 |
-| faults, all at once | each its row's corners | 148 s for the five | the same | - | 10 a fault |
-| **whole CI** | | **22.4** | | | 90 planned, 110 guard, 120 limit |
-| `loop`, not in the sign-off | (tt, ss, ff) | - | - | 69.7 at tt with the step inside the 64 cycles (run L2, load 1 to 4, the morning's machine); the same deck 34.5 at tt (L3), and 36.96, 32.88, 47.38 at tt, ss, ff (L4, three side by side) on the afternoon's machine | 50: over on the morning's machine (`loop-budget`) |
-| `dco`, not in the sign-off | (9 points) | - | - | 3.8 to 5.8 a point (docs/notes/dco-bench-cost.md) | 4: over |
+| dco (nine points) | tt, ss, ff at -40, 25, 125 C | 2.8 to 3.7 | 2.78 to 3.65 (ngspice's time over the decks, under load) | 1.99 at ff -40 C on the PTAT bias (commit 972cf30, 20:34 UTC, load 2); 1.71 to 2.59 on the flat bias at three runs at once (commit 41a2f87); 3.8 to 6.2 on 2026-12-21's machine (docs/notes/dco-bench-cost.md) | 4 |
+| model | tt, ss, ff | 7.8, 7.5, 8.1 | 7.33, 7.01, 7.55 | 7.77, 7.57, 7.86 (commit e634582, three runs at once beside three `loop` runs) | 12 |
+| supply | tt, ss, ff | 12.8, 12.7, 12.2 | 12.29, 12.19, 11.98 | 11.60, 11.79, 11.65 (commit 301e4ec, three at once, load 3 to 7) | 13 |
+| tdc (seeds 101, 202, 303; two decks at once) | ss | 25.8 | 34.15 | 53.5 on the morning's machine (rehearsal of 601a8ab); 34.6 in the rehearsal of 97537a7 | 80 |
+| tdcn (one deck) | ss | 3.4 | 2.28 | 2.94 on the morning's machine; 4.10 to 4.83 there at load 1.3 to 2.1 (docs/notes/tdcn-bench-cost.md) | 5 |
+| supply_short (two ripple periods) | tt | 3.6 | 3.61 | 3.33 (a copy of commit 301e4ec's design, 22:13 UTC) | 4 |
+| instage | ss, ff | 1.5, 2.5 | 0.91, 1.40 | 1.40 and 1.84 on the morning's machine (docs/notes/instage-bench-cost.md) | 3 |
+| cnt | tt, ss, ff | 1.0, 0.9, 1.2 | 0.94, 0.89, 1.14 | 1.02 to 1.33 at load 4 to 6 (commit 7c728a0) | 3 |
+| logic | once | 0.1 | 0.11 | 0.11 (commit 02b4869, 2026-12-22; docs/notes/logic-bench-cost.md) | 1 |
+| faults, all at once | each its row's corners | 220 s for the six | the same | - | 10 a fault |
+| **whole CI** | | **36.0** | | | 90 planned, 110 guard, 120 limit |
+| `loop`, not in the sign-off | (tt, ss, ff) | - | - | 36.73 at tt (run L5, beside the rehearsal); 36.96, 32.88, 47.38 at tt, ss, ff (L4) on this machine; 69.7 at tt on the morning's machine (L2) | 50: over on the morning's machine (`loop-budget`) |
 
 This machine's rate is not fixed: the `tdc` bench's deck C of the ring before the third attempt
 took 12.9 to 13.4 CPU-minutes in the rehearsal of ec82734 at a load of 2 to 3, and 15.8 to 17.4
@@ -205,16 +266,14 @@ against the figures taken alone or nearly.
 
 ## Limitations
 
-- **Two benches are over their CPU-minute budget** and out of the sign-off until they are cut
-  (`signoff/pending`): `dco` (3.8 to 5.8 CPU-minutes a point against 4: docs/notes/dco-bench-cost.md)
-  and `loop` (its deck of
-  966 FinFETs, 65 reference cycles with the phase step inside the specification's 64, against
-  50: 69.7 CPU-minutes at tt in L2 on the morning's machine, and the same deck 34.5 in L3 and
-  37.0, 32.9 and 47.4 at tt, ss and ff in L4 on the afternoon's, which ran it twice as fast; at
-  the slower rate, with R27's contention, the ff run alone would pass CI's 120-minute stop:
-  docs/notes/loop-cost.md, loop-ff-cost.md, loop-step-inside.md). So CI judges neither the
-  output range nor the closed transistor loop's rows; their figures above come from designing
-  runs.
+- **One bench stays out of the sign-off for CI's time** (`signoff/pending`, loop-budget): `loop`
+  (its deck of 966 FinFETs, 65 reference cycles with the phase step inside the specification's
+  64, against 50: 69.7 CPU-minutes at tt in L2 on the morning's machine, and the same deck 34.5 in
+  L3, 37.0, 32.9 and 47.4 at tt, ss and ff in L4 and 36.7 at tt in L5 on the afternoon's and
+  evening's, which ran it twice as fast; at the slower rate, with R27's contention, the ff run
+  alone would pass CI's 120-minute stop: docs/notes/loop-cost.md, loop-ff-cost.md,
+  loop-step-inside.md). So CI does not judge the closed transistor loop's rows; their figures
+  above come from designing runs.
 - **The `tdc` bench runs three of its eight mismatch seeds** in the sign-off: a seed's decks cost
   some 20 CPU-minutes, eight some 175 against the bench's 80 (`tdc-seeds` in `signoff/pending`);
   T8 above gives all eight.
@@ -222,14 +281,17 @@ against the figures taken alone or nearly.
   circuit fails it (with the values to put in `tdcn::plan_line`) until the plan is updated, and its
   running sum reads 0.9 to 1.7 steps over the schedules tried, against a limit of 1
   (docs/notes/tdcn-bench-cost.md).
-- **Output range at the temperature ends** (design review R24): the DCO's bias is proportional to
-  absolute temperature, so at a fixed code the ring runs 20 to 22 % faster at 125 C than at
-  -40 C. range_high misses at ss -40 C (4.325 GHz) and range_low at ff 25 C and 125 C (3.076 and
-  3.619 GHz). A bias flat over temperature, redesigned with the `supply` bench (R25), is a later
-  issue's; docs/notes/dco-range-temperature.md sizes what it must do.
-- **The DCO's bias under mismatch**: with 15 mV of threshold offset on every device, two of eight
-  seeds leave the bias's point (0.25 and 6.88 GHz against 4.02 GHz at tt; docs/notes/dco-bias-mismatch.md).
-  No row judges it yet; the bias redesign must.
+- **The DCO's bias under mismatch**: with 15 mV of threshold offset on the bias's devices the
+  header current spans 1.66 to 18.37 mA over eight seeds at tt (5.31 nominal), wider than the PTAT
+  bias's 0.23 to 12.97 mA: the flat bias's Vgs/R share is taken by subtracting a copy, and every
+  mirror in weak inversion turns 15 mV into tens of per cent (docs/notes/dco-bias-flat.md,
+  dco-bias-mismatch.md). No row judges it; mirrors in strong inversion or a trimmed current are the
+  next step (`dco-bias-mismatch`).
+- **The bias's start**: the 10 pF Ct that holds the header's gate under a supply ripple slows the
+  bias's settling after a supply ramp to some 35 ns at ss, -40 C (ring rail at 88 % of running), so
+  RSTN must stay low that long after VDD is in range (docs/notes/supply-ct.md).
+- **The supply TIE's stretch** (6 ps) is met at tt and ss (5.12, 5.58 ps) and missed at ff
+  (7.33 ps), where VBP follows the ripple as at tt but more of it reaches the ring.
 - **The TDC** misses both of its rows at ss with mismatch after three recorded attempts
   (docs/notes/tdc-ring-modes.md, tdc-attempt2-ss.md, tdc-freeze-isolation.md): 18 wrong codes on
   the worst seed and a running sum 7 steps from the line. Every ring edge is counted, the two
@@ -247,20 +309,21 @@ against the figures taken alone or nearly.
   the same deck at the product's 4 ns (docs/notes/clk-bench-cost.md, instage-bench-cost.md).
 - **The bandwidth figure** is good to a few per cent, not to its printed digits: a change that
   moves the solver's time steps moves it by up to 4.2 % at ss (docs/notes/model-bandwidth-scatter.md).
-- **Supply drift at ff**: in the model's drift run (35 mV over 1 us after lock, design review R8)
-  at ff the loop's phase lag under the ramp passes the loss-of-lock threshold and the logic
-  relocks (the rehearsal): the DCO's supply gain there, read from settled windows, is 0.188 a volt,
-  twice tt's 0.090. No row judges it; `model-drift-ff` in `signoff/pending`, for the bias redesign.
 - **The phase step inside the 64 cycles** (design review R30): preset mode closes the loop at
   cycle 15 and tracks from 16 (the plan's 11 is not reached: KICK, the CKR reset, the crossing and
   pd's divider). The R_R load's phase error, up to half a period by the DCO's phase at the load,
   is slewed out by feed-forward over four cycles, and the step comes at 16. What is left in the
-  rows' window is the step's own tail: lock_phase reads 16.32 ps at tt in L4 and 14.7 to 19.8 ps
-  over eight load phases in the model, little room under 20 (docs/notes/loop-preset-align.md).
+  rows' window is the step's own tail: lock_phase reads 16.32 ps at tt in L4 and 17.99 in L5, and
+  14.7 to 19.8 ps over eight load phases in the model on the PTAT bias, little room under 20
+  (docs/notes/loop-preset-align.md). In L5 the load's phase error sat at the wrap, and the model
+  matched to it slewed the other way: model_agreement read 481 %, a fault of the comparison, open
+  (docs/notes/loop-flat-bias-presets.md).
 - The reference spur and the phase figures come from noiseless transients with an ideal supply;
   the supply's coupling is the `supply` bench's subject and random jitter the `jitter` bench's
-  (neither built). Nothing is laid out: wire loads of 0.15 fF on every local net and 1 fF on every
-  net between blocks stand in for layout; the doubled-load study is a later issue's.
+  (not built). Nothing is laid out: wire loads of 0.15 fF on every local net and 1 fF on every
+  net between blocks stand in for layout. The netlists CI signs off carry them at 1x; at 2x
+  (section "Wire loads doubled") the TDC's step is 5.73 ps at ss, over design review R12's 5 ps,
+  so the default scale stays 1 until the ring is resized (`tdc-step-2x`).
 
 ## Two commands
 

@@ -21,4 +21,24 @@ locked. A PHY presets the codes of its own last calibration, which are the trans
 **Fix.** The bench reads the transistor DCO at the preset band itself (loop::preset_fine: one
 short deck, the table's fine code and 32 above, settled readings) and presets the code on the line
 through them; the model is set to that frequency there (loop::model_at) before the plan run
-(tests presetline-1 to -4). Not yet run at the time of this note: see below.
+(tests presetline-1 to -4).
+
+**Run L5** (`signoff sim signoff/iwagro-design.toml loop --corner tt` on commit 734caee: the flat
+bias, Ct 10 pF, the fine preset from the transistors; 2026-12-22 22:34 to 23:13 UTC, beside the CI
+rehearsal of 25b3754 and the same run at doubled wire loads; 36.73 CPU-minutes). The preset deck
+read band 9 at fine 234 (the table's code) 3.9852 GHz and at 266 4.0066 GHz: fine 256 by the line,
+22 codes from the table's (0.37 %); the closed loop's own reading at the preset codes, 4.000099 GHz.
+The loop locked: the R_R load at cycle 15, tracking from 16, the step at 16; phase_pp 17.99 ps over
+cycles 32 to 63 (at most 20), spur -73.49 dBc, analog power 4.162 mW, REF's margin at flop 1
+99.25 ps. LOCK had not risen by cycle 64 (LOL low): lockdet's count had not run out after the step.
+At doubled wire loads (IWAGRO_WSCALE=2, same commit and time, 35.46 CPU-minutes): fine 328 (the
+table's 305), phase_pp 13.92 ps, spur -73.87 dBc, 4.183 mW, margin 96.65 ps, LOCK high by the end.
+
+**model_agreement in L5: 481.45 %, a fault of the comparison.** The transistors' R_R load read
+phiE -0.4971 period, at the wrap; the matched model's best of four REF offsets read +0.4785,
+0.0244 away modulo one period but on the other side of the wrap, so preset mode slewed the two out
+in opposite directions (the model's step response runs to -0.6 period, the transistors' to +0.45).
+loop::model_matched compares the load's phase modulo one period; it must also ask the same sign
+(the same slew) before it compares the step. Not mended yet: open. At doubled loads, where the
+load sat at +0.30 in both, the comparison read 23.93 % (limit 20), with the step-free model itself
+wandering 0.28 period over the compared cycles.

@@ -150,3 +150,30 @@ digit):**
 **Seen, not followed:** in W1, seed 101's positioning conversion with REF 235 ps before its edge
 (15 ps after the CKV rise before it) read 2 steps high (94 against 92); it is one of that seed's
 7 wrong codes.
+
+## The rest of the rows at 2x (2026-12-22, evening)
+
+After the flat bias, its 10 pF Ct and the counter's fix landed, the remaining benches ran at 2x
+(each `IWAGRO_WSCALE=2 signoff sim signoff/iwagro.toml BENCH --corner C`, one run a corner, beside
+other runs on the 8 cores); 1x is the CI rehearsal of commit 25b3754 (the README, sections Results
+and Run times). The README's section "Wire loads doubled" holds the whole table with margins.
+- X1 `dco` at the nine points, commit a33b1cb (the flat bias with the 2 pF Ct and the 9 ns
+  start-up hold; the range decks start from the operating point, where the Ct does not enter: at
+  1x the 10 pF Ct's figures agree within 0.0005 GHz at ss -40, ff -40 and tt 25 C), 21:46 to
+  22:10 UTC: f_low 1.5243 to 2.7662 GHz, f_high 4.6543 (ss 125 C) to 7.3085, least overlap 32.99 %
+  (ss -40 C), drift margin 61.87 MHz or more; 1.61 to 2.20 CPU-minutes a point.
+- X2 `model`, commit 25b3754, 23:20 to 23:31 UTC: lock 1.2016 to 1.3615 us at tt (FCW 18 locked
+  0.16 us later than at 1x; not traced), 1.2015 to 1.202 at ff; bandwidth 4.751 to 4.813 MHz at tt,
+  4.457 to 4.985 at ff; at ss the bench stopped: "segment 6 (band 31, fine 256): the window holds 1
+  period(s) only" (the open item model-window). On commit 972cf30 (the PTAT bias, 20:37 to 21:08
+  UTC) it ran at all three: bandwidth 4.674 to 4.822, 4.603 to 5.159 and 4.769 to 4.983 MHz.
+- X3 `supply`, commit 25b3754, 23:20 to 23:33 UTC: 5.308, 5.340 and 7.436 ps at tt, ss and ff
+  (5.122, 5.581, 7.325 at 1x); `supply_short` at tt 4.890 ps (4.703).
+- L5 at 2x (`signoff sim signoff/iwagro-design.toml loop --corner tt`, commit 734caee, 22:34 to
+  23:12 UTC): phase_pp 13.92 ps, spur -73.87 dBc, 4.183 mW, REF's margin 96.65 ps, model_err_pct
+  23.93 % (17.99 ps, -73.49 dBc, 4.162 mW, 99.25 ps and 481.45 % at 1x, the last a fault of the
+  comparison: docs/notes/loop-flat-bias-presets.md).
+
+Every row keeps its 1x verdict at 2x but model_agreement (missed at both, for different reasons).
+The default wire-load scale of the netlists CI signs off stays 1: at 2x the TDC's step (5.73 ps at
+ss) misses design review R12's 5 ps, which tdc_qnoise's room rests on (0.0057 ps left at 2x).
