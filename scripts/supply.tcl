@@ -62,7 +62,8 @@ namespace eval supply {
     variable step_margin 1.02
     # VBP held from the operating point until vbp_hold_ns (dco::deck; the dco bench's setting)
     variable vbp_hold_ns 1.0
-    # form -> {settle_ns periods}. The settle: in the long run at tt with 30 ns (2026-12-22), the
+    # form -> {settle_ns periods}. The settle (runs on the PTAT bias with the 2 pF Ct; with the 10 pF
+    # Ct the forms read 5.122 and 4.703 ps at tt): in the long run at tt with 30 ns (2026-12-22), the
     # TIE over ten periods from 5, 10 and 30 ns read 11.126, 11.126 and 11.125 ps, from 2 ns 11.179;
     # over three periods from 5 ns 11.118; at ss (the long run with 30 ns) from 5, 10 and 30 ns
     # 11.812, 11.804 and 11.804 (docs/notes/supply-bench-cost.md). 5 ns for both forms: 10 ns put
