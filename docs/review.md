@@ -32,7 +32,7 @@ still missed, says so and is on the open list (`signoff/pending`).
 | R21 | the loop's phase step lands in the acquisition gear | `loop` log; `model_err_pct` on that step | preset mode has no acquisition gear: the R_R load closes the loop in the tracking gear (cycle 15, first tracking conversion 16 at tt, ss and ff in the model and in the transistors), slewing the load's phase error out by feed-forward over four cycles while the tracking gear runs on what is left (docs/notes/loop-preset-align.md); the bench stops unless the step's first conversion is one of the tracking gear; the step, REF 0.2 DCO period later, comes at cycle 16, inside the specification's 64 cycles (R30). model_err_pct over cycles 16 to 32, against the model matched to the transistor run's start (its load's phase error and its DCO's frequency at the preset codes): 12.70 % at tt, 8.79 % at ss, 4.89 % at ff, met (the bench's steps on commit 98ddedd with each transient read from `IWAGRO_LOOP_FF=1 signoff sim signoff/iwagro-design.toml loop --corner C` on commit 4fbe116, 2026-12-22, run L4). Attempt 1 missed with 31.25 % at tt (commit 458a0a6): the `model` bench had read its DCO table before the ring settled after each change of band, and the model ran 0.03 % fast at the preset codes with a 5 % low fine step (docs/notes/model-fine-split.md). Not in the sign-off, for the `loop` bench's cost (signoff/pending loop-budget) |
 | R22 | the fine bank is binary, and its range misses the drift at ff | `dco` fine_drift_margin at every corner; fine steps around every thermometer boundary over 8 seeds at tt | FINE8..0: the upper four bits thermometer-coded in 15 units of four gate-switched loads, the lower five binary, decoded in the DCO (cell dco_fdec); fine step 0.57 to 0.84 MHz; drift margin +36.4 to +106.5 MHz at all nine points (docs/notes/dco-range-temperature.md); 120 boundary steps over 8 seeds at tt all positive, least +0.229 MHz (docs/notes/dco-fine-boundaries.md) |
 | R23 | CI names ../shared | `.ci/run` on a clean clone | `.ci/run` names no folder outside the project (the line that tested ../shared/lock is gone); the CI rehearsal ran from a clean clone under /tmp, with no ../shared beside it, where signoff's lock check said N/A ("there is no ../shared/lock") and the run went on; in the worktree, beside the lock, `signoff lock` gives LOCK PASS |
-| R24 | the DCO's range misses at the temperature ends | `dco` at -40, 25 and 125 C at every corner | the bias made nearly flat over temperature (docs/notes/dco-bias-flat.md, attempt 1): the ring at a fixed current runs 6 to 11 % slower at 125 C than at -40 C (docs/notes/dco-ring-fixed-current.md), so a Vgs/R share beside the PTAT multiplier, taken open loop so that it adds no low-current state, makes the header current rise about 20 % from -40 to 125 C in place of 75 %; the band unit 12 fF (was 10) for the process spread. Designing run of commit 41a2f87 at all nine points (`signoff sim signoff/iwagro-design.toml dco --corner C --at temp=T`, 2026-12-22): f_low 1.5311 to 2.7814 GHz, f_high 4.7318 to 7.4393 GHz, least overlap 35.54 %, drift margin 69.17 MHz or more, the header 243 mV or more (R4), the start-up from the ramp at all nine (R6): every range row met (before: f_high 4.325 GHz at ss -40 C, f_low 3.077 and 3.619 GHz at ff 25 and 125 C). The bench costs 1.71 to 2.59 CPU-minutes a point on this machine and is now in the sign-off |
+| R24 | the DCO's range misses at the temperature ends | `dco` at -40, 25 and 125 C at every corner | the bias made nearly flat over temperature (docs/notes/dco-bias-flat.md, attempt 1): the ring at a fixed current runs 6 to 11 % slower at 125 C than at -40 C (docs/notes/dco-ring-fixed-current.md), so a Vgs/R share beside the PTAT multiplier, taken open loop so that it adds no low-current state, makes the header current rise about 20 % from -40 to 125 C in place of 75 %; the band unit 12 fF (was 10) for the process spread. Designing run of commit 41a2f87 at all nine points (`signoff sim signoff/iwagro-design.toml dco --corner C --at temp=T`, 2026-12-22): f_low 1.5311 to 2.7814 GHz, f_high 4.7318 to 7.4393 GHz, least overlap 35.54 %, drift margin 69.17 MHz or more, the header 243 mV or more (R4), the start-up from the ramp at all nine (R6): every range row met (before: f_high 4.325 GHz at ss -40 C, f_low 3.077 and 3.619 GHz at ff 25 and 125 C). The bench costs 1.71 to 2.59 CPU-minutes a point on this machine and is now in the sign-off: in the CI rehearsal of commit 25b3754 (with the 10 pF Ct of R25) f_low 2.7816 GHz at most (ff 125 C), f_high 4.7286 GHz at least (ss 125 C), overlap 35.44 % at least, drift margin 69.74 MHz at least: every range row met at all nine points |
 | R25 | supply rejection at 100 MHz about seven times worse than static | the `supply` bench at every corner | the `supply` bench (DCO, bias and both buffers on one supply, the codes nearest 4 GHz found by its own probe, 5 mV peak of 100 MHz ripple against a clean run over ten ripple periods, trap at 200 steps a period; its TIE arithmetic in tests/supply.test) repeated the review's figures on the PTAT bias: 11.13, 11.81, 14.05 ps at tt, ss, ff, the ring carrying it, VBP following 4.74 of the 5 mV at tt. The TIE follows the header's Vsg move (Ct 2, 6, 20 pF: 11.1, 7.7, 3.4 ps at tt), so Ct is now 10 pF (docs/notes/supply-ct.md): `signoff sim signoff/iwagro.toml supply --corner C` on commit 301e4ec, 2026-12-22: 5.122, 5.581, 7.325 ps at tt, ss, ff (at most 12: met; the 6 ps stretch met at tt and ss, missed at ff), VBP 4.88 of 5 mV, the header's Vsg 0.12 to 0.14 mV. The bias then starts slower from a supply ramp (ring rail at 88 % of running 34 ns in at ss -40 C), which the `dco` bench's start-up deck now waits for (R6). In the sign-off at every corner |
 | R26 | the sign-off does not fit CI's time | the README's run-time table; `.ci/run` within 90 minutes on a clean clone on 8 cores | every bench measured at one corner against its budget (README, Run times; the notes of each bench's cost); the `tdc` bench at R26's plan (R17 above), three of its eight seeds within its 80 CPU-minutes (eight cost some 195: a skip, `tdc-seeds`); the short nominal `tdcn` bench, one deck planned from its own measured line since commit 3fa8ee1 (4.10 to 4.83 CPU-minutes at load 1.3 to 2.1, within the 5 asked; 10.1 with its two decks before; docs/notes/tdcn-bench-cost.md), where both TDC faults aim and are caught on a patched copy (instage_bypass: windows under one CKV period, no line; gro_reset: no line; 26 conversions counted wrong under each; docs/notes/tdc-faults-tdcn.md); the `instage` bench on the `tdc` bench's compressed slots (2.63 CPU-minutes at ff at load 2 to 5, within 3; docs/notes/instage-bench-cost.md); the logic bench within its 1 (0.22; docs/notes/logic-bench-cost.md); the `model` bench back in the sign-off (10.0 to 10.8 CPU-minutes a corner, within 12; docs/notes/model-cost.md); the normalisation fault on the logic bench; `.ci/run` stops itself at 110 minutes and names the benches still running (tried with the guard at one minute on a clean clone: it named the seven `dco` runs and exited 1). The `loop` bench is not run in the sign-off (R27), nor is the `dco` bench, over their budgets as measured (69.7 CPU-minutes at tt against 50, docs/notes/loop-step-inside.md; 3.8 to 5.8 a point against 4, docs/notes/dco-bench-cost.md): their rows stand open in signoff/pending with that cost, and `make dco`, `make loop` run them by hand (signoff/iwagro-design.toml). The CI rehearsal of commit 601a8ab (a clean clone, 8 cores) took 35.0 minutes, SIGNOFF OPEN with the five faults caught; those of commits 8bcd2eb and f972e28, without the `model` bench, 49.0 and 47.0 minutes (README, Run times) |
 | R27 | the critical path left out the loop's late start and the contention | the README's run-time table | the `loop` bench runs every deck one at a time. Its deck now holds 966 FinFETs and runs 82 reference cycles (707 and 64 when the 38 CPU-minutes alone were measured): its transient runs about 3.8 simulated ns a CPU-minute at tt (its first 40 ns 632 CPU-s, run alone, 2026-12-21), and the whole bench at tt took 101.4 CPU-minutes (transient 91.5, block decks and aperture scan 9.6; `signoff sim ... loop --corner tt` on a clean clone of commit f2a39f6, load 3 to 6); no solver setting tried saved more than 8 % (docs/notes/loop-cost.md); at ff its 2 ps transient took 117 (docs/notes/loop-ff-cost.md). Over its 50, the bench is out of the sign-off at every corner until it is cut (its rows open: signoff/pending, `loop-budget`), and the critical path is now the `tdc` bench's three seeds: the CI rehearsal of commit ec82734 took 46.7 minutes, the `tdc` bench 40.5 of them (README, Run times) |
