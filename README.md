@@ -335,10 +335,11 @@ it; Debian's tcl and tcllib are installed by the Makefile when missing):
     make test     # the tests: tcltest of the scripts, then `signoff run signoff/iwagro.toml`
 
 `make model`, `make dco` and `make loop` run their benches through `signoff/iwagro-design.toml`,
-the sign-off's configuration with the two benches that are over budget (`dco`, `loop`) added,
-for designing runs (`make model` runs the sign-off's own `model` bench at tt): `make loop` runs the closed transistor loop at the typical corner (36.96 CPU-minutes in run
-L4, 69.7 for the same deck on the morning's slower machine, run L2). `make model` takes some 8
-CPU-minutes here. `make tdc` and `make tdcn` run the TDC's benches at ss. CI runs `.ci/run`, which installs
+the sign-off's configuration with the `loop` bench added, which CI's time keeps out, for designing
+runs (`make model` and `make dco` run the sign-off's own `model` and `dco` benches at tt): `make
+loop` runs the closed transistor loop at the typical corner (36.73 CPU-minutes in run L5, 69.7 for
+an earlier deck on the morning's slower machine, run L2). `make model` takes some 8 CPU-minutes
+here. `make tdc` and `make tdcn` run the TDC's benches at ss. CI runs `.ci/run`, which installs
 what it uses, calls `make test` (with `signoff run -j` at the cores less one), stops itself at 110
 minutes naming the benches still running, prints `signoff/pending` and fails on SIGNOFF FAIL or
 ERROR.
@@ -361,8 +362,8 @@ there on a copy of the project. The last line of `signoff run` is its verdict. O
 | rtl/ | the logic, one module a file: gro_decode, pd, lockproc, kdco, lockdet, wdog, seq, regs, iwagro_logic; cosim/ (d_cosim wrapper), tb/ (self-checking bench and its behavioural plant) |
 | model/ | the behavioural model: the Verilog-A DCO (compiled by OpenVAF) and the SystemVerilog TDC quantiser with its benches |
 | bench/ | plain ngspice decks (templates that the scripts fill in) |
-| scripts/ | Tcl bench drivers: dco, tdc, tdcn, instage, cnt, loop, model, logic_tb, blocks, plots, and logic_relock_sweep (a designing run); lib/ (ngspice runner, raw-file reader, measurements, DCO, GRO, TDC-quantiser and model procedures) |
+| scripts/ | Tcl bench drivers: dco, supply (and its short form), tdc, tdcn, instage, cnt, loop, model, logic_tb, blocks, plots, and logic_relock_sweep and gro_drive (designing runs); lib/ (ngspice runner, raw-file reader, measurements, DCO, GRO, supply-TIE, TDC-quantiser and model procedures) |
 | tests/ | tcltest suites (`tclsh tests/all.tcl`) and faults/ (patches that signoff plants, each a deliberate test bug) |
-| signoff/ | the sign-off configuration (iwagro.toml), the design configuration for the benches over budget (iwagro-design.toml), locked limits, open list |
+| signoff/ | the sign-off configuration (iwagro.toml), the design configuration that adds the `loop` bench for designing runs (iwagro-design.toml), locked limits, open list |
 | docs/ | review.md (findings R1 to R31), interfaces.md (ports and timing contracts), notes/ (each design failure: cause and fix), plots/ (PNGs drawn by scripts/plots.tcl and the model bench) |
 | doc/ | design_review.rst: the cases of the second review of the plan, with their status |
