@@ -44,7 +44,8 @@ nine points (tt, ss, ff at -40, 25 and 125 C), the `model`, `supply` and `cnt` b
 and ff, the short `supply_short` at tt, the `tdc` bench (three mismatch seeds) and the `tdcn`
 bench at ss, the `instage` bench at ss and ff, and the logic bench. Their figures below are from
 the CI rehearsal of commit 25b3754 (`.ci/run` on a clean clone, 2026-12-22 from 22:40 UTC, 8 cores,
-36.0 minutes with two designing `loop` runs beside it for its first 33; verdict SIGNOFF OPEN: every failure on the open list, the six faults caught; logs under
+36.0 minutes with two designing `loop` runs beside it for its first 33; the rehearsal of b3a0dfa,
+the same code, gave the same figures in 31.7; verdict SIGNOFF OPEN: every failure on the open list, the six faults caught; logs under
 that clone's build/signoff/iwagro/). This commit carries the DCO's bias made nearly flat over
 temperature (a Vgs/R share beside the PTAT multiplier, docs/notes/dco-bias-flat.md) with the band
 unit at 12 fF, the 10 pF Ct that carries the header's gate along with a supply ripple
@@ -222,14 +223,15 @@ had settled (0.18 % fast), which put the model 0.03 % fast at the preset codes a
 
 ## Run times
 
-The CI rehearsal of commit 25b3754: `.ci/run` with an empty HOME on a clean clone, 2026-12-22 from
-22:40 UTC, 8 cores, `signoff run -j 7`. Two designing `loop` runs (one ngspice each) ran beside it
-for its first 33 minutes, so its runs shared the cores with one or two more processes than CI
-has: a little slower than CI alone. It took 36 minutes 0 seconds in all, under the 90 planned.
-The benches' phase took 1,910 s (31.8 minutes), and the `tdc` bench ended last (it started some
-8 minutes in, after the nine `dco` runs and the `model` and `supply` runs ahead of it in the
-rows' order). The six faults, run all at once afterwards, took 220 s; the netlists, the Verilog-A
-DCO, the tcltest suite and the printing took the rest. Earlier rehearsals, without the `dco` and
+Two CI rehearsals of this design, each `.ci/run` with an empty HOME on a clean clone, 8 cores,
+`signoff run -j 7`, 2026-12-22: commit 25b3754 from 22:40 UTC, with two designing `loop` runs
+beside it for its first 33 minutes, in 36 minutes 0 seconds; and commit b3a0dfa (the same code,
+docs and one comment changed) from 23:35 UTC with nothing else running, in 31 minutes 40 seconds,
+under the 90 planned, the same figures to the last digit and the six faults caught. In the second,
+the benches' phase took 1,678 s (28.0 minutes) and the `tdc` bench ended last: it starts some
+8 minutes in, after the nine `dco` runs and the `model` and `supply` runs ahead of it in the rows'
+order. The six faults, run all at once afterwards, took 211 s; the netlists, the Verilog-A DCO,
+the tcltest suite and the printing took the rest. Earlier rehearsals, without the `dco` and
 `supply` benches: 97537a7 in 22.4 minutes and 6ef6e17 in 21.7 on this machine, 601a8ab in 35.0 on
 the morning's, about twice as slow (the harness's own CI run of that session's last commit took
 2,883 s, 48 minutes).
@@ -244,17 +246,17 @@ and CI's time"); for `tdcn` and `supply_short` it is the plan's.
 
 | bench | runs in CI | wall a run (minutes) | CPU a run (CPU-minutes) | measured alone or nearly | budget a run |
 |---|---|---|---|---|---|
-| dco (nine points) | tt, ss, ff at -40, 25, 125 C | 2.8 to 3.7 | 2.78 to 3.65 (ngspice's time over the decks, under load) | 1.99 at ff -40 C on the PTAT bias (commit 972cf30, 20:34 UTC, load 2); 1.71 to 2.59 on the flat bias at three runs at once (commit 41a2f87); 3.8 to 6.2 on 2026-12-21's machine (docs/notes/dco-bench-cost.md) | 4 |
-| model | tt, ss, ff | 7.8, 7.5, 8.1 | 7.33, 7.01, 7.55 | 7.77, 7.57, 7.86 (commit e634582, three runs at once beside three `loop` runs) | 12 |
-| supply | tt, ss, ff | 12.8, 12.7, 12.2 | 12.29, 12.19, 11.98 | 11.60, 11.79, 11.65 (commit 301e4ec, three at once, load 3 to 7) | 13 |
-| tdc (seeds 101, 202, 303; two decks at once) | ss | 25.8 | 34.15 | 53.5 on the morning's machine (rehearsal of 601a8ab); 34.6 in the rehearsal of 97537a7 | 80 |
-| tdcn (one deck) | ss | 3.4 | 2.28 | 2.94 on the morning's machine; 4.10 to 4.83 there at load 1.3 to 2.1 (docs/notes/tdcn-bench-cost.md) | 5 |
-| supply_short (two ripple periods) | tt | 3.6 | 3.61 | 3.33 (a copy of commit 301e4ec's design, 22:13 UTC) | 4 |
-| instage | ss, ff | 1.5, 2.5 | 0.91, 1.40 | 1.40 and 1.84 on the morning's machine (docs/notes/instage-bench-cost.md) | 3 |
-| cnt | tt, ss, ff | 1.0, 0.9, 1.2 | 0.94, 0.89, 1.14 | 1.02 to 1.33 at load 4 to 6 (commit 7c728a0) | 3 |
-| logic | once | 0.1 | 0.11 | 0.11 (commit 02b4869, 2026-12-22; docs/notes/logic-bench-cost.md) | 1 |
-| faults, all at once | each its row's corners | 220 s for the six | the same | - | 10 a fault |
-| **whole CI** | | **36.0** | | | 90 planned, 110 guard, 120 limit |
+| dco (nine points) | tt, ss, ff at -40, 25, 125 C | 2.4 to 3.0 | 2.37 to 2.99 (ngspice's time over the decks) | 1.99 at ff -40 C on the PTAT bias (commit 972cf30, 20:34 UTC, load 2); 1.71 to 2.59 on the flat bias, three runs at once (commit 41a2f87); 3.8 to 6.2 on 2026-12-21's machine (docs/notes/dco-bench-cost.md) | 4 |
+| model | tt, ss, ff | 8.3, 8.2, 8.5 | 8.32, 8.14, 8.50 | 7.33, 7.01, 7.55 in the first rehearsal; 7.77, 7.57, 7.86 (commit e634582, three runs at once beside three `loop` runs) | 12 |
+| supply | tt, ss, ff | 13.9, 13.9, 13.9 | 13.90, 13.83, 13.85 | 11.60, 11.79, 11.65 (commit 301e4ec, three at once, load 3 to 7; 12.29, 12.19, 11.98 in the first rehearsal): within the 13, but not under CI's full load, where eight runs share the cores | 13 |
+| tdc (seeds 101, 202, 303; two decks at once) | ss | 22.5 | 40.12 | 34.15 in the first rehearsal; 53.5 on the morning's machine (rehearsal of 601a8ab) | 80 |
+| tdcn (one deck) | ss | 2.3 | 2.31 | 2.28 in the first rehearsal; 4.10 to 4.83 on the morning's machine at load 1.3 to 2.1 (docs/notes/tdcn-bench-cost.md) | 5 |
+| supply_short (two ripple periods) | tt | 4.0 | 3.98 | 3.33 (a copy of commit 301e4ec's design, 22:13 UTC); 3.61 in the first rehearsal | 4 |
+| instage | ss, ff | 0.9, 1.4 | 0.92, 1.39 | 1.40 and 1.84 on the morning's machine (docs/notes/instage-bench-cost.md) | 3 |
+| cnt | tt, ss, ff | 1.1, 1.1, 1.4 | 1.09, 1.06, 1.44 | 1.02 to 1.33 at load 4 to 6 (commit 7c728a0) | 3 |
+| logic | once | 0.1 | 0.15 | 0.11 (commit 02b4869, 2026-12-22; docs/notes/logic-bench-cost.md) | 1 |
+| faults, all at once | each its row's corners | 211 s for the six | the same | - | 10 a fault |
+| **whole CI** | | **31.7** (36.0 with two `loop` runs beside it) | | | 90 planned, 110 guard, 120 limit |
 | `loop`, not in the sign-off | (tt, ss, ff) | - | - | 36.73 at tt (run L5, beside the rehearsal); 36.96, 32.88, 47.38 at tt, ss, ff (L4) on this machine; 69.7 at tt on the morning's machine (L2) | 50: over on the morning's machine (`loop-budget`) |
 
 This machine's rate is not fixed: the `tdc` bench's deck C of the ring before the third attempt
