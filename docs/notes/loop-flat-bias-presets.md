@@ -42,3 +42,13 @@ loop::model_matched compares the load's phase modulo one period; it must also as
 (the same slew) before it compares the step. Not mended yet: open. At doubled loads, where the
 load sat at +0.30 in both, the comparison read 23.93 % (limit 20), with the step-free model itself
 wandering 0.28 period over the compared cycles.
+
+**At ss on this design** (`signoff sim signoff/iwagro-design.toml loop --corner ss` on commit
+a5ccf70, 2026-12-23 00:10 to 00:20 UTC, beside the same run at ff): the preset deck read band 4 at
+fine 243 (the table's) 4.0061 GHz and at 275 4.0240 GHz, fine 232 by the line; then the bench
+stopped at its plan check: "in the model the step at cycle 16 does not meet the tracking gear (its
+first tracking conversion: cycle 19)". In the model's plan run the logic reached ALIGN (state 6)
+at 62 ns as at tt, but pd gave its first ready conversion only at 78 ns, four cycles later, with
+its phase advancing about 1.09 period a cycle meanwhile; at tt (run L5) the first ready conversion
+came at 66 ns. The band moves from 16 (reset) to the preset band 4 at 50 ns at ss, a larger jump in
+frequency than to band 9 at tt. Not traced further: open, with the loop at ss and ff on this design.
