@@ -55,7 +55,7 @@ TDC carries its third attempt: the gated ring's enable switches sit next to each
 so a frozen node no longer shares charge with its stage (docs/notes/tdc-freeze-isolation.md). One
 bench stays out of the sign-off for CI's time: `loop` (lock_phase, ref_spur, power_analog,
 model_agreement, ref_margin_loop; `loop-budget` in `signoff/pending`); its figures come from
-designing runs, each named below (L5 at tt on this design, L4 at ss and ff on the PTAT bias). Corners: tt (0.70 V, 25 C), ss (0.665 V,
+designing runs, each named below (L5 at tt and ff on this design, L4 at ss on the PTAT bias). Corners: tt (0.70 V, 25 C), ss (0.665 V,
 125 C), ff (0.735 V, -40 C); the range rows and fine_drift_margin at -40, 25 and 125 C at each.
 "met" and "missed" are against the specification's locked limits.
 
@@ -67,9 +67,9 @@ designing runs, each named below (L5 at tt on this design, L4 at ss and ff on th
 | lock time from reset (lock_time) | model.lock_time_us, worst of FCW 12, 16, 18 | 1.202 | 1.202 | 1.202 | <= 2 us | met |
 | loop bandwidth (bandwidth) | model.bw_mhz at FCW 12 / 16 / 18 | 5.071 / 4.574 / 4.727 | 4.978 / 4.927 / 4.189 | 4.905 / 4.759 / 4.818 | 3.5 to 6.5 MHz | met |
 | locks from preset codes (lock_phase) | loop.phase_pp_ps (run L5 at tt; L4 at ss and ff, on the PTAT bias) | 17.99 | (15.60, not a row) | (13.05, not a row) | <= 20 ps, tt | met (L4 on the PTAT bias: 16.32); the step's tail is what is left; not in the sign-off (`loop-budget`) |
-| reference spur (ref_spur) | loop.spur_dbc (L5; L4) | -73.49 | -66.10 | -68.76 | <= -32 dBc | met; not in the sign-off |
+| reference spur (ref_spur) | loop.spur_dbc (L5 at tt and ff; L4 at ss) | -73.49 | -66.10 | -72.90 | <= -32 dBc | met; not in the sign-off |
 | analog power at 4 GHz (power_analog) | loop.power_mw (L5; L4) | 4.162 | (4.470, not a row) | (4.035, not a row) | <= 32 mW, tt | met (the logic's share: flow not built); not in the sign-off |
-| model against transistors (model_agreement) | loop.model_err_pct (L5; L4r) | **481.45** (L4r: 12.70) | 8.79 | 4.89 | <= 20 % | met on the PTAT bias at the second attempt (L4r); missed in L5, where the R_R load's phase error sat at the wrap (transistors -0.497 period, the matched model +0.479), so the two loops slewed it out in opposite directions: a fault of the comparison, open (docs/notes/loop-flat-bias-presets.md); not in the sign-off |
+| model against transistors (model_agreement) | loop.model_err_pct (L5 at tt and ff; L4r at ss) | **481.45** (L4r: 12.70) | 8.79 | 9.77 | <= 20 % | met at ff on this design and on the PTAT bias at the second attempt (L4r); missed in L5 at tt, where the R_R load's phase error sat at the wrap (transistors -0.497 period, the matched model +0.479), so the two loops slewed it out in opposite directions: a fault of the comparison, open (docs/notes/loop-flat-bias-presets.md); at ss the bench stopped at its plan check on this design; not in the sign-off |
 | TDC: no wrong code (tdc_wrong_codes) | tdc.wrong_codes, worst of seeds 101, 202, 303 (eight seeds: T8) | - | **18** (T8: **18**) | - | 0, ss | missed after three attempts: out of reach for this ring (the best figure, attempt 2's, 16); open |
 | TDC: running-sum error (tdc_acc_error) | tdc.acc_err_lsb, worst of the three (T8) | - | **7** (T8: **8.5**) | - | <= 1 step, ss | missed after three attempts: out of reach for this ring (attempt 2's 2 and 4.5 the best); open |
 | TDC in-band quantisation noise (tdc_qnoise) | tdc.qnoise_ps, worst of the three (T8) | - | 0.1184 (T8: seeds 404 to 808 not fitted) | - | <= 0.15 ps, ss | met |
@@ -85,7 +85,7 @@ The project's own rows (cases of the design reviews):
 |---|---|---|---|---|---|---|
 | fine range holds the drift after lock (fine_drift_margin, second review case 4) | dco.drift_margin_mhz at -40 / 25 / 125 C | 80.28 / 95.11 / 93.59 | 69.74 / 71.17 / 70.45 | 116.73 / 113.12 / 117.74 | >= 0 MHz | met |
 | counter offset constant over RT phases (cnt_offset_spread, R20) | cnt.offset_spread | 0 | 0 | 0 | 0 | met |
-| REF's margin at flop 1 in the closed loop (ref_margin_loop, R19) | loop.ref_margin_ps (L5; L4) | 99.25 | 104.32 | 113.87 | >= 25 ps | met; not in the sign-off |
+| REF's margin at flop 1 in the closed loop (ref_margin_loop, R19) | loop.ref_margin_ps (L5 at tt and ff; L4 at ss) | 99.25 | 104.32 | 115.40 | >= 25 ps | met; not in the sign-off |
 | REF's margin at flop 1 at 4.5 GHz, seed 101 (ref_margin, R19) | instage.ref_margin_ps | - | 75.97 | 94.23 | >= 25 ps, ss and ff | met |
 | nominal TDC, wrong codes (tdcn_wrong_codes, R26) | tdcn.wrong_codes | - | 0 | - | 0, ss | met |
 | nominal TDC, running-sum error (tdcn_acc_error, R26) | tdcn.acc_err_lsb | - | 0.972 | - | <= 1 step, ss | met, with little room: 0.9 to 1.7 over the deck schedules tried (docs/notes/tdcn-bench-cost.md); 1.5 with the ring before the third attempt (docs/notes/tdc-nominal-read.md) |
@@ -97,7 +97,7 @@ as committed, 339e94c, ran five of the points and agreed within 0.0012 GHz, 0.13
 and 3.4 MHz of drift margin: docs/notes/dco-bench-cost.md); L, the `loop` bench at tt and at ss on clean clones of commit
 f2a39f6 (`signoff sim signoff/iwagro.toml loop --corner tt` and `--corner ss`, 2026-12-21 from
 17:47 and 18:03 UTC, beside each other and the `tdc` bench, load 3 to 6 on 8 cores: 101.4 and 91.8 CPU-minutes); F, the `loop` bench at ff with its 2 ps deck (2026-12-21,
-docs/notes/loop-ff-cost.md; now with IWAGRO_LOOP_FF=1); L2, the `loop` bench at tt with the phase step inside the specification's 64 cycles (design review R30: the step at cycle 17, 65 cycles; `signoff sim signoff/iwagro-design.toml loop --corner tt` on commit 458a0a6, 2026-12-22 03:45 to 04:55 UTC, load 1 to 4: 69.7 CPU-minutes; docs/notes/loop-step-inside.md); L3, the same bench on commit ed408f8 (2026-12-22 16:04 to 16:39 UTC, 34.5 CPU-minutes, the same figures as L2 to the last digit); L4, the bench with preset mode's phase alignment and the step at cycle 16 (`IWAGRO_LOOP_FF=1 signoff sim signoff/iwagro-design.toml loop --corner C` at tt, ss and ff on commit 4fbe116, 2026-12-22 17:17 to 18:05 UTC, side by side: 36.96, 32.88 and 47.38 CPU-minutes; docs/notes/loop-preset-align.md); L4r, the bench's steps on commit 98ddedd with each corner's transient read from L4 in place of simulating it, for model_err_pct (L4's own lines, 268.6, 245.6 and 268.1 %, came from a fault of the model's frequency match at the preset codes, fixed in 98ddedd: docs/notes/model-fine-split.md). L5, the bench on the flat bias with the 10 pF Ct, its fine preset read from the transistor DCO (`signoff sim signoff/iwagro-design.toml loop --corner tt` on commit 734caee, 2026-12-22 22:34 to 23:13 UTC, beside the CI rehearsal and its own copy at doubled wire loads: 36.73 CPU-minutes; docs/notes/loop-flat-bias-presets.md). L and F ran the logic before R30's change, with the step after cycle 63; T8, the eight seeds of design review R14
+docs/notes/loop-ff-cost.md; now with IWAGRO_LOOP_FF=1); L2, the `loop` bench at tt with the phase step inside the specification's 64 cycles (design review R30: the step at cycle 17, 65 cycles; `signoff sim signoff/iwagro-design.toml loop --corner tt` on commit 458a0a6, 2026-12-22 03:45 to 04:55 UTC, load 1 to 4: 69.7 CPU-minutes; docs/notes/loop-step-inside.md); L3, the same bench on commit ed408f8 (2026-12-22 16:04 to 16:39 UTC, 34.5 CPU-minutes, the same figures as L2 to the last digit); L4, the bench with preset mode's phase alignment and the step at cycle 16 (`IWAGRO_LOOP_FF=1 signoff sim signoff/iwagro-design.toml loop --corner C` at tt, ss and ff on commit 4fbe116, 2026-12-22 17:17 to 18:05 UTC, side by side: 36.96, 32.88 and 47.38 CPU-minutes; docs/notes/loop-preset-align.md); L4r, the bench's steps on commit 98ddedd with each corner's transient read from L4 in place of simulating it, for model_err_pct (L4's own lines, 268.6, 245.6 and 268.1 %, came from a fault of the model's frequency match at the preset codes, fixed in 98ddedd: docs/notes/model-fine-split.md). L5, the bench on the flat bias with the 10 pF Ct, its fine preset read from the transistor DCO (`signoff sim signoff/iwagro-design.toml loop --corner tt` on commit 734caee, 2026-12-22 22:34 to 23:13 UTC, beside the CI rehearsal and its own copy at doubled wire loads: 36.73 CPU-minutes; at ff with IWAGRO_LOOP_FF=1 on commit a5ccf70, 2026-12-23 00:10 to 00:58 UTC, 47.34 CPU-minutes; at ss it stopped at its plan check; docs/notes/loop-flat-bias-presets.md). L and F ran the logic before R30's change, with the step after cycle 63; T8, the eight seeds of design review R14
 on the ring of the third attempt: the sign-off's three in the CI rehearsal, and seeds 404 to 808
 in a designing run of commit 8bcd2eb (`IWAGRO_TDC_SEEDS="404 505 606 707 808" IWAGRO_TDC_JOBS=4
 signoff sim signoff/iwagro.toml tdc --corner ss`, 2026-12-22; it prints each seed's figures but no

@@ -52,3 +52,8 @@ at 62 ns as at tt, but pd gave its first ready conversion only at 78 ns, four cy
 its phase advancing about 1.09 period a cycle meanwhile; at tt (run L5) the first ready conversion
 came at 66 ns. The band moves from 16 (reset) to the preset band 4 at 50 ns at ss, a larger jump in
 frequency than to band 9 at tt. Not traced further: open, with the loop at ss and ff on this design.
+
+**At ff on this design** (`IWAGRO_LOOP_FF=1 signoff sim signoff/iwagro-design.toml loop --corner
+ff` on commit a5ccf70, 2026-12-23 00:10 to 00:58 UTC, 47.34 CPU-minutes): preset fine 203 (the
+table's 205); the loop locked; model_err_pct 9.77 % (at most 20: met), phase_pp 15.55 ps, spur
+-72.90 dBc, 4.712 mW, REF's margin at flop 1 115.40 ps.
