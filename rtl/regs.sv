@@ -6,6 +6,9 @@
 //   addr  name     access  field    bits     reset   meaning
 //   0x00  CTRL     RW      FCW      [4:0]    16      frequency control word, 12..18
 //                          MODE     [8]      0       0: full lock sequence; 1: preset codes
+//         MODE 1 locks only from presets within about 0.15 % of the target frequency (the codes
+//         of a lock at the same supply and temperature); presets 0.23 % off relock in preset mode
+//         without end, so use MODE 0 when stored codes may be stale.
 //         An accepted CTRL write (re)starts the lock process; before its first start, one into
 //         MODE 1 starts it at once (no SETTLE). A write whose FCW is outside 12..18 is refused
 //         whole: PSLVERR, CTRL keeps its last good value, STATUS.FCW_ERR sets.

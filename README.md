@@ -83,7 +83,7 @@ The project's own rows (cases of the design reviews):
 
 | own row | figure | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|---|
-| fine range holds the drift after lock (fine_drift_margin, second review case 4) | dco.drift_margin_mhz at -40 / 25 / 125 C | 80.28 / 95.11 / 93.59 | 69.74 / 71.17 / 70.45 | 116.73 / 113.12 / 117.74 | >= 0 MHz | met |
+| fine range holds the drift after lock (35 mV of supply and 3 C) (fine_drift_margin, second review case 4) | dco.drift_margin_mhz at -40 / 25 / 125 C | 80.28 / 95.11 / 93.59 | 69.74 / 71.17 / 70.45 | 116.73 / 113.12 / 117.74 | >= 0 MHz | met |
 | counter offset constant over RT phases (cnt_offset_spread, R20) | cnt.offset_spread | 0 | 0 | 0 | 0 | met |
 | REF's margin at flop 1 in the closed loop (ref_margin_loop, R19) | loop.ref_margin_ps (L5 at tt and ff; L4 at ss) | 99.25 | 104.32 | 115.40 | >= 25 ps | met; not in the sign-off |
 | REF's margin at flop 1 at 4.5 GHz, seed 101 (ref_margin, R19) | instage.ref_margin_ps | - | 75.97 | 94.23 | >= 25 ps, ss and ff | met |
@@ -289,6 +289,9 @@ against the figures taken alone or nearly.
   mirror in weak inversion turns 15 mV into tens of per cent (docs/notes/dco-bias-flat.md,
   dco-bias-mismatch.md). No row judges it; mirrors in strong inversion or a trimmed current are the
   next step (`dco-bias-mismatch`).
+- **Drift after lock**: fine_drift_margin covers 35 mV of supply and 3 C after lock. A larger
+  temperature move after lock is not covered: FINE can reach an end, LOCK then drops and the lock
+  process starts again from band search.
 - **The bias's start**: the 10 pF Ct that holds the header's gate under a supply ripple slows the
   bias's settling after a supply ramp to some 35 ns at ss, -40 C (ring rail at 88 % of running), so
   RSTN must stay low that long after VDD is in range (docs/notes/supply-ct.md).

@@ -100,6 +100,9 @@ it as soon as it arrives. Preset mode has no acquisition gear: the R_R load clos
 tracking gear, and the phase error the load leaves (anywhere in [-1/2, 1/2) period) is slewed out by
 feed-forward, FINE held off its code by phiE0 KNORM / N for N = 4 cycles (more when FINE has not the
 room), the tracking gear and lock detection working on phiE less the slew still to come
-(docs/notes/loop-preset-align.md). Until the first start, the K_TDC that pd divides is KPRE.KTDC. With the writes
-PRESET, KPRE and CTRL at REF rises 2, 4 and 6 after reset, the behavioural loop loads R_R on the
-conversion of REF cycle 15 (docs/notes/loop-step-inside.md).
+(docs/notes/loop-preset-align.md). MODE 1 locks only from presets within about 0.15 % of the
+target frequency (the codes of a lock at the same supply and temperature); presets 0.23 % off
+relock in preset mode without end, so use MODE 0 when stored codes may be stale
+(docs/notes/loop-flat-bias-presets.md). Until the first start, the K_TDC that pd divides is
+KPRE.KTDC. With the writes PRESET, KPRE and CTRL at REF rises 2, 4 and 6 after reset, the
+behavioural loop loads R_R on the conversion of REF cycle 15 (docs/notes/loop-step-inside.md).
