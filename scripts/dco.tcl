@@ -122,15 +122,11 @@ proc bench::run {ctx dir segs opts {read results}} {
     return [dco::$read $log $segs]
 }
 
-# Log a deck's cost: its transient's stop time and step, its time points and ngspice's elapsed
-# seconds (the CPU time of a run alone on one thread).
+# Log a deck's cost (dco::cost) and add ngspice's elapsed seconds to the bench's.
 proc bench::cost {deck log} {
     variable secs
-    regexp -line {^\.tran (\S+) (\S+) } [spice::slurp $deck] -> step stop
-    if {![regexp -line {Total elapsed time \(seconds\) = ([0-9.]+)} $log -> el]} { set el "?" }
-    if {![regexp -line {No\. of Data Rows : ([0-9]+)} $log -> np]} { set np "?" }
-    if {[string is double -strict $el]} { set secs [expr {$secs + $el}] }
-    spice::say "deck [file tail $deck]: [format %.2f [expr {1e9 * [spice::seconds $stop]}]] ns simulated at steps of $step at most, $np time points, $el s elapsed in ngspice"
+    set el [dco::cost $deck $log]
+    if {$el ne ""} { set secs [expr {$secs + $el}] }
 }
 
 # The frequency of result rows at a (band, fine) code.
@@ -316,40 +312,6 @@ proc bench::main {} {
 
 # ---------------------------------------------------------------- mismatch (R22), run once
 
-# The leaf-cell netlist with a threshold offset on every FinFET, drawn per instance by ngspice
-# (delvtrand, a BSIM-CMG instance parameter; agauss sigma bench::sigma), in a copy; the FinFETs of
-# the subcircuits named in skip keep none. Returns the number of FinFET lines given an offset.
-proc bench::mismatch_netlist {src dst {skip {}}} {
-    set out {}
-    set n 0
-    set sub ""
-    foreach line [split [spice::slurp $src] \n] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} { set sub $name }
-        if {[regexp -nocase {^\.ends} $line]} { set sub "" }
-        if {[regexp -nocase {^n\S*\s.*\s[np]mos_\w+\s} $line] && $sub ni $skip} {
-            append line " delvtrand=\{agauss(0,$bench::sigma,1)\}"
-            incr n
-        }
-        lappend out $line
-    }
-    if {!$n} { error "dco: no FinFET line in $src outside [list $skip]" }
-    set f [open $dst w]
-    puts $f [join $out \n]
-    close $f
-    return $n
-}
-
-# The corner's header with its seed replaced.
-proc bench::seeded_header {src dst seed} {
-    set text [spice::slurp $src]
-    if {![regsub -line {^\.option seed=\S+} $text ".option seed=$seed" text]} {
-        set text ".option seed=$seed\n$text"
-    }
-    set f [open $dst w]
-    puts -nonewline $f $text
-    close $f
-}
-
 # The step at every thermometer boundary j (fine 32j - 1 to 32j, j = 1..15) at the band nearest
 # 4 GHz, for each seed, jobs decks at once. Prints a line a seed and the least step over all;
 # exits 1 if any step is not positive (a backward step under mismatch).
@@ -360,7 +322,9 @@ proc bench::mismatch {{jobs 1}} {
     # The bias keeps no offset: with one it leaves its operating point at some seeds (a ring rail
     # of 0.17 V at seed 202, 70 % fast at seed 303: docs/notes/dco-bias-mismatch.md), which would
     # hide the fine bank's steps; its redesign is the next issue's (design review R24, R25).
-    set ncells [bench::mismatch_netlist [dict get $ctx netlist] [file join $base cells_mm.spice] $bench::mismatch_skip]
+    set counts [dco::mismatch_netlist [dict get $ctx netlist] [file join $base cells_mm.spice] $bench::sigma \
+                    [list dco::outside $bench::mismatch_skip]]
+    set ncells [tcl::mathop::+ {*}[dict values $counts]]
     spice::say "mismatch: delvtrand on $ncells FinFET lines (every cell but [join $bench::mismatch_skip {, }]), agauss sigma [expr {1000 * $bench::sigma}] mV, seeds [join $bench::seeds {, }]"
     # The band nearest 4 GHz at mid fine without mismatch, measured as the loop bench does.
     set pre [dco::preset $ctx $bench::target $jobs]
@@ -373,7 +337,7 @@ proc bench::mismatch {{jobs 1}} {
     set decks {}
     foreach seed $bench::seeds {
         set dir [spice::rundir [file join $base s$seed]]
-        bench::seeded_header [dict get $ctx header] [file join $dir header.spice] $seed
+        dco::seeded_header [dict get $ctx header] [file join $dir header.spice] $seed
         set c [dict replace $ctx header [file join $dir header.spice] netlist [file join $base cells_mm.spice]]
         dict set decks $seed [dco::deck $c $dir $segs [list tag bounds fmax_hz [expr {1.3 * $bench::target}]]]
     }

@@ -545,6 +545,8 @@ proc dco::cell_lines {ctx dir} {
 #                 measures' levels still follow vdd. Not in a start-up deck.
 #   maxstep_ps    the transient's step, in place of the one from fmax_hz (steps_per_cycle a
 #                 cycle, at most maxstep_ps of the namespace).
+#   avg           {name node ...}: each window also measures the mean of v(node) as name_i (for
+#                 example {vbp VBP}; dco::results and its kin do not read them);
 #   raw           {path nodes}: every time point of the listed vectors (and i(vdd), which the
 #                 measures read) written to a binary rawfile at path, through a control block
 #                 (set filetype=binary, run, write, rusage, quit); the measures still print, and the
@@ -646,6 +648,9 @@ proc dco::deck {ctx dir segs {opts {}}} {
         lappend m ".meas tran vr_$i avg v(xdco.VR) from=$ts to=$te"
         lappend m ".meas tran idd_$i avg i(vdd) from=$ts to=$te"
         lappend m ".meas tran vdd_$i avg v(VDD) from=$ts to=$te"
+        if {[dict exists $opts avg]} {
+            foreach {name node} [dict get $opts avg] { lappend m ".meas tran ${name}_$i avg v($node) from=$ts to=$te" }
+        }
         incr i
     }
     # Buffers in the first measured window (or buf_seg's): CKV edges (10-90 %) and CLKOUT duty cycle.
@@ -747,6 +752,58 @@ proc dco::buffer_figures {log} {
     if {$f <= $r1} { set f [expr {$f1 + $per}] }
     dict set r duty_pct [expr {100.0 * ($f - $r1) / $per}]
     return $r
+}
+
+# ---------------------------------------------------------------- mismatch and cost
+
+# The leaf-cell netlist src in a copy dst, with a threshold offset drawn per instance by ngspice
+# (delvtrand, a BSIM-CMG instance parameter; agauss sigma volts) on each FinFET line that pick
+# takes: pick is a command prefix called with the enclosing subcircuit's name ("" outside one) and
+# the line, and returns 1 for a line that takes an offset. Returns a dict: subcircuit -> number of
+# its FinFET lines given one. A netlist in which pick takes no line is an error.
+proc dco::mismatch_netlist {src dst sigma pick} {
+    set out {}
+    set counts [dict create]
+    set sub ""
+    foreach line [split [spice::slurp $src] \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} { set sub $name }
+        if {[regexp -nocase {^\.ends} $line]} { set sub "" }
+        if {[regexp -nocase {^n\S*\s.*\s[np]mos_\w+\s} $line] && [{*}$pick $sub $line]} {
+            append line " delvtrand=\{agauss(0,$sigma,1)\}"
+            dict incr counts $sub
+        }
+        lappend out $line
+    }
+    if {![dict size $counts]} { error "dco: no FinFET line in $src that [list $pick] takes" }
+    set f [open $dst w]
+    puts $f [join $out \n]
+    close $f
+    return $counts
+}
+
+# A pick for dco::mismatch_netlist: every FinFET outside the subcircuits named in skip.
+proc dco::outside {skip sub line} { return [expr {$sub ni $skip}] }
+
+# The corner's header src in a copy dst, with its seed replaced (or added, if it has none).
+proc dco::seeded_header {src dst seed} {
+    set text [spice::slurp $src]
+    if {![regsub -line {^\.option seed=\S+} $text ".option seed=$seed" text]} {
+        set text ".option seed=$seed\n$text"
+    }
+    set f [open $dst w]
+    puts -nonewline $f $text
+    close $f
+}
+
+# Log a deck's cost: its transient's stop time and step, its time points and ngspice's elapsed
+# seconds (the CPU time of a run alone on one thread). Returns the elapsed seconds, or "" where
+# the log does not give them.
+proc dco::cost {deck log} {
+    regexp -line {^\.tran (\S+) (\S+) } [spice::slurp $deck] -> step stop
+    if {![regexp -line {Total elapsed time \(seconds\) = ([0-9.]+)} $log -> el]} { set el "?" }
+    if {![regexp -line {No\. of Data Rows : ([0-9]+)} $log -> np]} { set np "?" }
+    spice::say "deck [file tail $deck]: [format %.2f [expr {1e9 * [spice::seconds $stop]}]] ns simulated at steps of $step at most, $np time points, $el s elapsed in ngspice"
+    return [expr {[string is double -strict $el] ? $el : ""}]
 }
 
 # ---------------------------------------------------------------- preset (loop bench)
