@@ -41,12 +41,13 @@ REFIN -> refbuf --REF--+----------------------------> instage <--CKVT-------+
 
 The sign-off (`make test`, that is `signoff run signoff/iwagro.toml`) judges the `dco` bench at
 nine points (tt, ss, ff at -40, 25 and 125 C), the `model`, `supply` and `cnt` benches at tt, ss
-and ff, the short `supply_short` at tt, the `tdc` bench (three mismatch seeds) and the `tdcn`
+and ff, the short `supply_short` at tt, the `dco_mm` bench (the range under mismatch) at tt and at
+ss and ff at 125 C, the `tdc` bench (three mismatch seeds) and the `tdcn`
 bench at ss, the `instage` bench at ss and ff, and the logic bench. Their figures below are from
-the CI rehearsal of commit 25b3754 (`.ci/run` on a clean clone, 2026-12-22 from 22:40 UTC, 8 cores,
-36.0 minutes with two designing `loop` runs beside it for its first 33; the rehearsal of b3a0dfa,
-the same code, gave the same figures in 31.7; verdict SIGNOFF OPEN: every failure on the open list, the six faults caught; logs under
-that clone's build/signoff/iwagro/). This commit carries the DCO's bias made nearly flat over
+the CI rehearsal of commit dd0e392 (`.ci/run` on a clean clone, 2026-12-23 from 15:16 UTC, 8 cores,
+28.7 minutes with nothing else running; the rehearsals of 25b3754 and b3a0dfa, on the same design
+without `dco_mm`, gave the same figures to the last digit; verdict SIGNOFF OPEN: every failure on the
+open list, the six faults caught; logs under that clone's build/signoff/iwagro/). This commit carries the DCO's bias made nearly flat over
 temperature (a Vgs/R share beside the PTAT multiplier, docs/notes/dco-bias-flat.md) with the band
 unit at 12 fF, the 10 pF Ct that carries the header's gate along with a supply ripple
 (docs/notes/supply-ct.md) and the counter's faster sample chain (docs/notes/cnt-sample-chain-2x.md).
@@ -79,7 +80,7 @@ designing runs, each named below (L5 at tt and ff on this design, L4 at ss on th
 | logic timing, violations, power (flow) | flow.* | not built | | | | open |
 | area (reported) | flow.core_area_um2, area.analog_um2 | not built | | | | open |
 
-The project's own rows (cases of the design reviews):
+The project's own rows (cases of the design reviews and of the issues after them):
 
 | own row | figure | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|---|
@@ -90,6 +91,8 @@ The project's own rows (cases of the design reviews):
 | nominal TDC, wrong codes (tdcn_wrong_codes, R26) | tdcn.wrong_codes | - | 0 | - | 0, ss | met |
 | nominal TDC, running-sum error (tdcn_acc_error, R26) | tdcn.acc_err_lsb | - | 0.972 | - | <= 1 step, ss | met, with little room: 0.9 to 1.7 over the deck schedules tried (docs/notes/tdcn-bench-cost.md); 1.5 with the ring before the third attempt (docs/notes/tdc-nominal-read.md) |
 | supply TIE over two ripple periods (supply_tie_short, R28) | supply_short.tie_pp_ps | 4.703 | - | - | <= 12 ps, tt | met; where the header-tracking fault aims |
+| range under 15 mV mismatch, high end (range_mm_high, range_mm_high_hot) | dco_mm.f_high_min_ghz, least over the seeds at band 0 / fine 511 | **2.6312** (25 C, 8 of 14 seeds miss) | **3.6409** (125 C, 1 of 6) | 5.4341 (125 C) | >= 4.5 GHz | missed at tt and ss: the bias under mismatch (`dco-bias-mismatch`; attempt 1, not in the product: docs/notes/dco-bias-mismatch-attempt1.md) |
+| range under 15 mV mismatch, low end (range_mm_low, range_mm_low_hot) | dco_mm.f_low_max_ghz, greatest at band 31 / fine 0 | **4.1254** (25 C) | 2.7527 (125 C) | **5.0666** (125 C, 5 of 6 seeds miss) | <= 3.0 GHz | missed at tt and ff (as above) |
 
 The designing runs: D, the `dco` bench at commit 092f461 (`signoff sim signoff/iwagro-design.toml
 dco --corner C --at temp=T` at each of the nine points, 2026-12-21 13:41 to 14:03 UTC; the bench
@@ -223,18 +226,17 @@ had settled (0.18 % fast), which put the model 0.03 % fast at the preset codes a
 
 ## Run times
 
-Two CI rehearsals of this design, each `.ci/run` with an empty HOME on a clean clone, 8 cores,
-`signoff run -j 7`, 2026-12-22: commit 25b3754 from 22:40 UTC, with two designing `loop` runs
-beside it for its first 33 minutes, in 36 minutes 0 seconds; and commit b3a0dfa (the same code,
-docs and one comment changed) from 23:35 UTC with nothing else running, in 31 minutes 40 seconds,
-under the 90 planned, the same figures to the last digit and the six faults caught. In the second,
-the benches' phase took 1,678 s (28.0 minutes) and the `tdc` bench ended last: it starts some
-8 minutes in, after the nine `dco` runs and the `model` and `supply` runs ahead of it in the rows'
-order. The six faults, run all at once afterwards, took 211 s; the netlists, the Verilog-A DCO,
-the tcltest suite and the printing took the rest. Earlier rehearsals, without the `dco` and
-`supply` benches: 97537a7 in 22.4 minutes and 6ef6e17 in 21.7 on this machine, 601a8ab in 35.0 on
-the morning's, about twice as slow (the harness's own CI run of that session's last commit took
-2,883 s, 48 minutes).
+The CI rehearsal of commit dd0e392 (the `dco_mm` bench joined the sign-off): `.ci/run` with an
+empty HOME on a clean clone, 8 cores, `signoff run -j 7`, 2026-12-23 from 15:16 UTC with nothing
+else running, in 28 minutes 40 seconds (1,721 s), under the 90 planned: SIGNOFF OPEN, every failure
+on the open list, the six faults caught (198 s, all at once afterwards). The benches' phase took
+1,500 s and the `tdc` bench ended last (19.9 wall minutes of it). Earlier rehearsals of the same
+design without `dco_mm`: commit 25b3754 (2026-12-22 from 22:40 UTC, two designing `loop` runs
+beside it for its first 33 minutes) in 36 minutes 0 seconds, and b3a0dfa (23:35 UTC, nothing else
+running) in 31 minutes 40 seconds, the same figures to the last digit; without the `dco` and
+`supply` benches, 97537a7 in 22.4 minutes and 6ef6e17 in 21.7, 601a8ab in 35.0 on a morning's
+machine about twice as slow (the harness's own CI run of that session's last commit took 2,883 s,
+48 minutes). The netlists, the Verilog-A DCO, the tcltest suite and the printing take the rest.
 
 Each run's wall and CPU time below is the run's own last log line ("bench run time"). It counts
 the bench's Tcl, its ngspice and Icarus runs and the decks it ran in the background. For `dco`
@@ -246,23 +248,24 @@ and CI's time"); for `tdcn` and `supply_short` it is the plan's.
 
 | bench | runs in CI | wall a run (minutes) | CPU a run (CPU-minutes) | measured alone or nearly | budget a run |
 |---|---|---|---|---|---|
-| dco (nine points) | tt, ss, ff at -40, 25, 125 C | 2.4 to 3.0 | 2.37 to 2.99 (ngspice's time over the decks) | 1.99 at ff -40 C on the PTAT bias (commit 972cf30, 20:34 UTC, load 2); 1.71 to 2.59 on the flat bias, three runs at once (commit 41a2f87); 3.8 to 6.2 on 2026-12-21's machine (docs/notes/dco-bench-cost.md) | 4 |
-| model | tt, ss, ff | 8.3, 8.2, 8.5 | 8.32, 8.14, 8.50 | 7.33, 7.01, 7.55 in the first rehearsal; 7.77, 7.57, 7.86 (commit e634582, three runs at once beside three `loop` runs) | 12 |
-| supply | tt, ss, ff | 13.9, 13.9, 13.9 | 13.90, 13.83, 13.85 | 11.60, 11.79, 11.65 (commit 301e4ec, three at once, load 3 to 7; 12.29, 12.19, 11.98 in the first rehearsal): within the 13, but not under CI's full load, where eight runs share the cores | 13 |
-| tdc (seeds 101, 202, 303; two decks at once) | ss | 22.5 | 40.12 | 34.15 in the first rehearsal; 53.5 on the morning's machine (rehearsal of 601a8ab) | 80 |
-| tdcn (one deck) | ss | 2.3 | 2.31 | 2.28 in the first rehearsal; 4.10 to 4.83 on the morning's machine at load 1.3 to 2.1 (docs/notes/tdcn-bench-cost.md) | 5 |
-| supply_short (two ripple periods) | tt | 4.0 | 3.98 | 3.33 (a copy of commit 301e4ec's design, 22:13 UTC); 3.61 in the first rehearsal | 4 |
-| instage | ss, ff | 0.9, 1.4 | 0.92, 1.39 | 1.40 and 1.84 on the morning's machine (docs/notes/instage-bench-cost.md) | 3 |
-| cnt | tt, ss, ff | 1.1, 1.1, 1.4 | 1.09, 1.06, 1.44 | 1.02 to 1.33 at load 4 to 6 (commit 7c728a0) | 3 |
-| logic | once | 0.1 | 0.15 | 0.11 (commit 02b4869, 2026-12-22; docs/notes/logic-bench-cost.md) | 1 |
-| faults, all at once | each its row's corners | 211 s for the six | the same | - | 10 a fault |
-| **whole CI** | | **31.7** (36.0 with two `loop` runs beside it) | | | 90 planned, 110 guard, 120 limit |
+| dco (nine points) | tt, ss, ff at -40, 25, 125 C | 2.1 to 2.9 | 2.14 to 2.84 (ngspice's time over the decks) | 1.99 at ff -40 C on the PTAT bias (commit 972cf30, 20:34 UTC, load 2); 1.71 to 2.59 on the flat bias, three runs at once (commit 41a2f87); 3.8 to 6.2 on 2026-12-21's machine (docs/notes/dco-bench-cost.md) | 4 |
+| dco_mm (14 seeds at tt, 6 at ss and ff, 125 C) | tt; ss, ff at 125 C | 7.1, 2.8, 3.8 | 7.04, 2.79, 3.74 | 6.15, 2.33, 3.11, one corner after another with nothing else running (commit 5f4dc3b, 2026-12-23 13:30 to 13:42 UTC; docs/notes/dco-mm-bench-cost.md) | about 0.5 a seed: 7, 3, 3 (the project's; the architecture names no budget for it) |
+| model | tt, ss, ff | 7.5, 7.3, 8.0 | 7.46, 7.31, 7.92 | 7.15, 7.28, 7.49 (a copy of branch bias2, three at once, 2026-12-23 14:47 UTC); 8.32, 8.14, 8.50 in the rehearsal of b3a0dfa | 12 |
+| supply | tt, ss, ff | 12.4, 12.2, 12.5 | 12.35, 12.24, 12.49 | 11.60, 11.79, 11.65 (commit 301e4ec, three at once, load 3 to 7); 13.90, 13.83, 13.85 in the rehearsal of b3a0dfa: within the 13 here, but not always under CI's full load | 13 |
+| tdc (seeds 101, 202, 303; two decks at once) | ss | 19.9 | 35.16 | 40.12 in the rehearsal of b3a0dfa; 53.5 on the morning's machine (rehearsal of 601a8ab) | 80 |
+| tdcn (one deck) | ss | 2.0 | 1.95 | 2.31 in the rehearsal of b3a0dfa; 4.10 to 4.83 on the morning's machine at load 1.3 to 2.1 (docs/notes/tdcn-bench-cost.md) | 5 |
+| supply_short (two ripple periods) | tt | 3.5 | 3.52 | 3.33 (a copy of commit 301e4ec's design, 22:13 UTC); 3.98 in the rehearsal of b3a0dfa | 4 |
+| instage | ss, ff | 0.8, 1.3 | 0.82, 1.24 | 1.40 and 1.84 on the morning's machine (docs/notes/instage-bench-cost.md) | 3 |
+| cnt | tt, ss, ff | 1.1, 1.0, 1.2 | 1.05, 1.00, 1.18 | 1.02 to 1.33 at load 4 to 6 (commit 7c728a0) | 3 |
+| logic | once | 0.1 | 0.12 | 0.11 (commit 02b4869, 2026-12-22; docs/notes/logic-bench-cost.md) | 1 |
+| faults, all at once | each its row's corners | 198 s for the six | the same | - | 10 a fault |
+| **whole CI** | | **28.7** (31.7 and 36.0 before `dco_mm`) | | | 90 planned, 110 guard, 120 limit |
 | `loop`, not in the sign-off | (tt, ss, ff) | - | - | 36.73 at tt (run L5, beside the rehearsal); 36.96, 32.88, 47.38 at tt, ss, ff (L4) on this machine; 69.7 at tt on the morning's machine (L2) | 50: over on the morning's machine (`loop-budget`) |
 
 This machine's rate is not fixed: the `tdc` bench's deck C of the ring before the third attempt
 took 12.9 to 13.4 CPU-minutes in the rehearsal of ec82734 at a load of 2 to 3, and 15.8 to 17.4
 in the eight-seed run of f2a39f6 at 3 to 6 (docs/notes/tdc-bench-cost.md); the same `tdc` bench
-took 72.4 CPU-minutes in the rehearsal of f972e28 and 53.5 in this one, with the same figures to
+took 72.4 CPU-minutes in the rehearsal of f972e28 and 53.5 in that of 601a8ab, with the same figures to
 the last digit. So a busier machine costs more CPU for the same work, and the budgets are read
 against the figures taken alone or nearly.
 
@@ -283,12 +286,15 @@ against the figures taken alone or nearly.
   circuit fails it (with the values to put in `tdcn::plan_line`) until the plan is updated, and its
   running sum reads 0.9 to 1.7 steps over the schedules tried, against a limit of 1
   (docs/notes/tdcn-bench-cost.md).
-- **The DCO's bias under mismatch**: with 15 mV of threshold offset on the bias's devices the
-  header current spans 1.66 to 18.37 mA over eight seeds at tt (5.31 nominal), wider than the PTAT
-  bias's 0.23 to 12.97 mA: the flat bias's Vgs/R share is taken by subtracting a copy, and every
-  mirror in weak inversion turns 15 mV into tens of per cent (docs/notes/dco-bias-flat.md,
-  dco-bias-mismatch.md). No row judges it; mirrors in strong inversion or a trimmed current are the
-  next step (`dco-bias-mismatch`).
+- **The DCO's range under mismatch**: with the specification's 15 mV of threshold offset on the
+  bias's devices and the ring's header, most dice leave 3.0 to 4.5 GHz: the `dco_mm` bench's four
+  own rows (range_mm_high, range_mm_low at tt over 14 seeds; range_mm_high_hot, range_mm_low_hot at
+  ss and ff, 125 C, over 6) are unmet, 8 of 14 seeds missing at tt (docs/notes/dco-range-mismatch.md).
+  The flat bias's Vgs/R share is taken by subtracting a copy, and every mirror in weak inversion
+  turns 15 mV into tens of per cent. Attempt 1, a Vgs/R loop around a replica of a header slice
+  (docs/notes/dco-bias-mismatch-attempt1.md), cut the current's spread from 63 % to 10 % and met
+  the rows at tt and ff, but missed supply_tie at ss (12.5 ps) and two of six seeds at ss: it is
+  not in the product (`dco-bias-mismatch`).
 - **Drift after lock**: fine_drift_margin covers 35 mV of supply and 3 C after lock. A larger
   temperature move after lock is not covered: FINE can reach an end, LOCK then drops and the lock
   process starts again from band search.
@@ -367,8 +373,8 @@ there on a copy of the project. The last line of `signoff run` is its verdict. O
 | rtl/ | the logic, one module a file: gro_decode, pd, lockproc, kdco, lockdet, wdog, seq, regs, iwagro_logic; cosim/ (d_cosim wrapper), tb/ (self-checking bench and its behavioural plant) |
 | model/ | the behavioural model: the Verilog-A DCO (compiled by OpenVAF) and the SystemVerilog TDC quantiser with its benches |
 | bench/ | plain ngspice decks (templates that the scripts fill in) |
-| scripts/ | Tcl bench drivers: dco, supply (and its short form), tdc, tdcn, instage, cnt, loop, model, logic_tb, blocks, plots, and logic_relock_sweep and gro_drive (designing runs); lib/ (ngspice runner, raw-file reader, measurements, DCO, GRO, supply-TIE, TDC-quantiser and model procedures) |
+| scripts/ | Tcl bench drivers: dco, dco_mm (the range under mismatch), supply (and its short form), tdc, tdcn, instage, cnt, loop, model, logic_tb, blocks, plots, and logic_relock_sweep and gro_drive (designing runs); lib/ (ngspice runner, raw-file reader, measurements, DCO, GRO, supply-TIE, TDC-quantiser and model procedures) |
 | tests/ | tcltest suites (`tclsh tests/all.tcl`) and faults/ (patches that signoff plants, each a deliberate test bug) |
 | signoff/ | the sign-off configuration (iwagro.toml), the design configuration that adds the `loop` bench for designing runs (iwagro-design.toml), locked limits, open list |
-| docs/ | review.md (findings R1 to R31), interfaces.md (ports and timing contracts), notes/ (each design failure: cause and fix), plots/ (PNGs drawn by scripts/plots.tcl and the model bench) |
+| docs/ | review.md (findings R1 to R31 and the range under mismatch), interfaces.md (ports and timing contracts), notes/ (each design failure: cause and fix), plots/ (PNGs drawn by scripts/plots.tcl and the model bench) |
 | doc/ | design_review.rst: the cases of the second review of the plan, with their status |
