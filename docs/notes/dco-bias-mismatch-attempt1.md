@@ -414,11 +414,12 @@ their rows, and ss 125 C misses on 2 of 6 seeds (4.3925 GHz least). In step 4, s
 `cnt` pass, and `supply` passes at tt and ff, but it misses at ss, 12.548 ps against 12 (and
 against 6 for supply_tie_stretch). Nothing is merged to main.
 
-## The supply miss at ss: a second look (hand AC decks, 15:10 UTC, not a fix)
+## The supply miss at ss: a second look (hand AC decks, 15:10 to 16:10 UTC, not a fix)
 
-The bias of commit b689aad with the four header slices into a rail held at 0.40 V and 1 V of AC on
-VDD at 100 MHz (/tmp/fix/ac.py; the replica and MB scaled by k, the header by k too, so the
-ratio and the nominal currents stay: 5.211/5.202/5.217 mA at tt 25 C for k = 1, 1.3, 1.6):
+The bias of commit b689aad with the four header slices into a rail *held* at 0.40 V and 1 V of AC
+on VDD at 100 MHz (hand decks /tmp/fix/ac.py, ac3.py, not committed). First the replica and MB
+scaled by k together with the header, so that the ratio and the nominal currents stay (5.211,
+5.202, 5.217 mA at tt 25 C for k = 1, 1.3, 1.6):
 
 | k (replica fins, header fins) | VBP at ss 125 C | VBP's AC over VDD's, tt / ss / ff | header current's AC, mA per V, tt / ss / ff | DC sd at tt / ss 125 C |
 |---|---|---|---|---|
@@ -426,10 +427,12 @@ ratio and the nominal currents stay: 5.211/5.202/5.217 mA at tt 25 C for k = 1, 
 | 1.3 (26/52, 216/432) | 0.178 V | 1.043 / 1.219 / 1.013 | 0.58 / 4.80 / 0.13 | not run |
 | 1.6 (32/64, 266/532) | 0.224 V | 1.030 / 1.171 / 1.010 | 0.39 / 3.06 / 0.09 | 12.0 / 10.1 % |
 
-VBP moves *more* than VDD at 100 MHz (up to 22 % more at ss), so the header's gate-source
-voltage is not held by Ct alone: the loop itself answers at 100 MHz, and more headroom for Mf
-(larger k) cuts the header's ripple current only by three at ss, at two points more of sd. The
-next attempt should slow the loop well below 100 MHz (a compensation capacitor at node B, or a
-smaller Mf), so that Ct alone carries VBP at the ripple, and then give Mf its headroom at ss;
-neither was run.
-
+Then, at k = 1, a capacitor at node B (1 or 5 pF to VSS, 2 pF to VDD) or from VBP to B (0.5 pF).
+With 5 pF to VSS the header's gate-source ripple fell from 0.077 to 0.011 V a volt at tt and from
+0.205 to 0.050 at ss, yet the header current's ripple *rose*, to 3.38 mA per V at tt and 10.15 at
+ss; every other variant raised it too. So in this deck the header's current ripple is the sum of
+its gate-source part and its drain-source part (the whole ripple, with the rail held), and in the
+design as built the two partly cancel; the held rail is not the ring's, whose rail moves with the
+supply. These decks do not judge a remedy: what they show is that more headroom for Mf at ss
+(larger k) cuts the ripple current there, at two points more of sd. Only the `supply` bench, with
+the ring, can judge one.
