@@ -436,3 +436,21 @@ design as built the two partly cancel; the held rail is not the ring's, whose ra
 supply. These decks do not judge a remedy: what they show is that more headroom for Mf at ss
 (larger k) cuts the ripple current there, at two points more of sd. Only the `supply` bench, with
 the ring, can judge one.
+
+**The benches on the scaled variants** (designing runs, 2026-12-23 15:55 to 16:08 UTC, four at once:
+`signoff sim signoff/iwagro.toml supply --corner ss` and `signoff sim signoff/iwagro.toml dco_mm
+--corner ss --at temp=125`, on branches bias2-k13 (commit 4507c08: replica 26/52, MB 5/10, header
+216/432) and bias2-k16 (commit 21d7846: 32/64, 6/13, 266/532), each candidate C with only those fins
+changed):
+
+| variant | VBP at ss 125 C (DC) | supply_tie at ss (<= 12 ps) | VBP follows, of 5 mV | header Vgs ripple | dco_mm at ss 125 C: least f_high, seeds missing | DC sd at tt / ss 125 C |
+|---|---|---|---|---|---|---|
+| k = 1 (b689aad) | 0.106 V | 12.548 ps (missed) | - | 1.016 mV | 4.3925 GHz, 2 of 6 (101, 404) | 10.0 / 8.4 % |
+| k = 1.3 | 0.178 V | 8.095 ps (met) | 6.09 mV | 1.269 mV | 4.3820 GHz, 2 of 6 (101, 404 at 4.4994) | 11.0 / 9.8 % |
+| k = 1.6 | 0.224 V | 5.793 ps (met; the 6 ps stretch too) | 5.86 mV | 0.925 mV | 4.3827 GHz, 2 of 6 (101, 505) | 12.0 / 10.1 % |
+
+So the headroom of Mf at ss is what the supply miss needed: at k = 1.6 supply_tie at ss is met with
+room. What is left for attempt 2 is the top of the range at ss 125 C under mismatch: the weakest of
+six seeds reads 2.5 to 2.6 % under 4.5 GHz at every k, since the nominal f_high there is only
+2.5 % above it; it needs a few per cent more range at the top (the band bank), not a better bias
+alone. None of the k variants was run at tt or ff, on the `dco`, `cnt` or `model` benches, or in CI.
