@@ -294,7 +294,8 @@ against the figures taken alone or nearly.
   turns 15 mV into tens of per cent. Attempt 1, a Vgs/R loop around a replica of a header slice
   (docs/notes/dco-bias-mismatch-attempt1.md), cut the current's spread from 63 % to 10 % and met
   the rows at tt and ff, but missed supply_tie at ss (12.5 ps) and two of six seeds at ss: it is
-  not in the product (`dco-bias-mismatch`).
+  not in the product (`dco-bias-mismatch`). Variants with more headroom for its amplifier meet
+  supply_tie at ss (5.8 to 8.1 ps) and still leave two of six seeds 2.6 % short at ss 125 C.
 - **Drift after lock**: fine_drift_margin covers 35 mV of supply and 3 C after lock. A larger
   temperature move after lock is not covered: FINE can reach an end, LOCK then drops and the lock
   process starts again from band search.
