@@ -322,9 +322,9 @@ proc bench::mismatch {{jobs 1}} {
     # The bias keeps no offset: with one it leaves its operating point at some seeds (a ring rail
     # of 0.17 V at seed 202, 70 % fast at seed 303: docs/notes/dco-bias-mismatch.md), which would
     # hide the fine bank's steps; its redesign is the next issue's (design review R24, R25).
-    set counts [dco::mismatch_netlist [dict get $ctx netlist] [file join $base cells_mm.spice] $bench::sigma \
-                    [list dco::outside $bench::mismatch_skip]]
-    set ncells [tcl::mathop::+ {*}[dict values $counts]]
+    lassign [spice::mismatch_netlist [spice::slurp [dict get $ctx netlist]] $bench::sigma [list dco::outside $bench::mismatch_skip]] \
+        text ncells
+    set f [open [file join $base cells_mm.spice] w]; puts $f $text; close $f
     spice::say "mismatch: delvtrand on $ncells FinFET lines (every cell but [join $bench::mismatch_skip {, }]), agauss sigma [expr {1000 * $bench::sigma}] mV, seeds [join $bench::seeds {, }]"
     # The band nearest 4 GHz at mid fine without mismatch, measured as the loop bench does.
     set pre [dco::preset $ctx $bench::target $jobs]
@@ -337,7 +337,9 @@ proc bench::mismatch {{jobs 1}} {
     set decks {}
     foreach seed $bench::seeds {
         set dir [spice::rundir [file join $base s$seed]]
-        dco::seeded_header [dict get $ctx header] [file join $dir header.spice] $seed
+        set f [open [file join $dir header.spice] w]
+        puts -nonewline $f [spice::seeded_header [spice::slurp [dict get $ctx header]] $seed keep]
+        close $f
         set c [dict replace $ctx header [file join $dir header.spice] netlist [file join $base cells_mm.spice]]
         dict set decks $seed [dco::deck $c $dir $segs [list tag bounds fmax_hz [expr {1.3 * $bench::target}]]]
     }

@@ -59,7 +59,7 @@ proc mm::seeds {corner} {
     return [dict get $seeds $corner]
 }
 
-# The pick of dco::mismatch_netlist for this bench: every FinFET of dco_bias, and each FinFET of
+# The pick of spice::mismatch_netlist for this bench: every FinFET of dco_bias, and each FinFET of
 # dco_stage whose gate (the line's third field: NAME DRAIN GATE SOURCE BULK MODEL) is VBP.
 proc mm::pick {sub line} {
     if {[string equal -nocase $sub dco_bias]} { return 1 }
@@ -70,7 +70,8 @@ proc mm::pick {sub line} {
 # counts {bias B header H} of FinFET lines given one; a netlist whose dco_bias or dco_stage gives
 # no line is an error (no bias, or no header found by its gate).
 proc mm::netlist {src dst sigma} {
-    set c [dco::mismatch_netlist $src $dst $sigma mm::pick]
+    lassign [spice::mismatch_netlist [spice::slurp $src] $sigma mm::pick] text - c
+    set f [open $dst w]; puts $f $text; close $f
     foreach sub [dict keys $c] {
         if {[string tolower $sub] ni {dco_bias dco_stage}} { error "dco_mm: FinFETs of $sub were given an offset" }
     }
@@ -173,7 +174,9 @@ proc mm::misses {h l lo hi} {
 proc mm::seed {ctx base cells seed} {
     variable secs
     set dir [spice::rundir [file join $base s$seed]]
-    dco::seeded_header [dict get $ctx header] [file join $dir header.spice] $seed
+    set f [open [file join $dir header.spice] w]
+    puts -nonewline $f [spice::seeded_header [spice::slurp [dict get $ctx header]] $seed keep]
+    close $f
     set c [dict replace $ctx header [file join $dir header.spice] netlist $cells]
     set k 0
     set fmax $mm::f_top

@@ -245,13 +245,13 @@ proc instage::main {} {
     set state [dict create failed {} elapsed {} cpu {}]
     spice::say "instage bench at corner [dict get $ctx corner] (vdd $vdd V, [dict get $ctx temp] C): CKV [format %.2f [expr {$f / 1e9}]] GHz (T = [format %.2f $T] ps), [expr {$slot eq "" ? "tdc::plan_c's compressed slots (4 or 5 CKV periods)" : "a conversion every $slot CKV periods ([format %.3f [expr {$slot * $T / 1000.0}]] ns, REF high half of it)"}]; mismatch delvtrand, agauss sigma [expr {$tdc::sigma * 1000}] mV, seeds [join $seeds {, }]; wire scale [dict get $ctx wscale]; one deck a seed, $jobs at a time"
     set fh [open [dict get $ctx netlist]]; set net [read $fh]; close $fh
-    lassign [tdc::mismatch_netlist $net $tdc::sigma] mnet ndev
+    lassign [spice::mismatch_netlist $net $tdc::sigma] mnet ndev
     set fh [open [file join $dir cells_mismatch.sp] w]; puts $fh $mnet; close $fh
     set fh [open [dict get $ctx header]]; set hdr [read $fh]; close $fh
     set items {}
     foreach seed $seeds {
         set h [file join $dir header_$seed.sp]
-        set fh [open $h w]; puts $fh [tdc::seeded_header $hdr $seed]; close $fh
+        set fh [open $h w]; puts $fh [spice::seeded_header $hdr $seed]; close $fh
         if {$slot eq ""} {
             set plan [tdc::plan_c [instage::plan_c_specs $T $nconv $scan_u $line_u]]
         } else {

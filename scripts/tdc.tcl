@@ -256,33 +256,6 @@ proc tdc::qnoise_worst {fits seeds {cmd tdcmodel::qnoise_ps} args} {
     return [list $worst $each]
 }
 
-# The netlist with a threshold offset on every transistor: delvtrand drawn per instance.
-proc tdc::mismatch_netlist {text sigma} {
-    set out {}
-    set n 0
-    foreach line [split $text \n] {
-        if {[regexp {^\s*[Nn]\S*\s.*\s[np]mos_\S+} $line]} {
-            append line " delvtrand=\{agauss(0,$sigma,1)\}"
-            incr n
-        }
-        lappend out $line
-    }
-    if {!$n} { error "tdc: no transistor found in the netlist" }
-    return [list [join $out \n] $n]
-}
-
-# The corner header with the run's seed in place of signoff's.
-proc tdc::seeded_header {text seed} {
-    set n 0
-    set out {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.options?\s+seed\s*=} $line]} { set line ".option seed=$seed"; incr n }
-        lappend out $line
-    }
-    if {!$n} { lappend out ".option seed=$seed" }
-    return [join $out \n]
-}
-
 # ---- the stimulus ----
 
 # The PWL texts of a plan (tdc::plan and tdc::plan_c): REF from its {rise fall} times, CKV every T up
@@ -1870,7 +1843,7 @@ proc tdc::run_c {ctx opts} {
     if {[info exists ::env(IWAGRO_TDC_KEEP)]} { dict set state keep_raw 1 }
     set f [open [dict get $ctx netlist]]; set net [read $f]; close $f
     if {[dict get $opts mismatch]} {
-        lassign [tdc::mismatch_netlist $net $sigma] net ndev
+        lassign [spice::mismatch_netlist $net $sigma] net ndev
         spice::say "mismatch: delvtrand on every transistor ($ndev), agauss sigma [expr {$sigma * 1000}] mV, seeds [join $seeds {, }]"
     } else {
         spice::say "nominal transistors (no mismatch drawn)"
@@ -1882,7 +1855,7 @@ proc tdc::run_c {ctx opts} {
     set items {}; set later {}
     foreach seed $seeds {
         set h [file join $dir header_$seed.sp]
-        set f [open $h w]; puts $f [expr {[dict get $opts mismatch] ? [tdc::seeded_header $hdr $seed] : $hdr}]; close $f
+        set f [open $h w]; puts $f [expr {[dict get $opts mismatch] ? [spice::seeded_header $hdr $seed] : $hdr}]; close $f
         set plan [tdc::plan_c [tdc::plan_line [dict get $opts nline] [dict get $opts free_len]]]
         dict set state plan $seed L $plan
         lappend items [list [list $seed L] [tdc::write_deck $ctx $dir line_$seed $h $cells $plan ""]]

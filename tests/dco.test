@@ -364,39 +364,11 @@ test nodeset-1 {first guess: ring at half its rail, fine lines at the first code
 # ---- the bench's own procedures (scripts/dco.tcl)
 test fat-1 {frequency at a code} { bench::f_at {{3 0 1.0} {3 511 2.0}} 3 511 } 2.0
 test fat-2 {a code not measured is an error} -body { bench::f_at {{3 0 1.0}} 4 0 } -returnCodes error -match glob -result {*no result at band 4, fine 0*}
-set src [makeFile ".subckt a x y\nN1 x g s VSS nmos_slvt l=20n nfin=2\nNM2 d g x VDD pmos_rvt l=40n nfin=4\nR1 x y 10\n.ends" mm_src.spice]
-test mm-1 {every FinFET line gets a threshold offset drawn per instance, nothing else does} {
-    set dst [file join $tmp mm_dst.spice]
-    set n [dco::mismatch_netlist $src $dst 0.015 {dco::outside {}}]
-    set t [spice::slurp $dst]
-    list $n [regexp -all -line {delvtrand=\{agauss\(0,0.015,1\)\}$} $t] [regexp -line {^R1 x y 10$} $t]
-} {{a 2} 2 1}
-test mm-3 {the FinFETs of a skipped subcircuit keep no offset} {
-    set src3 [makeFile ".subckt a x\nN1 x g s VSS nmos_slvt l=20n nfin=2\n.ends a\n.subckt b x\nN2 x g s VSS nmos_rvt l=40n nfin=8\n.ends\nN3 x g s 0 nmos_lvt l=20n nfin=1" mm_src3.spice]
-    set dst [file join $tmp mm_dst3.spice]
-    set n [dco::mismatch_netlist $src3 $dst 0.015 {dco::outside {b}}]
-    set t [spice::slurp $dst]
-    list $n [regexp -line {^N1 .*delvtrand} $t] [regexp -line {^N2 .*delvtrand} $t] [regexp -line {^N3 .*delvtrand} $t]
-} {{a 1 {} 1} 1 0 1}
-test mm-2 {a netlist without FinFETs is an error} -body {
-    dco::mismatch_netlist [makeFile "R1 a b 1\n" mm_none.spice] [file join $tmp mm_none_dst.spice] 0.015 {dco::outside {}}
-} -returnCodes error -match glob -result {*no FinFET line*}
-test seed-1 {the header's seed is replaced} {
-    set h [makeFile "* tt\n.option seed=1 \n.temp 25\n" hdr1.spice]
-    dco::seeded_header $h [file join $tmp hdr1_s.spice] 505
-    set t [spice::slurp [file join $tmp hdr1_s.spice]]
-    list [regexp -all -line {^\.option seed=} $t] [regexp -line {^\.option seed=505\s*$} $t] [regexp -line {^\.temp 25$} $t]
-} {1 1 1}
-test seed-3 {options after the seed stay} {
-    set h [makeFile "* tt\n.option seed=1 reltol=1e-4\n" hdr3.spice]
-    dco::seeded_header $h [file join $tmp hdr3_s.spice] 202
-    regexp -line {^\.option seed=202 reltol=1e-4$} [spice::slurp [file join $tmp hdr3_s.spice]]
-} 1
-test seed-2 {a header without a seed gets one} {
-    set h [makeFile "* tt\n.temp 25\n" hdr2.spice]
-    dco::seeded_header $h [file join $tmp hdr2_s.spice] 101
-    regexp -line {^\.option seed=101$} [spice::slurp [file join $tmp hdr2_s.spice]]
-} 1
+test mm-3 {dco::outside: the FinFETs of a skipped subcircuit keep no offset} {
+    set src3 ".subckt a x\nN1 x g s VSS nmos_slvt l=20n nfin=2\n.ends a\n.subckt b x\nN2 x g s VSS nmos_rvt l=40n nfin=8\n.ends\nN3 x g s 0 nmos_lvt l=20n nfin=1"
+    lassign [spice::mismatch_netlist $src3 0.015 {dco::outside {b}}] t n counts
+    list $n $counts [regexp -line {^N1 .*delvtrand} $t] [regexp -line {^N2 .*delvtrand} $t] [regexp -line {^N3 .*delvtrand} $t]
+} {2 {a 1 {} 1} 1 0 1}
 
 # ---- the bench's checks on the range deck
 test bounds-1 {bounding bands outside 3.0 to 4.5 GHz at their one fine end pass} {

@@ -91,6 +91,50 @@ test run-2 {a small run gives its measure} -body {
 } -result 1
 
 
+# ---- mismatch: the netlist's offsets and the header's seed
+test mismatch-1 {every FinFET line gets a threshold offset drawn per instance, nothing else does} {
+    lassign [spice::mismatch_netlist ".subckt a x y\nNM1 y x 0 0 nmos_rvt l=20n nfin=2\nC1 y 0 1f\n  NM2 y x v v pmos_rvt l=20n nfin=1\n.ends\nN3 d g 0 0 nmos_lvt l=20n nfin=1\n" 0.015] t n counts
+    list $n $counts [regexp -all -line {delvtrand=\{agauss\(0,0.015,1\)\}$} $t] [regexp -line {^C1 y 0 1f$} $t] [string index $t end]
+} [list 3 {a 2 {} 1} 3 1 \n]
+
+test mismatch-2 {a pick takes lines by subcircuit and line; the counts are by subcircuit} {
+    proc gate_on_vbp {sub line} { expr {$sub eq "b" || [lindex $line 2] eq "VBP"} }
+    set net ".subckt a x\nN1 x VBP s VSS pmos_rvt l=20n nfin=2\nN2 x g s VSS nmos_rvt l=20n nfin=2\n.ends a\n.subckt b x\nN3 x g s VSS nmos_rvt l=40n nfin=8\n.ends b"
+    lassign [spice::mismatch_netlist $net 0.02 gate_on_vbp] t n counts
+    list $n $counts [regexp -line {^N1 .*delvtrand=\{agauss\(0,0.02,1\)\}$} $t] [regexp -line {^N2 .*delvtrand} $t] [regexp -line {^N3 .*delvtrand} $t]
+} {2 {a 1 b 1} 1 0 1}
+
+test mismatch-3 {a netlist without FinFETs is an error} -body {
+    spice::mismatch_netlist "C1 a 0 1f\nR1 a b 1" 0.015
+} -returnCodes error -match glob -result {*no FinFET line in the netlist}
+
+test mismatch-4 {a pick that takes no line is an error that names it} -body {
+    proc takes_none {sub line} { return 0 }
+    spice::mismatch_netlist "N1 x g s VSS nmos_rvt l=20n nfin=2" 0.015 takes_none
+} -returnCodes error -match glob -result {*no FinFET line in the netlist that takes_none takes}
+
+test seed-1 {the run's seed replaces signoff's: the line alone (drop), as the TDC's benches write it} {
+    spice::seeded_header "* ss\n.option seed=1 \n.temp 125" 505
+} "* ss\n.option seed=505\n.temp 125"
+
+test seed-2 {keep: only the seed changes, what followed it on the line stays} {
+    list [spice::seeded_header "* tt\n.option seed=1 \n.temp 25\n" 505 keep] \
+        [spice::seeded_header "* tt\n.option seed=1 reltol=1e-4\n" 202 keep] \
+        [spice::seeded_header "* tt\n.option seed=1 reltol=1e-4\n" 202 drop]
+} [list "* tt\n.option seed=505 \n.temp 25\n" "* tt\n.option seed=202 reltol=1e-4\n" "* tt\n.option seed=202\n"]
+
+test seed-3 {.options, any case, white space about the = are seed lines too} {
+    list [spice::seeded_header "  .OPTIONS Seed = 3 \n" 7] [spice::seeded_header ".options seed= 3 gmin=1e-15" 7 keep]
+} [list ".option seed=7\n" ".option seed=7 gmin=1e-15"]
+
+test seed-4 {a header without a seed gets one at its top} {
+    list [spice::seeded_header "* ss\n.temp 25\n" 101] [spice::seeded_header "* ss" 7 keep]
+} [list ".option seed=101\n* ss\n.temp 25\n" ".option seed=7\n* ss"]
+
+test seed-5 {rest is drop or keep} -body {
+    spice::seeded_header ".option seed=1" 7 all
+} -returnCodes error -match glob -result {*rest is drop or keep*}
+
 test seconds-1 {SPICE suffixes} {
     set got [list [spice::seconds 30p] [spice::seconds 1.5n] [spice::seconds 4meg] [spice::seconds 2] [spice::seconds 20fF]]
     set ok 1

@@ -155,24 +155,6 @@ test tdc-inl-fit-bad {a malformed item is refused} -body {
     tdc::inl_fit {{1 2}}
 } -returnCodes error -match glob -result {*not {s_start s_end err}*}
 
-# ---- netlist and header ----
-test tdc-mismatch-netlist {every transistor gets delvtrand, other lines stay} -body {
-    lassign [tdc::mismatch_netlist ".subckt a x y\nNM1 y x 0 0 nmos_rvt l=20n nfin=2\nC1 y 0 1f\nNM2 y x v v pmos_rvt l=20n nfin=1\n.ends" 0.015] text n
-    list $n [regexp -all {delvtrand=\{agauss\(0,0.015,1\)\}} $text] [string match "*C1 y 0 1f\n*" $text]
-} -result {2 2 1}
-
-test tdc-mismatch-none {a netlist without transistors is refused} -body {
-    tdc::mismatch_netlist "C1 a 0 1f" 0.015
-} -returnCodes error -match glob -result {*no transistor*}
-
-test tdc-seeded-header {the run's seed replaces signoff's} -body {
-    tdc::seeded_header "* ss\n.option seed=1 \n.temp 125" 505
-} -result "* ss\n.option seed=505\n.temp 125"
-
-test tdc-seeded-header-add {a header without a seed gets one} -body {
-    tdc::seeded_header "* ss" 7
-} -result "* ss\n.option seed=7"
-
 # ---- the stimulus ----
 proc plan3 {} {
     tdc::plan [list [dict create kind hold u 130.0 at_fall release] [dict create kind A u 45.0 cal {1 0}] \

@@ -756,44 +756,8 @@ proc dco::buffer_figures {log} {
 
 # ---------------------------------------------------------------- mismatch and cost
 
-# The leaf-cell netlist src in a copy dst, with a threshold offset drawn per instance by ngspice
-# (delvtrand, a BSIM-CMG instance parameter; agauss sigma volts) on each FinFET line that pick
-# takes: pick is a command prefix called with the enclosing subcircuit's name ("" outside one) and
-# the line, and returns 1 for a line that takes an offset. Returns a dict: subcircuit -> number of
-# its FinFET lines given one. A netlist in which pick takes no line is an error.
-proc dco::mismatch_netlist {src dst sigma pick} {
-    set out {}
-    set counts [dict create]
-    set sub ""
-    foreach line [split [spice::slurp $src] \n] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} { set sub $name }
-        if {[regexp -nocase {^\.ends} $line]} { set sub "" }
-        if {[regexp -nocase {^n\S*\s.*\s[np]mos_\w+\s} $line] && [{*}$pick $sub $line]} {
-            append line " delvtrand=\{agauss(0,$sigma,1)\}"
-            dict incr counts $sub
-        }
-        lappend out $line
-    }
-    if {![dict size $counts]} { error "dco: no FinFET line in $src that [list $pick] takes" }
-    set f [open $dst w]
-    puts $f [join $out \n]
-    close $f
-    return $counts
-}
-
-# A pick for dco::mismatch_netlist: every FinFET outside the subcircuits named in skip.
+# A pick for spice::mismatch_netlist: every FinFET outside the subcircuits named in skip.
 proc dco::outside {skip sub line} { return [expr {$sub ni $skip}] }
-
-# The corner's header src in a copy dst, with its seed replaced (or added, if it has none).
-proc dco::seeded_header {src dst seed} {
-    set text [spice::slurp $src]
-    if {![regsub -line {^\.option seed=\S+} $text ".option seed=$seed" text]} {
-        set text ".option seed=$seed\n$text"
-    }
-    set f [open $dst w]
-    puts -nonewline $f $text
-    close $f
-}
 
 # Log a deck's cost: its transient's stop time and step, its time points and ngspice's elapsed
 # seconds (the CPU time of a run alone on one thread). Returns the elapsed seconds, or "" where

@@ -128,6 +128,52 @@ proc spice::slurp {path} {
     return $t
 }
 
+# ---- mismatch: the specification's threshold offset, drawn per instance by ngspice
+
+# The leaf-cell netlist's text with a threshold offset (delvtrand, a BSIM-CMG instance parameter;
+# agauss sigma volts, drawn per instance from the deck's seed) on each FinFET line that pick takes.
+# pick is a command prefix called with the enclosing subcircuit's name ("" outside one) and the
+# line, returning 1 for a line that takes an offset; without one, every FinFET line takes one.
+# Returns {text n counts}: the netlist's text, the number of lines given an offset, and a dict
+# subcircuit -> its lines given one. A netlist in which no line is given one is an error.
+proc spice::mismatch_netlist {text sigma {pick ""}} {
+    set out {}
+    set counts [dict create]
+    set n 0
+    set sub ""
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} { set sub $name }
+        if {[regexp -nocase {^\.ends} $line]} { set sub "" }
+        if {[regexp -nocase {^\s*n\S*\s.*\s[np]mos_\S+} $line] && ($pick eq "" || [{*}$pick $sub $line])} {
+            append line " delvtrand=\{agauss(0,$sigma,1)\}"
+            dict incr counts $sub
+            incr n
+        }
+        lappend out $line
+    }
+    if {!$n} {
+        error "spice: no FinFET line in the netlist[expr {$pick eq "" ? "" : " that [list $pick] takes"}]"
+    }
+    return [list [join $out \n] $n $counts]
+}
+
+# The corner header's text with the run's seed in place of signoff's: each `.option seed=` line
+# (`.options` too, in any case, white space about the `=`) names the seed. With rest "drop" the
+# line becomes `.option seed=SEED` alone (the TDC's benches); with rest "keep" only the seed
+# changes, and what followed it on the line stays as it stood (the DCO's benches). A header
+# without a seed line gains `.option seed=SEED` at its top.
+proc spice::seeded_header {text seed {rest drop}} {
+    switch -- $rest {
+        drop { set re {^\s*\.options?\s+seed\s*=.*$} }
+        keep { set re {^\s*\.options?\s+seed\s*=\s*\S+} }
+        default { error "spice: seeded_header: rest is drop or keep, not $rest" }
+    }
+    if {![regsub -all -line -nocase $re $text ".option seed=$seed" text]} {
+        set text ".option seed=$seed\n$text"
+    }
+    return $text
+}
+
 # The failures that ngspice reports with exit code 0.
 proc spice::check_log {text {where log}} {
     foreach pattern {
