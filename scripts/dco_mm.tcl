@@ -185,8 +185,6 @@ proc mm::seed {ctx base cells seed} {
         set d [dco::deck $c $dir $segs [list tag range$n read cross buffers 0 prelude_ns $mm::prelude_ns \
                                          vbp_hold_ns $mm::vbp_hold_ns fmax_hz $fmax avg {vbp VBP}]]
         set rc [catch {spice::run_parallel [list $d] 1} err]
-        # reap the run's shell, so that the bench's run-time line counts it
-        catch {exec true}
         set log [spice::slurp [file rootname $d].log]
         set el [dco::cost $d $log]
         if {$el ne ""} { set secs [expr {$secs + $el}] }

@@ -90,10 +90,6 @@ proc supply::run {deck} {
     variable secs
     variable points
     set log [dict get [spice::run_parallel [list $deck] 1] $deck]
-    # reap the finished run's shell now (Tcl reaps a background child at its next exec), so that
-    # the bench's run-time line counts its CPU time among the children's; without it the last
-    # deck's was left out (2026-12-22: 412.0 s of children's CPU against 790.8 s of ngspice's time)
-    catch {exec true}
     regexp -line {^\.tran (\S+) (\S+) } [spice::slurp $deck] -> step stop
     if {![regexp -line {Total elapsed time \(seconds\) = ([0-9.]+)} $log -> el] &&
         ![regexp -line {Total analysis time \(seconds\) = ([0-9.]+)} $log -> el]} { set el "?" }

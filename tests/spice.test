@@ -161,6 +161,34 @@ test parallel-2 {a failing deck among several is an error after all have ended} 
     spice::run_parallel [list $a $b] 2
 } -returnCodes error -match glob -result {spice:*}
 
+test parallel-3 {every deck's shell is reaped before run_parallel returns: their CPU time is among the children's} -setup {
+    # an ngspice that spends some CPU and prints its own (the shell's `times`: its own line first)
+    set bin [file join $tmp fakebin]
+    file mkdir $bin
+    set f [open [file join $bin ngspice] w]
+    puts $f "#!/bin/sh\ni=0\nwhile \[ \$i -lt 150000 \]; do i=\$((i+1)); done\ntimes"
+    close $f
+    file attributes [file join $bin ngspice] -permissions 0755
+    set path $::env(PATH)
+    set ::env(PATH) "$bin:$path"
+    # any child that an earlier test left is reaped now, not inside the run below
+    catch {exec true}
+} -body {
+    set d [spice::rundir [file join $tmp p3]]
+    set decks [lmap n {a b} { spice::write_deck [file join $d $n.sp] $n "r1 a 0 1k" }]
+    lassign [spice::stat_cpu [spice::slurp /proc/self/stat]] - kids0
+    set logs [spice::run_parallel $decks 2]
+    lassign [spice::stat_cpu [spice::slurp /proc/self/stat]] - kids1
+    set own 0.0
+    foreach deck $decks {
+        regexp {^(\d+)m([0-9.]+)s (\d+)m([0-9.]+)s} [dict get $logs $deck] -> um us sm ss
+        set own [expr {$own + 60 * $um + $us + 60 * $sm + $ss}]
+    }
+    list [expr {$own > 0.1}] [expr {$kids1 - $kids0 >= $own - 0.03}]
+} -cleanup {
+    set ::env(PATH) $path
+} -result {1 1}
+
 removeDirectory spice_tmp
 test statcpu-1 {CPU seconds from a /proc stat line, a process name with a space and a parenthesis} {
     # fields after the name: state ppid pgrp session tty tpgid flags minflt cminflt majflt cmajflt

@@ -83,7 +83,9 @@ proc spice::run {deck} {
 
 # Start several decks at once, at most $jobs together, and wait for them all. Returns a dict
 # deck -> log text; raises the first failure after every run has ended. No wall-clock limit, as
-# spice::run.
+# spice::run. Each deck runs in a shell opened as a pipeline, and once its exit code is written
+# the pipeline is closed, which waits for the shell: so every run has been reaped when this
+# returns, and its CPU time is among the children's that spice::run_time reads.
 proc spice::run_parallel {decks jobs} {
     set pending $decks
     set running {}
@@ -96,16 +98,20 @@ proc spice::run_parallel {decks jobs} {
             set dir [file dirname [file normalize $deck]]
             set log [file rootname [file normalize $deck]].log
             file delete $log.rc
-            exec sh -c "cd '$dir' && ngspice -b '[file tail $deck]' > '$log' 2>&1; echo \$? > '$log.rc.tmp' && mv '$log.rc.tmp' '$log.rc'" &
-            dict set running $deck $log
+            set sh "cd '$dir' && ngspice -b '[file tail $deck]' > '$log' 2>&1; echo \$? > '$log.rc.tmp' && mv '$log.rc.tmp' '$log.rc'"
+            dict set running $deck [list $log [open |[list sh -c $sh 2>@stderr] r]]
         }
         after 200
-        dict for {deck log} $running {
+        dict for {deck run} $running {
+            lassign $run log ch
             if {[file exists $log.rc]} {
                 set rc [string trim [spice::slurp $log.rc]]
                 if {$rc eq ""} { continue }
                 file delete $log.rc
                 dict unset running $deck
+                # the shell ends once its .rc is in place: closing the (blocking) pipeline waits
+                # for it and reaps it; its own exit status adds nothing to the .rc's
+                catch {close $ch}
                 set text [spice::slurp $log]
                 if {$rc != 0} {
                     lappend failed "ngspice exited $rc on [file tail $deck]; see $log"
