@@ -122,10 +122,10 @@ proc bench::run {ctx dir segs opts {read results}} {
     return [dco::$read $log $segs]
 }
 
-# Log a deck's cost (dco::cost) and add ngspice's elapsed seconds to the bench's.
+# Log a deck's cost (spice::cost) and add ngspice's run time to the bench's.
 proc bench::cost {deck log} {
     variable secs
-    set el [dco::cost $deck $log]
+    set el [lindex [spice::cost $deck $log] 0]
     if {$el ne ""} { set secs [expr {$secs + $el}] }
 }
 

@@ -186,7 +186,7 @@ proc mm::seed {ctx base cells seed} {
                                          vbp_hold_ns $mm::vbp_hold_ns fmax_hz $fmax avg {vbp VBP}]]
         set rc [catch {spice::run_parallel [list $d] 1} err]
         set log [spice::slurp [file rootname $d].log]
-        set el [dco::cost $d $log]
+        set el [lindex [spice::cost $d $log] 0]
         if {$el ne ""} { set secs [expr {$secs + $el}] }
         if {$rc && [string match "*ngspice exited*" $err]} { error "dco_mm: seed $seed: $err" }
         if {[catch {mm::read $log $segs} rows opts]} {

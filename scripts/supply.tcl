@@ -84,20 +84,16 @@ namespace eval supply {
     variable points 0
 }
 
-# Run one deck alone; returns its log. Logs its cost: simulated time, step, time points and
-# ngspice's "Total elapsed time" (the CPU time of a run alone on one thread).
+# Run one deck alone; returns its log. Logs its cost (spice::cost: simulated time, step, time
+# points and ngspice's run time) and adds the run time and points to the bench's.
 proc supply::run {deck} {
     variable secs
     variable points
     set log [dict get [spice::run_parallel [list $deck] 1] $deck]
-    regexp -line {^\.tran (\S+) (\S+) } [spice::slurp $deck] -> step stop
-    if {![regexp -line {Total elapsed time \(seconds\) = ([0-9.]+)} $log -> el] &&
-        ![regexp -line {Total analysis time \(seconds\) = ([0-9.]+)} $log -> el]} { set el "?" }
     if {[regexp -all -line {^No\. of Data Rows} $log] > 1} { error "supply: [file tail $deck] ran its transient more than once" }
-    if {![regexp -line {No\. of Data Rows : ([0-9]+)} $log -> np]} { set np "?" }
-    if {[string is double -strict $el]} { set secs [expr {$secs + $el}] }
-    if {[string is integer -strict $np]} { incr points $np }
-    spice::say "deck [file tail $deck]: [format %.2f [expr {1e9 * [spice::seconds $stop]}]] ns simulated at steps of $step at most, $np time points, $el s of ngspice's run time"
+    lassign [spice::cost $deck $log] el np
+    if {$el ne ""} { set secs [expr {$secs + $el}] }
+    if {$np ne ""} { incr points $np }
     return $log
 }
 

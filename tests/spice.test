@@ -135,6 +135,16 @@ test seed-5 {rest is drop or keep} -body {
     spice::seeded_header ".option seed=1" 7 all
 } -returnCodes error -match glob -result {*rest is drop or keep*}
 
+# ---- a deck's cost
+test cost-1 {the cost line and its figures: elapsed time first, else analysis time} -setup {file mkdir $tmp} -body {
+    set d [spice::write_deck [file join $tmp cost.sp] cost ".tran 1.225p 25.42n 0 1.225p\n.meas tran x find v(a) at=1n"]
+    list [spice::cost $d "No. of Data Rows : 86076\nTotal analysis time (seconds) = 308.1\nTotal elapsed time (seconds) = 308.362 \n"] \
+        [spice::cost $d "No. of Data Rows : 12\nTotal analysis time (seconds) = 2.5\n"] [spice::cost $d "nothing"]
+} -cleanup {file delete [file join $tmp cost.sp]} -result {{308.362 86076} {2.5 12} {{} {}}} -output {# deck cost.sp: 25.42 ns simulated at steps of 1.225p at most, 86076 time points, 308.362 s of ngspice's run time
+# deck cost.sp: 25.42 ns simulated at steps of 1.225p at most, 12 time points, 2.5 s of ngspice's run time
+# deck cost.sp: 25.42 ns simulated at steps of 1.225p at most, ? time points, ? s of ngspice's run time
+}
+
 test seconds-1 {SPICE suffixes} {
     set got [list [spice::seconds 30p] [spice::seconds 1.5n] [spice::seconds 4meg] [spice::seconds 2] [spice::seconds 20fF]]
     set ok 1

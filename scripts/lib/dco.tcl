@@ -754,21 +754,10 @@ proc dco::buffer_figures {log} {
     return $r
 }
 
-# ---------------------------------------------------------------- mismatch and cost
+# ---------------------------------------------------------------- mismatch
 
 # A pick for spice::mismatch_netlist: every FinFET outside the subcircuits named in skip.
 proc dco::outside {skip sub line} { return [expr {$sub ni $skip}] }
-
-# Log a deck's cost: its transient's stop time and step, its time points and ngspice's elapsed
-# seconds (the CPU time of a run alone on one thread). Returns the elapsed seconds, or "" where
-# the log does not give them.
-proc dco::cost {deck log} {
-    regexp -line {^\.tran (\S+) (\S+) } [spice::slurp $deck] -> step stop
-    if {![regexp -line {Total elapsed time \(seconds\) = ([0-9.]+)} $log -> el]} { set el "?" }
-    if {![regexp -line {No\. of Data Rows : ([0-9]+)} $log -> np]} { set np "?" }
-    spice::say "deck [file tail $deck]: [format %.2f [expr {1e9 * [spice::seconds $stop]}]] ns simulated at steps of $step at most, $np time points, $el s elapsed in ngspice"
-    return [expr {[string is double -strict $el] ? $el : ""}]
-}
 
 # ---------------------------------------------------------------- preset (loop bench)
 

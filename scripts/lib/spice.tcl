@@ -251,6 +251,18 @@ proc spice::say {args} {
     flush stdout
 }
 
+# Log a deck's cost: its transient's stop time and largest step, its time points and ngspice's
+# run time (its "Total elapsed time", else its "Total analysis time": the CPU time of a run alone
+# on one thread). Returns {seconds points}, each "" where the log does not give it.
+proc spice::cost {deck log} {
+    regexp -line {^\.tran (\S+) (\S+) } [spice::slurp $deck] -> step stop
+    if {![regexp -line {Total elapsed time \(seconds\) = ([0-9.]+)} $log -> el] &&
+        ![regexp -line {Total analysis time \(seconds\) = ([0-9.]+)} $log -> el]} { set el "?" }
+    if {![regexp -line {No\. of Data Rows : ([0-9]+)} $log -> np]} { set np "?" }
+    spice::say "deck [file tail $deck]: [format %.2f [expr {1e9 * [spice::seconds $stop]}]] ns simulated at steps of $step at most, $np time points, $el s of ngspice's run time"
+    return [list [expr {[string is double -strict $el] ? $el : ""}] [expr {[string is integer -strict $np] ? $np : ""}]]
+}
+
 # CPU seconds from a /proc/PID/stat line: {own children}, own = utime + stime of the process,
 # children = cutime + cstime of every child it has waited for (ngspice runs, Icarus, the shells of
 # the parallel runner and theirs), in clock ticks of tck a second.
