@@ -83,7 +83,9 @@ proc spice::run {deck} {
 
 # Start several decks at once, at most $jobs together, and wait for them all. Returns a dict
 # deck -> log text; raises the first failure after every run has ended. No wall-clock limit, as
-# spice::run.
+# spice::run. Each deck runs in a shell opened as a pipeline, and once its exit code is written
+# the pipeline is closed, which waits for the shell: so every run has been reaped when this
+# returns, and its CPU time is among the children's that spice::run_time reads.
 proc spice::run_parallel {decks jobs} {
     set pending $decks
     set running {}
@@ -96,16 +98,20 @@ proc spice::run_parallel {decks jobs} {
             set dir [file dirname [file normalize $deck]]
             set log [file rootname [file normalize $deck]].log
             file delete $log.rc
-            exec sh -c "cd '$dir' && ngspice -b '[file tail $deck]' > '$log' 2>&1; echo \$? > '$log.rc.tmp' && mv '$log.rc.tmp' '$log.rc'" &
-            dict set running $deck $log
+            set sh "cd '$dir' && ngspice -b '[file tail $deck]' > '$log' 2>&1; echo \$? > '$log.rc.tmp' && mv '$log.rc.tmp' '$log.rc'"
+            dict set running $deck [list $log [open |[list sh -c $sh 2>@stderr] r]]
         }
         after 200
-        dict for {deck log} $running {
+        dict for {deck run} $running {
+            lassign $run log ch
             if {[file exists $log.rc]} {
                 set rc [string trim [spice::slurp $log.rc]]
                 if {$rc eq ""} { continue }
                 file delete $log.rc
                 dict unset running $deck
+                # the shell ends once its .rc is in place: closing the (blocking) pipeline waits
+                # for it and reaps it; its own exit status adds nothing to the .rc's
+                catch {close $ch}
                 set text [spice::slurp $log]
                 if {$rc != 0} {
                     lappend failed "ngspice exited $rc on [file tail $deck]; see $log"
@@ -126,6 +132,52 @@ proc spice::slurp {path} {
     set t [read $f]
     close $f
     return $t
+}
+
+# ---- mismatch: the specification's threshold offset, drawn per instance by ngspice
+
+# The leaf-cell netlist's text with a threshold offset (delvtrand, a BSIM-CMG instance parameter;
+# agauss sigma volts, drawn per instance from the deck's seed) on each FinFET line that pick takes.
+# pick is a command prefix called with the enclosing subcircuit's name ("" outside one) and the
+# line, returning 1 for a line that takes an offset; without one, every FinFET line takes one.
+# Returns {text n counts}: the netlist's text, the number of lines given an offset, and a dict
+# subcircuit -> its lines given one. A netlist in which no line is given one is an error.
+proc spice::mismatch_netlist {text sigma {pick ""}} {
+    set out {}
+    set counts [dict create]
+    set n 0
+    set sub ""
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} { set sub $name }
+        if {[regexp -nocase {^\.ends} $line]} { set sub "" }
+        if {[regexp -nocase {^\s*n\S*\s.*\s[np]mos_\S+} $line] && ($pick eq "" || [{*}$pick $sub $line])} {
+            append line " delvtrand=\{agauss(0,$sigma,1)\}"
+            dict incr counts $sub
+            incr n
+        }
+        lappend out $line
+    }
+    if {!$n} {
+        error "spice: no FinFET line in the netlist[expr {$pick eq "" ? "" : " that [list $pick] takes"}]"
+    }
+    return [list [join $out \n] $n $counts]
+}
+
+# The corner header's text with the run's seed in place of signoff's: each `.option seed=` line
+# (`.options` too, in any case, white space about the `=`) names the seed. With rest "drop" the
+# line becomes `.option seed=SEED` alone (the TDC's benches); with rest "keep" only the seed
+# changes, and what followed it on the line stays as it stood (the DCO's benches). A header
+# without a seed line gains `.option seed=SEED` at its top.
+proc spice::seeded_header {text seed {rest drop}} {
+    switch -- $rest {
+        drop { set re {^\s*\.options?\s+seed\s*=.*$} }
+        keep { set re {^\s*\.options?\s+seed\s*=\s*\S+} }
+        default { error "spice: seeded_header: rest is drop or keep, not $rest" }
+    }
+    if {![regsub -all -line -nocase $re $text ".option seed=$seed" text]} {
+        set text ".option seed=$seed\n$text"
+    }
+    return $text
 }
 
 # The failures that ngspice reports with exit code 0.
@@ -197,6 +249,18 @@ proc spice::figure {name value {fmt %.6g}} {
 proc spice::say {args} {
     puts "# [join $args]"
     flush stdout
+}
+
+# Log a deck's cost: its transient's stop time and largest step, its time points and ngspice's
+# run time (its "Total elapsed time", else its "Total analysis time": the CPU time of a run alone
+# on one thread). Returns {seconds points}, each "" where the log does not give it.
+proc spice::cost {deck log} {
+    regexp -line {^\.tran (\S+) (\S+) } [spice::slurp $deck] -> step stop
+    if {![regexp -line {Total elapsed time \(seconds\) = ([0-9.]+)} $log -> el] &&
+        ![regexp -line {Total analysis time \(seconds\) = ([0-9.]+)} $log -> el]} { set el "?" }
+    if {![regexp -line {No\. of Data Rows : ([0-9]+)} $log -> np]} { set np "?" }
+    spice::say "deck [file tail $deck]: [format %.2f [expr {1e9 * [spice::seconds $stop]}]] ns simulated at steps of $step at most, $np time points, $el s of ngspice's run time"
+    return [list [expr {[string is double -strict $el] ? $el : ""}] [expr {[string is integer -strict $np] ? $np : ""}]]
 }
 
 # CPU seconds from a /proc/PID/stat line: {own children}, own = utime + stime of the process,
