@@ -4,7 +4,10 @@
 @PREAMBLE@
 .include @ROOT@/spice/dco.sp
 @TEMP@
-.options method=trap
+* rshunt: 1 TOhm from every node to ground, 0.7 pA at 0.7 V against microamperes in the bias's
+* smallest branch; with it every operating point of the dco_mm bench's 26 seeds is found, without it
+* one in fourteen at tt was not (docs/notes/dco-bias-mismatch-attempt2.md)
+.options method=trap rshunt=1e12
 @NODESET@
 
 * supply, reset (KICK) and the code lines, as the logic drives them

@@ -13,24 +13,24 @@ C {devices/opin.sym} -400 200 0 0 {name=p_OUTN lab=OUTN}
 C {devices/iopin.sym} -400 240 0 0 {name=p_VR lab=VR}
 C {devices/iopin.sym} -400 280 0 0 {name=p_VDD lab=VDD}
 C {devices/iopin.sym} -400 320 0 0 {name=p_VSS lab=VSS}
-C {pfet.sym} 0 0 0 0 {name=M1 model=pmos_rvt l=40n nfin=1150}
+C {pfet.sym} 0 0 0 0 {name=M1 model=pmos_slvt l=40n nfin=266}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=hm}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=VBP}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {header top, a quarter of the ring current (sized at 6 mA; about 5.3 mA at tt, 25 C with the flat bias): about 1.1 to 1.3 uA a fin keeps it near threshold where gds/I is lowest; twice minimum length} -20 45 0 0 0 0.12 0.12 {}
-C {pfet.sym} 360 0 0 0 {name=M2 model=pmos_rvt l=40n nfin=4600}
+T {header top, a quarter of the ring current (about 5.2 mA at tt, 25 C): 266 slvt fins, 8.3 times the bias's replica MA1 (the header mirrors the replica 33:1); slvt at |Vgs| near 0.45 V keeps VBP 0.22 V or more above VSS at ss, 125 C, so the bias's amplifier keeps its gain; twice minimum length} -20 45 0 0 0 0.12 0.12 {}
+C {pfet.sym} 360 0 0 0 {name=M2 model=pmos_slvt l=40n nfin=532}
 C {devices/lab_pin.sym} 380 -30 0 1 {name=l5 lab=VR}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=VBP}
 C {devices/lab_pin.sym} 380 30 0 1 {name=l7 lab=hm}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l8 lab=VDD}
-T {header bottom on the same gate, 4x the top: a self-cascode that holds the top drain; gds/I about 0.5 /V with 150 mV or more across the pair} 340 45 0 0 0 0.12 0.12 {}
+T {header bottom on the same gate, 2x the top (as the replica's MA2 over MA1): a self-cascode that holds the top drain; with the top at half the bottom's fins the two devices' threshold draws weigh about alike} 340 45 0 0 0 0.12 0.12 {}
 C {pfet.sym} 720 0 0 0 {name=M3 model=pmos_slvt l=20n nfin=288}
 C {devices/lab_pin.sym} 740 -30 0 1 {name=l9 lab=OUTP}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l10 lab=INP}
 C {devices/lab_pin.sym} 740 30 0 1 {name=l11 lab=VR}
 C {devices/lab_pin.sym} 740 0 0 1 {name=l12 lab=VR}
-T {ring inverter pull-up: slvt so the 0.42 V rail is well above threshold (less corner and rail spread); 288 fins set the rail near 0.42 V at 6 mA (0.40 V at the flat bias's 5.3 mA, tt, 25 C)} 700 45 0 0 0 0.12 0.12 {}
+T {ring inverter pull-up: slvt so the 0.42 V rail is well above threshold (less corner and rail spread); 288 fins set the rail near 0.42 V at 6 mA (0.40 V at about 5.2 mA, tt, 25 C)} 700 45 0 0 0 0.12 0.12 {}
 C {nfet.sym} 1080 0 0 0 {name=M4 model=nmos_slvt l=20n nfin=216}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l13 lab=OUTP}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l14 lab=INP}

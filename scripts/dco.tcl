@@ -87,7 +87,7 @@ namespace eval bench {
     variable prelude_ns 2.5
     # Start-up (R6): the supply ramps in ramp_ns with no initial condition while KICK, high with
     # VDD, pulls P0 low; KICK falls hold_ns after the ramp. The least run that shows the start:
-    # the beta multiplier must have left its zero-current point before KICK falls, so that the
+    # the bias must have left its zero-current point before KICK falls, so that the
     # ring starts from KICK's differential state and not from a symmetric ramp of its rail (which
     # can latch it at -40 C). After a 2 ns ramp at ss, -40 C (the slowest start: weakest start-up
     # device, coldest) the bias left it about 7.5 ns in (ring rail 0.20 V at 8 ns, 0.35 V at 11 ns
@@ -98,6 +98,9 @@ namespace eval bench {
     # to 0.35 V 26.4 ns in and the ring rail reaches 0.37 V (88 % of its 0.42 V running, as at the
     # 11 ns release before) at 34.4 ns (a hand copy of this deck run to 60 ns, 2026-12-22): KICK now
     # falls 33 ns after the ramp (35 ns). The ring, left to itself, ran from 25.8 ns in that deck.
+    # Those hand figures are of the bias before the replica loop (docs/notes/dco-bias-mismatch-
+    # attempt2.md); with the loop this deck runs at every point at the same release (4.724 GHz at
+    # band 0 at ss, -40 C).
     variable ramp_ns 2.0
     variable hold_ns 33.0
     # its window: three periods or more at 3.0 GHz (3.4 GHz at ss, -40 C 0.3 ns after KICK falls),
@@ -294,7 +297,7 @@ proc bench::main {} {
 
     # ---- 4. start-up from a supply ramp with no initial condition (R6): the ring must run,
     # differentially, after the ramp and the KICK release, at a third of band 0's rate or more
-    # (the bias's beta multiplier is still approaching its operating point when KICK falls).
+    # (the bias is still approaching its operating point when KICK falls).
     set segs [list [list 0 $fmid $bench::fine_window_ns]]
     if {[catch {bench::run $ctx $dir $segs [list tag startup buffers 0 ramp_ns $bench::ramp_ns hold_ns $bench::hold_ns kick 1 fmax_hz $f_high]} su]} {
         error "dco: the ring did not start from the supply ramp at $corner, $temp C: [lindex [split $su \n] 0]"

@@ -10,7 +10,7 @@
 #      gain there (dco::fine_for); run again one band over (probe_fine1, 2) when the two do not
 #      bracket 4 GHz;
 #   3. ripple: that code from the operating point, VBP held until 1 ns as the dco bench does, the
-#      supply VDD with a 5 mV peak, 100 MHz sinusoid from time 0, settled settle_ns, then whole
+#      supply VDD with a 5 mV peak, 100 MHz sinusoid from 1 ns, settled settle_ns from time 0, then whole
 #      ripple periods (ten for `supply`, two for `supply_short`); trap, the step at most 1/200 of
 #      the DCO's period (1.225 ps at 4 GHz); every time point of CLKOUT, OUTP, OUTN, VBP, VDD and
 #      the ring rail written to a rawfile;
@@ -215,7 +215,11 @@ proc supply::deck {ctx dir band fine settle periods step_ps ripple} {
     set rawpath [file join $dir $tag.raw]
     set opts [list tag $tag read cross buffers 0 prelude_ns $settle vbp_hold_ns $supply::vbp_hold_ns \
                   maxstep_ps [format %.4f $step_ps] raw [list $tag.raw {v(CLKOUT) v(VBP)}]]
-    if {$ripple} { lappend opts supply "sin($vdd [format %g $amp] [format %g $fm] 0 0 0)" }
+    # The ripple starts at the anchor (vbp_hold_ns), when the ring runs: the ring starts from its
+    # operating point, an unstable still point, and a ripple from time 0 tipped it out a quarter
+    # period apart from the clean run at ff, -40 C, so that the runs' edges could not be paired
+    # (docs/notes/dco-bias-mismatch-attempt2.md). Until the anchor both decks are the same.
+    if {$ripple} { lappend opts supply "sin($vdd [format %g $amp] [format %g $fm] [format %g [expr {1e-9 * $supply::vbp_hold_ns}]] 0 0)" }
     # one segment: its window's measures (one period) check that the ring runs
     set d [dco::deck $ctx $dir [list [list $band $fine [format %.4f $win] 0.0 1]] $opts]
     return [list $d $rawpath [expr {1e-9 * ($settle + $win + 0.02)}]]
@@ -279,8 +283,8 @@ proc supply::main {form} {
         dict set e $rk clk [supply::rises [dict get $cols time] [dict get $cols v(clkout)] $lev_c]
         dict set e $rk outp [supply::rises [dict get $cols time] [dict get $cols v(outp)] $lev_p]
     }
-    # edges are paired by count from the anchor, the release of VBP's hold (both runs alike
-    # until then but for the ripple's first nanosecond)
+    # edges are paired by count from the anchor, the release of VBP's hold and the ripple's start
+    # (both runs alike until then)
     set ta [expr {1e-9 * $supply::vbp_hold_ns}]
     set pc [supply::pair [dict get $e 0 clk] [dict get $e 1 clk] $ta $t0 $t1 CLKOUT]
     set pp [supply::pair [dict get $e 0 outp] [dict get $e 1 outp] $ta $t0 $t1 OUTP]

@@ -33,7 +33,7 @@ namespace eval dco {
     # period and the last crossing are both inside it.
     variable min_cycles 3.5
     # Where nothing is predicted yet (the probe deck), windows hold 3.5 periods at 1.3 GHz,
-    # below the slowest band at any corner and temperature (1.56 GHz, ss at -40 C).
+    # below the slowest band at any corner and temperature (1.40 GHz, ss at -40 C).
     variable probe_window_ns 2.7
     # Steps: at least 55 a cycle at the fastest frequency of the deck, and never above 2.5 ps.
     variable maxstep_ps 2.5
@@ -713,9 +713,15 @@ proc dco::deck {ctx dir segs {opts {}}} {
 }
 
 # The .nodeset line of a deck whose first fine code is fine, at supply vdd.
+# The bias's nodes from its operating point at tt, 25 C (VBP 0.31, A 0.37, B 0.29, the diode stack
+# 0.08/0.16/0.25, the replica's and MB's middle nodes 0.11 V under VDD, the sink's middle 0.14): with A and B alone one
+# mismatch seed of the dco_mm bench (1414 at tt) found no operating point, and with the stack's and
+# the middle nodes' guesses it does (docs/notes/dco-bias-mismatch-attempt2.md).
 proc dco::nodeset {vdd fine} {
     set vr 0.42
-    set v [list "v(VBP)=[format %.4g [expr {$vdd - 0.4}]]" "v(xdco.VR)=$vr" "v(xbias.nb1)=0.35" "v(xbias.pb)=[format %.4g [expr {$vdd - 0.4}]]"]
+    set mid [format %.4g [expr {$vdd - 0.11}]]
+    set v [list "v(VBP)=[format %.4g [expr {$vdd - 0.4}]]" "v(xdco.VR)=$vr" "v(xbias.a)=0.37" "v(xbias.b)=0.30" \
+               "v(xbias.c)=0.25" "v(xbias.c2)=0.16" "v(xbias.c1)=0.08" "v(xbias.ma)=$mid" "v(xbias.mb)=$mid" "v(xbias.ns)=0.015" "v(xbias.x)=0.14"]
     foreach n {xdco.P0 xdco.N0 xdco.P1 xdco.N1 xdco.P2 xdco.N2 OUTP OUTN} { lappend v "v($n)=[expr {$vr / 2.0}]" }
     set m [expr {$fine >> 5}]
     for {set j 1} {$j < 16} {incr j} { lappend v "v(xdco.UL$j)=[expr {$m < $j ? $vdd : 0}]" }

@@ -110,10 +110,14 @@ proc modelmeas::dco_decks {ctx dir {kv 1}} {
         foreach c $fcodes { lappend segs [expr {$c == $top ? [list $b $c "" $swing_settle_ns] : [list $b $c]}] }
     }
     set vdd [dict get $ctx vdd]
-    set d1 [dco::deck $ctx $dir $segs {tag model_dco ncyc 8}]
+    # Every window holds 3.5 periods at 1.3 GHz, below the slowest band at any corner (dco's
+    # probe window): the default 1.5 ns held fewer than two whole periods of band 24 at ss, 125 C
+    # once the band bank was 14 fF a unit (docs/notes/dco-bias-mismatch-attempt2.md).
+    set win [list window_ns $dco::probe_window_ns]
+    set d1 [dco::deck $ctx $dir $segs [list tag model_dco {*}$win]]
     set ksegs [lmap b $kv_bands {list $b $mid "" $jump_settle_ns}]
     set d2 ""
-    if {$kv} { set d2 [dco::deck $ctx $dir $ksegs [list tag model_dco_vdd ncyc 8 vdd [expr {$vdd + $dv}]]] }
+    if {$kv} { set d2 [dco::deck $ctx $dir $ksegs [list tag model_dco_vdd vdd [expr {$vdd + $dv}] {*}$win]] }
     return [dict create dir $dir segs $segs d1 $d1 ksegs $ksegs d2 $d2 fcodes $fcodes]
 }
 

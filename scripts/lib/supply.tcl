@@ -98,8 +98,8 @@ proc supply::pp {xs} {
 
 # Pairs the edges of two runs of one clock, edge by edge: clean and rip are the runs' rising
 # edges from the anchor time ta on (each checked as a running clock over that whole span, so that
-# no edge is missing); both runs start alike (from one operating point, the ripple starting from
-# zero), so the rippled edge nearest the first clean edge after ta, which must lie within a
+# no edge is missing); both runs start alike (from one operating point, the ripple starting at
+# the anchor), so the rippled edge nearest the first clean edge after ta, which must lie within a
 # quarter period of it, is that edge's fellow, and the fellows of later edges follow by count
 # (however far the ripple then moves the rippled run, as under a fault). Returns the {clean rip}
 # pairs whose clean edge lies within [t0, t1); fails when an edge is missing, the anchor edges
