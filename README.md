@@ -44,38 +44,38 @@ nine points (tt, ss, ff at -40, 25 and 125 C), the `model`, `supply` and `cnt` b
 and ff, the short `supply_short` at tt, the `dco_mm` bench (the range under mismatch) at tt and at
 ss and ff at 125 C, the `tdc` bench (three mismatch seeds) and the `tdcn`
 bench at ss, the `instage` bench at ss and ff, and the logic bench. Their figures below are from
-the CI rehearsal of commit dd0e392 (`.ci/run` on a clean clone, 2026-12-23 from 15:16 UTC, 8 cores,
-28.7 minutes with nothing else running; the rehearsals of 25b3754 and b3a0dfa, on the same design
-without `dco_mm`, gave the same figures to the last digit; verdict SIGNOFF OPEN: every failure on the
-open list, the six faults caught; logs under that clone's build/signoff/iwagro/). This commit carries the DCO's bias made nearly flat over
-temperature (a Vgs/R share beside the PTAT multiplier, docs/notes/dco-bias-flat.md) with the band
-unit at 12 fF, the 10 pF Ct that carries the header's gate along with a supply ripple
-(docs/notes/supply-ct.md) and the counter's faster sample chain (docs/notes/cnt-sample-chain-2x.md).
-The `tdc`, `tdcn` and `instage` figures are those of the earlier rehearsals to the last digit. The
+the CI rehearsal of commit 8a842c6 (`.ci/run` on a clean clone, 2026-12-23 from 18:51 UTC, 8 cores,
+29.4 minutes with nothing else running; verdict SIGNOFF OPEN: every failure on the open list, five
+of the six faults caught and the sixth, header_tracking, a listed miss; logs under that clone's
+build/signoff/iwagro/). This commit carries the DCO's bias as a loop around a replica of a header
+slice, with a supply-compensating sink, the header at 4 x 266/532 pmos_slvt, the band unit at
+14 fF and the fixed load at 90 fF (docs/notes/dco-bias-mismatch-attempt2.md), the 10 pF Ct from
+VDD to VBP (docs/notes/supply-ct.md) and the counter's faster sample chain
+(docs/notes/cnt-sample-chain-2x.md). The `tdc`, `tdcn` and `instage` figures are the same as in the earlier rehearsals at the digits the tables give. The
 TDC carries its third attempt: the gated ring's enable switches sit next to each stage's output,
 so a frozen node no longer shares charge with its stage (docs/notes/tdc-freeze-isolation.md). One
 bench stays out of the sign-off for CI's time: `loop` (lock_phase, ref_spur, power_analog,
 model_agreement, ref_margin_loop; `loop-budget` in `signoff/pending`); its figures come from
-designing runs, each named below (L5 at tt and ff on this design, L4 at ss on the PTAT bias). Corners: tt (0.70 V, 25 C), ss (0.665 V,
+designing runs, each named below (L5 at tt and ff on the flat bias, L4 at ss on the PTAT bias; the transistor loop has not been run on this commit's bias). Corners: tt (0.70 V, 25 C), ss (0.665 V,
 125 C), ff (0.735 V, -40 C); the range rows and fine_drift_margin at -40, 25 and 125 C at each.
 "met" and "missed" are against the specification's locked limits.
 
 | requirement (row) | figure | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|---|
-| output range, low end (range_low) | dco.f_low_ghz at -40 / 25 / 125 C | 1.9778 / 2.0481 / 2.1128 | 1.5309 / 1.5873 / 1.6376 | 2.6138 / 2.7024 / 2.7816 | <= 3.0 GHz | met at all nine points (attempt 1 of the bias redesign, design review R24; before it 3.0763 and 3.6193 at ff 25 and 125 C) |
-| output range, high end (range_high) | dco.f_high_ghz at -40 / 25 / 125 C | 5.9229 / 5.9529 / 5.8897 | 4.7850 / 4.7966 / 4.7286 | 7.3979 / 7.4357 / 7.3540 | >= 4.5 GHz | met at all nine (before: 4.3249 at ss -40 C) |
-| adjacent bands overlap (band_overlap) | dco.overlap_pct, least of the three temperatures | 50.47 | 35.44 | 66.69 | >= 20 % | met |
+| output range, low end (range_low) | dco.f_low_ghz at -40 / 25 / 125 C | 1.8421 / 1.8971 / 1.9705 | 1.3946 / 1.4354 / 1.4997 | 2.4831 / 2.5513 / 2.6263 | <= 3.0 GHz | met at all nine points (design review R24; on the flat bias with the 12 fF unit 2.7816 at ff 125 C) |
+| output range, high end (range_high) | dco.f_high_ghz at -40 / 25 / 125 C | 6.1706 / 6.1434 / 6.0620 | 4.9136 / 4.8608 / 4.7835 | 7.7819 / 7.7488 / 7.6195 | >= 4.5 GHz | met at all nine (on the flat bias 4.7286 at ss 125 C) |
+| adjacent bands overlap (band_overlap) | dco.overlap_pct, least of the three temperatures | 43.07 | 29.74 | 62.06 | >= 20 % | met (35.44 at ss with the 12 fF unit) |
 | lock time from reset (lock_time) | model.lock_time_us, worst of FCW 12, 16, 18 | 1.202 | 1.202 | 1.202 | <= 2 us | met |
-| loop bandwidth (bandwidth) | model.bw_mhz at FCW 12 / 16 / 18 | 5.071 / 4.574 / 4.727 | 4.978 / 4.927 / 4.189 | 4.905 / 4.759 / 4.818 | 3.5 to 6.5 MHz | met |
+| loop bandwidth (bandwidth) | model.bw_mhz at FCW 12 / 16 / 18 | 4.760 / 4.741 / 4.482 | 5.003 / 4.478 / 4.615 | 4.888 / 4.989 / 4.992 | 3.5 to 6.5 MHz | met |
 | locks from preset codes (lock_phase) | loop.phase_pp_ps (run L5 at tt; L4 at ss and ff, on the PTAT bias) | 17.99 | (15.60, not a row) | (13.05, not a row) | <= 20 ps, tt | met (L4 on the PTAT bias: 16.32); the step's tail is what is left; not in the sign-off (`loop-budget`) |
 | reference spur (ref_spur) | loop.spur_dbc (L5 at tt and ff; L4 at ss) | -73.49 | -66.10 | -72.90 | <= -32 dBc | met; not in the sign-off |
 | analog power at 4 GHz (power_analog) | loop.power_mw (L5; L4) | 4.162 | (4.470, not a row) | (4.035, not a row) | <= 32 mW, tt | met (the logic's share: flow not built); not in the sign-off |
-| model against transistors (model_agreement) | loop.model_err_pct (L5 at tt and ff; L4r at ss) | **481.45** (L4r: 12.70) | 8.79 | 9.77 | <= 20 % | met at ff on this design and on the PTAT bias at the second attempt (L4r); missed in L5 at tt, where the R_R load's phase error sat at the wrap (transistors -0.497 period, the matched model +0.479), so the two loops slewed it out in opposite directions: a fault of the comparison, open (docs/notes/loop-flat-bias-presets.md); at ss the bench stopped at its plan check on this design; not in the sign-off |
+| model against transistors (model_agreement) | loop.model_err_pct (L5 at tt and ff; L4r at ss) | **481.45** (L4r: 12.70) | 8.79 | 9.77 | <= 20 % | met at ff on the flat bias and on the PTAT bias at the second attempt (L4r); missed in L5 at tt, where the R_R load's phase error sat at the wrap (transistors -0.497 period, the matched model +0.479), so the two loops slewed it out in opposite directions: a fault of the comparison, open (docs/notes/loop-flat-bias-presets.md); at ss the bench stopped at its plan check on the flat bias; not in the sign-off |
 | TDC: no wrong code (tdc_wrong_codes) | tdc.wrong_codes, worst of seeds 101, 202, 303 (eight seeds: T8) | - | **18** (T8: **18**) | - | 0, ss | missed after three attempts: out of reach for this ring (the best figure, attempt 2's, 16); open |
 | TDC: running-sum error (tdc_acc_error) | tdc.acc_err_lsb, worst of the three (T8) | - | **7** (T8: **8.5**) | - | <= 1 step, ss | missed after three attempts: out of reach for this ring (attempt 2's 2 and 4.5 the best); open |
 | TDC in-band quantisation noise (tdc_qnoise) | tdc.qnoise_ps, worst of the three (T8) | - | 0.1184 (T8: seeds 404 to 808 not fitted) | - | <= 0.15 ps, ss | met |
-| logic's self-checking bench (logic_bench) | logic.failures | 0 (15,858 checks) | - | - | 0 | met |
-| supply TIE (supply_tie) | supply.tie_pp_ps | 5.122 | 5.581 | 7.325 | <= 12 ps (stretch 6) | met (stretch met at tt and ss, missed at ff); 11.13 / 11.81 / 14.05 with the 2 pF Ct on the PTAT bias (docs/notes/supply-ct.md) |
+| logic's self-checking bench (logic_bench) | logic.failures | 0 (15,990 checks) | - | - | 0 | met |
+| supply TIE (supply_tie) | supply.tie_pp_ps | 3.603 | 6.396 | 3.412 | <= 12 ps (stretch 6) | met (stretch met at tt and ff, missed at ss); 5.122 / 5.581 / 7.325 on the flat bias, 11.13 / 11.81 / 14.05 with the 2 pF Ct on the PTAT bias (docs/notes/supply-ct.md) |
 | random jitter (rj) | jitter.rj_ps | not built | | | <= 5 ps | open |
 | logic timing, violations, power (flow) | flow.* | not built | | | | open |
 | area (reported) | flow.core_area_um2, area.analog_um2 | not built | | | | open |
@@ -84,15 +84,15 @@ The project's own rows (cases of the design reviews and of the issues after them
 
 | own row | figure | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|---|
-| fine range holds the drift after lock (35 mV of supply and 3 C) (fine_drift_margin, second review case 4) | dco.drift_margin_mhz at -40 / 25 / 125 C | 80.28 / 95.11 / 93.59 | 69.74 / 71.17 / 70.45 | 116.73 / 113.12 / 117.74 | >= 0 MHz | met |
+| fine range holds the drift after lock (35 mV of supply and 3 C) (fine_drift_margin, second review case 4) | dco.drift_margin_mhz at -40 / 25 / 125 C | 74.02 / 87.23 / 96.96 | 54.95 / 61.28 / 67.65 | 106.52 / 102.58 / 110.85 | >= 0 MHz | met |
 | counter offset constant over RT phases (cnt_offset_spread, R20) | cnt.offset_spread | 0 | 0 | 0 | 0 | met |
 | REF's margin at flop 1 in the closed loop (ref_margin_loop, R19) | loop.ref_margin_ps (L5 at tt and ff; L4 at ss) | 99.25 | 104.32 | 115.40 | >= 25 ps | met; not in the sign-off |
 | REF's margin at flop 1 at 4.5 GHz, seed 101 (ref_margin, R19) | instage.ref_margin_ps | - | 75.97 | 94.23 | >= 25 ps, ss and ff | met |
 | nominal TDC, wrong codes (tdcn_wrong_codes, R26) | tdcn.wrong_codes | - | 0 | - | 0, ss | met |
 | nominal TDC, running-sum error (tdcn_acc_error, R26) | tdcn.acc_err_lsb | - | 0.972 | - | <= 1 step, ss | met, with little room: 0.9 to 1.7 over the deck schedules tried (docs/notes/tdcn-bench-cost.md); 1.5 with the ring before the third attempt (docs/notes/tdc-nominal-read.md) |
-| supply TIE over two ripple periods (supply_tie_short, R28) | supply_short.tie_pp_ps | 4.703 | - | - | <= 12 ps, tt | met; where the header-tracking fault aims |
-| range under 15 mV mismatch, high end (range_mm_high, range_mm_high_hot) | dco_mm.f_high_min_ghz, least over the seeds at band 0 / fine 511 | **2.6312** (25 C, 8 of 14 seeds miss) | **3.6409** (125 C, 1 of 6) | 5.4341 (125 C) | >= 4.5 GHz | missed at tt and ss: the bias under mismatch (`dco-bias-mismatch`; attempt 1, not in the product: docs/notes/dco-bias-mismatch-attempt1.md) |
-| range under 15 mV mismatch, low end (range_mm_low, range_mm_low_hot) | dco_mm.f_low_max_ghz, greatest at band 31 / fine 0 | **4.1254** (25 C) | 2.7527 (125 C) | **5.0666** (125 C, 5 of 6 seeds miss) | <= 3.0 GHz | missed at tt and ff (as above) |
+| supply TIE over two ripple periods (supply_tie_short, R28) | supply_short.tie_pp_ps | 3.583 | - | - | <= 12 ps, tt | met; where the header-tracking fault aims, which no longer breaks it (6.705 ps under the fault: a listed miss) |
+| range under 15 mV mismatch, high end (range_mm_high, range_mm_high_hot) | dco_mm.f_high_min_ghz, least over the seeds at band 0 / fine 511 | 5.3066 (25 C, 14 seeds) | 4.7115 (125 C, 6 seeds) | 7.3983 (125 C, 6 seeds) | >= 4.5 GHz | met, every seed (attempt 2 of the bias: docs/notes/dco-bias-mismatch-attempt2.md; on the flat bias 8 of 14 seeds missed at tt) |
+| range under 15 mV mismatch, low end (range_mm_low, range_mm_low_hot) | dco_mm.f_low_max_ghz, greatest at band 31 / fine 0 | 2.1115 (25 C) | 1.6416 (125 C) | 2.8824 (125 C) | <= 3.0 GHz | met, every seed (on the flat bias 5 of 6 missed at ff 125 C) |
 
 The designing runs: D, the `dco` bench at commit 092f461 (`signoff sim signoff/iwagro-design.toml
 dco --corner C --at temp=T` at each of the nine points, 2026-12-21 13:41 to 14:03 UTC; the bench
@@ -115,26 +115,27 @@ counter_offset_left_in and kdco_bypass (gain normalisation bypassed: the logic b
 normalised phase-step checks fail at the plants' gains) on logic_bench; cnt_offset_varies on
 cnt_offset_spread; instage_bypass (the input stage's second flop bypassed) and gro_reset (the GRO
 reset at every conversion) on tdcn_wrong_codes; header_tracking (the bias's Ct tied to VSS in place
-of VDD, so that VBP no longer follows a supply ripple) on supply_tie_short, never on supply_tie,
+of VDD, which on the flat bias left VBP behind a supply ripple) on supply_tie_short, never on supply_tie,
 whose rerun would put three supply runs in series. The plan aims gro_reset at tdcn's running error,
 which the clean tree missed until the third attempt (1.5 steps) and now meets with little room
 (0.972 step); the fault stays on the wrong codes, which it fails by 26 (docs/notes/tdc-faults-tdcn.md).
-In the rehearsal all six were caught (the faults check 220 s): kdco_bypass with 35 failures and
-counter_offset_left_in with 20 on the logic bench, instage_bypass and gro_reset with 26 wrong
-codes each on tdcn, cnt_offset_varies with a spread of 2 at ss, header_tracking with 156.9 ps on
-supply_tie_short (4.70 clean).
+In the rehearsal five of the six were caught (the faults check 176 s): kdco_bypass with 35
+failures and counter_offset_left_in with 20 on the logic bench, instage_bypass and gro_reset with
+26 wrong codes each on tdcn, cnt_offset_varies with a spread of 1 to 2 over the corners. header_tracking was not: with the replica loop the bias carries VBP along with VDD by
+itself, so Ct at VSS reads 6.705 ps on supply_tie_short (3.583 clean, limit 12; 156.9 ps on the
+flat bias). It stays in as a listed miss on the open list.
 
-Other measured figures (the rehearsal): the header's drain-source voltage 243.0 mV or more at all
-nine points of the `dco` bench and 244.26 mV or more during the ripple at ss (R4 asks at least
+Other measured figures (the rehearsal): the header's drain-source voltage 248.8 mV or more at all
+nine points of the `dco` bench and 250.63 mV or more during the ripple at ss (R4 asks at least
 120 mV at ss); the ring started from the supply ramp at every point (R6), with KICK released 33 ns
-after it, since the 10 pF Ct slows the bias's start (docs/notes/supply-ct.md); under the ripple
-VBP follows 4.87 to 4.88 of the 5 mV and the output buffer adds 0.08 to 0.28 ps of the TIE; the
-counter's settle margin at CKR 111.9 / 123.0 / 105.9 ps and RT's slack 75.3 / 93.2 / 60.0 ps
-(tt / ss / ff; `cnt`, counting to 1.2 times the DCO's top, 5.958 / 4.810 / 7.439 GHz); the
-DCO's supply gain as the `model` bench reads it (+20 mV at bands 8 and 24) +0.003, -0.099 and
-+0.088 a volt at tt, ss and ff (0.090, 0.093 and 0.188 with the PTAT bias), and the model's drift
-run (35 mV over 1 us, design review R8) kept LOCK at all three, ff included, with the largest
-phase error 0.012, 0.161 and 0.133 period (before the flat bias it lost lock at ff and relocked).
+after it; under the ripple VBP follows 4.89 to 5.57 of the 5 mV and the output buffer adds 0.05 to
+0.28 ps of the TIE; the counter's settle margin at CKR 116.8 / 124.5 / 95.8 ps and RT's slack
+72.7 / 91.3 / 57.7 ps (tt / ss / ff; `cnt`, counting to 1.2 times the DCO's top, 6.170 / 4.912 /
+7.776 GHz); the DCO's supply gain as the `model` bench reads it (+20 mV at bands 8 and 24) +0.021,
+-0.123 and +0.118 a volt at tt, ss and ff (+0.003, -0.099 and +0.088 on the flat bias; -0.191,
+-0.284 and -0.101 on the replica loop without its sink, whose drift run lost lock at ss), and the
+model's drift run (35 mV over 1 us, design review R8) kept LOCK at all three, with the largest
+phase error 0.025, 0.130 and 0.177 period.
 The spur and phase figures are those of a noiseless transient with an ideal supply: no jitter is
 read from them.
 
@@ -149,8 +150,8 @@ read from them.
 ![Closed-loop response of the model at tt](docs/plots/model_response_tt.png)
 
 The tuning plot is drawn by `scripts/plots.tcl tuning` from a designing run of the `dco` bench
-that measures every band, on the flat bias (`IWAGRO_DCO_ALLBANDS=1 signoff sim
-signoff/iwagro.toml dco --corner tt --at temp=25` on commit 25b3754, 2026-12-22 23:21 UTC). The
+that measures every band (`IWAGRO_DCO_ALLBANDS=1 signoff sim signoff/iwagro.toml dco --corner tt
+--at temp=25` on commit 8a842c6, 2026-12-23 19:22 UTC). The
 lock transient is drawn by `scripts/plots.tcl lock` from run L5 at tt, and the step plot by the
 `loop` bench's own code in run L4r at tt, on the PTAT bias (the load's phase error slewed out, then
 the step: both loops carry both; L5's own comparison is the fault of the wrap above); the two
@@ -169,7 +170,8 @@ X1 `dco` at the nine points (a33b1cb: the flat bias with the 2 pF Ct, whose rang
 agree with the 10 pF Ct's within 0.0005 GHz at the three points run both ways), X2 `model` and X3
 `supply` at tt, ss, ff and `supply_short` at tt (25b3754), L5 and its copy at 2x for the loop
 (734caee); all on 2026-12-22, each command `IWAGRO_WSCALE=2 signoff sim signoff/iwagro.toml BENCH`
-(`iwagro-design.toml` for `loop`). Margin: the room to the limit.
+(`iwagro-design.toml` for `loop`). Margin: the room to the limit. The study ran on the flat bias
+with the 12 fF band unit; it has not been run again on this commit's bias and band bank.
 
 | row (limit) | corner | 1x | margin 1x | 2x (run) | margin 2x |
 |---|---|---|---|---|---|
@@ -198,7 +200,8 @@ Figures checked beside the rows: the TDC's step at ss 4.32 ps at 1x and 5.73 at 
 R12 asks at most 5: `tdc-step-2x`), its calibration error -0.61 % and -1.98 % (R18: 1 %), the
 counter's settle margin at CKR 105.9 ps or more at 1x and 88.2 or more at 2x with its new sample
 chain (20 asked). At ss the `model` bench stopped at 2x: its DCO deck reads band 31 in a fixed
-1.5 ns window, which at 1.66 GHz (1x) holds two periods and at 2x one (`model-window`). The rows
+1.5 ns window, which at 1.66 GHz (1x) holds two periods and at 2x one (`model-window`; the windows
+are now 2.7 ns, not yet run at 2x). The rows
 whose room moves most are tdc_qnoise (82 % of its room gone), tdcn_acc_error (0.997 against 1)
 and range_high at ss (a third of its room gone); the rows at 2x keep their 1x verdicts but
 model_agreement at tt, missed at 1x by a fault of the comparison and at 2x by 3.9 points. The
@@ -226,40 +229,40 @@ had settled (0.18 % fast), which put the model 0.03 % fast at the preset codes a
 
 ## Run times
 
-The CI rehearsal of commit dd0e392 (the `dco_mm` bench joined the sign-off): `.ci/run` with an
-empty HOME on a clean clone, 8 cores, `signoff run -j 7`, 2026-12-23 from 15:16 UTC with nothing
-else running, in 28 minutes 40 seconds (1,721 s), under the 90 planned: SIGNOFF OPEN, every failure
-on the open list, the six faults caught (198 s, all at once afterwards). The benches' phase took
-1,500 s and the `tdc` bench ended last (19.9 wall minutes of it). Earlier rehearsals of the same
-design without `dco_mm`: commit 25b3754 (2026-12-22 from 22:40 UTC, two designing `loop` runs
-beside it for its first 33 minutes) in 36 minutes 0 seconds, and b3a0dfa (23:35 UTC, nothing else
-running) in 31 minutes 40 seconds, the same figures to the last digit; without the `dco` and
-`supply` benches, 97537a7 in 22.4 minutes and 6ef6e17 in 21.7, 601a8ab in 35.0 on a morning's
-machine about twice as slow (the harness's own CI run of that session's last commit took 2,883 s,
-48 minutes). The netlists, the Verilog-A DCO, the tcltest suite and the printing take the rest.
+The CI rehearsal of commit 8a842c6 (the bias's second attempt under mismatch): `.ci/run` with an
+empty HOME on a clean clone, 8 cores, `signoff run -j 7`, 2026-12-23 from 18:51 UTC with nothing
+else running, in 29 minutes 22 seconds (1,762 s), under the 90 planned: SIGNOFF OPEN, every failure
+on the open list, five of the six faults caught and header_tracking a listed miss (176 s, all at
+once afterwards). The benches' phase took 1,554 s and the `tdc` bench ended last (20.1 wall
+minutes of it). The rehearsal of dd0e392, the flat bias with `dco_mm` added, took 28 minutes 40
+seconds; earlier ones: 25b3754 in 36.0 minutes (two designing `loop` runs beside it) and b3a0dfa in
+31.7 without `dco_mm`; without the `dco` and `supply` benches, 97537a7 in 22.4 minutes and 6ef6e17
+in 21.7, 601a8ab in 35.0 on a morning's machine about twice as slow (the harness's own CI run of
+that session's last commit took 2,883 s, 48 minutes). The netlists, the Verilog-A DCO, the tcltest
+suite and the printing take the rest.
 
 Each run's wall and CPU time below is the run's own last log line ("bench run time"). It counts
-the bench's Tcl, its ngspice and Icarus runs and the decks it ran in the background. For `dco`
-that line misses its last deck (a deck started in the background is reaped only at the next
-`exec`; found on the `supply` bench, which reaps each deck itself), so its column gives ngspice's
-own time over the decks, which the bench also prints. "Alone" is the same bench run by itself or
-nearly, with the time and load named. The budget is the architecture's (section "Simulation cost
-and CI's time"); for `tdcn` and `supply_short` it is the plan's.
+the bench's Tcl, its ngspice and Icarus runs and the decks it ran in the background: the parallel
+runner now reaps each deck's shell as it ends, so the line holds the last deck too (for `dco` it
+reads 0.1 to 0.8 s over ngspice's own time over the decks, which the bench also prints). "Alone" is
+the same bench run by itself or nearly, with the time and load named. The budget is the
+architecture's (section "Simulation cost and CI's time"); for `tdcn` and `supply_short` it is the
+plan's.
 
 | bench | runs in CI | wall a run (minutes) | CPU a run (CPU-minutes) | measured alone or nearly | budget a run |
 |---|---|---|---|---|---|
-| dco (nine points) | tt, ss, ff at -40, 25, 125 C | 2.1 to 2.9 | 2.14 to 2.84 (ngspice's time over the decks) | 1.99 at ff -40 C on the PTAT bias (commit 972cf30, 20:34 UTC, load 2); 1.71 to 2.59 on the flat bias, three runs at once (commit 41a2f87); 3.8 to 6.2 on 2026-12-21's machine (docs/notes/dco-bench-cost.md) | 4 |
-| dco_mm (14 seeds at tt, 6 at ss and ff, 125 C) | tt; ss, ff at 125 C | 7.1, 2.8, 3.8 | 7.04, 2.79, 3.74 | 6.15, 2.33, 3.11, one corner after another with nothing else running (commit 5f4dc3b, 2026-12-23 13:30 to 13:42 UTC; docs/notes/dco-mm-bench-cost.md) | about 0.5 a seed: 7, 3, 3 (the project's; the architecture names no budget for it) |
-| model | tt, ss, ff | 7.5, 7.3, 8.0 | 7.46, 7.31, 7.92 | 7.15, 7.28, 7.49 (a copy of branch bias2, three at once, 2026-12-23 14:47 UTC); 8.32, 8.14, 8.50 in the rehearsal of b3a0dfa | 12 |
-| supply | tt, ss, ff | 12.4, 12.2, 12.5 | 12.35, 12.24, 12.49 | 11.60, 11.79, 11.65 (commit 301e4ec, three at once, load 3 to 7); 13.90, 13.83, 13.85 in the rehearsal of b3a0dfa: within the 13 here, but not always under CI's full load | 13 |
-| tdc (seeds 101, 202, 303; two decks at once) | ss | 19.9 | 35.16 | 40.12 in the rehearsal of b3a0dfa; 53.5 on the morning's machine (rehearsal of 601a8ab) | 80 |
-| tdcn (one deck) | ss | 2.0 | 1.95 | 2.31 in the rehearsal of b3a0dfa; 4.10 to 4.83 on the morning's machine at load 1.3 to 2.1 (docs/notes/tdcn-bench-cost.md) | 5 |
-| supply_short (two ripple periods) | tt | 3.5 | 3.52 | 3.33 (a copy of commit 301e4ec's design, 22:13 UTC); 3.98 in the rehearsal of b3a0dfa | 4 |
-| instage | ss, ff | 0.8, 1.3 | 0.82, 1.24 | 1.40 and 1.84 on the morning's machine (docs/notes/instage-bench-cost.md) | 3 |
-| cnt | tt, ss, ff | 1.1, 1.0, 1.2 | 1.05, 1.00, 1.18 | 1.02 to 1.33 at load 4 to 6 (commit 7c728a0) | 3 |
-| logic | once | 0.1 | 0.12 | 0.11 (commit 02b4869, 2026-12-22; docs/notes/logic-bench-cost.md) | 1 |
-| faults, all at once | each its row's corners | 198 s for the six | the same | - | 10 a fault |
-| **whole CI** | | **28.7** (31.7 and 36.0 before `dco_mm`) | | | 90 planned, 110 guard, 120 limit |
+| dco (nine points) | tt, ss, ff at -40, 25, 125 C | 2.7 to 3.3 | 2.66 to 3.30 | 2.14 to 2.84 on the flat bias in the rehearsal of dd0e392 (the rise not traced); 1.71 to 2.59 on the flat bias, three runs at once (commit 41a2f87); 3.8 to 6.2 on 2026-12-21's machine (docs/notes/dco-bench-cost.md) | 4 |
+| dco_mm (14 seeds at tt, 6 at ss and ff, 125 C) | tt; ss, ff at 125 C | 6.9, 2.8, 3.0 | 6.86, 2.76, 2.97 | 7.04, 2.79, 3.74 on the flat bias in the rehearsal of dd0e392; 6.15, 2.33, 3.11 one corner after another with nothing else running (commit 5f4dc3b; docs/notes/dco-mm-bench-cost.md) | about 0.5 a seed: 7, 3, 3 (the project's; the architecture names no budget for it) |
+| model | tt, ss, ff | 8.1, 7.9, 8.4 | 8.08, 7.87, 8.41 | 9.70 to 10.41 with 2.7 ns windows, three at once beside five other runs (2026-12-23 from 17:54 UTC, load about 8); 7.46, 7.31, 7.92 with 1.5 ns windows in the rehearsal of dd0e392 | 12 |
+| supply | tt, ss, ff | 11.8, 11.6, 11.7 | 11.80, 11.54, 11.70 | 12.35, 12.24, 12.49 on the flat bias in the rehearsal of dd0e392; 11.60, 11.79, 11.65 (commit 301e4ec, three at once, load 3 to 7) | 13 |
+| tdc (seeds 101, 202, 303; two decks at once) | ss | 20.1 | 35.50 | 35.16 in the rehearsal of dd0e392, 40.12 in that of b3a0dfa; 53.5 on the morning's machine (rehearsal of 601a8ab) | 80 |
+| tdcn (one deck) | ss | 1.8 | 1.82 | 1.95 in the rehearsal of dd0e392; 4.10 to 4.83 on the morning's machine at load 1.3 to 2.1 (docs/notes/tdcn-bench-cost.md) | 5 |
+| supply_short (two ripple periods) | tt | 3.1 | 3.09 | 3.52 on the flat bias in the rehearsal of dd0e392; 3.33 (a copy of commit 301e4ec's design, 22:13 UTC) | 4 |
+| instage | ss, ff | 0.8, 1.2 | 0.84, 1.18 | 1.40 and 1.84 on the morning's machine (docs/notes/instage-bench-cost.md) | 3 |
+| cnt | tt, ss, ff | 1.0, 1.0, 1.1 | 1.02, 1.01, 1.14 | 1.02 to 1.33 at load 4 to 6 (commit 7c728a0) | 3 |
+| logic | once | 0.1 | 0.13 | 0.11 (commit 02b4869, 2026-12-22; docs/notes/logic-bench-cost.md) | 1 |
+| faults, all at once | each its row's corners | 176 s for the six | the same | - | 10 a fault |
+| **whole CI** | | **29.4** (28.7 for dd0e392; 31.7 and 36.0 before `dco_mm`) | | | 90 planned, 110 guard, 120 limit |
 | `loop`, not in the sign-off | (tt, ss, ff) | - | - | 36.73 at tt (run L5, beside the rehearsal); 36.96, 32.88, 47.38 at tt, ss, ff (L4) on this machine; 69.7 at tt on the morning's machine (L2) | 50: over on the morning's machine (`loop-budget`) |
 
 This machine's rate is not fixed: the `tdc` bench's deck C of the ring before the third attempt
@@ -286,24 +289,27 @@ against the figures taken alone or nearly.
   circuit fails it (with the values to put in `tdcn::plan_line`) until the plan is updated, and its
   running sum reads 0.9 to 1.7 steps over the schedules tried, against a limit of 1
   (docs/notes/tdcn-bench-cost.md).
-- **The DCO's range under mismatch**: with the specification's 15 mV of threshold offset on the
-  bias's devices and the ring's header, most dice leave 3.0 to 4.5 GHz: the `dco_mm` bench's four
-  own rows (range_mm_high, range_mm_low at tt over 14 seeds; range_mm_high_hot, range_mm_low_hot at
-  ss and ff, 125 C, over 6) are unmet, 8 of 14 seeds missing at tt (docs/notes/dco-range-mismatch.md).
-  The flat bias's Vgs/R share is taken by subtracting a copy, and every mirror in weak inversion
-  turns 15 mV into tens of per cent. Attempt 1, a Vgs/R loop around a replica of a header slice
-  (docs/notes/dco-bias-mismatch-attempt1.md), cut the current's spread from 63 % to 10 % and met
-  the rows at tt and ff, but missed supply_tie at ss (12.5 ps) and two of six seeds at ss: it is
-  not in the product (`dco-bias-mismatch`). Variants with more headroom for its amplifier meet
-  supply_tie at ss (5.8 to 8.1 ps) and still leave two of six seeds 2.6 % short at ss 125 C.
+- **The DCO's range under mismatch** is judged over fixed seeds: 14 at tt, 6 at ss and at ff,
+  125 C (the `dco_mm` bench's rows range_mm_*), with 15 mV of threshold offset on the bias's
+  devices and the ring's header. Every seed holds 3.0 to 4.5 GHz, and the weakest keeps a few
+  per cent of room: about 4.7 % at the top at ss, 125 C and 3.9 % at the bottom at ff, 125 C
+  (docs/notes/dco-bias-mismatch-attempt2.md). A die further out than these seeds, or mismatch
+  on devices the bench does not draw (the ring's own inverters, the band and fine banks), is
+  not covered; there is no trim.
 - **Drift after lock**: fine_drift_margin covers 35 mV of supply and 3 C after lock. A larger
   temperature move after lock is not covered: FINE can reach an end, LOCK then drops and the lock
   process starts again from band search.
-- **The bias's start**: the 10 pF Ct that holds the header's gate under a supply ripple slows the
-  bias's settling after a supply ramp to some 35 ns at ss, -40 C (ring rail at 88 % of running), so
-  RSTN must stay low that long after VDD is in range (docs/notes/supply-ct.md).
-- **The supply TIE's stretch** (6 ps) is met at tt and ss (5.12, 5.58 ps) and missed at ff
-  (7.33 ps), where VBP follows the ripple as at tt but more of it reaches the ring.
+- **The bias's start**: RSTN must stay low some 35 ns after VDD is in range. The `dco` bench's
+  start-up deck releases KICK 33 ns after a 2 ns supply ramp and the ring runs at every point.
+  The 35 ns was measured on the bias before the replica loop (docs/notes/supply-ct.md); the
+  replica loop's own settling time after a ramp was not measured.
+- **The supply TIE's stretch** (6 ps) is met at tt and ff and missed at ss (figures in the
+  results). The bias's supply-compensating sink (Mx1/Mx2, gated by VDD) takes the 100 MHz ripple
+  at its gate, and the loop passes it on to the header. A low-pass on that gate would keep the
+  compensation for slow drift and leave the ripple out; it is not tried.
+- **The planted fault header_tracking is not caught** (`signoff/pending`): tying the bias's
+  10 pF Ct to VSS no longer breaks supply_tie_short (6.705 ps against 12), because the replica
+  loop carries VBP along with VDD by itself. No fault for the loop's own tracking is planted yet.
 - **The TDC** misses both of its rows at ss with mismatch after three recorded attempts
   (docs/notes/tdc-ring-modes.md, tdc-attempt2-ss.md, tdc-freeze-isolation.md): 18 wrong codes on
   the worst seed and a running sum 7 steps from the line. Every ring edge is counted, the two

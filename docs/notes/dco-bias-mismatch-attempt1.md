@@ -8,6 +8,9 @@ bias (the note "DCO bias flat over temperature": 4.78/5.22/5.75 mA at tt -40/25/
 5.06 at ss, 5.58/6.08/6.72 at ff, about +20 % from -40 to 125 C) kept. The note "DCO bias: with
 15 mV of threshold mismatch it leaves its operating point" gives the problem.
 
+*Later:* attempt 2 (the note "DCO bias under threshold mismatch, attempt 2") rebuilt this design at 1.6 times
+the replica, widened the band bank and added a supply-compensating sink; it landed.
+
 **Outcome: not landed.** The design stands on branch bias2 (commit b689aad), not on main; the
 product keeps the flat bias, and the rows range_mm_* judge it (docs/notes/dco-range-mismatch.md).
 - Candidate C (below): every nominal current within 1.5 % of its target at all nine points, a

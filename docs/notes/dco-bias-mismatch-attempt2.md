@@ -6,6 +6,14 @@ range_mm_low_hot are met on this design, and `dco-bias-mismatch` is off the open
 and two of six seeds at ss, 125 C. Its branches were lost with the session's checkout, so the
 design was built again from that note's tables.
 
+**CI rehearsal** (`.ci/run` on a clean clone of commit 8a842c6, 2026-12-23 from 18:51 UTC, 29 min
+22 s, SIGNOFF OPEN): range_mm_high 5.3066 GHz and range_mm_low 2.1115 GHz at tt, range_mm_high_hot
+4.7115 GHz at ss 125 C, range_mm_low_hot 2.8824 GHz at ff 125 C, no seed missing; every `dco` row
+at the nine points (least f_high 4.7835 GHz at ss 125 C, greatest f_low 2.6263 at ff 125 C, least
+overlap 29.74 %, least drift margin 54.95 MHz, both at ss -40 C); supply_tie 3.603 / 6.396 /
+3.412 ps; supply_tie_short 3.583 ps; `model` and `cnt` met at every corner; five of six faults
+caught, header_tracking a listed miss (below).
+
 ## What changed (cells and benches)
 
 - **dco_bias** is attempt 1's candidate C at 1.6 times the replica: MA1/MA2 32/64 pmos_slvt,
@@ -130,8 +138,9 @@ The fault stays in, as a listed miss on the open list. The design was not weaken
 ## What is left
 
 - supply_tie_stretch (6 ps) at ss; the low-pass on the sink's gate above.
-- The DC sd of the header current was not run again for this design. The `dco_mm` rows are the
-  judge: over 14 seeds at tt the VDD current at (0, 511) spans the figures in the bench's log.
+- The DC sd of the header current was not run again for this design. In the CI rehearsal's
+  `dco_mm` run at tt the supply current of DCO, bias and buffers at (0, 511) spans 4.530 to
+  6.734 mA over the 14 seeds, mean 5.713, sd 11.3 % (against 1.9 to 14.7 mA on the flat bias).
 - Start-up from the supply ramp: the `dco` bench's start-up deck ran at each point that was run
   (for example 4.724 GHz at band 0 at ss -40 C, on the design of run 2). A separate settling run
   after a kick was not made.
