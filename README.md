@@ -305,7 +305,8 @@ against the figures taken alone or nearly.
   replica loop's own settling time after a ramp was not measured.
 - **The supply TIE's stretch** (6 ps) is met at tt and ff and missed at ss (figures in the
   results). The bias's supply-compensating sink (Mx1/Mx2, gated by VDD) takes the 100 MHz ripple
-  at its gate, and the loop passes it on to the header. A low-pass on that gate would keep the
+  at its gate, and the loop passes it on to the header: without the sink the designing runs read
+  0.272 / 5.895 / 0.496 ps at tt / ss / ff, but the model's drift run then lost lock at ss. A low-pass on that gate would keep the
   compensation for slow drift and leave the ripple out; it is not tried.
 - **The planted fault header_tracking is not caught** (`signoff/pending`): tying the bias's
   10 pF Ct to VSS no longer breaks supply_tie_short (6.705 ps against 12), because the replica
