@@ -241,6 +241,14 @@ in 21.7, 601a8ab in 35.0 on a morning's machine about twice as slow (the harness
 that session's last commit took 2,883 s, 48 minutes). The netlists, the Verilog-A DCO, the tcltest
 suite and the printing take the rest.
 
+A second rehearsal, of commit f9e8734 (the first's code; README, notes and the open list's wording
+changed), 2026-12-23 from 19:32 UTC with nothing else running, took 34 minutes 42 seconds (2,082 s)
+with the same figures to the last digit, SIGNOFF OPEN, the same five faults caught (200 s). The
+machine ran slower: the same benches took 25 to 35 % more CPU (`supply` 15.36 / 14.58 / 16.29,
+`supply_short` 4.30, `dco_mm` 8.67 / 3.78 / 3.90, `model` 9.81 / 9.65 / 10.16, `dco` 3.04 to 3.61,
+`tdc` 44.00 CPU-minutes), over the budgets of `supply`, `supply_short` and `dco_mm` (`bench-rate` in
+`signoff/pending`). The table gives the first rehearsal.
+
 Each run's wall and CPU time below is the run's own last log line ("bench run time"). It counts
 the bench's Tcl, its ngspice and Icarus runs and the decks it ran in the background: the parallel
 runner now reaps each deck's shell as it ends, so the line holds the last deck too (for `dco` it
