@@ -4,15 +4,19 @@
 // Continuous time only (OpenVAF): the DCO's phase theta, in periods, is integrated on node TH and
 // every output is a smooth function of it; a rising DCO edge is each integer value of theta.
 //
-//   T(band, fine) = Tband(band) - (Tfine(fine) - Tfine(mid))       period, s
+//   T(band, fine) = Tband(band) - G(band) (Tfine(fine) - Tfine(mid))       period, s
 //   Tband(x)      = the band table tb00..tb31 (period at mid fine code), linear between codes
+//   G(x)          = the fine gain's band table gs00..gs31 (the band's fine gain as a share of
+//                   tf_lsb and tf_unit), linear between codes
 //   Tfine(code)   = tf_lsb * (binary part) + tf_unit * (thermometer units)
 //   f             = (1 - kick) * (1 + kvdd * (V(VDD) - vdd0)) / T
 //   d theta / dt  = f
 //
 // The period is linear in the fine code because each fine load adds a fixed capacitance to the
-// ring and the transistor DCO's period is linear in its load (the bench prints the fine gain at
-// two bands to show it); the band table is the bench's fit to the bands it measured.
+// ring and the transistor DCO's period is linear in its load within a band (the bench prints each
+// fine band's linearity); the period a fine load adds differs from band to band (at ss, -40 C about
+// a fifth less at band 0 than at band 8), so G carries it. The band table is the bench's fit to the
+// bands it measured, through each of them.
 //
 // Fine code: nfine bits (FINE8..FINE0 when nfine = 9; FINE7..FINE0 when nfine = 8, FINE8 tied low),
 // mid code 2^(nfine-1). The upper nth bits count thermometer units (the DCO decodes FINE8..5 into
@@ -56,13 +60,22 @@ module iwagro_dco(VDD, VSS, KICK, BAND4, BAND3, BAND2, BAND1, BAND0,
     parameter integer nth = 0 from [0:4];         // upper bits that count thermometer units
     parameter real tf_lsb = 0.055e-12;            // period decrease a binary step, s
     parameter real tf_unit = 0;                   // period decrease a thermometer unit, s
+    // fine gain by band: the share of tf_lsb and tf_unit at each band code
+    parameter real gs00 = 1; parameter real gs01 = 1; parameter real gs02 = 1; parameter real gs03 = 1;
+    parameter real gs04 = 1; parameter real gs05 = 1; parameter real gs06 = 1; parameter real gs07 = 1;
+    parameter real gs08 = 1; parameter real gs09 = 1; parameter real gs10 = 1; parameter real gs11 = 1;
+    parameter real gs12 = 1; parameter real gs13 = 1; parameter real gs14 = 1; parameter real gs15 = 1;
+    parameter real gs16 = 1; parameter real gs17 = 1; parameter real gs18 = 1; parameter real gs19 = 1;
+    parameter real gs20 = 1; parameter real gs21 = 1; parameter real gs22 = 1; parameter real gs23 = 1;
+    parameter real gs24 = 1; parameter real gs25 = 1; parameter real gs26 = 1; parameter real gs27 = 1;
+    parameter real gs28 = 1; parameter real gs29 = 1; parameter real gs30 = 1; parameter real gs31 = 1;
     // supply gain: relative frequency change a volt of VDD
     parameter real kvdd = 0.0;
     // phase integrator: C dtheta/dt = C f; the leak only defines the node at DC (f = 0 there)
     parameter real cth = 1e-12;
     parameter real gleak = 1e-24;
 
-    real lb4, lb3, lb2, lb1, lb0, xb, tb_lo, tb_hi, tband;
+    real lb4, lb3, lb2, lb1, lb0, xb, tb_lo, tb_hi, tband, gain;
     real lf[0:8];
     real bin, nunit, tmid, tfine, per, kick, f;
     integer ib, k, nbin;
@@ -86,6 +99,25 @@ module iwagro_dco(VDD, VSS, KICK, BAND4, BAND3, BAND2, BAND1, BAND0,
         end
     endfunction
 
+    // fine gain's share at band code i
+    analog function real gsc;
+        input i;
+        integer i;
+        begin
+            case (i)
+                0: gsc = gs00;  1: gsc = gs01;  2: gsc = gs02;  3: gsc = gs03;
+                4: gsc = gs04;  5: gsc = gs05;  6: gsc = gs06;  7: gsc = gs07;
+                8: gsc = gs08;  9: gsc = gs09; 10: gsc = gs10; 11: gsc = gs11;
+               12: gsc = gs12; 13: gsc = gs13; 14: gsc = gs14; 15: gsc = gs15;
+               16: gsc = gs16; 17: gsc = gs17; 18: gsc = gs18; 19: gsc = gs19;
+               20: gsc = gs20; 21: gsc = gs21; 22: gsc = gs22; 23: gsc = gs23;
+               24: gsc = gs24; 25: gsc = gs25; 26: gsc = gs26; 27: gsc = gs27;
+               28: gsc = gs28; 29: gsc = gs29; 30: gsc = gs30;
+               default: gsc = gs31;
+            endcase
+        end
+    endfunction
+
     // logic level of a node, 0..1
     analog function real lev;
         input v, vh;
@@ -105,6 +137,7 @@ module iwagro_dco(VDD, VSS, KICK, BAND4, BAND3, BAND2, BAND1, BAND0,
         tb_lo = tab(ib);
         tb_hi = tab(ib + 1);
         tband = tb_lo + (xb - ib) * (tb_hi - tb_lo);
+        gain = gsc(ib) + (xb - ib) * (gsc(ib + 1) - gsc(ib));
 
         // fine code: bit k weighs 2^k while binary; the top nth bits count thermometer units
         lf[8] = (nfine == 9) ? lev(V(FINE8, VSS), vdd0) : 0.0;
@@ -126,7 +159,7 @@ module iwagro_dco(VDD, VSS, KICK, BAND4, BAND3, BAND2, BAND1, BAND0,
             tmid = tf_unit * pow(2, nth - 1);
         else
             tmid = tf_lsb * pow(2, nfine - 1);
-        per = tband - (tfine - tmid);
+        per = tband - gain * (tfine - tmid);
 
         kick = lev(V(KICK, VSS), vdd0);
         f = (1 - kick) * (1 + kvdd * (V(VDD, VSS) - vdd0)) / per;

@@ -10,6 +10,10 @@
 //            f >= target, dtheta >= 8 FCW. The last accepted trial is the band b just above the
 //            target and the last rejected one is b + 1, just below it; the
 //            search ends on whichever of the two is nearer the target (design review R8): 50 cycles.
+//            When every trial is rejected (bands 16, 8, 4, 2 and 1 all below the target), band 0
+//            is measured as a sixth trial and the search ends on the nearer of bands 0 and 1 (band
+//            0 when it too is below): band 0's lowest fine code can lie above a target that band 1
+//            reaches (at ss, 0.665 V, -40 C, 4.515 GHz against FCW 18's 4.5): 60 cycles then.
 //   2. CAL   K_TDC at the chosen band (R1, R18): CAL = 1 for 32 one-period windows (CALW = 0),
 //            then 32 two-period windows (CALW = 1). The ring is never reset, so a block's sum of
 //            dG telescopes to within one step: K_TDC = (sum G2 - sum G1) / 32, good to about
@@ -147,6 +151,7 @@ module lockproc #(
     logic [4:0]  code;                            // accepted bits so far
     logic [2:0]  bitn;                            // bit on trial (4..0)
     logic        have_acc, have_rej;
+    logic        try0;                            // band 0 on trial after every bit was rejected
     logic [25:0] e_acc, e_rej;                    // |error| of the last accepted and rejected trial
     logic signed [25:0] err8;                     // dtheta - 8 FCW (>= 0: at or above the target)
 
@@ -312,7 +317,7 @@ module lockproc #(
             ktdc_r <= 14'd6400; kt_check <= 1'b0; ktdc_meas <= 14'd6400; ktdc_cal <= 14'd6400;
             kdco_start <= 1'b0; dth_lo <= '0; dth_hi <= '0;
             meas_on <= 1'b0; theta_0 <= '0; meas_n <= '0; settle_n <= '0;
-            code <= '0; bitn <= 3'd4; have_acc <= 1'b0; have_rej <= 1'b0; e_acc <= '0; e_rej <= '0;
+            code <= '0; bitn <= 3'd4; have_acc <= 1'b0; have_rej <= 1'b0; e_acc <= '0; e_rej <= '0; try0 <= 1'b0;
             n1 <= '0; n2 <= '0; s1 <= '0; s2 <= '0; kphase <= 1'b0;
             acq_gear <= 1'b0; acq_cnt <= '0; base <= MID; integ <= '0;
             slew_on <= 1'b0; slew_q <= '0; slew_n <= '0; slew_x <= '0; slew_s <= '0; slew_cum <= '0;
@@ -346,7 +351,7 @@ module lockproc #(
                 end else begin
                     state <= S_BAND; BAND <= 5'd16; FINE <= MID;
                     ktdc_r <= KTDC_REG; kt_check <= 1'b0;
-                    code <= '0; bitn <= 3'd4; have_acc <= 1'b0; have_rej <= 1'b0;
+                    code <= '0; bitn <= 3'd4; have_acc <= 1'b0; have_rej <= 1'b0; try0 <= 1'b0;
                 end
             end else begin
                 case (state)
@@ -361,6 +366,13 @@ module lockproc #(
                         bitn <= bitn - 3'd1;
                         BAND <= (!err8[25] ? BAND : code) | (5'd1 << (bitn - 3'd1));
                         code_step <= 1'b1;        // a new trial: always another band
+                    end else if (!have_acc && err8[25] && !try0) begin
+                        // every bit rejected (bands 16, 8, 4, 2, 1 all below the target): band 0,
+                        // never measured yet, is measured too, so the end below compares it with
+                        // band 1
+                        try0 <= 1'b1;
+                        BAND <= 5'd0;
+                        code_step <= 1'b1;
                     end else begin
                         // the nearest of b (last accepted) and b + 1 (last rejected)
                         logic [4:0] b;

@@ -49,6 +49,18 @@ test band-3 {too few bands for the fit is an error} -body {
 test band-4 {a band outside 0..31 is an error} -body {
     modelfit::band_table {{0 5e9} {8 4e9} {16 3e9} {24 2.5e9} {32 2e9}}
 } -returnCodes error -match glob -result {*not 0..31*}
+test pin-1 {the pinned table passes through every band measured and keeps the fit between them} {
+    set tab [lmap b [modelmeas::range 32] {cubic_period $b}]
+    set pts [list [list 0 [expr {1.0 / ([cubic_period 0] + 2e-12)}]] [list 4 [expr {1.0 / ([cubic_period 4] - 1e-12)}]]]
+    set t [modelfit::pin_table $tab $pts]
+    list [near [lindex $t 0] [expr {[cubic_period 0] + 2e-12}]] [near [lindex $t 4] [expr {[cubic_period 4] - 1e-12}]] \
+         [near [lindex $t 1] [expr {[cubic_period 1] + 1.25e-12}]] [near [lindex $t 20] [expr {[cubic_period 20] - 1e-12}]]
+} {1 1 1 1}
+test fscale-1 {the fine gain's shares: each band's own at the bands given, linear between, the end's outside} {
+    lassign [modelfit::fine_scale {{24 1.2e-12} {8 1.4e-12} {0 1.0e-12}}] m g
+    list [near $m 1.2e-12] [near [lindex $g 0] [expr {1.0 / 1.2}]] [near [lindex $g 4] [expr {1.2 / 1.2}]] \
+         [near [lindex $g 16] [expr {1.3 / 1.2}]] [near [lindex $g 31] 1.0] [llength $g]
+} {1 1 1 1 1 32}
 test fine-1 {the fine gain of a period linear in the code} {
     set r [modelfit::fine_gain [list [list 0 [expr {1 / 250e-12}]] [list 128 [expr {1 / (250e-12 - 128 * 0.05e-12)}]] [list 255 [expr {1 / (250e-12 - 255 * 0.05e-12)}]]]]
     list [near [dict get $r tf_lsb] 0.05e-12 1e-6] [expr {[dict get $r lin] < 1e-6}]
@@ -113,6 +125,10 @@ test period-3 {nine bits, four thermometer: mid 256 is 8 units; 256+31 adds 31 b
          [near [modelfit::dco_period $dco9 5 287] [expr {[cubic_period 5] - 31 * 0.05e-12}]] \
          [near [modelfit::dco_period $dco9 5 288] [expr {[cubic_period 5] - 1.7e-12}]]
 } {1 1 1}
+test period-4 {the fine gain's share at the band scales the fine part of the period} {
+    set d [dict merge $dco9 [dict create gscale [lrepeat 32 0.8]]]
+    list [near [modelfit::dco_period $d 5 256] [cubic_period 5]] [near [modelfit::dco_period $d 5 288] [expr {[cubic_period 5] - 0.8 * 1.7e-12}]]
+} {1 1}
 test preset-1 {the preset is the nearest band at mid code and the nearest fine code in it} {
     set p [modelfit::preset $dco8 4.0e9]
     set b [dict get $p band]

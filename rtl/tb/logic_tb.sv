@@ -620,12 +620,16 @@ module logic_tb;
     endtask
 
     // ---- plant corners: band frequencies, fine gain, GRO step, gating offsets ----
-    string cname [3] = '{"t", "s", "f"};
+    // c: the slow corner at 0.665 V, -40 C as the transistors give it at the top of the range (the
+    // model_cold bench's DCO): band 0 4.705 GHz at mid fine and 4.515 at fine 0, band 1 4.494 at mid
+    // fine, so FCW 18's 4.5 GHz lies below band 0's lowest code and inside band 1
+    string cname [4] = '{"t", "s", "f", "c"};
     task automatic corner(input int c);
         case (c)
         0: begin pl.fb0 = 6.00; pl.fb31 = 2.40; pl.kd0 = 0.60e-3; pl.tgro = 2.50e-3; pl.goff_n = 12e-3; pl.goff_c = 8e-3;  end
         1: begin pl.fb0 = 5.05; pl.fb31 = 2.10; pl.kd0 = 0.75e-3; pl.tgro = 3.55e-3; pl.goff_n = 18e-3; pl.goff_c = 12e-3; end
         2: begin pl.fb0 = 6.55; pl.fb31 = 2.70; pl.kd0 = 0.50e-3; pl.tgro = 1.90e-3; pl.goff_n = 9e-3;  pl.goff_c = 6e-3;  end
+        3: begin pl.fb0 = 4.705; pl.fb31 = 1.127; pl.kd0 = 0.536e-3; pl.tgro = 3.55e-3; pl.goff_n = 18e-3; pl.goff_c = 12e-3; end
         endcase
         pl.f_off = 0.0;
     endtask
@@ -874,6 +878,9 @@ module logic_tb;
         // lock from reset at every plant corner and FCW 12, 16, 18
         for (int c = 0; c < 3; c++)
             for (int i = 0; i < 3; i++) lock_from_reset(fcws[i], c, 1'b1);
+        // FCW 18 where every band-search trial is rejected and the target lies in band 1, below
+        // band 0's lowest code: band 0 measured as well, and the search ends on band 1
+        lock_from_reset(18, 3, 1'b1);
 
         // ---- register defaults and refused accesses (plant t, FCW 16, locked) ----
         lock_from_reset(16, 0);

@@ -277,6 +277,10 @@ proc modeldeck::deck {dir opts} {
                 kvdd=[format %.6e [dict get $dco kvdd]]]
     set b 0
     foreach t [dict get $dco table] { lappend dp [format "tb%02d=%.6e" $b $t]; incr b }
+    if {[dict exists $dco gscale]} {
+        set b 0
+        foreach g [dict get $dco gscale] { lappend dp [format "gs%02d=%.6f" $b $g]; incr b }
+    }
     set fine {}
     for {set i 8} {$i >= 0} {incr i -1} { lappend fine [expr {$i < [dict get $dco nfine] ? "FINE$i" : "0"}] }
     # the DCO's supply

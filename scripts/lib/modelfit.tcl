@@ -92,6 +92,48 @@ proc modelfit::band_table {pts {deg 3}} {
     return [dict create coeffs $c table $table err $err worst $worst]
 }
 
+# The table pinned to the bands measured: each measured band's period exactly, and between two
+# measured bands the fit's residual taken linearly in the band code (outside them, the nearest
+# one's), so the table keeps the fit's shape and passes through every measurement. A band search
+# decides at the mid-fine frequencies of neighbouring bands, a few tenths of a per cent apart from
+# the fit's error (0.25 % at ss, -40 C). table: 32 periods (s); pts {band f_hz}. Returns the table.
+proc modelfit::pin_table {table pts} {
+    set r {}
+    foreach p [lsort -integer -index 0 $pts] {
+        lassign $p b f
+        if {!($f > 0)} { error "modelfit: band $b has frequency '$f'" }
+        lappend r [list $b [expr {1.0 / $f - [lindex $table $b]}]]
+    }
+    if {![llength $r]} { error "modelfit: no band to pin the table to" }
+    set out {}
+    for {set b 0} {$b < 32} {incr b} { lappend out [expr {[lindex $table $b] + [modelfit::interp $r $b]}] }
+    return $out
+}
+
+# Linear interpolation in pts {x y} (x ascending) at x; the end values outside them.
+proc modelfit::interp {pts x} {
+    lassign [lindex $pts 0] x0 y0
+    if {$x <= $x0} { return $y0 }
+    foreach p [lrange $pts 1 end] {
+        lassign $p x1 y1
+        if {$x <= $x1} { return [expr {$y0 + ($x - $x0) * ($y1 - $y0) / double($x1 - $x0)}] }
+        set x0 $x1; set y0 $y1
+    }
+    return $y0
+}
+
+# The fine gain's band table: gains {band tf_unit} measured at a few bands (the period a
+# thermometer unit takes off at mid code), as shares of their mean, linear in the band code between
+# them and the nearest one's outside. Returns {mean shares}: the mean (s) and 32 shares.
+proc modelfit::fine_scale {gains} {
+    if {![llength $gains]} { error "modelfit: no fine gain to scale" }
+    set m [expr {[tcl::mathop::+ {*}[lmap g $gains {lindex $g 1}]] / double([llength $gains])}]
+    set r [lmap g [lsort -integer -index 0 $gains] {list [lindex $g 0] [expr {[lindex $g 1] / $m}]}]
+    set out {}
+    for {set b 0} {$b < 32} {incr b} { lappend out [modelfit::interp $r $b] }
+    return [list $m $out]
+}
+
 # Frequency error of the table at bands it was not fitted on: pts {band f_hz}; returns the
 # list {band f_meas f_table rel_err} and the worst |rel_err| as {list worst}.
 proc modelfit::band_check {table pts} {
@@ -178,7 +220,8 @@ proc modelfit::supply_gain {f1 v1 f2 v2} {
 }
 
 # Period of the model DCO at (band, fine), s: the Verilog-A's equation (model/iwagro_dco.va).
-# dco: dict table, tf_lsb, tf_unit, nfine, nth.
+# dco: dict table, tf_lsb, tf_unit, nfine, nth, and gscale (the fine gain's 32 shares by band;
+# 1 at every band without it).
 proc modelfit::dco_period {dco band fine} {
     set nfine [dict get $dco nfine]
     set nth [dict get $dco nth]
@@ -190,7 +233,8 @@ proc modelfit::dco_period {dco band fine} {
         set units [expr {$c >> $nbin}]
         lappend tf [expr {[dict get $dco tf_lsb] * $bin + [dict get $dco tf_unit] * $units}]
     }
-    return [expr {[lindex [dict get $dco table] $band] - ([lindex $tf 0] - [lindex $tf 1])}]
+    set g [expr {[dict exists $dco gscale] ? [lindex [dict get $dco gscale] $band] : 1.0}]
+    return [expr {[lindex [dict get $dco table] $band] - $g * ([lindex $tf 0] - [lindex $tf 1])}]
 }
 
 # Preset codes for a target frequency (the register values that band search and calibration

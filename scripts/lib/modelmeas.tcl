@@ -16,11 +16,14 @@ source [file join [file dirname [info script]] gro.tcl]
 source [file join [file dirname [info script]] modelfit.tcl]
 
 namespace eval modelmeas {
-    # DCO: bands at the mid fine code for the table's fit, and at two bands left out of it the fine
-    # codes for the fine gain (and its independence of the band), whose mid code checks the table.
-    variable fit_bands {0 5 10 15 20 25 31}
+    # DCO: bands at the mid fine code for the table's fit, which passes through each (bands 0 and 1
+    # both: FCW 18's band search decides between them at ss, -40 C), and at bands 8 and 24, left out
+    # of it, the mid code that checks the table between measured bands. The fine codes for the fine
+    # gain at three bands: the top band, whose fine range decides whether the top target is reached,
+    # and 8 and 24; the gain differs from band to band and the model takes it linearly between them.
+    variable fit_bands {0 1 5 10 15 20 25 31}
     variable check_bands {8 24}
-    variable fine_bands {8 24}
+    variable fine_bands {0 8 24}
     variable dv 0.02            ;# supply step for the supply gain, V
     variable kv_bands {8 24}
     # After a change of band (a 12 % step of the frequency) the ring's frequency settles with a time
@@ -104,7 +107,8 @@ proc modelmeas::dco_decks {ctx dir {kv 1}} {
     }
     lappend fcodes $top
     set segs {}
-    foreach b $fit_bands { lappend segs [list $b $mid "" $band_settle_ns] }
+    # (a fit band that is also a fine band is read once, at its fine band's mid code)
+    foreach b $fit_bands { if {$b ni $fine_bands} { lappend segs [list $b $mid "" $band_settle_ns] } }
     foreach b $fine_bands {
         lappend segs [list $b $mid "" $jump_settle_ns]
         foreach c $fcodes { lappend segs [expr {$c == $top ? [list $b $c "" $swing_settle_ns] : [list $b $c]}] }
@@ -142,7 +146,8 @@ proc modelmeas::dco_read {ctx p logs secs} {
     set f {}
     foreach r $r1 { dict set f [lindex $r 0],[lindex $r 1] [lindex $r 2] }
     set bt [modelfit::band_table [lmap b $fit_bands {list $b [dict get $f $b,$mid]}]]
-    lassign [modelfit::band_check [dict get $bt table] [lmap b $check_bands {list $b [dict get $f $b,$mid]}]] chk cworst
+    set table [modelfit::pin_table [dict get $bt table] [lmap b $fit_bands {list $b [dict get $f $b,$mid]}]]
+    lassign [modelfit::band_check $table [lmap b $check_bands {list $b [dict get $f $b,$mid]}]] chk cworst
     set lsbs {}; set unitv {}
     set lin 0.0
     foreach b $fine_bands {
@@ -151,8 +156,11 @@ proc modelmeas::dco_read {ctx p logs secs} {
         lappend unitv [dict get $g tf_unit]
         set lin [expr {max($lin, [dict get $g lin])}]
     }
+    # the model's binary step and unit: the means over the fine bands, scaled at each band by its
+    # own unit's share of the mean (the bands' binary step and unit keep one ratio: 31.9 and 32.0
+    # binary steps a unit at bands 8 and 24 at ss, -40 C)
     set tf [expr {([tcl::mathop::+ {*}$lsbs]) / [llength $lsbs]}]
-    set tu [expr {([tcl::mathop::+ {*}$unitv]) / [llength $unitv]}]
+    lassign [modelfit::fine_scale [lmap b $fine_bands u $unitv {list $b $u}]] tu gscale
     set kvs {}
     if {$d2 ne ""} {
         foreach b $kv_bands r $r2 {
@@ -161,7 +169,7 @@ proc modelmeas::dco_read {ctx p logs secs} {
     }
     # without the supply-gain deck the model's supply gain is 0: its DCO then runs only at vdd0
     set kv [expr {[llength $kvs] ? ([tcl::mathop::+ {*}$kvs]) / [llength $kvs] : 0.0}]
-    set dco [dict create table [dict get $bt table] tf_lsb $tf tf_unit $tu \
+    set dco [dict create table $table gscale $gscale tf_lsb $tf tf_unit $tu \
                  nfine $nfine nth $nth kvdd $kv vdd0 $vdd fit_worst [dict get $bt worst] check_worst $cworst \
                  fine_lin $lin meas $r1 decks [expr {$d2 eq "" ? [list $d1] : [list $d1 $d2]}]]
     spice::say "DCO measured at this corner (deck[expr {$d2 eq "" ? " [file tail $d1]" : "s [file tail $d1] and [file tail $d2]"}] in $dir, $secs s):"
@@ -173,15 +181,16 @@ proc modelmeas::dco_read {ctx p logs secs} {
         lassign $e b fm ff er
         spice::say [format "  band %2d fine %d (left out of the fit): %.4f GHz measured, table %.4f GHz (%+.3f %%)" $b $mid [expr {$fm/1e9}] [expr {$ff/1e9}] [expr {100*$er}]]
     }
-    spice::say [format "  band table: cubic fit of the period in the band code; largest error %.3f %% on the fitted bands, %.3f %% on the bands left out" \
+    spice::say [format "  band table: cubic fit of the period in the band code (largest error %.3f %% on the fitted bands), pinned to each of them; %.3f %% on the bands left out" \
         [expr {100*[dict get $bt worst]}] [expr {100*$cworst}]]
     foreach b $fine_bands g $lsbs u $unitv {
         spice::say [format "  band %2d: fine %d..%d gives %.4f..%.4f GHz; period step %.4f ps a binary code%s" $b $mid $top \
             [expr {[dict get $f $b,$mid]/1e9}] [expr {[dict get $f $b,$top]/1e9}] [expr {$g*1e12}] \
             [expr {$nth ? [format ", %.4f ps a thermometer unit" [expr {$u*1e12}]] : ""}]]
     }
-    spice::say [format "  fine gain: %.4f ps a code (mean of the two bands; %d bits, %d of them thermometer), period linear in the code within %.2f %% of its change from mid to the top" \
-        [expr {$tf*1e12}] $nfine $nth [expr {100*$lin}]]
+    spice::say [format "  fine gain: %.4f ps a binary code, %.4f ps a unit (means of the %d bands; %d bits, %d of them thermometer), taken at each band by its share: %s; period linear in the code within %.2f %% of its change from mid to the top" \
+        [expr {$tf*1e12}] [expr {$tu*1e12}] [llength $fine_bands] $nfine $nth \
+        [join [lmap b $fine_bands {format "%.4f at band %d" [lindex $gscale $b] $b}] ", "] [expr {100*$lin}]]
     if {$d2 ne ""} {
         spice::say [format "  supply gain: %+.4f per volt of relative frequency (bands %s, %+.0f mV), %.3f GHz/V at 4 GHz" $kv $kv_bands [expr {$dv*1e3}] [expr {$kv*4.0}]]
     } else {

@@ -42,7 +42,7 @@ REFIN -> refbuf --REF--+----------------------------> instage <--CKVT-------+
 The sign-off (`make test`, that is `signoff run signoff/iwagro.toml`) judges the `dco` bench at
 nine points (tt, ss, ff at -40, 25 and 125 C), the `model`, `supply` and `cnt` benches at tt, ss
 and ff, the short `supply_short` at tt, the `dco_mm` bench (the range under mismatch) at tt and at
-ss and ff at 125 C, the `tdc` bench (three mismatch seeds) and the `tdcn`
+ss and ff at 125 C, the `model_cold` bench (FCW 18 from reset) at ss, -40 C, the `tdc` bench (three mismatch seeds) and the `tdcn`
 bench at ss, the `instage` bench at ss and ff, and the logic bench. Their figures below are from
 the CI rehearsal of commit 8a842c6 (`.ci/run` on a clean clone, 2026-12-23 from 18:51 UTC, 8 cores,
 29.4 minutes with nothing else running; verdict SIGNOFF OPEN: every failure on the open list, five
@@ -219,9 +219,12 @@ the model is some 710 times faster. The `loop` bench compares them on a REF step
 (row model_agreement), at cycle 16, the first conversion after the R_R load, while preset mode
 slews the load's phase error out (docs/notes/loop-preset-align.md). The model it compares starts
 as the transistor run did: its load leaves the same phase error, and its DCO runs at the
-transistors' frequency at the preset codes, read from the run's own CKVT edges (the model's table
-is a cubic fit over seven bands, up to 0.1 % off at tt and 0.26 % at ss; the full lock sequence
-calibrates it away). The two then agree within 12.70 % of the step at tt, 8.79 % at ss and 4.89 %
+transistors' frequency at the preset codes, read from the run's own CKVT edges. The model's band
+table is a cubic fit over eight bands, pinned to each of them, and 0.19 % off at tt and 0.27 % at ss
+at band 8, which the fit leaves out. Its fine gain is taken at each band from bands 0, 8 and 24:
+band 0's is 11 to 18 % under the mean, at tt and ss. These figures are from the `model` runs of
+2026-12-24 from 01:15 UTC (docs/notes/fcw18-cold-band-search.md). The full lock sequence calibrates
+the rest away. The two then agree within 12.70 % of the step at tt, 8.79 % at ss and 4.89 %
 at ff (run L4r). The first comparison missed by 31 % at tt, and the cause was in the model's
 measurements: its DCO deck read each band 0.3 ns after changing it, before the ring's rail and bias
 had settled (0.18 % fast), which put the model 0.03 % fast at the preset codes and its fine step

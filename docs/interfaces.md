@@ -71,7 +71,11 @@ of the next conversion (the two or three conversions after the release are not u
 
 Five bits, binary at the DCO's port, each bit switching 2^k unit capacitors onto the ring: the
 frequency falls as the code rises (band 0 the fastest, band 31 the slowest; spice/dco.sp). The
-logic's band search keeps a trial bit while the DCO is at or above the target.
+logic's band search tries the bits from the top at mid fine code and keeps a trial bit while the
+DCO is at or above the target, then ends on whichever of the last band kept (at or above the
+target) and the next one (below it) is nearer the target. When no trial is kept (bands 16, 8, 4, 2
+and 1 all below the target) it measures band 0 as well and ends on the nearer of bands 0 and 1:
+band 0's lowest fine code may lie above a target that band 1 reaches (rtl/lockproc.sv).
 
 ## Fine code (FINE8..FINE0; finding R22)
 
