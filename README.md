@@ -44,10 +44,11 @@ nine points (tt, ss, ff at -40, 25 and 125 C), the `model`, `supply` and `cnt` b
 and ff, the short `supply_short` at tt, the `dco_mm` bench (the range under mismatch) at tt and at
 ss and ff at 125 C, the `model_cold` bench (FCW 18 from reset) at ss, -40 C, the `tdc` bench (three mismatch seeds) and the `tdcn`
 bench at ss, the `instage` bench at ss and ff, and the logic bench. Their figures below are from
-the CI rehearsal of commit 8a842c6 (`.ci/run` on a clean clone, 2026-12-23 from 18:51 UTC, 8 cores,
-29.4 minutes with nothing else running; verdict SIGNOFF OPEN: every failure on the open list, five
+the CI rehearsal of commit be3ea6a (`.ci/run` on a clean clone, 2026-12-24 from 01:29 UTC, 8 cores,
+28.7 minutes with nothing else running; verdict SIGNOFF OPEN: every failure on the open list, five
 of the six faults caught and the sixth, header_tracking, a listed miss; logs under that clone's
-build/signoff/iwagro/). This commit carries the DCO's bias as a loop around a replica of a header
+build/signoff/iwagro/). This commit carries the band search that measures band 0 when every trial
+is rejected (docs/notes/fcw18-cold-band-search.md) and the DCO's bias as a loop around a replica of a header
 slice, with a supply-compensating sink, the header at 4 x 266/532 pmos_slvt, the band unit at
 14 fF and the fixed load at 90 fF (docs/notes/dco-bias-mismatch-attempt2.md), the 10 pF Ct from
 VDD to VBP (docs/notes/supply-ct.md) and the counter's faster sample chain
@@ -65,8 +66,8 @@ designing runs, each named below (L5 at tt and ff on the flat bias, L4 at ss on 
 | output range, low end (range_low) | dco.f_low_ghz at -40 / 25 / 125 C | 1.8421 / 1.8971 / 1.9705 | 1.3946 / 1.4354 / 1.4997 | 2.4831 / 2.5513 / 2.6263 | <= 3.0 GHz | met at all nine points (design review R24; on the flat bias with the 12 fF unit 2.7816 at ff 125 C) |
 | output range, high end (range_high) | dco.f_high_ghz at -40 / 25 / 125 C | 6.1706 / 6.1434 / 6.0620 | 4.9136 / 4.8608 / 4.7835 | 7.7819 / 7.7488 / 7.6195 | >= 4.5 GHz | met at all nine (on the flat bias 4.7286 at ss 125 C) |
 | adjacent bands overlap (band_overlap) | dco.overlap_pct, least of the three temperatures | 43.07 | 29.74 | 62.06 | >= 20 % | met (35.44 at ss with the 12 fF unit) |
-| lock time from reset (lock_time) | model.lock_time_us, worst of FCW 12, 16, 18 | 1.202 | 1.202 | 1.202 | <= 2 us | met |
-| loop bandwidth (bandwidth) | model.bw_mhz at FCW 12 / 16 / 18 | 4.760 / 4.741 / 4.482 | 5.003 / 4.478 / 4.615 | 4.888 / 4.989 / 4.992 | 3.5 to 6.5 MHz | met |
+| lock time from reset (lock_time) | model.lock_time_us, worst of FCW 12, 16, 18 | 1.202 | 1.2455 (FCW 18: band 0 measured as well, band 1 taken) | 1.202 | <= 2 us | met |
+| loop bandwidth (bandwidth) | model.bw_mhz at FCW 12 / 16 / 18 | 4.711 / 4.635 / 4.583 | 5.337 / 4.611 / 4.787 | 4.768 / 4.677 / 4.808 | 3.5 to 6.5 MHz | met (the model's fine gain now taken band by band) |
 | locks from preset codes (lock_phase) | loop.phase_pp_ps (run L5 at tt; L4 at ss and ff, on the PTAT bias) | 17.99 | (15.60, not a row) | (13.05, not a row) | <= 20 ps, tt | met (L4 on the PTAT bias: 16.32); the step's tail is what is left; not in the sign-off (`loop-budget`) |
 | reference spur (ref_spur) | loop.spur_dbc (L5 at tt and ff; L4 at ss) | -73.49 | -66.10 | -72.90 | <= -32 dBc | met; not in the sign-off |
 | analog power at 4 GHz (power_analog) | loop.power_mw (L5; L4) | 4.162 | (4.470, not a row) | (4.035, not a row) | <= 32 mW, tt | met (the logic's share: flow not built); not in the sign-off |
@@ -74,7 +75,7 @@ designing runs, each named below (L5 at tt and ff on the flat bias, L4 at ss on 
 | TDC: no wrong code (tdc_wrong_codes) | tdc.wrong_codes, worst of seeds 101, 202, 303 (eight seeds: T8) | - | **18** (T8: **18**) | - | 0, ss | missed after three attempts: out of reach for this ring (the best figure, attempt 2's, 16); open |
 | TDC: running-sum error (tdc_acc_error) | tdc.acc_err_lsb, worst of the three (T8) | - | **7** (T8: **8.5**) | - | <= 1 step, ss | missed after three attempts: out of reach for this ring (attempt 2's 2 and 4.5 the best); open |
 | TDC in-band quantisation noise (tdc_qnoise) | tdc.qnoise_ps, worst of the three (T8) | - | 0.1184 (T8: seeds 404 to 808 not fitted) | - | <= 0.15 ps, ss | met |
-| logic's self-checking bench (logic_bench) | logic.failures | 0 (15,990 checks) | - | - | 0 | met |
+| logic's self-checking bench (logic_bench) | logic.failures | 0 (16,008 checks) | - | - | 0 | met |
 | supply TIE (supply_tie) | supply.tie_pp_ps | 3.603 | 6.396 | 3.412 | <= 12 ps (stretch 6) | met (stretch met at tt and ff, missed at ss); 5.122 / 5.581 / 7.325 on the flat bias, 11.13 / 11.81 / 14.05 with the 2 pF Ct on the PTAT bias (docs/notes/supply-ct.md) |
 | random jitter (rj) | jitter.rj_ps | not built | | | <= 5 ps | open |
 | logic timing, violations, power (flow) | flow.* | not built | | | | open |
@@ -92,6 +93,7 @@ The project's own rows (cases of the design reviews and of the issues after them
 | nominal TDC, running-sum error (tdcn_acc_error, R26) | tdcn.acc_err_lsb | - | 0.972 | - | <= 1 step, ss | met, with little room: 0.9 to 1.7 over the deck schedules tried (docs/notes/tdcn-bench-cost.md); 1.5 with the ring before the third attempt (docs/notes/tdc-nominal-read.md) |
 | supply TIE over two ripple periods (supply_tie_short, R28) | supply_short.tie_pp_ps | 3.583 | - | - | <= 12 ps, tt | met; where the header-tracking fault aims, which no longer breaks it (6.705 ps under the fault: a listed miss) |
 | range under 15 mV mismatch, high end (range_mm_high, range_mm_high_hot) | dco_mm.f_high_min_ghz, least over the seeds at band 0 / fine 511 | 5.3066 (25 C, 14 seeds) | 4.7115 (125 C, 6 seeds) | 7.3983 (125 C, 6 seeds) | >= 4.5 GHz | met, every seed (attempt 2 of the bias: docs/notes/dco-bias-mismatch-attempt2.md; on the flat bias 8 of 14 seeds missed at tt) |
+| lock from reset at FCW 18 at ss, 0.665 V, -40 C (lock_time_cold, relock_cold) | model_cold.lock_time_us, model_cold.relocks | - | 1.2455 us, 0 relocks (-40 C) | - | <= 2 us, 0 | met; the old band search ended on band 0, whose lowest code (4.515 GHz) is above 4.5, and never locked (docs/notes/fcw18-cold-band-search.md) |
 | range under 15 mV mismatch, low end (range_mm_low, range_mm_low_hot) | dco_mm.f_low_max_ghz, greatest at band 31 / fine 0 | 2.1115 (25 C) | 1.6416 (125 C) | 2.8824 (125 C) | <= 3.0 GHz | met, every seed (on the flat bias 5 of 6 missed at ff 125 C) |
 
 The designing runs: D, the `dco` bench at commit 092f461 (`signoff sim signoff/iwagro-design.toml
@@ -119,7 +121,7 @@ of VDD, which on the flat bias left VBP behind a supply ripple) on supply_tie_sh
 whose rerun would put three supply runs in series. The plan aims gro_reset at tdcn's running error,
 which the clean tree missed until the third attempt (1.5 steps) and now meets with little room
 (0.972 step); the fault stays on the wrong codes, which it fails by 26 (docs/notes/tdc-faults-tdcn.md).
-In the rehearsal five of the six were caught (the faults check 176 s): kdco_bypass with 35
+In the rehearsal five of the six were caught (the faults check 168 s): kdco_bypass with 36
 failures and counter_offset_left_in with 20 on the logic bench, instage_bypass and gro_reset with
 26 wrong codes each on tdcn, cnt_offset_varies with a spread of 1 to 2 over the corners. header_tracking was not: with the replica loop the bias carries VBP along with VDD by
 itself, so Ct at VSS reads 6.705 ps on supply_tie_short (3.583 clean, limit 12; 156.9 ps on the
@@ -131,11 +133,11 @@ nine points of the `dco` bench and 250.63 mV or more during the ripple at ss (R4
 after it; under the ripple VBP follows 4.89 to 5.57 of the 5 mV and the output buffer adds 0.05 to
 0.28 ps of the TIE; the counter's settle margin at CKR 116.8 / 124.5 / 95.8 ps and RT's slack
 72.7 / 91.3 / 57.7 ps (tt / ss / ff; `cnt`, counting to 1.2 times the DCO's top, 6.170 / 4.912 /
-7.776 GHz); the DCO's supply gain as the `model` bench reads it (+20 mV at bands 8 and 24) +0.021,
--0.123 and +0.118 a volt at tt, ss and ff (+0.003, -0.099 and +0.088 on the flat bias; -0.191,
+7.776 GHz); the DCO's supply gain as the `model` bench reads it (+20 mV at bands 8 and 24) +0.023,
+-0.119 and +0.119 a volt at tt, ss and ff (+0.003, -0.099 and +0.088 on the flat bias; -0.191,
 -0.284 and -0.101 on the replica loop without its sink, whose drift run lost lock at ss), and the
 model's drift run (35 mV over 1 us, design review R8) kept LOCK at all three, with the largest
-phase error 0.025, 0.130 and 0.177 period.
+phase error 0.026, 0.117 and 0.177 period.
 The spur and phase figures are those of a noiseless transient with an ideal supply: no jitter is
 read from them.
 
@@ -232,12 +234,13 @@ had settled (0.18 % fast), which put the model 0.03 % fast at the preset codes a
 
 ## Run times
 
-The CI rehearsal of commit 8a842c6 (the bias's second attempt under mismatch): `.ci/run` with an
-empty HOME on a clean clone, 8 cores, `signoff run -j 7`, 2026-12-23 from 18:51 UTC with nothing
-else running, in 29 minutes 22 seconds (1,762 s), under the 90 planned: SIGNOFF OPEN, every failure
-on the open list, five of the six faults caught and header_tracking a listed miss (176 s, all at
-once afterwards). The benches' phase took 1,554 s and the `tdc` bench ended last (20.1 wall
-minutes of it). The rehearsal of dd0e392, the flat bias with `dco_mm` added, took 28 minutes 40
+The CI rehearsal of commit be3ea6a (the band search's repair and the `model_cold` bench):
+`.ci/run` with an empty HOME on a clean clone, 8 cores, `signoff run -j 7`, 2026-12-24 from 01:29
+UTC with nothing else running, in 28 minutes 41 seconds (1,721 s), under the 90 planned: SIGNOFF
+OPEN, every failure on the open list, five of the six faults caught and header_tracking a listed
+miss (168 s, all at once afterwards). The benches' phase took 1,534 s and the `tdc` bench ended
+last (19.0 wall minutes of it). The rehearsal of 8a842c6 (the bias's second attempt under
+mismatch, without `model_cold`) took 29 minutes 22 seconds; that of dd0e392, the flat bias with `dco_mm` added, took 28 minutes 40
 seconds; earlier ones: 25b3754 in 36.0 minutes (two designing `loop` runs beside it) and b3a0dfa in
 31.7 without `dco_mm`; without the `dco` and `supply` benches, 97537a7 in 22.4 minutes and 6ef6e17
 in 21.7, 601a8ab in 35.0 on a morning's machine about twice as slow (the harness's own CI run of
@@ -250,7 +253,7 @@ with the same figures to the last digit, SIGNOFF OPEN, the same five faults caug
 machine ran slower: the same benches took 25 to 35 % more CPU (`supply` 15.36 / 14.58 / 16.29,
 `supply_short` 4.30, `dco_mm` 8.67 / 3.78 / 3.90, `model` 9.81 / 9.65 / 10.16, `dco` 3.04 to 3.61,
 `tdc` 44.00 CPU-minutes), over the budgets of `supply`, `supply_short` and `dco_mm` (`bench-rate` in
-`signoff/pending`). The table gives the first rehearsal.
+`signoff/pending`). The table gives the rehearsal of be3ea6a.
 
 Each run's wall and CPU time below is the run's own last log line ("bench run time"). It counts
 the bench's Tcl, its ngspice and Icarus runs and the decks it ran in the background: the parallel
@@ -262,18 +265,19 @@ plan's.
 
 | bench | runs in CI | wall a run (minutes) | CPU a run (CPU-minutes) | measured alone or nearly | budget a run |
 |---|---|---|---|---|---|
-| dco (nine points) | tt, ss, ff at -40, 25, 125 C | 2.7 to 3.3 | 2.66 to 3.30 | 2.14 to 2.84 on the flat bias in the rehearsal of dd0e392 (the rise not traced); 1.71 to 2.59 on the flat bias, three runs at once (commit 41a2f87); 3.8 to 6.2 on 2026-12-21's machine (docs/notes/dco-bench-cost.md) | 4 |
-| dco_mm (14 seeds at tt, 6 at ss and ff, 125 C) | tt; ss, ff at 125 C | 6.9, 2.8, 3.0 | 6.86, 2.76, 2.97 | 7.04, 2.79, 3.74 on the flat bias in the rehearsal of dd0e392; 6.15, 2.33, 3.11 one corner after another with nothing else running (commit 5f4dc3b; docs/notes/dco-mm-bench-cost.md) | about 0.5 a seed: 7, 3, 3 (the project's; the architecture names no budget for it) |
-| model | tt, ss, ff | 8.1, 7.9, 8.4 | 8.08, 7.87, 8.41 | 9.70 to 10.41 with 2.7 ns windows, three at once beside five other runs (2026-12-23 from 17:54 UTC, load about 8); 7.46, 7.31, 7.92 with 1.5 ns windows in the rehearsal of dd0e392 | 12 |
-| supply | tt, ss, ff | 11.8, 11.6, 11.7 | 11.80, 11.54, 11.70 | 12.35, 12.24, 12.49 on the flat bias in the rehearsal of dd0e392; 11.60, 11.79, 11.65 (commit 301e4ec, three at once, load 3 to 7) | 13 |
-| tdc (seeds 101, 202, 303; two decks at once) | ss | 20.1 | 35.50 | 35.16 in the rehearsal of dd0e392, 40.12 in that of b3a0dfa; 53.5 on the morning's machine (rehearsal of 601a8ab) | 80 |
-| tdcn (one deck) | ss | 1.8 | 1.82 | 1.95 in the rehearsal of dd0e392; 4.10 to 4.83 on the morning's machine at load 1.3 to 2.1 (docs/notes/tdcn-bench-cost.md) | 5 |
-| supply_short (two ripple periods) | tt | 3.1 | 3.09 | 3.52 on the flat bias in the rehearsal of dd0e392; 3.33 (a copy of commit 301e4ec's design, 22:13 UTC) | 4 |
-| instage | ss, ff | 0.8, 1.2 | 0.84, 1.18 | 1.40 and 1.84 on the morning's machine (docs/notes/instage-bench-cost.md) | 3 |
-| cnt | tt, ss, ff | 1.0, 1.0, 1.1 | 1.02, 1.01, 1.14 | 1.02 to 1.33 at load 4 to 6 (commit 7c728a0) | 3 |
-| logic | once | 0.1 | 0.13 | 0.11 (commit 02b4869, 2026-12-22; docs/notes/logic-bench-cost.md) | 1 |
-| faults, all at once | each its row's corners | 176 s for the six | the same | - | 10 a fault |
-| **whole CI** | | **29.4** (28.7 for dd0e392; 31.7 and 36.0 before `dco_mm`) | | | 90 planned, 110 guard, 120 limit |
+| dco (nine points) | tt, ss, ff at -40, 25, 125 C | 2.9 to 4.1 | 2.89 to 4.07 | 2.14 to 2.84 on the flat bias in the rehearsal of dd0e392 (the rise not traced); 1.71 to 2.59 on the flat bias, three runs at once (commit 41a2f87); 3.8 to 6.2 on 2026-12-21's machine (docs/notes/dco-bench-cost.md) | 4 |
+| dco_mm (14 seeds at tt, 6 at ss and ff, 125 C) | tt; ss, ff at 125 C | 6.4, 2.7, 2.7 | 6.38, 2.70, 2.74 | 7.04, 2.79, 3.74 on the flat bias in the rehearsal of dd0e392; 6.15, 2.33, 3.11 one corner after another with nothing else running (commit 5f4dc3b; docs/notes/dco-mm-bench-cost.md) | about 0.5 a seed: 7, 3, 3 (the project's; the architecture names no budget for it) |
+| model | tt, ss, ff | 9.5, 9.0, 9.4 | 9.46, 8.95, 9.37 | 9.73, 9.63, 10.17 with bands 0 and 1 and band 0's fine codes read, three at once beside a `model_cold` run (2026-12-24 from 01:15 UTC); 8.08, 7.87, 8.41 without them in the rehearsal of 8a842c6; 7.46, 7.31, 7.92 with 1.5 ns windows in that of dd0e392 | 12 |
+| model_cold (FCW 18 from reset) | ss at -40 C | 5.1 | 5.12 | 5.59 alone (2026-12-24 01:09 UTC, the lock process before its repair), 6.31 beside three `model` runs (docs/notes/fcw18-cold-band-search.md) | 7 (the project's; the architecture names none for it) |
+| supply | tt, ss, ff | 12.1, 11.9, 12.0 | 12.05, 11.89, 11.96 | 12.35, 12.24, 12.49 on the flat bias in the rehearsal of dd0e392; 11.60, 11.79, 11.65 (commit 301e4ec, three at once, load 3 to 7) | 13 |
+| tdc (seeds 101, 202, 303; two decks at once) | ss | 19.0 | 33.56 | 35.50 in the rehearsal of 8a842c6, 35.16 in that of dd0e392, 40.12 in that of b3a0dfa; 53.5 on the morning's machine (rehearsal of 601a8ab) | 80 |
+| tdcn (one deck) | ss | 1.9 | 1.88 | 1.95 in the rehearsal of dd0e392; 4.10 to 4.83 on the morning's machine at load 1.3 to 2.1 (docs/notes/tdcn-bench-cost.md) | 5 |
+| supply_short (two ripple periods) | tt | 3.1 | 3.05 | 3.52 on the flat bias in the rehearsal of dd0e392; 3.33 (a copy of commit 301e4ec's design, 22:13 UTC) | 4 |
+| instage | ss, ff | 0.8, 1.1 | 0.75, 1.08 | 1.40 and 1.84 on the morning's machine (docs/notes/instage-bench-cost.md) | 3 |
+| cnt | tt, ss, ff | 0.9, 1.0, 1.0 | 0.91, 0.95, 1.00 | 1.02 to 1.33 at load 4 to 6 (commit 7c728a0) | 3 |
+| logic | once | 0.1 | 0.12 | 0.11 (commit 02b4869, 2026-12-22; docs/notes/logic-bench-cost.md) | 1 |
+| faults, all at once | each its row's corners | 168 s for the six | the same | - | 10 a fault |
+| **whole CI** | | **28.7** (29.4 for 8a842c6 and 28.7 for dd0e392, without `model_cold`; 31.7 and 36.0 before `dco_mm`) | | | 90 planned, 110 guard, 120 limit |
 | `loop`, not in the sign-off | (tt, ss, ff) | - | - | 36.73 at tt (run L5, beside the rehearsal); 36.96, 32.88, 47.38 at tt, ss, ff (L4) on this machine; 69.7 at tt on the morning's machine (L2) | 50: over on the morning's machine (`loop-budget`) |
 
 This machine's rate is not fixed: the `tdc` bench's deck C of the ring before the third attempt
