@@ -157,7 +157,7 @@ that measures every band (`IWAGRO_DCO_ALLBANDS=1 signoff sim signoff/iwagro.toml
 lock transient is drawn by `scripts/plots.tcl lock` from run L5 at tt, and the step plot by the
 `loop` bench's own code in run L4r at tt, on the PTAT bias (the load's phase error slewed out, then
 the step: both loops carry both; L5's own comparison is the fault of the wrap above); the two
-model plots are the `model` bench's own, at tt in the CI rehearsal of commit 25b3754.
+model plots are the `model` bench's own, at tt in the CI rehearsal of commit be3ea6a.
 
 ## Wire loads doubled
 
