@@ -157,8 +157,8 @@ proc modelmeas::dco_read {ctx p logs secs} {
         set lin [expr {max($lin, [dict get $g lin])}]
     }
     # the model's binary step and unit: the means over the fine bands, scaled at each band by its
-    # own unit's share of the mean (the bands' binary step and unit keep one ratio: 31.9 and 32.0
-    # binary steps a unit at bands 8 and 24 at ss, -40 C)
+    # own unit's share of the mean (the bands' binary step and unit keep one ratio: 31.9 to 32.1
+    # binary steps a unit at bands 0, 8 and 24 at ss, -40 C)
     set tf [expr {([tcl::mathop::+ {*}$lsbs]) / [llength $lsbs]}]
     lassign [modelfit::fine_scale [lmap b $fine_bands u $unitv {list $b $u}]] tu gscale
     set kvs {}
