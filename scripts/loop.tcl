@@ -557,7 +557,6 @@ if {[info exists ::loop_no_main]} { return }
 spice::main {
     set ctx [spice::context]
     set dir [spice::rundir [dict get $ctx dir]]
-    set root $spice::root
     set vdd [dict get $ctx vdd]
     set T [expr {1.0 / $loop::fref}]
     set f0 [expr {$loop::fcw * $loop::fref}]
@@ -574,8 +573,7 @@ spice::main {
         error "loop: not run at ff in the sign-off: its transient at 2 ps steps costs over twice the bench's budget of 50 CPU-minutes (117 of 125 CPU-minutes measured on 2026-12-21 at load 2 to 9.5; docs/notes/loop-ff-cost.md); ref_spur, model_agreement and ref_margin_loop at ff stay open (signoff/pending). A designing run: IWAGRO_LOOP_FF=1 signoff sim signoff/iwagro.toml loop --corner ff"
     }
     spice::say "loop bench at corner [dict get $ctx corner]: vdd $vdd V, [dict get $ctx temp] C, FCW $loop::fcw, $loop::nrun reference cycles (the specification's $loop::ncyc and the cycle that reads the last), REF [format %.2f [expr {$step_s * 1e12}]] ps later from cycle $kstep, wire-load scale [dict get $ctx wscale]"
-    modelrun::check_logic
-    if {[catch {exec make -s -C $root build/model/iwagro_dco.osdi 2>@1} msg]} { error "loop: the Verilog-A DCO did not compile: $msg" }
+    modelrun::prepare loop
 
     # ---- 1. the blocks at this corner and the presets (then flop 1's aperture deck), one deck at a time ----
     set t_start [clock seconds]

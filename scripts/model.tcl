@@ -48,11 +48,8 @@ proc model::fine_mean {trace k0 k1} {
 spice::main {
     set ctx [spice::context]
     set dir [spice::rundir [dict get $ctx dir]]
-    set root $spice::root
     spice::say "model bench at corner [dict get $ctx corner]: vdd [dict get $ctx vdd] V, [dict get $ctx temp] C, wire-load scale [dict get $ctx wscale]"
-    modelrun::check_logic
-    # the Verilog-A DCO, compiled by the Makefile
-    if {[catch {exec make -s -C $root build/model/iwagro_dco.osdi 2>@1} msg]} { error "model: the Verilog-A DCO did not compile: $msg" }
+    modelrun::prepare model
     set t_start [clock seconds]
 
     # ---- 1. the blocks at this corner ----

@@ -26,12 +26,9 @@ namespace eval model_cold {
 spice::main {
     set ctx [spice::context]
     set dir [spice::rundir [dict get $ctx dir]]
-    set root $spice::root
     set fcw $model_cold::fcw
     spice::say "model_cold bench at corner [dict get $ctx corner]: vdd [dict get $ctx vdd] V, [dict get $ctx temp] C, wire-load scale [dict get $ctx wscale]"
-    modelrun::check_logic
-    # the Verilog-A DCO, compiled by the Makefile
-    if {[catch {exec make -s -C $root build/model/iwagro_dco.osdi 2>@1} msg]} { error "model_cold: the Verilog-A DCO did not compile: $msg" }
+    modelrun::prepare model_cold
 
     # ---- 1. the blocks at this point (no supply-gain deck) ----
     set model [modelrun::blocks $ctx $dir {} 0]

@@ -46,6 +46,14 @@ namespace eval modelrun {
     variable vdd_hi 0.735
 }
 
+# What every bench of the behavioural loop needs before its first deck: the logic's full lock
+# sequence (modelrun::check_logic) and the Verilog-A DCO compiled by the Makefile. bench names the
+# caller in the error.
+proc modelrun::prepare {bench} {
+    modelrun::check_logic
+    if {[catch {exec make -s -C $spice::root build/model/iwagro_dco.osdi 2>@1} msg]} { error "$bench: the Verilog-A DCO did not compile: $msg" }
+}
+
 # The logic must have the full lock sequence (the parameter `mode` of spice/logic.sp).
 proc modelrun::check_logic {} {
     lassign [modelmeas::subckt_ports [file join $spice::root spice logic.sp] logic] ports params
