@@ -247,6 +247,13 @@ in 21.7, 601a8ab in 35.0 on a morning's machine about twice as slow (the harness
 that session's last commit took 2,883 s, 48 minutes). The netlists, the Verilog-A DCO, the tcltest
 suite and the printing take the rest.
 
+A rehearsal of commit 9582983 (be3ea6a's figures; the three behavioural-loop benches share one
+preparing procedure, the README and a comment changed), 2026-12-24 from 02:18 UTC with nothing else
+running, took 36 minutes 41 seconds (2,202 s): every figure the same to the last digit, SIGNOFF
+OPEN, the same five faults caught (246 s). The machine ran slower again, as for f9e8734 below:
+`supply` 14.83 / 14.51 / 15.89, `supply_short` 4.42, `dco_mm` 8.00 / 3.56 / 3.70, `model` 9.33 /
+8.85 / 9.70, `model_cold` 6.91, `tdc` 46.33 CPU-minutes (`bench-rate` in `signoff/pending`).
+
 A second rehearsal, of commit f9e8734 (the first's code; README, notes and the open list's wording
 changed), 2026-12-23 from 19:32 UTC with nothing else running, took 34 minutes 42 seconds (2,082 s)
 with the same figures to the last digit, SIGNOFF OPEN, the same five faults caught (200 s). The
