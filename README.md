@@ -254,7 +254,7 @@ OPEN, the same five faults caught (246 s). The machine ran slower again, as for 
 `supply` 14.83 / 14.51 / 15.89, `supply_short` 4.42, `dco_mm` 8.00 / 3.56 / 3.70, `model` 9.33 /
 8.85 / 9.70, `model_cold` 6.91, `tdc` 46.33 CPU-minutes (`bench-rate` in `signoff/pending`).
 
-A second rehearsal, of commit f9e8734 (the first's code; README, notes and the open list's wording
+A rehearsal of commit f9e8734 (8a842c6's code; README, notes and the open list's wording
 changed), 2026-12-23 from 19:32 UTC with nothing else running, took 34 minutes 42 seconds (2,082 s)
 with the same figures to the last digit, SIGNOFF OPEN, the same five faults caught (200 s). The
 machine ran slower: the same benches took 25 to 35 % more CPU (`supply` 15.36 / 14.58 / 16.29,
