@@ -8,7 +8,9 @@
 @PREAMBLE@
 .include @ROOT@/spice/dco.sp
 .temp @TEMP@
-.options method=trap
+* rshunt: 1 TOhm from every node to ground, as in the dco bench's deck: with the ring at 190/143
+* fins the operating point at ff, 125 C met a singular matrix in the fine bank without it
+.options method=trap rshunt=1e12
 * a first guess for the bias: without it the operating point meets a singular matrix
 .nodeset v(VBP)=@VBP0@
 VDD VDD 0 {vdd}

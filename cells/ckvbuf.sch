@@ -10,13 +10,13 @@ C {devices/opin.sym} -400 80 0 0 {name=p_CKVT lab=CKVT}
 C {devices/opin.sym} -400 120 0 0 {name=p_CKVC lab=CKVC}
 C {devices/iopin.sym} -400 160 0 0 {name=p_VDD lab=VDD}
 C {devices/iopin.sym} -400 200 0 0 {name=p_VSS lab=VSS}
-C {nfet.sym} 0 0 0 0 {name=M1 model=nmos_slvt l=20n nfin=8}
+C {nfet.sym} 0 0 0 0 {name=M1 model=nmos_slvt l=20n nfin=16}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=xt}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=OUTP}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {level shifter input: slvt so the ring's 0.42 V high level pulls xt down hard; 8 fins beat the 3-fin pull-up at every corner} -20 45 0 0 0 0.12 0.12 {}
-C {nfet.sym} 360 0 0 0 {name=M2 model=nmos_slvt l=20n nfin=8}
+T {level shifter input: slvt so the ring's high level (0.41 V or more) pulls xt down hard; 16 fins flip the 3-fin pull-up in time at the ring's top at ff, -40 C (8.9 GHz), where 8 fins lost edges, and keep twice the strength needed against a rail as low as 0.35 V, where 8 stayed latched and 12 was the least that flipped it} -20 45 0 0 0 0.12 0.12 {}
+C {nfet.sym} 360 0 0 0 {name=M2 model=nmos_slvt l=20n nfin=16}
 C {devices/lab_pin.sym} 380 -30 0 1 {name=l5 lab=xc}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=OUTN}
 C {devices/lab_pin.sym} 380 30 0 1 {name=l7 lab=VSS}
@@ -94,5 +94,5 @@ C {devices/lab_pin.sym} 360 730 0 0 {name=l54 lab=VSS}
 C {devices/capa.sym} 540 700 0 0 {name=C_yc value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 540 670 0 0 {name=l55 lab=yc}
 C {devices/lab_pin.sym} 540 730 0 0 {name=l56 lab=VSS}
-T {ckvbuf: CKV buffer. A cross-coupled level shifter takes the ring's 0 to 0.42 V pair to full swing (xt falls} -400 920 0 0 0 0.2 0.2 {}
+T {ckvbuf: CKV buffer. A cross-coupled level shifter takes the ring's 0 to 0.41..0.46 V pair to full swing (xt falls} -400 920 0 0 0 0.2 0.2 {}
 T {when OUTP rises), then two inverters on each side: CKVT in phase with OUTP, CKVC with OUTN. OUTP and OUTN carry equal loads.} -400 950 0 0 0 0.2 0.2 {}

@@ -258,10 +258,10 @@ C {devices/lab_pin.sym} 1060 1800 0 0 {name=l158 lab=B4}
 C {devices/lab_pin.sym} 1100 1830 0 1 {name=l159 lab=VSS}
 C {devices/lab_pin.sym} 1100 1800 0 1 {name=l160 lab=VSS}
 T {switch bit 4: about 4 fins an LSB (3 for 10 fF; 4, 7, 14, 29, 58 sized for a 12 fF unit and kept with 14 fF), Ron x C about 5 ps; rvt keeps the floating plate from conducting when off} 1060 1845 0 0 0 0.12 0.12 {}
-C {devices/capa.sym} 0 2100 0 0 {name=C_P0_fix value="\{90f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 0 2100 0 0 {name=C_P0_fix value="\{50f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 0 2070 0 0 {name=l161 lab=P0}
 C {devices/lab_pin.sym} 0 2130 0 0 {name=l162 lab=VSS}
-T {fixed load 90 fF: sets the top band (4.82 GHz at ss, 125 C, with the buffers): the weakest of the mismatch seeds there reads 4.75 GHz (95 fF left it 2.4 percent above 4.5)} 10 2135 0 0 0 0.12 0.12 {}
+T {fixed load 50 fF: sets the top band (5.43 GHz at ss, 125 C, with the buffers), 20 percent above 4.5 GHz, about four sigma of the spread that the specification's mismatch gives there (4 percent rms); with 90 fF and the first ring a die with ordinary offsets on the bias and header read 4.45 GHz. Less fixed load widens the range: band 0 gains more than band 31} 10 2135 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 180 2100 0 0 {name=C_P0_0 value="\{14f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 180 2070 0 0 {name=l163 lab=P0}
 C {devices/lab_pin.sym} 180 2130 0 0 {name=l164 lab=p0b0}
@@ -297,10 +297,10 @@ T {band bit 4: 14f x 16} 190 2295 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 360 2260 0 0 {name=C_p0b4 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 360 2230 0 0 {name=l181 lab=p0b4}
 C {devices/lab_pin.sym} 360 2290 0 0 {name=l182 lab=VSS}
-C {devices/capa.sym} 540 2260 0 0 {name=C_P1_fix value="\{90f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 540 2260 0 0 {name=C_P1_fix value="\{50f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 540 2230 0 0 {name=l183 lab=P1}
 C {devices/lab_pin.sym} 540 2290 0 0 {name=l184 lab=VSS}
-T {fixed load 90 fF: sets the top band (4.82 GHz at ss, 125 C, with the buffers): the weakest of the mismatch seeds there reads 4.75 GHz (95 fF left it 2.4 percent above 4.5)} 550 2295 0 0 0 0.12 0.12 {}
+T {fixed load 50 fF: sets the top band (5.43 GHz at ss, 125 C, with the buffers), 20 percent above 4.5 GHz, about four sigma of the spread that the specification's mismatch gives there (4 percent rms); with 90 fF and the first ring a die with ordinary offsets on the bias and header read 4.45 GHz. Less fixed load widens the range: band 0 gains more than band 31} 550 2295 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 720 2260 0 0 {name=C_P1_0 value="\{14f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 720 2230 0 0 {name=l185 lab=P1}
 C {devices/lab_pin.sym} 720 2290 0 0 {name=l186 lab=p1b0}
@@ -336,10 +336,10 @@ T {band bit 4: 14f x 16} 730 2455 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 900 2420 0 0 {name=C_p1b4 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 900 2390 0 0 {name=l203 lab=p1b4}
 C {devices/lab_pin.sym} 900 2450 0 0 {name=l204 lab=VSS}
-C {devices/capa.sym} 1080 2420 0 0 {name=C_P2_fix value="\{90f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 1080 2420 0 0 {name=C_P2_fix value="\{50f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 1080 2390 0 0 {name=l205 lab=P2}
 C {devices/lab_pin.sym} 1080 2450 0 0 {name=l206 lab=VSS}
-T {fixed load 90 fF: sets the top band (4.82 GHz at ss, 125 C, with the buffers): the weakest of the mismatch seeds there reads 4.75 GHz (95 fF left it 2.4 percent above 4.5)} 1090 2455 0 0 0 0.12 0.12 {}
+T {fixed load 50 fF: sets the top band (5.43 GHz at ss, 125 C, with the buffers), 20 percent above 4.5 GHz, about four sigma of the spread that the specification's mismatch gives there (4 percent rms); with 90 fF and the first ring a die with ordinary offsets on the bias and header read 4.45 GHz. Less fixed load widens the range: band 0 gains more than band 31} 1090 2455 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 1260 2420 0 0 {name=C_P2_0 value="\{14f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 1260 2390 0 0 {name=l207 lab=P2}
 C {devices/lab_pin.sym} 1260 2450 0 0 {name=l208 lab=p2b0}
@@ -375,10 +375,10 @@ T {band bit 4: 14f x 16} 1270 2615 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 0 2740 0 0 {name=C_p2b4 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 0 2710 0 0 {name=l225 lab=p2b4}
 C {devices/lab_pin.sym} 0 2770 0 0 {name=l226 lab=VSS}
-C {devices/capa.sym} 180 2740 0 0 {name=C_P3_fix value="\{90f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 180 2740 0 0 {name=C_P3_fix value="\{50f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 180 2710 0 0 {name=l227 lab=P3}
 C {devices/lab_pin.sym} 180 2770 0 0 {name=l228 lab=VSS}
-T {fixed load 90 fF: sets the top band (4.82 GHz at ss, 125 C, with the buffers): the weakest of the mismatch seeds there reads 4.75 GHz (95 fF left it 2.4 percent above 4.5)} 190 2775 0 0 0 0.12 0.12 {}
+T {fixed load 50 fF: sets the top band (5.43 GHz at ss, 125 C, with the buffers), 20 percent above 4.5 GHz, about four sigma of the spread that the specification's mismatch gives there (4 percent rms); with 90 fF and the first ring a die with ordinary offsets on the bias and header read 4.45 GHz. Less fixed load widens the range: band 0 gains more than band 31} 190 2775 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 360 2740 0 0 {name=C_P3_0 value="\{14f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 360 2710 0 0 {name=l229 lab=P3}
 C {devices/lab_pin.sym} 360 2770 0 0 {name=l230 lab=p3b0}
@@ -414,10 +414,10 @@ T {band bit 4: 14f x 16} 370 2935 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 540 2900 0 0 {name=C_p3b4 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 540 2870 0 0 {name=l247 lab=p3b4}
 C {devices/lab_pin.sym} 540 2930 0 0 {name=l248 lab=VSS}
-C {devices/capa.sym} 720 2900 0 0 {name=C_N0_fix value="\{90f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 720 2900 0 0 {name=C_N0_fix value="\{50f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 720 2870 0 0 {name=l249 lab=N0}
 C {devices/lab_pin.sym} 720 2930 0 0 {name=l250 lab=VSS}
-T {fixed load 90 fF: sets the top band (4.82 GHz at ss, 125 C, with the buffers): the weakest of the mismatch seeds there reads 4.75 GHz (95 fF left it 2.4 percent above 4.5)} 730 2935 0 0 0 0.12 0.12 {}
+T {fixed load 50 fF: sets the top band (5.43 GHz at ss, 125 C, with the buffers), 20 percent above 4.5 GHz, about four sigma of the spread that the specification's mismatch gives there (4 percent rms); with 90 fF and the first ring a die with ordinary offsets on the bias and header read 4.45 GHz. Less fixed load widens the range: band 0 gains more than band 31} 730 2935 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 900 2900 0 0 {name=C_N0_0 value="\{14f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 900 2870 0 0 {name=l251 lab=N0}
 C {devices/lab_pin.sym} 900 2930 0 0 {name=l252 lab=n0b0}
@@ -453,10 +453,10 @@ T {band bit 4: 14f x 16} 910 3095 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 1080 3060 0 0 {name=C_n0b4 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 1080 3030 0 0 {name=l269 lab=n0b4}
 C {devices/lab_pin.sym} 1080 3090 0 0 {name=l270 lab=VSS}
-C {devices/capa.sym} 1260 3060 0 0 {name=C_N1_fix value="\{90f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 1260 3060 0 0 {name=C_N1_fix value="\{50f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 1260 3030 0 0 {name=l271 lab=N1}
 C {devices/lab_pin.sym} 1260 3090 0 0 {name=l272 lab=VSS}
-T {fixed load 90 fF: sets the top band (4.82 GHz at ss, 125 C, with the buffers): the weakest of the mismatch seeds there reads 4.75 GHz (95 fF left it 2.4 percent above 4.5)} 1270 3095 0 0 0 0.12 0.12 {}
+T {fixed load 50 fF: sets the top band (5.43 GHz at ss, 125 C, with the buffers), 20 percent above 4.5 GHz, about four sigma of the spread that the specification's mismatch gives there (4 percent rms); with 90 fF and the first ring a die with ordinary offsets on the bias and header read 4.45 GHz. Less fixed load widens the range: band 0 gains more than band 31} 1270 3095 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 0 3220 0 0 {name=C_N1_0 value="\{14f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 0 3190 0 0 {name=l273 lab=N1}
 C {devices/lab_pin.sym} 0 3250 0 0 {name=l274 lab=n1b0}
@@ -492,10 +492,10 @@ T {band bit 4: 14f x 16} 10 3415 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 180 3380 0 0 {name=C_n1b4 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 180 3350 0 0 {name=l291 lab=n1b4}
 C {devices/lab_pin.sym} 180 3410 0 0 {name=l292 lab=VSS}
-C {devices/capa.sym} 360 3380 0 0 {name=C_N2_fix value="\{90f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 360 3380 0 0 {name=C_N2_fix value="\{50f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 360 3350 0 0 {name=l293 lab=N2}
 C {devices/lab_pin.sym} 360 3410 0 0 {name=l294 lab=VSS}
-T {fixed load 90 fF: sets the top band (4.82 GHz at ss, 125 C, with the buffers): the weakest of the mismatch seeds there reads 4.75 GHz (95 fF left it 2.4 percent above 4.5)} 370 3415 0 0 0 0.12 0.12 {}
+T {fixed load 50 fF: sets the top band (5.43 GHz at ss, 125 C, with the buffers), 20 percent above 4.5 GHz, about four sigma of the spread that the specification's mismatch gives there (4 percent rms); with 90 fF and the first ring a die with ordinary offsets on the bias and header read 4.45 GHz. Less fixed load widens the range: band 0 gains more than band 31} 370 3415 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 540 3380 0 0 {name=C_N2_0 value="\{14f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 540 3350 0 0 {name=l295 lab=N2}
 C {devices/lab_pin.sym} 540 3410 0 0 {name=l296 lab=n2b0}
@@ -531,10 +531,10 @@ T {band bit 4: 14f x 16} 550 3575 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 720 3540 0 0 {name=C_n2b4 value="\{0.15f*wscale\}" m=1 device="wire load"}
 C {devices/lab_pin.sym} 720 3510 0 0 {name=l313 lab=n2b4}
 C {devices/lab_pin.sym} 720 3570 0 0 {name=l314 lab=VSS}
-C {devices/capa.sym} 900 3540 0 0 {name=C_N3_fix value="\{90f*cscale\}" m=1 device="capacitor"}
+C {devices/capa.sym} 900 3540 0 0 {name=C_N3_fix value="\{50f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 900 3510 0 0 {name=l315 lab=N3}
 C {devices/lab_pin.sym} 900 3570 0 0 {name=l316 lab=VSS}
-T {fixed load 90 fF: sets the top band (4.82 GHz at ss, 125 C, with the buffers): the weakest of the mismatch seeds there reads 4.75 GHz (95 fF left it 2.4 percent above 4.5)} 910 3575 0 0 0 0.12 0.12 {}
+T {fixed load 50 fF: sets the top band (5.43 GHz at ss, 125 C, with the buffers), 20 percent above 4.5 GHz, about four sigma of the spread that the specification's mismatch gives there (4 percent rms); with 90 fF and the first ring a die with ordinary offsets on the bias and header read 4.45 GHz. Less fixed load widens the range: band 0 gains more than band 31} 910 3575 0 0 0 0.12 0.12 {}
 C {devices/capa.sym} 1080 3540 0 0 {name=C_N3_0 value="\{14f*cscale\}" m=1 device="capacitor"}
 C {devices/lab_pin.sym} 1080 3510 0 0 {name=l317 lab=N3}
 C {devices/lab_pin.sym} 1080 3570 0 0 {name=l318 lab=n3b0}

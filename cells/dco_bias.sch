@@ -12,7 +12,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=ma}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=VBP}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {replica of a header slice, top: 32 fins, the header slice's 266 over 8.3; its current is the loop's set point V(A)/R1 + the R2 share, about 157 uA at tt, 25 C. The only mirror between the reference and the header: one stage of (gm/I) x 15 mV. slvt at |Vgs| near 0.5 V: gm/I about 4.5 /V. Top at half the bottom's fins, so the pair's two draws weigh about alike} -20 45 0 0 0 0.12 0.12 {}
+T {replica of a header slice, top: 32 fins, the header slice's 220 over 6.9; its current is the loop's set point V(A)/R1 + the R2 share, about 157 uA at tt, 25 C. The only mirror between the reference and the header: one stage of (gm/I) x 15 mV. slvt at |Vgs| near 0.5 V: gm/I about 4.5 /V. Top at half the bottom's fins, so the pair's two draws weigh about alike} -20 45 0 0 0 0.12 0.12 {}
 C {pfet.sym} 360 0 0 0 {name=MA2 model=pmos_slvt l=40n nfin=64}
 C {devices/lab_pin.sym} 380 -30 0 1 {name=l5 lab=A}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=VBP}
@@ -137,7 +137,7 @@ C {devices/capa.sym} 900 1360 0 0 {name=C_x value="\{0.15f*wscale\}" m=1 device=
 C {devices/lab_pin.sym} 900 1330 0 0 {name=l83 lab=x}
 C {devices/lab_pin.sym} 900 1390 0 0 {name=l84 lab=VSS}
 T {dco_bias: the DCO header's gate voltage VBP, from a loop that sets the current of a replica of a header slice (MA1, MA2) to V(A)/R1 + (V(A) - V(c))/R2 + the sink Mx1/Mx2,} -400 1900 0 0 0 0.2 0.2 {}
-T {where V(A) is M1's gate-source voltage and V(c) a diode stack that falls with temperature. The header (4 slices of 266/532 pmos_slvt) is 33 replicas: about 5.2 mA at tt, 25 C,} -400 1930 0 0 0 0.2 0.2 {}
+T {where V(A) is M1's gate-source voltage and V(c) a diode stack that falls with temperature. The header (4 slices of 220/440 pmos_slvt) is 27.5 replicas: about 4.4 mA at tt, 25 C,} -400 1930 0 0 0 0.2 0.2 {}
 T {rising about 20 percent from -40 to 125 C. One mirror sits between the reference and the header, and no copy is subtracted, so 15 mV of threshold mismatch moves the} -400 1960 0 0 0 0.2 0.2 {}
 T {header current by about 12 percent (one sigma), not by tens of percent. Loop: V(A) low -> M1 sinks less than MB gives -> B rises -> Mf pulls VBP down -> the replica's current rises.} -400 1990 0 0 0 0.2 0.2 {}
 T {The sink Mx1/Mx2, gated by VDD, makes the bias supply-compensating. The start-up (M7 to M9) pulls VBP down while A carries no current.} -400 2020 0 0 0 0.2 0.2 {}

@@ -9,13 +9,13 @@ C {devices/ipin.sym} -400 40 0 0 {name=p_OUTN lab=OUTN}
 C {devices/opin.sym} -400 80 0 0 {name=p_CLKOUT lab=CLKOUT}
 C {devices/iopin.sym} -400 120 0 0 {name=p_VDD lab=VDD}
 C {devices/iopin.sym} -400 160 0 0 {name=p_VSS lab=VSS}
-C {nfet.sym} 0 0 0 0 {name=M1 model=nmos_slvt l=20n nfin=12}
+C {nfet.sym} 0 0 0 0 {name=M1 model=nmos_slvt l=20n nfin=16}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=xo}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=OUTP}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {level shifter input: 12 fins against the 3-fin pull-up flip xo fast, so the shifter's own rise/fall skew stays small at every corner (duty cycle 49.5 to 50.5 % with ideal 4 GHz inputs)} -20 45 0 0 0 0.12 0.12 {}
-C {nfet.sym} 360 0 0 0 {name=M2 model=nmos_slvt l=20n nfin=12}
+T {level shifter input: 16 fins against the 3-fin pull-up flip xo fast, so the shifter's own rise/fall skew stays small at every corner up to the ring's top at ff, -40 C (8.9 GHz), with twice the strength needed against a ring rail as low as 0.35 V (8 fins stayed latched there, 12 flipped it)} -20 45 0 0 0 0.12 0.12 {}
+C {nfet.sym} 360 0 0 0 {name=M2 model=nmos_slvt l=20n nfin=16}
 C {devices/lab_pin.sym} 380 -30 0 1 {name=l5 lab=xd}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=OUTN}
 C {devices/lab_pin.sym} 380 30 0 1 {name=l7 lab=VSS}

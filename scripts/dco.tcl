@@ -38,20 +38,24 @@ namespace eval bench {
     # 35 mV within 0.665..0.735 V and the die temperature by drift_dT degrees while locked.
     variable drift_dv 0.035
     variable drift_dT 3.0
-    # Probe: from a short start (probe_prelude_ns after the operating point), bands 31, 16 and 0 at
-    # both fine ends, each settled probe_settle_ns and read over one period (dco::deck's read
+    # Probe: from a short start (probe_prelude_ns after the operating point), bands 31, 16, 8 and 0
+    # at both fine ends, each settled probe_settle_ns and read over one period (dco::deck's read
     # cross) in a window of 1.5 periods with 5 % to spare at a floor below the band's slowest
-    # reading at the nine points (runs of commit 092f461: band 31 1.535 GHz, band 16 2.266 GHz,
-    # band 0 3.952 GHz, all at ss, -40 C): 1.25, 1.9 and 3.3 GHz (probe_window_ns, by band). A
-    # slower ring leaves no whole period in a window and the bench stops: never a silent figure.
-    # Those only place the range deck's windows and pick its bands. (0, max) last, settled
-    # high_settle_ns after (0, 0)'s window, 4.28 ns after the jump from band 16 as before the
-    # windows were cut (2.6 ns with the shorter band-0 window read f_high 0.0015 GHz low at tt,
-    # 25 C): f_high. Steps: 55 a cycle at 8 GHz (dco::deck's default).
-    variable probe_codes {{31 0} {31 511} {16 511} {16 0} {0 0} {0 511}}
+    # reading at the nine points (designing runs of the 40 fF fixed load, 2026-12-24: band 31
+    # 1.153 GHz, band 16 1.928 GHz, band 8 2.961 GHz, band 0 4.991 GHz, all at ss, -40 C): 1.0,
+    # 1.6, 2.4 and 3.3 GHz (probe_window_ns, by band). A slower ring leaves no whole period in a
+    # window and the bench stops: never a silent figure. Those only place the range deck's windows
+    # and pick its bands: band 8 is probed because the period bows between bands 0 and 10, where
+    # the ring's own drive weighs most, and a parabola through bands 0, 16 and 31 read band 9 4.6 %
+    # slow at ss, -40 C, so the range deck left out a band that meets 3.0 GHz; the cubic through
+    # the four bands reads every band within 1.7 % there. (0, max) last, settled high_settle_ns
+    # after (0, 0)'s window, 4.28 ns after the jump from band 8 (from band 16 before band 8 was
+    # probed; 2.6 ns with the shorter band-0 window read f_high 0.0015 GHz low at tt, 25 C): f_high.
+    # Steps: 55 a cycle at 8 GHz (dco::deck's default).
+    variable probe_codes {{31 0} {31 511} {16 511} {16 0} {8 0} {8 511} {0 0} {0 511}}
     variable probe_prelude_ns 1.2
     variable probe_settle_ns 0.4
-    variable probe_window_ns {31 1.26 16 0.83 0 0.48}
+    variable probe_window_ns {31 1.58 16 0.99 8 0.66 0 0.48}
     variable high_settle_ns 3.4
     # Range deck (dco::pass_plan): the bands predicted to meet 3.0 GHz / (1 + cover_margin) to
     # 4.5 GHz x (1 + cover_margin_hi) and one more each side (the probe's parabola in the band was

@@ -87,8 +87,16 @@ test model-9 {three bands: the parabola through them takes up a bowed middle ban
     set p8 [expr {200.0 * (8 - 16) * (8 - 31) / (16.0 * 31) + 380.0 * 8 * (8 - 31) / (16.0 * -15) + 510.0 * 8 * (8 - 16) / (31.0 * 15)}]
     list [near [dco::predict_f $m 16 0] [expr {1.0 / 380e-12}]] [near [dco::predict_f $m 8 0] [expr {1e12 / $p8}]] [expr {$p8 > 290.0}]
 } {1 1 1}
-test model-11 {four bands: straight pieces between the nearest sampled bands} {
+test model-11 {four bands: the cubic through them} {
+    # fine 0 at (0, 200), (8, 300), (16, 360), (31, 510) ps: the cubic gives band 4 257.6087 ps
+    # and band 12 332.3913 ps (Lagrange's form worked out by hand)
     set m [dco::period_model [concat $probe3 [list [list 8 0 [expr {1.0 / 300e-12}]] [list 8 511 [expr {1.0 / 252e-12}]]]]]
+    list [near [dco::predict_f $m 4 0] [expr {1.0 / 257.6087e-12}] 1e-6] [near [dco::predict_f $m 12 0] [expr {1.0 / 332.3913e-12}] 1e-6] \
+        [near [dco::predict_f $m 8 511] [expr {1.0 / 252e-12}]]
+} {1 1 1}
+test model-12 {five bands: straight pieces between the nearest sampled bands} {
+    set m [dco::period_model [concat $probe3 [list [list 8 0 [expr {1.0 / 300e-12}]] [list 8 511 [expr {1.0 / 252e-12}]] \
+                                                 [list 24 0 [expr {1.0 / 440e-12}]] [list 24 511 [expr {1.0 / 396e-12}]]]]]
     list [near [dco::predict_f $m 4 0] [expr {1.0 / 250e-12}]] [near [dco::predict_f $m 12 0] [expr {1.0 / 330e-12}]]
 } {1 1}
 test model-10 {the fine code is straight between the fine ends at any band} {
@@ -357,7 +365,7 @@ test deck-5 {steps: 55 a cycle at the deck's fastest frequency, 2.5 ps at most} 
 test nodeset-1 {first guess: ring at half its rail, fine lines at the first code's levels} {
     set t [dco::nodeset 0.7 300]
     # 300 = 9 x 32 + 12: units 1..9 out (low), 10..15 in (high); bits 12 = 01100: BL2, BL3 low
-    list [regexp {v\(xdco.P1\)=0.21 } $t] [regexp {v\(xdco.UL9\)=0 } $t] [regexp {v\(xdco.UL10\)=0.7 } $t] \
+    list [regexp {v\(xdco.P1\)=0.22 } $t] [regexp {v\(xdco.UL9\)=0 } $t] [regexp {v\(xdco.UL10\)=0.7 } $t] \
         [regexp {v\(xdco.BL2\)=0 } $t] [regexp {v\(xdco.BL1\)=0.7 } $t] [regexp {v\(xdco.BL4\)=0.7$} $t] [string match {.nodeset v(VBP)=0.3 *} $t]
 } {1 1 1 1 1 1 1}
 

@@ -91,8 +91,10 @@ proc dco::cycles {t1 span} {
 # frequencies at both fine ends of two or more bands, pts = {band fine f_hz} (for example (0, 0),
 # (0, max), (31, 0), (31, max), in any order), the period of any band at either fine end is a
 # straight line in the band between the two nearest sampled bands (beyond the end bands, along the
-# last piece); with three bands, the parabola through them, which takes up the bow that the
-# switches' own capacitance gives the binary bank (a few per cent at mid band). Returns a dict fine -> {band0 T0 band1 T1 ...}, bands rising.
+# last piece); with three or four bands, the polynomial through them (a parabola, a cubic), which
+# takes up the bow of the period in the band: the switches' own capacitance in the binary bank,
+# and near band 0 the ring's own drive, which weighs more there. Returns a dict fine -> {band0 T0
+# band1 T1 ...}, bands rising.
 proc dco::period_model {pts} {
     set m [dict create]
     foreach fine [list 0 $dco::fine_max] {
@@ -113,20 +115,29 @@ proc dco::period_model {pts} {
 }
 
 # Predicted frequency of a band at a fine code, from dco::period_model: the period is piecewise
-# linear in the band (a parabola with three bands), and between the fine ends linear in the code
+# linear in the band (the polynomial through three or four bands), and between the fine ends linear in the code
 # (the fine loads add capacitance).
 proc dco::predict_f {model band fine} {
     set t {}
     foreach end [list 0 $dco::fine_max] {
         set pts [dict get $model $end]
         set n [expr {[llength $pts] / 2}]
-        if {$n == 3} {
-            # three bands: the parabola through them (the bow of the bank lies mostly between
-            # bands 0 and 16: straight pieces read up to 3 % slow at tt, 25 C)
-            lassign $pts b0 t0 b1 t1 b2 t2
-            lappend t [expr {$t0 * ($band - $b1) * ($band - $b2) / double(($b0 - $b1) * ($b0 - $b2)) \
-                           + $t1 * ($band - $b0) * ($band - $b2) / double(($b1 - $b0) * ($b1 - $b2)) \
-                           + $t2 * ($band - $b0) * ($band - $b1) / double(($b2 - $b0) * ($b2 - $b1))}]
+        if {$n == 3 || $n == 4} {
+            # three or four bands: the polynomial through them (Lagrange's form); straight pieces
+            # read up to 3 % slow at tt, 25 C between bands 0 and 16 with three bands, and the
+            # parabola read 4.6 % slow at band 9 at ss, -40 C with the 40 fF fixed load
+            set p 0.0
+            for {set i 0} {$i < $n} {incr i} {
+                set bi [lindex $pts [expr {2 * $i}]]
+                set w [lindex $pts [expr {2 * $i + 1}]]
+                for {set j 0} {$j < $n} {incr j} {
+                    if {$j == $i} { continue }
+                    set bj [lindex $pts [expr {2 * $j}]]
+                    set w [expr {$w * ($band - $bj) / double($bi - $bj)}]
+                }
+                set p [expr {$p + $w}]
+            }
+            lappend t $p
             continue
         }
         # the piece: the first pair of sampled bands whose upper band is at or above the band, else the last
@@ -716,9 +727,12 @@ proc dco::deck {ctx dir segs {opts {}}} {
 # The bias's nodes from its operating point at tt, 25 C (VBP 0.31, A 0.37, B 0.29, the diode stack
 # 0.08/0.16/0.25, the replica's and MB's middle nodes 0.11 V under VDD, the sink's middle 0.14): with A and B alone one
 # mismatch seed of the dco_mm bench (1414 at tt) found no operating point, and with the stack's and
-# the middle nodes' guesses it does (docs/notes/dco-bias-mismatch-attempt2.md).
+# the middle nodes' guesses it does (docs/notes/dco-bias-mismatch-attempt2.md). The ring's rail
+# 0.44 V, its nodes at half of it: the ring at 190/143 fins runs its rail at 0.43 to 0.45 V at tt,
+# 25 C; with the first ring's 0.42 V seed 404 at tt, with offsets on every transistor, found no
+# operating point, and with 0.44 V each of the fourteen seeds at tt does (docs/notes/dco-top-mismatch.md).
 proc dco::nodeset {vdd fine} {
-    set vr 0.42
+    set vr 0.44
     set mid [format %.4g [expr {$vdd - 0.11}]]
     set v [list "v(VBP)=[format %.4g [expr {$vdd - 0.4}]]" "v(xdco.VR)=$vr" "v(xbias.a)=0.37" "v(xbias.b)=0.30" \
                "v(xbias.c)=0.25" "v(xbias.c2)=0.16" "v(xbias.c1)=0.08" "v(xbias.ma)=$mid" "v(xbias.mb)=$mid" "v(xbias.ns)=0.015" "v(xbias.x)=0.14"]

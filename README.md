@@ -153,7 +153,7 @@ read from them.
 
 The tuning plot is drawn by `scripts/plots.tcl tuning` from a designing run of the `dco` bench
 that measures every band (`IWAGRO_DCO_ALLBANDS=1 signoff sim signoff/iwagro.toml dco --corner tt
---at temp=25` on commit 8a842c6, 2026-12-23 19:22 UTC). The
+--at temp=25` on this commit's DCO, the ring at 190/143 fins, 2026-12-24 05:18 UTC). The
 lock transient is drawn by `scripts/plots.tcl lock` from run L5 at tt, and the step plot by the
 `loop` bench's own code in run L4r at tt, on the PTAT bias (the load's phase error slewed out, then
 the step: both loops carry both; L5's own comparison is the fault of the wrap above); the two

@@ -40,5 +40,6 @@ still missed, says so and is on the open list (`signoff/pending`).
 | R29 | benches that run several decks at once oversubscribe the cores | the benches' own settings; CPU and wall minutes in the run-time table | `dco`, `model`, `loop`, `cnt` and `instage` run one deck at a time (the side-by-side runs of `dco`, `model` and the loop's presets, and IWAGRO_CNT_JOBS, are gone); only `tdc` runs two decks at once; `.ci/run` runs `signoff run -j` at the cores less one (7 on 8 cores) |
 | R30 | R21's step would land in the judged window | `loop` log: the gear's shift, the step's cycle, phase error over the last 32 cycles | built as far as the register path allows (docs/notes/loop-step-inside.md): back-to-back register writes cross in one transfer, a CTRL write into preset mode gives the first go at once, pd's 1/K_TDC divider starts from the register before the go, and preset mode has no acquisition gear (a 2-cycle gear with the bumpless shift ran the behavioural loop hundreds of ps away for most load phases); the full lock sequence is unchanged (the model's trace from reset at tt the same line for line). Tracking from cycle 16, not 11: the DCO starts under KICK in cycle 5, the CKR reset and the crossing take four edges, pd's divider six cycles. The load's phase error, anywhere in half a period either way, is slewed out by feed-forward (FINE held off by phiE0 KNORM / 4 for four cycles; docs/notes/loop-preset-align.md) and the step comes at cycle 16; the run is 65 cycles. The behavioural loop over eight load phases reads 14.72 to 19.83 ps at tt, 13.61 to 18.75 at ss, 16.29 to 19.80 at ff with no relock (1 to 65 ps with relocks before the slew): the step's tail is what is left. Transistors (`IWAGRO_LOOP_FF=1 signoff sim signoff/iwagro-design.toml loop --corner C` on commit 4fbe116, 2026-12-22, run L4): phase_pp 16.32 ps at tt over cycles 32 to 63 (lock_phase, at most 20: met), 15.60 at ss, 13.05 at ff; spur -71.21, -66.10, -68.76 dBc; 4.122 mW at tt; ref_margin 103.85, 104.32, 113.87 ps; 36.96, 32.88 and 47.38 CPU-minutes on the afternoon's machine (the same deck took 69.7 at tt on the morning's: signoff/pending loop-budget) |
 | R31 | a row on the `dco` bench without the range rows' `at` adds three runs | the configuration; nine `dco` runs | fine_drift_margin carries at = {temp = [-40, 25, 125]} like the range rows, so one run at each of the nine points gives every `dco` row (the designing run of commit 092f461: nine runs). The `dco` bench is in the sign-off now (1.7 to 2.6 CPU-minutes a point), so CI runs it at nine points |
-| - | the DCO's range under 15 mV mismatch | `dco_mm` at tt, ss and ff | met (CI rehearsal of 8a842c6): every seed, 14 at tt, 6 at ss and ff, 125 C; replica-loop bias, supply-compensating sink, 14 fF unit |
+| - | the DCO's range under 15 mV mismatch | `dco_mm` at tt, ss and ff | met (the CI rehearsal): every seed, 14 at tt, 20 at ss, 6 at ff, 125 C, offsets on every transistor; replica-loop bias, supply-compensating sink, 14 fF unit |
+| - | DCO top under mismatch at ss, 125 C: 2 of 16 dice below 4.5 GHz | `dco_mm`: 20 seeds and a fixed die at ss | met (the CI rehearsal): ring 190/143 fins, header 220/440, fixed load 50 fF (docs/notes/dco-top-mismatch.md) |
 | - | FCW 18 never locked at ss, 0.665 V, -40 C: band search ended on unmeasured band 0 | `model_cold` at ss, -40 C; logic bench, plant c | met: band 0 measured, nearer of bands 0 and 1 taken (docs/notes/fcw18-cold-band-search.md) |
