@@ -103,8 +103,9 @@ namespace eval bench {
     # 11 ns release before) at 34.4 ns (a hand copy of this deck run to 60 ns, 2026-12-22): KICK now
     # falls 33 ns after the ramp (35 ns). The ring, left to itself, ran from 25.8 ns in that deck.
     # Those hand figures are of the bias before the replica loop (docs/notes/dco-bias-mismatch-
-    # attempt2.md); with the loop this deck runs at every point at the same release (4.724 GHz at
-    # band 0 at ss, -40 C).
+    # attempt2.md); with the loop this deck runs at every point at the same release (band 0 at ss,
+    # -40 C: 4.724 GHz on the first ring, 5.407 on the ring of 190/143 fins in the CI rehearsal of
+    # commit 8514546).
     variable ramp_ns 2.0
     variable hold_ns 33.0
     # its window: three periods or more at 3.0 GHz (3.4 GHz at ss, -40 C 0.3 ns after KICK falls),

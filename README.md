@@ -44,30 +44,34 @@ nine points (tt, ss, ff at -40, 25 and 125 C), the `model`, `supply` and `cnt` b
 and ff, the short `supply_short` at tt, the `dco_mm` bench (the range under mismatch) at tt and at
 ss and ff at 125 C, the `model_cold` bench (FCW 18 from reset) at ss, -40 C, the `tdc` bench (three mismatch seeds) and the `tdcn`
 bench at ss, the `instage` bench at ss and ff, and the logic bench. Their figures below are from
-the CI rehearsal of commit be3ea6a (`.ci/run` on a clean clone, 2026-12-24 from 01:29 UTC, 8 cores,
-28.7 minutes with nothing else running; verdict SIGNOFF OPEN: every failure on the open list, five
+the CI rehearsal of commit 8514546 (`.ci/run` on a clean clone, 2026-12-24 from 05:29 UTC, 8 cores,
+33.0 minutes with nothing else running; verdict SIGNOFF OPEN: every failure on the open list, five
 of the six faults caught and the sixth, header_tracking, a listed miss; logs under that clone's
-build/signoff/iwagro/). This commit carries the band search that measures band 0 when every trial
-is rejected (docs/notes/fcw18-cold-band-search.md) and the DCO's bias as a loop around a replica of a header
-slice, with a supply-compensating sink, the header at 4 x 266/532 pmos_slvt, the band unit at
-14 fF and the fixed load at 90 fF (docs/notes/dco-bias-mismatch-attempt2.md), the 10 pF Ct from
+build/signoff/iwagro/). This commit carries the DCO's ring scaled for the range under mismatch:
+its inverters and couplers at 190/143 fins, the header at 4 x 220/440 pmos_slvt, the band bank's
+fixed load at 50 fF and the buffers' level-shifter inputs at 16 fins, with the `dco_mm` bench
+drawing offsets on every transistor, 20 seeds and a fixed die at ss (docs/notes/dco-top-mismatch.md);
+the band search that measures band 0 when every trial is rejected
+(docs/notes/fcw18-cold-band-search.md); the DCO's bias as a loop around a replica of a header
+slice, with a supply-compensating sink, and the band unit at 14 fF
+(docs/notes/dco-bias-mismatch-attempt2.md), the 10 pF Ct from
 VDD to VBP (docs/notes/supply-ct.md) and the counter's faster sample chain
 (docs/notes/cnt-sample-chain-2x.md). The `tdc`, `tdcn` and `instage` figures are the same as in the earlier rehearsals at the digits the tables give. The
 TDC carries its third attempt: the gated ring's enable switches sit next to each stage's output,
 so a frozen node no longer shares charge with its stage (docs/notes/tdc-freeze-isolation.md). One
 bench stays out of the sign-off for CI's time: `loop` (lock_phase, ref_spur, power_analog,
 model_agreement, ref_margin_loop; `loop-budget` in `signoff/pending`); its figures come from
-designing runs, each named below (L5 at tt and ff on the flat bias, L4 at ss on the PTAT bias; the transistor loop has not been run on this commit's bias). Corners: tt (0.70 V, 25 C), ss (0.665 V,
+designing runs, each named below (L5 at tt and ff on the flat bias, L4 at ss on the PTAT bias; the transistor loop has not been run on this commit's bias and ring). Corners: tt (0.70 V, 25 C), ss (0.665 V,
 125 C), ff (0.735 V, -40 C); the range rows and fine_drift_margin at -40, 25 and 125 C at each.
 "met" and "missed" are against the specification's locked limits.
 
 | requirement (row) | figure | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|---|
-| output range, low end (range_low) | dco.f_low_ghz at -40 / 25 / 125 C | 1.8421 / 1.8971 / 1.9705 | 1.3946 / 1.4354 / 1.4997 | 2.4831 / 2.5513 / 2.6263 | <= 3.0 GHz | met at all nine points (design review R24; on the flat bias with the 12 fF unit 2.7816 at ff 125 C) |
-| output range, high end (range_high) | dco.f_high_ghz at -40 / 25 / 125 C | 6.1706 / 6.1434 / 6.0620 | 4.9136 / 4.8608 / 4.7835 | 7.7819 / 7.7488 / 7.6195 | >= 4.5 GHz | met at all nine (on the flat bias 4.7286 at ss 125 C) |
-| adjacent bands overlap (band_overlap) | dco.overlap_pct, least of the three temperatures | 43.07 | 29.74 | 62.06 | >= 20 % | met (35.44 at ss with the 12 fF unit) |
-| lock time from reset (lock_time) | model.lock_time_us, worst of FCW 12, 16, 18 | 1.202 | 1.2455 (FCW 18: band 0 measured as well, band 1 taken) | 1.202 | <= 2 us | met |
-| loop bandwidth (bandwidth) | model.bw_mhz at FCW 12 / 16 / 18 | 4.711 / 4.635 / 4.583 | 5.337 / 4.611 / 4.787 | 4.768 / 4.677 / 4.808 | 3.5 to 6.5 MHz | met (the model's fine gain now taken band by band) |
+| output range, low end (range_low) | dco.f_low_ghz at -40 / 25 / 125 C | 1.5390 / 1.5657 / 1.5970 | 1.1526 / 1.1645 / 1.1840 | 2.0928 / 2.1308 / 2.1680 | <= 3.0 GHz | met at all nine points (design review R24; 2.6263 at ff 125 C on the ring before: docs/notes/dco-top-mismatch.md) |
+| output range, high end (range_high) | dco.f_high_ghz at -40 / 25 / 125 C | 7.1863 / 7.0682 / 6.8674 | 5.7722 / 5.6189 / 5.4269 | 8.9233 / 8.8044 / 8.5583 | >= 4.5 GHz | met at all nine (4.7835 at ss 125 C on the ring before) |
+| adjacent bands overlap (band_overlap) | dco.overlap_pct, least of the three temperatures | 46.04 | 31.60 | 62.89 | >= 20 % | met (29.74 at ss on the ring before) |
+| lock time from reset (lock_time) | model.lock_time_us, worst of FCW 12, 16, 18 | 1.202 | 1.202 | 1.202 | <= 2 us | met |
+| loop bandwidth (bandwidth) | model.bw_mhz at FCW 12 / 16 / 18 | 5.067 / 4.538 / 4.776 | 4.755 / 5.095 / 4.853 | 4.821 / 4.657 / 4.401 | 3.5 to 6.5 MHz | met (the model's fine gain taken band by band) |
 | locks from preset codes (lock_phase) | loop.phase_pp_ps (run L5 at tt; L4 at ss and ff, on the PTAT bias) | 17.99 | (15.60, not a row) | (13.05, not a row) | <= 20 ps, tt | met (L4 on the PTAT bias: 16.32); the step's tail is what is left; not in the sign-off (`loop-budget`) |
 | reference spur (ref_spur) | loop.spur_dbc (L5 at tt and ff; L4 at ss) | -73.49 | -66.10 | -72.90 | <= -32 dBc | met; not in the sign-off |
 | analog power at 4 GHz (power_analog) | loop.power_mw (L5; L4) | 4.162 | (4.470, not a row) | (4.035, not a row) | <= 32 mW, tt | met (the logic's share: flow not built); not in the sign-off |
@@ -76,7 +80,7 @@ designing runs, each named below (L5 at tt and ff on the flat bias, L4 at ss on 
 | TDC: running-sum error (tdc_acc_error) | tdc.acc_err_lsb, worst of the three (T8) | - | **7** (T8: **8.5**) | - | <= 1 step, ss | missed after three attempts: out of reach for this ring (attempt 2's 2 and 4.5 the best); open |
 | TDC in-band quantisation noise (tdc_qnoise) | tdc.qnoise_ps, worst of the three (T8) | - | 0.1184 (T8: seeds 404 to 808 not fitted) | - | <= 0.15 ps, ss | met |
 | logic's self-checking bench (logic_bench) | logic.failures | 0 (16,008 checks) | - | - | 0 | met |
-| supply TIE (supply_tie) | supply.tie_pp_ps | 3.603 | 6.396 | 3.412 | <= 12 ps (stretch 6) | met (stretch met at tt and ff, missed at ss); 5.122 / 5.581 / 7.325 on the flat bias, 11.13 / 11.81 / 14.05 with the 2 pF Ct on the PTAT bias (docs/notes/supply-ct.md) |
+| supply TIE (supply_tie) | supply.tie_pp_ps | 4.084 | 10.437 | 3.417 | <= 12 ps (stretch 6) | met (stretch met at tt and ff, missed at ss); 3.603 / 6.396 / 3.412 on the ring before, whose range had less room (docs/notes/dco-top-mismatch.md); 5.122 / 5.581 / 7.325 on the flat bias (docs/notes/supply-ct.md) |
 | random jitter (rj) | jitter.rj_ps | not built | | | <= 5 ps | open |
 | logic timing, violations, power (flow) | flow.* | not built | | | | open |
 | area (reported) | flow.core_area_um2, area.analog_um2 | not built | | | | open |
@@ -85,16 +89,17 @@ The project's own rows (cases of the design reviews and of the issues after them
 
 | own row | figure | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|---|
-| fine range holds the drift after lock (35 mV of supply and 3 C) (fine_drift_margin, second review case 4) | dco.drift_margin_mhz at -40 / 25 / 125 C | 74.02 / 87.23 / 96.96 | 54.95 / 61.28 / 67.65 | 106.52 / 102.58 / 110.85 | >= 0 MHz | met |
+| fine range holds the drift after lock (35 mV of supply and 3 C) (fine_drift_margin, second review case 4) | dco.drift_margin_mhz at -40 / 25 / 125 C | 107.22 / 122.96 / 142.76 | 118.27 / 131.00 / 113.82 | 145.29 / 149.31 / 144.49 | >= 0 MHz | met |
 | counter offset constant over RT phases (cnt_offset_spread, R20) | cnt.offset_spread | 0 | 0 | 0 | 0 | met |
 | REF's margin at flop 1 in the closed loop (ref_margin_loop, R19) | loop.ref_margin_ps (L5 at tt and ff; L4 at ss) | 99.25 | 104.32 | 115.40 | >= 25 ps | met; not in the sign-off |
 | REF's margin at flop 1 at 4.5 GHz, seed 101 (ref_margin, R19) | instage.ref_margin_ps | - | 75.97 | 94.23 | >= 25 ps, ss and ff | met |
 | nominal TDC, wrong codes (tdcn_wrong_codes, R26) | tdcn.wrong_codes | - | 0 | - | 0, ss | met |
 | nominal TDC, running-sum error (tdcn_acc_error, R26) | tdcn.acc_err_lsb | - | 0.972 | - | <= 1 step, ss | met, with little room: 0.9 to 1.7 over the deck schedules tried (docs/notes/tdcn-bench-cost.md); 1.5 with the ring before the third attempt (docs/notes/tdc-nominal-read.md) |
-| supply TIE over two ripple periods (supply_tie_short, R28) | supply_short.tie_pp_ps | 3.583 | - | - | <= 12 ps, tt | met; where the header-tracking fault aims, which no longer breaks it (6.705 ps under the fault: a listed miss) |
-| range under 15 mV mismatch, high end (range_mm_high, range_mm_high_hot) | dco_mm.f_high_min_ghz, least over the seeds at band 0 / fine 511 | 5.3066 (25 C, 14 seeds) | 4.7115 (125 C, 6 seeds) | 7.3983 (125 C, 6 seeds) | >= 4.5 GHz | met, every seed (attempt 2 of the bias: docs/notes/dco-bias-mismatch-attempt2.md; on the flat bias 8 of 14 seeds missed at tt) |
-| lock from reset at FCW 18 at ss, 0.665 V, -40 C (lock_time_cold, relock_cold) | model_cold.lock_time_us, model_cold.relocks | - | 1.2455 us, 0 relocks (-40 C) | - | <= 2 us, 0 | met; the old band search ended on band 0, whose lowest code (4.515 GHz) is above 4.5, and never locked (docs/notes/fcw18-cold-band-search.md) |
-| range under 15 mV mismatch, low end (range_mm_low, range_mm_low_hot) | dco_mm.f_low_max_ghz, greatest at band 31 / fine 0 | 2.1115 (25 C) | 1.6416 (125 C) | 2.8824 (125 C) | <= 3.0 GHz | met, every seed (on the flat bias 5 of 6 missed at ff 125 C) |
+| supply TIE over two ripple periods (supply_tie_short, R28) | supply_short.tie_pp_ps | 4.054 | - | - | <= 12 ps, tt | met; where the header-tracking fault aims, which no longer breaks it (7.160 ps under the fault: a listed miss) |
+| range under 15 mV mismatch, high end (range_mm_high, range_mm_high_hot) | dco_mm.f_high_min_ghz, least over the seeds at band 0 / fine 511, offsets on every transistor | 6.1131 (25 C, 14 seeds) | 5.0066 (125 C, 20 seeds) | 8.1942 (125 C, 6 seeds) | >= 4.5 GHz | met, every seed (on the ring before, 1111 and 1212 of the 20 read 4.3663 and 4.3383 at ss: docs/notes/dco-top-mismatch.md) |
+| range on a fixed die (range_mm_fixed) | dco_mm.f_high_fixed_ghz at band 0 / fine 511, the die's offsets on the bias and the header given device by device | - | 5.1147 (125 C) | - | >= 4.5 GHz | met (4.4478 on the ring before) |
+| lock from reset at FCW 18 at ss, 0.665 V, -40 C (lock_time_cold, relock_cold) | model_cold.lock_time_us, model_cold.relocks | - | 1.2015 us, 0 relocks (-40 C) | - | <= 2 us, 0 | met, on band 3 (fine 240); the old band search ended on band 0, whose lowest code was above 4.5 GHz on the ring before, and never locked (docs/notes/fcw18-cold-band-search.md) |
+| range under 15 mV mismatch, low end (range_mm_low, range_mm_low_hot) | dco_mm.f_low_max_ghz, greatest at band 31 / fine 0 | 1.8048 (25 C) | 1.3536 (125 C) | 2.4515 (125 C) | <= 3.0 GHz | met, every seed (on the ring before seed 404 read 3.0088 at ff, 125 C) |
 
 The designing runs: D, the `dco` bench at commit 092f461 (`signoff sim signoff/iwagro-design.toml
 dco --corner C --at temp=T` at each of the nine points, 2026-12-21 13:41 to 14:03 UTC; the bench
@@ -121,23 +126,26 @@ of VDD, which on the flat bias left VBP behind a supply ripple) on supply_tie_sh
 whose rerun would put three supply runs in series. The plan aims gro_reset at tdcn's running error,
 which the clean tree missed until the third attempt (1.5 steps) and now meets with little room
 (0.972 step); the fault stays on the wrong codes, which it fails by 26 (docs/notes/tdc-faults-tdcn.md).
-In the rehearsal five of the six were caught (the faults check 168 s): kdco_bypass with 36
+In the rehearsal five of the six were caught (the faults check 206 s): kdco_bypass with 36
 failures and counter_offset_left_in with 20 on the logic bench, instage_bypass and gro_reset with
 26 wrong codes each on tdcn, cnt_offset_varies with a spread of 1 to 2 over the corners. header_tracking was not: with the replica loop the bias carries VBP along with VDD by
-itself, so Ct at VSS reads 6.705 ps on supply_tie_short (3.583 clean, limit 12; 156.9 ps on the
+itself, so Ct at VSS reads 7.160 ps on supply_tie_short (4.054 clean, limit 12; 156.9 ps on the
 flat bias). It stays in as a listed miss on the open list.
 
-Other measured figures (the rehearsal): the header's drain-source voltage 248.8 mV or more at all
-nine points of the `dco` bench and 250.63 mV or more during the ripple at ss (R4 asks at least
+Other measured figures (the rehearsal): the header's drain-source voltage 231.1 mV or more at all
+nine points of the `dco` bench and 232.87 mV or more during the ripple at ss (R4 asks at least
 120 mV at ss); the ring started from the supply ramp at every point (R6), with KICK released 33 ns
 after it; under the ripple VBP follows 4.89 to 5.57 of the 5 mV and the output buffer adds 0.05 to
-0.28 ps of the TIE; the counter's settle margin at CKR 116.8 / 124.5 / 95.8 ps and RT's slack
-72.7 / 91.3 / 57.7 ps (tt / ss / ff; `cnt`, counting to 1.2 times the DCO's top, 6.170 / 4.912 /
-7.776 GHz); the DCO's supply gain as the `model` bench reads it (+20 mV at bands 8 and 24) +0.023,
--0.119 and +0.119 a volt at tt, ss and ff (+0.003, -0.099 and +0.088 on the flat bias; -0.191,
--0.284 and -0.101 on the replica loop without its sink, whose drift run lost lock at ss), and the
-model's drift run (35 mV over 1 us, design review R8) kept LOCK at all three, with the largest
-phase error 0.026, 0.117 and 0.177 period.
+0.34 ps of the TIE; the counter's settle margin at CKR 95.0 / 98.8 / 85.9 ps and RT's slack
+63.1 / 78.4 / 50.0 ps (tt / ss / ff; `cnt`, counting to 1.2 times the DCO's top, 7.179 / 5.771 /
+8.920 GHz); the DCO's supply gain as the `model` bench reads it (+20 mV at bands 8 and 24) +0.029,
++0.014 and +0.099 a volt at tt, ss and ff (+0.023, -0.119 and +0.119 on the ring before; -0.49 at
+ss with the ring at its first size and a smaller header, whose drift run lost lock:
+docs/notes/dco-top-mismatch.md), and the model's drift run (35 mV over 1 us, design review R8)
+kept LOCK at all three, with the largest phase error 0.063, 0.022 and 0.136 period; the fine gain
+0.0539, 0.0549 and 0.0586 ps a code (0.86 to 0.94 MHz a code at 4 GHz, under the plan's 1 MHz);
+the supply power of DCO, bias and buffers at the band nearest 4 GHz 3.34 mW at tt, 25 C (4.01 on
+the ring before).
 The spur and phase figures are those of a noiseless transient with an ideal supply: no jitter is
 read from them.
 
@@ -173,7 +181,7 @@ agree with the 10 pF Ct's within 0.0005 GHz at the three points run both ways), 
 `supply` at tt, ss, ff and `supply_short` at tt (25b3754), L5 and its copy at 2x for the loop
 (734caee); all on 2026-12-22, each command `IWAGRO_WSCALE=2 signoff sim signoff/iwagro.toml BENCH`
 (`iwagro-design.toml` for `loop`). Margin: the room to the limit. The study ran on the flat bias
-with the 12 fF band unit; it has not been run again on this commit's bias and band bank.
+with the 12 fF band unit; it has not been run again on this commit's bias, ring and band bank.
 
 | row (limit) | corner | 1x | margin 1x | 2x (run) | margin 2x |
 |---|---|---|---|---|---|
@@ -234,18 +242,21 @@ had settled (0.18 % fast), which put the model 0.03 % fast at the preset codes a
 
 ## Run times
 
-The CI rehearsal of commit be3ea6a (the band search's repair and the `model_cold` bench):
-`.ci/run` with an empty HOME on a clean clone, 8 cores, `signoff run -j 7`, 2026-12-24 from 01:29
-UTC with nothing else running, in 28 minutes 41 seconds (1,721 s), under the 90 planned: SIGNOFF
-OPEN, every failure on the open list, five of the six faults caught and header_tracking a listed
-miss (168 s, all at once afterwards). The benches' phase took 1,534 s and the `tdc` bench ended
-last (19.0 wall minutes of it). The rehearsal of 8a842c6 (the bias's second attempt under
-mismatch, without `model_cold`) took 29 minutes 22 seconds; that of dd0e392, the flat bias with `dco_mm` added, took 28 minutes 40
-seconds; earlier ones: 25b3754 in 36.0 minutes (two designing `loop` runs beside it) and b3a0dfa in
-31.7 without `dco_mm`; without the `dco` and `supply` benches, 97537a7 in 22.4 minutes and 6ef6e17
-in 21.7, 601a8ab in 35.0 on a morning's machine about twice as slow (the harness's own CI run of
-that session's last commit took 2,883 s, 48 minutes). The netlists, the Verilog-A DCO, the tcltest
-suite and the printing take the rest.
+The CI rehearsal of commit 8514546 (the DCO's ring scaled for the range under mismatch, and
+`dco_mm` with offsets on every transistor, 20 seeds and a fixed die at ss): `.ci/run` with an
+empty HOME on a clean clone, 8 cores, `signoff run -j 7`, 2026-12-24 from 05:29 UTC with nothing
+else running, in 33 minutes 2 seconds (1,982 s), under the 90 planned: SIGNOFF OPEN, every
+failure on the open list, five of the six faults caught and header_tracking a listed miss (206 s,
+all at once afterwards). The benches' phase took 1,760 s. `supply` read 13.08 / 13.12 / 13.47
+CPU-minutes against its 13 and `supply_short` 4.02 against 4 (`bench-rate` in
+`signoff/pending`). The rehearsal of be3ea6a (the band search's repair and the `model_cold`
+bench, the ring before) took 28 minutes 41 seconds; that of 8a842c6 (the bias's second attempt
+under mismatch, without `model_cold`) 29 minutes 22 seconds; that of dd0e392, the flat bias with
+`dco_mm` added, 28 minutes 40 seconds; earlier ones: 25b3754 in 36.0 minutes (two designing
+`loop` runs beside it) and b3a0dfa in 31.7 without `dco_mm`; without the `dco` and `supply`
+benches, 97537a7 in 22.4 minutes and 6ef6e17 in 21.7, 601a8ab in 35.0 on a morning's machine
+about twice as slow (the harness's own CI run of that session's last commit took 2,883 s, 48
+minutes). The netlists, the Verilog-A DCO, the tcltest suite and the printing take the rest.
 
 A rehearsal of commit 9582983 (be3ea6a's figures; the three behavioural-loop benches share one
 preparing procedure, the README and a comment changed), 2026-12-24 from 02:18 UTC with nothing else
@@ -260,7 +271,7 @@ with the same figures to the last digit, SIGNOFF OPEN, the same five faults caug
 machine ran slower: the same benches took 25 to 35 % more CPU (`supply` 15.36 / 14.58 / 16.29,
 `supply_short` 4.30, `dco_mm` 8.67 / 3.78 / 3.90, `model` 9.81 / 9.65 / 10.16, `dco` 3.04 to 3.61,
 `tdc` 44.00 CPU-minutes), over the budgets of `supply`, `supply_short` and `dco_mm` (`bench-rate` in
-`signoff/pending`). The table gives the rehearsal of be3ea6a.
+`signoff/pending`). The table gives the rehearsal of 8514546.
 
 Each run's wall and CPU time below is the run's own last log line ("bench run time"). It counts
 the bench's Tcl, its ngspice and Icarus runs and the decks it ran in the background: the parallel
@@ -272,19 +283,19 @@ plan's.
 
 | bench | runs in CI | wall a run (minutes) | CPU a run (CPU-minutes) | measured alone or nearly | budget a run |
 |---|---|---|---|---|---|
-| dco (nine points) | tt, ss, ff at -40, 25, 125 C | 2.9 to 4.1 | 2.89 to 4.07 | 2.14 to 2.84 on the flat bias in the rehearsal of dd0e392 (the rise not traced); 1.71 to 2.59 on the flat bias, three runs at once (commit 41a2f87); 3.8 to 6.2 on 2026-12-21's machine (docs/notes/dco-bench-cost.md) | 4 |
-| dco_mm (14 seeds at tt, 6 at ss and ff, 125 C) | tt; ss, ff at 125 C | 6.4, 2.7, 2.7 | 6.38, 2.70, 2.74 | 7.04, 2.79, 3.74 on the flat bias in the rehearsal of dd0e392; 6.15, 2.33, 3.11 one corner after another with nothing else running (commit 5f4dc3b; docs/notes/dco-mm-bench-cost.md) | about 0.5 a seed: 7, 3, 3 (the project's; the architecture names no budget for it) |
-| model | tt, ss, ff | 9.5, 9.0, 9.4 | 9.46, 8.95, 9.37 | 9.73, 9.63, 10.17 with bands 0 and 1 and band 0's fine codes read, three at once beside a `model_cold` run (2026-12-24 from 01:15 UTC); 8.08, 7.87, 8.41 without them in the rehearsal of 8a842c6; 7.46, 7.31, 7.92 with 1.5 ns windows in that of dd0e392 | 12 |
-| model_cold (FCW 18 from reset) | ss at -40 C | 5.1 | 5.12 | 5.59 alone (2026-12-24 01:09 UTC, the lock process before its repair), 6.31 beside three `model` runs (docs/notes/fcw18-cold-band-search.md) | 7 (the project's; the architecture names none for it) |
-| supply | tt, ss, ff | 12.1, 11.9, 12.0 | 12.05, 11.89, 11.96 | 12.35, 12.24, 12.49 on the flat bias in the rehearsal of dd0e392; 11.60, 11.79, 11.65 (commit 301e4ec, three at once, load 3 to 7) | 13 |
-| tdc (seeds 101, 202, 303; two decks at once) | ss | 19.0 | 33.56 | 35.50 in the rehearsal of 8a842c6, 35.16 in that of dd0e392, 40.12 in that of b3a0dfa; 53.5 on the morning's machine (rehearsal of 601a8ab) | 80 |
-| tdcn (one deck) | ss | 1.9 | 1.88 | 1.95 in the rehearsal of dd0e392; 4.10 to 4.83 on the morning's machine at load 1.3 to 2.1 (docs/notes/tdcn-bench-cost.md) | 5 |
-| supply_short (two ripple periods) | tt | 3.1 | 3.05 | 3.52 on the flat bias in the rehearsal of dd0e392; 3.33 (a copy of commit 301e4ec's design, 22:13 UTC) | 4 |
-| instage | ss, ff | 0.8, 1.1 | 0.75, 1.08 | 1.40 and 1.84 on the morning's machine (docs/notes/instage-bench-cost.md) | 3 |
-| cnt | tt, ss, ff | 0.9, 1.0, 1.0 | 0.91, 0.95, 1.00 | 1.02 to 1.33 at load 4 to 6 (commit 7c728a0) | 3 |
-| logic | once | 0.1 | 0.12 | 0.11 (commit 02b4869, 2026-12-22; docs/notes/logic-bench-cost.md) | 1 |
-| faults, all at once | each its row's corners | 168 s for the six | the same | - | 10 a fault |
-| **whole CI** | | **28.7** (29.4 for 8a842c6 and 28.7 for dd0e392, without `model_cold`; 31.7 and 36.0 before `dco_mm`) | | | 90 planned, 110 guard, 120 limit |
+| dco (nine points) | tt, ss, ff at -40, 25, 125 C | 2.7 to 3.7 | 2.73 to 3.66 | 3.10 to 3.93 with the probe's band 8, beside eight to ten other runs (2026-12-24 from 05:07 UTC); 2.89 to 4.07 on the ring before (rehearsal of be3ea6a); 1.71 to 2.59 on the flat bias, three runs at once (commit 41a2f87); 3.8 to 6.2 on 2026-12-21's machine (docs/notes/dco-bench-cost.md) | 4 |
+| dco_mm (14 seeds at tt, 20 and a fixed die at ss, 6 at ff, 125 C; every transistor) | tt; ss, ff at 125 C | 8.9, 12.0, 3.9 | 8.86, 11.98, 3.89 | 9.81, 13.03, 4.64 at once beside six to nine other runs (2026-12-24 from 05:02 UTC); 6.38, 2.70, 2.74 for the bench before (14, 6, 6 seeds, offsets on the bias and header) in the rehearsal of be3ea6a | about 0.65 a deck: 9, 14, 4 (the project's; the architecture names none) |
+| model | tt, ss, ff | 8.9, 8.8, 9.5 | 8.84, 8.78, 9.45 | 9.46, 8.95, 9.37 on the ring before (rehearsal of be3ea6a); 9.73, 9.63, 10.17 with bands 0 and 1 and band 0's fine codes read, three at once beside a `model_cold` run (2026-12-24 from 01:15 UTC); 7.46, 7.31, 7.92 with 1.5 ns windows in the rehearsal of dd0e392 | 12 |
+| model_cold (FCW 18 from reset) | ss at -40 C | 6.8 | 6.84 | 5.12 on the ring before (rehearsal of be3ea6a); 5.59 alone (2026-12-24 01:09 UTC, the lock process before its repair) | 7 (the project's; the architecture names none for it) |
+| supply | tt, ss, ff | 13.1, 13.1, 13.5 | 13.08, 13.12, 13.47 | 12.05, 11.89, 11.96 on the ring before (rehearsal of be3ea6a); 14.83, 14.51, 15.89 for the same in that of 9582983; 11.60, 11.79, 11.65 (commit 301e4ec, three at once, load 3 to 7) | 13: over by up to 3.6 % (`bench-rate`) |
+| tdc (seeds 101, 202, 303; two decks at once) | ss | 22.8 | 40.41 | 33.56 in the rehearsal of be3ea6a, 35.50 in that of 8a842c6; 53.5 on the morning's machine (rehearsal of 601a8ab) | 80 |
+| tdcn (one deck) | ss | 2.4 | 2.39 | 1.88 in the rehearsal of be3ea6a; 4.10 to 4.83 on the morning's machine at load 1.3 to 2.1 (docs/notes/tdcn-bench-cost.md) | 5 |
+| supply_short (two ripple periods) | tt | 4.0 | 4.02 | 3.05 on the ring before (rehearsal of be3ea6a); 3.33 (a copy of commit 301e4ec's design, 22:13 UTC) | 4: over by 0.02 (`bench-rate`) |
+| instage | ss, ff | 0.9, 1.4 | 0.86, 1.41 | 1.40 and 1.84 on the morning's machine (docs/notes/instage-bench-cost.md) | 3 |
+| cnt | tt, ss, ff | 1.2, 1.1, 1.5 | 1.22, 1.13, 1.55 | 0.91, 0.95, 1.00 on the ring before, whose top was lower (rehearsal of be3ea6a); 1.02 to 1.33 at load 4 to 6 (commit 7c728a0) | 3 |
+| logic | once | 0.1 | 0.13 | 0.11 (commit 02b4869, 2026-12-22; docs/notes/logic-bench-cost.md) | 1 |
+| faults, all at once | each its row's corners | 206 s for the six | the same | - | 10 a fault |
+| **whole CI** | | **33.0** (28.7 for be3ea6a on the ring before; 29.4 for 8a842c6 and 28.7 for dd0e392, without `model_cold`; 31.7 and 36.0 before `dco_mm`) | | | 90 planned, 110 guard, 120 limit |
 | `loop`, not in the sign-off | (tt, ss, ff) | - | - | 36.73 at tt (run L5, beside the rehearsal); 36.96, 32.88, 47.38 at tt, ss, ff (L4) on this machine; 69.7 at tt on the morning's machine (L2) | 50: over on the morning's machine (`loop-budget`) |
 
 This machine's rate is not fixed: the `tdc` bench's deck C of the ring before the third attempt
@@ -311,13 +322,14 @@ against the figures taken alone or nearly.
   circuit fails it (with the values to put in `tdcn::plan_line`) until the plan is updated, and its
   running sum reads 0.9 to 1.7 steps over the schedules tried, against a limit of 1
   (docs/notes/tdcn-bench-cost.md).
-- **The DCO's range under mismatch** is judged over fixed seeds: 14 at tt, 6 at ss and at ff,
-  125 C (the `dco_mm` bench's rows range_mm_*), with 15 mV of threshold offset on the bias's
-  devices and the ring's header. Every seed holds 3.0 to 4.5 GHz, and the weakest keeps a few
-  per cent of room: about 4.7 % at the top at ss, 125 C and 3.9 % at the bottom at ff, 125 C
-  (docs/notes/dco-bias-mismatch-attempt2.md). A die further out than these seeds, or mismatch
-  on devices the bench does not draw (the ring's own inverters, the band and fine banks), is
-  not covered; there is no trim.
+- **The DCO's range under mismatch** is judged over fixed seeds: 14 at tt, 20 at ss and 6 at ff,
+  125 C, and one fixed die at ss (the `dco_mm` bench's rows range_mm_*), with 15 mV of threshold
+  offset on every transistor of the oscillator. The header's current spreads about 10 % rms (the
+  bias's reference and replica); the nominal range keeps about four sigma of it at each end (band
+  0 at ss, 125 C 20 % above 4.5 GHz, band 31 at ff, 125 C 28 % below 3.0 GHz), and the weakest seed
+  keeps 11 % at the top at ss (5.0066 GHz) and 18 % at the bottom at ff (2.4515 GHz) in the CI rehearsal (docs/notes/dco-top-mismatch.md). A die further out than that is not covered;
+  there is no trim. The price of the wider range is the supply TIE at ss (below) and a top of
+  8.9 GHz at ff, -40 C, which the counter and the buffers are checked at.
 - **Drift after lock**: fine_drift_margin covers 35 mV of supply and 3 C after lock. A larger
   temperature move after lock is not covered: FINE can reach an end, LOCK then drops and the lock
   process starts again from band search.
@@ -325,13 +337,15 @@ against the figures taken alone or nearly.
   start-up deck releases KICK 33 ns after a 2 ns supply ramp and the ring runs at every point.
   The 35 ns was measured on the bias before the replica loop (docs/notes/supply-ct.md); the
   replica loop's own settling time after a ramp was not measured.
-- **The supply TIE's stretch** (6 ps) is met at tt and ff and missed at ss (figures in the
-  results). The bias's supply-compensating sink (Mx1/Mx2, gated by VDD) takes the 100 MHz ripple
-  at its gate, and the loop passes it on to the header: without the sink the designing runs read
-  0.272 / 5.895 / 0.496 ps at tt / ss / ff, but the model's drift run then lost lock at ss. A low-pass on that gate would keep the
-  compensation for slow drift and leave the ripple out; it is not tried.
+- **The supply TIE at ss** reads 10.437 ps against the limit of 12 (the stretch, 6 ps, is met at
+  tt and ff and missed at ss). The 100 MHz ripple is faster than the bias's loop, so the
+  supply-compensating sink does not act on it, and the DCO's own sensitivity to its supply at that
+  rate, which the fine bank's gates (driven from VDD) carry, weighs more since the range was
+  widened with a smaller fixed load (6.396 ps on the ring before: docs/notes/dco-top-mismatch.md).
+  A lower-impedance gate drive for the fine bank, or a fixed load that follows the supply the
+  other way, is not tried.
 - **The planted fault header_tracking is not caught** (`signoff/pending`): tying the bias's
-  10 pF Ct to VSS no longer breaks supply_tie_short (6.705 ps against 12), because the replica
+  10 pF Ct to VSS no longer breaks supply_tie_short (7.160 ps against 12), because the replica
   loop carries VBP along with VDD by itself. No fault for the loop's own tracking is planted yet.
 - **The TDC** misses both of its rows at ss with mismatch after three recorded attempts
   (docs/notes/tdc-ring-modes.md, tdc-attempt2-ss.md, tdc-freeze-isolation.md): 18 wrong codes on

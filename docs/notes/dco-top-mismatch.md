@@ -104,8 +104,9 @@ corner models, 2026-12-24 03:40 to 04:50 UTC.
 ## Result
 
 Designing runs of the benches on this design (`signoff sim signoff/iwagro.toml BENCH --corner C`,
-2026-12-24 04:50 to 05:35 UTC, several at once on the 8 cores); the CI rehearsal's figures are in
-the README:
+2026-12-24 04:50 to 05:30 UTC, several at once on the 8 cores). The CI rehearsal of commit 8514546
+(2026-12-24 from 05:29 UTC) read the same figures for every row but the bandwidth, which moves by
+a few per cent between runs (4.40 to 5.10 MHz there); the README gives them:
 
 - `dco_mm`: every seed meets 3.0 to 4.5 GHz. Least at (0, 511) / greatest at (31, 0): tt 6.1131 /
   1.8048 GHz (14 seeds), ss, 125 C 5.0066 / 1.3536 (20 seeds), ff, 125 C 8.1942 / 2.4515 (6
