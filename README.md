@@ -249,7 +249,12 @@ else running, in 33 minutes 2 seconds (1,982 s), under the 90 planned: SIGNOFF O
 failure on the open list, five of the six faults caught and header_tracking a listed miss (206 s,
 all at once afterwards). The benches' phase took 1,760 s. `supply` read 13.08 / 13.12 / 13.47
 CPU-minutes against its 13 and `supply_short` 4.02 against 4 (`bench-rate` in
-`signoff/pending`). The rehearsal of be3ea6a (the band search's repair and the `model_cold`
+`signoff/pending`). A second rehearsal, of commit 870ce16 (8514546's code; the README, the open list, the note and
+comments changed), 2026-12-24 from 06:09 UTC with nothing else running, took 39 minutes 2 seconds
+(2,342 s) with values.csv the same to the last digit, SIGNOFF OPEN, the same five faults caught
+(307 s); the machine ran slower: `supply` 13.15 / 13.10 / 14.28, `supply_short` 4.34, `dco_mm`
+10.39 / 14.98 / 3.91, `model_cold` 8.53, `model` 8.89 / 8.90 / 9.26, `tdc` 46.90 CPU-minutes
+(`bench-rate`). The rehearsal of be3ea6a (the band search's repair and the `model_cold`
 bench, the ring before) took 28 minutes 41 seconds; that of 8a842c6 (the bias's second attempt
 under mismatch, without `model_cold`) 29 minutes 22 seconds; that of dd0e392, the flat bias with
 `dco_mm` added, 28 minutes 40 seconds; earlier ones: 25b3754 in 36.0 minutes (two designing
