@@ -41,13 +41,14 @@ namespace eval bench {
     # Probe: from a short start (probe_prelude_ns after the operating point), bands 31, 16, 8 and 0
     # at both fine ends, each settled probe_settle_ns and read over one period (dco::deck's read
     # cross) in a window of 1.5 periods with 5 % to spare at a floor below the band's slowest
-    # reading at the nine points (designing runs of the 40 fF fixed load, 2026-12-24: band 31
-    # 1.153 GHz, band 16 1.928 GHz, band 8 2.961 GHz, band 0 4.991 GHz, all at ss, -40 C): 1.0,
+    # reading at the nine points (the CI rehearsal of commit 8514546, 2026-12-24: band 31
+    # 1.153 GHz, band 16 1.968 GHz, band 8 3.078 GHz, band 0 5.092 GHz, all at ss, -40 C): 1.0,
     # 1.6, 2.4 and 3.3 GHz (probe_window_ns, by band). A slower ring leaves no whole period in a
     # window and the bench stops: never a silent figure. Those only place the range deck's windows
     # and pick its bands: band 8 is probed because the period bows between bands 0 and 10, where
     # the ring's own drive weighs most, and a parabola through bands 0, 16 and 31 read band 9 4.6 %
-    # slow at ss, -40 C, so the range deck left out a band that meets 3.0 GHz; the cubic through
+    # slow at ss, -40 C on the first attempt's ring (40 fF fixed load), so the range deck left out a
+    # band that meets 3.0 GHz; the cubic through
     # the four bands reads every band within 1.7 % there. (0, max) last, settled high_settle_ns
     # after (0, 0)'s window, 4.28 ns after the jump from band 8 (from band 16 before band 8 was
     # probed; 2.6 ns with the shorter band-0 window read f_high 0.0015 GHz low at tt, 25 C): f_high.

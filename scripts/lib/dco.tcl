@@ -125,7 +125,7 @@ proc dco::predict_f {model band fine} {
         if {$n == 3 || $n == 4} {
             # three or four bands: the polynomial through them (Lagrange's form); straight pieces
             # read up to 3 % slow at tt, 25 C between bands 0 and 16 with three bands, and the
-            # parabola read 4.6 % slow at band 9 at ss, -40 C with the 40 fF fixed load
+            # parabola read 4.6 % slow at band 9 at ss, -40 C on the first attempt's ring (40 fF fixed load)
             set p 0.0
             for {set i 0} {$i < $n} {incr i} {
                 set bi [lindex $pts [expr {2 * $i}]]
